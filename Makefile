@@ -1,0 +1,33 @@
+# mazebufgen: top-level flow. Everything is built under build/ (never committed).
+#   make            build the generator and all release-1 cells (build/cells)
+#   make test       unit and command-line tests (what CI runs)
+#   make check      Magic/KLayout DRC and netgen LVS of every cell (flow/checks.mk)
+NPROC  ?= $(shell nproc)
+BIN    := build/mazebufgen
+CELLDIR ?= build/cells
+
+.PHONY: all bin cells test clean
+all: cells
+
+build/Makefile: CMakeLists.txt
+	@mkdir -p build
+	cd build && cmake .. -DCMAKE_BUILD_TYPE=Release >/dev/null
+
+bin: build/Makefile
+	$(MAKE) -C build -j$(NPROC) --no-print-directory
+
+SOURCES := $(shell find src cells tech -type f)
+$(CELLDIR)/.stamp: $(SOURCES) | bin
+	@rm -rf $(CELLDIR).new && mkdir -p $(CELLDIR).new
+	$(BIN) gen --all --out $(CELLDIR).new
+	@rm -rf $(CELLDIR) && mv $(CELLDIR).new $(CELLDIR) && touch $@
+
+cells: bin $(CELLDIR)/.stamp
+
+test: bin
+	cd build && ctest --output-on-failure -j$(NPROC)
+
+clean:
+	rm -rf build
+
+include flow/checks.mk

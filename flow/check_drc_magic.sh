@@ -1,0 +1,21 @@
+#!/bin/sh
+# Magic full DRC of GDS/TOP. Usage: flow/check_drc_magic.sh GDS TOP
+# Exit 1 on any error count != 0 or when the count line is missing (Magic always exits 0).
+set -u
+[ $# -eq 2 ] || { echo "usage: $0 GDS TOP" >&2; exit 2; }
+gds=$1 top=$2
+here=$(cd "$(dirname "$0")" && pwd)
+log=$(dirname "$gds")/$top.magic_drc.log
+[ -f "$gds" ] || { echo "MAGIC_DRC $top: FAIL (missing $gds)"; exit 1; }
+GDS=$gds TOP=$top timeout 900 magic -dnull -noconsole \
+    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+    "$here/magic/drc.tcl" </dev/null >"$log" 2>&1
+rm -rf "$(dirname "$gds")/.magic_drc_$top"
+n=$(sed -n 's/^MAGIC_DRC_COUNT \([0-9][0-9]*\)$/\1/p' "$log" | tail -n 1)
+grep '^MAGIC_DRC_WHY' "$log" | sed 's/^MAGIC_DRC_WHY /  /'
+if [ -z "$n" ]; then
+    echo "MAGIC_DRC $top: FAIL (no error count in $log)"; exit 1
+elif [ "$n" -ne 0 ]; then
+    echo "MAGIC_DRC $top: FAIL ($n errors, see $log)"; exit 1
+fi
+echo "MAGIC_DRC $top: PASS (0 errors)"

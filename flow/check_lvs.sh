@@ -1,0 +1,33 @@
+#!/bin/sh
+# Extract CELLDIR/CELL.mag with Magic and run netgen LVS against CELLDIR/CELL.cdl.
+# Usage: flow/check_lvs.sh CELL CELLDIR OUT
+# Also leaves OUT/CELL_rc.spice (extresist R + all C) for simulation.
+# netgen exits 0 whatever happens; pass = report exists AND
+# "^Final result: Circuits match uniquely." AND no "Property errors were found".
+set -u
+[ $# -eq 3 ] || { echo "usage: $0 CELL CELLDIR OUT" >&2; exit 2; }
+cell=$1 celldir=$2 out=$3
+here=$(cd "$(dirname "$0")" && pwd)
+mkdir -p "$out"
+cdl=$celldir/$cell.cdl rep=$out/${cell}_lvs.out
+rm -f "$rep" "$out/${cell}_lvs.json"
+[ -f "$cdl" ] || { echo "LVS $cell: FAIL (missing $cdl)"; exit 1; }
+# netgen chooses the reader by extension; a .cdl must start with a comment line
+head -n 1 "$cdl" | grep -q '^\*' || { echo "LVS $cell: FAIL ($cdl: first line must be a '*' comment)"; exit 1; }
+CELL=$cell CELLDIR=$celldir OUT=$out timeout 900 magic -dnull -noconsole \
+    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+    "$here/magic/extract.tcl" </dev/null >"$out/${cell}_extract.log" 2>&1
+grep -q '^EXTRACT: PASS' "$out/${cell}_extract.log" || {
+    echo "LVS $cell: FAIL (extraction, see $out/${cell}_extract.log)"; exit 1; }
+timeout 900 netgen -batch lvs "$out/${cell}_lvs.spice $cell" "$cdl $cell" \
+    "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" "$rep" -json \
+    </dev/null >"$out/${cell}_netgen.log" 2>&1
+if [ ! -s "$rep" ]; then
+    echo "LVS $cell: FAIL (no report $rep, see $out/${cell}_netgen.log)"; exit 1
+fi
+if grep -q '^Final result: Circuits match uniquely\.' "$rep" &&
+   ! grep -q 'Property errors were found' "$rep"; then
+    echo "LVS $cell: PASS"; exit 0
+fi
+grep -E '^Final result|Property errors|Netlists do not match|failed pin matching' "$rep" | sort -u | sed 's/^/  /'
+echo "LVS $cell: FAIL (see $rep)"; exit 1

@@ -1,0 +1,41 @@
+# Cell checks (include from the top Makefile: `include flow/checks.mk`).
+#   make -j$(nproc) check CELLDIR=build/cells [CHECKDIR=build/check]
+# Runs flow/check_cell.sh on every CELLDIR/*.mag in parallel; per cell:
+#   CHECKDIR/NAME.log    full check output
+#   CHECKDIR/NAME.stamp  PASS or FAIL (rebuilt when .mag/.cdl/flow scripts change)
+#   CHECKDIR/NAME/       GDS, test arrays, DRC reports, netlists, CELL_rc.spice
+# Each cell job always completes (so one failure does not stop the others);
+# `check` then prints a table and fails if any cell failed.
+
+CELLDIR  ?= build/cells
+CHECKDIR ?= build/check
+FLOW_DIR := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
+FLOW_SCRIPTS := $(wildcard $(FLOW_DIR)/*.sh $(FLOW_DIR)/magic/*.tcl $(FLOW_DIR)/klayout/*.py)
+CHECK_CELLS  := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.mag))))
+CHECK_STAMPS := $(CHECK_CELLS:%=$(CHECKDIR)/%.stamp)
+
+.PHONY: check check-clean
+
+$(CHECKDIR)/%.stamp: $(CELLDIR)/%.mag $(FLOW_SCRIPTS) $(wildcard $(CELLDIR)/%.cdl)
+	@mkdir -p $(CHECKDIR)
+	@if $(FLOW_DIR)/check_cell.sh $* $(CELLDIR) $(CHECKDIR)/$* >$(CHECKDIR)/$*.log 2>&1; \
+	 then echo PASS; else echo FAIL; fi >$@.tmp; mv $@.tmp $@; \
+	 echo "checked $*: $$(cat $@)"
+
+check: $(CHECK_STAMPS)
+	@[ -n "$(CHECK_CELLS)" ] || { echo "check: no *.mag in $(CELLDIR)"; exit 1; }
+	@printf '%-28s %-5s %-5s %-7s %-7s %-7s %-7s %-5s %s\n' cell GDS ARRAY MAG_tap MAG_arr KL_tap KL_arr LVS result; \
+	 for c in $(CHECK_CELLS); do \
+	   l=$(CHECKDIR)/$$c.log; \
+	   r() { v=$$(grep -E "^$$1 " $$l 2>/dev/null | awk '{print $$3}' | tail -n 1); echo $${v:--}; }; \
+	   printf '%-28s %-5s %-5s %-7s %-7s %-7s %-7s %-5s %s\n' $$c \
+	     $$(r "GDS $$c") $$(r "ARRAYS $$c") $$(r "MAGIC_DRC $${c}_tap") $$(r "MAGIC_DRC $${c}_arr") \
+	     $$(r "KLAYOUT_DRC $${c}_tap") $$(r "KLAYOUT_DRC $${c}_arr") $$(r "LVS $$c") \
+	     $$(cat $(CHECKDIR)/$$c.stamp 2>/dev/null || echo MISSING); \
+	 done; \
+	 n=$$(cat $(CHECK_STAMPS) /dev/null | grep -c -v '^PASS$$'); \
+	 echo "check: $(words $(CHECK_CELLS)) cells, $$n failing (logs: $(CHECKDIR)/<cell>.log)"; \
+	 [ $$n -eq 0 ]
+
+check-clean:
+	rm -rf $(CHECKDIR)

@@ -1,0 +1,30 @@
+# Magic full DRC of a GDS file.
+# Run: GDS=x.gds TOP=x magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/magic/drc.tcl
+# Prints "MAGIC_DRC_COUNT <n>", one "MAGIC_DRC_WHY ..." line per rule, "MAGIC_DRC: PASS|FAIL".
+# Magic exits 0 whatever happens: callers parse the output (flow/check_drc_magic.sh).
+proc fail {msg} { puts "MAGIC_DRC: FAIL $msg"; exit 1 }
+foreach v {GDS TOP} { if {![info exists ::env($v)]} { fail "env $v not set" } }
+set gds [file normalize $::env(GDS)]
+set top $::env(TOP)
+if {![file readable $gds]} { fail "missing $gds" }
+# work in a scratch dir so no .mag lying around can shadow a GDS cell
+set tmp [file join [file dirname $gds] .magic_drc_$top]
+file mkdir $tmp
+cd $tmp
+gds read $gds
+if {[lsearch -exact [cellname list allcells] $top] < 0} { fail "no cell $top in $gds" }
+load $top
+drc style drc(full)
+drc euclidean on
+select top cell
+expand
+drc check
+drc catchup
+set n [drc list count total]
+puts "MAGIC_DRC_COUNT $n"
+foreach {why boxes} [drc listall why] {
+    puts "MAGIC_DRC_WHY [llength $boxes] boxes: $why"
+}
+if {$n eq "" || ![string is integer -strict $n]} { fail "no error count" }
+if {$n == 0} { puts "MAGIC_DRC: PASS $top" } else { puts "MAGIC_DRC: FAIL $top $n errors" }
+quit -noprompt

@@ -1,0 +1,27 @@
+# Write OUT/CELL.gds from CELLDIR/CELL.mag.
+# Run: CELL=x CELLDIR=build/cells OUT=build/check/x \
+#      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/magic/gds.tcl
+# Magic exits 0 even on errors, so this prints "GDS: PASS|FAIL" and we exit 1 explicitly on failure.
+proc fail {msg} { puts "GDS: FAIL $msg"; exit 1 }
+foreach v {CELL CELLDIR OUT} {
+    if {![info exists ::env($v)]} { fail "env $v not set" }
+}
+set cell $::env(CELL)
+set mag [file normalize [file join $::env(CELLDIR) $cell.mag]]
+set out [file normalize $::env(OUT)]
+if {![file readable $mag]} { fail "missing $mag" }
+file mkdir $out
+set gds [file join $out $cell.gds]
+file delete -force $gds
+# load by full path; a missing file would otherwise silently create an empty cell
+load [file rootname $mag]
+if {[cellname list self] ne $cell} { fail "top cell is '[cellname list self]', expected '$cell'" }
+# a GDS_FILE property makes gds write copy that file instead of the drawn layout
+if {![catch {property GDS_FILE} g] && $g ne ""} { fail "$cell.mag carries GDS_FILE ($g); must be self-contained" }
+if {[catch {property FIXED_BBOX} bb] || $bb eq ""} { fail "$cell.mag has no FIXED_BBOX property" }
+select top cell
+expand
+gds write $gds
+if {![file exists $gds] || [file size $gds] == 0} { fail "no output $gds" }
+puts "GDS: PASS $gds"
+quit -noprompt

@@ -1,0 +1,11 @@
+// One function per command; each returns the process exit status.
+#pragma once
+#include <string>
+#include <vector>
+
+namespace mbg {
+using Args = std::vector<std::string>;
+int cmd_gen(const Args& a);
+int cmd_route(const Args& a);
+std::string default_dir(const std::string& sub);  // tech/, cells/ beside the sources
+}  // namespace mbg

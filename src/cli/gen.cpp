@@ -1,0 +1,100 @@
+// mazebufgen gen: topology -> .sym, .cdl, .v for the chosen cells.
+#include <sys/stat.h>
+
+#include <chrono>
+#include <iostream>
+#include <set>
+
+#include "cell/build.h"
+#include "cli/commands.h"
+#include "topology/topology.h"
+#include "util/error.h"
+#include "util/text.h"
+#include "write/netlist.h"
+
+namespace mbg {
+
+std::string default_dir(const std::string& sub) { return std::string(MBG_SOURCE_DIR) + "/" + sub; }
+
+namespace {
+std::vector<int> parse_drives(const std::string& s) {
+    std::vector<int> out;
+    for (auto& t : split_on(s, ',')) {
+        if (t.empty()) throw Error("malformed drive list '" + s + "'");
+        int d = to_int(t, "drive list '" + s + "'");
+        if (d <= 0) throw Error("drive " + t + " is not a positive integer");
+        out.push_back(d);
+    }
+    return out;
+}
+
+void make_dir(const std::string& d) {
+    std::string cur;
+    for (auto& part : split_on(d, '/')) {
+        cur += part + "/";
+        if (part.empty()) continue;
+        mkdir(cur.c_str(), 0755);
+    }
+    struct stat st;
+    if (stat(d.c_str(), &st) != 0 || !S_ISDIR(st.st_mode)) throw Error("cannot create output folder " + d);
+}
+}  // namespace
+
+int cmd_gen(const Args& a) {
+    std::string style, kind, drives, out, celldir = default_dir("cells"), techdir = default_dir("tech/sky130A");
+    bool all = false, verbose = false;
+    for (size_t i = 0; i < a.size(); ++i) {
+        auto val = [&]() -> std::string {
+            if (i + 1 >= a.size()) throw Error("option " + a[i] + " needs a value");
+            return a[++i];
+        };
+        if (a[i] == "--style") style = val();
+        else if (a[i] == "--kind") kind = val();
+        else if (a[i] == "--drives") drives = val();
+        else if (a[i] == "--out") out = val();
+        else if (a[i] == "--cells") celldir = val();
+        else if (a[i] == "--tech") techdir = val();
+        else if (a[i] == "--all") all = true;
+        else if (a[i] == "--verbose") verbose = true;
+        else throw Error("unknown option " + a[i] + " for gen");
+    }
+    if (out.empty()) throw Error("gen needs --out DIR");
+    if (!all && kind.empty()) throw Error("gen needs --kind (inv, buf, clkbuf, tie) or --all");
+
+    Tech tech = Tech::load(techdir);
+    auto topos = load_release(celldir);
+    std::set<std::string> kinds, styles;
+    for (auto& t : topos) kinds.insert(t.kind), styles.insert(t.style);
+    if (!all) {
+        if (!kinds.count(kind)) throw Error("unknown kind '" + kind + "'");
+        if (!style.empty() && !styles.count(style)) throw Error("unknown style '" + style + "'");
+    }
+    std::vector<std::pair<const Topology*, int>> jobs;
+    std::vector<int> want = drives.empty() ? std::vector<int>{} : parse_drives(drives);
+    for (auto& t : topos) {
+        if (!all && (t.kind != kind || (!style.empty() && t.style != style && t.style != "any"))) continue;
+        for (int d : want.empty() ? t.drives : want) jobs.push_back({&t, d});
+    }
+    if (jobs.empty()) throw Error("no " + style + " " + kind + " cell in " + celldir + "/release1.list");
+
+    // build everything first; write only when every cell has succeeded
+    auto t0 = std::chrono::steady_clock::now();
+    std::vector<std::pair<std::string, std::string>> files;
+    make_dir(out);
+    std::vector<std::pair<const Topology*, Netlist>> cells;
+    for (auto& [t, d] : jobs) cells.push_back({t, t->expand(d)});  // refuses drives not offered
+    for (auto& [t, nl] : cells) {
+        BuiltCell b = build_cell(nl, tech, verbose);
+        std::string base = out + "/" + nl.cell;
+        files.push_back({base + ".sym", write_sym(b.sym, b.grid)});
+        files.push_back({base + ".cdl", write_cdl(nl, tech, t->path.substr(t->path.rfind('/') + 1))});
+        files.push_back({base + ".v", write_verilog(nl)});
+        std::cerr << "gen " << nl.cell << ": " << b.sym.pl.sites << " sites, " << b.sym.routes.nets.size()
+                  << " nets routed, " << b.sym.routes.ripups << " rip-ups\n";
+    }
+    write_files_atomically(files);
+    double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    std::cerr << "gen: " << jobs.size() << " cells written to " << out << " in " << s << " s\n";
+    return 0;
+}
+}  // namespace mbg

@@ -1,0 +1,34 @@
+// mazebufgen command line: parse, dispatch, exit codes (0 ok, 1 a net could not be routed, 2 bad input).
+#include <iostream>
+
+#include "cli/commands.h"
+#include "util/error.h"
+
+static const char* kUsage =
+    "usage: mazebufgen gen (--all | --kind K [--style S] [--drives 1,2,4]) --out DIR [--verbose]\n"
+    "       mazebufgen route FILE.sym [--trace]\n";
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::cerr << kUsage;
+        return 2;
+    }
+    std::string cmd = argv[1];
+    mbg::Args args(argv + 2, argv + argc);
+    try {
+        if (cmd == "gen") return mbg::cmd_gen(args);
+        if (cmd == "route") return mbg::cmd_route(args);
+        if (cmd == "--help" || cmd == "help") {
+            std::cout << kUsage;
+            return 0;
+        }
+        std::cerr << "mazebufgen: unknown command '" << cmd << "'\n" << kUsage;
+        return 2;
+    } catch (const mbg::RouteFailure& e) {
+        std::cerr << "mazebufgen: route failed: " << e.what() << "\n";
+        return 1;
+    } catch (const mbg::Error& e) {
+        std::cerr << "mazebufgen: error: " << e.what() << "\n";
+        return 2;
+    }
+}

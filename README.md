@@ -1,0 +1,107 @@
+# mazebufgen
+
+A C++17 generator of radiation-tolerant double-height standard cells for SKY130 (sky130A):
+inverters and buffers hardened against single-event transients by node strengthening
+(ST, PST; paper in `../shared/refs/000_8718cc8a9d266440.txt`), with the classic and two-way folded
+inverters as references and a tie cell.
+
+## Two commands on a fresh machine
+
+```
+make            # builds the generator (CMake, g++, Boost) and all 24 release-1 cells into build/cells
+make test       # unit tests and command-line tests; .ci/run runs exactly this
+```
+
+Needs only what the machine image has: g++ 12, CMake, Boost (headers), Magic, netgen, KLayout,
+ngspice and the PDK under `$PDK_ROOT` (sky130A). No `-march=native` anywhere.
+
+## Commands
+
+```
+mazebufgen gen --style pst --kind inv --drives 1,2,4,8 --out cells/   # one family
+mazebufgen gen --all --out cells/                                     # all of release 1
+mazebufgen route cells/pst_inv_4.sym --trace                         # re-route, print grid and paths
+```
+`gen` writes per cell `NAME.sym`, `NAME.cdl` (from the topology, never from geometry) and
+`NAME.v` (functional model; its `specify` delays are placeholders until characterised).
+Bad input (unknown kind or style, a drive not offered, a malformed list, a missing or corrupt
+`.sym`) gets a one-line error, exit status 2 and no files: every file of a run is written only
+when every cell of the run has been built. A net that cannot be routed gives exit status 1 and a
+line naming the net and why.
+
+## Release 1 (24 cells, SITE 0.46 x 5.44 um)
+
+| family | cells | topology |
+|---|---|---|
+| classic inverter | classic_inv_1/2/4/8 | `cells/inv_classic.topo` |
+| ST inverter | st_inv_1/2/4/8 | `cells/inv_st.topo` |
+| PST inverter | pst_inv_1/2/4/8 | `cells/inv_pst.topo` |
+| folded inverter | fold_inv_1/2/4/8 | `cells/inv_fold.topo` |
+| PST buffer | pst_buf_2/4/8/16 | `cells/buf_pst.topo` |
+| PST clock buffer | pst_clkbuf_4/8/16 | `cells/clkbuf_pst.topo` |
+| tie (HI and LO) | tie_1 | `cells/tie.topo` |
+
+Devices are `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8`, L = 0.15 um. Magic's full
+DRC holds `nfetlvt` to W >= 0.42 um even in a standard cell (only the locked sc* types get 0.36),
+so every nfet finger is at least 0.42 um wide.
+
+## Layout of the source
+
+```
+src/topology  cells/*.topo reader and expansion at a drive      cells/      topology data, release1.list
+src/rules     rule table and cell template readers              tech/sky130A rules.tsv, template.tsv, devices.tsv
+src/place     device-column placer                               flow/       Magic, KLayout, netgen scripts
+src/geom      placement -> rectangles on the kit's layers        tests/      unit/, cli_test.sh, cases/
+src/route     Lee maze router with rip-up (li1, met1)
+src/sym       .sym read/write/trace      src/write  CDL, Verilog      src/cell  the cell flow steps
+src/cli       one file per command        src/main.cpp  dispatch and exit codes
+```
+
+### The cell template
+Two 2.72 um rows, the top one mirrored: VGND met1 rails (0.48 um) on both outer edges, VPWR on the
+shared middle rail, one n-well in the middle. Four device rows: nfet by the bottom rail, pfet on
+each side of the middle rail, nfet by the top rail. Diffusion contacts sit on even routing columns
+(x = 0.46 k), gates on odd ones; each half has one gate-contact row between its nfet and pfet rows.
+All numbers are in `tech/sky130A/template.tsv`; all rules in `tech/sky130A/rules.tsv`.
+
+### Placer
+Fingers of each device row are chained so that neighbours of the same net share diffusion; where
+two neighbouring gates carry different nets a stretch (one contact column without a gate) keeps
+their poly contacts apart. The nfet and pfet rows of a half are aligned so that gates in one
+column share poly and neighbouring gate contacts never carry different nets. Devices marked
+`any` in the topology are tried in both halves; the narrowest result wins.
+
+### Router
+Grid: columns every 0.23 um, rows every 0.34 um, layers li1 and met1, vias are mcons. A node is
+usable by a net only when its wire (or mcon with its met1 pad) keeps the rule spacing from every
+shape of every other net, computed from the real rectangles. Each net grows from one terminal
+by breadth-first (Lee) expansion to the nearest unconnected terminal. If no free path exists a
+costed search may cross other nets' routed wires; those nets are ripped up and routed again,
+up to a limit. If a cell does not route it is widened by one site and routed again (at most 4).
+
+## The `.sym` format
+Plain text, one record per line, `#` starts a comment.
+```
+sym 1                                   version
+cell NAME kind K style S drive D
+sites N                                 width in 0.46 um sites
+grid cols C rows R                      nodes c = 1..C-1, r = 0..R-1 (x = 0.23 c, y = 0.17 + 0.34 r)
+pin NAME input|output
+function Y = !A
+device NAME nfet|pfet DRAIN GATE SOURCE W NF HALF ROLE
+row bot|top n|p w W contacts N1,N2,.. gates G1,.. fingers F1,.. links L1,.. islands I1,..
+                                        contact slot k sits on column 2(k+1), gate slot j on 2j+3;
+                                        '-' is empty, 'none' an empty list; links: diffusion runs
+                                        across the gate slot; islands: diffusion island of a contact
+path NET li1:c,r met1:c,r ...           a routed path; neighbours or a via (same c, r)
+block li1|met1 c r                      a hand-made obstruction (test cases)
+label NET li1 c r                       the pin's label node
+end
+```
+
+## Tests
+`make test` runs `tests/unit` (topology, the router on hand-made grids in `tests/cases/router`
+including a blocked only track and a case that needs rip-up, and all 24 cells: every net
+connected, no spacing violation between nets, `.sym` round trip, CDL against the topology and
+the terminals on the output of the paper's Table II) and `tests/cli_test.sh` (bad input, atomic
+writes, the blocked-output case `tests/cases/sym/blocked_output.sym`, `route --trace`).

@@ -1,0 +1,84 @@
+# flow/: cell checks
+
+None of Magic, KLayout or netgen reports failure through its exit status. Every script here
+reads the tool's printed output or report, and a missing report counts as a failure.
+Each script runs on its own, prints a `PASS`/`FAIL` line, and exits non-zero on failure.
+All outputs go under the directory the caller gives (by default `build/check/<cell>/`).
+
+```
+M="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+CELL=x CELLDIR=build/cells OUT=build/check/x $M flow/magic/gds.tcl      # -> OUT/x.gds
+python3 flow/klayout/arrays.py x build/check/x/x.gds build/check/x       # -> x_tap.gds x_arr.gds
+  # or: klayout -b -r flow/klayout/arrays.py -rd cell=x -rd gds=... -rd out=...
+flow/check_drc_magic.sh   build/check/x/x_arr.gds x_arr                  # uses magic/drc.tcl
+flow/check_drc_klayout.sh build/check/x/x_arr.gds x_arr build/check/x    # uses klayout/rdbcount.py
+flow/check_lvs.sh x build/cells build/check/x    # magic/extract.tcl + netgen; also writes x_rc.spice
+flow/check_cell.sh x build/cells build/check/x   # runs all of the above
+make -j$(nproc) check CELLDIR=build/cells        # needs `include flow/checks.mk`; writes build/check/<cell>.{log,stamp}
+```
+
+A self-test cell lives in `tests/cases/flow/`: run `make_inv2h.sh DIR [NW]`, then `flow/check_cell.sh inv2h DIR OUT`.
+
+## What is checked
+- **GDS.** Magic writes it from the `.mag`. The check fails if the `.mag` is missing, has a `GDS_FILE` property
+  (Magic would then copy that file instead of the drawn layout), or has no `FIXED_BBOX`.
+- **Arrays.** These are merged in KLayout from the cell's own GDS plus the kit tap, which is read from `$PDK_ROOT`
+  at run time. This is how a def2stream block merge works; we do not go through a Magic parent cell, because Magic
+  fills implant and LVTN gaps in a parent.
+  - `X_tap`: tap column | X | tap column.
+  - `X_arr`: 2x2 cells (column 2 MY, row 2 MX, sharing VGND at y=5.44) with tap columns at both ends.
+  - A tap column is the tap R0 at y=0 plus the tap MX at y=5.44.
+  - arrays.py checks that prBoundary (235/4) is (0,0) with height 5.44 and a width that is a multiple of 0.46.
+- **DRC.** Both decks run on `X_tap` and `X_arr`, not on the lone cell. Without taps the lone cell always gets
+  nwell.4/LU.2/LU.3 errors.
+  - Magic: `gds read`, `drc(full)`, euclidean. The check fails on any non-zero `drc list count total`.
+  - KLayout: `sky130A_mr.drc` with feol, beol and offgrid on. The check fails on any `<item>`.
+- **LVS.** Magic `ext2spice lvs` is compared by netgen with `sky130A_setup.tcl` against `X.cdl`. A pass needs all of:
+  - the report exists,
+  - it contains `^Final result: Circuits match uniquely.`,
+  - it does not contain `Property errors were found`.
+
+## Observed behaviour (Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321)
+- **Run times** (8-core machine): gds 0.5 s, arrays 0.4 s (python3) or 2.7 s (`klayout -b`), Magic DRC 1.0–1.2 s
+  per layout, KLayout DRC 2.6–4 s per layout, extract+LVS 0.35 s. One cell takes 9–12 s. `make -j8` ran 10 cells in 19 s.
+- **Exit status.** Magic's Tcl `exit 1` does give exit status 1; the scripts use it for early failures. A `quit -noprompt` before it would give 0.
+- **Report path.** KLayout resolves a relative `-rd report=` against the *input file's* directory. It then failed to write
+  the report and still exited 0. The wrapper now passes absolute paths.
+- **Wrong top cell.** A wrong `TOP` in the Magic DRC gives no count line, and that is treated as a FAIL.
+- **CDL first line.** netgen reads a `.cdl` with its CDL reader only if the first line is a comment. Otherwise it writes
+  no report, so check_lvs.sh checks the first line first.
+- **Fault tests** (results of the damaged self-test cell):
+
+  | damage | Magic | KLayout | LVS |
+  |---|---|---|---|
+  | li pad 0.065 from Y | li.3 | li.3 | pass |
+  | drain contact removed | li.6 | li.6 | Netlists do not match |
+  | poly end 0.03 from the shared VGND edge | poly.2 in `_arr` only | poly.2 in `_arr` only | pass |
+  | no MASKHINTS | clean | nsdm.1/psdm.1 (tap), + lvtn.2 (arr) | pass |
+  | no MASKHINTS_LVTN | clean | lvtn.2 in `_arr` only | pass |
+  | nfetlvt W=0.36 | diff/tap.2 | clean | pass |
+
+  CDL faults: a cut gate and short model names each gave "failed pin matching"; W 0.70 instead of 0.84 gave "Property errors".
+- **Magic DRC on GDS input** still applies the nfetlvt W >= 0.42 rule (diff/tap.2).
+- **Unconnected rails are invisible to LVS.** The two VGND rails, and the two VNB pwell labels, are not connected inside
+  the cell. ext2spice merges them by name. extraction reports "2 warnings" and extresist reports "Missing terminal/substrate
+  connection", but LVS cannot see a missing connection at this level.
+- **Property values in a drawing script.** When the test cell was drawn with Tcl (`box values ...um`, `property ...`),
+  Magic saved the properties with doubled values (FIXED_BBOX 552 2176). make_inv2h.sh rewrites the block.
+  A generator that writes the `.mag` text directly is not affected. Write property values in file units (0.005 um).
+- **Stale stamps.** A stamp is rebuilt only when its `.mag`/`.cdl` or a flow script changes. After a tool or PDK change,
+  run `make check-clean`.
+
+## Geometry that passed both decks (tap and 2x2 arrays)
+- **MASKHINTS.** The values below are in .mag units of 0.005 um, full cell width, and are needed for the merged arrays:
+  - `MASKHINTS_NSDM 0 -38 W 203 0 885 W 1126`, i.e. NSDM -0.19..1.015 and 4.425..5.63.
+  - `MASKHINTS_PSDM 0 271 W 817`, i.e. PSDM 1.355..4.085.
+  - `MASKHINTS_LVTN`: run it from the cell edge (y=0 and y=5.44) to the gate's LVTN, x = gate ± 0.18.
+    For the test cell that was `87 0 189 210 87 878 189 1088`.
+- **Contacts** (with nfetlvt/scpfet):
+  - licon to gate 0.1 (the Magic minimum is 0.055 for nfetlvt/pfet).
+  - Diffusion enclosure of licon 0.085.
+  - Poly contact pc 0.17x0.17 with the poly pad 0.08 around it.
+  - li over the poly contact and the diffusion contacts extends 0.08 on two opposite sides (li.5).
+  - Poly licon is 0.19 from ndiff and 0.125 from PSDM.
+  - li spacing 0.17, li area >= 0.0561.
