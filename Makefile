@@ -6,7 +6,7 @@ NPROC  ?= $(shell nproc)
 BIN    := build/mazebufgen
 CELLDIR ?= build/cells
 
-.PHONY: all bin cells test clean
+.PHONY: all bin cells test check clean
 all: cells
 
 build/Makefile: CMakeLists.txt
@@ -30,4 +30,6 @@ test: bin
 clean:
 	rm -rf build
 
-include flow/checks.mk
+# DRC (Magic full, KLayout sky130A_mr) on each cell between taps and in a 2x2 array, and LVS
+check: cells
+	$(MAKE) --no-print-directory -f flow/checks.mk check CELLDIR=$(CELLDIR)

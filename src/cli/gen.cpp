@@ -10,7 +10,9 @@
 #include "topology/topology.h"
 #include "util/error.h"
 #include "util/text.h"
+#include "check/selfcheck.h"
 #include "write/netlist.h"
+#include "write/physical.h"
 
 namespace mbg {
 
@@ -89,6 +91,18 @@ int cmd_gen(const Args& a) {
         files.push_back({base + ".sym", write_sym(b.sym, b.grid)});
         files.push_back({base + ".cdl", write_cdl(nl, tech, t->path.substr(t->path.rfind('/') + 1))});
         files.push_back({base + ".v", write_verilog(nl)});
+        Layout full = full_layout(b, tech);
+        auto bad = self_check(full, tech);
+        if (!bad.empty()) {
+            std::string msg = nl.cell + ": self-check failed, " + std::to_string(bad.size()) + " violation(s); first: " + bad[0].text();
+            if (verbose) {  // the routed grid helps to see where the violation is
+                std::cerr << trace_sym(b.sym, b.fixed, b.grid);
+                for (auto& v : bad) std::cerr << "  " << nl.cell << ": " << v.text() << "\n";
+            }
+            throw Error(msg);
+        }
+        files.push_back({base + ".mag", write_mag(full, nl, tech)});
+        files.push_back({base + ".lef", write_lef(full, nl, tech)});
         std::cerr << "gen " << nl.cell << ": " << b.sym.pl.sites << " sites, " << b.sym.routes.nets.size()
                   << " nets routed, " << b.sym.routes.ripups << " rip-ups\n";
     }

@@ -115,10 +115,15 @@ Layout fixed_layout(const Netlist& nl, const Placement& pl, const Tech& tech) {
             int nlic = (w - 2 * dif_enc_y - lic) / licon_pitch + 1;
             int span = lic + (nlic - 1) * licon_pitch;
             int ly0 = d0 + (w - span) / 2;
+            // Contacts joined by diffusion with no gate between them (a stretch) are one
+            // conductor; contacts of one island separated by a gate are not.
+            std::vector<int> node(row.contact.size());
+            for (size_t k = 0; k < row.contact.size(); ++k)
+                node[k] = (k > 0 && row.link[k - 1] && row.gate[k - 1].empty()) ? node[k - 1] : (int)k;
             for (size_t k = 0; k < row.contact.size(); ++k) {
                 if (row.contact[k].empty()) continue;
                 int net = L.net_id(row.contact[k]);
-                int g = group + row.island[k] + 1;
+                int g = group + node[k] + 1;
                 int x = (int)(2 * (k + 1)) * px;
                 for (int i = 0; i < nlic; ++i) {
                     int y = ly0 + i * licon_pitch;
