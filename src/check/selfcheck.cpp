@@ -86,6 +86,51 @@ struct Checker {
             add(rule + " (notch)", closed - one);
         }
     }
+    // necks: two reflex corners of one polygon closer than w with the polygon on both sides of
+    // the segment between them (two wide shapes meeting along a short edge)
+    void necks(const std::string& rule, const PSet& s, int w) {
+        std::vector<Poly> ps;
+        s.get(ps);
+        long long lim = 4LL * w * w;
+        auto inside = [&](long long x, long long y) {
+            PSet pt;
+            pt.insert(BRect((int)x - 1, (int)y - 1, (int)x + 1, (int)y + 1));
+            PSet out = pt - s;
+            return out.empty();
+        };
+        for (auto& p : ps) {
+            std::vector<std::vector<bp::point_data<int>>> rings;
+            rings.emplace_back(p.begin(), p.end());
+            for (auto h = p.begin_holes(); h != p.end_holes(); ++h) rings.emplace_back(h->begin(), h->end());
+            std::vector<bp::point_data<int>> reflex;
+            for (auto& ring : rings) {
+                size_t n = ring.size();
+                for (size_t i = 0; i < n; ++i) {
+                    auto &a = ring[(i + n - 1) % n], &b = ring[i], &c = ring[(i + 1) % n];
+                    // a corner is reflex when the polygon covers three of the four quadrants around it
+                    int cover = 0;
+                    for (int dx : {-1, 1})
+                        for (int dy : {-1, 1}) cover += inside(b.x() + dx, b.y() + dy);
+                    (void)a, (void)c;
+                    if (cover == 3) reflex.push_back(b);
+                }
+            }
+            for (size_t i = 0; i < reflex.size(); ++i)
+                for (size_t j = i + 1; j < reflex.size(); ++j) {
+                    long long dx = reflex[i].x() - reflex[j].x(), dy = reflex[i].y() - reflex[j].y();
+                    if (dx * dx + dy * dy >= lim || (dx != 0 && dy != 0)) continue;  // necks are axis-aligned
+                    long long mx = (reflex[i].x() + (long long)reflex[j].x()) / 2, my = (reflex[i].y() + (long long)reflex[j].y()) / 2;
+                    // both sides of the segment inside: step across it perpendicular to its direction
+                    auto sgn = [](long long v) { return (long long)((v > 0) - (v < 0)); };
+                    long long px = -2 * sgn(dy), py = 2 * sgn(dx);  // perpendicular to the segment
+                    if (inside(mx + px, my + py) && inside(mx - px, my - py))
+                        out.push_back({rule + " (neck)", {(int)std::min(reflex[i].x(), reflex[j].x()) / 2,
+                                                           (int)std::min(reflex[i].y(), reflex[j].y()) / 2,
+                                                           (int)std::max(reflex[i].x(), reflex[j].x()) / 2,
+                                                           (int)std::max(reflex[i].y(), reflex[j].y()) / 2}});
+                }
+        }
+    }
     void area(const std::string& rule, const PSet& s, double min_um2) {
         std::vector<Poly> ps;
         s.get(ps);
@@ -130,9 +175,11 @@ std::vector<Violation> self_check(const Layout& L, const Tech& tech) {
     diffs.insert(diffs.end(), by[Lyr::pdiff].begin(), by[Lyr::pdiff].end());
     PSet diff = set2(diffs), poly = set2(by[Lyr::poly]);
     c.width("li.1", li, d("li.1"));
+    c.necks("li.1", li, d("li.1"));
     c.spacing("li.3", li, d("li.3"));
     c.area("li.6", li, R.get("li.6"));
     c.width("met1.1", m1, d("met1.1"));
+    c.necks("met1.1", m1, d("met1.1"));
     c.spacing("met1.2", m1, d("met1.2"));
     c.area("met1.6", m1, R.get("met1.6"));
     c.width("poly.1a", poly, d("poly.1a"));

@@ -2,6 +2,7 @@
 #include <sys/stat.h>
 
 #include <chrono>
+#include <future>
 #include <iostream>
 #include <set>
 
@@ -85,27 +86,53 @@ int cmd_gen(const Args& a) {
     make_dir(out);
     std::vector<std::pair<const Topology*, Netlist>> cells;
     for (auto& [t, d] : jobs) cells.push_back({t, t->expand(d)});  // refuses drives not offered
+    // cells are independent: build them on all cores, then report and write in list order
+    std::vector<std::future<std::vector<std::pair<std::string, std::string>>>> work;
     for (auto& [t, nl] : cells) {
-        BuiltCell b = build_cell(nl, tech, verbose);
-        std::string base = out + "/" + nl.cell;
-        files.push_back({base + ".sym", write_sym(b.sym, b.grid)});
-        files.push_back({base + ".cdl", write_cdl(nl, tech, t->path.substr(t->path.rfind('/') + 1))});
-        files.push_back({base + ".v", write_verilog(nl)});
-        Layout full = full_layout(b, tech);
-        auto bad = self_check(full, tech);
-        if (!bad.empty()) {
-            std::string msg = nl.cell + ": self-check failed, " + std::to_string(bad.size()) + " violation(s); first: " + bad[0].text();
-            if (verbose) {  // the routed grid helps to see where the violation is
-                std::cerr << trace_sym(b.sym, b.fixed, b.grid);
-                for (auto& v : bad) std::cerr << "  " << nl.cell << ": " << v.text() << "\n";
+        const Topology* tp = t;
+        const Netlist* np = &nl;
+        work.push_back(std::async(std::launch::async, [&, tp, np] {
+            const Netlist& nl = *np;
+            BuiltCell b = build_cell(nl, tech, verbose);
+            std::string base = out + "/" + nl.cell;
+            Layout full = full_layout(b, tech);
+            auto bad = self_check(full, tech);
+            if (!bad.empty()) {
+                std::string msg = nl.cell + ": self-check failed, " + std::to_string(bad.size()) +
+                                  " violation(s); first: " + bad[0].text();
+                if (verbose) {  // the routed grid helps to see where the violation is
+                    std::string t = trace_sym(b.sym, b.fixed, b.grid);
+                    for (auto& v : bad) t += "  " + nl.cell + ": " + v.text() + "\n";
+                    std::cerr << t;
+                }
+                throw Error(msg);
             }
-            throw Error(msg);
-        }
-        files.push_back({base + ".mag", write_mag(full, nl, tech)});
-        files.push_back({base + ".lef", write_lef(full, nl, tech)});
-        std::cerr << "gen " << nl.cell << ": " << b.sym.pl.sites << " sites, " << b.sym.routes.nets.size()
-                  << " nets routed, " << b.sym.routes.ripups << " rip-ups\n";
+            std::vector<std::pair<std::string, std::string>> f = {
+                {base + ".sym", write_sym(b.sym, b.grid)},
+                {base + ".cdl", write_cdl(nl, tech, tp->path.substr(tp->path.rfind('/') + 1))},
+                {base + ".v", write_verilog(nl)},
+                {base + ".mag", write_mag(full, nl, tech)},
+                {base + ".lef", write_lef(full, nl, tech)},
+                {"", "gen " + nl.cell + ": " + std::to_string(b.sym.pl.sites) + " sites, " +
+                         std::to_string(b.sym.routes.nets.size()) + " nets routed, " +
+                         std::to_string(b.sym.routes.ripups) + " rip-ups"}};
+            return f;
+        }));
     }
+    std::exception_ptr first_error;
+    for (auto& w : work) {
+        try {
+            for (auto& f : w.get()) {
+                if (f.first.empty())
+                    std::cerr << f.second << "\n";
+                else
+                    files.push_back(f);
+            }
+        } catch (const Error&) {  // keep the first failure in list order (RouteFailure stays one)
+            if (!first_error) first_error = std::current_exception();
+        }
+    }
+    if (first_error) std::rethrow_exception(first_error);
     write_files_atomically(files);
     double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     std::cerr << "gen: " << jobs.size() << " cells written to " << out << " in " << s << " s\n";

@@ -79,6 +79,10 @@ Layout fixed_layout(const Netlist& nl, const Placement& pl, const Tech& tech) {
     L.shapes.push_back(
         {Lyr::li, {-to_dbu(T.get("site_w")), H - lih, W + to_dbu(T.get("site_w")), H + lih}, vgnd, -1, true});
 
+    // Kit cells beside ours carry an li1 VPWR strip on y = 2.72 up to their edge.
+    for (int x0 : {-to_dbu(T.get("site_w")), W})
+        L.shapes.push_back({Lyr::li, {x0, mid - lih, x0 + to_dbu(T.get("site_w")), mid + lih}, vpwr, -1, true});
+
     const int ext = to_dbu(T.get("nwell_ext"));
     L.shapes.push_back({Lyr::nwell, {-ext, to_dbu(T.get("nwell_bot")), W + ext, H - to_dbu(T.get("nwell_bot"))}});
 

@@ -16,6 +16,7 @@ namespace mbg {
 namespace {
 
 constexpr int kAny = -2;  // a conflict that blocks every net (mcon spacing holds for one net too)
+constexpr int kMconOf = -100000;  // kMconOf - n: a routed mcon of net n is too close (any net)
 
 struct Dims {
     int li_half, m1_half, mcon_half, pad_x, pad_y;
@@ -39,8 +40,22 @@ struct Dims {
 // Elements whose use can conflict with shapes: node wires, edges to the right and up, vias.
 enum Elem { kNode = 0, kRight = 1, kUp = 2, kVia = 3 };
 
+// net -> count, as a small flat list (most elements see zero to three nets)
+struct CountList {
+    std::vector<std::pair<int, int>> v;
+    void add(int net, int d) {
+        for (size_t i = 0; i < v.size(); ++i)
+            if (v[i].first == net) {
+                if ((v[i].second += d) == 0) v.erase(v.begin() + i);
+                return;
+            }
+        v.push_back({net, d});
+    }
+    auto begin() const { return v.begin(); }
+    auto end() const { return v.end(); }
+};
 struct Conflicts {
-    std::map<int, int> fixed, routed;  // net -> count
+    CountList fixed, routed;
 };
 
 class Router {
@@ -48,6 +63,8 @@ public:
     Router(const Layout& f, const Grid& g, const Tech& t, const RouteOptions& o)
         : L(f), G(g), D(Dims::make(t)), opt(o) {
         conf.resize(2 * 4 * G.cols * G.rows);
+        hist.assign(2 * G.cols * G.rows, 0);
+        avoid.assign(2 * G.cols * G.rows, 0);
         for (auto& s : L.shapes) add_shape(s, +1, true);
         owned.resize(L.nets.size());
     }
@@ -60,6 +77,7 @@ private:
     Dims D;
     RouteOptions opt;
     std::vector<Conflicts> conf;
+    std::vector<int> hist;  // per node: how often it was fought over (rip-ups), raises its cost
     std::vector<std::vector<std::vector<Node>>> owned;  // committed paths per net
     std::vector<std::vector<Shape>> net_shapes;
 
@@ -80,10 +98,7 @@ private:
     }
     Rect pad_rect(int c, int r) const { return {G.x(c) - D.pad_x, G.y(r) - D.pad_y, G.x(c) + D.pad_x, G.y(r) + D.pad_y}; }
 
-    void bump(int i, int net, int d, bool fixed) {
-        auto& m = fixed ? conf[i].fixed : conf[i].routed;
-        if ((m[net] += d) == 0) m.erase(net);
-    }
+    void bump(int i, int net, int d, bool fixed) { (fixed ? conf[i].fixed : conf[i].routed).add(net, d); }
 
     // Records, for every element near shape s, whether using it would break a spacing rule.
     void add_shape(const Shape& s, int d, bool fixed) {
@@ -96,17 +111,18 @@ private:
                 if (s.layer == Lyr::li || s.layer == Lyr::met1) {
                     int l = s.layer == Lyr::li ? kLi : kM1;
                     long long sp2 = l == kLi ? D.li_sp2 : D.m1_sp2;
-                    {
-                        if (dist2(node_rect(l, c, r), s.r) < sp2) bump(idx(l, c, r, kNode), net, d, fixed);
-                        if (c + 1 < G.cols && dist2(edge_rect(l, c, r, kRight), s.r) < sp2)
-                            bump(idx(l, c, r, kRight), net, d, fixed);
-                        if (r + 1 < G.rows && dist2(edge_rect(l, c, r, kUp), s.r) < sp2)
-                            bump(idx(l, c, r, kUp), net, d, fixed);
-                    }
+                    // another net may not come closer than the spacing rule
+                    auto mark = [&](const Rect& e, int i) {
+                        if (dist2(e, s.r) < sp2) bump(i, net, d, fixed);
+                    };
+                    mark(node_rect(l, c, r), idx(l, c, r, kNode));
+                    if (c + 1 < G.cols) mark(edge_rect(l, c, r, kRight), idx(l, c, r, kRight));
+                    if (r + 1 < G.rows) mark(edge_rect(l, c, r, kUp), idx(l, c, r, kUp));
                     Rect vr = l == kLi ? node_rect(kLi, c, r) : pad_rect(c, r);
                     if (dist2(vr, s.r) < sp2) bump(idx(0, c, r, kVia), net, d, fixed);
                 } else if (s.layer == Lyr::mcon) {
-                    if (dist2(mcon_rect(c, r), s.r) < D.ct_sp2) bump(idx(0, c, r, kVia), kAny, d, fixed);
+                    if (dist2(mcon_rect(c, r), s.r) < D.ct_sp2)
+                        bump(idx(0, c, r, kVia), fixed || net < 0 ? kAny : kMconOf - net, d, fixed);
                 }
             }
     }
@@ -117,17 +133,22 @@ private:
         for (auto& [net, cnt] : cf.fixed)
             if (net != n) return -1;
         int pen = 0;
-        for (auto& [net, cnt] : cf.routed)
-            if (net != n) {
-                if (net == kAny) return -1;
-                pen = 1;
-                if (victims) victims->insert(net);
-            }
+        for (auto& [net, cnt] : cf.routed) {
+            int owner = net <= kMconOf ? kMconOf - net : net;  // a routed mcon blocks its own net too
+            if (net == kAny || (net <= kMconOf && owner == n)) return -1;
+            if (owner == n) continue;
+            pen = 1;
+            if (victims) victims->insert(owner);
+        }
         return pen;
     }
 
     bool search(int net, std::vector<char>& tree, const std::vector<int>& target, bool allow_rip,
                 std::vector<Node>& path);
+    bool route_path(int net, std::vector<char>& tree, const std::vector<int>& target, bool allow_rip,
+                    std::vector<Node>& path);
+    int notch_at(int net, const std::vector<Node>& path) const;
+    std::vector<char> avoid;  // nodes the current net must not use (they would leave a notch)
     void commit(int net, const std::vector<Node>& path, int d);
 public:
     std::vector<Shape> path_shapes(int net, const std::vector<Node>& p) const;
@@ -185,75 +206,128 @@ std::vector<std::vector<int>> Router::groups_of(int net) const {
 
 bool Router::search(int net, std::vector<char>& tree, const std::vector<int>& target, bool allow_rip,
                     std::vector<Node>& path) {
-    const int N = 2 * G.cols * G.rows;
+    // Plain Lee wave (breadth-first) until nets have fought over nodes; then the wave is
+    // weighted by that history (a priority queue), so ripped nets look for other tracks.
+    // A search state is a node plus where this path's last via lies if it is one of the 3 x 3
+    // neighbours (9 offsets, or 9 = none): a path never places two mcons closer than ct.2.
+    // The weighted wave is steered by an A* bound: the grid distance to the targets' box.
+    const bool weighted = allow_rip || std::any_of(hist.begin(), hist.end(), [](int h) { return h > 0; });
+    const int N = 2 * G.cols * G.rows, S = 10 * N, kNone = 9;
+    int tc0 = G.cols, tc1 = 0, tr0 = G.rows, tr1 = 0;
+    for (int i = 0; i < N; ++i)
+        if (target[i]) {
+            Node t = node_of(i);
+            tc0 = std::min(tc0, t.c), tc1 = std::max(tc1, t.c), tr0 = std::min(tr0, t.r), tr1 = std::max(tr1, t.r);
+        }
+    auto bound = [&](int c, int r) {
+        return std::max(0, std::max(tc0 - c, c - tc1)) + std::max(0, std::max(tr0 - r, r - tr1));
+    };
     const int INF = 1 << 29;
-    std::vector<int> dist(N, INF), prev(N, -1);
-    // 0-1 style: a free step costs 1, a step through a routed wire of another net costs 1+50
+    std::vector<int> dist(S, INF), prev(S, -1);
     std::priority_queue<std::pair<int, int>, std::vector<std::pair<int, int>>, std::greater<>> pq;
     std::deque<int> q;
+    auto push = [&](int st, int d) {
+        Node x = node_of(st / 10);
+        if (weighted)
+            pq.push({d + bound(x.c, x.r), st});
+        else
+            q.push_back(st);
+    };
     for (int i = 0; i < N; ++i) {
         if (!tree[i]) continue;
         Node t = node_of(i);
         int ct = cost(idx(t.l, t.c, t.r, kNode), net, nullptr);
         if (ct < 0 || (ct > 0 && !allow_rip)) continue;
-        dist[i] = 0;
-        if (allow_rip)
-            pq.push({0, i});
-        else
-            q.push_back(i);
+        dist[i * 10 + kNone] = 0;
+        push(i * 10 + kNone, 0);
     }
     int hit = -1;
-    auto relax = [&](int from, int to, int elem_cost) {
-        if (elem_cost < 0) return;
-        int nd = dist[from] + 1 + elem_cost * 50;
-        if (nd < dist[to]) {
-            dist[to] = nd;
-            prev[to] = from;
-            if (allow_rip)
-                pq.push({nd, to});
-            else
-                q.push_back(to);
-        }
-    };
     while (true) {
         int u;
-        if (allow_rip) {
+        if (weighted) {
             if (pq.empty()) break;
             auto [d, x] = pq.top();
             pq.pop();
-            if (d != dist[x]) continue;
+            Node xn = node_of(x / 10);
+            if (d != dist[x] + bound(xn.c, xn.r)) continue;
             u = x;
         } else {
             if (q.empty()) break;
             u = q.front();
             q.pop_front();
         }
-        if (target[u]) {
+        const int un = u / 10, uo = u % 10;
+        if (target[un]) {
             hit = u;
             break;
         }
-        Node a = node_of(u);
-        auto step = [&](int l, int c, int r, int edge_elem) {
-            if (!in(c, r)) return;
-            int to = nid(l, c, r);
+        Node a = node_of(un);
+        auto step = [&](int l, int c, int r, int edge_elem, int o) {
+            if (!in(c, r) || avoid[nid(l, c, r)]) return;
             int cn = cost(idx(l, c, r, kNode), net, nullptr);
             int ce = cost(edge_elem, net, nullptr);
             if (cn < 0 || ce < 0) return;
             if (!allow_rip && (cn > 0 || ce > 0)) return;
-            relax(u, to, std::max(cn, ce));
+            int to = nid(l, c, r) * 10 + o;
+            int nd = dist[u] + 1 + std::max(cn, ce) * 50 + 30 * hist[nid(l, c, r)];
+            if (nd < dist[to]) {
+                dist[to] = nd;
+                prev[to] = u;
+                push(to, nd);
+            }
         };
-        if (a.c + 1 < G.cols) step(a.l, a.c + 1, a.r, idx(a.l, a.c, a.r, kRight));
-        if (a.c - 1 >= 1) step(a.l, a.c - 1, a.r, idx(a.l, a.c - 1, a.r, kRight));
-        if (a.r + 1 < G.rows) step(a.l, a.c, a.r + 1, idx(a.l, a.c, a.r, kUp));
-        if (a.r - 1 >= 0) step(a.l, a.c, a.r - 1, idx(a.l, a.c, a.r - 1, kUp));
-        // via: both nodes must be usable and the mcon clear of every other mcon
-        step(1 - a.l, a.c, a.r, idx(0, a.c, a.r, kVia));
+        // offset of the last via seen from the node reached by a move (dc, dr)
+        auto moved = [&](int dc, int dr) {
+            if (uo == kNone) return kNone;
+            int oc = uo / 3 - 1 - dc, orr = uo % 3 - 1 - dr;
+            return (oc < -1 || oc > 1 || orr < -1 || orr > 1) ? kNone : (oc + 1) * 3 + (orr + 1);
+        };
+        if (a.c + 1 < G.cols) step(a.l, a.c + 1, a.r, idx(a.l, a.c, a.r, kRight), moved(1, 0));
+        if (a.c - 1 >= 1) step(a.l, a.c - 1, a.r, idx(a.l, a.c - 1, a.r, kRight), moved(-1, 0));
+        if (a.r + 1 < G.rows) step(a.l, a.c, a.r + 1, idx(a.l, a.c, a.r, kUp), moved(0, 1));
+        if (a.r - 1 >= 0) step(a.l, a.c, a.r - 1, idx(a.l, a.c, a.r - 1, kUp), moved(0, -1));
+        if (uo == kNone) step(1 - a.l, a.c, a.r, idx(0, a.c, a.r, kVia), 4);  // 4: the via is here
     }
     if (hit < 0) return false;
     path.clear();
-    for (int v = hit; v >= 0; v = prev[v]) path.push_back(node_of(v));
+    for (int v = hit; v >= 0; v = prev[v]) path.push_back(node_of(v / 10));
     std::reverse(path.begin(), path.end());
     return true;
+}
+
+// A path node that runs beside a fixed shape of its own net, closer than the spacing rule, must
+// touch it or have a path neighbour that touches it; otherwise the gap is a notch for DRC.
+// Returns the index in the path of the first such node, or -1.
+int Router::notch_at(int net, const std::vector<Node>& p) const {
+    for (size_t i = 0; i < p.size(); ++i) {
+        const Node& a = p[i];
+        Rect ar = node_rect(a.l, a.c, a.r);
+        Lyr ly = a.l == kLi ? Lyr::li : Lyr::met1;
+        long long sp2 = a.l == kLi ? D.li_sp2 : D.m1_sp2;
+        for (auto& s : L.shapes) {
+            if (s.net != net || s.layer != ly || s.keepout || ar.touches(s.r) || dist2(ar, s.r) >= sp2) continue;
+            bool joined = false;
+            for (int k : {(int)i - 1, (int)i + 1})
+                if (k >= 0 && k < (int)p.size() && p[k].l == a.l && node_rect(p[k].l, p[k].c, p[k].r).touches(s.r))
+                    joined = true;
+            if (!joined) return (int)i;
+        }
+    }
+    return -1;
+}
+
+// search(), then reject paths that would leave a notch against the net's own shapes: the
+// offending node is avoided and the search repeated.
+bool Router::route_path(int net, std::vector<char>& tree, const std::vector<int>& target, bool allow_rip,
+                        std::vector<Node>& path) {
+    std::fill(avoid.begin(), avoid.end(), 0);
+    for (int tries = 0; tries < 64; ++tries) {
+        if (!search(net, tree, target, allow_rip, path)) return false;
+        int bad = notch_at(net, path);
+        if (bad < 0) return true;
+        avoid[nid(path[bad].l, path[bad].c, path[bad].r)] = 1;
+    }
+    return false;
 }
 
 std::vector<Shape> Router::path_shapes(int net, const std::vector<Node>& p) const {
@@ -315,8 +389,8 @@ RouteResult Router::run() {
         size_t left = gs.size() - 1;
         while (left) {
             std::vector<Node> path;
-            if (!search(net, tree, std::vector<int>(target.begin(), target.end()), false, path)) {
-                if (!search(net, tree, std::vector<int>(target.begin(), target.end()), true, path))
+            if (!route_path(net, tree, std::vector<int>(target.begin(), target.end()), false, path)) {
+                if (!route_path(net, tree, std::vector<int>(target.begin(), target.end()), true, path))
                     throw RouteFailure(L.cell + ": net " + L.nets[net] +
                                 " cannot be routed: every path to its unconnected terminals is blocked by fixed shapes");
                 std::set<int> victims;
@@ -331,6 +405,7 @@ RouteResult Router::run() {
                         cost(e, net, &victims);
                     }
                 }
+                for (auto& n : path) ++hist[nid(n.l, n.c, n.r)];
                 for (int v : victims) {
                     if (++rr.ripups > opt.max_ripups)
                         throw RouteFailure(L.cell + ": net " + L.nets[net] + " cannot be routed: rip-up limit of " +

@@ -29,7 +29,7 @@ struct RouteResult {
 };
 
 struct RouteOptions {
-    int max_ripups = 200;
+    int max_ripups = 600;
     bool trace = false;  // progress of each net on stderr
 };
 

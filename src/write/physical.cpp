@@ -85,6 +85,11 @@ void fill_gaps(Layout& L, Lyr layer, int sp, int w) {
             }
             cand.push_back(r);
             for (auto& c : cand) {
+                // the bridge must meet each shape along at least the minimum width (no neck)
+                auto meet = [&](const Rect& o) {
+                    return side ? std::min(c.y1, o.y1) - std::max(c.y0, o.y0) : std::min(c.x1, o.x1) - std::max(c.x0, o.x0);
+                };
+                if (meet(a.r) < w || meet(b.r) < w) continue;
                 bool clear = true;
                 for (auto& o : L.shapes)
                     if (o.layer == layer && o.net != a.net && dist2(o.r, c) < (long long)sp * sp) clear = false;

@@ -12,6 +12,8 @@
 #include <sstream>
 
 #include "cell/build.h"
+#include "check/selfcheck.h"
+#include "write/physical.h"
 #include "topology/topology.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -199,6 +201,9 @@ static void cell_tests(const Tech& tech) {
                 CHECK(components(b.fixed, routed, (int)n) == 1, nl.cell + ": net " + b.fixed.nets[n] + " is not fully routed");
             std::string first;
             CHECK(spacing_violations(b.fixed, routed, tech, &first) == 0, nl.cell + ": routed spacing violation " + first);
+            // the drawn cell passes the geometric self-check against the rule table
+            auto bad = self_check(full_layout(b, tech), tech);
+            CHECK(bad.empty(), nl.cell + ": self-check " + (bad.empty() ? std::string() : bad[0].text()));
             // every path stays on the grid and on li1/met1 tracks
             bool on_grid = true;
             for (auto& nr : b.sym.routes.nets)
