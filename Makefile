@@ -6,7 +6,7 @@ NPROC  ?= $(shell nproc)
 BIN    := build/mazebufgen
 CELLDIR ?= build/cells
 
-.PHONY: all bin cells test check clean
+.PHONY: all bin cells test check extract clean
 all: cells
 
 build/Makefile: CMakeLists.txt
@@ -33,3 +33,7 @@ clean:
 # DRC (Magic full, KLayout sky130A_mr) on each cell between taps and in a 2x2 array, and LVS
 check: cells
 	$(MAKE) --no-print-directory -f flow/checks.mk check CELLDIR=$(CELLDIR)
+
+# parasitic extraction of every cell and of the kit's reference cells (flow/extract.mk)
+extract: cells
+	$(MAKE) --no-print-directory -f flow/extract.mk extract CELLDIR=$(CELLDIR)

@@ -1,0 +1,30 @@
+# Extraction with parasitics (Magic extresist + C) of every generated cell and of the kit's
+# reference cells (same Magic commands), for simulation and characterisation.
+#   make -f flow/extract.mk extract CELLDIR=build/cells
+#   build/extract/NAME/NAME_rc.spice           our cells
+#   build/extract/kit/NAME/NAME_rc.spice       sky130_fd_sc_hd reference cells (read from $PDK_ROOT)
+CELLDIR ?= build/cells
+EXTDIR  ?= build/extract
+KITMAG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+KITREF  := $(shell grep -v '^\#' flow/kit_reference.list)
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+EXT_CELLS := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.mag))))
+
+.PHONY: extract
+extract: $(foreach c,$(EXT_CELLS),$(EXTDIR)/$(c)/$(c)_rc.spice) $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
+
+define KIT_RULE
+$(EXTDIR)/kit/$(1)/$(1)_rc.spice: flow/magic/extract.tcl
+	@mkdir -p $(EXTDIR)/kit/$(1)
+	@CELL=$(1) CELLDIR=$(KITMAG) OUT=$(EXTDIR)/kit/$(1) $(MAGIC) flow/magic/extract.tcl >$(EXTDIR)/kit/$(1)/extract.log 2>&1; \
+	 grep -q '^EXTRACT: PASS' $(EXTDIR)/kit/$(1)/extract.log || { echo "extract $(1): FAIL (see $(EXTDIR)/kit/$(1)/extract.log)"; exit 1; }
+endef
+$(foreach c,$(KITREF),$(eval $(call KIT_RULE,$(c))))
+
+define EXTRACT_RULE
+$(EXTDIR)/$(1)/$(1)_rc.spice: $(CELLDIR)/$(1).mag flow/magic/extract.tcl
+	@mkdir -p $(EXTDIR)/$(1)
+	@CELL=$(1) CELLDIR=$(CELLDIR) OUT=$(EXTDIR)/$(1) $(MAGIC) flow/magic/extract.tcl >$(EXTDIR)/$(1)/extract.log 2>&1; \
+	 grep -q '^EXTRACT: PASS' $(EXTDIR)/$(1)/extract.log || { echo "extract $(1): FAIL (see $(EXTDIR)/$(1)/extract.log)"; exit 1; }
+endef
+$(foreach c,$(EXT_CELLS),$(eval $(call EXTRACT_RULE,$(c))))
