@@ -6,7 +6,7 @@ NPROC  ?= $(shell nproc)
 BIN    := build/mazebufgen
 CELLDIR ?= build/cells
 
-.PHONY: all bin cells test check extract clean
+.PHONY: all bin cells test check extract report-physical clean
 all: cells
 
 build/Makefile: CMakeLists.txt
@@ -37,3 +37,7 @@ check: cells
 # parasitic extraction of every cell and of the kit's reference cells (flow/extract.mk)
 extract: cells
 	$(MAKE) --no-print-directory -f flow/extract.mk extract CELLDIR=$(CELLDIR)
+
+# reports/physical.md (widths, areas beside the kit, DRC/LVS per cell) after `make check`
+report-physical: check
+	python3 flow/physical_report.py $(CELLDIR) build/check reports/physical.md

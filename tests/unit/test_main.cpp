@@ -244,6 +244,45 @@ static void cell_tests(const Tech& tech) {
     CHECK(cells == 24, "release 1 has 24 cells, found " + std::to_string(cells));
 }
 
+// The self-check must find what it claims to check: one hand-made violation per rule.
+static void selfcheck_tests(const Tech& tech) {
+    auto run = [&](std::vector<Shape> shapes) {
+        Layout L;
+        L.cell = "case";
+        L.net_id("a");
+        L.net_id("b");
+        L.shapes = shapes;
+        std::vector<std::string> rules;
+        for (auto& v : self_check(L, tech)) rules.push_back(v.rule);
+        return rules;
+    };
+    auto has = [](const std::vector<std::string>& v, const std::string& r) {
+        return std::find(v.begin(), v.end(), r) != v.end();
+    };
+    auto um = [](double a) { return to_dbu(a); };
+    auto R = [&](double x0, double y0, double x1, double y1) { return Rect{um(x0), um(y0), um(x1), um(y1)}; };
+    // clean: two li1 bars 0.17 apart
+    CHECK(run({{Lyr::li, R(0, 0, 0.17, 1), 0}, {Lyr::li, R(0.34, 0, 0.51, 1), 1}}).empty(), "self-check: clean li pair");
+    CHECK(has(run({{Lyr::li, R(0, 0, 0.17, 1), 0}, {Lyr::li, R(0.335, 0, 0.505, 1), 1}}), "li.3"), "self-check: li.3 at 0.165");
+    CHECK(has(run({{Lyr::li, R(0, 0, 0.165, 1), 0}}), "li.1"), "self-check: li.1 at 0.165");
+    CHECK(has(run({{Lyr::li, R(0, 0, 0.17, 0.3), 0}}), "li.6"), "self-check: li.6 area 0.051");
+    // a U-shaped polygon with a 0.1 um notch
+    CHECK(has(run({{Lyr::met1, R(0, 0, 0.5, 0.2), 0}, {Lyr::met1, R(0, 0, 0.2, 1), 0}, {Lyr::met1, R(0.3, 0, 0.5, 1), 0}}),
+              "met1.2 (notch)"), "self-check: met1 notch");
+    // two wide li1 shapes meeting along a 0.02 um edge
+    CHECK(has(run({{Lyr::li, R(0, 0.5, 0.17, 1.5), 0}, {Lyr::li, R(0.17, 0, 0.5, 0.52), 0}}), "li.1 (neck)"), "self-check: li neck");
+    // mcon pair 0.18 apart, mcon without met1 enclosure
+    CHECK(has(run({{Lyr::mcon, R(0, 0, 0.17, 0.17), 0}, {Lyr::mcon, R(0.35, 0, 0.52, 0.17), 0},
+                   {Lyr::li, R(-0.1, -0.1, 0.7, 0.3), 0}, {Lyr::met1, R(-0.1, -0.1, 0.7, 0.3), 0}}), "ct.2"), "self-check: ct.2");
+    CHECK(has(run({{Lyr::mcon, R(0, 0, 0.17, 0.17), 0}, {Lyr::li, R(-0.1, -0.1, 0.3, 0.3), 0}, {Lyr::met1, R(0, -0.1, 0.17, 0.3), 0}}), "met1.4"),
+          "self-check: met1.4");
+    // licon on diffusion without li1 enclosure on two opposite sides
+    CHECK(has(run({{Lyr::ndiff, R(-0.1, -0.1, 0.3, 0.3)}, {Lyr::licon, R(0, 0, 0.17, 0.17), 0}, {Lyr::li, R(0, 0, 0.17, 0.2), 0}}), "li.5"),
+          "self-check: li.5");
+    // a gate narrower than the nfetlvt minimum width
+    CHECK(has(run({{Lyr::ngate, R(0, 0, 0.15, 0.36), 0}, {Lyr::poly, R(0, -0.13, 0.15, 0.49), 0}}), "difftap.2"), "self-check: difftap.2");
+}
+
 static void topology_tests() {
     CHECK(eval_fingers("D", 4) == 4, "D");
     CHECK(eval_fingers("D/2", 1) == 1, "D/2 at 1");
@@ -270,6 +309,7 @@ int main(int argc, char** argv) {
     std::string only = argc > 1 ? argv[1] : "";
     Tech tech = Tech::load(root() + "/tech/sky130A");
     if (only.empty() || only == "topology") topology_tests();
+    if (only.empty() || only == "selfcheck") selfcheck_tests(tech);
     if (only.empty() || only == "router")
         for (auto& c : list_dir(root() + "/tests/cases/router", ".grid")) router_case(c, tech);
     if (only.empty() || only == "cells") cell_tests(tech);

@@ -9,8 +9,14 @@ inverters as references and a tie cell.
 
 ```
 make            # builds the generator (CMake, g++, Boost) and all 24 release-1 cells into build/cells
-make test       # unit tests and command-line tests; .ci/run runs exactly this
+make test       # unit tests and command-line tests; .ci/run runs this first
 ```
+`.ci/run` then runs the physical checks (`make check`) and prints a timing summary per stage.
+
+Other targets: `make check` (Magic full DRC and the kit's KLayout deck on each cell between kit
+taps and in a 2 x 2 abutment array assembled from each cell's own GDS, and netgen LVS against the
+CDL; see `flow/README.md`), `make extract` (parasitic extraction of every cell and of the kit's
+reference cells), `make report-physical` (writes `reports/physical.md`).
 
 Needs only what the machine image has: g++ 12, CMake, Boost (headers), Magic, netgen, KLayout,
 ngspice and the PDK under `$PDK_ROOT` (sky130A). No `-march=native` anywhere.
