@@ -56,6 +56,30 @@ for ext in cdl v; do
 done
 [ -z "$(ls "$T/cells" | grep '\.tmp$')" ] && ok || bad "temporary files left"
 
+# every Verilog model compiles, with and without power pins, and simulates its function
+if command -v iverilog >/dev/null; then
+  for d in "" -DUSE_POWER_PINS; do
+    iverilog $d -o "$T/all.vvp" "$T/cells"/*.v 2>"$T/err" && ok || bad "iverilog $d: $(head -3 "$T/err")"
+  done
+  cat >"$T/tb.v" <<'TB'
+module tb;
+  reg a; wire y, x, hi, lo;
+  pst_inv_4 u1 (.A(a), .Y(y));
+  pst_buf_8 u2 (.A(a), .X(x));
+  tie_1 u3 (.HI(hi), .LO(lo));
+  initial begin
+    a = 0; #1 if (y !== 1 || x !== 0 || hi !== 1 || lo !== 0) $display("BAD a=0");
+    a = 1; #1 if (y !== 0 || x !== 1) $display("BAD a=1");
+    $display("DONE");
+  end
+endmodule
+TB
+  iverilog -o "$T/tb.vvp" "$T/tb.v" "$T/cells"/*.v && vvp "$T/tb.vvp" >"$T/sim" 2>&1
+  grep -q DONE "$T/sim" && ! grep -q BAD "$T/sim" && ok || bad "Verilog function: $(cat "$T/sim")"
+else
+  bad "iverilog not found"
+fi
+
 # route --trace prints the grid and a path for every net of the cell
 "$BIN" route "$T/cells/pst_inv_4.sym" --trace >"$T/trace" 2>&1
 [ $? -eq 0 ] && ok || bad "route --trace pst_inv_4"

@@ -66,6 +66,7 @@ int cmd_gen(const Args& a) {
 
     Tech tech = Tech::load(techdir);
     auto topos = load_release(celldir);
+    SpecifyTable delays = read_specify(celldir + "/specify.tsv");
     std::set<std::string> kinds, styles;
     for (auto& t : topos) kinds.insert(t.kind), styles.insert(t.style);
     if (!all) {
@@ -110,7 +111,7 @@ int cmd_gen(const Args& a) {
             std::vector<std::pair<std::string, std::string>> f = {
                 {base + ".sym", write_sym(b.sym, b.grid)},
                 {base + ".cdl", write_cdl(nl, tech, tp->path.substr(tp->path.rfind('/') + 1))},
-                {base + ".v", write_verilog(nl)},
+                {base + ".v", write_verilog(nl, delays)},
                 {base + ".mag", write_mag(full, nl, tech)},
                 {base + ".lef", write_lef(full, nl, tech)},
                 {"", "gen " + nl.cell + ": " + std::to_string(b.sym.pl.sites) + " sites, " +

@@ -1,5 +1,7 @@
 #include "write/netlist.h"
 
+#include <cstdio>
+#include <fstream>
 #include <sstream>
 
 #include "util/error.h"
@@ -44,11 +46,28 @@ int output_terminals(const Netlist& nl) {
     return n;
 }
 
-std::string write_verilog(const Netlist& nl) {
+SpecifyTable read_specify(const std::string& path) {
+    SpecifyTable t;
+    std::ifstream in(path);
+    if (!in) return t;
+    std::string line;
+    int n = 0;
+    while (std::getline(in, line)) {
+        ++n;
+        if (line.empty() || line[0] == '#') continue;
+        auto f = split_on(line, '\t');
+        if (f.size() < 5) throw Error(path + ":" + std::to_string(n) + ": expected cell, input, output, rise_ns, fall_ns");
+        ArcDelay a{f[1], f[2], f.size() > 5 ? f[5] : "", to_double(f[3], path), to_double(f[4], path)};
+        t[f[0]].push_back(a);
+    }
+    return t;
+}
+
+std::string write_verilog(const Netlist& nl, const SpecifyTable& delays) {
     std::ostringstream o;
     o << "// mazebufgen functional model of " << nl.cell << " (" << nl.style << " " << nl.kind << ", drive "
       << nl.drive << ")\n";
-    o << "`timescale 1ns / 1ps\n`celldefine\nmodule " << nl.cell << " (";
+    o << "`timescale 1ns / 1ps\n`celldefine\nmodule " << nl.cell << " (\n`ifdef USE_POWER_PINS\n  VPWR, VGND, VPB, VNB,\n`endif\n  ";
     bool first = true;
     for (auto& p : nl.pins) o << (first ? "" : ", ") << p.name, first = false;
     o << ");\n";
@@ -72,9 +91,23 @@ std::string write_verilog(const Netlist& nl) {
     }
     if (!arcs.empty()) {
         o << "  specify\n";
-        o << "    // PLACEHOLDER delays (rise, fall in ns): not yet characterised; the Liberty "
-             "characterisation fills them.\n";
-        for (auto& [i, out] : arcs) o << "    (" << i << " => " << out << ") = (0.000, 0.000);\n";
+        auto it = delays.find(nl.cell);
+        for (auto& [i, out] : arcs) {
+            const ArcDelay* d = nullptr;
+            if (it != delays.end())
+                for (auto& a : it->second)
+                    if (a.input == i && a.output == out) d = &a;
+            char buf[128];
+            if (d) {
+                std::snprintf(buf, sizeof buf, "    (%s => %s) = (%.4f, %.4f);  // rise, fall ns: %s\n", i.c_str(),
+                              out.c_str(), d->rise_ns, d->fall_ns, d->condition.c_str());
+            } else {
+                std::snprintf(buf, sizeof buf,
+                              "    (%s => %s) = (0.000, 0.000);  // PLACEHOLDER: not characterised yet (cells/specify.tsv)\n",
+                              i.c_str(), out.c_str());
+            }
+            o << buf;
+        }
         o << "  endspecify\n";
     }
     o << "endmodule\n`endcelldefine\n";
