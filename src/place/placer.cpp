@@ -170,12 +170,17 @@ HalfResult place_half(const std::vector<Chain>& nch, const std::vector<Chain>& p
     for (int first_is_n = 0; first_is_n < 2; ++first_is_n) {
         const auto& A = first_is_n ? nch : pch;
         const auto& B = first_is_n ? pch : nch;
+        // orders of the first row's chains too (a bounded number), with a small lead-in shift
+        std::vector<int> aorder(A.size());
+        for (size_t i = 0; i < aorder.size(); ++i) aorder[i] = (int)i;
+        int aperms = 0;
+        do
         for (int shiftA = 0; shiftA < 3; ++shiftA) {
             Builder ba;
             Row empty;
             int lo = shiftA;
-            for (auto& c : A) {
-                Slots s = to_slots(c);
+            for (int ai : aorder) {
+                Slots s = to_slots(A[ai]);
                 put(ba, s, place_chain(ba, empty, s, lo));
             }
             std::vector<int> order(B.size());
@@ -199,6 +204,7 @@ HalfResult place_half(const std::vector<Chain>& nch, const std::vector<Chain>& p
                 }
             } while (++perms < 24 && std::next_permutation(order.begin(), order.end()));
         }
+        while (++aperms < 6 && std::next_permutation(aorder.begin(), aorder.end()));
     }
     return best;
 }
