@@ -106,12 +106,11 @@ struct Checker {
             for (auto& ring : rings) {
                 size_t n = ring.size();
                 for (size_t i = 0; i < n; ++i) {
-                    auto &a = ring[(i + n - 1) % n], &b = ring[i], &c = ring[(i + 1) % n];
+                    const auto& b = ring[i];
                     // a corner is reflex when the polygon covers three of the four quadrants around it
                     int cover = 0;
                     for (int dx : {-1, 1})
                         for (int dy : {-1, 1}) cover += inside(b.x() + dx, b.y() + dy);
-                    (void)a, (void)c;
                     if (cover == 3) reflex.push_back(b);
                 }
             }

@@ -194,13 +194,10 @@ std::vector<std::vector<int>> Router::groups_of(int net) const {
             for (int r = 0; r < G.rows; ++r)
                 if (node_rect(l, c, r).overlaps(s.r) && cost(idx(l, c, r, kNode), net, nullptr) >= 0)
                     v.push_back(nid(l, c, r));
-        (void)v;
     }
+    // a group whose nodes are all blocked stays in the list (empty): run() reports it
     std::vector<std::vector<int>> out;
-    for (auto& [k, v] : g) {
-        // a group with only mcon shapes, or whose nodes are all blocked, still counts (empty)
-        out.push_back(v);
-    }
+    for (auto& kv : g) out.push_back(kv.second);
     return out;
 }
 

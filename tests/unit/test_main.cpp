@@ -162,7 +162,6 @@ static void router_case(const std::string& path, const Tech& tech) {
             CHECK(len == (size_t)std::stoi(e[3]), L.cell + ": path length " + std::to_string(len));
         }
     }
-    (void)blocked;
 }
 
 // ---- every release-1 cell -------------------------------------------------------------------
