@@ -1,0 +1,18 @@
+#!/bin/sh
+# LEF-vs-layout check of one cell: Magic streams CELLDIR/CELL.mag to OUT/CELL.gds
+# (with its labels), then klayout/lefcheck.py compares CELLDIR/CELL.lef with it.
+# Usage: flow/check_lef.sh CELL CELLDIR OUT
+# Prints "LEFCHECK CELL: PASS|FAIL"; exits 1 on failure (a missing file is a failure).
+set -u
+[ $# -eq 3 ] || { echo "usage: $0 CELL CELLDIR OUT" >&2; exit 2; }
+cell=$1 celldir=$2 out=$3
+here=$(cd "$(dirname "$0")" && pwd)
+mkdir -p "$out"
+[ -f "$celldir/$cell.lef" ] || { echo "LEFCHECK $cell: FAIL (missing $celldir/$cell.lef)"; exit 1; }
+rm -f "$out/$cell.gds"
+CELL=$cell CELLDIR=$celldir OUT=$out timeout 900 magic -dnull -noconsole \
+    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$here/magic/gds.tcl" \
+    </dev/null >"$out/gds.log" 2>&1
+grep -q '^GDS: PASS' "$out/gds.log" && [ -s "$out/$cell.gds" ] ||
+    { echo "LEFCHECK $cell: FAIL (no GDS, see $out/gds.log)"; exit 1; }
+timeout 900 python3 "$here/klayout/lefcheck.py" "$cell" "$celldir/$cell.lef" "$out/$cell.gds"

@@ -1,0 +1,190 @@
+"""Originality check: XOR of our cells against every sky130_fd_sc_hd cell of the same width.
+
+  python3 flow/klayout/kitxor.py OUT.txt CELL=CELL.gds [CELL=CELL.gds ...]
+
+Layers compared: diff 65/20, tap 65/44, poly 66/20, li1 67/20, met1 68/20.
+Size: ours from the prBoundary (235/4) Magic writes; the kit GDS has no 235/4, so
+kit sizes come from the kit LEF (MACRO SIZE). Our cells are 5.44 high; 430 kit
+cells are 2.72 high, 7 (lpflow level shifters) are 5.44 high.
+For each 2.72-high kit cell K of the same width, these comparisons are made, each inside the
+window x 0..W of the cell boundary (shapes outside the window are clipped away on
+both sides, so a difference only outside the cell cannot hide a copy):
+  stack      ours (0..5.44)  vs  K R0 at y=0 + K MX at y=5.44 (K stacked as our
+             template stacks its rows: VGND outside, VPWR shared in the middle)
+  stack_my   the same with K mirrored in x
+  bot        our bottom row (y 0..2.72)             vs  K (R0 and MY)
+  top        our top row mirrored back (y 2.72..5.44) vs K (R0 and MY)
+  (K "as itself" against the whole double-height cell cannot be equal -- the
+   heights differ -- so the rows are compared against K instead.)
+A 5.44-high kit cell is compared as itself against ours in R0, MX, MY and R180.
+A comparison is "equal" when the XOR is empty on all five layers. Any equal
+comparison fails the cell. For information the smallest normalised difference
+XOR area / union area (summed over the layers) is reported with its kit cell.
+Prints "KITXOR CELL: PASS|FAIL ..." per cell; exits 1 if any cell fails.
+"""
+import os
+import sys
+import klayout.db as db
+
+LAYERS = [("diff", 65, 20), ("tap", 65, 44), ("poly", 66, 20), ("li1", 67, 20), ("met1", 68, 20)]
+H = 2720                      # kit row height, dbu (1 nm)
+KIT = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KITLEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+
+
+def regions(ly, cell):
+    out = {}
+    for name, l, d in LAYERS:
+        li = ly.find_layer(l, d)
+        r = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
+        out[name] = r.merged()
+    return out
+
+
+def width(ly, cell):
+    li = ly.find_layer(235, 4)
+    if li is None:
+        return None
+    b = cell.bbox_per_layer(li)
+    return None if b.empty() else b
+
+
+def xform(regs, t):
+    return {k: r.transformed(t) for k, r in regs.items()}
+
+
+def clip(regs, box):
+    return {k: (r & db.Region(box)) for k, r in regs.items()}
+
+
+def diff(a, b):
+    """-> (equal, xor area / union area)"""
+    x = u = 0
+    for k, _, _ in LAYERS:
+        x += (a[k] ^ b[k]).area()
+        u += (a[k] | b[k]).area()
+    return x == 0, (x / u if u else 0.0)
+
+
+def lef_sizes(path):
+    """-> {macro: (w, h)} in dbu from MACRO ... SIZE w BY h"""
+    sizes, macro = {}, None
+    with open(path) as f:
+        for line in f:
+            t = line.split()
+            if t[:1] == ["MACRO"]:
+                macro = t[1]
+            elif t[:1] == ["SIZE"] and macro:
+                sizes[macro] = (int(round(float(t[1]) * 1000)), int(round(float(t[3]) * 1000)))
+    return sizes
+
+
+def kit_cells(pdk):
+    """-> ({(w, h): [(name, regions)]}, kit cells in the GDS without a LEF size)"""
+    sizes = lef_sizes(os.path.join(pdk, KITLEF))
+    ly = db.Layout()
+    ly.read(os.path.join(pdk, KIT))
+    by_size, nosize = {}, 0
+    for c in ly.each_cell():
+        if not c.name.startswith("sky130_fd_sc_hd__"):
+            continue
+        if c.name not in sizes:
+            nosize += 1
+            continue
+        by_size.setdefault(sizes[c.name], []).append((c.name, regions(ly, c)))
+    return by_size, nosize
+
+
+def check(cell, gds, by_w):
+    ly = db.Layout()
+    ly.read(gds)
+    if abs(ly.dbu - 0.001) > 1e-9:
+        return False, "dbu %g, expected 0.001" % ly.dbu
+    c = ly.cell(cell)
+    if c is None:
+        return False, "no cell %s in %s" % (cell, gds)
+    b = width(ly, c)
+    if b is None or b.left != 0 or b.bottom != 0 or b.height() != 2 * H:
+        return False, "boundary %s is not (0,0) W x 5.44" % b
+    w = b.width()
+    ours = regions(ly, c)
+    # a layer map mistake would make every XOR trivially non-empty
+    for k in ("diff", "poly", "li1", "met1"):
+        if ours[k].is_empty():
+            return False, "layer %s is empty (layer map?)" % k
+    kits = by_w.get((w, H), [])
+    dbl = by_w.get((w, 2 * H), [])
+    full = db.Box(0, 0, w, 2 * H)
+    row = db.Box(0, 0, w, H)
+    mine = {
+        "full": clip(ours, full),
+        "bot": clip(ours, row),
+        # top row mirrored back onto y 0..2.72 (y' = 5.44 - y)
+        "top": clip(xform(ours, db.Trans(db.Trans.M0, 0, 2 * H)), row),
+    }
+    my = db.Trans(db.Trans.M90, w, 0)            # mirror in x within 0..w
+    best, equal = (None, 2.0, None), []
+    for kname, k in kits:
+        variants = {"R0": k, "MY": xform(k, my)}
+        tests = []
+        for vn, kv in variants.items():
+            st = {n: kv[n] + kv[n].transformed(db.Trans(db.Trans.M0, 0, 2 * H)) for n in kv}
+            tests.append(("stack" if vn == "R0" else "stack_my", mine["full"], clip(st, full)))
+            kr = clip(kv, row)
+            tests.append(("bot_" + vn, mine["bot"], kr))
+            tests.append(("top_" + vn, mine["top"], kr))
+        for mode, a, kb in tests:
+            eq, d = diff(a, kb)
+            if eq:
+                equal.append("%s (%s)" % (kname, mode))
+            if d < best[1]:
+                best = (kname, d, mode)
+    for kname, k in dbl:
+        for mode, t in (("R0", db.Trans()), ("MY", my), ("MX", db.Trans(db.Trans.M0, 0, 2 * H)),
+                        ("R180", db.Trans(db.Trans.R180, w, 2 * H))):
+            eq, d = diff(mine["full"], clip(xform(k, t), full))
+            eq, d = diff(a, kb)
+            if eq:
+                equal.append("%s (%s)" % (kname, mode))
+            if d < best[1]:
+                best = (kname, d, mode)
+    info = "width %.2f, %d kit cells of that width (%d double height)" % (
+        w / 1000, len(kits) + len(dbl), len(dbl))
+    if kits or dbl:
+        info += ", closest %s (%s) xor/union %.3f" % (best[0], best[2], best[1])
+    if equal:
+        return False, "equal to " + ", ".join(equal) + "; " + info
+    return True, info
+
+
+def main():
+    if len(sys.argv) < 3:
+        print("usage: kitxor.py OUT.txt CELL=CELL.gds ...")
+        sys.exit(2)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk or not os.path.isfile(os.path.join(pdk, KIT)):
+        print("KITXOR: FAIL (kit GDS not found under $PDK_ROOT)")
+        sys.exit(1)
+    by_w, nosize = kit_cells(pdk)
+    n = sum(len(v) for v in by_w.values())
+    lines = ["KITXOR: %d kit cells read (%d GDS cells without a LEF MACRO skipped)" % (n, nosize)]
+    if n == 0:
+        lines.append("KITXOR: FAIL (no kit cells)")
+    bad = n == 0
+    for arg in sys.argv[2:]:
+        cell, _, gds = arg.partition("=")
+        try:
+            ok, msg = check(cell, gds, by_w)
+        except Exception as e:           # unreadable GDS etc.
+            ok, msg = False, str(e)
+        bad |= not ok
+        lines.append("KITXOR %s: %s (%s)" % (cell, "PASS" if ok else "FAIL", msg))
+    lines.append("KITXOR: %s" % ("FAIL" if bad else "PASS"))
+    text = "\n".join(lines) + "\n"
+    sys.stdout.write(text)
+    with open(sys.argv[1], "w") as f:
+        f.write(text)
+    sys.exit(1 if bad else 0)
+
+
+main()

@@ -1,0 +1,197 @@
+"""LEF-vs-layout check of one cell.
+
+  python3 flow/klayout/lefcheck.py CELL CELL.lef CELL.gds
+
+The GDS is the one Magic streams from the .mag (flow/magic/gds.tcl); it carries
+the port labels (text on 67/5, 68/5, 64/5, 64/59) and pin rectangles (xx/16).
+Nets are traced in the GDS: li1 -mcon- met1, li1 -licon- poly / source-drain
+diffusion (diff minus poly, so a transistor does not join its drain and source).
+A net takes the name of the labels on it.
+
+Passes only when
+  - every li1/met1 RECT of every LEF PIN lies on the drawn li1/met1 of the nets
+    labelled with that pin's name (a shape off the net, or on a net shorted to
+    another label, fails);
+  - every nwell RECT of a PIN lies on drawn nwell (pwell is not drawn in the GDS,
+    so pwell pins are only checked through their labels);
+  - every label (its pin rectangle, or its text point when there is none) lies
+    inside a LEF PIN shape of the same name on the same layer;
+  - every LEF PIN has at least one label and every label has a LEF PIN.
+Prints "LEFCHECK CELL: PASS|FAIL" and exits 1 on failure.
+"""
+import sys
+import klayout.db as db
+
+DBU = 0.001
+# LEF layer -> (drawn, label text, pin rectangle) GDS layers
+LAYERS = {
+    "li1":   ((67, 20), (67, 5), (67, 16)),
+    "met1":  ((68, 20), (68, 5), (68, 16)),
+    "nwell": ((64, 20), (64, 5), (64, 16)),
+    "pwell": (None, (64, 59), (122, 16)),
+}
+
+errors = []
+
+
+def err(msg):
+    errors.append(msg)
+
+
+def read_lef(path, cell):
+    """-> {pin: {layer: [db.Box]}} of MACRO cell."""
+    pins, macro, pin, layer = {}, None, None, None
+    with open(path) as f:
+        for line in f:
+            t = line.split()
+            if not t:
+                continue
+            if t[0] == "MACRO":
+                macro = t[1]
+            elif macro != cell:
+                continue
+            elif t[0] == "PIN":
+                pin = t[1]
+                pins.setdefault(pin, {})
+            elif t[0] == "OBS":
+                pin = None
+            elif t[0] == "END" and len(t) > 1 and t[1] == pin:
+                pin = None
+            elif t[0] == "LAYER":
+                layer = t[1]
+            elif t[0] == "RECT" and pin is not None:
+                x1, y1, x2, y2 = (int(round(float(v) / DBU)) for v in t[1:5])
+                pins[pin].setdefault(layer, []).append(db.Box(x1, y1, x2, y2))
+            elif t[0] in ("POLYGON", "PATH") and pin is not None:
+                err("%s: %s shapes are not supported by this check" % (pin, t[0]))
+    if not pins:
+        err("no MACRO %s with pins in %s" % (cell, path))
+    return pins
+
+
+def trace(ly, top):
+    """Net extraction of li1/met1 and what they connect through contacts.
+    -> (l2n, circuit, {name: l2n layer region})"""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    def lay(ld, name):
+        return l2n.make_layer(ly.layer(*ld), name)
+    L = {"diff": lay((65, 20), "diff"), "poly": lay((66, 20), "poly"),
+         "licon": lay((66, 44), "licon"), "li1": lay((67, 20), "li1"),
+         "mcon": lay((67, 44), "mcon"), "met1": lay((68, 20), "met1")}
+    li_t = l2n.make_text_layer(ly.layer(67, 5), "li1_t")
+    met1_t = l2n.make_text_layer(ly.layer(68, 5), "met1_t")
+    L["sd"] = L["diff"] - L["poly"]          # source/drain: diffusion outside gates
+    l2n.register(L["sd"], "sd")
+    for k in ("sd", "poly", "licon", "li1", "mcon", "met1"):
+        l2n.connect(L[k])
+    for a, b in (("licon", "li1"), ("licon", "poly"), ("licon", "sd"),
+                 ("li1", "mcon"), ("mcon", "met1")):
+        l2n.connect(L[a], L[b])
+    l2n.connect(L["li1"], li_t)
+    l2n.connect(L["met1"], met1_t)
+    l2n.extract_netlist()
+    return l2n, l2n.netlist().circuit_by_name(top.name), L
+
+
+def nets_by_name(ly, top):
+    """-> {name: {lefLayer: Region}} of the drawn li1/met1 of labelled nets."""
+    l2n, circ, L = trace(ly, top)
+    out = {}
+    if circ is None:
+        err("no circuit %s after net extraction" % top.name)
+        return out
+    for net in circ.each_net():
+        if not net.name:
+            continue
+        d = out.setdefault(net.name, {"li1": db.Region(), "met1": db.Region()})
+        d["li1"] += l2n.shapes_of_net(net, L["li1"], True)
+        d["met1"] += l2n.shapes_of_net(net, L["met1"], True)
+    return out
+
+
+def labels(ly, top):
+    """-> [(name, lefLayer, db.Box)] one per label; the box is the pin rectangle
+    under the text (Magic writes both) or the text point."""
+    res = []
+    for lname, (_, tl, pl) in LAYERS.items():
+        ti, pi = ly.find_layer(*tl), ly.find_layer(*pl)
+        if ti is None:
+            continue
+        pins = db.Region(top.begin_shapes_rec(pi)) if pi is not None else db.Region()
+        for it in top.begin_shapes_rec(ti).each():
+            s = it.shape()
+            if not s.is_text():
+                continue
+            p = it.trans() * s.text.trans.disp
+            box = db.Box(p, p)
+            for poly in pins.each():
+                if poly.bbox().contains(p):
+                    box = poly.bbox()
+                    break
+            res.append((s.text.string, lname, box))
+    return res
+
+
+def main():
+    if len(sys.argv) != 4:
+        print("usage: lefcheck.py CELL CELL.lef CELL.gds")
+        sys.exit(2)
+    cell, lef, gds = sys.argv[1:4]
+    ly = db.Layout()
+    try:
+        ly.read(gds)
+    except Exception as e:
+        print("LEFCHECK %s: FAIL (cannot read %s: %s)" % (cell, gds, e))
+        sys.exit(1)
+    top = ly.cell(cell)
+    if top is None:
+        print("LEFCHECK %s: FAIL (no cell %s in %s)" % (cell, cell, gds))
+        sys.exit(1)
+    if abs(ly.dbu - DBU) > 1e-9:
+        print("LEFCHECK %s: FAIL (dbu %g, expected %g)" % (cell, ly.dbu, DBU))
+        sys.exit(1)
+    pins = read_lef(lef, cell)
+    nets = nets_by_name(ly, top)
+    nw = ly.find_layer(64, 20)
+    nwell = db.Region(top.begin_shapes_rec(nw)) if nw is not None else db.Region()
+    nshapes = 0
+    for pin, layers in sorted(pins.items()):
+        for lname, boxes in sorted(layers.items()):
+            for b in boxes:
+                nshapes += 1
+                where = "%s %s %s" % (pin, lname, b.to_dtype(DBU))
+                if lname in ("li1", "met1"):
+                    drawn = nets.get(pin, {}).get(lname, db.Region())
+                    if drawn.is_empty():
+                        err("%s: no drawn %s labelled %s" % (where, lname, pin))
+                    elif not (db.Region(b) - drawn).is_empty():
+                        err("%s: not on the drawn %s of net %s" % (where, lname, pin))
+                elif lname == "nwell":
+                    if not (db.Region(b) - nwell).is_empty():
+                        err("%s: not on drawn nwell" % where)
+                elif lname != "pwell":
+                    err("%s: unexpected pin layer" % where)
+    labs = labels(ly, top)
+    seen = set()
+    for name, lname, box in labs:
+        seen.add(name)
+        lefb = pins.get(name, {}).get(lname, [])
+        if not lefb:
+            err("label %s on %s at %s: no LEF pin shape of that name and layer"
+                % (name, lname, box.to_dtype(DBU)))
+        elif not (db.Region(box) - db.Region(lefb)).is_empty():
+            err("label %s on %s at %s: not inside a LEF pin shape"
+                % (name, lname, box.to_dtype(DBU)))
+    for pin in pins:
+        if pin not in seen:
+            err("LEF pin %s has no label in the layout" % pin)
+    for e in errors:
+        print("  " + e)
+    if errors:
+        print("LEFCHECK %s: FAIL (%d problems)" % (cell, len(errors)))
+        sys.exit(1)
+    print("LEFCHECK %s: PASS (%d pin shapes, %d labels)" % (cell, nshapes, len(labs)))
+
+
+if __name__ == "__main__":
+    main()

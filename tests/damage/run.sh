@@ -1,0 +1,152 @@
+#!/usr/bin/env bash
+# Damage suite: damaged COPIES of generated cells must be caught by the project's normal
+# checks (flow/check_cell.sh: Magic/KLayout DRC + netgen LVS; flow/check_lef.sh: LEF vs
+# layout). The originals in CELLDIR are only read. Everything is written under OUT.
+# Usage: tests/damage/run.sh [CELLDIR] [OUT]      (default build/cells build/damage/suite)
+# Prints one line per damage: CAUGHT by <checks> / UNCAUGHT; exits 1 if any damage is
+# uncaught, if an undamaged control copy fails its checks (then a "catch" would mean
+# nothing), or if a damage could not be made.
+set -uo pipefail
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+celldir=${1:-build/cells}
+out=${2:-build/damage/suite}
+flow=$root/flow
+dmg="python3 $here/damage.py"
+LIB=${LIB:-lib/mazebufgen__tt_025C_1v80.lib}
+
+for c in pst_inv_1 pst_buf_2 tie_1; do
+    for e in mag cdl lef; do
+        [ -f "$celldir/$c.$e" ] || { echo "DAMAGE: FAIL (missing $celldir/$c.$e; run make first)"; exit 1; }
+    done
+done
+rm -rf "$out" && mkdir -p "$out"
+celldir=$(cd "$celldir" && pwd) out=$(cd "$out" && pwd)
+
+# copy CELL into a fresh case directory (the checks read CASE/CELL.{mag,cdl,lef})
+mkcase() {  # mkcase CASE CELL
+    mkdir -p "$out/$1"
+    cp "$celldir/$2.mag" "$celldir/$2.cdl" "$celldir/$2.lef" "$out/$1/"
+}
+# the damaged file must differ from the original
+changed() {  # changed CASE CELL EXT
+    cmp -s "$celldir/$2.$3" "$out/$1/$2.$3" && { echo "DAMAGE $1: FAIL (file unchanged)"; return 1; }
+    return 0
+}
+# GDS of the original, only to find nets for the .mag damages
+gds_of() {  # gds_of CELL -> $out/gds/CELL/CELL.gds
+    CELL=$1 CELLDIR=$celldir OUT=$out/gds/$1 magic -dnull -noconsole \
+        -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$flow/magic/gds.tcl" \
+        </dev/null >"$out/gds_$1.log" 2>&1
+    grep -q '^GDS: PASS' "$out/gds_$1.log"
+}
+
+# name | cell | checks to run | checks any of which must fail | what
+CASES=(
+  "control_pst_inv_1|pst_inv_1|cell lef|-|undamaged copy"
+  "control_pst_buf_2|pst_buf_2|cell lef|-|undamaged copy"
+  "control_tie_1|tie_1|cell|-|undamaged copy"
+  "spacing|pst_inv_1|cell|MAGIC_DRC KLAYOUT_DRC|li1 edge moved to 0.12 um from another net (.mag)"
+  "only_contact|pst_inv_1|cell|LVS MAGIC_DRC KLAYOUT_DRC|only licon of a source/drain node removed (.mag)"
+  "swap_inputs_tie|tie_1|cell|LVS|HI and LO exchanged on every device (CDL)"
+  "swap_A_Y|pst_inv_1|cell|LVS|A and Y exchanged on every device (CDL)"
+  "cut_n1|pst_buf_2|cell|LVS|inner node n1 cut: gate of XMN2_0 on n1_cut (CDL)"
+  "cut_nL|pst_inv_1|cell|LVS|replica node nL cut: source of XMNE_0 on nL_cut (CDL)"
+  "cut_error_gate|pst_inv_1|cell|LVS|gate of L-level error device XMNE_0 cut from VPWR (CDL)"
+  "lef_pin_moved|pst_buf_2|lef|LEFCHECK|all RECTs of pin A moved by +0.5 um in x (LEF)"
+)
+
+# make the damaged copies (sequential: each takes < 1 s)
+gds_of pst_inv_1 || { echo "DAMAGE: FAIL (no GDS of pst_inv_1, see $out/gds_pst_inv_1.log)"; exit 1; }
+bad=0
+make_damage() {  # make_damage CASE CELL
+    local d=$out/$1 c=$2 g=$out/gds/$2/$2.gds
+    case $1 in
+      control_*)      return 0;;
+      spacing)        $dmg spacing "$celldir/$c.mag" "$g" "$d/$c.mag" && changed $1 $c mag;;
+      only_contact)   $dmg nocontact "$celldir/$c.mag" "$g" "$d/$c.mag" && changed $1 $c mag;;
+      swap_inputs_tie) $dmg cdl-swap "$celldir/$c.cdl" "$d/$c.cdl" HI LO && changed $1 $c cdl;;
+      swap_A_Y)       $dmg cdl-swap "$celldir/$c.cdl" "$d/$c.cdl" A Y && changed $1 $c cdl;;
+      cut_n1)         $dmg cdl-net "$celldir/$c.cdl" "$d/$c.cdl" XMN2_0 g n1_cut && changed $1 $c cdl;;
+      cut_nL)         $dmg cdl-net "$celldir/$c.cdl" "$d/$c.cdl" XMNE_0 s nL_cut && changed $1 $c cdl;;
+      cut_error_gate) $dmg cdl-net "$celldir/$c.cdl" "$d/$c.cdl" XMNE_0 g nE_cut && changed $1 $c cdl;;
+      lef_pin_moved)  $dmg lefpin "$celldir/$c.lef" "$d/$c.lef" A 0.5 0 && changed $1 $c lef;;
+      *) echo "DAMAGE $1: FAIL (unknown case)"; return 1;;
+    esac
+}
+for row in "${CASES[@]}"; do
+    IFS='|' read -r name cell checks expect what <<<"$row"
+    mkcase "$name" "$cell"
+    make_damage "$name" "$cell" >"$out/$name/damage.log" 2>&1 ||
+        { cat "$out/$name/damage.log"; echo "DAMAGE $name: FAIL (damage not made)"; bad=1; }
+done
+
+# run the normal checks on every case in parallel (one background job per case)
+t0=$SECONDS
+for row in "${CASES[@]}"; do
+    IFS='|' read -r name cell checks expect what <<<"$row"
+    (
+        for k in $checks; do
+            case $k in
+              cell) "$flow/check_cell.sh" "$cell" "$out/$name" "$out/$name/check" ;;
+              lef)  "$flow/check_lef.sh" "$cell" "$out/$name" "$out/$name/lef" ;;
+            esac
+        done >"$out/$name/checks.log" 2>&1
+    ) &
+done
+wait
+dt=$((SECONDS - t0))
+
+# verdicts: the step lines of check_cell.sh ("LVS x   FAIL  0s") and "LEFCHECK x: FAIL"
+failed_checks() {  # -> names of the checks that failed in a case log
+    { grep -E '^(GDS|ARRAYS|MAGIC_DRC|KLAYOUT_DRC|LVS|DRC) \S+ +FAIL' "$1" | awk '{print $1}'
+      grep -E '^LEFCHECK \S+: FAIL' "$1" | awk '{print $1}'; } | sort -u | tr '\n' ' '
+}
+ran_checks() {  # -> number of result lines (a check that printed nothing did not run)
+    grep -cE '^(GDS|ARRAYS|MAGIC_DRC|KLAYOUT_DRC|LVS) \S+ +(PASS|FAIL)|^LEFCHECK \S+: (PASS|FAIL)' "$1"
+}
+for row in "${CASES[@]}"; do
+    IFS='|' read -r name cell checks expect what <<<"$row"
+    log=$out/$name/checks.log
+    f=$(failed_checks "$log")
+    n=$(ran_checks "$log")
+    if [ "$expect" = "-" ]; then
+        if [ -z "$f" ] && [ "$n" -gt 0 ]; then r="ok (all checks pass)"
+        else r="CONTROL FAILED (${f:-no check output})"; bad=1; fi
+    else
+        hit=""
+        for k in $expect; do case " $f " in *" $k "*) hit="$hit $k";; esac; done
+        if [ -n "$hit" ]; then r="CAUGHT by${hit}"
+        else r="UNCAUGHT (failed: ${f:-none}; expected one of: $expect)"; bad=1; fi
+        [ -n "$f" ] && r="$r [all failing: ${f% }]"
+    fi
+    printf 'DAMAGE %-16s %-10s %-58s %s\n' "$name" "$cell" "$what" "$r"
+done
+
+# --- HOOK: Liberty delay halved -> the re-simulation check must fail ----------------------
+# The re-simulation check (one arc per cell re-simulated within 10% of its table) is built
+# by issue 5 in flow/lib.mk. Contract expected here: `make -f flow/lib.mk resim-check LIB=F`
+# exits non-zero when a table of F is off by more than 10%. Until both exist: PENDING.
+if [ -f "$root/$LIB" ] && [ -f "$root/flow/lib.mk" ] &&
+   make -C "$root" -n -f flow/lib.mk resim-check LIB="$root/$LIB" >/dev/null 2>&1; then
+    mkdir -p "$out/lib_halved"
+    lib_d=$out/lib_halved/$(basename "$LIB")
+    what="cell_rise/cell_fall of pst_inv_1 halved (Liberty)"
+    if ! $dmg lib-halve "$root/$LIB" "$lib_d" pst_inv_1 >"$out/lib_halved/damage.log" 2>&1; then
+        cat "$out/lib_halved/damage.log"; echo "DAMAGE lib_halved: FAIL (damage not made)"; bad=1
+    elif make -C "$root" -f flow/lib.mk resim-check LIB="$lib_d" >"$out/lib_halved/checks.log" 2>&1; then
+        printf 'DAMAGE %-16s %-10s %-58s %s\n' lib_halved pst_inv_1 "$what" "UNCAUGHT (resim-check passed)"; bad=1
+    else
+        printf 'DAMAGE %-16s %-10s %-58s %s\n' lib_halved pst_inv_1 "$what" "CAUGHT by resim-check"
+    fi
+else
+    printf 'DAMAGE %-16s %-10s %-58s %s\n' lib_halved pst_inv_1 "cell_rise/cell_fall halved (Liberty)" \
+        "PENDING (needs $LIB and 'make -f flow/lib.mk resim-check', issue 5)"
+    # REQUIRE_LIB=1 turns the pending hook into a failure (set it in CI once issue 5 lands)
+    [ "${REQUIRE_LIB:-0}" = 1 ] && bad=1
+fi
+# -------------------------------------------------------------------------------------------
+
+echo "DAMAGE checks ran in ${dt}s (parallel, ${#CASES[@]} cases); logs: $out/<case>/checks.log"
+if [ $bad -eq 0 ]; then echo "DAMAGE SUITE: PASS"; else echo "DAMAGE SUITE: FAIL"; fi
+exit $bad

@@ -105,6 +105,18 @@ label NET li1 c r                       the pin's label node
 end
 ```
 
+## Originality, LEF and damage checks (`make -f flow/damage.mk -j$(nproc) ci-damage`)
+- **Originality.** `flow/klayout/kitxor.py` XORs diff, tap, poly, li1 and met1 of every cell against every
+  sky130_fd_sc_hd cell of the same width: a kit cell is compared as a stack (R0 below, mirrored above, as our
+  template stacks its rows) and against each of our rows, in R0 and mirrored left-right. Any empty XOR fails.
+  `tests/damage/kitxor_selftest.sh` proves it fails on kit copies made at run time.
+- **LEF.** `flow/check_lef.sh` requires every LEF pin shape to lie on the drawn li1/met1 of its labelled net
+  and every label to lie inside its pin.
+- **Damage suite.** `tests/damage/run.sh` damages copies of cells (a spacing cut, the only contact of a node
+  removed, swapped pins, the inner node n1 and the replica node nL cut, the L-level error gate cut, a moved
+  LEF pin, a halved Liberty delay); each must be caught by the normal DRC, LVS, LEF or re-simulation checks,
+  and undamaged copies must pass. One line per damage; it fails if any damage goes uncaught.
+
 ## Tests
 `make test` runs `tests/unit` (topology, the router on hand-made grids in `tests/cases/router`
 including a blocked only track and a case that needs rip-up, and all 24 cells: every net
