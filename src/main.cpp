@@ -6,7 +6,8 @@
 
 static const char* kUsage =
     "usage: mazebufgen gen (--all | --kind K [--style S] [--drives 1,2,4]) --out DIR [--verbose]\n"
-    "       mazebufgen route FILE.sym [--trace]\n";
+    "       mazebufgen route FILE.sym [--trace]\n"
+    "       mazebufgen set --cell NAME [--corner tt] [--taus 2:30:2] [--charges 1:100:1] [--noise 0:600:50|none] [--extract DIR] [--out DIR]\n";
 
 int main(int argc, char** argv) {
     if (argc < 2) {
@@ -18,6 +19,7 @@ int main(int argc, char** argv) {
     try {
         if (cmd == "gen") return mbg::cmd_gen(args);
         if (cmd == "route") return mbg::cmd_route(args);
+        if (cmd == "set") return mbg::cmd_set(args);
         if (cmd == "--help" || cmd == "help") {
             std::cout << kUsage;
             return 0;

@@ -4,7 +4,9 @@ block merge (def2stream) does -- not through a Magic parent cell.
   python3 flow/klayout/arrays.py CELL IN.gds OUTDIR
   klayout -b -r flow/klayout/arrays.py -rd cell=CELL -rd gds=IN.gds -rd out=OUTDIR
 
-Writes OUTDIR/CELL_tap.gds  (tap column | CELL | tap column)
+Writes OUTDIR/CELL_tap.gds  (tap column | CELL | tap column, with a row of kit cells below
+                              (MX, sharing VGND at y=0) and above (R0, sharing VGND at y=5.44):
+                              kit cells put li1 and mcons on the shared rails at 0.23 + 0.46 k)
    and OUTDIR/CELL_arr.gds  (2x2: col 2 MY, row 2 MX sharing the VGND rail,
                               tap columns at both ends of each row).
 The kit tap is referenced from $PDK_ROOT at run time (never copied to the repo).
@@ -16,6 +18,8 @@ import sys
 import klayout.db as db
 
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+KITROW = ("sky130_fd_sc_hd__inv_1", 3)   # kit cell (and its width in sites) filling the rows
+FILL = "sky130_fd_sc_hd__fill_1"
 H = 5440          # cell height, dbu (1 nm)
 SITE = 460        # site width
 
@@ -68,6 +72,13 @@ def main():
             fail("no %s in %s" % (TAP, kit))
         tap = ly.create_cell(TAP)
         tap.copy_tree(kt)
+        kitcells = {}
+        for name in (KITROW[0], FILL):
+            kc = kly.cell(name)
+            if kc is None:
+                fail("no %s in %s" % (name, kit))
+            kitcells[name] = ly.create_cell(name)
+            kitcells[name].copy_tree(kc)
 
         top = ly.create_cell("%s_%s" % (cell, kind))
 
@@ -79,10 +90,24 @@ def main():
             put(tap.cell_index(), db.Trans.M0, x, y0 + H)   # top half MX
 
         ci = c.cell_index()
+        def kitrow(y, rot, width):
+            # tap, then kit cells, then fill_1 up to width, then tap (rows of single height)
+            put(tap.cell_index(), rot, 0, y)
+            x, n = SITE, KITROW[1] * SITE
+            while x + n <= width - SITE:
+                put(kitcells[KITROW[0]].cell_index(), rot, x, y)
+                x += n
+            while x < width - SITE:
+                put(kitcells[FILL].cell_index(), rot, x, y)
+                x += SITE
+            put(tap.cell_index(), rot, width - SITE, y)
+
         if kind == "tap":
             tapcol(0, 0)
             put(ci, db.Trans.R0, SITE, 0)
             tapcol(SITE + w, 0)
+            kitrow(0, db.Trans.M0, w + 2 * SITE)         # below: MX, its VGND on y=0
+            kitrow(H, db.Trans.R0, w + 2 * SITE)         # above: R0, its VGND on y=5.44
         else:
             for row in (0, 1):
                 y0 = row * H

@@ -9,7 +9,7 @@ diffusion (diff minus poly, so a transistor does not join its drain and source).
 A net takes the name of the labels on it.
 
 Passes only when
-  - every li1/met1 RECT of every LEF PIN lies on the drawn li1/met1 of the nets
+  - every li1/mcon/met1 RECT of every LEF PIN lies on the drawn li1/mcon/met1 of the nets
     labelled with that pin's name (a shape off the net, or on a net shorted to
     another label, fails);
   - every nwell RECT of a PIN lies on drawn nwell (pwell is not drawn in the GDS,
@@ -103,9 +103,9 @@ def nets_by_name(ly, top):
     for net in circ.each_net():
         if not net.name:
             continue
-        d = out.setdefault(net.name, {"li1": db.Region(), "met1": db.Region()})
-        d["li1"] += l2n.shapes_of_net(net, L["li1"], True)
-        d["met1"] += l2n.shapes_of_net(net, L["met1"], True)
+        d = out.setdefault(net.name, {"li1": db.Region(), "met1": db.Region(), "mcon": db.Region()})
+        for k in ("li1", "met1", "mcon"):
+            d[k] += l2n.shapes_of_net(net, L[k], True)
     return out
 
 
@@ -160,7 +160,7 @@ def main():
             for b in boxes:
                 nshapes += 1
                 where = "%s %s %s" % (pin, lname, b.to_dtype(DBU))
-                if lname in ("li1", "met1"):
+                if lname in ("li1", "met1", "mcon"):
                     drawn = nets.get(pin, {}).get(lname, db.Region())
                     if drawn.is_empty():
                         err("%s: no drawn %s labelled %s" % (where, lname, pin))

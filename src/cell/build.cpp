@@ -6,28 +6,40 @@
 
 namespace mbg {
 
-std::vector<SymCell::PinLabel> pick_labels(const Netlist& nl, const Layout& fixed, const Grid& g,
-                                           const std::vector<Shape>& routed) {
-    std::vector<SymCell::PinLabel> out;
-    const int hw = to_dbu(0.17) / 2;
-    for (auto& p : nl.pins) {
-        int net = fixed.find_net(p.name);
-        bool found = false;
-        for (int r = 1; r < g.rows - 1 && !found; ++r) {
-            for (int c = 1; c < g.cols && !found; ++c) {
-                Rect n{g.x(c) - hw, g.y(r) - hw, g.x(c) + hw, g.y(r) + hw};
-                auto inside = [&](const Shape& s) {
-                    return s.net == net && s.layer == Lyr::li && !s.keepout && s.r.x0 <= n.x0 && s.r.y0 <= n.y0 &&
-                           s.r.x1 >= n.x1 && s.r.y1 >= n.y1;
-                };
-                for (auto& s : fixed.shapes) found = found || inside(s);
-                for (auto& s : routed) found = found || inside(s);
-                if (found) out.push_back({p.name, c, r});
-            }
+// A pin's access point: an li1 node on the pin's own shapes where a block router can drop an
+// mcon with its met1 pad, keeping every rule against the shapes of other nets. -1 if none.
+static SymCell::PinLabel find_access(const std::string& pin, const Layout& L, const std::vector<Shape>& extra,
+                                     const Grid& g, const Tech& tech) {
+    const auto& R = tech.rules;
+    const int lih = to_dbu(R.get("li.1")) / 2, mch = to_dbu(R.get("ct.1")) / 2;
+    const int px = mch + to_dbu(R.get("met1.5")), py = mch + to_dbu(R.get("met1.4"));
+    auto sq = [](int v) { return (long long)v * v; };
+    const long long li_sp = sq(to_dbu(R.get("li.3"))), m1_sp = sq(to_dbu(R.get("met1.2"))), ct_sp = sq(to_dbu(R.get("ct.2")));
+    int net = L.find_net(pin);
+    SymCell::PinLabel best{pin, -1, -1};
+    long long best_score = -1;
+    for (int r = 1; r < g.rows - 1; ++r)
+        for (int c = 1; c < g.cols; ++c) {
+            Rect li{g.x(c) - lih, g.y(r) - lih, g.x(c) + lih, g.y(r) + lih};
+            Rect mc{g.x(c) - mch, g.y(r) - mch, g.x(c) + mch, g.y(r) + mch};
+            Rect pad{g.x(c) - px, g.y(r) - py, g.x(c) + px, g.y(r) + py};
+            bool covered = false, legal = true;
+            auto look = [&](const Shape& s) {
+                if (s.net == net && s.layer == Lyr::li && !s.keepout && s.r.x0 <= li.x0 && s.r.y0 <= li.y0 &&
+                    s.r.x1 >= li.x1 && s.r.y1 >= li.y1)
+                    covered = true;
+                if (s.layer == Lyr::mcon && !(s.keepout && s.net == net) && dist2(s.r, mc) < ct_sp) legal = false;
+                if (s.net != net && s.layer == Lyr::met1 && dist2(s.r, pad) < m1_sp) legal = false;
+                if (s.net != net && s.layer == Lyr::li && dist2(s.r, li) < li_sp) legal = false;
+            };
+            for (auto& s : L.shapes) look(s);
+            for (auto& s : extra) look(s);
+            if (!covered || !legal) continue;
+            // prefer nodes near the gate-contact rows and the middle of the cell's width
+            long long score = 1000 - std::abs(2 * c - g.cols) - 4 * std::min(std::abs(r - 3), std::abs(r - 12));
+            if (score > best_score) best_score = score, best.c = c, best.r = r;
         }
-        if (!found) throw Error(nl.cell + ": pin " + p.name + " has no li1 track node for its label");
-    }
-    return out;
+    return best;
 }
 
 static BuiltCell finish(const Netlist& nl, const Placement& pl, const Tech& tech, bool trace,
@@ -50,10 +62,32 @@ static BuiltCell finish(const Netlist& nl, const Placement& pl, const Tech& tech
     }
     RouteOptions opt;
     opt.trace = trace;
-    b.sym.routes = route(b.fixed, b.grid, tech, opt);
-    std::vector<Shape> routed;
-    route_shapes(b.fixed, b.grid, tech, b.sym.routes, routed);
-    b.sym.labels = pick_labels(nl, b.fixed, b.grid, routed);
+    // Route; if a pin is left without an access point, reserve one on its fixed shapes (keep-outs
+    // on met1 and mcon) and route again.
+    for (int pass = 0; pass < 2; ++pass) {
+        b.sym.routes = route(b.fixed, b.grid, tech, opt);
+        std::vector<Shape> routed;
+        route_shapes(b.fixed, b.grid, tech, b.sym.routes, routed);
+        b.sym.labels.clear();
+        bool all = true;
+        for (auto& p : nl.pins) {
+            auto a = find_access(p.name, b.fixed, routed, b.grid, tech);
+            all = all && a.c >= 0;
+            b.sym.labels.push_back(a);
+        }
+        if (all) break;
+        if (pass == 1) throw RouteFailure(nl.cell + ": a pin has no li1 node where an mcon can land");
+        const auto& R = tech.rules;
+        const int mch = to_dbu(R.get("ct.1")) / 2;
+        const int px = mch + to_dbu(R.get("met1.5")), py = mch + to_dbu(R.get("met1.4"));
+        for (auto& p : nl.pins) {
+            auto a = find_access(p.name, b.fixed, {}, b.grid, tech);
+            if (a.c < 0) throw RouteFailure(nl.cell + ": pin " + p.name + " has no li1 node where an mcon can land");
+            int x = b.grid.x(a.c), y = b.grid.y(a.r), net = b.fixed.find_net(p.name);
+            b.fixed.shapes.push_back({Lyr::met1, {x - px, y - py, x + px, y + py}, net, -1, true});
+            b.fixed.shapes.push_back({Lyr::mcon, {x - mch, y - mch, x + mch, y + mch}, net, -1, true});
+        }
+    }
     return b;
 }
 

@@ -73,11 +73,17 @@ Layout fixed_layout(const Netlist& nl, const Placement& pl, const Tech& tech) {
     L.shapes.push_back({Lyr::met1, {0, -rail, W, rail}, vgnd, rail_group, false});
     L.shapes.push_back({Lyr::met1, {0, H - rail, W, H + rail}, vgnd, rail_group, false});
     L.shapes.push_back({Lyr::met1, {0, mid - rail, W, mid + rail}, vpwr, rail_group + 1, false});
-    // A neighbour across the outer rails (kit cells) carries an li1 VGND strip on the edge.
+    // The outer VGND rails are drawn as the kit's cells draw theirs: an li1 band on the edge and
+    // an mcon at every site centre (x = 0.23 + 0.46 k). A kit cell across the rail has its mcons
+    // at the same places, so the two never come closer than ct.2.
     const int lih = to_dbu(R.get("li.1")) / 2;
-    L.shapes.push_back({Lyr::li, {-to_dbu(T.get("site_w")), -lih, W + to_dbu(T.get("site_w")), lih}, vgnd, -1, true});
-    L.shapes.push_back(
-        {Lyr::li, {-to_dbu(T.get("site_w")), H - lih, W + to_dbu(T.get("site_w")), H + lih}, vgnd, -1, true});
+    const int site = to_dbu(T.get("site_w"));
+    const int mch = to_dbu(R.get("ct.1")) / 2;
+    for (int y : {0, H}) {
+        L.shapes.push_back({Lyr::li, {0, y - lih, W, y + lih}, vgnd, rail_group, false});
+        for (int x = site / 2; x < W; x += site)
+            L.shapes.push_back({Lyr::mcon, {x - mch, y - mch, x + mch, y + mch}, vgnd, rail_group, false});
+    }
 
     // Kit cells beside ours carry an li1 VPWR strip on y = 2.72 up to their edge.
     for (int x0 : {-to_dbu(T.get("site_w")), W})
@@ -134,10 +140,11 @@ Layout fixed_layout(const Netlist& nl, const Placement& pl, const Tech& tech) {
                     b.add(Lyr::licon, b.m(x - lic2, y, x + lic2, y + lic), net, g);
                 }
                 int s0 = ly0 - li_enc, s1 = ly0 + span + li_enc;
-                if (net == supply) {  // power contact: stripe runs to the rail, one mcon on it
+                if (net == supply) {  // power contact: the stripe runs to its rail
                     s0 = std::min(s0, rail_y - lic2);
                     s1 = std::max(s1, rail_y + lic2);
-                    b.add(Lyr::mcon, b.m(x - mc2, rail_y - mc2, x + mc2, rail_y + mc2), net, g);
+                    if (isp)  // the middle VPWR rail has no li1 band: one mcon on the stripe
+                        b.add(Lyr::mcon, b.m(x - mc2, rail_y - mc2, x + mc2, rail_y + mc2), net, g);
                 }
                 b.add(Lyr::li, b.m(x - lic2, s0, x + lic2, s1), net, g);
                 // diffusion: from this contact to the next one of the same island

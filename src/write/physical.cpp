@@ -220,6 +220,7 @@ std::string write_lef(const Layout& L, const Netlist& nl, const Tech& tech) {
         o << "  PIN " << p.name << "\n    DIRECTION " << (p.dir == "input" ? "INPUT" : "OUTPUT")
           << " ;\n    USE SIGNAL ;\n    PORT\n";
         emit("li1", rects(p.name, Lyr::li), "      ");
+        emit("mcon", rects(p.name, Lyr::mcon), "      ");  // so a block router keeps ct.2 to them
         emit("met1", rects(p.name, Lyr::met1), "      ");
         o << "    END\n  END " << p.name << "\n";
     }
@@ -235,7 +236,7 @@ std::string write_lef(const Layout& L, const Netlist& nl, const Tech& tech) {
     power("VPB", "POWER", "nwell", {{0, nw, W, H - nw}});
     power("VPWR", "POWER", "met1", {{0, H / 2 - rail, W, H / 2 + rail}});
     // everything else on li1 and met1 is an obstruction
-    std::vector<Rect> li, m1;
+    std::vector<Rect> li, m1, mc;
     for (auto& s : L.shapes) {
         if (s.net < 0) continue;
         const std::string& n = L.nets[s.net];
@@ -243,11 +244,13 @@ std::string write_lef(const Layout& L, const Netlist& nl, const Tech& tech) {
         for (auto& p : nl.pins) pin = pin || p.name == n;
         if (pin) continue;
         if (s.layer == Lyr::li) li.push_back(s.r);
+        if (s.layer == Lyr::mcon) mc.push_back(s.r);
         bool rail_shape = s.layer == Lyr::met1 && s.r.x0 == 0 && s.r.x1 == W && (s.r.y1 - s.r.y0) == 2 * rail;
         if (s.layer == Lyr::met1 && !rail_shape) m1.push_back(s.r);
     }
     o << "  OBS\n";
     emit("li1", rects_of(to_set(li)), "    ");
+    emit("mcon", rects_of(to_set(mc)), "    ");
     emit("met1", rects_of(to_set(m1)), "    ");
     o << "  END\nEND " << nl.cell << "\n\nEND LIBRARY\n";
     return o.str();

@@ -1,0 +1,316 @@
+// mazebufgen set: the strike bench (paper section 3) on a Magic-extracted cell: a chain of four
+// copies, a double-exponential strike on the first output in both output states, switching time
+// and Qcrit over charge x rise constant, uniform noise, the replica check and the output terminals.
+#include <sys/stat.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+#include <sstream>
+
+#include "bench/deck.h"
+#include "bench/netlist.h"
+#include "bench/result.h"
+#include "cli/commands.h"
+#include "topology/topology.h"
+#include "util/error.h"
+#include "util/text.h"
+
+namespace mbg {
+
+namespace {
+struct Strike {
+    double vext = 0, tsw = 0, qin = 0;
+    bool open = false, got = false;
+};
+
+std::string fmt(double v, int prec = 3) {
+    std::ostringstream o;
+    o << std::setprecision(prec) << v;
+    return o.str();
+}
+
+std::string edge_text(const QcritEdge& e, double first, double last) {
+    if (e.hi < 0) return ">" + fmt(last);
+    if (e.lo < 0) return "<=" + fmt(first);
+    return fmt(e.lo) + "-" + fmt(e.hi);
+}
+
+bool exists(const std::string& f) {
+    struct stat st;
+    return stat(f.c_str(), &st) == 0 && S_ISREG(st.st_mode);
+}
+
+void write_text(const std::string& path, const std::string& text) {
+    std::ofstream out(path);
+    if (!out || !(out << text)) throw Error("cannot write " + path);
+}
+}  // namespace
+
+int cmd_set(const Args& a) {
+    std::string cell, corner = "tt", taus, charges, noise, out = "build/set", label, netlist;
+    std::string extract = "build/extract", celldir = default_dir("cells");
+    std::string corners = default_dir("char/corners.tsv"), benchfile = default_dir("flow/set/bench.tsv");
+    for (size_t i = 0; i < a.size(); ++i) {
+        auto val = [&]() -> std::string {
+            if (i + 1 >= a.size()) throw Error("option " + a[i] + " needs a value");
+            return a[++i];
+        };
+        if (a[i] == "--cell") cell = val();
+        else if (a[i] == "--corner") corner = val();
+        else if (a[i] == "--taus") taus = val();
+        else if (a[i] == "--charges") charges = val();
+        else if (a[i] == "--noise") noise = val();
+        else if (a[i] == "--extract") extract = val();
+        else if (a[i] == "--netlist") netlist = val();
+        else if (a[i] == "--label") label = val();
+        else if (a[i] == "--out") out = val();
+        else if (a[i] == "--cells") celldir = val();
+        else if (a[i] == "--corners") corners = val();
+        else if (a[i] == "--bench") benchfile = val();
+        else throw Error("unknown option " + a[i] + " for set");
+    }
+    if (cell.empty()) throw Error("set needs --cell NAME");
+
+    // the cell must be one of the release (its topology says which pins and whether it inverts)
+    const Topology* topo = nullptr;
+    int drive = 0;
+    auto topos = load_release(celldir);
+    for (auto& t : topos)
+        for (int d : t.drives)
+            if (t.cell_name(d) == cell) topo = &t, drive = d;
+    if (!topo) throw Error("unknown cell '" + cell + "' (not in " + celldir + "/release1.list)");
+    Netlist nl = topo->expand(drive);
+    std::string in_pin, out_pin;
+    for (auto& p : nl.pins) (p.dir == "input" ? in_pin : out_pin) = p.name;
+    if (in_pin.empty() || out_pin.empty() || nl.functions.size() != 1)
+        throw Error(cell + " is not a one-input one-output cell; the strike bench needs a chain of them");
+
+    BenchSettings bs = BenchSettings::load(benchfile);
+    Corner cor = find_corner(corners, corner);
+    StrikePlan p;
+    p.taus_ps = parse_range(taus.empty() ? bs.str("taus_ps") : taus, "--taus", 0.1);
+    p.charges_fc = parse_range(charges.empty() ? bs.str("charges_fC") : charges, "--charges", 0);
+    if (noise != "none") p.amps_ua = parse_range(noise.empty() ? bs.str("noise_uA") : noise, "--noise", 0);
+
+    if (netlist.empty()) netlist = extract + "/" + cell + "/" + cell + "_rc.spice";
+    if (!exists(netlist)) throw Error("no extracted netlist " + netlist + " (run make extract)");
+    const char* pdk = std::getenv("PDK_ROOT");
+    if (!pdk || !*pdk) throw Error("PDK_ROOT is not set");
+    p.lib = std::string(pdk) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+    if (!exists(p.lib)) throw Error("model file " + p.lib + " not found");
+
+    p.cell = read_subckt(netlist);
+    p.cell.path = std::filesystem::absolute(netlist).string();
+    for (auto& pin : {in_pin, out_pin})
+        if (std::find(p.cell.ports.begin(), p.cell.ports.end(), pin) == p.cell.ports.end())
+            throw Error(netlist + ": subcircuit has no port " + pin);
+    p.in_pin = in_pin, p.out_pin = out_pin;
+    p.inverting = nl.functions[0].find('!') != std::string::npos;
+    p.corner = cor;
+    p.probes = error_devices(p.cell, out_pin);
+    p.t0_ps = bs.num("t_strike_ps"), p.tstep_ps = bs.num("tstep_ps"), p.tmax_ps = bs.num("tmax_ps");
+    p.tmax_per_tr = bs.num("tmax_per_tr");
+    p.tstop_min_ps = bs.num("tstop_min_ps"), p.tail_per_tf = bs.num("tail_per_tf"), p.tf_per_tr = bs.num("tf_per_tr");
+    p.noise_ts_ps = bs.num("noise_ts_ps"), p.noise_len_ps = bs.num("noise_len_ps");
+    p.seed = (unsigned)bs.num("noise_seed");
+    double min_share = bs.num("replica_min_share");
+    int paper_terms = -1;
+    {
+        BenchSettings paper = BenchSettings::load(default_dir("flow/set/paper_table2.tsv"));
+        auto it = paper.kv.find(nl.kind + "_" + nl.style);
+        if (it != paper.kv.end()) paper_terms = to_int(it->second, paper.path);
+    }
+
+    if (label.empty()) label = cell + "_" + cor.name;
+    std::filesystem::create_directories(out);
+    std::string base = out + "/" + label;
+    p.noise_prefix = std::filesystem::absolute(base + "_noise").string();
+    std::string deck = base + ".sp", logf = base + ".log";
+    write_text(deck, write_deck(p));
+
+    // one ngspice session; results come back as tagged echo lines
+    size_t nt = p.taus_ps.size(), nq = p.charges_fc.size(), na = p.amps_ua.size();
+    size_t total = 2 * nt * nq + 2 * na, done = 0, shown = 0;
+    std::vector<std::vector<std::vector<Strike>>> res(2, std::vector<std::vector<Strike>>(nt, std::vector<Strike>(nq)));
+    std::vector<double> itot(2, NAN), ierr(2, NAN);
+    std::vector<std::vector<bool>> noise_done(2, std::vector<bool>(na, false));
+    bool end = false;
+    auto t_start = std::chrono::steady_clock::now();
+    auto secs = [&] {
+        return std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count();
+    };
+    std::cerr << "set " << label << ": " << total << " runs in one ngspice session (" << deck << ")\n";
+    std::string cmd = "ngspice -b '" + deck + "' 2>&1";
+    FILE* pipe = popen(cmd.c_str(), "r");
+    if (!pipe) throw Error("cannot start ngspice");
+    std::ofstream log(logf);
+    char buf[8192];
+    while (fgets(buf, sizeof buf, pipe)) {
+        log << buf;
+        std::string line(buf);
+        auto f = split_ws(line);
+        if (f.empty()) continue;
+        try {
+            if (f[0] == "D" && f.size() == 3 + p.probes.size()) {
+                int s = to_int(f[1], "D");
+                itot[s] = std::fabs(to_double(f[2], "D"));
+                double e = 0;
+                for (size_t k = 3; k < f.size(); ++k) e += std::fabs(to_double(f[k], "D"));
+                ierr[s] = e;
+            } else if (f[0] == "R" && f.size() == 10) {
+                int s = to_int(f[1], "R");
+                size_t it = to_int(f[2], "R"), iq = to_int(f[3], "R");
+                if (it >= nt || iq >= nq) continue;
+                Strike& r = res[s][it][iq];
+                r.vext = to_double(f[4], "R");
+                std::vector<double> c;
+                for (int k = 5; k < 9; ++k) c.push_back(to_double(f[k], "R") * 1e12);
+                r.tsw = switching_time(c, p.tstop_ps(p.taus_ps[it]), &r.open);
+                r.qin = std::fabs(to_double(f[9], "R")) * 1e15;
+                r.got = true;
+                ++done;
+            } else if (f[0] == "N" && f.size() == 3) {
+                noise_done[to_int(f[1], "N")][to_int(f[2], "N")] = true;
+                ++done;
+            } else if (f[0] == "END") {
+                end = true;
+            }
+        } catch (const Error&) {
+            // a result line ngspice could not fill ($&vector missing) is caught below as missing
+        }
+        if (done * 20 / std::max<size_t>(total, 1) > shown) {
+            shown = done * 20 / total;
+            std::cerr << "set " << label << ": " << done << "/" << total << " runs, " << fmt(secs(), 3) << " s\n";
+        }
+    }
+    int rc = pclose(pipe);
+    log.close();
+    auto fail = [&](const std::string& why) {
+        std::cerr << "mazebufgen: set " << label << ": " << why << " (see " << logf << ")\n";
+        return 1;
+    };
+    if (!end || rc != 0) return fail("ngspice did not finish the deck");
+    for (int s = 0; s < 2; ++s) {
+        if (std::isnan(itot[s])) return fail("no restoring-current result");
+        for (size_t it = 0; it < nt; ++it)
+            for (size_t iq = 0; iq < nq; ++iq) {
+                const Strike& r = res[s][it][iq];
+                if (!r.got) return fail("missing strike result");
+                // the source must deliver the charge asked for; a silently ignored alter would not
+                if (std::fabs(r.qin - p.charges_fc[iq]) > 0.01 * p.charges_fc[iq] + 0.01)
+                    return fail("strike delivered " + fmt(r.qin) + " fC instead of " + fmt(p.charges_fc[iq]) + " fC");
+            }
+        for (size_t k = 0; k < na; ++k)
+            if (!noise_done[s][k]) return fail("missing noise run");
+    }
+
+    // results
+    double vh = cor.vdd / 2, tn = p.noise_start_ps();
+    std::vector<std::vector<double>> failed(2, std::vector<double>(na));
+    for (int s = 0; s < 2; ++s)
+        for (size_t k = 0; k < na; ++k)
+            failed[s][k] = 1e12 * failed_time(p.noise_prefix + "_" + std::to_string(s) + "_" + std::to_string(k) + ".dat",
+                                              tn * 1e-12, (tn + p.noise_len_ps) * 1e-12, vh, s == kHigh);
+
+    std::ostringstream strike_csv, qcrit_csv, noise_csv, info_csv;
+    strike_csv << "cell,corner,state,tau_ps,q_fC,vext_V,tsw_ps,open,qin_fC\n";
+    qcrit_csv << "cell,corner,state,tau_ps,qcrit_lo_fC,qcrit_hi_fC,monotonic,max_tsw_ps\n";
+    noise_csv << "cell,corner,amp_uA,failed_high_ps,failed_low_ps,failed_ps\n";
+    double max_tsw = 0, max_tau = 0, max_q = 0;
+    int max_s = 0;
+    bool any_open = false;
+    std::vector<std::vector<QcritEdge>> edges(2, std::vector<QcritEdge>(nt));
+    std::vector<std::vector<double>> max_by_tau(2, std::vector<double>(nt, 0));
+    for (int s = 0; s < 2; ++s)
+        for (size_t it = 0; it < nt; ++it) {
+            std::vector<double> tsw;
+            for (size_t iq = 0; iq < nq; ++iq) {
+                const Strike& r = res[s][it][iq];
+                tsw.push_back(r.tsw);
+                strike_csv << label << "," << cor.name << "," << state_name(s) << "," << p.taus_ps[it] << ","
+                           << p.charges_fc[iq] << "," << r.vext << "," << r.tsw << "," << r.open << "," << r.qin << "\n";
+                max_by_tau[s][it] = std::max(max_by_tau[s][it], r.tsw);
+                any_open |= r.open;
+                if (r.tsw > max_tsw) max_tsw = r.tsw, max_tau = p.taus_ps[it], max_q = p.charges_fc[iq], max_s = s;
+            }
+            QcritEdge e = qcrit_edge(p.charges_fc, tsw);
+            edges[s][it] = e;
+            auto opt = [](double v) { return v < 0 ? std::string() : fmt(v, 6); };
+            qcrit_csv << label << "," << cor.name << "," << state_name(s) << "," << p.taus_ps[it] << "," << opt(e.lo)
+                      << "," << opt(e.hi) << "," << e.monotonic << "," << max_by_tau[s][it] << "\n";
+        }
+    for (size_t k = 0; k < na; ++k)
+        noise_csv << label << "," << cor.name << "," << p.amps_ua[k] << "," << failed[0][k] << "," << failed[1][k] << ","
+                  << failed[0][k] + failed[1][k] << "\n";
+
+    int terms = terminals_on(p.cell, out_pin), topo_terms = 0;
+    for (auto& d : nl.devices) topo_terms += (d.drain == out_pin) + (d.source == out_pin);
+    std::string replica;
+    double share[2];
+    for (int s = 0; s < 2; ++s) share[s] = itot[s] > 0 ? ierr[s] / itot[s] : 0;
+    if (p.probes.empty()) replica = "no replica (no device between " + out_pin + " and an internal node)";
+    else if (share[0] < min_share || share[1] < min_share)
+        replica = "replica not effective: the error devices carry " + fmt(100 * share[0], 3) + "% (high) and " +
+                  fmt(100 * share[1], 3) + "% (low) of the restoring current";
+    else
+        replica = "replica effective: the error devices carry " + fmt(100 * share[0], 3) + "% (high) and " +
+                  fmt(100 * share[1], 3) + "% (low) of the restoring current";
+
+    info_csv << "key,value\ncell," << cell << "\nlabel," << label << "\nnetlist," << netlist << "\ncorner," << cor.name
+             << "\nsection," << cor.section << "\nvdd_V," << cor.vdd << "\ntemp_C," << cor.temp << "\nstyle," << nl.style
+             << "\nkind," << nl.kind << "\ndrive," << drive << "\nterminals_on_output," << terms
+             << "\nterminals_topology," << topo_terms << "\nterminals_paper," << (paper_terms < 0 ? "" : std::to_string(paper_terms))
+             << "\nerror_devices," << p.probes.size() << "\ni_restore_high_uA," << itot[0] * 1e6 << "\ni_error_high_uA,"
+             << ierr[0] * 1e6 << "\ni_restore_low_uA," << itot[1] * 1e6 << "\ni_error_low_uA," << ierr[1] * 1e6
+             << "\nreplica_share_high," << share[0] << "\nreplica_share_low," << share[1]
+             << "\nreplica_not_effective," << (replica.rfind("replica not effective", 0) == 0)
+             << "\nmax_tsw_ps," << max_tsw << "\nmax_tsw_tau_ps," << max_tau << "\nmax_tsw_q_fC," << max_q
+             << "\nmax_tsw_state," << state_name(max_s) << "\nany_open," << any_open << "\nruntime_s," << secs() << "\n";
+    write_text(base + "_strike.csv", strike_csv.str());
+    write_text(base + "_qcrit.csv", qcrit_csv.str());
+    write_text(base + "_noise.csv", noise_csv.str());
+    write_text(base + "_info.csv", info_csv.str());
+
+    // table on stdout
+    std::ostringstream o;
+    o << "set " << label << ": " << cell << " at " << cor.name << " (" << cor.section << ", " << cor.vdd << " V, "
+      << cor.temp << " C), chain of 4, strike on the first output " << out_pin << ", tf = " << p.tf_per_tr << " tr\n";
+    o << "netlist " << netlist << "\n";
+    o << "terminals on " << out_pin << ": " << terms << " extracted, " << topo_terms << " in the topology, paper Table II: "
+      << (paper_terms < 0 ? std::string("-") : std::to_string(paper_terms)) << "\n";
+    o << "restoring current at Vdd/2: high node " << fmt(itot[0] * 1e6, 4) << " uA, low node " << fmt(itot[1] * 1e6, 4)
+      << " uA\n";
+    o << replica << "\n";
+    o << "Qcrit in fC (last charge without upset - first with), charges " << fmt(p.charges_fc.front()) << ":"
+      << fmt(p.charges_fc.back()) << " fC\n";
+    o << "  tau_ps  high_node      low_node       max_tsw_high_ps  max_tsw_low_ps\n";
+    for (size_t it = 0; it < nt; ++it) {
+        o << "  " << std::setw(6) << p.taus_ps[it];
+        for (int s = 0; s < 2; ++s)
+            o << "  " << std::setw(13) << std::left
+              << edge_text(edges[s][it], p.charges_fc.front(), p.charges_fc.back()) + (edges[s][it].monotonic ? "" : "*")
+              << std::right;
+        o << "  " << std::setw(15) << fmt(max_by_tau[0][it], 4) << "  " << std::setw(14) << fmt(max_by_tau[1][it], 4) << "\n";
+    }
+    o << "max switching time " << fmt(max_tsw, 4) << " ps (tau " << max_tau << " ps, " << max_q << " fC, "
+      << state_name(max_s) << " node)" << (any_open ? "; some runs ended with the node still upset (open)" : "") << "\n";
+    if (na) {
+        o << "noise (uniform, a value every " << p.noise_ts_ps << " ps, " << p.noise_len_ps / 1000
+          << " ns): failed time in ps\n  amp_uA  high_node  low_node  sum\n";
+        for (size_t k = 0; k < na; ++k)
+            o << "  " << std::setw(6) << p.amps_ua[k] << "  " << std::setw(9) << fmt(failed[0][k], 4) << "  "
+              << std::setw(8) << fmt(failed[1][k], 4) << "  " << fmt(failed[0][k] + failed[1][k], 4) << "\n";
+    }
+    o << "files: " << base << "_{strike,qcrit,noise,info}.csv; " << fmt(secs(), 3) << " s\n";
+    std::cout << o.str();
+    return 0;
+}
+
+}  // namespace mbg
