@@ -1,0 +1,13 @@
+# Power grid: met1 follow-pin rails on every row (also feeds the rails of the
+# double-height cells), met4 straps, block power pins on met4.
+add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPB$}
+add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -name CORE -power VPWR -ground VGND
+define_pdn_grid -name grid -voltage_domains CORE -pins met4
+add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57
+add_pdn_connect -grid grid -layers {met1 met4}
+pdngen

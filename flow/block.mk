@@ -1,0 +1,113 @@
+# A real block placed and routed with every release-1 cell (issue 6); scripts in block/.
+#   make -f flow/block.mk block      P&R, merged GDS, Magic + KLayout DRC, netgen LVS, OpenSTA
+#   make -f flow/block.mk block-clean
+# Needs the cells (make) and, for STA, our Liberty lib/mazebufgen__tt_025C_1v80.lib (make lib).
+# Everything goes to $(BLOCKDIR) (build/block, never committed). Each check writes
+# $(BLOCKDIR)/NAME.status (PASS/FAIL line) and always completes; `block` prints a
+# summary and fails on any FAIL or missing status.
+CELLDIR   ?= build/cells
+BLOCKDIR  ?= build/block
+OUR_LIB   ?= lib/mazebufgen__tt_025C_1v80.lib
+FLOW_HOME ?= /opt/orfs/flow
+RCX_RULES ?= $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+THREADS   ?= $(shell nproc)
+KIT       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_LIB   := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_LEFS  := $(KIT)/techlef/sky130_fd_sc_hd__nom.tlef $(KIT)/lef/sky130_fd_sc_hd.lef
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+T         := block/timed.sh
+TOP       := mbg_block
+B         := $(BLOCKDIR)/$(TOP)
+
+BLOCK_CELLS := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.mag))))
+CELL_LEFS   := $(BLOCK_CELLS:%=$(CELLDIR)/%.lef)
+CELL_CDLS   := $(BLOCK_CELLS:%=$(CELLDIR)/%.cdl)
+CELL_GDS    := $(BLOCK_CELLS:%=$(BLOCKDIR)/gds/%.gds)
+PNR_SRC     := block/block.v block/block.sdc block/pnr.tcl block/rails.tcl block/floorplan.tcl block/tracks.tcl block/pdn.tcl
+CHECKS      := drc_magic drc_klayout lvs sta
+
+.PHONY: block block-clean
+block: $(CHECKS:%=$(BLOCKDIR)/%.status)
+	@python3 block/summary.py $(BLOCKDIR)
+
+# 1. place and route (OpenROAD); the kit Liberty is enough here (nothing is sized)
+$(B).def: $(PNR_SRC) $(CELL_LEFS) block/timed.sh
+	@[ -n "$(BLOCK_CELLS)" ] || { echo "block: no cells in $(CELLDIR) (run make)"; exit 1; }
+	@mkdir -p $(BLOCKDIR); rm -f $@
+	@CELLDIR=$(CELLDIR) OUT=$(BLOCKDIR) LIBS="$(KIT_LIB)" RCX_RULES=$(RCX_RULES) THREADS=$(THREADS) \
+	  $(T) pnr $(BLOCKDIR) openroad -no_init -exit block/pnr.tcl; rc=$$?; \
+	  grep -E '^(STEP|RAILS|CELLS|AREA|DRT violations|ANTENNA|PNR)' $(BLOCKDIR)/pnr.log; \
+	  if [ $$rc -ne 0 ] || ! grep -q '^PNR: PASS' $(BLOCKDIR)/pnr.log; then \
+	    grep -E 'ERROR|PNR: FAIL' $(BLOCKDIR)/pnr.log | head -5; echo "block: P&R failed, see $(BLOCKDIR)/pnr.log"; rm -f $@; exit 1; fi
+
+# 2. our cells' GDS, streamed by Magic from the .mag (kit cells come from $PDK_ROOT)
+$(BLOCKDIR)/gds/%.gds: $(CELLDIR)/%.mag flow/magic/gds.tcl
+	@mkdir -p $(BLOCKDIR)/gds
+	@CELL=$* CELLDIR=$(CELLDIR) OUT=$(BLOCKDIR)/gds $(MAGIC) flow/magic/gds.tcl </dev/null >$(BLOCKDIR)/gds/$*.log 2>&1 || \
+	  { cat $(BLOCKDIR)/gds/$*.log | grep GDS; exit 1; }
+
+# 3. merged GDS (KLayout: DEF + kit GDS + ours)
+$(B).gds: $(B).def $(CELL_GDS) block/merge.py block/def_layers.map
+	@$(T) merge $(BLOCKDIR) python3 block/merge.py $(TOP) $(B).def block/def_layers.map $@ \
+	  $(KIT_LEFS) $(CELL_LEFS) -- $(KIT)/gds/sky130_fd_sc_hd.gds $(CELL_GDS) || \
+	  { tail -5 $(BLOCKDIR)/merge.log; rm -f $@; exit 1; }
+	@tail -1 $(BLOCKDIR)/merge.log
+
+# 4. checks: each always completes and writes its status line
+$(BLOCKDIR)/drc_magic.status: $(B).gds flow/check_drc_magic.sh flow/magic/drc.tcl
+	@$(T) drc_magic $(BLOCKDIR) flow/check_drc_magic.sh $< $(TOP); \
+	  tail -1 $(BLOCKDIR)/drc_magic.log | tee $@
+
+$(BLOCKDIR)/drc_klayout.status: $(B).gds flow/check_drc_klayout.sh flow/klayout/rdbcount.py
+	@$(T) drc_klayout $(BLOCKDIR) flow/check_drc_klayout.sh $< $(TOP) $(BLOCKDIR); \
+	  tail -1 $(BLOCKDIR)/drc_klayout.log | tee $@
+
+# LVS: Magic extraction of the merged GDS against the routed Verilog, expanded
+# with the kit CDL and our cells' CDL. The kit CDL writes primitives (M with short
+# model names, R); netgen pairs them with Magic's X sky130_fd_pr__* devices only
+# when they are X calls of the same full-name models, so kit_hd.cdl rewrites them.
+$(BLOCKDIR)/lvs/kit_hd.cdl: $(KIT)/cdl/sky130_fd_sc_hd.cdl flow/block.mk
+	@mkdir -p $(BLOCKDIR)/lvs
+	@awk '/^[Mm]/ { $$1 = "X" substr($$1, 2); if ($$6 !~ /^sky130_fd_pr__/) $$6 = "sky130_fd_pr__" $$6 } \
+	      /^[Rr]/ { $$1 = "X" substr($$1, 2) } { print }' $< >$@
+
+$(BLOCKDIR)/lvs.status: $(B).gds $(B).def $(BLOCKDIR)/lvs/kit_hd.cdl $(CELL_CDLS) block/extract.tcl block/lvs.tcl
+	@rm -f $(BLOCKDIR)/lvs/$(TOP).spice $(BLOCKDIR)/lvs/$(TOP)_lvs.out
+	@GDS=$(B).gds TOP=$(TOP) OUT=$(BLOCKDIR)/lvs $(T) extract $(BLOCKDIR) $(MAGIC) block/extract.tcl; \
+	 LAYOUT=$(BLOCKDIR)/lvs/$(TOP).spice VERILOG=$(B).pwr.v TOP=$(TOP) KIT_CDL=$(BLOCKDIR)/lvs/kit_hd.cdl \
+	 CELL_CDLS="$(CELL_CDLS)" SETUP=$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl \
+	 REPORT=$(BLOCKDIR)/lvs/$(TOP)_lvs.out $(T) netgen $(BLOCKDIR) netgen -batch source block/lvs.tcl; \
+	 r=$(BLOCKDIR)/lvs/$(TOP)_lvs.out; \
+	 if ! grep -q '^EXTRACT: PASS' $(BLOCKDIR)/extract.log; then echo "LVS $(TOP): FAIL (extraction, see $(BLOCKDIR)/extract.log)"; \
+	 elif [ ! -s $$r ]; then echo "LVS $(TOP): FAIL (no report $$r)"; \
+	 elif grep -q '^Final result: Circuits match uniquely\.' $$r && ! grep -q 'Property errors were found' $$r; then \
+	   echo "LVS $(TOP): PASS"; \
+	 else echo "LVS $(TOP): FAIL ($$(grep -m1 '^Final result' $$r), see $$r)"; fi | tee $@
+
+# STA with our Liberty; a missing Liberty is a FAIL, never a skip
+$(BLOCKDIR)/sta.status: $(B).def block/sta.tcl block/block.sdc $(wildcard $(OUR_LIB))
+	@if [ ! -f $(OUR_LIB) ]; then echo "STA $(TOP): FAIL (missing $(OUR_LIB): run make lib)"; \
+	 else LIBS="$(KIT_LIB) $(OUR_LIB)" NETLIST=$(B).v SPEF=$(B).spef SDC=block/block.sdc \
+	   $(T) sta $(BLOCKDIR) sta -no_init -exit block/sta.tcl; \
+	   grep -E '^STA_' $(BLOCKDIR)/sta.log; \
+	   if grep -q '^STA: PASS' $(BLOCKDIR)/sta.log; then echo "STA $(TOP): PASS"; \
+	   else echo "STA $(TOP): FAIL ($$(grep -m1 '^STA: FAIL' $(BLOCKDIR)/sta.log), see $(BLOCKDIR)/sta.log)"; fi; \
+	 fi | tee $(BLOCKDIR)/sta.tmp; tail -1 $(BLOCKDIR)/sta.tmp >$@; rm -f $(BLOCKDIR)/sta.tmp
+
+block-clean:
+	rm -rf $(BLOCKDIR)
+
+# Pin access of each cell alone (OpenROAD, met1..met5): names the cell and pin
+# that the router cannot reach. Not part of `block`; run it after changing the generator.
+#   make -f flow/block.mk -j8 pinaccess
+PA_STAMPS := $(BLOCK_CELLS:%=$(BLOCKDIR)/pa/%.status)
+.PHONY: pinaccess
+pinaccess: $(PA_STAMPS)
+	@cat $(PA_STAMPS); n=$$(cat $(PA_STAMPS) | grep -c -v ': PASS'); \
+	 echo "pinaccess: $(words $(PA_STAMPS)) cells, $$n failing"; [ $$n -eq 0 ]
+$(BLOCKDIR)/pa/%.status: $(CELLDIR)/%.lef block/pinaccess.tcl block/tracks.tcl
+	@mkdir -p $(BLOCKDIR)/pa
+	@CELL=$* CELLDIR=$(CELLDIR) OUT=$(BLOCKDIR)/pa openroad -no_init -exit block/pinaccess.tcl \
+	  </dev/null >$(BLOCKDIR)/pa/$*.log 2>&1; \
+	 l=$$(grep '^PINACCESS' $(BLOCKDIR)/pa/$*.log | tail -1); e=$$(grep -m1 '^\[ERROR' $(BLOCKDIR)/pa/$*.log); \
+	 echo "$${l:-PINACCESS $*: FAIL (no result, see $(BLOCKDIR)/pa/$*.log)}$${e:+ $$e}" >$@
