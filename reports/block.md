@@ -1,0 +1,83 @@
+# Block: `mbg_block` placed and routed with every release-1 cell (issue 6)
+
+`make -f flow/block.mk block` (scripts in `block/`, results in `build/block/`, never committed).
+
+## Status: clean (measured 2026-12-16 on this machine, 8 cores, under load)
+
+| check | result |
+|---|---|
+| P&R (OpenROAD) | 0 detailed-route violations, 0 antenna violations; all 24 double-height cells on rows with VGND outside and VPWR in the middle |
+| Magic DRC (full) on the merged GDS | PASS, 0 errors |
+| KLayout `sky130A_mr` (feol, beol, offgrid) | PASS, 0 items |
+| LVS (netgen, Magic extraction vs routed Verilog + kit CDL + our CDL) | Circuits match uniquely |
+| OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.747 ns** at a 5 ns clock, hold WNS +0.621 ns, TNS 0 |
+
+Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (82 ps) -> st_inv_1 (67 ps) -> fa0..fa3 carry chain -> rs3/D;
+arrival 2.441 ns, required 5.188 ns (clock network delay 0.308 ns through pst_clkbuf_4 -> pst_clkbuf_16).
+
+Cells: 24 of ours (one of each release-1 cell), 18 kit logic cells (13 dfxtp_1, 4 fa_1, 1 buf_2),
+263 tap and fill cells. Core 2522.4 um2; ours 653.1 um2, kit logic 345.3 um2; utilisation 39.6 %.
+
+Run time per step (s, one run, machine load average ~25): P&R 47.3 (detailed route 42.3), GDS merge 0.7,
+Magic DRC 4.1, KLayout DRC 11.6, Magic extraction 20.2, netgen 0.9, STA 0.7.
+
+### History
+A first run found four defects in the cells, all fixed in the generator: fold_inv_1's pin A had no
+access point (pins now get a reserved mcon landing when routing leaves none); the outer-rail mcons sat
+at x = 0.46 k, 0.06 um from a kit neighbour's at 0.23 + 0.46 k (the outer rails now carry an li1 band
+and mcons at the kit's site centres); router vias next to the rail band (now blocked by those mcons);
+and LEFs without mcon shapes (now in PIN ports and OBS). `make check` now also abuts each cell with
+rows of kit cells across both outer rails, which catches the rail-mcon defect.
+
+## The block
+A registered 4-bit adder, hand-written structural Verilog (`block/block.v`), no synthesis.
+- **Clock.** `clk` -> pst_clkbuf_4 -> pst_clkbuf_16 (8 input flops) and pst_clkbuf_8 (5 sum flops).
+  The tree is built by hand and **CTS is not run**: TritonCTS would only add kit clkbufs under ours. The clock nets are routed like signals and
+  timed as propagated clocks.
+- **Operands.** Operand a goes through classic_inv_k then st_inv_k. Operand b goes through
+  pst_inv_k then fold_inv_k (k = 1, 2, 4, 8). Both feed 4 x fa_1.
+- **Tie cell.** tie_1 LO is the carry-in; tie_1 HI drives the output `one`.
+- **Outputs.** pst_buf_{2,4,8,16} drive y[3:0]; a kit buf_2 drives `co`.
+- **Cells.** 24 of ours (one each) and 18 kit logic cells (13 dfxtp_1, 4 fa_1, 1 buf_2). There
+  are also 30 taps (tapvpwrvgnd_1, `tapcell -distance 14`) and 233 fillers (fill_1/2/4/8).
+- **Area.** Die 62.56 x 59.84 um. Core 51.52 x 48.96 um = 2522.4 um2 (18 unithd rows, 9
+  unithddbl rows). Cells: ours 653.1 um2, kit logic 345.3 um2. **Utilisation 39.6 %** (logic only).
+
+## Flow (block/, flow/block.mk)
+| step | tool | script |
+|---|---|---|
+| floorplan | OpenROAD `initialize_floorplan -site unithd -additional_sites unithddbl`, kit tracks, `place_pins`, `tapcell` | block/pnr.tcl, floorplan.tcl, tracks.tcl |
+| power | pdngen: met1 follow-pins (0.48) on every row, met4 straps, block pins on met4 | block/pdn.tcl |
+| place | `global_placement -density 0.55`, `detailed_placement`, `check_placement` | pnr.tcl |
+| rails check | every unithddbl instance must have VGND rails at its bottom and top edge and VPWR at its middle | block/rails.tcl |
+| route | `global_route`, `detailed_route` met1..met5; fails on any DRT violation; `check_antennas` | pnr.tcl |
+| fill | `filler_placement` fill_8/4/2/1, then `check_placement` again | pnr.tcl |
+| parasitics | OpenRCX with the ORFS sky130hd rules -> SPEF | pnr.tcl |
+| GDS | Magic `flow/magic/gds.tcl` per cell; KLayout merge of DEF + kit GDS ($PDK_ROOT) + ours | block/merge.py, def_layers.map |
+| DRC | `flow/check_drc_magic.sh`, `flow/check_drc_klayout.sh` (feol, beol, offgrid) on the merged GDS | |
+| LVS | Magic `ext2spice lvs` of the merged GDS vs the routed Verilog (power pins, no taps/fillers) + kit CDL + our CDL | block/extract.tcl, lvs.tcl |
+| STA | OpenSTA, kit tt + our tt Liberty, SPEF, `block/block.sdc` (clk 5 ns) | block/sta.tcl |
+
+- **Rows.** Double-height rows start only on R0 (`N`) unithd rows, which have VGND at the
+  bottom. That puts them at y = 5.44, 16.32, 27.2, 38.08 and 48.96 (N) and 10.88, 21.76, 32.64
+  and 43.52 (FS). The rails check compares each instance with the rails pdngen actually
+  drew: 24 of 24 pass.
+  Negative test: moving `ob3` up 2.72 um gives `RAILS bad: ob3 (pst_buf_16) y 19.04..24.48` and
+  the check fails. Moving it 5.44 um (onto the next double-height row) passes.
+- **Kit CDL in LVS.** The kit CDL writes its devices as primitives: `M... nfet_01v8` with short
+  model names, and `r... sky130_fd_pr__res_generic_po` in conb_1. netgen then cannot pair them
+  with the `X ... sky130_fd_pr__*` devices that Magic extracts, and the result was "Netlists do
+  not match" with proxy pins. The make rule therefore writes `build/block/lvs/kit_hd.cdl`, in
+  which M and R lines become X lines with the full model names. Nothing else changes.
+  Negative test: connecting `ia0n/A` to `a_q[1]` in the routed netlist gives
+  `LVS mbg_block: FAIL (Final result: Netlists do not match.)`.
+- **Merged GDS labels.** The DEF pin labels go on the `.pin` datatypes (69/16, 71/16), so that
+  Magic's GDS reader makes them ports. On 69/5 they are plain text, the extracted top cell has
+  no pins and netgen reports "Top level cell failed pin matching".
+- **Threads.** Global placement on 8 threads took 50-70 s on this tiny design, against < 0.1 s
+  on one thread, so only detailed routing uses `THREADS` (default `nproc`).
+
+## Run times
+See the status table above (one full run of `make -f flow/block.mk block` on this machine). An earlier
+development run on 2 cores (`taskset -c 0,1 make -j2`) took 47 s for the whole flow; detailed routing
+dominates, most of it in pin access. `make -f flow/block.mk -j8 pinaccess` (24 cells, each alone) takes 24 s.
