@@ -7,7 +7,7 @@
 static const char* kUsage =
     "usage: mazebufgen gen (--all | --kind K [--style S] [--drives 1,2,4]) --out DIR [--verbose]\n"
     "       mazebufgen route FILE.sym [--trace]\n"
-    "       mazebufgen set --cell NAME [--corner tt] [--taus 2:30:2] [--charges 1:100:1] [--noise 0:600:50|none] [--extract DIR] [--out DIR]\n";
+    "       mazebufgen set --cell NAME [--corner tt] [--taus 2:30:2] [--charges A:B:S] [--noise A:B:S|none] [--extract DIR] [--out DIR]\n";
 
 int main(int argc, char** argv) {
     if (argc < 2) {

@@ -156,7 +156,9 @@ std::string write_deck(const StrikePlan& p) {
     }
     o << ")\ngnz n1 0 nz 0 0\n";
 
+    o << ".option klu noinit\n";  // klu: 2-3x faster than sparse on the large RC netlists; noinit: no node dump per run
     o << ".control\nset noaskquit\nset num_threads=1\n";
+    o << "let lo = 0\nlet hi = 0\nlet mid = 0\nlet i0 = 0\n";  // loop vectors live in the const plot
     double vin_for[2];
     vin_for[kHigh] = p.inverting ? 0 : vdd;
     vin_for[kLow] = p.inverting ? vdd : 0;
@@ -170,19 +172,25 @@ std::string write_deck(const StrikePlan& p) {
     }
     o << "alter rforce = 1e12\n";
     o << "save v(n1) i(vsense)\n";
-    // 2. strike sweep
+    // 2. strike sweep: charge x rise constant in both states
+    auto strike = [&](int s, double tr, const std::string& i0) {
+        double tf = p.tf_per_tr * tr;
+        o << "alter @istrike[exp] = [ 0 " << i0 << " " << num(p.t0_ps) << "p " << num(tr) << "p " << num(p.t0_ps)
+          << "p " << num(tf) << "p ]\n";
+        o << "tran " << num(p.tstep_ps) << "p " << num(p.tstop_ps(tr)) << "p 0 " << num(p.tmax_for(tr)) << "p\n";
+        o << "meas tran vext " << (s == kHigh ? "min" : "max") << " v(n1)\n";
+    };
+    // Q = I0 (tf - tr) for I0 (exp(-t/tf) - exp(-t/tr)); amps per fC, signed by the state
+    auto amps_per_fc = [&](int s, double tr) {
+        return 1e-15 / ((p.tf_per_tr - 1) * tr * 1e-12) * (s == kHigh ? 1 : -1);
+    };
     for (int s = 0; s < 2; ++s) {
         o << "alter vin dc = " << num(vin_for[s]) << "\n";
         for (size_t it = 0; it < p.taus_ps.size(); ++it) {
-            double tr = p.taus_ps[it], tf = p.tf_per_tr * tr, tstop = p.tstop_ps(tr);
+            double tr = p.taus_ps[it];
             for (size_t iq = 0; iq < p.charges_fc.size(); ++iq) {
-                // Q = I0 (tf - tr) for I0 (exp(-t/tf) - exp(-t/tr))
-                double i0 = p.charges_fc[iq] * 1e-15 / ((tf - tr) * 1e-12) * (s == kHigh ? 1 : -1);
-                o << "alter @istrike[exp] = [ 0 " << num(i0) << " " << num(p.t0_ps) << "p " << num(tr) << "p "
-                  << num(p.t0_ps) << "p " << num(tf) << "p ]\n";
-                o << "tran " << num(p.tstep_ps) << "p " << num(tstop) << "p 0 " << num(p.tmax_for(tr)) << "p\n";
+                strike(s, tr, num(p.charges_fc[iq] * amps_per_fc(s, tr)));
                 o << "let c1 = -1\nlet c2 = -1\nlet c3 = -1\nlet c4 = -1\n";
-                o << "meas tran vext " << (s == kHigh ? "min" : "max") << " v(n1)\n";
                 for (int c = 1; c <= 4; ++c) o << "meas tran c" << c << " when v(n1)=" << num(vh) << " cross=" << c << "\n";
                 o << "meas tran qin integ i(vsense)\n";
                 o << "echo \"R " << s << " " << it << " " << iq << " $&vext $&c1 $&c2 $&c3 $&c4 $&qin\"\n";
@@ -190,7 +198,26 @@ std::string write_deck(const StrikePlan& p) {
             }
         }
     }
-    // 3. noise: one 10 ns run per amplitude and state; the waveform goes to a file
+    // 3. Qcrit by bisection between 0 and the largest charge (the node is upset when its extreme
+    //    passes Vdd/2, the same test as switching time > 0); hi = -1: not upset at the largest charge
+    std::string upset = " " + num(vh) + "\n";
+    double qmax = p.charges_fc.back();
+    for (int s = 0; s < 2; ++s) {
+        o << "alter vin dc = " << num(vin_for[s]) << "\n";
+        std::string past = s == kHigh ? "if vext lt" : "if vext gt";
+        for (size_t it = 0; it < p.taus_ps.size(); ++it) {
+            double tr = p.taus_ps[it];
+            o << "let lo = 0\nlet hi = " << num(qmax) << "\n";
+            strike(s, tr, num(qmax * amps_per_fc(s, tr)));
+            o << past << upset << "else\nlet hi = -1\nend\ndestroy all\n";
+            o << "if hi gt 0\nrepeat " << p.bisect_steps << "\nlet mid = (lo + hi) / 2\nlet i0 = mid * "
+              << num(amps_per_fc(s, tr)) << "\n";
+            strike(s, tr, "$&i0");
+            o << past << upset << "let hi = mid\nelse\nlet lo = mid\nend\ndestroy all\nend\nend\n";
+            o << "echo \"B " << s << " " << it << " $&lo $&hi\"\n";
+        }
+    }
+    // 4. noise: one 10 ns run per amplitude and state; the waveform goes to a file
     o << "save v(n1)\n";
     for (int s = 0; s < 2; ++s) {
         o << "alter vin dc = " << num(vin_for[s]) << "\n";

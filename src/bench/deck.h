@@ -45,6 +45,7 @@ struct StrikePlan {
     double t0_ps, tstep_ps, tmax_ps, tmax_per_tr, tstop_min_ps, tail_per_tf, tf_per_tr;
     double noise_ts_ps, noise_len_ps;
     unsigned seed;
+    int bisect_steps;
     double tstop_ps(double tau) const;
     double tmax_for(double tau) const;
     double noise_start_ps() const;  // after the longest strike run, so strikes see no noise breakpoints

@@ -96,8 +96,14 @@ int cmd_set(const Args& a) {
     Corner cor = find_corner(corners, corner);
     StrikePlan p;
     p.taus_ps = parse_range(taus.empty() ? bs.str("taus_ps") : taus, "--taus", 0.1);
-    p.charges_fc = parse_range(charges.empty() ? bs.str("charges_fC") : charges, "--charges", 0);
-    if (noise != "none") p.amps_ua = parse_range(noise.empty() ? bs.str("noise_uA") : noise, "--noise", 0);
+    // default charge and noise ranges scale with the drive (restoring current and node capacitance do)
+    auto per_drive = [&](const std::string& key) {
+        auto v = parse_range(bs.str(key), bs.path + " " + key, 0);
+        for (auto& x : v) x *= drive;
+        return v;
+    };
+    p.charges_fc = charges.empty() ? per_drive("charges_fC_per_drive") : parse_range(charges, "--charges", 0);
+    if (noise != "none") p.amps_ua = noise.empty() ? per_drive("noise_uA_per_drive") : parse_range(noise, "--noise", 0);
 
     if (netlist.empty()) netlist = extract + "/" + cell + "/" + cell + "_rc.spice";
     if (!exists(netlist)) throw Error("no extracted netlist " + netlist + " (run make extract)");
@@ -120,6 +126,7 @@ int cmd_set(const Args& a) {
     p.tstop_min_ps = bs.num("tstop_min_ps"), p.tail_per_tf = bs.num("tail_per_tf"), p.tf_per_tr = bs.num("tf_per_tr");
     p.noise_ts_ps = bs.num("noise_ts_ps"), p.noise_len_ps = bs.num("noise_len_ps");
     p.seed = (unsigned)bs.num("noise_seed");
+    p.bisect_steps = (int)bs.num("bisect_steps");
     double min_share = bs.num("replica_min_share");
     int paper_terms = -1;
     {
@@ -137,9 +144,10 @@ int cmd_set(const Args& a) {
 
     // one ngspice session; results come back as tagged echo lines
     size_t nt = p.taus_ps.size(), nq = p.charges_fc.size(), na = p.amps_ua.size();
-    size_t total = 2 * nt * nq + 2 * na, done = 0, shown = 0;
+    size_t total = 2 * nt * nq + 2 * nt * (p.bisect_steps + 1) + 2 * na, done = 0, shown = 0;
     std::vector<std::vector<std::vector<Strike>>> res(2, std::vector<std::vector<Strike>>(nt, std::vector<Strike>(nq)));
     std::vector<double> itot(2, NAN), ierr(2, NAN);
+    std::vector<std::vector<double>> bis_lo(2, std::vector<double>(nt, NAN)), bis_hi = bis_lo;
     std::vector<std::vector<bool>> noise_done(2, std::vector<bool>(na, false));
     bool end = false;
     auto t_start = std::chrono::steady_clock::now();
@@ -176,6 +184,12 @@ int cmd_set(const Args& a) {
                 r.qin = std::fabs(to_double(f[9], "R")) * 1e15;
                 r.got = true;
                 ++done;
+            } else if (f[0] == "B" && f.size() == 5) {
+                int s = to_int(f[1], "B");
+                size_t it = to_int(f[2], "B");
+                if (it >= nt) continue;
+                bis_lo[s][it] = to_double(f[3], "B"), bis_hi[s][it] = to_double(f[4], "B");
+                done += p.bisect_steps + 1;
             } else if (f[0] == "N" && f.size() == 3) {
                 noise_done[to_int(f[1], "N")][to_int(f[2], "N")] = true;
                 ++done;
@@ -207,6 +221,8 @@ int cmd_set(const Args& a) {
                 if (std::fabs(r.qin - p.charges_fc[iq]) > 0.01 * p.charges_fc[iq] + 0.01)
                     return fail("strike delivered " + fmt(r.qin) + " fC instead of " + fmt(p.charges_fc[iq]) + " fC");
             }
+        for (size_t it = 0; it < nt; ++it)
+            if (std::isnan(bis_lo[s][it])) return fail("missing Qcrit bisection result");
         for (size_t k = 0; k < na; ++k)
             if (!noise_done[s][k]) return fail("missing noise run");
     }
@@ -221,7 +237,7 @@ int cmd_set(const Args& a) {
 
     std::ostringstream strike_csv, qcrit_csv, noise_csv, info_csv;
     strike_csv << "cell,corner,state,tau_ps,q_fC,vext_V,tsw_ps,open,qin_fC\n";
-    qcrit_csv << "cell,corner,state,tau_ps,qcrit_lo_fC,qcrit_hi_fC,monotonic,max_tsw_ps\n";
+    qcrit_csv << "cell,corner,state,tau_ps,qcrit_lo_fC,qcrit_hi_fC,monotonic,max_tsw_ps,qcrit_bisect_fC\n";
     noise_csv << "cell,corner,amp_uA,failed_high_ps,failed_low_ps,failed_ps\n";
     double max_tsw = 0, max_tau = 0, max_q = 0;
     int max_s = 0;
@@ -244,7 +260,8 @@ int cmd_set(const Args& a) {
             edges[s][it] = e;
             auto opt = [](double v) { return v < 0 ? std::string() : fmt(v, 6); };
             qcrit_csv << label << "," << cor.name << "," << state_name(s) << "," << p.taus_ps[it] << "," << opt(e.lo)
-                      << "," << opt(e.hi) << "," << e.monotonic << "," << max_by_tau[s][it] << "\n";
+                      << "," << opt(e.hi) << "," << e.monotonic << "," << max_by_tau[s][it] << ","
+                      << opt(bis_hi[s][it] < 0 ? -1 : (bis_lo[s][it] + bis_hi[s][it]) / 2) << "\n";
         }
     for (size_t k = 0; k < na; ++k)
         noise_csv << label << "," << cor.name << "," << p.amps_ua[k] << "," << failed[0][k] << "," << failed[1][k] << ","
@@ -288,16 +305,21 @@ int cmd_set(const Args& a) {
     o << "restoring current at Vdd/2: high node " << fmt(itot[0] * 1e6, 4) << " uA, low node " << fmt(itot[1] * 1e6, 4)
       << " uA\n";
     o << replica << "\n";
-    o << "Qcrit in fC (last charge without upset - first with), charges " << fmt(p.charges_fc.front()) << ":"
+    o << "Qcrit in fC: grid edge (last charge without upset - first with; * = upset then not again) and bisection ("
+      << p.bisect_steps << " halvings of 0.." << fmt(p.charges_fc.back()) << "), charges " << fmt(p.charges_fc.front()) << ":"
       << fmt(p.charges_fc.back()) << " fC\n";
-    o << "  tau_ps  high_node      low_node       max_tsw_high_ps  max_tsw_low_ps\n";
+    o << "  tau_ps  high_node      low_node       max_tsw_high_ps  max_tsw_low_ps  bisect_high  bisect_low\n";
     for (size_t it = 0; it < nt; ++it) {
         o << "  " << std::setw(6) << p.taus_ps[it];
         for (int s = 0; s < 2; ++s)
             o << "  " << std::setw(13) << std::left
               << edge_text(edges[s][it], p.charges_fc.front(), p.charges_fc.back()) + (edges[s][it].monotonic ? "" : "*")
               << std::right;
-        o << "  " << std::setw(15) << fmt(max_by_tau[0][it], 4) << "  " << std::setw(14) << fmt(max_by_tau[1][it], 4) << "\n";
+        o << "  " << std::setw(15) << fmt(max_by_tau[0][it], 4) << "  " << std::setw(14) << fmt(max_by_tau[1][it], 4);
+        for (int s = 0; s < 2; ++s)
+            o << "  " << std::setw(11)
+              << (bis_hi[s][it] < 0 ? ">" + fmt(p.charges_fc.back()) : fmt((bis_lo[s][it] + bis_hi[s][it]) / 2, 4));
+        o << "\n";
     }
     o << "max switching time " << fmt(max_tsw, 4) << " ps (tau " << max_tau << " ps, " << max_q << " fC, "
       << state_name(max_s) << " node)" << (any_open ? "; some runs ended with the node still upset (open)" : "") << "\n";
