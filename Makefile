@@ -6,7 +6,7 @@ NPROC  ?= $(shell nproc)
 BIN    := build/mazebufgen
 CELLDIR ?= build/cells
 
-.PHONY: all bin cells test check extract report-physical clean
+.PHONY: all bin cells test check extract report-physical lib corners block clean
 all: cells
 
 build/Makefile: CMakeLists.txt
@@ -41,3 +41,17 @@ extract: cells
 # reports/physical.md (widths, areas beside the kit, DRC/LVS per cell) after `make check`
 report-physical: check
 	python3 flow/physical_report.py $(CELLDIR) build/check reports/physical.md
+
+# the merged library: lib/mazebufgen.lef and lib/mazebufgen__tt_025C_1v80.lib (committed), GDS and
+# Verilog in build/lib (flow/lib.mk); corners adds ss_100C_1v60 and ff_n40C_1v95 (outside CI)
+lib: cells
+	$(MAKE) --no-print-directory -f flow/lib.mk lib CELLDIR=$(CELLDIR)
+corners: cells
+	$(MAKE) --no-print-directory -f flow/lib.mk corners CELLDIR=$(CELLDIR)
+
+# a real block placed and routed with every cell, DRC/LVS/STA of the merged GDS (flow/block.mk)
+block: lib
+	$(MAKE) --no-print-directory -f flow/block.mk block CELLDIR=$(CELLDIR)
+
+# strike bench (issue 7): set-test (CI), set-all, set-plots
+include flow/set.mk

@@ -1,0 +1,197 @@
+"""Shared pieces of the SPICE benches: data files, cell views, Verilog models, ngspice runs."""
+import os
+import re
+import subprocess
+import time
+
+BENCH = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCH)
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = os.path.join(PDK, "sky130A/libs.tech/combined/sky130.lib.spice")
+KIT_LEF = os.path.join(PDK, "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_tsv(path):
+    """Rows of a TSV file as dicts; '#' lines are comments, the first other line is the header."""
+    rows, header = [], None
+    with open(path) as f:
+        for line in f:
+            line = line.rstrip("\n")
+            if not line.strip() or line.startswith("#"):
+                continue
+            cols = line.split("\t")
+            if header is None:
+                header = cols
+            elif len(cols) != len(header):
+                raise BenchError(f"{path}: expected {len(header)} columns: {line!r}")
+            else:
+                rows.append(dict(zip(header, cols)))
+    return rows
+
+
+def corners():
+    return {r["corner"]: {"lib": r["lib"], "vdd": float(r["vdd_v"]), "temp": float(r["temp_c"])}
+            for r in read_tsv(os.path.join(BENCH, "corners.tsv"))}
+
+
+def conditions():
+    out = {}
+    for r in read_tsv(os.path.join(BENCH, "conditions.tsv")):
+        v = r["value"]
+        out[r["key"]] = [float(x) for x in v.split(",")] if "," in v else float(v)
+    return out
+
+
+def kit_ref(kind, drive):
+    for r in read_tsv(os.path.join(BENCH, "kitref.tsv")):
+        if r["kind"] == kind:
+            return r["kitcell"].replace("{D}", str(drive))
+    raise BenchError(f"no kit reference for kind {kind}")
+
+
+def release_cells(celldir_src=os.path.join(ROOT, "cells")):
+    """Names of all release cells, expanded from the topology files in release1.list."""
+    names = []
+    for topo in read_lines(os.path.join(celldir_src, "release1.list")):
+        pat, drives = None, []
+        for line in read_lines(os.path.join(celldir_src, topo)):
+            f = line.split()
+            if f[0] == "name":
+                pat = f[1]
+            elif f[0] == "drives":
+                drives = f[1:]
+        names += [pat.replace("{D}", d) for d in drives]
+    return names
+
+
+def read_lines(path):
+    with open(path) as f:
+        return [l.split("#")[0].strip() for l in f if l.split("#")[0].strip()]
+
+
+def cell_info(name, celldir):
+    """Kind, style, drive, pins (in .subckt order of the extracted netlist) and area of our cell."""
+    info = {"name": name, "inputs": [], "outputs": []}
+    for line in read_lines(os.path.join(celldir, name + ".sym")):
+        f = line.split()
+        if f[0] == "cell":
+            info.update(kind=f[3], style=f[5], drive=int(f[7]))
+        elif f[0] == "pin":
+            info["inputs" if f[2] == "input" else "outputs"].append(f[1])
+    info["area"] = lef_area(os.path.join(celldir, name + ".lef"), name)
+    return info
+
+
+def lef_area(path, macro):
+    """Area (um^2) from the SIZE line of MACRO in a LEF file."""
+    inside = False
+    with open(path) as f:
+        for line in f:
+            f_ = line.split()
+            if f_[:2] == ["MACRO", macro]:
+                inside = True
+            elif inside and f_ and f_[0] == "SIZE":
+                return float(f_[1]) * float(f_[3])
+            elif inside and f_[:2] == ["END", macro]:
+                break
+    raise BenchError(f"no SIZE for {macro} in {path}")
+
+
+def subckt_ports(netlist, name):
+    with open(netlist) as f:
+        for line in f:
+            f_ = line.split()
+            if len(f_) > 1 and f_[0].lower() == ".subckt" and f_[1] == name:
+                return f_[2:]
+    raise BenchError(f"no .subckt {name} in {netlist}")
+
+
+# --- Verilog functional model: the gate primitives and constant assigns the writer emits ---
+PRIMS = {
+    "not": lambda v: 1 - v[0], "buf": lambda v: v[0],
+    "and": lambda v: int(all(v)), "or": lambda v: int(any(v)),
+    "nand": lambda v: 1 - int(all(v)), "nor": lambda v: 1 - int(any(v)),
+    "xor": lambda v: sum(v) % 2, "xnor": lambda v: 1 - sum(v) % 2,
+}
+
+
+def verilog_model(path):
+    """Return evaluate(inputs: dict) -> dict of every net; raises on a construct it cannot read."""
+    text = re.sub(r"//[^\n]*", "", open(path).read())
+    body = re.search(r"\bmodule\b.*?;(.*)\bendmodule\b", text, re.S)
+    if not body:
+        raise BenchError(f"{path}: no module")
+    body = re.sub(r"\bspecify\b.*?\bendspecify\b", "", body.group(1), flags=re.S)
+    body = re.sub(r"`ifdef.*?`endif", "", body, flags=re.S)
+    gates = []
+    for stmt in (s.strip() for s in body.split(";")):
+        if not stmt or re.match(r"^(input|output|inout|supply0|supply1|wire)\b", stmt):
+            continue
+        m = re.match(r"^(\w+)\s*(\w+\s*)?\((.*)\)$", stmt, re.S)
+        if m and m.group(1) in PRIMS:
+            nets = [n.strip() for n in m.group(3).split(",")]
+            gates.append((m.group(1), nets[0], nets[1:]))
+            continue
+        m = re.match(r"^assign\s+(\w+)\s*=\s*1'b([01])$", stmt)
+        if m:
+            gates.append(("const", m.group(1), [int(m.group(2))]))
+            continue
+        raise BenchError(f"{path}: cannot evaluate '{stmt}'")
+
+    def evaluate(inputs):
+        vals = dict(inputs)
+        for _ in range(len(gates) + 1):          # settle in any statement order
+            for kind, out, ins in gates:
+                if kind == "const":
+                    vals[out] = ins[0]
+                elif all(i in vals for i in ins):
+                    vals[out] = PRIMS[kind]([vals[i] for i in ins])
+        return vals
+    return evaluate
+
+
+# --- ngspice ---
+def fill(template, values):
+    """Replace @KEY@ placeholders; every placeholder must be given."""
+    text = open(os.path.join(BENCH, "tpl", template)).read()
+    for k, v in values.items():
+        text = text.replace("@" + k + "@", str(v))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise BenchError(f"{template}: unfilled {sorted(set(left))}")
+    return text
+
+
+MEAS_RE = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
+
+
+def run_ngspice(deck_text, deck_path):
+    """Write and run a deck; return (values, log text, seconds). A measure that failed is absent."""
+    with open(deck_path, "w") as f:
+        f.write(deck_text)
+    log_path = os.path.splitext(deck_path)[0] + ".log"
+    t0 = time.time()
+    env = dict(os.environ, OMP_NUM_THREADS="1")    # one thread per session; make runs sessions in parallel
+    p = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True, env=env)
+    secs = time.time() - t0
+    log = p.stdout + p.stderr
+    with open(log_path, "w") as f:
+        f.write(log)
+    vals = {}
+    for line in log.splitlines():
+        m = MEAS_RE.match(line.strip())
+        if m:
+            vals[m.group(1).lower()] = float(m.group(2))
+    return vals, log, secs
+
+
+def netlist(name, extdir, kit=False):
+    sub = os.path.join(extdir, "kit") if kit else extdir
+    path = os.path.abspath(os.path.join(sub, name, name + "_rc.spice"))
+    if not os.path.isfile(path):
+        raise BenchError(f"missing extracted netlist {path} (run make extract)")
+    return path

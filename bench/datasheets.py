@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""Datasheets, the speed table and the Verilog specify delays from the characterisation results.
+
+usage: datasheets.py [--char build/sim/char] [--sheets reports/datasheets] [--speed reports/speed.md]
+                     [--specify cells/specify.tsv]
+Every release cell must have a result at every corner (a missing one fails). Each figure of our
+cell is printed beside the kit cell's from the same ngspice session, with the ratio.
+"""
+import argparse
+import json
+import os
+import sys
+
+import benchlib as bl
+
+ROWS = [  # key, label, unit, format
+    ("cin_ff", "input capacitance", "fF", "{:.2f}"),
+    ("tpd_rise_ps", "tpd, output rising", "ps", "{:.1f}"),
+    ("tpd_fall_ps", "tpd, output falling", "ps", "{:.1f}"),
+    ("tr_ps", "output transition rise 10-90 %", "ps", "{:.1f}"),
+    ("tf_ps", "output transition fall 90-10 %", "ps", "{:.1f}"),
+    ("energy_fj", "energy per transition (from VPWR, load included)", "fJ", "{:.2f}"),
+    ("energy_int_fj", "  of which internal (load C*VDD^2/2 removed)", "fJ", "{:.2f}"),
+    ("leak_na", "leakage (mean of input low / high)", "nA", "{:.4g}"),
+]
+
+
+def targets():
+    return {(r["style"], r["kind"]): r for r in bl.read_tsv(os.path.join(bl.BENCH, "targets.tsv"))}
+
+
+def delay(x):
+    return (x["tpd_rise_ps"] + x["tpd_fall_ps"]) / 2
+
+
+def ratio(a, b):
+    return a / b if b else float("nan")
+
+
+def logic_sheet(cell, res, corners):
+    tt = res[corners[0]]
+    out = [f"# {cell}", "",
+           f"{tt['style']} {tt['kind']}, drive {tt['drive']}, {tt['inputs'][0]} -> {tt['outputs'][0]}. "
+           f"Reference: `{tt['kit']}`, extracted from its layout by the same Magic commands "
+           f"(R by extresist, C) and simulated in the same ngspice session as this cell "
+           f"(bench/characterise.py). Load {tt['load_ff']:g} fF, input ramp {tt['slew_ps']:g} ps 10-90 %. "
+           f"Models: `combined/sky130.lib.spice`; " +
+           ", ".join(f"{k} = {res[k]['vdd']} V {res[k]['temp']:g} C" for k in corners) + ".", ""]
+    hdr = "| figure | unit | " + " | ".join(f"{k} cell | {k} kit | {k} ratio" for k in corners) + " |"
+    out += [hdr, "|" + "---|" * (2 + 3 * len(corners))]
+    out.append(f"| area | um^2 | " + " | ".join(
+        f"{res[k]['area']:.2f} | {res[k]['kit_area']:.2f} | {ratio(res[k]['area'], res[k]['kit_area']):.2f}"
+        for k in corners) + " |")
+    for key, label, unit, fmt in ROWS:
+        out.append(f"| {label} | {unit} | " + " | ".join(
+            f"{fmt.format(res[k]['d'][key])} | {fmt.format(res[k]['k'][key])} | "
+            f"{ratio(res[k]['d'][key], res[k]['k'][key]):.2f}" for k in corners) + " |")
+    out.append(f"| delay (mean of rise, fall) | ps | " + " | ".join(
+        f"{delay(res[k]['d']):.1f} | {delay(res[k]['k']):.1f} | {ratio(delay(res[k]['d']), delay(res[k]['k'])):.2f}"
+        for k in corners) + " |")
+    return out
+
+
+def tie_sheet(cell, res, corners):
+    tt = res[corners[0]]
+    out = [f"# {cell}", "",
+           f"Tie cell, outputs HI and LO. Reference: `{tt['kit']}` (extracted the same way, same ngspice "
+           f"session). Each output carries {tt['load_ff']:g} fF and a resistor R to the opposite rail "
+           f"while VPWR ramps from 0 to VDD in 10 ns; levels are read 10 ns later.", ""]
+    out += ["| figure | unit | " + " | ".join(f"{k} cell | {k} kit" for k in corners) + " |",
+            "|" + "---|" * (2 + 2 * len(corners))]
+    out.append("| area | um^2 | " + " | ".join(f"{res[k]['area']:.2f} | {res[k]['kit_area']:.2f}" for k in corners) + " |")
+    out.append("| leakage (no load) | nA | " + " | ".join(
+        f"{res[k]['d']['leak_na']:.3g} | {res[k]['k']['leak_na']:.3g}" for k in corners) + " |")
+
+    def lowest_ok(x):
+        r = x["rmin_ok_ohm"]
+        return "none" if r is None else f"{r / 1000:g} k"
+    out.append("| smallest swept R that powers up right | Ohm | " + " | ".join(
+        f"{lowest_ok(res[k]['d'])} | {lowest_ok(res[k]['k'])}" for k in corners) + " |")
+    for r in sorted(tt["d"]["sweep"], key=int):
+        out.append(f"| HI / LO with R = {int(r) / 1000:g} k | V | " + " | ".join(
+            "{:.3f} / {:.3f} | {:.3f} / {:.3f}".format(*res[k]["d"]["sweep"][r], *res[k]["k"]["sweep"][r])
+            for k in corners) + " |")
+    out += ["", "Our tie is two cross-coupled devices (no gate on a rail). With a strong enough load "
+            "pulling against both outputs at power-up it settles in the state HI = 0, LO = 1, in which "
+            "both devices are off; the kit's conb_1 (poly resistors to the rails) has no such state."]
+    return out
+
+
+def main():
+    p = argparse.ArgumentParser()
+    p.add_argument("--char", default=os.path.join(bl.ROOT, "build/sim/char"))
+    p.add_argument("--sheets", default=os.path.join(bl.ROOT, "reports/datasheets"))
+    p.add_argument("--speed", default=os.path.join(bl.ROOT, "reports/speed.md"))
+    p.add_argument("--specify", default=os.path.join(bl.ROOT, "cells/specify.tsv"))
+    a = p.parse_args()
+    corners = list(bl.corners())
+    cells = bl.release_cells()
+    data, missing = {}, []
+    for cell in cells:
+        for k in corners:
+            path = os.path.join(a.char, f"{cell}_{k}.json")
+            if os.path.exists(path):
+                data.setdefault(cell, {})[k] = json.load(open(path))
+            else:
+                missing.append(f"{cell} {k}")
+    if missing:
+        print("DATASHEETS: FAIL missing results: " + ", ".join(missing))
+        return 1
+    os.makedirs(a.sheets, exist_ok=True)
+    tg = targets()
+    speed, spec = [], []
+    k0 = corners[0]
+    for cell in cells:
+        res = data[cell]
+        tt = res[k0]
+        lines = tie_sheet(cell, res, corners) if tt.get("tie") else logic_sheet(cell, res, corners)
+        with open(os.path.join(a.sheets, cell + ".md"), "w") as f:
+            f.write("\n".join(lines) + "\n")
+        if tt.get("tie"):
+            continue
+        d, kt = tt["d"], tt["k"]
+        t = tg.get((tt["style"], tt["kind"]), {})
+        dr = ratio(delay(d), delay(kt))
+        ss = res[corners[-1]]
+        bal = abs(d["tpd_rise_ps"] - d["tpd_fall_ps"]) / delay(d)
+        er = ratio(d["energy_fj"], kt["energy_fj"])
+        verdict = []
+        if t.get("delay_max", "-") != "-":
+            verdict.append("delay " + ("met" if dr <= float(t["delay_max"]) else "MISSED")
+                           + (", aim met" if dr <= float(t["delay_aim"]) else ""))
+        if t.get("balance_max", "-") != "-":
+            verdict.append("balance " + ("met" if bal <= float(t["balance_max"]) else "MISSED"))
+        if t.get("energy_aim", "-") != "-":
+            verdict.append("energy aim " + ("met" if er <= float(t["energy_aim"]) else "missed"))
+        speed.append(
+            f"| {cell} | {tt['kit'].replace('sky130_fd_sc_hd__', '')} | {tt['load_ff']:g} | "
+            f"{d['tpd_rise_ps']:.1f} / {d['tpd_fall_ps']:.1f} | {kt['tpd_rise_ps']:.1f} / {kt['tpd_fall_ps']:.1f} | "
+            f"**{dr:.2f}** | {ratio(delay(ss['d']), delay(ss['k'])):.2f} | {100 * bal:.1f} % | "
+            f"{ratio(d['cin_ff'], kt['cin_ff']):.2f} | {er:.2f} | {ratio(d['energy_int_fj'], kt['energy_int_fj']):.2f} | "
+            f"{ratio(tt['area'], tt['kit_area']):.2f} | {t.get('delay_max', '-')} | {'; '.join(verdict) or '-'} |")
+        spec.append(f"{cell}\t{tt['inputs'][0]}\t{tt['outputs'][0]}\t{d['tpd_rise_ps'] / 1000:.4f}\t"
+                    f"{d['tpd_fall_ps'] / 1000:.4f}\t{k0} {tt['vdd']}V {tt['temp']:g}C "
+                    f"{bl.conditions()['load_per_unit_ff']:g}fF/unit {tt['slew_ps']:g}ps")
+    with open(a.speed, "w") as f:
+        f.write("# Speed of the extracted cells beside the kit (tt)\n\n"
+                "Each row comes from one ngspice session holding our cell and the kit cell of the same "
+                "drive, both extracted from layout by the same Magic commands (R and C). "
+                f"{k0}: {data[cells[0]][k0]['vdd']} V, {data[cells[0]][k0]['temp']:g} C; load 10 fF per "
+                "drive unit; input ramp 50 ps (10-90 %). delay = mean of tpd rise and fall; ratios are "
+                "ours / kit. balance = |rise - fall| / mean. Energy per transition from VPWR, load "
+                "included (int: load CV^2/2 removed). Details: `reports/datasheets/NAME.md`; targets: "
+                "`bench/targets.tsv`.\n\n"
+                "| cell | kit | load fF | tpd r / f ps | kit r / f ps | delay ratio tt | ratio ss | balance | "
+                "Cin ratio | energy ratio | int. energy ratio | area ratio | target | verdict |\n"
+                "|" + "---|" * 14 + "\n")
+        f.write("\n".join(speed) + "\n")
+        tie = data[[c for c in cells if data[c][k0].get("tie")][0]] if any(data[c][k0].get("tie") for c in cells) else None
+        if tie:
+            f.write("\nTie cell: see `reports/datasheets/tie_1.md` (DC levels under load, power-up).\n")
+    with open(a.specify, "w") as f:
+        f.write("# cell\tinput\toutput\trise_ns\tfall_ns\tcondition  "
+                "(tpd 50 %-50 % of the extracted cell, bench/characterise.py via make -f flow/sim.mk datasheets)\n")
+        f.write("\n".join(spec) + "\n")
+    print(f"DATASHEETS: PASS {len(cells)} datasheets, {a.speed}, {a.specify}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

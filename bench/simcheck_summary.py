@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Collect the simcheck results of every release cell at every corner.
+
+usage: simcheck_summary.py [--res build/sim/check] [--out build/sim/simcheck.md]
+A missing result counts as a failure. Exit 1 unless every cell passed at every corner.
+"""
+import argparse
+import os
+import sys
+
+import benchlib as bl
+
+
+def main():
+    p = argparse.ArgumentParser()
+    p.add_argument("--res", default=os.path.join(bl.ROOT, "build/sim/check"))
+    p.add_argument("--out", default=os.path.join(bl.ROOT, "build/sim/simcheck.md"))
+    a = p.parse_args()
+    cells, corners = bl.release_cells(), bl.corners()
+    rows, bad = [], 0
+    for cell in cells:
+        for corner in corners:
+            path = os.path.join(a.res, f"{cell}_{corner}.res")
+            if not os.path.exists(path):
+                rows.append((cell, corner, "FAIL", "no result"))
+                bad += 1
+                continue
+            lines = open(path).read().splitlines()
+            head = lines[0].split(" ", 4) if lines else ["", "FAIL", cell, corner, "empty result"]
+            status = head[1] if head[0] == "SIMCHECK" and head[2:4] == [cell, corner] else "FAIL"
+            detail = head[4] if len(head) > 4 else ""
+            detail += "".join(" / " + l.strip() for l in lines[1:])
+            bad += status != "PASS"
+            rows.append((cell, corner, status, detail))
+    with open(a.out, "w") as f:
+        f.write("# Functional and swing check of the extracted cells (bench/simcheck.py)\n\n")
+        f.write("Corners: " + ", ".join(f"{k} ({v['vdd']} V, {v['temp']:g} C)" for k, v in corners.items())
+                + f". {len(cells)} cells, {len(rows) - bad}/{len(rows)} passed.\n\n")
+        f.write("| cell | corner | result | detail |\n|---|---|---|---|\n")
+        for r in rows:
+            f.write("| " + " | ".join(r) + " |\n")
+    for r in rows:
+        if r[2] != "PASS":
+            print(f"FAIL {r[0]} {r[1]}: {r[3]}")
+    print(f"SIMCHECK: {'PASS' if bad == 0 else 'FAIL'} {len(rows) - bad}/{len(rows)} cell-corners ({a.out})")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

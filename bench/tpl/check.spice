@@ -1,0 +1,14 @@
+* simcheck @CELL@ at @CORNER@: functional check and swing against the Verilog model (bench/simcheck.py)
+.lib "@MODELS@" @LIB@
+.include "@NETLIST@"
+.option gmin=1e-15
+.temp @TEMP@
+Vpwr vpwr 0 @VDD@
+@SOURCES@
+Xdut @PORTS@ @CELL@
+@LOADS@
+.control
+tran 20p @TSTOP@
+@MEAS@
+.endc
+.end

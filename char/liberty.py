@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""Merge per-cell characterisation results (JSON) of one corner into one Liberty file.
+
+  liberty.py --corner tt_025C_1v80 --out build/lib/mazebufgen__tt_025C_1v80.lib R1.json R2.json ...
+
+Deterministic: cells sorted by name, numbers through nldm.FMT, no dates. The file is written
+only when every result is present and belongs to the corner (never a partial library).
+"""
+import argparse
+import os
+import sys
+
+import nldm
+from nldm import CharError, num
+
+LIBNAME = "mazebufgen"
+IND = "    "
+
+
+def q(s):
+    return '"' + s + '"'
+
+
+def values(table, ind):
+    rows = [q(", ".join(num(v) for v in r)) for r in table]
+    sep = ", \\\n" + ind + "       "
+    return "values(" + sep.join(rows) + ");"
+
+
+def table(name, template, slews, loads, data, ind):
+    return [f"{ind}{name} ({q(template)}) {{",
+            f"{ind}{IND}index_1({q(', '.join(num(s) for s in slews))});",
+            f"{ind}{IND}index_2({q(', '.join(num(c) for c in loads))});",
+            f"{ind}{IND}{values(data, ind + IND)}",
+            f"{ind}}}"]
+
+
+def pg_pins(ind):
+    L = []
+    for name, typ, extra in (("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
+                             ("VNB", "pwell", 'physical_connection : "device_layer";'),
+                             ("VPB", "nwell", 'physical_connection : "device_layer";'),
+                             ("VPWR", "primary_power", 'related_bias_pin : "VPB";')):
+        L += [f"{ind}pg_pin ({q(name)}) {{", f"{ind}{IND}pg_type : {q(typ)};",
+              f"{ind}{IND}{extra}", f"{ind}{IND}voltage_name : {q(name)};", f"{ind}}}"]
+    return L
+
+
+def cell_text(r, max_tran):
+    i1, i2, i3 = IND, IND * 2, IND * 3
+    L = [f"{i1}cell ({q(r['cell'])}) {{", f"{i2}area : {num(r['area'])};",
+         f"{i2}cell_footprint : {q(LIBNAME + '__' + r['kind'])};",
+         f"{i2}cell_leakage_power : {num(sum(x['value'] for x in r['leakage']) / len(r['leakage']))};"]
+    for lk in r["leakage"]:
+        if lk["when"]:
+            L += [f"{i2}leakage_power () {{", f"{i3}value : {num(lk['value'])};",
+                  f"{i3}when : {q(lk['when'])};", f"{i2}}}"]
+    L += pg_pins(i2)
+    for a in r["inputs"]:
+        c = r["pins"][a]
+        L += [f"{i2}pin ({q(a)}) {{", f"{i3}direction : \"input\";",
+              f"{i3}capacitance : {num((c['rise_capacitance'] + c['fall_capacitance']) / 2)};",
+              f"{i3}rise_capacitance : {num(c['rise_capacitance'])};",
+              f"{i3}fall_capacitance : {num(c['fall_capacitance'])};",
+              f"{i3}max_transition : {num(max_tran)};",
+              f"{i3}related_ground_pin : \"VGND\";", f"{i3}related_power_pin : \"VPWR\";",
+              f"{i2}}}"]
+    for o, (kind, src) in sorted(r["outputs"].items()):
+        func = {"const": str(src), "inv": f"(!{src})", "buf": f"({src})"}[kind]
+        L += [f"{i2}pin ({q(o)}) {{", f"{i3}direction : \"output\";", f"{i3}function : {q(func)};"]
+        if o in r["max_capacitance"]:
+            L.append(f"{i3}max_capacitance : {num(r['max_capacitance'][o])};")
+        L += [f"{i3}related_ground_pin : \"VGND\";", f"{i3}related_power_pin : \"VPWR\";"]
+        for arc in (x for x in r["arcs"] if x["to"] == o):
+            i4 = IND * 4
+            L += [f"{i3}internal_power () {{", f"{i4}related_pin : {q(arc['from'])};"]
+            for k in ("rise_power", "fall_power"):
+                L += table(k, "power_outputs_1", arc["slews"], arc["loads"], arc[k], i4)
+            L += [f"{i3}}}", f"{i3}timing () {{", f"{i4}related_pin : {q(arc['from'])};",
+                  f"{i4}timing_sense : {q(arc['unate'])};", f"{i4}timing_type : \"combinational\";"]
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                L += table(k, "del_1_7_7", arc["slews"], arc["loads"], arc[k], i4)
+            L.append(f"{i3}}}")
+        L.append(f"{i2}}}")
+    L.append(f"{i1}}}")
+    return L
+
+
+def header(corner, n):
+    name = corner["name"]
+    idx = q(", ".join(str(i + 1) for i in range(n)))
+    vdd = num(corner["vdd"])
+    L = [f"/* {LIBNAME} {name}: NLDM from ngspice on Magic-extracted R+C netlists (char/). */",
+         f"library ({q(LIBNAME + '__' + name)}) {{",
+         f"{IND}technology (\"cmos\");",
+         f"{IND}delay_model : \"table_lookup\";",
+         f"{IND}time_unit : \"1ns\";", f"{IND}voltage_unit : \"1V\";", f"{IND}current_unit : \"1mA\";",
+         f"{IND}pulling_resistance_unit : \"1kohm\";", f"{IND}leakage_power_unit : \"1nW\";",
+         f"{IND}capacitive_load_unit (1, \"pf\");",
+         f"{IND}nom_process : 1;", f"{IND}nom_temperature : {num(corner['temp'])};",
+         f"{IND}nom_voltage : {vdd};",
+         f"{IND}operating_conditions ({q(name)}) {{",
+         f"{IND}{IND}process : 1;", f"{IND}{IND}temperature : {num(corner['temp'])};",
+         f"{IND}{IND}voltage : {vdd};", f"{IND}}}",
+         f"{IND}default_operating_conditions : {q(name)};"]
+    for pin, v in (("VGND", "0"), ("VNB", "0"), ("VPB", vdd), ("VPWR", vdd)):
+        L.append(f"{IND}voltage_map ({q(pin)}, {v});")
+    for k, v in (("input_threshold_pct_rise", 50), ("input_threshold_pct_fall", 50),
+                 ("output_threshold_pct_rise", 50), ("output_threshold_pct_fall", 50),
+                 ("slew_lower_threshold_pct_rise", 20), ("slew_lower_threshold_pct_fall", 20),
+                 ("slew_upper_threshold_pct_rise", 80), ("slew_upper_threshold_pct_fall", 80)):
+        L.append(f"{IND}{k} : {v};")
+    L += [f"{IND}slew_derate_from_library : 1;",
+          f"{IND}default_cell_leakage_power : 0;", f"{IND}default_fanout_load : 1;",
+          f"{IND}default_inout_pin_cap : 0;", f"{IND}default_input_pin_cap : 0;",
+          f"{IND}default_output_pin_cap : 0;", f"{IND}default_leakage_power_density : 0;",
+          f"{IND}lu_table_template (\"del_1_7_7\") {{",
+          f"{IND}{IND}variable_1 : \"input_net_transition\";",
+          f"{IND}{IND}variable_2 : \"total_output_net_capacitance\";",
+          f"{IND}{IND}index_1({idx});", f"{IND}{IND}index_2({idx});", f"{IND}}}",
+          f"{IND}power_lut_template (\"power_outputs_1\") {{",
+          f"{IND}{IND}variable_1 : \"input_transition_time\";",
+          f"{IND}{IND}variable_2 : \"total_output_net_capacitance\";",
+          f"{IND}{IND}index_1({idx});", f"{IND}{IND}index_2({idx});", f"{IND}}}"]
+    return L
+
+
+def write_liberty(corner_name, results, out):
+    rs = []
+    for p in results:
+        if not os.path.exists(p):
+            raise CharError(f"missing characterisation result {p}")
+        rs.append(nldm.load_json(p))
+    if not rs:
+        raise CharError("no cells")
+    rs.sort(key=lambda r: r["cell"])
+    names = [r["cell"] for r in rs]
+    if len(set(names)) != len(names):
+        raise CharError("a cell appears twice")
+    for r in rs:
+        if r["corner"]["name"] != corner_name:
+            raise CharError(f"{r['cell']}: result is for corner {r['corner']['name']}, not {corner_name}")
+    corner = rs[0]["corner"]
+    n = max([len(a["slews"]) for r in rs for a in r["arcs"]] or [7])
+    max_tran = max([max(a["slews"]) for r in rs for a in r["arcs"]] or [1.5])
+    L = header(corner, n)
+    for r in rs:
+        L += cell_text(r, max_tran)
+    L.append("}")
+    nldm.atomic_write(out, "\n".join(L) + "\n")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("results", nargs="*")
+    a = ap.parse_args()
+    try:
+        write_liberty(a.corner, a.results, a.out)
+    except CharError as e:
+        print(f"liberty ERROR: {e}", file=sys.stderr)
+        return 1
+    print(f"liberty {a.corner}: {len(a.results)} cells -> {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Re-simulate one arc per cell on its extracted netlist and compare with the Liberty tables.
+
+  resim.py --lib lib/mazebufgen__tt_025C_1v80.lib --corner tt_025C_1v80 \
+           --celldir build/cells --extdir build/extract [--tol 0.10] [--work build/lib/resim]
+
+The point is off the table grid on both axes (geometric middle of slew indices 3-4 and load
+indices 4-5, 1-based), so the check covers interpolation as well as characterisation. The
+bench is independent of the characteriser's run: all cells in one ngspice session, each with
+its own source and load, a 1 ps maximum step (the characteriser uses window/300), both input
+edges in one transient. cell_rise, cell_fall, rise_transition and fall_transition of the arc
+must each be within --tol of the bilinear table value. Cells without arcs (tie) are checked
+on leakage instead (same tolerance). Prints one line per cell and
+"resim: N passed, M failed"; exit status 1 on any failure or missing cell.
+"""
+import argparse
+import os
+import sys
+
+import libparse
+import nldm
+from nldm import CharError, num
+
+TMAX = 1e-12
+
+
+def lib_cells(path):
+    if not os.path.exists(path):
+        raise CharError(f"missing Liberty {path}")
+    with open(path) as f:
+        root = libparse.parse(f.read())
+    return {c.args[0]: c for c in root.groups[0].find("cell")}
+
+
+def arc_tables(cell):
+    """The first output pin with a timing group: (input, output, unate, {name: table})."""
+    for pin in cell.find("pin"):
+        for t in pin.find("timing"):
+            tabs = {k: libparse.table(t.find(k)[0]) for k in
+                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            return t.attrs["related_pin"], pin.args[0], t.attrs["timing_sense"], tabs
+    return None
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--lib", required=True)
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--celldir", required=True)
+    ap.add_argument("--extdir", required=True)
+    ap.add_argument("--tol", type=float, default=0.10)
+    ap.add_argument("--work", default="build/lib/resim")
+    a = ap.parse_args()
+    try:
+        return run(a)
+    except CharError as e:
+        print(f"resim ERROR: {e}")
+        return 1
+
+
+def run(a):
+    corner = nldm.read_corners()[a.corner]
+    vdd = corner["vdd"]
+    cells = sorted(f[:-4] for f in os.listdir(a.celldir) if f.endswith(".sym"))
+    if not cells:
+        raise CharError(f"no .sym in {a.celldir}")
+    libc = lib_cells(a.lib)
+    fails = [c for c in cells if c not in libc]
+    for c in fails:
+        print(f"RESIM {c}: FAIL not in {a.lib}")
+    nets, plan, leak_cells = [], [], []
+    tstop = 0.0
+    body = []
+    for k, c in enumerate(c for c in cells if c in libc):
+        net = os.path.join(a.extdir, c, f"{c}_rc.spice")
+        ports = nldm.subckt_ports(net, c)
+        nets.append(net)
+        arc = arc_tables(libc[c])
+        info = nldm.read_sym(os.path.join(a.celldir, c + ".sym"), c)
+        if arc is None:
+            # no timing arc: leakage with its own supply so that it can be read alone
+            nodes = {p: f"{p.lower()}_{k}" for p, _ in info["pins"]}
+            body.append(nldm.instance(f"c{k}", c, ports, nodes, supply=f"vp{k}"))
+            body.append(f"vp{k} vp{k} 0 {vdd}")
+            leak_cells.append((c, k, float(libc[c].attrs["cell_leakage_power"])))
+            continue
+        ain, out, unate, tabs = arc
+        slews, loads, _ = tabs["cell_rise"]
+        s = nldm.geo_mid(slews[2], slews[3])
+        cl = nldm.geo_mid(loads[3], loads[4])
+        ramp = s * 1e-9 / 0.6
+        settle = 0.5e-9 + 25e-9 * cl / loads[-1]
+        t1 = nldm.T0 + ramp + settle                    # second (falling) input edge
+        tstop = max(tstop, t1 + ramp + settle)
+        nin, nout = f"in{k}", f"out{k}"
+        body += [nldm.instance(f"c{k}", c, ports, {ain: nin, out: nout}),
+                 f"vin{k} {nin} 0 pwl(0 0 {nldm.T0:.6e} 0 {nldm.T0 + ramp:.6e} {vdd} "
+                 f"{t1:.6e} {vdd} {t1 + ramp:.6e} 0)",
+                 f"cl{k} {nout} 0 {cl * 1e-12:.6e}"]
+        plan.append((c, k, ain, out, unate, tabs, s, cl, ramp, t1))
+    L = nldm.deck_header(f"resim {a.corner}", corner, nets)
+    L += [f"vsup vpwr 0 {vdd}"] + body + [".control", "set noaskquit"]
+    if leak_cells:
+        L += ["option gmin=1e-15", "op"]
+        for c, k, _ in leak_cells:
+            L += [f"let il{k} = -i(vp{k})", f"echo M leak il{k} $&il{k}"]
+        L += ["destroy all", "option gmin=1e-12"]
+    L += [f"tran {TMAX:.1e} {tstop:.6e} 0 {TMAX:.1e}"]
+    meas = []
+    for (c, k, ain, out, unate, tabs, s, cl, ramp, t1) in plan:
+        # input rise at T0, fall at t1; positive unate: output follows
+        for edge, t_in, out_dir in (("r", nldm.T0, "rise" if unate == "positive_unate" else "fall"),
+                                    ("f", t1, "fall" if unate == "positive_unate" else "rise")):
+            for lvl, frac in (("50", 0.5), ("20", 0.2), ("80", 0.8)):
+                name = f"t{lvl}_{edge}{k}"
+                L.append(f"meas tran {name} when v(out{k})={vdd * frac:.6g} {out_dir}=1 "
+                         f"from={t_in:.6e}")
+                meas.append(name)
+    L += [f"echo M tran {m} $&{m}" for m in meas] + ["quit", ".endc", ".end", ""]
+    os.makedirs(a.work, exist_ok=True)
+    deck = os.path.abspath(os.path.join(a.work, f"resim_{a.corner}.sp"))
+    log = os.path.abspath(os.path.join(a.work, f"resim_{a.corner}.log"))
+    with open(deck, "w") as f:
+        f.write("\n".join(L))
+    rc, blocks, head, text = nldm.run_ngspice(deck, log)
+    vals = {}
+    for line in text.splitlines():
+        t = line.split()
+        if len(t) == 4 and t[0] == "M":
+            try:
+                vals[t[2]] = float(t[3])
+            except ValueError:
+                pass
+    npass = 0
+    for c, k, table_nw in leak_cells:
+        v = vals.get(f"il{k}")
+        if v is None:
+            print(f"RESIM {c}: FAIL leakage not simulated (see {log})")
+            fails.append(c)
+            continue
+        sim = v * vdd * 1e9
+        err = abs(sim - table_nw) / abs(table_nw) if table_nw else float("inf")
+        ok = err <= a.tol
+        print(f"RESIM {c} leakage: table {num(table_nw)} nW sim {num(sim)} nW err {err * 100:.2f} % "
+              f"{'PASS' if ok else 'FAIL'}")
+        npass += ok
+        if not ok:
+            fails.append(c)
+    for (c, k, ain, out, unate, tabs, s, cl, ramp, t1) in plan:
+        res, ok = [], True
+        for edge, t_in in (("r", nldm.T0), ("f", t1)):
+            t50, t20, t80 = (vals.get(f"t{l}_{edge}{k}") for l in ("50", "20", "80"))
+            out_rise = (edge == "r") == (unate == "positive_unate")
+            d = "rise" if out_rise else "fall"
+            if None in (t50, t20, t80):
+                print(f"RESIM {c}: FAIL arc {ain}->{out} output {d}: no output transition (see {log})")
+                ok = False
+                continue
+            sim = {f"cell_{d}": (t50 - (t_in + ramp / 2)) * 1e9, f"{d}_transition": abs(t80 - t20) * 1e9}
+            for key, v in sim.items():
+                xs, ys, rows = tabs[key]
+                tv = nldm.interp2(xs, ys, rows, s, cl)
+                err = abs(v - tv) / abs(tv)
+                ok &= err <= a.tol
+                res.append(f"{key} {num(tv)}/{num(v)} ({err * 100:.1f} %)")
+        print(f"RESIM {c} {ain}->{out} slew {num(s)} ns load {num(cl)} pF: table/sim "
+              + ", ".join(res) + f" {'PASS' if ok else 'FAIL'}")
+        npass += ok
+        if not ok:
+            fails.append(c)
+    if rc != 0:
+        print(f"resim: ngspice exit status {rc} (see {log})")
+        fails.append("ngspice")
+    print(f"resim: {npass} passed, {len(fails)} failed")
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

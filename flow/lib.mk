@@ -1,0 +1,104 @@
+# The merged library (issue 5): LEF, Liberty, GDS and Verilog of every cell in CELLDIR.
+#   make -f flow/lib.mk lib          build/lib/* and the committed lib/mazebufgen.lef,
+#                                    lib/mazebufgen__tt_025C_1v80.lib (copied from build/lib)
+#   make -f flow/lib.mk corners      also ss_100C_1v60 and ff_n40C_1v95 Liberty in build/lib
+#   make -f flow/lib.mk lib-ci       the CI checks: lib-equal, lib-sta, lib-resim, lib-lef
+#     lib-equal   committed lib/ files equal the regenerated ones (cmp)
+#     lib-sta     OpenSTA reads the Liberty without warnings; a netlist of our cells times
+#     lib-resim   one arc per cell re-simulated, within 10 % of the table
+#     lib-lef     OpenROAD reads the kit tlef + our LEF and places a netlist of our cells
+# Characterisation: one ngspice session per cell and corner (char/characterise.py), results
+# in $(CHARDIR)/CORNER/NAME.json, merged by char/liberty.py. Needs the cells (make). The
+# netlists are extracted here by flow/lib/extract_det.sh: the same Magic commands as
+# flow/extract.mk, run so that Magic's output is the same bytes on every run (see the script);
+# plain runs list parasitics in a varying order, which changes the last digits of the tables.
+# Run with -j: the cells are independent.
+CELLDIR ?= build/cells
+EXTDIR  ?= build/lib/ext
+CHARDIR ?= build/char
+BLIB    ?= build/lib
+LIBDIR  ?= lib
+.DEFAULT_GOAL := lib
+
+LIB_CELLS := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.sym))))
+TT        := tt_025C_1v80
+CORNERS   := ss_100C_1v60 ff_n40C_1v95
+CHAR_SRC  := char/characterise.py char/nldm.py char/tables.tsv char/corners.tsv
+PY        := python3
+MAGIC_LIB := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TLEF      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+STA_NET   := tests/cases/lib/sta_top.v
+
+.PHONY: lib corners lib-ci lib-equal lib-sta lib-resim resim-check lib-lef lib-test lib-clean
+.DELETE_ON_ERROR:
+
+lib: $(LIBDIR)/mazebufgen.lef $(LIBDIR)/mazebufgen__$(TT).lib $(BLIB)/mazebufgen.gds $(BLIB)/mazebufgen.v
+
+corners: $(foreach k,$(CORNERS),$(BLIB)/mazebufgen__$(k).lib)
+
+lib-ci: lib-equal lib-sta lib-resim lib-lef
+
+$(if $(LIB_CELLS),,$(error no *.sym in $(CELLDIR): run make first))
+
+define EXT_RULE
+$(EXTDIR)/$(1)/$(1)_rc.spice: $(CELLDIR)/$(1).mag flow/magic/extract.tcl flow/lib/extract_det.sh
+	@flow/lib/extract_det.sh $(1) $(CELLDIR) $(EXTDIR)/$(1) >/dev/null || \
+	 { echo "extract $(1): FAIL (see $(EXTDIR)/$(1)/extract.log)"; exit 1; }
+endef
+$(foreach c,$(LIB_CELLS),$(eval $(call EXT_RULE,$(c))))
+
+# one characterisation per corner and cell
+define CHAR_RULE
+$(CHARDIR)/$(1)/$(2).json: $(EXTDIR)/$(2)/$(2)_rc.spice $(CELLDIR)/$(2).sym $(CHAR_SRC)
+	@$(PY) char/characterise.py --cell $(2) --sym $(CELLDIR)/$(2).sym --netlist $$< --corner $(1) --out $$@
+endef
+$(foreach k,$(TT) $(CORNERS),$(foreach c,$(LIB_CELLS),$(eval $(call CHAR_RULE,$(k),$(c)))))
+
+$(BLIB)/mazebufgen__%.lib: $(foreach c,$(LIB_CELLS),$(CHARDIR)/%/$(c).json) char/liberty.py char/nldm.py
+	@$(PY) char/liberty.py --corner $* --out $@ $(filter %.json,$^)
+
+$(BLIB)/mazebufgen.lef: $(LIB_CELLS:%=$(CELLDIR)/%.lef) flow/lib/merge_lef.py tech/sky130A/template.tsv
+	@$(PY) flow/lib/merge_lef.py $@ $(filter %.lef,$^)
+
+$(BLIB)/mazebufgen.gds: $(LIB_CELLS:%=$(CELLDIR)/%.mag) flow/lib/gds_lib.tcl flow/lib/check_gds.py
+	@mkdir -p $(BLIB)
+	@CELLDIR=$(CELLDIR) OUT=$@ $(MAGIC_LIB) flow/lib/gds_lib.tcl </dev/null >$(BLIB)/gds.log 2>&1; \
+	 grep -q '^GDSLIB: PASS' $(BLIB)/gds.log || { echo "gds: FAIL (see $(BLIB)/gds.log)"; rm -f $@; exit 1; }
+	@$(PY) flow/lib/check_gds.py $@ $(LIB_CELLS) || { rm -f $@; exit 1; }
+
+$(BLIB)/mazebufgen.v: $(LIB_CELLS:%=$(CELLDIR)/%.v)
+	@mkdir -p $(BLIB)
+	@{ echo "// mazebufgen: functional models of all cells (generated from $(CELLDIR)/*.v)"; \
+	   for f in $^; do echo; cat $$f; done; } >$@.tmp && mv $@.tmp $@
+
+# the committed copies
+$(LIBDIR)/%: $(BLIB)/%
+	@mkdir -p $(LIBDIR)
+	@cmp -s $< $@ || { cp $< $@; echo "updated $@"; }
+
+lib-equal: $(BLIB)/mazebufgen.lef $(BLIB)/mazebufgen__$(TT).lib
+	@st=0; for f in mazebufgen.lef mazebufgen__$(TT).lib; do \
+	   if cmp -s $(BLIB)/$$f $(LIBDIR)/$$f; then echo "EQUAL $(LIBDIR)/$$f: PASS"; \
+	   else echo "EQUAL $(LIBDIR)/$$f: FAIL (differs from regenerated $(BLIB)/$$f; run make lib)"; \
+	        diff $(LIBDIR)/$$f $(BLIB)/$$f 2>&1 | head -n 20; st=1; fi; done; exit $$st
+
+# the checks read the committed files as they are (never a prerequisite: make would copy over them)
+lib-sta:
+	@$(PY) flow/lib/check_sta.py $(LIBDIR)/mazebufgen__$(TT).lib $(STA_NET) sta_top $(words $(LIB_CELLS))
+
+lib-resim: $(foreach c,$(LIB_CELLS),$(EXTDIR)/$(c)/$(c)_rc.spice)
+	@$(PY) char/resim.py --lib $(LIBDIR)/mazebufgen__$(TT).lib --corner $(TT) --celldir $(CELLDIR) --extdir $(EXTDIR) --work $(BLIB)/resim
+
+# the same re-simulation on any Liberty file LIB (the damage suite gives it a damaged copy)
+resim-check: $(foreach c,$(LIB_CELLS),$(EXTDIR)/$(c)/$(c)_rc.spice)
+	@$(PY) char/resim.py --lib $(LIB) --corner $(TT) --celldir $(CELLDIR) --extdir $(EXTDIR) --work $(BLIB)/resim-check
+
+lib-lef:
+	@$(PY) flow/lib/check_lef.py $(TLEF) $(LIBDIR)/mazebufgen.lef $(LIBDIR)/mazebufgen__$(TT).lib $(STA_NET) sta_top
+
+# bad input to the characteriser and the checks (tests/lib_test.sh)
+lib-test:
+	@tests/lib_test.sh
+
+lib-clean:
+	rm -rf $(CHARDIR) $(BLIB)

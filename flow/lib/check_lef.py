@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""OpenROAD check of the library LEF with the kit's technology LEF and our Liberty.
+
+  check_lef.py TLEF LEF LIB NETLIST TOP
+
+Runs flow/lib/lef.tcl and fails (exit 1) unless OpenROAD prints no error and no warning,
+every LEF macro used has a Liberty cell (no ORD-2011), unithddbl rows 5.44 um high were made,
+and every instance of NETLIST is placed on a unithddbl row. Prints "LEFCHECK: PASS|FAIL".
+"""
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+# warnings that come from the kit's tlef, not from our files
+KIT_WARNINGS = ("DRT-0349",)
+
+
+def main():
+    if len(sys.argv) != 6:
+        print(__doc__, file=sys.stderr)
+        return 2
+    tlef, lef, lib, net, top = sys.argv[1:]
+
+    def fail(msg):
+        print(f"LEFCHECK: FAIL {msg}")
+        return 1
+    for f in (tlef, lef, lib, net):
+        if not os.path.exists(f):
+            return fail(f"missing {f}")
+    env = dict(os.environ, TLEF=tlef, LEF=lef, LIB=lib, NETLIST=net, TOP=top)
+    p = subprocess.run(["openroad", "-no_init", "-exit", os.path.join(HERE, "lef.tcl")],
+                       capture_output=True, text=True, env=env, timeout=600)
+    out = p.stdout + p.stderr
+    bad = [l for l in out.splitlines() if re.search(r"\[(ERROR|WARNING)|^Error", l)
+           and not any(k in l for k in KIT_WARNINGS)]
+    if bad:
+        return fail("OpenROAD says: " + " | ".join(bad[:5]))
+    if p.returncode != 0 or "LEFCHECK DONE" not in out:
+        return fail(f"openroad exit status {p.returncode}, script did not finish")
+    dbl = [int(h) for n, h in re.findall(r"^ROW (\S+) (\d+)$", out, re.M) if n == "unithddbl"]
+    if not dbl or set(dbl) != {5440}:
+        return fail(f"no 5.44 um unithddbl rows (rows: {sorted(set(dbl))})")
+    insts = re.findall(r"^INST (\S+) (\S+) (\S+) (\S+) (\S+) (\d+)$", out, re.M)
+    with open(net) as f:
+        want = len(re.findall(r"^\s*\w+\s+u\w*\s*\(", f.read(), re.M))
+    if len(insts) != want:
+        return fail(f"{len(insts)} instances placed, netlist has {want}")
+    # a double-height row starts on a unithd row with VGND at its bottom: y = k * 5.44 + core y
+    ys = sorted({int(i[5]) for i in insts})
+    wrong = [i for i in insts if i[4] != "PLACED" or i[3] != "unithddbl"
+             or (int(i[5]) - ys[0]) % 5440]
+    if wrong:
+        return fail(f"not placed on unithddbl: {wrong[:3]}")
+    print(f"LEFCHECK: PASS {len(insts)} instances on {len(dbl)} unithddbl rows")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

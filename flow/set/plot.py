@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Plots of the strike bench (mazebufgen set) from its CSV files.
+
+  plot.py DIR OUTDIR [CORNER]
+
+fig5_LABEL.png  switching time over charge and rise constant, both output states, with the
+                bisection Qcrit (paper Fig. 5)
+fig8_xD.png     Qcrit over rise constant for every cell of drive D, classic of drive 2D dashed
+                (equal area) (paper Fig. 8)
+noise_xD.png    failed time in 10 ns against noise amplitude, drive D (paper Fig. 10)
+"""
+import csv
+import glob
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def read(path):
+    with open(path) as f:
+        return list(csv.DictReader(f))
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    src, out = sys.argv[1], sys.argv[2]
+    corner = sys.argv[3] if len(sys.argv) > 3 else None
+    os.makedirs(out, exist_ok=True)
+    runs = {}
+    for info_path in sorted(glob.glob(os.path.join(src, "*_info.csv"))):
+        info = {r["key"]: r["value"] for r in read(info_path)}
+        if corner and info["corner"] != corner:
+            continue
+        base = info_path[: -len("_info.csv")]
+        runs[info["label"]] = dict(info=info, qcrit=read(base + "_qcrit.csv"), strike=read(base + "_strike.csv"),
+                                   noise=read(base + "_noise.csv"))
+    if not runs:
+        sys.exit("plot.py: no *_info.csv in " + src)
+    made = []
+
+    for label, r in runs.items():  # Fig. 5
+        fig, axes = plt.subplots(1, 2, figsize=(11, 4.2))
+        for ax, state in zip(axes, ("high", "low")):
+            pts = [p for p in r["strike"] if p["state"] == state]
+            taus = sorted({float(p["tau_ps"]) for p in pts})
+            qs = sorted({float(p["q_fC"]) for p in pts})
+            grid = [[0.0] * len(qs) for _ in taus]
+            for p in pts:
+                grid[taus.index(float(p["tau_ps"]))][qs.index(float(p["q_fC"]))] = float(p["tsw_ps"])
+            m = ax.pcolormesh(qs, taus, grid, shading="nearest", cmap="viridis")
+            fig.colorbar(m, ax=ax, label="switching time (ps)")
+            qc = [(float(q["tau_ps"]), float(q["qcrit_bisect_fC"])) for q in r["qcrit"]
+                  if q["state"] == state and q["qcrit_bisect_fC"]]
+            if qc:
+                ax.plot([q for _, q in qc], [t for t, _ in qc], "w--", lw=1.5, label="Qcrit (bisection)")
+                ax.legend(loc="lower right", fontsize=8)
+            ax.set_xlabel("injected charge (fC)")
+            ax.set_ylabel("rise time constant (ps)")
+            ax.set_title("%s node %s" % (state, "struck to VGND" if state == "high" else "struck to VPWR"))
+        fig.suptitle("%s (%s): time the struck node spends past Vdd/2" % (label, r["info"]["corner"]))
+        fig.tight_layout()
+        made.append(os.path.join(out, "fig5_%s.png" % label))
+        fig.savefig(made[-1], dpi=110)
+        plt.close(fig)
+
+    by_drive = {}
+    for label, r in runs.items():
+        by_drive.setdefault(int(r["info"]["drive"]), []).append(label)
+    classic = {int(r["info"]["drive"]): l for l, r in runs.items()
+               if r["info"]["style"] == "classic" and l == r["info"]["cell"] + "_" + r["info"]["corner"]}
+
+    for d, labels in sorted(by_drive.items()):  # Fig. 8
+        fig, axes = plt.subplots(1, 2, figsize=(11, 4.2))
+        for ax, state in zip(axes, ("high", "low")):
+            series = [(l, "-") for l in sorted(labels)]
+            if 2 * d in classic:
+                series.append((classic[2 * d], "--"))
+            for l, ls in series:
+                pts = [(float(q["tau_ps"]), float(q["qcrit_bisect_fC"])) for q in runs[l]["qcrit"]
+                       if q["state"] == state and q["qcrit_bisect_fC"]]
+                name = l + (" (2x drive, equal area)" if ls == "--" else "")
+                ax.plot([t for t, _ in pts], [q for _, q in pts], ls, marker="o", ms=3, label=name)
+            ax.set_xlabel("rise time constant (ps)")
+            ax.set_ylabel("Qcrit (fC)")
+            ax.set_title("%s node" % state)
+            ax.grid(alpha=0.3)
+            ax.legend(fontsize=7)
+        fig.suptitle("Qcrit over rise constant, drive %d" % d)
+        fig.tight_layout()
+        made.append(os.path.join(out, "fig8_x%d.png" % d))
+        fig.savefig(made[-1], dpi=110)
+        plt.close(fig)
+
+        have_noise = [l for l in labels if runs[l]["noise"]]
+        if have_noise:  # Fig. 10
+            fig, ax = plt.subplots(figsize=(6, 4.2))
+            for l in sorted(have_noise):
+                n = runs[l]["noise"]
+                ax.plot([float(x["amp_uA"]) for x in n], [float(x["failed_ps"]) / 1000 for x in n], marker="o", ms=3, label=l)
+            ax.set_xlabel("uniform noise amplitude on the first output (uA)")
+            ax.set_ylabel("failed time in 10 ns, both states (ns)")
+            ax.set_title("noise, drive %d" % d)
+            ax.grid(alpha=0.3)
+            ax.legend(fontsize=7)
+            fig.tight_layout()
+            made.append(os.path.join(out, "noise_x%d.png" % d))
+            fig.savefig(made[-1], dpi=110)
+            plt.close(fig)
+    for m in made:
+        print(m)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Markdown tables of the strike bench results (the numbers in reports/set.md).
+
+  summary.py DIR [CORNER]   reads DIR/*_info.csv and the CSVs beside them, prints markdown
+"""
+import csv
+import glob
+import os
+import sys
+
+
+def read(path):
+    with open(path) as f:
+        return list(csv.DictReader(f))
+
+
+def main():
+    src = sys.argv[1]
+    corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
+    runs = {}
+    for p in sorted(glob.glob(os.path.join(src, "*_%s_info.csv" % corner))):
+        info = {r["key"]: r["value"] for r in read(p)}
+        base = p[: -len("_info.csv")]
+        q = {(r["state"], float(r["tau_ps"])): r for r in read(base + "_qcrit.csv")}
+        runs[info["cell"]] = dict(info=info, q=q, noise=read(base + "_noise.csv"))
+    if not runs:
+        sys.exit("summary.py: nothing in " + src)
+    taus = sorted({t for r in runs.values() for (_, t) in r["q"]})
+    show = [t for t in (2, 10, 20, 30) if t in taus] or taus
+
+    def qb(cell, state, tau):
+        v = runs[cell]["q"][(state, tau)]["qcrit_bisect_fC"]
+        return float(v) if v else None
+
+    def order(c):
+        i = runs[c]["info"]
+        return (["classic", "st", "pst", "fold"].index(i["style"]) if i["kind"] == "inv" else 9, i["kind"], int(i["drive"]))
+
+    cells = sorted(runs, key=order)
+    for state in ("high", "low"):
+        print("\n#### Qcrit (fC, bisection), %s node; in brackets: vs classic of the same drive\n" % state)
+        print("| cell | " + " | ".join("%g ps" % t for t in show) + " | max tsw (ps) |")
+        print("|---|" + "---|" * (len(show) + 1))
+        for c in cells:
+            i = runs[c]["info"]
+            ref = "classic_inv_%s" % i["drive"]
+            row = []
+            for t in show:
+                v = qb(c, state, t)
+                if v is None:
+                    row.append("> range")
+                    continue
+                s = "%.1f" % v
+                if ref in runs and ref != c and qb(ref, state, t):
+                    s += " (%+.0f%%)" % (100 * (v / qb(ref, state, t) - 1))
+                row.append(s)
+            mt = max(float(r["max_tsw_ps"]) for (st, _), r in runs[c]["q"].items() if st == state)
+            print("| %s | %s | %.0f |" % (c, " | ".join(row), mt))
+
+    print("\n#### Equal area: PST against classic at twice the drive (Qcrit fC, bisection)\n")
+    print("| PST cell | classic 2x | state | " + " | ".join("%g ps" % t for t in show) + " |")
+    print("|---|---|---|" + "---|" * len(show))
+    for c in cells:
+        i = runs[c]["info"]
+        ref = "classic_inv_%d" % (2 * int(i["drive"]))
+        if i["style"] != "pst" or i["kind"] != "inv" or ref not in runs:
+            continue
+        for state in ("high", "low"):
+            cols = []
+            for t in show:
+                a, b = qb(c, state, t), qb(ref, state, t)
+                cols.append("%s / %s" % ("%.1f" % a if a else "-", "%.1f" % b if b else "-"))
+            print("| %s | %s | %s | %s |" % (c, ref, state, " | ".join(cols)))
+
+    print("\n#### Per cell: terminals on the output, restoring current at Vdd/2, replica share, noise\n")
+    amps = None
+    print("| cell | terminals (extracted / topology / paper) | I restore high / low (uA) | error devices' share high / low | max tsw (ps, at tau) | noise amplitude for 1 ns failed (uA) | runtime (s) |")
+    print("|---|---|---|---|---|---|---|")
+    for c in cells:
+        i = runs[c]["info"]
+        n = runs[c]["noise"]
+        # amplitude where the failed time reaches 1 ns (10 % of the window), linear between points
+        first, prev = None, None
+        for x in n:
+            a, f = float(x["amp_uA"]), float(x["failed_ps"])
+            if f >= 1000:
+                first = a if prev is None else prev[0] + (a - prev[0]) * (1000 - prev[1]) / (f - prev[1])
+                break
+            prev = (a, f)
+        top = max((float(x["amp_uA"]) for x in n), default=0)
+        share = "-" if i["error_devices"] == "0" else "%.0f%% / %.0f%%" % (100 * float(i["replica_share_high"]), 100 * float(i["replica_share_low"]))
+        print("| %s | %s / %s / %s | %.0f / %.0f | %s | %.0f (%s ps) | %s | %.0f |" % (
+            c, i["terminals_on_output"], i["terminals_topology"], i["terminals_paper"] or "-",
+            float(i["i_restore_high_uA"]), float(i["i_restore_low_uA"]), share, float(i["max_tsw_ps"]), i["max_tsw_tau_ps"],
+            "%.0f" % first if first is not None else "> %.0f" % top, float(i["runtime_s"])))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,53 @@
+# SPICE benches on the extracted cells (issue 4); scripts and data in bench/.
+#   make -f flow/sim.mk -j2 simcheck     functional + swing check, every cell at tt and ss (CI)
+#   make -f flow/sim.mk -j8 datasheets   reports/datasheets/NAME.md, reports/speed.md, cells/specify.tsv
+#   make -f flow/sim.mk sizing           finger width/count sweep -> reports/sizing.md (long; not in CI)
+# Needs the cells (make) first; extraction comes from flow/extract.mk.
+include flow/extract.mk
+
+SIMDIR   ?= build/sim
+PY       := python3
+CORNERS  := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "corner" {print $$1}' bench/corners.tsv)
+CELLS    := $(shell $(PY) -c 'import sys; sys.path.insert(0, "bench"); import benchlib; print(" ".join(benchlib.release_cells()))')
+BENCHSRC := bench/benchlib.py bench/corners.tsv bench/conditions.tsv bench/kitref.tsv
+NET       = $(EXTDIR)/$(1)/$(1)_rc.spice
+KITNETS  := $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
+
+.PHONY: simcheck datasheets sizing sim-clean
+
+# --- 1. functional and swing check (one ngspice session per cell per corner) ---
+# A failing cell writes FAIL into its .res; the summary fails the target (a missing .res fails too).
+CHECK_RES := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/check/$(c)_$(k).res))
+SELFTESTS := intact no_pullup nfet_pullup wrong_model
+simcheck: $(CHECK_RES) $(foreach t,$(SELFTESTS),$(SIMDIR)/selftest/$(t).ok)
+	@$(PY) bench/simcheck_summary.py --res $(SIMDIR)/check --out $(SIMDIR)/simcheck.md
+
+# the check must be able to fail: damaged copies of classic_inv_2 must FAIL, the intact one PASS
+$(SIMDIR)/selftest/%.ok: $(call NET,classic_inv_2) $(CELLDIR)/classic_inv_2.v bench/selftest.py bench/simcheck.py bench/tpl/check.spice $(BENCHSRC)
+	@rm -f $@
+	@$(PY) bench/selftest.py tt $* --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/selftest && touch $@
+
+define CHECK_RULE
+$(SIMDIR)/check/$(1)_$(2).res: $(call NET,$(1)) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym bench/simcheck.py bench/tpl/check.spice bench/tpl/tie_check.spice $(BENCHSRC)
+	@$(PY) bench/simcheck.py $(1) $(2) --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/check || true
+endef
+$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHECK_RULE,$(c),$(k)))))
+
+# --- 3/4. datasheets beside the kit, speed table, specify delays (one session per cell per corner) ---
+CHAR_JSON := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/char/$(c)_$(k).json))
+datasheets: $(CHAR_JSON)
+	@$(PY) bench/datasheets.py --char $(SIMDIR)/char
+
+define CHAR_RULE
+$(SIMDIR)/char/$(1)_$(2).json: $(call NET,$(1)) $(KITNETS) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym bench/characterise.py bench/tpl/char.spice bench/tpl/tie_char.spice $(BENCHSRC)
+	@$(PY) bench/characterise.py $(1) $(2) --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/char
+endef
+$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k)))))
+
+# --- 2. sizing sweep (about 20 min on 8 cores; not in CI). Writes reports/sizing.md and
+# build/sizing/results.tsv; the chosen sizes are applied to cells/*.topo by hand, then make check.
+sizing: $(KITNETS)
+	@$(PY) bench/sizing.py --jobs $(shell nproc) --out build/sizing --report reports/sizing.md
+
+sim-clean:
+	rm -rf $(SIMDIR)

@@ -1,0 +1,106 @@
+#!/usr/bin/env bash
+# Tests of the library flow (issue 5) on small cases in tests/cases/char and tests/cases/lib:
+# bad input to the characteriser is a clear error naming the cell and arc and leaves no result;
+# the Liberty writer never leaves a partial file; and each CI check (STA, re-simulation,
+# equality, LEF merge) fails on a damaged input. Needs ngspice, sta and the PDK; the STA cell
+# count case also needs the committed lib/. Prints "N passed, M failed"; exit 1 on a failure.
+set -u
+cd "$(dirname "$0")/.."
+C=tests/cases/char
+T=$(mktemp -d)
+trap 'rm -rf "$T"' EXIT
+pass=0 fail=0
+ok()  { echo "PASS $1"; pass=$((pass + 1)); }
+bad() { echo "FAIL $1"; fail=$((fail + 1)); }
+
+char() {   # char CELL NETLIST TABLES -> runs the characteriser, output in $T/CELL.{json,err}
+    python3 char/characterise.py --cell "$1" --sym "$C/$1.sym" --netlist "$2" \
+        --corner tt_025C_1v80 --tables "$3" --out "$T/$1.json" >"$T/$1.out" 2>"$T/$1.err"
+}
+expect_error() {   # NAME CELL NETLIST PATTERN...
+    local name=$1 cell=$2 net=$3; shift 3
+    echo '{"stale": true}' >"$T/$cell.json"     # an old result must not survive a failure
+    if char "$cell" "$net" "$C/tables_1x1.tsv"; then bad "$name: exit status 0"; return; fi
+    [ -e "$T/$cell.json" ] && { bad "$name: result file left behind"; return; }
+    for p in "$@"; do
+        grep -q -- "$p" "$T/$cell.err" || { bad "$name: no '$p' in: $(cat "$T/$cell.err")"; return; }
+    done
+    ok "$name: $(head -c 160 "$T/$cell.err")"
+}
+
+# control case: the same bench on a plain inverter works
+if char t_good "$C/t_good.spice" "$C/tables_1x1.tsv" && [ -s "$T/t_good.json" ]; then
+    ok "good inverter characterises"; else bad "good inverter: $(cat "$T/t_good.err")"; fi
+expect_error "missing netlist" t_good "$C/no_such.spice" "t_good" "missing netlist"
+expect_error "no output transition" t_noswitch "$C/t_noswitch.spice" \
+    "t_noswitch: arc A->Y (input rise, output fall)" "no output transition"
+expect_error "non-converging simulation" t_nonconv "$C/t_nonconv.spice" \
+    "t_nonconv: arc A->Y (input rise, output fall)" "did not converge"
+
+# re-simulation: passes on a true table, fails when the table is 20 % off
+mkdir -p "$T/cells" "$T/ext/t_good"
+cp "$C/t_good.sym" "$T/cells/"
+cp "$C/t_good.spice" "$T/ext/t_good/t_good_rc.spice"
+if char t_good "$C/t_good.spice" "$C/tables_5x5.tsv" &&
+   python3 char/liberty.py --corner tt_025C_1v80 --out "$T/good.lib" "$T/t_good.json" >/dev/null; then
+    if python3 char/resim.py --lib "$T/good.lib" --corner tt_025C_1v80 --celldir "$T/cells" \
+            --extdir "$T/ext" --work "$T/rs" >"$T/rs.out" 2>&1; then
+        ok "resim on true tables: $(grep '^RESIM' "$T/rs.out")"
+    else bad "resim on true tables: $(cat "$T/rs.out")"; fi
+    # scale every cell_fall value by 1.2
+    python3 - "$T/good.lib" "$T/off.lib" <<'EOF'
+import re, sys
+t = open(sys.argv[1]).read()
+num = re.compile(r"-?[0-9.]+(?:e-?[0-9]+)?")
+def scaled(m):  # m: one cell_fall group up to its values(...); scale the values only
+    head, vals = m.group(1), m.group(2)
+    return head + num.sub(lambda x: "%.6g" % (float(x.group(0)) * 1.2), vals) + ");"
+t = re.sub(r"(cell_fall \(.*?values\()(.*?)\);", scaled, t, flags=re.S)
+open(sys.argv[2], "w").write(t)
+EOF
+    if python3 char/resim.py --lib "$T/off.lib" --corner tt_025C_1v80 --celldir "$T/cells" \
+            --extdir "$T/ext" --work "$T/rs" >"$T/rs2.out" 2>&1; then
+        bad "resim on tables 20 % off: passed"
+    else ok "resim on tables 20 % off: $(grep '^RESIM' "$T/rs2.out")"; fi
+else bad "5x5 characterisation of t_good: $(cat "$T/t_good.err")"; fi
+
+# Liberty writer: a missing result means no library at all
+if python3 char/liberty.py --corner tt_025C_1v80 --out "$T/x.lib" "$T/t_good.json" "$T/t_noswitch.json" \
+        >"$T/lib.out" 2>&1; then bad "liberty with a missing result: exit status 0"
+elif [ -e "$T/x.lib" ]; then bad "liberty with a missing result: file written"
+else ok "liberty with a missing result: $(cat "$T/lib.out")"; fi
+
+# OpenSTA check: a truncated Liberty, and a library missing a cell
+head -c 3000 "$T/good.lib" >"$T/trunc.lib" 2>/dev/null
+if python3 flow/lib/check_sta.py "$T/trunc.lib" tests/cases/lib/sta_top.v sta_top 1 >"$T/sta.out" 2>&1; then
+    bad "sta on a truncated Liberty: passed"; else ok "sta on a truncated Liberty: $(tail -n 1 "$T/sta.out")"; fi
+if [ -f lib/mazebufgen__tt_025C_1v80.lib ]; then
+    python3 - lib/mazebufgen__tt_025C_1v80.lib "$T/less.lib" <<'EOF'
+import sys
+t = open(sys.argv[1]).read()
+i = t.index('    cell ("pst_inv_1")')
+j = t.index('\n    cell (', i + 1)
+open(sys.argv[2], "w").write(t[:i] + t[j + 1:])
+EOF
+    n=$(ls build/cells/*.sym 2>/dev/null | wc -l)
+    if python3 flow/lib/check_sta.py "$T/less.lib" tests/cases/lib/sta_top.v sta_top "$n" >"$T/sta2.out" 2>&1; then
+        bad "sta on a library without pst_inv_1: passed"
+    else ok "sta on a library without pst_inv_1: $(tail -n 1 "$T/sta2.out")"; fi
+else bad "no lib/mazebufgen__tt_025C_1v80.lib to damage"; fi
+
+# LEF merge: a macro on the wrong site
+if python3 flow/lib/merge_lef.py "$T/m.lef" "$C/bad_site.lef" >"$T/lef.out" 2>&1 || [ -e "$T/m.lef" ]; then
+    bad "merge of a unithd macro: accepted"; else ok "merge of a unithd macro: $(cat "$T/lef.out")"; fi
+
+# equality: a committed file that differs from the regenerated one
+mkdir -p "$T/b" "$T/l"
+printf 'a\n' >"$T/b/mazebufgen.lef"; printf 'a\n' >"$T/l/mazebufgen.lef"
+printf 'x 1\n' >"$T/b/mazebufgen__tt_025C_1v80.lib"; printf 'x 2\n' >"$T/l/mazebufgen__tt_025C_1v80.lib"
+if make --no-print-directory -f flow/lib.mk lib-equal BLIB="$T/b" LIBDIR="$T/l" \
+        -o "$T/b/mazebufgen.lef" -o "$T/b/mazebufgen__tt_025C_1v80.lib" >"$T/eq.out" 2>&1; then
+    bad "lib-equal on differing files: passed"
+else grep -q 'EQUAL.*lef: PASS' "$T/eq.out" && grep -q 'EQUAL.*lib: FAIL' "$T/eq.out" &&
+    ok "lib-equal on differing files: $(grep FAIL "$T/eq.out")" || bad "lib-equal: $(cat "$T/eq.out")"; fi
+
+echo "$pass passed, $fail failed"
+[ "$fail" -eq 0 ]

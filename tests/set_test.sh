@@ -1,0 +1,102 @@
+#!/usr/bin/env bash
+# Strike bench test (issue 7). Needs `make extract` (build/extract) and ngspice + $PDK_ROOT.
+#  1. bad arguments: one line, exit 2;
+#  2. coarse sweep of classic_inv_1 and pst_inv_1: PST's Qcrit above classic's at every rise
+#     constant in both output states (PST's last charge without upset >= classic's first upset);
+#  3. replica check: a copy of pst_inv_1 with its replica nets cut (tests/cases/set/cut_replica.sh)
+#     is flagged "replica not effective" (the intact cell is not), and loses Qcrit at the longest
+#     rise constant, where the restoring current matters; its Qcrit beside classic's is printed;
+#     noise: at a uniform noise of +-625 uA, classic_inv_1 fails for some time and PST for less;
+#  4. the plot script turns the results into PNGs.
+set -u
+BIN=${1:-build/mazebufgen}
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+EXT=${EXTRACT:-$ROOT/build/extract}
+OUT=${SET_TEST_OUT:-$ROOT/build/set_test}
+SWEEP=(--taus 2:30:7 --charges 2:64:2 --noise 625 --extract "$EXT" --out "$OUT")
+STEP=2
+pass=0 fail=0
+ok() { pass=$((pass + 1)); }
+bad() { fail=$((fail + 1)); echo "FAIL: $*"; }
+rm -rf "$OUT" && mkdir -p "$OUT"
+
+# 1. bad arguments
+expect2() {
+  local pat=$1; shift
+  "$BIN" set "$@" --extract "$EXT" --out "$OUT/bad" >/dev/null 2>"$OUT/err"
+  local rc=$?
+  if [ $rc -eq 2 ] && [ "$(wc -l <"$OUT/err")" -eq 1 ] && grep -q -- "$pat" "$OUT/err"; then ok
+  else bad "set $* -> status $rc, '$(cat "$OUT/err")' (want 2 and '$pat')"; fi
+}
+expect2 "stop is below start" --cell pst_inv_1 --taus 30:2:2
+expect2 "unknown cell 'nand_1'" --cell nand_1
+expect2 "unknown corner 'xx'" --cell pst_inv_1 --corner xx
+expect2 "step must be positive" --cell pst_inv_1 --charges 1:10:0
+expect2 "not start:stop:step" --cell pst_inv_1 --charges 1:10
+expect2 "not a one-input" --cell tie_1
+expect2 "needs --cell" --taus 2:30:2
+"$BIN" set --cell pst_inv_1 --extract "$OUT/none" --out "$OUT/bad" >/dev/null 2>"$OUT/err"
+[ $? -eq 2 ] && grep -q "run make extract" "$OUT/err" && ok || bad "missing extraction: $(cat "$OUT/err")"
+[ ! -e "$OUT/bad" ] && ok || bad "bad arguments left files in $OUT/bad"
+
+# 3. the damaged copy
+CUT=$OUT/cut/pst_inv_1_rc.spice
+mkdir -p "$OUT/cut"
+if ! "$ROOT/tests/cases/set/cut_replica.sh" "$EXT/pst_inv_1/pst_inv_1_rc.spice" "$CUT" 2>"$OUT/cut.log"; then
+  bad "cut_replica: $(cat "$OUT/cut.log")"
+fi
+
+# 2. three sessions at once (each ngspice runs one thread)
+t0=$(date +%s)
+"$BIN" set --cell classic_inv_1 "${SWEEP[@]}" >"$OUT/classic.txt" 2>"$OUT/classic.err" & p1=$!
+"$BIN" set --cell pst_inv_1 "${SWEEP[@]}" >"$OUT/pst.txt" 2>"$OUT/pst.err" & p2=$!
+"$BIN" set --cell pst_inv_1 --netlist "$CUT" --label pst_inv_1_cut "${SWEEP[@]}" >"$OUT/cut.txt" 2>"$OUT/cut.err" & p3=$!
+for p in $p1 $p2 $p3; do wait $p || bad "set run $p failed: $(tail -1 "$OUT"/*.err | tr '\n' ' ')"; done
+echo "set_test: three sweeps in $(( $(date +%s) - t0 )) s"
+
+C=$OUT/classic_inv_1_tt_qcrit.csv P=$OUT/pst_inv_1_tt_qcrit.csv X=$OUT/pst_inv_1_cut_qcrit.csv
+for f in $C $P $X; do [ -s "$f" ] || bad "missing $f"; done
+# qcrit.csv: cell,corner,state,tau_ps,qcrit_lo_fC,qcrit_hi_fC,monotonic,max_tsw_ps,qcrit_bisect_fC
+# (an empty hi means no upset up to the largest charge: use the largest charge)
+join_q() { awk -F, -v max=64 'NR > 1 { print $3 "_" $4, ($5 == "" ? 0 : $5), ($6 == "" ? max + 1 : $6), ($9 == "" ? max + 1 : $9), $7 }' "$1" | sort; }
+join_q $C >"$OUT/c.q"; join_q $P >"$OUT/p.q"; join_q $X >"$OUT/x.q"
+[ "$(wc -l <"$OUT/c.q")" -eq 10 ] && ok || bad "classic: expected 2 states x 5 rise constants"
+while read -r key clo chi cbis cmono plo phi pbis pmono; do
+  [ "$cmono" = 1 ] && [ "$pmono" = 1 ] || bad "$key: switching time not monotonic in charge"
+  if awk -v a="$plo" -v b="$chi" -v x="$pbis" -v y="$cbis" 'BEGIN { exit !(a >= b && x > y) }'; then ok
+  else bad "$key: PST Qcrit $plo-$phi (bisection $pbis) not above classic $clo-$chi ($cbis)"; fi
+done < <(join "$OUT/c.q" "$OUT/p.q")
+
+info() { awk -F, -v k="$2" '$1 == k { print $2 }' "$1"; }
+[ "$(info "$OUT/pst_inv_1_cut_info.csv" replica_not_effective)" = 1 ] && grep -q "^replica not effective" "$OUT/cut.txt" && ok \
+  || bad "cut copy not flagged 'replica not effective'"
+[ "$(info "$OUT/pst_inv_1_tt_info.csv" replica_not_effective)" = 0 ] && grep -q "^replica effective" "$OUT/pst.txt" && ok \
+  || bad "intact pst_inv_1 flagged"
+grep -q "^no replica" "$OUT/classic.txt" && ok || bad "classic_inv_1 should have no replica"
+# Table II: 2 terminals on the classic output, 4 on PST
+[ "$(info "$OUT/classic_inv_1_tt_info.csv" terminals_on_output)" = 2 ] && [ "$(info "$OUT/pst_inv_1_tt_info.csv" terminals_on_output)" = 4 ] \
+  && ok || bad "terminals on the output: classic $(info "$OUT/classic_inv_1_tt_info.csv" terminals_on_output), pst $(info "$OUT/pst_inv_1_tt_info.csv" terminals_on_output)"
+# the cut copy loses Qcrit at 30 ps (at least one step below the intact cell's last safe charge)
+for s in high low; do
+  read -r xlo xhi plo < <(join "$OUT/x.q" "$OUT/p.q" | awk -v k="${s}_30" '$1 == k { print $2, $3, $6 }')
+  awk -v a="$xhi" -v b="$plo" 'BEGIN { exit !(a <= b) }' && ok || bad "cut copy, $s node, 30 ps: Qcrit $xlo-$xhi not below intact ($plo)"
+done
+# noise.csv: cell,corner,amp_uA,failed_high_ps,failed_low_ps,failed_ps
+nc=$(awk -F, 'NR == 2 { print $6 }' "$OUT/classic_inv_1_tt_noise.csv") np=$(awk -F, 'NR == 2 { print $6 }' "$OUT/pst_inv_1_tt_noise.csv")
+awk -v c="$nc" -v p="$np" 'BEGIN { exit !(c > 0 && p < c) }' && ok || bad "noise failed time: classic '$nc' ps, pst '$np' ps (want classic > 0 and pst below it)"
+echo "noise +-625 uA, failed time in 10 ns: classic_inv_1 $nc ps, pst_inv_1 $np ps"
+echo "replica cut vs classic (Qcrit by bisection, fC; within one step = $STEP fC?):"
+join "$OUT/x.q" "$OUT/c.q" | join - "$OUT/p.q" | sort -t_ -k1,1 -k2,2n | awk -v st=$STEP '{ d = $4 - $8; printf "  %-8s cut %6.2f  classic %6.2f  intact %6.2f  %s\n", $1, $4, $8, $12, (d <= st && d >= -st) ? "within one step" : "not within one step" }'
+
+# 4. plots
+if python3 "$ROOT/flow/set/plot.py" "$OUT" "$OUT/plots" tt >"$OUT/plot.log" 2>&1; then
+  for f in "$OUT"/plots/*.png; do
+    [ "$(head -c 4 "$f" | od -An -c | tr -d ' ')" = "211PNG" ] || bad "$f is not a PNG"
+  done
+  [ "$(ls "$OUT"/plots/*.png 2>/dev/null | wc -l)" -ge 3 ] && ok || bad "fewer than 3 plots"
+else
+  bad "plot.py: $(tail -2 "$OUT/plot.log")"
+fi
+
+echo "set_test: $pass passed, $fail failed"
+[ $fail -eq 0 ]

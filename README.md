@@ -105,6 +105,39 @@ label NET li1 c r                       the pin's label node
 end
 ```
 
+## Library (`make lib`, `make corners`)
+`make lib` builds the merged library from the generated cells: the committed `lib/mazebufgen.lef`
+(24 macros plus `SITE unithddbl` 0.46 x 5.44) and `lib/mazebufgen__tt_025C_1v80.lib`, and
+`build/lib/mazebufgen.gds` (streamed by Magic, never committed) and `build/lib/mazebufgen.v`.
+`make corners` (outside CI) adds `build/lib/mazebufgen__ss_100C_1v60.lib` and `..._ff_n40C_1v95.lib`.
+Timing is NLDM, 7 input slews x 7 loads with the kit's indices for the same drive, from our own
+characteriser in `char/` (Python standard library + ngspice, one session per cell and corner, models
+loaded once) run on Magic R+C extractions; `lctime` and `charlib` were not used because they reload
+the models for every simulation (see `char/README.md`). CI regenerates the tt Liberty and the LEF and
+requires them to equal the committed files byte for byte; extraction for it runs under fixed
+conditions (`flow/lib/extract_det.sh`) because plain Magic runs list parasitics in a varying order.
+CI also reads the library with OpenSTA, places the cells with OpenROAD, and re-simulates one off-grid
+arc per cell (within 10 %). **After changing any cell, run `make lib` and commit `lib/` with the change.**
+
+## Simulation, sizing, datasheets (`flow/sim.mk`)
+`make -f flow/sim.mk simcheck` (CI) simulates every extracted cell (R and C) at tt (1.80 V, 25 C) and ss
+(1.60 V, 100 C) against its Verilog function on every input transition and states the swing reached.
+`make -f flow/sim.mk datasheets` writes `reports/datasheets/NAME.md` and `reports/speed.md`, each cell beside
+the kit cell of the same drive extracted by the same Magic commands and simulated in the same session;
+`make -f flow/sim.mk sizing` (about an hour) writes `reports/sizing.md`; the chosen sizes are the `param`
+lines of `cells/*.topo`. The Verilog `specify` delays come from `cells/specify.tsv`.
+
+## Block (`make block`)
+`make block` places and routes `mbg_block` (`block/block.v`: a registered 4-bit adder using all 24 cells
+with kit flip-flops and full adders) with OpenROAD, merges the GDS (kit cells from `$PDK_ROOT`, ours
+streamed by Magic) and runs Magic DRC, the KLayout deck, netgen LVS against the routed Verilog plus the
+kit's and our CDL, and OpenSTA with our Liberty. Results in `build/block/`; numbers in `reports/block.md`.
+
+## Strike bench (`mazebufgen set`)
+`mazebufgen set --cell pst_inv_4 --corner tt --taus 2:30:2` runs the single-event strike bench of the paper
+(section 3) on the extracted cells in one ngspice session; `make set-test` (CI), `make -j8 set-all` and
+`make set-plots`; results in `reports/set.md`.
+
 ## Originality, LEF and damage checks (`make -f flow/damage.mk -j$(nproc) ci-damage`)
 - **Originality.** `flow/klayout/kitxor.py` XORs diff, tap, poly, li1 and met1 of every cell against every
   sky130_fd_sc_hd cell of the same width: a kit cell is compared as a stack (R0 below, mirrored above, as our

@@ -1,0 +1,73 @@
+# char/: NLDM characterisation
+
+This is our own characteriser: Python 3 (standard library only) driving batch ngspice. Each cell
+and corner gets one ngspice session. The models (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
+section tt/ss/ff) are loaded once, and every table point runs in the session's `.control`
+block. The open characterisers served by PyPI (`lctime`, `charlib`) were not used. Both drive
+ngspice through PySpice and build a netlist for each simulation. With the sky130 models taking
+about 4 s to load, that would mean a model load for each of the 98 transients of every cell.
+`charlib` also needs a patched PySpice fork. Neither was tried here.
+
+```
+python3 char/characterise.py --cell NAME --sym build/cells/NAME.sym \
+    --netlist build/extract/NAME/NAME_rc.spice --corner tt_025C_1v80 --out build/char/tt_025C_1v80/NAME.json
+python3 char/liberty.py --corner tt_025C_1v80 --out build/lib/mazebufgen__tt_025C_1v80.lib build/char/tt_025C_1v80/*.json
+python3 char/resim.py --lib lib/mazebufgen__tt_025C_1v80.lib --corner tt_025C_1v80 \
+    --celldir build/cells --extdir build/extract          # CI: one arc per cell within 10 %
+make -f flow/lib.mk -j$(nproc) lib | corners | lib-ci | lib-test
+```
+
+## Data
+- `corners.tsv`: corner name, model section, temperature and VDD. The three corners are tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95.
+- `tables.tsv`: the 7 input slews, shared by every cell and the same as the kit's (0.01–1.5 ns).
+  It also gives the 7 loads per kind and drive, geometric from 0.5 fF to the kit's `max_capacitance`
+  for the same function and drive. For buf_8/16 the kit's buf cells use a 5 pF / 5 ns table, so
+  the clkbuf_8/16 values are used instead.
+- Cell kind, drive, width, pins and functions come from the generator's `.sym` header. The port
+  order comes from the extracted `.subckt` line.
+
+## What is measured (the kit's conventions)
+- **Thresholds.** Delay is measured at 50 % of VDD. Transitions are 20–80 % (`slew_derate_from_library 1`).
+  The input is a linear ramp that lasts slew / 0.6 from 0 to 100 %. The last crossing of each
+  level is used.
+- **Simulation window.** Each point runs to `T0 + ramp + 0.5 ns + 25 ns · load / max_load`, with a
+  maximum step of window / 300. The output must end within 2 % of its rail, or the point is an error.
+  Against 3000 steps per window the tables differ by at most 0.7 % (or 5 ps).
+- **Input capacitance.** This is the charge drawn by the input over the whole edge, divided by VDD,
+  taken at the middle table point for each edge. It includes the Miller charge.
+- **Internal power.** The energy from VDD over the window, minus ½·C·VDD² for each output edge, in pJ.
+  This is the kit's convention, so fall_power is about −½·C·VDD² at large loads.
+- **Leakage.** An operating point is taken in each input state, with `gmin=1e-15`.
+  The value is VDD · I(VDD) in nW, and the cell value is the mean over the states.
+  In the same operating points each output must sit within 10 % of VDD of the level its function gives.
+- **Tie cells.** There are no arcs, only leakage and the function check.
+
+## Errors
+Each error is one line naming the cell, the arc, the edge and the table point. The exit status is 1,
+and the JSON result is removed. The Liberty file is written only from a complete set of results,
+through a temporary file. The errors are:
+- a missing netlist, `.sym` or `.subckt`;
+- a non-converging simulation (ngspice "Timestep too small", "singular matrix", "simulation(s)
+  aborted", and the like). Any of these makes the point a failure whatever values follow,
+  because ngspice goes on and may read a stale plot;
+- an output that never crosses 20/50/80 %, or does not settle;
+- an output at the wrong static level.
+
+`tests/lib_test.sh` exercises these failures on the cells in `tests/cases/char/`.
+
+## Determinism
+The committed Liberty must equal a regenerated one on any machine, and ngspice with adaptive time
+steps turns any change of its input into changes in the 5th or 6th digit.
+- **Extraction.** Magic's ext2spice and extresist list the parasitics in pointer-hash order, and
+  some capacitances are summed in that order. Two plain runs of the same `.mag` therefore give
+  different files. `flow/lib/extract_det.sh` runs the same `flow/magic/extract.tcl` with fixed
+  conditions: no address randomisation (`setarch -R`), an empty environment, and paths of fixed
+  length. Five runs from different folders and environments gave identical files.
+- **Element order.** The characteriser also sorts the netlist's elements by content
+  (`nldm.canonical_netlist`), so their order cannot matter.
+- **ngspice.** Runs use `OMP_NUM_THREADS=1` and `OMP_WAIT_POLICY=passive`.
+- **Output.** Every number is written through one format (`%.6g`). Cells are sorted, and there
+  are no dates.
+
+Measured: the tt Liberty regenerated with `-j8`, with `-j2` on two cores, and in a fresh copy of
+the tree is byte-identical to the committed one.

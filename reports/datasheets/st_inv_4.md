@@ -1,0 +1,16 @@
+# st_inv_4
+
+st inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 40 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+
+| figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
+|---|---|---|---|---|---|---|---|
+| area | um^2 | 25.02 | 6.26 | 4.00 | 25.02 | 6.26 | 4.00 |
+| input capacitance | fF | 15.99 | 10.29 | 1.55 | 15.77 | 10.09 | 1.56 |
+| tpd, output rising | ps | 98.5 | 122.4 | 0.80 | 120.9 | 161.7 | 0.75 |
+| tpd, output falling | ps | 54.2 | 62.0 | 0.87 | 78.4 | 86.2 | 0.91 |
+| output transition rise 10-90 % | ps | 190.2 | 205.8 | 0.92 | 237.2 | 273.3 | 0.87 |
+| output transition fall 90-10 % | ps | 85.7 | 87.1 | 0.98 | 126.8 | 126.8 | 1.00 |
+| energy per transition (from VPWR, load included) | fJ | 87.51 | 77.34 | 1.13 | 70.13 | 61.59 | 1.14 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 22.71 | 12.54 | 1.81 | 18.93 | 10.39 | 1.82 |
+| leakage (mean of input low / high) | nA | 0.6258 | 0.003213 | 194.77 | 4.187 | 0.008501 | 492.53 |
+| delay (mean of rise, fall) | ps | 76.3 | 92.2 | 0.83 | 99.7 | 124.0 | 0.80 |
