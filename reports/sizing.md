@@ -1,99 +1,108 @@
 # Sizing sweep (make -f flow/sim.mk sizing)
 
-Objective: for each topology, the finger widths (wn, wp) and, for the buffers, the first-stage finger count that minimise the extracted path delay at a fanout-of-4 load with a realistic input slew, at tt. Bench per drive N: ideal 50 ps ramp -> kit inv_N (driver) -> cell -> 4 x kit inv_N; path delay = ramp 50 % to cell output 50 %, mean of both edges. The driver pays for the cell's input capacitance, so a wider input is only chosen when the cell's own speed-up outweighs it. Score = geometric mean over the drives of path delay / path delay of the same chain with the kit cell (inv_N, buf_N, clkbuf_N), simulated in the same session. Clock buffers must in addition keep |tpd rise - tpd fall| / mean within the balance limit of bench/targets.tsv at every drive. The replica fractions of the hardened cells (D/2) are not swept. All cells extracted with R and C by flow/magic/extract.tcl; grid: bench/sizing.tsv.
+Objective: for each topology, the finger widths and, for the buffers, the first-stage finger count that minimise the extracted path delay at a fanout-of-4 load with a realistic input slew, at tt. Bench per drive N: ideal 50 ps ramp -> kit inv_N (driver) -> cell -> 4 x kit inv_N; path delay = ramp 50 % to cell output 50 %, mean of both edges. The driver pays for the cell's input capacitance, so a wider input is only chosen when the cell's own speed-up outweighs it. Score = geometric mean over the drives of path delay / path delay of the same chain with the kit cell (inv_N, buf_N, clkbuf_N), simulated in the same session. Not eligible: variants with a cell wider than 28 sites (bench/conditions.tsv: wider buffers did not place between the kit taps of a block), variants in bench/sizing_rejected.tsv, and clock buffers whose rise and fall tpd at the datasheet condition (10 fF per drive unit, 50 ps ideal ramp) differ by more than the balance limit of bench/targets.tsv at any drive. The replica fractions of the hardened inverters (D/2) are not swept. All cells extracted with R and C by flow/magic/extract.tcl; grid: bench/sizing.tsv.
 
-Run time: 63.5 min for 204 variants.
+160 variants; generator at commit(s) 04e1aa3+wip, c44a625+wip ('+wip': with uncommitted changes in the tree).
 
 ## inv_classic.topo
 
-20 variants, 16 scored, 4 failed (gen failed: mazebufgen: error: classic_inv_1: self-check failed, 1 violation(s); first: li.3 at (0.000, -0.085)-(1.380, 0.765) um). Before the sweep: wn 0.52, wp 0.84; in cells/inv_classic.topo now: wn 0.58, wp 0.94.
+16 variants, 16 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_classic.topo now: wn 0.58, wp 0.94.
 
-| rank | wn | wp | stage 1 | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 (in use) | 0.58 | 0.94 | - | 0.890 | 113.5 (131.4) | 88.5/53.4 | 115.5 (121.7) | 90.1/55.9 | 114.7 (132.5) | 88.7/54.8 | 117.0 (132.3) | 93.5/57.4 | 3/4/5/7 | - |
-| 2 | 0.52 | 0.94 | - | 0.897 | 114.6 (131.4) | 87.6/57.3 | 116.6 (121.7) | 89.1/59.8 | 115.6 (132.5) | 87.6/58.5 | 117.5 (132.3) | 92.0/60.5 | 3/4/5/7 | - |
-| 3 | 0.48 | 0.94 | - | 0.905 | 115.7 (131.4) | 87.2/60.6 | 117.7 (121.7) | 88.6/63.1 | 116.6 (132.5) | 87.1/61.6 | 118.5 (132.3) | 91.4/63.5 | 3/4/5/7 | - |
-| 4 | 0.58 | 0.84 | - | 0.910 | 115.8 (131.4) | 95.4/52.4 | 118.5 (121.7) | 97.0/55.2 | 117.2 (132.5) | 95.8/54.0 | 119.5 (132.3) | 100.6/56.2 | 3/4/5/7 | - |
-| 5 (before) | 0.52 | 0.84 | - | 0.917 | 116.7 (131.4) | 94.4/56.2 | 119.8 (121.7) | 95.8/58.9 | 118.0 (132.5) | 94.7/57.6 | 119.9 (132.3) | 99.0/59.5 | 3/4/5/7 | - |
+| rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 (in use) | wn 0.58, wp 0.94 | 0.890 | 113.5 (131.4) | 88.5/53.4 | 115.5 (121.7) | 90.1/55.9 | 114.7 (132.5) | 88.7/54.8 | 117.0 (132.3) | 93.5/57.4 | 3/4/5/7 | - |
+| 2 | wn 0.52, wp 0.94 | 0.897 | 114.6 (131.4) | 87.6/57.3 | 116.6 (121.7) | 89.1/59.8 | 115.6 (132.5) | 87.6/58.5 | 117.5 (132.3) | 92.0/60.5 | 3/4/5/7 | - |
+| 3 | wn 0.48, wp 0.94 | 0.905 | 115.7 (131.4) | 87.2/60.6 | 117.7 (121.7) | 88.6/63.1 | 116.6 (132.5) | 87.1/61.6 | 118.5 (132.3) | 91.4/63.5 | 3/4/5/7 | - |
+| 4 | wn 0.58, wp 0.84 | 0.910 | 115.8 (131.4) | 95.4/52.4 | 118.5 (121.7) | 97.0/55.2 | 117.2 (132.5) | 95.8/54.0 | 119.5 (132.3) | 100.6/56.2 | 3/4/5/7 | - |
+| 5 (before) | wn 0.52, wp 0.84 | 0.917 | 116.7 (131.4) | 94.4/56.2 | 119.8 (121.7) | 95.8/58.9 | 118.0 (132.5) | 94.7/57.6 | 119.9 (132.3) | 99.0/59.5 | 3/4/5/7 | - |
 
-Best per drive alone: D1: wn 0.58 wp 0.94 (0.863); D2: wn 0.58 wp 0.94 (0.949); D4: wn 0.58 wp 0.94 (0.866); D8: wn 0.58 wp 0.94 (0.885).
+Best eligible per drive alone: D1: wn 0.58, wp 0.94 (0.863); D2: wn 0.58, wp 0.94 (0.949); D4: wn 0.58, wp 0.94 (0.866); D8: wn 0.58, wp 0.94 (0.885).
 
 Chosen: wn 0.58, wp 0.94 (rank 1, score 0.890).
 
 ## inv_st.topo
 
-20 variants, 16 scored, 4 failed (gen failed: mazebufgen: error: st_inv_1: self-check failed, 4 violation(s); first: li.3 at (0.000, -0.085)-(2.760, 0.935) um). Before the sweep: wn 0.52, wp 0.84; in cells/inv_st.topo now: wn 0.58, wp 0.94.
+16 variants, 16 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_st.topo now: wn 0.58, wp 0.94.
 
-| rank | wn | wp | stage 1 | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 (in use) | 0.58 | 0.94 | - | 1.043 | 152.9 (131.4) | 109.1/68.7 | 129.5 (121.7) | 97.5/59.2 | 129.8 (132.5) | 97.3/60.1 | 128.8 (132.3) | 98.6/59.9 | 6/8/10/14 | - |
-| 2 | 0.52 | 0.94 | - | 1.050 | 153.8 (131.4) | 108.0/73.2 | 130.2 (121.7) | 96.3/63.0 | 130.4 (132.5) | 96.2/63.8 | 130.6 (132.3) | 99.7/65.5 | 6/8/10/14 | - |
-| 3 | 0.48 | 0.94 | - | 1.056 | 154.6 (131.4) | 107.2/76.8 | 131.0 (121.7) | 95.6/66.1 | 131.2 (132.5) | 95.5/66.8 | 131.2 (132.3) | 98.9/68.4 | 6/8/10/14 | - |
-| 4 | 0.58 | 0.84 | - | 1.056 | 154.6 (131.4) | 116.2/67.6 | 131.6 (121.7) | 104.0/58.2 | 130.5 (132.5) | 101.8/57.8 | 131.4 (132.3) | 106.2/59.0 | 6/8/10/14 | - |
-| 5 (before) | 0.52 | 0.84 | - | 1.065 | 155.4 (131.4) | 115.0/72.0 | 132.3 (121.7) | 102.8/62.0 | 131.5 (132.5) | 101.6/62.3 | 133.4 (132.3) | 107.5/65.0 | 6/8/10/14 | - |
+| rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 (in use) | wn 0.58, wp 0.94 | 1.043 | 152.9 (131.4) | 109.1/68.7 | 129.5 (121.7) | 97.5/59.2 | 129.8 (132.5) | 97.3/60.1 | 128.8 (132.3) | 98.6/59.9 | 6/8/10/14 | - |
+| 2 | wn 0.52, wp 0.94 | 1.050 | 153.8 (131.4) | 108.0/73.2 | 130.2 (121.7) | 96.3/63.0 | 130.4 (132.5) | 96.2/63.8 | 130.6 (132.3) | 99.7/65.5 | 6/8/10/14 | - |
+| 3 | wn 0.48, wp 0.94 | 1.056 | 154.6 (131.4) | 107.2/76.8 | 131.0 (121.7) | 95.6/66.1 | 131.2 (132.5) | 95.5/66.8 | 131.2 (132.3) | 98.9/68.4 | 6/8/10/14 | - |
+| 4 | wn 0.58, wp 0.84 | 1.056 | 154.6 (131.4) | 116.2/67.6 | 131.6 (121.7) | 104.0/58.2 | 130.5 (132.5) | 101.8/57.8 | 131.4 (132.3) | 106.2/59.0 | 6/8/10/14 | - |
+| 5 (before) | wn 0.52, wp 0.84 | 1.065 | 155.4 (131.4) | 115.0/72.0 | 132.3 (121.7) | 102.8/62.0 | 131.5 (132.5) | 101.6/62.3 | 133.4 (132.3) | 107.5/65.0 | 6/8/10/14 | - |
 
-Best per drive alone: D1: wn 0.58 wp 0.94 (1.163); D2: wn 0.58 wp 0.94 (1.064); D4: wn 0.58 wp 0.94 (0.980); D8: wn 0.58 wp 0.94 (0.974).
+Best eligible per drive alone: D1: wn 0.58, wp 0.94 (1.163); D2: wn 0.58, wp 0.94 (1.064); D4: wn 0.58, wp 0.94 (0.980); D8: wn 0.58, wp 0.94 (0.974).
 
 Chosen: wn 0.58, wp 0.94 (rank 1, score 1.043).
 
 ## inv_pst.topo
 
-20 variants, 16 scored, 4 failed (gen failed: mazebufgen: error: pst_inv_1: self-check failed, 4 violation(s); first: li.3 at (0.000, -0.085)-(2.760, 0.900) um). Before the sweep: wn 0.52, wp 0.84; in cells/inv_pst.topo now: wn 0.58, wp 0.94.
+16 variants, 16 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_pst.topo now: wn 0.58, wp 0.94.
 
-| rank | wn | wp | stage 1 | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 (in use) | 0.58 | 0.94 | - | 1.057 | 154.1 (131.4) | 102.5/66.7 | 131.7 (121.7) | 97.4/61.6 | 134.4 (132.5) | 97.2/62.6 | 128.1 (132.3) | 95.3/62.1 | 6/8/12/15 | - |
-| 2 | 0.52 | 0.94 | - | 1.060 | 154.6 (131.4) | 100.8/71.2 | 132.4 (121.7) | 96.0/65.6 | 132.8 (132.5) | 94.6/65.2 | 130.3 (132.3) | 99.2/66.2 | 6/8/11/15 | - |
-| 3 | 0.48 | 0.94 | - | 1.065 | 155.3 (131.4) | 99.7/74.8 | 133.1 (121.7) | 95.1/68.8 | 133.5 (132.5) | 93.7/68.3 | 130.9 (132.3) | 98.2/69.1 | 6/8/11/15 | - |
-| 4 | 0.58 | 0.84 | - | 1.070 | 158.0 (131.4) | 110.8/66.7 | 134.4 (121.7) | 104.5/60.7 | 134.7 (132.5) | 103.5/61.4 | 128.7 (132.3) | 101.5/58.8 | 6/8/11/15 | - |
-| 5 (before) | 0.52 | 0.84 | - | 1.077 | 159.1 (131.4) | 111.0/72.2 | 134.9 (121.7) | 102.9/64.6 | 135.2 (132.5) | 102.3/64.4 | 130.2 (132.3) | 103.0/63.9 | 6/8/12/15 | - |
+| rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 (in use) | wn 0.58, wp 0.94 | 1.057 | 154.1 (131.4) | 102.5/66.7 | 131.7 (121.7) | 97.4/61.6 | 134.4 (132.5) | 97.2/62.6 | 128.1 (132.3) | 95.3/62.1 | 6/8/12/15 | - |
+| 2 | wn 0.52, wp 0.94 | 1.060 | 154.6 (131.4) | 100.8/71.2 | 132.4 (121.7) | 96.0/65.6 | 132.8 (132.5) | 94.6/65.2 | 130.3 (132.3) | 99.2/66.2 | 6/8/11/15 | - |
+| 3 | wn 0.48, wp 0.94 | 1.065 | 155.3 (131.4) | 99.7/74.8 | 133.1 (121.7) | 95.1/68.8 | 133.5 (132.5) | 93.7/68.3 | 130.9 (132.3) | 98.2/69.1 | 6/8/11/15 | - |
+| 4 | wn 0.58, wp 0.84 | 1.070 | 158.0 (131.4) | 110.8/66.7 | 134.4 (121.7) | 104.5/60.7 | 134.7 (132.5) | 103.5/61.4 | 128.7 (132.3) | 101.5/58.8 | 6/8/11/15 | - |
+| 5 (before) | wn 0.52, wp 0.84 | 1.077 | 159.1 (131.4) | 111.0/72.2 | 134.9 (121.7) | 102.9/64.6 | 135.2 (132.5) | 102.3/64.4 | 130.2 (132.3) | 103.0/63.9 | 6/8/12/15 | - |
 
-Best per drive alone: D1: wn 0.58 wp 0.94 (1.172); D2: wn 0.58 wp 0.94 (1.082); D4: wn 0.52 wp 0.94 (1.002); D8: wn 0.58 wp 0.94 (0.968).
+Best eligible per drive alone: D1: wn 0.58, wp 0.94 (1.172); D2: wn 0.58, wp 0.94 (1.082); D4: wn 0.52, wp 0.94 (1.002); D8: wn 0.58, wp 0.94 (0.968).
 
 Chosen: wn 0.58, wp 0.94 (rank 1, score 1.057).
 
 ## inv_fold.topo
 
-20 variants, 16 scored, 4 failed (gen failed: mazebufgen: route failed: fold_inv_1: net Y cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84; in cells/inv_fold.topo now: wn 0.52, wp 0.84.
+16 variants, 16 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_fold.topo now: wn 0.52, wp 0.84.
 
-| rank | wn | wp | stage 1 | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 (in use) (before) | 0.52 | 0.84 | - | 0.840 | 107.9 (131.4) | 63.9/46.7 | 104.7 (121.7) | 59.9/44.7 | 110.2 (132.5) | 65.6/48.0 | 112.2 (132.3) | 69.9/51.6 | 5/5/7/11 | - |
-| 2 | 0.58 | 0.84 | - | 0.840 | 107.7 (131.4) | 64.6/43.9 | 104.7 (121.7) | 60.8/42.2 | 110.3 (132.5) | 66.7/45.4 | 112.4 (132.3) | 71.3/49.3 | 5/5/7/11 | - |
-| 3 | 0.48 | 0.84 | - | 0.841 | 108.2 (131.4) | 63.3/48.9 | 104.8 (121.7) | 59.3/46.7 | 110.3 (132.5) | 64.9/50.0 | 112.2 (132.3) | 69.0/53.5 | 5/5/7/11 | - |
-| 4 | 0.52 | 0.74 | - | 0.843 | 108.5 (131.4) | 68.8/45.7 | 105.0 (121.7) | 64.2/43.7 | 110.5 (132.5) | 70.0/46.8 | 112.3 (132.3) | 74.2/50.2 | 5/5/7/11 | - |
-| 5 | 0.48 | 0.74 | - | 0.843 | 108.7 (131.4) | 68.3/47.9 | 105.1 (121.7) | 63.6/45.6 | 110.5 (132.5) | 69.3/48.8 | 112.3 (132.3) | 73.3/52.0 | 5/5/7/11 | - |
+| rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 (in use) (before) | wn 0.52, wp 0.84 | 0.840 | 107.9 (131.4) | 63.9/46.7 | 104.7 (121.7) | 59.9/44.7 | 110.2 (132.5) | 65.6/48.0 | 112.2 (132.3) | 69.9/51.6 | 5/5/7/11 | - |
+| 2 | wn 0.58, wp 0.84 | 0.840 | 107.7 (131.4) | 64.6/43.9 | 104.7 (121.7) | 60.8/42.2 | 110.3 (132.5) | 66.7/45.4 | 112.4 (132.3) | 71.3/49.3 | 5/5/7/11 | - |
+| 3 | wn 0.48, wp 0.84 | 0.841 | 108.2 (131.4) | 63.3/48.9 | 104.8 (121.7) | 59.3/46.7 | 110.3 (132.5) | 64.9/50.0 | 112.2 (132.3) | 69.0/53.5 | 5/5/7/11 | - |
+| 4 | wn 0.52, wp 0.74 | 0.843 | 108.5 (131.4) | 68.8/45.7 | 105.0 (121.7) | 64.2/43.7 | 110.5 (132.5) | 70.0/46.8 | 112.3 (132.3) | 74.2/50.2 | 5/5/7/11 | - |
+| 5 | wn 0.48, wp 0.74 | 0.843 | 108.7 (131.4) | 68.3/47.9 | 105.1 (121.7) | 63.6/45.6 | 110.5 (132.5) | 69.3/48.8 | 112.3 (132.3) | 73.3/52.0 | 5/5/7/11 | - |
 
-Best per drive alone: D1: wn 0.58 wp 0.94 (0.819); D2: wn 0.52 wp 0.84 (0.860); D4: wn 0.52 wp 0.84 (0.832); D8: wn 0.48 wp 0.84 (0.848).
+Best eligible per drive alone: D1: wn 0.58, wp 0.94 (0.819); D2: wn 0.52, wp 0.84 (0.860); D4: wn 0.52, wp 0.84 (0.832); D8: wn 0.48, wp 0.84 (0.848).
 
 Chosen: wn 0.52, wp 0.84 (rank 1, score 0.840).
 
 ## buf_pst.topo
 
-64 variants, 45 scored, 19 failed (gen failed: mazebufgen: error: pst_buf_2: self-check failed, 9 violation(s); first: li.3 at (0.000, -0.085)-(5.980, 0.900) um; gen failed: mazebufgen: route failed: pst_buf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84, stage 1 D/4; in cells/buf_pst.topo now: wn 0.58, wp 0.94, stage 1 3*D/8.
+48 variants, 45 scored, 3 not built (gen failed: mazebufgen: route failed: pst_buf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84, stage 1 D/4; in cells/buf_pst.topo now: wn 0.58, wp 0.94, stage 1 D/4.
 
-| rank | wn | wp | stage 1 | score | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | D16 path ps (kit) | D16 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 (rejected) | 0.58 | 0.94 | D/2 | 0.910 | 194.0 (188.2) | 151.5/144.9 | 174.0 (206.5) | 133.9/122.5 | 170.9 (189.2) | 137.6/121.1 | 169.9 (194.5) | 141.2/123.0 | 13/14/20/35 | - |
-| 2 (rejected) | 0.52 | 0.94 | D/2 | 0.919 | 195.6 (188.2) | 154.1/146.4 | 175.6 (206.5) | 137.2/123.5 | 172.8 (189.2) | 138.1/124.4 | 171.7 (194.5) | 141.7/127.2 | 13/14/20/35 | - |
-| 3 (rejected) | 0.58 | 0.84 | D/2 | 0.922 | 190.6 (188.2) | 149.0/143.3 | 178.8 (206.5) | 139.9/126.1 | 177.3 (189.2) | 142.8/129.1 | 170.9 (194.5) | 142.2/125.0 | 13/14/20/35 | - |
-| 4 (rejected) | 0.52 | 0.84 | D/2 | 0.927 | 191.7 (188.2) | 151.0/144.2 | 180.4 (206.5) | 141.9/127.5 | 178.5 (189.2) | 145.7/129.8 | 171.3 (194.5) | 142.4/125.9 | 13/14/20/35 | - |
-| 5 (rejected) | 0.42 | 0.94 | D/2 | 0.943 | 201.3 (188.2) | 161.5/151.8 | 180.5 (206.5) | 143.1/128.5 | 177.6 (189.2) | 143.4/129.7 | 175.3 (194.5) | 145.8/131.5 | 13/14/20/35 | - |
-| 7 (in use) | 0.58 | 0.94 | 3*D/8 | 0.947 | 194.0 (188.2) | 151.5/144.9 | 174.0 (206.5) | 133.9/122.5 | 177.6 (189.2) | 142.7/134.0 | 192.3 (194.5) | 160.1/148.7 | 13/14/20/32 | - |
-| 27 (before) | 0.52 | 0.84 | D/4 | 1.030 | 191.7 (188.2) | 151.0/144.2 | 194.7 (206.5) | 158.1/155.6 | 203.2 (189.2) | 167.1/164.7 | 212.4 (194.5) | 176.4/177.8 | 13/13/18/28 | - |
+| rank | sizes | score | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | D16 path ps (kit) | D16 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 (not eligible) | wn 0.58, wp 0.94, stage 1 D/2 | 0.910 | 194.0 (188.2) | 151.5/144.9 | 174.0 (206.5) | 133.9/122.5 | 170.9 (189.2) | 137.6/121.1 | 169.9 (194.5) | 141.2/123.0 | 13/14/20/35 | - |
+| 2 (not eligible) | wn 0.52, wp 0.94, stage 1 D/2 | 0.919 | 195.6 (188.2) | 154.1/146.4 | 175.6 (206.5) | 137.2/123.5 | 172.8 (189.2) | 138.1/124.4 | 171.7 (194.5) | 141.7/127.2 | 13/14/20/35 | - |
+| 3 (not eligible) | wn 0.58, wp 0.84, stage 1 D/2 | 0.922 | 190.6 (188.2) | 149.0/143.3 | 178.8 (206.5) | 139.9/126.1 | 177.3 (189.2) | 142.8/129.1 | 170.9 (194.5) | 142.2/125.0 | 13/14/20/35 | - |
+| 4 (not eligible) | wn 0.52, wp 0.84, stage 1 D/2 | 0.927 | 191.7 (188.2) | 151.0/144.2 | 180.4 (206.5) | 141.9/127.5 | 178.5 (189.2) | 145.7/129.8 | 171.3 (194.5) | 142.4/125.9 | 13/14/20/35 | - |
+| 5 (not eligible) | wn 0.42, wp 0.94, stage 1 D/2 | 0.943 | 201.3 (188.2) | 161.5/151.8 | 180.5 (206.5) | 143.1/128.5 | 177.6 (189.2) | 143.4/129.7 | 175.3 (194.5) | 145.8/131.5 | 13/14/20/35 | - |
+| 21 (in use) | wn 0.58, wp 0.94, stage 1 D/4 | 1.008 | 194.0 (188.2) | 151.5/144.9 | 190.1 (206.5) | 151.6/151.7 | 195.5 (189.2) | 157.5/159.0 | 205.3 (194.5) | 167.8/170.9 | 13/13/18/28 | - |
+| 27 (before) | wn 0.52, wp 0.84, stage 1 D/4 | 1.030 | 191.7 (188.2) | 151.0/144.2 | 194.7 (206.5) | 158.1/155.6 | 203.2 (189.2) | 167.1/164.7 | 212.4 (194.5) | 176.4/177.8 | 13/13/18/28 | - |
 
-Best per drive alone: D2: wn 0.58 wp 0.84 stage 1 D/2 (1.013); D4: wn 0.58 wp 0.94 stage 1 D/2 (0.842); D8: wn 0.58 wp 0.94 stage 1 D/2 (0.903); D16: wn 0.58 wp 0.94 stage 1 D/2 (0.874).
+Not eligible (24 scored variants): wider than 28 sites (pst_buf_16).
 
-Rejected after `make check` (12 variants): pst_buf_16 grows to 35 sites; its 2x2 array fails Magic LU.2/LU.3 (diffusion > 15 um from a tap).
+Best eligible per drive alone: D2: wn 0.58, wp 0.84, stage 1 D/4 (1.013); D4: wn 0.58, wp 0.94, stage 1 D/4 (0.921); D8: wn 0.58, wp 0.94, stage 1 D/4 (1.033); D16: wn 0.58, wp 0.84, stage 1 D/4 (1.040).
 
-Chosen: wn 0.58, wp 0.94, stage 1 3*D/8 (rank 7, score 0.947).
+Chosen: wn 0.58, wp 0.94, stage 1 D/4 (rank 21, score 1.008).
 
 ## clkbuf_pst.topo
 
-60 variants, 0 scored, 14 failed (gen failed: mazebufgen: error: pst_clkbuf_4: self-check failed, 10 violation(s); first: li.3 at (0.000, -0.085)-(6.440, 0.900) um; gen failed: mazebufgen: error: pst_clkbuf_4: self-check failed, 9 violation(s); first: li.3 at (0.000, -0.085)-(5.980, 0.900) um; gen failed: mazebufgen: route failed: pst_clkbuf_4: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes; gen failed: mazebufgen: route failed: pst_clkbuf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes), 46 over the balance limit. Before the sweep: wn 0.45, wp 0.94, stage 1 D/4; in cells/clkbuf_pst.topo now: wn 0.58, wp 0.94, stage 1 D/4.
+48 variants, 20 scored, 2 not built (gen failed: mazebufgen: route failed: pst_clkbuf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes), 26 over the balance limit. Before the sweep: wn 0.45, wp 0.94, stage 1 D/4; in cells/clkbuf_pst.topo now: wn 0.58, wp 0.94, stage 1 D/4.
 
-| rank | wn | wp | stage 1 | score |  | sites | max balance, 10 fF/unit 50 ps |
-|---|---|---|---|---|---|---|
-| - (in use) | 0.58 | 0.94 | D/4 | over limit |  |  | - |
-| - (before) | 0.45 | 0.94 | D/4 | over limit |  |  | - |
+| rank | sizes | score | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | D16 path ps (kit) | D16 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 (not eligible) | wn 0.52, wp 0.94, stage 1 D/2 | 0.774 | 175.6 (221.3) | 137.2/123.5 | 172.8 (222.3) | 138.1/124.4 | 171.7 (228.5) | 141.7/127.2 | 14/20/35 | 1.7 % |
+| 2 (not eligible) | wn 0.58, wp 0.84, stage 1 D/2 | 0.784 | 178.8 (221.3) | 139.9/126.1 | 177.3 (222.3) | 142.8/129.1 | 170.9 (228.5) | 142.2/125.0 | 14/20/35 | 4.8 % |
+| 3 (not eligible) | wn 0.45, wp 0.94, stage 1 D/2 | 0.786 | 178.5 (221.3) | 140.9/126.5 | 175.7 (222.3) | 141.4/127.7 | 173.9 (228.5) | 144.2/129.8 | 14/20/35 | 0.9 % |
+| 4 (not eligible) | wn 0.52, wp 0.84, stage 1 D/2 | 0.789 | 180.4 (221.3) | 141.9/127.5 | 178.5 (222.3) | 145.7/129.8 | 171.3 (228.5) | 142.4/125.9 | 14/20/35 | 3.6 % |
+| 5 (not eligible) | wn 0.42, wp 0.94, stage 1 D/2 | 0.794 | 180.5 (221.3) | 143.1/128.5 | 177.6 (222.3) | 143.5/129.7 | 175.4 (228.5) | 145.8/131.5 | 14/20/35 | 0.4 % |
+| - (in use) | wn 0.58, wp 0.94, stage 1 D/4 | over limit | 190.1 (221.3) | 151.6/151.7 | 195.5 (222.2) | 157.5/159.0 | 205.3 (228.5) | 167.8/170.9 | 13/18/28 | 8.8 % |
+| - (before) | wn 0.45, wp 0.94, stage 1 D/4 | over limit | 195.4 (221.3) | 160.0/155.0 | 202.2 (222.3) | 167.4/163.4 | 206.1 (228.5) | 172.2/168.5 | 13/18/28 | 5.8 % |
+
+Not eligible (20 scored variants): wider than 28 sites (pst_clkbuf_16).
+
+Chosen: none (no eligible variant).
 
