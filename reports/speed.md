@@ -21,9 +21,9 @@ Each row comes from one ngspice session holding our cell and the kit cell of the
 | fold_inv_4 | inv_4 | 40 | 67.6 / 41.3 | 122.4 / 62.0 | **0.59** | 0.57 | 48.3 % | 1.73 | 1.08 | 1.50 | 2.80 | - | - |
 | fold_inv_8 | inv_8 | 80 | 71.7 / 44.7 | 122.8 / 62.0 | **0.63** | 0.60 | 46.3 % | 1.70 | 1.07 | 1.45 | 2.44 | - | - |
 | pst_buf_2 | buf_2 | 20 | 148.4 / 153.8 | 163.7 / 170.5 | **0.90** | 0.86 | 3.6 % | 3.26 | 1.58 | 2.87 | 6.50 | 1.2 | delay met, aim met; energy aim missed |
-| pst_buf_4 | buf_4 | 40 | 130.5 / 131.1 | 177.5 / 193.1 | **0.71** | 0.69 | 0.4 % | 4.33 | 1.25 | 1.83 | 4.67 | 1.2 | delay met, aim met; energy aim met |
-| pst_buf_8 | buf_8 | 80 | 142.7 / 145.7 | 167.0 / 163.6 | **0.87** | 0.85 | 2.1 % | 1.93 | 1.19 | 1.60 | 3.33 | 1.2 | delay met, aim met; energy aim met |
-| pst_buf_16 | buf_16 | 160 | 159.9 / 160.6 | 172.5 / 167.8 | **0.94** | 0.91 | 0.4 % | 1.78 | 1.16 | 1.52 | 2.91 | 1.2 | delay met, aim met; energy aim met |
+| pst_buf_4 | buf_4 | 40 | 152.3 / 163.3 | 177.5 / 193.1 | **0.85** | 0.84 | 6.9 % | 2.58 | 1.21 | 1.71 | 4.33 | 1.2 | delay met, aim met; energy aim met |
+| pst_buf_8 | buf_8 | 80 | 158.5 / 171.7 | 167.0 / 163.6 | **1.00** | 0.99 | 8.0 % | 1.52 | 1.17 | 1.54 | 3.00 | 1.2 | delay met, aim met; energy aim met |
+| pst_buf_16 | buf_16 | 160 | 169.2 / 184.6 | 172.5 / 167.8 | **1.04** | 1.02 | 8.7 % | 1.31 | 1.13 | 1.43 | 2.55 | 1.2 | delay met; energy aim met |
 | pst_clkbuf_4 | clkbuf_4 | 40 | 152.3 / 163.3 | 199.5 / 204.6 | **0.78** | 0.73 | 6.9 % | 2.88 | 1.26 | 1.94 | 4.33 | 1.2 | delay met, aim met; balance MISSED; energy aim met |
 | pst_clkbuf_8 | clkbuf_8 | 80 | 158.5 / 171.7 | 203.2 / 203.8 | **0.81** | 0.77 | 8.0 % | 2.55 | 1.23 | 1.87 | 3.27 | 1.2 | delay met, aim met; balance MISSED; energy aim met |
 | pst_clkbuf_16 | clkbuf_16 | 160 | 169.2 / 184.6 | 209.8 / 209.9 | **0.84** | 0.78 | 8.7 % | 2.27 | 1.20 | 1.75 | 2.80 | 1.2 | delay met, aim met; balance MISSED; energy aim met |

@@ -4,13 +4,13 @@ pst buf, drive 8, A -> X. Reference: `sky130_fd_sc_hd__buf_8`, extracted from it
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 50.05 | 15.01 | 3.33 | 50.05 | 15.01 | 3.33 |
-| input capacitance | fF | 13.83 | 7.18 | 1.93 | 13.65 | 7.03 | 1.94 |
-| tpd, output rising | ps | 142.7 | 167.0 | 0.85 | 191.6 | 230.8 | 0.83 |
-| tpd, output falling | ps | 145.7 | 163.6 | 0.89 | 199.3 | 228.5 | 0.87 |
-| output transition rise 10-90 % | ps | 184.8 | 214.8 | 0.86 | 229.7 | 284.5 | 0.81 |
-| output transition fall 90-10 % | ps | 106.0 | 111.0 | 0.95 | 146.5 | 157.7 | 0.93 |
-| energy per transition (from VPWR, load included) | fJ | 223.15 | 187.90 | 1.19 | 177.92 | 149.20 | 1.19 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 93.55 | 58.30 | 1.60 | 75.52 | 46.80 | 1.61 |
-| leakage (mean of input low / high) | nA | 1.637 | 0.008923 | 183.46 | 10.77 | 0.02457 | 438.34 |
-| delay (mean of rise, fall) | ps | 144.2 | 165.3 | 0.87 | 195.4 | 229.6 | 0.85 |
+| area | um^2 | 45.04 | 15.01 | 3.00 | 45.04 | 15.01 | 3.00 |
+| input capacitance | fF | 10.93 | 7.18 | 1.52 | 10.82 | 7.03 | 1.54 |
+| tpd, output rising | ps | 158.5 | 167.0 | 0.95 | 217.0 | 230.8 | 0.94 |
+| tpd, output falling | ps | 171.7 | 163.6 | 1.05 | 237.6 | 228.5 | 1.04 |
+| output transition rise 10-90 % | ps | 190.7 | 214.8 | 0.89 | 238.3 | 284.5 | 0.84 |
+| output transition fall 90-10 % | ps | 104.7 | 111.0 | 0.94 | 149.1 | 157.7 | 0.95 |
+| energy per transition (from VPWR, load included) | fJ | 219.19 | 187.90 | 1.17 | 174.47 | 149.20 | 1.17 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 89.59 | 58.30 | 1.54 | 72.07 | 46.80 | 1.54 |
+| leakage (mean of input low / high) | nA | 1.453 | 0.008923 | 162.79 | 9.474 | 0.02457 | 385.67 |
+| delay (mean of rise, fall) | ps | 165.1 | 165.3 | 1.00 | 227.3 | 229.6 | 0.99 |
