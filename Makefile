@@ -6,8 +6,12 @@ NPROC  ?= $(shell nproc)
 BIN    := build/mazebufgen
 CELLDIR ?= build/cells
 
-.PHONY: all bin cells test check extract report-physical lib corners block clean
-all: cells
+.PHONY: all deps bin cells test check extract report-physical lib corners block clean
+all: deps cells
+
+# Python packages beyond the image (requirements.txt), into the python3 on PATH
+deps:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q -r requirements.txt
 
 build/Makefile: CMakeLists.txt
 	@mkdir -p build

@@ -7,7 +7,7 @@ SETCORNER ?= tt
 SET_CELLS := $(filter-out \#%,$(shell sed 's/\#.*//' flow/set/cells.list))
 
 .PHONY: set-test set-all set-plots
-set-test: bin extract
+set-test: deps bin extract
 	tests/set_test.sh build/mazebufgen
 
 # one ngspice session per cell; cells run in parallel under make -j (ngspice is set to one thread)
@@ -20,5 +20,5 @@ $(foreach c,$(SET_CELLS),$(eval $(call SET_RULE,$(c))))
 
 set-all: $(foreach c,$(SET_CELLS),$(SETDIR)/$(c)_$(SETCORNER)_info.csv)
 
-set-plots:
+set-plots: deps
 	python3 flow/set/plot.py $(SETDIR) $(SETDIR)/plots $(SETCORNER)

@@ -44,10 +44,12 @@ $(SIMDIR)/char/$(1)_$(2).json: $(call NET,$(1)) $(KITNETS) $(CELLDIR)/$(1).v $(C
 endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k)))))
 
-# --- 2. sizing sweep (about 20 min on 8 cores; not in CI). Writes reports/sizing.md and
-# build/sizing/results.tsv; the chosen sizes are applied to cells/*.topo by hand, then make check.
+# --- 2. sizing sweep (about 1.5 h on 8 cores for the whole grid; not in CI). Writes reports/sizing.md
+# and build/sizing/results.{json,tsv}; SIZING_ARGS=--missing runs only grid points not yet simulated.
+# The chosen sizes are applied to cells/*.topo by hand, then make check and make lib.
+SIZING_ARGS ?=
 sizing: $(KITNETS)
-	@$(PY) bench/sizing.py --jobs $(shell nproc) --out build/sizing --report reports/sizing.md
+	@$(PY) bench/sizing.py --jobs $(shell nproc) --out build/sizing --report reports/sizing.md $(SIZING_ARGS)
 
 sim-clean:
 	rm -rf $(SIMDIR)

@@ -3,7 +3,7 @@
 #  1. bad arguments: one line, exit 2;
 #  2. coarse sweep of classic_inv_1 and pst_inv_1: PST's Qcrit above classic's at every rise
 #     constant in both output states (PST's last charge without upset >= classic's first upset);
-#  3. replica check: a copy of pst_inv_1 with its replica nets cut (tests/cases/set/cut_replica.sh)
+#  3. replica check (a fourth run, replica and error transistors removed, is printed only): a copy of pst_inv_1 with its replica nets cut (tests/cases/set/cut_replica.sh)
 #     is flagged "replica not effective" (the intact cell is not), and loses Qcrit at the longest
 #     rise constant, where the restoring current matters; its Qcrit beside classic's is printed;
 #     noise: at a uniform noise of +-625 uA, classic_inv_1 fails for some time and PST for less;
@@ -45,21 +45,26 @@ mkdir -p "$OUT/cut"
 if ! "$ROOT/tests/cases/set/cut_replica.sh" "$EXT/pst_inv_1/pst_inv_1_rc.spice" "$CUT" 2>"$OUT/cut.log"; then
   bad "cut_replica: $(cat "$OUT/cut.log")"
 fi
+# for the report only: replica and error transistors removed with their nets (no assertion)
+STRIP=$OUT/cut/pst_inv_1_strip_rc.spice
+"$ROOT/tests/cases/set/cut_replica.sh" --strip "$EXT/pst_inv_1/pst_inv_1_rc.spice" "$STRIP" 2>>"$OUT/cut.log" || bad "cut_replica --strip"
 
 # 2. three sessions at once (each ngspice runs one thread)
 t0=$(date +%s)
 "$BIN" set --cell classic_inv_1 "${SWEEP[@]}" >"$OUT/classic.txt" 2>"$OUT/classic.err" & p1=$!
 "$BIN" set --cell pst_inv_1 "${SWEEP[@]}" >"$OUT/pst.txt" 2>"$OUT/pst.err" & p2=$!
 "$BIN" set --cell pst_inv_1 --netlist "$CUT" --label pst_inv_1_cut "${SWEEP[@]}" >"$OUT/cut.txt" 2>"$OUT/cut.err" & p3=$!
-for p in $p1 $p2 $p3; do wait $p || bad "set run $p failed: $(tail -1 "$OUT"/*.err | tr '\n' ' ')"; done
-echo "set_test: three sweeps in $(( $(date +%s) - t0 )) s"
+"$BIN" set --cell pst_inv_1 --netlist "$STRIP" --label pst_inv_1_strip "${SWEEP[@]}" >"$OUT/strip.txt" 2>"$OUT/strip.err" & p4=$!
+for p in $p1 $p2 $p3 $p4; do wait $p || bad "set run $p failed"; done
+for e in "$OUT"/*.err; do grep -q "^mazebufgen" "$e" && bad "$(basename "$e"): $(grep "^mazebufgen" "$e")"; done
+echo "set_test: four sweeps in $(( $(date +%s) - t0 )) s"
 
 C=$OUT/classic_inv_1_tt_qcrit.csv P=$OUT/pst_inv_1_tt_qcrit.csv X=$OUT/pst_inv_1_cut_qcrit.csv
 for f in $C $P $X; do [ -s "$f" ] || bad "missing $f"; done
 # qcrit.csv: cell,corner,state,tau_ps,qcrit_lo_fC,qcrit_hi_fC,monotonic,max_tsw_ps,qcrit_bisect_fC
 # (an empty hi means no upset up to the largest charge: use the largest charge)
 join_q() { awk -F, -v max=64 'NR > 1 { print $3 "_" $4, ($5 == "" ? 0 : $5), ($6 == "" ? max + 1 : $6), ($9 == "" ? max + 1 : $9), $7 }' "$1" | sort; }
-join_q $C >"$OUT/c.q"; join_q $P >"$OUT/p.q"; join_q $X >"$OUT/x.q"
+join_q $C >"$OUT/c.q"; join_q $P >"$OUT/p.q"; join_q $X >"$OUT/x.q"; join_q "$OUT/pst_inv_1_strip_qcrit.csv" >"$OUT/s.q"
 [ "$(wc -l <"$OUT/c.q")" -eq 10 ] && ok || bad "classic: expected 2 states x 5 rise constants"
 while read -r key clo chi cbis cmono plo phi pbis pmono; do
   [ "$cmono" = 1 ] && [ "$pmono" = 1 ] || bad "$key: switching time not monotonic in charge"
@@ -85,8 +90,8 @@ done
 nc=$(awk -F, 'NR == 2 { print $6 }' "$OUT/classic_inv_1_tt_noise.csv") np=$(awk -F, 'NR == 2 { print $6 }' "$OUT/pst_inv_1_tt_noise.csv")
 awk -v c="$nc" -v p="$np" 'BEGIN { exit !(c > 0 && p < c) }' && ok || bad "noise failed time: classic '$nc' ps, pst '$np' ps (want classic > 0 and pst below it)"
 echo "noise +-625 uA, failed time in 10 ns: classic_inv_1 $nc ps, pst_inv_1 $np ps"
-echo "replica cut vs classic (Qcrit by bisection, fC; within one step = $STEP fC?):"
-join "$OUT/x.q" "$OUT/c.q" | join - "$OUT/p.q" | sort -t_ -k1,1 -k2,2n | awk -v st=$STEP '{ d = $4 - $8; printf "  %-8s cut %6.2f  classic %6.2f  intact %6.2f  %s\n", $1, $4, $8, $12, (d <= st && d >= -st) ? "within one step" : "not within one step" }'
+echo "Qcrit by bisection (fC): replica cut, replica+error removed (strip), classic, intact PST; cut within one step ($STEP fC) of classic?"
+join "$OUT/x.q" "$OUT/c.q" | join - "$OUT/p.q" | join - "$OUT/s.q" | sort -t_ -k1,1 -k2,2n | awk -v st=$STEP '{ d = $4 - $8; printf "  %-8s cut %6.2f  strip %6.2f  classic %6.2f  intact %6.2f  %s\n", $1, $4, $16, $8, $12, (d <= st && d >= -st) ? "within one step" : "not within one step" }'
 
 # 4. plots
 if python3 "$ROOT/flow/set/plot.py" "$OUT" "$OUT/plots" tt >"$OUT/plot.log" 2>&1; then

@@ -57,6 +57,25 @@ def main():
             mt = max(float(r["max_tsw_ps"]) for (st, _), r in runs[c]["q"].items() if st == state)
             print("| %s | %s | %.0f |" % (c, " | ".join(row), mt))
 
+    print("\n#### Mean Qcrit gain over classic of the same drive, all rise constants (high / low node)\n")
+    styles = [st for st in ("st", "pst", "fold") if any(runs[c]["info"]["style"] == st and runs[c]["info"]["kind"] == "inv" for c in cells)]
+    drives = sorted({int(runs[c]["info"]["drive"]) for c in cells if runs[c]["info"]["kind"] == "inv"})
+    print("| style | " + " | ".join("x%d" % d for d in drives) + " |")
+    print("|---|" + "---|" * len(drives))
+    for st in styles:
+        row = []
+        for d in drives:
+            c, ref = "%s_inv_%d" % (st, d), "classic_inv_%d" % d
+            if c not in runs or ref not in runs:
+                row.append("-")
+                continue
+            g = []
+            for state in ("high", "low"):
+                r = [qb(c, state, t) / qb(ref, state, t) - 1 for t in taus if qb(c, state, t) and qb(ref, state, t)]
+                g.append("%+.0f%%" % (100 * sum(r) / len(r)) if r else "-")
+            row.append(" / ".join(g))
+        print("| %s | %s |" % (st, " | ".join(row)))
+
     print("\n#### Equal area: PST against classic at twice the drive (Qcrit fC, bisection)\n")
     print("| PST cell | classic 2x | state | " + " | ".join("%g ps" % t for t in show) + " |")
     print("|---|---|---|" + "---|" * len(show))
@@ -89,10 +108,21 @@ def main():
             prev = (a, f)
         top = max((float(x["amp_uA"]) for x in n), default=0)
         share = "-" if i["error_devices"] == "0" else "%.0f%% / %.0f%%" % (100 * float(i["replica_share_high"]), 100 * float(i["replica_share_low"]))
+        ref = runs.get("classic_inv_%s" % i["drive"])
+        ratio = ""
+        if ref is not None and first is not None and ref is not runs[c]:
+            rn, rp = ref["noise"], None
+            for x in rn:
+                a, f = float(x["amp_uA"]), float(x["failed_ps"])
+                if f >= 1000:
+                    rfirst = a if rp is None else rp[0] + (a - rp[0]) * (1000 - rp[1]) / (f - rp[1])
+                    ratio = " (power x%.1f)" % ((first / rfirst) ** 2)
+                    break
+                rp = (a, f)
         print("| %s | %s / %s / %s | %.0f / %.0f | %s | %.0f (%s ps) | %s | %.0f |" % (
             c, i["terminals_on_output"], i["terminals_topology"], i["terminals_paper"] or "-",
             float(i["i_restore_high_uA"]), float(i["i_restore_low_uA"]), share, float(i["max_tsw_ps"]), i["max_tsw_tau_ps"],
-            "%.0f" % first if first is not None else "> %.0f" % top, float(i["runtime_s"])))
+            ("%.0f" % first + ratio) if first is not None else "> %.0f" % top, float(i["runtime_s"])))
 
 
 if __name__ == "__main__":

@@ -32,7 +32,10 @@ SpiceCell read_subckt(const std::string& path) {
             return c;
         } else if (inside && (key[0] == 'x')) {
             if (f.size() < 6) throw Error(path + ": short device line '" + line + "'");
-            c.devices.push_back({f[0], f[1], f[2], f[3], f[4], f[5]});
+            SpiceDevice d{f[0], f[1], f[2], f[3], f[4], f[5]};
+            for (size_t i = 6; i < f.size(); ++i)
+                if (f[i].rfind("w=", 0) == 0) d.w = to_double(f[i].substr(2), path + " w=");
+            c.devices.push_back(d);
         } else if (key[0] == '+') {
             throw Error(path + ": continuation lines are not expected in an extracted netlist");
         }

@@ -9,6 +9,7 @@ namespace mbg {
 struct SpiceDevice {
     std::string name;              // X0, X1 ...
     std::string d, g, s, b, model;  // extracted node names (e.g. Y.t3), model subcircuit
+    double w = 0;                   // w= in um (0 if absent)
 };
 
 struct SpiceCell {

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -113,6 +114,15 @@ int cmd_set(const Args& a) {
     if (!exists(p.lib)) throw Error("model file " + p.lib + " not found");
 
     p.cell = read_subckt(netlist);
+    // which extraction was measured (cells change): FNV-1a of the netlist text
+    std::string netlist_hash;
+    {
+        uint64_t h = 14695981039346656037ull;
+        for (unsigned char c : read_file(netlist)) h = (h ^ c) * 1099511628211ull;
+        std::ostringstream hs;
+        hs << std::hex << std::setw(16) << std::setfill('0') << h;
+        netlist_hash = hs.str();
+    }
     p.cell.path = std::filesystem::absolute(netlist).string();
     for (auto& pin : {in_pin, out_pin})
         if (std::find(p.cell.ports.begin(), p.cell.ports.end(), pin) == p.cell.ports.end())
@@ -268,6 +278,12 @@ int cmd_set(const Args& a) {
                   << failed[0][k] + failed[1][k] << "\n";
 
     int terms = terminals_on(p.cell, out_pin), topo_terms = 0;
+    auto wsum = [&](const std::string& type) {  // total transistor width of one type, um
+        double w = 0;
+        for (auto& d : p.cell.devices)
+            if (d.model.find(type) != std::string::npos) w += d.w;
+        return w;
+    };
     for (auto& d : nl.devices) topo_terms += (d.drain == out_pin) + (d.source == out_pin);
     std::string replica;
     double share[2];
@@ -282,7 +298,7 @@ int cmd_set(const Args& a) {
 
     info_csv << "key,value\ncell," << cell << "\nlabel," << label << "\nnetlist," << netlist << "\ncorner," << cor.name
              << "\nsection," << cor.section << "\nvdd_V," << cor.vdd << "\ntemp_C," << cor.temp << "\nstyle," << nl.style
-             << "\nkind," << nl.kind << "\ndrive," << drive << "\nterminals_on_output," << terms
+             << "\nnetlist_fnv1a," << netlist_hash << "\nw_nfet_um," << wsum("nfet") << "\nw_pfet_um," << wsum("pfet") << "\nkind," << nl.kind << "\ndrive," << drive << "\nterminals_on_output," << terms
              << "\nterminals_topology," << topo_terms << "\nterminals_paper," << (paper_terms < 0 ? "" : std::to_string(paper_terms))
              << "\nerror_devices," << p.probes.size() << "\ni_restore_high_uA," << itot[0] * 1e6 << "\ni_error_high_uA,"
              << ierr[0] * 1e6 << "\ni_restore_low_uA," << itot[1] * 1e6 << "\ni_error_low_uA," << ierr[1] * 1e6
@@ -299,7 +315,7 @@ int cmd_set(const Args& a) {
     std::ostringstream o;
     o << "set " << label << ": " << cell << " at " << cor.name << " (" << cor.section << ", " << cor.vdd << " V, "
       << cor.temp << " C), chain of 4, strike on the first output " << out_pin << ", tf = " << p.tf_per_tr << " tr\n";
-    o << "netlist " << netlist << "\n";
+    o << "netlist " << netlist << " (fnv1a " << netlist_hash << ")\n";
     o << "terminals on " << out_pin << ": " << terms << " extracted, " << topo_terms << " in the topology, paper Table II: "
       << (paper_terms < 0 ? std::string("-") : std::to_string(paper_terms)) << "\n";
     o << "restoring current at Vdd/2: high node " << fmt(itot[0] * 1e6, 4) << " uA, low node " << fmt(itot[1] * 1e6, 4)

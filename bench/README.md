@@ -11,7 +11,7 @@ outside build/.
 make && make extract
 make -f flow/sim.mk -j2 simcheck      # functional + swing check, 24 cells x {tt, ss} + 4 self-tests (CI)
 make -f flow/sim.mk -j8 datasheets    # reports/datasheets/NAME.md, reports/speed.md, cells/specify.tsv
-make -f flow/sim.mk sizing            # sizing sweep -> reports/sizing.md (about an hour on 8 cores)
+make -f flow/sim.mk sizing            # sizing sweep -> reports/sizing.md (~1.5 h on 8 cores; SIZING_ARGS=--missing)
 python3 bench/simcheck.py CELL tt     # one cell, one corner; prints PASS/FAIL, exit 1 on failure
 python3 bench/characterise.py CELL ss # one cell beside its kit cell -> build/sim/char/CELL_ss.json
 ```
@@ -45,9 +45,16 @@ python3 bench/characterise.py CELL ss # one cell beside its kit cell -> build/si
   - Tie cell: leakage, and the levels after power-up against opposing loads from 10 k to 1 M.
 - **datasheets.py** writes the per-cell sheets, the speed table, and `cells/specify.tsv`: tt tpd in ns
   per arc, which the Verilog writer will read.
-- **sizing.py** builds every variant of each topology with `build/mazebufgen gen --cells`, extracts
-  it with `flow/magic/extract.tcl`, and simulates a 50 ps ramp driving kit inv_N, then the cell, then 4 x kit inv_N,
-  beside the same chain with the kit cell. The objective is the path delay (the driver pays for the
-  cell's input capacitance), taken as a geometric mean over the drives relative to the kit chain. Clock buffers must also
-  keep rise and fall tpd within 5 % at the datasheet condition. Apply the chosen sizes to
-  `cells/*.topo` by hand, then run `make -j8 check`. A variant that fails goes into `sizing_rejected.tsv`.
+- **sizing.py** builds every variant of each topology in `sizing.tsv` with `build/mazebufgen gen --cells`,
+  extracts it with `flow/magic/extract.tcl`, and simulates a 50 ps ramp driving kit inv_N, then the cell, then
+  4 x kit inv_N. The same chain with the kit cell runs beside it, and so does the cell alone at the datasheet
+  condition. The objective is the path delay (the driver pays for the cell's input capacitance), as a geometric
+  mean over the drives relative to the kit chain. These variants are not eligible:
+  - a cell wider than `sizing_max_sites` (28), because wider buffers did not place between the kit taps of `make block`;
+  - a variant in `sizing_rejected.tsv`;
+  - a clock buffer whose rise/fall imbalance exceeds 5 % at the datasheet condition.
+
+  If no variant meets the balance, the one closest to it is chosen and the report says so.
+  Results accumulate in `build/sizing/results.json`; `--missing` runs only new grid points, and
+  `--report-only` rewrites the report. Apply the chosen sizes to `cells/*.topo` by hand, then run
+  `make -j8 check` and `make lib`.

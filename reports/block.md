@@ -10,16 +10,16 @@
 | Magic DRC (full) on the merged GDS | PASS, 0 errors |
 | KLayout `sky130A_mr` (feol, beol, offgrid) | PASS, 0 items |
 | LVS (netgen, Magic extraction vs routed Verilog + kit CDL + our CDL) | Circuits match uniquely |
-| OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.747 ns** at a 5 ns clock, hold WNS +0.621 ns, TNS 0 |
+| OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.764 ns** at a 5 ns clock, hold WNS +0.612 ns, TNS 0 |
 
-Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (82 ps) -> st_inv_1 (67 ps) -> fa0..fa3 carry chain -> rs3/D;
-arrival 2.441 ns, required 5.188 ns (clock network delay 0.308 ns through pst_clkbuf_4 -> pst_clkbuf_16).
+Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (82 ps) -> st_inv_1 (64 ps) -> fa0..fa3 carry chain -> rs3/D;
+arrival 2.433 ns, required 5.197 ns (clock network delay 0.312 ns through pst_clkbuf_4 -> pst_clkbuf_16).
 
 Cells: 24 of ours (one of each release-1 cell), 18 kit logic cells (13 dfxtp_1, 4 fa_1, 1 buf_2),
-263 tap and fill cells. Core 2522.4 um2; ours 653.1 um2, kit logic 345.3 um2; utilisation 39.6 %.
+266 tap and fill cells. Core 2522.4 um2; ours 658.1 um2, kit logic 345.3 um2; utilisation 39.8 %.
 
-Run time per step (s, one run, machine load average ~25): P&R 47.3 (detailed route 42.3), GDS merge 0.7,
-Magic DRC 4.1, KLayout DRC 11.6, Magic extraction 20.2, netgen 0.9, STA 0.7.
+Run time per step (s, one run, 8 cores, light load): P&R 20.2 (detailed route 19.2), GDS merge 0.7,
+Magic DRC 3.3, KLayout DRC 9.7, Magic extraction 17.8, netgen 0.7, STA 0.7.
 
 ### History
 A first run found four defects in the cells, all fixed in the generator: fold_inv_1's pin A had no
@@ -39,9 +39,9 @@ A registered 4-bit adder, hand-written structural Verilog (`block/block.v`), no 
 - **Tie cell.** tie_1 LO is the carry-in; tie_1 HI drives the output `one`.
 - **Outputs.** pst_buf_{2,4,8,16} drive y[3:0]; a kit buf_2 drives `co`.
 - **Cells.** 24 of ours (one each) and 18 kit logic cells (13 dfxtp_1, 4 fa_1, 1 buf_2). There
-  are also 30 taps (tapvpwrvgnd_1, `tapcell -distance 14`) and 233 fillers (fill_1/2/4/8).
+  are also 30 taps (tapvpwrvgnd_1, `tapcell -distance 14`) and 236 fillers (fill_1/2/4/8).
 - **Area.** Die 62.56 x 59.84 um. Core 51.52 x 48.96 um = 2522.4 um2 (18 unithd rows, 9
-  unithddbl rows). Cells: ours 653.1 um2, kit logic 345.3 um2. **Utilisation 39.6 %** (logic only).
+  unithddbl rows). Cells: ours 658.1 um2, kit logic 345.3 um2. **Utilisation 39.8 %** (logic only).
 
 ## Flow (block/, flow/block.mk)
 | step | tool | script |

@@ -15,7 +15,7 @@ DRC columns: between kit taps / in the 2x2 abutment array (assembled from each c
 | fold_inv_4 | 7 | 17.52 | inv_4 | 5 | 12.51 | 1.40 | PASS/PASS | PASS/PASS | PASS |
 | fold_inv_8 | 11 | 27.53 | inv_8 | 9 | 22.52 | 1.22 | PASS/PASS | PASS/PASS | PASS |
 | pst_buf_16 | 28 | 70.07 | buf_16 | 22 | 55.05 | 1.27 | PASS/PASS | PASS/PASS | PASS |
-| pst_buf_2 | 13 | 32.53 | buf_2 | 4 | 10.01 | 3.25 | PASS/PASS | PASS/PASS | PASS |
+| pst_buf_2 | 14 | 35.03 | buf_2 | 4 | 10.01 | 3.50 | PASS/PASS | PASS/PASS | PASS |
 | pst_buf_4 | 13 | 32.53 | buf_4 | 6 | 15.01 | 2.17 | PASS/PASS | PASS/PASS | PASS |
 | pst_buf_8 | 18 | 45.04 | buf_8 | 12 | 30.03 | 1.50 | PASS/PASS | PASS/PASS | PASS |
 | pst_clkbuf_16 | 28 | 70.07 | clkbuf_16 | 20 | 50.05 | 1.40 | PASS/PASS | PASS/PASS | PASS |

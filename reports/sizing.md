@@ -2,35 +2,39 @@
 
 Objective: for each topology, the finger widths and, for the buffers, the first-stage finger count that minimise the extracted path delay at a fanout-of-4 load with a realistic input slew, at tt. Bench per drive N: ideal 50 ps ramp -> kit inv_N (driver) -> cell -> 4 x kit inv_N; path delay = ramp 50 % to cell output 50 %, mean of both edges. The driver pays for the cell's input capacitance, so a wider input is only chosen when the cell's own speed-up outweighs it. Score = geometric mean over the drives of path delay / path delay of the same chain with the kit cell (inv_N, buf_N, clkbuf_N), simulated in the same session. Not eligible: variants with a cell wider than 28 sites (bench/conditions.tsv: wider buffers did not place between the kit taps of a block), variants in bench/sizing_rejected.tsv, and clock buffers whose rise and fall tpd at the datasheet condition (10 fF per drive unit, 50 ps ideal ramp) differ by more than the balance limit of bench/targets.tsv at any drive. The replica fractions of the hardened inverters (D/2) are not swept. All cells extracted with R and C by flow/magic/extract.tcl; grid: bench/sizing.tsv.
 
-160 variants; generator at commit(s) 04e1aa3+wip, c44a625+wip ('+wip': with uncommitted changes in the tree).
+'(in use)' and 'now:' mark the sizes that cells/*.topo held when the sweep ran; each 'Chosen:' line gives the sizes cells/*.topo holds now (applied afterwards, then `make check`, `make lib`, `make block`).
+
+204 variants; generator at commit(s) 04e1aa3+wip, 076036d, c44a625+wip ('+wip': with uncommitted changes in the tree).
 
 ## inv_classic.topo
 
-16 variants, 16 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_classic.topo now: wn 0.58, wp 0.94.
+20 variants, 20 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_classic.topo now: wn 0.58, wp 0.94.
 
 | rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 (in use) | wn 0.58, wp 0.94 | 0.890 | 113.5 (131.4) | 88.5/53.4 | 115.5 (121.7) | 90.1/55.9 | 114.7 (132.5) | 88.7/54.8 | 117.0 (132.3) | 93.5/57.4 | 3/4/5/7 | - |
-| 2 | wn 0.52, wp 0.94 | 0.897 | 114.6 (131.4) | 87.6/57.3 | 116.6 (121.7) | 89.1/59.8 | 115.6 (132.5) | 87.6/58.5 | 117.5 (132.3) | 92.0/60.5 | 3/4/5/7 | - |
-| 3 | wn 0.48, wp 0.94 | 0.905 | 115.7 (131.4) | 87.2/60.6 | 117.7 (121.7) | 88.6/63.1 | 116.6 (132.5) | 87.1/61.6 | 118.5 (132.3) | 91.4/63.5 | 3/4/5/7 | - |
-| 4 | wn 0.58, wp 0.84 | 0.910 | 115.8 (131.4) | 95.4/52.4 | 118.5 (121.7) | 97.0/55.2 | 117.2 (132.5) | 95.8/54.0 | 119.5 (132.3) | 100.6/56.2 | 3/4/5/7 | - |
-| 5 (before) | wn 0.52, wp 0.84 | 0.917 | 116.7 (131.4) | 94.4/56.2 | 119.8 (121.7) | 95.8/58.9 | 118.0 (132.5) | 94.7/57.6 | 119.9 (132.3) | 99.0/59.5 | 3/4/5/7 | - |
+| 1 | wn 0.62, wp 0.94 | 0.887 | 113.3 (131.4) | 89.3/51.4 | 114.9 (121.7) | 90.3/53.7 | 113.8 (132.5) | 88.3/52.4 | 117.2 (132.3) | 93.6/56.2 | 4/4/5/7 | 63.3 % |
+| 2 (in use) | wn 0.58, wp 0.94 | 0.890 | 113.5 (131.4) | 88.5/53.4 | 115.5 (121.7) | 90.1/55.9 | 114.7 (132.5) | 88.7/54.8 | 117.0 (132.3) | 93.5/57.4 | 3/4/5/7 | - |
+| 3 | wn 0.52, wp 0.94 | 0.897 | 114.6 (131.4) | 87.6/57.3 | 116.6 (121.7) | 89.1/59.8 | 115.6 (132.5) | 87.6/58.5 | 117.5 (132.3) | 92.0/60.5 | 3/4/5/7 | - |
+| 4 | wn 0.62, wp 0.84 | 0.904 | 115.8 (131.4) | 96.3/50.7 | 117.5 (121.7) | 97.5/53.0 | 116.2 (132.5) | 95.1/51.7 | 118.3 (132.3) | 99.7/53.7 | 4/4/5/7 | 70.0 % |
+| 5 | wn 0.48, wp 0.94 | 0.905 | 115.7 (131.4) | 87.2/60.6 | 117.7 (121.7) | 88.6/63.1 | 116.6 (132.5) | 87.1/61.6 | 118.5 (132.3) | 91.4/63.5 | 3/4/5/7 | - |
+| 7 (before) | wn 0.52, wp 0.84 | 0.917 | 116.7 (131.4) | 94.4/56.2 | 119.8 (121.7) | 95.8/58.9 | 118.0 (132.5) | 94.7/57.6 | 119.9 (132.3) | 99.0/59.5 | 3/4/5/7 | - |
 
-Best eligible per drive alone: D1: wn 0.58, wp 0.94 (0.863); D2: wn 0.58, wp 0.94 (0.949); D4: wn 0.58, wp 0.94 (0.866); D8: wn 0.58, wp 0.94 (0.885).
+Best eligible per drive alone: D1: wn 0.62, wp 0.94 (0.862); D2: wn 0.62, wp 0.94 (0.944); D4: wn 0.62, wp 0.94 (0.859); D8: wn 0.58, wp 0.94 (0.885).
 
-Chosen: wn 0.58, wp 0.94 (rank 1, score 0.890).
+Chosen: wn 0.62, wp 0.94 (rank 1, score 0.887).
 
 ## inv_st.topo
 
-16 variants, 16 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_st.topo now: wn 0.58, wp 0.94.
+20 variants, 19 scored, 1 not built (gen failed: mazebufgen: route failed: st_inv_4: net Y cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84; in cells/inv_st.topo now: wn 0.58, wp 0.94.
 
 | rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 (in use) | wn 0.58, wp 0.94 | 1.043 | 152.9 (131.4) | 109.1/68.7 | 129.5 (121.7) | 97.5/59.2 | 129.8 (132.5) | 97.3/60.1 | 128.8 (132.3) | 98.6/59.9 | 6/8/10/14 | - |
 | 2 | wn 0.52, wp 0.94 | 1.050 | 153.8 (131.4) | 108.0/73.2 | 130.2 (121.7) | 96.3/63.0 | 130.4 (132.5) | 96.2/63.8 | 130.6 (132.3) | 99.7/65.5 | 6/8/10/14 | - |
-| 3 | wn 0.48, wp 0.94 | 1.056 | 154.6 (131.4) | 107.2/76.8 | 131.0 (121.7) | 95.6/66.1 | 131.2 (132.5) | 95.5/66.8 | 131.2 (132.3) | 98.9/68.4 | 6/8/10/14 | - |
-| 4 | wn 0.58, wp 0.84 | 1.056 | 154.6 (131.4) | 116.2/67.6 | 131.6 (121.7) | 104.0/58.2 | 130.5 (132.5) | 101.8/57.8 | 131.4 (132.3) | 106.2/59.0 | 6/8/10/14 | - |
-| 5 (before) | wn 0.52, wp 0.84 | 1.065 | 155.4 (131.4) | 115.0/72.0 | 132.3 (121.7) | 102.8/62.0 | 131.5 (132.5) | 101.6/62.3 | 133.4 (132.3) | 107.5/65.0 | 6/8/10/14 | - |
+| 3 | wn 0.62, wp 0.84 | 1.054 | 154.4 (131.4) | 117.1/65.1 | 131.0 (121.7) | 104.9/56.1 | 130.3 (132.5) | 102.5/55.7 | 131.3 (132.3) | 107.0/57.1 | 6/8/10/14 | 73.0 % |
+| 4 | wn 0.48, wp 0.94 | 1.056 | 154.6 (131.4) | 107.2/76.8 | 131.0 (121.7) | 95.6/66.1 | 131.2 (132.5) | 95.5/66.8 | 131.2 (132.3) | 98.9/68.4 | 6/8/10/14 | - |
+| 5 | wn 0.58, wp 0.84 | 1.056 | 154.6 (131.4) | 116.2/67.6 | 131.6 (121.7) | 104.0/58.2 | 130.5 (132.5) | 101.8/57.8 | 131.4 (132.3) | 106.2/59.0 | 6/8/10/14 | - |
+| 6 (before) | wn 0.52, wp 0.84 | 1.065 | 155.4 (131.4) | 115.0/72.0 | 132.3 (121.7) | 102.8/62.0 | 131.5 (132.5) | 101.6/62.3 | 133.4 (132.3) | 107.5/65.0 | 6/8/10/14 | - |
 
 Best eligible per drive alone: D1: wn 0.58, wp 0.94 (1.163); D2: wn 0.58, wp 0.94 (1.064); D4: wn 0.58, wp 0.94 (0.980); D8: wn 0.58, wp 0.94 (0.974).
 
@@ -38,23 +42,24 @@ Chosen: wn 0.58, wp 0.94 (rank 1, score 1.043).
 
 ## inv_pst.topo
 
-16 variants, 16 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_pst.topo now: wn 0.58, wp 0.94.
+20 variants, 20 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_pst.topo now: wn 0.58, wp 0.94.
 
 | rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 (in use) | wn 0.58, wp 0.94 | 1.057 | 154.1 (131.4) | 102.5/66.7 | 131.7 (121.7) | 97.4/61.6 | 134.4 (132.5) | 97.2/62.6 | 128.1 (132.3) | 95.3/62.1 | 6/8/12/15 | - |
 | 2 | wn 0.52, wp 0.94 | 1.060 | 154.6 (131.4) | 100.8/71.2 | 132.4 (121.7) | 96.0/65.6 | 132.8 (132.5) | 94.6/65.2 | 130.3 (132.3) | 99.2/66.2 | 6/8/11/15 | - |
-| 3 | wn 0.48, wp 0.94 | 1.065 | 155.3 (131.4) | 99.7/74.8 | 133.1 (121.7) | 95.1/68.8 | 133.5 (132.5) | 93.7/68.3 | 130.9 (132.3) | 98.2/69.1 | 6/8/11/15 | - |
-| 4 | wn 0.58, wp 0.84 | 1.070 | 158.0 (131.4) | 110.8/66.7 | 134.4 (121.7) | 104.5/60.7 | 134.7 (132.5) | 103.5/61.4 | 128.7 (132.3) | 101.5/58.8 | 6/8/11/15 | - |
-| 5 (before) | wn 0.52, wp 0.84 | 1.077 | 159.1 (131.4) | 111.0/72.2 | 134.9 (121.7) | 102.9/64.6 | 135.2 (132.5) | 102.3/64.4 | 130.2 (132.3) | 103.0/63.9 | 6/8/12/15 | - |
+| 3 | wn 0.62, wp 0.94 | 1.062 | 154.0 (131.4) | 103.6/64.2 | 134.2 (121.7) | 102.4/60.3 | 134.6 (132.5) | 98.4/61.3 | 128.1 (132.3) | 96.3/60.2 | 6/8/11/15 | 64.4 % |
+| 4 | wn 0.48, wp 0.94 | 1.065 | 155.3 (131.4) | 99.7/74.8 | 133.1 (121.7) | 95.1/68.8 | 133.5 (132.5) | 93.7/68.3 | 130.9 (132.3) | 98.2/69.1 | 6/8/11/15 | - |
+| 5 | wn 0.62, wp 0.84 | 1.068 | 152.2 (131.4) | 108.9/61.2 | 136.0 (121.7) | 106.8/62.1 | 137.1 (132.5) | 109.5/61.2 | 128.6 (132.3) | 102.6/56.9 | 6/8/12/15 | 73.3 % |
+| 7 (before) | wn 0.52, wp 0.84 | 1.077 | 159.1 (131.4) | 111.0/72.2 | 134.9 (121.7) | 102.9/64.6 | 135.2 (132.5) | 102.3/64.4 | 130.2 (132.3) | 103.0/63.9 | 6/8/12/15 | - |
 
-Best eligible per drive alone: D1: wn 0.58, wp 0.94 (1.172); D2: wn 0.58, wp 0.94 (1.082); D4: wn 0.52, wp 0.94 (1.002); D8: wn 0.58, wp 0.94 (0.968).
+Best eligible per drive alone: D1: wn 0.62, wp 0.84 (1.158); D2: wn 0.58, wp 0.94 (1.082); D4: wn 0.52, wp 0.94 (1.002); D8: wn 0.62, wp 0.94 (0.968).
 
 Chosen: wn 0.58, wp 0.94 (rank 1, score 1.057).
 
 ## inv_fold.topo
 
-16 variants, 16 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_fold.topo now: wn 0.52, wp 0.84.
+20 variants, 16 scored, 4 not built (gen failed: mazebufgen: route failed: fold_inv_1: net Y cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84; in cells/inv_fold.topo now: wn 0.52, wp 0.84.
 
 | rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -70,7 +75,7 @@ Chosen: wn 0.52, wp 0.84 (rank 1, score 0.840).
 
 ## buf_pst.topo
 
-48 variants, 45 scored, 3 not built (gen failed: mazebufgen: route failed: pst_buf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84, stage 1 D/4; in cells/buf_pst.topo now: wn 0.58, wp 0.94, stage 1 D/4.
+64 variants, 50 scored, 14 not built (gen failed: mazebufgen: route failed: pst_buf_4: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes; gen failed: mazebufgen: route failed: pst_buf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84, stage 1 D/4; in cells/buf_pst.topo now: wn 0.58, wp 0.94, stage 1 D/4.
 
 | rank | sizes | score | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | D16 path ps (kit) | D16 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -79,18 +84,19 @@ Chosen: wn 0.52, wp 0.84 (rank 1, score 0.840).
 | 3 (not eligible) | wn 0.58, wp 0.84, stage 1 D/2 | 0.922 | 190.6 (188.2) | 149.0/143.3 | 178.8 (206.5) | 139.9/126.1 | 177.3 (189.2) | 142.8/129.1 | 170.9 (194.5) | 142.2/125.0 | 13/14/20/35 | - |
 | 4 (not eligible) | wn 0.52, wp 0.84, stage 1 D/2 | 0.927 | 191.7 (188.2) | 151.0/144.2 | 180.4 (206.5) | 141.9/127.5 | 178.5 (189.2) | 145.7/129.8 | 171.3 (194.5) | 142.4/125.9 | 13/14/20/35 | - |
 | 5 (not eligible) | wn 0.42, wp 0.94, stage 1 D/2 | 0.943 | 201.3 (188.2) | 161.5/151.8 | 180.5 (206.5) | 143.1/128.5 | 177.6 (189.2) | 143.4/129.7 | 175.3 (194.5) | 145.8/131.5 | 13/14/20/35 | - |
-| 21 (in use) | wn 0.58, wp 0.94, stage 1 D/4 | 1.008 | 194.0 (188.2) | 151.5/144.9 | 190.1 (206.5) | 151.6/151.7 | 195.5 (189.2) | 157.5/159.0 | 205.3 (194.5) | 167.8/170.9 | 13/13/18/28 | - |
-| 27 (before) | wn 0.52, wp 0.84, stage 1 D/4 | 1.030 | 191.7 (188.2) | 151.0/144.2 | 194.7 (206.5) | 158.1/155.6 | 203.2 (189.2) | 167.1/164.7 | 212.4 (194.5) | 176.4/177.8 | 13/13/18/28 | - |
+| 20 | wn 0.62, wp 0.94, stage 1 D/4 | 0.995 | 186.7 (188.2) | 143.0/138.8 | 188.8 (206.5) | 149.3/151.1 | 194.5 (189.2) | 155.7/158.7 | 204.7 (194.5) | 166.7/170.6 | 14/13/18/28 | 9.1 % |
+| 23 (in use) | wn 0.58, wp 0.94, stage 1 D/4 | 1.008 | 194.0 (188.2) | 151.5/144.9 | 190.1 (206.5) | 151.6/151.7 | 195.5 (189.2) | 157.5/159.0 | 205.3 (194.5) | 167.8/170.9 | 13/13/18/28 | - |
+| 29 (before) | wn 0.52, wp 0.84, stage 1 D/4 | 1.030 | 191.7 (188.2) | 151.0/144.2 | 194.7 (206.5) | 158.1/155.6 | 203.2 (189.2) | 167.1/164.7 | 212.4 (194.5) | 176.4/177.8 | 13/13/18/28 | - |
 
 Not eligible (24 scored variants): wider than 28 sites (pst_buf_16).
 
-Best eligible per drive alone: D2: wn 0.58, wp 0.84, stage 1 D/4 (1.013); D4: wn 0.58, wp 0.94, stage 1 D/4 (0.921); D8: wn 0.58, wp 0.94, stage 1 D/4 (1.033); D16: wn 0.58, wp 0.84, stage 1 D/4 (1.040).
+Best eligible per drive alone: D2: wn 0.62, wp 0.94, stage 1 D/4 (0.992); D4: wn 0.62, wp 0.94, stage 1 D/4 (0.914); D8: wn 0.62, wp 0.94, stage 1 D/4 (1.028); D16: wn 0.62, wp 0.84, stage 1 D/4 (1.037).
 
-Chosen: wn 0.58, wp 0.94, stage 1 D/4 (rank 21, score 1.008).
+Chosen: wn 0.62, wp 0.94, stage 1 D/4 (rank 20, score 0.995).
 
 ## clkbuf_pst.topo
 
-48 variants, 20 scored, 2 not built (gen failed: mazebufgen: route failed: pst_clkbuf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes), 26 over the balance limit. Before the sweep: wn 0.45, wp 0.94, stage 1 D/4; in cells/clkbuf_pst.topo now: wn 0.58, wp 0.94, stage 1 D/4.
+60 variants, 20 scored, 10 not built (gen failed: mazebufgen: route failed: pst_clkbuf_4: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes; gen failed: mazebufgen: route failed: pst_clkbuf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes), 30 over the balance limit. Before the sweep: wn 0.45, wp 0.94, stage 1 D/4; in cells/clkbuf_pst.topo now: wn 0.58, wp 0.94, stage 1 D/4.
 
 | rank | sizes | score | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | D16 path ps (kit) | D16 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -99,10 +105,11 @@ Chosen: wn 0.58, wp 0.94, stage 1 D/4 (rank 21, score 1.008).
 | 3 (not eligible) | wn 0.45, wp 0.94, stage 1 D/2 | 0.786 | 178.5 (221.3) | 140.9/126.5 | 175.7 (222.3) | 141.4/127.7 | 173.9 (228.5) | 144.2/129.8 | 14/20/35 | 0.9 % |
 | 4 (not eligible) | wn 0.52, wp 0.84, stage 1 D/2 | 0.789 | 180.4 (221.3) | 141.9/127.5 | 178.5 (222.3) | 145.7/129.8 | 171.3 (228.5) | 142.4/125.9 | 14/20/35 | 3.6 % |
 | 5 (not eligible) | wn 0.42, wp 0.94, stage 1 D/2 | 0.794 | 180.5 (221.3) | 143.1/128.5 | 177.6 (222.3) | 143.5/129.7 | 175.4 (228.5) | 145.8/131.5 | 14/20/35 | 0.4 % |
+| - | wn 0.42, wp 0.94, stage 1 D/4 | over limit | 197.7 (221.3) | 163.1/156.7 | 204.8 (222.3) | 170.8/165.3 | 208.3 (228.5) | 175.2/170.1 | 13/18/28 | 5.2 % |
 | - (in use) | wn 0.58, wp 0.94, stage 1 D/4 | over limit | 190.1 (221.3) | 151.6/151.7 | 195.5 (222.2) | 157.5/159.0 | 205.3 (228.5) | 167.8/170.9 | 13/18/28 | 8.8 % |
 | - (before) | wn 0.45, wp 0.94, stage 1 D/4 | over limit | 195.4 (221.3) | 160.0/155.0 | 202.2 (222.3) | 167.4/163.4 | 206.1 (228.5) | 172.2/168.5 | 13/18/28 | 5.8 % |
 
 Not eligible (20 scored variants): wider than 28 sites (pst_clkbuf_16).
 
-Chosen: none (no eligible variant).
+No eligible variant meets the balance limit (5 %). Chosen instead: the eligible variant with the smallest worst-drive imbalance, wn 0.42, wp 0.94, stage 1 D/4 (5.2 %; path score 0.909).
 

@@ -5,12 +5,12 @@ classic inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted fro
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 10.01 | 3.75 | 2.67 | 10.01 | 3.75 | 2.67 |
-| input capacitance | fF | 2.30 | 2.61 | 0.88 | 2.26 | 2.56 | 0.88 |
-| tpd, output rising | ps | 95.4 | 117.7 | 0.81 | 118.4 | 157.1 | 0.75 |
-| tpd, output falling | ps | 52.2 | 59.5 | 0.88 | 75.7 | 84.0 | 0.90 |
-| output transition rise 10-90 % | ps | 170.1 | 195.1 | 0.87 | 214.6 | 264.1 | 0.81 |
-| output transition fall 90-10 % | ps | 71.8 | 79.1 | 0.91 | 109.6 | 119.5 | 0.92 |
-| energy per transition (from VPWR, load included) | fJ | 19.42 | 19.99 | 0.97 | 15.53 | 15.97 | 0.97 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 3.22 | 3.79 | 0.85 | 2.73 | 3.17 | 0.86 |
-| leakage (mean of input low / high) | nA | 0.1285 | 0.0008111 | 158.38 | 0.7988 | 0.003242 | 246.39 |
-| delay (mean of rise, fall) | ps | 73.8 | 88.6 | 0.83 | 97.0 | 120.5 | 0.81 |
+| input capacitance | fF | 2.36 | 2.61 | 0.90 | 2.32 | 2.56 | 0.91 |
+| tpd, output rising | ps | 95.7 | 117.7 | 0.81 | 118.8 | 157.1 | 0.76 |
+| tpd, output falling | ps | 49.7 | 59.5 | 0.84 | 71.3 | 84.0 | 0.85 |
+| output transition rise 10-90 % | ps | 170.5 | 195.1 | 0.87 | 215.1 | 264.1 | 0.81 |
+| output transition fall 90-10 % | ps | 67.6 | 79.1 | 0.85 | 101.8 | 119.5 | 0.85 |
+| energy per transition (from VPWR, load included) | fJ | 19.48 | 19.99 | 0.97 | 15.59 | 15.97 | 0.98 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 3.28 | 3.79 | 0.87 | 2.79 | 3.17 | 0.88 |
+| leakage (mean of input low / high) | nA | 0.1285 | 0.0008111 | 158.47 | 0.7994 | 0.003242 | 246.60 |
+| delay (mean of rise, fall) | ps | 72.7 | 88.6 | 0.82 | 95.1 | 120.5 | 0.79 |

@@ -5,12 +5,12 @@ classic inv, drive 2, A -> Y. Reference: `sky130_fd_sc_hd__inv_2`, extracted fro
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 10.01 | 3.75 | 2.67 | 10.01 | 3.75 | 2.67 |
-| input capacitance | fF | 5.71 | 5.00 | 1.14 | 5.63 | 4.90 | 1.15 |
-| tpd, output rising | ps | 98.5 | 114.8 | 0.86 | 122.3 | 152.3 | 0.80 |
-| tpd, output falling | ps | 55.8 | 58.3 | 0.96 | 80.4 | 81.7 | 0.98 |
-| output transition rise 10-90 % | ps | 173.3 | 190.1 | 0.91 | 218.7 | 255.5 | 0.86 |
-| output transition fall 90-10 % | ps | 77.2 | 76.9 | 1.00 | 116.5 | 115.3 | 1.01 |
-| energy per transition (from VPWR, load included) | fJ | 39.92 | 38.35 | 1.04 | 31.92 | 30.55 | 1.04 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 7.52 | 5.95 | 1.26 | 6.32 | 4.95 | 1.28 |
-| leakage (mean of input low / high) | nA | 0.2569 | 0.001621 | 158.47 | 1.598 | 0.004263 | 374.76 |
-| delay (mean of rise, fall) | ps | 77.2 | 86.5 | 0.89 | 101.3 | 117.0 | 0.87 |
+| input capacitance | fF | 5.83 | 5.00 | 1.17 | 5.76 | 4.90 | 1.18 |
+| tpd, output rising | ps | 98.8 | 114.8 | 0.86 | 122.8 | 152.3 | 0.81 |
+| tpd, output falling | ps | 53.2 | 58.3 | 0.91 | 75.8 | 81.7 | 0.93 |
+| output transition rise 10-90 % | ps | 173.6 | 190.1 | 0.91 | 219.2 | 255.5 | 0.86 |
+| output transition fall 90-10 % | ps | 72.7 | 76.9 | 0.95 | 108.3 | 115.3 | 0.94 |
+| energy per transition (from VPWR, load included) | fJ | 40.04 | 38.35 | 1.04 | 32.03 | 30.55 | 1.05 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 7.64 | 5.95 | 1.28 | 6.43 | 4.95 | 1.30 |
+| leakage (mean of input low / high) | nA | 0.2571 | 0.001621 | 158.56 | 1.599 | 0.004263 | 375.08 |
+| delay (mean of rise, fall) | ps | 76.0 | 86.5 | 0.88 | 99.3 | 117.0 | 0.85 |

@@ -5,12 +5,12 @@ classic inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted fro
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 17.52 | 11.26 | 1.56 | 17.52 | 11.26 | 1.56 |
-| input capacitance | fF | 19.31 | 20.51 | 0.94 | 19.02 | 20.11 | 0.95 |
-| tpd, output rising | ps | 100.3 | 122.8 | 0.82 | 122.5 | 162.3 | 0.75 |
-| tpd, output falling | ps | 58.5 | 62.0 | 0.94 | 81.6 | 86.4 | 0.94 |
-| output transition rise 10-90 % | ps | 183.4 | 207.4 | 0.88 | 226.2 | 275.4 | 0.82 |
-| output transition fall 90-10 % | ps | 96.7 | 87.1 | 1.11 | 132.9 | 127.7 | 1.04 |
-| energy per transition (from VPWR, load included) | fJ | 150.74 | 155.47 | 0.97 | 120.10 | 123.81 | 0.97 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 21.14 | 25.87 | 0.82 | 17.70 | 21.41 | 0.83 |
-| leakage (mean of input low / high) | nA | 1.028 | 0.006466 | 158.94 | 6.382 | 0.01705 | 374.42 |
-| delay (mean of rise, fall) | ps | 79.4 | 92.4 | 0.86 | 102.1 | 124.4 | 0.82 |
+| input capacitance | fF | 19.81 | 20.51 | 0.97 | 19.51 | 20.11 | 0.97 |
+| tpd, output rising | ps | 100.7 | 122.8 | 0.82 | 122.9 | 162.3 | 0.76 |
+| tpd, output falling | ps | 56.1 | 62.0 | 0.91 | 77.4 | 86.4 | 0.90 |
+| output transition rise 10-90 % | ps | 183.6 | 207.4 | 0.89 | 226.6 | 275.4 | 0.82 |
+| output transition fall 90-10 % | ps | 92.8 | 87.1 | 1.06 | 125.2 | 127.7 | 0.98 |
+| energy per transition (from VPWR, load included) | fJ | 151.13 | 155.47 | 0.97 | 120.44 | 123.81 | 0.97 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 21.53 | 25.87 | 0.83 | 18.04 | 21.41 | 0.84 |
+| leakage (mean of input low / high) | nA | 1.028 | 0.006466 | 159.03 | 6.387 | 0.01705 | 374.73 |
+| delay (mean of rise, fall) | ps | 78.4 | 92.4 | 0.85 | 100.2 | 124.4 | 0.81 |

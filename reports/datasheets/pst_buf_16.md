@@ -5,12 +5,12 @@ pst buf, drive 16, A -> X. Reference: `sky130_fd_sc_hd__buf_16`, extracted from 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 70.07 | 27.53 | 2.55 | 70.07 | 27.53 | 2.55 |
-| input capacitance | fF | 18.65 | 14.22 | 1.31 | 18.43 | 13.91 | 1.32 |
-| tpd, output rising | ps | 169.2 | 172.5 | 0.98 | 225.2 | 235.4 | 0.96 |
-| tpd, output falling | ps | 184.6 | 167.8 | 1.10 | 248.7 | 231.2 | 1.08 |
-| output transition rise 10-90 % | ps | 204.0 | 238.4 | 0.86 | 251.1 | 309.5 | 0.81 |
-| output transition fall 90-10 % | ps | 143.7 | 133.3 | 1.08 | 186.0 | 180.1 | 1.03 |
-| energy per transition (from VPWR, load included) | fJ | 426.29 | 375.72 | 1.13 | 338.03 | 298.34 | 1.13 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 167.08 | 116.52 | 1.43 | 133.23 | 93.54 | 1.42 |
-| leakage (mean of input low / high) | nA | 2.905 | 0.01787 | 162.54 | 18.94 | 0.04691 | 403.78 |
-| delay (mean of rise, fall) | ps | 176.9 | 170.2 | 1.04 | 236.9 | 233.3 | 1.02 |
+| input capacitance | fF | 19.00 | 14.22 | 1.34 | 18.78 | 13.91 | 1.35 |
+| tpd, output rising | ps | 168.0 | 172.5 | 0.97 | 222.0 | 235.4 | 0.94 |
+| tpd, output falling | ps | 183.9 | 167.8 | 1.10 | 247.0 | 231.2 | 1.07 |
+| output transition rise 10-90 % | ps | 204.2 | 238.4 | 0.86 | 251.0 | 309.5 | 0.81 |
+| output transition fall 90-10 % | ps | 141.0 | 133.3 | 1.06 | 180.6 | 180.1 | 1.00 |
+| energy per transition (from VPWR, load included) | fJ | 430.25 | 375.72 | 1.15 | 341.08 | 298.34 | 1.14 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 171.05 | 116.52 | 1.47 | 136.28 | 93.54 | 1.46 |
+| leakage (mean of input low / high) | nA | 2.907 | 0.01787 | 162.64 | 18.96 | 0.04691 | 404.14 |
+| delay (mean of rise, fall) | ps | 176.0 | 170.2 | 1.03 | 234.5 | 233.3 | 1.01 |

@@ -4,13 +4,13 @@ pst buf, drive 2, A -> X. Reference: `sky130_fd_sc_hd__buf_2`, extracted from it
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 32.53 | 5.00 | 6.50 | 32.53 | 5.00 | 6.50 |
-| input capacitance | fF | 6.12 | 1.87 | 3.26 | 6.04 | 1.83 | 3.30 |
-| tpd, output rising | ps | 148.4 | 163.7 | 0.91 | 204.2 | 238.3 | 0.86 |
-| tpd, output falling | ps | 153.8 | 170.5 | 0.90 | 213.9 | 247.6 | 0.86 |
-| output transition rise 10-90 % | ps | 181.9 | 197.0 | 0.92 | 230.6 | 266.1 | 0.87 |
-| output transition fall 90-10 % | ps | 109.4 | 102.3 | 1.07 | 152.4 | 150.2 | 1.02 |
-| energy per transition (from VPWR, load included) | fJ | 74.10 | 46.91 | 1.58 | 59.59 | 37.29 | 1.60 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 41.70 | 14.51 | 2.87 | 33.99 | 11.69 | 2.91 |
-| leakage (mean of input low / high) | nA | 0.4973 | 0.00234 | 212.52 | 3.394 | 0.005803 | 584.82 |
-| delay (mean of rise, fall) | ps | 151.1 | 167.1 | 0.90 | 209.1 | 243.0 | 0.86 |
+| area | um^2 | 35.03 | 5.00 | 7.00 | 35.03 | 5.00 | 7.00 |
+| input capacitance | fF | 6.33 | 1.87 | 3.38 | 6.25 | 1.83 | 3.41 |
+| tpd, output rising | ps | 140.4 | 163.7 | 0.86 | 192.5 | 238.3 | 0.81 |
+| tpd, output falling | ps | 147.6 | 170.5 | 0.87 | 204.1 | 247.6 | 0.82 |
+| output transition rise 10-90 % | ps | 168.9 | 197.0 | 0.86 | 214.6 | 266.1 | 0.81 |
+| output transition fall 90-10 % | ps | 100.5 | 102.3 | 0.98 | 137.8 | 150.2 | 0.92 |
+| energy per transition (from VPWR, load included) | fJ | 71.02 | 46.91 | 1.51 | 57.18 | 37.29 | 1.53 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 38.62 | 14.51 | 2.66 | 31.58 | 11.69 | 2.70 |
+| leakage (mean of input low / high) | nA | 0.4976 | 0.00234 | 212.66 | 3.397 | 0.005803 | 585.38 |
+| delay (mean of rise, fall) | ps | 144.0 | 167.1 | 0.86 | 198.3 | 243.0 | 0.82 |

@@ -5,12 +5,12 @@ pst buf, drive 4, A -> X. Reference: `sky130_fd_sc_hd__buf_4`, extracted from it
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 32.53 | 7.51 | 4.33 | 32.53 | 7.51 | 4.33 |
-| input capacitance | fF | 6.41 | 2.48 | 2.58 | 6.34 | 2.43 | 2.61 |
-| tpd, output rising | ps | 152.3 | 177.5 | 0.86 | 209.8 | 249.9 | 0.84 |
-| tpd, output falling | ps | 163.3 | 193.1 | 0.85 | 226.8 | 271.7 | 0.83 |
-| output transition rise 10-90 % | ps | 178.4 | 206.8 | 0.86 | 225.1 | 277.2 | 0.81 |
-| output transition fall 90-10 % | ps | 97.4 | 112.7 | 0.86 | 140.6 | 161.3 | 0.87 |
-| energy per transition (from VPWR, load included) | fJ | 111.65 | 92.27 | 1.21 | 89.16 | 73.28 | 1.22 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 46.84 | 27.47 | 1.71 | 37.96 | 22.08 | 1.72 |
-| leakage (mean of input low / high) | nA | 0.7542 | 0.004084 | 184.69 | 4.988 | 0.01178 | 423.38 |
-| delay (mean of rise, fall) | ps | 157.8 | 185.3 | 0.85 | 218.3 | 260.8 | 0.84 |
+| input capacitance | fF | 6.53 | 2.48 | 2.63 | 6.45 | 2.43 | 2.65 |
+| tpd, output rising | ps | 150.0 | 177.5 | 0.84 | 205.5 | 249.9 | 0.82 |
+| tpd, output falling | ps | 162.2 | 193.1 | 0.84 | 224.7 | 271.7 | 0.83 |
+| output transition rise 10-90 % | ps | 176.0 | 206.8 | 0.85 | 222.4 | 277.2 | 0.80 |
+| output transition fall 90-10 % | ps | 92.8 | 112.7 | 0.82 | 133.0 | 161.3 | 0.82 |
+| energy per transition (from VPWR, load included) | fJ | 112.69 | 92.27 | 1.22 | 90.02 | 73.28 | 1.23 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 47.89 | 27.47 | 1.74 | 38.82 | 22.08 | 1.76 |
+| leakage (mean of input low / high) | nA | 0.7547 | 0.004084 | 184.80 | 4.993 | 0.01178 | 423.76 |
+| delay (mean of rise, fall) | ps | 156.1 | 185.3 | 0.84 | 215.1 | 260.8 | 0.82 |

@@ -5,12 +5,12 @@ pst buf, drive 8, A -> X. Reference: `sky130_fd_sc_hd__buf_8`, extracted from it
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 45.04 | 15.01 | 3.00 | 45.04 | 15.01 | 3.00 |
-| input capacitance | fF | 10.93 | 7.18 | 1.52 | 10.82 | 7.03 | 1.54 |
-| tpd, output rising | ps | 158.5 | 167.0 | 0.95 | 217.0 | 230.8 | 0.94 |
-| tpd, output falling | ps | 171.7 | 163.6 | 1.05 | 237.6 | 228.5 | 1.04 |
-| output transition rise 10-90 % | ps | 190.7 | 214.8 | 0.89 | 238.3 | 284.5 | 0.84 |
-| output transition fall 90-10 % | ps | 104.7 | 111.0 | 0.94 | 149.1 | 157.7 | 0.95 |
-| energy per transition (from VPWR, load included) | fJ | 219.19 | 187.90 | 1.17 | 174.47 | 149.20 | 1.17 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 89.59 | 58.30 | 1.54 | 72.07 | 46.80 | 1.54 |
-| leakage (mean of input low / high) | nA | 1.453 | 0.008923 | 162.79 | 9.474 | 0.02457 | 385.67 |
-| delay (mean of rise, fall) | ps | 165.1 | 165.3 | 1.00 | 227.3 | 229.6 | 0.99 |
+| input capacitance | fF | 11.11 | 7.18 | 1.55 | 11.00 | 7.03 | 1.57 |
+| tpd, output rising | ps | 156.6 | 167.0 | 0.94 | 213.1 | 230.8 | 0.92 |
+| tpd, output falling | ps | 171.0 | 163.6 | 1.04 | 235.8 | 228.5 | 1.03 |
+| output transition rise 10-90 % | ps | 190.7 | 214.8 | 0.89 | 238.0 | 284.5 | 0.84 |
+| output transition fall 90-10 % | ps | 101.5 | 111.0 | 0.91 | 143.2 | 157.7 | 0.91 |
+| energy per transition (from VPWR, load included) | fJ | 221.21 | 187.90 | 1.18 | 176.11 | 149.20 | 1.18 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 91.61 | 58.30 | 1.57 | 73.71 | 46.80 | 1.57 |
+| leakage (mean of input low / high) | nA | 1.453 | 0.008926 | 162.82 | 9.483 | 0.02456 | 386.04 |
+| delay (mean of rise, fall) | ps | 163.8 | 165.3 | 0.99 | 224.4 | 229.6 | 0.98 |

@@ -5,12 +5,12 @@ pst clkbuf, drive 16, A -> X. Reference: `sky130_fd_sc_hd__clkbuf_16`, extracted
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 70.07 | 25.02 | 2.80 | 70.07 | 25.02 | 2.80 |
-| input capacitance | fF | 18.65 | 8.23 | 2.27 | 18.43 | 8.06 | 2.29 |
-| tpd, output rising | ps | 169.2 | 209.8 | 0.81 | 225.2 | 303.1 | 0.74 |
-| tpd, output falling | ps | 184.6 | 209.9 | 0.88 | 248.7 | 304.6 | 0.82 |
-| output transition rise 10-90 % | ps | 204.0 | 249.1 | 0.82 | 251.1 | 327.2 | 0.77 |
-| output transition fall 90-10 % | ps | 143.7 | 165.6 | 0.87 | 186.0 | 250.4 | 0.74 |
-| energy per transition (from VPWR, load included) | fJ | 426.29 | 354.70 | 1.20 | 338.03 | 280.98 | 1.20 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 167.08 | 95.50 | 1.75 | 133.23 | 76.18 | 1.75 |
-| leakage (mean of input low / high) | nA | 2.905 | 0.01539 | 188.81 | 18.94 | 0.01471 | 1287.57 |
-| delay (mean of rise, fall) | ps | 176.9 | 209.8 | 0.84 | 236.9 | 303.9 | 0.78 |
+| input capacitance | fF | 17.62 | 8.23 | 2.14 | 17.43 | 8.06 | 2.16 |
+| tpd, output rising | ps | 176.4 | 209.8 | 0.84 | 245.2 | 303.1 | 0.81 |
+| tpd, output falling | ps | 185.6 | 209.9 | 0.88 | 257.6 | 304.6 | 0.85 |
+| output transition rise 10-90 % | ps | 210.7 | 249.1 | 0.85 | 259.8 | 327.2 | 0.79 |
+| output transition fall 90-10 % | ps | 158.4 | 165.6 | 0.96 | 219.2 | 250.4 | 0.88 |
+| energy per transition (from VPWR, load included) | fJ | 406.45 | 354.70 | 1.15 | 322.69 | 280.98 | 1.15 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 147.25 | 95.50 | 1.54 | 117.89 | 76.18 | 1.55 |
+| leakage (mean of input low / high) | nA | 2.898 | 0.01539 | 188.28 | 18.88 | 0.01471 | 1283.31 |
+| delay (mean of rise, fall) | ps | 181.0 | 209.8 | 0.86 | 251.4 | 303.9 | 0.83 |

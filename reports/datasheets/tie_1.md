@@ -5,7 +5,7 @@ Tie cell, outputs HI and LO. Reference: `sky130_fd_sc_hd__conb_1` (extracted the
 | figure | unit | tt cell | tt kit | ss cell | ss kit |
 |---|---|---|---|---|---|
 | area | um^2 | 10.01 | 3.75 | 10.01 | 3.75 |
-| leakage (no load) | nA | 3.64e-06 | 3.57e-06 | 3.23e-06 | 3.18e-06 |
+| leakage (no load) | nA | 3.64e-06 | 3.57e-06 | 3.24e-06 | 3.18e-06 |
 | smallest swept R that powers up right | Ohm | 500 k | 10 k | 500 k | 10 k |
 | HI / LO with R = 10 k | V | 0.000 / 1.800 | 1.741 / 0.059 | 0.000 / 1.600 | 1.548 / 0.053 |
 | HI / LO with R = 30 k | V | 0.000 / 1.800 | 1.780 / 0.020 | 0.000 / 1.600 | 1.582 / 0.018 |
