@@ -5,9 +5,12 @@
 #include "util/error.h"
 
 static const char* kUsage =
-    "usage: mazebufgen gen (--all | --kind K [--style S] [--drives 1,2,4]) --out DIR [--verbose]\n"
-    "       mazebufgen route FILE.sym [--trace]\n"
-    "       mazebufgen set --cell NAME [--corner tt] [--taus 2:30:2] [--charges A:B:S] [--noise A:B:S|none] [--extract DIR] [--out DIR]\n";
+    "usage: mazebufgen gen (--all | --kind K [--style S] [--drives 1,2,4]) --out DIR [--cells DIR] [--tech DIR] [--verbose]\n"
+    "       mazebufgen route FILE.sym [--trace] [--tech DIR]\n"
+    "       mazebufgen set --cell NAME [--corner tt] [--taus 2:30:2] [--charges A:B:S] [--noise A:B:S|none]\n"
+    "                      [--extract DIR | --netlist FILE_rc.spice [--label L]] [--cells DIR] [--out DIR]\n"
+    "                      (ps, fC, uA; defaults in flow/set/bench.tsv, corners in char/corners.tsv)\n"
+    "       mazebufgen CMD --help    this text\n";
 
 int main(int argc, char** argv) {
     if (argc < 2) {
@@ -16,6 +19,11 @@ int main(int argc, char** argv) {
     }
     std::string cmd = argv[1];
     mbg::Args args(argv + 2, argv + argc);
+    for (auto& x : args)
+        if (x == "--help" || x == "-h") {
+            std::cout << kUsage;
+            return 0;
+        }
     try {
         if (cmd == "gen") return mbg::cmd_gen(args);
         if (cmd == "route") return mbg::cmd_route(args);

@@ -31,6 +31,11 @@ expect_error 2 "not an integer" gen --style pst --kind inv --drives 1,x
 expect_error 2 "drive 1 is not offered" gen --style pst --kind buf --drives 1
 expect_error 2 "needs --kind" gen
 
+# --help on any command: usage on stdout, status 0, nothing run
+for c in gen route set; do
+  h=$("$BIN" $c --help 2>&1); [ $? -eq 0 ] && grep -q "mazebufgen $c" <<<"$h" && ok || bad "$c --help"
+done
+
 # a failure after some cells were built leaves none of them behind
 "$BIN" gen --style pst --kind inv --drives 1,2,3 --out "$T/partial" 2>/dev/null
 [ -z "$(ls -A "$T/partial" 2>/dev/null)" ] && ok || bad "partial files left after a failing drive"
