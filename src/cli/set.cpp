@@ -298,7 +298,7 @@ int cmd_set(const Args& a) {
 
     info_csv << "key,value\ncell," << cell << "\nlabel," << label << "\nnetlist," << netlist << "\ncorner," << cor.name
              << "\nsection," << cor.section << "\nvdd_V," << cor.vdd << "\ntemp_C," << cor.temp << "\nstyle," << nl.style
-             << "\nnetlist_fnv1a," << netlist_hash << "\nw_nfet_um," << wsum("nfet") << "\nw_pfet_um," << wsum("pfet") << "\nkind," << nl.kind << "\ndrive," << drive << "\nterminals_on_output," << terms
+             << "\nnetlist_fnv1a," << netlist_hash << "\nw_nfet_um," << wsum("nfet") << "\nw_pfet_um," << wsum("pfet") << "\nkind," << nl.kind << "\ndrive," << drive << "\nterminals_on_output," << terms << "\nfinger_terminals_on_output," << finger_terminals_on(p.cell, out_pin)
              << "\nterminals_topology," << topo_terms << "\nterminals_paper," << (paper_terms < 0 ? "" : std::to_string(paper_terms))
              << "\nerror_devices," << p.probes.size() << "\ni_restore_high_uA," << itot[0] * 1e6 << "\ni_error_high_uA,"
              << ierr[0] * 1e6 << "\ni_restore_low_uA," << itot[1] * 1e6 << "\ni_error_low_uA," << ierr[1] * 1e6
@@ -316,7 +316,7 @@ int cmd_set(const Args& a) {
     o << "set " << label << ": " << cell << " at " << cor.name << " (" << cor.section << ", " << cor.vdd << " V, "
       << cor.temp << " C), chain of 4, strike on the first output " << out_pin << ", tf = " << p.tf_per_tr << " tr\n";
     o << "netlist " << netlist << " (fnv1a " << netlist_hash << ")\n";
-    o << "terminals on " << out_pin << ": " << terms << " extracted, " << topo_terms << " in the topology, paper Table II: "
+    o << "terminals on " << out_pin << ": " << terms << " extracted (" << finger_terminals_on(p.cell, out_pin) << " counted per finger), " << topo_terms << " in the topology, paper Table II: "
       << (paper_terms < 0 ? std::string("-") : std::to_string(paper_terms)) << "\n";
     o << "restoring current at Vdd/2: high node " << fmt(itot[0] * 1e6, 4) << " uA, low node " << fmt(itot[1] * 1e6, 4)
       << " uA\n";

@@ -11,6 +11,7 @@
 #include <map>
 #include <sstream>
 
+#include "bench/netlist.h"
 #include "cell/build.h"
 #include "check/selfcheck.h"
 #include "write/physical.h"
@@ -304,6 +305,15 @@ static void topology_tests() {
     CHECK(threw, "drive 3 is refused");
 }
 
+// Output terminals counted from an extracted netlist (paper Table II): fingers count once.
+static void netlist_tests() {
+    SpiceCell c = read_subckt(root() + "/tests/cases/set/pst_x2_fingers_rc.spice");
+    CHECK(c.devices.size() == 8, "netlist: 8 devices read");
+    CHECK(terminals_on(c, "Y") == 4, "netlist: terminals on Y per transistor = " + std::to_string(terminals_on(c, "Y")));
+    CHECK(finger_terminals_on(c, "Y") == 6, "netlist: terminals on Y per finger = " + std::to_string(finger_terminals_on(c, "Y")));
+    CHECK(error_devices(c, "Y").size() == 2, "netlist: two error devices");
+}
+
 int main(int argc, char** argv) {
     std::string only = argc > 1 ? argv[1] : "";
     Tech tech = Tech::load(root() + "/tech/sky130A");
@@ -311,6 +321,7 @@ int main(int argc, char** argv) {
     if (only.empty() || only == "selfcheck") selfcheck_tests(tech);
     if (only.empty() || only == "router")
         for (auto& c : list_dir(root() + "/tests/cases/router", ".grid")) router_case(c, tech);
+    if (only.empty() || only == "netlist") netlist_tests();
     if (only.empty() || only == "cells") cell_tests(tech);
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed ? 1 : 0;
