@@ -1,7 +1,8 @@
 # Strike bench (issue 7): `mazebufgen set` on the Magic-extracted cells. Included by the top Makefile.
 #   make set-test            CI test: coarse sweep of classic_inv_1 and pst_inv_1, replica-cut copy
 #   make -j8 set-all         every cell of flow/set/cells.list at tt -> build/set/NAME_tt_*.csv, .txt
-#   make set-plots           PNGs (Fig. 5, Fig. 8, noise) from build/set -> build/set/plots (matplotlib)
+#   make set-plots           PNGs (Fig. 5, Fig. 8, noise) from build/set -> reports/set (committed) and the
+#                            tables of reports/set.md on stdout (flow/set/summary.py)
 SETDIR    ?= build/set
 SETCORNER ?= tt
 SET_CELLS := $(filter-out \#%,$(shell sed 's/\#.*//' flow/set/cells.list))
@@ -12,13 +13,15 @@ set-test: deps bin extract
 
 # one ngspice session per cell; cells run in parallel under make -j (ngspice is set to one thread)
 define SET_RULE
-$(SETDIR)/$(1)_$(SETCORNER)_info.csv: build/extract/$(1)/$(1)_rc.spice flow/set/bench.tsv build/mazebufgen | extract
+$(SETDIR)/$(1)_$(SETCORNER)_info.csv: build/extract/$(1)/$(1)_rc.spice flow/set/bench.tsv flow/set/sweep.tsv build/mazebufgen | extract
 	@mkdir -p $(SETDIR)
-	build/mazebufgen set --cell $(1) --corner $(SETCORNER) --out $(SETDIR) >$(SETDIR)/$(1)_$(SETCORNER).txt 2>$(SETDIR)/$(1)_$(SETCORNER).err || { tail -3 $(SETDIR)/$(1)_$(SETCORNER).err; exit 1; }
+	build/mazebufgen set --cell $(1) --corner $(SETCORNER) $(shell awk '$$1 == "$(1)" { $$1 = ""; print }' flow/set/sweep.tsv) --out $(SETDIR) >$(SETDIR)/$(1)_$(SETCORNER).txt 2>$(SETDIR)/$(1)_$(SETCORNER).err || { tail -3 $(SETDIR)/$(1)_$(SETCORNER).err; exit 1; }
 endef
 $(foreach c,$(SET_CELLS),$(eval $(call SET_RULE,$(c))))
 
 set-all: $(foreach c,$(SET_CELLS),$(SETDIR)/$(c)_$(SETCORNER)_info.csv)
 
 set-plots: deps
-	python3 flow/set/plot.py $(SETDIR) $(SETDIR)/plots $(SETCORNER)
+	rm -f reports/set/*.png
+	python3 flow/set/plot.py $(SETDIR) reports/set $(SETCORNER)
+	python3 flow/set/summary.py $(SETDIR) $(SETCORNER)

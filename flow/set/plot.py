@@ -65,7 +65,7 @@ def main():
         fig.suptitle("%s (%s): time the struck node spends past Vdd/2" % (label, r["info"]["corner"]))
         fig.tight_layout()
         made.append(os.path.join(out, "fig5_%s.png" % label))
-        fig.savefig(made[-1], dpi=110)
+        fig.savefig(made[-1], dpi=80)  # one per cell, committed with reports/set.md: kept small
         plt.close(fig)
 
     by_drive = {}

@@ -22,7 +22,7 @@ def main():
         info = {r["key"]: r["value"] for r in read(p)}
         base = p[: -len("_info.csv")]
         q = {(r["state"], float(r["tau_ps"])): r for r in read(base + "_qcrit.csv")}
-        runs[info["cell"]] = dict(info=info, q=q, noise=read(base + "_noise.csv"))
+        runs[info["cell"]] = dict(info=info, q=q, noise=read(base + "_noise.csv"), strike=read(base + "_strike.csv"))
     if not runs:
         sys.exit("summary.py: nothing in " + src)
     taus = sorted({t for r in runs.values() for (_, t) in r["q"]})
@@ -76,6 +76,20 @@ def main():
             row.append(" / ".join(g))
         print("| %s | %s |" % (st, " | ".join(row)))
 
+    # the paper's Table I compares switching times over one charge range; ours scales with the drive,
+    # so compare at the same strike: rise constant 10 ps, charges 30 and 60 fC per drive unit
+    print("\n#### Switching time at the same strike (tau 10 ps; charge per drive unit), high / low node (ps)\n")
+    print("| cell | 30 fC/unit | 60 fC/unit |")
+    print("|---|---|---|")
+    for c in cells:
+        d = int(runs[c]["info"]["drive"])
+        row = []
+        for qu in (30, 60):
+            v = {r["state"]: float(r["tsw_ps"]) for r in runs[c]["strike"]
+                 if abs(float(r["tau_ps"]) - 10) < 1e-6 and abs(float(r["q_fC"]) - qu * d) < 1e-6}
+            row.append("%s / %s" % tuple(("%.0f" % v[st]) if st in v else "-" for st in ("high", "low")))
+        print("| %s | %s |" % (c, " | ".join(row)))
+
     print("\n#### Equal area: PST against classic at twice the drive (Qcrit fC, bisection)\n")
     print("| PST cell | classic 2x | state | " + " | ".join("%g ps" % t for t in show) + " |")
     print("|---|---|---|" + "---|" * len(show))
@@ -92,38 +106,32 @@ def main():
             print("| %s | %s | %s | %s |" % (c, ref, state, " | ".join(cols)))
 
     print("\n#### Per cell: terminals on the output, restoring current at Vdd/2, replica share, noise\n")
-    amps = None
-    print("| cell | terminals (extracted / topology / paper) | I restore high / low (uA) | error devices' share high / low | max tsw (ps, at tau) | noise amplitude for 1 ns failed (uA) | runtime (s) |")
+    print("| cell | terminals on output: extracted (per finger) / topology / paper | I restore high / low (uA) | error devices' share high / low | max tsw (ps, at tau) | noise amplitude for 1 ns failed (uA) | runtime (s) |")
     print("|---|---|---|---|---|---|---|")
     for c in cells:
         i = runs[c]["info"]
-        n = runs[c]["noise"]
-        # amplitude where the failed time reaches 1 ns (10 % of the window), linear between points
-        first, prev = None, None
-        for x in n:
-            a, f = float(x["amp_uA"]), float(x["failed_ps"])
-            if f >= 1000:
-                first = a if prev is None else prev[0] + (a - prev[0]) * (1000 - prev[1]) / (f - prev[1])
-                break
-            prev = (a, f)
-        top = max((float(x["amp_uA"]) for x in n), default=0)
+        first = amp_for_1ns(runs[c]["noise"])
+        top = max((float(x["amp_uA"]) for x in runs[c]["noise"]), default=0)
         share = "-" if i["error_devices"] == "0" else "%.0f%% / %.0f%%" % (100 * float(i["replica_share_high"]), 100 * float(i["replica_share_low"]))
         ref = runs.get("classic_inv_%s" % i["drive"])
         ratio = ""
-        if ref is not None and first is not None and ref is not runs[c]:
-            rn, rp = ref["noise"], None
-            for x in rn:
-                a, f = float(x["amp_uA"]), float(x["failed_ps"])
-                if f >= 1000:
-                    rfirst = a if rp is None else rp[0] + (a - rp[0]) * (1000 - rp[1]) / (f - rp[1])
-                    ratio = " (power x%.1f)" % ((first / rfirst) ** 2)
-                    break
-                rp = (a, f)
-        print("| %s | %s / %s / %s | %.0f / %.0f | %s | %.0f (%s ps) | %s | %.0f |" % (
-            c, i["terminals_on_output"], i["terminals_topology"], i["terminals_paper"] or "-",
+        if ref is not None and ref is not runs[c] and first is not None and amp_for_1ns(ref["noise"]):
+            ratio = " (power x%.1f)" % ((first / amp_for_1ns(ref["noise"])) ** 2)
+        print("| %s | %s (%s) / %s / %s | %.0f / %.0f | %s | %.0f (%s ps) | %s | %.0f |" % (
+            c, i["terminals_on_output"], i.get("finger_terminals_on_output", "-"), i["terminals_topology"], i["terminals_paper"] or "-",
             float(i["i_restore_high_uA"]), float(i["i_restore_low_uA"]), share, float(i["max_tsw_ps"]), i["max_tsw_tau_ps"],
             ("%.0f" % first + ratio) if first is not None else "> %.0f" % top, float(i["runtime_s"])))
 
+
+def amp_for_1ns(noise):
+    """Noise amplitude (uA) where the failed time reaches 1 ns (10 % of the window), linear between points."""
+    prev = None
+    for x in noise:
+        a, f = float(x["amp_uA"]), float(x["failed_ps"])
+        if f >= 1000:
+            return a if prev is None else prev[0] + (a - prev[0]) * (1000 - prev[1]) / (f - prev[1])
+        prev = (a, f)
+    return None
 
 if __name__ == "__main__":
     main()
