@@ -81,6 +81,10 @@ grep -q "^no replica" "$OUT/classic.txt" && ok || bad "classic_inv_1 should have
 # Table II: 2 terminals on the classic output, 4 on PST
 [ "$(info "$OUT/classic_inv_1_tt_info.csv" terminals_on_output)" = 2 ] && [ "$(info "$OUT/pst_inv_1_tt_info.csv" terminals_on_output)" = 4 ] \
   && ok || bad "terminals on the output: classic $(info "$OUT/classic_inv_1_tt_info.csv" terminals_on_output), pst $(info "$OUT/pst_inv_1_tt_info.csv" terminals_on_output)"
+# and the extracted fingers on the output are the topology's
+for c in classic_inv_1 pst_inv_1; do
+  [ "$(info "$OUT/${c}_tt_info.csv" terminals_on_output)" = "$(info "$OUT/${c}_tt_info.csv" terminals_topology_fingers)" ] && ok || bad "$c: extracted terminals differ from the topology's fingers"
+done
 # the cut copy loses Qcrit at 30 ps (at least one step below the intact cell's last safe charge)
 for s in high low; do
   read -r xlo xhi plo < <(join "$OUT/x.q" "$OUT/p.q" | awk -v k="${s}_30" '$1 == k { print $2, $3, $6 }')

@@ -29,8 +29,8 @@ def main():
     show = [t for t in (2, 10, 20, 30) if t in taus] or taus
 
     def qb(cell, state, tau):
-        v = runs[cell]["q"][(state, tau)]["qcrit_bisect_fC"]
-        return float(v) if v else None
+        r = runs[cell]["q"].get((state, tau))  # None: not on this cell's grid (flow/set/sweep.tsv)
+        return float(r["qcrit_bisect_fC"]) if r and r["qcrit_bisect_fC"] else None
 
     def order(c):
         i = runs[c]["info"]
@@ -47,6 +47,9 @@ def main():
             row = []
             for t in show:
                 v = qb(c, state, t)
+                if (state, t) not in runs[c]["q"]:
+                    row.append("-")
+                    continue
                 if v is None:
                     row.append("> range")
                     continue
@@ -106,8 +109,8 @@ def main():
             print("| %s | %s | %s | %s |" % (c, ref, state, " | ".join(cols)))
 
     print("\n#### Per cell: terminals on the output, restoring current at Vdd/2, replica share, noise\n")
-    print("| cell | terminals on output: extracted (per finger) / topology / paper | I restore high / low (uA) | error devices' share high / low | max tsw (ps, at tau) | noise amplitude for 1 ns failed (uA) | runtime (s) |")
-    print("|---|---|---|---|---|---|---|")
+    print("| cell | terminals on output, per finger: extracted / topology | per device: topology / paper | I restore high / low (uA) | error devices' share high / low | max tsw (ps, at tau) | noise amplitude for 1 ns failed (uA) | runtime (s) |")
+    print("|---|---|---|---|---|---|---|---|")
     for c in cells:
         i = runs[c]["info"]
         first = amp_for_1ns(runs[c]["noise"])
@@ -117,8 +120,8 @@ def main():
         ratio = ""
         if ref is not None and ref is not runs[c] and first is not None and amp_for_1ns(ref["noise"]):
             ratio = " (power x%.1f)" % ((first / amp_for_1ns(ref["noise"])) ** 2)
-        print("| %s | %s (%s) / %s / %s | %.0f / %.0f | %s | %.0f (%s ps) | %s | %.0f |" % (
-            c, i["terminals_on_output"], i.get("finger_terminals_on_output", "-"), i["terminals_topology"], i["terminals_paper"] or "-",
+        print("| %s | %s / %s | %s / %s | %.0f / %.0f | %s | %.0f (%s ps) | %s | %.0f |" % (
+            c, i["terminals_on_output"], i["terminals_topology_fingers"], i["terminals_topology"], i["terminals_paper"] or "-",
             float(i["i_restore_high_uA"]), float(i["i_restore_low_uA"]), share, float(i["max_tsw_ps"]), i["max_tsw_tau_ps"],
             ("%.0f" % first + ratio) if first is not None else "> %.0f" % top, float(i["runtime_s"])))
 

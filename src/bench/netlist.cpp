@@ -2,8 +2,6 @@
 
 #include <algorithm>
 #include <fstream>
-#include <set>
-#include <tuple>
 
 #include "util/error.h"
 #include "util/text.h"
@@ -45,21 +43,9 @@ SpiceCell read_subckt(const std::string& path) {
     throw Error(path + (inside ? ": no .ends" : ": no .subckt"));
 }
 
-int finger_terminals_on(const SpiceCell& c, const std::string& net) {
+int terminals_on(const SpiceCell& c, const std::string& net) {
     int n = 0;
     for (auto& d : c.devices) n += (net_of(d.d) == net) + (net_of(d.s) == net);
-    return n;
-}
-
-int terminals_on(const SpiceCell& c, const std::string& net) {
-    // fingers of one transistor: same model and gate net, same pair of source/drain nets
-    std::set<std::tuple<std::string, std::string, std::string, std::string>> seen;
-    int n = 0;
-    for (auto& d : c.devices) {
-        std::string a = net_of(d.d), b = net_of(d.s);
-        if (b < a) std::swap(a, b);
-        if (seen.insert({d.model, net_of(d.g), a, b}).second) n += (a == net) + (b == net);
-    }
     return n;
 }
 

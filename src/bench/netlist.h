@@ -21,11 +21,9 @@ struct SpiceCell {
 SpiceCell read_subckt(const std::string& path);
 // Extracted node name to its net: "Y.t3" -> "Y", "a_153_618.t0" -> "a_153_618".
 std::string net_of(const std::string& node);
-// Transistor source/drain terminals on a net, paper Table II: parallel fingers of one transistor
-// (same model, gate net and source/drain nets) count once, as the paper counts transistors.
+// Transistor source/drain terminals on a net, one per extracted finger (paper Table II counts
+// transistors: at drive 1 every device is one finger; at drive D compare with the topology's fingers).
 int terminals_on(const SpiceCell& c, const std::string& net);
-// The same counted per extracted finger (grows with the drive).
-int finger_terminals_on(const SpiceCell& c, const std::string& net);
 // The error devices of the strengthening styles: one source/drain on the output net, the other on
 // an internal net (the replica node); the replica path restores the output through them.
 std::vector<SpiceDevice> error_devices(const SpiceCell& c, const std::string& out);

@@ -277,14 +277,17 @@ int cmd_set(const Args& a) {
         noise_csv << label << "," << cor.name << "," << p.amps_ua[k] << "," << failed[0][k] << "," << failed[1][k] << ","
                   << failed[0][k] + failed[1][k] << "\n";
 
-    int terms = terminals_on(p.cell, out_pin), topo_terms = 0;
+    int terms = terminals_on(p.cell, out_pin), topo_terms = 0, topo_finger_terms = 0;
     auto wsum = [&](const std::string& type) {  // total transistor width of one type, um
         double w = 0;
         for (auto& d : p.cell.devices)
             if (d.model.find(type) != std::string::npos) w += d.w;
         return w;
     };
-    for (auto& d : nl.devices) topo_terms += (d.drain == out_pin) + (d.source == out_pin);
+    for (auto& d : nl.devices) {
+        topo_terms += (d.drain == out_pin) + (d.source == out_pin);
+        topo_finger_terms += d.nf * ((d.drain == out_pin) + (d.source == out_pin));
+    }
     std::string replica;
     double share[2];
     for (int s = 0; s < 2; ++s) share[s] = itot[s] > 0 ? ierr[s] / itot[s] : 0;
@@ -298,7 +301,7 @@ int cmd_set(const Args& a) {
 
     info_csv << "key,value\ncell," << cell << "\nlabel," << label << "\nnetlist," << netlist << "\ncorner," << cor.name
              << "\nsection," << cor.section << "\nvdd_V," << cor.vdd << "\ntemp_C," << cor.temp << "\nstyle," << nl.style
-             << "\nnetlist_fnv1a," << netlist_hash << "\nw_nfet_um," << wsum("nfet") << "\nw_pfet_um," << wsum("pfet") << "\nkind," << nl.kind << "\ndrive," << drive << "\nterminals_on_output," << terms << "\nfinger_terminals_on_output," << finger_terminals_on(p.cell, out_pin)
+             << "\nnetlist_fnv1a," << netlist_hash << "\nw_nfet_um," << wsum("nfet") << "\nw_pfet_um," << wsum("pfet") << "\nkind," << nl.kind << "\ndrive," << drive << "\nterminals_on_output," << terms << "\nterminals_topology_fingers," << topo_finger_terms
              << "\nterminals_topology," << topo_terms << "\nterminals_paper," << (paper_terms < 0 ? "" : std::to_string(paper_terms))
              << "\nerror_devices," << p.probes.size() << "\ni_restore_high_uA," << itot[0] * 1e6 << "\ni_error_high_uA,"
              << ierr[0] * 1e6 << "\ni_restore_low_uA," << itot[1] * 1e6 << "\ni_error_low_uA," << ierr[1] * 1e6
@@ -316,7 +319,8 @@ int cmd_set(const Args& a) {
     o << "set " << label << ": " << cell << " at " << cor.name << " (" << cor.section << ", " << cor.vdd << " V, "
       << cor.temp << " C), chain of 4, strike on the first output " << out_pin << ", tf = " << p.tf_per_tr << " tr\n";
     o << "netlist " << netlist << " (fnv1a " << netlist_hash << ")\n";
-    o << "terminals on " << out_pin << ": " << terms << " extracted (" << finger_terminals_on(p.cell, out_pin) << " counted per finger), " << topo_terms << " in the topology, paper Table II: "
+    o << "terminals on " << out_pin << ": " << terms << " extracted, one per finger (topology: " << topo_finger_terms
+      << (terms == topo_finger_terms ? ", the same" : ", DIFFERENT") << "); " << topo_terms << " per device in the topology, paper Table II: "
       << (paper_terms < 0 ? std::string("-") : std::to_string(paper_terms)) << "\n";
     o << "restoring current at Vdd/2: high node " << fmt(itot[0] * 1e6, 4) << " uA, low node " << fmt(itot[1] * 1e6, 4)
       << " uA\n";

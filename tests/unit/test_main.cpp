@@ -305,12 +305,11 @@ static void topology_tests() {
     CHECK(threw, "drive 3 is refused");
 }
 
-// Output terminals counted from an extracted netlist (paper Table II): fingers count once.
+// Output terminals counted from an extracted netlist, one per finger (a drain shared by two fingers counts twice).
 static void netlist_tests() {
     SpiceCell c = read_subckt(root() + "/tests/cases/set/pst_x2_fingers_rc.spice");
     CHECK(c.devices.size() == 8, "netlist: 8 devices read");
-    CHECK(terminals_on(c, "Y") == 4, "netlist: terminals on Y per transistor = " + std::to_string(terminals_on(c, "Y")));
-    CHECK(finger_terminals_on(c, "Y") == 6, "netlist: terminals on Y per finger = " + std::to_string(finger_terminals_on(c, "Y")));
+    CHECK(terminals_on(c, "Y") == 6, "netlist: terminals on Y, one per finger = " + std::to_string(terminals_on(c, "Y")));
     CHECK(error_devices(c, "Y").size() == 2, "netlist: two error devices");
 }
 

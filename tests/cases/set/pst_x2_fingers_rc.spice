@@ -1,6 +1,6 @@
 * Hand-written in the form of a Magic extraction (nodes NET.tK): a PST inverter at drive 2 whose
-* main devices have two fingers each and whose error devices have one. Paper Table II counts
-* transistors: 4 terminals on Y; counted per finger: 6.
+* main devices have two fingers each and whose error devices have one: 6 terminals on Y counted
+* per finger (4 per device, as the paper's Table II counts them).
 .subckt pst_x2 A VGND VNB VPB VPWR Y
 X0 Y.t0 A.t0 VGND.t0 VNB sky130_fd_pr__nfet_01v8_lvt w=0.62 l=0.15
 X1 VGND.t1 A.t1 Y.t1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.62 l=0.15
