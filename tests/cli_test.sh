@@ -31,6 +31,12 @@ expect_error 2 "not an integer" gen --style pst --kind inv --drives 1,x
 expect_error 2 "drive 1 is not offered" gen --style pst --kind buf --drives 1
 expect_error 2 "needs --kind" gen
 
+# a topology whose devices of one type differ in finger width: the rows draw one width, so refuse
+mkdir -p "$T/mixw" && cp "$ROOT"/cells/* "$T/mixw/"
+sed -i 's#^dev MNR nfet nL A    VGND wn D/2#dev MNR nfet nL A    VGND 0.42 D/2#' "$T/mixw/inv_pst.topo"
+grep -q "VGND 0.42 D/2" "$T/mixw/inv_pst.topo" || bad "mixed-width case: sed found nothing to change"
+expect_error 2 "nfet finger widths differ (MN .*, MNR 0.42)" gen --cells "$T/mixw" --style pst --kind inv --drives 1
+
 # --help on any command: usage on stdout, status 0, nothing run
 for c in gen route set; do
   h=$("$BIN" $c --help 2>&1); [ $? -eq 0 ] && grep -q "mazebufgen $c" <<<"$h" && ok || bad "$c --help"

@@ -31,12 +31,6 @@ struct Strike {
     bool open = false, got = false;
 };
 
-std::string fmt(double v, int prec = 3) {
-    std::ostringstream o;
-    o << std::setprecision(prec) << v;
-    return o.str();
-}
-
 std::string edge_text(const QcritEdge& e, double first, double last) {
     if (e.hi < 0) return ">" + fmt(last);
     if (e.lo < 0) return "<=" + fmt(first);

@@ -1,11 +1,13 @@
 #include "place/placer.h"
 
 #include <algorithm>
+#include <cmath>
 #include <functional>
 #include <map>
 
 #include "rules/rules.h"
 #include "util/error.h"
+#include "util/text.h"
 
 namespace mbg {
 
@@ -237,6 +239,15 @@ Placement place(const Netlist& nl, const Tech& tech) {
         if (dev.w > mx + 1e-9 || dev.w < wmin - 1e-9)
             throw Error(nl.cell + ": device " + dev.name + " finger width " + std::to_string(dev.w) +
                         " outside the template's range");
+        // a device row is drawn with one diffusion width, and any device may land in any row of its
+        // type: until per-device widths are drawn, one width per type (else layout and CDL differ)
+        for (size_t e = 0; e < d; ++e) {
+            const auto& o = nl.devices[e];
+            if (o.type == dev.type && std::abs(o.w - dev.w) > 1e-9)
+                throw Error(nl.cell + ": " + (dev.type == DevType::nfet ? "nfet" : "pfet") + " finger widths differ (" +
+                            o.name + " " + fmt(o.w) + ", " + dev.name + " " + fmt(dev.w) +
+                            "): the template draws one width per device type");
+        }
         for (int i = 0; i < dev.nf; ++i) pl.fingers.push_back({(int)d, i});
         if (dev.half == "any") anyd.push_back((int)d);
     }

@@ -2,6 +2,7 @@
 
 #include <cstdio>
 #include <fstream>
+#include <iomanip>
 #include <sstream>
 
 #include "util/error.h"
@@ -84,5 +85,10 @@ void write_files_atomically(const std::vector<std::pair<std::string, std::string
             throw Error("cannot write " + files[i].first);
         }
     }
+}
+std::string fmt(double v, int prec) {
+    std::ostringstream o;
+    o << std::setprecision(prec) << v;
+    return o.str();
 }
 }  // namespace mbg

@@ -10,6 +10,7 @@ std::string strip_comment(const std::string& line);  // drops '#' and what follo
 double to_double(const std::string& s, const std::string& what);
 int to_int(const std::string& s, const std::string& what);
 std::string read_file(const std::string& path);
+std::string fmt(double v, int prec = 3);  // a number for messages and reports: prec significant digits
 // Writes every file of a set only when all are ready: each goes to PATH.tmp first and is
 // renamed at the end; on failure the temporaries are removed and nothing is left behind.
 void write_files_atomically(const std::vector<std::pair<std::string, std::string>>& files);
