@@ -182,7 +182,7 @@ default grid would take about 100 min per cell. Their Qcrit is still found by bi
 | pst_clkbuf_8 | 20 / 20 | 4 / - | 970 / 1631 | 11% / 13% | 235 (30 ps) | 2832 (power x1.0) | 2044 |
 | pst_clkbuf_16 | 40 / 40 | 4 / - | 1696 / 2447 | 10% / 12% | 238 (30 ps) | 4226 | 2684 |
 
-## Beside the paper (comparisons, not pass marks: 7 nm FinFET there, SKY130 at 1.8 V here)
+## Beside the paper (comparisons, not pass marks: 7 nm FinFET at 0.7 V there, SKY130 at 1.8 V here)
 
 | | paper | ours (tt, extracted) |
 |---|---|---|
