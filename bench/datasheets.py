@@ -82,9 +82,11 @@ def tie_sheet(cell, res, corners):
         out.append(f"| HI / LO with R = {int(r) / 1000:g} k | V | " + " | ".join(
             "{:.3f} / {:.3f} | {:.3f} / {:.3f}".format(*res[k]["d"]["sweep"][r], *res[k]["k"]["sweep"][r])
             for k in corners) + " |")
-    out += ["", "Our tie is two cross-coupled devices (no gate on a rail). With a strong enough load "
-            "pulling against both outputs at power-up it settles in the state HI = 0, LO = 1, in which "
-            "both devices are off; the kit's conb_1 (poly resistors to the rails) has no such state."]
+    out += ["", "Our tie is two cross-coupled devices (no gate on a rail) and two diode-connected starters "
+            "(`cells/tie.topo`): the state HI = 0, LO = 1, in which both cross-coupled devices are off, turns "
+            "the starters on, so the cell cannot latch there. Under a load much stronger than a gate "
+            "(tens of kOhm to the opposite rail) its levels sag, where the kit's conb_1 (poly resistors "
+            "to the rails) holds them."]
     return out
 
 

@@ -10,10 +10,10 @@
 | Magic DRC (full) on the merged GDS | PASS, 0 errors |
 | KLayout `sky130A_mr` (feol, beol, offgrid) | PASS, 0 items |
 | LVS (netgen, Magic extraction vs routed Verilog + kit CDL + our CDL) | Circuits match uniquely |
-| OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.764 ns** at a 5 ns clock, hold WNS +0.612 ns, TNS 0 |
+| OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.766 ns** at a 5 ns clock, hold WNS +0.615 ns, TNS 0 |
 
-Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (82 ps) -> st_inv_1 (64 ps) -> fa0..fa3 carry chain -> rs3/D;
-arrival 2.433 ns, required 5.197 ns (clock network delay 0.312 ns through pst_clkbuf_4 -> pst_clkbuf_16).
+Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (81 ps) -> st_inv_1 (64 ps) -> fa0..fa3 carry chain -> rs3/D;
+arrival 2.431 ns, required 5.197 ns (clock network delay 0.312 ns through pst_clkbuf_4 -> pst_clkbuf_16).
 
 Cells: 24 of ours (one of each release-1 cell), 18 kit logic cells (13 dfxtp_1, 4 fa_1, 1 buf_2),
 266 tap and fill cells. Core 2522.4 um2; ours 658.1 um2, kit logic 345.3 um2; utilisation 39.8 %.
