@@ -143,7 +143,7 @@ flag when the error devices carry no restoring current. It prints a table, write
 on stderr; `mazebufgen set --help` lists the options. Defaults are in `flow/set/bench.tsv` (charges per drive
 unit), coarser grids for the slowest cells in `flow/set/sweep.tsv`.
 `make set-test` (CI: coarse sweep of classic_inv_1, pst_inv_1 and a replica-cut copy), `make -j8 set-all`
-(every cell of `flow/set/cells.list`, about 45 min on 8 cores) and `make set-plots` (PNGs into `reports/set/`,
+(every cell of `flow/set/cells.list`, 45 to 60 min on 8 cores) and `make set-plots` (PNGs into `reports/set/`,
 tables on stdout). Results and the comparison with the paper: `reports/set.md`.
 
 ## Originality, LEF and damage checks (`make -f flow/damage.mk -j$(nproc) ci-damage`)

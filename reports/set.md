@@ -17,7 +17,7 @@ one ngspice session per cell:
   transistor count once, as the paper's Table II counts transistors), and the share of the
   restoring current at Vdd/2 carried by the error devices (the replica path).
 
-Reproduce: `make -j8 set-all` (about 45 min on 8 cores; results in `build/set/`), then
+Reproduce: `make -j8 set-all` (45 to 60 min on 8 cores; results in `build/set/`), then
 `make set-plots` (PNGs into `reports/set/`, the tables below on stdout from
 `flow/set/summary.py`). CI runs `make set-test` (`tests/set_test.sh`, about 100 s).
 
