@@ -10,7 +10,7 @@ bench is independent of the characteriser's run: all cells in one ngspice sessio
 its own source and load, a 1 ps maximum step (the characteriser uses window/300), both input
 edges in one transient. cell_rise, cell_fall, rise_transition and fall_transition of the arc
 must each be within --tol of the bilinear table value. Cells without arcs (tie) are checked
-on leakage instead (same tolerance). Prints one line per cell and
+on leakage instead (same tolerance, or a difference below ngspice's current resolution ABSTOL x vdd). Prints one line per cell and
 "resim: N passed, M failed"; exit status 1 on any failure or missing cell.
 """
 import argparse
@@ -41,6 +41,8 @@ def arc_tables(cell):
             return t.attrs["related_pin"], pin.args[0], t.attrs["timing_sense"], tabs
     return None
 
+
+ABSTOL_A = 1e-12  # ngspice default abstol; no deck here or in the characteriser changes it
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -140,9 +142,15 @@ def run(a):
             continue
         sim = v * vdd * 1e9
         err = abs(sim - table_nw) / abs(table_nw) if table_nw else float("inf")
-        ok = err <= a.tol
+        # ngspice resolves currents to ABSTOL only: two leakages that differ by less than
+        # ABSTOL x vdd are the same measurement (a tie whose devices all sit at Vds = 0 leaks
+        # below it); anything larger is held to the relative tolerance
+        floor_nw = ABSTOL_A * vdd * 1e9
+        below = abs(sim - table_nw) <= floor_nw
+        ok = err <= a.tol or below
         print(f"RESIM {c} leakage: table {num(table_nw)} nW sim {num(sim)} nW err {err * 100:.2f} % "
-              f"{'PASS' if ok else 'FAIL'}")
+              + (f"(difference below the simulator's resolution {num(floor_nw)} nW) " if below and err > a.tol else "")
+              + f"{'PASS' if ok else 'FAIL'}")
         npass += ok
         if not ok:
             fails.append(c)

@@ -40,7 +40,10 @@ make -f flow/lib.mk -j$(nproc) lib | corners | lib-ci | lib-test
 - **Leakage.** An operating point is taken in each input state, with `gmin=1e-15`.
   The value is VDD · I(VDD) in nW, and the cell value is the mean over the states.
   In the same operating points each output must sit within 10 % of VDD of the level its function gives.
-- **Tie cells.** There are no arcs, only leakage and the function check.
+- **Tie cells.** There are no arcs, only leakage and the function check. tie_1's devices all sit at
+  Vds = 0 when settled, so its leakage (about 1e-7 nW) lies far below ngspice's current resolution
+  (abstol 1 pA, 0.0018 nW at 1.8 V): `resim.py` accepts a leakage within 10 % or within that resolution,
+  and `tests/lib_test.sh` shows a table value 0.05 nW off still fails.
 
 ## Errors
 Each error is one line naming the cell, the arc, the edge and the table point. The exit status is 1,
