@@ -66,11 +66,11 @@ else bad "5x5 characterisation of t_good: $(cat "$T/t_good.err")"; fi
 
 # re-simulated leakage of the tie (no timing arc): the committed value passes, and a table value
 # 0.05 nW off (above ngspice's current resolution of 0.0018 nW) fails. Needs build/cells and
-# build/extract from `make lib` (CI runs it first).
-if [ -s build/extract/tie_1/tie_1_rc.spice ] && [ -s build/cells/tie_1.sym ]; then
+# build/lib/ext from `make lib` (CI runs it first).
+if [ -s build/lib/ext/tie_1/tie_1_rc.spice ] && [ -s build/cells/tie_1.sym ]; then
     mkdir -p "$T/tiecells" && cp build/cells/tie_1.sym "$T/tiecells/"
     if python3 char/resim.py --lib lib/mazebufgen__tt_025C_1v80.lib --corner tt_025C_1v80 --celldir "$T/tiecells" \
-            --extdir build/extract --work "$T/rs" >"$T/tie.out" 2>&1; then ok "resim tie leakage: $(grep '^RESIM' "$T/tie.out")"
+            --extdir build/lib/ext --work "$T/rs" >"$T/tie.out" 2>&1; then ok "resim tie leakage: $(grep '^RESIM' "$T/tie.out")"
     else bad "resim tie leakage on the committed Liberty: $(cat "$T/tie.out")"; fi
     python3 - lib/mazebufgen__tt_025C_1v80.lib "$T/tieoff.lib" <<'EOF2'
 import re, sys
@@ -80,9 +80,9 @@ assert t2 != t
 open(sys.argv[2], "w").write(t2)
 EOF2
     if python3 char/resim.py --lib "$T/tieoff.lib" --corner tt_025C_1v80 --celldir "$T/tiecells" \
-            --extdir build/extract --work "$T/rs" >"$T/tie2.out" 2>&1; then bad "resim tie leakage 0.05 nW off: passed"
+            --extdir build/lib/ext --work "$T/rs" >"$T/tie2.out" 2>&1; then bad "resim tie leakage 0.05 nW off: passed"
     else ok "resim tie leakage 0.05 nW off: $(grep '^RESIM' "$T/tie2.out")"; fi
-else bad "resim tie leakage: no build/extract/tie_1 or build/cells/tie_1.sym (run make lib first)"; fi
+else bad "resim tie leakage: no build/lib/ext/tie_1 or build/cells/tie_1.sym (run make lib first)"; fi
 
 # Liberty writer: a missing result means no library at all
 if python3 char/liberty.py --corner tt_025C_1v80 --out "$T/x.lib" "$T/t_good.json" "$T/t_noswitch.json" \
