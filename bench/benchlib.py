@@ -33,9 +33,13 @@ def read_tsv(path):
     return rows
 
 
+CORNERS = os.path.join(ROOT, "tech/sky130A/corners.tsv")
+
+
 def corners():
-    return {r["corner"]: {"lib": r["lib"], "vdd": float(r["vdd_v"]), "temp": float(r["temp_c"])}
-            for r in read_tsv(os.path.join(BENCH, "corners.tsv"))}
+    """The corners the sim bench runs (bench = 1 in the project's corner table), by short name."""
+    return {r["corner"]: {"lib": r["section"], "vdd": float(r["vdd"]), "temp": float(r["temp"])}
+            for r in read_tsv(CORNERS) if r["bench"] == "1"}
 
 
 def conditions():

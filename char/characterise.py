@@ -176,7 +176,7 @@ def main():
     ap.add_argument("--corner", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--tables", help="table index file (default char/tables.tsv)")
-    ap.add_argument("--corners", help="corner file (default char/corners.tsv)")
+    ap.add_argument("--corners", help="corner file (default tech/sky130A/corners.tsv)")
     ap.add_argument("--work", help="folder for the deck and log (default: that of --out)")
     args = ap.parse_args()
     if os.path.exists(args.out):

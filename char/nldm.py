@@ -50,12 +50,21 @@ def rows(path):
                 yield line.split()
 
 
-def read_corners(path=os.path.join(HERE, "corners.tsv")):
-    out = {}
+CORNERS = os.path.join(os.path.dirname(HERE), "tech/sky130A/corners.tsv")
+
+
+def read_corners(path=CORNERS):
+    """Corners by Liberty name, from the project's corner table (header row names the columns)."""
+    out, head = {}, None
     for r in rows(path):
-        if r[0] == "name":
+        if head is None:
+            head = r
             continue
-        out[r[0]] = {"name": r[0], "section": r[1], "temp": float(r[2]), "vdd": float(r[3])}
+        if len(r) != len(head):
+            raise ValueError(f"{path}: row {r} does not match the header {head}")
+        c = dict(zip(head, r))
+        out[c["liberty"]] = {"name": c["liberty"], "section": c["section"], "temp": float(c["temp"]),
+                             "vdd": float(c["vdd"])}
     return out
 
 

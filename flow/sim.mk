@@ -7,9 +7,10 @@ include flow/extract.mk
 
 SIMDIR   ?= build/sim
 PY       := python3
-CORNERS  := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "corner" {print $$1}' bench/corners.tsv)
+# the corners whose bench column is 1 in the project's corner table
+CORNERS  := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "corner" && $$6 == 1 {print $$1}' tech/sky130A/corners.tsv)
 CELLS    := $(shell $(PY) -c 'import sys; sys.path.insert(0, "bench"); import benchlib; print(" ".join(benchlib.release_cells()))')
-BENCHSRC := bench/benchlib.py bench/corners.tsv bench/conditions.tsv bench/kitref.tsv
+BENCHSRC := bench/benchlib.py tech/sky130A/corners.tsv bench/conditions.tsv bench/kitref.tsv
 NET       = $(EXTDIR)/$(1)/$(1)_rc.spice
 KITNETS  := $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
 

@@ -33,6 +33,7 @@ Corner find_corner(const std::string& file, const std::string& want) {
     std::string line;
     std::vector<std::string> head;
     std::vector<Corner> all;
+    std::vector<std::string> liberty;  // the Liberty corner name of each row, if the table has one
     while (std::getline(in, line)) {
         auto f = split_ws(strip_comment(line));
         if (f.empty()) continue;
@@ -43,25 +44,20 @@ Corner find_corner(const std::string& file, const std::string& want) {
         if (f.size() != head.size()) throw Error(file + ": row '" + line + "' does not match the header");
         Corner c;
         int got = 0;
+        liberty.emplace_back();
         for (size_t i = 0; i < f.size(); ++i) {
             const std::string& h = head[i];
-            if (h == "name" || h == "corner") c.name = f[i], got |= 1;
-            else if (h == "section" || h == "lib") c.section = f[i], got |= 2;
-            else if (h == "vdd" || h == "vdd_v") c.vdd = to_double(f[i], file + " vdd"), got |= 4;
-            else if (h == "temp" || h == "temp_c") c.temp = to_double(f[i], file + " temp"), got |= 8;
+            if (h == "corner") c.name = f[i], got |= 1;
+            else if (h == "liberty") liberty.back() = f[i];
+            else if (h == "section") c.section = f[i], got |= 2;
+            else if (h == "vdd") c.vdd = to_double(f[i], file + " vdd"), got |= 4;
+            else if (h == "temp") c.temp = to_double(f[i], file + " temp"), got |= 8;
         }
-        if (got != 15) throw Error(file + ": header needs name, section, vdd and temp columns");
+        if (got != 15) throw Error(file + ": header needs corner, section, vdd and temp columns");
         all.push_back(c);
     }
-    for (auto& c : all)
-        if (c.name == want) return c;
-    std::vector<Corner> by_section;
-    for (auto& c : all)
-        if (c.section == want) by_section.push_back(c);
-    if (by_section.size() == 1) {
-        by_section[0].name = want;
-        return by_section[0];
-    }
+    for (size_t i = 0; i < all.size(); ++i)
+        if (all[i].name == want || (!liberty[i].empty() && liberty[i] == want)) return all[i];
     std::string names;
     for (auto& c : all) names += (names.empty() ? "" : ", ") + c.name;
     throw Error("unknown corner '" + want + "' (" + file + " has " + names + ")");

@@ -17,8 +17,8 @@ struct Corner {
     std::string name, section;  // name as given, section of combined/sky130.lib.spice
     double vdd = 0, temp = 0;
 };
-// Reads a corners table by its header (name|corner, section|lib, vdd|vdd_v, temp|temp_c); the
-// corner is matched by name, then by model section if that is unique.
+// Reads the corner table (tech/sky130A/corners.tsv) by its header (corner, section, vdd, temp;
+// liberty optional); the corner is matched by its short name or its Liberty name.
 Corner find_corner(const std::string& file, const std::string& corner);
 
 // key value table (flow/set/bench.tsv)

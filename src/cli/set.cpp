@@ -51,7 +51,7 @@ void write_text(const std::string& path, const std::string& text) {
 int cmd_set(const Args& a) {
     std::string cell, corner = "tt", taus, charges, noise, out = "build/set", label, netlist;
     std::string extract = "build/extract", celldir = default_dir("cells");
-    std::string corners = default_dir("char/corners.tsv"), benchfile = default_dir("flow/set/bench.tsv");
+    std::string corners = default_dir("tech/sky130A/corners.tsv"), benchfile = default_dir("flow/set/bench.tsv");
     for (size_t i = 0; i < a.size(); ++i) {
         auto val = [&]() -> std::string {
             if (i + 1 >= a.size()) throw Error("option " + a[i] + " needs a value");

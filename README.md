@@ -56,7 +56,7 @@ so every nfet finger is at least 0.42 um wide.
 
 ```
 src/topology  cells/*.topo reader and expansion at a drive      cells/      topology data, release1.list
-src/rules     rule table and cell template readers              tech/sky130A rules.tsv, template.tsv, devices.tsv
+src/rules     rule table and cell template readers              tech/sky130A rules.tsv, template.tsv, devices.tsv, corners.tsv
 src/place     device-column placer                               flow/       Magic, KLayout, netgen scripts
 src/geom      placement -> rectangles on the kit's layers        tests/      unit/, cli_test.sh, cases/
 src/route     Lee maze router with rip-up (li1, met1)

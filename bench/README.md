@@ -19,7 +19,7 @@ python3 bench/characterise.py CELL ss # one cell beside its kit cell -> build/si
 ## Data
 | file | what |
 |---|---|
-| `corners.tsv` | corner, lib section, VDD, temperature (tt 1.80 V 25 C, ss 1.60 V 100 C) |
+| `../tech/sky130A/corners.tsv` | the project's corner table; the bench runs the rows with bench = 1 (tt 1.80 V 25 C, ss 1.60 V 100 C) |
 | `conditions.tsv` | load per drive unit (10 fF), input slew (50 ps 10-90 %), hold time, swing tolerance, tie loads |
 | `kitref.tsv` | kit reference cell per kind (inv_N, buf_N, clkbuf_N, conb_1) |
 | `targets.tsv` | the issue's targets per style and kind (delay ratio, clock balance, energy aim) |

@@ -18,7 +18,8 @@ make -f flow/lib.mk -j$(nproc) lib | corners | lib-ci | lib-test
 ```
 
 ## Data
-- `corners.tsv`: corner name, model section, temperature and VDD. The three corners are tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95.
+- Corners come from the project's one corner table, `tech/sky130A/corners.tsv`, by their Liberty
+  name: tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95.
 - `tables.tsv`: the 7 input slews, shared by every cell and the same as the kit's (0.01–1.5 ns).
   It also gives the 7 loads per kind and drive, geometric from 0.5 fF to the kit's `max_capacitance`
   for the same function and drive. For buf_8/16 the kit's buf cells use a 5 pF / 5 ns table, so
