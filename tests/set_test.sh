@@ -106,6 +106,16 @@ if python3 "$ROOT/flow/set/plot.py" "$OUT" "$OUT/plots" tt >"$OUT/plot.log" 2>&1
 else
   bad "plot.py: $(tail -2 "$OUT/plot.log")"
 fi
+# corner tables: with one corner, PST's mean gain over classic is positive in both states (as the
+# sweep above asserts point by point); a corner no cell was run at is an error, not an empty table
+if python3 "$ROOT/flow/set/corners.py" "$OUT" "$OUT/plots" tt >"$OUT/corners.md" 2>"$OUT/corners.log"; then
+  grep -Eq '^\| pst_inv_1 \| \+[0-9]+% / \+[0-9]+% \|$' "$OUT/corners.md" && ok || bad "corners.py: no positive pst_inv_1 gain row"
+  [ -s "$OUT/plots/corners_x1.png" ] && ok || bad "corners.py: no corners_x1.png"
+else
+  bad "corners.py tt: $(tail -2 "$OUT/corners.log")"
+fi
+python3 "$ROOT/flow/set/corners.py" "$OUT" "$OUT/plots" tt,ss >/dev/null 2>"$OUT/corners.log" && bad "corners.py tt,ss: no ss runs, yet no error" \
+  || { grep -q "no cell .* was run at all of tt, ss" "$OUT/corners.log" && ok || bad "corners.py tt,ss: $(cat "$OUT/corners.log")"; }
 
 echo "set_test: $pass passed, $fail failed"
 [ $fail -eq 0 ]
