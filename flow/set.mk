@@ -1,13 +1,15 @@
 # Strike bench (issue 7): `mazebufgen set` on the Magic-extracted cells. Included by the top Makefile.
 #   make set-test            CI test: coarse sweep of classic_inv_1 and pst_inv_1, replica-cut copy
 #   make -j8 set-all         every cell of flow/set/cells.list at tt -> build/set/NAME_tt_*.csv, .txt
+#   make -j8 set-corners     the cells of flow/set/corners.list also at ss and ff, then
+#                            reports/set/corners_xD.png and the corner tables (flow/set/corners.py)
 #   make set-plots           PNGs (Fig. 5, Fig. 8, noise) from build/set -> reports/set (committed) and the
 #                            tables of reports/set.md on stdout (flow/set/summary.py)
 SETDIR    ?= build/set
 SETCORNER ?= tt
 SET_CELLS := $(filter-out \#%,$(shell sed 's/\#.*//' flow/set/cells.list))
 
-.PHONY: set-test set-all set-plots
+.PHONY: set-test set-all set-plots set-corners
 set-test: deps bin extract
 	tests/set_test.sh build/mazebufgen
 
@@ -15,7 +17,7 @@ set-test: deps bin extract
 define SET_RULE
 $(SETDIR)/$(1)_$(SETCORNER)_info.csv: build/extract/$(1)/$(1)_rc.spice flow/set/bench.tsv flow/set/sweep.tsv build/mazebufgen | extract
 	@mkdir -p $(SETDIR)
-	build/mazebufgen set --cell $(1) --corner $(SETCORNER) $(shell awk '$$1 == "$(1)" { $$1 = ""; print }' flow/set/sweep.tsv) --out $(SETDIR) >$(SETDIR)/$(1)_$(SETCORNER).txt 2>$(SETDIR)/$(1)_$(SETCORNER).err || { tail -3 $(SETDIR)/$(1)_$(SETCORNER).err; exit 1; }
+	build/mazebufgen set --cell $(1) --corner $(SETCORNER) $(shell awk '!/^#/ && $$1 == "$(1)" && ($$2 == "*" || $$2 == "$(SETCORNER)") { $$1 = $$2 = ""; print }' flow/set/sweep.tsv) --out $(SETDIR) >$(SETDIR)/$(1)_$(SETCORNER).txt 2>$(SETDIR)/$(1)_$(SETCORNER).err || { tail -3 $(SETDIR)/$(1)_$(SETCORNER).err; exit 1; }
 endef
 $(foreach c,$(SET_CELLS),$(eval $(call SET_RULE,$(c))))
 
@@ -25,3 +27,10 @@ set-plots: deps
 	rm -f reports/set/*.png
 	python3 flow/set/plot.py $(SETDIR) reports/set $(SETCORNER)
 	python3 flow/set/summary.py $(SETDIR) $(SETCORNER)
+
+# the same cells at the other corners (ss, ff of tech/sky130A/corners.tsv); not in CI (about 25 min on 8 cores)
+CORNER_CELLS := $(filter-out \#%,$(shell sed 's/\#.*//' flow/set/corners.list))
+set-corners: deps
+	$(MAKE) --no-print-directory set-all SETCORNER=ss SET_CELLS="$(CORNER_CELLS)"
+	$(MAKE) --no-print-directory set-all SETCORNER=ff SET_CELLS="$(CORNER_CELLS)"
+	python3 flow/set/corners.py $(SETDIR) reports/set tt,ss,ff
