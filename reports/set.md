@@ -48,6 +48,7 @@ default grid would take about 100 min per cell. Their Qcrit is still found by bi
   classic inverter of drive 2D dashed (about the same transistor area as the hardened cell at D)
   (the paper's Fig. 8).
 - `reports/set/noise_xD.png`: failed time in 10 ns against the noise amplitude (the paper's Fig. 10).
+- `reports/set/corners_x1.png`, `corners_x2.png`: Qcrit over rise constant at tt, ss and ff (below).
 
 ## Results (tt; tables from `flow/set/summary.py build/set tt`)
 
@@ -265,7 +266,72 @@ A full replica makes PST beat the classic cell of twice its drive at short rise 
 2 ps) and nearly match its noise, but it still loses at long rise constants and costs 9 sites against 5.
 It is a candidate drive variant for release 2, not adopted here.
 
+## Corners: ss and ff beside tt
+
+`make -j8 set-corners` runs the inverters of every style at x1 and x2 (`flow/set/corners.list`) also
+at ss (1.60 V, 100 C) and ff (1.95 V, -40 C) of `tech/sky130A/corners.tsv`, on the same tt-extracted
+netlists, and writes `reports/set/corners_x1.png` and `corners_x2.png` (Qcrit over rise constant, one
+colour per cell, one line style per corner) and the tables below (`flow/set/corners.py build/set
+reports/set tt,ss,ff`). It took about 25 min on 8 cores (shared with a CI run). At ff the low-node Qcrit of pst_inv_1, fold_inv_1
+and fold_inv_2 at 30 ps lies above the default 75 fC per drive unit: those three ff runs use 105 fC
+per unit (`flow/set/sweep.tsv`), so every edge is inside its grid.
+
+What the corners show:
+- The order of the styles is the same at every corner, except close to where two curves cross. At x1
+  PST has the highest Qcrit at every rise constant on the high node; ST is above the folded inverter
+  below about 8 ps and below it after. On the low node PST leads at short rise constants and the
+  folded inverter catches up at 30 ps (tt 63.8 against 66.5 fC, ff 89.4 against 95.1, ss 41.1 against
+  40.8). At x2 the folded inverter leads from 10 ps on, then PST, ST, classic.
+- The gain over classic at the same corner moves by at most 12 points of percent between corners
+  (pst_inv_1 low node: +70 % tt, +82 % ss, +62 % ff). ST and PST gain more at ss than at tt, where
+  hardening is needed most; the folded inverter's gain stays within 4 points.
+- Absolute Qcrit falls at ss: the weakest point of the library is classic_inv_1's high node at 2 ps,
+  4.2 fC at ss against 5.0 at tt; the low node at 30 ps loses most (classic_inv_1 41.9 -> 25.7 fC,
+  -39 %; pst_inv_1 63.8 -> 41.1 fC, -36 %), as the restoring nfet current drops with the supply and the
+  temperature. A user who budgets Qcrit should budget at ss.
+- st_inv_2's low node at 30 ps stays at classic's level at every corner (-1 % tt, +1 % ss, -3 % ff):
+  at x2 the ST error devices add little restoring current on that node.
+
+#### Qcrit (fC, bisection) by corner, high node; in brackets: vs classic of the same drive and corner
+
+| cell | tt 2 ps | ss 2 ps | ff 2 ps | tt 10 ps | ss 10 ps | ff 10 ps | tt 30 ps | ss 30 ps | ff 30 ps |
+|---|---|---|---|---|---|---|---|---|---|
+| classic_inv_1 | 5.0 | 4.2 | 5.5 | 9.4 | 7.5 | 10.7 | 19.3 | 14.6 | 22.4 |
+| st_inv_1 | 11.2 (+124%) | 9.8 (+132%) | 12.3 (+123%) | 16.6 (+76%) | 13.8 (+84%) | 18.6 (+73%) | 27.5 (+43%) | 21.8 (+49%) | 31.4 (+40%) |
+| pst_inv_1 | 12.9 (+158%) | 11.1 (+163%) | 14.3 (+159%) | 20.7 (+120%) | 16.7 (+123%) | 23.7 (+121%) | 36.5 (+89%) | 27.9 (+91%) | 42.4 (+89%) |
+| fold_inv_1 | 9.1 (+82%) | 7.7 (+83%) | 10.3 (+86%) | 17.1 (+82%) | 13.5 (+80%) | 20.0 (+87%) | 34.9 (+81%) | 26.2 (+79%) | 42.0 (+88%) |
+| classic_inv_2 | 11.4 | 9.6 | 12.5 | 20.4 | 16.3 | 23.2 | 40.4 | 30.7 | 46.7 |
+| st_inv_2 | 14.9 (+31%) | 13.0 (+35%) | 16.3 (+30%) | 24.1 (+18%) | 19.8 (+22%) | 27.0 (+16%) | 43.4 (+8%) | 34.2 (+11%) | 49.9 (+7%) |
+| pst_inv_2 | 17.2 (+52%) | 14.7 (+53%) | 19.1 (+53%) | 29.4 (+44%) | 23.7 (+45%) | 33.8 (+45%) | 54.6 (+35%) | 41.5 (+35%) | 64.2 (+38%) |
+| fold_inv_2 | 17.4 (+53%) | 14.6 (+52%) | 19.6 (+56%) | 33.0 (+62%) | 26.0 (+59%) | 38.9 (+67%) | 68.3 (+69%) | 51.2 (+67%) | 82.3 (+76%) |
+
+#### Qcrit (fC, bisection) by corner, low node; in brackets: vs classic of the same drive and corner
+
+| cell | tt 2 ps | ss 2 ps | ff 2 ps | tt 10 ps | ss 10 ps | ff 10 ps | tt 30 ps | ss 30 ps | ff 30 ps |
+|---|---|---|---|---|---|---|---|---|---|
+| classic_inv_1 | 6.8 | 5.1 | 8.5 | 17.2 | 11.3 | 23.8 | 41.9 | 25.7 | 60.4 |
+| st_inv_1 | 12.9 (+91%) | 10.6 (+108%) | 15.2 (+80%) | 23.5 (+37%) | 17.0 (+50%) | 30.4 (+28%) | 46.3 (+10%) | 30.3 (+18%) | 64.6 (+7%) |
+| pst_inv_1 | 14.9 (+120%) | 12.0 (+135%) | 17.6 (+108%) | 29.9 (+74%) | 21.3 (+88%) | 39.1 (+65%) | 63.8 (+52%) | 41.1 (+60%) | 89.4 (+48%) |
+| fold_inv_1 | 11.3 (+67%) | 8.7 (+71%) | 13.9 (+64%) | 27.6 (+61%) | 18.4 (+63%) | 37.7 (+59%) | 66.5 (+59%) | 40.8 (+59%) | 95.1 (+57%) |
+| classic_inv_2 | 14.6 | 11.4 | 17.9 | 34.8 | 23.5 | 47.1 | 82.0 | 51.3 | 116.4 |
+| st_inv_2 | 17.9 (+23%) | 14.4 (+27%) | 21.3 (+19%) | 37.3 (+7%) | 26.3 (+12%) | 48.9 (+4%) | 80.9 (-1%) | 52.1 (+1%) | 113.0 (-3%) |
+| pst_inv_2 | 20.9 (+43%) | 16.6 (+46%) | 25.0 (+39%) | 44.8 (+29%) | 31.4 (+34%) | 58.8 (+25%) | 98.4 (+20%) | 63.2 (+23%) | 137.3 (+18%) |
+| fold_inv_2 | 22.0 (+51%) | 16.8 (+48%) | 27.4 (+53%) | 54.6 (+57%) | 36.1 (+54%) | 75.0 (+59%) | 131.3 (+60%) | 80.3 (+56%) | 188.4 (+62%) |
+
+#### Mean Qcrit gain over classic of the same drive and corner, all rise constants (high / low node)
+
+| cell | tt | ss | ff |
+|---|---|---|---|
+| st_inv_1 | +68% / +32% | +76% / +43% | +66% / +25% |
+| pst_inv_1 | +112% / +70% | +115% / +82% | +114% / +62% |
+| fold_inv_1 | +81% / +61% | +80% / +62% | +87% / +59% |
+| st_inv_2 | +15% / +5% | +19% / +9% | +14% / +3% |
+| pst_inv_2 | +41% / +27% | +42% / +31% | +43% / +24% |
+| fold_inv_2 | +64% / +58% | +61% / +54% | +70% / +59% |
+
 ## What is left
 - The x16 buffers run on a coarser grid (5 rise constants); the others on the full 15 x 25 grid.
-- ss and ff corners are supported by `--corner` but not run for the report.
+- ss and ff are run for x1 and x2 only (`make set-corners`); x4 and up, the buffers and the clock
+  buffers only at tt. The netlists are extracted once (tt); the corner changes models, supply and
+  temperature, not the parasitics.
 - The propagated Qcrit (the charge that upsets the fourth node, the paper's Fig. 9) is not measured.
