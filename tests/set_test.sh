@@ -7,6 +7,7 @@
 #     is flagged "replica not effective" (the intact cell is not), and loses Qcrit at the longest
 #     rise constant, where the restoring current matters; its Qcrit beside classic's is printed;
 #     noise: at a uniform noise of +-625 uA, classic_inv_1 fails for some time and PST for less;
+#     propagated Qcrit: the fourth output needs at least the charge that upsets the first;
 #  4. the plot script turns the results into PNGs.
 set -u
 BIN=${1:-build/mazebufgen}
@@ -89,6 +90,13 @@ done
 for s in high low; do
   read -r xlo xhi plo < <(join "$OUT/x.q" "$OUT/p.q" | awk -v k="${s}_30" '$1 == k { print $2, $3, $6 }')
   awk -v a="$xhi" -v b="$plo" 'BEGIN { exit !(a <= b) }' && ok || bad "cut copy, $s node, 30 ps: Qcrit $xlo-$xhi not below intact ($plo)"
+done
+# propagated Qcrit (qprop, 10th column; empty = the fourth output does not flip up to 2 x 64 fC):
+# the fourth output needs at least the charge that upsets the first (electrical masking), at every
+# rise constant, in both states, for both cells
+for f in $C $P; do
+  awk -F, 'NR > 1 { n++; if ($9 != "" && ($10 == "" || $10 + 0 >= $9 + 0)) ok++; else print FILENAME ": " $3 " " $4 " ps: Qcrit " $9 ", fourth output " $10 }
+           END { exit !(n == 10 && ok == n) }' "$f" && ok || bad "propagated Qcrit below Qcrit or missing in $(basename "$f")"
 done
 # noise.csv: cell,corner,amp_uA,failed_high_ps,failed_low_ps,failed_ps
 nc=$(awk -F, 'NR == 2 { print $6 }' "$OUT/classic_inv_1_tt_noise.csv") np=$(awk -F, 'NR == 2 { print $6 }' "$OUT/pst_inv_1_tt_noise.csv")

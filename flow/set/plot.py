@@ -7,6 +7,8 @@ fig5_LABEL.png  switching time over charge and rise constant, both output states
                 bisection Qcrit (paper Fig. 5)
 fig8_xD.png     Qcrit over rise constant for every cell of drive D, classic of drive 2D dashed
                 (equal area) (paper Fig. 8)
+fig9_xD.png     extra charge before the fourth output of the chain flips (propagated Qcrit -
+                Qcrit), every cell of drive D (paper Fig. 9)
 noise_xD.png    failed time in 10 ns against noise amplitude, drive D (paper Fig. 10)
 """
 import csv
@@ -95,6 +97,27 @@ def main():
         made.append(os.path.join(out, "fig8_x%d.png" % d))
         fig.savefig(made[-1], dpi=110)
         plt.close(fig)
+
+        have_prop = [l for l in labels if any(q.get("qprop_bisect_fC") for q in runs[l]["qcrit"])]
+        if have_prop:  # Fig. 9: the extra charge the chain needs before its fourth output flips
+            fig, axes = plt.subplots(1, 2, figsize=(11, 4.2))
+            for ax, state in zip(axes, ("high", "low")):
+                for i, l in enumerate(sorted(have_prop)):
+                    pts = [(float(q["tau_ps"]), float(q["qprop_bisect_fC"]) - float(q["qcrit_bisect_fC"]))
+                           for q in runs[l]["qcrit"]
+                           if q["state"] == state and q["qcrit_bisect_fC"] and q["qprop_bisect_fC"]]
+                    ax.plot([t for t, _ in pts], [m for _, m in pts], marker="o", ms=3, color="C%d" % i, label=l)
+                ax.axhline(0, color="k", lw=0.6)
+                ax.set_xlabel("rise time constant (ps)")
+                ax.set_ylabel("Qcrit at the fourth output - Qcrit (fC)")
+                ax.set_title("%s node struck" % state)
+                ax.grid(alpha=0.3)
+                ax.legend(fontsize=7)
+            fig.suptitle("Masking along the chain, drive %d (points where the fourth output flips within range)" % d)
+            fig.tight_layout()
+            made.append(os.path.join(out, "fig9_x%d.png" % d))
+            fig.savefig(made[-1], dpi=110)
+            plt.close(fig)
 
         have_noise = [l for l in labels if runs[l]["noise"]]
         if have_noise:  # Fig. 10

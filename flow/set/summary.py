@@ -60,6 +60,27 @@ def main():
             mt = max(float(r["max_tsw_ps"]) for (st, _), r in runs[c]["q"].items() if st == state)
             print("| %s | %s | %.0f |" % (c, " | ".join(row), mt))
 
+    def qp(cell, state, tau):
+        r = runs[cell]["q"].get((state, tau))
+        return float(r["qprop_bisect_fC"]) if r and r.get("qprop_bisect_fC") else None
+
+    for state in ("high", "low"):
+        print("\n#### Propagated Qcrit (fC): the charge on the first output that flips the fourth, %s node struck;"
+              " in brackets: minus Qcrit (masking)\n" % state)
+        print("| cell | " + " | ".join("%g ps" % t for t in show) + " |")
+        print("|---|" + "---|" * len(show))
+        for c in cells:
+            row = []
+            for t in show:
+                a, b = qp(c, state, t), qb(c, state, t)
+                if (state, t) not in runs[c]["q"]:
+                    row.append("-")
+                elif a is None:
+                    row.append("> range")
+                else:
+                    row.append("%.1f" % a + (" (%+.1f)" % (a - b) if b else ""))
+            print("| %s | %s |" % (c, " | ".join(row)))
+
     print("\n#### Mean Qcrit gain over classic of the same drive, all rise constants (high / low node)\n")
     styles = [st for st in ("st", "pst", "fold") if any(runs[c]["info"]["style"] == st and runs[c]["info"]["kind"] == "inv" for c in cells)]
     drives = sorted({int(runs[c]["info"]["drive"]) for c in cells if runs[c]["info"]["kind"] == "inv"})

@@ -169,13 +169,16 @@ std::string write_deck(const StrikePlan& p) {
     o << "alter rforce = 1e12\n";
     o << "save v(n1) i(vsense)\n";
     // 2. strike sweep: charge x rise constant in both states
-    auto strike = [&](int s, double tr, const std::string& i0) {
+    // `node` is the node whose extreme is measured: n1 (the struck output) or n4 (the chain's end),
+    // `high` its state before the strike
+    auto strike_at = [&](double tr, const std::string& i0, const std::string& node, bool high) {
         double tf = p.tf_per_tr * tr;
         o << "alter @istrike[exp] = [ 0 " << i0 << " " << num(p.t0_ps) << "p " << num(tr) << "p " << num(p.t0_ps)
           << "p " << num(tf) << "p ]\n";
         o << "tran " << num(p.tstep_ps) << "p " << num(p.tstop_ps(tr)) << "p 0 " << num(p.tmax_for(tr)) << "p\n";
-        o << "meas tran vext " << (s == kHigh ? "min" : "max") << " v(n1)\n";
+        o << "meas tran vext " << (high ? "min" : "max") << " v(" << node << ")\n";
     };
+    auto strike = [&](int s, double tr, const std::string& i0) { strike_at(tr, i0, "n1", s == kHigh); };
     // Q = I0 (tf - tr) for I0 (exp(-t/tf) - exp(-t/tr)); amps per fC, signed by the state
     auto amps_per_fc = [&](int s, double tr) {
         return 1e-15 / ((p.tf_per_tr - 1) * tr * 1e-12) * (s == kHigh ? 1 : -1);
@@ -211,6 +214,26 @@ std::string write_deck(const StrikePlan& p) {
             strike(s, tr, "$&i0");
             o << past << upset << "let hi = mid\nelse\nlet lo = mid\nend\ndestroy all\nend\nend\n";
             o << "echo \"B " << s << " " << it << " $&lo $&hi\"\n";
+        }
+    }
+    // 3b. propagated Qcrit (paper Fig. 9): the charge on n1 that flips the fourth output n4, by the
+    //     same bisection; n4 is n1's state for a buffer, its inverse for an inverter
+    o << "save v(n4)\n";
+    qmax *= p.prop_charge_factor;  // masking can need more charge than the grid's top
+    for (int s = 0; s < 2; ++s) {
+        o << "alter vin dc = " << num(vin_for[s]) << "\n";
+        bool n4_high = (s == kHigh) != p.inverting;
+        std::string past = n4_high ? "if vext lt" : "if vext gt";
+        for (size_t it = 0; it < p.taus_ps.size(); ++it) {
+            double tr = p.taus_ps[it];
+            o << "let lo = 0\nlet hi = " << num(qmax) << "\n";
+            strike_at(tr, num(qmax * amps_per_fc(s, tr)), "n4", n4_high);
+            o << past << upset << "else\nlet hi = -1\nend\ndestroy all\n";
+            o << "if hi gt 0\nrepeat " << p.bisect_steps << "\nlet mid = (lo + hi) / 2\nlet i0 = mid * "
+              << num(amps_per_fc(s, tr)) << "\n";
+            strike_at(tr, "$&i0", "n4", n4_high);
+            o << past << upset << "let hi = mid\nelse\nlet lo = mid\nend\ndestroy all\nend\nend\n";
+            o << "echo \"P " << s << " " << it << " $&lo $&hi\"\n";
         }
     }
     // 4. noise: one 10 ns run per amplitude and state; the waveform goes to a file

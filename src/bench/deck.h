@@ -41,6 +41,7 @@ struct StrikePlan {
     std::string lib;  // model file
     std::vector<double> taus_ps, charges_fc, amps_ua;
     std::vector<SpiceDevice> probes;  // error devices on the output
+    double prop_charge_factor = 2;    // propagated Qcrit bisection over 0..factor x the largest charge
     std::string noise_prefix;        // wrdata files: PREFIX_<state>_<k>.dat
     double t0_ps, tstep_ps, tmax_ps, tmax_per_tr, tstop_min_ps, tail_per_tf, tf_per_tr;
     double noise_ts_ps, noise_len_ps;

@@ -131,6 +131,8 @@ int cmd_set(const Args& a) {
     p.noise_ts_ps = bs.num("noise_ts_ps"), p.noise_len_ps = bs.num("noise_len_ps");
     p.seed = (unsigned)bs.num("noise_seed");
     p.bisect_steps = (int)bs.num("bisect_steps");
+    p.prop_charge_factor = bs.num("prop_charge_factor");
+    if (p.prop_charge_factor < 1) throw Error(bs.path + ": prop_charge_factor must be at least 1");
     double min_share = bs.num("replica_min_share");
     int paper_terms = -1;
     {
@@ -148,10 +150,11 @@ int cmd_set(const Args& a) {
 
     // one ngspice session; results come back as tagged echo lines
     size_t nt = p.taus_ps.size(), nq = p.charges_fc.size(), na = p.amps_ua.size();
-    size_t total = 2 * nt * nq + 2 * nt * (p.bisect_steps + 1) + 2 * na, done = 0, shown = 0;
+    size_t total = 2 * nt * nq + 4 * nt * (p.bisect_steps + 1) + 2 * na, done = 0, shown = 0;
     std::vector<std::vector<std::vector<Strike>>> res(2, std::vector<std::vector<Strike>>(nt, std::vector<Strike>(nq)));
     std::vector<double> itot(2, NAN), ierr(2, NAN);
     std::vector<std::vector<double>> bis_lo(2, std::vector<double>(nt, NAN)), bis_hi = bis_lo;
+    std::vector<std::vector<double>> prop_lo = bis_lo, prop_hi = bis_lo;  // the same, on the fourth output
     std::vector<std::vector<bool>> noise_done(2, std::vector<bool>(na, false));
     bool end = false;
     auto t_start = std::chrono::steady_clock::now();
@@ -194,6 +197,12 @@ int cmd_set(const Args& a) {
                 if (it >= nt) continue;
                 bis_lo[s][it] = to_double(f[3], "B"), bis_hi[s][it] = to_double(f[4], "B");
                 done += p.bisect_steps + 1;
+            } else if (f[0] == "P" && f.size() == 5) {
+                int s = to_int(f[1], "P");
+                size_t it = to_int(f[2], "P");
+                if (it >= nt) continue;
+                prop_lo[s][it] = to_double(f[3], "P"), prop_hi[s][it] = to_double(f[4], "P");
+                done += p.bisect_steps + 1;
             } else if (f[0] == "N" && f.size() == 3) {
                 noise_done[to_int(f[1], "N")][to_int(f[2], "N")] = true;
                 ++done;
@@ -226,7 +235,7 @@ int cmd_set(const Args& a) {
                     return fail("strike delivered " + fmt(r.qin) + " fC instead of " + fmt(p.charges_fc[iq]) + " fC");
             }
         for (size_t it = 0; it < nt; ++it)
-            if (std::isnan(bis_lo[s][it])) return fail("missing Qcrit bisection result");
+            if (std::isnan(bis_lo[s][it]) || std::isnan(prop_lo[s][it])) return fail("missing Qcrit bisection result");
         for (size_t k = 0; k < na; ++k)
             if (!noise_done[s][k]) return fail("missing noise run");
     }
@@ -241,7 +250,7 @@ int cmd_set(const Args& a) {
 
     std::ostringstream strike_csv, qcrit_csv, noise_csv, info_csv;
     strike_csv << "cell,corner,state,tau_ps,q_fC,vext_V,tsw_ps,open,qin_fC\n";
-    qcrit_csv << "cell,corner,state,tau_ps,qcrit_lo_fC,qcrit_hi_fC,monotonic,max_tsw_ps,qcrit_bisect_fC\n";
+    qcrit_csv << "cell,corner,state,tau_ps,qcrit_lo_fC,qcrit_hi_fC,monotonic,max_tsw_ps,qcrit_bisect_fC,qprop_bisect_fC\n";
     noise_csv << "cell,corner,amp_uA,failed_high_ps,failed_low_ps,failed_ps\n";
     double max_tsw = 0, max_tau = 0, max_q = 0;
     int max_s = 0;
@@ -265,7 +274,8 @@ int cmd_set(const Args& a) {
             auto opt = [](double v) { return v < 0 ? std::string() : fmt(v, 6); };
             qcrit_csv << label << "," << cor.name << "," << state_name(s) << "," << p.taus_ps[it] << "," << opt(e.lo)
                       << "," << opt(e.hi) << "," << e.monotonic << "," << max_by_tau[s][it] << ","
-                      << opt(bis_hi[s][it] < 0 ? -1 : (bis_lo[s][it] + bis_hi[s][it]) / 2) << "\n";
+                      << opt(bis_hi[s][it] < 0 ? -1 : (bis_lo[s][it] + bis_hi[s][it]) / 2) << ","
+                      << opt(prop_hi[s][it] < 0 ? -1 : (prop_lo[s][it] + prop_hi[s][it]) / 2) << "\n";
         }
     for (size_t k = 0; k < na; ++k)
         noise_csv << label << "," << cor.name << "," << p.amps_ua[k] << "," << failed[0][k] << "," << failed[1][k] << ","
@@ -321,8 +331,9 @@ int cmd_set(const Args& a) {
     o << replica << "\n";
     o << "Qcrit in fC: grid edge (last charge without upset - first with; * = upset then not again) and bisection ("
       << p.bisect_steps << " halvings of 0.." << fmt(p.charges_fc.back()) << "), charges " << fmt(p.charges_fc.front()) << ":"
-      << fmt(p.charges_fc.back()) << " fC\n";
-    o << "  tau_ps  high_node      low_node       max_tsw_high_ps  max_tsw_low_ps  bisect_high  bisect_low\n";
+      << fmt(p.charges_fc.back()) << " fC; fourth_*: the charge on the first output that flips the fourth (paper Fig. 9)\n";
+    o << "  tau_ps  high_node      low_node       max_tsw_high_ps  max_tsw_low_ps  bisect_high  bisect_low"
+         "  fourth_high  fourth_low\n";
     for (size_t it = 0; it < nt; ++it) {
         o << "  " << std::setw(6) << p.taus_ps[it];
         for (int s = 0; s < 2; ++s)
@@ -333,6 +344,9 @@ int cmd_set(const Args& a) {
         for (int s = 0; s < 2; ++s)
             o << "  " << std::setw(11)
               << (bis_hi[s][it] < 0 ? ">" + fmt(p.charges_fc.back()) : fmt((bis_lo[s][it] + bis_hi[s][it]) / 2, 4));
+        for (int s = 0; s < 2; ++s)
+            o << "  " << std::setw(11)
+              << (prop_hi[s][it] < 0 ? ">" + fmt(p.prop_charge_factor * p.charges_fc.back()) : fmt((prop_lo[s][it] + prop_hi[s][it]) / 2, 4));
         o << "\n";
     }
     o << "max switching time " << fmt(max_tsw, 4) << " ps (tau " << max_tau << " ps, " << max_q << " fC, "
