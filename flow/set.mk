@@ -3,8 +3,9 @@
 #   make -j8 set-all         every cell of flow/set/cells.list at tt -> build/set/NAME_tt_*.csv, .txt
 #   make -j8 set-corners     the cells of flow/set/corners.list also at ss and ff, then
 #                            reports/set/corners_xD.png and the corner tables (flow/set/corners.py)
-#   make set-plots           PNGs (Fig. 5, Fig. 8, noise) from build/set -> reports/set (committed) and the
-#                            tables of reports/set.md on stdout (flow/set/summary.py)
+#   make set-plots           PNGs (Fig. 5, 8, 9, noise) from build/set -> reports/set (committed), the
+#                            tables of reports/set.md on stdout and reports/set/qcrit_tt.csv (read by
+#                            the datasheets) (flow/set/summary.py)
 SETDIR    ?= build/set
 SETCORNER ?= tt
 SET_CELLS := $(filter-out \#%,$(shell sed 's/\#.*//' flow/set/cells.list))
@@ -26,7 +27,7 @@ set-all: $(foreach c,$(SET_CELLS),$(SETDIR)/$(c)_$(SETCORNER)_info.csv)
 set-plots: deps
 	rm -f reports/set/*.png
 	python3 flow/set/plot.py $(SETDIR) reports/set $(SETCORNER)
-	python3 flow/set/summary.py $(SETDIR) $(SETCORNER)
+	python3 flow/set/summary.py $(SETDIR) $(SETCORNER) --csv reports/set/qcrit_$(SETCORNER).csv
 
 # the same cells at the other corners (ss, ff of tech/sky130A/corners.tsv); not in CI (about 25 min on 8 cores)
 CORNER_CELLS := $(filter-out \#%,$(shell sed 's/\#.*//' flow/set/corners.list))

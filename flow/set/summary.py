@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Markdown tables of the strike bench results (the numbers in reports/set.md).
 
-  summary.py DIR [CORNER]   reads DIR/*_info.csv and the CSVs beside them, prints markdown
+  summary.py DIR [CORNER] [--csv FILE]   reads DIR/*_info.csv and the CSVs beside them, prints
+                                         markdown; --csv also writes Qcrit and propagated Qcrit per
+                                         cell, state and rise constant (read by the datasheets)
 """
 import csv
 import glob
@@ -15,8 +17,18 @@ def read(path):
 
 
 def main():
-    src = sys.argv[1]
-    corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
+    args = sys.argv[1:]
+    csv_out = None
+    if "--csv" in args:
+        i = args.index("--csv")
+        if i + 1 >= len(args):
+            sys.exit("summary.py: --csv needs a file")
+        csv_out = args[i + 1]
+        del args[i:i + 2]
+    if not args:
+        sys.exit(__doc__)
+    src = args[0]
+    corner = args[1] if len(args) > 1 else "tt"
     runs = {}
     for p in sorted(glob.glob(os.path.join(src, "*_%s_info.csv" % corner))):
         info = {r["key"]: r["value"] for r in read(p)}
@@ -37,6 +49,20 @@ def main():
         return (["classic", "st", "pst", "fold"].index(i["style"]) if i["kind"] == "inv" else 9, i["kind"], int(i["drive"]))
 
     cells = sorted(runs, key=order)
+    if csv_out:  # only the runs of release cells (label = cell_corner), not damaged copies
+        tmp = csv_out + ".tmp"
+        with open(tmp, "w", newline="") as f:
+            w = csv.writer(f)
+            w.writerow(["cell", "corner", "state", "tau_ps", "qcrit_fC", "qprop_fC", "i_restore_uA", "replica_share"])
+            for c in cells:
+                i = runs[c]["info"]
+                if i["label"] != c + "_" + corner:
+                    continue
+                for (state, t), r in sorted(runs[c]["q"].items()):
+                    w.writerow([c, corner, state, "%g" % t, r["qcrit_bisect_fC"], r.get("qprop_bisect_fC", ""),
+                                "%.0f" % float(i["i_restore_%s_uA" % state]),
+                                "" if i["error_devices"] == "0" else "%.3f" % float(i["replica_share_" + state])])
+        os.replace(tmp, csv_out)  # never a half-written file
     for state in ("high", "low"):
         print("\n#### Qcrit (fC, bisection), %s node; in brackets: vs classic of the same drive\n" % state)
         print("| cell | " + " | ".join("%g ps" % t for t in show) + " | max tsw (ps) |")

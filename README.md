@@ -138,13 +138,14 @@ kit's and our CDL, and OpenSTA with our Liberty. Results in `build/block/`; numb
 `mazebufgen set --cell pst_inv_4 --corner tt --taus 2:30:2` runs the single-event strike bench of the paper
 (section 3) on the extracted cells in one ngspice session: a chain of four, a double-exponential strike on the
 first output in both states, charge x rise constant swept, Qcrit per rise constant (grid edge and bisection),
-10 ns of uniform noise, terminals on the output from the extracted netlist, and a "replica not effective"
+the propagated Qcrit (the charge that flips the chain's fourth output), 10 ns of uniform noise, terminals on the output from the extracted netlist, and a "replica not effective"
 flag when the error devices carry no restoring current. It prints a table, writes CSVs and reports progress
 on stderr; `mazebufgen set --help` lists the options. Defaults are in `flow/set/bench.tsv` (charges per drive
-unit), coarser grids for the slowest cells in `flow/set/sweep.tsv`.
+unit), other grids per cell and corner in `flow/set/sweep.tsv`; corners in `tech/sky130A/corners.tsv`.
 `make set-test` (CI: coarse sweep of classic_inv_1, pst_inv_1 and a replica-cut copy), `make -j8 set-all`
-(every cell of `flow/set/cells.list`, 45 to 60 min on 8 cores) and `make set-plots` (PNGs into `reports/set/`,
-tables on stdout). Results and the comparison with the paper: `reports/set.md`.
+(every cell of `flow/set/cells.list` at tt, about 1 h on 8 cores), `make set-plots` (PNGs into `reports/set/`,
+tables on stdout) and `make -j8 set-corners` (the x1 and x2 inverters of `flow/set/corners.list` also at ss and
+ff, about 25 min; corner plots and tables). Results and the comparison with the paper: `reports/set.md`.
 
 ## Originality, LEF and damage checks (`make -f flow/damage.mk -j$(nproc) ci-damage`)
 - **Originality.** `flow/klayout/kitxor.py` XORs diff, tap, poly, li1 and met1 of every cell against every
