@@ -47,7 +47,7 @@ report-physical: check
 	python3 flow/physical_report.py $(CELLDIR) build/check reports/physical.md
 
 # the merged library: lib/mazebufgen.lef and lib/mazebufgen__tt_025C_1v80.lib (committed), GDS and
-# Verilog in build/lib (flow/lib.mk); corners adds ss_100C_1v60 and ff_n40C_1v95 (outside CI)
+# Verilog in build/lib (flow/lib.mk); corners writes lib/ ss_100C_1v60 and ff_n40C_1v95 Liberty (outside CI)
 lib: cells
 	$(MAKE) --no-print-directory -f flow/lib.mk lib CELLDIR=$(CELLDIR)
 corners: cells

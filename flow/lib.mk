@@ -1,11 +1,13 @@
 # The merged library (issue 5): LEF, Liberty, GDS and Verilog of every cell in CELLDIR.
 #   make -f flow/lib.mk lib          build/lib/* and the committed lib/mazebufgen.lef,
 #                                    lib/mazebufgen__tt_025C_1v80.lib (copied from build/lib)
-#   make -f flow/lib.mk corners      also ss_100C_1v60 and ff_n40C_1v95 Liberty in build/lib
-#   make -f flow/lib.mk lib-ci       the CI checks: lib-equal, lib-sta, lib-resim, lib-lef
-#     lib-equal   committed lib/ files equal the regenerated ones (cmp)
-#     lib-sta     OpenSTA reads the Liberty without warnings; a netlist of our cells times
-#     lib-resim   one arc per cell re-simulated, within 10 % of the table
+#   make -f flow/lib.mk corners      also the ss_100C_1v60 and ff_n40C_1v95 Liberty (committed in lib/,
+#                                    characterised again: long, not in CI)
+#   make -f flow/lib.mk lib-ci       the CI checks: lib-equal, lib-sta, lib-resim, lib-lef, lib-corners
+#     lib-equal   committed tt Liberty and LEF equal the regenerated ones (cmp)
+#     lib-sta     OpenSTA reads each committed Liberty without warnings; a netlist of our cells times
+#     lib-resim   one arc per cell re-simulated at each corner, within 10 % of that corner's table
+#     lib-corners the ss/ff Liberty list the tt Liberty's cells, areas and pins (flow/lib/check_corners.py)
 #     lib-lef     OpenROAD reads the kit tlef + our LEF and places a netlist of our cells
 # Characterisation: one ngspice session per cell and corner (char/characterise.py), results
 # in $(CHARDIR)/CORNER/NAME.json, merged by char/liberty.py. Needs the cells (make). The
@@ -29,14 +31,14 @@ MAGIC_LIB := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic
 TLEF      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 STA_NET   := tests/cases/lib/sta_top.v
 
-.PHONY: lib corners lib-ci lib-equal lib-sta lib-resim resim-check lib-lef lib-test lib-clean
+.PHONY: lib corners lib-ci lib-equal lib-sta lib-resim resim-check lib-lef lib-corners lib-test lib-clean
 .DELETE_ON_ERROR:
 
 lib: $(LIBDIR)/mazebufgen.lef $(LIBDIR)/mazebufgen__$(TT).lib $(BLIB)/mazebufgen.gds $(BLIB)/mazebufgen.v
 
-corners: $(foreach k,$(CORNERS),$(BLIB)/mazebufgen__$(k).lib)
+corners: $(foreach k,$(CORNERS),$(LIBDIR)/mazebufgen__$(k).lib)
 
-lib-ci: lib-equal lib-sta lib-resim lib-lef
+lib-ci: lib-equal lib-sta lib-resim lib-lef lib-corners
 
 $(if $(LIB_CELLS),,$(error no *.sym in $(CELLDIR): run make first))
 
@@ -84,10 +86,17 @@ lib-equal: $(BLIB)/mazebufgen.lef $(BLIB)/mazebufgen__$(TT).lib
 
 # the checks read the committed files as they are (never a prerequisite: make would copy over them)
 lib-sta:
-	@$(PY) flow/lib/check_sta.py $(LIBDIR)/mazebufgen__$(TT).lib $(STA_NET) sta_top $(words $(LIB_CELLS))
+	@st=0; for k in $(TT) $(CORNERS); do \
+	   $(PY) flow/lib/check_sta.py $(LIBDIR)/mazebufgen__$$k.lib $(STA_NET) sta_top $(words $(LIB_CELLS)) || st=1; done; exit $$st
 
-lib-resim: $(foreach c,$(LIB_CELLS),$(EXTDIR)/$(c)/$(c)_rc.spice)
-	@$(PY) char/resim.py --lib $(LIBDIR)/mazebufgen__$(TT).lib --corner $(TT) --celldir $(CELLDIR) --extdir $(EXTDIR) --work $(BLIB)/resim
+# one re-simulation per corner; run in parallel under -j
+lib-resim: $(foreach k,$(TT) $(CORNERS),resim-$(k))
+resim-%: $(foreach c,$(LIB_CELLS),$(EXTDIR)/$(c)/$(c)_rc.spice)
+	@$(PY) char/resim.py --lib $(LIBDIR)/mazebufgen__$*.lib --corner $* --celldir $(CELLDIR) --extdir $(EXTDIR) --work $(BLIB)/resim-$* >$(BLIB)/resim-$*.log; \
+	 st=$$?; grep -v -e '^RESIM .* PASS$$' -e '^resim: ' $(BLIB)/resim-$*.log; echo "resim $*: $$(tail -n 1 $(BLIB)/resim-$*.log)"; exit $$st
+
+lib-corners:
+	@$(PY) flow/lib/check_corners.py $(LIBDIR)/mazebufgen__$(TT).lib $(foreach k,$(CORNERS),$(LIBDIR)/mazebufgen__$(k).lib)
 
 # the same re-simulation on any Liberty file LIB (the damage suite gives it a damaged copy)
 resim-check: $(foreach c,$(LIB_CELLS),$(EXTDIR)/$(c)/$(c)_rc.spice)

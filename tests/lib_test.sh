@@ -122,5 +122,18 @@ if make --no-print-directory -f flow/lib.mk lib-equal BLIB="$T/b" LIBDIR="$T/l" 
 else grep -q 'EQUAL.*lef: PASS' "$T/eq.out" && grep -q 'EQUAL.*lib: FAIL' "$T/eq.out" &&
     ok "lib-equal on differing files: $(grep FAIL "$T/eq.out")" || bad "lib-equal: $(cat "$T/eq.out")"; fi
 
+# corner Liberty: the committed ss file agrees with tt; a stale copy (one area changed, one cell
+# dropped) does not
+TTL=lib/mazebufgen__tt_025C_1v80.lib SSL=lib/mazebufgen__ss_100C_1v60.lib
+if python3 flow/lib/check_corners.py "$TTL" "$SSL" >"$T/co.out" 2>&1; then ok "corners, committed: $(cat "$T/co.out")"
+else bad "corners, committed: $(cat "$T/co.out")"; fi
+sed '0,/area : /s/area : [0-9.]*/area : 99.9/' "$SSL" >"$T/ss_area.lib"
+python3 flow/lib/check_corners.py "$TTL" "$T/ss_area.lib" >"$T/co2.out" 2>&1 && bad "corners, an area changed: passed" \
+    || { grep -q "differs in area" "$T/co2.out" && ok "corners, an area changed: $(cut -c1-120 "$T/co2.out")" || bad "corners: $(cat "$T/co2.out")"; }
+awk '/cell \("pst_inv_1"\)/ { skip = 1; depth = 0 } skip { n = gsub(/{/, "{"); m = gsub(/}/, "}"); depth += n - m; if (depth <= 0 && (n || m)) skip = 0; next } { print }' \
+    "$SSL" >"$T/ss_drop.lib"
+python3 flow/lib/check_corners.py "$TTL" "$T/ss_drop.lib" >"$T/co3.out" 2>&1 && bad "corners, a cell dropped: passed" \
+    || { grep -q "no cell pst_inv_1" "$T/co3.out" && ok "corners, a cell dropped: $(cut -c1-120 "$T/co3.out")" || bad "corners: $(cat "$T/co3.out")"; }
+
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]

@@ -110,7 +110,9 @@ end
 `make lib` builds the merged library from the generated cells: the committed `lib/mazebufgen.lef`
 (24 macros plus `SITE unithddbl` 0.46 x 5.44) and `lib/mazebufgen__tt_025C_1v80.lib`, and
 `build/lib/mazebufgen.gds` (streamed by Magic, never committed) and `build/lib/mazebufgen.v`.
-`make corners` (outside CI) adds `build/lib/mazebufgen__ss_100C_1v60.lib` and `..._ff_n40C_1v95.lib`.
+`make corners` (outside CI: it characterises every cell again, about 6 min on 4 cores) writes the committed
+`lib/mazebufgen__ss_100C_1v60.lib` (1.60 V, 100 C) and `lib/mazebufgen__ff_n40C_1v95.lib` (1.95 V, -40 C)
+for multi-corner sign-off.
 Timing is NLDM, 7 input slews x 7 loads with the kit's indices for the same drive, from our own
 characteriser in `char/` (Python standard library + ngspice, one session per cell and corner, models
 loaded once) run on Magic R+C extractions; `lctime` and `charlib` were not used because they reload
@@ -118,7 +120,9 @@ the models for every simulation (see `char/README.md`). CI regenerates the tt Li
 requires them to equal the committed files byte for byte; extraction for it runs under fixed
 conditions (`flow/lib/extract_det.sh`) because plain Magic runs list parasitics in a varying order.
 CI also reads the library with OpenSTA, places the cells with OpenROAD, and re-simulates one off-grid
-arc per cell (within 10 %). **After changing any cell, run `make lib` and commit `lib/` with the change.**
+arc per cell (within 10 %) at each of the three corners, and requires the ss and ff files to list the tt
+file's cells, areas and pins (`flow/lib/check_corners.py`). **After changing any cell, run `make lib` and
+`make corners` and commit `lib/` with the change.**
 
 ## Simulation, sizing, datasheets (`flow/sim.mk`)
 `make -f flow/sim.mk simcheck` (CI) simulates every extracted cell (R and C) at tt (1.80 V, 25 C) and ss
