@@ -1,7 +1,7 @@
 """Summarise a block run and fail unless every check passed.
 
   python3 block/summary.py BLOCKDIR
-Reads BLOCKDIR/{drc_magic,drc_klayout,lvs,sta}.status (one PASS/FAIL line each;
+Reads BLOCKDIR/{drc_magic,drc_klayout,lvs,sta,sta_ss,sta_ff}.status (one PASS/FAIL line each;
 missing or empty counts as FAIL), pnr.log (cells, area, step times) and time/*.
 Prints the summary and writes it to BLOCKDIR/summary.txt. Exit 1 on any failure.
 """
@@ -9,7 +9,8 @@ import os
 import re
 import sys
 
-CHECKS = ["drc_magic", "drc_klayout", "lvs", "sta"]
+CHECKS = ["drc_magic", "drc_klayout", "lvs", "sta", "sta_ss", "sta_ff"]
+STA_CORNERS = [("sta", "tt"), ("sta_ss", "ss"), ("sta_ff", "ff")]
 
 
 def read(path):
@@ -31,13 +32,14 @@ def main():
         out.append("P&R steps (s): " + ", ".join("%s %s" % s for s in steps))
     times = []
     tdir = os.path.join(d, "time")
-    for name in ["pnr", "merge", "drc_magic", "drc_klayout", "extract", "netgen", "sta"]:
+    for name in ["pnr", "merge", "drc_magic", "drc_klayout", "extract", "netgen", "sta", "sta_ss", "sta_ff"]:
         t = read(os.path.join(tdir, name)).strip()
         if t:
             times.append("%s %s" % (name, t))
     out.append("wall time per step (s): " + ", ".join(times))
-    sta = read(os.path.join(d, "sta.log"))
-    out += [l for l in sta.splitlines() if l.startswith("STA_")]
+    for log, corner in STA_CORNERS:
+        sta = read(os.path.join(d, log + ".log"))
+        out += ["%s %s" % (corner, l) for l in sta.splitlines() if l.startswith("STA_")]
     bad = 0
     for c in CHECKS:
         s = read(os.path.join(d, c + ".status")).strip()

@@ -1,13 +1,13 @@
 # A real block placed and routed with every release-1 cell (issue 6); scripts in block/.
 #   make -f flow/block.mk block      P&R, merged GDS, Magic + KLayout DRC, netgen LVS, OpenSTA
 #   make -f flow/block.mk block-clean
-# Needs the cells (make) and, for STA, our Liberty lib/mazebufgen__tt_025C_1v80.lib (make lib).
+# Needs the cells (make) and, for STA, our Liberty lib/mazebufgen__{tt,ss,ff}*.lib (make lib, make corners).
 # Everything goes to $(BLOCKDIR) (build/block, never committed). Each check writes
 # $(BLOCKDIR)/NAME.status (PASS/FAIL line) and always completes; `block` prints a
 # summary and fails on any FAIL or missing status.
 CELLDIR   ?= build/cells
 BLOCKDIR  ?= build/block
-OUR_LIB   ?= lib/mazebufgen__tt_025C_1v80.lib
+LIBDIR    ?= lib
 FLOW_HOME ?= /opt/orfs/flow
 RCX_RULES ?= $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 THREADS   ?= $(shell nproc)
@@ -24,7 +24,7 @@ CELL_LEFS   := $(BLOCK_CELLS:%=$(CELLDIR)/%.lef)
 CELL_CDLS   := $(BLOCK_CELLS:%=$(CELLDIR)/%.cdl)
 CELL_GDS    := $(BLOCK_CELLS:%=$(BLOCKDIR)/gds/%.gds)
 PNR_SRC     := block/block.v block/block.sdc block/pnr.tcl block/rails.tcl block/floorplan.tcl block/tracks.tcl block/pdn.tcl
-CHECKS      := drc_magic drc_klayout lvs sta
+CHECKS      := drc_magic drc_klayout lvs sta sta_ss sta_ff
 
 .PHONY: block block-clean
 block: $(CHECKS:%=$(BLOCKDIR)/%.status)
@@ -84,15 +84,21 @@ $(BLOCKDIR)/lvs.status: $(B).gds $(B).def $(BLOCKDIR)/lvs/kit_hd.cdl $(CELL_CDLS
 	   echo "LVS $(TOP): PASS"; \
 	 else echo "LVS $(TOP): FAIL ($$(grep -m1 '^Final result' $$r), see $$r)"; fi | tee $@
 
-# STA with our Liberty; a missing Liberty is a FAIL, never a skip
-$(BLOCKDIR)/sta.status: $(B).def block/sta.tcl block/block.sdc $(wildcard $(OUR_LIB))
-	@if [ ! -f $(OUR_LIB) ]; then echo "STA $(TOP): FAIL (missing $(OUR_LIB): run make lib)"; \
-	 else LIBS="$(KIT_LIB) $(OUR_LIB)" NETLIST=$(B).v SPEF=$(B).spef SDC=block/block.sdc \
-	   $(T) sta $(BLOCKDIR) sta -no_init -exit block/sta.tcl; \
-	   grep -E '^STA_' $(BLOCKDIR)/sta.log; \
-	   if grep -q '^STA: PASS' $(BLOCKDIR)/sta.log; then echo "STA $(TOP): PASS"; \
-	   else echo "STA $(TOP): FAIL ($$(grep -m1 '^STA: FAIL' $(BLOCKDIR)/sta.log), see $(BLOCKDIR)/sta.log)"; fi; \
-	 fi | tee $(BLOCKDIR)/sta.tmp; tail -1 $(BLOCKDIR)/sta.tmp >$@; rm -f $(BLOCKDIR)/sta.tmp
+# STA with our Liberty beside the kit's of the same corner, on the tt-extracted SPEF; a missing
+# Liberty is a FAIL, never a skip. sta = tt; sta_ss, sta_ff: the committed corner Liberty (make corners)
+define STA_RULE
+$(BLOCKDIR)/$(1).status: $(B).def block/sta.tcl block/block.sdc $(wildcard $(LIBDIR)/mazebufgen__$(2).lib)
+	@if [ ! -f $(LIBDIR)/mazebufgen__$(2).lib ]; then echo "STA $(TOP) $(2): FAIL (missing $(LIBDIR)/mazebufgen__$(2).lib: run make lib corners)"; \
+	 else LIBS="$(KIT)/lib/sky130_fd_sc_hd__$(2).lib $(LIBDIR)/mazebufgen__$(2).lib" NETLIST=$(B).v SPEF=$(B).spef SDC=block/block.sdc \
+	   $(T) $(1) $(BLOCKDIR) sta -no_init -exit block/sta.tcl; \
+	   grep -E '^STA_' $(BLOCKDIR)/$(1).log | sed 's/^/$(2) /'; \
+	   if grep -q '^STA: PASS' $(BLOCKDIR)/$(1).log; then echo "STA $(TOP) $(2): PASS"; \
+	   else echo "STA $(TOP) $(2): FAIL ($$$$(grep -m1 '^STA: FAIL' $(BLOCKDIR)/$(1).log), see $(BLOCKDIR)/$(1).log)"; fi; \
+	 fi | tee $(BLOCKDIR)/$(1).tmp; tail -1 $(BLOCKDIR)/$(1).tmp >$$@; rm -f $(BLOCKDIR)/$(1).tmp
+endef
+$(eval $(call STA_RULE,sta,tt_025C_1v80))
+$(eval $(call STA_RULE,sta_ss,ss_100C_1v60))
+$(eval $(call STA_RULE,sta_ff,ff_n40C_1v95))
 
 block-clean:
 	rm -rf $(BLOCKDIR)

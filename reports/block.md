@@ -11,15 +11,20 @@
 | KLayout `sky130A_mr` (feol, beol, offgrid) | PASS, 0 items |
 | LVS (netgen, Magic extraction vs routed Verilog + kit CDL + our CDL) | Circuits match uniquely |
 | OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.766 ns** at a 5 ns clock, hold WNS +0.615 ns, TNS 0 |
+| OpenSTA at ss: `lib/mazebufgen__ss_100C_1v60.lib` + kit `ss_100C_1v60`, same SPEF | setup WNS **+0.148 ns**, hold WNS +0.622 ns, TNS 0 |
+| OpenSTA at ff: `lib/mazebufgen__ff_n40C_1v95.lib` + kit `ff_n40C_1v95`, same SPEF | setup WNS +3.390 ns, hold WNS **+0.388 ns**, TNS 0 |
 
 Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (81 ps) -> st_inv_1 (64 ps) -> fa0..fa3 carry chain -> rs3/D;
 arrival 2.431 ns, required 5.197 ns (clock network delay 0.312 ns through pst_clkbuf_4 -> pst_clkbuf_16).
+At ss the same path arrives at 5.037 ns against 5.186 ns required: the four kit fa_1 carry stages take
+0.89 to 0.97 ns each there (about 3.6 ns of the path), our classic_inv_1 and st_inv_1 0.109 and 0.103 ns.
+The SPEF is the tt extraction for all three corners (OpenRCX has one RC corner here).
 
 Cells: 24 of ours (one of each release-1 cell), 18 kit logic cells (13 dfxtp_1, 4 fa_1, 1 buf_2),
 266 tap and fill cells. Core 2522.4 um2; ours 658.1 um2, kit logic 345.3 um2; utilisation 39.8 %.
 
 Run time per step (s, one run, 8 cores, light load): P&R 20.2 (detailed route 19.2), GDS merge 0.7,
-Magic DRC 3.3, KLayout DRC 9.7, Magic extraction 17.8, netgen 0.7, STA 0.7.
+Magic DRC 3.3, KLayout DRC 9.7, Magic extraction 17.8, netgen 0.7, STA 0.7 (0.7 per extra corner).
 
 ### History
 A first run found four defects in the cells, all fixed in the generator: fold_inv_1's pin A had no
