@@ -136,7 +136,7 @@ lines of `cells/*.topo`. The Verilog `specify` delays come from `cells/specify.t
 `make block` places and routes `mbg_block` (`block/block.v`: a registered 4-bit adder using all 24 cells
 with kit flip-flops and full adders) with OpenROAD, merges the GDS (kit cells from `$PDK_ROOT`, ours
 streamed by Magic) and runs Magic DRC, the KLayout deck, netgen LVS against the routed Verilog plus the
-kit's and our CDL, and OpenSTA with our Liberty. Results in `build/block/`; numbers in `reports/block.md`.
+kit's and our CDL, and OpenSTA with our Liberty at tt, ss and ff. Results in `build/block/`; numbers in `reports/block.md`.
 
 ## Strike bench (`mazebufgen set`)
 `mazebufgen set --cell pst_inv_4 --corner tt --taus 2:30:2` runs the single-event strike bench of the paper
