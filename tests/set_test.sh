@@ -36,6 +36,7 @@ expect2 "step must be positive" --cell pst_inv_1 --charges 1:10:0
 expect2 "not start:stop:step" --cell pst_inv_1 --charges 1:10
 expect2 "not a one-input" --cell tie_1
 expect2 "needs --cell" --taus 2:30:2
+expect2 "must be at least 1" --cell pst_inv_1 --prop-factor 0.5
 "$BIN" set --cell pst_inv_1 --extract "$OUT/none" --out "$OUT/bad" >/dev/null 2>"$OUT/err"
 [ $? -eq 2 ] && grep -q "run make extract" "$OUT/err" && ok || bad "missing extraction: $(cat "$OUT/err")"
 [ ! -e "$OUT/bad" ] && ok || bad "bad arguments left files in $OUT/bad"

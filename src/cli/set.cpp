@@ -49,7 +49,7 @@ void write_text(const std::string& path, const std::string& text) {
 }  // namespace
 
 int cmd_set(const Args& a) {
-    std::string cell, corner = "tt", taus, charges, noise, out = "build/set", label, netlist;
+    std::string cell, corner = "tt", taus, charges, noise, out = "build/set", label, netlist, prop_factor;
     std::string extract = "build/extract", celldir = default_dir("cells");
     std::string corners = default_dir("tech/sky130A/corners.tsv"), benchfile = default_dir("flow/set/bench.tsv");
     for (size_t i = 0; i < a.size(); ++i) {
@@ -62,6 +62,7 @@ int cmd_set(const Args& a) {
         else if (a[i] == "--taus") taus = val();
         else if (a[i] == "--charges") charges = val();
         else if (a[i] == "--noise") noise = val();
+        else if (a[i] == "--prop-factor") prop_factor = val();
         else if (a[i] == "--extract") extract = val();
         else if (a[i] == "--netlist") netlist = val();
         else if (a[i] == "--label") label = val();
@@ -131,8 +132,8 @@ int cmd_set(const Args& a) {
     p.noise_ts_ps = bs.num("noise_ts_ps"), p.noise_len_ps = bs.num("noise_len_ps");
     p.seed = (unsigned)bs.num("noise_seed");
     p.bisect_steps = (int)bs.num("bisect_steps");
-    p.prop_charge_factor = bs.num("prop_charge_factor");
-    if (p.prop_charge_factor < 1) throw Error(bs.path + ": prop_charge_factor must be at least 1");
+    p.prop_charge_factor = prop_factor.empty() ? bs.num("prop_charge_factor") : to_double(prop_factor, "--prop-factor");
+    if (!(p.prop_charge_factor >= 1)) throw Error("prop_charge_factor (--prop-factor) must be at least 1");
     double min_share = bs.num("replica_min_share");
     int paper_terms = -1;
     {
