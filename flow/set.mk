@@ -25,7 +25,7 @@ $(foreach c,$(SET_CELLS),$(eval $(call SET_RULE,$(c))))
 set-all: $(foreach c,$(SET_CELLS),$(SETDIR)/$(c)_$(SETCORNER)_info.csv)
 
 set-plots: deps
-	rm -f reports/set/*.png
+	rm -f reports/set/fig5_*.png reports/set/fig8_*.png reports/set/fig9_*.png reports/set/noise_*.png
 	python3 flow/set/plot.py $(SETDIR) reports/set $(SETCORNER)
 	python3 flow/set/summary.py $(SETDIR) $(SETCORNER) --csv reports/set/qcrit_$(SETCORNER).csv
 
