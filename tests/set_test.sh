@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Strike bench test (issue 7). Needs `make extract` (build/extract) and ngspice + $PDK_ROOT.
-#  1. bad arguments: one line, exit 2;
+#  1. bad arguments: one line, exit 2; a stalled ngspice session is stopped (exit 1);
 #  2. coarse sweep of classic_inv_1 and pst_inv_1: PST's Qcrit above classic's at every rise
 #     constant in both output states (PST's last charge without upset >= classic's first upset);
 #  3. replica check (a fourth run, replica and error transistors removed, is printed only): a copy of pst_inv_1 with its replica nets cut (tests/cases/set/cut_replica.sh)
@@ -40,6 +40,14 @@ expect2 "must be at least 1" --cell pst_inv_1 --prop-factor 0.5
 "$BIN" set --cell pst_inv_1 --extract "$OUT/none" --out "$OUT/bad" >/dev/null 2>"$OUT/err"
 [ $? -eq 2 ] && grep -q "run make extract" "$OUT/err" && ok || bad "missing extraction: $(cat "$OUT/err")"
 [ ! -e "$OUT/bad" ] && ok || bad "bad arguments left files in $OUT/bad"
+# watchdog: with stall_s 0.5 no result arrives in time (loading the models alone takes longer):
+# ngspice is stopped, exit 1, the message says so, and no result CSV is written
+sed 's/^stall_s .*/stall_s 0.5/' "$ROOT/flow/set/bench.tsv" >"$OUT/stall_bench.tsv"
+"$BIN" set --cell classic_inv_1 --bench "$OUT/stall_bench.tsv" --taus 2:2:2 --charges 2:4:2 --noise none \
+    --extract "$EXT" --out "$OUT/stall" >/dev/null 2>"$OUT/stall.log"
+rc=$?
+if [ $rc -eq 1 ] && grep -q "no result for 0.5 s (a stalled transient)" "$OUT/stall.log" && ! ls "$OUT"/stall/*.csv >/dev/null 2>&1; then ok
+else bad "stall watchdog: status $rc, '$(tail -n 1 "$OUT/stall.log")'"; fi
 
 # 3. the damaged copy
 CUT=$OUT/cut/pst_inv_1_rc.spice

@@ -1,7 +1,10 @@
 // mazebufgen set: the strike bench (paper section 3) on a Magic-extracted cell: a chain of four
 // copies, a double-exponential strike on the first output in both output states, switching time
 // and Qcrit over charge x rise constant, uniform noise, the replica check and the output terminals.
+#include <poll.h>
+#include <signal.h>
 #include <sys/stat.h>
+#include <unistd.h>
 
 #include <algorithm>
 #include <chrono>
@@ -132,6 +135,7 @@ int cmd_set(const Args& a) {
     p.noise_ts_ps = bs.num("noise_ts_ps"), p.noise_len_ps = bs.num("noise_len_ps");
     p.seed = (unsigned)bs.num("noise_seed");
     p.bisect_steps = (int)bs.num("bisect_steps");
+    const double stall_s = bs.num("stall_s");
     p.prop_charge_factor = prop_factor.empty() ? bs.num("prop_charge_factor") : to_double(prop_factor, "--prop-factor");
     if (!(p.prop_charge_factor >= 1)) throw Error("prop_charge_factor (--prop-factor) must be at least 1");
     double min_share = bs.num("replica_min_share");
@@ -163,16 +167,54 @@ int cmd_set(const Args& a) {
         return std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count();
     };
     std::cerr << "set " << label << ": " << total << " runs in one ngspice session (" << deck << ")\n";
-    std::string cmd = "ngspice -b '" + deck + "' 2>&1";
+    // the shell prints ngspice's PID first, so that a stalled session can be killed
+    std::string cmd = "ngspice -b '" + deck + "' 2>&1 & echo \"PID $!\"; wait $!";
     FILE* pipe = popen(cmd.c_str(), "r");
     if (!pipe) throw Error("cannot start ngspice");
     std::ofstream log(logf);
-    char buf[8192];
-    while (fgets(buf, sizeof buf, pipe)) {
-        log << buf;
-        std::string line(buf);
+    // Watchdog: a transient whose timestep collapses can run for hours without a result (seen at
+    // the largest charges with a 2 ps rise constant). No tagged result line for stall_s seconds:
+    // kill ngspice and fail.
+    long pid = -1;
+    bool stalled = false;
+    double last_result = 0;
+    std::string pending;
+    auto next_line = [&](std::string& line) -> bool {
+        for (;;) {
+            size_t nl = pending.find('\n');
+            if (nl != std::string::npos) {
+                line = pending.substr(0, nl + 1);
+                pending.erase(0, nl + 1);
+                return true;
+            }
+            if (secs() - last_result > stall_s) {
+                stalled = true;
+                if (pid > 0) kill((pid_t)pid, SIGKILL);
+                last_result = secs();  // read what is left until the pipe closes
+            }
+            struct pollfd pf = {fileno(pipe), POLLIN, 0};
+            if (poll(&pf, 1, 1000) <= 0) continue;
+            char buf[8192];
+            ssize_t n = read(fileno(pipe), buf, sizeof buf);
+            if (n <= 0) {
+                if (pending.empty()) return false;
+                line.swap(pending);
+                pending.clear();
+                return true;
+            }
+            pending.append(buf, (size_t)n);
+        }
+    };
+    std::string line;
+    while (next_line(line)) {
+        log << line;
         auto f = split_ws(line);
         if (f.empty()) continue;
+        if (f[0] == "PID" && f.size() == 2 && pid < 0) {
+            pid = std::atol(f[1].c_str());
+            continue;
+        }
+        if (f[0] == "D" || f[0] == "R" || f[0] == "B" || f[0] == "P" || f[0] == "N") last_result = secs();
         try {
             if (f[0] == "D" && f.size() == 3 + p.probes.size()) {
                 int s = to_int(f[1], "D");
@@ -224,6 +266,8 @@ int cmd_set(const Args& a) {
         std::cerr << "mazebufgen: set " << label << ": " << why << " (see " << logf << ")\n";
         return 1;
     };
+    if (stalled)
+        return fail("ngspice gave no result for " + fmt(stall_s) + " s (a stalled transient) and was stopped");
     if (!end || rc != 0) return fail("ngspice did not finish the deck");
     for (int s = 0; s < 2; ++s) {
         if (std::isnan(itot[s])) return fail("no restoring-current result");
