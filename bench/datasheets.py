@@ -61,6 +61,60 @@ def logic_sheet(cell, res, corners):
     return out
 
 
+def read_set(path):
+    """Strike bench results (reports/set/qcrit_tt.csv, written by `make set-plots`):
+    {cell: {(state, tau): row}}."""
+    import csv
+    out = {}
+    with open(path) as f:
+        for r in csv.DictReader(f):
+            out.setdefault(r["cell"], {})[(r["state"], float(r["tau_ps"]))] = r
+    return out
+
+
+def set_section(cell, kind, drive, strikes):
+    """Qcrit and propagated Qcrit at a few rise constants, beside the classic inverter of the same drive."""
+    q = strikes[cell]
+    ref = strikes.get(f"classic_inv_{drive}") if cell != f"classic_inv_{drive}" else None
+    if cell == f"classic_inv_{drive}":
+        against = "nothing (this is the unhardened reference)"
+    elif ref:
+        against = f"`classic_inv_{drive}`" + (
+            " (Qcrit only: a chain of buffers has twice the stages of a chain of inverters)" if kind != "inv" else "")
+    else:
+        against = f"nothing (the library has no classic inverter of drive {drive})"
+    taus = [t for t in (2, 10, 20, 30) if ("high", t) in q] or sorted({t for _, t in q})
+    corner = next(iter(q.values()))["corner"]
+    out = ["", f"## Single-event strikes ({corner})", "",
+           "Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the "
+           "first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck "
+           "output past VDD/2; at the fourth output: the smallest charge on the first output that flips the "
+           "chain's fourth. fC, by bisection; in brackets: against " + against + ".", "",
+           "| figure | node struck | " + " | ".join(f"rise {t:g} ps" for t in taus) + " |",
+           "|---|---|" + "---|" * len(taus)]
+
+    def cellv(r, key, refr):
+        if not r[key]:  # no upset up to the largest charge the bench tried
+            return "> %s" % r["q_max_fC" if key == "qcrit_fC" else "qprop_max_fC"]
+        v = float(r[key])
+        if refr and refr[key]:
+            return f"{v:.1f} ({100 * (v / float(refr[key]) - 1):+.0f} %)"
+        return f"{v:.1f}"
+    for key, label in (("qcrit_fC", "Qcrit"), ("qprop_fC", "Qcrit at the fourth output")):
+        for state, what in (("high", "high (to VGND)"), ("low", "low (to VPWR)")):
+            out.append(f"| {label} | {what} | " + " | ".join(
+                cellv(q[(state, t)], key, ref.get((state, t)) if ref and (kind == "inv" or key == "qcrit_fC") else None)
+                for t in taus) + " |")
+    r0 = q[("high", taus[0])], q[("low", taus[0])]
+    share = ("; the error devices carry " + " / ".join(f"{100 * float(r['replica_share']):.0f} %" for r in r0)
+             if r0[0]["replica_share"] else "")
+    out.append("")
+    out.append(f"Restoring current with the output held at VDD/2: {r0[0]['i_restore_uA']} uA (high) / "
+               f"{r0[1]['i_restore_uA']} uA (low){share}. Switching time over charge and rise constant: "
+               f"`reports/set/fig5_{cell}_{corner}.png`.")
+    return out
+
+
 def tie_sheet(cell, res, corners):
     tt = res[corners[0]]
     out = [f"# {cell}", "",
@@ -96,6 +150,8 @@ def main():
     p.add_argument("--sheets", default=os.path.join(bl.ROOT, "reports/datasheets"))
     p.add_argument("--speed", default=os.path.join(bl.ROOT, "reports/speed.md"))
     p.add_argument("--specify", default=os.path.join(bl.ROOT, "cells/specify.tsv"))
+    p.add_argument("--set", default=os.path.join(bl.ROOT, "reports/set/qcrit_tt.csv"),
+                   help="strike bench results (make set-plots)")
     a = p.parse_args()
     corners = list(bl.corners())
     cells = bl.release_cells()
@@ -107,6 +163,9 @@ def main():
                 data.setdefault(cell, {})[k] = json.load(open(path))
             else:
                 missing.append(f"{cell} {k}")
+    strikes = read_set(a.set) if os.path.exists(a.set) else {}
+    missing += [f"{cell} strike bench ({a.set})" for cell in cells
+                if cell not in strikes and not data.get(cell, {}).get(corners[0], {}).get("tie")]
     if missing:
         print("DATASHEETS: FAIL missing results: " + ", ".join(missing))
         return 1
@@ -117,7 +176,8 @@ def main():
     for cell in cells:
         res = data[cell]
         tt = res[k0]
-        lines = tie_sheet(cell, res, corners) if tt.get("tie") else logic_sheet(cell, res, corners)
+        lines = tie_sheet(cell, res, corners) if tt.get("tie") else (
+            logic_sheet(cell, res, corners) + set_section(cell, tt["kind"], tt["drive"], strikes))
         with open(os.path.join(a.sheets, cell + ".md"), "w") as f:
             f.write("\n".join(lines) + "\n")
         if tt.get("tie"):

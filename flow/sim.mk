@@ -1,6 +1,7 @@
 # SPICE benches on the extracted cells (issue 4); scripts and data in bench/.
 #   make -f flow/sim.mk -j2 simcheck     functional + swing check, every cell at tt and ss (CI)
 #   make -f flow/sim.mk -j8 datasheets   reports/datasheets/NAME.md, reports/speed.md, cells/specify.tsv
+#                                        (strike figures from reports/set/qcrit_tt.csv: make set-all set-plots)
 #   make -f flow/sim.mk sizing           finger width/count sweep -> reports/sizing.md (long; not in CI)
 # Needs the cells (make) first; extraction comes from flow/extract.mk.
 include flow/extract.mk

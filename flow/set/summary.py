@@ -53,13 +53,16 @@ def main():
         tmp = csv_out + ".tmp"
         with open(tmp, "w", newline="") as f:
             w = csv.writer(f)
-            w.writerow(["cell", "corner", "state", "tau_ps", "qcrit_fC", "qprop_fC", "i_restore_uA", "replica_share"])
+            w.writerow(["cell", "corner", "state", "tau_ps", "qcrit_fC", "qprop_fC", "q_max_fC", "qprop_max_fC",
+                        "i_restore_uA", "replica_share"])
             for c in cells:
                 i = runs[c]["info"]
                 if i["label"] != c + "_" + corner:
                     continue
+                qmax = max(float(x["q_fC"]) for x in runs[c]["strike"])  # empty qcrit/qprop: above these
                 for (state, t), r in sorted(runs[c]["q"].items()):
                     w.writerow([c, corner, state, "%g" % t, r["qcrit_bisect_fC"], r.get("qprop_bisect_fC", ""),
+                                "%g" % qmax, "%g" % (qmax * prop_factor(c, corner)),
                                 "%.0f" % float(i["i_restore_%s_uA" % state]),
                                 "" if i["error_devices"] == "0" else "%.3f" % float(i["replica_share_" + state])])
         os.replace(tmp, csv_out)  # never a half-written file
@@ -171,6 +174,20 @@ def main():
             c, i["terminals_on_output"], i["terminals_topology_fingers"], i["terminals_topology"], i["terminals_paper"] or "-",
             float(i["i_restore_high_uA"]), float(i["i_restore_low_uA"]), share, float(i["max_tsw_ps"]), i["max_tsw_tau_ps"],
             ("%.0f" % first + ratio) if first is not None else "> %.0f" % top, float(i["runtime_s"])))
+
+
+def prop_factor(cell, corner, here=os.path.dirname(os.path.abspath(__file__))):
+    """The propagated-Qcrit range factor the run used: --prop-factor of the cell's sweep.tsv row for
+    the corner, else bench.tsv's prop_charge_factor (the same files flow/set.mk passes to the run)."""
+    for line in open(os.path.join(here, "sweep.tsv")):
+        f = line.split("#", 1)[0].split()
+        if len(f) > 2 and f[0] == cell and f[1] in ("*", corner) and "--prop-factor" in f:
+            return float(f[f.index("--prop-factor") + 1])
+    for line in open(os.path.join(here, "bench.tsv")):
+        f = line.split("#", 1)[0].split()
+        if len(f) == 2 and f[0] == "prop_charge_factor":
+            return float(f[1])
+    sys.exit("summary.py: no prop_charge_factor in bench.tsv")
 
 
 def amp_for_1ns(noise):

@@ -147,7 +147,7 @@ flag when the error devices carry no restoring current. It prints a table, write
 on stderr; `mazebufgen set --help` lists the options. Defaults are in `flow/set/bench.tsv` (charges per drive
 unit), other grids per cell and corner in `flow/set/sweep.tsv`; corners in `tech/sky130A/corners.tsv`.
 `make set-test` (CI: coarse sweep of classic_inv_1, pst_inv_1 and a replica-cut copy), `make -j8 set-all`
-(every cell of `flow/set/cells.list` at tt, about 1 h on 8 cores), `make set-plots` (PNGs into `reports/set/`,
+(every cell of `flow/set/cells.list` at tt, about 1.5 h on 8 cores), `make set-plots` (PNGs into `reports/set/`,
 tables on stdout) and `make -j8 set-corners` (the x1 and x2 inverters of `flow/set/corners.list` also at ss and
 ff, about 25 min; corner plots and tables). Results and the comparison with the paper: `reports/set.md`.
 

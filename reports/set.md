@@ -11,15 +11,21 @@ one ngspice session per cell:
 - charge x rise constant swept; switching time = time the struck node spends past Vdd/2;
   Qcrit per rise constant = the edge where the switching time leaves zero, bracketed by the
   grid (within one charge step) and refined by bisection (10 halvings of 0..max charge);
+- the propagated Qcrit (the paper's Fig. 9): the charge on the first output that flips the
+  fourth output, by the same bisection over 0..2 x the largest charge (0..1 x for pst_inv_8 and the
+  x16 buffers, whose transients at 2 x and 2 ps stall: `flow/set/sweep.tsv`; a session that gives
+  no result for 900 s is stopped and the run fails, `stall_s` in `flow/set/bench.tsv`);
 - 10 ns of uniform noise (a new value every 10 ps, linear in between, same seed for every cell)
   injected at the first output, the failed time (past Vdd/2) summed per amplitude;
 - the terminals on the output counted from the extracted netlist (parallel fingers of one
   transistor count once, as the paper's Table II counts transistors), and the share of the
   restoring current at Vdd/2 carried by the error devices (the replica path).
 
-Reproduce: `make -j8 set-all` (45 to 60 min on 8 cores; results in `build/set/`), then
+Reproduce: `make -j8 set-all` (about 1.5 h on 8 cores, the x16 buffers and pst_inv_8 last; results in
+`build/set/`), then
 `make set-plots` (PNGs into `reports/set/`, the tables below on stdout from
-`flow/set/summary.py`). CI runs `make set-test` (`tests/set_test.sh`, about 100 s).
+`flow/set/summary.py`; `reports/set/qcrit_tt.csv`, which the datasheets read). CI runs `make set-test`
+(`tests/set_test.sh`, about 110 s).
 
 ## Charge range and why
 
@@ -51,7 +57,6 @@ default grid would take about 100 min per cell. Their Qcrit is still found by bi
 - `reports/set/corners_x1.png`, `corners_x2.png`: Qcrit over rise constant at tt, ss and ff (below).
 
 ## Results (tt; tables from `flow/set/summary.py build/set tt`)
-
 #### Qcrit (fC, bisection), high node; in brackets: vs classic of the same drive
 
 | cell | 2 ps | 10 ps | 20 ps | 30 ps | max tsw (ps) |
@@ -108,6 +113,62 @@ default grid would take about 100 min per cell. Their Qcrit is still found by bi
 | pst_clkbuf_8 | 40.1 (-1%) | 101.1 (-5%) | 172.0 (-6%) | 241.7 (-6%) | 208 |
 | pst_clkbuf_16 | 50.1 | - | - | 333.6 | 211 |
 
+#### Propagated Qcrit (fC): the charge on the first output that flips the fourth, high node struck; in brackets: minus Qcrit (masking)
+
+| cell | 2 ps | 10 ps | 20 ps | 30 ps |
+|---|---|---|---|---|
+| classic_inv_1 | 11.1 (+6.0) | 14.7 (+5.3) | 19.8 (+5.5) | 24.8 (+5.5) |
+| classic_inv_2 | 26.2 (+14.9) | 33.5 (+13.1) | 43.5 (+13.0) | 53.8 (+13.4) |
+| classic_inv_4 | 42.5 (+23.3) | 57.1 (+20.7) | 77.1 (+20.9) | 97.6 (+22.4) |
+| classic_inv_8 | 82.6 (+47.2) | 110.7 (+41.3) | 148.2 (+42.5) | 185.7 (+44.2) |
+| st_inv_1 | 48.6 (+37.3) | 39.0 (+22.4) | 43.4 (+21.2) | 48.4 (+20.9) |
+| st_inv_2 | 45.6 (+30.7) | 48.5 (+24.4) | 57.6 (+23.7) | 67.2 (+23.8) |
+| st_inv_4 | 80.0 (+52.9) | 88.8 (+42.6) | 108.1 (+41.7) | 128.0 (+42.3) |
+| st_inv_8 | 151.8 (+101.1) | 168.2 (+80.0) | 205.7 (+78.8) | 243.2 (+79.4) |
+| pst_inv_1 | 36.0 (+23.0) | 40.4 (+19.7) | 47.1 (+18.3) | 54.3 (+17.8) |
+| pst_inv_2 | 47.9 (+30.7) | 55.5 (+26.1) | 67.2 (+25.0) | 79.2 (+24.7) |
+| pst_inv_4 | 87.6 (+55.8) | 102.8 (+47.0) | 126.3 (+45.6) | 150.3 (+45.6) |
+| pst_inv_8 | 144.4 (+92.6) | 175.5 (+78.5) | 220.0 (+76.8) | 265.1 (+77.9) |
+| fold_inv_1 | 20.4 (+11.3) | 27.3 (+10.2) | 36.4 (+10.4) | 45.6 (+10.7) |
+| fold_inv_2 | 38.5 (+21.2) | 52.3 (+19.3) | 70.5 (+19.6) | 88.6 (+20.3) |
+| fold_inv_4 | 75.9 (+42.9) | 101.7 (+37.4) | 136.8 (+38.5) | 171.4 (+39.7) |
+| fold_inv_8 | 154.1 (+95.2) | 203.3 (+77.6) | 271.3 (+79.4) | 338.1 (+81.7) |
+| pst_buf_2 | > range | 68.4 (+42.7) | 72.5 (+34.6) | 82.2 (+32.6) |
+| pst_buf_4 | > range | 576.9 (+536.9) | 152.1 (+89.8) | 149.7 (+66.4) |
+| pst_buf_8 | > range | > range | 326.4 (+210.6) | 297.1 (+140.9) |
+| pst_buf_16 | > range | - | - | 604.7 (+324.0) |
+| pst_clkbuf_4 | > range | 226.5 (+188.2) | 122.8 (+62.5) | 136.2 (+54.9) |
+| pst_clkbuf_8 | > range | 645.1 (+572.2) | 257.2 (+142.7) | 271.3 (+116.3) |
+| pst_clkbuf_16 | > range | - | - | 497.8 (+240.8) |
+
+#### Propagated Qcrit (fC): the charge on the first output that flips the fourth, low node struck; in brackets: minus Qcrit (masking)
+
+| cell | 2 ps | 10 ps | 20 ps | 30 ps |
+|---|---|---|---|---|
+| classic_inv_1 | 13.5 (+6.8) | 22.5 (+5.3) | 34.2 (+4.6) | 46.2 (+4.3) |
+| classic_inv_2 | 31.5 (+16.9) | 47.9 (+13.1) | 70.2 (+11.6) | 93.0 (+11.1) |
+| classic_inv_4 | 51.9 (+26.8) | 84.7 (+20.7) | 128.6 (+18.6) | 172.6 (+17.1) |
+| classic_inv_8 | 104.9 (+64.2) | 155.3 (+48.9) | 227.9 (+45.4) | 301.8 (+43.7) |
+| st_inv_1 | 73.2 (+60.2) | 50.9 (+27.4) | 59.1 (+24.1) | 68.9 (+22.7) |
+| st_inv_2 | 53.5 (+35.5) | 64.6 (+27.3) | 83.9 (+24.7) | 104.2 (+23.2) |
+| st_inv_4 | 100.5 (+67.8) | 119.8 (+47.9) | 158.5 (+42.9) | 199.5 (+40.6) |
+| st_inv_8 | 189.3 (+129.2) | 224.4 (+90.5) | 295.9 (+79.4) | 373.2 (+74.7) |
+| pst_inv_1 | 45.0 (+30.1) | 53.1 (+23.2) | 67.0 (+20.0) | 82.3 (+18.4) |
+| pst_inv_2 | 58.7 (+37.9) | 73.1 (+28.3) | 96.8 (+25.1) | 121.7 (+23.4) |
+| pst_inv_4 | 107.5 (+69.3) | 136.8 (+51.4) | 183.7 (+45.3) | 233.5 (+42.6) |
+| pst_inv_8 | 187.8 (+130.7) | 231.2 (+97.3) | 307.9 (+86.7) | 389.4 (+80.9) |
+| fold_inv_1 | 24.5 (+13.2) | 38.0 (+10.4) | 56.5 (+9.3) | 75.2 (+8.7) |
+| fold_inv_2 | 45.6 (+23.5) | 73.1 (+18.5) | 109.7 (+16.6) | 146.9 (+15.6) |
+| fold_inv_4 | 91.7 (+50.5) | 143.8 (+38.2) | 214.7 (+34.4) | 286.2 (+31.8) |
+| fold_inv_8 | 195.1 (+122.8) | 287.7 (+86.4) | 423.6 (+77.6) | 559.6 (+71.8) |
+| pst_buf_2 | 72.2 (+57.9) | 73.1 (+39.8) | 91.0 (+34.9) | 112.4 (+33.5) |
+| pst_buf_4 | 491.3 (+465.4) | 135.6 (+63.7) | 179.6 (+53.2) | 228.8 (+48.5) |
+| pst_buf_8 | 946.3 (+897.9) | 272.5 (+135.6) | 358.0 (+116.3) | 456.4 (+110.4) |
+| pst_buf_16 | > range | - | - | 641.8 (+245.2) |
+| pst_clkbuf_4 | 442.1 (+421.4) | 109.3 (+57.9) | 133.9 (+46.4) | 165.5 (+42.9) |
+| pst_clkbuf_8 | 783.4 (+743.3) | 224.4 (+123.3) | 273.6 (+101.7) | 336.9 (+95.2) |
+| pst_clkbuf_16 | > range | - | - | 546.2 (+212.6) |
+
 #### Mean Qcrit gain over classic of the same drive, all rise constants (high / low node)
 
 | style | x1 | x2 | x4 | x8 |
@@ -159,29 +220,29 @@ default grid would take about 100 min per cell. Their Qcrit is still found by bi
 
 | cell | terminals on output, per finger: extracted / topology | per device: topology / paper | I restore high / low (uA) | error devices' share high / low | max tsw (ps, at tau) | noise amplitude for 1 ns failed (uA) | runtime (s) |
 |---|---|---|---|---|---|---|---|
-| classic_inv_1 | 2 / 2 | 2 / 2 | 120 / 290 | - | 238 (30 ps) | 396 | 75 |
-| classic_inv_2 | 4 / 4 | 2 / 2 | 240 / 553 | - | 247 (30 ps) | 845 | 151 |
-| classic_inv_4 | 8 / 8 | 2 / 2 | 471 / 1084 | - | 239 (30 ps) | 1540 | 250 |
-| classic_inv_8 | 16 / 16 | 2 / 2 | 882 / 1842 | - | 248 (30 ps) | 2808 | 746 |
-| st_inv_1 | 4 / 4 | 4 / 4 | 126 / 273 | 6% / 11% | 254 (30 ps) | 649 (power x2.7) | 178 |
-| st_inv_2 | 6 / 6 | 4 / 4 | 233 / 526 | 3% / 5% | 253 (30 ps) | 1001 (power x1.4) | 260 |
-| st_inv_4 | 12 / 12 | 4 / 4 | 476 / 1045 | 2% / 4% | 246 (30 ps) | 1901 (power x1.5) | 637 |
-| st_inv_8 | 24 / 24 | 4 / 4 | 914 / 1979 | 3% / 4% | 250 (30 ps) | 3564 (power x1.6) | 1876 |
-| pst_inv_1 | 4 / 4 | 4 / 4 | 177 / 403 | 33% / 41% | 255 (30 ps) | 811 (power x4.2) | 169 |
-| pst_inv_2 | 6 / 6 | 4 / 4 | 289 / 633 | 19% / 20% | 259 (30 ps) | 1182 (power x2.0) | 340 |
-| pst_inv_4 | 12 / 12 | 4 / 4 | 573 / 1251 | 19% / 20% | 254 (30 ps) | 2257 (power x2.1) | 676 |
-| pst_inv_8 | 24 / 24 | 4 / 4 | 1076 / 2118 | 19% / 17% | 255 (30 ps) | 3819 (power x1.9) | 2056 |
-| fold_inv_1 | 4 / 4 | 4 / 4 | 217 / 462 | - | 189 (30 ps) | 715 (power x3.3) | 125 |
-| fold_inv_2 | 8 / 8 | 4 / 4 | 430 / 907 | - | 187 (30 ps) | 1384 (power x2.7) | 304 |
-| fold_inv_4 | 16 / 16 | 4 / 4 | 825 / 1761 | - | 192 (30 ps) | 2671 (power x3.0) | 689 |
-| fold_inv_8 | 32 / 32 | 4 / 4 | 1584 / 3380 | - | 198 (30 ps) | 5150 (power x3.4) | 2038 |
-| pst_buf_2 | 6 / 6 | 4 / - | 287 / 561 | 21% / 20% | 251 (30 ps) | 1009 (power x1.4) | 553 |
-| pst_buf_4 | 10 / 10 | 4 / - | 517 / 1256 | 11% / 14% | 234 (30 ps) | 1662 (power x1.2) | 911 |
-| pst_buf_8 | 20 / 20 | 4 / - | 967 / 2404 | 11% / 13% | 238 (30 ps) | 3112 (power x1.2) | 2056 |
-| pst_buf_16 | 40 / 40 | 4 / - | 1794 / 2942 | 10% / 10% | 240 (30 ps) | 4697 | 2693 |
-| pst_clkbuf_4 | 10 / 10 | 4 / - | 512 / 836 | 11% / 14% | 231 (30 ps) | 1498 (power x0.9) | 798 |
-| pst_clkbuf_8 | 20 / 20 | 4 / - | 970 / 1631 | 11% / 13% | 235 (30 ps) | 2832 (power x1.0) | 2044 |
-| pst_clkbuf_16 | 40 / 40 | 4 / - | 1696 / 2447 | 10% / 12% | 238 (30 ps) | 4226 | 2684 |
+| classic_inv_1 | 2 / 2 | 2 / 2 | 120 / 290 | - | 238 (30 ps) | 396 | 203 |
+| classic_inv_2 | 4 / 4 | 2 / 2 | 240 / 553 | - | 247 (30 ps) | 845 | 281 |
+| classic_inv_4 | 8 / 8 | 2 / 2 | 471 / 1084 | - | 239 (30 ps) | 1540 | 591 |
+| classic_inv_8 | 16 / 16 | 2 / 2 | 882 / 1842 | - | 248 (30 ps) | 2808 | 1049 |
+| st_inv_1 | 4 / 4 | 4 / 4 | 126 / 273 | 6% / 11% | 254 (30 ps) | 649 (power x2.7) | 420 |
+| st_inv_2 | 6 / 6 | 4 / 4 | 233 / 526 | 3% / 5% | 253 (30 ps) | 1001 (power x1.4) | 542 |
+| st_inv_4 | 12 / 12 | 4 / 4 | 476 / 1045 | 2% / 4% | 246 (30 ps) | 1901 (power x1.5) | 957 |
+| st_inv_8 | 24 / 24 | 4 / 4 | 914 / 1979 | 3% / 4% | 250 (30 ps) | 3564 (power x1.6) | 2041 |
+| pst_inv_1 | 4 / 4 | 4 / 4 | 177 / 403 | 33% / 41% | 255 (30 ps) | 810 (power x4.2) | 317 |
+| pst_inv_2 | 6 / 6 | 4 / 4 | 289 / 633 | 19% / 20% | 259 (30 ps) | 1182 (power x2.0) | 456 |
+| pst_inv_4 | 12 / 12 | 4 / 4 | 573 / 1251 | 19% / 20% | 254 (30 ps) | 2257 (power x2.1) | 797 |
+| pst_inv_8 | 24 / 24 | 4 / 4 | 1076 / 2118 | 19% / 17% | 255 (30 ps) | 3818 (power x1.8) | 2200 |
+| fold_inv_1 | 4 / 4 | 4 / 4 | 217 / 462 | - | 189 (30 ps) | 715 (power x3.3) | 184 |
+| fold_inv_2 | 8 / 8 | 4 / 4 | 430 / 907 | - | 187 (30 ps) | 1384 (power x2.7) | 313 |
+| fold_inv_4 | 16 / 16 | 4 / 4 | 825 / 1761 | - | 192 (30 ps) | 2671 (power x3.0) | 716 |
+| fold_inv_8 | 32 / 32 | 4 / 4 | 1584 / 3380 | - | 198 (30 ps) | 5150 (power x3.4) | 2202 |
+| pst_buf_2 | 6 / 6 | 4 / - | 287 / 561 | 21% / 20% | 251 (30 ps) | 1009 (power x1.4) | 603 |
+| pst_buf_4 | 10 / 10 | 4 / - | 517 / 1256 | 11% / 14% | 234 (30 ps) | 1662 (power x1.2) | 870 |
+| pst_buf_8 | 20 / 20 | 4 / - | 967 / 2404 | 11% / 13% | 238 (30 ps) | 3112 (power x1.2) | 2497 |
+| pst_buf_16 | 40 / 40 | 4 / - | 1794 / 2942 | 10% / 10% | 240 (30 ps) | 4697 | 2616 |
+| pst_clkbuf_4 | 10 / 10 | 4 / - | 512 / 836 | 11% / 14% | 231 (30 ps) | 1497 (power x0.9) | 976 |
+| pst_clkbuf_8 | 20 / 20 | 4 / - | 970 / 1631 | 11% / 13% | 235 (30 ps) | 2831 (power x1.0) | 2315 |
+| pst_clkbuf_16 | 40 / 40 | 4 / - | 1696 / 2447 | 10% / 12% | 238 (30 ps) | 4226 | 2639 |
 
 ## Beside the paper (comparisons, not pass marks: 7 nm FinFET at 0.7 V there, SKY130 at 1.8 V here)
 
@@ -191,7 +252,31 @@ default grid would take about 100 min per cell. Their Qcrit is still found by bi
 | Qcrit gain of PST over classic | about +60 % (conclusions); earlier proposals +20 % | x1: +112 % (high node) / +70 % (low node), mean over 2 to 30 ps; x2 to x8: +25 to +49 % (the replica is D/2 from x2 up; at x1 it is one finger, the same as the main device) |
 | max switching time (Table I) | CL 82 ps, PST 41 ps (half), ST 67 ps, FO 42 ps | over the whole range all inverters but the folded one reach about 240 to 260 ps (high node, 30 ps, top charge); folded about 190 ps. At one strike (10 ps, 30 fC per unit, high node) classic 110 to 116 ps, PST 82 ps at x1 but 117 to 123 ps from x2, ST 105 to 123 ps, folded 78 to 84 ps. Only the folded inverter shortens the pulse at every drive; the paper's halving by PST is not reproduced. |
 | terminals on the output (Table II) | CL 2, PST 4, ST 4, FO 4 | at x1 (one finger per device) the extracted count is the paper's: 2, 4, 4, 4. At every drive the extracted count, one per finger, equals the topology's finger count (23 of 23 cells), and per device the topology gives the paper's numbers |
+| propagated Qcrit (Fig. 9): extra charge before the fourth output flips | ST best, above all at short rise constants (+1.26 fC, over 70 %); PST next (+0.66 fC mean); folded a poor increase, and below Qcrit above 9 ps | the paper's order at x1. High node, 2 / 30 ps: ST +37.3 / +20.9 fC, PST +23.0 / +17.8, folded +11.3 / +10.7, classic +6.0 / +5.5; low node ST +60.2 / +22.7, PST +30.1 / +18.4, folded +13.2 / +8.7, classic +6.8 / +4.3. ST's lead is largest at 2 ps, as in the paper. From x2 ST and PST are level. The fourth output never flips below Qcrit here: folded masks more than classic at every drive and rise constant |
 | noise: power for 1 ns failed in 10 ns | CL 2.31 uW, PST 14.77 uW (x6.4), then FO and ST | x1: PST x4.2, FO x3.3, ST x2.7 of classic's power (amplitude squared): the paper's ranking. From x2 the folded inverter leads (x2.7 to x3.4), PST x1.9 to x2.1, ST x1.4 to x1.6 |
+
+## Masking along the chain: propagated Qcrit (Fig. 9)
+
+`reports/set/fig9_xD.png` plots, per drive, the charge on the first output that flips the fourth
+output minus the Qcrit of the first (tables above). A pulse that just crosses Vdd/2 at the struck
+node is narrow, and the next three stages filter it (electrical masking): the fourth output needs
+more charge at every cell, drive and rise constant. The extra charge grows with the drive (the next
+stage's input capacitance grows with it). At the same drive every hardened style masks more than
+classic (folded included, at every drive and rise constant; the smallest extra charge of all is
+classic_inv_1's, 4.3 fC at 28 ps, low node). At x1 the ST inverter masks most, above all at 2 ps (high
+node +37 fC, low node +60, against classic's +6 and +7; its error devices' gates sit on the output, so
+each stage adds load and feedback), then PST, then folded: the paper's order. From x2 on, ST and PST
+are within 10 % of each other (PST slightly ahead at x2 and x4) and folded follows, close to them at x8. The masking of a PST chain is not the replica's work: the replica-cut copy masks as
+much as the intact cell (`build/set_test`, +24.6 against +23.1 fC at 2 ps high node), so it comes
+from the extra gate load and wiring of each stage.
+
+In the buffers each chain stage is two inverters, so the strike passes seven stages before the fourth
+output: their propagated Qcrit is several times their Qcrit and at 2 ps above the range for most
+(a 2 ps pulse on X dies inside the next buffer). These are not comparable with the inverters'.
+The bisection assumes that the fourth output flips for every charge above the edge; the buffers'
+non-monotonic values over the rise constant (pst_buf_4 high node: 577 fC at 10 ps, 152 at 20 ps)
+come from that filtering of short pulses, not from a failed search (each bracket is the last charge
+without and the first with a flip).
 
 ## Buffers and clock buffers
 The strike is on the buffer's output X (its second stage); the bracket compares with the classic
@@ -334,4 +419,6 @@ What the corners show:
 - ss and ff are run for x1 and x2 only (`make set-corners`); x4 and up, the buffers and the clock
   buffers only at tt. The netlists are extracted once (tt); the corner changes models, supply and
   temperature, not the parasitics.
-- The propagated Qcrit (the charge that upsets the fourth node, the paper's Fig. 9) is not measured.
+- pst_inv_8 and the x16 buffers search the propagated Qcrit only up to the grid's largest charge (their
+  transients at twice that charge and 2 ps stall); where the fourth output does not flip there, the
+  table says "> range".

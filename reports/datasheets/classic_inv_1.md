@@ -14,3 +14,16 @@ classic inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted fro
 |   of which internal (load C*VDD^2/2 removed) | fJ | 3.28 | 3.79 | 0.87 | 2.79 | 3.17 | 0.88 |
 | leakage (mean of input low / high) | nA | 0.1285 | 0.0008111 | 158.47 | 0.7994 | 0.003242 | 246.60 |
 | delay (mean of rise, fall) | ps | 72.7 | 88.6 | 0.82 | 95.1 | 120.5 | 0.79 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against nothing (this is the unhardened reference).
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 5.0 | 9.4 | 14.4 | 19.3 |
+| Qcrit | low (to VPWR) | 6.8 | 17.2 | 29.6 | 41.9 |
+| Qcrit at the fourth output | high (to VGND) | 11.1 | 14.7 | 19.8 | 24.8 |
+| Qcrit at the fourth output | low (to VPWR) | 13.5 | 22.5 | 34.2 | 46.2 |
+
+Restoring current with the output held at VDD/2: 120 uA (high) / 290 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_1_tt.png`.

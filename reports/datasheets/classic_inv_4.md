@@ -14,3 +14,16 @@ classic inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted fro
 |   of which internal (load C*VDD^2/2 removed) | fJ | 10.78 | 12.54 | 0.86 | 9.09 | 10.39 | 0.87 |
 | leakage (mean of input low / high) | nA | 0.5141 | 0.003213 | 160.03 | 3.194 | 0.008501 | 375.67 |
 | delay (mean of rise, fall) | ps | 73.4 | 92.2 | 0.80 | 95.1 | 124.0 | 0.77 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against nothing (this is the unhardened reference).
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 19.2 | 36.5 | 56.1 | 75.1 |
+| Qcrit | low (to VPWR) | 25.0 | 64.0 | 110.0 | 155.4 |
+| Qcrit at the fourth output | high (to VGND) | 42.5 | 57.1 | 77.1 | 97.6 |
+| Qcrit at the fourth output | low (to VPWR) | 51.9 | 84.7 | 128.6 | 172.6 |
+
+Restoring current with the output held at VDD/2: 471 uA (high) / 1084 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_4_tt.png`.

@@ -14,3 +14,16 @@ classic inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted fro
 |   of which internal (load C*VDD^2/2 removed) | fJ | 21.53 | 25.87 | 0.83 | 18.04 | 21.41 | 0.84 |
 | leakage (mean of input low / high) | nA | 1.028 | 0.006466 | 159.03 | 6.387 | 0.01705 | 374.73 |
 | delay (mean of rise, fall) | ps | 78.4 | 92.4 | 0.85 | 100.2 | 124.4 | 0.81 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against nothing (this is the unhardened reference).
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 35.4 | 69.4 | 105.8 | 141.5 |
+| Qcrit | low (to VPWR) | 40.7 | 106.3 | 182.5 | 258.1 |
+| Qcrit at the fourth output | high (to VGND) | 82.6 | 110.7 | 148.2 | 185.7 |
+| Qcrit at the fourth output | low (to VPWR) | 104.9 | 155.3 | 227.9 | 301.8 |
+
+Restoring current with the output held at VDD/2: 882 uA (high) / 1842 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_8_tt.png`.

@@ -14,3 +14,16 @@ fold inv, drive 2, A -> Y. Reference: `sky130_fd_sc_hd__inv_2`, extracted from i
 |   of which internal (load C*VDD^2/2 removed) | fJ | 9.34 | 5.95 | 1.57 | 7.91 | 4.95 | 1.60 |
 | leakage (mean of input low / high) | nA | 0.4247 | 0.001621 | 261.95 | 2.8 | 0.004263 | 656.82 |
 | delay (mean of rise, fall) | ps | 52.0 | 86.5 | 0.60 | 67.8 | 117.0 | 0.58 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against `classic_inv_2`.
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 17.4 (+53 %) | 33.0 (+62 %) | 50.9 (+67 %) | 68.3 (+69 %) |
+| Qcrit | low (to VPWR) | 22.0 (+51 %) | 54.6 (+57 %) | 93.1 (+59 %) | 131.3 (+60 %) |
+| Qcrit at the fourth output | high (to VGND) | 38.5 (+47 %) | 52.3 (+56 %) | 70.5 (+62 %) | 88.6 (+65 %) |
+| Qcrit at the fourth output | low (to VPWR) | 45.6 (+45 %) | 73.1 (+53 %) | 109.7 (+56 %) | 146.9 (+58 %) |
+
+Restoring current with the output held at VDD/2: 430 uA (high) / 907 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_2_tt.png`.

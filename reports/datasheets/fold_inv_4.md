@@ -14,3 +14,16 @@ fold inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from i
 |   of which internal (load C*VDD^2/2 removed) | fJ | 18.80 | 12.54 | 1.50 | 15.87 | 10.39 | 1.53 |
 | leakage (mean of input low / high) | nA | 0.8494 | 0.003213 | 264.38 | 5.6 | 0.008501 | 658.68 |
 | delay (mean of rise, fall) | ps | 54.4 | 92.2 | 0.59 | 70.3 | 124.0 | 0.57 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against `classic_inv_4`.
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 33.0 (+72 %) | 64.3 (+76 %) | 98.3 (+75 %) | 131.7 (+75 %) |
+| Qcrit | low (to VPWR) | 41.2 (+64 %) | 105.6 (+65 %) | 180.3 (+64 %) | 254.4 (+64 %) |
+| Qcrit at the fourth output | high (to VGND) | 75.9 (+79 %) | 101.7 (+78 %) | 136.8 (+78 %) | 171.4 (+76 %) |
+| Qcrit at the fourth output | low (to VPWR) | 91.7 (+77 %) | 143.8 (+70 %) | 214.7 (+67 %) | 286.2 (+66 %) |
+
+Restoring current with the output held at VDD/2: 825 uA (high) / 1761 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_4_tt.png`.

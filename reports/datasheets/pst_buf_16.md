@@ -14,3 +14,16 @@ pst buf, drive 16, A -> X. Reference: `sky130_fd_sc_hd__buf_16`, extracted from 
 |   of which internal (load C*VDD^2/2 removed) | fJ | 171.05 | 116.52 | 1.47 | 136.28 | 93.54 | 1.46 |
 | leakage (mean of input low / high) | nA | 2.907 | 0.01787 | 162.64 | 18.96 | 0.04691 | 404.14 |
 | delay (mean of rise, fall) | ps | 176.0 | 170.2 | 1.03 | 234.5 | 233.3 | 1.01 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against nothing (the library has no classic inverter of drive 16).
+
+| figure | node struck | rise 2 ps | rise 30 ps |
+|---|---|---|---|
+| Qcrit | high (to VGND) | 53.4 | 280.7 |
+| Qcrit | low (to VPWR) | 54.6 | 396.6 |
+| Qcrit at the fourth output | high (to VGND) | > 1152 | 604.7 |
+| Qcrit at the fourth output | low (to VPWR) | > 1152 | 641.8 |
+
+Restoring current with the output held at VDD/2: 1794 uA (high) / 2942 uA (low); the error devices carry 10 % / 10 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_16_tt.png`.

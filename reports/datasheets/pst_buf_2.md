@@ -14,3 +14,16 @@ pst buf, drive 2, A -> X. Reference: `sky130_fd_sc_hd__buf_2`, extracted from it
 |   of which internal (load C*VDD^2/2 removed) | fJ | 38.62 | 14.51 | 2.66 | 31.58 | 11.69 | 2.70 |
 | leakage (mean of input low / high) | nA | 0.4976 | 0.00234 | 212.66 | 3.397 | 0.005803 | 585.38 |
 | delay (mean of rise, fall) | ps | 144.0 | 167.1 | 0.86 | 198.3 | 243.0 | 0.82 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against `classic_inv_2` (Qcrit only: a chain of buffers has twice the stages of a chain of inverters).
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 14.0 (+23 %) | 25.7 (+26 %) | 37.9 (+24 %) | 49.6 (+23 %) |
+| Qcrit | low (to VPWR) | 14.3 (-2 %) | 33.3 (-4 %) | 56.0 (-4 %) | 78.9 (-4 %) |
+| Qcrit at the fourth output | high (to VGND) | > 300 | 68.4 | 72.5 | 82.2 |
+| Qcrit at the fourth output | low (to VPWR) | 72.2 | 73.1 | 91.0 | 112.4 |
+
+Restoring current with the output held at VDD/2: 287 uA (high) / 561 uA (low); the error devices carry 21 % / 20 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_2_tt.png`.

@@ -14,3 +14,16 @@ pst buf, drive 4, A -> X. Reference: `sky130_fd_sc_hd__buf_4`, extracted from it
 |   of which internal (load C*VDD^2/2 removed) | fJ | 47.89 | 27.47 | 1.74 | 38.82 | 22.08 | 1.76 |
 | leakage (mean of input low / high) | nA | 0.7547 | 0.004084 | 184.80 | 4.993 | 0.01178 | 423.76 |
 | delay (mean of rise, fall) | ps | 156.1 | 185.3 | 0.84 | 215.1 | 260.8 | 0.82 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against `classic_inv_4` (Qcrit only: a chain of buffers has twice the stages of a chain of inverters).
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 19.2 (+0 %) | 40.0 (+10 %) | 62.3 (+11 %) | 83.3 (+11 %) |
+| Qcrit | low (to VPWR) | 25.9 (+4 %) | 71.9 (+12 %) | 126.4 (+15 %) | 180.3 (+16 %) |
+| Qcrit at the fourth output | high (to VGND) | > 600 | 576.9 | 152.1 | 149.7 |
+| Qcrit at the fourth output | low (to VPWR) | 491.3 | 135.6 | 179.6 | 228.8 |
+
+Restoring current with the output held at VDD/2: 517 uA (high) / 1256 uA (low); the error devices carry 11 % / 14 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_4_tt.png`.

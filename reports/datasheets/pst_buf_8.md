@@ -14,3 +14,16 @@ pst buf, drive 8, A -> X. Reference: `sky130_fd_sc_hd__buf_8`, extracted from it
 |   of which internal (load C*VDD^2/2 removed) | fJ | 91.61 | 58.30 | 1.57 | 73.71 | 46.80 | 1.57 |
 | leakage (mean of input low / high) | nA | 1.453 | 0.008926 | 162.82 | 9.483 | 0.02456 | 386.04 |
 | delay (mean of rise, fall) | ps | 163.8 | 165.3 | 0.99 | 224.4 | 229.6 | 0.98 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against `classic_inv_8` (Qcrit only: a chain of buffers has twice the stages of a chain of inverters).
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 35.4 (+0 %) | 74.1 (+7 %) | 115.7 (+9 %) | 156.2 (+10 %) |
+| Qcrit | low (to VPWR) | 48.3 (+19 %) | 136.8 (+29 %) | 241.7 (+32 %) | 346.0 (+34 %) |
+| Qcrit at the fourth output | high (to VGND) | > 1200 | > 1200 | 326.4 | 297.1 |
+| Qcrit at the fourth output | low (to VPWR) | 946.3 | 272.5 | 358.0 | 456.4 |
+
+Restoring current with the output held at VDD/2: 967 uA (high) / 2404 uA (low); the error devices carry 12 % / 13 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_8_tt.png`.

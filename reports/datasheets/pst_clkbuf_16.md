@@ -14,3 +14,16 @@ pst clkbuf, drive 16, A -> X. Reference: `sky130_fd_sc_hd__clkbuf_16`, extracted
 |   of which internal (load C*VDD^2/2 removed) | fJ | 147.25 | 95.50 | 1.54 | 117.89 | 76.18 | 1.55 |
 | leakage (mean of input low / high) | nA | 2.898 | 0.01539 | 188.28 | 18.88 | 0.01471 | 1283.31 |
 | delay (mean of rise, fall) | ps | 181.0 | 209.8 | 0.86 | 251.4 | 303.9 | 0.83 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against nothing (the library has no classic inverter of drive 16).
+
+| figure | node struck | rise 2 ps | rise 30 ps |
+|---|---|---|---|
+| Qcrit | high (to VGND) | 47.8 | 257.1 |
+| Qcrit | low (to VPWR) | 50.1 | 333.6 |
+| Qcrit at the fourth output | high (to VGND) | > 1152 | 497.8 |
+| Qcrit at the fourth output | low (to VPWR) | > 1152 | 546.2 |
+
+Restoring current with the output held at VDD/2: 1696 uA (high) / 2447 uA (low); the error devices carry 10 % / 12 %. Switching time over charge and rise constant: `reports/set/fig5_pst_clkbuf_16_tt.png`.

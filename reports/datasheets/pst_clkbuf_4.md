@@ -14,3 +14,16 @@ pst clkbuf, drive 4, A -> X. Reference: `sky130_fd_sc_hd__clkbuf_4`, extracted f
 |   of which internal (load C*VDD^2/2 removed) | fJ | 42.21 | 24.10 | 1.75 | 34.16 | 19.33 | 1.77 |
 | leakage (mean of input low / high) | nA | 0.7524 | 0.003844 | 195.75 | 4.971 | 0.00467 | 1064.60 |
 | delay (mean of rise, fall) | ps | 167.2 | 202.1 | 0.83 | 239.0 | 297.2 | 0.80 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against `classic_inv_4` (Qcrit only: a chain of buffers has twice the stages of a chain of inverters).
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 18.0 (-6 %) | 38.2 (+5 %) | 60.2 (+7 %) | 81.3 (+8 %) |
+| Qcrit | low (to VPWR) | 20.7 (-18 %) | 51.4 (-20 %) | 87.5 (-21 %) | 122.6 (-21 %) |
+| Qcrit at the fourth output | high (to VGND) | > 600 | 226.5 | 122.8 | 136.2 |
+| Qcrit at the fourth output | low (to VPWR) | 442.1 | 109.3 | 133.9 | 165.5 |
+
+Restoring current with the output held at VDD/2: 512 uA (high) / 836 uA (low); the error devices carry 11 % / 14 %. Switching time over charge and rise constant: `reports/set/fig5_pst_clkbuf_4_tt.png`.

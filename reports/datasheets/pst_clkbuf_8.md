@@ -14,3 +14,16 @@ pst clkbuf, drive 8, A -> X. Reference: `sky130_fd_sc_hd__clkbuf_8`, extracted f
 |   of which internal (load C*VDD^2/2 removed) | fJ | 82.16 | 47.94 | 1.71 | 66.00 | 38.25 | 1.73 |
 | leakage (mean of input low / high) | nA | 1.449 | 0.007677 | 188.76 | 9.443 | 0.007361 | 1282.77 |
 | delay (mean of rise, fall) | ps | 176.0 | 203.5 | 0.87 | 250.0 | 296.8 | 0.84 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against `classic_inv_8` (Qcrit only: a chain of buffers has twice the stages of a chain of inverters).
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 33.7 (-5 %) | 72.9 (+5 %) | 114.6 (+8 %) | 155.0 (+10 %) |
+| Qcrit | low (to VPWR) | 40.1 (-1 %) | 101.1 (-5 %) | 172.0 (-6 %) | 241.7 (-6 %) |
+| Qcrit at the fourth output | high (to VGND) | > 1200 | 645.1 | 257.2 | 271.3 |
+| Qcrit at the fourth output | low (to VPWR) | 783.4 | 224.4 | 273.6 | 336.9 |
+
+Restoring current with the output held at VDD/2: 970 uA (high) / 1631 uA (low); the error devices carry 12 % / 13 %. Switching time over charge and rise constant: `reports/set/fig5_pst_clkbuf_8_tt.png`.

@@ -14,3 +14,16 @@ pst inv, drive 2, A -> Y. Reference: `sky130_fd_sc_hd__inv_2`, extracted from it
 |   of which internal (load C*VDD^2/2 removed) | fJ | 16.68 | 5.95 | 2.80 | 13.85 | 4.95 | 2.80 |
 | leakage (mean of input low / high) | nA | 0.3129 | 0.001621 | 192.98 | 2.097 | 0.004263 | 491.86 |
 | delay (mean of rise, fall) | ps | 78.5 | 86.5 | 0.91 | 103.5 | 117.0 | 0.88 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against `classic_inv_2`.
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 17.2 (+52 %) | 29.4 (+44 %) | 42.3 (+38 %) | 54.6 (+35 %) |
+| Qcrit | low (to VPWR) | 20.9 (+43 %) | 44.8 (+29 %) | 71.7 (+23 %) | 98.4 (+20 %) |
+| Qcrit at the fourth output | high (to VGND) | 47.9 (+83 %) | 55.5 (+66 %) | 67.2 (+55 %) | 79.2 (+47 %) |
+| Qcrit at the fourth output | low (to VPWR) | 58.7 (+87 %) | 73.1 (+53 %) | 96.8 (+38 %) | 121.7 (+31 %) |
+
+Restoring current with the output held at VDD/2: 289 uA (high) / 633 uA (low); the error devices carry 18 % / 20 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_2_tt.png`.

@@ -14,3 +14,16 @@ pst inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from it
 |   of which internal (load C*VDD^2/2 removed) | fJ | 28.29 | 12.54 | 2.26 | 23.39 | 10.39 | 2.25 |
 | leakage (mean of input low / high) | nA | 0.6258 | 0.003213 | 194.77 | 4.187 | 0.008501 | 492.53 |
 | delay (mean of rise, fall) | ps | 76.5 | 92.2 | 0.83 | 100.1 | 124.0 | 0.81 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against `classic_inv_4`.
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 31.8 (+66 %) | 55.8 (+53 %) | 80.7 (+44 %) | 104.7 (+39 %) |
+| Qcrit | low (to VPWR) | 38.2 (+53 %) | 85.4 (+33 %) | 138.4 (+26 %) | 190.9 (+23 %) |
+| Qcrit at the fourth output | high (to VGND) | 87.6 (+106 %) | 102.8 (+80 %) | 126.3 (+64 %) | 150.3 (+54 %) |
+| Qcrit at the fourth output | low (to VPWR) | 107.5 (+107 %) | 136.8 (+62 %) | 183.7 (+43 %) | 233.5 (+35 %) |
+
+Restoring current with the output held at VDD/2: 573 uA (high) / 1251 uA (low); the error devices carry 19 % / 20 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_4_tt.png`.

@@ -14,3 +14,16 @@ pst inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from it
 |   of which internal (load C*VDD^2/2 removed) | fJ | 49.67 | 25.87 | 1.92 | 41.12 | 21.41 | 1.92 |
 | leakage (mean of input low / high) | nA | 1.252 | 0.006466 | 193.56 | 8.372 | 0.01705 | 491.18 |
 | delay (mean of rise, fall) | ps | 78.2 | 92.4 | 0.85 | 100.9 | 124.4 | 0.81 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against `classic_inv_8`.
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 51.9 (+46 %) | 97.0 (+40 %) | 143.3 (+35 %) | 187.2 (+32 %) |
+| Qcrit | low (to VPWR) | 57.1 (+40 %) | 133.9 (+26 %) | 221.2 (+21 %) | 308.5 (+20 %) |
+| Qcrit at the fourth output | high (to VGND) | 144.4 (+75 %) | 175.5 (+58 %) | 220.0 (+48 %) | 265.1 (+43 %) |
+| Qcrit at the fourth output | low (to VPWR) | 187.8 (+79 %) | 231.2 (+49 %) | 307.9 (+35 %) | 389.4 (+29 %) |
+
+Restoring current with the output held at VDD/2: 1076 uA (high) / 2118 uA (low); the error devices carry 19 % / 17 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_8_tt.png`.

@@ -14,3 +14,16 @@ st inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its
 |   of which internal (load C*VDD^2/2 removed) | fJ | 42.24 | 25.87 | 1.63 | 35.27 | 21.41 | 1.65 |
 | leakage (mean of input low / high) | nA | 1.252 | 0.006466 | 193.56 | 8.372 | 0.01705 | 491.18 |
 | delay (mean of rise, fall) | ps | 77.9 | 92.4 | 0.84 | 101.2 | 124.4 | 0.81 |
+
+## Single-event strikes (tt)
+
+Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck output past VDD/2; at the fourth output: the smallest charge on the first output that flips the chain's fourth. fC, by bisection; in brackets: against `classic_inv_8`.
+
+| figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
+|---|---|---|---|---|---|
+| Qcrit | high (to VGND) | 50.7 (+43 %) | 88.2 (+27 %) | 126.9 (+20 %) | 163.8 (+16 %) |
+| Qcrit | low (to VPWR) | 60.1 (+47 %) | 133.9 (+26 %) | 216.5 (+19 %) | 298.5 (+16 %) |
+| Qcrit at the fourth output | high (to VGND) | 151.8 (+84 %) | 168.2 (+52 %) | 205.7 (+39 %) | 243.2 (+31 %) |
+| Qcrit at the fourth output | low (to VPWR) | 189.3 (+80 %) | 224.4 (+45 %) | 295.9 (+30 %) | 373.2 (+24 %) |
+
+Restoring current with the output held at VDD/2: 914 uA (high) / 1979 uA (low); the error devices carry 3 % / 4 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_8_tt.png`.
