@@ -11,6 +11,7 @@
 #include <map>
 #include <sstream>
 
+#include "bench/deck.h"
 #include "bench/netlist.h"
 #include "cell/build.h"
 #include "check/selfcheck.h"
@@ -313,6 +314,22 @@ static void netlist_tests() {
     CHECK(error_devices(c, "Y").size() == 2, "netlist: two error devices");
 }
 
+// The project's corner table: a corner is found by its short name or its Liberty name.
+static void corner_tests() {
+    const std::string f = root() + "/tech/sky130A/corners.tsv";
+    Corner ss = find_corner(f, "ss_100C_1v60");
+    CHECK(ss.name == "ss" && ss.section == "ss" && ss.vdd == 1.6 && ss.temp == 100, "corner by Liberty name");
+    Corner ff = find_corner(f, "ff");
+    CHECK(ff.section == "ff" && ff.vdd == 1.95 && ff.temp == -40, "corner by short name");
+    bool threw = false;
+    try {
+        find_corner(f, "tt_100C_1v80");
+    } catch (const Error& e) {
+        threw = std::string(e.what()).find("unknown corner 'tt_100C_1v80'") != std::string::npos;
+    }
+    CHECK(threw, "an unknown corner throws and names it");
+}
+
 int main(int argc, char** argv) {
     std::string only = argc > 1 ? argv[1] : "";
     Tech tech = Tech::load(root() + "/tech/sky130A");
@@ -321,6 +338,7 @@ int main(int argc, char** argv) {
     if (only.empty() || only == "router")
         for (auto& c : list_dir(root() + "/tests/cases/router", ".grid")) router_case(c, tech);
     if (only.empty() || only == "netlist") netlist_tests();
+    if (only.empty() || only == "corners") corner_tests();
     if (only.empty() || only == "cells") cell_tests(tech);
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed ? 1 : 0;
