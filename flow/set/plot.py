@@ -27,6 +27,23 @@ def read(path):
         return list(csv.DictReader(f))
 
 
+def by_state(draw, ylabel, title, suptitle, path):
+    """One panel per output state (high, low) over the rise constant; draw(ax, state) plots the series."""
+    fig, axes = plt.subplots(1, 2, figsize=(11, 4.2))
+    for ax, state in zip(axes, ("high", "low")):
+        draw(ax, state)
+        ax.set_xlabel("rise time constant (ps)")
+        ax.set_ylabel(ylabel)
+        ax.set_title(title % state)
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=7)
+    fig.suptitle(suptitle)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return path
+
+
 def main():
     if len(sys.argv) < 3:
         sys.exit(__doc__)
@@ -77,47 +94,32 @@ def main():
                if r["info"]["style"] == "classic" and l == r["info"]["cell"] + "_" + r["info"]["corner"]}
 
     for d, labels in sorted(by_drive.items()):  # Fig. 8
-        fig, axes = plt.subplots(1, 2, figsize=(11, 4.2))
-        for ax, state in zip(axes, ("high", "low")):
-            series = [(l, "-") for l in sorted(labels)]
-            if 2 * d in classic:
-                series.append((classic[2 * d], "--"))
+        series = [(l, "-") for l in sorted(labels)]
+        if 2 * d in classic:
+            series.append((classic[2 * d], "--"))
+
+        def qcrit(ax, state):  # Fig. 8
             for l, ls in series:
                 pts = [(float(q["tau_ps"]), float(q["qcrit_bisect_fC"])) for q in runs[l]["qcrit"]
                        if q["state"] == state and q["qcrit_bisect_fC"]]
                 name = l + (" (2x drive, equal area)" if ls == "--" else "")
                 ax.plot([t for t, _ in pts], [q for _, q in pts], ls, marker="o", ms=3, label=name)
-            ax.set_xlabel("rise time constant (ps)")
-            ax.set_ylabel("Qcrit (fC)")
-            ax.set_title("%s node" % state)
-            ax.grid(alpha=0.3)
-            ax.legend(fontsize=7)
-        fig.suptitle("Qcrit over rise constant, drive %d" % d)
-        fig.tight_layout()
-        made.append(os.path.join(out, "fig8_x%d.png" % d))
-        fig.savefig(made[-1], dpi=110)
-        plt.close(fig)
+        made.append(by_state(qcrit, "Qcrit (fC)", "%s node", "Qcrit over rise constant, drive %d" % d,
+                             os.path.join(out, "fig8_x%d.png" % d)))
 
         have_prop = [l for l in labels if any(q.get("qprop_bisect_fC") for q in runs[l]["qcrit"])]
-        if have_prop:  # Fig. 9: the extra charge the chain needs before its fourth output flips
-            fig, axes = plt.subplots(1, 2, figsize=(11, 4.2))
-            for ax, state in zip(axes, ("high", "low")):
-                for i, l in enumerate(sorted(have_prop)):
-                    pts = [(float(q["tau_ps"]), float(q["qprop_bisect_fC"]) - float(q["qcrit_bisect_fC"]))
-                           for q in runs[l]["qcrit"]
-                           if q["state"] == state and q["qcrit_bisect_fC"] and q["qprop_bisect_fC"]]
-                    ax.plot([t for t, _ in pts], [m for _, m in pts], marker="o", ms=3, color="C%d" % i, label=l)
-                ax.axhline(0, color="k", lw=0.6)
-                ax.set_xlabel("rise time constant (ps)")
-                ax.set_ylabel("Qcrit at the fourth output - Qcrit (fC)")
-                ax.set_title("%s node struck" % state)
-                ax.grid(alpha=0.3)
-                ax.legend(fontsize=7)
-            fig.suptitle("Masking along the chain, drive %d (points where the fourth output flips within range)" % d)
-            fig.tight_layout()
-            made.append(os.path.join(out, "fig9_x%d.png" % d))
-            fig.savefig(made[-1], dpi=110)
-            plt.close(fig)
+
+        def masking(ax, state):  # Fig. 9: the extra charge the chain needs before its fourth output flips
+            for i, l in enumerate(sorted(have_prop)):
+                pts = [(float(q["tau_ps"]), float(q["qprop_bisect_fC"]) - float(q["qcrit_bisect_fC"]))
+                       for q in runs[l]["qcrit"]
+                       if q["state"] == state and q["qcrit_bisect_fC"] and q["qprop_bisect_fC"]]
+                ax.plot([t for t, _ in pts], [m for _, m in pts], marker="o", ms=3, color="C%d" % i, label=l)
+            ax.axhline(0, color="k", lw=0.6)
+        if have_prop:
+            made.append(by_state(masking, "Qcrit at the fourth output - Qcrit (fC)", "%s node struck",
+                                 "Masking along the chain, drive %d (points where the fourth output flips within range)" % d,
+                                 os.path.join(out, "fig9_x%d.png" % d)))
 
         have_noise = [l for l in labels if runs[l]["noise"]]
         if have_noise:  # Fig. 10

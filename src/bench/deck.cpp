@@ -197,45 +197,34 @@ std::string write_deck(const StrikePlan& p) {
             }
         }
     }
-    // 3. Qcrit by bisection between 0 and the largest charge (the node is upset when its extreme
-    //    passes Vdd/2, the same test as switching time > 0); hi = -1: not upset at the largest charge
+    // 3. Qcrit by bisection between 0 and qmax, watching `node` (in state `high` before the strike):
+    //    upset when its extreme passes Vdd/2, the same test as switching time > 0; hi = -1: not upset
+    //    at qmax. Echoed as "TAG state tau_index lo hi".
     std::string upset = " " + num(vh) + "\n";
-    double qmax = p.charges_fc.back();
-    for (int s = 0; s < 2; ++s) {
-        o << "alter vin dc = " << num(vin_for[s]) << "\n";
-        std::string past = s == kHigh ? "if vext lt" : "if vext gt";
-        for (size_t it = 0; it < p.taus_ps.size(); ++it) {
-            double tr = p.taus_ps[it];
-            o << "let lo = 0\nlet hi = " << num(qmax) << "\n";
-            strike(s, tr, num(qmax * amps_per_fc(s, tr)));
-            o << past << upset << "else\nlet hi = -1\nend\ndestroy all\n";
-            o << "if hi gt 0\nrepeat " << p.bisect_steps << "\nlet mid = (lo + hi) / 2\nlet i0 = mid * "
-              << num(amps_per_fc(s, tr)) << "\n";
-            strike(s, tr, "$&i0");
-            o << past << upset << "let hi = mid\nelse\nlet lo = mid\nend\ndestroy all\nend\nend\n";
-            o << "echo \"B " << s << " " << it << " $&lo $&hi\"\n";
+    auto bisect = [&](const std::string& tag, const std::string& node, bool n1_to_node_inverts, double qmax) {
+        for (int s = 0; s < 2; ++s) {
+            o << "alter vin dc = " << num(vin_for[s]) << "\n";
+            bool high = (s == kHigh) != n1_to_node_inverts;
+            std::string past = high ? "if vext lt" : "if vext gt";
+            for (size_t it = 0; it < p.taus_ps.size(); ++it) {
+                double tr = p.taus_ps[it];
+                o << "let lo = 0\nlet hi = " << num(qmax) << "\n";
+                strike_at(tr, num(qmax * amps_per_fc(s, tr)), node, high);
+                o << past << upset << "else\nlet hi = -1\nend\ndestroy all\n";
+                o << "if hi gt 0\nrepeat " << p.bisect_steps << "\nlet mid = (lo + hi) / 2\nlet i0 = mid * "
+                  << num(amps_per_fc(s, tr)) << "\n";
+                strike_at(tr, "$&i0", node, high);
+                o << past << upset << "let hi = mid\nelse\nlet lo = mid\nend\ndestroy all\nend\nend\n";
+                o << "echo \"" << tag << " " << s << " " << it << " $&lo $&hi\"\n";
+            }
         }
-    }
-    // 3b. propagated Qcrit (paper Fig. 9): the charge on n1 that flips the fourth output n4, by the
-    //     same bisection; n4 is n1's state for a buffer, its inverse for an inverter
+    };
+    bisect("B", "n1", false, p.charges_fc.back());
+    // 3b. propagated Qcrit (paper Fig. 9): the charge on n1 that flips the fourth output n4; n4 is
+    //     n1's state for a buffer, its inverse for an inverter; masking can need more charge than
+    //     the grid's top
     o << "save v(n4)\n";
-    qmax *= p.prop_charge_factor;  // masking can need more charge than the grid's top
-    for (int s = 0; s < 2; ++s) {
-        o << "alter vin dc = " << num(vin_for[s]) << "\n";
-        bool n4_high = (s == kHigh) != p.inverting;
-        std::string past = n4_high ? "if vext lt" : "if vext gt";
-        for (size_t it = 0; it < p.taus_ps.size(); ++it) {
-            double tr = p.taus_ps[it];
-            o << "let lo = 0\nlet hi = " << num(qmax) << "\n";
-            strike_at(tr, num(qmax * amps_per_fc(s, tr)), "n4", n4_high);
-            o << past << upset << "else\nlet hi = -1\nend\ndestroy all\n";
-            o << "if hi gt 0\nrepeat " << p.bisect_steps << "\nlet mid = (lo + hi) / 2\nlet i0 = mid * "
-              << num(amps_per_fc(s, tr)) << "\n";
-            strike_at(tr, "$&i0", "n4", n4_high);
-            o << past << upset << "let hi = mid\nelse\nlet lo = mid\nend\ndestroy all\nend\nend\n";
-            o << "echo \"P " << s << " " << it << " $&lo $&hi\"\n";
-        }
-    }
+    bisect("P", "n4", p.inverting, p.charges_fc.back() * p.prop_charge_factor);
     // 4. noise: one 10 ns run per amplitude and state; the waveform goes to a file
     o << "save v(n1)\n";
     for (int s = 0; s < 2; ++s) {

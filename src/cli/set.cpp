@@ -234,17 +234,13 @@ int cmd_set(const Args& a) {
                 r.qin = std::fabs(to_double(f[9], "R")) * 1e15;
                 r.got = true;
                 ++done;
-            } else if (f[0] == "B" && f.size() == 5) {
-                int s = to_int(f[1], "B");
-                size_t it = to_int(f[2], "B");
+            } else if ((f[0] == "B" || f[0] == "P") && f.size() == 5) {  // Qcrit, propagated Qcrit
+                auto& lo = f[0] == "B" ? bis_lo : prop_lo;
+                auto& hi = f[0] == "B" ? bis_hi : prop_hi;
+                int s = to_int(f[1], f[0]);
+                size_t it = to_int(f[2], f[0]);
                 if (it >= nt) continue;
-                bis_lo[s][it] = to_double(f[3], "B"), bis_hi[s][it] = to_double(f[4], "B");
-                done += p.bisect_steps + 1;
-            } else if (f[0] == "P" && f.size() == 5) {
-                int s = to_int(f[1], "P");
-                size_t it = to_int(f[2], "P");
-                if (it >= nt) continue;
-                prop_lo[s][it] = to_double(f[3], "P"), prop_hi[s][it] = to_double(f[4], "P");
+                lo[s][it] = to_double(f[3], f[0]), hi[s][it] = to_double(f[4], f[0]);
                 done += p.bisect_steps + 1;
             } else if (f[0] == "N" && f.size() == 3) {
                 noise_done[to_int(f[1], "N")][to_int(f[2], "N")] = true;
