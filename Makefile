@@ -6,7 +6,7 @@ NPROC  ?= $(shell nproc)
 BIN    := build/mazebufgen
 CELLDIR ?= build/cells
 
-.PHONY: all deps bin cells test check extract report-physical lib corners block clean
+.PHONY: all deps bin cells test check extract report-physical lib corners block clean unmet release
 all: deps cells
 
 # Python packages beyond the image (requirements.txt), into the python3 on PATH
@@ -20,7 +20,8 @@ build/Makefile: CMakeLists.txt
 bin: build/Makefile
 	$(MAKE) -C build -j$(NPROC) --no-print-directory
 
-SOURCES := $(shell find src cells tech -type f)
+# gen reads the committed datasheets and two bench tables for NAME.md
+SOURCES := $(shell find src cells tech reports/datasheets -type f) bench/kitref.tsv flow/set/paper_table2.tsv
 $(CELLDIR)/.stamp: $(SOURCES) | bin
 	@rm -rf $(CELLDIR).new && mkdir -p $(CELLDIR).new
 	$(BIN) gen --all --out $(CELLDIR).new
@@ -56,6 +57,14 @@ corners: cells
 # a real block placed and routed with every cell, DRC/LVS/STA of the merged GDS (flow/block.mk)
 block: lib
 	$(MAKE) --no-print-directory -f flow/block.mk block CELLDIR=$(CELLDIR)
+
+# the one list of unmet figures (reports/unmet.tsv): the figures measured from files (targets against
+# reports/speed.tsv and the generated cells) must agree with it; `make release VERSION=x.y` tags
+# only when the list is empty (flow/release/release.sh)
+unmet: cells
+	python3 flow/unmet/unmet.py check --cells $(CELLDIR)
+release:
+	@flow/release/release.sh "$(VERSION)"
 
 # strike bench (issue 7): set-test (CI), set-all, set-plots
 include flow/set.mk

@@ -149,6 +149,8 @@ def main():
     p.add_argument("--char", default=os.path.join(bl.ROOT, "build/sim/char"))
     p.add_argument("--sheets", default=os.path.join(bl.ROOT, "reports/datasheets"))
     p.add_argument("--speed", default=os.path.join(bl.ROOT, "reports/speed.md"))
+    p.add_argument("--speed-tsv", default=os.path.join(bl.ROOT, "reports/speed.tsv"),
+                   help="the same figures, unrounded, for flow/unmet/unmet.py")
     p.add_argument("--specify", default=os.path.join(bl.ROOT, "cells/specify.tsv"))
     p.add_argument("--set", default=os.path.join(bl.ROOT, "reports/set/qcrit_tt.csv"),
                    help="strike bench results (make set-plots)")
@@ -171,7 +173,7 @@ def main():
         return 1
     os.makedirs(a.sheets, exist_ok=True)
     tg = targets()
-    speed, spec = [], []
+    speed, spec, rows = [], [], []
     k0 = corners[0]
     for cell in cells:
         res = data[cell]
@@ -202,6 +204,9 @@ def main():
             f"**{dr:.2f}** | {ratio(delay(ss['d']), delay(ss['k'])):.2f} | {100 * bal:.1f} % | "
             f"{ratio(d['cin_ff'], kt['cin_ff']):.2f} | {er:.2f} | {ratio(d['energy_int_fj'], kt['energy_int_fj']):.2f} | "
             f"{ratio(tt['area'], tt['kit_area']):.2f} | {t.get('delay_max', '-')} | {'; '.join(verdict) or '-'} |")
+        rows.append([cell, tt["style"], tt["kind"], tt["drive"], dr, ratio(delay(ss["d"]), delay(ss["k"])), bal,
+                     ratio(d["cin_ff"], kt["cin_ff"]), er, ratio(d["energy_int_fj"], kt["energy_int_fj"]),
+                     ratio(tt["area"], tt["kit_area"])])
         spec.append(f"{cell}\t{tt['inputs'][0]}\t{tt['outputs'][0]}\t{d['tpd_rise_ps'] / 1000:.4f}\t"
                     f"{d['tpd_fall_ps'] / 1000:.4f}\t{k0} {tt['vdd']}V {tt['temp']:g}C "
                     f"{bl.conditions()['load_per_unit_ff']:g}fF/unit {tt['slew_ps']:g}ps")
@@ -221,6 +226,12 @@ def main():
         tie = data[[c for c in cells if data[c][k0].get("tie")][0]] if any(data[c][k0].get("tie") for c in cells) else None
         if tie:
             f.write("\nTie cell: see `reports/datasheets/tie_1.md` (DC levels under load, power-up).\n")
+    with open(a.speed_tsv, "w") as f:
+        f.write("# ratios to the kit cell of the same drive (reports/speed.md), tt unless named\n"
+                "cell\tstyle\tkind\tdrive\tdelay_ratio\tdelay_ratio_ss\tbalance\tcin_ratio\t"
+                "energy_ratio\tenergy_int_ratio\tarea_ratio\n")
+        for r in rows:
+            f.write("\t".join(str(x) if isinstance(x, (str, int)) else f"{x:.5f}" for x in r) + "\n")
     with open(a.specify, "w") as f:
         f.write("# cell\tinput\toutput\trise_ns\tfall_ns\tcondition  "
                 "(tpd 50 %-50 % of the extracted cell, bench/characterise.py via make -f flow/sim.mk datasheets)\n")

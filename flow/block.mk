@@ -5,6 +5,7 @@
 # Everything goes to $(BLOCKDIR) (build/block, never committed). Each check writes
 # $(BLOCKDIR)/NAME.status (PASS/FAIL line) and always completes; `block` prints a
 # summary and fails on any FAIL or missing status.
+include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 CELLDIR   ?= build/cells
 BLOCKDIR  ?= build/block
 LIBDIR    ?= lib
@@ -27,7 +28,7 @@ PNR_SRC     := block/block.v block/block.sdc block/pnr.tcl block/rails.tcl block
 CHECKS      := drc_magic drc_klayout lvs sta sta_ss sta_ff
 
 .PHONY: block block-clean
-block: $(CHECKS:%=$(BLOCKDIR)/%.status)
+block: kit-block $(CHECKS:%=$(BLOCKDIR)/%.status)
 	@python3 block/summary.py $(BLOCKDIR)
 
 # 1. place and route (OpenROAD); the kit Liberty is enough here (nothing is sized)

@@ -6,6 +6,7 @@
 #   CHECKDIR/NAME/       GDS, test arrays, DRC reports, netlists, CELL_rc.spice
 # Each cell job always completes (so one failure does not stop the others);
 # `check` then prints a table and fails if any cell failed.
+include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 
 CELLDIR  ?= build/cells
 CHECKDIR ?= build/check
@@ -22,7 +23,7 @@ $(CHECKDIR)/%.stamp: $(CELLDIR)/%.mag $(FLOW_SCRIPTS) $(wildcard $(CELLDIR)/%.cd
 	 then echo PASS; else echo FAIL; fi >$@.tmp; mv $@.tmp $@; \
 	 echo "checked $*: $$(cat $@)"
 
-check: $(CHECK_STAMPS)
+check: kit-check $(CHECK_STAMPS)
 	@[ -n "$(CHECK_CELLS)" ] || { echo "check: no *.mag in $(CELLDIR)"; exit 1; }
 	@printf '%-28s %-5s %-5s %-7s %-7s %-7s %-7s %-5s %s\n' cell GDS ARRAY MAG_tap MAG_arr KL_tap KL_arr LVS result; \
 	 for c in $(CHECK_CELLS); do \

@@ -6,6 +6,7 @@
 #   make -f flow/damage.mk -j$(nproc) ci-damage  all four
 # Needs the cells in CELLDIR (top-level `make`). Each per-cell job always completes;
 # the summary target fails if any cell failed.
+include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 
 CELLDIR ?= build/cells
 LEFDIR  ?= build/lefcheck
@@ -24,7 +25,7 @@ $(LEFDIR)/%.stamp: $(CELLDIR)/%.mag $(CELLDIR)/%.lef $(D_SCRIPTS)
 	 then echo PASS; else echo FAIL; fi >$@.tmp; mv $@.tmp $@; \
 	 tail -n 1 $(LEFDIR)/$*.log
 
-lefcheck: $(D_STAMPS)
+lefcheck: kit-lefcheck $(D_STAMPS)
 	@[ -n "$(D_CELLS)" ] || { echo "lefcheck: no *.mag in $(CELLDIR)"; exit 1; }
 	@n=$$(cat $(D_STAMPS) | grep -c -v '^PASS$$'); \
 	 echo "lefcheck: $(words $(D_CELLS)) cells, $$n failing (logs: $(LEFDIR)/<cell>.log)"; \
@@ -35,13 +36,13 @@ $(LEFDIR)/kitxor.txt: $(D_STAMPS) $(D_FLOW)/klayout/kitxor.py
 	@python3 $(D_FLOW)/klayout/kitxor.py $@.tmp $(foreach c,$(D_CELLS),$(c)=$(LEFDIR)/$(c)/$(c).gds) \
 	   >/dev/null; mv $@.tmp $@
 
-kitxor: $(LEFDIR)/kitxor.txt
+kitxor: kit-kitxor $(LEFDIR)/kitxor.txt
 	@cat $<; grep -q '^KITXOR: PASS$$' $<
 
-kitxor-selftest:
+kitxor-selftest: kit-kitxor-selftest
 	@$(D_ROOT)/tests/damage/kitxor_selftest.sh build/damage/kitxor
 
-damage:
+damage: kit-damage
 	@$(D_ROOT)/tests/damage/run.sh $(CELLDIR) build/damage/suite
 
 ci-damage: lefcheck kitxor kitxor-selftest damage

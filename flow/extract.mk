@@ -3,6 +3,7 @@
 #   make -f flow/extract.mk extract CELLDIR=build/cells
 #   build/extract/NAME/NAME_rc.spice           our cells
 #   build/extract/kit/NAME/NAME_rc.spice       sky130_fd_sc_hd reference cells (read from $PDK_ROOT)
+include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 CELLDIR ?= build/cells
 EXTDIR  ?= build/extract
 KITMAG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
@@ -11,7 +12,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 EXT_CELLS := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.mag))))
 
 .PHONY: extract
-extract: $(foreach c,$(EXT_CELLS),$(EXTDIR)/$(c)/$(c)_rc.spice) $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
+extract: kit-extract $(foreach c,$(EXT_CELLS),$(EXTDIR)/$(c)/$(c)_rc.spice) $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
 
 define KIT_RULE
 $(EXTDIR)/kit/$(1)/$(1)_rc.spice: flow/magic/extract.tcl

@@ -15,6 +15,7 @@
 # flow/extract.mk, run so that Magic's output is the same bytes on every run (see the script);
 # plain runs list parasitics in a varying order, which changes the last digits of the tables.
 # Run with -j: the cells are independent.
+include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 CELLDIR ?= build/cells
 EXTDIR  ?= build/lib/ext
 CHARDIR ?= build/char
@@ -34,11 +35,11 @@ STA_NET   := tests/cases/lib/sta_top.v
 .PHONY: lib corners lib-ci lib-equal lib-sta lib-resim resim-check lib-lef lib-corners lib-test lib-clean
 .DELETE_ON_ERROR:
 
-lib: $(LIBDIR)/mazebufgen.lef $(LIBDIR)/mazebufgen__$(TT).lib $(BLIB)/mazebufgen.gds $(BLIB)/mazebufgen.v
+lib: kit-lib $(LIBDIR)/mazebufgen.lef $(LIBDIR)/mazebufgen__$(TT).lib $(BLIB)/mazebufgen.gds $(BLIB)/mazebufgen.v
 
-corners: $(foreach k,$(CORNERS),$(LIBDIR)/mazebufgen__$(k).lib)
+corners: kit-corners $(foreach k,$(CORNERS),$(LIBDIR)/mazebufgen__$(k).lib)
 
-lib-ci: lib-equal lib-sta lib-resim lib-lef lib-corners
+lib-ci: kit-lib-ci lib-equal lib-sta lib-resim lib-lef lib-corners
 
 $(if $(LIB_CELLS),,$(error no *.sym in $(CELLDIR): run make first))
 

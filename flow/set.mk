@@ -6,12 +6,13 @@
 #   make set-plots           PNGs (Fig. 5, 8, 9, noise) from build/set -> reports/set (committed), the
 #                            tables of reports/set.md on stdout and reports/set/qcrit_tt.csv (read by
 #                            the datasheets) (flow/set/summary.py)
+include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 SETDIR    ?= build/set
 SETCORNER ?= tt
 SET_CELLS := $(filter-out \#%,$(shell sed 's/\#.*//' flow/set/cells.list))
 
 .PHONY: set-test set-all set-plots set-corners
-set-test: deps bin extract
+set-test: kit-set-test deps bin extract
 	tests/set_test.sh build/mazebufgen
 
 # one ngspice session per cell; cells run in parallel under make -j (ngspice is set to one thread)
@@ -22,7 +23,7 @@ $(SETDIR)/$(1)_$(SETCORNER)_info.csv: build/extract/$(1)/$(1)_rc.spice flow/set/
 endef
 $(foreach c,$(SET_CELLS),$(eval $(call SET_RULE,$(c))))
 
-set-all: $(foreach c,$(SET_CELLS),$(SETDIR)/$(c)_$(SETCORNER)_info.csv)
+set-all: kit-set-all $(foreach c,$(SET_CELLS),$(SETDIR)/$(c)_$(SETCORNER)_info.csv)
 
 set-plots: deps
 	rm -f reports/set/fig5_*.png reports/set/fig8_*.png reports/set/fig9_*.png reports/set/noise_*.png
@@ -31,7 +32,7 @@ set-plots: deps
 
 # the same cells at the other corners (ss, ff of tech/sky130A/corners.tsv); not in CI (about 25 min on 8 cores)
 CORNER_CELLS := $(filter-out \#%,$(shell sed 's/\#.*//' flow/set/corners.list))
-set-corners: deps
+set-corners: kit-set-corners deps
 	$(MAKE) --no-print-directory set-all SETCORNER=ss SET_CELLS="$(CORNER_CELLS)"
 	$(MAKE) --no-print-directory set-all SETCORNER=ff SET_CELLS="$(CORNER_CELLS)"
 	python3 flow/set/corners.py $(SETDIR) reports/set tt,ss,ff

@@ -4,6 +4,7 @@
 #                                        (strike figures from reports/set/qcrit_tt.csv: make set-all set-plots)
 #   make -f flow/sim.mk sizing           finger width/count sweep -> reports/sizing.md (long; not in CI)
 # Needs the cells (make) first; extraction comes from flow/extract.mk.
+include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 include flow/extract.mk
 
 SIMDIR   ?= build/sim
@@ -21,7 +22,7 @@ KITNETS  := $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
 # A failing cell writes FAIL into its .res; the summary fails the target (a missing .res fails too).
 CHECK_RES := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/check/$(c)_$(k).res))
 SELFTESTS := intact no_pullup nfet_pullup wrong_model
-simcheck: $(CHECK_RES) $(foreach t,$(SELFTESTS),$(SIMDIR)/selftest/$(t).ok)
+simcheck: kit-simcheck $(CHECK_RES) $(foreach t,$(SELFTESTS),$(SIMDIR)/selftest/$(t).ok)
 	@$(PY) bench/simcheck_summary.py --res $(SIMDIR)/check --out $(SIMDIR)/simcheck.md
 
 # the check must be able to fail: damaged copies of classic_inv_2 must FAIL, the intact one PASS
@@ -37,7 +38,7 @@ $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHECK_RULE,$(c),$(k)))
 
 # --- 3/4. datasheets beside the kit, speed table, specify delays (one session per cell per corner) ---
 CHAR_JSON := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/char/$(c)_$(k).json))
-datasheets: $(CHAR_JSON)
+datasheets: kit-datasheets $(CHAR_JSON)
 	@$(PY) bench/datasheets.py --char $(SIMDIR)/char
 
 define CHAR_RULE
@@ -50,7 +51,7 @@ $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k))))
 # and build/sizing/results.{json,tsv}; SIZING_ARGS=--missing runs only grid points not yet simulated.
 # The chosen sizes are applied to cells/*.topo by hand, then make check and make lib.
 SIZING_ARGS ?=
-sizing: $(KITNETS)
+sizing: kit-sizing $(KITNETS)
 	@$(PY) bench/sizing.py --jobs $(shell nproc) --out build/sizing --report reports/sizing.md $(SIZING_ARGS)
 
 sim-clean:

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Command-line behaviour: bad input gets one line, exit 2 and no files; an unroutable net
-# exits 1 naming the net; gen --all writes 24 cells; route --trace prints every net.
+# exits 1 naming the net; any failing gen leaves --out as it was; gen --all writes 24 cells and
+# their datasheets; route --trace prints every net.
 set -u
 BIN=${1:-build/mazebufgen}
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -10,7 +11,7 @@ pass=0 fail=0
 ok() { pass=$((pass + 1)); }
 bad() { fail=$((fail + 1)); echo "FAIL: $*"; }
 
-# expect_error STATUS PATTERN -- args: exit status, one stderr line containing PATTERN, no files
+# expect_error STATUS PATTERN -- args: exit status, one stderr line containing PATTERN, no --out made
 expect_error() {
   local want=$1 pat=$2; shift 2
   local out="$T/out_$RANDOM"
@@ -19,7 +20,7 @@ expect_error() {
   [ $rc -eq "$want" ] || { bad "$* -> status $rc, want $want"; return; }
   [ "$(wc -l <"$T/err")" -eq 1 ] || { bad "$* -> more than one line: $(cat "$T/err")"; return; }
   grep -q -- "$pat" "$T/err" || { bad "$* -> '$(cat "$T/err")' does not name '$pat'"; return; }
-  [ -z "$(ls -A "$out" 2>/dev/null)" ] || { bad "$* -> left files in $out"; return; }
+  [ ! -e "$out" ] || { bad "$* -> made $out: $(ls -A "$out")"; return; }
   ok
 }
 expect_error 2 "unknown style 'bogus'" gen --style bogus --kind inv --drives 1
@@ -30,6 +31,8 @@ expect_error 2 "malformed drive list" gen --style pst --kind inv --drives 1,,2
 expect_error 2 "not an integer" gen --style pst --kind inv --drives 1,x
 expect_error 2 "drive 1 is not offered" gen --style pst --kind buf --drives 1
 expect_error 2 "needs --kind" gen
+expect_error 2 "drive 1 is given twice" gen --style pst --kind inv --drives 1,1
+expect_error 2 "drive 2 is given twice" gen --style pst --kind inv --drives 2,1,2
 
 # a topology whose devices of one type differ in finger width: the rows draw one width, so refuse
 mkdir -p "$T/mixw" && cp "$ROOT"/cells/* "$T/mixw/"
@@ -44,7 +47,38 @@ done
 
 # a failure after some cells were built leaves none of them behind
 "$BIN" gen --style pst --kind inv --drives 1,2,3 --out "$T/partial" 2>/dev/null
-[ -z "$(ls -A "$T/partial" 2>/dev/null)" ] && ok || bad "partial files left after a failing drive"
+[ ! -e "$T/partial" ] && ok || bad "partial files left after a failing drive"
+
+# a topology that cannot be routed (a pin no device touches): exit 1 naming it, no folder made
+mkdir -p "$T/nopin" && cp "$ROOT"/cells/* "$T/nopin/"
+sed -i 's/^pin Y output$/pin Y output\npin Z input/' "$T/nopin/inv_pst.topo"
+grep -q "^pin Z input" "$T/nopin/inv_pst.topo" || bad "unroutable case: sed found nothing to change"
+"$BIN" gen --cells "$T/nopin" --style pst --kind inv --drives 1 --out "$T/new/a/b" 2>"$T/err"
+[ $? -eq 1 ] && grep -q "pin Z has no li1 node" "$T/err" && [ ! -e "$T/new" ] && ok || bad "unroutable pin: $(cat "$T/err")"
+
+# An existing --out with files of its own stays byte for byte as it was after any failing gen,
+# also one that fails half-way through replacing files (a folder where pst_inv_2.lef goes: the
+# files of pst_inv_1 and the first of pst_inv_2 are in place by then and must be put back).
+K="$T/keep"
+"$BIN" gen --style pst --kind inv --drives 1 --out "$K" 2>/dev/null || bad "gen pst_inv_1 into $K"
+for f in "$K"/pst_inv_1.*; do echo "# edited" >>"$f"; done  # so that a fresh gen would differ
+echo "mine" >"$K/note.txt"
+mkdir "$K/pst_inv_2.lef" && echo "inside" >"$K/pst_inv_2.lef/x"
+cp -a "$K" "$T/keep.ref"
+same() { diff -r "$K" "$T/keep.ref" >/dev/null && [ "$(ls -A "$K" | wc -l)" -eq 8 ]; }
+"$BIN" gen --style bogus --kind inv --drives 1 --out "$K" 2>"$T/err"
+[ $? -eq 2 ] && same && ok || bad "unknown style changed $K: $(cat "$T/err")"
+"$BIN" gen --style pst --kind inv --drives 1,1 --out "$K" 2>"$T/err"
+[ $? -eq 2 ] && same && ok || bad "repeated drive changed $K: $(cat "$T/err")"
+"$BIN" gen --cells "$T/nopin" --style pst --kind inv --drives 1 --out "$K" 2>"$T/err"
+[ $? -eq 1 ] && same && ok || bad "route failure changed $K: $(cat "$T/err")"
+"$BIN" gen --style pst --kind inv --drives 1,2 --out "$K" 2>"$T/err"
+[ $? -eq 2 ] && grep -q "cannot write .*pst_inv_2.lef" "$T/err" && same && ok || bad "half-way failure changed $K: $(cat "$T/err")"
+# ... and once the way is clear, gen replaces its own files and keeps the others
+rm -r "$K/pst_inv_2.lef"
+"$BIN" gen --style pst --kind inv --drives 1,2 --out "$K" 2>/dev/null
+[ $? -eq 0 ] && cmp -s "$K/note.txt" "$T/keep.ref/note.txt" && ! grep -q "# edited" "$K"/pst_inv_1.* &&
+  [ "$(ls -A "$K" | wc -l)" -eq 13 ] && ok || bad "gen into an existing folder: $(ls -A "$K")"
 
 # route: missing, corrupt, truncated .sym
 "$BIN" route "$T/none.sym" 2>"$T/err"; [ $? -eq 2 ] && grep -q "cannot read" "$T/err" && ok || bad "missing .sym"
@@ -66,6 +100,66 @@ for ext in cdl v; do
   [ "$(ls "$T/cells"/*.$ext | wc -l)" -eq 24 ] && ok || bad "gen --all: .$ext count"
 done
 [ -z "$(ls "$T/cells" | grep '\.tmp$')" ] && ok || bad "temporary files left"
+
+# Every cell's datasheet: its sites as the .sym and the LEF have them; its area and the kit cell's
+# as its committed datasheet measured them (kit widths from tech/sky130A/kit_sites.tsv, the kit's
+# from the kit's extracted layout); one device row per CDL device with its fingers, nets, model,
+# W and L; terminals on each output as the CDL has them, with paper Table II; the committed
+# simulated figures verbatim (headings one level down).
+SW=$(awk -F'\t' '$1 == "site_w" {print $2}' "$ROOT/tech/sky130A/template.tsv")
+[ "$(ls "$T/cells"/*.md | wc -l)" -eq 24 ] && ok || bad "gen --all: .md count"
+for md in "$T/cells"/*.md; do
+  n=$(basename "$md" .md) ref="$ROOT/reports/datasheets/$n.md"
+  sites=$(awk '$1 == "sites" {print $2}' "$T/cells/$n.sym")
+  lefw=$(awk '$1 == "SIZE" {print $2}' "$T/cells/$n.lef")
+  awk -v s="$sites" -v w="$lefw" -v sw="$SW" 'BEGIN { d = s * sw - w; exit !(s > 0 && d < 1e-6 && d > -1e-6) }' &&
+    grep -q "^| $n | 2 | $sites | " "$md" && ok || bad "$n.md: sites ($sites, LEF width $lefw)"
+  area=$(awk -F' [|] ' '$1 == "| area" {print $3, $4; exit}' "$ref")
+  kit=$(grep -o 'Reference: `[^`]*`' "$ref" | tr -d '`' | cut -d' ' -f2)
+  ours=$(awk -F' [|] ' -v n="$n" -v k="$kit" '{ sub(/ [|]$/, "") } $1 == "| " n && $2 == 2 {c = $6} $1 == "| " k && $2 == 1 {r = $6} END {print c, r}' "$md")
+  [ -n "$kit" ] && [ "$ours" = "$area" ] && grep -q "^| twice $kit | 2 | " "$md" && ok ||
+    bad "$n.md: area and kit $kit: '$ours', committed datasheet '$area'"
+  awk -v cdl="$T/cells/$n.cdl" '
+    BEGIN { while ((getline l < cdl) > 0) { split(l, f, " "); if (f[1] !~ /^X/) continue
+              d = substr(f[1], 2); sub(/_[0-9]+$/, "", d); cnt[d]++; key[d] = f[2] " " f[3] " " f[4] " " f[6] " " f[7] " " f[8] } }
+    /^## / { dev = $0 == "## Devices"; next }
+    dev && /^[|] / && !/^[|] device/ { split($0, c, / *[|] */); rows++
+      if (key[c[2]] != c[8] " " c[9] " " c[10] " " c[4] " w=" c[5] " l=" c[6] || cnt[c[2]] != c[7]) bad++; delete cnt[c[2]] }
+    END { for (d in cnt) bad++; exit !(rows > 0 && bad == 0) }' "$md" && ok || bad "$n.md: device table does not match $n.cdl"
+  read -r kind style <<<"$(awk '$1 == "cell" {print $4, $6}' "$T/cells/$n.sym")"
+  paper=$(awk -v k="${kind}_$style" '$1 == k {print $2}' "$ROOT/flow/set/paper_table2.tsv")
+  for p in $(awk '$1 == "pin" && $3 == "output" {print $2}' "$T/cells/$n.sym"); do
+    want=$(awk -v p="$p" -v paper="${paper:--}" '/^X/ { t = ($2 == p) + ($4 == p); fin += t; if ($1 ~ /_0$/) dev += t }
+      END { print "| " p " | " dev " | " fin " | " paper " |" }' "$T/cells/$n.cdl")
+    grep -qxF "$want" "$md" && ok || bad "$n.md: terminals on $p, want '$want'"
+  done
+  if [ -f "$ref" ]; then
+    sed '1d' "$ref" | sed '/./,$!d' | sed 's/^#/##/' >"$T/want.md"
+    sed '1,/^Copied verbatim from `reports\/datasheets\//d' "$md" | sed '1d' >"$T/got.md"
+    cmp -s "$T/want.md" "$T/got.md" && ok || bad "$n.md: simulated figures are not those of $ref"
+  else
+    bad "$n: no committed datasheet $ref"
+  fi
+done
+# the kit comparison by hand for one cell: 12 sites beside twice the kit's inv_4 (5 sites)
+grep -q "^| sky130_fd_sc_hd__inv_4 | 1 | 5 | 2.30 | 2.72 | 6.26 |" "$T/cells/pst_inv_4.md" && ok || bad "pst_inv_4.md: kit inv_4 row"
+# a drive not released: no kit cell of that drive, no simulated figures but the targets that measure them
+mkdir -p "$T/d3" && cp "$ROOT"/cells/* "$T/d3/"
+sed -i 's/^drives 1 2 4 8$/drives 1 2 3 4 8/' "$T/d3/inv_pst.topo"
+"$BIN" gen --cells "$T/d3" --style pst --kind inv --drives 3 --out "$T/d3out" 2>"$T/err"
+rc=$?
+md="$T/d3out/pst_inv_3.md"
+[ $rc -eq 0 ] && grep -q "^| pst_inv_3 | 2 | " "$md" && grep -q '`sky130_fd_sc_hd__inv_3` is not in the kit' "$md" &&
+  grep -q 'measured by `make extract`, `make -f flow/sim.mk datasheets` and `mazebufgen set --cell pst_inv_3`' "$md" &&
+  ! grep -q "Copied verbatim" "$md" && ok || bad "pst_inv_3.md (not released): $(cat "$T/err")"
+# a released name from another topology: the committed figures are not copied
+mkdir -p "$T/wn" && cp "$ROOT"/cells/* "$T/wn/"
+sed -i 's/^param wn 0.58$/param wn 0.55/' "$T/wn/inv_pst.topo"
+"$BIN" gen --cells "$T/wn" --style pst --kind inv --drives 1 --out "$T/wnout" 2>"$T/err"
+rc=$?
+md="$T/wnout/pst_inv_1.md"
+[ $rc -eq 0 ] && grep -q "| MN | nfet | sky130_fd_pr__nfet_01v8_lvt | 0.55 |" "$md" && grep -q "which differs from this one" "$md" &&
+  ! grep -q "Copied verbatim" "$md" && ok || bad "pst_inv_1.md from another topology: $(cat "$T/err")"
 
 # every Verilog model compiles, with and without power pins, and simulates its function
 if command -v iverilog >/dev/null; then

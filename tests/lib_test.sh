@@ -5,6 +5,7 @@
 # equality, LEF merge) fails on a damaged input. Needs ngspice, sta and the PDK; the STA cell
 # count case also needs the committed lib/. Prints "N passed, M failed"; exit 1 on a failure.
 set -u
+"$(dirname "$0")/../flow/needkit.sh" lib_test || exit 1
 cd "$(dirname "$0")/.."
 C=tests/cases/char
 T=$(mktemp -d)

@@ -1,5 +1,7 @@
-// mazebufgen gen: topology -> .sym, .cdl, .v for the chosen cells.
+// mazebufgen gen: topology -> .sym, .cdl, .v, .mag, .lef and the datasheet .md for the chosen cells.
+// Any failure leaves --out as it was: nothing is created before every cell is built.
 #include <sys/stat.h>
+#include <unistd.h>
 
 #include <chrono>
 #include <future>
@@ -12,6 +14,7 @@
 #include "util/error.h"
 #include "util/text.h"
 #include "check/selfcheck.h"
+#include "write/datasheet.h"
 #include "write/netlist.h"
 #include "write/physical.h"
 
@@ -22,24 +25,30 @@ std::string default_dir(const std::string& sub) { return std::string(MBG_SOURCE_
 namespace {
 std::vector<int> parse_drives(const std::string& s) {
     std::vector<int> out;
+    std::set<int> seen;
     for (auto& t : split_on(s, ',')) {
         if (t.empty()) throw Error("malformed drive list '" + s + "'");
         int d = to_int(t, "drive list '" + s + "'");
         if (d <= 0) throw Error("drive " + t + " is not a positive integer");
+        if (!seen.insert(d).second) throw Error("drive " + t + " is given twice in '" + s + "'");
         out.push_back(d);
     }
     return out;
 }
 
-void make_dir(const std::string& d) {
+// The folders of DIR that do not exist yet, outermost first. They are made only once every cell
+// is built, so that a failure leaves no folder behind.
+std::vector<std::string> missing_dirs(const std::string& d) {
+    std::vector<std::string> out;
     std::string cur;
     for (auto& part : split_on(d, '/')) {
-        cur += part + "/";
-        if (part.empty()) continue;
-        mkdir(cur.c_str(), 0755);
+        cur += part;
+        struct stat st;
+        if (!part.empty() && (!out.empty() || stat(cur.c_str(), &st) != 0)) out.push_back(cur);
+        else if (!part.empty() && !S_ISDIR(st.st_mode)) throw Error("output folder " + d + ": " + cur + " is not a folder");
+        cur += "/";
     }
-    struct stat st;
-    if (stat(d.c_str(), &st) != 0 || !S_ISDIR(st.st_mode)) throw Error("cannot create output folder " + d);
+    return out;
 }
 }  // namespace
 
@@ -80,13 +89,18 @@ int cmd_gen(const Args& a) {
         for (int d : want.empty() ? t.drives : want) jobs.push_back({&t, d});
     }
     if (jobs.empty()) throw Error("no " + style + " " + kind + " cell in " + celldir + "/release1.list");
+    std::vector<std::string> new_dirs = missing_dirs(out);
+    DatasheetRefs refs = DatasheetRefs::load(techdir, MBG_SOURCE_DIR);
 
     // build everything first; write only when every cell has succeeded
     auto t0 = std::chrono::steady_clock::now();
     std::vector<std::pair<std::string, std::string>> files;
-    make_dir(out);
     std::vector<std::pair<const Topology*, Netlist>> cells;
-    for (auto& [t, d] : jobs) cells.push_back({t, t->expand(d)});  // refuses drives not offered
+    std::set<std::string> names;
+    for (auto& [t, d] : jobs) {
+        cells.push_back({t, t->expand(d)});  // refuses drives not offered
+        if (!names.insert(cells.back().second.cell).second) throw Error("cell " + cells.back().second.cell + " is given twice");
+    }
     // cells are independent: build them on all cores, then report and write in list order
     std::vector<std::future<std::vector<std::pair<std::string, std::string>>>> work;
     for (auto& [t, nl] : cells) {
@@ -108,12 +122,14 @@ int cmd_gen(const Args& a) {
                 }
                 throw Error(msg);
             }
+            const std::string topo = tp->path.substr(tp->path.rfind('/') + 1);
             std::vector<std::pair<std::string, std::string>> f = {
                 {base + ".sym", write_sym(b.sym, b.grid)},
-                {base + ".cdl", write_cdl(nl, tech, tp->path.substr(tp->path.rfind('/') + 1))},
+                {base + ".cdl", write_cdl(nl, tech, topo)},
                 {base + ".v", write_verilog(nl, delays)},
                 {base + ".mag", write_mag(full, nl, tech)},
                 {base + ".lef", write_lef(full, nl, tech)},
+                {base + ".md", write_datasheet(nl, topo, b.sym.pl.sites, tech, refs)},
                 {"", "gen " + nl.cell + ": " + std::to_string(b.sym.pl.sites) + " sites, " +
                          std::to_string(b.sym.routes.nets.size()) + " nets routed, " +
                          std::to_string(b.sym.routes.ripups) + " rip-ups"}};
@@ -134,7 +150,17 @@ int cmd_gen(const Args& a) {
         }
     }
     if (first_error) std::rethrow_exception(first_error);
-    write_files_atomically(files);
+    std::vector<std::string> made;  // folders this run made: removed again if the writing fails
+    try {
+        for (auto& d : new_dirs) {
+            if (mkdir(d.c_str(), 0755) != 0) throw Error("cannot create output folder " + d);
+            made.push_back(d);
+        }
+        write_files_atomically(files);
+    } catch (const Error&) {
+        for (auto it = made.rbegin(); it != made.rend(); ++it) rmdir(it->c_str());
+        throw;
+    }
     double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     std::cerr << "gen: " << jobs.size() << " cells written to " << out << " in " << s << " s\n";
     return 0;

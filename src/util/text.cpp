@@ -1,8 +1,15 @@
 #include "util/text.h"
 
+#include <fcntl.h>
+#include <sys/stat.h>
+#include <unistd.h>
+
+#include <cerrno>
 #include <cstdio>
+#include <cstring>
 #include <fstream>
 #include <iomanip>
+#include <set>
 #include <sstream>
 
 #include "util/error.h"
@@ -65,26 +72,82 @@ std::string read_file(const std::string& path) {
     return ss.str();
 }
 
+namespace {
+// A new, empty file beside PATH (PATH.mbgN.TAG) that no other file had: O_EXCL never takes an existing name.
+std::string fresh_file(const std::string& path, const std::string& tag) {
+    for (int k = 0;; ++k) {
+        std::string p = path + ".mbg" + std::to_string(k) + tag;
+        int fd = open(p.c_str(), O_WRONLY | O_CREAT | O_EXCL, 0666);
+        if (fd >= 0) {
+            close(fd);
+            return p;
+        }
+        if (errno != EEXIST) throw Error("cannot write " + path + ": " + std::strerror(errno));
+    }
+}
+}  // namespace
+
 void write_files_atomically(const std::vector<std::pair<std::string, std::string>>& files) {
-    std::vector<std::string> tmps;
-    auto cleanup = [&] {
-        for (auto& t : tmps) std::remove(t.c_str());
+    std::set<std::string> seen;
+    for (auto& f : files)
+        if (!seen.insert(f.first).second) throw Error("file " + f.first + " is written twice");
+    std::vector<std::string> tmps, baks(files.size());  // bak "": the target did not exist
+    auto drop = [](std::vector<std::string>& v) {
+        for (auto& t : v)
+            if (!t.empty()) std::remove(t.c_str());
     };
-    for (auto& [path, text] : files) {
-        std::string tmp = path + ".tmp";
-        std::ofstream out(tmp);
-        tmps.push_back(tmp);
-        if (!out || !(out << text) || !(out.flush())) {
-            cleanup();
-            throw Error("cannot write " + path);
+    try {
+        for (auto& [path, text] : files) {
+            tmps.push_back(fresh_file(path, ".tmp"));
+            std::ofstream out(tmps.back());
+            if (!out || !(out << text) || !(out.flush())) throw Error("cannot write " + path);
+        }
+    } catch (const Error&) {
+        drop(tmps);
+        throw;
+    }
+    // Replace the targets one by one, each existing one moved to a backup first, so that a failure
+    // half-way can put back every file it replaced and remove the new ones.
+    std::string err;
+    size_t done = 0;  // targets replaced so far
+    for (; done < files.size(); ++done) {
+        const std::string& path = files[done].first;
+        std::string& bak = baks[done];
+        try {
+            struct stat st;
+            if (lstat(path.c_str(), &st) == 0) {
+                if (!S_ISREG(st.st_mode)) throw Error("cannot write " + path + ": not a regular file");
+                bak = fresh_file(path, ".bak");
+                if (std::rename(path.c_str(), bak.c_str()) != 0) {
+                    int e = errno;
+                    std::remove(bak.c_str());
+                    errno = e;
+                    bak.clear();
+                    throw Error("cannot write " + path + ": " + std::strerror(errno));
+                }
+            }
+            if (std::rename(tmps[done].c_str(), path.c_str()) != 0)
+                throw Error("cannot write " + path + ": " + std::strerror(errno));
+            tmps[done].clear();
+        } catch (const Error& e) {
+            err = e.what();
+            if (!bak.empty() && std::rename(bak.c_str(), path.c_str()) != 0)
+                err += "; could not restore " + path + " (kept as " + bak + ")";
+            break;
         }
     }
-    for (size_t i = 0; i < files.size(); ++i) {
-        if (std::rename(tmps[i].c_str(), files[i].first.c_str()) != 0) {
-            cleanup();
-            throw Error("cannot write " + files[i].first);
-        }
+    if (err.empty()) {
+        drop(baks);
+        return;
     }
+    for (size_t j = 0; j < done; ++j) {  // put back what was replaced before the failure
+        const std::string& path = files[j].first;
+        if (baks[j].empty()) std::remove(path.c_str());
+        else if (std::rename(baks[j].c_str(), path.c_str()) != 0)
+            err += "; could not restore " + path + " (kept as " + baks[j] + ")";
+    }
+    drop(tmps);
+    throw Error(err);
 }
 std::string fmt(double v, int prec) {
     std::ostringstream o;

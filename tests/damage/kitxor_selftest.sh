@@ -4,6 +4,7 @@
 # must each be reported FAIL as equal to the kit cell they were made from.
 # Usage: tests/damage/kitxor_selftest.sh [OUT]   (default build/damage/kitxor)
 set -u
+"$(dirname "$0")/../../flow/needkit.sh" kitxor_selftest || exit 1
 here=$(cd "$(dirname "$0")" && pwd)
 out=${1:-build/damage/kitxor}
 rm -rf "$out" && mkdir -p "$out"

@@ -7,6 +7,7 @@
 # uncaught, if an undamaged control copy fails its checks (then a "catch" would mean
 # nothing), or if a damage could not be made.
 set -uo pipefail
+"$(dirname "$0")/../../flow/needkit.sh" damage || exit 1
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 celldir=${1:-build/cells}

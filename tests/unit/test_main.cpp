@@ -2,9 +2,11 @@
 // Router tests run on hand-made grids (tests/cases/router/*.grid); cell tests run the whole
 // symbolic flow on every release-1 cell and check its result independently of the router.
 #include <dirent.h>
+#include <unistd.h>
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <functional>
 #include <iostream>
@@ -330,6 +332,40 @@ static void corner_tests() {
     CHECK(threw, "an unknown corner throws and names it");
 }
 
+// write_files_atomically: two files with one path are refused before anything is written; a
+// failure half-way (a folder where a file should go) puts back what it replaced and removes the rest.
+static void write_tests() {
+    namespace fs = std::filesystem;
+    fs::path d = fs::temp_directory_path() / ("mbg_write_test_" + std::to_string(::getpid()));
+    fs::remove_all(d);
+    fs::create_directories(d / "c");
+    const std::string a = (d / "a").string(), b = (d / "b").string(), c = (d / "c").string();
+    { std::ofstream(a) << "old"; }
+    auto listing = [&] {
+        std::vector<std::string> v;
+        for (auto& e : fs::directory_iterator(d)) v.push_back(e.path().filename().string());
+        std::sort(v.begin(), v.end());
+        return v;
+    };
+    auto threw = [](const std::vector<std::pair<std::string, std::string>>& files, const std::string& msg) {
+        try {
+            write_files_atomically(files);
+        } catch (const Error& e) {
+            return std::string(e.what()).find(msg) != std::string::npos;
+        }
+        return false;
+    };
+    const std::vector<std::string> before = {"a", "c"};
+    CHECK(threw({{a, "new"}, {b, "1"}, {b, "2"}}, "is written twice"), "write: a path given twice is refused");
+    CHECK(read_file(a) == "old" && listing() == before, "write: nothing written for a path given twice");
+    CHECK(threw({{a, "new"}, {b, "1"}, {c, "2"}}, "cannot write " + c), "write: a folder in the way fails");
+    CHECK(read_file(a) == "old" && listing() == before, "write: a failure half-way leaves the folder as it was");
+    write_files_atomically({{a, "new"}, {b, "1"}});
+    CHECK(read_file(a) == "new" && read_file(b) == "1" && listing() == std::vector<std::string>({"a", "b", "c"}),
+          "write: files replaced, no temporary or backup left");
+    fs::remove_all(d);
+}
+
 int main(int argc, char** argv) {
     std::string only = argc > 1 ? argv[1] : "";
     Tech tech = Tech::load(root() + "/tech/sky130A");
@@ -339,6 +375,7 @@ int main(int argc, char** argv) {
         for (auto& c : list_dir(root() + "/tests/cases/router", ".grid")) router_case(c, tech);
     if (only.empty() || only == "netlist") netlist_tests();
     if (only.empty() || only == "corners") corner_tests();
+    if (only.empty() || only == "write") write_tests();
     if (only.empty() || only == "cells") cell_tests(tech);
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed ? 1 : 0;

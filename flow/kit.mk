@@ -1,0 +1,5 @@
+# Included by every flow fragment whose targets need the kit (sky130A under $PDK_ROOT). Such a
+# target lists kit-NAME as its first prerequisite: without the kit it prints `nokit: NAME` and fails.
+KIT_SH := $(dir $(lastword $(MAKEFILE_LIST)))needkit.sh
+kit-%:
+	@$(KIT_SH) $*

@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# make release VERSION=x.y: tag vX.Y with release notes, only when reports/unmet.tsv holds no row.
+# With a row it refuses, names the rows and exits 1; nothing is written and no tag is made.
+set -uo pipefail
+cd "$(dirname "$0")/../.."
+v=${1:-}
+[[ $v =~ ^[0-9]+\.[0-9]+$ ]] || { echo "release: VERSION must be x.y (got '$v')" >&2; exit 2; }
+tag=v$v
+git rev-parse -q --verify "refs/tags/$tag" >/dev/null && { echo "release: tag $tag exists" >&2; exit 2; }
+[ -z "$(git status --porcelain --untracked-files=no)" ] || { echo "release: the work tree has uncommitted changes" >&2; exit 2; }
+rows=$(python3 flow/unmet/unmet.py rows) || exit 2
+if [ "$rows" != 0 ]; then
+  echo "release: refused, reports/unmet.tsv holds $rows unmet figure(s):" >&2
+  python3 flow/unmet/unmet.py print >&2
+  exit 1
+fi
+notes=build/release/notes-$v.md
+mkdir -p build/release
+{
+  echo "mazebufgen $v"
+  echo
+  echo "Commit $(git rev-parse HEAD), $(git log -1 --format=%cd --date=short)."
+  echo "Every figure of the mission, the issues and bench/targets*.tsv is met (reports/unmet.tsv is empty)."
+  echo
+  echo "Cells (lib/mazebufgen.lef):"
+  grep '^MACRO ' lib/mazebufgen.lef | awk '{print "- " $2}'
+  echo
+  echo "Views: lib/mazebufgen.lef, lib/mazebufgen__*.lib (corners: $(ls lib/*.lib | sed 's/.*__//; s/\.lib$//' | tr '\n' ' '))."
+  echo "Reports: reports/speed.md, reports/physical.md, reports/set.md, reports/block.md, reports/datasheets/."
+} >"$notes.tmp" && mv "$notes.tmp" "$notes"
+git tag -a "$tag" -F "$notes" || { echo "release: git tag failed" >&2; rm -f "$notes"; exit 1; }
+echo "release: tagged $tag; notes in $notes"

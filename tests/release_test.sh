@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+# make release: refuses while reports/unmet.tsv holds a row (names it, exit 1, no tag, no notes);
+# tags with notes once the list is empty. Runs in a temporary clone of HEAD; needs no kit.
+set -u
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+T=$(mktemp -d)
+trap 'rm -rf "$T"' EXIT
+pass=0 fail=0
+ok() { pass=$((pass + 1)); }
+bad() { fail=$((fail + 1)); echo "FAIL: $*"; }
+export GIT_AUTHOR_NAME=release-test GIT_AUTHOR_EMAIL=release-test@localhost
+export GIT_COMMITTER_NAME=release-test GIT_COMMITTER_EMAIL=release-test@localhost
+git clone -q "$ROOT" "$T/c" || { echo "FAIL: clone"; exit 1; }
+cd "$T/c"
+list=reports/unmet.tsv
+# a list with a row: the real one, or (once the real one is empty) one row added for the test
+if [ "$(python3 flow/unmet/unmet.py rows)" = 0 ]; then
+  printf 'sites_max\tpst_inv_1\t<= 4\t5\tmake\ta row for the release test\n' >>$list
+  git commit -qam "test: one row" || bad "commit of the test row"
+fi
+first=$(awk -F'\t' 'NR == 2 {print $1 " " $2}' $list | tr -s ' ' | cut -d' ' -f1)
+make -s release VERSION=9.8 >"$T/out" 2>&1
+rc=$?
+[ $rc -ne 0 ] && ok || bad "release with rows exited 0"
+grep -q "refused" "$T/out" && grep -q -- "$first" "$T/out" && ok || bad "refusal does not name the rows: $(head -3 "$T/out")"
+git rev-parse -q --verify refs/tags/v9.8 >/dev/null && bad "a tag was made despite the rows" || ok
+[ ! -e build/release/notes-9.8.md ] && ok || bad "notes written despite the rows"
+# bad version
+make -s release VERSION=x >"$T/out" 2>&1 && bad "VERSION=x accepted" || { grep -q "x.y" "$T/out" && ok || bad "bad version message: $(cat "$T/out")"; }
+# the list emptied (header only): tagged, with notes
+head -n 1 $list >$list.new && mv $list.new $list
+git commit -qam "test: list emptied" || bad "commit of the empty list"
+make -s release VERSION=9.8 >"$T/out" 2>&1
+rc=$?
+[ $rc -eq 0 ] && ok || bad "release with an empty list: status $rc, $(tail -3 "$T/out")"
+git rev-parse -q --verify refs/tags/v9.8 >/dev/null && ok || bad "no tag v9.8"
+[ -s build/release/notes-9.8.md ] && grep -q "MACRO\|^- " build/release/notes-9.8.md && ok || bad "no notes"
+git tag -n1 v9.8 | grep -q "mazebufgen 9.8" && ok || bad "tag message is not the notes"
+# a second release of the same version is refused
+make -s release VERSION=9.8 >"$T/out" 2>&1 && bad "same tag twice" || ok
+echo "release_test: $pass passed, $fail failed"
+[ $fail -eq 0 ]

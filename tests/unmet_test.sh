@@ -1,0 +1,56 @@
+#!/usr/bin/env bash
+# The unmet list (flow/unmet/unmet.py): a miss that is not listed, a listed row that is now met
+# (stale), a row whose measured value is not the latest, an unknown figure, a malformed list and a
+# repeated row each fail; the list as committed agrees with the measurements. The cells' widths
+# come from .sym files made here (sites N), so no build and no kit is needed.
+set -u
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+U="python3 $ROOT/flow/unmet/unmet.py"
+L=$ROOT/reports/unmet.tsv
+T=$(mktemp -d)
+trap 'rm -rf "$T"' EXIT
+pass=0 fail=0
+ok() { pass=$((pass + 1)); }
+bad() { fail=$((fail + 1)); echo "FAIL: $*"; }
+# cells as wide as the list says (listed rows) or as their target allows (the others)
+mkdir -p "$T/cells"
+awk -F'\t' 'FNR == 1 { f++ } f == 1 && $1 == "sites_max" { w[$2] = $4 } f == 2 && !/^#/ && $1 != "cell" { print $1, ($1 in w ? w[$1] : $2) }' \
+  "$L" "$ROOT/bench/targets_sites.tsv" | while read -r c s; do printf 'sym 1\nsites %s\n' "$s" >"$T/cells/$c.sym"; done
+expect() {  # expect STATUS PATTERN -- unmet.py args
+  local want=$1 pat=$2; shift 2
+  $U "$@" >"$T/out" 2>&1
+  local rc=$?
+  if [ $rc -eq "$want" ] && grep -q -- "$pat" "$T/out"; then ok; else bad "unmet.py $* -> $rc, $(tail -1 "$T/out") (want $want, '$pat')"; fi
+}
+expect 0 "figures measured" --list "$L" check --cells "$T/cells"
+n=$($U --list "$L" rows)
+expect 0 "$n unmet figure" --list "$L" print
+# a listed miss removed: not listed
+grep -v $'^sites_max\tpst_inv_1\t' "$L" >"$T/l1"
+expect 1 "MISS NOT LISTED: sites_max pst_inv_1" --list "$T/l1" check --cells "$T/cells"
+# the cell now meets its target: its row is stale
+cp -r "$T/cells" "$T/cells2" && printf 'sym 1\nsites 4\n' >"$T/cells2/pst_inv_1.sym"
+expect 1 "STALE ROW: sites_max pst_inv_1" --list "$L" check --cells "$T/cells2"
+# an old measured value
+sed $'s/^sites_max\tpst_inv_1\t\\([^\t]*\\)\t[^\t]*/sites_max\tpst_inv_1\t\\1\t99/' "$L" >"$T/l2"
+expect 1 "OUTDATED ROW: sites_max pst_inv_1" --list "$T/l2" check --cells "$T/cells"
+# malformed lists
+{ cat "$L"; printf 'made_up\tx\t1\t2\tmake\twhy\n'; } >"$T/l3"
+expect 1 "unknown figure 'made_up'" --list "$T/l3" rows
+{ cat "$L"; sed -n 2p "$L"; } >"$T/l4"
+expect 1 "rows listed twice" --list "$T/l4" rows
+{ cat "$L"; printf 'sites_max\tx\t\t2\tmake\twhy\n'; } >"$T/l5"
+expect 1 "must be filled" --list "$T/l5" rows
+sed '1s/why/reason/' "$L" >"$T/l6"
+expect 1 "header must be" --list "$T/l6" rows
+# one figure measured by a test: listed miss agrees; a met figure with a row is stale; an unlisted miss fails
+hdr=$(head -n 1 "$L")
+printf '%s\nreplica_cut_qcrit\tpst_inv_1\tT\tM\tmake set-test\twhy\n' "$hdr" >"$T/l7"
+expect 0 "unmet expect" --list "$T/l7" expect replica_cut_qcrit pst_inv_1 --target T --measured M --met 0 --command c
+expect 1 "STALE ROW" --list "$T/l7" expect replica_cut_qcrit pst_inv_1 --target T --measured M --met 1 --command c
+expect 1 "OUTDATED ROW" --list "$T/l7" expect replica_cut_qcrit pst_inv_1 --target T --measured M2 --met 0 --command c
+printf '%s\n' "$hdr" >"$T/l8"
+expect 1 "MISS NOT LISTED" --list "$T/l8" expect replica_cut_qcrit pst_inv_1 --target T --measured M --met 0 --command c
+expect 0 "unmet expect" --list "$T/l8" expect replica_cut_qcrit pst_inv_1 --target T --measured M --met 1 --command c
+echo "unmet_test: $pass passed, $fail failed"
+[ $fail -eq 0 ]

@@ -22,7 +22,7 @@ Each row comes from one ngspice session holding our cell and the kit cell of the
 | fold_inv_8 | inv_8 | 80 | 71.7 / 44.7 | 122.8 / 62.0 | **0.63** | 0.60 | 46.3 % | 1.70 | 1.07 | 1.45 | 2.44 | - | - |
 | pst_buf_2 | buf_2 | 20 | 140.4 / 147.6 | 163.7 / 170.5 | **0.86** | 0.82 | 5.0 % | 3.38 | 1.51 | 2.66 | 7.00 | 1.2 | delay met, aim met; energy aim missed |
 | pst_buf_4 | buf_4 | 40 | 150.0 / 162.2 | 177.5 / 193.1 | **0.84** | 0.82 | 7.8 % | 2.63 | 1.22 | 1.74 | 4.33 | 1.2 | delay met, aim met; energy aim met |
-| pst_buf_8 | buf_8 | 80 | 156.6 / 171.0 | 167.0 / 163.6 | **0.99** | 0.98 | 8.8 % | 1.55 | 1.18 | 1.57 | 3.00 | 1.2 | delay met, aim met; energy aim met |
+| pst_buf_8 | buf_8 | 80 | 156.6 / 171.0 | 167.0 / 163.6 | **0.99** | 0.98 | 8.8 % | 1.55 | 1.18 | 1.57 | 3.00 | 1.2 | delay met; energy aim met |
 | pst_buf_16 | buf_16 | 160 | 168.0 / 183.9 | 172.5 / 167.8 | **1.03** | 1.01 | 9.1 % | 1.34 | 1.15 | 1.47 | 2.55 | 1.2 | delay met; energy aim met |
 | pst_clkbuf_4 | clkbuf_4 | 40 | 164.1 / 170.4 | 199.5 / 204.6 | **0.83** | 0.80 | 3.8 % | 2.66 | 1.20 | 1.75 | 4.33 | 1.2 | delay met, aim met; balance met; energy aim met |
 | pst_clkbuf_8 | clkbuf_8 | 80 | 171.9 / 180.1 | 203.2 / 203.8 | **0.87** | 0.84 | 4.6 % | 2.38 | 1.19 | 1.71 | 3.27 | 1.2 | delay met, aim met; balance met; energy aim met |
