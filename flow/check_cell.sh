@@ -24,12 +24,12 @@ step() {
 }
 
 gds_step() {
-    CELL=$cell CELLDIR=$celldir OUT=$out timeout 900 $M "$here/magic/gds.tcl" \
+    CELL=$cell CELLDIR=$celldir OUT=$out $M "$here/magic/gds.tcl" \
         </dev/null >"$out/gds.log" 2>&1 && grep -q '^GDS: PASS' "$out/gds.log" &&
         [ -s "$out/$cell.gds" ] || { grep '^GDS: FAIL' "$out/gds.log"; return 1; }
 }
 arrays_step() {
-    timeout 900 python3 "$here/klayout/arrays.py" "$cell" "$out/$cell.gds" "$out" \
+    python3 "$here/klayout/arrays.py" "$cell" "$out/$cell.gds" "$out" \
         >"$out/arrays.log" 2>&1 && grep -q '^ARRAYS: PASS' "$out/arrays.log" ||
         { grep 'FAIL\|Error' "$out/arrays.log"; return 1; }
 }

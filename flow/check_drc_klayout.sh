@@ -14,7 +14,7 @@ rep=$dir/$top.lyrdb log=$dir/$top.klayout_drc.log
 rm -f "$rep"
 [ -f "$gds" ] || { echo "KLAYOUT_DRC $top: FAIL (missing $gds)"; exit 1; }
 [ -f "$deck" ] || { echo "KLAYOUT_DRC $top: FAIL (missing $deck)"; exit 1; }
-timeout 1800 klayout -b -r "$deck" -rd input="$gds" -rd top_cell="$top" \
+klayout -b -r "$deck" -rd input="$gds" -rd top_cell="$top" \
     -rd report="$rep" -rd feol=1 -rd beol=1 -rd offgrid=1 </dev/null >"$log" 2>&1
 if [ ! -s "$rep" ]; then
     echo "KLAYOUT_DRC $top: FAIL (no report $rep, see $log)"; exit 1

@@ -7,7 +7,7 @@ gds=$1 top=$2
 here=$(cd "$(dirname "$0")" && pwd)
 log=$(dirname "$gds")/$top.magic_drc.log
 [ -f "$gds" ] || { echo "MAGIC_DRC $top: FAIL (missing $gds)"; exit 1; }
-GDS=$gds TOP=$top timeout 900 magic -dnull -noconsole \
+GDS=$gds TOP=$top magic -dnull -noconsole \
     -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
     "$here/magic/drc.tcl" </dev/null >"$log" 2>&1
 rm -rf "$(dirname "$gds")/.magic_drc_$top"

@@ -10,9 +10,9 @@ here=$(cd "$(dirname "$0")" && pwd)
 mkdir -p "$out"
 [ -f "$celldir/$cell.lef" ] || { echo "LEFCHECK $cell: FAIL (missing $celldir/$cell.lef)"; exit 1; }
 rm -f "$out/$cell.gds"
-CELL=$cell CELLDIR=$celldir OUT=$out timeout 900 magic -dnull -noconsole \
+CELL=$cell CELLDIR=$celldir OUT=$out magic -dnull -noconsole \
     -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$here/magic/gds.tcl" \
     </dev/null >"$out/gds.log" 2>&1
 grep -q '^GDS: PASS' "$out/gds.log" && [ -s "$out/$cell.gds" ] ||
     { echo "LEFCHECK $cell: FAIL (no GDS, see $out/gds.log)"; exit 1; }
-timeout 900 python3 "$here/klayout/lefcheck.py" "$cell" "$celldir/$cell.lef" "$out/$cell.gds"
+python3 "$here/klayout/lefcheck.py" "$cell" "$celldir/$cell.lef" "$out/$cell.gds"

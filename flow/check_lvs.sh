@@ -14,12 +14,12 @@ rm -f "$rep" "$out/${cell}_lvs.json"
 [ -f "$cdl" ] || { echo "LVS $cell: FAIL (missing $cdl)"; exit 1; }
 # netgen chooses the reader by extension; a .cdl must start with a comment line
 head -n 1 "$cdl" | grep -q '^\*' || { echo "LVS $cell: FAIL ($cdl: first line must be a '*' comment)"; exit 1; }
-CELL=$cell CELLDIR=$celldir OUT=$out timeout 900 magic -dnull -noconsole \
+CELL=$cell CELLDIR=$celldir OUT=$out magic -dnull -noconsole \
     -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
     "$here/magic/extract.tcl" </dev/null >"$out/${cell}_extract.log" 2>&1
 grep -q '^EXTRACT: PASS' "$out/${cell}_extract.log" || {
     echo "LVS $cell: FAIL (extraction, see $out/${cell}_extract.log)"; exit 1; }
-timeout 900 netgen -batch lvs "$out/${cell}_lvs.spice $cell" "$cdl $cell" \
+netgen -batch lvs "$out/${cell}_lvs.spice $cell" "$cdl $cell" \
     "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" "$rep" -json \
     </dev/null >"$out/${cell}_netgen.log" 2>&1
 if [ ! -s "$rep" ]; then

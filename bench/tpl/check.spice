@@ -8,6 +8,7 @@ Vpwr vpwr 0 @VDD@
 Xdut @PORTS@ @CELL@
 @LOADS@
 .control
+set num_threads=1
 tran 20p @TSTOP@
 @MEAS@
 .endc

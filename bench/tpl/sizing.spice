@@ -9,6 +9,7 @@ Vpwr vpwr 0 @VDD@
 Vin in 0 PWL(@PWL@)
 @CIRCUIT@
 .control
+set num_threads=1
 tran 5p @TSTOP@
 @MEAS@
 .endc

@@ -12,6 +12,7 @@ Rlo LO vpwr @RLOAD@
 Chi HI 0 @CLOAD@
 Clo LO 0 @CLOAD@
 .control
+set num_threads=1
 tran 10p 20n
 meas tran hi_min MIN v(HI) FROM=19n TO=20n
 meas tran lo_max MAX v(LO) FROM=19n TO=20n

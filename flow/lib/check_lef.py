@@ -31,7 +31,7 @@ def main():
             return fail(f"missing {f}")
     env = dict(os.environ, TLEF=tlef, LEF=lef, LIB=lib, NETLIST=net, TOP=top)
     p = subprocess.run(["openroad", "-no_init", "-exit", os.path.join(HERE, "lef.tcl")],
-                       capture_output=True, text=True, env=env, timeout=600)
+                       capture_output=True, text=True, env=env)
     out = p.stdout + p.stderr
     bad = [l for l in out.splitlines() if re.search(r"\[(ERROR|WARNING)|^Error", l)
            and not any(k in l for k in KIT_WARNINGS)]

@@ -30,7 +30,7 @@ def main():
         return fail(f"missing {lib}")
     env = dict(os.environ, LIB=lib, NETLIST=netlist, TOP=top)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", os.path.join(HERE, "sta.tcl")],
-                       capture_output=True, text=True, env=env, timeout=600)
+                       capture_output=True, text=True, env=env)
     out = p.stdout + p.stderr
     bad = [l for l in out.splitlines() if re.search(r"warning|error", l, re.I)]
     if bad:

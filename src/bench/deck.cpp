@@ -95,6 +95,10 @@ double StrikePlan::tstop_ps(double tau) const {
 // a step no longer than tmax_per_tr x the rise constant keeps the injected charge within ~1%
 double StrikePlan::tmax_for(double tau) const { return std::min(tmax_ps, tmax_per_tr * tau); }
 
+long StrikePlan::max_points(double tstop_ps, double tmax_ps) const {
+    return (long)std::ceil(max_points_factor * tstop_ps / tmax_ps);
+}
+
 double StrikePlan::noise_start_ps() const {
     double t = 0;
     for (double tau : taus_ps) t = std::max(t, tstop_ps(tau));
@@ -153,8 +157,20 @@ std::string write_deck(const StrikePlan& p) {
     o << ")\ngnz n1 0 nz 0 0\n";
 
     o << ".option klu noinit\n";  // klu: 2-3x faster than sparse on the large RC netlists; noinit: no node dump per run
-    o << ".control\nset noaskquit\nset num_threads=1\n";
-    o << "let lo = 0\nlet hi = 0\nlet mid = 0\nlet i0 = 0\n";  // loop vectors live in the const plot
+    o << ".control\nset noaskquit\nset num_threads=1\n";  // one thread: sessions run in parallel
+    o << "let lo = 0\nlet hi = 0\nlet mid = 0\nlet i0 = 0\nlet k = 0\n";  // loop vectors live in the const plot
+    // Every transient is bounded by a count of accepted time points (`stop after`), so a collapsing
+    // timestep ends after the same work on any machine. `delete all` clears the last count and the
+    // saves with it, so each transient names what it saves. A transient that stopped before tstop
+    // (the count, or ngspice's own "Timestep too small") is echoed with the run it was and ends the
+    // session: a failure, never a missing point.
+    auto tran = [&](double tstop, double tmax, const std::string& saves, const std::string& run) {
+        long n = p.max_points(tstop, tmax);
+        o << "delete all\nstop after " << n << "\nsave " << saves << "\n";
+        o << "tran " << num(p.tstep_ps) << "p " << num(tstop) << "p 0 " << num(tmax) << "p\n";
+        o << "let npts = length(time)\nlet early = time[npts - 1] lt " << num(tstop * (1 - 1e-6)) << "p\n";
+        o << "echo \"T " << run << " " << n << " $&npts $&early\"\nif early\nquit\nend\n";
+    };
     double vin_for[2];
     vin_for[kHigh] = p.inverting ? 0 : vdd;
     vin_for[kLow] = p.inverting ? vdd : 0;
@@ -167,18 +183,19 @@ std::string write_deck(const StrikePlan& p) {
         o << "\"\ndestroy all\n";
     }
     o << "alter rforce = 1e12\n";
-    o << "save v(n1) i(vsense)\n";
     // 2. strike sweep: charge x rise constant in both states
     // `node` is the node whose extreme is measured: n1 (the struck output) or n4 (the chain's end),
     // `high` its state before the strike
-    auto strike_at = [&](double tr, const std::string& i0, const std::string& node, bool high) {
+    auto strike_at = [&](double tr, const std::string& i0, const std::string& node, bool high, const std::string& run) {
         double tf = p.tf_per_tr * tr;
         o << "alter @istrike[exp] = [ 0 " << i0 << " " << num(p.t0_ps) << "p " << num(tr) << "p " << num(p.t0_ps)
           << "p " << num(tf) << "p ]\n";
-        o << "tran " << num(p.tstep_ps) << "p " << num(p.tstop_ps(tr)) << "p 0 " << num(p.tmax_for(tr)) << "p\n";
+        tran(p.tstop_ps(tr), p.tmax_for(tr), "v(" + node + ")" + (node == "n1" ? " i(vsense)" : ""), run);
         o << "meas tran vext " << (high ? "min" : "max") << " v(" << node << ")\n";
     };
-    auto strike = [&](int s, double tr, const std::string& i0) { strike_at(tr, i0, "n1", s == kHigh); };
+    auto strike = [&](int s, double tr, const std::string& i0, const std::string& run) {
+        strike_at(tr, i0, "n1", s == kHigh, run);
+    };
     // Q = I0 (tf - tr) for I0 (exp(-t/tf) - exp(-t/tr)); amps per fC, signed by the state
     auto amps_per_fc = [&](int s, double tr) {
         return 1e-15 / ((p.tf_per_tr - 1) * tr * 1e-12) * (s == kHigh ? 1 : -1);
@@ -188,7 +205,9 @@ std::string write_deck(const StrikePlan& p) {
         for (size_t it = 0; it < p.taus_ps.size(); ++it) {
             double tr = p.taus_ps[it];
             for (size_t iq = 0; iq < p.charges_fc.size(); ++iq) {
-                strike(s, tr, num(p.charges_fc[iq] * amps_per_fc(s, tr)));
+                strike(s, tr, num(p.charges_fc[iq] * amps_per_fc(s, tr)),
+                       "R " + std::to_string(s) + " " + std::to_string(it) + " " + std::to_string(iq) + " " +
+                           num(p.charges_fc[iq]));
                 o << "let c1 = -1\nlet c2 = -1\nlet c3 = -1\nlet c4 = -1\n";
                 for (int c = 1; c <= 4; ++c) o << "meas tran c" << c << " when v(n1)=" << num(vh) << " cross=" << c << "\n";
                 o << "meas tran qin integ i(vsense)\n";
@@ -208,12 +227,13 @@ std::string write_deck(const StrikePlan& p) {
             std::string past = high ? "if vext lt" : "if vext gt";
             for (size_t it = 0; it < p.taus_ps.size(); ++it) {
                 double tr = p.taus_ps[it];
-                o << "let lo = 0\nlet hi = " << num(qmax) << "\n";
-                strike_at(tr, num(qmax * amps_per_fc(s, tr)), node, high);
+                std::string run = tag + " " + std::to_string(s) + " " + std::to_string(it);
+                o << "let lo = 0\nlet hi = " << num(qmax) << "\nlet k = 0\n";
+                strike_at(tr, num(qmax * amps_per_fc(s, tr)), node, high, run + " 0 " + num(qmax));
                 o << past << upset << "else\nlet hi = -1\nend\ndestroy all\n";
-                o << "if hi gt 0\nrepeat " << p.bisect_steps << "\nlet mid = (lo + hi) / 2\nlet i0 = mid * "
+                o << "if hi gt 0\nrepeat " << p.bisect_steps << "\nlet k = k + 1\nlet mid = (lo + hi) / 2\nlet i0 = mid * "
                   << num(amps_per_fc(s, tr)) << "\n";
-                strike_at(tr, "$&i0", node, high);
+                strike_at(tr, "$&i0", node, high, run + " $&k $&mid");
                 o << past << upset << "let hi = mid\nelse\nlet lo = mid\nend\ndestroy all\nend\nend\n";
                 o << "echo \"" << tag << " " << s << " " << it << " $&lo $&hi\"\n";
             }
@@ -223,15 +243,13 @@ std::string write_deck(const StrikePlan& p) {
     // 3b. propagated Qcrit (paper Fig. 9): the charge on n1 that flips the fourth output n4; n4 is
     //     n1's state for a buffer, its inverse for an inverter; masking can need more charge than
     //     the grid's top
-    o << "save v(n4)\n";
     bisect("P", "n4", p.inverting, p.charges_fc.back() * p.prop_charge_factor);
     // 4. noise: one 10 ns run per amplitude and state; the waveform goes to a file
-    o << "save v(n1)\n";
     for (int s = 0; s < 2; ++s) {
         o << "alter vin dc = " << num(vin_for[s]) << "\n";
         for (size_t k = 0; k < p.amps_ua.size(); ++k) {
             o << "alter @gnz[gain] = " << num(p.amps_ua[k] * 1e-6) << "\n";
-            o << "tran " << num(p.tstep_ps) << "p " << num(tn + p.noise_len_ps) << "p 0 " << num(p.tmax_ps) << "p\n";
+            tran(tn + p.noise_len_ps, p.tmax_ps, "v(n1)", "N " + std::to_string(s) + " " + std::to_string(k) + " 0 " + num(p.amps_ua[k]));
             o << "wrdata " << p.noise_prefix << "_" << s << "_" << k << ".dat v(n1)\n";
             o << "echo \"N " << s << " " << k << "\"\ndestroy all\n";
         }

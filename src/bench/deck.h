@@ -47,11 +47,17 @@ struct StrikePlan {
     double noise_ts_ps, noise_len_ps;
     unsigned seed;
     int bisect_steps;
+    double max_points_factor;  // a transient may take this many times tstop/tmax accepted time points
     double tstop_ps(double tau) const;
     double tmax_for(double tau) const;
+    long max_points(double tstop_ps, double tmax_ps) const;  // the `stop after` count of one transient
     double noise_start_ps() const;  // after the longest strike run, so strikes see no noise breakpoints
 };
 
+// After every transient the deck echoes "T tag state i k value limit npts early" (tag R strike: i
+// tau index, k charge index, value fC; B/P bisection: k step, value fC; N noise: i amplitude index,
+// value uA; limit: its `stop after` count) and quits when the transient ended before its stop time
+// (early 1).
 std::string write_deck(const StrikePlan& p);
 
 }  // namespace mbg

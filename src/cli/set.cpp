@@ -1,10 +1,7 @@
 // mazebufgen set: the strike bench (paper section 3) on a Magic-extracted cell: a chain of four
 // copies, a double-exponential strike on the first output in both output states, switching time
 // and Qcrit over charge x rise constant, uniform noise, the replica check and the output terminals.
-#include <poll.h>
-#include <signal.h>
 #include <sys/stat.h>
-#include <unistd.h>
 
 #include <algorithm>
 #include <chrono>
@@ -49,11 +46,47 @@ void write_text(const std::string& path, const std::string& text) {
     std::ofstream out(path);
     if (!out || !(out << text)) throw Error("cannot write " + path);
 }
+
+std::string sh_quote(const std::string& s) {
+    std::string q = "'";
+    for (char c : s) q += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return q + "'";
+}
+
+// A fresh clone has the generated cells (make) but no extraction: extract this one cell with the
+// project's own rule (flow/extract.mk: Magic, extresist R + C), nothing else.
+void extract_cell(const std::string& cell, const std::string& magdir, const std::string& extract) {
+    std::string mag = magdir + "/" + cell + ".mag";
+    std::string netlist = extract + "/" + cell + "/" + cell + "_rc.spice";
+    if (!exists(mag))
+        throw Error("no extracted netlist " + netlist + " and no layout " + mag + " to extract it from (run make first)");
+    namespace fs = std::filesystem;
+    std::string ext = fs::absolute(extract).lexically_normal().string();
+    std::string target = ext + "/" + cell + "/" + cell + "_rc.spice";
+    std::cerr << "set: extracting " << cell << " (Magic, this cell only) from " << mag << " into " << ext << "/" << cell
+              << " ...\n";
+    auto t0 = std::chrono::steady_clock::now();
+    std::string cmd = "make -s --no-print-directory -C " + sh_quote(MBG_SOURCE_DIR) + " -f flow/extract.mk " +
+                      sh_quote(target) + " CELLDIR=" + sh_quote(fs::absolute(magdir).lexically_normal().string()) +
+                      " EXTDIR=" + sh_quote(ext) + " </dev/null 2>&1";
+    FILE* pipe = popen(cmd.c_str(), "r");
+    if (!pipe) throw Error("cannot start make for the extraction of " + cell);
+    std::string said, last;
+    char buf[4096];
+    while (fgets(buf, sizeof buf, pipe)) said += buf;
+    int rc = pclose(pipe);
+    for (auto& l : split_on(said, '\n'))
+        if (!l.empty()) last = l;
+    if (rc != 0 || !exists(target))
+        throw Error("extraction of " + cell + " failed" + (last.empty() ? std::string() : ": " + last));
+    std::cerr << "set: extracted " << cell << " in "
+              << fmt(std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(), 3) << " s\n";
+}
 }  // namespace
 
 int cmd_set(const Args& a) {
     std::string cell, corner = "tt", taus, charges, noise, out = "build/set", label, netlist, prop_factor;
-    std::string extract = "build/extract", celldir = default_dir("cells");
+    std::string extract = "build/extract", celldir = default_dir("cells"), magdir = "build/cells";
     std::string corners = default_dir("tech/sky130A/corners.tsv"), benchfile = default_dir("flow/set/bench.tsv");
     for (size_t i = 0; i < a.size(); ++i) {
         auto val = [&]() -> std::string {
@@ -71,6 +104,7 @@ int cmd_set(const Args& a) {
         else if (a[i] == "--label") label = val();
         else if (a[i] == "--out") out = val();
         else if (a[i] == "--cells") celldir = val();
+        else if (a[i] == "--mag-dir") magdir = val();
         else if (a[i] == "--corners") corners = val();
         else if (a[i] == "--bench") benchfile = val();
         else throw Error("unknown option " + a[i] + " for set");
@@ -104,12 +138,15 @@ int cmd_set(const Args& a) {
     p.charges_fc = charges.empty() ? per_drive("charges_fC_per_drive") : parse_range(charges, "--charges", 0);
     if (noise != "none") p.amps_ua = noise.empty() ? per_drive("noise_uA_per_drive") : parse_range(noise, "--noise", 0);
 
-    if (netlist.empty()) netlist = extract + "/" + cell + "/" + cell + "_rc.spice";
-    if (!exists(netlist)) throw Error("no extracted netlist " + netlist + " (run make extract)");
     const char* pdk = std::getenv("PDK_ROOT");
     if (!pdk || !*pdk) throw Error("PDK_ROOT is not set");
     p.lib = std::string(pdk) + "/sky130A/libs.tech/combined/sky130.lib.spice";
     if (!exists(p.lib)) throw Error("model file " + p.lib + " not found");
+    if (netlist.empty()) {  // the extraction of the cell, made here when missing (not with --netlist)
+        netlist = extract + "/" + cell + "/" + cell + "_rc.spice";
+        if (!exists(netlist)) extract_cell(cell, magdir, extract);
+    }
+    if (!exists(netlist)) throw Error("no netlist " + netlist);
 
     p.cell = read_subckt(netlist);
     // which extraction was measured (cells change): FNV-1a of the netlist text
@@ -135,7 +172,8 @@ int cmd_set(const Args& a) {
     p.noise_ts_ps = bs.num("noise_ts_ps"), p.noise_len_ps = bs.num("noise_len_ps");
     p.seed = (unsigned)bs.num("noise_seed");
     p.bisect_steps = (int)bs.num("bisect_steps");
-    const double stall_s = bs.num("stall_s");
+    p.max_points_factor = bs.num("max_points_factor");
+    if (!(p.max_points_factor > 0)) throw Error(bs.path + ": max_points_factor must be positive");
     p.prop_charge_factor = prop_factor.empty() ? bs.num("prop_charge_factor") : to_double(prop_factor, "--prop-factor");
     if (!(p.prop_charge_factor >= 1)) throw Error("prop_charge_factor (--prop-factor) must be at least 1");
     double min_share = bs.num("replica_min_share");
@@ -167,56 +205,39 @@ int cmd_set(const Args& a) {
         return std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count();
     };
     std::cerr << "set " << label << ": " << total << " runs in one ngspice session (" << deck << ")\n";
-    // the shell prints ngspice's PID first, so that a stalled session can be killed
-    std::string cmd = "ngspice -b '" + deck + "' 2>&1 & echo \"PID $!\"; wait $!";
-    FILE* pipe = popen(cmd.c_str(), "r");
+    FILE* pipe = popen(("ngspice -b " + sh_quote(deck) + " 2>&1").c_str(), "r");
     if (!pipe) throw Error("cannot start ngspice");
     std::ofstream log(logf);
-    // Watchdog: a transient whose timestep collapses can run for hours without a result (seen at
-    // the largest charges with a 2 ps rise constant). No tagged result line for stall_s seconds:
-    // kill ngspice and fail.
-    long pid = -1;
-    bool stalled = false;
-    double last_result = 0;
-    std::string pending;
-    auto next_line = [&](std::string& line) -> bool {
-        for (;;) {
-            size_t nl = pending.find('\n');
-            if (nl != std::string::npos) {
-                line = pending.substr(0, nl + 1);
-                pending.erase(0, nl + 1);
-                return true;
-            }
-            if (secs() - last_result > stall_s) {
-                stalled = true;
-                if (pid > 0) kill((pid_t)pid, SIGKILL);
-                last_result = secs();  // read what is left until the pipe closes
-            }
-            struct pollfd pf = {fileno(pipe), POLLIN, 0};
-            if (poll(&pf, 1, 1000) <= 0) continue;
-            char buf[8192];
-            ssize_t n = read(fileno(pipe), buf, sizeof buf);
-            if (n <= 0) {
-                if (pending.empty()) return false;
-                line.swap(pending);
-                pending.clear();
-                return true;
-            }
-            pending.append(buf, (size_t)n);
-        }
+    long max_points = 0;        // the most accepted time points one transient took
+    double max_share = 0;       // the largest share of its timepoint limit that a transient took
+    std::string stopped;        // the transient that ended before its stop time, and why
+    bool too_small = false;     // ngspice said "Timestep too small"
+    auto run_name = [&](const std::vector<std::string>& f) {
+        std::string st = std::string(state_name(to_int(f[2], "T"))) + " state, ";
+        size_t i = to_int(f[3], "T");
+        std::string tau = i < nt ? "rise constant " + fmt(p.taus_ps[i]) + " ps, " : "";
+        if (f[1] == "R") return "strike run: " + st + tau + "charge " + f[5] + " fC";
+        if (f[1] == "N") return "noise run: " + st + "amplitude " + f[5] + " uA";
+        return std::string(f[1] == "B" ? "Qcrit" : "propagated-Qcrit") + " bisection: " + st + tau + "step " + f[4] +
+               " of " + std::to_string(p.bisect_steps) + ", charge " + f[5] + " fC";
     };
-    std::string line;
-    while (next_line(line)) {
+    char* lp = nullptr;
+    size_t cap = 0;
+    while (getline(&lp, &cap, pipe) > 0) {
+        std::string line = lp;
         log << line;
         auto f = split_ws(line);
         if (f.empty()) continue;
-        if (f[0] == "PID" && f.size() == 2 && pid < 0) {
-            pid = std::atol(f[1].c_str());
-            continue;
-        }
-        if (f[0] == "D" || f[0] == "R" || f[0] == "B" || f[0] == "P" || f[0] == "N") last_result = secs();
+        if (line.find("Timestep too small") != std::string::npos) too_small = true;
         try {
-            if (f[0] == "D" && f.size() == 3 + p.probes.size()) {
+            if (f[0] == "T" && f.size() == 9) {
+                long lim = to_int(f[6], "T"), n = (long)to_double(f[7], "T");
+                max_points = std::max(max_points, n), max_share = std::max(max_share, (double)n / lim);
+                if (f[8] == "1" && stopped.empty())
+                    stopped = run_name(f) + ": " + (n >= lim ? "timepoint limit " + f[6] + " reached (" + fmt(p.max_points_factor) + " x tstop/tmax)"
+                                                    : too_small ? std::string("timestep too small")
+                                                                : "ended at point " + f[7] + " before its stop time");
+            } else if (f[0] == "D" && f.size() == 3 + p.probes.size()) {
                 int s = to_int(f[1], "D");
                 itot[s] = std::fabs(to_double(f[2], "D"));
                 double e = 0;
@@ -256,14 +277,14 @@ int cmd_set(const Args& a) {
             std::cerr << "set " << label << ": " << done << "/" << total << " runs, " << fmt(secs(), 3) << " s\n";
         }
     }
+    free(lp);
     int rc = pclose(pipe);
     log.close();
     auto fail = [&](const std::string& why) {
         std::cerr << "mazebufgen: set " << label << ": " << why << " (see " << logf << ")\n";
         return 1;
     };
-    if (stalled)
-        return fail("ngspice gave no result for " + fmt(stall_s) + " s (a stalled transient) and was stopped");
+    if (!stopped.empty()) return fail(stopped);
     if (!end || rc != 0) return fail("ngspice did not finish the deck");
     for (int s = 0; s < 2; ++s) {
         if (std::isnan(itot[s])) return fail("no restoring-current result");
@@ -353,7 +374,8 @@ int cmd_set(const Args& a) {
              << "\nreplica_share_high," << share[0] << "\nreplica_share_low," << share[1]
              << "\nreplica_not_effective," << (replica.rfind("replica not effective", 0) == 0)
              << "\nmax_tsw_ps," << max_tsw << "\nmax_tsw_tau_ps," << max_tau << "\nmax_tsw_q_fC," << max_q
-             << "\nmax_tsw_state," << state_name(max_s) << "\nany_open," << any_open << "\nruntime_s," << secs() << "\n";
+             << "\nmax_tsw_state," << state_name(max_s) << "\nany_open," << any_open
+             << "\ntimepoints_max," << max_points << "\ntimepoint_share_max," << max_share << "\nruntime_s," << secs() << "\n";
     write_text(base + "_strike.csv", strike_csv.str());
     write_text(base + "_qcrit.csv", qcrit_csv.str());
     write_text(base + "_noise.csv", noise_csv.str());

@@ -13,8 +13,9 @@ one ngspice session per cell:
   grid (within one charge step) and refined by bisection (10 halvings of 0..max charge);
 - the propagated Qcrit (the paper's Fig. 9): the charge on the first output that flips the
   fourth output, by the same bisection over 0..2 x the largest charge (0..1 x for pst_inv_8 and the
-  x16 buffers, whose transients at 2 x and 2 ps stall: `flow/set/sweep.tsv`; a session that gives
-  no result for 900 s is stopped and the run fails, `stall_s` in `flow/set/bench.tsv`);
+  x16 buffers, whose transients at 2 x and 2 ps stall: `flow/set/sweep.tsv`; every transient may
+  take at most `max_points_factor` (5) x tstop/tmax accepted time points, `flow/set/bench.tsv`: one
+  that reaches it, or that ngspice ends with "Timestep too small", fails the run, named);
 - 10 ns of uniform noise (a new value every 10 ps, linear in between, same seed for every cell)
   injected at the first output, the failed time (past Vdd/2) summed per amplitude;
 - the terminals on the output counted from the extracted netlist (parallel fingers of one
