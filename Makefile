@@ -6,7 +6,7 @@ NPROC  ?= $(shell nproc)
 BIN    := build/mazebufgen
 CELLDIR ?= build/cells
 
-.PHONY: all deps bin cells test check extract report-physical lib corners block clean unmet release
+.PHONY: all deps bin cells test check extract report-physical lib corners block clean unmet release anydrive
 all: deps cells
 
 # Python packages beyond the image (requirements.txt), into the python3 on PATH
@@ -38,6 +38,13 @@ clean:
 # DRC (Magic full, KLayout sky130A_mr) on each cell between taps and in a 2x2 array, and LVS
 check: cells
 	$(MAKE) --no-print-directory -f flow/checks.mk check CELLDIR=$(CELLDIR)
+
+# drives outside the release (cells/anydrive.list), generated and checked like the release cells
+ANYDIR := build/cells-any
+anydrive: bin
+	@rm -rf $(ANYDIR) && mkdir -p $(ANYDIR)
+	@grep -v '^#' cells/anydrive.list | while read -r k s d; do $(BIN) gen --kind $$k --style $$s --drives $$d --out $(ANYDIR) || exit 1; done
+	$(MAKE) --no-print-directory -f flow/checks.mk check CELLDIR=$(ANYDIR) CHECKDIR=build/check-any
 
 # parasitic extraction of every cell and of the kit's reference cells (flow/extract.mk)
 extract: cells

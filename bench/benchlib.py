@@ -38,7 +38,7 @@ CORNERS = os.path.join(ROOT, "tech/sky130A/corners.tsv")
 
 def corners():
     """The corners the sim bench runs (bench = 1 in the project's corner table), by short name."""
-    return {r["corner"]: {"lib": r["section"], "vdd": float(r["vdd"]), "temp": float(r["temp"])}
+    return {r["corner"]: {"lib": r["section"], "section": r["section"], "vdd": float(r["vdd"]), "temp": float(r["temp"])}
             for r in read_tsv(CORNERS) if r["bench"] == "1"}
 
 
@@ -179,7 +179,9 @@ def run_ngspice(deck_text, deck_path):
         f.write(deck_text)
     log_path = os.path.splitext(deck_path)[0] + ".log"
     t0 = time.time()
-    env = dict(os.environ, OMP_NUM_THREADS="1")    # one thread per session; make runs sessions in parallel
+    # one thread per session (make runs sessions in parallel): ngspice ignores OMP_NUM_THREADS
+    # and starts 2 threads unless the deck says `set num_threads=1` (every bench/tpl deck does)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True, env=env)
     secs = time.time() - t0
     log = p.stdout + p.stderr

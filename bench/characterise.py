@@ -1,118 +1,159 @@
 #!/usr/bin/env python3
-"""Characterise one extracted cell beside its kit reference cell in one ngspice session.
+"""Datasheet point and self-loaded FO4 of one extracted cell beside its kit cell, in one session
+of the timing engine (char/timing.py).
 
-usage: characterise.py CELL CORNER [--cells DIR] [--ext DIR] [--out build/sim/char]
+usage: characterise.py CELL CORNER [--cells DIR] [--ext DIR] [--kitext DIR] [--out build/sim/char]
                                    [--load-ff F] [--slew-ps S]
 
-Defaults: load_per_unit_ff * drive on the output, slew_ps input (bench/conditions.tsv).
-Measures, for the cell (d) and the kit cell (k): tpd of the rising and falling output (50 %
-to 50 %), output transition 10-90 %, input capacitance (charge drawn from the input source
-over a transition / VDD, Miller effect included), energy drawn from VPWR per output transition
-(half of one full cycle, load included) and leakage (DC, input low and high, gmin 1e-15).
-Writes OUT/CELL_CORNER.json (with the deck and log beside it); exit 1 on any missing figure.
+Our cell (d) and the kit cell of the same drive (k) sit in one deck, each with its own supply and
+input source, all driven by the same pulse (slew_ps 10-90 %, bench/conditions.tsv).
+- Datasheet point: load_per_unit_ff * drive on the output. tpd 50-50 % of the rising and falling
+  output, 10-90 % transitions, input capacitance (charge drawn from the input source over an edge
+  / VDD, Miller effect included), energy from VPWR per output transition (half of one full cycle,
+  load included; and without the load's C*VDD^2/2), DC leakage with the input low and high.
+- FO4: a copy of the cell drives fo4_fanout copies of itself, their outputs unloaded; the driver
+  has its own supply. tpd 50-50 % per output edge and the driver's energy from its VPWR per
+  transition.
+- Tie cell: leakage, and the levels after power-up against opposing loads (tie_rsweep_kohm).
+The whole bench runs at gmin 1e-15. Writes OUT/CELL_CORNER.json (deck, log and subcircuit copies
+beside it); any failure is one line naming the cell and the arc, exit 1 and no JSON.
 """
 import argparse
 import json
 import os
 import sys
+import time
 
 import benchlib as bl
 
-ROLE_NODES = {"VGND": "0", "VNB": "0"}
+sys.path.insert(0, os.path.join(bl.ROOT, "char"))
+import timing                        # noqa: E402  the timing engine lives in char/
+from timing import TimingError       # noqa: E402
 
 
-def ports(plist, supply, inputs, outputs):
-    m = dict(ROLE_NODES, VPWR=supply, VPB=supply)
-    m.update(inputs)
-    m.update(outputs)
-    return " ".join(m[p] for p in plist)
+def kit_out(ports):
+    return "X" if "X" in ports else "Y"
 
 
-def logic(a, c, corner, cond, kit, kitnet):
+def logic(a, c, corner, cond, s, kit, kitnet):
     if len(c["inputs"]) != 1 or len(c["outputs"]) != 1:
-        raise bl.BenchError(f"{a.cell}: the timing bench handles one input and one output")
+        raise TimingError(f"{s.who}: the timing bench handles one input and one output")
     pin, out = c["inputs"][0], c["outputs"][0]
-    model = bl.verilog_model(os.path.join(a.cells, a.cell + ".v"))
-    inverting = model({pin: 1})[out] == 0
-    vdd, half = corner["vdd"], cond["half_period_ns"]
+    inverting = bl.verilog_model(os.path.join(a.cells, a.cell + ".v"))({pin: 1})[out] == 0
+    vdd = corner["vdd"]
     slew = a.slew_ps if a.slew_ps else cond["slew_ps"]
     load = a.load_ff if a.load_ff else cond["load_per_unit_ff"] * c["drive"]
-    ramp = slew / 0.8 / 1000.0
-    t1, t2 = 0.5, 0.5 + half
-    tstop = t2 + half
-    pwl = f"0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2}n {vdd} {t2 + ramp:.5f}n 0"
-    kports = bl.subckt_ports(kitnet, kit)
+    fanout = int(cond["fo4_fanout"])
+    pwl, t1, t2, tstop = timing.pulse(vdd, slew, cond["half_period_ns"])
+    sides = []   # suffix, subckt, ports, input pin, output pin, cell
+    for x, name, net in (("d", a.cell, a.netlist), ("k", kit, kitnet)):
+        sub, ports = s.cell(x, name, net)
+        sides.append((x, sub, ports, pin if x == "d" else "A", out if x == "d" else kit_out(ports), name))
+    # Vofs lifts every input to VDD for the input-high leakage point; 0 during the transient
+    s.circuit += ["Vofs ofs 0 0"] + [f"Vin{x} in{x} ofs PWL({pwl})" for x, *_ in sides]
+    s.circuit += [f"Vp{x} p{x} 0 {vdd}" for x, *_ in sides]
+    s.circuit += [timing.instance(x, sub, ports, {p: f"in{x}", o: f"o{x}"}, supply=f"p{x}")
+                  for x, sub, ports, p, o, _ in sides]
+    s.circuit += [f"C{x} o{x} 0 {load}f" for x, *_ in sides]
+    # FO4: driver f{x}0 on its own supply, the loads f{x}1.. on another, their outputs open
+    for x, sub, ports, p, o, _ in sides:
+        s.circuit += [f"Vfin{x} fin{x} ofs PWL({pwl})", f"Vfp{x} fp{x} 0 {vdd}", f"Vfl{x} fl{x} 0 {vdd}",
+                      timing.instance(f"f{x}0", sub, ports, {p: f"fin{x}", o: f"fo{x}"}, supply=f"fp{x}")]
+        s.circuit += [timing.instance(f"f{x}{j}", sub, ports, {p: f"fo{x}", o: f"fo{x}{j}"}, supply=f"fl{x}")
+                      for j in range(1, fanout + 1)]
+    s.control.append("option gmin=1e-15")
+    for state, v in (("lo", 0), ("hi", vdd)):
+        s.control.append(f"alter vofs dc = {v}")
+        s.control += timing.block(f"leak_{state}", ["op"] + [
+            y for x, *_ in sides for y in (f"let leak_{x} = -i(vp{x})", f"echo M leak_{state} leak_{x} $&leak_{x}")])
+    s.control.append("alter vofs dc = 0")
     meas = []
-    h, lo, hi = vdd / 2, 0.1 * vdd, 0.9 * vdd
-    for x, src, node in (("d", "vind", "od"), ("k", "vink", "ok")):
-        inp = "ind" if x == "d" else "ink"
-        meas += [
-            f"meas tran tp1_{x} TRIG v({inp}) VAL={h} RISE=1 TARG v({node}) VAL={h} CROSS=1",
-            f"meas tran tp2_{x} TRIG v({inp}) VAL={h} FALL=1 TARG v({node}) VAL={h} CROSS=2",
-            f"meas tran tr_{x} TRIG v({node}) VAL={lo} RISE=1 TARG v({node}) VAL={hi} RISE=1",
-            f"meas tran tf_{x} TRIG v({node}) VAL={hi} FALL=1 TARG v({node}) VAL={lo} FALL=1",
-            f"meas tran q1_{x} INTEG i({src}) FROM={t1 - 0.1}n TO={t2 - 0.1}n",
-            f"meas tran q2_{x} INTEG i({src}) FROM={t2 - 0.1}n TO={tstop}n",
-            f"meas tran e_{x} INTEG i(vp{x}) FROM={t1 - 0.1}n TO={tstop}n",
-        ]
-    deck = bl.fill("char.spice", {
-        "CELL": a.cell, "KIT": kit, "CORNER": a.corner, "MODELS": bl.MODELS, "LIB": corner["lib"],
-        "NETLIST": a.netlist, "KITNET": kitnet, "TEMP": corner["temp"], "VDD": vdd, "PWL": pwl,
-        "PORTS_D": ports(c["ports"], "pd", {pin: "ind"}, {out: "od"}),
-        "PORTS_K": ports(kports, "pk", {"A": "ink"}, {"X" if "X" in kports else "Y": "ok"}),
-        "CLOAD": f"{load}f", "TSTOP": f"{tstop}n", "MEAS": "\n".join(meas)})
-    vals, log, secs = bl.run_ngspice(deck, a.deck)
-    res = {"load_ff": load, "slew_ps": slew, "inverting": inverting, "secs": secs}
-    for x in ("d", "k"):
-        need = [f"{n}_{x}" for n in ("tp1", "tp2", "tr", "tf", "q1", "q2", "e", "leak_lo", "leak_hi")]
-        missing = [n for n in need if n not in vals]
-        if missing:
-            raise bl.BenchError(f"missing measurements {missing} (see {os.path.splitext(a.deck)[0]}.log)")
-        v = {n: vals[f"{n}_{x}"] for n in ("tp1", "tp2", "tr", "tf", "q1", "q2", "e", "leak_lo", "leak_hi")}
-        # input rise (edge 1) makes the output fall for an inverter
-        rise, fall = (v["tp2"], v["tp1"]) if inverting else (v["tp1"], v["tp2"])
-        res[x] = {
-            "tpd_rise_ps": 1e12 * rise, "tpd_fall_ps": 1e12 * fall,
-            "tr_ps": 1e12 * v["tr"], "tf_ps": 1e12 * v["tf"],
-            "cin_ff": 1e15 * (abs(v["q1"]) + abs(v["q2"])) / 2 / vdd,
-            "energy_fj": 1e15 * (-v["e"]) * vdd / 2,
-            "energy_int_fj": 1e15 * ((-v["e"]) * vdd - load * 1e-15 * vdd ** 2) / 2,
-            "leak_lo_na": 1e9 * v["leak_lo"], "leak_hi_na": 1e9 * v["leak_hi"],
-            "leak_na": 1e9 * (v["leak_lo"] + v["leak_hi"]) / 2,
-        }
+    for x, *_ in sides:
+        meas += timing.pulse_meas("pulse", x, f"in{x}", f"o{x}", f"vin{x}", f"vp{x}", vdd, t1, t2, tstop)
+        meas += timing.pulse_meas("pulse", f"f{x}", f"fin{x}", f"fo{x}", f"vfin{x}", f"vfp{x}", vdd, t1, t2, tstop)
+    s.control += timing.block("pulse", [f"tran 5p {tstop}n"] + meas)
+    sim = s.run(f"datasheet point and FO4 of {a.cell} beside {kit} at {a.corner}")
+    res = {"load_ff": load, "slew_ps": slew, "inverting": inverting, "fo4_fanout": fanout}
+    for x, sub, ports, p, o, name in sides:
+        arc = f"{s.who}: {name} arc {p}->{o}"
+        lo = sim.values("leak_lo", f"{arc}, leakage with the input low", need=[f"leak_{x}"])[f"leak_{x}"]
+        hi = sim.values("leak_hi", f"{arc}, leakage with the input high", need=[f"leak_{x}"])[f"leak_{x}"]
+        m = timing.pulse_values(sim, "pulse", x, f"{arc} at {load:g} fF")
+        fo4 = timing.pulse_values(sim, "pulse", f"f{x}", f"{arc} driving {fanout} copies of itself (FO4)")
+        r = timing.pulse_figures(m, x, vdd, inverting, load_ff=load)
+        f = timing.pulse_figures(fo4, f"f{x}", vdd, inverting)
+        r.update(leak_lo_na=1e9 * lo, leak_hi_na=1e9 * hi, leak_na=1e9 * (lo + hi) / 2,
+                 fo4_tpd_rise_ps=f["tpd_rise_ps"], fo4_tpd_fall_ps=f["tpd_fall_ps"],
+                 fo4_delay_ps=(f["tpd_rise_ps"] + f["tpd_fall_ps"]) / 2, fo4_energy_fj=f["energy_fj"])
+        res[x] = r
+    sim.check_exit()
     return res
 
 
-def tie(a, c, corner, cond, kit, kitnet):
+def tie(a, c, corner, cond, s, kit, kitnet):
+    """Leakage (no load) and levels after power-up: VPWR ramps 0 -> VDD in 10 ns, each output
+    carries the load and a resistor R to the opposite rail (swept), levels read 10 ns later."""
     vdd = corner["vdd"]
     load = cond["load_per_unit_ff"] * c["drive"]
     rs = [int(r * 1000) for r in cond["tie_rsweep_kohm"]]
-    kports = bl.subckt_ports(kitnet, kit)
-    deck = bl.fill("tie_char.spice", {
-        "CELL": a.cell, "KIT": kit, "CORNER": a.corner, "MODELS": bl.MODELS, "LIB": corner["lib"],
-        "NETLIST": a.netlist, "KITNET": kitnet, "TEMP": corner["temp"], "VDD": vdd,
-        "PORTS_D": ports(c["ports"], "pd", {}, {"HI": "hi_d", "LO": "lo_d"}),
-        "PORTS_K": ports(kports, "pk", {}, {"HI": "hi_k", "LO": "lo_k"}),
-        "CLOAD": f"{load}f", "RSWEEP": " ".join(map(str, rs))})
-    vals, log, secs = bl.run_ngspice(deck, a.deck)
-    res = {"load_ff": load, "secs": secs, "tie": True}
-    for x in ("d", "k"):
-        if f"leak_{x}" not in vals:
-            raise bl.BenchError(f"missing leakage of {x}")
-        sweep = {}
-        for r in rs:
-            h, l = vals.get(f"hi_{x}_{r}"), vals.get(f"lo_{x}_{r}")
-            if h is None or l is None:
-                raise bl.BenchError(f"missing tie sweep point {x} {r}")
-            sweep[r] = (h, l)
-        ok = [r for r in rs if sweep[r][0] >= vdd / 2 and sweep[r][1] <= vdd / 2]
-        res[x] = {"leak_na": -1e9 * vals[f"leak_{x}"], "sweep": {str(r): sweep[r] for r in rs},
+    sides = [(x,) + s.cell(x, name, net) for x, name, net in (("d", a.cell, a.netlist), ("k", kit, kitnet))]
+    s.circuit += [f"Vp{x} p{x} 0 PWL(0 0 10n {vdd})" for x, *_ in sides]
+    s.circuit += [timing.instance(x, sub, ports, {"HI": f"hi_{x}", "LO": f"lo_{x}"}, supply=f"p{x}")
+                  for x, sub, ports in sides]
+    s.circuit += [y for x, *_ in sides for y in (f"Rh{x} hi_{x} 0 1e15", f"Rl{x} lo_{x} p{x} 1e15")]
+    s.circuit += [y for x, *_ in sides for y in (f"Ch{x} hi_{x} 0 {load}f", f"Cl{x} lo_{x} 0 {load}f")]
+    s.control += ["option gmin=1e-15"] + timing.block("pwrup", [
+        "tran 10p 20n",
+        "meas tran leak_d AVG i(vpd) FROM=19n TO=20n", "meas tran leak_k AVG i(vpk) FROM=19n TO=20n",
+        "meas tran hi0_d MIN v(hi_d) FROM=19n TO=20n", "meas tran lo0_d MAX v(lo_d) FROM=19n TO=20n",
+        *timing.echo("pwrup", ("leak_d", "leak_k", "hi0_d", "lo0_d"))])
+    names = [f"v{hl}_{x}" for x, *_ in sides for hl in ("hi", "lo")]    # vhi_d: not the node hi_d
+    for r in rs:
+        s.control += [f"alter r{hl}{x} = {r}" for x, *_ in sides for hl in ("h", "l")]
+        s.control += timing.block(f"r{r}", ["tran 10p 20n"] + [
+            f"meas tran {n} {'MIN' if n.startswith('vhi') else 'MAX'} v({n[1:]}) FROM=19n TO=20n" for n in names]
+            + timing.echo(f"r{r}", names))
+    sim = s.run(f"tie levels of {a.cell} beside {kit} at {a.corner}")
+    p = sim.values("pwrup", f"{s.who}: power-up without load", need=["leak_d", "leak_k", "hi0_d", "lo0_d"])
+    res = {"load_ff": load, "tie": True}
+    sweep = {r: sim.values(f"r{r}", f"{s.who}: power-up against {r} Ohm", need=names) for r in rs}
+    for x, *_ in sides:
+        lv = {r: (sweep[r][f"vhi_{x}"], sweep[r][f"vlo_{x}"]) for r in rs}
+        ok = [r for r in rs if lv[r][0] >= vdd / 2 and lv[r][1] <= vdd / 2]
+        res[x] = {"leak_na": -1e9 * p[f"leak_{x}"], "sweep": {str(r): lv[r] for r in rs},
                   "rmin_ok_ohm": min(ok) if ok else None,
                   "rmax_bad_ohm": max([r for r in rs if r not in ok], default=None)}
-    if "hi0_d" not in vals:
-        raise bl.BenchError("missing unloaded level")
-    res["d"]["hi0"], res["d"]["lo0"] = vals["hi0_d"], vals["lo0_d"]
+    res["d"]["hi0"], res["d"]["lo0"] = p["hi0_d"], p["lo0_d"]
+    sim.check_exit()
     return res
+
+
+def characterise(a, jpath):
+    t0 = time.time()
+    who = f"{a.cell} {a.corner}"
+    corners = bl.corners()
+    if a.corner not in corners:
+        raise TimingError(f"{who}: unknown corner (bench corners: {', '.join(corners)})")
+    corner = corners[a.corner]
+    try:
+        cond = bl.conditions()
+        c = bl.cell_info(a.cell, a.cells)
+        a.netlist = bl.netlist(a.cell, a.ext)
+        kit = bl.kit_ref(c["kind"], c["drive"])
+        kitnet = os.path.abspath(os.path.join(a.kitext or os.path.join(a.ext, "kit"), kit, kit + "_rc.spice"))
+        if not os.path.isfile(kitnet):
+            raise bl.BenchError(f"missing kit netlist {kitnet}")
+        kit_area = bl.lef_area(bl.KIT_LEF, kit)
+    except (bl.BenchError, OSError) as e:
+        raise TimingError(f"{who}: {e}")
+    s = timing.Session(who, corner, a.out, f"{a.cell}_{a.corner}")
+    res = (tie if c["kind"] == "tie" else logic)(a, c, corner, cond, s, kit, kitnet)
+    res.update(cell=a.cell, corner=a.corner, kit=kit, kind=c["kind"], style=c["style"],
+               drive=c["drive"], area=c["area"], kit_area=kit_area,
+               vdd=corner["vdd"], temp=corner["temp"], inputs=c["inputs"], outputs=c["outputs"],
+               secs=time.time() - t0)
+    timing.atomic_write(jpath, json.dumps(res, indent=1) + "\n")
+    print(f"CHAR PASS {a.cell} {a.corner} ({res['secs']:.1f} s)", flush=True)
 
 
 def main():
@@ -126,31 +167,8 @@ def main():
     p.add_argument("--load-ff", type=float, default=None)
     p.add_argument("--slew-ps", type=float, default=None)
     a = p.parse_args()
-    os.makedirs(a.out, exist_ok=True)
-    base = os.path.join(a.out, f"{a.cell}_{a.corner}")
-    a.deck, jpath = base + ".spice", base + ".json"
-    if os.path.exists(jpath):
-        os.remove(jpath)
-    try:
-        corner, cond = bl.corners()[a.corner], bl.conditions()
-        c = bl.cell_info(a.cell, a.cells)
-        a.netlist = bl.netlist(a.cell, a.ext)
-        c["ports"] = bl.subckt_ports(a.netlist, a.cell)
-        kit = bl.kit_ref(c["kind"], c["drive"])
-        kitnet = os.path.abspath(os.path.join(a.kitext or os.path.join(a.ext, "kit"), kit, kit + "_rc.spice"))
-        if not os.path.isfile(kitnet):
-            raise bl.BenchError(f"missing kit netlist {kitnet}")
-        res = (tie if c["kind"] == "tie" else logic)(a, c, corner, cond, kit, kitnet)
-    except (bl.BenchError, KeyError, OSError) as e:
-        print(f"CHAR FAIL {a.cell} {a.corner}: {e}")
-        return 1
-    res.update(cell=a.cell, corner=a.corner, kit=kit, kind=c["kind"], style=c["style"],
-               drive=c["drive"], area=c["area"], kit_area=bl.lef_area(bl.KIT_LEF, kit),
-               vdd=corner["vdd"], temp=corner["temp"], inputs=c["inputs"], outputs=c["outputs"])
-    with open(jpath, "w") as f:
-        json.dump(res, f, indent=1)
-    print(f"CHAR PASS {a.cell} {a.corner} ({res['secs']:.1f} s)")
-    return 0
+    jpath = os.path.join(a.out, f"{a.cell}_{a.corner}.json")
+    return timing.guarded("CHAR FAIL", jpath, lambda: characterise(a, jpath))
 
 
 if __name__ == "__main__":

@@ -29,6 +29,12 @@ def targets():
     return {(r["style"], r["kind"]): r for r in bl.read_tsv(os.path.join(bl.BENCH, "targets.tsv"))}
 
 
+FO4_ROWS = [  # self-loaded fan-out of four, from the same session (bench/characterise.py)
+    ("fo4_delay_ps", "FO4 delay (self-loaded, fan-out 4)", "ps", "{:.1f}"),
+    ("fo4_energy_fj", "FO4 energy per transition", "fJ", "{:.2f}"),
+]
+
+
 def delay(x):
     return (x["tpd_rise_ps"] + x["tpd_fall_ps"]) / 2
 
@@ -43,7 +49,11 @@ def logic_sheet(cell, res, corners):
            f"{tt['style']} {tt['kind']}, drive {tt['drive']}, {tt['inputs'][0]} -> {tt['outputs'][0]}. "
            f"Reference: `{tt['kit']}`, extracted from its layout by the same Magic commands "
            f"(R by extresist, C) and simulated in the same ngspice session as this cell "
-           f"(bench/characterise.py). Load {tt['load_ff']:g} fF, input ramp {tt['slew_ps']:g} ps 10-90 %. "
+           f"(bench/characterise.py on the timing engine, char/timing.py). Load {tt['load_ff']:g} fF, "
+           f"input ramp {tt['slew_ps']:g} ps 10-90 %. FO4: the cell drives {tt['fo4_fanout']} copies of "
+           f"itself (extracted, outputs unloaded) and the kit cell {tt['fo4_fanout']} copies of the kit "
+           f"cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy "
+           f"from the driving cell's VPWR per transition. "
            f"Models: `combined/sky130.lib.spice`; " +
            ", ".join(f"{k} = {res[k]['vdd']} V {res[k]['temp']:g} C" for k in corners) + ".", ""]
     hdr = "| figure | unit | " + " | ".join(f"{k} cell | {k} kit | {k} ratio" for k in corners) + " |"
@@ -58,6 +68,10 @@ def logic_sheet(cell, res, corners):
     out.append(f"| delay (mean of rise, fall) | ps | " + " | ".join(
         f"{delay(res[k]['d']):.1f} | {delay(res[k]['k']):.1f} | {ratio(delay(res[k]['d']), delay(res[k]['k'])):.2f}"
         for k in corners) + " |")
+    for key, label, unit, fmt in FO4_ROWS:
+        out.append(f"| {label} | {unit} | " + " | ".join(
+            f"{fmt.format(res[k]['d'][key])} | {fmt.format(res[k]['k'][key])} | "
+            f"{ratio(res[k]['d'][key], res[k]['k'][key]):.2f}" for k in corners) + " |")
     return out
 
 
@@ -190,6 +204,8 @@ def main():
         ss = res[corners[-1]]
         bal = abs(d["tpd_rise_ps"] - d["tpd_fall_ps"]) / delay(d)
         er = ratio(d["energy_fj"], kt["energy_fj"])
+        fo4_dr = ratio(d["fo4_delay_ps"], kt["fo4_delay_ps"])
+        fo4_er = ratio(d["fo4_energy_fj"], kt["fo4_energy_fj"])
         verdict = []
         if t.get("delay_max", "-") != "-":
             verdict.append("delay " + ("met" if dr <= float(t["delay_max"]) else "MISSED")
@@ -202,10 +218,10 @@ def main():
             f"| {cell} | {tt['kit'].replace('sky130_fd_sc_hd__', '')} | {tt['load_ff']:g} | "
             f"{d['tpd_rise_ps']:.1f} / {d['tpd_fall_ps']:.1f} | {kt['tpd_rise_ps']:.1f} / {kt['tpd_fall_ps']:.1f} | "
             f"**{dr:.2f}** | {ratio(delay(ss['d']), delay(ss['k'])):.2f} | {100 * bal:.1f} % | "
-            f"{ratio(d['cin_ff'], kt['cin_ff']):.2f} | {er:.2f} | {ratio(d['energy_int_fj'], kt['energy_int_fj']):.2f} | "
+            f"{fo4_dr:.2f} | {fo4_er:.2f} | {ratio(d['cin_ff'], kt['cin_ff']):.2f} | {er:.2f} | {ratio(d['energy_int_fj'], kt['energy_int_fj']):.2f} | "
             f"{ratio(tt['area'], tt['kit_area']):.2f} | {t.get('delay_max', '-')} | {'; '.join(verdict) or '-'} |")
         rows.append([cell, tt["style"], tt["kind"], tt["drive"], dr, ratio(delay(ss["d"]), delay(ss["k"])), bal,
-                     ratio(d["cin_ff"], kt["cin_ff"]), er, ratio(d["energy_int_fj"], kt["energy_int_fj"]),
+                     fo4_dr, fo4_er, ratio(d["cin_ff"], kt["cin_ff"]), er, ratio(d["energy_int_fj"], kt["energy_int_fj"]),
                      ratio(tt["area"], tt["kit_area"])])
         spec.append(f"{cell}\t{tt['inputs'][0]}\t{tt['outputs'][0]}\t{d['tpd_rise_ps'] / 1000:.4f}\t"
                     f"{d['tpd_fall_ps'] / 1000:.4f}\t{k0} {tt['vdd']}V {tt['temp']:g}C "
@@ -217,18 +233,23 @@ def main():
                 f"{k0}: {data[cells[0]][k0]['vdd']} V, {data[cells[0]][k0]['temp']:g} C; load 10 fF per "
                 "drive unit; input ramp 50 ps (10-90 %). delay = mean of tpd rise and fall; ratios are "
                 "ours / kit. balance = |rise - fall| / mean. Energy per transition from VPWR, load "
-                "included (int: load CV^2/2 removed). Details: `reports/datasheets/NAME.md`; targets: "
-                "`bench/targets.tsv`.\n\n"
+                "included (int: load CV^2/2 removed). FO4: the cell driving four copies of itself "
+                "(extracted, outputs unloaded) against the kit cell driving four kit cells, same session, "
+                "same ramp; FO4 delay = mean of the output rise and fall tpd, FO4 energy from the driving "
+                "cell's VPWR per transition. Cin: charge drawn by the input over an edge / VDD. Details: "
+                "`reports/datasheets/NAME.md`; targets: `bench/targets.tsv`.\n\n"
                 "| cell | kit | load fF | tpd r / f ps | kit r / f ps | delay ratio tt | ratio ss | balance | "
-                "Cin ratio | energy ratio | int. energy ratio | area ratio | target | verdict |\n"
-                "|" + "---|" * 14 + "\n")
+                "FO4 delay ratio | FO4 energy ratio | Cin ratio | energy ratio | int. energy ratio | area ratio | "
+                "target | verdict |\n"
+                "|" + "---|" * 16 + "\n")
         f.write("\n".join(speed) + "\n")
         tie = data[[c for c in cells if data[c][k0].get("tie")][0]] if any(data[c][k0].get("tie") for c in cells) else None
         if tie:
             f.write("\nTie cell: see `reports/datasheets/tie_1.md` (DC levels under load, power-up).\n")
     with open(a.speed_tsv, "w") as f:
         f.write("# ratios to the kit cell of the same drive (reports/speed.md), tt unless named\n"
-                "cell\tstyle\tkind\tdrive\tdelay_ratio\tdelay_ratio_ss\tbalance\tcin_ratio\t"
+                "cell\tstyle\tkind\tdrive\tdelay_ratio\tdelay_ratio_ss\tbalance\tfo4_delay_ratio\t"
+                "fo4_energy_ratio\tcin_ratio\t"
                 "energy_ratio\tenergy_int_ratio\tarea_ratio\n")
         for r in rows:
             f.write("\t".join(str(x) if isinstance(x, (str, int)) else f"{x:.5f}" for x in r) + "\n")

@@ -83,6 +83,10 @@ set_propagated_clock [all_clocks]
 set_routing_layers -signal met1-met5 -clock met1-met5
 set_global_routing_layer_adjustment met1-met5 0.2
 global_route -congestion_iterations 30 -allow_congestion
+# a net whose wiring breaks an antenna ratio of a kit input gets a kit diode (ANTENNACELL) or a
+# layer jump; the check after detailed routing still fails on anything left
+repair_antennas -iterations 5
+global_connect  ;# inserted diodes get their power pins (pdn.tcl's rules), or LVS sees _noconnect_ pins
 step groute
 # THREADS: detailed-routing worker threads
 set_thread_count [expr {[info exists ::env(THREADS)] ? $::env(THREADS) : 1}]
@@ -106,9 +110,8 @@ if {[catch {check_placement -verbose} err]} { fail "check_placement after fill: 
 step fill
 
 # ---- parasitics and outputs ----------------------------------------------
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(RCX_RULES)
-write_spef $out/mbg_block.spef
+# DEF, Verilog and database first: extract_parasitics removes the router's small metal3 patches
+# (met4 -> met3 -> met2 jogs filled to met3.6's 0.24 um2) from the database
 write_def $out/mbg_block.def
 # netlists without the device-free physical cells (taps, fillers):
 # mbg_block.v for STA, mbg_block.pwr.v (with power pins) for LVS
@@ -117,6 +120,9 @@ set phys {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd
 write_verilog -remove_cells $phys $out/mbg_block.v
 write_verilog -include_pwr_gnd -remove_cells $phys $out/mbg_block.pwr.v
 write_db $out/mbg_block.odb
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+write_spef $out/mbg_block.spef
 step write
 
 # ---- numbers for the report ----------------------------------------------

@@ -11,7 +11,9 @@ import os
 import sys
 
 import nldm
-from nldm import CharError, num
+import timing
+from nldm import num
+from timing import TimingError
 
 LIBNAME = "mazebufgen"
 IND = "    "
@@ -129,17 +131,17 @@ def write_liberty(corner_name, results, out):
     rs = []
     for p in results:
         if not os.path.exists(p):
-            raise CharError(f"missing characterisation result {p}")
+            raise TimingError(f"missing characterisation result {p}")
         rs.append(nldm.load_json(p))
     if not rs:
-        raise CharError("no cells")
+        raise TimingError("no cells")
     rs.sort(key=lambda r: r["cell"])
     names = [r["cell"] for r in rs]
     if len(set(names)) != len(names):
-        raise CharError("a cell appears twice")
+        raise TimingError("a cell appears twice")
     for r in rs:
         if r["corner"]["name"] != corner_name:
-            raise CharError(f"{r['cell']}: result is for corner {r['corner']['name']}, not {corner_name}")
+            raise TimingError(f"{r['cell']}: result is for corner {r['corner']['name']}, not {corner_name}")
     corner = rs[0]["corner"]
     n = max([len(a["slews"]) for r in rs for a in r["arcs"]] or [7])
     max_tran = max([max(a["slews"]) for r in rs for a in r["arcs"]] or [1.5])
@@ -147,7 +149,7 @@ def write_liberty(corner_name, results, out):
     for r in rs:
         L += cell_text(r, max_tran)
     L.append("}")
-    nldm.atomic_write(out, "\n".join(L) + "\n")
+    timing.atomic_write(out, "\n".join(L) + "\n")
 
 
 def main():
@@ -158,7 +160,7 @@ def main():
     a = ap.parse_args()
     try:
         write_liberty(a.corner, a.results, a.out)
-    except CharError as e:
+    except TimingError as e:
         print(f"liberty ERROR: {e}", file=sys.stderr)
         return 1
     print(f"liberty {a.corner}: {len(a.results)} cells -> {a.out}")

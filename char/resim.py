@@ -6,7 +6,8 @@
 
 The point is off the table grid on both axes (geometric middle of slew indices 3-4 and load
 indices 4-5, 1-based), so the check covers interpolation as well as characterisation. The
-bench is independent of the characteriser's run: all cells in one ngspice session, each with
+bench is a session of the timing engine (timing.py) of its own, independent of the
+characterisation run: all cells in one ngspice session, each with
 its own source and load, a 1 ps maximum step (the characteriser uses window/300), both input
 edges in one transient. cell_rise, cell_fall, rise_transition and fall_transition of the arc
 must each be within --tol of the bilinear table value. Cells without arcs (tie) are checked
@@ -19,14 +20,16 @@ import sys
 
 import libparse
 import nldm
-from nldm import CharError, num
+import timing
+from nldm import num
+from timing import TimingError
 
 TMAX = 1e-12
 
 
 def lib_cells(path):
     if not os.path.exists(path):
-        raise CharError(f"missing Liberty {path}")
+        raise TimingError(f"missing Liberty {path}")
     with open(path) as f:
         root = libparse.parse(f.read())
     return {c.args[0]: c for c in root.groups[0].find("cell")}
@@ -55,7 +58,7 @@ def main():
     a = ap.parse_args()
     try:
         return run(a)
-    except CharError as e:
+    except TimingError as e:
         print(f"resim ERROR: {e}")
         return 1
 
@@ -65,79 +68,69 @@ def run(a):
     vdd = corner["vdd"]
     cells = sorted(f[:-4] for f in os.listdir(a.celldir) if f.endswith(".sym"))
     if not cells:
-        raise CharError(f"no .sym in {a.celldir}")
+        raise TimingError(f"no .sym in {a.celldir}")
     libc = lib_cells(a.lib)
     fails = [c for c in cells if c not in libc]
     for c in fails:
         print(f"RESIM {c}: FAIL not in {a.lib}")
-    nets, plan, leak_cells = [], [], []
+    plan, leak_cells = [], []
     tstop = 0.0
+    s = timing.Session("resim", corner, a.work, f"resim_{a.corner}")
     body = []
     for k, c in enumerate(c for c in cells if c in libc):
-        net = os.path.join(a.extdir, c, f"{c}_rc.spice")
-        ports = nldm.subckt_ports(net, c)
-        nets.append(net)
+        sub, ports = s.cell("d", c, os.path.join(a.extdir, c, f"{c}_rc.spice"))
         arc = arc_tables(libc[c])
         info = nldm.read_sym(os.path.join(a.celldir, c + ".sym"), c)
         if arc is None:
             # no timing arc: leakage with its own supply so that it can be read alone
             nodes = {p: f"{p.lower()}_{k}" for p, _ in info["pins"]}
-            body.append(nldm.instance(f"c{k}", c, ports, nodes, supply=f"vp{k}"))
+            body.append(timing.instance(f"c{k}", sub, ports, nodes, supply=f"vp{k}"))
             body.append(f"vp{k} vp{k} 0 {vdd}")
             leak_cells.append((c, k, float(libc[c].attrs["cell_leakage_power"])))
             continue
         ain, out, unate, tabs = arc
         slews, loads, _ = tabs["cell_rise"]
-        s = nldm.geo_mid(slews[2], slews[3])
+        sl = nldm.geo_mid(slews[2], slews[3])
         cl = nldm.geo_mid(loads[3], loads[4])
-        ramp = s * 1e-9 / 0.6
+        ramp = sl * 1e-9 / 0.6
         settle = 0.5e-9 + 25e-9 * cl / loads[-1]
-        t1 = nldm.T0 + ramp + settle                    # second (falling) input edge
+        t1 = timing.T0 + ramp + settle                  # second (falling) input edge
         tstop = max(tstop, t1 + ramp + settle)
         nin, nout = f"in{k}", f"out{k}"
-        body += [nldm.instance(f"c{k}", c, ports, {ain: nin, out: nout}),
-                 f"vin{k} {nin} 0 pwl(0 0 {nldm.T0:.6e} 0 {nldm.T0 + ramp:.6e} {vdd} "
+        body += [timing.instance(f"c{k}", sub, ports, {ain: nin, out: nout}),
+                 f"vin{k} {nin} 0 pwl(0 0 {timing.T0:.6e} 0 {timing.T0 + ramp:.6e} {vdd} "
                  f"{t1:.6e} {vdd} {t1 + ramp:.6e} 0)",
                  f"cl{k} {nout} 0 {cl * 1e-12:.6e}"]
-        plan.append((c, k, ain, out, unate, tabs, s, cl, ramp, t1))
-    L = nldm.deck_header(f"resim {a.corner}", corner, nets)
-    L += [f"vsup vpwr 0 {vdd}"] + body + [".control", "set noaskquit"]
+        plan.append((c, k, ain, out, unate, tabs, sl, cl, ramp, t1))
+    s.circuit += [f"vsup vpwr 0 {vdd}"] + body
     if leak_cells:
-        L += ["option gmin=1e-15", "op"]
-        for c, k, _ in leak_cells:
-            L += [f"let il{k} = -i(vp{k})", f"echo M leak il{k} $&il{k}"]
-        L += ["destroy all", "option gmin=1e-12"]
-    L += [f"tran {TMAX:.1e} {tstop:.6e} 0 {TMAX:.1e}"]
+        s.control += ["option gmin=1e-15"] + timing.block("leak", ["op"] + [
+            x for c, k, _ in leak_cells for x in (f"let il{k} = -i(vp{k})", f"echo M leak il{k} $&il{k}")])
+        s.control += ["option gmin=1e-12"]
     meas = []
-    for (c, k, ain, out, unate, tabs, s, cl, ramp, t1) in plan:
+    for (c, k, ain, out, unate, tabs, sl, cl, ramp, t1) in plan:
         # input rise at T0, fall at t1; positive unate: output follows
-        for edge, t_in, out_dir in (("r", nldm.T0, "rise" if unate == "positive_unate" else "fall"),
+        for edge, t_in, out_dir in (("r", timing.T0, "rise" if unate == "positive_unate" else "fall"),
                                     ("f", t1, "fall" if unate == "positive_unate" else "rise")):
             for lvl, frac in (("50", 0.5), ("20", 0.2), ("80", 0.8)):
                 name = f"t{lvl}_{edge}{k}"
-                L.append(f"meas tran {name} when v(out{k})={vdd * frac:.6g} {out_dir}=1 "
-                         f"from={t_in:.6e}")
-                meas.append(name)
-    L += [f"echo M tran {m} $&{m}" for m in meas] + ["quit", ".endc", ".end", ""]
-    os.makedirs(a.work, exist_ok=True)
-    deck = os.path.abspath(os.path.join(a.work, f"resim_{a.corner}.sp"))
-    log = os.path.abspath(os.path.join(a.work, f"resim_{a.corner}.log"))
-    with open(deck, "w") as f:
-        f.write("\n".join(L))
-    rc, blocks, head, text = nldm.run_ngspice(deck, log)
+                meas += [f"meas tran {name} when v(out{k})={vdd * frac:.6g} {out_dir}=1 from={t_in:.6e}"]
+                meas += timing.echo("tran", [name])
+    if plan:
+        s.control += timing.block("tran", [f"tran {TMAX:.1e} {tstop:.6e} 0 {TMAX:.1e}"] + meas)
+    spice = s.run(f"resim {a.corner}")
     vals = {}
-    for line in text.splitlines():
-        t = line.split()
-        if len(t) == 4 and t[0] == "M":
-            try:
-                vals[t[2]] = float(t[3])
-            except ValueError:
-                pass
+    for tag in ("leak", "tran"):
+        err = spice.error(tag) if tag in spice.blocks else None
+        if err:     # its values may be stale: the cells it holds fail below as not simulated
+            print(f"resim: {tag}: {err} {spice.see}")
+        elif tag in spice.blocks:
+            vals.update(spice.blocks[tag]["m"])
     npass = 0
     for c, k, table_nw in leak_cells:
         v = vals.get(f"il{k}")
         if v is None:
-            print(f"RESIM {c}: FAIL leakage not simulated (see {log})")
+            print(f"RESIM {c}: FAIL leakage not simulated {spice.see}")
             fails.append(c)
             continue
         sim = v * vdd * 1e9
@@ -154,30 +147,30 @@ def run(a):
         npass += ok
         if not ok:
             fails.append(c)
-    for (c, k, ain, out, unate, tabs, s, cl, ramp, t1) in plan:
+    for (c, k, ain, out, unate, tabs, sl, cl, ramp, t1) in plan:
         res, ok = [], True
-        for edge, t_in in (("r", nldm.T0), ("f", t1)):
+        for edge, t_in in (("r", timing.T0), ("f", t1)):
             t50, t20, t80 = (vals.get(f"t{l}_{edge}{k}") for l in ("50", "20", "80"))
             out_rise = (edge == "r") == (unate == "positive_unate")
             d = "rise" if out_rise else "fall"
             if None in (t50, t20, t80):
-                print(f"RESIM {c}: FAIL arc {ain}->{out} output {d}: no output transition (see {log})")
+                print(f"RESIM {c}: FAIL arc {ain}->{out} output {d}: no output transition {spice.see}")
                 ok = False
                 continue
             sim = {f"cell_{d}": (t50 - (t_in + ramp / 2)) * 1e9, f"{d}_transition": abs(t80 - t20) * 1e9}
             for key, v in sim.items():
                 xs, ys, rows = tabs[key]
-                tv = nldm.interp2(xs, ys, rows, s, cl)
+                tv = nldm.interp2(xs, ys, rows, sl, cl)
                 err = abs(v - tv) / abs(tv)
                 ok &= err <= a.tol
                 res.append(f"{key} {num(tv)}/{num(v)} ({err * 100:.1f} %)")
-        print(f"RESIM {c} {ain}->{out} slew {num(s)} ns load {num(cl)} pF: table/sim "
+        print(f"RESIM {c} {ain}->{out} slew {num(sl)} ns load {num(cl)} pF: table/sim "
               + ", ".join(res) + f" {'PASS' if ok else 'FAIL'}")
         npass += ok
         if not ok:
             fails.append(c)
-    if rc != 0:
-        print(f"resim: ngspice exit status {rc} (see {log})")
+    if spice.rc != 0:
+        print(f"resim: ngspice exit status {spice.rc} {spice.see}")
         fails.append("ngspice")
     print(f"resim: {npass} passed, {len(fails)} failed")
     return 1 if fails else 0

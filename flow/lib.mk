@@ -9,7 +9,7 @@
 #     lib-resim   one arc per cell re-simulated at each corner, within 10 % of that corner's table
 #     lib-corners the ss/ff Liberty list the tt Liberty's cells, areas and pins (flow/lib/check_corners.py)
 #     lib-lef     OpenROAD reads the kit tlef + our LEF and places a netlist of our cells
-# Characterisation: one ngspice session per cell and corner (char/characterise.py), results
+# Characterisation: one timing-engine session (char/timing.py) per cell and corner (char/characterise.py), results
 # in $(CHARDIR)/CORNER/NAME.json, merged by char/liberty.py. Needs the cells (make). The
 # netlists are extracted here by flow/lib/extract_det.sh: the same Magic commands as
 # flow/extract.mk, run so that Magic's output is the same bytes on every run (see the script);
@@ -26,7 +26,7 @@ LIBDIR  ?= lib
 LIB_CELLS := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.sym))))
 TT        := tt_025C_1v80
 CORNERS   := ss_100C_1v60 ff_n40C_1v95
-CHAR_SRC  := char/characterise.py char/nldm.py char/tables.tsv tech/sky130A/corners.tsv
+CHAR_SRC  := char/characterise.py char/nldm.py char/timing.py char/tables.tsv tech/sky130A/corners.tsv
 PY        := python3
 MAGIC_LIB := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TLEF      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -57,7 +57,7 @@ $(CHARDIR)/$(1)/$(2).json: $(EXTDIR)/$(2)/$(2)_rc.spice $(CELLDIR)/$(2).sym $(CH
 endef
 $(foreach k,$(TT) $(CORNERS),$(foreach c,$(LIB_CELLS),$(eval $(call CHAR_RULE,$(k),$(c)))))
 
-$(BLIB)/mazebufgen__%.lib: $(foreach c,$(LIB_CELLS),$(CHARDIR)/%/$(c).json) char/liberty.py char/nldm.py
+$(BLIB)/mazebufgen__%.lib: $(foreach c,$(LIB_CELLS),$(CHARDIR)/%/$(c).json) char/liberty.py char/nldm.py char/timing.py
 	@$(PY) char/liberty.py --corner $* --out $@ $(filter %.json,$^)
 
 $(BLIB)/mazebufgen.lef: $(LIB_CELLS:%=$(CELLDIR)/%.lef) flow/lib/merge_lef.py tech/sky130A/template.tsv

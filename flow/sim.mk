@@ -1,13 +1,19 @@
 # SPICE benches on the extracted cells (issue 4); scripts and data in bench/.
 #   make -f flow/sim.mk -j2 simcheck     functional + swing check, every cell at tt and ss (CI)
-#   make -f flow/sim.mk -j8 datasheets   reports/datasheets/NAME.md, reports/speed.md, cells/specify.tsv
-#                                        (strike figures from reports/set/qcrit_tt.csv: make set-all set-plots)
+#   make -f flow/sim.mk -j8 datasheets   reports/datasheets/NAME.md, reports/speed.md, reports/speed.tsv,
+#                                        cells/specify.tsv (strike figures from reports/set/qcrit_tt.csv:
+#                                        make set-all set-plots); SIMDIR, SHEETS, SPEED, SPEED_TSV and
+#                                        SPECIFY put them elsewhere
 #   make -f flow/sim.mk sizing           finger width/count sweep -> reports/sizing.md (long; not in CI)
 # Needs the cells (make) first; extraction comes from flow/extract.mk.
 include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 include flow/extract.mk
 
 SIMDIR   ?= build/sim
+SHEETS   ?= reports/datasheets
+SPEED    ?= reports/speed.md
+SPEED_TSV ?= reports/speed.tsv
+SPECIFY  ?= cells/specify.tsv
 PY       := python3
 # the corners whose bench column is 1 in the project's corner table
 CORNERS  := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "corner" && $$6 == 1 {print $$1}' tech/sky130A/corners.tsv)
@@ -36,13 +42,15 @@ $(SIMDIR)/check/$(1)_$(2).res: $(call NET,$(1)) $(CELLDIR)/$(1).v $(CELLDIR)/$(1
 endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHECK_RULE,$(c),$(k)))))
 
-# --- 3/4. datasheets beside the kit, speed table, specify delays (one session per cell per corner) ---
+# --- 3/4. datasheets beside the kit with FO4, speed table, specify delays (one session of the
+# timing engine, char/timing.py, per cell per corner) ---
 CHAR_JSON := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/char/$(c)_$(k).json))
 datasheets: kit-datasheets $(CHAR_JSON)
-	@$(PY) bench/datasheets.py --char $(SIMDIR)/char
+	@$(PY) bench/datasheets.py --char $(SIMDIR)/char --sheets $(SHEETS) --speed $(SPEED) \
+	    --speed-tsv $(SPEED_TSV) --specify $(SPECIFY)
 
 define CHAR_RULE
-$(SIMDIR)/char/$(1)_$(2).json: $(call NET,$(1)) $(KITNETS) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym bench/characterise.py bench/tpl/char.spice bench/tpl/tie_char.spice $(BENCHSRC)
+$(SIMDIR)/char/$(1)_$(2).json: $(call NET,$(1)) $(KITNETS) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym bench/characterise.py char/timing.py $(BENCHSRC)
 	@$(PY) bench/characterise.py $(1) $(2) --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/char
 endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k)))))

@@ -26,10 +26,11 @@ expect_error() {
 expect_error 2 "unknown style 'bogus'" gen --style bogus --kind inv --drives 1
 expect_error 2 "unknown kind 'nand'" gen --style pst --kind nand
 expect_error 2 "drive 0" gen --style pst --kind inv --drives 0
-expect_error 2 "drive 3 is not offered" gen --style pst --kind inv --drives 1,3
+expect_error 2 "drive 2 is not offered" gen --kind tie --drives 1,2
+expect_error 2 "drive 40 is above the largest" gen --style pst --kind inv --drives 1,40
+expect_error 2 "the widest cell whose diffusion" gen --kind clkbuf --drives 32
 expect_error 2 "malformed drive list" gen --style pst --kind inv --drives 1,,2
 expect_error 2 "not an integer" gen --style pst --kind inv --drives 1,x
-expect_error 2 "drive 1 is not offered" gen --style pst --kind buf --drives 1
 expect_error 2 "needs --kind" gen
 expect_error 2 "drive 1 is given twice" gen --style pst --kind inv --drives 1,1
 expect_error 2 "drive 2 is given twice" gen --style pst --kind inv --drives 2,1,2
@@ -46,7 +47,7 @@ for c in gen route set; do
 done
 
 # a failure after some cells were built leaves none of them behind
-"$BIN" gen --style pst --kind inv --drives 1,2,3 --out "$T/partial" 2>/dev/null
+"$BIN" gen --kind clkbuf --drives 4,32 --out "$T/partial" 2>/dev/null  # 32: wider than max_sites
 [ ! -e "$T/partial" ] && ok || bad "partial files left after a failing drive"
 
 # a topology that cannot be routed (a pin no device touches): exit 1 naming it, no folder made
@@ -143,21 +144,17 @@ for md in "$T/cells"/*.md; do
 done
 # the kit comparison by hand for one cell: 12 sites beside twice the kit's inv_4 (5 sites)
 grep -q "^| sky130_fd_sc_hd__inv_4 | 1 | 5 | 2.30 | 2.72 | 6.26 |" "$T/cells/pst_inv_4.md" && ok || bad "pst_inv_4.md: kit inv_4 row"
+# gen_md DIR ARGS..: generate into DIR, md = its datasheet named by the last argument
+gen_md() { local d=$1 c=$2; shift 2; "$BIN" gen "$@" --out "$d" 2>"$T/err"; rc=$?; md="$d/$c.md"; }
 # a drive not released: no kit cell of that drive, no simulated figures but the targets that measure them
-mkdir -p "$T/d3" && cp "$ROOT"/cells/* "$T/d3/"
-sed -i 's/^drives 1 2 4 8$/drives 1 2 3 4 8/' "$T/d3/inv_pst.topo"
-"$BIN" gen --cells "$T/d3" --style pst --kind inv --drives 3 --out "$T/d3out" 2>"$T/err"
-rc=$?
-md="$T/d3out/pst_inv_3.md"
+gen_md "$T/d3out" pst_inv_3 --style pst --kind inv --drives 3
 [ $rc -eq 0 ] && grep -q "^| pst_inv_3 | 2 | " "$md" && grep -q '`sky130_fd_sc_hd__inv_3` is not in the kit' "$md" &&
   grep -q 'measured by `make extract`, `make -f flow/sim.mk datasheets` and `mazebufgen set --cell pst_inv_3`' "$md" &&
   ! grep -q "Copied verbatim" "$md" && ok || bad "pst_inv_3.md (not released): $(cat "$T/err")"
 # a released name from another topology: the committed figures are not copied
 mkdir -p "$T/wn" && cp "$ROOT"/cells/* "$T/wn/"
 sed -i 's/^param wn 0.58$/param wn 0.55/' "$T/wn/inv_pst.topo"
-"$BIN" gen --cells "$T/wn" --style pst --kind inv --drives 1 --out "$T/wnout" 2>"$T/err"
-rc=$?
-md="$T/wnout/pst_inv_1.md"
+gen_md "$T/wnout" pst_inv_1 --cells "$T/wn" --style pst --kind inv --drives 1
 [ $rc -eq 0 ] && grep -q "| MN | nfet | sky130_fd_pr__nfet_01v8_lvt | 0.55 |" "$md" && grep -q "which differs from this one" "$md" &&
   ! grep -q "Copied verbatim" "$md" && ok || bad "pst_inv_1.md from another topology: $(cat "$T/err")"
 

@@ -38,6 +38,60 @@ expect_error "no output transition" t_noswitch "$C/t_noswitch.spice" \
 expect_error "non-converging simulation" t_nonconv "$C/t_nonconv.spice" \
     "t_nonconv: arc A->Y (input rise, output fall)" "did not converge"
 
+# the datasheet/FO4 bench on the same engine (bench/characterise.py): the kit's inv_1 is stood in
+# for by t_good (renamed), so that no kit extraction is needed. sheet CELL [NETLIST] -> $T/ds
+sheet_setup() {   # CELL NETLIST: .sym from the cases, a Verilog model and a LEF size made here
+    mkdir -p "$T/dcells" "$T/dext/$1"
+    sed "s/^cell [a-z_0-9]* /cell $1 /" "$C/t_good.sym" >"$T/dcells/$1.sym"
+    printf 'module %s (A, Y);\n  input A;\n  output Y;\n  not (Y, A);\nendmodule\n' "$1" >"$T/dcells/$1.v"
+    printf 'MACRO %s\n  SIZE 0.920 BY 5.440 ;\nEND %s\n' "$1" "$1" >"$T/dcells/$1.lef"
+    [ -n "$2" ] && sed "s/^\.subckt [a-z_0-9]* /.subckt $1 /" "$2" >"$T/dext/$1/$1_rc.spice"
+}
+KIT=sky130_fd_sc_hd__inv_1
+mkdir -p "$T/dkit/$KIT" && sed "s/^\.subckt t_good /.subckt $KIT /" "$C/t_good.spice" >"$T/dkit/$KIT/${KIT}_rc.spice"
+sheet() {
+    python3 bench/characterise.py "$1" tt --cells "$T/dcells" --ext "$T/dext" --kitext "$T/dkit" \
+        --out "$T/ds" >"$T/ds_$1.out" 2>"$T/ds_$1.err"
+}
+expect_sheet_error() {   # NAME CELL PATTERN...
+    local name=$1 cell=$2; shift 2
+    mkdir -p "$T/ds" && echo '{"stale": true}' >"$T/ds/${cell}_tt.json"
+    if sheet "$cell"; then bad "$name: exit status 0"; return; fi
+    [ -e "$T/ds/${cell}_tt.json" ] && { bad "$name: result file left behind"; return; }
+    [ "$(wc -l <"$T/ds_$cell.err")" -eq 1 ] || { bad "$name: not one line: $(cat "$T/ds_$cell.err")"; return; }
+    for p in "$@"; do
+        grep -q -- "$p" "$T/ds_$cell.err" || { bad "$name: no '$p' in: $(cat "$T/ds_$cell.err")"; return; }
+    done
+    ok "$name: $(head -c 160 "$T/ds_$cell.err")"
+}
+sheet_setup t_good "$C/t_good.spice"
+if sheet t_good && python3 -c '
+import json, sys
+r = json.load(open(sys.argv[1]))
+for x in "dk":   # same netlist on both sides: the same figures, FO4 slower than the 10 fF point
+    assert r[x]["fo4_delay_ps"] > 0 and r[x]["fo4_energy_fj"] > 0 and r[x]["cin_ff"] > 0, r[x]
+assert abs(r["d"]["fo4_delay_ps"] / r["k"]["fo4_delay_ps"] - 1) < 1e-3, (r["d"], r["k"])
+' "$T/ds/t_good_tt.json"; then ok "datasheet bench on a good inverter: FO4 and the 10 fF point"
+else bad "datasheet bench on a good inverter: $(cat "$T/ds_t_good.err")"; fi
+sheet_setup t_missing ""
+expect_sheet_error "datasheet bench, missing netlist" t_missing "t_missing tt" "missing extracted netlist"
+sheet_setup t_noswitch "$C/t_noswitch.spice"
+expect_sheet_error "datasheet bench, no output transition" t_noswitch "t_noswitch tt: t_noswitch arc A->Y" \
+    "no output transition"
+sheet_setup t_nonconv "$C/t_nonconv.spice"
+expect_sheet_error "datasheet bench, non-converging simulation" t_nonconv "t_nonconv tt: t_nonconv arc A->Y" \
+    "did not converge"
+# same-named subcircuits: our cell carries the kit cell's name but devices four times as wide;
+# only the prefixes keep the two apart (else both sides would simulate one subcircuit)
+sed 's/w=0.52/w=2.08/; s/w=0.84/w=3.36/' "$C/t_good.spice" >"$T/t_wide.spice"
+sheet_setup "$KIT" "$T/t_wide.spice"
+if sheet "$KIT" && python3 -c '
+import json, sys
+r = json.load(open(sys.argv[1]))
+assert r["d"]["tpd_fall_ps"] < 0.6 * r["k"]["tpd_fall_ps"], (r["d"]["tpd_fall_ps"], r["k"]["tpd_fall_ps"])
+' "$T/ds/${KIT}_tt.json" 2>"$T/ds_same.err"; then ok "datasheet bench, our cell named like the kit cell: kept apart"
+else bad "datasheet bench, our cell named like the kit cell: $(cat "$T/ds_$KIT.err" "$T/ds_same.err")"; fi
+
 # re-simulation: passes on a true table, fails when the table is 20 % off
 mkdir -p "$T/cells" "$T/ext/t_good"
 cp "$C/t_good.sym" "$T/cells/"
@@ -67,11 +121,12 @@ else bad "5x5 characterisation of t_good: $(cat "$T/t_good.err")"; fi
 
 # re-simulated leakage of the tie (no timing arc): the committed value passes, and a table value
 # 0.05 nW off (above ngspice's current resolution of 0.0018 nW) fails. Needs build/cells and
-# build/lib/ext from `make lib` (CI runs it first).
-if [ -s build/lib/ext/tie_1/tie_1_rc.spice ] && [ -s build/cells/tie_1.sym ]; then
+# the extraction of `make lib` (CI runs it first), or another in LIB_TEST_EXT.
+EXT=${LIB_TEST_EXT:-build/lib/ext}
+if [ -s "$EXT/tie_1/tie_1_rc.spice" ] && [ -s build/cells/tie_1.sym ]; then
     mkdir -p "$T/tiecells" && cp build/cells/tie_1.sym "$T/tiecells/"
     if python3 char/resim.py --lib lib/mazebufgen__tt_025C_1v80.lib --corner tt_025C_1v80 --celldir "$T/tiecells" \
-            --extdir build/lib/ext --work "$T/rs" >"$T/tie.out" 2>&1; then ok "resim tie leakage: $(grep '^RESIM' "$T/tie.out")"
+            --extdir "$EXT" --work "$T/rs" >"$T/tie.out" 2>&1; then ok "resim tie leakage: $(grep '^RESIM' "$T/tie.out")"
     else bad "resim tie leakage on the committed Liberty: $(cat "$T/tie.out")"; fi
     python3 - lib/mazebufgen__tt_025C_1v80.lib "$T/tieoff.lib" <<'EOF2'
 import re, sys
@@ -81,9 +136,9 @@ assert t2 != t
 open(sys.argv[2], "w").write(t2)
 EOF2
     if python3 char/resim.py --lib "$T/tieoff.lib" --corner tt_025C_1v80 --celldir "$T/tiecells" \
-            --extdir build/lib/ext --work "$T/rs" >"$T/tie2.out" 2>&1; then bad "resim tie leakage 0.05 nW off: passed"
+            --extdir "$EXT" --work "$T/rs" >"$T/tie2.out" 2>&1; then bad "resim tie leakage 0.05 nW off: passed"
     else ok "resim tie leakage 0.05 nW off: $(grep '^RESIM' "$T/tie2.out")"; fi
-else bad "resim tie leakage: no build/lib/ext/tie_1 or build/cells/tie_1.sym (run make lib first)"; fi
+else bad "resim tie leakage: no $EXT/tie_1 or build/cells/tie_1.sym (run make lib first)"; fi
 
 # Liberty writer: a missing result means no library at all
 if python3 char/liberty.py --corner tt_025C_1v80 --out "$T/x.lib" "$T/t_good.json" "$T/t_noswitch.json" \

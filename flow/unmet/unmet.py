@@ -9,9 +9,9 @@ measurement meets (stale). Every row must belong to a figure some check measures
 usage:
   unmet.py print                      the list and its row count (the end of .ci/run)
   unmet.py rows                       the number of rows (make release refuses any)
-  unmet.py check [--cells DIR]        the figures measured from files: bench/targets.tsv against
-                                      reports/speed.tsv, bench/targets_sites.tsv against the
-                                      generated cells (DIR/NAME.sym)
+  unmet.py check [--cells DIR]        the figures measured from files: bench/targets.tsv and
+                                      bench/targets_fo4.tsv against reports/speed.tsv,
+                                      bench/targets_sites.tsv against the generated cells (DIR/NAME.sym)
   unmet.py expect FIGURE SCOPE --target T --measured M --met 0|1 --command C
                                       one figure measured by a test (e.g. tests/set_test.sh)
 Options: --list FILE (default reports/unmet.tsv).
@@ -27,6 +27,7 @@ COLUMNS = ["figure", "scope", "target", "measured", "command", "why"]
 OWNERS = {
     "delay_ratio_max": "check", "delay_ratio_aim": "check", "balance_max": "check",
     "energy_ratio_aim": "check", "sites_max": "check",
+    "fo4_delay_max": "check", "fo4_energy_max": "check", "cin_max": "check",
     "replica_cut_qcrit": "tests/set_test.sh",
 }
 
@@ -100,6 +101,20 @@ def speed_figures():
                 continue
             v, lim = float(r[col]), float(t[key])
             out.append((fig, r["cell"], f"<= {lim:g}", f"{v:.4g}", v <= lim, cmd))
+    # FO4 and input capacitance, per drive (bench/targets_fo4.tsv)
+    fo4 = read_tsv(os.path.join(ROOT, "bench/targets_fo4.tsv"))
+    for r in read_tsv(speed):
+        for t in fo4:
+            if (t["style"], t["kind"]) != (r["style"], r["kind"]) or t["drive"] not in ("*", r["drive"]):
+                continue
+            for fig, col in (("fo4_delay_max", "fo4_delay_ratio"), ("fo4_energy_max", "fo4_energy_ratio"),
+                             ("cin_max", "cin_ratio")):
+                if t[fig] in ("-", ""):
+                    continue
+                if col not in r:
+                    raise SystemExit(f"unmet: {speed} has no column {col} (make -f flow/sim.mk datasheets writes it)")
+                v, lim = float(r[col]), float(t[fig])
+                out.append((fig, r["cell"], f"<= {lim:g}", f"{v:.4g}", v <= lim, cmd))
     return out
 
 

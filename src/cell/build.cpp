@@ -3,6 +3,7 @@
 #include <iostream>
 
 #include "util/error.h"
+#include "util/text.h"
 
 namespace mbg {
 
@@ -28,7 +29,9 @@ static SymCell::PinLabel find_access(const std::string& pin, const Layout& L, co
                 if (s.net == net && s.layer == Lyr::li && !s.keepout && s.r.x0 <= li.x0 && s.r.y0 <= li.y0 &&
                     s.r.x1 >= li.x1 && s.r.y1 >= li.y1)
                     covered = true;
-                if (s.layer == Lyr::mcon && !(s.keepout && s.net == net) && dist2(s.r, mc) < ct_sp) legal = false;
+                // an mcon of the pin's own net exactly there is the via a block router would drop
+                bool same_via = s.net == net && s.r.x0 == mc.x0 && s.r.y0 == mc.y0 && s.r.x1 == mc.x1 && s.r.y1 == mc.y1;
+                if (s.layer == Lyr::mcon && !(s.keepout && s.net == net) && !same_via && dist2(s.r, mc) < ct_sp) legal = false;
                 if (s.net != net && s.layer == Lyr::met1 && dist2(s.r, pad) < m1_sp) legal = false;
                 if (s.net != net && s.layer == Lyr::li && dist2(s.r, li) < li_sp) legal = false;
             };
@@ -92,15 +95,33 @@ static BuiltCell finish(const Netlist& nl, const Placement& pl, const Tech& tech
 }
 
 BuiltCell build_cell(const Netlist& nl, const Tech& tech, bool trace) {
-    Placement pl = place(nl, tech);
-    const int widen_limit = 4;
-    for (int extra = 0;; ++extra) {
-        try {
-            return finish(nl, pl, tech, trace);
-        } catch (const RouteFailure& e) {
-            if (extra == widen_limit) throw;
-            if (trace) std::cerr << nl.cell << ": " << e.what() << "; widening to " << pl.sites + 1 << " sites\n";
-            pad_placement(pl, pl.sites + 1);
+    // The dense placements (the narrowest few) and the release-1 one; at each width, from the
+    // narrowest up, they are routed in that order. A cell that routes at none is widened by a
+    // site, at most widen_limit times.
+    const int candidates = 64, widen_limit = 4;
+    std::vector<Placement> pls = place_candidates(nl, tech, true, candidates);
+    pls.push_back(place(nl, tech, false));
+    int lo = pls[0].sites;
+    for (auto& p : pls) lo = std::min(lo, p.sites);
+    for (int sites = lo;; ++sites) {
+        for (auto& pl : pls) {
+            if (pl.sites > sites) continue;
+            pad_placement(pl, sites);
+            if (sites > tech.tmpl.get("max_sites"))
+                throw Error(nl.cell + ": needs more than " + fmt(tech.tmpl.get("max_sites")) +
+                            " sites, the widest cell whose diffusion stays within 15 um of the taps (LU.2, LU.3)");
+            try {
+                return finish(nl, pl, tech, trace);
+            } catch (const RouteFailure& e) {
+                if (sites == lo + widen_limit && &pl == &pls.back()) throw;
+                if (trace) {
+                    std::cerr << nl.cell << ": " << e.what() << " at " << sites << " sites\n";
+                    SymCell sc;
+                    sc.nl = nl, sc.pl = pl;
+                    Layout fx = fixed_layout(nl, pl, tech);
+                    std::cerr << trace_sym(sc, fx, Grid::make(pl, tech));
+                }
+            }
         }
     }
 }

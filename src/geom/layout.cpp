@@ -165,17 +165,43 @@ Layout fixed_layout(const Netlist& nl, const Placement& pl, const Tech& tech) {
                     b.add(Lyr::poly, b.m(x - gl2, d0 - endcap, x + gl2, gy), net);
             }
         }
+        // pads: on the half's pad columns (the gate's own column when none is given); a pad
+        // beside its gate is joined to it by a poly bar; same-net pads two columns apart share one
+        // poly bar (their poly would be too close); the router joins their li1
+        std::vector<int> padcol(ngates, -1);
+        for (int j = 0; j < ngates; ++j)
+            if (!padnet[j].empty()) padcol[j] = j < (int)half.pad.size() ? half.pad[j] : 2 * j + 3;
+        int prev = -1;
         for (int j = 0; j < ngates; ++j) {
-            if (padnet[j].empty()) continue;
+            if (padnet[j].empty() || padcol[j] < 0) continue;
             int net = L.net_id(padnet[j]);
-            int x = (2 * j + 3) * px;
+            int x = padcol[j] * px, xg = (2 * j + 3) * px;
             b.add(Lyr::poly, b.m(x - pad_x, gy - pad_y, x + pad_x, gy + pad_y), net);
-            if (j + 1 < ngates && padnet[j + 1] == padnet[j])  // same-net neighbours share one poly bar
-                b.add(Lyr::poly, b.m(x, gy - pad_y, x + 2 * px, gy + pad_y), net);
+            if (x != xg) b.add(Lyr::poly, b.m(std::min(x, xg) - gl2, gy - pad_y, std::max(x, xg) + gl2, gy + pad_y), net);
+            // a pad beside its gate also touches the gate on its other side (the placer allows
+            // only the same net there): join them, or the two would be too close
+            int k = x == xg - px ? j - 1 : x == xg + px ? j + 1 : -1;
+            if (k >= 0 && k < ngates && padnet[k] == padnet[j]) {
+                int xk = (2 * k + 3) * px;
+                b.add(Lyr::poly, b.m(std::min(x, xk) - gl2, gy - pad_y, std::max(x, xk) + gl2, gy + pad_y), net);
+            }
+            if (prev >= 0 && padnet[prev] == padnet[j] && padcol[j] - padcol[prev] <= 2)
+                b.add(Lyr::poly, b.m(padcol[prev] * px, gy - pad_y, x, gy + pad_y), net);
             b.add(Lyr::licon, b.m(x - lic2, gy - lic2, x + lic2, gy + lic2), net);
             b.add(Lyr::li, b.m(x - lipad_x, gy - lic2, x + lipad_x, gy + lic2), net);
+            prev = j;
         }
     }
+    // pfet gates of one net in the same slot of both halves, and no pad on top: one poly line
+    // across the middle rail joins the top gates to the bottom pad
+    const Row &pb = pl.half[0].p, &pt = pl.half[1].p;
+    const auto& tpad = pl.half[1].pad;
+    const int pend = to_dbu(T.get("pdiff_bot")) + to_dbu(pb.w) + endcap, ptop = H - to_dbu(T.get("pdiff_bot")) - to_dbu(pt.w) - endcap;
+    for (size_t j = 0; j < pb.gate.size() && j < pt.gate.size(); ++j)
+        if (!pb.gate[j].empty() && pb.gate[j] == pt.gate[j] && j < tpad.size() && tpad[j] < 0) {
+            int x = (int)(2 * j + 3) * px;
+            L.shapes.push_back({Lyr::poly, {x - gl2, pend, x + gl2, ptop}, L.net_id(pb.gate[j]), -1, false});
+        }
     return L;
 }
 }  // namespace mbg

@@ -17,6 +17,8 @@ int Row::used() const {
     return 0;
 }
 
+bool own_pads(Half& h);  // every pad on its gate's column
+
 namespace {
 
 // A chain: nets and gates alternate, net[0] gate[0] net[1] gate[1] ... net[n].
@@ -85,11 +87,11 @@ struct Slots {
     std::vector<std::string> contact, gate;
     std::vector<int> finger;
 };
-Slots to_slots(const Chain& c) {
+Slots to_slots(const Chain& c, bool stretch) {
     Slots s;
     s.contact.push_back(c.net[0]);
     for (size_t i = 0; i < c.gate.size(); ++i) {
-        if (i > 0 && c.gate[i] != c.gate[i - 1]) {
+        if (stretch && i > 0 && c.gate[i] != c.gate[i - 1]) {
             s.gate.push_back("");
             s.finger.push_back(-1);
             s.contact.push_back(c.net[i]);
@@ -119,11 +121,19 @@ struct Builder {
 
 std::string at(const std::vector<std::string>& v, int i) { return i >= 0 && i < (int)v.size() ? v[i] : ""; }
 
-bool gate_ok(const Row& mine, const Row& other, const Slots& s, int start) {
+// strict: no gate of another net in the neighbouring slots of either row (pads on the gate
+// columns); otherwise only the facing row's gate in the same slot must match (shared poly) and
+// assign_pads decides whether the pads fit.
+bool gate_ok(const Row& mine, const Row& other, const Slots& s, int start, bool strict) {
     for (size_t j = 0; j < s.gate.size(); ++j) {
         const std::string& g = s.gate[j];
         if (g.empty()) continue;
         int pos = start + (int)j;
+        if (!strict) {
+            std::string o = at(other.gate, pos);
+            if (!o.empty() && o != g) return false;
+            continue;
+        }
         for (int d = -1; d <= 1; ++d) {
             std::string o = at(other.gate, pos + d), m = at(mine.gate, pos + d);
             if (!o.empty() && o != g) return false;
@@ -133,9 +143,13 @@ bool gate_ok(const Row& mine, const Row& other, const Slots& s, int start) {
     return true;
 }
 
+// start < 0: the chain goes at -start - 1, after a stretch from the row's last contact (same net)
 void put(Builder& b, const Slots& s, int start) {
+    bool stretch = start < 0;
+    if (stretch) start = -start - 1;
     b.ensure(start + (int)s.contact.size() - 1);
-    int isl = (!b.row.contact[start].empty()) ? b.row.island[start] : b.island++;
+    int isl = stretch ? b.row.island[start - 1] : (!b.row.contact[start].empty()) ? b.row.island[start] : b.island++;
+    if (stretch) b.row.link[start - 1] = 1;
     for (size_t k = 0; k < s.contact.size(); ++k) {
         b.row.contact[start + k] = s.contact[k];
         b.row.island[start + k] = isl;
@@ -148,18 +162,22 @@ void put(Builder& b, const Slots& s, int start) {
 }
 
 // First legal start for chain s after the row's current end: abut when the end nets match
-// (shared diffusion), otherwise leave one empty contact slot (difftap.3).
-int place_chain(Builder& b, const Row& other, const Slots& s, int lo) {
+// (shared diffusion), else (dense) a stretch after the shared net, otherwise leave one empty
+// contact slot (difftap.3).
+int place_chain(Builder& b, const Row& other, const Slots& s, int lo, bool strict) {
     int end = b.row.used();
-    if (end > 0 && end - 1 >= lo && b.row.contact[end - 1] == s.contact[0] && gate_ok(b.row, other, s, end - 1))
+    if (end > 0 && end - 1 >= lo && b.row.contact[end - 1] == s.contact[0] && gate_ok(b.row, other, s, end - 1, strict))
         return end - 1;
+    // one stretch keeps the shared diffusion where abutting clashes with the facing row
+    if (!strict && end > 0 && end >= lo && b.row.contact[end - 1] == s.contact[0] && gate_ok(b.row, other, s, end, strict))
+        return -end - 1;
     for (int start = end == 0 ? lo : std::max(lo, end + 1); start < 1000; ++start)
-        if (gate_ok(b.row, other, s, start)) return start;
+        if (gate_ok(b.row, other, s, start, strict)) return start;
     throw Error("placer: cannot align gates");
 }
 
 struct HalfResult {
-    Half h;
+    std::vector<Half> all;  // different placements of the least width, the first found first
     int width = 1 << 30;
 };
 
@@ -167,8 +185,10 @@ int width_of(const Half& h) { return std::max(h.n.used(), h.p.used()); }
 
 // Places the nfet and pfet chains of one half; tries chain orders and orientations of the
 // second row and which row goes first, keeps the narrowest.
-HalfResult place_half(const std::vector<Chain>& nch, const std::vector<Chain>& pch) {
+// dense: also without stretches, pads chosen by assign_pads; else pads on the gate columns.
+HalfResult place_half(const std::vector<Chain>& nch, const std::vector<Chain>& pch, bool dense) {
     HalfResult best;
+    for (int strict = 1; strict >= (dense ? 0 : 1); --strict)
     for (int first_is_n = 0; first_is_n < 2; ++first_is_n) {
         const auto& A = first_is_n ? nch : pch;
         const auto& B = first_is_n ? pch : nch;
@@ -176,14 +196,18 @@ HalfResult place_half(const std::vector<Chain>& nch, const std::vector<Chain>& p
         std::vector<int> aorder(A.size());
         for (size_t i = 0; i < aorder.size(); ++i) aorder[i] = (int)i;
         int aperms = 0;
+        int noriA = A.size() <= 2 ? 1 << A.size() : 1;  // and, when few, their orientations
         do
+        for (int oriA = 0; oriA < noriA; ++oriA)
         for (int shiftA = 0; shiftA < 3; ++shiftA) {
             Builder ba;
             Row empty;
             int lo = shiftA;
-            for (int ai : aorder) {
-                Slots s = to_slots(A[ai]);
-                put(ba, s, place_chain(ba, empty, s, lo));
+            for (size_t i = 0; i < aorder.size(); ++i) {
+                Chain c = A[aorder[i]];
+                if (oriA >> i & 1) c.reverse();
+                Slots s = to_slots(c, strict);
+                put(ba, s, place_chain(ba, empty, s, lo, strict));
             }
             std::vector<int> order(B.size());
             for (size_t i = 0; i < order.size(); ++i) order[i] = (int)i;
@@ -195,14 +219,19 @@ HalfResult place_half(const std::vector<Chain>& nch, const std::vector<Chain>& p
                     for (size_t i = 0; i < order.size(); ++i) {
                         Chain c = B[order[i]];
                         if (ori >> i & 1) c.reverse();
-                        Slots s = to_slots(c);
-                        put(bb, s, place_chain(bb, ba.row, s, 0));
+                        Slots s = to_slots(c, strict);
+                        put(bb, s, place_chain(bb, ba.row, s, 0, strict));
                     }
                     Half h;
                     (first_is_n ? h.n : h.p) = ba.row;
                     (first_is_n ? h.p : h.n) = bb.row;
                     int w = width_of(h);
-                    if (w < best.width) best.width = w, best.h = h;
+                    if (w > best.width || !(dense ? assign_pads(h) : own_pads(h))) continue;
+                    if (w < best.width) best.width = w, best.all.clear();
+                    bool seen = false;  // keep a few different halves of the least width
+                    for (auto& o : best.all)
+                        seen |= o.n.contact == h.n.contact && o.p.contact == h.p.contact && o.n.gate == h.n.gate && o.p.gate == h.p.gate;
+                    if (!seen && best.all.size() < 4) best.all.push_back(h);
                 }
             } while (++perms < 24 && std::next_permutation(order.begin(), order.end()));
         }
@@ -220,15 +249,82 @@ void pad_row(Row& r, int k) {
 }
 }  // namespace
 
+bool own_pads(Half& h) {
+    h.pad.assign(std::max(h.n.gate.size(), h.p.gate.size()), -1);
+    for (size_t j = 0; j < h.pad.size(); ++j)
+        if (!at(h.n.gate, j).empty() || !at(h.p.gate, j).empty()) h.pad[j] = 2 * (int)j + 3;
+    return true;
+}
+
+bool assign_pads(Half& h, const std::vector<char>* nopad) {
+    const int G = (int)std::max(h.n.gate.size(), h.p.gate.size());
+    auto need = [&](int j) { return !(nopad && j < (int)nopad->size() && (*nopad)[j]); };
+    auto net = [&](int j) { return at(h.n.gate, j).empty() ? at(h.p.gate, j) : at(h.n.gate, j); };
+    // contact slot k must pass the gate-contact row when its n and p contacts carry one signal net
+    auto want = [&](int k) {
+        std::string a = at(h.n.contact, k);
+        return !a.empty() && a == at(h.p.contact, k) && !is_supply(a);
+    };
+    // Dynamic programme over the gate slots. Choice c of slot j puts its pad on column 2j+2+c
+    // (3 = no gate); the state is the choice of the two slots before. Costs: 1 per pad beside
+    // its gate, 1 per same-net neighbours whose pads no longer touch, 5 per wanted contact
+    // column that a pad shuts (a pad shuts its own column and, on a gate column, both neighbours).
+    const int INF = 1 << 29, NS = 16;
+    std::vector<std::vector<int>> cost(G + 1, std::vector<int>(NS, INF)), from(G + 1, std::vector<int>(NS, -1));
+    cost[0][3 * 4 + 3] = 0;
+    for (int j = 0; j < G; ++j) {
+        const std::string nj = net(j);
+        for (int st = 0; st < NS; ++st) {
+            if (cost[j][st] >= INF) continue;
+            int a = st / 4, b = st % 4;  // choices of slots j-1 and j-2
+            for (int c = 0; c < 4; ++c) {
+                if ((c == 3) != (nj.empty() || !need(j))) continue;
+                int add = 0;
+                if (c != 3) {
+                    if (c == 0 && !net(j - 1).empty() && net(j - 1) != nj) continue;
+                    if (c == 2 && !net(j + 1).empty() && net(j + 1) != nj) continue;
+                    if (a != 3 && net(j - 1) != nj && c - a < 1) continue;   // 3 columns apart
+                    if (a != 3 && c < a) continue;  // same net: 2 apart (licon.2)
+                    if (b != 3 && net(j - 2) != nj && c - b < -1) continue;
+                    add += c != 1;
+                    if (a != 3 && net(j - 1) == nj && 2 + c - a > 3) add += 1;
+                }
+                bool shut = (a == 1 || a == 2) || c == 0 || c == 1;  // contact slot j
+                if (want(j) && shut) add += 5;
+                int ns = (c == 3 ? 3 : c) * 4 + a;
+                if (cost[j][st] + add < cost[j + 1][ns]) cost[j + 1][ns] = cost[j][st] + add, from[j + 1][ns] = st;
+            }
+        }
+    }
+    int best = -1, bc = INF;
+    for (int st = 0; st < NS; ++st) {
+        if (cost[G][st] >= INF) continue;
+        int a = st / 4, c = cost[G][st] + ((want(G) && (a == 1 || a == 2)) ? 5 : 0);
+        if (c < bc) bc = c, best = st;
+    }
+    if (best < 0) return false;
+    h.pad.assign(G, -1);
+    for (int j = G, st = best; j > 0; st = from[j][st], --j) {
+        int c = st / 4;
+        if (c != 3) h.pad[j - 1] = 2 * (j - 1) + 2 + c;
+    }
+    return true;
+}
+
 void pad_placement(Placement& pl, int sites) {
     pl.sites = sites;
     for (auto& h : pl.half) {
         pad_row(h.n, sites - 1);
         pad_row(h.p, sites - 1);
+        h.pad.resize(std::max(sites - 2, 0), -1);
     }
 }
 
-Placement place(const Netlist& nl, const Tech& tech) {
+namespace {
+Placement finish_placement(Placement best, const Netlist& nl, bool dense, double nmax, double pmax);
+}
+
+std::vector<Placement> place_candidates(const Netlist& nl, const Tech& tech, bool dense, int max_out) {
     const double nmax = tech.tmpl.get("nfet_wmax"), pmax = tech.tmpl.get("pfet_wmax");
     const double wmin = tech.rules.get("difftap.2");
     Placement pl;
@@ -282,15 +378,30 @@ Placement place(const Netlist& nl, const Tech& tech) {
     for (auto& dev : nl.devices)
         for (auto& n : {dev.drain, dev.gate, dev.source})
             if (!is_supply(n) && std::find(nets.begin(), nets.end(), n) == nets.end()) nets.push_back(n);
-    Placement best;
-    best.sites = 1 << 30;
-    int best_cross = 1 << 30;
-    for (int mask = 0; mask < (1 << groups.size()); ++mask) {
+    struct Cand {
+        int sites, cross, mask;
+        Placement pl;
+    };
+    std::vector<Cand> cands;
+    // each group goes to the bottom half, the top half or (dense, every device of at least two
+    // fingers) is split between them: mixed-radix choices, at most 3^6 of them
+    std::vector<int> radix(groups.size(), 2);
+    for (size_t g = 0; g < groups.size() && dense && groups.size() <= 6; ++g) {
+        bool can = true;
+        for (size_t i = 0; i < anyd.size(); ++i)
+            if (gid[i] == groups[g] && nl.devices[anyd[i]].nf < 2) can = false;
+        if (can) radix[g] = 3;
+    }
+    int combos = 1;
+    for (int r : radix) combos *= r;
+    for (int mask = 0; mask < combos; ++mask) {
         std::vector<FingerInfo> rows[2][2];  // [half][0=n,1=p]
-        std::map<int, int> dev_half;
+        std::map<int, int> dev_half;  // 0 bottom, 1 top, 2 split
+        std::vector<int> choice(groups.size());
+        for (size_t g = 0, m = mask; g < groups.size(); ++g) choice[g] = m % radix[g], m /= radix[g];
         for (size_t i = 0; i < anyd.size(); ++i) {
             size_t g = std::find(groups.begin(), groups.end(), gid[i]) - groups.begin();
-            dev_half[anyd[i]] = mask >> g & 1;
+            dev_half[anyd[i]] = choice[g];
         }
         std::map<int, int> seen;
         for (size_t f = 0; f < pl.fingers.size(); ++f) {
@@ -301,19 +412,22 @@ Placement place(const Netlist& nl, const Tech& tech) {
                 h = 0;
             else if (dev.half == "top")
                 h = 1;
-            else if (dev.half == "any")
+            else if (dev.half == "any" && dev_half[d] < 2)
                 h = dev_half[d];
             else
                 h = seen[d]++ < (dev.nf + 1) / 2 ? 0 : 1;
             rows[h][dev.type == DevType::pfet].push_back({dev.gate, dev.source, dev.drain, (int)f, d});
         }
-        Placement cand = pl;
+        HalfResult r[2];
         int sites = 0;
         for (int h = 0; h < 2; ++h) {
-            auto r = place_half(build_chains(rows[h][0]), build_chains(rows[h][1]));
-            cand.half[h] = r.h;
-            sites = std::max(sites, r.width + 1);
+            r[h] = place_half(build_chains(rows[h][0]), build_chains(rows[h][1]), dense);
+            sites = std::max(sites, r[h].width + 1);
         }
+        for (size_t ib = 0; ib < r[0].all.size(); ++ib)
+        for (size_t it = 0; it < r[1].all.size(); ++it) {
+        Placement cand = pl;
+        cand.half[0] = r[0].all[ib], cand.half[1] = r[1].all[it];
         // nets that must cross the middle rail cost routing; fewer is better at equal width
         int cross = 0;
         for (auto& net : nets) {
@@ -325,13 +439,33 @@ Placement place(const Netlist& nl, const Tech& tech) {
                 }
             cross += in[0] && in[1];
         }
-        if (sites < best.sites || (sites == best.sites && cross < best_cross)) {
-            best = cand;
-            best.sites = sites;
-            best_cross = cross;
+        cand.sites = sites;
+        cands.push_back({sites, cross, mask, cand});
         }
     }
+    // narrowest first, then fewest nets across the middle; the router takes them in this order
+    std::stable_sort(cands.begin(), cands.end(), [](const Cand& a, const Cand& b) {
+        return a.sites != b.sites ? a.sites < b.sites : a.cross < b.cross;
+    });
+    std::vector<Placement> out;
+    for (auto& c : cands) {
+        if ((int)out.size() == max_out) break;
+        out.push_back(finish_placement(c.pl, nl, dense, nmax, pmax));
+    }
+    return out;
+}
+
+Placement place(const Netlist& nl, const Tech& tech, bool dense) { return place_candidates(nl, tech, dense, 1)[0]; }
+
+namespace {
+Placement finish_placement(Placement best, const Netlist& nl, bool dense, double nmax, double pmax) {
     pad_placement(best, std::max(best.sites, 3));
+    // Dense: a gate slot whose pfet gates in both halves carry one net is one poly line through
+    // the middle rail (layout draws the bridge where the top half has no pad): no pad on top.
+    std::vector<char> bridged(best.half[1].pad.size(), 0);
+    for (size_t j = 0; j < bridged.size(); ++j)
+        bridged[j] = !at(best.half[0].p.gate, j).empty() && best.half[0].p.gate[j] == at(best.half[1].p.gate, j);
+    if (dense && !assign_pads(best.half[1], &bridged)) throw Error(nl.cell + ": placer: pads lost their place");
     for (int h = 0; h < 2; ++h) {
         for (auto* r : {&best.half[h].n, &best.half[h].p}) {
             bool is_n = r == &best.half[h].n;
@@ -343,4 +477,5 @@ Placement place(const Netlist& nl, const Tech& tech) {
     }
     return best;
 }
+}  // namespace
 }  // namespace mbg

@@ -30,6 +30,11 @@ struct Finger {
 
 struct Half {
     Row n, p;  // n: row by the outer VGND rail, p: row by the middle VPWR rail
+    // Grid column of the poly-contact pad of each gate slot (-1 = no gate): the gate's own column
+    // 2j+3, or the contact column beside it (2j+2, 2j+4) when the gate slot on that side is free,
+    // so that two neighbouring gates of different nets need no stretch between them and a contact
+    // column can pass the gate-contact row.
+    std::vector<int> pad;
 };
 
 struct Placement {
@@ -40,6 +45,15 @@ struct Placement {
 };
 
 struct Tech;
-Placement place(const Netlist& nl, const Tech& tech);
+// dense: rows without stretches where the pads fit beside their gates (assign_pads); otherwise the
+// release-1 placement (a stretch between gates of different nets, pads on the gate columns).
+Placement place(const Netlist& nl, const Tech& tech, bool dense = true);
+// The placements of every split of the devices marked `any` (at most max_out), narrowest first.
+std::vector<Placement> place_candidates(const Netlist& nl, const Tech& tech, bool dense, int max_out);
 void pad_placement(Placement& pl, int sites);  // widen to a given number of sites
+// Chooses the pad columns of a half (fewest pads beside their gate, fewest contact columns
+// shut off from the gate-contact row where the n and p contacts carry one signal net). False if
+// two pads of different nets cannot be kept 3 columns apart. nopad: gate slots that need no pad
+// (their gates reach a pad of the other half through the middle).
+bool assign_pads(Half& h, const std::vector<char>* nopad = nullptr);
 }  // namespace mbg

@@ -52,6 +52,11 @@ std::string write_sym(const SymCell& s, const Grid& g) {
               << join(r.contact) << " gates " << join(r.gate) << " fingers " << join_num(r.finger) << " links "
               << join_num(r.link) << " islands " << join_num(r.island) << "\n";
         }
+    for (int h = 0; h < 2; ++h) {
+        std::vector<int> pad = s.pl.half[h].pad;
+        pad.resize(std::max(s.pl.sites - 2, 0), -1);
+        o << "pads " << (h ? "top" : "bot") << " " << (pad.empty() ? "none" : join_num(pad)) << "\n";
+    }
     for (auto& nr : s.routes.nets)
         for (auto& p : nr.paths) {
             o << "path " << nr.net;
@@ -122,6 +127,13 @@ SymCell read_sym(const std::string& path) {
                     r.link.size() != r.gate.size() || r.island.size() != r.contact.size() ||
                     (int)r.contact.size() != s.pl.sites - 1)
                     throw Error("row lists do not agree in length with the cell width");
+            } else if (f[0] == "pads" && f.size() == 3) {
+                int h = f[1] == "top" ? 1 : f[1] == "bot" ? 0 : -1;
+                if (h < 0) throw Error("bad pads half");
+                auto& pad = s.pl.half[h].pad;
+                pad.clear();
+                for (auto& x : unjoin(f[2])) pad.push_back(x.empty() ? -1 : to_int(x, "pad"));
+                if ((int)pad.size() != std::max(s.pl.sites - 2, 0)) throw Error("pads list does not agree with the cell width");
             } else if (f[0] == "path" && f.size() >= 3) {
                 NetRoute* nr = nullptr;
                 for (auto& x : s.routes.nets)

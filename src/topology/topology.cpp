@@ -87,11 +87,20 @@ std::string Topology::cell_name(int drive) const {
 }
 
 Netlist Topology::expand(int drive) const {
+    // Any drive of a topology whose finger counts scale with D (the listed drives are the released
+    // ones); a topology of fixed finger counts (the tie) offers only its listed drives.
+    bool scales = false;
+    for (auto& d : devs) scales |= d.nf.find('D') != std::string::npos;
+    const int max_drive = 32;  // the placer's search is sized for rows of up to about 2 x 32 fingers
     if (std::find(drives.begin(), drives.end(), drive) == drives.end()) {
         std::string offered;
         for (int d : drives) offered += (offered.empty() ? "" : ",") + std::to_string(d);
-        throw Error("drive " + std::to_string(drive) + " is not offered for " + style + " " + kind + " (offered: " +
-                    offered + ")");
+        if (!scales)
+            throw Error("drive " + std::to_string(drive) + " is not offered for " + style + " " + kind + " (offered: " +
+                        offered + "; its finger counts do not scale with the drive)");
+        if (drive > max_drive)
+            throw Error("drive " + std::to_string(drive) + " is above the largest the generator places (" +
+                        std::to_string(max_drive) + ")");
     }
     Netlist nl;
     nl.cell = cell_name(drive);

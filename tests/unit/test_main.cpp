@@ -299,13 +299,23 @@ static void topology_tests() {
     }
     CHECK(threw, "bad finger expression throws");
     auto t = Topology::parse(root() + "/cells/inv_pst.topo");
+    // any drive of a scaling topology (D = 3: ceil(3/2) = 2 replica fingers); none above 32, none of the tie's
+    Netlist n3 = t.expand(3);
+    CHECK(n3.cell == "pst_inv_3" && n3.devices[0].nf == 3 && n3.devices[2].nf == 2, "pst_inv_3 expands: " + n3.cell);
     threw = false;
     try {
-        t.expand(3);
+        t.expand(33);
+    } catch (const Error& e) {
+        threw = std::string(e.what()).find("above the largest") != std::string::npos;
+    }
+    CHECK(threw, "drive 33 is refused");
+    threw = false;
+    try {
+        Topology::parse(root() + "/cells/tie.topo").expand(2);
     } catch (const Error& e) {
         threw = std::string(e.what()).find("not offered") != std::string::npos;
     }
-    CHECK(threw, "drive 3 is refused");
+    CHECK(threw, "tie drive 2 is refused");
 }
 
 // Output terminals counted from an extracted netlist, one per finger (a drain shared by two fingers counts twice).

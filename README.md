@@ -29,12 +29,25 @@ mazebufgen gen --style pst --kind inv --drives 1,2,4,8 --out cells/   # one fami
 mazebufgen gen --all --out cells/                                     # all of release 1
 mazebufgen route cells/pst_inv_4.sym --trace                         # re-route, print grid and paths
 ```
-`gen` writes per cell `NAME.sym`, `NAME.cdl` (from the topology, never from geometry) and
-`NAME.v` (functional model; its `specify` delays are placeholders until characterised).
-Bad input (unknown kind or style, a drive not offered, a malformed list, a missing or corrupt
-`.sym`) gets a one-line error, exit status 2 and no files: every file of a run is written only
-when every cell of the run has been built. A net that cannot be routed gives exit status 1 and a
-line naming the net and why.
+`gen` writes per cell `NAME.sym`, `NAME.cdl` (from the topology, never from geometry),
+`NAME.v` (functional model; its `specify` delays are those of `cells/specify.tsv` for a released
+cell, placeholders otherwise), `NAME.mag`, `NAME.lef` and the datasheet `NAME.md`: function, pins,
+size in sites and um^2 beside twice the kit cell of the same drive, devices (model, W, L, fingers,
+nets, role), terminals on the output (per device, per finger, paper Table II), and for a released
+cell the simulated figures of its committed `reports/datasheets/NAME.md`, for any other the make
+targets that measure them. gen needs no kit: the kit cells' widths are in
+`tech/sky130A/kit_sites.tsv`, which `tests/kit_sites_test.sh` checks against the kit's LEF.
+
+Any drive of a topology whose finger counts scale with D (`--drives 3`, 5, 6, 12 ...; the listed
+drives are the released ones, the tie has only its own); a cell wider than `max_sites` of
+`tech/sky130A/template.tsv` (32: diffusion within 15 um of the taps) is refused. `make anydrive`
+(CI) generates the drives of `cells/anydrive.list`, one per style, and runs the cell checks on them.
+
+Bad input (unknown kind or style, a drive not offered or given twice, a malformed list, a missing
+or corrupt `.sym`) gets a one-line error, exit status 2 and no files. Any non-zero exit leaves
+`--out` as it was: nothing is created before every cell is built, and a write that fails part-way
+puts back every file it replaced. A net that cannot be routed gives exit status 1 and a line
+naming the net and why.
 
 ## Release 1 (24 cells, SITE 0.46 x 5.44 um)
 
@@ -72,11 +85,19 @@ each side of the middle rail, nfet by the top rail. Diffusion contacts sit on ev
 All numbers are in `tech/sky130A/template.tsv`; all rules in `tech/sky130A/rules.tsv`.
 
 ### Placer
-Fingers of each device row are chained so that neighbours of the same net share diffusion; where
-two neighbouring gates carry different nets a stretch (one contact column without a gate) keeps
-their poly contacts apart. The nfet and pfet rows of a half are aligned so that gates in one
-column share poly and neighbouring gate contacts never carry different nets. Devices marked
-`any` in the topology are tried in both halves; the narrowest result wins.
+Fingers of each device row are chained so that neighbours of the same net share diffusion. The
+nfet and pfet rows of a half are aligned so that gates in one column share poly. Each gate column
+has its poly contact (pad) in the gate-contact row between the nfet and pfet rows, on the gate's
+own column or on the contact column beside it when the gate slot on that side is free or of the
+same net (`assign_pads`, a small dynamic programme): pads of different nets stay 3 columns
+(0.69 um) apart, so two neighbouring gates of different nets need no stretch, and a contact
+column whose nfet and pfet contacts carry one net is left open to pass the gate-contact row. A
+pfet gate column of one net in both halves is one poly line across the middle rail (the top half
+then needs no pad, and the input need not be routed across the rail). Devices marked `any` go to
+the bottom, the top, or (two fingers or more) both halves. The release-1 placement (a stretch
+between gates of different nets, pads on the gate columns) is kept as a fallback. `build_cell`
+routes the narrowest candidates first (at most 64, fewest nets across the middle first), then
+the release-1 placement, and widens only when none routes.
 
 ### Router
 Grid: columns every 0.23 um, rows every 0.34 um, layers li1 and met1, vias are mcons. A node is
@@ -100,6 +121,7 @@ row bot|top n|p w W contacts N1,N2,.. gates G1,.. fingers F1,.. links L1,.. isla
                                         contact slot k sits on column 2(k+1), gate slot j on 2j+3;
                                         '-' is empty, 'none' an empty list; links: diffusion runs
                                         across the gate slot; islands: diffusion island of a contact
+pads bot|top C1,C2,..                   grid column of each gate slot's poly contact, -1 = none
 path NET li1:c,r met1:c,r ...           a routed path; neighbours or a via (same c, r)
 block li1|met1 c r                      a hand-made obstruction (test cases)
 label NET li1 c r                       the pin's label node
@@ -144,7 +166,14 @@ kit's and our CDL, and OpenSTA with our Liberty at tt, ss and ff. Results in `bu
 first output in both states, charge x rise constant swept, Qcrit per rise constant (grid edge and bisection),
 the propagated Qcrit (the charge that flips the chain's fourth output), 10 ns of uniform noise, terminals on the output from the extracted netlist, and a "replica not effective"
 flag when the error devices carry no restoring current. It prints a table, writes CSVs and reports progress
-on stderr; `mazebufgen set --help` lists the options. Defaults are in `flow/set/bench.tsv` (charges per drive
+on stderr; `mazebufgen set --help` lists the options.
+When the cell has no extraction (`build/extract/NAME/NAME_rc.spice`, e.g. on a fresh clone after
+`make`), `set` extracts that cell alone with the rule of `flow/extract.mk` from `--mag-dir` (default
+`build/cells`) and says so on stderr; with `--netlist FILE` nothing is extracted. Every transient is
+limited by a count, not by time: at most `max_points_factor` (5) x tstop/tmax accepted time points
+(`flow/set/bench.tsv`; measured need: 1.0 x for strikes, 1.55 x for noise). A transient that reaches
+it, or that ngspice ends with "Timestep too small", fails the run (exit 1, no CSV), naming the run:
+state, rise constant, charge or bisection step, and the reason. Defaults are in `flow/set/bench.tsv` (charges per drive
 unit), other grids per cell and corner in `flow/set/sweep.tsv`; corners in `tech/sky130A/corners.tsv`.
 `make set-test` (CI: coarse sweep of classic_inv_1, pst_inv_1 and a replica-cut copy), `make -j8 set-all`
 (every cell of `flow/set/cells.list` at tt, about 1.5 h on 8 cores), `make set-plots` (PNGs into `reports/set/`,
@@ -167,5 +196,24 @@ ff, about 25 min; corner plots and tables). Results and the comparison with the 
 `make test` runs `tests/unit` (topology, the router on hand-made grids in `tests/cases/router`
 including a blocked only track and a case that needs rip-up, and all 24 cells: every net
 connected, no spacing violation between nets, `.sym` round trip, CDL against the topology and
-the terminals on the output of the paper's Table II) and `tests/cli_test.sh` (bad input, atomic
-writes, the blocked-output case `tests/cases/sym/blocked_output.sym`, `route --trace`).
+the terminals on the output of the paper's Table II), `tests/cli_test.sh` (bad input, atomic
+writes, the blocked-output case `tests/cases/sym/blocked_output.sym`, `route --trace`, the
+datasheets), `tests/unmet_test.sh`, `tests/release_test.sh` and `tests/nokit_test.sh`. None of
+them needs the kit.
+
+**nokit.** Every test that needs the kit (the flow targets of `flow/*.mk`, `tests/lib_test.sh`,
+`tests/set_test.sh`, `tests/damage/*.sh`, `tests/kit_sites_test.sh`) first runs
+`flow/needkit.sh NAME`: without sky130A under `$PDK_ROOT` (or without `PDK_ROOT`) it prints
+`nokit: NAME` and fails. `tests/nokit_test.sh` runs each of them with `PDK_ROOT` pointed at an
+empty folder and unset, and the tests above without the kit.
+
+## Unmet figures and releases
+`reports/unmet.tsv` is the one list of figures not yet met: figure, scope (cell), target, the latest
+measured value, the command that measures it, and why. `make unmet` (CI) measures what is measured
+from files (`bench/targets.tsv` against `reports/speed.tsv`, written with the datasheets;
+`bench/targets_sites.tsv` against the generated cells) and fails on a miss that is not listed, on a
+listed row the measurement now meets (stale) and on a row whose measured value is not the latest;
+`tests/set_test.sh` does the same for the mission's replica-cut figure. `.ci/run` ends by printing
+the list. `make release VERSION=x.y` tags `vx.y` with release notes (`build/release/notes-x.y.md`,
+also the tag's message) only when the list is empty; otherwise it names the rows and exits 1.
+Nothing else is skipped anywhere: no skipped test, no expected failure.

@@ -3,24 +3,28 @@
 Everything runs on the netlists of `make extract` (Magic, R by `extresist` and C), ours in
 `build/extract/NAME/` and the kit's reference cells in `build/extract/kit/` (list:
 `flow/kit_reference.list`). Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
-one ngspice session per bench, `.option gmin=1e-15`, one thread per session (make runs them in parallel).
-Outputs go under `build/sim/` and `build/sizing/`; the reports listed below are the only files written
-outside build/.
+one ngspice session per bench, gmin 1e-15, one thread per session (make runs them in parallel).
+The datasheet bench (`characterise.py`) is a session of the timing engine, `char/timing.py`, the same
+one that computes the Liberty tables (`char/README.md`): it writes the deck, includes the extracted
+cells under prefixes, and reads the tagged results. Outputs go under `build/sim/` and `build/sizing/`;
+the reports listed below are the only files written outside build/.
 
 ```
 make && make extract
 make -f flow/sim.mk -j2 simcheck      # functional + swing check, 24 cells x {tt, ss} + 4 self-tests (CI)
-make -f flow/sim.mk -j8 datasheets    # reports/datasheets/NAME.md, reports/speed.md, cells/specify.tsv
+make -f flow/sim.mk -j8 datasheets    # reports/datasheets/NAME.md, reports/speed.{md,tsv}, cells/specify.tsv
+make -f flow/sim.mk -j3 datasheets SIMDIR=build-x/sim SHEETS=build-x/datasheets SPEED=build-x/speed.md \
+    SPEED_TSV=build-x/speed.tsv SPECIFY=build-x/specify.tsv     # the same, written elsewhere
 make -f flow/sim.mk sizing            # sizing sweep -> reports/sizing.md (~1.5 h on 8 cores; SIZING_ARGS=--missing)
 python3 bench/simcheck.py CELL tt     # one cell, one corner; prints PASS/FAIL, exit 1 on failure
-python3 bench/characterise.py CELL ss # one cell beside its kit cell -> build/sim/char/CELL_ss.json
+python3 bench/characterise.py CELL ss # one cell beside its kit cell, with FO4 -> build/sim/char/CELL_ss.json
 ```
 
 ## Data
 | file | what |
 |---|---|
 | `../tech/sky130A/corners.tsv` | the project's corner table; the bench runs the rows with bench = 1 (tt 1.80 V 25 C, ss 1.60 V 100 C) |
-| `conditions.tsv` | load per drive unit (10 fF), input slew (50 ps 10-90 %), hold time, swing tolerance, tie loads |
+| `conditions.tsv` | load per drive unit (10 fF), input slew (50 ps 10-90 %), FO4 fan-out (4), hold time, swing tolerance, tie loads |
 | `kitref.tsv` | kit reference cell per kind (inv_N, buf_N, clkbuf_N, conb_1) |
 | `targets.tsv` | the issue's targets per style and kind (delay ratio, clock balance, energy aim) |
 | `sizing.tsv` | the sizing grid per topology; `sizing_rejected.tsv`: variants that failed `make check` |
@@ -36,14 +40,32 @@ python3 bench/characterise.py CELL ss # one cell beside its kit cell -> build/si
   expects every release cell (expanded from `cells/release1.list`) at every corner; a missing result fails.
   **selftest.py** damages classic_inv_2 (pfets removed; pfets turned into always-on nfets, which
   gives VDD - Vt; the Verilog model turned into a buffer). Each damaged copy must FAIL and the intact copy must PASS.
-- **characterise.py** puts our cell and the kit cell in one deck, each with its own supply and input
-  source (the same 50 ps ramp), and measures the following.
-  - tpd 50-50 for the rising and falling output, and the 10-90 transitions.
+- **characterise.py** puts our cell and the kit cell in one deck (one session of `char/timing.py`),
+  each with its own supply and input source. All inputs get the same pulse: low until 0.5 ns, a 50 ps
+  (10-90 %) ramp, held 2 ns, back down. It measures the following, at gmin 1e-15.
+  - tpd 50-50 for the rising and falling output at 10 fF per drive unit, and the 10-90 transitions.
   - Input capacitance: the charge drawn from the input source over a transition divided by VDD (Miller effect included).
   - Energy from VPWR per output transition: half of one full cycle, load included. It also gives the energy without the load's CV^2/2.
   - DC leakage, the mean of input low and input high.
-  - Tie cell: leakage, and the levels after power-up against opposing loads from 10 k to 1 M.
-- **datasheets.py** writes the per-cell sheets, the speed table, and `cells/specify.tsv`: tt tpd in ns
+  - FO4, self-loaded, in the same session and transient: a copy of the cell drives four copies of itself
+    (extracted, their outputs unloaded, on a supply of their own), and a copy of the kit cell drives four
+    kit cells. FO4 delay is the mean of the output's rise and fall tpd (50 %); FO4 energy per transition
+    is taken from the driving cell's own VPWR, as above. The four loads' input capacitance is what makes
+    the figure, so it shows a cell's input and wiring cost that the fixed 10 fF point hides.
+  - Tie cell: leakage, and the levels after power-up against opposing loads from 10 k to 1 M. No FO4.
+
+  Any failure (missing netlist, non-converging run, an output that never switches, a missing figure)
+  is one line naming the cell, the corner and the arc, exit 1, and no JSON. The figures are those of
+  the bench before it moved onto the engine: with the FO4 circuits taken out of the deck, the
+  solver option and the element order of the old deck, and the old print precision, all 48 results
+  were bit-equal. Three changes are deliberate: the engine's KLU solver and sorted element order
+  (the Liberty's), which move leakages near ngspice's current resolution (abstol 1 pA: the kit
+  cells' 0.1-2 pA, the tie's 4 fA) by up to 2.4 % and larger ones by at most 0.1 %; the results
+  echoed with 6 significant digits; and the FO4 circuits sharing the transient, which move delays,
+  transitions, input capacitances and energies by at most 1e-4 of their value.
+- **datasheets.py** writes the per-cell sheets (with the FO4 rows), the speed table (`reports/speed.md`,
+  with the FO4 delay and energy ratios and the Cin ratio; the same unrounded in `reports/speed.tsv`,
+  columns `fo4_delay_ratio`, `fo4_energy_ratio`, `cin_ratio`), and `cells/specify.tsv`: tt tpd in ns
   per arc, which the Verilog writer will read.
 - **sizing.py** builds every variant of each topology in `sizing.tsv` with `build/mazebufgen gen --cells`,
   extracts it with `flow/magic/extract.tcl`, and simulates a 50 ps ramp driving kit inv_N, then the cell, then

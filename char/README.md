@@ -1,4 +1,4 @@
-# char/: NLDM characterisation
+# char/: the timing engine and NLDM characterisation
 
 This is our own characteriser: Python 3 (standard library only) driving batch ngspice. Each cell
 and corner gets one ngspice session. The models (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
@@ -16,6 +16,23 @@ python3 char/resim.py --lib lib/mazebufgen__tt_025C_1v80.lib --corner tt_025C_1v
     --celldir build/cells --extdir build/extract          # CI: one arc per cell within 10 %
 make -f flow/lib.mk -j$(nproc) lib | corners | lib-ci | lib-test
 ```
+
+## The timing engine (`timing.py`)
+Every timing figure of the project comes from a session that `timing.py` builds and reads: the
+Liberty tables (`characterise.py`), the datasheet points and FO4 beside the kit cell
+(`bench/characterise.py`, see `bench/README.md`) and the Liberty re-simulation (`resim.py`). The
+strike bench (`mazebufgen set`, `flow/set/`) is a separate bench. The engine owns:
+- **the deck header**: the models of the corner, `.temp`, `.option klu`, and `set num_threads=1`
+  (ngspice ignores `OMP_NUM_THREADS` and would start two threads);
+- **the cells**: each extracted `.subckt` is copied with its elements sorted (see Determinism) and
+  renamed with a prefix, `d_` for ours and `k_` for the kit's, so that same-named subcircuits
+  never collide (`tests/lib_test.sh` gives our cell the kit cell's name and checks that the two
+  stay apart);
+- **the stimulus and measurement conventions**: the NLDM edge below, and the datasheet pulse of
+  `bench/README.md`;
+- **the results**: every value is echoed as `M TAG NAME VALUE` between `BEGIN TAG` and `END TAG`,
+  so each figure is read from the block of its own analysis;
+- **the errors**: see Errors below.
 
 ## Data
 - Corners come from the project's one corner table, `tech/sky130A/corners.tsv`, by their Liberty
@@ -47,9 +64,10 @@ make -f flow/lib.mk -j$(nproc) lib | corners | lib-ci | lib-test
   and `tests/lib_test.sh` shows a table value 0.05 nW off still fails.
 
 ## Errors
-Each error is one line naming the cell, the arc, the edge and the table point. The exit status is 1,
-and the JSON result is removed. The Liberty file is written only from a complete set of results,
-through a temporary file. The errors are:
+Each error is one line naming the cell, the arc, the edge and the table point (the datasheet bench:
+the cell, the corner, the arc and the bench). The exit status is 1, and the JSON result is removed
+(`timing.guarded`). The Liberty file is written only from a complete set of results, through a
+temporary file. The errors are:
 - a missing netlist, `.sym` or `.subckt`;
 - a non-converging simulation (ngspice "Timestep too small", "singular matrix", "simulation(s)
   aborted", and the like). Any of these makes the point a failure whatever values follow,
@@ -57,7 +75,8 @@ through a temporary file. The errors are:
 - an output that never crosses 20/50/80 %, or does not settle;
 - an output at the wrong static level.
 
-`tests/lib_test.sh` exercises these failures on the cells in `tests/cases/char/`.
+`tests/lib_test.sh` exercises these failures on the cells in `tests/cases/char/`, through both
+`characterise.py` and `bench/characterise.py`.
 
 ## Determinism
 The committed Liberty must equal a regenerated one on any machine, and ngspice with adaptive time
@@ -67,11 +86,13 @@ steps turns any change of its input into changes in the 5th or 6th digit.
   different files. `flow/lib/extract_det.sh` runs the same `flow/magic/extract.tcl` with fixed
   conditions: no address randomisation (`setarch -R`), an empty environment, and paths of fixed
   length. Five runs from different folders and environments gave identical files.
-- **Element order.** The characteriser also sorts the netlist's elements by content
-  (`nldm.canonical_netlist`), so their order cannot matter.
+- **Element order.** The engine also sorts the netlist's elements by content
+  (`timing.copy_subckt`), so their order cannot matter.
 - **ngspice.** Runs use `OMP_NUM_THREADS=1` and `OMP_WAIT_POLICY=passive`.
 - **Output.** Every number is written through one format (`%.6g`). Cells are sorted, and there
   are no dates.
 
 Measured: the tt Liberty regenerated with `-j8`, with `-j2` on two cores, and in a fresh copy of
-the tree is byte-identical to the committed one.
+the tree is byte-identical to the committed one. When the two characterisers were folded into
+the engine (issue 14), the tt Liberty of the same extraction written before and after was
+byte-identical, and so were all 24 per-cell results.

@@ -6,27 +6,27 @@ DRC columns: between kit taps / in the 2x2 abutment array (assembled from each c
 
 | cell | sites | area um2 | kit cell | kit sites | 2 x kit area um2 | area ratio | Magic DRC | KLayout DRC | LVS |
 |---|---|---|---|---|---|---|---|---|---|
-| classic_inv_1 | 4 | 10.01 | inv_1 | 3 | 7.51 | 1.33 | PASS/PASS | PASS/PASS | PASS |
-| classic_inv_2 | 4 | 10.01 | inv_2 | 3 | 7.51 | 1.33 | PASS/PASS | PASS/PASS | PASS |
-| classic_inv_4 | 5 | 12.51 | inv_4 | 5 | 12.51 | 1.00 | PASS/PASS | PASS/PASS | PASS |
-| classic_inv_8 | 7 | 17.52 | inv_8 | 9 | 22.52 | 0.78 | PASS/PASS | PASS/PASS | PASS |
-| fold_inv_1 | 5 | 12.51 | inv_1 | 3 | 7.51 | 1.67 | PASS/PASS | PASS/PASS | PASS |
-| fold_inv_2 | 5 | 12.51 | inv_2 | 3 | 7.51 | 1.67 | PASS/PASS | PASS/PASS | PASS |
-| fold_inv_4 | 7 | 17.52 | inv_4 | 5 | 12.51 | 1.40 | PASS/PASS | PASS/PASS | PASS |
-| fold_inv_8 | 11 | 27.53 | inv_8 | 9 | 22.52 | 1.22 | PASS/PASS | PASS/PASS | PASS |
-| pst_buf_16 | 28 | 70.07 | buf_16 | 22 | 55.05 | 1.27 | PASS/PASS | PASS/PASS | PASS |
-| pst_buf_2 | 14 | 35.03 | buf_2 | 4 | 10.01 | 3.50 | PASS/PASS | PASS/PASS | PASS |
+| classic_inv_1 | 3 | 7.51 | inv_1 | 3 | 7.51 | 1.00 | PASS/PASS | PASS/PASS | PASS |
+| classic_inv_2 | 3 | 7.51 | inv_2 | 3 | 7.51 | 1.00 | PASS/PASS | PASS/PASS | PASS |
+| classic_inv_4 | 4 | 10.01 | inv_4 | 5 | 12.51 | 0.80 | PASS/PASS | PASS/PASS | PASS |
+| classic_inv_8 | 6 | 15.01 | inv_8 | 9 | 22.52 | 0.67 | PASS/PASS | PASS/PASS | PASS |
+| fold_inv_1 | 4 | 10.01 | inv_1 | 3 | 7.51 | 1.33 | PASS/PASS | PASS/PASS | PASS |
+| fold_inv_2 | 4 | 10.01 | inv_2 | 3 | 7.51 | 1.33 | PASS/PASS | PASS/PASS | PASS |
+| fold_inv_4 | 6 | 15.01 | inv_4 | 5 | 12.51 | 1.20 | PASS/PASS | PASS/PASS | PASS |
+| fold_inv_8 | 10 | 25.02 | inv_8 | 9 | 22.52 | 1.11 | PASS/PASS | PASS/PASS | PASS |
+| pst_buf_16 | 27 | 67.56 | buf_16 | 22 | 55.05 | 1.23 | PASS/PASS | PASS/PASS | PASS |
+| pst_buf_2 | 13 | 32.53 | buf_2 | 4 | 10.01 | 3.25 | PASS/PASS | PASS/PASS | PASS |
 | pst_buf_4 | 13 | 32.53 | buf_4 | 6 | 15.01 | 2.17 | PASS/PASS | PASS/PASS | PASS |
 | pst_buf_8 | 18 | 45.04 | buf_8 | 12 | 30.03 | 1.50 | PASS/PASS | PASS/PASS | PASS |
-| pst_clkbuf_16 | 28 | 70.07 | clkbuf_16 | 20 | 50.05 | 1.40 | PASS/PASS | PASS/PASS | PASS |
+| pst_clkbuf_16 | 26 | 65.06 | clkbuf_16 | 20 | 50.05 | 1.30 | PASS/PASS | PASS/PASS | PASS |
 | pst_clkbuf_4 | 13 | 32.53 | clkbuf_4 | 6 | 15.01 | 2.17 | PASS/PASS | PASS/PASS | PASS |
 | pst_clkbuf_8 | 18 | 45.04 | clkbuf_8 | 11 | 27.53 | 1.64 | PASS/PASS | PASS/PASS | PASS |
-| pst_inv_1 | 6 | 15.01 | inv_1 | 3 | 7.51 | 2.00 | PASS/PASS | PASS/PASS | PASS |
-| pst_inv_2 | 8 | 20.02 | inv_2 | 3 | 7.51 | 2.67 | PASS/PASS | PASS/PASS | PASS |
-| pst_inv_4 | 12 | 30.03 | inv_4 | 5 | 12.51 | 2.40 | PASS/PASS | PASS/PASS | PASS |
-| pst_inv_8 | 15 | 37.54 | inv_8 | 9 | 22.52 | 1.67 | PASS/PASS | PASS/PASS | PASS |
-| st_inv_1 | 6 | 15.01 | inv_1 | 3 | 7.51 | 2.00 | PASS/PASS | PASS/PASS | PASS |
-| st_inv_2 | 8 | 20.02 | inv_2 | 3 | 7.51 | 2.67 | PASS/PASS | PASS/PASS | PASS |
-| st_inv_4 | 10 | 25.02 | inv_4 | 5 | 12.51 | 2.00 | PASS/PASS | PASS/PASS | PASS |
-| st_inv_8 | 14 | 35.03 | inv_8 | 9 | 22.52 | 1.56 | PASS/PASS | PASS/PASS | PASS |
+| pst_inv_1 | 5 | 12.51 | inv_1 | 3 | 7.51 | 1.67 | PASS/PASS | PASS/PASS | PASS |
+| pst_inv_2 | 6 | 15.01 | inv_2 | 3 | 7.51 | 2.00 | PASS/PASS | PASS/PASS | PASS |
+| pst_inv_4 | 7 | 17.52 | inv_4 | 5 | 12.51 | 1.40 | PASS/PASS | PASS/PASS | PASS |
+| pst_inv_8 | 14 | 35.03 | inv_8 | 9 | 22.52 | 1.56 | PASS/PASS | PASS/PASS | PASS |
+| st_inv_1 | 4 | 10.01 | inv_1 | 3 | 7.51 | 1.33 | PASS/PASS | PASS/PASS | PASS |
+| st_inv_2 | 5 | 12.51 | inv_2 | 3 | 7.51 | 1.67 | PASS/PASS | PASS/PASS | PASS |
+| st_inv_4 | 7 | 17.52 | inv_4 | 5 | 12.51 | 1.40 | PASS/PASS | PASS/PASS | PASS |
+| st_inv_8 | 13 | 32.53 | inv_8 | 9 | 22.52 | 1.44 | PASS/PASS | PASS/PASS | PASS |
 | tie_1 | 4 | 10.01 | conb_1 | 3 | 7.51 | 1.33 | PASS/PASS | PASS/PASS | PASS |

@@ -1,19 +1,21 @@
 # classic_inv_1
 
-classic inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 10 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+classic inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 10 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 10.01 | 3.75 | 2.67 | 10.01 | 3.75 | 2.67 |
-| input capacitance | fF | 2.36 | 2.61 | 0.90 | 2.32 | 2.56 | 0.91 |
-| tpd, output rising | ps | 95.7 | 117.7 | 0.81 | 118.8 | 157.1 | 0.76 |
-| tpd, output falling | ps | 49.7 | 59.5 | 0.84 | 71.3 | 84.0 | 0.85 |
-| output transition rise 10-90 % | ps | 170.5 | 195.1 | 0.87 | 215.1 | 264.1 | 0.81 |
-| output transition fall 90-10 % | ps | 67.6 | 79.1 | 0.85 | 101.8 | 119.5 | 0.85 |
-| energy per transition (from VPWR, load included) | fJ | 19.48 | 19.99 | 0.97 | 15.59 | 15.97 | 0.98 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 3.28 | 3.79 | 0.87 | 2.79 | 3.17 | 0.88 |
-| leakage (mean of input low / high) | nA | 0.1285 | 0.0008111 | 158.47 | 0.7994 | 0.003242 | 246.60 |
-| delay (mean of rise, fall) | ps | 72.7 | 88.6 | 0.82 | 95.1 | 120.5 | 0.79 |
+| area | um^2 | 7.51 | 3.75 | 2.00 | 7.51 | 3.75 | 2.00 |
+| input capacitance | fF | 2.45 | 2.61 | 0.94 | 2.41 | 2.56 | 0.94 |
+| tpd, output rising | ps | 94.8 | 117.7 | 0.81 | 117.7 | 157.1 | 0.75 |
+| tpd, output falling | ps | 49.3 | 59.5 | 0.83 | 70.7 | 84.0 | 0.84 |
+| output transition rise 10-90 % | ps | 168.0 | 195.1 | 0.86 | 212.1 | 264.1 | 0.80 |
+| output transition fall 90-10 % | ps | 66.6 | 79.1 | 0.84 | 100.2 | 119.5 | 0.84 |
+| energy per transition (from VPWR, load included) | fJ | 19.27 | 19.99 | 0.96 | 15.42 | 15.97 | 0.97 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 3.07 | 3.79 | 0.81 | 2.62 | 3.17 | 0.83 |
+| leakage (mean of input low / high) | nA | 0.1285 | 0.0008109 | 158.51 | 0.7994 | 0.003242 | 246.62 |
+| delay (mean of rise, fall) | ps | 72.0 | 88.6 | 0.81 | 94.2 | 120.5 | 0.78 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 68.3 | 85.0 | 0.80 | 85.6 | 112.3 | 0.76 |
+| FO4 energy per transition | fJ | 18.92 | 20.66 | 0.92 | 14.95 | 16.24 | 0.92 |
 
 ## Single-event strikes (tt)
 

@@ -1,19 +1,21 @@
 # classic_inv_4
 
-classic inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 40 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+classic inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 40 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 12.51 | 6.26 | 2.00 | 12.51 | 6.26 | 2.00 |
-| input capacitance | fF | 10.33 | 10.29 | 1.00 | 10.18 | 10.09 | 1.01 |
-| tpd, output rising | ps | 95.2 | 122.4 | 0.78 | 117.4 | 161.7 | 0.73 |
-| tpd, output falling | ps | 51.6 | 62.0 | 0.83 | 72.9 | 86.2 | 0.85 |
-| output transition rise 10-90 % | ps | 169.8 | 205.8 | 0.83 | 212.4 | 273.3 | 0.78 |
-| output transition fall 90-10 % | ps | 73.1 | 87.1 | 0.84 | 106.3 | 126.8 | 0.84 |
-| energy per transition (from VPWR, load included) | fJ | 75.58 | 77.34 | 0.98 | 60.29 | 61.59 | 0.98 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 10.78 | 12.54 | 0.86 | 9.09 | 10.39 | 0.87 |
-| leakage (mean of input low / high) | nA | 0.5141 | 0.003213 | 160.03 | 3.194 | 0.008501 | 375.67 |
-| delay (mean of rise, fall) | ps | 73.4 | 92.2 | 0.80 | 95.1 | 124.0 | 0.77 |
+| area | um^2 | 10.01 | 6.26 | 1.60 | 10.01 | 6.26 | 1.60 |
+| input capacitance | fF | 9.70 | 10.29 | 0.94 | 9.55 | 10.09 | 0.95 |
+| tpd, output rising | ps | 95.7 | 122.4 | 0.78 | 117.7 | 161.7 | 0.73 |
+| tpd, output falling | ps | 52.1 | 62.0 | 0.84 | 73.2 | 86.2 | 0.85 |
+| output transition rise 10-90 % | ps | 171.7 | 205.8 | 0.83 | 213.9 | 273.3 | 0.78 |
+| output transition fall 90-10 % | ps | 73.7 | 87.1 | 0.85 | 106.7 | 126.8 | 0.84 |
+| energy per transition (from VPWR, load included) | fJ | 74.90 | 77.34 | 0.97 | 59.74 | 61.59 | 0.97 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 10.10 | 12.54 | 0.81 | 8.54 | 10.39 | 0.82 |
+| leakage (mean of input low / high) | nA | 0.5141 | 0.003228 | 159.29 | 3.194 | 0.008525 | 374.61 |
+| delay (mean of rise, fall) | ps | 73.9 | 92.2 | 0.80 | 95.4 | 124.0 | 0.77 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 68.6 | 86.6 | 0.79 | 84.9 | 112.2 | 0.76 |
+| FO4 energy per transition | fJ | 72.74 | 79.09 | 0.92 | 57.27 | 61.93 | 0.92 |
 
 ## Single-event strikes (tt)
 

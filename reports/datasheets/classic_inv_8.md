@@ -1,19 +1,21 @@
 # classic_inv_8
 
-classic inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 80 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+classic inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 80 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 17.52 | 11.26 | 1.56 | 17.52 | 11.26 | 1.56 |
-| input capacitance | fF | 19.81 | 20.51 | 0.97 | 19.51 | 20.11 | 0.97 |
-| tpd, output rising | ps | 100.7 | 122.8 | 0.82 | 122.9 | 162.3 | 0.76 |
-| tpd, output falling | ps | 56.1 | 62.0 | 0.91 | 77.4 | 86.4 | 0.90 |
-| output transition rise 10-90 % | ps | 183.6 | 207.4 | 0.89 | 226.6 | 275.4 | 0.82 |
-| output transition fall 90-10 % | ps | 92.8 | 87.1 | 1.06 | 125.2 | 127.7 | 0.98 |
-| energy per transition (from VPWR, load included) | fJ | 151.13 | 155.47 | 0.97 | 120.44 | 123.81 | 0.97 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 21.53 | 25.87 | 0.83 | 18.04 | 21.41 | 0.84 |
-| leakage (mean of input low / high) | nA | 1.028 | 0.006466 | 159.03 | 6.387 | 0.01705 | 374.73 |
-| delay (mean of rise, fall) | ps | 78.4 | 92.4 | 0.85 | 100.2 | 124.4 | 0.81 |
+| area | um^2 | 15.01 | 11.26 | 1.33 | 15.01 | 11.26 | 1.33 |
+| input capacitance | fF | 18.64 | 20.51 | 0.91 | 18.34 | 20.11 | 0.91 |
+| tpd, output rising | ps | 101.0 | 122.8 | 0.82 | 123.1 | 162.3 | 0.76 |
+| tpd, output falling | ps | 54.4 | 62.0 | 0.88 | 75.7 | 86.4 | 0.88 |
+| output transition rise 10-90 % | ps | 188.6 | 207.4 | 0.91 | 231.2 | 275.4 | 0.84 |
+| output transition fall 90-10 % | ps | 83.5 | 87.1 | 0.96 | 116.8 | 127.7 | 0.91 |
+| energy per transition (from VPWR, load included) | fJ | 150.17 | 155.47 | 0.97 | 119.69 | 123.81 | 0.97 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 20.57 | 25.87 | 0.80 | 17.29 | 21.41 | 0.81 |
+| leakage (mean of input low / high) | nA | 1.028 | 0.006492 | 158.39 | 6.387 | 0.01704 | 374.79 |
+| delay (mean of rise, fall) | ps | 77.7 | 92.4 | 0.84 | 99.4 | 124.4 | 0.80 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 70.3 | 86.4 | 0.81 | 85.7 | 111.6 | 0.77 |
+| FO4 energy per transition | fJ | 140.92 | 158.37 | 0.89 | 110.84 | 124.04 | 0.89 |
 
 ## Single-event strikes (tt)
 

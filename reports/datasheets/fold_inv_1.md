@@ -1,19 +1,21 @@
 # fold_inv_1
 
-fold inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 10 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+fold inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 10 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 12.51 | 3.75 | 3.33 | 12.51 | 3.75 | 3.33 |
-| input capacitance | fF | 4.19 | 2.61 | 1.61 | 4.13 | 2.56 | 1.61 |
-| tpd, output rising | ps | 66.9 | 117.7 | 0.57 | 82.9 | 157.1 | 0.53 |
-| tpd, output falling | ps | 39.8 | 59.5 | 0.67 | 56.8 | 84.0 | 0.68 |
-| output transition rise 10-90 % | ps | 108.5 | 195.1 | 0.56 | 137.2 | 264.1 | 0.52 |
-| output transition fall 90-10 % | ps | 52.3 | 79.1 | 0.66 | 75.7 | 119.5 | 0.63 |
-| energy per transition (from VPWR, load included) | fJ | 22.33 | 19.99 | 1.12 | 17.91 | 15.97 | 1.12 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 6.13 | 3.79 | 1.62 | 5.11 | 3.17 | 1.61 |
-| leakage (mean of input low / high) | nA | 0.2124 | 0.0008111 | 261.81 | 1.4 | 0.003242 | 431.83 |
-| delay (mean of rise, fall) | ps | 53.3 | 88.6 | 0.60 | 69.9 | 120.5 | 0.58 |
+| area | um^2 | 10.01 | 3.75 | 2.67 | 10.01 | 3.75 | 2.67 |
+| input capacitance | fF | 4.58 | 2.61 | 1.75 | 4.51 | 2.56 | 1.76 |
+| tpd, output rising | ps | 62.9 | 117.7 | 0.53 | 77.8 | 157.1 | 0.50 |
+| tpd, output falling | ps | 37.2 | 59.5 | 0.62 | 53.0 | 84.0 | 0.63 |
+| output transition rise 10-90 % | ps | 100.3 | 195.1 | 0.51 | 126.2 | 264.1 | 0.48 |
+| output transition fall 90-10 % | ps | 45.1 | 79.1 | 0.57 | 66.0 | 119.5 | 0.55 |
+| energy per transition (from VPWR, load included) | fJ | 20.41 | 19.99 | 1.02 | 16.40 | 15.97 | 1.03 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 4.21 | 3.79 | 1.11 | 3.60 | 3.17 | 1.14 |
+| leakage (mean of input low / high) | nA | 0.2124 | 0.0008109 | 261.88 | 1.4 | 0.003242 | 431.86 |
+| delay (mean of rise, fall) | ps | 50.0 | 88.6 | 0.56 | 65.4 | 120.5 | 0.54 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 70.0 | 85.0 | 0.82 | 88.6 | 112.3 | 0.79 |
+| FO4 energy per transition | fJ | 34.02 | 20.66 | 1.65 | 26.79 | 16.24 | 1.65 |
 
 ## Single-event strikes (tt)
 

@@ -1,19 +1,21 @@
 # fold_inv_2
 
-fold inv, drive 2, A -> Y. Reference: `sky130_fd_sc_hd__inv_2`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 20 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+fold inv, drive 2, A -> Y. Reference: `sky130_fd_sc_hd__inv_2`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 20 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 12.51 | 3.75 | 3.33 | 12.51 | 3.75 | 3.33 |
-| input capacitance | fF | 9.27 | 5.00 | 1.85 | 9.14 | 4.90 | 1.86 |
-| tpd, output rising | ps | 64.6 | 114.8 | 0.56 | 79.7 | 152.3 | 0.52 |
-| tpd, output falling | ps | 39.5 | 58.3 | 0.68 | 55.8 | 81.7 | 0.68 |
-| output transition rise 10-90 % | ps | 102.2 | 190.1 | 0.54 | 128.7 | 255.5 | 0.50 |
-| output transition fall 90-10 % | ps | 49.2 | 76.9 | 0.64 | 71.1 | 115.3 | 0.62 |
-| energy per transition (from VPWR, load included) | fJ | 41.74 | 38.35 | 1.09 | 33.51 | 30.55 | 1.10 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 9.34 | 5.95 | 1.57 | 7.91 | 4.95 | 1.60 |
-| leakage (mean of input low / high) | nA | 0.4247 | 0.001621 | 261.95 | 2.8 | 0.004263 | 656.82 |
-| delay (mean of rise, fall) | ps | 52.0 | 86.5 | 0.60 | 67.8 | 117.0 | 0.58 |
+| area | um^2 | 10.01 | 3.75 | 2.67 | 10.01 | 3.75 | 2.67 |
+| input capacitance | fF | 8.68 | 5.00 | 1.74 | 8.54 | 4.90 | 1.74 |
+| tpd, output rising | ps | 64.7 | 114.8 | 0.56 | 79.6 | 152.3 | 0.52 |
+| tpd, output falling | ps | 39.7 | 58.3 | 0.68 | 55.8 | 81.7 | 0.68 |
+| output transition rise 10-90 % | ps | 102.5 | 190.1 | 0.54 | 128.6 | 255.5 | 0.50 |
+| output transition fall 90-10 % | ps | 48.9 | 76.9 | 0.64 | 70.6 | 115.3 | 0.61 |
+| energy per transition (from VPWR, load included) | fJ | 41.15 | 38.35 | 1.07 | 33.03 | 30.55 | 1.08 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 8.75 | 5.95 | 1.47 | 7.43 | 4.95 | 1.50 |
+| leakage (mean of input low / high) | nA | 0.4247 | 0.001621 | 261.92 | 2.8 | 0.004263 | 656.82 |
+| delay (mean of rise, fall) | ps | 52.2 | 86.5 | 0.60 | 67.7 | 117.0 | 0.58 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 68.9 | 80.3 | 0.86 | 87.0 | 104.9 | 0.83 |
+| FO4 energy per transition | fJ | 65.22 | 38.27 | 1.70 | 51.33 | 29.98 | 1.71 |
 
 ## Single-event strikes (tt)
 

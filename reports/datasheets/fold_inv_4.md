@@ -1,19 +1,21 @@
 # fold_inv_4
 
-fold inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 40 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+fold inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 40 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 17.52 | 6.26 | 2.80 | 17.52 | 6.26 | 2.80 |
-| input capacitance | fF | 17.82 | 10.29 | 1.73 | 17.55 | 10.09 | 1.74 |
-| tpd, output rising | ps | 67.6 | 122.4 | 0.55 | 82.9 | 161.7 | 0.51 |
-| tpd, output falling | ps | 41.3 | 62.0 | 0.67 | 57.7 | 86.2 | 0.67 |
-| output transition rise 10-90 % | ps | 107.1 | 205.8 | 0.52 | 134.2 | 273.3 | 0.49 |
-| output transition fall 90-10 % | ps | 51.4 | 87.1 | 0.59 | 73.7 | 126.8 | 0.58 |
-| energy per transition (from VPWR, load included) | fJ | 83.60 | 77.34 | 1.08 | 67.07 | 61.59 | 1.09 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 18.80 | 12.54 | 1.50 | 15.87 | 10.39 | 1.53 |
-| leakage (mean of input low / high) | nA | 0.8494 | 0.003213 | 264.38 | 5.6 | 0.008501 | 658.68 |
-| delay (mean of rise, fall) | ps | 54.4 | 92.2 | 0.59 | 70.3 | 124.0 | 0.57 |
+| area | um^2 | 15.01 | 6.26 | 2.40 | 15.01 | 6.26 | 2.40 |
+| input capacitance | fF | 16.68 | 10.29 | 1.62 | 16.40 | 10.09 | 1.63 |
+| tpd, output rising | ps | 66.9 | 122.4 | 0.55 | 82.0 | 161.7 | 0.51 |
+| tpd, output falling | ps | 40.5 | 62.0 | 0.65 | 56.8 | 86.2 | 0.66 |
+| output transition rise 10-90 % | ps | 107.2 | 205.8 | 0.52 | 134.0 | 273.3 | 0.49 |
+| output transition fall 90-10 % | ps | 50.3 | 87.1 | 0.58 | 72.5 | 126.8 | 0.57 |
+| energy per transition (from VPWR, load included) | fJ | 82.89 | 77.34 | 1.07 | 66.51 | 61.59 | 1.08 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 18.09 | 12.54 | 1.44 | 15.31 | 10.39 | 1.47 |
+| leakage (mean of input low / high) | nA | 0.8494 | 0.003228 | 263.16 | 5.6 | 0.008525 | 656.81 |
+| delay (mean of rise, fall) | ps | 53.7 | 92.2 | 0.58 | 69.4 | 124.0 | 0.56 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 68.8 | 86.6 | 0.79 | 86.1 | 112.2 | 0.77 |
+| FO4 energy per transition | fJ | 126.50 | 79.09 | 1.60 | 99.52 | 61.93 | 1.61 |
 
 ## Single-event strikes (tt)
 

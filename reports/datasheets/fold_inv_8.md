@@ -1,19 +1,21 @@
 # fold_inv_8
 
-fold inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 80 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+fold inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 80 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 27.53 | 11.26 | 2.44 | 27.53 | 11.26 | 2.44 |
-| input capacitance | fF | 34.92 | 20.51 | 1.70 | 34.38 | 20.11 | 1.71 |
-| tpd, output rising | ps | 71.7 | 122.8 | 0.58 | 87.0 | 162.3 | 0.54 |
-| tpd, output falling | ps | 44.7 | 62.0 | 0.72 | 61.3 | 86.4 | 0.71 |
-| output transition rise 10-90 % | ps | 113.0 | 207.4 | 0.55 | 140.3 | 275.4 | 0.51 |
-| output transition fall 90-10 % | ps | 55.0 | 87.1 | 0.63 | 77.4 | 127.7 | 0.61 |
-| energy per transition (from VPWR, load included) | fJ | 167.08 | 155.47 | 1.07 | 133.91 | 123.81 | 1.08 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 37.48 | 25.87 | 1.45 | 31.51 | 21.41 | 1.47 |
-| leakage (mean of input low / high) | nA | 1.699 | 0.006466 | 262.73 | 11.2 | 0.01705 | 657.02 |
-| delay (mean of rise, fall) | ps | 58.2 | 92.4 | 0.63 | 74.1 | 124.4 | 0.60 |
+| area | um^2 | 25.02 | 11.26 | 2.22 | 25.02 | 11.26 | 2.22 |
+| input capacitance | fF | 33.36 | 20.51 | 1.63 | 32.82 | 20.11 | 1.63 |
+| tpd, output rising | ps | 68.4 | 122.8 | 0.56 | 83.6 | 162.3 | 0.52 |
+| tpd, output falling | ps | 41.4 | 62.0 | 0.67 | 57.7 | 86.4 | 0.67 |
+| output transition rise 10-90 % | ps | 111.3 | 207.4 | 0.54 | 138.4 | 275.4 | 0.50 |
+| output transition fall 90-10 % | ps | 52.5 | 87.1 | 0.60 | 74.8 | 127.7 | 0.59 |
+| energy per transition (from VPWR, load included) | fJ | 165.80 | 155.47 | 1.07 | 133.00 | 123.81 | 1.07 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 36.20 | 25.87 | 1.40 | 30.60 | 21.41 | 1.43 |
+| leakage (mean of input low / high) | nA | 1.699 | 0.006492 | 261.68 | 11.2 | 0.01704 | 657.13 |
+| delay (mean of rise, fall) | ps | 54.9 | 92.4 | 0.59 | 70.7 | 124.4 | 0.57 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 70.3 | 86.4 | 0.81 | 87.4 | 111.6 | 0.78 |
+| FO4 energy per transition | fJ | 252.93 | 158.37 | 1.60 | 198.97 | 124.04 | 1.60 |
 
 ## Single-event strikes (tt)
 

@@ -1,19 +1,21 @@
 # pst_buf_2
 
-pst buf, drive 2, A -> X. Reference: `sky130_fd_sc_hd__buf_2`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 20 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+pst buf, drive 2, A -> X. Reference: `sky130_fd_sc_hd__buf_2`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 20 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 35.03 | 5.00 | 7.00 | 35.03 | 5.00 | 7.00 |
-| input capacitance | fF | 6.33 | 1.87 | 3.38 | 6.25 | 1.83 | 3.41 |
-| tpd, output rising | ps | 140.4 | 163.7 | 0.86 | 192.5 | 238.3 | 0.81 |
-| tpd, output falling | ps | 147.6 | 170.5 | 0.87 | 204.1 | 247.6 | 0.82 |
-| output transition rise 10-90 % | ps | 168.9 | 197.0 | 0.86 | 214.6 | 266.1 | 0.81 |
-| output transition fall 90-10 % | ps | 100.5 | 102.3 | 0.98 | 137.8 | 150.2 | 0.92 |
-| energy per transition (from VPWR, load included) | fJ | 71.02 | 46.91 | 1.51 | 57.18 | 37.29 | 1.53 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 38.62 | 14.51 | 2.66 | 31.58 | 11.69 | 2.70 |
-| leakage (mean of input low / high) | nA | 0.4976 | 0.00234 | 212.66 | 3.397 | 0.005803 | 585.38 |
-| delay (mean of rise, fall) | ps | 144.0 | 167.1 | 0.86 | 198.3 | 243.0 | 0.82 |
+| area | um^2 | 32.53 | 5.00 | 6.50 | 32.53 | 5.00 | 6.50 |
+| input capacitance | fF | 6.58 | 1.87 | 3.51 | 6.50 | 1.83 | 3.55 |
+| tpd, output rising | ps | 138.2 | 163.7 | 0.84 | 188.7 | 238.3 | 0.79 |
+| tpd, output falling | ps | 141.4 | 170.5 | 0.83 | 196.4 | 247.6 | 0.79 |
+| output transition rise 10-90 % | ps | 168.6 | 197.0 | 0.86 | 213.0 | 266.1 | 0.80 |
+| output transition fall 90-10 % | ps | 85.5 | 102.3 | 0.84 | 123.1 | 150.2 | 0.82 |
+| energy per transition (from VPWR, load included) | fJ | 69.62 | 46.91 | 1.48 | 55.92 | 37.29 | 1.50 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 37.22 | 14.51 | 2.57 | 30.32 | 11.69 | 2.59 |
+| leakage (mean of input low / high) | nA | 0.4976 | 0.002347 | 211.99 | 3.395 | 0.005803 | 585.07 |
+| delay (mean of rise, fall) | ps | 139.8 | 167.1 | 0.84 | 192.6 | 243.0 | 0.79 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 150.9 | 123.8 | 1.22 | 205.4 | 181.4 | 1.13 |
+| FO4 energy per transition | fJ | 79.93 | 26.28 | 3.04 | 63.69 | 20.74 | 3.07 |
 
 ## Single-event strikes (tt)
 

@@ -1,19 +1,21 @@
 # pst_buf_4
 
-pst buf, drive 4, A -> X. Reference: `sky130_fd_sc_hd__buf_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 40 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+pst buf, drive 4, A -> X. Reference: `sky130_fd_sc_hd__buf_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 40 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 32.53 | 7.51 | 4.33 | 32.53 | 7.51 | 4.33 |
-| input capacitance | fF | 6.53 | 2.48 | 2.63 | 6.45 | 2.43 | 2.65 |
-| tpd, output rising | ps | 150.0 | 177.5 | 0.84 | 205.5 | 249.9 | 0.82 |
-| tpd, output falling | ps | 162.2 | 193.1 | 0.84 | 224.7 | 271.7 | 0.83 |
-| output transition rise 10-90 % | ps | 176.0 | 206.8 | 0.85 | 222.4 | 277.2 | 0.80 |
-| output transition fall 90-10 % | ps | 92.8 | 112.7 | 0.82 | 133.0 | 161.3 | 0.82 |
-| energy per transition (from VPWR, load included) | fJ | 112.69 | 92.27 | 1.22 | 90.02 | 73.28 | 1.23 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 47.89 | 27.47 | 1.74 | 38.82 | 22.08 | 1.76 |
-| leakage (mean of input low / high) | nA | 0.7547 | 0.004084 | 184.80 | 4.993 | 0.01178 | 423.76 |
-| delay (mean of rise, fall) | ps | 156.1 | 185.3 | 0.84 | 215.1 | 260.8 | 0.82 |
+| input capacitance | fF | 5.27 | 2.48 | 2.12 | 5.20 | 2.43 | 2.14 |
+| tpd, output rising | ps | 146.7 | 177.5 | 0.83 | 201.4 | 249.9 | 0.81 |
+| tpd, output falling | ps | 161.1 | 193.1 | 0.83 | 222.9 | 271.7 | 0.82 |
+| output transition rise 10-90 % | ps | 174.8 | 206.8 | 0.85 | 220.6 | 277.2 | 0.80 |
+| output transition fall 90-10 % | ps | 92.1 | 112.7 | 0.82 | 131.9 | 161.3 | 0.82 |
+| energy per transition (from VPWR, load included) | fJ | 111.45 | 92.27 | 1.21 | 88.96 | 73.28 | 1.21 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 46.65 | 27.47 | 1.70 | 37.76 | 22.08 | 1.71 |
+| leakage (mean of input low / high) | nA | 0.7547 | 0.004046 | 186.53 | 4.992 | 0.01175 | 424.74 |
+| delay (mean of rise, fall) | ps | 153.9 | 185.3 | 0.83 | 212.1 | 260.8 | 0.81 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 127.5 | 129.6 | 0.98 | 176.4 | 182.9 | 0.96 |
+| FO4 energy per transition | fJ | 80.38 | 42.43 | 1.89 | 63.96 | 33.57 | 1.91 |
 
 ## Single-event strikes (tt)
 

@@ -1,19 +1,21 @@
 # pst_clkbuf_8
 
-pst clkbuf, drive 8, A -> X. Reference: `sky130_fd_sc_hd__clkbuf_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 80 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+pst clkbuf, drive 8, A -> X. Reference: `sky130_fd_sc_hd__clkbuf_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 80 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 45.04 | 13.76 | 3.27 | 45.04 | 13.76 | 3.27 |
-| input capacitance | fF | 10.20 | 4.28 | 2.38 | 10.11 | 4.19 | 2.41 |
-| tpd, output rising | ps | 171.9 | 203.2 | 0.85 | 244.6 | 295.8 | 0.83 |
-| tpd, output falling | ps | 180.1 | 203.8 | 0.88 | 255.5 | 297.8 | 0.86 |
-| output transition rise 10-90 % | ps | 191.4 | 233.2 | 0.82 | 242.1 | 309.4 | 0.78 |
-| output transition fall 90-10 % | ps | 126.1 | 150.1 | 0.84 | 191.1 | 232.7 | 0.82 |
-| energy per transition (from VPWR, load included) | fJ | 211.76 | 177.54 | 1.19 | 168.40 | 140.65 | 1.20 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 82.16 | 47.94 | 1.71 | 66.00 | 38.25 | 1.73 |
-| leakage (mean of input low / high) | nA | 1.449 | 0.007677 | 188.76 | 9.443 | 0.007361 | 1282.77 |
-| delay (mean of rise, fall) | ps | 176.0 | 203.5 | 0.87 | 250.0 | 296.8 | 0.84 |
+| input capacitance | fF | 9.11 | 4.28 | 2.13 | 9.02 | 4.19 | 2.15 |
+| tpd, output rising | ps | 172.0 | 203.2 | 0.85 | 242.8 | 295.8 | 0.82 |
+| tpd, output falling | ps | 184.3 | 203.8 | 0.90 | 259.3 | 297.8 | 0.87 |
+| output transition rise 10-90 % | ps | 185.0 | 233.2 | 0.79 | 235.1 | 309.4 | 0.76 |
+| output transition fall 90-10 % | ps | 128.9 | 150.1 | 0.86 | 193.1 | 232.7 | 0.83 |
+| energy per transition (from VPWR, load included) | fJ | 206.90 | 177.54 | 1.17 | 164.57 | 140.65 | 1.17 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 77.30 | 47.94 | 1.61 | 62.17 | 38.25 | 1.63 |
+| leakage (mean of input low / high) | nA | 1.449 | 0.007658 | 189.22 | 9.443 | 0.007329 | 1288.34 |
+| delay (mean of rise, fall) | ps | 178.1 | 203.5 | 0.88 | 251.1 | 296.8 | 0.85 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 143.9 | 134.0 | 1.07 | 203.5 | 196.6 | 1.03 |
+| FO4 energy per transition | fJ | 135.50 | 73.14 | 1.85 | 107.55 | 57.74 | 1.86 |
 
 ## Single-event strikes (tt)
 

@@ -1,19 +1,21 @@
 # pst_inv_1
 
-pst inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 10 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+pst inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 10 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 15.01 | 3.75 | 4.00 | 15.01 | 3.75 | 4.00 |
-| input capacitance | fF | 7.34 | 2.61 | 2.81 | 7.26 | 2.56 | 2.84 |
-| tpd, output rising | ps | 97.4 | 117.7 | 0.83 | 122.3 | 157.1 | 0.78 |
-| tpd, output falling | ps | 52.8 | 59.5 | 0.89 | 78.6 | 84.0 | 0.94 |
-| output transition rise 10-90 % | ps | 154.0 | 195.1 | 0.79 | 195.6 | 264.1 | 0.74 |
-| output transition fall 90-10 % | ps | 68.4 | 79.1 | 0.87 | 104.8 | 119.5 | 0.88 |
-| energy per transition (from VPWR, load included) | fJ | 28.78 | 19.99 | 1.44 | 23.29 | 15.97 | 1.46 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 12.58 | 3.79 | 3.32 | 10.49 | 3.17 | 3.31 |
-| leakage (mean of input low / high) | nA | 0.1844 | 0.0008111 | 227.38 | 1.298 | 0.003242 | 400.37 |
-| delay (mean of rise, fall) | ps | 75.1 | 88.6 | 0.85 | 100.4 | 120.5 | 0.83 |
+| area | um^2 | 12.51 | 3.75 | 3.33 | 12.51 | 3.75 | 3.33 |
+| input capacitance | fF | 4.65 | 2.61 | 1.78 | 4.58 | 2.56 | 1.79 |
+| tpd, output rising | ps | 92.5 | 117.7 | 0.79 | 115.2 | 157.1 | 0.73 |
+| tpd, output falling | ps | 49.4 | 59.5 | 0.83 | 73.2 | 84.0 | 0.87 |
+| output transition rise 10-90 % | ps | 148.8 | 195.1 | 0.76 | 187.6 | 264.1 | 0.71 |
+| output transition fall 90-10 % | ps | 63.1 | 79.1 | 0.80 | 97.1 | 119.5 | 0.81 |
+| energy per transition (from VPWR, load included) | fJ | 27.01 | 19.99 | 1.35 | 21.77 | 15.97 | 1.36 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 10.81 | 3.79 | 2.85 | 8.97 | 3.17 | 2.83 |
+| leakage (mean of input low / high) | nA | 0.1844 | 0.0008109 | 227.43 | 1.297 | 0.003242 | 400.04 |
+| delay (mean of rise, fall) | ps | 71.0 | 88.6 | 0.80 | 94.2 | 120.5 | 0.78 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 95.6 | 85.0 | 1.13 | 124.1 | 112.3 | 1.10 |
+| FO4 energy per transition | fJ | 40.94 | 20.66 | 1.98 | 32.38 | 16.24 | 1.99 |
 
 ## Single-event strikes (tt)
 

@@ -1,19 +1,21 @@
 # pst_inv_8
 
-pst inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 80 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+pst inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 80 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 37.54 | 11.26 | 3.33 | 37.54 | 11.26 | 3.33 |
-| input capacitance | fF | 29.75 | 20.51 | 1.45 | 29.31 | 20.11 | 1.46 |
-| tpd, output rising | ps | 98.3 | 122.8 | 0.80 | 120.3 | 162.3 | 0.74 |
-| tpd, output falling | ps | 58.1 | 62.0 | 0.94 | 81.5 | 86.4 | 0.94 |
-| output transition rise 10-90 % | ps | 169.2 | 207.4 | 0.82 | 209.0 | 275.4 | 0.76 |
-| output transition fall 90-10 % | ps | 88.3 | 87.1 | 1.01 | 122.1 | 127.7 | 0.96 |
-| energy per transition (from VPWR, load included) | fJ | 179.27 | 155.47 | 1.15 | 143.52 | 123.81 | 1.16 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 49.67 | 25.87 | 1.92 | 41.12 | 21.41 | 1.92 |
-| leakage (mean of input low / high) | nA | 1.252 | 0.006466 | 193.56 | 8.372 | 0.01705 | 491.18 |
-| delay (mean of rise, fall) | ps | 78.2 | 92.4 | 0.85 | 100.9 | 124.4 | 0.81 |
+| area | um^2 | 35.03 | 11.26 | 3.11 | 35.03 | 11.26 | 3.11 |
+| input capacitance | fF | 29.45 | 20.51 | 1.44 | 29.03 | 20.11 | 1.44 |
+| tpd, output rising | ps | 98.4 | 122.8 | 0.80 | 120.5 | 162.3 | 0.74 |
+| tpd, output falling | ps | 56.3 | 62.0 | 0.91 | 79.8 | 86.4 | 0.92 |
+| output transition rise 10-90 % | ps | 166.0 | 207.4 | 0.80 | 205.7 | 275.4 | 0.75 |
+| output transition fall 90-10 % | ps | 77.7 | 87.1 | 0.89 | 112.3 | 127.7 | 0.88 |
+| energy per transition (from VPWR, load included) | fJ | 178.72 | 155.47 | 1.15 | 143.08 | 123.81 | 1.16 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 49.12 | 25.87 | 1.90 | 40.68 | 21.41 | 1.90 |
+| leakage (mean of input low / high) | nA | 1.252 | 0.006492 | 192.79 | 8.372 | 0.01704 | 491.27 |
+| delay (mean of rise, fall) | ps | 77.4 | 92.4 | 0.84 | 100.1 | 124.4 | 0.81 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 91.9 | 86.4 | 1.06 | 116.0 | 111.6 | 1.04 |
+| FO4 energy per transition | fJ | 239.73 | 158.37 | 1.51 | 188.98 | 124.04 | 1.52 |
 
 ## Single-event strikes (tt)
 

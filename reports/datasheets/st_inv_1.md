@@ -1,19 +1,21 @@
 # st_inv_1
 
-st inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 10 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+st inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 10 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 15.01 | 3.75 | 4.00 | 15.01 | 3.75 | 4.00 |
-| input capacitance | fF | 6.52 | 2.61 | 2.50 | 6.44 | 2.56 | 2.52 |
-| tpd, output rising | ps | 104.5 | 117.7 | 0.89 | 130.6 | 157.1 | 0.83 |
-| tpd, output falling | ps | 55.3 | 59.5 | 0.93 | 83.5 | 84.0 | 0.99 |
-| output transition rise 10-90 % | ps | 213.9 | 195.1 | 1.10 | 271.6 | 264.1 | 1.03 |
-| output transition fall 90-10 % | ps | 98.7 | 79.1 | 1.25 | 150.6 | 119.5 | 1.26 |
-| energy per transition (from VPWR, load included) | fJ | 27.30 | 19.99 | 1.37 | 22.11 | 15.97 | 1.38 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 11.10 | 3.79 | 2.93 | 9.31 | 3.17 | 2.94 |
-| leakage (mean of input low / high) | nA | 0.1844 | 0.0008111 | 227.38 | 1.298 | 0.003242 | 400.39 |
-| delay (mean of rise, fall) | ps | 79.9 | 88.6 | 0.90 | 107.0 | 120.5 | 0.89 |
+| area | um^2 | 10.01 | 3.75 | 2.67 | 10.01 | 3.75 | 2.67 |
+| input capacitance | fF | 4.68 | 2.61 | 1.79 | 4.60 | 2.56 | 1.80 |
+| tpd, output rising | ps | 96.2 | 117.7 | 0.82 | 119.9 | 157.1 | 0.76 |
+| tpd, output falling | ps | 51.1 | 59.5 | 0.86 | 76.7 | 84.0 | 0.91 |
+| output transition rise 10-90 % | ps | 193.8 | 195.1 | 0.99 | 246.5 | 264.1 | 0.93 |
+| output transition fall 90-10 % | ps | 87.6 | 79.1 | 1.11 | 134.7 | 119.5 | 1.13 |
+| energy per transition (from VPWR, load included) | fJ | 24.51 | 19.99 | 1.23 | 19.79 | 15.97 | 1.24 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 8.31 | 3.79 | 2.19 | 6.99 | 3.17 | 2.21 |
+| leakage (mean of input low / high) | nA | 0.1844 | 0.0008109 | 227.43 | 1.297 | 0.003242 | 400.06 |
+| delay (mean of rise, fall) | ps | 73.7 | 88.6 | 0.83 | 98.3 | 120.5 | 0.82 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 104.4 | 85.0 | 1.23 | 134.5 | 112.3 | 1.20 |
+| FO4 energy per transition | fJ | 38.59 | 20.66 | 1.87 | 30.53 | 16.24 | 1.88 |
 
 ## Single-event strikes (tt)
 

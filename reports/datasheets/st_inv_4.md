@@ -1,19 +1,21 @@
 # st_inv_4
 
-st inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 40 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+st inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 40 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 25.02 | 6.26 | 4.00 | 25.02 | 6.26 | 4.00 |
-| input capacitance | fF | 15.99 | 10.29 | 1.55 | 15.77 | 10.09 | 1.56 |
-| tpd, output rising | ps | 98.5 | 122.4 | 0.80 | 120.9 | 161.7 | 0.75 |
-| tpd, output falling | ps | 54.2 | 62.0 | 0.87 | 78.4 | 86.2 | 0.91 |
-| output transition rise 10-90 % | ps | 190.2 | 205.8 | 0.92 | 237.2 | 273.3 | 0.87 |
-| output transition fall 90-10 % | ps | 85.7 | 87.1 | 0.98 | 126.8 | 126.8 | 1.00 |
-| energy per transition (from VPWR, load included) | fJ | 87.51 | 77.34 | 1.13 | 70.13 | 61.59 | 1.14 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 22.71 | 12.54 | 1.81 | 18.93 | 10.39 | 1.82 |
-| leakage (mean of input low / high) | nA | 0.6258 | 0.003213 | 194.77 | 4.187 | 0.008501 | 492.53 |
-| delay (mean of rise, fall) | ps | 76.3 | 92.2 | 0.83 | 99.7 | 124.0 | 0.80 |
+| area | um^2 | 17.52 | 6.26 | 2.80 | 17.52 | 6.26 | 2.80 |
+| input capacitance | fF | 13.70 | 10.29 | 1.33 | 13.48 | 10.09 | 1.34 |
+| tpd, output rising | ps | 98.7 | 122.4 | 0.81 | 121.4 | 161.7 | 0.75 |
+| tpd, output falling | ps | 53.7 | 62.0 | 0.87 | 78.1 | 86.2 | 0.91 |
+| output transition rise 10-90 % | ps | 191.6 | 205.8 | 0.93 | 239.0 | 273.3 | 0.87 |
+| output transition fall 90-10 % | ps | 87.3 | 87.1 | 1.00 | 128.6 | 126.8 | 1.01 |
+| energy per transition (from VPWR, load included) | fJ | 86.90 | 77.34 | 1.12 | 69.67 | 61.59 | 1.13 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 22.10 | 12.54 | 1.76 | 18.47 | 10.39 | 1.78 |
+| leakage (mean of input low / high) | nA | 0.6258 | 0.003228 | 193.88 | 4.187 | 0.008525 | 491.15 |
+| delay (mean of rise, fall) | ps | 76.2 | 92.2 | 0.83 | 99.8 | 124.0 | 0.80 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 88.9 | 86.6 | 1.03 | 112.0 | 112.2 | 1.00 |
+| FO4 energy per transition | fJ | 110.74 | 79.09 | 1.40 | 87.36 | 61.94 | 1.41 |
 
 ## Single-event strikes (tt)
 

@@ -1,19 +1,21 @@
 # st_inv_8
 
-st inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py). Load 80 fF, input ramp 50 ps 10-90 %. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+st inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (bench/characterise.py on the timing engine, char/timing.py). Load 80 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `combined/sky130.lib.spice`; tt = 1.8 V 25 C, ss = 1.6 V 100 C.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 35.03 | 11.26 | 3.11 | 35.03 | 11.26 | 3.11 |
-| input capacitance | fF | 29.70 | 20.51 | 1.45 | 29.27 | 20.11 | 1.46 |
-| tpd, output rising | ps | 100.7 | 122.8 | 0.82 | 123.2 | 162.3 | 0.76 |
-| tpd, output falling | ps | 55.2 | 62.0 | 0.89 | 79.2 | 86.4 | 0.92 |
-| output transition rise 10-90 % | ps | 196.9 | 207.4 | 0.95 | 243.9 | 275.4 | 0.89 |
-| output transition fall 90-10 % | ps | 92.6 | 87.1 | 1.06 | 133.2 | 127.7 | 1.04 |
-| energy per transition (from VPWR, load included) | fJ | 171.84 | 155.47 | 1.11 | 137.67 | 123.81 | 1.11 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 42.24 | 25.87 | 1.63 | 35.27 | 21.41 | 1.65 |
-| leakage (mean of input low / high) | nA | 1.252 | 0.006466 | 193.56 | 8.372 | 0.01705 | 491.18 |
-| delay (mean of rise, fall) | ps | 77.9 | 92.4 | 0.84 | 101.2 | 124.4 | 0.81 |
+| area | um^2 | 32.53 | 11.26 | 2.89 | 32.53 | 11.26 | 2.89 |
+| input capacitance | fF | 26.98 | 20.51 | 1.32 | 26.56 | 20.11 | 1.32 |
+| tpd, output rising | ps | 102.5 | 122.8 | 0.83 | 124.4 | 162.3 | 0.77 |
+| tpd, output falling | ps | 56.9 | 62.0 | 0.92 | 80.7 | 86.4 | 0.93 |
+| output transition rise 10-90 % | ps | 214.1 | 207.4 | 1.03 | 260.1 | 275.4 | 0.94 |
+| output transition fall 90-10 % | ps | 105.3 | 87.1 | 1.21 | 145.5 | 127.7 | 1.14 |
+| energy per transition (from VPWR, load included) | fJ | 168.95 | 155.47 | 1.09 | 135.32 | 123.81 | 1.09 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 39.35 | 25.87 | 1.52 | 32.92 | 21.41 | 1.54 |
+| leakage (mean of input low / high) | nA | 1.252 | 0.006492 | 192.79 | 8.372 | 0.01704 | 491.26 |
+| delay (mean of rise, fall) | ps | 79.7 | 92.4 | 0.86 | 102.5 | 124.4 | 0.82 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 93.9 | 86.4 | 1.09 | 115.5 | 111.6 | 1.04 |
+| FO4 energy per transition | fJ | 213.89 | 158.37 | 1.35 | 168.54 | 124.04 | 1.36 |
 
 ## Single-event strikes (tt)
 

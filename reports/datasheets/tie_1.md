@@ -5,7 +5,7 @@ Tie cell, outputs HI and LO. Reference: `sky130_fd_sc_hd__conb_1` (extracted the
 | figure | unit | tt cell | tt kit | ss cell | ss kit |
 |---|---|---|---|---|---|
 | area | um^2 | 10.01 | 3.75 | 10.01 | 3.75 |
-| leakage (no load) | nA | 3.67e-06 | 3.57e-06 | 3.28e-06 | 3.18e-06 |
+| leakage (no load) | nA | 3.6e-06 | 3.59e-06 | 3.22e-06 | 3.2e-06 |
 | smallest swept R that powers up right | Ohm | 30 k | 10 k | 100 k | 10 k |
 | HI / LO with R = 10 k | V | 0.527 / 1.076 | 1.741 / 0.059 | 0.404 / 1.087 | 1.548 / 0.053 |
 | HI / LO with R = 30 k | V | 1.468 / 0.149 | 1.780 / 0.020 | 0.628 / 0.905 | 1.582 / 0.018 |
@@ -15,6 +15,6 @@ Tie cell, outputs HI and LO. Reference: `sky130_fd_sc_hd__conb_1` (extracted the
 | HI / LO with R = 400 k | V | 1.776 / 0.010 | 1.798 / 0.002 | 1.574 / 0.013 | 1.599 / 0.001 |
 | HI / LO with R = 500 k | V | 1.781 / 0.008 | 1.799 / 0.001 | 1.579 / 0.010 | 1.599 / 0.001 |
 | HI / LO with R = 700 k | V | 1.786 / 0.006 | 1.799 / 0.001 | 1.585 / 0.007 | 1.599 / 0.001 |
-| HI / LO with R = 1000 k | V | 1.791 / 0.004 | 1.799 / 0.001 | 1.590 / 0.005 | 1.599 / 0.001 |
+| HI / LO with R = 1000 k | V | 1.791 / 0.004 | 1.799 / 0.001 | 1.589 / 0.005 | 1.599 / 0.001 |
 
 Our tie is two cross-coupled devices (no gate on a rail) and two diode-connected starters (`cells/tie.topo`): the state HI = 0, LO = 1, in which both cross-coupled devices are off, turns the starters on, so the cell cannot latch there. Under a load much stronger than a gate (tens of kOhm to the opposite rail) its levels sag, where the kit's conb_1 (poly resistors to the rails) holds them.
