@@ -41,7 +41,8 @@ corners: kit-corners $(foreach k,$(CORNERS),$(LIBDIR)/mazebufgen__$(k).lib)
 
 lib-ci: kit-lib-ci lib-equal lib-sta lib-resim lib-lef lib-corners
 
-$(if $(LIB_CELLS),,$(error no *.sym in $(CELLDIR): run make first))
+# (without the kit the kit-* prerequisite says nokit first)
+$(if $(LIB_CELLS),,$(if $(wildcard $(PDK_ROOT)/sky130A/libs.tech),$(error no *.sym in $(CELLDIR): run make first)))
 
 define EXT_RULE
 $(EXTDIR)/$(1)/$(1)_rc.spice: $(CELLDIR)/$(1).mag flow/magic/extract.tcl flow/lib/extract_det.sh

@@ -18,6 +18,7 @@
 #include "cell/build.h"
 #include "check/selfcheck.h"
 #include "write/physical.h"
+#include "place/placer.h"
 #include "topology/topology.h"
 #include "util/error.h"
 #include "util/text.h"
@@ -376,6 +377,33 @@ static void write_tests() {
     fs::remove_all(d);
 }
 
+// Pad columns of a half (placer's assign_pads): rows given as gate lists, contacts as lists.
+static Half half_of(std::vector<std::string> ng, std::vector<std::string> pg, std::vector<std::string> nc,
+                    std::vector<std::string> pc) {
+    Half h;
+    h.n.gate = ng, h.p.gate = pg, h.n.contact = nc, h.p.contact = pc;
+    return h;
+}
+static void pad_tests() {
+    // different nets side by side: one pad moves beside its gate, the two stay 3 columns apart
+    Half a = half_of({"A", "B"}, {"A", ""}, {"VGND", "Y", "Z"}, {"VPWR", "Y", ""});
+    CHECK(assign_pads(a), "pads: A beside B fits");
+    CHECK(a.pad.size() == 2 && a.pad[1] - a.pad[0] >= 3, "pads: A and B 3 columns apart");
+    // Y (n and p contact of slot 1) wants to pass the gate-contact row: neither pad may shut column 4
+    Half y = half_of({"A", "A"}, {"A", "A"}, {"VGND", "Y", "VGND"}, {"VPWR", "Y", "VPWR"});
+    CHECK(assign_pads(y) && y.pad[0] != 3 && y.pad[0] != 4 && y.pad[1] != 4 && y.pad[1] != 5,
+          "pads: column 4 of Y left open, pads " + std::to_string(y.pad[0]) + "," + std::to_string(y.pad[1]));
+    // three different nets in a row fit (the outer pads beside their gates), four do not
+    Half c = half_of({"A", "B", "C"}, {"", "", ""}, {"VGND", "x", "y", "Z"}, {"", "", "", ""});
+    CHECK(assign_pads(c) && c.pad == std::vector<int>({2, 5, 8}), "pads: A B C at 2, 5, 8");
+    Half c4 = half_of({"A", "B", "C", "D"}, {"", "", "", ""}, {"VGND", "x", "y", "z", "Z"}, {"", "", "", "", ""});
+    CHECK(!assign_pads(c4), "pads: A B C D side by side do not fit");
+    // a slot that needs no pad (bridged to the other half) frees its neighbours
+    std::vector<char> nopad = {0, 1, 0};
+    Half d = half_of({"A", "B", "C"}, {"", "", ""}, {"VGND", "x", "y", "Z"}, {"", "", "", ""});
+    CHECK(assign_pads(d, &nopad) && d.pad[1] == -1 && d.pad[2] - d.pad[0] >= 3, "pads: B needs none, A and C fit");
+}
+
 int main(int argc, char** argv) {
     std::string only = argc > 1 ? argv[1] : "";
     Tech tech = Tech::load(root() + "/tech/sky130A");
@@ -386,6 +414,7 @@ int main(int argc, char** argv) {
     if (only.empty() || only == "netlist") netlist_tests();
     if (only.empty() || only == "corners") corner_tests();
     if (only.empty() || only == "write") write_tests();
+    if (only.empty() || only == "pads") pad_tests();
     if (only.empty() || only == "cells") cell_tests(tech);
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed ? 1 : 0;
