@@ -37,7 +37,7 @@ $(LEFDIR)/kitxor.txt: $(D_STAMPS) $(D_FLOW)/klayout/kitxor.py
 	   >/dev/null; mv $@.tmp $@
 
 kitxor: kit-kitxor $(LEFDIR)/kitxor.txt
-	@cat $<; grep -q '^KITXOR: PASS$$' $<
+	@cat $(LEFDIR)/kitxor.txt; grep -q '^KITXOR: PASS$$' $(LEFDIR)/kitxor.txt
 
 kitxor-selftest: kit-kitxor-selftest
 	@$(D_ROOT)/tests/damage/kitxor_selftest.sh build/damage/kitxor
