@@ -130,6 +130,14 @@ def nocontact(mag, gds, out):
         if cuts.count() != 1:
             continue
         cut = next(cuts.each()).bbox()
+        # the contact must matter: its net reaches another source/drain node or a gate (a node
+        # between two series gates that connects nothing else needs no contact at all)
+        net = l2n.probe_net(L["licon"], cut.center())
+        if net is None:
+            continue
+        others = l2n.shapes_of_net(net, L["sd"], True).merged() - db.Region(node)
+        if others.is_empty() and l2n.shapes_of_net(net, L["poly"], True).is_empty():
+            continue
         hit = [t for t in tiles if db.Box(*(v * U for v in t[1])).overlaps(cut)]
         if len(hit) != 1:
             continue
@@ -143,7 +151,7 @@ def nocontact(mag, gds, out):
         print("DAMAGE nocontact: %s %s (only contact of node %s) -> %s + locali"
               % (ctype, r, node.bbox().to_dtype(0.001), lower))
         return
-    die("no source/drain node with exactly one contact in " + mag)
+    die("no source/drain node with exactly one contact that joins it to the rest of its net in " + mag)
 
 
 def cdl_net(src, out, dev, term, net):
