@@ -159,6 +159,10 @@ lines of `cells/*.topo`. The Verilog `specify` delays come from `cells/specify.t
 with kit flip-flops and full adders) with OpenROAD, merges the GDS (kit cells from `$PDK_ROOT`, ours
 streamed by Magic) and runs Magic DRC, the KLayout deck, netgen LVS against the routed Verilog plus the
 kit's and our CDL, and OpenSTA with our Liberty at tt, ss and ff. Results in `build/block/`; numbers in `reports/block.md`.
+After global routing `repair_antennas` adds kit diodes where a net breaks a kit input's antenna ratio
+(then `global_connect` gives them power pins); `check_antennas` after detailed routing still fails on
+anything left. DEF, Verilog and database are written before `extract_parasitics`, which removes the
+router's small metal3 patches (met3.6) from the database.
 
 ## Strike bench (`mazebufgen set`)
 `mazebufgen set --cell pst_inv_4 --corner tt --taus 2:30:2` runs the single-event strike bench of the paper

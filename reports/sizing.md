@@ -113,3 +113,40 @@ Not eligible (20 scored variants): wider than 28 sites (pst_clkbuf_16).
 
 No eligible variant meets the balance limit (5 %). Chosen instead: the eligible variant with the smallest worst-drive imbalance, wn 0.42, wp 0.94, stage 1 D/4 (5.2 %; path score 0.909).
 
+
+## Rerun on the dense cells (issue 14)
+
+The four inverter topologies swept again on the dense placement (same bench, grid and objective;
+`python3 bench/sizing.py --only TOPO --out build/sizing-dense`, 2 jobs, 200 s a topology). The
+optimum stays where the cells are, within 0.4 % of the score: classic (wn 0.62, wp 0.94) and folded
+(wn 0.52, wp 0.84) rank first as they are; for ST and PST wn 0.62 ranks first by 0.2 % and 0.4 %
+over the wn 0.58 in use, less than the spread between drives, so the sizes are kept. The buffers
+were not swept again (their dense placement is issue 16). Ranks 1 and 2 and the sizes in use:
+
+#### inv_classic.topo
+
+| rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 (in use) | wn 0.62, wp 0.94 | 0.871 | 113.3 (131.4) | 88.6/51.2 | 109.6 (121.7) | 87.8/51.4 | 112.7 (132.5) | 88.6/52.5 | 115.4 (132.3) | 93.6/54.0 | 3/3/4/6 | 63.2 % |
+| 2 | wn 0.58, wp 0.94 | 0.875 | 113.9 (131.4) | 88.1/53.4 | 110.0 (121.7) | 87.2/53.4 | 113.2 (132.5) | 88.1/54.5 | 115.8 (132.3) | 93.2/56.0 | 3/3/4/6 | 58.4 % |
+
+#### inv_st.topo
+
+| rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | wn 0.62, wp 0.94 | 0.974 | 132.7 (131.4) | 97.6/57.6 | 120.1 (121.7) | 90.6/53.7 | 124.5 (132.5) | 96.7/56.0 | 127.5 (132.3) | 100.7/58.3 | 4/5/7/13 | 65.8 % |
+| 2 (in use) | wn 0.58, wp 0.94 | 0.976 | 132.7 (131.4) | 96.7/59.6 | 120.3 (121.7) | 89.9/55.7 | 124.6 (132.5) | 95.9/57.9 | 127.6 (132.3) | 100.0/60.1 | 4/5/7/13 | 61.3 % |
+
+#### inv_pst.topo
+
+| rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | wn 0.62, wp 0.94 | 0.967 | 128.9 (131.4) | 91.9/55.0 | 122.9 (121.7) | 87.3/53.6 | 122.2 (132.5) | 93.1/54.5 | 126.6 (132.3) | 96.6/58.6 | 5/6/7/14 | 65.0 % |
+| 2 (in use) | wn 0.58, wp 0.94 | 0.971 | 129.8 (131.4) | 92.3/57.5 | 123.7 (121.7) | 88.4/56.8 | 122.3 (132.5) | 92.2/56.5 | 126.8 (132.3) | 95.6/60.8 | 5/6/7/14 | 60.8 % |
+
+#### inv_fold.topo
+
+| rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 (in use) (before) | wn 0.52, wp 0.84 | 0.820 | 107.0 (131.4) | 60.5/44.0 | 102.4 (121.7) | 59.5/44.2 | 107.2 (132.5) | 64.0/46.3 | 108.1 (132.3) | 65.4/47.2 | 4/4/6/10 | 51.5 % |
+| 2 | wn 0.48, wp 0.84 | 0.821 | 107.3 (131.4) | 60.0/46.2 | 102.4 (121.7) | 58.9/46.2 | 107.2 (132.5) | 63.2/48.2 | 108.1 (132.3) | 64.7/49.2 | 4/4/6/10 | 46.2 % |

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 11.4 | 20.4 | 30.5 | 40.4 |
-| Qcrit | low (to VPWR) | 14.6 | 34.8 | 58.5 | 82.0 |
-| Qcrit at the fourth output | high (to VGND) | 26.2 | 33.5 | 43.5 | 53.8 |
-| Qcrit at the fourth output | low (to VPWR) | 31.5 | 47.9 | 70.2 | 93.0 |
+| Qcrit | high (to VGND) | 9.9 | 18.8 | 28.6 | 38.5 |
+| Qcrit | low (to VPWR) | 13.0 | 33.0 | 56.6 | 79.9 |
+| Qcrit at the fourth output | high (to VGND) | 22.1 | 29.7 | 39.7 | 49.7 |
+| Qcrit at the fourth output | low (to VPWR) | 27.4 | 43.8 | 66.1 | 88.6 |
 
-Restoring current with the output held at VDD/2: 240 uA (high) / 553 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_2_tt.png`.
+Restoring current with the output held at VDD/2: 238 uA (high) / 551 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_2_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 19.2 | 36.5 | 56.1 | 75.1 |
-| Qcrit | low (to VPWR) | 25.0 | 64.0 | 110.0 | 155.4 |
-| Qcrit at the fourth output | high (to VGND) | 42.5 | 57.1 | 77.1 | 97.6 |
-| Qcrit at the fourth output | low (to VPWR) | 51.9 | 84.7 | 128.6 | 172.6 |
+| Qcrit | high (to VGND) | 18.0 | 35.3 | 54.3 | 73.1 |
+| Qcrit | low (to VPWR) | 23.9 | 62.5 | 108.0 | 153.1 |
+| Qcrit at the fourth output | high (to VGND) | 40.1 | 54.8 | 74.7 | 94.0 |
+| Qcrit at the fourth output | low (to VPWR) | 49.5 | 82.3 | 125.7 | 169.6 |
 
-Restoring current with the output held at VDD/2: 471 uA (high) / 1084 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_4_tt.png`.
+Restoring current with the output held at VDD/2: 465 uA (high) / 1075 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_4_tt.png`.

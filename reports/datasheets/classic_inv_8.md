@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 35.4 | 69.4 | 105.8 | 141.5 |
-| Qcrit | low (to VPWR) | 40.7 | 106.3 | 182.5 | 258.1 |
-| Qcrit at the fourth output | high (to VGND) | 82.6 | 110.7 | 148.2 | 185.7 |
-| Qcrit at the fourth output | low (to VPWR) | 104.9 | 155.3 | 227.9 | 301.8 |
+| Qcrit | high (to VGND) | 33.7 | 65.9 | 101.1 | 135.6 |
+| Qcrit | low (to VPWR) | 42.5 | 112.2 | 194.2 | 275.7 |
+| Qcrit at the fourth output | high (to VGND) | 77.9 | 104.9 | 141.2 | 178.7 |
+| Qcrit at the fourth output | low (to VPWR) | 97.9 | 155.3 | 233.8 | 312.3 |
 
-Restoring current with the output held at VDD/2: 882 uA (high) / 1842 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_8_tt.png`.
+Restoring current with the output held at VDD/2: 860 uA (high) / 1965 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_8_tt.png`.

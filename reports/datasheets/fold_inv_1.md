@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 9.1 (+82 %) | 17.1 (+82 %) | 26.0 (+81 %) | 34.9 (+81 %) |
-| Qcrit | low (to VPWR) | 11.3 (+67 %) | 27.6 (+61 %) | 47.1 (+59 %) | 66.5 (+59 %) |
-| Qcrit at the fourth output | high (to VGND) | 20.4 (+85 %) | 27.3 (+86 %) | 36.4 (+83 %) | 45.6 (+84 %) |
-| Qcrit at the fourth output | low (to VPWR) | 24.5 (+81 %) | 38.0 (+69 %) | 56.5 (+65 %) | 75.2 (+63 %) |
+| Qcrit | high (to VGND) | 8.3 (+68 %) | 16.1 (+71 %) | 24.9 (+73 %) | 33.7 (+75 %) |
+| Qcrit | low (to VPWR) | 11.1 (+66 %) | 28.2 (+64 %) | 48.6 (+64 %) | 68.9 (+64 %) |
+| Qcrit at the fourth output | high (to VGND) | 18.2 (+67 %) | 25.1 (+71 %) | 34.2 (+74 %) | 43.3 (+74 %) |
+| Qcrit at the fourth output | low (to VPWR) | 21.8 (+62 %) | 36.7 (+64 %) | 56.2 (+64 %) | 75.8 (+64 %) |
 
-Restoring current with the output held at VDD/2: 217 uA (high) / 462 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_1_tt.png`.
+Restoring current with the output held at VDD/2: 215 uA (high) / 478 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_1_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 17.4 (+53 %) | 33.0 (+62 %) | 50.9 (+67 %) | 68.3 (+69 %) |
-| Qcrit | low (to VPWR) | 22.0 (+51 %) | 54.6 (+57 %) | 93.1 (+59 %) | 131.3 (+60 %) |
-| Qcrit at the fourth output | high (to VGND) | 38.5 (+47 %) | 52.3 (+56 %) | 70.5 (+62 %) | 88.6 (+65 %) |
-| Qcrit at the fourth output | low (to VPWR) | 45.6 (+45 %) | 73.1 (+53 %) | 109.7 (+56 %) | 146.9 (+58 %) |
+| Qcrit | high (to VGND) | 16.3 (+65 %) | 32.0 (+70 %) | 49.4 (+73 %) | 66.6 (+73 %) |
+| Qcrit | low (to VPWR) | 21.0 (+62 %) | 53.5 (+62 %) | 91.9 (+62 %) | 130.0 (+63 %) |
+| Qcrit at the fourth output | high (to VGND) | 36.2 (+64 %) | 50.0 (+68 %) | 67.8 (+71 %) | 86.0 (+73 %) |
+| Qcrit at the fourth output | low (to VPWR) | 43.5 (+59 %) | 71.0 (+62 %) | 107.7 (+63 %) | 144.3 (+63 %) |
 
-Restoring current with the output held at VDD/2: 430 uA (high) / 907 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_2_tt.png`.
+Restoring current with the output held at VDD/2: 426 uA (high) / 904 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_2_tt.png`.

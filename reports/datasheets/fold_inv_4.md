@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 33.0 (+72 %) | 64.3 (+76 %) | 98.3 (+75 %) | 131.7 (+75 %) |
-| Qcrit | low (to VPWR) | 41.2 (+64 %) | 105.6 (+65 %) | 180.3 (+64 %) | 254.4 (+64 %) |
-| Qcrit at the fourth output | high (to VGND) | 75.9 (+79 %) | 101.7 (+78 %) | 136.8 (+78 %) | 171.4 (+76 %) |
-| Qcrit at the fourth output | low (to VPWR) | 91.7 (+77 %) | 143.8 (+70 %) | 214.7 (+67 %) | 286.2 (+66 %) |
+| Qcrit | high (to VGND) | 31.8 (+76 %) | 62.3 (+76 %) | 95.9 (+77 %) | 129.1 (+77 %) |
+| Qcrit | low (to VPWR) | 40.9 (+71 %) | 105.0 (+68 %) | 180.0 (+67 %) | 254.4 (+66 %) |
+| Qcrit at the fourth output | high (to VGND) | 71.2 (+77 %) | 97.6 (+78 %) | 132.1 (+77 %) | 166.7 (+77 %) |
+| Qcrit at the fourth output | low (to VPWR) | 86.4 (+75 %) | 139.7 (+70 %) | 211.2 (+68 %) | 283.3 (+67 %) |
 
-Restoring current with the output held at VDD/2: 825 uA (high) / 1761 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_4_tt.png`.
+Restoring current with the output held at VDD/2: 820 uA (high) / 1771 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_4_tt.png`.

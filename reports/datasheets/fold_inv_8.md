@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 58.9 (+66 %) | 125.7 (+81 %) | 191.9 (+81 %) | 256.3 (+81 %) |
-| Qcrit | low (to VPWR) | 72.4 (+78 %) | 201.3 (+89 %) | 346.0 (+90 %) | 487.8 (+89 %) |
-| Qcrit at the fourth output | high (to VGND) | 154.1 (+87 %) | 203.3 (+84 %) | 271.3 (+83 %) | 338.1 (+82 %) |
-| Qcrit at the fourth output | low (to VPWR) | 195.1 (+86 %) | 287.7 (+85 %) | 423.6 (+86 %) | 559.6 (+85 %) |
+| Qcrit | high (to VGND) | 61.2 (+82 %) | 122.8 (+86 %) | 188.4 (+86 %) | 252.8 (+86 %) |
+| Qcrit | low (to VPWR) | 78.2 (+84 %) | 204.8 (+83 %) | 350.7 (+81 %) | 495.4 (+80 %) |
+| Qcrit at the fourth output | high (to VGND) | 143.6 (+84 %) | 193.9 (+85 %) | 261.9 (+85 %) | 329.9 (+85 %) |
+| Qcrit at the fourth output | low (to VPWR) | 176.4 (+80 %) | 278.3 (+79 %) | 417.8 (+79 %) | 557.2 (+78 %) |
 
-Restoring current with the output held at VDD/2: 1584 uA (high) / 3380 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_8_tt.png`.
+Restoring current with the output held at VDD/2: 1588 uA (high) / 3446 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_8_tt.png`.

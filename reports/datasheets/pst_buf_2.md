@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 14.0 (+23 %) | 25.7 (+26 %) | 37.9 (+24 %) | 49.6 (+23 %) |
-| Qcrit | low (to VPWR) | 14.3 (-2 %) | 33.3 (-4 %) | 56.0 (-4 %) | 78.9 (-4 %) |
-| Qcrit at the fourth output | high (to VGND) | > 300 | 68.4 | 72.5 | 82.2 |
-| Qcrit at the fourth output | low (to VPWR) | 72.2 | 73.1 | 91.0 | 112.4 |
+| Qcrit | high (to VGND) | 14.1 (+43 %) | 25.7 (+37 %) | 37.9 (+32 %) | 49.4 (+29 %) |
+| Qcrit | low (to VPWR) | 16.9 (+31 %) | 40.6 (+23 %) | 68.2 (+20 %) | 95.7 (+20 %) |
+| Qcrit at the fourth output | high (to VGND) | > 300 | 63.7 | 69.3 | 79.2 |
+| Qcrit at the fourth output | low (to VPWR) | 100.3 | 79.8 | 100.9 | 126.1 |
 
-Restoring current with the output held at VDD/2: 287 uA (high) / 561 uA (low); the error devices carry 21 % / 20 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_2_tt.png`.
+Restoring current with the output held at VDD/2: 285 uA (high) / 665 uA (low); the error devices carry 21 % / 21 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_2_tt.png`.

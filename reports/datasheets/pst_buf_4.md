@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 19.2 (+0 %) | 40.0 (+10 %) | 62.3 (+11 %) | 83.3 (+11 %) |
-| Qcrit | low (to VPWR) | 25.9 (+4 %) | 71.9 (+12 %) | 126.4 (+15 %) | 180.3 (+16 %) |
-| Qcrit at the fourth output | high (to VGND) | > 600 | 576.9 | 152.1 | 149.7 |
-| Qcrit at the fourth output | low (to VPWR) | 491.3 | 135.6 | 179.6 | 228.8 |
+| Qcrit | high (to VGND) | 17.4 (-3 %) | 37.6 (+7 %) | 59.3 (+9 %) | 80.1 (+10 %) |
+| Qcrit | low (to VPWR) | 24.2 (+1 %) | 70.5 (+13 %) | 125.0 (+16 %) | 178.9 (+17 %) |
+| Qcrit at the fourth output | high (to VGND) | > 600 | > 600 | 160.8 | 147.4 |
+| Qcrit at the fourth output | low (to VPWR) | 343.7 | 126.9 | 173.7 | 224.7 |
 
-Restoring current with the output held at VDD/2: 517 uA (high) / 1256 uA (low); the error devices carry 11 % / 14 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_4_tt.png`.
+Restoring current with the output held at VDD/2: 513 uA (high) / 1259 uA (low); the error devices carry 11 % / 14 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_4_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 30 ps |
 |---|---|---|---|
-| Qcrit | high (to VGND) | 47.8 | 257.1 |
-| Qcrit | low (to VPWR) | 50.1 | 333.6 |
-| Qcrit at the fourth output | high (to VGND) | > 1152 | 497.8 |
-| Qcrit at the fourth output | low (to VPWR) | > 1152 | 546.2 |
+| Qcrit | high (to VGND) | 54.6 | 304.3 |
+| Qcrit | low (to VPWR) | 64.7 | 461.8 |
+| Qcrit at the fourth output | high (to VGND) | > 1152 | 537.2 |
+| Qcrit at the fourth output | low (to VPWR) | > 1152 | 644.1 |
 
-Restoring current with the output held at VDD/2: 1696 uA (high) / 2447 uA (low); the error devices carry 10 % / 12 %. Switching time over charge and rise constant: `reports/set/fig5_pst_clkbuf_16_tt.png`.
+Restoring current with the output held at VDD/2: 1922 uA (high) / 3175 uA (low); the error devices carry 10 % / 12 %. Switching time over charge and rise constant: `reports/set/fig5_pst_clkbuf_16_tt.png`.

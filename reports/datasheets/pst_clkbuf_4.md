@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 18.0 (-6 %) | 38.2 (+5 %) | 60.2 (+7 %) | 81.3 (+8 %) |
-| Qcrit | low (to VPWR) | 20.7 (-18 %) | 51.4 (-20 %) | 87.5 (-21 %) | 122.6 (-21 %) |
-| Qcrit at the fourth output | high (to VGND) | > 600 | 226.5 | 122.8 | 136.2 |
-| Qcrit at the fourth output | low (to VPWR) | 442.1 | 109.3 | 133.9 | 165.5 |
+| Qcrit | high (to VGND) | 16.8 (-7 %) | 37.4 (+6 %) | 59.3 (+9 %) | 80.7 (+10 %) |
+| Qcrit | low (to VPWR) | 19.5 (-18 %) | 51.1 (-18 %) | 87.5 (-19 %) | 123.2 (-20 %) |
+| Qcrit at the fourth output | high (to VGND) | > 600 | 293.3 | 126.3 | 135.1 |
+| Qcrit at the fourth output | low (to VPWR) | 402.8 | 102.8 | 129.8 | 162.6 |
 
-Restoring current with the output held at VDD/2: 512 uA (high) / 836 uA (low); the error devices carry 11 % / 14 %. Switching time over charge and rise constant: `reports/set/fig5_pst_clkbuf_4_tt.png`.
+Restoring current with the output held at VDD/2: 520 uA (high) / 846 uA (low); the error devices carry 11 % / 14 %. Switching time over charge and rise constant: `reports/set/fig5_pst_clkbuf_4_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 33.7 (-5 %) | 72.9 (+5 %) | 114.6 (+8 %) | 155.0 (+10 %) |
-| Qcrit | low (to VPWR) | 40.1 (-1 %) | 101.1 (-5 %) | 172.0 (-6 %) | 241.7 (-6 %) |
-| Qcrit at the fourth output | high (to VGND) | > 1200 | 645.1 | 257.2 | 271.3 |
-| Qcrit at the fourth output | low (to VPWR) | 783.4 | 224.4 | 273.6 | 336.9 |
+| Qcrit | high (to VGND) | 32.5 (-3 %) | 72.9 (+11 %) | 117.5 (+16 %) | 159.7 (+18 %) |
+| Qcrit | low (to VPWR) | 37.2 (-12 %) | 97.6 (-13 %) | 167.9 (-14 %) | 237.0 (-14 %) |
+| Qcrit at the fourth output | high (to VGND) | > 1200 | > 1200 | 288.9 | 283.0 |
+| Qcrit at the fourth output | low (to VPWR) | 902.9 | 222.1 | 265.4 | 326.4 |
 
-Restoring current with the output held at VDD/2: 970 uA (high) / 1631 uA (low); the error devices carry 12 % / 13 %. Switching time over charge and rise constant: `reports/set/fig5_pst_clkbuf_8_tt.png`.
+Restoring current with the output held at VDD/2: 998 uA (high) / 1613 uA (low); the error devices carry 11 % / 13 %. Switching time over charge and rise constant: `reports/set/fig5_pst_clkbuf_8_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 12.9 (+158 %) | 20.7 (+120 %) | 28.7 (+100 %) | 36.5 (+89 %) |
-| Qcrit | low (to VPWR) | 14.9 (+120 %) | 29.9 (+74 %) | 47.0 (+59 %) | 63.8 (+52 %) |
-| Qcrit at the fourth output | high (to VGND) | 36.0 (+225 %) | 40.4 (+174 %) | 47.1 (+137 %) | 54.3 (+119 %) |
-| Qcrit at the fourth output | low (to VPWR) | 45.0 (+232 %) | 53.1 (+136 %) | 67.0 (+96 %) | 82.3 (+78 %) |
+| Qcrit | high (to VGND) | 10.1 (+104 %) | 17.5 (+86 %) | 25.2 (+75 %) | 32.7 (+70 %) |
+| Qcrit | low (to VPWR) | 12.4 (+85 %) | 27.9 (+62 %) | 45.6 (+54 %) | 63.0 (+50 %) |
+| Qcrit at the fourth output | high (to VGND) | 27.0 (+148 %) | 31.6 (+114 %) | 38.5 (+95 %) | 45.6 (+84 %) |
+| Qcrit at the fourth output | low (to VPWR) | 34.9 (+161 %) | 44.3 (+98 %) | 59.7 (+75 %) | 76.0 (+64 %) |
 
-Restoring current with the output held at VDD/2: 177 uA (high) / 403 uA (low); the error devices carry 33 % / 41 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_1_tt.png`.
+Restoring current with the output held at VDD/2: 175 uA (high) / 415 uA (low); the error devices carry 33 % / 41 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_1_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 17.2 (+52 %) | 29.4 (+44 %) | 42.3 (+38 %) | 54.6 (+35 %) |
-| Qcrit | low (to VPWR) | 20.9 (+43 %) | 44.8 (+29 %) | 71.7 (+23 %) | 98.4 (+20 %) |
-| Qcrit at the fourth output | high (to VGND) | 47.9 (+83 %) | 55.5 (+66 %) | 67.2 (+55 %) | 79.2 (+47 %) |
-| Qcrit at the fourth output | low (to VPWR) | 58.7 (+87 %) | 73.1 (+53 %) | 96.8 (+38 %) | 121.7 (+31 %) |
+| Qcrit | high (to VGND) | 15.9 (+61 %) | 28.2 (+50 %) | 41.2 (+44 %) | 53.8 (+40 %) |
+| Qcrit | low (to VPWR) | 19.3 (+49 %) | 45.0 (+36 %) | 73.9 (+31 %) | 102.3 (+28 %) |
+| Qcrit at the fourth output | high (to VGND) | 40.9 (+85 %) | 49.4 (+66 %) | 61.4 (+55 %) | 74.0 (+49 %) |
+| Qcrit at the fourth output | low (to VPWR) | 50.2 (+83 %) | 67.8 (+55 %) | 93.9 (+42 %) | 121.1 (+37 %) |
 
-Restoring current with the output held at VDD/2: 289 uA (high) / 633 uA (low); the error devices carry 18 % / 20 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_2_tt.png`.
+Restoring current with the output held at VDD/2: 300 uA (high) / 677 uA (low); the error devices carry 21 % / 24 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_2_tt.png`.

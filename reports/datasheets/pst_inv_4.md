@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 31.8 (+66 %) | 55.8 (+53 %) | 80.7 (+44 %) | 104.7 (+39 %) |
-| Qcrit | low (to VPWR) | 38.2 (+53 %) | 85.4 (+33 %) | 138.4 (+26 %) | 190.9 (+23 %) |
-| Qcrit at the fourth output | high (to VGND) | 87.6 (+106 %) | 102.8 (+80 %) | 126.3 (+64 %) | 150.3 (+54 %) |
-| Qcrit at the fourth output | low (to VPWR) | 107.5 (+107 %) | 136.8 (+62 %) | 183.7 (+43 %) | 233.5 (+35 %) |
+| Qcrit | high (to VGND) | 27.7 (+54 %) | 51.1 (+45 %) | 75.7 (+39 %) | 99.5 (+36 %) |
+| Qcrit | low (to VPWR) | 34.7 (+45 %) | 82.8 (+32 %) | 137.8 (+28 %) | 192.6 (+26 %) |
+| Qcrit at the fourth output | high (to VGND) | 73.5 (+83 %) | 89.9 (+64 %) | 114.0 (+53 %) | 138.0 (+47 %) |
+| Qcrit at the fourth output | low (to VPWR) | 91.7 (+85 %) | 124.5 (+51 %) | 174.9 (+39 %) | 227.1 (+34 %) |
 
-Restoring current with the output held at VDD/2: 573 uA (high) / 1251 uA (low); the error devices carry 19 % / 20 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_4_tt.png`.
+Restoring current with the output held at VDD/2: 573 uA (high) / 1306 uA (low); the error devices carry 21 % / 24 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_4_tt.png`.

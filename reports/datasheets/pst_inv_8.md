@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 51.9 (+46 %) | 97.0 (+40 %) | 143.3 (+35 %) | 187.2 (+32 %) |
-| Qcrit | low (to VPWR) | 57.1 (+40 %) | 133.9 (+26 %) | 221.2 (+21 %) | 308.5 (+20 %) |
-| Qcrit at the fourth output | high (to VGND) | 144.4 (+75 %) | 175.5 (+58 %) | 220.0 (+48 %) | 265.1 (+43 %) |
-| Qcrit at the fourth output | low (to VPWR) | 187.8 (+79 %) | 231.2 (+49 %) | 307.9 (+35 %) | 389.4 (+29 %) |
+| Qcrit | high (to VGND) | 51.9 (+54 %) | 100.5 (+52 %) | 148.5 (+47 %) | 194.8 (+44 %) |
+| Qcrit | low (to VPWR) | 61.2 (+44 %) | 152.6 (+36 %) | 253.4 (+30 %) | 352.4 (+28 %) |
+| Qcrit at the fourth output | high (to VGND) | 152.1 (+95 %) | 178.4 (+70 %) | 224.1 (+59 %) | 270.4 (+51 %) |
+| Qcrit at the fourth output | low (to VPWR) | 189.6 (+94 %) | 242.9 (+56 %) | 331.9 (+42 %) | 425.1 (+36 %) |
 
-Restoring current with the output held at VDD/2: 1076 uA (high) / 2118 uA (low); the error devices carry 19 % / 17 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_8_tt.png`.
+Restoring current with the output held at VDD/2: 1100 uA (high) / 2364 uA (low); the error devices carry 19 % / 19 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_8_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 11.2 (+124 %) | 16.6 (+76 %) | 22.2 (+54 %) | 27.5 (+43 %) |
-| Qcrit | low (to VPWR) | 12.9 (+91 %) | 23.5 (+37 %) | 35.0 (+18 %) | 46.3 (+10 %) |
-| Qcrit at the fourth output | high (to VGND) | 48.6 (+339 %) | 39.0 (+165 %) | 43.4 (+119 %) | 48.4 (+95 %) |
-| Qcrit at the fourth output | low (to VPWR) | 73.2 (+440 %) | 50.9 (+126 %) | 59.1 (+73 %) | 68.9 (+49 %) |
+| Qcrit | high (to VGND) | 9.0 (+81 %) | 14.2 (+51 %) | 19.7 (+37 %) | 24.9 (+30 %) |
+| Qcrit | low (to VPWR) | 10.7 (+60 %) | 21.3 (+24 %) | 33.0 (+11 %) | 44.4 (+6 %) |
+| Qcrit at the fourth output | high (to VGND) | 35.5 (+226 %) | 30.4 (+106 %) | 35.1 (+78 %) | 40.2 (+62 %) |
+| Qcrit at the fourth output | low (to VPWR) | 44.6 (+233 %) | 40.4 (+81 %) | 49.7 (+45 %) | 60.0 (+30 %) |
 
-Restoring current with the output held at VDD/2: 126 uA (high) / 273 uA (low); the error devices carry 6 % / 11 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_1_tt.png`.
+Restoring current with the output held at VDD/2: 127 uA (high) / 277 uA (low); the error devices carry 6 % / 10 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_1_tt.png`.

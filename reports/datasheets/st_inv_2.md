@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 14.9 (+31 %) | 24.1 (+18 %) | 33.9 (+11 %) | 43.4 (+8 %) |
-| Qcrit | low (to VPWR) | 17.9 (+23 %) | 37.3 (+7 %) | 59.3 (+1 %) | 80.9 (-1 %) |
-| Qcrit at the fourth output | high (to VGND) | 45.6 (+74 %) | 48.5 (+45 %) | 57.6 (+32 %) | 67.2 (+25 %) |
-| Qcrit at the fourth output | low (to VPWR) | 53.5 (+70 %) | 64.6 (+35 %) | 83.9 (+20 %) | 104.2 (+12 %) |
+| Qcrit | high (to VGND) | 13.7 (+39 %) | 23.2 (+23 %) | 33.6 (+17 %) | 43.6 (+13 %) |
+| Qcrit | low (to VPWR) | 16.8 (+29 %) | 36.8 (+12 %) | 59.5 (+5 %) | 82.1 (+3 %) |
+| Qcrit at the fourth output | high (to VGND) | 36.8 (+66 %) | 43.2 (+45 %) | 53.2 (+34 %) | 63.4 (+28 %) |
+| Qcrit at the fourth output | low (to VPWR) | 44.4 (+62 %) | 58.2 (+33 %) | 78.7 (+19 %) | 99.8 (+13 %) |
 
-Restoring current with the output held at VDD/2: 233 uA (high) / 526 uA (low); the error devices carry 3 % / 5 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_2_tt.png`.
+Restoring current with the output held at VDD/2: 245 uA (high) / 535 uA (low); the error devices carry 3 % / 4 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_2_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 27.1 (+41 %) | 46.1 (+27 %) | 66.4 (+18 %) | 85.7 (+14 %) |
-| Qcrit | low (to VPWR) | 32.7 (+30 %) | 71.9 (+12 %) | 115.6 (+5 %) | 158.9 (+2 %) |
-| Qcrit at the fourth output | high (to VGND) | 80.0 (+88 %) | 88.8 (+55 %) | 108.1 (+40 %) | 128.0 (+31 %) |
-| Qcrit at the fourth output | low (to VPWR) | 100.5 (+94 %) | 119.8 (+42 %) | 158.5 (+23 %) | 199.5 (+16 %) |
+| Qcrit | high (to VGND) | 25.9 (+44 %) | 44.4 (+26 %) | 64.3 (+18 %) | 83.6 (+14 %) |
+| Qcrit | low (to VPWR) | 30.9 (+29 %) | 69.3 (+11 %) | 112.6 (+4 %) | 155.7 (+2 %) |
+| Qcrit at the fourth output | high (to VGND) | 73.5 (+83 %) | 84.1 (+53 %) | 102.8 (+38 %) | 122.8 (+31 %) |
+| Qcrit at the fourth output | low (to VPWR) | 93.5 (+89 %) | 115.1 (+40 %) | 153.2 (+22 %) | 193.7 (+14 %) |
 
-Restoring current with the output held at VDD/2: 476 uA (high) / 1045 uA (low); the error devices carry 2 % / 4 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_4_tt.png`.
+Restoring current with the output held at VDD/2: 473 uA (high) / 1038 uA (low); the error devices carry 2 % / 5 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_4_tt.png`.

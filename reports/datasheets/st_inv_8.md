@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 50.7 (+43 %) | 88.2 (+27 %) | 126.9 (+20 %) | 163.8 (+16 %) |
-| Qcrit | low (to VPWR) | 60.1 (+47 %) | 133.9 (+26 %) | 216.5 (+19 %) | 298.5 (+16 %) |
-| Qcrit at the fourth output | high (to VGND) | 151.8 (+84 %) | 168.2 (+52 %) | 205.7 (+39 %) | 243.2 (+31 %) |
-| Qcrit at the fourth output | low (to VPWR) | 189.3 (+80 %) | 224.4 (+45 %) | 295.9 (+30 %) | 373.2 (+24 %) |
+| Qcrit | high (to VGND) | 44.2 (+31 %) | 79.4 (+20 %) | 115.1 (+14 %) | 149.1 (+10 %) |
+| Qcrit | low (to VPWR) | 51.9 (+22 %) | 118.7 (+6 %) | 193.1 (-1 %) | 266.3 (-3 %) |
+| Qcrit at the fourth output | high (to VGND) | 137.4 (+76 %) | 155.0 (+48 %) | 189.6 (+34 %) | 225.9 (+26 %) |
+| Qcrit at the fourth output | low (to VPWR) | 184.9 (+89 %) | 210.6 (+36 %) | 274.5 (+17 %) | 343.7 (+10 %) |
 
-Restoring current with the output held at VDD/2: 914 uA (high) / 1979 uA (low); the error devices carry 3 % / 4 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_8_tt.png`.
+Restoring current with the output held at VDD/2: 849 uA (high) / 1785 uA (low); the error devices carry 3 % / 4 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_8_tt.png`.
