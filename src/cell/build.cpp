@@ -104,6 +104,7 @@ BuiltCell build_cell(const Netlist& nl, const Tech& tech, bool trace) {
     int lo = pls[0].sites;
     for (auto& p : pls) lo = std::min(lo, p.sites);
     for (int sites = lo;; ++sites) {
+        std::exception_ptr last;  // the last routing failure at this width
         for (auto& pl : pls) {
             if (pl.sites > sites) continue;
             pad_placement(pl, sites);
@@ -113,7 +114,7 @@ BuiltCell build_cell(const Netlist& nl, const Tech& tech, bool trace) {
             try {
                 return finish(nl, pl, tech, trace);
             } catch (const RouteFailure& e) {
-                if (sites == lo + widen_limit && &pl == &pls.back()) throw;
+                last = std::current_exception();
                 if (trace) {
                     std::cerr << nl.cell << ": " << e.what() << " at " << sites << " sites\n";
                     SymCell sc;
@@ -123,6 +124,7 @@ BuiltCell build_cell(const Netlist& nl, const Tech& tech, bool trace) {
                 }
             }
         }
+        if (last && sites >= lo + widen_limit) std::rethrow_exception(last);
     }
 }
 
