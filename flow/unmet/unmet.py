@@ -81,39 +81,37 @@ def compare(rows, measured, owner):
     return problems
 
 
+# (target file, figure, speed.tsv column, target column): every limit is "measured <= target"
+SPEED_LIMITS = [
+    ("targets.tsv", "delay_ratio_max", "delay_ratio", "delay_max"),
+    ("targets.tsv", "delay_ratio_aim", "delay_ratio", "delay_aim"),
+    ("targets.tsv", "balance_max", "balance", "balance_max"),
+    ("targets.tsv", "energy_ratio_aim", "energy_ratio", "energy_aim"),
+    ("targets_fo4.tsv", "fo4_delay_max", "fo4_delay_ratio", "fo4_delay_max"),
+    ("targets_fo4.tsv", "fo4_energy_max", "fo4_energy_ratio", "fo4_energy_max"),
+    ("targets_fo4.tsv", "cin_max", "cin_ratio", "cin_max"),
+]
+
+
 def speed_figures():
-    """bench/targets.tsv against the latest speed measurement (reports/speed.tsv)."""
-    targets = {(t["style"], t["kind"]): t for t in read_tsv(os.path.join(ROOT, "bench/targets.tsv"))}
+    """bench/targets.tsv (per style and kind) and bench/targets_fo4.tsv (per drive, '*' = all)
+    against the latest speed measurement (reports/speed.tsv)."""
     speed = os.path.join(ROOT, "reports/speed.tsv")
     if not os.path.exists(speed):
         raise SystemExit(f"unmet: {speed} is missing (make -f flow/sim.mk datasheets writes it)")
     cmd = "make -f flow/sim.mk -j8 datasheets"
+    tables = {f: read_tsv(os.path.join(ROOT, "bench", f)) for f in {l[0] for l in SPEED_LIMITS}}
     out = []
     for r in read_tsv(speed):
-        t = targets.get((r["style"], r["kind"]))
-        if not t:
-            continue
-        for fig, col, key, unit in (("delay_ratio_max", "delay_ratio", "delay_max", ""),
-                                    ("delay_ratio_aim", "delay_ratio", "delay_aim", ""),
-                                    ("balance_max", "balance", "balance_max", ""),
-                                    ("energy_ratio_aim", "energy_ratio", "energy_aim", "")):
-            if t.get(key, "-") in ("-", ""):
-                continue
-            v, lim = float(r[col]), float(t[key])
-            out.append((fig, r["cell"], f"<= {lim:g}", f"{v:.4g}", v <= lim, cmd))
-    # FO4 and input capacitance, per drive (bench/targets_fo4.tsv)
-    fo4 = read_tsv(os.path.join(ROOT, "bench/targets_fo4.tsv"))
-    for r in read_tsv(speed):
-        for t in fo4:
-            if (t["style"], t["kind"]) != (r["style"], r["kind"]) or t["drive"] not in ("*", r["drive"]):
-                continue
-            for fig, col in (("fo4_delay_max", "fo4_delay_ratio"), ("fo4_energy_max", "fo4_energy_ratio"),
-                             ("cin_max", "cin_ratio")):
-                if t[fig] in ("-", ""):
+        for file, fig, col, key in SPEED_LIMITS:
+            for t in tables[file]:
+                if (t["style"], t["kind"]) != (r["style"], r["kind"]) or t.get("drive", "*") not in ("*", r["drive"]):
+                    continue
+                if t.get(key, "-") in ("-", ""):
                     continue
                 if col not in r:
                     raise SystemExit(f"unmet: {speed} has no column {col} (make -f flow/sim.mk datasheets writes it)")
-                v, lim = float(r[col]), float(t[fig])
+                v, lim = float(r[col]), float(t[key])
                 out.append((fig, r["cell"], f"<= {lim:g}", f"{v:.4g}", v <= lim, cmd))
     return out
 
