@@ -153,9 +153,9 @@ gen_md "$T/d3out" pst_inv_3 --style pst --kind inv --drives 3
   ! grep -q "Copied verbatim" "$md" && ok || bad "pst_inv_3.md (not released): $(cat "$T/err")"
 # a released name from another topology: the committed figures are not copied
 mkdir -p "$T/wn" && cp "$ROOT"/cells/* "$T/wn/"
-sed -i 's/^param wn 0.58$/param wn 0.55/' "$T/wn/inv_pst.topo"
+sed -i 's/^param wn 0.52$/param wn 0.48/' "$T/wn/inv_pst.topo"
 gen_md "$T/wnout" pst_inv_1 --cells "$T/wn" --style pst --kind inv --drives 1
-[ $rc -eq 0 ] && grep -q "| MN | nfet | sky130_fd_pr__nfet_01v8_lvt | 0.55 |" "$md" && grep -q "which differs from this one" "$md" &&
+[ $rc -eq 0 ] && grep -q "| MN | nfet | sky130_fd_pr__nfet_01v8_lvt | 0.48 |" "$md" && grep -q "which differs from this one" "$md" &&
   ! grep -q "Copied verbatim" "$md" && ok || bad "pst_inv_1.md from another topology: $(cat "$T/err")"
 
 # every Verilog model compiles, with and without power pins, and simulates its function

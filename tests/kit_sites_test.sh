@@ -2,7 +2,8 @@
 # tech/sky130A/kit_sites.tsv against the kit's LEF: every row's cell is a MACRO of one row
 # (SITE unithd, height cell_h / 2) whose SIZE width is its sites x site_w; every cell that
 # bench/kitref.tsv names, at every drive the kit has, and every cell of flow/kit_reference.list
-# is a row. gen reads the file so that it needs no kit; this test needs the kit.
+# is a row. gen reads the file so that it needs no kit; this test needs the kit. Also the kit's
+# hvtp against template.tsv kit_hvtp_bot (tests/kit_hvtp.py).
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
@@ -45,6 +46,15 @@ for pat in $(awk -F'\t' '!/^#/ && NF && $1 != "kind" {print $2}' "$ROOT/bench/ki
 done
 for cell in $(grep -v '^#' "$ROOT/flow/kit_reference.list"); do
   grep -q "^$cell	" "$DATA" && ok || bad "$cell (flow/kit_reference.list) is missing from $DATA"
+done
+
+# the kit's hvtp starts at kit_hvtp_bot (our lvtn band keeps lvtn.9 from it); 0.005 um either side fails
+GDS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+hb=$(tmpl kit_hvtp_bot)
+python3 "$ROOT/tests/kit_hvtp.py" "$GDS" "$hb" && ok || bad "kit_hvtp_bot $hb is not the kit's lowest hvtp"
+for d in -0.005 0.005; do
+  v=$(awk -v a="$hb" -v d="$d" 'BEGIN { printf "%.3f", a + d }')
+  python3 "$ROOT/tests/kit_hvtp.py" "$GDS" "$v" >/dev/null && bad "kit_hvtp_bot $v (just past) passed" || ok
 done
 
 echo "kit_sites: $pass passed, $fail failed"

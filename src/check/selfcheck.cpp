@@ -162,6 +162,25 @@ struct Checker {
 };
 }  // namespace
 
+std::vector<std::string> template_check(const Tech& tech) {
+    auto t = [&](const char* k) { return to_dbu(tech.tmpl.get(k)); };
+    auto r = [&](const char* k) { return to_dbu(tech.rules.get(k)); };
+    std::vector<std::string> bad;
+    auto need = [&](bool ok, const std::string& rule, const std::string& why) {
+        if (!ok) bad.push_back(rule + " (template: " + why + ")");
+    };
+    // a neighbour beyond the shared VGND rail (any x) has its band lvtn_bot off the same edge
+    need(2 * t("lvtn_bot") >= r("lvtn.2"), "lvtn.2", "2 x lvtn_bot < lvtn.2");
+    // the kit's hvtp reaches our left and right edges from kit_hvtp_bot
+    need(t("kit_hvtp_bot") - t("lvtn_side_top") >= r("lvtn.9"), "lvtn.9", "kit_hvtp_bot - lvtn_side_top < lvtn.9");
+    need(t("lvtn_inset") >= r("lvtn.9"), "lvtn.9", "lvtn_inset < lvtn.9");
+    need(t("lvtn_side_top") - t("lvtn_bot") >= r("lvtn.1a"), "lvtn.1a", "lvtn_side_top - lvtn_bot < lvtn.1a");
+    // the widest nfet, drawn down from ndiff_top, stays inside the band
+    need(t("ndiff_top") - t("nfet_wmax") - r("lvtn.4b") >= t("lvtn_bot"), "lvtn.4b", "ndiff_top - nfet_wmax - lvtn.4b < lvtn_bot");
+    need(t("ndiff_top") + r("lvtn.4b") <= t("lvtn_top"), "lvtn.4b", "ndiff_top + lvtn.4b > lvtn_top");
+    return bad;
+}
+
 std::vector<Violation> self_check(const Layout& L, const Tech& tech) {
     const auto& R = tech.rules;
     auto d = [&](const char* k) { return to_dbu(R.get(k)); };
@@ -199,6 +218,13 @@ std::vector<Violation> self_check(const Layout& L, const Tech& tech) {
     c.enclosure_opposite("li.5", by[Lyr::licon], li, d("li.5"));
     c.enclosure("ct.4", by[Lyr::mcon], li, 0, 0);
     c.enclosure("met1.4", by[Lyr::mcon], m1, d("met1.4"), d("met1.4"));
+    // lvtn: the band encloses every nfet (lvt) gate and is wide enough; at abutment it keeps
+    // lvtn.2 to a neighbour's band beyond the VGND rail and lvtn.9 to a kit neighbour's hvtp
+    PSet lvtn = set2(lvtn_band(L.width, L.height, tech));
+    c.enclosure("lvtn.4b", by[Lyr::ngate], lvtn, d("lvtn.4b"), d("lvtn.4b"));
+    c.width("lvtn.1a", lvtn, d("lvtn.1a"));
+    c.necks("lvtn.1a", lvtn, d("lvtn.1a"));
+    for (auto& v : template_check(tech)) c.out.push_back({v, {0, 0, L.width, L.height}});
     // gates: poly end cap and source/drain extension around every gate
     for (auto* gl : {&by[Lyr::ngate], &by[Lyr::pgate]}) {
         c.enclosure("poly.8", *gl, poly, 0, d("poly.8"));

@@ -14,4 +14,6 @@ struct Violation {
     std::string text() const;
 };
 std::vector<Violation> self_check(const Layout& L, const Tech& tech);
+// Template dimensions against the rules that hold only at abutment (lvtn); empty when all hold.
+std::vector<std::string> template_check(const Tech& tech);
 }  // namespace mbg

@@ -55,6 +55,17 @@ struct Builder {
 };
 }  // namespace
 
+std::vector<Rect> lvtn_band(int W, int H, const Tech& tech) {
+    auto d = [&](const char* k) { return to_dbu(tech.tmpl.get(k)); };
+    const int bot = d("lvtn_bot"), side = d("lvtn_side_top"), in = d("lvtn_inset"), top = d("lvtn_top");
+    std::vector<Rect> v = {{0, bot, W, side}, {0, H - side, W, H - bot}};
+    if (W > 2 * in) {
+        v.push_back({in, side, W - in, top});
+        v.push_back({in, H - top, W - in, H - side});
+    }
+    return v;
+}
+
 Layout fixed_layout(const Netlist& nl, const Placement& pl, const Tech& tech) {
     const auto& R = tech.rules;
     const auto& T = tech.tmpl;

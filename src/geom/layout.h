@@ -56,6 +56,10 @@ struct Grid {
     static Grid make(const Placement& pl, const Tech& tech);
 };
 
+// The lvtn band of a cell W x H (dbu), both halves: clear of the VGND edges by lvtn_bot, edge to
+// edge in x up to lvtn_side_top, and up to lvtn_top from lvtn_inset off the left and right edges.
+std::vector<Rect> lvtn_band(int W, int H, const Tech& tech);
+
 // Fixed shapes of a placed cell: rails, wells, diffusion, gates, contacts, li stripes, pads.
 Layout fixed_layout(const Netlist& nl, const Placement& pl, const Tech& tech);
 }  // namespace mbg

@@ -11,6 +11,7 @@ public:
     double get(const std::string& name) const;  // throws naming the file when missing
     bool has(const std::string& name) const { return values_.count(name) != 0; }
     const std::map<std::string, double>& all() const { return values_; }
+    void set(const std::string& name, double v) { values_[name] = v; }  // tests: a value just past a limit
 
 private:
     std::string path_;

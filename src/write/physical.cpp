@@ -180,8 +180,9 @@ std::string write_mag(const Layout& L, const Netlist& nl, const Tech& tech) {
     flabel("nwell", {cx - lh, H / 2 - lh, cx + lh, H / 2 + lh}, "VPB", "power bidirectional");
     flabel("pwell", {cx - lh, 0, cx + lh, 2 * lh}, "VNB", "ground bidirectional");
     flabel("pwell", {cx - lh, H - 2 * lh, cx + lh, H}, "VNB", "ground bidirectional");
-    // Implant and LVTN strips run edge to edge so that abutting cells (and the kit's tap and fill
-    // cells) leave no nsdm.1/psdm.1/lvtn.2 gaps; Magic adds them to what it generates.
+    // Implant strips run edge to edge so that abutting cells (and the kit's tap and fill cells)
+    // leave no nsdm.1/psdm.1 gaps; the lvtn band (lvtn_band) keeps clear of the VGND edges and of
+    // a kit neighbour's hvtp. Magic adds these to what it generates.
     auto d = [&](const char* k) { return to_dbu(T.get(k)); };
     int ie = d("implant_ext");
     o << "<< properties >>\n";
@@ -192,8 +193,9 @@ std::string write_mag(const Layout& L, const Netlist& nl, const Tech& tech) {
     o << "string MASKHINTS_NSDM 0 " << -ie << " " << W << " " << d("nsdm_top") << " 0 " << H - d("nsdm_top") << " "
       << W << " " << H + ie << "\n";
     o << "string MASKHINTS_PSDM 0 " << d("psdm_bot") << " " << W << " " << H - d("psdm_bot") << "\n";
-    o << "string MASKHINTS_LVTN 0 0 " << W << " " << d("lvtn_top") << " 0 " << H - d("lvtn_top") << " " << W << " "
-      << H << "\n";
+    o << "string MASKHINTS_LVTN";
+    for (auto& r : lvtn_band(W, H, tech)) o << " " << r.x0 << " " << r.y0 << " " << r.x1 << " " << r.y1;
+    o << "\n";
     o << "<< end >>\n";
     return o.str();
 }

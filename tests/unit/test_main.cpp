@@ -285,6 +285,31 @@ static void selfcheck_tests(const Tech& tech) {
           "self-check: li.5");
     // a gate narrower than the nfetlvt minimum width
     CHECK(has(run({{Lyr::ngate, R(0, 0, 0.15, 0.36), 0}, {Lyr::poly, R(0, -0.13, 0.15, 0.49), 0}}), "difftap.2"), "self-check: difftap.2");
+    // lvtn band (issue 22): an nfet gate of the widest finger in a 3-site cell just inside the band,
+    // then 0.005 um past it at the bottom (towards the VGND edge) and at the side
+    auto gate_case = [&](double x0, double y0) {
+        Layout L;
+        L.cell = "case";
+        L.width = um(1.38), L.height = um(5.44);
+        L.net_id("a");
+        L.shapes = {{Lyr::ngate, R(x0, y0, x0 + 0.15, y0 + 0.52), 0}, {Lyr::poly, R(x0, y0 - 0.13, x0 + 0.15, y0 + 0.65), 0}};
+        std::vector<std::string> rules;
+        for (auto& v : self_check(L, tech)) rules.push_back(v.rule);
+        return rules;
+    };
+    CHECK(gate_case(0.615, 0.37).empty(), "self-check: lvtn.4b just inside (gate 0.37 above the VGND edge)");
+    CHECK(has(gate_case(0.615, 0.365), "lvtn.4b"), "self-check: lvtn.4b, gate 0.005 nearer the VGND edge");
+    CHECK(has(gate_case(0.555, 0.37), "lvtn.4b"), "self-check: lvtn.4b, gate 0.005 nearer the cell edge than lvtn_inset + lvtn.4b");
+    // the template's lvtn band against the rules that hold only at abutment: each value just past
+    CHECK(template_check(tech).empty(), "template: lvtn band clean");
+    struct Past { const char* key; double v; const char* rule; };
+    for (Past p : {Past{"lvtn_bot", 0.185, "lvtn.2"}, Past{"lvtn_side_top", 0.875, "lvtn.9"}, Past{"lvtn_inset", 0.375, "lvtn.9"},
+                   Past{"nfet_wmax", 0.525, "lvtn.4b"}, Past{"lvtn_top", 1.065, "lvtn.4b"}, Past{"lvtn_side_top", 0.565, "lvtn.1a"}}) {
+        Tech t = tech;
+        t.tmpl.set(p.key, p.v);
+        auto v = template_check(t);
+        CHECK(!v.empty() && v[0].rfind(p.rule, 0) == 0, std::string("template: ") + p.key + " " + std::to_string(p.v) + " breaks " + p.rule);
+    }
 }
 
 static void topology_tests() {

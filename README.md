@@ -84,6 +84,20 @@ each side of the middle rail, nfet by the top rail. Diffusion contacts sit on ev
 (x = 0.46 k), gates on odd ones; each half has one gate-contact row between its nfet and pfet rows.
 All numbers are in `tech/sky130A/template.tsv`; all rules in `tech/sky130A/rules.tsv`.
 
+**Implants at abutment.** nsdm and psdm run edge to edge as the kit's do. The lvtn band does not:
+it stays `lvtn_bot` = 0.19 um (lvtn.2 / 2) clear of each VGND edge, so a cell beyond the shared rail,
+stacked at any x or diagonal with kit fill beside, keeps lvtn.2 (a band to the edge met a diagonal
+neighbour's at a single point: lvtn.1a and lvtn.2 in a real block). It runs edge to edge in x up to
+0.87 um and rises to 1.07 um over the gates only from 0.38 um off the left and right edges, since
+every kit cell carries hvtp from 1.25 um to its edges (lvtn.9, 0.38 um; the kit's value is checked by
+`tests/kit_sites_test.sh`). Side-by-side cells of ours merge their bands. No lvtn band that reaches a
+VGND edge can avoid this: with cells on a 0.46 um grid, a band ending anywhere but the cell edge
+leaves a neck or gap below 0.38 um against some staggered neighbour above, and one ending at the
+cell edge meets a diagonal neighbour's at a point. The cost: an nfet gate now spans at most
+0.37..0.89 um, so `nfet_wmax` is 0.52 um (was 0.62); classic, ST, PST and the buffers lost 10-16 %
+of nfet width per finger at the same sites. `template_check` (src/check) holds the template to
+these rules and the self-check holds every gate inside the band.
+
 ### Placer
 Fingers of each device row are chained so that neighbours of the same net share diffusion. The
 nfet and pfet rows of a half are aligned so that gates in one column share poly. Each gate column

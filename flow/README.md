@@ -73,8 +73,12 @@ A self-test cell lives in `tests/cases/flow/`: run `make_inv2h.sh DIR [NW]`, the
 - **MASKHINTS.** The values below are in .mag units of 0.005 um, full cell width, and are needed for the merged arrays:
   - `MASKHINTS_NSDM 0 -38 W 203 0 885 W 1126`, i.e. NSDM -0.19..1.015 and 4.425..5.63.
   - `MASKHINTS_PSDM 0 271 W 817`, i.e. PSDM 1.355..4.085.
-  - `MASKHINTS_LVTN`: run it from the cell edge (y=0 and y=5.44) to the gate's LVTN, x = gate ± 0.18.
-    For the test cell that was `87 0 189 210 87 878 189 1088`.
+  - `MASKHINTS_LVTN`: the band of `lvtn_band` (src/geom): y 0.19..0.87 edge to edge and 0.87..1.07 from
+    0.38 off the left and right edges (top half mirrored), e.g. `0 38 W 174 0 914 W 1050 76 174 W-76 214 76 874 W-76 914`.
+    The band once ran from the VGND edge: the 2x2 array was clean, but a diagonal neighbour with kit fill
+    beside met it at one point (lvtn.1a, lvtn.2), and beside any kit cell it came within 0.18 of the
+    kit's hvtp (lvtn.9, which sky130A_mr.drc does not check). The self-test cell in `tests/cases/flow/`
+    still uses the old band; it is only a flow self-test.
 - **Contacts** (with nfetlvt/scpfet):
   - licon to gate 0.1 (the Magic minimum is 0.055 for nfetlvt/pfet).
   - Diffusion enclosure of licon 0.085.
