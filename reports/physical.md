@@ -14,7 +14,7 @@ DRC columns: between kit taps / in the 2x2 abutment array (assembled from each c
 | fold_inv_2 | 4 | 10.01 | inv_2 | 3 | 7.51 | 1.33 | PASS/PASS | PASS/PASS | PASS |
 | fold_inv_4 | 6 | 15.01 | inv_4 | 5 | 12.51 | 1.20 | PASS/PASS | PASS/PASS | PASS |
 | fold_inv_8 | 10 | 25.02 | inv_8 | 9 | 22.52 | 1.11 | PASS/PASS | PASS/PASS | PASS |
-| pst_buf_16 | 27 | 67.56 | buf_16 | 22 | 55.05 | 1.23 | PASS/PASS | PASS/PASS | PASS |
+| pst_buf_16 | 26 | 65.06 | buf_16 | 22 | 55.05 | 1.18 | PASS/PASS | PASS/PASS | PASS |
 | pst_buf_2 | 13 | 32.53 | buf_2 | 4 | 10.01 | 3.25 | PASS/PASS | PASS/PASS | PASS |
 | pst_buf_4 | 13 | 32.53 | buf_4 | 6 | 15.01 | 2.17 | PASS/PASS | PASS/PASS | PASS |
 | pst_buf_8 | 18 | 45.04 | buf_8 | 12 | 30.03 | 1.50 | PASS/PASS | PASS/PASS | PASS |

@@ -5,17 +5,17 @@ classic inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted fro
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 7.51 | 3.75 | 2.00 | 7.51 | 3.75 | 2.00 |
-| input capacitance | fF | 2.45 | 2.61 | 0.94 | 2.41 | 2.56 | 0.94 |
-| tpd, output rising | ps | 94.8 | 117.7 | 0.81 | 117.7 | 157.1 | 0.75 |
-| tpd, output falling | ps | 49.3 | 59.5 | 0.83 | 70.7 | 84.0 | 0.84 |
-| output transition rise 10-90 % | ps | 168.0 | 195.1 | 0.86 | 212.1 | 264.1 | 0.80 |
-| output transition fall 90-10 % | ps | 66.6 | 79.1 | 0.84 | 100.2 | 119.5 | 0.84 |
-| energy per transition (from VPWR, load included) | fJ | 19.27 | 19.99 | 0.96 | 15.42 | 15.97 | 0.97 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 3.07 | 3.79 | 0.81 | 2.62 | 3.17 | 0.83 |
-| leakage (mean of input low / high) | nA | 0.1285 | 0.0008109 | 158.51 | 0.7994 | 0.003242 | 246.62 |
-| delay (mean of rise, fall) | ps | 72.0 | 88.6 | 0.81 | 94.2 | 120.5 | 0.78 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 68.3 | 85.0 | 0.80 | 85.6 | 112.3 | 0.76 |
-| FO4 energy per transition | fJ | 18.92 | 20.66 | 0.92 | 14.95 | 16.24 | 0.92 |
+| input capacitance | fF | 2.29 | 2.61 | 0.88 | 2.26 | 2.56 | 0.88 |
+| tpd, output rising | ps | 93.9 | 117.7 | 0.80 | 116.4 | 157.1 | 0.74 |
+| tpd, output falling | ps | 56.2 | 59.5 | 0.95 | 83.0 | 84.0 | 0.99 |
+| output transition rise 10-90 % | ps | 166.9 | 195.1 | 0.86 | 210.7 | 264.1 | 0.80 |
+| output transition fall 90-10 % | ps | 78.3 | 79.1 | 0.99 | 122.3 | 119.5 | 1.02 |
+| energy per transition (from VPWR, load included) | fJ | 19.10 | 19.99 | 0.96 | 15.27 | 15.97 | 0.96 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 2.90 | 3.79 | 0.77 | 2.47 | 3.17 | 0.78 |
+| leakage (mean of input low / high) | nA | 0.1284 | 0.0008109 | 158.29 | 0.7978 | 0.003242 | 246.10 |
+| delay (mean of rise, fall) | ps | 75.1 | 88.6 | 0.85 | 99.7 | 120.5 | 0.83 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 68.0 | 85.0 | 0.80 | 86.7 | 112.3 | 0.77 |
+| FO4 energy per transition | fJ | 17.72 | 20.66 | 0.86 | 14.00 | 16.24 | 0.86 |
 
 ## Single-event strikes (tt)
 

@@ -5,17 +5,17 @@ classic inv, drive 2, A -> Y. Reference: `sky130_fd_sc_hd__inv_2`, extracted fro
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 7.51 | 3.75 | 2.00 | 7.51 | 3.75 | 2.00 |
-| input capacitance | fF | 4.79 | 5.00 | 0.96 | 4.71 | 4.90 | 0.96 |
-| tpd, output rising | ps | 97.2 | 114.8 | 0.85 | 120.2 | 152.3 | 0.79 |
-| tpd, output falling | ps | 52.8 | 58.3 | 0.90 | 74.6 | 81.7 | 0.91 |
-| output transition rise 10-90 % | ps | 171.4 | 190.1 | 0.90 | 215.9 | 255.5 | 0.85 |
-| output transition fall 90-10 % | ps | 72.0 | 76.9 | 0.94 | 106.5 | 115.3 | 0.92 |
-| energy per transition (from VPWR, load included) | fJ | 38.81 | 38.35 | 1.01 | 31.04 | 30.55 | 1.02 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 6.41 | 5.95 | 1.08 | 5.44 | 4.95 | 1.10 |
-| leakage (mean of input low / high) | nA | 0.2571 | 0.001621 | 158.54 | 1.599 | 0.004263 | 375.08 |
-| delay (mean of rise, fall) | ps | 75.0 | 86.5 | 0.87 | 97.4 | 117.0 | 0.83 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 68.9 | 80.3 | 0.86 | 86.2 | 104.9 | 0.82 |
-| FO4 energy per transition | fJ | 37.33 | 38.28 | 0.98 | 29.48 | 29.98 | 0.98 |
+| input capacitance | fF | 4.47 | 5.00 | 0.89 | 4.40 | 4.90 | 0.90 |
+| tpd, output rising | ps | 96.2 | 114.8 | 0.84 | 118.8 | 152.3 | 0.78 |
+| tpd, output falling | ps | 59.7 | 58.3 | 1.02 | 86.9 | 81.7 | 1.06 |
+| output transition rise 10-90 % | ps | 170.3 | 190.1 | 0.90 | 214.4 | 255.5 | 0.84 |
+| output transition fall 90-10 % | ps | 83.9 | 76.9 | 1.09 | 129.1 | 115.3 | 1.12 |
+| energy per transition (from VPWR, load included) | fJ | 38.48 | 38.35 | 1.00 | 30.73 | 30.55 | 1.01 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 6.08 | 5.95 | 1.02 | 5.13 | 4.95 | 1.04 |
+| leakage (mean of input low / high) | nA | 0.2567 | 0.001621 | 158.33 | 1.596 | 0.004263 | 374.29 |
+| delay (mean of rise, fall) | ps | 78.0 | 86.5 | 0.90 | 102.9 | 117.0 | 0.88 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 68.4 | 80.3 | 0.85 | 87.1 | 104.9 | 0.83 |
+| FO4 energy per transition | fJ | 34.93 | 38.27 | 0.91 | 27.59 | 29.98 | 0.92 |
 
 ## Single-event strikes (tt)
 

@@ -5,17 +5,17 @@ classic inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted fro
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 10.01 | 6.26 | 1.60 | 10.01 | 6.26 | 1.60 |
-| input capacitance | fF | 9.70 | 10.29 | 0.94 | 9.55 | 10.09 | 0.95 |
-| tpd, output rising | ps | 95.7 | 122.4 | 0.78 | 117.7 | 161.7 | 0.73 |
-| tpd, output falling | ps | 52.1 | 62.0 | 0.84 | 73.2 | 86.2 | 0.85 |
-| output transition rise 10-90 % | ps | 171.7 | 205.8 | 0.83 | 213.9 | 273.3 | 0.78 |
-| output transition fall 90-10 % | ps | 73.7 | 87.1 | 0.85 | 106.7 | 126.8 | 0.84 |
-| energy per transition (from VPWR, load included) | fJ | 74.90 | 77.34 | 0.97 | 59.74 | 61.59 | 0.97 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 10.10 | 12.54 | 0.81 | 8.54 | 10.39 | 0.82 |
-| leakage (mean of input low / high) | nA | 0.5141 | 0.003228 | 159.29 | 3.194 | 0.008525 | 374.61 |
-| delay (mean of rise, fall) | ps | 73.9 | 92.2 | 0.80 | 95.4 | 124.0 | 0.77 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 68.6 | 86.6 | 0.79 | 84.9 | 112.2 | 0.76 |
-| FO4 energy per transition | fJ | 72.74 | 79.09 | 0.92 | 57.27 | 61.93 | 0.92 |
+| input capacitance | fF | 9.07 | 10.29 | 0.88 | 8.93 | 10.09 | 0.88 |
+| tpd, output rising | ps | 94.9 | 122.4 | 0.78 | 116.5 | 161.7 | 0.72 |
+| tpd, output falling | ps | 58.8 | 62.0 | 0.95 | 85.1 | 86.2 | 0.99 |
+| output transition rise 10-90 % | ps | 170.9 | 205.8 | 0.83 | 212.8 | 273.3 | 0.78 |
+| output transition fall 90-10 % | ps | 85.2 | 87.1 | 0.98 | 128.5 | 126.8 | 1.01 |
+| energy per transition (from VPWR, load included) | fJ | 74.36 | 77.34 | 0.96 | 59.26 | 61.59 | 0.96 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 9.56 | 12.54 | 0.76 | 8.06 | 10.39 | 0.78 |
+| leakage (mean of input low / high) | nA | 0.5134 | 0.003228 | 159.07 | 3.187 | 0.008525 | 373.85 |
+| delay (mean of rise, fall) | ps | 76.8 | 92.2 | 0.83 | 100.8 | 124.0 | 0.81 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 68.0 | 86.6 | 0.79 | 85.6 | 112.2 | 0.76 |
+| FO4 energy per transition | fJ | 68.08 | 79.09 | 0.86 | 53.60 | 61.94 | 0.87 |
 
 ## Single-event strikes (tt)
 

@@ -5,17 +5,17 @@ classic inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted fro
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 15.01 | 11.26 | 1.33 | 15.01 | 11.26 | 1.33 |
-| input capacitance | fF | 18.64 | 20.51 | 0.91 | 18.34 | 20.11 | 0.91 |
-| tpd, output rising | ps | 101.0 | 122.8 | 0.82 | 123.1 | 162.3 | 0.76 |
-| tpd, output falling | ps | 54.4 | 62.0 | 0.88 | 75.7 | 86.4 | 0.88 |
-| output transition rise 10-90 % | ps | 188.6 | 207.4 | 0.91 | 231.2 | 275.4 | 0.84 |
-| output transition fall 90-10 % | ps | 83.5 | 87.1 | 0.96 | 116.8 | 127.7 | 0.91 |
-| energy per transition (from VPWR, load included) | fJ | 150.17 | 155.47 | 0.97 | 119.69 | 123.81 | 0.97 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 20.57 | 25.87 | 0.80 | 17.29 | 21.41 | 0.81 |
-| leakage (mean of input low / high) | nA | 1.028 | 0.006492 | 158.39 | 6.387 | 0.01704 | 374.79 |
-| delay (mean of rise, fall) | ps | 77.7 | 92.4 | 0.84 | 99.4 | 124.4 | 0.80 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 70.3 | 86.4 | 0.81 | 85.7 | 111.6 | 0.77 |
-| FO4 energy per transition | fJ | 140.92 | 158.37 | 0.89 | 110.84 | 124.04 | 0.89 |
+| input capacitance | fF | 17.46 | 20.51 | 0.85 | 17.18 | 20.11 | 0.85 |
+| tpd, output rising | ps | 98.3 | 122.8 | 0.80 | 120.3 | 162.3 | 0.74 |
+| tpd, output falling | ps | 59.9 | 62.0 | 0.97 | 86.4 | 86.4 | 1.00 |
+| output transition rise 10-90 % | ps | 179.3 | 207.4 | 0.86 | 221.8 | 275.4 | 0.81 |
+| output transition fall 90-10 % | ps | 87.8 | 87.1 | 1.01 | 131.7 | 127.7 | 1.03 |
+| energy per transition (from VPWR, load included) | fJ | 149.33 | 155.47 | 0.96 | 118.98 | 123.81 | 0.96 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 19.73 | 25.87 | 0.76 | 16.58 | 21.41 | 0.77 |
+| leakage (mean of input low / high) | nA | 1.027 | 0.006492 | 158.18 | 6.374 | 0.01704 | 374.03 |
+| delay (mean of rise, fall) | ps | 79.1 | 92.4 | 0.86 | 103.3 | 124.4 | 0.83 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 68.1 | 86.4 | 0.79 | 85.1 | 111.6 | 0.76 |
+| FO4 energy per transition | fJ | 132.31 | 158.37 | 0.84 | 104.15 | 124.04 | 0.84 |
 
 ## Single-event strikes (tt)
 

@@ -4,18 +4,18 @@ pst buf, drive 16, A -> X. Reference: `sky130_fd_sc_hd__buf_16`, extracted from 
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
-| area | um^2 | 67.56 | 27.53 | 2.45 | 67.56 | 27.53 | 2.45 |
-| input capacitance | fF | 14.56 | 14.22 | 1.02 | 14.34 | 13.91 | 1.03 |
-| tpd, output rising | ps | 166.9 | 172.5 | 0.97 | 220.3 | 235.4 | 0.94 |
-| tpd, output falling | ps | 171.1 | 167.8 | 1.02 | 232.8 | 231.2 | 1.01 |
-| output transition rise 10-90 % | ps | 187.4 | 238.4 | 0.79 | 234.4 | 309.5 | 0.76 |
-| output transition fall 90-10 % | ps | 101.9 | 133.3 | 0.76 | 142.1 | 180.1 | 0.79 |
-| energy per transition (from VPWR, load included) | fJ | 424.67 | 375.72 | 1.13 | 337.62 | 298.34 | 1.13 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 165.47 | 116.52 | 1.42 | 132.82 | 93.54 | 1.42 |
-| leakage (mean of input low / high) | nA | 2.907 | 0.01779 | 163.41 | 18.96 | 0.04684 | 404.71 |
-| delay (mean of rise, fall) | ps | 169.0 | 170.2 | 0.99 | 226.5 | 233.3 | 0.97 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 130.1 | 120.1 | 1.08 | 175.0 | 164.6 | 1.06 |
-| FO4 energy per transition | fJ | 257.60 | 205.14 | 1.26 | 203.62 | 161.91 | 1.26 |
+| area | um^2 | 65.06 | 27.53 | 2.36 | 65.06 | 27.53 | 2.36 |
+| input capacitance | fF | 17.08 | 14.22 | 1.20 | 16.87 | 13.91 | 1.21 |
+| tpd, output rising | ps | 165.9 | 172.5 | 0.96 | 225.3 | 235.4 | 0.96 |
+| tpd, output falling | ps | 175.8 | 167.8 | 1.05 | 241.0 | 231.2 | 1.04 |
+| output transition rise 10-90 % | ps | 187.2 | 238.4 | 0.79 | 235.2 | 309.5 | 0.76 |
+| output transition fall 90-10 % | ps | 112.3 | 133.3 | 0.84 | 161.0 | 180.1 | 0.89 |
+| energy per transition (from VPWR, load included) | fJ | 418.52 | 375.72 | 1.11 | 332.58 | 298.34 | 1.11 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 159.32 | 116.52 | 1.37 | 127.78 | 93.54 | 1.37 |
+| leakage (mean of input low / high) | nA | 2.902 | 0.01779 | 163.17 | 18.92 | 0.04684 | 403.83 |
+| delay (mean of rise, fall) | ps | 170.9 | 170.2 | 1.00 | 233.2 | 233.3 | 1.00 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 135.1 | 120.1 | 1.13 | 185.3 | 164.6 | 1.13 |
+| FO4 energy per transition | fJ | 268.28 | 205.14 | 1.31 | 212.36 | 161.91 | 1.31 |
 
 ## Single-event strikes (tt)
 

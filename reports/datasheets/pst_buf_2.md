@@ -5,17 +5,17 @@ pst buf, drive 2, A -> X. Reference: `sky130_fd_sc_hd__buf_2`, extracted from it
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 32.53 | 5.00 | 6.50 | 32.53 | 5.00 | 6.50 |
-| input capacitance | fF | 6.58 | 1.87 | 3.51 | 6.50 | 1.83 | 3.55 |
-| tpd, output rising | ps | 138.2 | 163.7 | 0.84 | 188.7 | 238.3 | 0.79 |
-| tpd, output falling | ps | 141.4 | 170.5 | 0.83 | 196.4 | 247.6 | 0.79 |
-| output transition rise 10-90 % | ps | 168.6 | 197.0 | 0.86 | 213.0 | 266.1 | 0.80 |
-| output transition fall 90-10 % | ps | 85.5 | 102.3 | 0.84 | 123.1 | 150.2 | 0.82 |
-| energy per transition (from VPWR, load included) | fJ | 69.62 | 46.91 | 1.48 | 55.92 | 37.29 | 1.50 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 37.22 | 14.51 | 2.57 | 30.32 | 11.69 | 2.59 |
-| leakage (mean of input low / high) | nA | 0.4976 | 0.002347 | 211.99 | 3.395 | 0.005803 | 585.07 |
-| delay (mean of rise, fall) | ps | 139.8 | 167.1 | 0.84 | 192.6 | 243.0 | 0.79 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 150.9 | 123.8 | 1.22 | 205.4 | 181.4 | 1.13 |
-| FO4 energy per transition | fJ | 79.93 | 26.28 | 3.04 | 63.69 | 20.74 | 3.07 |
+| input capacitance | fF | 6.27 | 1.87 | 3.34 | 6.20 | 1.83 | 3.39 |
+| tpd, output rising | ps | 141.9 | 163.7 | 0.87 | 196.9 | 238.3 | 0.83 |
+| tpd, output falling | ps | 144.0 | 170.5 | 0.84 | 202.6 | 247.6 | 0.82 |
+| output transition rise 10-90 % | ps | 167.7 | 197.0 | 0.85 | 212.4 | 266.1 | 0.80 |
+| output transition fall 90-10 % | ps | 94.6 | 102.3 | 0.92 | 140.7 | 150.2 | 0.94 |
+| energy per transition (from VPWR, load included) | fJ | 67.51 | 46.91 | 1.44 | 54.19 | 37.29 | 1.45 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 35.11 | 14.51 | 2.42 | 28.59 | 11.69 | 2.45 |
+| leakage (mean of input low / high) | nA | 0.4968 | 0.002347 | 211.65 | 3.387 | 0.005803 | 583.72 |
+| delay (mean of rise, fall) | ps | 142.9 | 167.1 | 0.86 | 199.7 | 243.0 | 0.82 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 152.1 | 123.8 | 1.23 | 210.4 | 181.4 | 1.16 |
+| FO4 energy per transition | fJ | 75.80 | 26.28 | 2.88 | 60.38 | 20.74 | 2.91 |
 
 ## Single-event strikes (tt)
 

@@ -5,17 +5,17 @@ pst buf, drive 4, A -> X. Reference: `sky130_fd_sc_hd__buf_4`, extracted from it
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 32.53 | 7.51 | 4.33 | 32.53 | 7.51 | 4.33 |
-| input capacitance | fF | 5.27 | 2.48 | 2.12 | 5.20 | 2.43 | 2.14 |
-| tpd, output rising | ps | 146.7 | 177.5 | 0.83 | 201.4 | 249.9 | 0.81 |
-| tpd, output falling | ps | 161.1 | 193.1 | 0.83 | 222.9 | 271.7 | 0.82 |
-| output transition rise 10-90 % | ps | 174.8 | 206.8 | 0.85 | 220.6 | 277.2 | 0.80 |
-| output transition fall 90-10 % | ps | 92.1 | 112.7 | 0.82 | 131.9 | 161.3 | 0.82 |
-| energy per transition (from VPWR, load included) | fJ | 111.45 | 92.27 | 1.21 | 88.96 | 73.28 | 1.21 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 46.65 | 27.47 | 1.70 | 37.76 | 22.08 | 1.71 |
-| leakage (mean of input low / high) | nA | 0.7547 | 0.004046 | 186.53 | 4.992 | 0.01175 | 424.74 |
-| delay (mean of rise, fall) | ps | 153.9 | 185.3 | 0.83 | 212.1 | 260.8 | 0.81 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 127.5 | 129.6 | 0.98 | 176.4 | 182.9 | 0.96 |
-| FO4 energy per transition | fJ | 80.38 | 42.43 | 1.89 | 63.96 | 33.57 | 1.91 |
+| input capacitance | fF | 4.97 | 2.48 | 2.00 | 4.90 | 2.43 | 2.02 |
+| tpd, output rising | ps | 151.1 | 177.5 | 0.85 | 211.4 | 249.9 | 0.85 |
+| tpd, output falling | ps | 163.4 | 193.1 | 0.85 | 228.5 | 271.7 | 0.84 |
+| output transition rise 10-90 % | ps | 171.8 | 206.8 | 0.83 | 218.4 | 277.2 | 0.79 |
+| output transition fall 90-10 % | ps | 100.7 | 112.7 | 0.89 | 148.9 | 161.3 | 0.92 |
+| energy per transition (from VPWR, load included) | fJ | 108.72 | 92.27 | 1.18 | 86.74 | 73.28 | 1.18 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 43.92 | 27.47 | 1.60 | 35.54 | 22.08 | 1.61 |
+| leakage (mean of input low / high) | nA | 0.7536 | 0.004046 | 186.24 | 4.981 | 0.01175 | 423.80 |
+| delay (mean of rise, fall) | ps | 157.3 | 185.3 | 0.85 | 220.0 | 260.8 | 0.84 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 128.4 | 129.6 | 0.99 | 180.2 | 182.9 | 0.98 |
+| FO4 energy per transition | fJ | 75.62 | 42.43 | 1.78 | 60.18 | 33.57 | 1.79 |
 
 ## Single-event strikes (tt)
 

@@ -5,17 +5,17 @@ pst buf, drive 8, A -> X. Reference: `sky130_fd_sc_hd__buf_8`, extracted from it
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 45.04 | 15.01 | 3.00 | 45.04 | 15.01 | 3.00 |
-| input capacitance | fF | 9.99 | 7.18 | 1.39 | 9.87 | 7.03 | 1.40 |
-| tpd, output rising | ps | 160.0 | 167.0 | 0.96 | 215.2 | 230.8 | 0.93 |
-| tpd, output falling | ps | 176.6 | 163.6 | 1.08 | 241.2 | 228.5 | 1.06 |
-| output transition rise 10-90 % | ps | 190.0 | 214.8 | 0.88 | 236.7 | 284.5 | 0.83 |
-| output transition fall 90-10 % | ps | 109.5 | 111.0 | 0.99 | 150.8 | 157.7 | 0.96 |
-| energy per transition (from VPWR, load included) | fJ | 216.53 | 187.90 | 1.15 | 172.34 | 149.21 | 1.16 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 86.93 | 58.30 | 1.49 | 69.94 | 46.81 | 1.49 |
-| leakage (mean of input low / high) | nA | 1.453 | 0.008891 | 163.46 | 9.483 | 0.02454 | 386.49 |
-| delay (mean of rise, fall) | ps | 168.3 | 165.3 | 1.02 | 228.2 | 229.6 | 0.99 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 139.1 | 117.9 | 1.18 | 189.5 | 163.7 | 1.16 |
-| FO4 energy per transition | fJ | 151.04 | 102.81 | 1.47 | 119.81 | 81.18 | 1.48 |
+| input capacitance | fF | 9.57 | 7.18 | 1.33 | 9.46 | 7.03 | 1.35 |
+| tpd, output rising | ps | 163.3 | 167.0 | 0.98 | 224.4 | 230.8 | 0.97 |
+| tpd, output falling | ps | 178.1 | 163.6 | 1.09 | 246.2 | 228.5 | 1.08 |
+| output transition rise 10-90 % | ps | 184.2 | 214.8 | 0.86 | 232.1 | 284.5 | 0.82 |
+| output transition fall 90-10 % | ps | 114.0 | 111.0 | 1.03 | 163.8 | 157.7 | 1.04 |
+| energy per transition (from VPWR, load included) | fJ | 211.92 | 187.90 | 1.13 | 168.66 | 149.21 | 1.13 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 82.32 | 58.30 | 1.41 | 66.26 | 46.81 | 1.42 |
+| leakage (mean of input low / high) | nA | 1.451 | 0.008891 | 163.22 | 9.462 | 0.02454 | 385.64 |
+| delay (mean of rise, fall) | ps | 170.7 | 165.3 | 1.03 | 235.3 | 229.6 | 1.02 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 139.6 | 117.9 | 1.18 | 193.3 | 163.7 | 1.18 |
+| FO4 energy per transition | fJ | 143.52 | 102.81 | 1.40 | 113.91 | 81.18 | 1.40 |
 
 ## Single-event strikes (tt)
 

@@ -5,17 +5,17 @@ pst inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted from it
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 12.51 | 3.75 | 3.33 | 12.51 | 3.75 | 3.33 |
-| input capacitance | fF | 4.65 | 2.61 | 1.78 | 4.58 | 2.56 | 1.79 |
-| tpd, output rising | ps | 92.5 | 117.7 | 0.79 | 115.2 | 157.1 | 0.73 |
-| tpd, output falling | ps | 49.4 | 59.5 | 0.83 | 73.2 | 84.0 | 0.87 |
-| output transition rise 10-90 % | ps | 148.8 | 195.1 | 0.76 | 187.6 | 264.1 | 0.71 |
-| output transition fall 90-10 % | ps | 63.1 | 79.1 | 0.80 | 97.1 | 119.5 | 0.81 |
-| energy per transition (from VPWR, load included) | fJ | 27.01 | 19.99 | 1.35 | 21.77 | 15.97 | 1.36 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 10.81 | 3.79 | 2.85 | 8.97 | 3.17 | 2.83 |
-| leakage (mean of input low / high) | nA | 0.1844 | 0.0008109 | 227.43 | 1.297 | 0.003242 | 400.04 |
-| delay (mean of rise, fall) | ps | 71.0 | 88.6 | 0.80 | 94.2 | 120.5 | 0.78 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 95.6 | 85.0 | 1.13 | 124.1 | 112.3 | 1.10 |
-| FO4 energy per transition | fJ | 40.94 | 20.66 | 1.98 | 32.38 | 16.24 | 1.99 |
+| input capacitance | fF | 4.46 | 2.61 | 1.71 | 4.40 | 2.56 | 1.72 |
+| tpd, output rising | ps | 91.2 | 117.7 | 0.77 | 113.3 | 157.1 | 0.72 |
+| tpd, output falling | ps | 53.2 | 59.5 | 0.89 | 80.4 | 84.0 | 0.96 |
+| output transition rise 10-90 % | ps | 147.2 | 195.1 | 0.75 | 185.5 | 264.1 | 0.70 |
+| output transition fall 90-10 % | ps | 69.2 | 79.1 | 0.88 | 109.1 | 119.5 | 0.91 |
+| energy per transition (from VPWR, load included) | fJ | 26.65 | 19.99 | 1.33 | 21.47 | 15.97 | 1.34 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 10.45 | 3.79 | 2.76 | 8.67 | 3.17 | 2.74 |
+| leakage (mean of input low / high) | nA | 0.1842 | 0.0008109 | 227.21 | 1.295 | 0.003242 | 399.47 |
+| delay (mean of rise, fall) | ps | 72.2 | 88.6 | 0.82 | 96.8 | 120.5 | 0.80 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 95.3 | 85.0 | 1.12 | 125.3 | 112.3 | 1.12 |
+| FO4 energy per transition | fJ | 39.37 | 20.66 | 1.91 | 31.14 | 16.24 | 1.92 |
 
 ## Single-event strikes (tt)
 

@@ -5,17 +5,17 @@ pst inv, drive 2, A -> Y. Reference: `sky130_fd_sc_hd__inv_2`, extracted from it
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 15.01 | 3.75 | 4.00 | 15.01 | 3.75 | 4.00 |
-| input capacitance | fF | 8.97 | 5.00 | 1.79 | 8.86 | 4.90 | 1.81 |
-| tpd, output rising | ps | 92.6 | 114.8 | 0.81 | 114.7 | 152.3 | 0.75 |
-| tpd, output falling | ps | 51.5 | 58.3 | 0.88 | 74.6 | 81.7 | 0.91 |
-| output transition rise 10-90 % | ps | 149.7 | 190.1 | 0.79 | 189.3 | 255.5 | 0.74 |
-| output transition fall 90-10 % | ps | 66.0 | 76.9 | 0.86 | 99.7 | 115.3 | 0.86 |
-| energy per transition (from VPWR, load included) | fJ | 44.66 | 38.35 | 1.16 | 35.87 | 30.55 | 1.17 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 12.26 | 5.95 | 2.06 | 10.27 | 4.95 | 2.07 |
-| leakage (mean of input low / high) | nA | 0.3129 | 0.001621 | 192.97 | 2.094 | 0.004263 | 491.15 |
-| delay (mean of rise, fall) | ps | 72.1 | 86.5 | 0.83 | 94.6 | 117.0 | 0.81 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 98.0 | 80.3 | 1.22 | 126.3 | 104.9 | 1.20 |
-| FO4 energy per transition | fJ | 70.45 | 38.28 | 1.84 | 55.65 | 29.98 | 1.86 |
+| input capacitance | fF | 8.69 | 5.00 | 1.74 | 8.59 | 4.90 | 1.75 |
+| tpd, output rising | ps | 91.5 | 114.8 | 0.80 | 113.2 | 152.3 | 0.74 |
+| tpd, output falling | ps | 55.4 | 58.3 | 0.95 | 81.7 | 81.7 | 1.00 |
+| output transition rise 10-90 % | ps | 148.4 | 190.1 | 0.78 | 187.6 | 255.5 | 0.73 |
+| output transition fall 90-10 % | ps | 72.4 | 76.9 | 0.94 | 112.1 | 115.3 | 0.97 |
+| energy per transition (from VPWR, load included) | fJ | 44.19 | 38.35 | 1.15 | 35.46 | 30.55 | 1.16 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 11.79 | 5.95 | 1.98 | 9.86 | 4.95 | 1.99 |
+| leakage (mean of input low / high) | nA | 0.3126 | 0.001621 | 192.79 | 2.091 | 0.004263 | 490.50 |
+| delay (mean of rise, fall) | ps | 73.4 | 86.5 | 0.85 | 97.5 | 117.0 | 0.83 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 98.2 | 80.3 | 1.22 | 128.1 | 104.9 | 1.22 |
+| FO4 energy per transition | fJ | 68.12 | 38.28 | 1.78 | 53.81 | 29.98 | 1.79 |
 
 ## Single-event strikes (tt)
 

@@ -5,17 +5,17 @@ pst inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from it
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 17.52 | 6.26 | 2.80 | 17.52 | 6.26 | 2.80 |
-| input capacitance | fF | 13.74 | 10.29 | 1.33 | 13.52 | 10.09 | 1.34 |
-| tpd, output rising | ps | 95.9 | 122.4 | 0.78 | 118.3 | 161.7 | 0.73 |
-| tpd, output falling | ps | 52.6 | 62.0 | 0.85 | 76.0 | 86.2 | 0.88 |
-| output transition rise 10-90 % | ps | 160.8 | 205.8 | 0.78 | 201.2 | 273.3 | 0.74 |
-| output transition fall 90-10 % | ps | 69.9 | 87.1 | 0.80 | 104.6 | 126.8 | 0.82 |
-| energy per transition (from VPWR, load included) | fJ | 91.04 | 77.34 | 1.18 | 72.91 | 61.59 | 1.18 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 26.24 | 12.54 | 2.09 | 21.71 | 10.39 | 2.09 |
-| leakage (mean of input low / high) | nA | 0.6258 | 0.003228 | 193.88 | 4.187 | 0.008525 | 491.15 |
-| delay (mean of rise, fall) | ps | 74.2 | 92.2 | 0.81 | 97.1 | 124.0 | 0.78 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 84.9 | 86.6 | 0.98 | 108.1 | 112.2 | 0.96 |
-| FO4 energy per transition | fJ | 115.15 | 79.09 | 1.46 | 90.81 | 61.94 | 1.47 |
+| input capacitance | fF | 13.19 | 10.29 | 1.28 | 12.99 | 10.09 | 1.29 |
+| tpd, output rising | ps | 94.3 | 122.4 | 0.77 | 116.2 | 161.7 | 0.72 |
+| tpd, output falling | ps | 56.2 | 62.0 | 0.91 | 82.9 | 86.2 | 0.96 |
+| output transition rise 10-90 % | ps | 159.1 | 205.8 | 0.77 | 198.9 | 273.3 | 0.73 |
+| output transition fall 90-10 % | ps | 76.4 | 87.1 | 0.88 | 117.1 | 126.8 | 0.92 |
+| energy per transition (from VPWR, load included) | fJ | 89.67 | 77.34 | 1.16 | 71.78 | 61.59 | 1.17 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 24.87 | 12.54 | 1.98 | 20.58 | 10.39 | 1.98 |
+| leakage (mean of input low / high) | nA | 0.6252 | 0.003228 | 193.70 | 4.182 | 0.008525 | 490.50 |
+| delay (mean of rise, fall) | ps | 75.2 | 92.2 | 0.82 | 99.6 | 124.0 | 0.80 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 84.1 | 86.6 | 0.97 | 108.3 | 112.2 | 0.97 |
+| FO4 energy per transition | fJ | 110.21 | 79.09 | 1.39 | 86.94 | 61.94 | 1.40 |
 
 ## Single-event strikes (tt)
 

@@ -5,17 +5,17 @@ pst inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from it
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 35.03 | 11.26 | 3.11 | 35.03 | 11.26 | 3.11 |
-| input capacitance | fF | 29.45 | 20.51 | 1.44 | 29.03 | 20.11 | 1.44 |
-| tpd, output rising | ps | 98.4 | 122.8 | 0.80 | 120.5 | 162.3 | 0.74 |
-| tpd, output falling | ps | 56.3 | 62.0 | 0.91 | 79.8 | 86.4 | 0.92 |
-| output transition rise 10-90 % | ps | 166.0 | 207.4 | 0.80 | 205.7 | 275.4 | 0.75 |
-| output transition fall 90-10 % | ps | 77.7 | 87.1 | 0.89 | 112.3 | 127.7 | 0.88 |
-| energy per transition (from VPWR, load included) | fJ | 178.72 | 155.47 | 1.15 | 143.08 | 123.81 | 1.16 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 49.12 | 25.87 | 1.90 | 40.68 | 21.41 | 1.90 |
-| leakage (mean of input low / high) | nA | 1.252 | 0.006492 | 192.79 | 8.372 | 0.01704 | 491.27 |
-| delay (mean of rise, fall) | ps | 77.4 | 92.4 | 0.84 | 100.1 | 124.4 | 0.81 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 91.9 | 86.4 | 1.06 | 116.0 | 111.6 | 1.04 |
-| FO4 energy per transition | fJ | 239.73 | 158.37 | 1.51 | 188.98 | 124.04 | 1.52 |
+| input capacitance | fF | 28.48 | 20.51 | 1.39 | 28.08 | 20.11 | 1.40 |
+| tpd, output rising | ps | 98.3 | 122.8 | 0.80 | 120.0 | 162.3 | 0.74 |
+| tpd, output falling | ps | 61.2 | 62.0 | 0.99 | 87.9 | 86.4 | 1.02 |
+| output transition rise 10-90 % | ps | 165.8 | 207.4 | 0.80 | 205.0 | 275.4 | 0.74 |
+| output transition fall 90-10 % | ps | 86.3 | 87.1 | 0.99 | 126.7 | 127.7 | 0.99 |
+| energy per transition (from VPWR, load included) | fJ | 176.62 | 155.47 | 1.14 | 141.34 | 123.81 | 1.14 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 47.02 | 25.87 | 1.82 | 38.94 | 21.41 | 1.82 |
+| leakage (mean of input low / high) | nA | 1.25 | 0.006492 | 192.61 | 8.361 | 0.01704 | 490.62 |
+| delay (mean of rise, fall) | ps | 79.8 | 92.4 | 0.86 | 104.0 | 124.4 | 0.84 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 92.7 | 86.4 | 1.07 | 118.1 | 111.6 | 1.06 |
+| FO4 energy per transition | fJ | 231.33 | 158.37 | 1.46 | 182.40 | 124.04 | 1.47 |
 
 ## Single-event strikes (tt)
 

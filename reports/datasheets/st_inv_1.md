@@ -5,17 +5,17 @@ st inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted from its
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 10.01 | 3.75 | 2.67 | 10.01 | 3.75 | 2.67 |
-| input capacitance | fF | 4.68 | 2.61 | 1.79 | 4.60 | 2.56 | 1.80 |
-| tpd, output rising | ps | 96.2 | 117.7 | 0.82 | 119.9 | 157.1 | 0.76 |
-| tpd, output falling | ps | 51.1 | 59.5 | 0.86 | 76.7 | 84.0 | 0.91 |
-| output transition rise 10-90 % | ps | 193.8 | 195.1 | 0.99 | 246.5 | 264.1 | 0.93 |
-| output transition fall 90-10 % | ps | 87.6 | 79.1 | 1.11 | 134.7 | 119.5 | 1.13 |
-| energy per transition (from VPWR, load included) | fJ | 24.51 | 19.99 | 1.23 | 19.79 | 15.97 | 1.24 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 8.31 | 3.79 | 2.19 | 6.99 | 3.17 | 2.21 |
-| leakage (mean of input low / high) | nA | 0.1844 | 0.0008109 | 227.43 | 1.297 | 0.003242 | 400.06 |
-| delay (mean of rise, fall) | ps | 73.7 | 88.6 | 0.83 | 98.3 | 120.5 | 0.82 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 104.4 | 85.0 | 1.23 | 134.5 | 112.3 | 1.20 |
-| FO4 energy per transition | fJ | 38.59 | 20.66 | 1.87 | 30.53 | 16.24 | 1.88 |
+| input capacitance | fF | 4.49 | 2.61 | 1.72 | 4.42 | 2.56 | 1.73 |
+| tpd, output rising | ps | 95.3 | 117.7 | 0.81 | 118.7 | 157.1 | 0.76 |
+| tpd, output falling | ps | 55.1 | 59.5 | 0.93 | 84.2 | 84.0 | 1.00 |
+| output transition rise 10-90 % | ps | 191.9 | 195.1 | 0.98 | 244.0 | 264.1 | 0.92 |
+| output transition fall 90-10 % | ps | 96.0 | 79.1 | 1.21 | 151.0 | 119.5 | 1.26 |
+| energy per transition (from VPWR, load included) | fJ | 24.25 | 19.99 | 1.21 | 19.57 | 15.97 | 1.23 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 8.05 | 3.79 | 2.12 | 6.77 | 3.17 | 2.14 |
+| leakage (mean of input low / high) | nA | 0.1842 | 0.0008109 | 227.21 | 1.295 | 0.003242 | 399.49 |
+| delay (mean of rise, fall) | ps | 75.2 | 88.6 | 0.85 | 101.4 | 120.5 | 0.84 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 104.0 | 85.0 | 1.22 | 135.7 | 112.3 | 1.21 |
+| FO4 energy per transition | fJ | 37.12 | 20.66 | 1.80 | 29.37 | 16.24 | 1.81 |
 
 ## Single-event strikes (tt)
 

@@ -5,17 +5,17 @@ st inv, drive 2, A -> Y. Reference: `sky130_fd_sc_hd__inv_2`, extracted from its
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 12.51 | 3.75 | 3.33 | 12.51 | 3.75 | 3.33 |
-| input capacitance | fF | 7.57 | 5.00 | 1.51 | 7.47 | 4.90 | 1.52 |
-| tpd, output rising | ps | 95.2 | 114.8 | 0.83 | 117.9 | 152.3 | 0.77 |
-| tpd, output falling | ps | 52.3 | 58.3 | 0.90 | 76.3 | 81.7 | 0.93 |
-| output transition rise 10-90 % | ps | 178.0 | 190.1 | 0.94 | 224.7 | 255.5 | 0.88 |
-| output transition fall 90-10 % | ps | 78.6 | 76.9 | 1.02 | 119.3 | 115.3 | 1.03 |
-| energy per transition (from VPWR, load included) | fJ | 42.77 | 38.35 | 1.12 | 34.33 | 30.55 | 1.12 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 10.37 | 5.95 | 1.74 | 8.73 | 4.95 | 1.76 |
-| leakage (mean of input low / high) | nA | 0.3129 | 0.001621 | 192.97 | 2.094 | 0.004263 | 491.15 |
-| delay (mean of rise, fall) | ps | 73.8 | 86.5 | 0.85 | 97.1 | 117.0 | 0.83 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 92.5 | 80.3 | 1.15 | 117.3 | 104.9 | 1.12 |
-| FO4 energy per transition | fJ | 59.45 | 38.28 | 1.55 | 46.93 | 29.98 | 1.57 |
+| input capacitance | fF | 7.29 | 5.00 | 1.46 | 7.19 | 4.90 | 1.47 |
+| tpd, output rising | ps | 94.5 | 114.8 | 0.82 | 116.9 | 152.3 | 0.77 |
+| tpd, output falling | ps | 56.4 | 58.3 | 0.97 | 83.8 | 81.7 | 1.03 |
+| output transition rise 10-90 % | ps | 176.9 | 190.1 | 0.93 | 223.2 | 255.5 | 0.87 |
+| output transition fall 90-10 % | ps | 86.5 | 76.9 | 1.13 | 134.4 | 115.3 | 1.17 |
+| energy per transition (from VPWR, load included) | fJ | 42.46 | 38.35 | 1.11 | 34.05 | 30.55 | 1.11 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 10.06 | 5.95 | 1.69 | 8.45 | 4.95 | 1.71 |
+| leakage (mean of input low / high) | nA | 0.3126 | 0.001621 | 192.79 | 2.091 | 0.004263 | 490.50 |
+| delay (mean of rise, fall) | ps | 75.5 | 86.5 | 0.87 | 100.4 | 117.0 | 0.86 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 92.3 | 80.3 | 1.15 | 118.5 | 104.9 | 1.13 |
+| FO4 energy per transition | fJ | 57.30 | 38.28 | 1.50 | 45.23 | 29.98 | 1.51 |
 
 ## Single-event strikes (tt)
 

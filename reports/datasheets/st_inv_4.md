@@ -5,17 +5,17 @@ st inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from its
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 17.52 | 6.26 | 2.80 | 17.52 | 6.26 | 2.80 |
-| input capacitance | fF | 13.70 | 10.29 | 1.33 | 13.48 | 10.09 | 1.34 |
-| tpd, output rising | ps | 98.7 | 122.4 | 0.81 | 121.4 | 161.7 | 0.75 |
-| tpd, output falling | ps | 53.7 | 62.0 | 0.87 | 78.1 | 86.2 | 0.91 |
-| output transition rise 10-90 % | ps | 191.6 | 205.8 | 0.93 | 239.0 | 273.3 | 0.87 |
-| output transition fall 90-10 % | ps | 87.3 | 87.1 | 1.00 | 128.6 | 126.8 | 1.01 |
-| energy per transition (from VPWR, load included) | fJ | 86.90 | 77.34 | 1.12 | 69.67 | 61.59 | 1.13 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 22.10 | 12.54 | 1.76 | 18.47 | 10.39 | 1.78 |
-| leakage (mean of input low / high) | nA | 0.6258 | 0.003228 | 193.88 | 4.187 | 0.008525 | 491.15 |
-| delay (mean of rise, fall) | ps | 76.2 | 92.2 | 0.83 | 99.8 | 124.0 | 0.80 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 88.9 | 86.6 | 1.03 | 112.0 | 112.2 | 1.00 |
-| FO4 energy per transition | fJ | 110.74 | 79.09 | 1.40 | 87.36 | 61.94 | 1.41 |
+| input capacitance | fF | 13.13 | 10.29 | 1.28 | 12.92 | 10.09 | 1.28 |
+| tpd, output rising | ps | 98.0 | 122.4 | 0.80 | 120.3 | 161.7 | 0.74 |
+| tpd, output falling | ps | 57.8 | 62.0 | 0.93 | 85.7 | 86.2 | 0.99 |
+| output transition rise 10-90 % | ps | 190.3 | 205.8 | 0.92 | 237.3 | 273.3 | 0.87 |
+| output transition fall 90-10 % | ps | 95.0 | 87.1 | 1.09 | 143.6 | 126.8 | 1.13 |
+| energy per transition (from VPWR, load included) | fJ | 86.21 | 77.34 | 1.11 | 69.06 | 61.59 | 1.12 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 21.41 | 12.54 | 1.71 | 17.86 | 10.39 | 1.72 |
+| leakage (mean of input low / high) | nA | 0.6252 | 0.003228 | 193.70 | 4.182 | 0.008525 | 490.50 |
+| delay (mean of rise, fall) | ps | 77.9 | 92.2 | 0.84 | 103.0 | 124.0 | 0.83 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 88.4 | 86.6 | 1.02 | 112.7 | 112.2 | 1.00 |
+| FO4 energy per transition | fJ | 106.34 | 79.09 | 1.34 | 83.89 | 61.94 | 1.35 |
 
 ## Single-event strikes (tt)
 

@@ -5,17 +5,17 @@ st inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
 |---|---|---|---|---|---|---|---|
 | area | um^2 | 32.53 | 11.26 | 2.89 | 32.53 | 11.26 | 2.89 |
-| input capacitance | fF | 26.98 | 20.51 | 1.32 | 26.56 | 20.11 | 1.32 |
-| tpd, output rising | ps | 102.5 | 122.8 | 0.83 | 124.4 | 162.3 | 0.77 |
-| tpd, output falling | ps | 56.9 | 62.0 | 0.92 | 80.7 | 86.4 | 0.93 |
-| output transition rise 10-90 % | ps | 214.1 | 207.4 | 1.03 | 260.1 | 275.4 | 0.94 |
-| output transition fall 90-10 % | ps | 105.3 | 87.1 | 1.21 | 145.5 | 127.7 | 1.14 |
-| energy per transition (from VPWR, load included) | fJ | 168.95 | 155.47 | 1.09 | 135.32 | 123.81 | 1.09 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 39.35 | 25.87 | 1.52 | 32.92 | 21.41 | 1.54 |
-| leakage (mean of input low / high) | nA | 1.252 | 0.006492 | 192.79 | 8.372 | 0.01704 | 491.26 |
-| delay (mean of rise, fall) | ps | 79.7 | 92.4 | 0.86 | 102.5 | 124.4 | 0.82 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 93.9 | 86.4 | 1.09 | 115.5 | 111.6 | 1.04 |
-| FO4 energy per transition | fJ | 213.89 | 158.37 | 1.35 | 168.54 | 124.04 | 1.36 |
+| input capacitance | fF | 25.95 | 20.51 | 1.27 | 25.54 | 20.11 | 1.27 |
+| tpd, output rising | ps | 99.7 | 122.8 | 0.81 | 121.6 | 162.3 | 0.75 |
+| tpd, output falling | ps | 59.3 | 62.0 | 0.96 | 86.6 | 86.4 | 1.00 |
+| output transition rise 10-90 % | ps | 200.8 | 207.4 | 0.97 | 246.8 | 275.4 | 0.90 |
+| output transition fall 90-10 % | ps | 101.6 | 87.1 | 1.17 | 149.3 | 127.7 | 1.17 |
+| energy per transition (from VPWR, load included) | fJ | 168.14 | 155.47 | 1.08 | 134.62 | 123.81 | 1.09 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 38.54 | 25.87 | 1.49 | 32.22 | 21.41 | 1.50 |
+| leakage (mean of input low / high) | nA | 1.25 | 0.006492 | 192.61 | 8.361 | 0.01704 | 490.61 |
+| delay (mean of rise, fall) | ps | 79.5 | 92.4 | 0.86 | 104.1 | 124.4 | 0.84 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 90.8 | 86.4 | 1.05 | 114.1 | 111.6 | 1.02 |
+| FO4 energy per transition | fJ | 206.37 | 158.37 | 1.30 | 162.66 | 124.04 | 1.31 |
 
 ## Single-event strikes (tt)
 
