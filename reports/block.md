@@ -2,7 +2,7 @@
 
 `make -f flow/block.mk block` (scripts in `block/`, results in `build/block/`, never committed).
 
-## Status: clean (measured 2026-12-16 on this machine, 8 cores, under load)
+## Status: clean (measured 2026-12-16 on this machine, 8 cores, under load; rerun on the cells of issue 22)
 
 | check | result |
 |---|---|
@@ -10,25 +10,26 @@
 | Magic DRC (full) on the merged GDS | PASS, 0 errors |
 | KLayout `sky130A_mr` (feol, beol, offgrid) | PASS, 0 items |
 | LVS (netgen, Magic extraction vs routed Verilog + kit CDL + our CDL) | Circuits match uniquely |
-| OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.783 ns** at a 5 ns clock, hold WNS +0.583 ns, TNS 0 |
-| OpenSTA at ss: `lib/mazebufgen__ss_100C_1v60.lib` + kit `ss_100C_1v60`, same SPEF | setup WNS **+0.170 ns**, hold WNS +0.619 ns, TNS 0 |
-| OpenSTA at ff: `lib/mazebufgen__ff_n40C_1v95.lib` + kit `ff_n40C_1v95`, same SPEF | setup WNS +3.405 ns, hold WNS **+0.369 ns**, TNS 0 |
+| OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.801 ns** at a 5 ns clock, hold WNS +0.589 ns, TNS 0 |
+| OpenSTA at ss: `lib/mazebufgen__ss_100C_1v60.lib` + kit `ss_100C_1v60`, same SPEF | setup WNS **+0.200 ns**, hold WNS +0.614 ns, TNS 0 |
+| OpenSTA at ff: `lib/mazebufgen__ff_n40C_1v95.lib` + kit `ff_n40C_1v95`, same SPEF | setup WNS +3.396 ns, hold WNS **+0.372 ns**, TNS 0 |
 
-Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (67 ps) -> st_inv_1 (52 ps) -> fa0..fa3 carry chain -> rs3/D;
-arrival 2.425 ns, required 5.208 ns (clock network delay 0.324 ns through pst_clkbuf_4 -> pst_clkbuf_16).
-At ss the same path arrives at 5.037 ns against 5.208 ns required: the four kit fa_1 stages take
-about 1 ns each there, our classic_inv_1 and st_inv_1 0.092 and 0.083 ns.
+Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (60 ps) -> st_inv_1 (56 ps) -> fa0..fa3 carry chain -> rs3/D;
+arrival 2.405 ns, required 5.206 ns (clock network delay 0.324 ns through pst_clkbuf_4 -> pst_clkbuf_16).
+At ss the same path arrives at 5.006 ns against 5.206 ns required: the four kit fa_1 stages take
+about 1 ns each there, our classic_inv_1 and st_inv_1 0.083 and 0.088 ns.
 The SPEF is the tt extraction for all three corners (OpenRCX has one RC corner here).
 
 Cells: 24 of ours (one of each release-1 cell, dense placement of issue 14), 19 kit logic cells
 (13 dfxtp_1, 4 fa_1, 1 buf_2, and 1 diode_2 that `repair_antennas` inserted on `a[1]`, whose met2
 side area broke the kit dfxtp_1's ratio in the new placement), 274 tap and fill cells. Core 2522.4 um2;
-ours 583.1 um2 (658.1 before the dense placement), kit logic 347.8 um2; utilisation 36.9 %.
+ours 580.6 um2 (583.1 before the lvtn fix of issue 22, 658.1 before the dense placement), kit logic 347.8 um2;
+utilisation 36.8 %.
 DEF, Verilog and database are written before `extract_parasitics`, which otherwise removes the
 router's small metal3 patches and leaves met3.6 errors in the merged GDS (seen with the dense cells).
 
-Run time per step (s, one run, 2 threads, 8 cores under load): P&R 39.9 (detailed route 38.6), GDS merge 0.5,
-Magic DRC 2.5, KLayout DRC 6.6, Magic extraction 16.7, netgen 0.8, STA 0.7 (0.7 per extra corner).
+Run time per step (s, one run, 2 threads, 8 cores under load): P&R 13.1 (detailed route 12.4), GDS merge 0.3,
+Magic DRC 1.4, KLayout DRC 3.4, Magic extraction 8.6, netgen 0.5, STA 0.4 (0.4 per extra corner).
 
 ### History
 A first run found four defects in the cells, all fixed in the generator: fold_inv_1's pin A had no
