@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 4.9 | 9.4 | 14.4 | 19.2 |
-| Qcrit | low (to VPWR) | 6.7 | 17.2 | 29.6 | 42.0 |
-| Qcrit at the fourth output | high (to VGND) | 10.9 | 14.7 | 19.7 | 24.8 |
-| Qcrit at the fourth output | low (to VPWR) | 13.4 | 22.3 | 34.2 | 46.2 |
+| Qcrit | high (to VGND) | 4.7 | 9.1 | 14.1 | 19.0 |
+| Qcrit | low (to VPWR) | 6.0 | 14.8 | 25.2 | 35.4 |
+| Qcrit at the fourth output | high (to VGND) | 10.3 | 14.1 | 19.3 | 24.2 |
+| Qcrit at the fourth output | low (to VPWR) | 12.1 | 19.6 | 29.4 | 39.3 |
 
-Restoring current with the output held at VDD/2: 120 uA (high) / 290 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_1_tt.png`.
+Restoring current with the output held at VDD/2: 120 uA (high) / 241 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_1_tt.png`.

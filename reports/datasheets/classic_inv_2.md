@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 9.9 | 18.8 | 28.6 | 38.5 |
-| Qcrit | low (to VPWR) | 13.0 | 33.0 | 56.6 | 79.9 |
-| Qcrit at the fourth output | high (to VGND) | 22.1 | 29.7 | 39.7 | 49.7 |
-| Qcrit at the fourth output | low (to VPWR) | 27.4 | 43.8 | 66.1 | 88.6 |
+| Qcrit | high (to VGND) | 9.4 | 18.2 | 28.2 | 37.9 |
+| Qcrit | low (to VPWR) | 11.8 | 28.6 | 48.4 | 67.9 |
+| Qcrit at the fourth output | high (to VGND) | 21.2 | 28.6 | 38.8 | 48.8 |
+| Qcrit at the fourth output | low (to VPWR) | 24.5 | 38.5 | 57.3 | 76.0 |
 
-Restoring current with the output held at VDD/2: 238 uA (high) / 551 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_2_tt.png`.
+Restoring current with the output held at VDD/2: 238 uA (high) / 461 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_2_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 18.0 | 35.3 | 54.3 | 73.1 |
-| Qcrit | low (to VPWR) | 23.9 | 62.5 | 108.0 | 153.1 |
-| Qcrit at the fourth output | high (to VGND) | 40.1 | 54.8 | 74.7 | 94.0 |
-| Qcrit at the fourth output | low (to VPWR) | 49.5 | 82.3 | 125.7 | 169.6 |
+| Qcrit | high (to VGND) | 17.4 | 34.1 | 53.5 | 72.2 |
+| Qcrit | low (to VPWR) | 21.5 | 54.3 | 92.7 | 130.8 |
+| Qcrit at the fourth output | high (to VGND) | 38.4 | 53.0 | 72.9 | 92.3 |
+| Qcrit at the fourth output | low (to VPWR) | 44.8 | 72.4 | 108.7 | 145.6 |
 
-Restoring current with the output held at VDD/2: 465 uA (high) / 1075 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_4_tt.png`.
+Restoring current with the output held at VDD/2: 465 uA (high) / 904 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_4_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 33.7 | 65.9 | 101.1 | 135.6 |
-| Qcrit | low (to VPWR) | 42.5 | 112.2 | 194.2 | 275.7 |
-| Qcrit at the fourth output | high (to VGND) | 77.9 | 104.9 | 141.2 | 178.7 |
-| Qcrit at the fourth output | low (to VPWR) | 97.9 | 155.3 | 233.8 | 312.3 |
+| Qcrit | high (to VGND) | 33.7 | 66.5 | 103.4 | 139.7 |
+| Qcrit | low (to VPWR) | 41.9 | 106.3 | 181.9 | 256.3 |
+| Qcrit at the fourth output | high (to VGND) | 75.6 | 103.7 | 141.2 | 178.7 |
+| Qcrit at the fourth output | low (to VPWR) | 88.5 | 142.4 | 213.9 | 286.5 |
 
-Restoring current with the output held at VDD/2: 860 uA (high) / 1965 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_8_tt.png`.
+Restoring current with the output held at VDD/2: 894 uA (high) / 1772 uA (low). Switching time over charge and rise constant: `reports/set/fig5_classic_inv_8_tt.png`.

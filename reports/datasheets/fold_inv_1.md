@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 8.3 (+68 %) | 16.1 (+71 %) | 24.9 (+73 %) | 33.7 (+75 %) |
-| Qcrit | low (to VPWR) | 11.1 (+66 %) | 28.2 (+64 %) | 48.6 (+64 %) | 68.9 (+64 %) |
-| Qcrit at the fourth output | high (to VGND) | 18.2 (+67 %) | 25.1 (+71 %) | 34.2 (+74 %) | 43.3 (+74 %) |
-| Qcrit at the fourth output | low (to VPWR) | 21.8 (+62 %) | 36.7 (+64 %) | 56.2 (+64 %) | 75.8 (+64 %) |
+| Qcrit | high (to VGND) | 8.3 (+76 %) | 16.1 (+76 %) | 24.9 (+77 %) | 33.7 (+77 %) |
+| Qcrit | low (to VPWR) | 11.1 (+84 %) | 28.2 (+91 %) | 48.6 (+93 %) | 68.9 (+95 %) |
+| Qcrit at the fourth output | high (to VGND) | 18.2 (+77 %) | 25.1 (+78 %) | 34.2 (+78 %) | 43.3 (+79 %) |
+| Qcrit at the fourth output | low (to VPWR) | 21.8 (+80 %) | 36.7 (+88 %) | 56.2 (+91 %) | 75.8 (+93 %) |
 
 Restoring current with the output held at VDD/2: 215 uA (high) / 478 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_1_tt.png`.

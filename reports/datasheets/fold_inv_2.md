@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 16.3 (+65 %) | 32.0 (+70 %) | 49.4 (+73 %) | 66.6 (+73 %) |
-| Qcrit | low (to VPWR) | 21.0 (+62 %) | 53.5 (+62 %) | 91.9 (+62 %) | 130.0 (+63 %) |
-| Qcrit at the fourth output | high (to VGND) | 36.2 (+64 %) | 50.0 (+68 %) | 67.8 (+71 %) | 86.0 (+73 %) |
-| Qcrit at the fourth output | low (to VPWR) | 43.5 (+59 %) | 71.0 (+62 %) | 107.7 (+63 %) | 144.3 (+63 %) |
+| Qcrit | high (to VGND) | 16.3 (+73 %) | 32.0 (+76 %) | 49.4 (+75 %) | 66.6 (+76 %) |
+| Qcrit | low (to VPWR) | 21.0 (+78 %) | 53.5 (+87 %) | 91.9 (+90 %) | 130.0 (+91 %) |
+| Qcrit at the fourth output | high (to VGND) | 36.2 (+70 %) | 50.0 (+75 %) | 67.8 (+75 %) | 86.0 (+76 %) |
+| Qcrit at the fourth output | low (to VPWR) | 43.5 (+78 %) | 71.0 (+84 %) | 107.7 (+88 %) | 144.3 (+90 %) |
 
 Restoring current with the output held at VDD/2: 426 uA (high) / 904 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_2_tt.png`.

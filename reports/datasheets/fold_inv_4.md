@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 31.8 (+76 %) | 62.3 (+76 %) | 95.9 (+77 %) | 129.1 (+77 %) |
-| Qcrit | low (to VPWR) | 40.9 (+71 %) | 105.0 (+68 %) | 180.0 (+67 %) | 254.4 (+66 %) |
-| Qcrit at the fourth output | high (to VGND) | 71.2 (+77 %) | 97.6 (+78 %) | 132.1 (+77 %) | 166.7 (+77 %) |
-| Qcrit at the fourth output | low (to VPWR) | 86.4 (+75 %) | 139.7 (+70 %) | 211.2 (+68 %) | 283.3 (+67 %) |
+| Qcrit | high (to VGND) | 31.8 (+82 %) | 62.3 (+82 %) | 95.9 (+79 %) | 129.1 (+79 %) |
+| Qcrit | low (to VPWR) | 40.9 (+90 %) | 105.0 (+93 %) | 180.0 (+94 %) | 254.4 (+95 %) |
+| Qcrit at the fourth output | high (to VGND) | 71.2 (+85 %) | 97.6 (+84 %) | 132.1 (+81 %) | 166.7 (+81 %) |
+| Qcrit at the fourth output | low (to VPWR) | 86.4 (+93 %) | 139.7 (+93 %) | 211.2 (+94 %) | 283.3 (+95 %) |
 
 Restoring current with the output held at VDD/2: 820 uA (high) / 1771 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_4_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 61.2 (+82 %) | 122.8 (+86 %) | 188.4 (+86 %) | 252.8 (+86 %) |
-| Qcrit | low (to VPWR) | 78.2 (+84 %) | 204.8 (+83 %) | 350.7 (+81 %) | 495.4 (+80 %) |
-| Qcrit at the fourth output | high (to VGND) | 143.6 (+84 %) | 193.9 (+85 %) | 261.9 (+85 %) | 329.9 (+85 %) |
-| Qcrit at the fourth output | low (to VPWR) | 176.4 (+80 %) | 278.3 (+79 %) | 417.8 (+79 %) | 557.2 (+78 %) |
+| Qcrit | high (to VGND) | 61.2 (+82 %) | 122.8 (+85 %) | 188.4 (+82 %) | 252.8 (+81 %) |
+| Qcrit | low (to VPWR) | 78.2 (+87 %) | 204.8 (+93 %) | 350.7 (+93 %) | 495.4 (+93 %) |
+| Qcrit at the fourth output | high (to VGND) | 143.6 (+90 %) | 193.9 (+87 %) | 261.9 (+85 %) | 329.9 (+85 %) |
+| Qcrit at the fourth output | low (to VPWR) | 176.4 (+99 %) | 278.3 (+95 %) | 417.8 (+95 %) | 557.2 (+94 %) |
 
 Restoring current with the output held at VDD/2: 1588 uA (high) / 3446 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_8_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 30 ps |
 |---|---|---|---|
-| Qcrit | high (to VGND) | 57.9 | 315.6 |
-| Qcrit | low (to VPWR) | 80.4 | 667.7 |
-| Qcrit at the fourth output | high (to VGND) | > 1152 | 583.3 |
-| Qcrit at the fourth output | low (to VPWR) | > 1152 | 898.3 |
+| Qcrit | high (to VGND) | 56.8 | 305.4 |
+| Qcrit | low (to VPWR) | 71.4 | 559.7 |
+| Qcrit at the fourth output | high (to VGND) | > 1152 | 563.1 |
+| Qcrit at the fourth output | low (to VPWR) | > 1152 | 761.1 |
 
-Restoring current with the output held at VDD/2: 1960 uA (high) / 4682 uA (low); the error devices carry 11 % / 12 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_16_tt.png`.
+Restoring current with the output held at VDD/2: 1922 uA (high) / 3895 uA (low); the error devices carry 10 % / 11 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_16_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 14.1 (+43 %) | 25.7 (+37 %) | 37.9 (+32 %) | 49.4 (+29 %) |
-| Qcrit | low (to VPWR) | 16.9 (+31 %) | 40.6 (+23 %) | 68.2 (+20 %) | 95.7 (+20 %) |
-| Qcrit at the fourth output | high (to VGND) | > 300 | 63.7 | 69.3 | 79.2 |
-| Qcrit at the fourth output | low (to VPWR) | 100.3 | 79.8 | 100.9 | 126.1 |
+| Qcrit | high (to VGND) | 13.7 (+45 %) | 25.3 (+39 %) | 37.3 (+32 %) | 48.9 (+29 %) |
+| Qcrit | low (to VPWR) | 15.7 (+34 %) | 36.4 (+27 %) | 60.1 (+24 %) | 83.6 (+23 %) |
+| Qcrit at the fourth output | high (to VGND) | > 300 | 60.2 | 66.9 | 77.2 |
+| Qcrit at the fourth output | low (to VPWR) | 85.7 | 72.2 | 90.1 | 111.2 |
 
-Restoring current with the output held at VDD/2: 285 uA (high) / 665 uA (low); the error devices carry 21 % / 21 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_2_tt.png`.
+Restoring current with the output held at VDD/2: 285 uA (high) / 568 uA (low); the error devices carry 21 % / 22 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_2_tt.png`.

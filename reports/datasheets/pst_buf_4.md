@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 17.4 (-3 %) | 37.6 (+7 %) | 59.3 (+9 %) | 80.1 (+10 %) |
-| Qcrit | low (to VPWR) | 24.2 (+1 %) | 70.5 (+13 %) | 125.0 (+16 %) | 178.9 (+17 %) |
-| Qcrit at the fourth output | high (to VGND) | > 600 | > 600 | 160.8 | 147.4 |
-| Qcrit at the fourth output | low (to VPWR) | 343.7 | 126.9 | 173.7 | 224.7 |
+| Qcrit | high (to VGND) | 17.4 (+0 %) | 37.9 (+11 %) | 59.9 (+12 %) | 81.3 (+13 %) |
+| Qcrit | low (to VPWR) | 22.1 (+3 %) | 61.4 (+13 %) | 107.1 (+15 %) | 152.2 (+16 %) |
+| Qcrit at the fourth output | high (to VGND) | > 600 | 513.6 | 143.3 | 141.5 |
+| Qcrit at the fourth output | low (to VPWR) | 358.9 | 114.6 | 152.1 | 194.2 |
 
-Restoring current with the output held at VDD/2: 513 uA (high) / 1259 uA (low); the error devices carry 11 % / 14 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_4_tt.png`.
+Restoring current with the output held at VDD/2: 520 uA (high) / 1058 uA (low); the error devices carry 11 % / 14 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_4_tt.png`.

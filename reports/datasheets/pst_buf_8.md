@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 31.3 (-7 %) | 70.6 (+7 %) | 112.8 (+12 %) | 152.6 (+13 %) |
-| Qcrit | low (to VPWR) | 39.6 (-7 %) | 117.5 (+5 %) | 211.2 (+9 %) | 305.0 (+11 %) |
-| Qcrit at the fourth output | high (to VGND) | > 1200 | > 1200 | 365.0 | 305.3 |
-| Qcrit at the fourth output | low (to VPWR) | 1086.9 | 264.3 | 334.6 | 423.6 |
+| Qcrit | high (to VGND) | 33.1 (-2 %) | 74.1 (+11 %) | 118.7 (+15 %) | 160.3 (+15 %) |
+| Qcrit | low (to VPWR) | 40.7 (-3 %) | 114.6 (+8 %) | 201.9 (+11 %) | 287.4 (+12 %) |
+| Qcrit at the fourth output | high (to VGND) | > 1200 | > 1200 | 329.9 | 297.1 |
+| Qcrit at the fourth output | low (to VPWR) | 1008.4 | 247.9 | 307.6 | 386.1 |
 
-Restoring current with the output held at VDD/2: 964 uA (high) / 2192 uA (low); the error devices carry 11 % / 12 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_8_tt.png`.
+Restoring current with the output held at VDD/2: 998 uA (high) / 1989 uA (low); the error devices carry 11 % / 13 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_8_tt.png`.

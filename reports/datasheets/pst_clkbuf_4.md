@@ -23,8 +23,8 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 16.8 (-7 %) | 37.4 (+6 %) | 59.3 (+9 %) | 80.7 (+10 %) |
-| Qcrit | low (to VPWR) | 19.5 (-18 %) | 51.1 (-18 %) | 87.5 (-19 %) | 123.2 (-20 %) |
+| Qcrit | high (to VGND) | 16.8 (-3 %) | 37.4 (+9 %) | 59.3 (+11 %) | 80.7 (+12 %) |
+| Qcrit | low (to VPWR) | 19.5 (-10 %) | 51.1 (-6 %) | 87.5 (-6 %) | 123.2 (-6 %) |
 | Qcrit at the fourth output | high (to VGND) | > 600 | 293.3 | 126.3 | 135.1 |
 | Qcrit at the fourth output | low (to VPWR) | 402.8 | 102.8 | 129.8 | 162.6 |
 

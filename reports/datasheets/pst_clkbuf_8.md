@@ -23,8 +23,8 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 32.5 (-3 %) | 72.9 (+11 %) | 117.5 (+16 %) | 159.7 (+18 %) |
-| Qcrit | low (to VPWR) | 37.2 (-12 %) | 97.6 (-13 %) | 167.9 (-14 %) | 237.0 (-14 %) |
+| Qcrit | high (to VGND) | 32.5 (-3 %) | 72.9 (+10 %) | 117.5 (+14 %) | 159.7 (+14 %) |
+| Qcrit | low (to VPWR) | 37.2 (-11 %) | 97.6 (-8 %) | 167.9 (-8 %) | 237.0 (-8 %) |
 | Qcrit at the fourth output | high (to VGND) | > 1200 | > 1200 | 288.9 | 283.0 |
 | Qcrit at the fourth output | low (to VPWR) | 902.9 | 222.1 | 265.4 | 326.4 |
 

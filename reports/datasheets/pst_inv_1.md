@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 10.1 (+104 %) | 17.5 (+86 %) | 25.2 (+75 %) | 32.7 (+70 %) |
-| Qcrit | low (to VPWR) | 12.4 (+85 %) | 27.9 (+62 %) | 45.6 (+54 %) | 63.0 (+50 %) |
-| Qcrit at the fourth output | high (to VGND) | 27.0 (+148 %) | 31.6 (+114 %) | 38.5 (+95 %) | 45.6 (+84 %) |
-| Qcrit at the fourth output | low (to VPWR) | 34.9 (+161 %) | 44.3 (+98 %) | 59.7 (+75 %) | 76.0 (+64 %) |
+| Qcrit | high (to VGND) | 9.8 (+107 %) | 17.1 (+88 %) | 24.9 (+76 %) | 32.3 (+70 %) |
+| Qcrit | low (to VPWR) | 11.7 (+93 %) | 25.6 (+73 %) | 41.5 (+65 %) | 57.1 (+61 %) |
+| Qcrit at the fourth output | high (to VGND) | 26.3 (+155 %) | 30.8 (+118 %) | 37.7 (+96 %) | 44.9 (+85 %) |
+| Qcrit at the fourth output | low (to VPWR) | 32.7 (+171 %) | 41.4 (+112 %) | 55.0 (+87 %) | 69.7 (+77 %) |
 
-Restoring current with the output held at VDD/2: 175 uA (high) / 415 uA (low); the error devices carry 33 % / 41 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_1_tt.png`.
+Restoring current with the output held at VDD/2: 175 uA (high) / 371 uA (low); the error devices carry 33 % / 41 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_1_tt.png`.

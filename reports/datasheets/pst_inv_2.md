@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 15.9 (+61 %) | 28.2 (+50 %) | 41.2 (+44 %) | 53.8 (+40 %) |
-| Qcrit | low (to VPWR) | 19.3 (+49 %) | 45.0 (+36 %) | 73.9 (+31 %) | 102.3 (+28 %) |
-| Qcrit at the fourth output | high (to VGND) | 40.9 (+85 %) | 49.4 (+66 %) | 61.4 (+55 %) | 74.0 (+49 %) |
-| Qcrit at the fourth output | low (to VPWR) | 50.2 (+83 %) | 67.8 (+55 %) | 93.9 (+42 %) | 121.1 (+37 %) |
+| Qcrit | high (to VGND) | 15.5 (+64 %) | 27.8 (+52 %) | 40.6 (+44 %) | 53.1 (+40 %) |
+| Qcrit | low (to VPWR) | 18.2 (+55 %) | 41.4 (+45 %) | 67.2 (+39 %) | 92.7 (+36 %) |
+| Qcrit at the fourth output | high (to VGND) | 39.7 (+87 %) | 48.2 (+69 %) | 60.2 (+55 %) | 72.8 (+49 %) |
+| Qcrit at the fourth output | low (to VPWR) | 47.3 (+93 %) | 63.1 (+64 %) | 86.6 (+51 %) | 110.6 (+45 %) |
 
-Restoring current with the output held at VDD/2: 300 uA (high) / 677 uA (low); the error devices carry 21 % / 24 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_2_tt.png`.
+Restoring current with the output held at VDD/2: 300 uA (high) / 605 uA (low); the error devices carry 21 % / 24 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_2_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 27.7 (+54 %) | 51.1 (+45 %) | 75.7 (+39 %) | 99.5 (+36 %) |
-| Qcrit | low (to VPWR) | 34.7 (+45 %) | 82.8 (+32 %) | 137.8 (+28 %) | 192.6 (+26 %) |
-| Qcrit at the fourth output | high (to VGND) | 73.5 (+83 %) | 89.9 (+64 %) | 114.0 (+53 %) | 138.0 (+47 %) |
-| Qcrit at the fourth output | low (to VPWR) | 91.7 (+85 %) | 124.5 (+51 %) | 174.9 (+39 %) | 227.1 (+34 %) |
+| Qcrit | high (to VGND) | 27.1 (+55 %) | 50.2 (+47 %) | 74.9 (+40 %) | 98.6 (+37 %) |
+| Qcrit | low (to VPWR) | 32.7 (+52 %) | 76.3 (+40 %) | 125.8 (+36 %) | 175.0 (+34 %) |
+| Qcrit at the fourth output | high (to VGND) | 70.6 (+84 %) | 87.0 (+64 %) | 111.0 (+52 %) | 135.1 (+46 %) |
+| Qcrit at the fourth output | low (to VPWR) | 84.7 (+89 %) | 115.1 (+59 %) | 160.3 (+47 %) | 207.1 (+42 %) |
 
-Restoring current with the output held at VDD/2: 573 uA (high) / 1306 uA (low); the error devices carry 21 % / 24 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_4_tt.png`.
+Restoring current with the output held at VDD/2: 573 uA (high) / 1172 uA (low); the error devices carry 21 % / 24 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_4_tt.png`.

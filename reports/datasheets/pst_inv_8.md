@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 51.9 (+54 %) | 100.5 (+52 %) | 148.5 (+47 %) | 194.8 (+44 %) |
-| Qcrit | low (to VPWR) | 61.2 (+44 %) | 152.6 (+36 %) | 253.4 (+30 %) | 352.4 (+28 %) |
-| Qcrit at the fourth output | high (to VGND) | 152.1 (+95 %) | 178.4 (+70 %) | 224.1 (+59 %) | 270.4 (+51 %) |
-| Qcrit at the fourth output | low (to VPWR) | 189.6 (+94 %) | 242.9 (+56 %) | 331.9 (+42 %) | 425.1 (+36 %) |
+| Qcrit | high (to VGND) | 48.9 (+45 %) | 96.4 (+45 %) | 143.3 (+39 %) | 187.8 (+34 %) |
+| Qcrit | low (to VPWR) | 54.8 (+31 %) | 135.6 (+28 %) | 222.9 (+23 %) | 309.7 (+21 %) |
+| Qcrit at the fourth output | high (to VGND) | 148.5 (+97 %) | 172.6 (+66 %) | 217.1 (+54 %) | 262.8 (+47 %) |
+| Qcrit at the fourth output | low (to VPWR) | 174.9 (+98 %) | 222.4 (+56 %) | 300.3 (+40 %) | 381.2 (+33 %) |
 
-Restoring current with the output held at VDD/2: 1100 uA (high) / 2364 uA (low); the error devices carry 19 % / 19 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_8_tt.png`.
+Restoring current with the output held at VDD/2: 1086 uA (high) / 2066 uA (low); the error devices carry 19 % / 17 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_8_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 9.0 (+81 %) | 14.2 (+51 %) | 19.7 (+37 %) | 24.9 (+30 %) |
-| Qcrit | low (to VPWR) | 10.7 (+60 %) | 21.3 (+24 %) | 33.0 (+11 %) | 44.4 (+6 %) |
-| Qcrit at the fourth output | high (to VGND) | 35.5 (+226 %) | 30.4 (+106 %) | 35.1 (+78 %) | 40.2 (+62 %) |
-| Qcrit at the fourth output | low (to VPWR) | 44.6 (+233 %) | 40.4 (+81 %) | 49.7 (+45 %) | 60.0 (+30 %) |
+| Qcrit | high (to VGND) | 8.8 (+85 %) | 13.9 (+52 %) | 19.4 (+37 %) | 24.6 (+29 %) |
+| Qcrit | low (to VPWR) | 10.1 (+68 %) | 19.7 (+34 %) | 30.3 (+20 %) | 40.5 (+14 %) |
+| Qcrit at the fourth output | high (to VGND) | 35.5 (+244 %) | 29.8 (+111 %) | 34.5 (+79 %) | 39.6 (+63 %) |
+| Qcrit at the fourth output | low (to VPWR) | 41.4 (+242 %) | 37.7 (+93 %) | 46.2 (+57 %) | 55.3 (+41 %) |
 
-Restoring current with the output held at VDD/2: 127 uA (high) / 277 uA (low); the error devices carry 6 % / 10 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_1_tt.png`.
+Restoring current with the output held at VDD/2: 127 uA (high) / 248 uA (low); the error devices carry 6 % / 10 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_1_tt.png`.

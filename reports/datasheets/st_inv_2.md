@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 13.7 (+39 %) | 23.2 (+23 %) | 33.6 (+17 %) | 43.6 (+13 %) |
-| Qcrit | low (to VPWR) | 16.8 (+29 %) | 36.8 (+12 %) | 59.5 (+5 %) | 82.1 (+3 %) |
-| Qcrit at the fourth output | high (to VGND) | 36.8 (+66 %) | 43.2 (+45 %) | 53.2 (+34 %) | 63.4 (+28 %) |
-| Qcrit at the fourth output | low (to VPWR) | 44.4 (+62 %) | 58.2 (+33 %) | 78.7 (+19 %) | 99.8 (+13 %) |
+| Qcrit | high (to VGND) | 13.3 (+40 %) | 22.8 (+25 %) | 33.0 (+17 %) | 43.1 (+14 %) |
+| Qcrit | low (to VPWR) | 15.9 (+35 %) | 33.9 (+18 %) | 54.4 (+12 %) | 74.5 (+10 %) |
+| Qcrit at the fourth output | high (to VGND) | 36.2 (+70 %) | 42.3 (+48 %) | 52.3 (+35 %) | 62.5 (+28 %) |
+| Qcrit at the fourth output | low (to VPWR) | 41.7 (+71 %) | 54.1 (+40 %) | 72.5 (+27 %) | 91.6 (+20 %) |
 
-Restoring current with the output held at VDD/2: 245 uA (high) / 535 uA (low); the error devices carry 3 % / 4 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_2_tt.png`.
+Restoring current with the output held at VDD/2: 245 uA (high) / 479 uA (low); the error devices carry 3 % / 4 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_2_tt.png`.

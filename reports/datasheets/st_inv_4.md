@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 25.9 (+44 %) | 44.4 (+26 %) | 64.3 (+18 %) | 83.6 (+14 %) |
-| Qcrit | low (to VPWR) | 30.9 (+29 %) | 69.3 (+11 %) | 112.6 (+4 %) | 155.7 (+2 %) |
-| Qcrit at the fourth output | high (to VGND) | 73.5 (+83 %) | 84.1 (+53 %) | 102.8 (+38 %) | 122.8 (+31 %) |
-| Qcrit at the fourth output | low (to VPWR) | 93.5 (+89 %) | 115.1 (+40 %) | 153.2 (+22 %) | 193.7 (+14 %) |
+| Qcrit | high (to VGND) | 25.0 (+44 %) | 43.5 (+27 %) | 63.4 (+19 %) | 82.5 (+14 %) |
+| Qcrit | low (to VPWR) | 29.4 (+37 %) | 64.3 (+18 %) | 103.3 (+11 %) | 141.9 (+9 %) |
+| Qcrit at the fourth output | high (to VGND) | 71.8 (+87 %) | 82.3 (+55 %) | 101.1 (+39 %) | 121.0 (+31 %) |
+| Qcrit at the fourth output | low (to VPWR) | 86.4 (+93 %) | 106.9 (+48 %) | 141.5 (+30 %) | 178.4 (+23 %) |
 
-Restoring current with the output held at VDD/2: 473 uA (high) / 1038 uA (low); the error devices carry 2 % / 5 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_4_tt.png`.
+Restoring current with the output held at VDD/2: 473 uA (high) / 933 uA (low); the error devices carry 2 % / 5 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_4_tt.png`.

@@ -23,9 +23,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 44.2 (+31 %) | 79.4 (+20 %) | 115.1 (+14 %) | 149.1 (+10 %) |
-| Qcrit | low (to VPWR) | 51.9 (+22 %) | 118.7 (+6 %) | 193.1 (-1 %) | 266.3 (-3 %) |
-| Qcrit at the fourth output | high (to VGND) | 137.4 (+76 %) | 155.0 (+48 %) | 189.6 (+34 %) | 225.9 (+26 %) |
-| Qcrit at the fourth output | low (to VPWR) | 184.9 (+89 %) | 210.6 (+36 %) | 274.5 (+17 %) | 343.7 (+10 %) |
+| Qcrit | high (to VGND) | 44.8 (+33 %) | 81.2 (+22 %) | 118.7 (+15 %) | 154.4 (+10 %) |
+| Qcrit | low (to VPWR) | 53.0 (+27 %) | 121.0 (+14 %) | 196.0 (+8 %) | 269.8 (+5 %) |
+| Qcrit at the fourth output | high (to VGND) | 135.1 (+79 %) | 153.8 (+48 %) | 190.7 (+35 %) | 228.2 (+28 %) |
+| Qcrit at the fourth output | low (to VPWR) | 167.3 (+89 %) | 201.3 (+41 %) | 267.5 (+25 %) | 337.2 (+18 %) |
 
-Restoring current with the output held at VDD/2: 849 uA (high) / 1785 uA (low); the error devices carry 3 % / 4 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_8_tt.png`.
+Restoring current with the output held at VDD/2: 891 uA (high) / 1779 uA (low); the error devices carry 3 % / 4 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_8_tt.png`.
