@@ -406,66 +406,69 @@ It is a candidate drive variant for release 2, not adopted here.
 
 ## Corners: ss and ff beside tt
 
-`make -j8 set-corners` runs the inverters of every style at x1 and x2 (`flow/set/corners.list`) also
+`make -j4 set-corners` runs the inverters of every style at x1 and x2 (`flow/set/corners.list`) also
 at ss (1.60 V, 100 C) and ff (1.95 V, -40 C) of `tech/sky130A/corners.tsv`, on the same tt-extracted
 netlists, and writes `reports/set/corners_x1.png` and `corners_x2.png` (Qcrit over rise constant, one
 colour per cell, one line style per corner) and the tables below (`flow/set/corners.py build/set
-reports/set tt,ss,ff`). It took about 25 min on 8 cores (shared with a CI run). At ff the low-node Qcrit of pst_inv_1, fold_inv_1
-and fold_inv_2 at 30 ps lies above the default 75 fC per drive unit: those three ff runs use 105 fC
-per unit (`flow/set/sweep.tsv`), so every edge is inside its grid.
+reports/set tt,ss,ff`). Rerun on the cells of issue 22 (nfet 0.52 um): about 20 min on 4 of 8 cores.
+At ff the low-node Qcrit of pst_inv_1, fold_inv_1 and fold_inv_2 at 30 ps lies above the default 75 fC
+per drive unit: those three ff runs use 105 fC per unit (`flow/set/sweep.tsv`), so every edge is
+inside its grid.
 
 What the corners show:
 - The order of the styles is the same at every corner, except close to where two curves cross. At x1
-  PST has the highest Qcrit at every rise constant on the high node; ST is above the folded inverter
-  below about 8 ps and below it after. On the low node PST leads at short rise constants and the
-  folded inverter catches up at 30 ps (tt 63.8 against 66.5 fC, ff 89.4 against 95.1, ss 41.1 against
-  40.8). At x2 the folded inverter leads from 10 ps on, then PST, ST, classic.
-- The gain over classic at the same corner moves by at most 12 points of percent between corners
-  (pst_inv_1 low node: +70 % tt, +82 % ss, +62 % ff). ST and PST gain more at ss than at tt, where
-  hardening is needed most; the folded inverter's gain stays within 4 points.
+  PST has the highest Qcrit on the high node up to 10 ps and the folded inverter passes it at 30 ps
+  (tt 33.7 against 32.3 fC); ST is above the folded inverter at 2 ps and below it from 10 ps. On the
+  low node PST leads at 2 ps and the folded inverter from 10 ps (tt 28.2 against 25.6 fC at 10 ps,
+  68.9 against 57.1 at 30 ps). At x2 the folded inverter leads at every rise constant, then PST, ST,
+  classic.
+- The gain over classic at the same corner moves by at most 13 points of percent between corners
+  (st_inv_1 low node, mean over the rise constants: +30 % tt, +38 % ss, +25 % ff). ST and PST gain
+  more at ss than at tt, where hardening is needed most; the folded inverter's gain stays within 7
+  points.
 - Absolute Qcrit falls at ss: the weakest point of the library is classic_inv_1's high node at 2 ps,
-  4.2 fC at ss against 5.0 at tt; the low node at 30 ps loses most (classic_inv_1 41.9 -> 25.7 fC,
-  -39 %; pst_inv_1 63.8 -> 41.1 fC, -36 %), as the restoring nfet current drops with the supply and the
+  4.0 fC at ss against 4.7 at tt; the low node at 30 ps loses most (classic_inv_1 35.4 -> 21.4 fC,
+  -40 %; pst_inv_1 57.1 -> 35.0 fC, -39 %), as the restoring nfet current drops with the supply and the
   temperature. A user who budgets Qcrit should budget at ss.
-- st_inv_2's low node at 30 ps stays at classic's level at every corner (-1 % tt, +1 % ss, -3 % ff):
-  at x2 the ST error devices add little restoring current on that node.
+- st_inv_2's low node at 30 ps, level with classic before issue 22, is now 9 to 12 % above it at every
+  corner: classic lost 15 % of that Qcrit with its nfet (0.62 -> 0.52 um), ST 9 % (0.58 -> 0.52).
 
 #### Qcrit (fC, bisection) by corner, high node; in brackets: vs classic of the same drive and corner
 
 | cell | tt 2 ps | ss 2 ps | ff 2 ps | tt 10 ps | ss 10 ps | ff 10 ps | tt 30 ps | ss 30 ps | ff 30 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| classic_inv_1 | 5.0 | 4.2 | 5.5 | 9.4 | 7.5 | 10.7 | 19.3 | 14.6 | 22.4 |
-| st_inv_1 | 11.2 (+124%) | 9.8 (+132%) | 12.3 (+123%) | 16.6 (+76%) | 13.8 (+84%) | 18.6 (+73%) | 27.5 (+43%) | 21.8 (+49%) | 31.4 (+40%) |
-| pst_inv_1 | 12.9 (+158%) | 11.1 (+163%) | 14.3 (+159%) | 20.7 (+120%) | 16.7 (+123%) | 23.7 (+121%) | 36.5 (+89%) | 27.9 (+91%) | 42.4 (+89%) |
-| fold_inv_1 | 9.1 (+82%) | 7.7 (+83%) | 10.3 (+86%) | 17.1 (+82%) | 13.5 (+80%) | 20.0 (+87%) | 34.9 (+81%) | 26.2 (+79%) | 42.0 (+88%) |
-| classic_inv_2 | 11.4 | 9.6 | 12.5 | 20.4 | 16.3 | 23.2 | 40.4 | 30.7 | 46.7 |
-| st_inv_2 | 14.9 (+31%) | 13.0 (+35%) | 16.3 (+30%) | 24.1 (+18%) | 19.8 (+22%) | 27.0 (+16%) | 43.4 (+8%) | 34.2 (+11%) | 49.9 (+7%) |
-| pst_inv_2 | 17.2 (+52%) | 14.7 (+53%) | 19.1 (+53%) | 29.4 (+44%) | 23.7 (+45%) | 33.8 (+45%) | 54.6 (+35%) | 41.5 (+35%) | 64.2 (+38%) |
-| fold_inv_2 | 17.4 (+53%) | 14.6 (+52%) | 19.6 (+56%) | 33.0 (+62%) | 26.0 (+59%) | 38.9 (+67%) | 68.3 (+69%) | 51.2 (+67%) | 82.3 (+76%) |
+| classic_inv_1 | 4.7 | 4.0 | 5.2 | 9.1 | 7.2 | 10.4 | 19.0 | 14.3 | 22.0 |
+| st_inv_1 | 8.8 (+85%) | 7.6 (+90%) | 9.6 (+83%) | 13.9 (+52%) | 11.4 (+58%) | 15.6 (+51%) | 24.6 (+29%) | 19.2 (+34%) | 28.2 (+28%) |
+| pst_inv_1 | 9.8 (+107%) | 8.3 (+108%) | 10.9 (+109%) | 17.1 (+88%) | 13.7 (+89%) | 19.7 (+90%) | 32.3 (+70%) | 24.4 (+70%) | 37.6 (+71%) |
+| fold_inv_1 | 8.3 (+76%) | 7.0 (+75%) | 9.4 (+79%) | 16.1 (+76%) | 12.6 (+75%) | 18.9 (+83%) | 33.7 (+77%) | 25.2 (+76%) | 40.6 (+84%) |
+| classic_inv_2 | 9.4 | 8.0 | 10.5 | 18.2 | 14.6 | 20.9 | 37.9 | 28.5 | 43.9 |
+| st_inv_2 | 13.3 (+40%) | 11.4 (+42%) | 14.7 (+41%) | 22.8 (+25%) | 18.4 (+26%) | 25.9 (+24%) | 43.1 (+14%) | 33.2 (+16%) | 49.7 (+13%) |
+| pst_inv_2 | 15.5 (+64%) | 13.3 (+66%) | 17.2 (+64%) | 27.8 (+52%) | 22.2 (+52%) | 32.0 (+53%) | 53.1 (+40%) | 40.2 (+41%) | 62.2 (+42%) |
+| fold_inv_2 | 16.3 (+73%) | 13.7 (+72%) | 18.4 (+75%) | 32.0 (+76%) | 25.1 (+72%) | 37.4 (+79%) | 66.6 (+76%) | 49.9 (+75%) | 80.3 (+83%) |
 
 #### Qcrit (fC, bisection) by corner, low node; in brackets: vs classic of the same drive and corner
 
 | cell | tt 2 ps | ss 2 ps | ff 2 ps | tt 10 ps | ss 10 ps | ff 10 ps | tt 30 ps | ss 30 ps | ff 30 ps |
 |---|---|---|---|---|---|---|---|---|---|
-| classic_inv_1 | 6.8 | 5.1 | 8.5 | 17.2 | 11.3 | 23.8 | 41.9 | 25.7 | 60.4 |
-| st_inv_1 | 12.9 (+91%) | 10.6 (+108%) | 15.2 (+80%) | 23.5 (+37%) | 17.0 (+50%) | 30.4 (+28%) | 46.3 (+10%) | 30.3 (+18%) | 64.6 (+7%) |
-| pst_inv_1 | 14.9 (+120%) | 12.0 (+135%) | 17.6 (+108%) | 29.9 (+74%) | 21.3 (+88%) | 39.1 (+65%) | 63.8 (+52%) | 41.1 (+60%) | 89.4 (+48%) |
-| fold_inv_1 | 11.3 (+67%) | 8.7 (+71%) | 13.9 (+64%) | 27.6 (+61%) | 18.4 (+63%) | 37.7 (+59%) | 66.5 (+59%) | 40.8 (+59%) | 95.1 (+57%) |
-| classic_inv_2 | 14.6 | 11.4 | 17.9 | 34.8 | 23.5 | 47.1 | 82.0 | 51.3 | 116.4 |
-| st_inv_2 | 17.9 (+23%) | 14.4 (+27%) | 21.3 (+19%) | 37.3 (+7%) | 26.3 (+12%) | 48.9 (+4%) | 80.9 (-1%) | 52.1 (+1%) | 113.0 (-3%) |
-| pst_inv_2 | 20.9 (+43%) | 16.6 (+46%) | 25.0 (+39%) | 44.8 (+29%) | 31.4 (+34%) | 58.8 (+25%) | 98.4 (+20%) | 63.2 (+23%) | 137.3 (+18%) |
-| fold_inv_2 | 22.0 (+51%) | 16.8 (+48%) | 27.4 (+53%) | 54.6 (+57%) | 36.1 (+54%) | 75.0 (+59%) | 131.3 (+60%) | 80.3 (+56%) | 188.4 (+62%) |
+| classic_inv_1 | 6.0 | 4.6 | 7.5 | 14.8 | 9.6 | 20.6 | 35.4 | 21.4 | 51.7 |
+| st_inv_1 | 10.1 (+68%) | 8.2 (+78%) | 12.1 (+61%) | 19.7 (+34%) | 13.8 (+43%) | 26.3 (+27%) | 40.5 (+14%) | 25.7 (+20%) | 57.8 (+12%) |
+| pst_inv_1 | 11.7 (+93%) | 9.1 (+99%) | 14.2 (+89%) | 25.6 (+73%) | 17.3 (+80%) | 34.9 (+69%) | 57.1 (+61%) | 35.0 (+64%) | 82.8 (+60%) |
+| fold_inv_1 | 11.1 (+84%) | 8.2 (+80%) | 14.0 (+86%) | 28.2 (+91%) | 18.3 (+90%) | 39.5 (+92%) | 68.9 (+95%) | 41.3 (+94%) | 100.6 (+95%) |
+| classic_inv_2 | 11.8 | 9.0 | 14.6 | 28.6 | 19.0 | 39.5 | 67.9 | 41.5 | 97.8 |
+| st_inv_2 | 15.9 (+35%) | 12.4 (+37%) | 19.3 (+32%) | 33.9 (+18%) | 23.2 (+22%) | 45.8 (+16%) | 74.5 (+10%) | 46.4 (+12%) | 106.7 (+9%) |
+| pst_inv_2 | 18.2 (+55%) | 14.3 (+59%) | 22.2 (+52%) | 41.4 (+45%) | 28.1 (+48%) | 56.0 (+42%) | 92.7 (+36%) | 57.3 (+38%) | 133.1 (+36%) |
+| fold_inv_2 | 21.0 (+78%) | 15.9 (+76%) | 26.1 (+79%) | 53.5 (+87%) | 35.2 (+86%) | 73.7 (+87%) | 130.0 (+91%) | 79.3 (+91%) | 186.5 (+91%) |
 
 #### Mean Qcrit gain over classic of the same drive and corner, all rise constants (high / low node)
 
 | cell | tt | ss | ff |
 |---|---|---|---|
-| st_inv_1 | +68% / +32% | +76% / +43% | +66% / +25% |
-| pst_inv_1 | +112% / +70% | +115% / +82% | +114% / +62% |
-| fold_inv_1 | +81% / +61% | +80% / +62% | +87% / +59% |
-| st_inv_2 | +15% / +5% | +19% / +9% | +14% / +3% |
-| pst_inv_2 | +41% / +27% | +42% / +31% | +43% / +24% |
-| fold_inv_2 | +64% / +58% | +61% / +54% | +70% / +59% |
+| st_inv_1 | +47% / +30% | +52% / +38% | +45% / +25% |
+| pst_inv_1 | +83% / +71% | +84% / +76% | +85% / +68% |
+| fold_inv_1 | +77% / +91% | +75% / +90% | +82% / +92% |
+| st_inv_2 | +22% / +17% | +24% / +19% | +21% / +15% |
+| pst_inv_2 | +49% / +42% | +49% / +45% | +50% / +41% |
+| fold_inv_2 | +75% / +88% | +73% / +87% | +81% / +88% |
 
 ## What is left
 - The x16 buffers run on a coarser grid (5 rise constants); the others on the full 15 x 25 grid.
