@@ -108,7 +108,7 @@ least: PST's gain over classic_inv_1 on the high node falls from +158 % to +104 
 hardness: 2.0 fC a site (10.1 fC in 5 sites) against 2.2 (12.9 in 6) at 2 ps, 6.5 against 6.1 at 30 ps.
 Hardness per area (sizing of the replica and error devices for Qcrit per site) is issue 17.
 The sections below the tables (paper comparison, masking, buffers, damaged copy, equal area, corners)
-discuss the release-1 runs and keep their numbers; the corner runs (ss, ff) were not repeated.
+discuss the release-1 runs and keep their numbers, except the corners section (rerun for issue 22).
 
 #### Qcrit (fC, bisection), high node; in brackets: vs classic of the same drive
 
