@@ -1,7 +1,7 @@
 """Summarise a block run and fail unless every check passed.
 
   python3 block/summary.py BLOCKDIR
-Reads BLOCKDIR/{drc_magic,drc_klayout,lvs,sta,sta_ss,sta_ff}.status (one PASS/FAIL line each;
+Reads BLOCKDIR/{drc_magic,drc_klayout,implants,lvs,sta,sta_ss,sta_ff}.status (one PASS/FAIL line each;
 missing or empty counts as FAIL), pnr.log (cells, area, step times) and time/*.
 Prints the summary and writes it to BLOCKDIR/summary.txt. Exit 1 on any failure.
 """
@@ -9,7 +9,7 @@ import os
 import re
 import sys
 
-CHECKS = ["drc_magic", "drc_klayout", "lvs", "sta", "sta_ss", "sta_ff"]
+CHECKS = ["drc_magic", "drc_klayout", "implants", "lvs", "sta", "sta_ss", "sta_ff"]
 STA_CORNERS = [("sta", "tt"), ("sta_ss", "ss"), ("sta_ff", "ff")]
 
 

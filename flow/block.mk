@@ -25,7 +25,7 @@ CELL_LEFS   := $(BLOCK_CELLS:%=$(CELLDIR)/%.lef)
 CELL_CDLS   := $(BLOCK_CELLS:%=$(CELLDIR)/%.cdl)
 CELL_GDS    := $(BLOCK_CELLS:%=$(BLOCKDIR)/gds/%.gds)
 PNR_SRC     := block/block.v block/block.sdc block/pnr.tcl block/rails.tcl block/floorplan.tcl block/tracks.tcl block/pdn.tcl
-CHECKS      := drc_magic drc_klayout lvs sta sta_ss sta_ff
+CHECKS      := drc_magic drc_klayout implants lvs sta sta_ss sta_ff
 
 .PHONY: block block-clean
 block: kit-block $(CHECKS:%=$(BLOCKDIR)/%.status)
@@ -62,6 +62,11 @@ $(BLOCKDIR)/drc_magic.status: $(B).gds flow/check_drc_magic.sh flow/magic/drc.tc
 $(BLOCKDIR)/drc_klayout.status: $(B).gds flow/check_drc_klayout.sh flow/klayout/rdbcount.py
 	@$(T) drc_klayout $(BLOCKDIR) flow/check_drc_klayout.sh $< $(TOP) $(BLOCKDIR); \
 	  tail -1 $(BLOCKDIR)/drc_klayout.log | tee $@
+
+# the kit's implant rules that sky130A_mr.drc leaves out (lvtn.3a, lvtn.4b, lvtn.9: issue 22)
+$(BLOCKDIR)/implants.status: $(B).gds flow/klayout/implants.py tech/sky130A/rules.tsv
+	@$(T) implants $(BLOCKDIR) python3 flow/klayout/implants.py $< $(TOP) $(BLOCKDIR)/implants.lyrdb; \
+	  tail -1 $(BLOCKDIR)/implants.log | tee $@
 
 # LVS: Magic extraction of the merged GDS against the routed Verilog, expanded
 # with the kit CDL and our cells' CDL. The kit CDL writes primitives (M with short

@@ -31,6 +31,8 @@ cases=(
   "kitxor_selftest|tests/damage/kitxor_selftest.sh $T/kitxor"
   "set_test|tests/set_test.sh $B/mazebufgen"
   "kit_sites|tests/kit_sites_test.sh"
+  "abut|$M -f flow/abut.mk abut"
+  "abut_test|tests/damage/abut_test.sh build/cells $T/abut"
 )
 for kit in "$T/empty" ""; do
   for c in "${cases[@]}"; do

@@ -171,8 +171,8 @@ lines of `cells/*.topo`. The Verilog `specify` delays come from `cells/specify.t
 ## Block (`make block`)
 `make block` places and routes `mbg_block` (`block/block.v`: a registered 4-bit adder using all 24 cells
 with kit flip-flops and full adders) with OpenROAD, merges the GDS (kit cells from `$PDK_ROOT`, ours
-streamed by Magic) and runs Magic DRC, the KLayout deck, netgen LVS against the routed Verilog plus the
-kit's and our CDL, and OpenSTA with our Liberty at tt, ss and ff. Results in `build/block/`; numbers in `reports/block.md`.
+streamed by Magic) and runs Magic DRC, the KLayout deck, the implant rules of `flow/klayout/implants.py`, netgen LVS against
+the routed Verilog plus the kit's and our CDL, and OpenSTA with our Liberty at tt, ss and ff. Results in `build/block/`; numbers in `reports/block.md`.
 After global routing `repair_antennas` adds kit diodes where a net breaks a kit input's antenna ratio
 (then `global_connect` gives them power pins); `check_antennas` after detailed routing still fails on
 anything left. DEF, Verilog and database are written before `extract_parasitics`, which removes the
@@ -197,6 +197,28 @@ unit), other grids per cell and corner in `flow/set/sweep.tsv`; corners in `tech
 (every cell of `flow/set/cells.list` at tt, about 1.5 h on 8 cores), `make set-plots` (PNGs into `reports/set/`,
 tables on stdout) and `make -j8 set-corners` (the x1 and x2 inverters of `flow/set/corners.list` also at ss and
 ff, about 25 min; corner plots and tables). Results and the comparison with the paper: `reports/set.md`.
+
+## Abutment matrix (`make -f flow/abut.mk -j$(nproc) abut`, CI)
+Every cell against every cell of ours (itself included) and against the kit cells of
+`flow/abut/kit_neighbours.list` (fill_1, tapvpwrvgnd_1, decap_3, inv_1, dfxtp_1, conb_1), in every
+position a placed block allows (`flow/abut/positions.tsv`): beside in one row (ours N/FN; a kit cell
+N/FN in the bottom row and S/FS in the top), stacked across the shared VGND rail in both row classes
+(top halves facing, bottom halves facing) with left edges aligned and staggered by one site, diagonal
+at a corner with kit fill around it, and kit rows above and below. Congruent arrangements (mirror
+images) are built once (`flow/abut/matrix.py` says which). Placements are merged in KLayout from each
+cell's own GDS, as def2stream merges a block, each in an island with kit taps at its row ends, into 8
+GDS files checked in parallel by `sky130A_mr.drc`, Magic's full DRC and `flow/klayout/implants.py`
+(lvtn.3a, lvtn.4b, lvtn.9: the kit's implant rules that the `_mr` deck leaves out; the block runs it
+too). `flow/abut/report.py` names the pair and position behind every marker, prints counts per
+position kind and writes every failing pair to `build/abut/matrix/failures.tsv`. 13,948 placements,
+5.7 min on 2 cores. Release 1's cells fail it: every diagonal placement (lvtn.1a, lvtn.2) and every
+cell beside a kit cell (lvtn.9).
+`make -f flow/abut.mk abut-test` (CI, `tests/damage/abut_test.sh`): damaged copies made at run time
+(`tests/cases/abut/damage.tsv`: release 1's band to the edge; the band 0.005 um nearer the VGND edge;
+its full-width part 0.005 um too high; a poly end 0.03 um from the edge) must fail a small matrix on
+the expected rule and position, the undamaged cells must pass it, and each rule of `implants.py`
+must hold shapes at its value and catch them 0.005 um past it. These gates and their cases are rows of
+`tests/gates.tsv`, the gate table that "Just past every gate" completes.
 
 ## Originality, LEF and damage checks (`make -f flow/damage.mk -j$(nproc) ci-damage`)
 - **Originality.** `flow/klayout/kitxor.py` XORs diff, tap, poly, li1 and met1 of every cell against every

@@ -9,6 +9,7 @@
 | P&R (OpenROAD) | 0 detailed-route violations, 0 antenna violations; all 24 double-height cells on rows with VGND outside and VPWR in the middle |
 | Magic DRC (full) on the merged GDS | PASS, 0 errors |
 | KLayout `sky130A_mr` (feol, beol, offgrid) | PASS, 0 items |
+| Implant rules the `_mr` deck leaves out (`flow/klayout/implants.py`: lvtn.3a, lvtn.4b, lvtn.9) | PASS, 0 items |
 | LVS (netgen, Magic extraction vs routed Verilog + kit CDL + our CDL) | Circuits match uniquely |
 | OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.801 ns** at a 5 ns clock, hold WNS +0.589 ns, TNS 0 |
 | OpenSTA at ss: `lib/mazebufgen__ss_100C_1v60.lib` + kit `ss_100C_1v60`, same SPEF | setup WNS **+0.200 ns**, hold WNS +0.614 ns, TNS 0 |
@@ -64,7 +65,7 @@ A registered 4-bit adder, hand-written structural Verilog (`block/block.v`), no 
 | fill | `filler_placement` fill_8/4/2/1, then `check_placement` again | pnr.tcl |
 | parasitics | OpenRCX with the ORFS sky130hd rules -> SPEF | pnr.tcl |
 | GDS | Magic `flow/magic/gds.tcl` per cell; KLayout merge of DEF + kit GDS ($PDK_ROOT) + ours | block/merge.py, def_layers.map |
-| DRC | `flow/check_drc_magic.sh`, `flow/check_drc_klayout.sh` (feol, beol, offgrid) on the merged GDS | |
+| DRC | `flow/check_drc_magic.sh`, `flow/check_drc_klayout.sh` (feol, beol, offgrid), `flow/klayout/implants.py` on the merged GDS | |
 | LVS | Magic `ext2spice lvs` of the merged GDS vs the routed Verilog (power pins, no taps/fillers) + kit CDL + our CDL | block/extract.tcl, lvs.tcl |
 | STA | OpenSTA, kit tt + our tt Liberty, SPEF, `block/block.sdc` (clk 5 ns) | block/sta.tcl |
 
