@@ -47,10 +47,10 @@ $(ABUTDIR)/abut_%.gds: $(ABUTDIR)/islands.tsv
 
 $(ABUTDIR)/abut_%.klayout.txt: $(ABUTDIR)/abut_%.gds $(A_FLOW)/check_drc_klayout.sh
 	@$(A_FLOW)/check_drc_klayout.sh $< abut_$* $(ABUTDIR)/kl >$@.tmp 2>&1; mv $@.tmp $@; tail -n 1 $@
-# when Magic fails, a second run lists where (check_drc_magic.sh prints counts only)
-$(ABUTDIR)/abut_%.magic.txt: $(ABUTDIR)/abut_%.gds $(A_FLOW)/check_drc_magic.sh $(A_FLOW)/abut/magic_boxes.tcl
-	@$(A_FLOW)/check_drc_magic.sh $< abut_$* >$@.tmp 2>&1 || \
-	 GDS=$< TOP=abut_$* $(A_MAGIC) $(A_FLOW)/abut/magic_boxes.tcl </dev/null 2>&1 | grep '^MAGIC_BOX' >>$@.tmp; \
+# BOXES=1: drc.tcl also lists where each error lies (report.py maps it to its placement)
+$(ABUTDIR)/abut_%.magic.txt: $(ABUTDIR)/abut_%.gds $(A_FLOW)/check_drc_magic.sh $(A_FLOW)/magic/drc.tcl
+	@BOXES=1 $(A_FLOW)/check_drc_magic.sh $< abut_$* >$@.tmp 2>&1; \
+	 grep '^MAGIC_BOX' $(ABUTDIR)/abut_$*.magic_drc.log >>$@.tmp; \
 	 mv $@.tmp $@; grep '^MAGIC_DRC abut_' $@ || tail -n 1 $@
 $(ABUTDIR)/abut_%.implants.txt: $(ABUTDIR)/abut_%.gds $(A_FLOW)/klayout/implants.py $(A_ROOT)/tech/sky130A/rules.tsv
 	@mkdir -p $(ABUTDIR)/imp

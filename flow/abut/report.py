@@ -6,7 +6,7 @@ Reads OUTDIR/islands.tsv (flow/abut/matrix.py) and, for every shard abut_<i> nam
 (for the cell instances) and the three checks' outputs:
   abut_<i>.klayout.txt + kl/abut_<i>.lyrdb    flow/check_drc_klayout.sh (sky130A_mr.drc)
   abut_<i>.magic.txt                          flow/check_drc_magic.sh, then MAGIC_BOX lines
-                                              (flow/abut/magic_boxes.tcl) when it failed
+                                              (flow/magic/drc.tcl with BOXES=1)
   abut_<i>.implants.txt + imp/abut_<i>.lyrdb  flow/klayout/implants.py
 A shard passes a check only on that check's PASS line; a missing output, or a FAIL without
 markers, is a failure.

@@ -1,6 +1,7 @@
 # Magic full DRC of a GDS file.
 # Run: GDS=x.gds TOP=x magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/magic/drc.tcl
-# Prints "MAGIC_DRC_COUNT <n>", one "MAGIC_DRC_WHY ..." line per rule, "MAGIC_DRC: PASS|FAIL".
+# Prints "MAGIC_DRC_COUNT <n>", one "MAGIC_DRC_WHY ..." line per rule, "MAGIC_DRC: PASS|FAIL"
+# (and with BOXES=1 in the environment one "MAGIC_BOX" line per error box).
 # Magic exits 0 whatever happens: callers parse the output (flow/check_drc_magic.sh).
 proc fail {msg} { puts "MAGIC_DRC: FAIL $msg"; exit 1 }
 foreach v {GDS TOP} { if {![info exists ::env($v)]} { fail "env $v not set" } }
@@ -22,8 +23,17 @@ drc check
 drc catchup
 set n [drc list count total]
 puts "MAGIC_DRC_COUNT $n"
+# with BOXES set, also every error box: "MAGIC_BOX x0 y0 x1 y1 <why>" in um, in the top cell's frame
+# (`drc listall why` gives a subcell's boxes there too; flow/abut/report.py names placements by them)
+set s [cif scale out]
 foreach {why boxes} [drc listall why] {
     puts "MAGIC_DRC_WHY [llength $boxes] boxes: $why"
+    if {[info exists ::env(BOXES)]} {
+        foreach b $boxes {
+            lassign $b x0 y0 x1 y1
+            puts [format "MAGIC_BOX %.3f %.3f %.3f %.3f %s" [expr {$x0*$s}] [expr {$y0*$s}] [expr {$x1*$s}] [expr {$y1*$s}] $why]
+        }
+    }
 }
 if {$n eq "" || ![string is integer -strict $n]} { fail "no error count" }
 if {$n == 0} { puts "MAGIC_DRC: PASS $top" } else { puts "MAGIC_DRC: FAIL $top $n errors" }
