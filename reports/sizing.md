@@ -2,6 +2,14 @@
 
 Objective: for each topology, the finger widths and, for the buffers, the first-stage finger count that minimise the extracted path delay at a fanout-of-4 load with a realistic input slew, at tt. Bench per drive N: ideal 50 ps ramp -> kit inv_N (driver) -> cell -> 4 x kit inv_N; path delay = ramp 50 % to cell output 50 %, mean of both edges. The driver pays for the cell's input capacitance, so a wider input is only chosen when the cell's own speed-up outweighs it. Score = geometric mean over the drives of path delay / path delay of the same chain with the kit cell (inv_N, buf_N, clkbuf_N), simulated in the same session. Not eligible: variants with a cell wider than 28 sites (bench/conditions.tsv: wider buffers did not place between the kit taps of a block), variants in bench/sizing_rejected.tsv, and clock buffers whose rise and fall tpd at the datasheet condition (10 fF per drive unit, 50 ps ideal ramp) differ by more than the balance limit of bench/targets.tsv at any drive. The replica fractions of the hardened inverters (D/2) are not swept. All cells extracted with R and C by flow/magic/extract.tcl; grid: bench/sizing.tsv.
 
+**Since issue 22 no nfet finger is wider than 0.52 um** (the lvtn band keeps clear of the VGND edges,
+`tech/sky130A/template.tsv` nfet_wmax): the chosen wn 0.62 (classic, buffers) and 0.58 (ST, PST) became
+0.52, which the sweep below did not choose. In the first sweep wn 0.52 (wp 0.94) scored 0.897 against
+0.887 for classic (rank 3 of 20), 1.050 against 1.043 for ST and 1.060 against 1.057 for PST (rank 2);
+the buffers' table below lists no wn 0.52, wp 0.94, stage 1 D/4 variant. The sweep was not rerun with
+the new limit; what the change measured (FO4, delay, energy, Qcrit) is in `reports/speed.md` and
+`reports/set.md`.
+
 '(in use)' and 'now:' mark the sizes that cells/*.topo held when the sweep ran; each 'Chosen:' line gives the sizes cells/*.topo holds now (applied afterwards, then `make check`, `make lib`, `make block`).
 
 204 variants; generator at commit(s) 04e1aa3+wip, 076036d, c44a625+wip ('+wip': with uncommitted changes in the tree).
