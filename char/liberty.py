@@ -17,6 +17,31 @@ from timing import TimingError
 
 LIBNAME = "mazebufgen"
 IND = "    "
+LIMITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "limits.tsv")
+POWER_DOWN = "(!VPWR + VGND)"   # an output is undefined without VPWR or with VGND raised (the kit's)
+
+
+def read_limits(path=LIMITS):
+    """(kind, pin) -> (max_capacitance, max_transition) of cells without tables (limits.tsv)."""
+    out = {}
+    for r in nldm.rows(path):
+        if len(r) != 4:
+            raise TimingError(f"{path}: row {r} is not kind, pin, max_capacitance, max_transition")
+        out[(r[0], r[1])] = (float(r[2]), float(r[3]))
+    return out
+
+
+def output_limits(r, o, limits):
+    """max_capacitance and max_transition of output o: the last load index of its tables and the
+    largest transition in them, no more than the last slew index (a next stage's table ends there);
+    for a cell without tables, limits.tsv."""
+    arcs = [a for a in r["arcs"] if a["to"] == o]
+    if not arcs:
+        if (r["kind"], o) not in limits:
+            raise TimingError(f"{r['cell']}: output {o} has no tables and no row in {LIMITS}")
+        return limits[(r["kind"], o)]
+    tmax = max(v for a in arcs for k in ("rise_transition", "fall_transition") for row in a[k] for v in row)
+    return r["max_capacitance"][o], min(tmax, max(s for a in arcs for s in a["slews"]))
 
 
 def q(s):
@@ -48,11 +73,12 @@ def pg_pins(ind):
     return L
 
 
-def cell_text(r, max_tran):
+def cell_text(r, max_tran, limits):
     i1, i2, i3 = IND, IND * 2, IND * 3
     L = [f"{i1}cell ({q(r['cell'])}) {{", f"{i2}area : {num(r['area'])};",
          f"{i2}cell_footprint : {q(LIBNAME + '__' + r['kind'])};",
-         f"{i2}cell_leakage_power : {num(sum(x['value'] for x in r['leakage']) / len(r['leakage']))};"]
+         f"{i2}cell_leakage_power : {num(sum(x['value'] for x in r['leakage']) / len(r['leakage']))};",
+         f"{i2}driver_waveform_fall : \"ramp\";", f"{i2}driver_waveform_rise : \"ramp\";"]
     for lk in r["leakage"]:
         if lk["when"]:
             L += [f"{i2}leakage_power () {{", f"{i3}value : {num(lk['value'])};",
@@ -60,7 +86,7 @@ def cell_text(r, max_tran):
     L += pg_pins(i2)
     for a in r["inputs"]:
         c = r["pins"][a]
-        L += [f"{i2}pin ({q(a)}) {{", f"{i3}direction : \"input\";",
+        L += [f"{i2}pin ({q(a)}) {{", f"{i3}clock : \"false\";", f"{i3}direction : \"input\";",
               f"{i3}capacitance : {num((c['rise_capacitance'] + c['fall_capacitance']) / 2)};",
               f"{i3}rise_capacitance : {num(c['rise_capacitance'])};",
               f"{i3}fall_capacitance : {num(c['fall_capacitance'])};",
@@ -70,8 +96,9 @@ def cell_text(r, max_tran):
     for o, (kind, src) in sorted(r["outputs"].items()):
         func = {"const": str(src), "inv": f"(!{src})", "buf": f"({src})"}[kind]
         L += [f"{i2}pin ({q(o)}) {{", f"{i3}direction : \"output\";", f"{i3}function : {q(func)};"]
-        if o in r["max_capacitance"]:
-            L.append(f"{i3}max_capacitance : {num(r['max_capacitance'][o])};")
+        cmax, tmax = output_limits(r, o, limits)
+        L += [f"{i3}max_capacitance : {num(cmax)};", f"{i3}max_transition : {num(tmax)};",
+              f"{i3}power_down_function : {q(POWER_DOWN)};"]
         L += [f"{i3}related_ground_pin : \"VGND\";", f"{i3}related_power_pin : \"VPWR\";"]
         for arc in (x for x in r["arcs"] if x["to"] == o):
             i4 = IND * 4
@@ -88,12 +115,13 @@ def cell_text(r, max_tran):
     return L
 
 
-def header(corner, n):
+def header(corner, n, max_tran, slews):
     name = corner["name"]
     idx = q(", ".join(str(i + 1) for i in range(n)))
     vdd = num(corner["vdd"])
     L = [f"/* {LIBNAME} {name}: NLDM from ngspice on Magic-extracted R+C netlists (char/). */",
          f"library ({q(LIBNAME + '__' + name)}) {{",
+         f"{IND}define(switching_power_split_model,library,string);",
          f"{IND}technology (\"cmos\");",
          f"{IND}delay_model : \"table_lookup\";",
          f"{IND}time_unit : \"1ns\";", f"{IND}voltage_unit : \"1V\";", f"{IND}current_unit : \"1mA\";",
@@ -116,6 +144,9 @@ def header(corner, n):
           f"{IND}default_cell_leakage_power : 0;", f"{IND}default_fanout_load : 1;",
           f"{IND}default_inout_pin_cap : 0;", f"{IND}default_input_pin_cap : 0;",
           f"{IND}default_output_pin_cap : 0;", f"{IND}default_leakage_power_density : 0;",
+          f"{IND}default_max_transition : {num(max_tran)};",
+          # internal power per edge less C*V^2/2 of the load (char/README.md), as the kit's
+          f"{IND}switching_power_split_model : \"true\";",
           f"{IND}lu_table_template (\"del_1_7_7\") {{",
           f"{IND}{IND}variable_1 : \"input_net_transition\";",
           f"{IND}{IND}variable_2 : \"total_output_net_capacitance\";",
@@ -124,6 +155,18 @@ def header(corner, n):
           f"{IND}{IND}variable_1 : \"input_transition_time\";",
           f"{IND}{IND}variable_2 : \"total_output_net_capacitance\";",
           f"{IND}{IND}index_1({idx});", f"{IND}{IND}index_2({idx});", f"{IND}}}"]
+    if slews:
+        # the characteriser's input: a linear ramp over slew / 0.6 (20-80 % = slew), 0 to 100 %
+        L += [f"{IND}lu_table_template (\"driver_waveform_template\") {{",
+              f"{IND}{IND}variable_1 : \"input_net_transition\";",
+              f"{IND}{IND}variable_2 : \"normalized_voltage\";",
+              f"{IND}{IND}index_1(\"1, 2\");", f"{IND}{IND}index_2(\"1, 2\");", f"{IND}}}",
+              f"{IND}normalized_driver_waveform (\"driver_waveform_template\") {{",
+              f"{IND}{IND}driver_waveform_name : \"ramp\";",
+              f"{IND}{IND}index_1({q(', '.join(num(s) for s in slews))});",
+              f"{IND}{IND}index_2(\"0, 0.5, 1\");",
+              f"{IND}{IND}{values([[0, s / 1.2, s / 0.6] for s in slews], IND * 2)}",
+              f"{IND}}}"]
     return L
 
 
@@ -145,9 +188,11 @@ def write_liberty(corner_name, results, out):
     corner = rs[0]["corner"]
     n = max([len(a["slews"]) for r in rs for a in r["arcs"]] or [7])
     max_tran = max([max(a["slews"]) for r in rs for a in r["arcs"]] or [1.5])
-    L = header(corner, n)
+    slews = next((a["slews"] for r in rs for a in r["arcs"]), None)
+    L = header(corner, n, max_tran, slews)
+    limits = read_limits()
     for r in rs:
-        L += cell_text(r, max_tran)
+        L += cell_text(r, max_tran, limits)
     L.append("}")
     timing.atomic_write(out, "\n".join(L) + "\n")
 

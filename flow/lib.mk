@@ -58,7 +58,7 @@ $(CHARDIR)/$(1)/$(2).json: $(EXTDIR)/$(2)/$(2)_rc.spice $(CELLDIR)/$(2).sym $(CH
 endef
 $(foreach k,$(TT) $(CORNERS),$(foreach c,$(LIB_CELLS),$(eval $(call CHAR_RULE,$(k),$(c)))))
 
-$(BLIB)/mazebufgen__%.lib: $(foreach c,$(LIB_CELLS),$(CHARDIR)/%/$(c).json) char/liberty.py char/nldm.py char/timing.py
+$(BLIB)/mazebufgen__%.lib: $(foreach c,$(LIB_CELLS),$(CHARDIR)/%/$(c).json) char/liberty.py char/limits.tsv char/nldm.py char/timing.py
 	@$(PY) char/liberty.py --corner $* --out $@ $(filter %.json,$^)
 
 $(BLIB)/mazebufgen.lef: $(LIB_CELLS:%=$(CELLDIR)/%.lef) flow/lib/merge_lef.py tech/sky130A/template.tsv

@@ -63,6 +63,15 @@ strike bench (`mazebufgen set`, `flow/set/`) is a separate bench. The engine own
   (abstol 1 pA, 0.0018 nW at 1.8 V): `resim.py` accepts a leakage within 10 % or within that resolution,
   and `tests/lib_test.sh` shows a table value 0.05 nW off still fails.
 
+- **Limits and the kit's other entries.** An output's `max_capacitance` is the last load index of
+  its tables, and its `max_transition` the largest transition in its tables, at most the last slew
+  index (a next stage's table ends there); the header's `default_max_transition` and the inputs'
+  `max_transition` are that last slew index. The tie, which has no tables, takes the kit conb_1's
+  limits (`limits.tsv`). As the kit's cells: `clock : "false"` on inputs, `power_down_function :
+  "(!VPWR + VGND)"` on outputs, `driver_waveform_rise/fall : "ramp"` with the header's
+  `normalized_driver_waveform` (the ramp above: 0, 50 % and 100 % of VDD at 0, slew / 1.2 and
+  slew / 0.6), and `switching_power_split_model : "true"` (the internal power convention above).
+
 ## Errors
 Each error is one line naming the cell, the arc, the edge and the table point (the datasheet bench:
 the cell, the corner, the arc and the bench). The exit status is 1, and the JSON result is removed
