@@ -152,7 +152,12 @@ for multi-corner sign-off.
 Timing is NLDM, 7 input slews x 7 loads with the kit's indices for the same drive, from our own
 characteriser in `char/` (Python standard library + ngspice, one session per cell and corner, models
 loaded once) run on Magic R+C extractions; `lctime` and `charlib` were not used because they reload
-the models for every simulation (see `char/README.md`). CI regenerates the tt Liberty and the LEF and
+the models for every simulation (see `char/README.md`). Besides the tables each file carries the
+entries the kit's cells of the same kind carry: output `max_capacitance` (the last load index) and
+`max_transition` (the largest table transition, at most the last slew index; tie_1: the kit conb_1's
+limits), `power_down_function`, `clock : "false"` on inputs, `driver_waveform_rise/fall` with the
+header's `normalized_driver_waveform` (our characteriser's ramp), `switching_power_split_model :
+"true"` (internal power per edge less the load's C*V^2/2) and `default_max_transition`. CI regenerates the tt Liberty and the LEF and
 requires them to equal the committed files byte for byte; extraction for it runs under fixed
 conditions (`flow/lib/extract_det.sh`) because plain Magic runs list parasitics in a varying order.
 CI also reads the library with OpenSTA, places the cells with OpenROAD, and re-simulates one off-grid
