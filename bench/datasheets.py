@@ -25,6 +25,8 @@ ROWS = [  # key, label, unit, format
 ]
 
 
+TIE_LEAK_RES_NA = 0.001   # ngspice's abstol, 1 pA, in nA
+
 def targets():
     return {(r["style"], r["kind"]): r for r in bl.read_tsv(os.path.join(bl.BENCH, "targets.tsv"))}
 
@@ -138,8 +140,12 @@ def tie_sheet(cell, res, corners):
     out += ["| figure | unit | " + " | ".join(f"{k} cell | {k} kit" for k in corners) + " |",
             "|" + "---|" * (2 + 2 * len(corners))]
     out.append("| area | um^2 | " + " | ".join(f"{res[k]['area']:.2f} | {res[k]['kit_area']:.2f}" for k in corners) + " |")
+    # a tie settles with every device at Vds = 0: its current lies below ngspice's resolution
+    # (abstol 1 pA), where the simulated value is solver noise; state the bound, not the noise
+    def leak(v):
+        return f"< {TIE_LEAK_RES_NA:g}" if abs(v) < TIE_LEAK_RES_NA else f"{v:.3g}"
     out.append("| leakage (no load) | nA | " + " | ".join(
-        f"{res[k]['d']['leak_na']:.3g} | {res[k]['k']['leak_na']:.3g}" for k in corners) + " |")
+        f"{leak(res[k]['d']['leak_na'])} | {leak(res[k]['k']['leak_na'])}" for k in corners) + " |")
 
     def lowest_ok(x):
         r = x["rmin_ok_ohm"]

@@ -33,6 +33,10 @@ cases=(
   "kit_sites|tests/kit_sites_test.sh"
   "abut|$M -f flow/abut.mk abut"
   "abut_test|tests/damage/abut_test.sh build/cells $T/abut"
+  "verify-lib|$M -f flow/verify.mk verify-lib"
+  "verify_lib_test|tests/verify_lib_test.sh"
+  "verify-figures|$M -f flow/verify_figures.mk verify-figures"
+  "verify_figures_test|tests/verify_figures_test.sh"
 )
 for kit in "$T/empty" ""; do
   for c in "${cases[@]}"; do

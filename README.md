@@ -173,6 +173,29 @@ the kit cell of the same drive extracted by the same Magic commands and simulate
 `make -f flow/sim.mk sizing` (about an hour) writes `reports/sizing.md`; the chosen sizes are the `param`
 lines of `cells/*.topo`. The Verilog `specify` delays come from `cells/specify.tsv`.
 
+## Every figure checked twice (`verify/`, CI)
+A second bench that shares no code with `char/`, `bench/` or the strike bench: its own ngspice decks
+and measurements, its own Liberty and report readers, on the same extractions.
+- `make -f flow/verify.mk -j$(nproc) verify-lib` checks every entry type of the committed Liberty
+  files: the four timing tables at five index points and timing_sense from the measured direction,
+  rise/fall_power (the kit's split), pin capacitances, leakage per `when` state and the cell mean,
+  function, max_capacitance (the last load index), max_transition, area against the LEF, and the
+  header and pin entries (split model, default_max_transition, driver waveform, clock,
+  power_down_function). CI measures every cell at tt and one cell per family at ss and ff
+  (`verify/ci.tsv`); `VERIFY_ALL=1` every cell at every corner. Tolerances (`verify/tolerances.tsv`)
+  are about twice the worst agreement measured on all 24 cells at the three corners (delay 1.5 %,
+  transition 5 %, power 2 %, capacitance 0.3 %, leakage 0.1 %). `make -f flow/verify.mk
+  verify-lib-test` damages copies of `lib/` at run time (factor 2 and 1/2, rise/fall swaps, a flipped
+  timing_sense, min for max, leakage states swapped, header entries; 336 cases): every copy must fail
+  on the damaged entry. A rise/fall capacitance swap cannot be seen (the two agree within 0.34 %).
+- `make -f flow/verify_figures.mk -j$(nproc) verify-figures verify-figures-test` simulates every cell
+  again beside its kit cell (tt; one cell per family and the tie at ss) with its own deck and waveform
+  reader, and the Qcrit of the x1 inverters at 2 and 30 ps with its own strike source and bisection,
+  and compares them with `reports/speed.tsv`, the datasheets and `reports/set/qcrit_tt.csv` within
+  `verify/figures_tol.tsv` (e.g. 0.2 % on delays, 1 % on Qcrit); 66 damaged copies of the reports must
+  each fail. tie_1's leakage lies below ngspice's resolution (1 pA) and is stated as that bound.
+Details and the measured agreement: `verify/README.md`.
+
 ## Block (`make block`)
 `make block` places and routes `mbg_block` (`block/block.v`: a registered 4-bit adder using all 24 cells
 with kit flip-flops and full adders) with OpenROAD, merges the GDS (kit cells from `$PDK_ROOT`, ours

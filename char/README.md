@@ -50,7 +50,9 @@ strike bench (`mazebufgen set`, `flow/set/`) is a separate bench. The engine own
   level is used.
 - **Simulation window.** Each point runs to `T0 + ramp + 0.5 ns + 25 ns · load / max_load`, with a
   maximum step of window / 300. The output must end within 2 % of its rail, or the point is an error.
-  Against 3000 steps per window the tables differ by at most 0.7 % (or 5 ps).
+  Against 3000 steps per window the tables differ by at most 0.7 % (or 5 ps) on the cells first
+  measured; the independent bench (`verify/`) finds up to 2.7 % (9.9 ps) on pst_buf_16's slowest fall
+  transition at ff, where its own finer steps move by 0.1 %.
 - **Input capacitance.** This is the charge drawn by the input over the whole edge, divided by VDD,
   taken at the middle table point for each edge. It includes the Miller charge.
 - **Internal power.** The energy from VDD over the window, minus ½·C·VDD² for each output edge, in pJ.

@@ -5,7 +5,7 @@ Tie cell, outputs HI and LO. Reference: `sky130_fd_sc_hd__conb_1` (extracted the
 | figure | unit | tt cell | tt kit | ss cell | ss kit |
 |---|---|---|---|---|---|
 | area | um^2 | 10.01 | 3.75 | 10.01 | 3.75 |
-| leakage (no load) | nA | 3.6e-06 | 3.59e-06 | 3.22e-06 | 3.2e-06 |
+| leakage (no load) | nA | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
 | smallest swept R that powers up right | Ohm | 30 k | 10 k | 100 k | 10 k |
 | HI / LO with R = 10 k | V | 0.527 / 1.076 | 1.741 / 0.059 | 0.404 / 1.087 | 1.548 / 0.053 |
 | HI / LO with R = 30 k | V | 1.468 / 0.149 | 1.780 / 0.020 | 0.628 / 0.905 | 1.582 / 0.018 |

@@ -1,0 +1,148 @@
+# verify/: every Liberty figure checked by a second, independent bench (issue 23)
+
+`char/` makes the Liberty files; `char/resim.py` re-simulates one arc per cell on the same timing
+engine. This folder checks **every entry type** of the committed `lib/mazebufgen__*.lib` with code
+that shares nothing with `char/` or `bench/`: its own ngspice decks and `meas` lines
+(`bench.py`), its own Liberty reader (`libread.py`) and its own comparison (`check.py`).
+What it shares with the characteriser is only what defines the figures: the kit's models
+(`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section of `tech/sky130A/corners.tsv`),
+the extracted netlists, and the Liberty conventions written in the file itself (thresholds,
+units, the driver waveform).
+
+```
+make -f flow/verify.mk -j$(nproc) verify-lib               # CI: cells of verify/ci.tsv per corner
+make -f flow/verify.mk -j$(nproc) verify-lib VERIFY_ALL=1  # every cell at every corner
+make -f flow/verify.mk verify-lib-test                     # damaged copies must fail (tests/verify_lib_test.sh)
+python3 verify/bench.py --lib lib/mazebufgen__tt_025C_1v80.lib --cell pst_buf_16 --corner tt_025C_1v80 \
+    --netlist build/lib/ext/pst_buf_16/pst_buf_16_rc.spice --out build/verify/tt_025C_1v80/pst_buf_16.json
+python3 verify/check.py --lib lib/mazebufgen__tt_025C_1v80.lib --lef lib/mazebufgen.lef \
+    --corner tt_025C_1v80 build/verify/tt_025C_1v80/*.json [--verbose] [--damage CASE CELL]
+```
+Outputs: `build/verify/CORNER/NAME.json` (measurements), `CORNER.log` (failed checks and a
+summary), `compare-CORNER.tsv` (every comparison), `agreement-CORNER.tsv` (the worst one per entry).
+
+## Netlists
+`build/lib/ext/NAME/NAME_rc.spice`, made by `flow/lib/extract_det.sh` through `flow/lib.mk` (built
+there when missing). They are the bytes the committed tables were characterised on: Magic run
+under fixed conditions gives the same file every time. `build/extract/` holds the same Magic
+commands run plainly, whose parasitics come in a varying order with varying last digits
+(`char/README.md`, Determinism), which would add extraction noise to every comparison.
+
+## The bench (`bench.py`): one ngspice session per cell and corner
+Models loaded once, `set num_threads=1`, `.option klu`, every analysis in `.control`. The subckt
+is `.include`d as extracted; its ports are read from the `.subckt` line (VGND, VNB to 0; VPWR,
+VPB to the supply) and must be the Liberty pins. From the Liberty the bench takes only where to
+look: pin names and directions, and the slew and load indices of each output's tables.
+- **Operating points**, every input state, `gmin 1e-15`: supply current x VDD (leakage, nW)
+  and the output levels.
+- **Transients**, every (input, output) pair, both input edges, at the index points of
+  `points.tsv`: (1,1), (4,4), (7,7), (2,6), (6,2). The input is a linear ramp 0-100 % over
+  slew/0.6 starting at 0.1 ns (so 20-80 % = the table slew; the bench measures it). The window
+  ends 1 ns + 20 ns x load / last load after the ramp; largest step window/1000 and ramp/10
+  (within 0.07 % of window/2000 and 0.1 % of window/10000 on pst_buf_16). The output must
+  settle within 1 % of a rail. Measured: input and output 50 % crossings (last), output 20 and
+  80 % crossings (last), the output level before and after, the charge from the supply and
+  from the input source over the window.
+
+## The checks (`check.py`) and what each entry is compared with
+A table is read at the simulated slew and load by bilinear interpolation on the file's own
+indices (as an STA tool reads it), so a damaged index shows as a wrong value.
+| entry | compared with |
+|---|---|
+| cell_rise, cell_fall | output 50 % minus input 50 %, for the output edge measured |
+| rise_transition, fall_transition | output 20-80 % time |
+| timing_sense | measured: output edge equal to the input edge = positive_unate, opposite = negative_unate; an arc must exist exactly where the output switches |
+| rise_power, fall_power | VDD x supply charge over the window, less the leakage of the final state over the window, less C_load VDD^2 / 2 (the kit's split convention, `switching_power_split_model`): rise about +CV^2/2, fall about -CV^2/2 at large loads. The characteriser does not subtract leakage: at most 1.3e-3 pJ in its windows (pst_buf_16, ss, (7,7): 47 nW x 28 ns), 0.07 % of that point's -1.80 pJ |
+| capacitance, rise_/fall_capacitance | input-source charge over the whole edge / VDD at the middle point (4,4), input rising / falling (Miller charge included, `char/README.md`); capacitance = their mean |
+| leakage_power (each `when`) | supply power in the input state(s) the `when` selects; every state in exactly one `when` |
+| cell_leakage_power | mean over the input states |
+| function | output levels in every input state (within 10 % of VDD) |
+| max_capacitance | = the last load index of the output's tables (6 digits); the bench has simulated that load (the output settled). Tie outputs (no tables): = the kit's conb_1 at tt, the source `char/limits.tsv` names, as the other cells' limits are the kit's tt ones at every corner |
+| max_transition (output) | = min(last slew index, largest transition measured at the last slew and load), within the transition tolerance; never above the last slew index. Tie: the kit's conb_1 |
+| max_transition (input), default_max_transition | = the last slew index |
+| area | = the LEF's SIZE product (`lib/mazebufgen.lef`) |
+| normalized_driver_waveform "ramp" | index_1 = the tables' slews, index_2 = 0, 0.5, 1, times 0, s/1.2, s/0.6 (a linear ramp whose 20-80 % is s) |
+| driver_waveform_rise/fall, clock, power_down_function | "ramp"; "false" on inputs; "(!VPWR + VGND)" on outputs |
+| header | units (1ns, 1V, 1pf, 1nW), thresholds 50 / 20 / 80 % and derate 1, nom_voltage / temperature, operating_conditions and voltage_map of the corner, `switching_power_split_model : "true"` with its define |
+
+## Tolerances (`tolerances.tsv`) and the measured agreement
+Pass when |Liberty - measured| <= max(rel x |measured|, abs). Each is about twice the worst
+agreement measured on all 24 cells at each committed corner (`VERIFY_ALL=1`, 1419 checks per
+corner, all passing). Worst agreement, as the share of the tolerance used, the relative and the
+absolute difference, and where:
+
+| entry | tolerance | tt | ss | ff |
+|---|---|---|---|---|
+| delay | 1.5 % or 1 ps | 0.34: 0.50 %, 1.3 ps (pst_buf_8 fall, (2,6)) | 0.48: 0.73 %, 0.9 ps (fold_inv_8 fall, (2,6)) | 0.40: 0.60 %, 4.4 ps of 740 ps (pst_buf_16 fall, (7,7)) |
+| transition | 5 % or 2 ps | 0.23: 1.2 %, 7.4 ps (fold_inv_4 fall, (7,7)) | 0.15: 0.75 %, 0.3 ps (pst_buf_4 fall, (6,2)) | 0.53: 2.7 %, 9.9 ps (pst_buf_16 fall, (7,7): lib 0.3817, bench 0.3718, 0.3714 at 10x finer steps) |
+| power | 2 % or 6e-4 pJ | 0.44: 2.6e-4 pJ (pst_inv_8 fall, (1,1)) | 0.38: 2.3e-4 pJ (st_inv_8 fall, (1,1)) | 0.42: 2.5e-4 pJ (pst_inv_8 fall, (1,1)); 0.72 % at 3.2 pJ (pst_clkbuf_16) |
+| capacitance (all three) | 0.3 % | 0.21: 0.063 % (classic_inv_1 rise) | 0.11: 0.033 % | 0.48: 0.14 % (fold_inv_1 rise) |
+| leakage (each when) | 0.1 % or 5e-5 nW | 0.20: 1e-5 nW of 0.024 nW (pst_inv_8 !A) | 0.06: 1e-5 nW | 0.21: 1e-5 nW of 0.0016 nW (st_inv_8 !A) |
+| cell_leakage_power | 0.1 % or 5e-5 nW | 0.02 | 0.004 | 0.07 |
+| max_transition (output) | 5 % or 2 ps | 0.07: 0.37 % (fold_inv_4) | 0.05: 0.27 % | 0.10: 0.51 % (fold_inv_8) |
+| input slew of the bench's ramp | 0.1 % | 0.003 % | 0.003 % | 0.003 % |
+
+Where the differences come from (measured, not assumed):
+- **Transitions and delays**: the characteriser's largest step is window/300; the bench's is
+  window/1000, and the bench moves by at most 0.1 % at 10x finer steps (pst_buf_16, ff). The
+  2.7 % on pst_buf_16 at ff is the characteriser's step on a 0.37 ns edge in a 28 ns window.
+- **Power at the smallest loads**: the PST and ST cells' internal nodes still draw supply
+  current after the output edge (pst_inv_4, tt, input rise at (1,1): 74 nA at 1 ns, 13 nA at
+  5 ns, 2 nA at 50 ns), so the internal energy depends on the window by ~1e-4 pJ. The
+  characteriser's window there is 0.59 ns, the bench's 1.13 ns.
+- **Leakage**: the same operating point; at ff (-40 C) the states leak ~1 pA, where runs differ
+  by ~10 fA (2e-5 nW with ngspice's default solver instead of KLU). The smallest real state is
+  1.4e-4 nW (classic_inv_1 !A, ff), 3x the abs term.
+- **Swaps are far outside**: with these tolerances a swapped pair fails on every cell with tables,
+  at every corner; the weakest margins (largest difference over tolerance at any of the 5
+  points, the weakest cell) are delay 8.9x (pst_clkbuf_4, ss), transition 5.6x (pst_clkbuf_8,
+  ss), power 103x (classic_inv_1), leakage states 608x (pst_buf_2, ss).
+
+## What cannot be told apart
+- **rise_capacitance vs fall_capacitance**: the input charge over a whole edge is a difference of
+  two DC states' charges, so both edges draw the same charge up to leakage: the committed files
+  differ by at most 0.34 % (pst_buf_4, ss) and mostly by < 0.2 %, against an agreement of up to
+  0.14 %. A swapped copy would use at most 0.76 (tt), 0.85 (ss), 0.44 (ff) of the 0.3 %
+  tolerance on its worst cell: no honest tolerance sees it, so it is not a damage case; a factor of
+  2 on either is caught.
+- **tie_1's leakage**: its devices sit at Vds = 0; the file says 5.5e-8 nW at tt, the bench
+  measures 1.3e-7 nW: both are solver noise far below the 5e-5 nW abs term, so a factor of 2 on
+  it cannot be caught (the damage test uses cells with real leakage).
+
+## Damage test (`tests/verify_lib_test.sh`, `damage.py`)
+Copies of the committed files are damaged at run time, in memory (`check.py --damage CASE CELL`,
+cases in `damage.py`), one entry of one cell (or of the header) each: a factor of 2 or 1/2 on each
+timing and power table, swapped rise/fall tables (delay, transition, power), a flipped
+timing_sense, a doubled load index, the pin capacitances x2 or /2, leakage states swapped or x2,
+cell_leakage_power x2, max_capacitance set to the first load index (min for max) or x2,
+max_transition set to the smallest table transition, /2 or x2, input max_transition /2, the tie's
+max_capacitance and max_transition x2, area x2, the function inverted, driver_waveform removed, clock "true",
+power_down_function removed or wrong, and in the header the split model removed,
+default_max_transition set to the first slew, the driver waveform x2 or its columns swapped, a
+10 % slew threshold, the wrong nominal voltage. Each copy must fail, on that entry type; the
+undamaged files must pass. Cells: one per family at tt (classic_inv_1, st_inv_2, pst_inv_4,
+fold_inv_8, pst_buf_16, pst_clkbuf_4, and tie_1 where it applies), the swaps, timing_sense and
+leakage swap on every cell with tables at tt and on the CI cells at ss and ff.
+The bench itself must fail loudly: a missing netlist, an output behind 1 Gohm that cannot move
+(`tests/cases/char/t_noswitch.spice`: "output never switches: no arc expected") and a transient
+that cannot converge (`t_nonconv.spice`: "Timestep too small") each fail with one line naming the
+cell and point, and leave no measurement. 336 cases, all passing.
+
+## Run time
+Sessions take 4 s (classic_inv_1) to 13 s (pst_buf_16) alone, ~4 s of it the models.
+- `verify-lib` (38 sessions: 24 at tt, 7 at ss, 7 at ff), `taskset -c` two cores, `-j2`: 1 min 46 s,
+  with another helper's ngspice sharing one of the two cores part of the time.
+- `verify-lib-test` (after verify-lib): 1 min 31 s on the same two cores (one Python check per case).
+- `VERIFY_ALL=1` (72 sessions), `-j3` on three cores: 2 min 28 s.
+
+## The reported figures (`figures.py`, `flow/verify_figures.mk`)
+`figures.py measure CELL CORNER` puts our cell, its kit cell (bench/kitref.tsv) and both FO4 rigs in one
+ngspice session of its own (netlists renamed `vfu_*`/`vfk_*`, 1 ps step, waveforms written with
+`wrdata` and read by its own crossing and trapezoid code) and measures tpd, transitions, input
+capacitance, energy (load included and internal), leakage (DC, input low and high), FO4 delay and
+energy; for tie_1 the power-up levels against every swept R. `figures.py qcrit CELL` strikes the first
+output of a chain of four with its own double-exponential source (fall = 2.2 x rise) and bisects in
+`.control`. `figures.py compare` reads `reports/speed.tsv`, the datasheets and
+`reports/set/qcrit_tt.csv` with its own parsers and fails on any figure beyond `figures_tol.tsv`, on a
+missing row or measurement, and on a reported cell it does not list (`figures_cells.tsv`).
+`tests/verify_figures_test.sh` makes the damaged copies of `figures_damage.tsv` (66) and each must fail.
