@@ -2,7 +2,8 @@
 # writer and waveform reader (nothing of bench/, char/ or src/bench/) and compares its results with
 # reports/speed.tsv, reports/datasheets/NAME.md and reports/set/qcrit_tt.csv (verify/figures_tol.tsv).
 #   make -f flow/verify_figures.mk -j2 verify-figures        CI: every cell at tt, the ss cells of
-#                                                           verify/figures_cells.tsv, Qcrit of the x1 inverters
+#                                                           verify/figures_cells.tsv, Qcrit and propagated Qcrit
+#                                                           of the x1 inverters
 #   make -f flow/verify_figures.mk -j2 verify-figures-test   CI: damaged copies of the reports must fail
 #   make -f flow/verify_figures.mk -j8 verify-figures-full   every cell at tt and ss (the agreement table; not CI)
 # One ngspice session (one thread) per cell and corner; outputs under build/verify/figures/ only.

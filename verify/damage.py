@@ -38,14 +38,19 @@ def cell_span(text, cell):
     return span_of_group(text, r'\bcell \("' + re.escape(cell) + r'"\) \{')
 
 
-def first_output_span(text, cell):
+def first_pin_span(text, cell, direction):
+    """The first pin group of the cell with this direction."""
     a, b = cell_span(text, cell)
     s = a
     while True:
         ps, pe = span_of_group(text, r'\bpin \("\w+"\) \{', s, b)
-        if 'direction : "output"' in text[ps:pe]:
+        if f'direction : "{direction}"' in text[ps:pe]:
             return ps, pe
         s = pe
+
+
+def first_output_span(text, cell):
+    return first_pin_span(text, cell, "output")
 
 
 def nums(s):
@@ -127,13 +132,7 @@ def out_case(fn):
 
 
 def in_pin(text, cell):
-    a, b = cell_span(text, cell)
-    s = a
-    while True:
-        ps, pe = span_of_group(text, r'\bpin \("\w+"\) \{', s, b)
-        if 'direction : "input"' in text[ps:pe]:
-            return ps, pe
-        s = pe
+    return first_pin_span(text, cell, "input")
 
 
 def in_case(fn):

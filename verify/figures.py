@@ -10,7 +10,8 @@ the bisection in the .control loop. Three commands:
                                                            ngspice session -> OUT/CELL_CORNER.tsv
                                                            (tie_1: power-up levels against each R)
   figures.py qcrit CELL [--ext DIR] [--out DIR]            chain of four, both states, the rise constants
-                                                           of figures_qcrit.tsv -> OUT/CELL_qcrit.tsv
+                                                           of figures_qcrit.tsv: Qcrit and the propagated
+                                                           Qcrit (fourth output) -> OUT/CELL_qcrit.tsv
   figures.py compare [--meas DIR] [--reports DIR]          measured against committed, per tolerance of
                                                            figures_tol.tsv; one line per miss, exit 1
 """
@@ -319,12 +320,14 @@ def measure_tie(cell, cname, ext, out):
 # ---------- strike bench ----------
 def qcrit(cell, ext, out):
     """Chain of four copies; a double-exponential current (fall = tf_per_tr x rise) on the first
-    output, away from its level; Qcrit = the smallest charge that takes it past VDD/2, by bisection
-    in the .control loop (one session, models loaded once)."""
+    output, away from its level. Qcrit = the smallest charge that takes it past VDD/2; the propagated
+    Qcrit = the smallest charge on it that takes the fourth output past VDD/2. Both by bisection in
+    the .control loop (one session, models loaded once)."""
     cfg = {r["key"]: r["value"] for r in read_tsv(os.path.join(HERE, "figures_qcrit.tsv"))}
     c = corner(cfg["corner"])
     vdd = c["vdd"]
-    _, drive = kind_drive(cell)
+    kind, drive = kind_drive(cell)
+    inverting = kind in ("inv",)           # the fourth output: y1's inverse for an inverter chain
     text, sub, pins = subckt(os.path.join(ext, cell, f"{cell}_rc.spice"), "vfq")
     o = [p for p in pins if p in ("Y", "X")][0]
     lines = [f"* verify/figures.py: strike on {cell} (chain of four)", f".lib {models()} {c['section']}",
@@ -335,49 +338,62 @@ def qcrit(cell, ext, out):
     ts = float(cfg["t_strike_ps"]) * 1e-12
     # high node: current out of y1 to ground; low node: into y1 (the polarity that upsets it)
     lines += [f"Ihigh y1 0 EXP(0 0 {ts} 1p {ts} 2p)", f"Ilow 0 y1 EXP(0 0 {ts} 1p {ts} 2p)"]
-    qmax = float(cfg["qmax_fC_per_drive"]) * drive
+    tops = {"q": float(cfg["qmax_fC_per_drive"]) * drive, "p": float(cfg["qprop_max_fC_per_drive"]) * drive}
     steps = int(cfg["bisect_steps"])
     ctl = [".control", "set num_threads=1"]
     for state in ("high", "low"):
-        vin = 0 if state == "high" else vdd        # an inverter chain: input low -> first output high
+        vin = 0 if (state == "high") == inverting else vdd     # y1 = inverse of y0 for an inverter
+        s4 = state if not inverting else ("low" if state == "high" else "high")   # y4's level (y1 x 3 stages)
         for tau in cfg["taus_ps"].split(","):
             tr = float(tau) * 1e-12
             tf = float(cfg["tf_per_tr"]) * tr
             tstop = ts + max(float(cfg["tail_min_ps"]) * 1e-12, float(cfg["tail_per_tf"]) * tf)
             tmax = min(float(cfg["tmax_ps"]) * 1e-12, tr / 4)
             src, off = ("ihigh", "ilow") if state == "high" else ("ilow", "ihigh")
-            # past VDD/2: the minimum of a high node, the maximum of a low node
-            test = f"meas tran vx {'MIN' if state == 'high' else 'MAX'} v(y1)"
-            cond = f"vx < {vdd / 2}" if state == "high" else f"vx > {vdd / 2}"
-            def strike(q):
-                return [f"let const.amp = {q} * 1e-15 / {tf - tr:.6e}",
-                        f"alter @{src}[exp] = [ 0 $&const.amp {ts} {tr:.6e} {ts} {tf:.6e} ]",
-                        f"alter @{off}[exp] = [ 0 0 {ts} {tr:.6e} {ts} {tf:.6e} ]",
-                        f"tran {tmax:.6e} {tstop:.6e} 0 {tmax:.6e}", test]
-            tag = f"{state}_{tau}"
-            # vectors that outlive a tran must live in the const plot, and exist before `let const.x`
-            ctl += [f"alter vin dc={vin}", "setplot const", "let lo = 0", f"let hi = {qmax}",
-                    "let up = 0", "let q = 0", "let amp = 0", "let qc = 0", "setplot"]
-            # the top of the range must upset the node, or there is no Qcrit to find in it
-            ctl += strike(qmax) + [f"if {cond}", "let const.up = 1", "end", "destroy all",
-                                   f"echo VF top_{tag} $&const.up"]
-            ctl += [f"repeat {steps}", "let const.q = (const.lo + const.hi) / 2"] + \
-                strike("const.q") + [f"if {cond}", "let const.hi = const.q", "else",
-                                     "let const.lo = const.q", "end", "destroy all", "end",
-                                     "let const.qc = (const.lo + const.hi) / 2", f"echo VF q_{tag} $&const.qc"]
+            ctl.append(f"alter vin dc={vin}")
+            # q: the struck node y1; p: the fourth output y4. Past VDD/2: the minimum of a high
+            # node, the maximum of a low node
+            for k, node, lvl in (("q", "y1", state), ("p", "y4", s4)):
+                test = f"meas tran vx {'MIN' if lvl == 'high' else 'MAX'} v({node})"
+                cond = f"vx < {vdd / 2}" if lvl == "high" else f"vx > {vdd / 2}"
+                def strike(q):
+                    return [f"let const.amp = {q} * 1e-15 / {tf - tr:.6e}",
+                            f"alter @{src}[exp] = [ 0 $&const.amp {ts} {tr:.6e} {ts} {tf:.6e} ]",
+                            f"alter @{off}[exp] = [ 0 0 {ts} {tr:.6e} {ts} {tf:.6e} ]",
+                            f"tran {tmax:.6e} {tstop:.6e} 0 {tmax:.6e}", test]
+                tag = f"{k}_{state}_{tau}"
+                # vectors that outlive a tran must live in the const plot, and exist before `let const.x`
+                ctl += ["setplot const", "let lo = 0", f"let hi = {tops[k]}",
+                        "let up = 0", "let q = 0", "let amp = 0", "let qc = 0", "setplot"]
+                # does the top of the range upset the node? Qcrit: it must (or there is no Qcrit to
+                # find in it); propagated: if not, the result is the bound "> top"
+                ctl += strike(tops[k]) + [f"if {cond}", "let const.up = 1", "end", "destroy all",
+                                          f"echo VF top_{tag} $&const.up"]
+                ctl += [f"repeat {steps}", "let const.q = (const.lo + const.hi) / 2"] + \
+                    strike("const.q") + [f"if {cond}", "let const.hi = const.q", "else",
+                                         "let const.lo = const.q", "end", "destroy all", "end",
+                                         "let const.qc = (const.lo + const.hi) / 2", f"echo VF {tag} $&const.qc"]
     ctl += ["echo VF done 1", ".endc", ".end"]
     log = run_ngspice("\n".join(lines + ctl) + "\n", os.path.join(out, "work"), f"{cell}_qcrit")
     e = echoed(log)
     rows = []
     for state in ("high", "low"):
         for tau in cfg["taus_ps"].split(","):
-            tag = f"{state}_{tau}"
-            if e.get(f"top_{tag}") != 1 or f"q_{tag}" not in e:
-                sys.exit(f"figures: {cell} qcrit {tag}: {'no result' if f'q_{tag}' not in e else f'{qmax} fC does not upset the node'}"
-                         f" (see {out}/work/{cell}_qcrit.log)")
-            rows.append(f"{cell}\t{cfg['corner']}\t{state}\t{tau}\t{e[f'q_{tag}']:.6g}")
+            v = {}
+            for k in ("q", "p"):
+                tag = f"{k}_{state}_{tau}"
+                if f"top_{tag}" not in e or tag not in e:
+                    sys.exit(f"figures: {cell} {tag}: no result (see {out}/work/{cell}_qcrit.log)")
+                if e[f"top_{tag}"] == 1:
+                    v[k] = f"{e[tag]:.6g}"
+                elif k == "q":
+                    sys.exit(f"figures: {cell} qcrit {state} {tau}: {tops[k]} fC does not upset the node"
+                             f" (see {out}/work/{cell}_qcrit.log)")
+                else:
+                    v[k] = f">{tops[k]:g}"      # the fourth output does not flip in the range
+            rows.append(f"{cell}\t{cfg['corner']}\t{state}\t{tau}\t{v['q']}\t{v['p']}")
     write_atomic(os.path.join(out, f"{cell}_qcrit.tsv"),
-                 "cell\tcorner\tstate\ttau_ps\tqcrit_fC\n" + "\n".join(rows) + "\n")
+                 "cell\tcorner\tstate\ttau_ps\tqcrit_fC\tqprop_fC\n" + "\n".join(rows) + "\n")
 
 
 # ---------- the committed reports, read by our own small parsers ----------
@@ -543,29 +559,77 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
                     check(f"{cell}.md {label} {cn} {who}", fig, m[(cn, who, fig)], row.get(f"{cn} {who}", ""), cn)
                 check(f"{cell}.md {label} {cn} ratio", fig + ":ratio",
                       m[(cn, "cell", fig)] / m[(cn, "kit", fig)], row.get(f"{cn} ratio", ""), cn)
-    # Qcrit: against qcrit_tt.csv and the datasheet's Qcrit rows
+    # Qcrit and the propagated Qcrit: against qcrit_tt.csv and the datasheet's Qcrit table (both rows).
+    # A committed value may be a bound: the csv leaves the figure empty when the range's top
+    # (q_max_fC, qprop_max_fC) does not upset the node, the datasheet prints "> TOP".
+    def check_q(what, key, got, ref_text, scope):
+        """got: a number, or (">", T) when this bench's top T does not upset the node."""
+        nonlocal checked
+        ref_text = ref_text.strip()
+        bound = ref_text.startswith(">")
+        if not isinstance(got, tuple) and not bound:
+            check(what, key, got, ref_text, scope)
+            return
+        try:
+            ref = float(ref_text.lstrip(">").split()[0])
+        except (ValueError, IndexError):
+            fails.append(f"{what}: committed value '{ref_text}' is neither a number nor a bound '> N'")
+            return
+        checked += 1
+        t = tol[key]
+        if not isinstance(got, tuple):
+            # committed: no upset up to ref; ours upsets at got: fails when got is below ref
+            allow = float(t["rel_tol"]) * got + float(t.get("abs_tol") or 0) + half_ulp(ref_text.lstrip(">"))
+            if got < ref - allow:
+                fails.append(f"{what}: committed {ref_text} (no upset in its range), measured {got:.6g} fC")
+        elif not bound:
+            # ours: no upset up to T; the committed number must lie at T or above, and above T this
+            # bench cannot check it (its range is too small: a failure, not a pass)
+            top = got[1]
+            allow = float(t["rel_tol"]) * top + float(t.get("abs_tol") or 0) + half_ulp(ref_text)
+            if ref < top - allow:
+                fails.append(f"{what}: committed {ref_text}, but {top:g} fC does not upset the node here")
+            elif ref > top:
+                fails.append(f"{what}: committed {ref_text} lies above this bench's range ({top:g} fC): unchecked")
+        elif got[1] < ref:
+            # both bounds: ours confirms the committed one only when its range reaches as far
+            fails.append(f"{what}: committed {ref_text}, this bench's range ends at {got[1]:g} fC: unchecked")
+
     qcsv = {}
     with open(os.path.join(reports, "set", "qcrit_tt.csv")) as f:
         head = f.readline().strip().split(",")
         for line in f:
-            r = dict(zip(head, line.strip().split(",")))
-            qcsv[(r["cell"], r["corner"], r["state"], r["tau_ps"])] = r["qcrit_fC"]
+            if line.strip():
+                r = dict(zip(head, line.strip().split(",")))
+                qcsv[(r["cell"], r["corner"], r["state"], r["tau_ps"])] = r
+    # figure: its csv column, the column of the range's top (an empty figure is "> top"), the datasheet row
+    qfigs = (("qcrit_fC", "q_max_fC", "Qcrit"), ("qprop_fC", "qprop_max_fC", "Qcrit at the fourth output"))
     for cell in sorted({r["cell"] for r in cells if r.get("qcrit") == "1"}):
         p = os.path.join(meas_dir, f"{cell}_qcrit.tsv")
         if not os.path.exists(p):
             fails.append(f"{cell}: no Qcrit measurement ({p})")
             continue
-        qt = parse_qtable(os.path.join(reports, "datasheets", f"{cell}.md"))
+        sp = os.path.join(reports, "datasheets", f"{cell}.md")
+        qt = parse_qtable(sp) if os.path.exists(sp) else {}
         for r in read_tsv(p):
             k = (r["cell"], r["corner"], r["state"], r["tau_ps"])
-            got = float(r["qcrit_fC"])
-            if k not in qcsv:
-                fails.append(f"qcrit_tt.csv: no row {','.join(k)}")
-            else:
-                check(f"qcrit_tt.csv {','.join(k)}", "qcrit_fC", got, qcsv[k], r["state"])
-            row = qt.get(("Qcrit", r["state"]), {})
-            if r["tau_ps"] in row:
-                check(f"{cell}.md Qcrit {r['state']} {r['tau_ps']} ps", "qcrit_fC", got, row[r["tau_ps"]], r["state"])
+            for fig, topcol, label in qfigs:
+                m = r.get(fig, "")
+                if not m:
+                    fails.append(f"{cell}: no {fig} in {p}")
+                    continue
+                got = (">", float(m[1:])) if m.startswith(">") else float(m)
+                c = qcsv.get(k)
+                if c is None or fig not in c:
+                    fails.append(f"qcrit_tt.csv: no {fig} for {','.join(k)}")
+                else:
+                    ref = c[fig] if c[fig] else ("> " + c.get(topcol, "") if c.get(topcol) else "")
+                    check_q(f"qcrit_tt.csv {fig} {','.join(k)}", fig, got, ref, r["state"])
+                row = qt.get((label, r["state"]), {})
+                if r["tau_ps"] not in row:
+                    fails.append(f"{cell}.md: no '{label}' {r['state']} rise {r['tau_ps']} ps")
+                else:
+                    check_q(f"{cell}.md {label} {r['state']} {r['tau_ps']} ps", fig, got, row[r["tau_ps"]], r["state"])
     for line in fails:
         print("FAIL " + line)
     if verbose:

@@ -6,9 +6,10 @@
                                                   into OUT, then apply CASE ('none': the undamaged copy)
 
 Each case is one damage a writer bug could make (a figure doubled, rise and fall swapped, a corner
-or column swapped, min or max for a mean, Qcrit halved or of the other state ...); the test requires
-`figures.py compare` to fail on every one and to pass on the undamaged copy. Numbers keep the
-committed number of decimals, as a buggy writer would print them.
+or column swapped, min or max for a mean, Qcrit or the propagated Qcrit halved, of the other state
+or in each other's place, a bound "> top" for a number ...); the test requires `figures.py compare`
+to fail on every one and to pass on the undamaged copy. Numbers keep the committed number of
+decimals, as a buggy writer would print them.
 """
 import math
 import os
@@ -95,14 +96,31 @@ def apply(action, a, out, meas):
             sheet_put(lines, head, a[1], a[2], a[3])
         elif action == "sheet_delete_row":     # CELL; ROW
             lines = [l for l in lines if not (l.startswith("|") and sheet_cells(l)[0] == a[1])]
-        elif action == "sheet_qscale":         # CELL; STATE; TAU; FACTOR (the Qcrit table)
-            for i, l in enumerate(lines):
-                if l.startswith("| Qcrit | " + a[1]):
-                    c = sheet_cells(l)
-                    q = next(j for j, h in enumerate(qhead(lines)) if h == f"rise {a[2]} ps")
-                    num, *rest = c[q].split(" ", 1)
-                    c[q] = " ".join([fmt_like(num, float(num) * float(a[3]))] + rest)
-                    lines[i] = "| " + " | ".join(c) + " |"
+        elif action == "sheet_qscale":         # CELL; STATE; TAU; FACTOR [; FIGURE] (Qcrit table; default Qcrit)
+            i, q = qcell(lines, a[4] if len(a) > 4 else "Qcrit", a[1], a[2])
+            c = sheet_cells(lines[i])
+            num, *rest = c[q].split(" ", 1)
+            c[q] = " ".join([fmt_like(num, float(num) * float(a[3]))] + rest)
+            lines[i] = "| " + " | ".join(c) + " |"
+        elif action == "sheet_qswap_rows":     # CELL; STATE; TAU: Qcrit and the fourth output's Qcrit swapped
+            (i, q), (j, _) = qcell(lines, "Qcrit", a[1], a[2]), qcell(lines, QPROP_ROW, a[1], a[2])
+            qswap(lines, i, j, q)
+        elif action == "sheet_qswap_state":    # CELL; FIGURE; TAU: high and low swapped
+            (i, q), (j, _) = qcell(lines, a[1], "high", a[2]), qcell(lines, a[1], "low", a[2])
+            qswap(lines, i, j, q)
+        elif action == "sheet_qcopy":          # CELL; STATE; TAU; FROM; TO: one figure's text in the other's place
+            (i, q), (j, _) = qcell(lines, a[3], a[1], a[2]), qcell(lines, a[4], a[1], a[2])
+            c = sheet_cells(lines[j])
+            c[q] = sheet_cells(lines[i])[q]
+            lines[j] = "| " + " | ".join(c) + " |"
+        elif action == "sheet_qtext":          # CELL; FIGURE; STATE; TAU; TEXT
+            i, q = qcell(lines, a[1], a[2], a[3])
+            c = sheet_cells(lines[i])
+            c[q] = a[4]
+            lines[i] = "| " + " | ".join(c) + " |"
+        elif action == "sheet_qdelete":        # CELL; FIGURE; STATE: the row gone
+            i, _ = qcell(lines, a[1], a[2], None)
+            del lines[i]
         else:
             sys.exit(f"damage: unknown action {action}")
         open(path, "w").write("\n".join(lines))
@@ -133,7 +151,10 @@ def apply(action, a, out, meas):
         path = os.path.join(out, "set", "qcrit_tt.csv")
         lines = open(path).read().split("\n")
         head = lines[0].split(",")
-        qi = head.index("qcrit_fC")
+        # the damaged column: qcrit_fC, or the one named by an extra last argument (qprop_fC)
+        n = {"qcsv_scale": 4, "qcsv_swap_state": 2, "qcsv_swap_tau": 4, "qcsv_column": 4, "qcsv_grid": 4,
+             "qcsv_bound": 3, "qcsv_swap_cols": 5}.get(action)
+        qi = head.index(a[n] if n is not None and len(a) > n else "qcrit_fC")
 
         def find(state, tau):
             return next(i for i, l in enumerate(lines) if l.startswith(f"{a[0]},tt,{state},{tau},"))
@@ -151,6 +172,15 @@ def apply(action, a, out, meas):
             i = find(a[1], a[2])
             r = lines[i].split(",")
             r[qi] = r[head.index(a[3])]
+        elif action == "qcsv_swap_cols":       # CELL; STATE; TAU; COL1; COL2: two figures swapped
+            i = find(a[1], a[2])
+            r = lines[i].split(",")
+            k1, k2 = head.index(a[3]), head.index(a[4])
+            r[k1], r[k2] = r[k2], r[k1]
+        elif action == "qcsv_bound":           # CELL; STATE; TAU; COLUMN: left empty, i.e. "no upset
+            i = find(a[1], a[2])               # up to the range's top"
+            r = lines[i].split(",")
+            r[qi] = ""
         elif action == "qcsv_grid":            # CELL; STATE; TAU; STEP: the grid edge above, not the bisection
             i = find(a[1], a[2])
             r = lines[i].split(",")
@@ -163,8 +193,27 @@ def apply(action, a, out, meas):
         sys.exit(f"damage: unknown action {action}")
 
 
+QPROP_ROW = "Qcrit at the fourth output"
+
+
 def qhead(lines):
     return sheet_cells(next(l for l in lines if l.startswith("| figure | node struck")))
+
+
+def qcell(lines, figure, state, tau):
+    """(line index, column) of FIGURE's row for STATE in the Qcrit table, column of rise TAU ps."""
+    q = next(j for j, h in enumerate(qhead(lines)) if h == f"rise {tau} ps") if tau is not None else None
+    for i, l in enumerate(lines):
+        c = sheet_cells(l) if l.startswith("|") else []
+        if len(c) > 1 and c[0] == figure and c[1].split()[0] == state:
+            return i, q
+    sys.exit(f"damage: no Qcrit row '{figure}' {state}")
+
+
+def qswap(lines, i, j, q):
+    ci, cj = sheet_cells(lines[i]), sheet_cells(lines[j])
+    ci[q], cj[q] = cj[q], ci[q]
+    lines[i], lines[j] = "| " + " | ".join(ci) + " |", "| " + " | ".join(cj) + " |"
 
 
 def main():

@@ -142,7 +142,18 @@ ngspice session of its own (netlists renamed `vfu_*`/`vfk_*`, 1 ps step, wavefor
 capacitance, energy (load included and internal), leakage (DC, input low and high), FO4 delay and
 energy; for tie_1 the power-up levels against every swept R. `figures.py qcrit CELL` strikes the first
 output of a chain of four with its own double-exponential source (fall = 2.2 x rise) and bisects in
-`.control`. `figures.py compare` reads `reports/speed.tsv`, the datasheets and
-`reports/set/qcrit_tt.csv` with its own parsers and fails on any figure beyond `figures_tol.tsv`, on a
-missing row or measurement, and on a reported cell it does not list (`figures_cells.tsv`).
-`tests/verify_figures_test.sh` makes the damaged copies of `figures_damage.tsv` (66) and each must fail.
+`.control`, in the same session, twice per state and rise constant: Qcrit (the struck output past
+VDD/2, range 0..100 fC per drive unit) and the propagated Qcrit (the fourth output past VDD/2, range
+0..150 fC per drive unit, the committed bench's range; `figures_qcrit.tsv`). `figures.py compare` reads
+`reports/speed.tsv`, the datasheets and `reports/set/qcrit_tt.csv` with its own parsers and fails on
+any figure beyond `figures_tol.tsv`, on a missing row or measurement, and on a reported cell it does
+not list (`figures_cells.tsv`). The propagated Qcrit is checked against `qprop_fC` and the datasheets'
+"Qcrit at the fourth output" rows (tolerance 1.5 %: worst measured 0.57 %, classic_inv_1 high 2 ps,
+within the committed bisection's half step of 0.073 fC). A range bound is compared as one: an empty csv
+figure means "> qprop_max_fC" (or "> q_max_fC"), a sheet prints "> N"; a committed bound fails when this
+bench flips the node below it, a committed number fails when this bench's top does not flip the node
+(its result is then "> top") or when the number lies above that top (unchecked), and two bounds pass
+only when this bench's top reaches the committed one. No Qcrit of the x1 inverters at 2 and 30 ps is a
+bound today. `tests/verify_figures_test.sh` makes the damaged copies of `figures_damage.tsv` (81 and
+the undamaged one) and each must fail; it then checks the bench's own bound on a copy of the
+measurements (under a committed number: must fail; against committed bounds: must pass).
