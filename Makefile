@@ -11,7 +11,7 @@ all: deps cells
 
 # Python packages beyond the image (requirements.txt), into the python3 on PATH
 deps:
-	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q -r requirements.txt
+	@python3 -c 'import matplotlib, klayout.db' 2>/dev/null || python3 -m pip install -q -r requirements.txt
 
 build/Makefile: CMakeLists.txt
 	@mkdir -p build

@@ -6,7 +6,7 @@ import time
 
 BENCH = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCH)
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK = os.environ.get("PDK_ROOT", "")  # from the environment; flow/needkit.sh guards every bench
 MODELS = os.path.join(PDK, "sky130A/libs.tech/combined/sky130.lib.spice")
 KIT_LEF = os.path.join(PDK, "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
 

@@ -26,7 +26,7 @@ A_DATA  := $(A_FLOW)/abut/matrix.py $(A_FLOW)/abut/positions.tsv $(A_FLOW)/abut/
 .PHONY: abut abut-test abut-clean FORCE
 .SECONDARY:
 
-$(ABUTDIR)/gds/%.gds: $(CELLDIR)/%.mag $(A_FLOW)/magic/gds.tcl
+$(ABUTDIR)/gds/%.gds: $(CELLDIR)/%.mag $(A_FLOW)/magic/gds.tcl | kit-abut
 	@mkdir -p $(ABUTDIR)/gds
 	@CELL=$* CELLDIR=$(CELLDIR) OUT=$(ABUTDIR)/gds $(A_MAGIC) $(A_FLOW)/magic/gds.tcl </dev/null \
 	   >$(ABUTDIR)/gds/$*.log 2>&1; grep -q '^GDS: PASS' $(ABUTDIR)/gds/$*.log || \
@@ -38,7 +38,7 @@ $(ABUTDIR)/shards: FORCE
 FORCE:
 
 # matrix.py writes every shard's GDS with islands.tsv
-$(ABUTDIR)/islands.tsv: $(A_GDS) $(A_DATA) $(ABUTDIR)/shards
+$(ABUTDIR)/islands.tsv: $(A_GDS) $(A_DATA) $(ABUTDIR)/shards | kit-abut
 	@[ -n "$(A_CELLS)" ] || { echo "abut: no *.mag in $(CELLDIR)"; exit 1; }
 	@rm -f $(ABUTDIR)/abut_*.gds $(ABUTDIR)/islands.tsv
 	python3 $(A_FLOW)/abut/matrix.py $(ABUTDIR) $(ABUT_SHARDS) $(A_GDS)

@@ -9,7 +9,7 @@ include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 CELLDIR   ?= build/cells
 BLOCKDIR  ?= build/block
 LIBDIR    ?= lib
-FLOW_HOME ?= /opt/orfs/flow
+# FLOW_HOME: the ORFS flow folder, from the environment (the image sets it); its sky130hd RCX rules
 RCX_RULES ?= $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 THREADS   ?= $(shell nproc)
 KIT       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -27,8 +27,10 @@ CELL_GDS    := $(BLOCK_CELLS:%=$(BLOCKDIR)/gds/%.gds)
 PNR_SRC     := block/block.v block/block.sdc block/pnr.tcl block/rails.tcl block/floorplan.tcl block/tracks.tcl block/pdn.tcl
 CHECKS      := drc_magic drc_klayout implants lvs sta sta_ss sta_ff
 
-.PHONY: block block-clean
-block: kit-block $(CHECKS:%=$(BLOCKDIR)/%.status)
+.PHONY: block block-clean flow-home
+flow-home:
+	@[ -n "$(FLOW_HOME)" ] && [ -f "$(RCX_RULES)" ] || { echo "block: no RCX rules '$(RCX_RULES)': set FLOW_HOME to the ORFS flow folder"; exit 1; }
+block: kit-block flow-home $(CHECKS:%=$(BLOCKDIR)/%.status)
 	@python3 block/summary.py $(BLOCKDIR)
 
 # 1. place and route (OpenROAD); the kit Liberty is enough here (nothing is sized)

@@ -117,37 +117,20 @@ def swap_leakage(text, a, b):
     return text[:m1.start(1)] + m2.group(1) + text[m1.end(1):m2.start(1)] + m1.group(1) + text[m2.end(1):]
 
 
-def cell_case(fn):
-    def run(text, cell):
-        a, b = cell_span(text, cell)
-        return fn(text, a, b, cell)
-    return run
+def scoped(span):
+    """A damage fn(text, a, b, cell) applied within span(text, cell) -> (a, b)."""
+    def wrap(fn):
+        def run(text, cell):
+            a, b = span(text, cell)
+            return fn(text, a, b, cell)
+        return run
+    return wrap
 
 
-def out_case(fn):
-    def run(text, cell):
-        a, b = first_output_span(text, cell)
-        return fn(text, a, b, cell)
-    return run
-
-
-def in_pin(text, cell):
-    return first_pin_span(text, cell, "input")
-
-
-def in_case(fn):
-    def run(text, cell):
-        a, b = in_pin(text, cell)
-        return fn(text, a, b, cell)
-    return run
-
-
-def header(fn):
-    def run(text, cell):
-        a = 0
-        b = text.index("\n    cell (")     # the header ends where the first cell starts
-        return fn(text, a, b, cell)
-    return run
+cell_case = scoped(cell_span)
+out_case = scoped(first_output_span)
+in_case = scoped(lambda text, cell: first_pin_span(text, cell, "input"))
+header = scoped(lambda text, cell: (0, text.index("\n    cell (")))  # the header ends at the first cell
 
 
 def min_transition(text, a, b, cell):

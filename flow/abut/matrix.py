@@ -86,6 +86,15 @@ class Island:
         return "%s %s" % (name, ORIENT[(mx, fx)])
 
 
+def pairs(first, second):
+    """(a, flipped a, b, flipped b) for every a of first and b of second, each unflipped and flipped."""
+    for a in first:
+        for fa in (False, True):
+            for b in second:
+                for fb in (False, True):
+                    yield a, fa, b, fb
+
+
 def build(kinds, ours, kit):
     """Yield the islands of each kind (see the module comment for the classes)."""
     F = (False, True)
@@ -102,92 +111,74 @@ def build(kinds, ours, kit):
             return True
 
         if kind == "lr":
-            for a in C:
-                for fa in F:
-                    for b in C:
-                        for fb in F:
-                            if not first((a, fa, b, fb), (b, not fb, a, not fa)):
-                                continue
-                            wa, wb = ours[a], ours[b]
-                            isl = Island(kind, wa + wb + 2, ["R0", "MX"])
-                            t = isl.put(a, 1, 0, 2, False, fa) + " | " + isl.put(b, 1 + wa, 0, 2, False, fb)
-                            isl.places.append((t, [0, 1]))
-                            yield isl
+            for a, fa, b, fb in pairs(C, C):
+                if not first((a, fa, b, fb), (b, not fb, a, not fa)):
+                    continue
+                wa, wb = ours[a], ours[b]
+                isl = Island(kind, wa + wb + 2, ["R0", "MX"])
+                t = isl.put(a, 1, 0, 2, False, fa) + " | " + isl.put(b, 1 + wa, 0, 2, False, fb)
+                isl.places.append((t, [0, 1]))
+                yield isl
         elif kind == "lr_kit":
-            for a in C:
-                for fa in F:
-                    for k in kit:
-                        for fb in F:
-                            for ft in F:
-                                wa, wk = ours[a], kit[k]
-                                isl = Island(kind, wa + wk + 2, ["R0", "MX"])
-                                t = "%s | %s / %s" % (isl.put(a, 1, 0, 2, False, fa),
-                                                      isl.put(k, 1 + wa, 0, 1, False, fb),
-                                                      isl.put(k, 1 + wa, 1, 1, True, ft))
-                                isl.places.append((t, [0, 1, 2]))
-                                yield isl
+            for a, fa, k, fb in pairs(C, kit):
+                for ft in F:
+                    wa, wk = ours[a], kit[k]
+                    isl = Island(kind, wa + wk + 2, ["R0", "MX"])
+                    t = "%s | %s / %s" % (isl.put(a, 1, 0, 2, False, fa),
+                                          isl.put(k, 1 + wa, 0, 1, False, fb),
+                                          isl.put(k, 1 + wa, 1, 1, True, ft))
+                    isl.places.append((t, [0, 1, 2]))
+                    yield isl
         elif kind in ("stack_top", "stack_bot"):
             low_mx = kind == "stack_bot"          # lower row MX: bottom halves face
             for dx in dxs:
-                for a in C:
-                    for fa in F:
-                        for b in C:
-                            for fb in F:
-                                wa, wb = ours[a], ours[b]
-                                if not first((a, fa, b, fb, dx), (b, fb, a, fa, -dx),
-                                             (a, not fa, b, not fb, wa - wb - dx),
-                                             (b, not fb, a, not fa, wb - wa + dx)):
-                                    continue
-                                x0 = 1 + max(0, -dx)
-                                isl = Island(kind, 2 + max(wa, dx + wb) - min(0, dx), ["R0", "MX"] * 2)
-                                t = "%s / above: %s dx=%d" % (isl.put(a, x0, 0, 2, low_mx, fa),
-                                                              isl.put(b, x0 + dx, 2, 2, not low_mx, fb), dx)
-                                isl.places.append((t, [0, 1]))
-                                yield isl
+                for a, fa, b, fb in pairs(C, C):
+                    wa, wb = ours[a], ours[b]
+                    if not first((a, fa, b, fb, dx), (b, fb, a, fa, -dx),
+                                 (a, not fa, b, not fb, wa - wb - dx),
+                                 (b, not fb, a, not fa, wb - wa + dx)):
+                        continue
+                    x0 = 1 + max(0, -dx)
+                    isl = Island(kind, 2 + max(wa, dx + wb) - min(0, dx), ["R0", "MX"] * 2)
+                    t = "%s / above: %s dx=%d" % (isl.put(a, x0, 0, 2, low_mx, fa),
+                                                  isl.put(b, x0 + dx, 2, 2, not low_mx, fb), dx)
+                    isl.places.append((t, [0, 1]))
+                    yield isl
         elif kind in ("diag_top", "diag_bot"):
             low_mx = kind == "diag_bot"
-            for a in C:
-                for fa in F:
-                    for b in C:
-                        for fb in F:
-                            if not first((a, fa, b, fb), (b, not fb, a, not fa)):
-                                continue
-                            wa, wb = ours[a], ours[b]
-                            isl = Island(kind, wa + wb + 2, ["R0", "MX"] * 2)
-                            t = "%s / above-right: %s" % (isl.put(a, 1, 0, 2, low_mx, fa),
-                                                          isl.put(b, 1 + wa, 2, 2, not low_mx, fb))
-                            isl.places.append((t, [0, 1]))
-                            yield isl
+            for a, fa, b, fb in pairs(C, C):
+                if not first((a, fa, b, fb), (b, not fb, a, not fa)):
+                    continue
+                wa, wb = ours[a], ours[b]
+                isl = Island(kind, wa + wb + 2, ["R0", "MX"] * 2)
+                t = "%s / above-right: %s" % (isl.put(a, 1, 0, 2, low_mx, fa),
+                                              isl.put(b, 1 + wa, 2, 2, not low_mx, fb))
+                isl.places.append((t, [0, 1]))
+                yield isl
         elif kind == "stack_kit":
             # a row of K from A.left + dx over all of A (the last K may pass A's right edge), so
             # K meets every part of A's edge; fill over A's first dx sites
             for dx in dxs:
-                for a in C:
-                    for fa in F:
-                        for k in kit:
-                            for fk in F:
-                                wa, wk = ours[a], kit[k]
-                                if dx and dx >= wk:   # K at the same x relative to A as from dx - wK
-                                    continue
-                                xs = list(range(1 + dx, 1 + wa, wk))     # sites; A spans 1 .. wa
-                                isl = Island(kind, max(1 + wa, xs[-1] + wk) + 1, ["MX", "R0", "MX", "R0"])
-                                ta = isl.put(a, 1, 1, 2, False, fa)
-                                for row, mx, where in ((3, False, "above"), (0, True, "below")):
-                                    own = [0] + [len(isl.items) + i for i in range(len(xs))]
-                                    tk = [isl.put(k, x, row, 1, mx, fk) for x in xs][0]
-                                    isl.places.append(("%s / %s dx=%d: row of %d %s" % (ta, where, dx, len(xs), tk), own))
-                                yield isl
+                for a, fa, k, fk in pairs(C, kit):
+                    wa, wk = ours[a], kit[k]
+                    if dx and dx >= wk:   # K at the same x relative to A as from dx - wK
+                        continue
+                    xs = list(range(1 + dx, 1 + wa, wk))     # sites; A spans 1 .. wa
+                    isl = Island(kind, max(1 + wa, xs[-1] + wk) + 1, ["MX", "R0", "MX", "R0"])
+                    ta = isl.put(a, 1, 1, 2, False, fa)
+                    for row, mx, where in ((3, False, "above"), (0, True, "below")):
+                        own = [0] + [len(isl.items) + i for i in range(len(xs))]
+                        tk = [isl.put(k, x, row, 1, mx, fk) for x in xs][0]
+                        isl.places.append(("%s / %s dx=%d: row of %d %s" % (ta, where, dx, len(xs), tk), own))
+                    yield isl
         elif kind == "diag_kit":
-            for a in C:
-                for fa in F:
-                    for k in kit:
-                        for fk in F:
-                            wa, wk = ours[a], kit[k]
-                            isl = Island(kind, 2 + wa + wk, ["MX", "R0", "MX", "R0"])
-                            ta = isl.put(a, 1, 1, 2, False, fa)
-                            isl.places.append(("%s / above-right: %s" % (ta, isl.put(k, 1 + wa, 3, 1, False, fk)), [0, 1]))
-                            isl.places.append(("%s / below-right: %s" % (ta, isl.put(k, 1 + wa, 0, 1, True, fk)), [0, 2]))
-                            yield isl
+            for a, fa, k, fk in pairs(C, kit):
+                wa, wk = ours[a], kit[k]
+                isl = Island(kind, 2 + wa + wk, ["MX", "R0", "MX", "R0"])
+                ta = isl.put(a, 1, 1, 2, False, fa)
+                isl.places.append(("%s / above-right: %s" % (ta, isl.put(k, 1 + wa, 3, 1, False, fk)), [0, 1]))
+                isl.places.append(("%s / below-right: %s" % (ta, isl.put(k, 1 + wa, 0, 1, True, fk)), [0, 2]))
+                yield isl
         else:
             fail("unknown kind %s in positions.tsv" % kind)
 

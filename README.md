@@ -8,7 +8,7 @@ inverters as references and a tie cell.
 ## Two commands on a fresh machine
 
 ```
-make            # installs requirements.txt (matplotlib, from PyPI), builds the generator (CMake, g++, Boost) and all 24 release-1 cells into build/cells
+make            # installs requirements.txt (matplotlib, klayout, from PyPI, when python3 lacks them), builds the generator (CMake, g++, Boost) and all 24 release-1 cells into build/cells
 make test       # unit tests and command-line tests; .ci/run runs this first
 ```
 `.ci/run` then runs the physical checks (`make check`) and prints a timing summary per stage.
@@ -19,7 +19,7 @@ CDL; see `flow/README.md`), `make extract` (parasitic extraction of every cell a
 reference cells), `make report-physical` (writes `reports/physical.md`).
 
 Needs only what the machine image has: g++ 12, CMake, Boost (headers), Magic, netgen, KLayout,
-ngspice and the PDK under `$PDK_ROOT` (sky130A), plus matplotlib from PyPI for the strike-bench plots
+ngspice and the PDK under `$PDK_ROOT` (sky130A), plus matplotlib (strike-bench plots) and the klayout Python module (test arrays, abutment matrix, implant rules) from PyPI
 (`make deps`, part of `make` and `.ci/run`). No `-march=native` anywhere.
 
 ## Commands

@@ -1,8 +1,8 @@
 # Common brief for every helper on mazebufgen (read fully before starting)
 
-Project: /work/main, "mazebufgen", a C++17 generator of double-height (5.44 um) radiation-tolerant
-standard cells for SKY130 (sky130A, $PDK_ROOT=/opt/pdk). Read /work/main/README.md, /work/main/flow/README.md,
-/work/shared/notes/toolflow.md (tool pitfalls: Magic/KLayout/netgen/ngspice exit 0 on failure; parse
+Project: this repository, "mazebufgen", a C++17 generator of double-height (5.44 um) radiation-tolerant
+standard cells for SKY130 (sky130A under $PDK_ROOT). Read README.md, flow/README.md,
+../shared/notes/toolflow.md (tool pitfalls: Magic/KLayout/netgen/ngspice exit 0 on failure; parse
 outputs; a missing report is a failure), and the issue text you are given.
 
 State today: `make` builds the generator and all 24 release-1 cells into build/cells/ (NAME.sym .cdl .v
