@@ -6,7 +6,7 @@ NPROC  ?= $(shell nproc)
 BIN    := build/mazebufgen
 CELLDIR ?= build/cells
 
-.PHONY: all deps bin cells test check extract report-physical lib corners block clean unmet release anydrive
+.PHONY: all deps bin cells test check extract report-physical lib corners block clean unmet release anydrive gates
 all: deps cells
 
 # Python packages beyond the image (requirements.txt), into the python3 on PATH
@@ -72,6 +72,12 @@ unmet: cells
 	python3 flow/unmet/unmet.py check --cells $(CELLDIR)
 release:
 	@flow/release/release.sh "$(VERSION)"
+
+# every pass/fail gate of CI is in tests/gates/gates.tsv with its cases just past and inside its
+# limit, and each case ran as expected in this run (CI's last stage: after every runner)
+gates:
+	python3 tests/gates/complete_test.py
+	python3 tests/gates/complete.py
 
 # strike bench (issue 7): set-test (CI), set-all, set-plots
 include flow/set.mk

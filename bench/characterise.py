@@ -18,6 +18,7 @@ input source, all driven by the same pulse (slew_ps 10-90 %, bench/conditions.ts
 The whole bench runs at gmin 1e-15. Writes OUT/CELL_CORNER.json (deck, log and subcircuit copies
 beside it); any failure is one line naming the cell and the arc, exit 1 and no JSON.
 """
+# NOGATE: fails only when a simulation does not run or an arc has no transition (a bench error, no limit)
 import argparse
 import json
 import os

@@ -3,6 +3,8 @@
 
 usage: selftest.py CORNER CASE [--cells build/cells] [--ext build/extract] [--out build/sim/selftest]
 CASE is one of: intact, no_pullup, nfet_pullup, wrong_model. Exit 0 when the verdict is the expected one.
+NOGATE: the decisions are simcheck.py's; tests/cases/simset/sim_cases.py records these copies as cases
+of its gates (no_pullup, wrong_model: simcheck_function; nfet_pullup: simcheck_level).
 """
 import argparse
 import os

@@ -3,6 +3,8 @@
 
 usage: simcheck_summary.py [--res build/sim/check] [--out build/sim/simcheck.md]
 A missing result counts as a failure. Exit 1 unless every cell passed at every corner.
+NOGATE: relays the verdicts of simcheck.py (its gates: simcheck_function, simcheck_level,
+simcheck_tie_level); fails on a FAIL it reads or a result that is missing.
 """
 import argparse
 import os

@@ -2,6 +2,7 @@
 # Run: GDS=build/block/mbg_block.gds TOP=mbg_block OUT=build/block/lvs \
 #      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc block/extract.tcl
 # Writes OUT/TOP.spice; prints "EXTRACT: PASS|FAIL" (Magic exits 0 regardless).
+# NOGATE: it fails only when Magic cannot read the GDS or writes no netlist (no limit).
 proc fail {msg} { puts "EXTRACT: FAIL $msg"; exit 1 }
 foreach v {GDS TOP OUT} { if {![info exists ::env($v)]} { fail "env $v not set" } }
 set gds [file normalize $::env(GDS)]

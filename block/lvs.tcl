@@ -3,7 +3,8 @@
 # Run: netgen -batch source block/lvs.tcl  with env
 #   LAYOUT (extracted .spice) VERILOG (routed, with power pins) TOP
 #   KIT_CDL  CELL_CDLS (space separated)  SETUP (sky130A_setup.tcl)  REPORT
-# netgen exits 0 whatever the result; flow/block.mk parses REPORT.
+# netgen exits 0 whatever the result; block/lvs_check.sh decides on REPORT.
+# NOGATE: it fails only on a missing environment variable (no limit).
 foreach v {LAYOUT VERILOG TOP KIT_CDL CELL_CDLS SETUP REPORT} {
     if {![info exists ::env($v)]} { puts "LVS: FAIL env $v not set"; exit 1 }
 }

@@ -5,6 +5,7 @@ The DEF gives the top cell (routing, vias, pins); every instantiated cell is
 then replaced by its layout from the GDS files (kit cells from $PDK_ROOT, ours
 streamed by Magic). Fails (exit 1) when a cell has no GDS layout, when a GDS
 cell would be left unused at top level, or when the output is not written.
+NOGATE: it fails only on bad input (a cell without layout, an orphan cell), no limit.
 """
 import os
 import sys

@@ -6,7 +6,9 @@
 #   RCX_RULES OpenRCX rules for sky130hd (ORFS platform file)
 # Writes OUT/mbg_block.{odb,def,v,pwr.v,spef} and prints "STEP <name> <seconds>"
 # after every step and "PNR: PASS|FAIL". OpenROAD exits non-zero on an ERROR;
-# we also exit 1 on every check below that fails.
+# we also exit 1 on every check below that fails: the gates are procs of block/pnr_gates.tcl
+# (tests/block_gates.py applies them to damaged copies of the routed database).
+# NOGATE: here only env, missing files and OpenROAD errors (input errors); the limits are in pnr_gates.tcl
 set t_start [clock milliseconds]
 set t_last $t_start
 proc step {name} {
@@ -62,17 +64,14 @@ step pdn
 # ---- placement ----------------------------------------------------------
 global_placement -density $place_density -skip_io
 detailed_placement
-if {[catch {check_placement -verbose} err]} { fail "check_placement: $err" }
+source $here/rails.tcl
+source $here/pnr_gates.tcl
+if {[set err [gate_placement]] ne ""} { fail $err }
 step place
 
 # double-height cells: VGND on both outer edges, VPWR in the middle (block/rails.tcl)
-source $here/rails.tcl
-lassign [check_rails] ndbl nbad used_masters
-if {$nbad != 0} { fail "double-height rail check ($nbad of $ndbl bad)" }
-foreach m $used_masters { set used($m) 1 }
-set missing [lmap c $cells {if {[info exists used($c)]} continue; set c}]
-if {[llength $missing]} { fail "cells not in the block: $missing" }
-puts "CELLS all [llength $cells] generated cells are placed"
+if {[set err [gate_rails]] ne ""} { fail $err }
+if {[set err [gate_cells $cells]] ne ""} { fail $err }
 
 # ---- clock: the tree is hand-built from our PST clock buffers ------------
 # No clock_tree_synthesis: it would insert kit clkbufs and resize nothing of
@@ -93,20 +92,14 @@ set_thread_count [expr {[info exists ::env(THREADS)] ? $::env(THREADS) : 1}]
 detailed_route -output_drc $out/drt.rpt \
     -droute_end_iter 64 -verbose 1
 step droute
-set drvs [detailed_route_num_drvs]
-puts "DRT violations: $drvs"
-if {$drvs != 0} { fail "detailed_route left $drvs violations ($out/drt.rpt)" }
-
-# antenna check (OpenROAD ARC). Our LEFs carry no ANTENNAGATEAREA, so only
-# the kit cells' input pins are checked.
-check_antennas -report_file $out/antenna.rpt
-set nant [ant::antenna_violation_count]
-puts "ANTENNA violations: $nant"
-if {$nant != 0} { fail "$nant antenna violations ($out/antenna.rpt)" }
+# the router's own count; the gate is check_drc on the final database below
+puts "DRT violations: [detailed_route_num_drvs]"
+if {[set err [gate_antenna $out/antenna.rpt]] ne ""} { fail $err }
 
 # fill the gaps in the unithd rows with kit fillers (no devices)
 filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
-if {[catch {check_placement -verbose} err]} { fail "check_placement after fill: $err" }
+if {[set err [gate_placement]] ne ""} { fail "after fill: $err" }
+if {[set err [gate_route_drc $out/drc_final.rpt]] ne ""} { fail $err }
 step fill
 
 # ---- parasitics and outputs ----------------------------------------------

@@ -4,6 +4,7 @@
 Reads BLOCKDIR/{drc_magic,drc_klayout,implants,lvs,sta,sta_ss,sta_ff}.status (one PASS/FAIL line each;
 missing or empty counts as FAIL), pnr.log (cells, area, step times) and time/*.
 Prints the summary and writes it to BLOCKDIR/summary.txt. Exit 1 on any failure.
+tests/block_gates.py decides each case of a block check with passed() on the status it wrote.
 """
 import os
 import re
@@ -21,11 +22,16 @@ def read(path):
         return ""
 
 
+def passed(status):
+    """a check's status line passes only when it says ": PASS" (an empty or missing one fails)"""
+    return bool(re.search(r": PASS\b", status))
+
+
 def main():
     d = sys.argv[1]
     out = []
     pnr = read(os.path.join(d, "pnr.log"))
-    for key in ("CELLS ours", "AREA", "RAILS", "DRT violations", "ANTENNA"):
+    for key in ("CELLS ours", "AREA", "RAILS", "DRT violations", "DRC markers", "ANTENNA"):
         out += [l for l in pnr.splitlines() if l.startswith(key)]
     steps = re.findall(r"^STEP (\S+) ([\d.]+)", pnr, re.M)
     if steps:
@@ -43,7 +49,7 @@ def main():
     bad = 0
     for c in CHECKS:
         s = read(os.path.join(d, c + ".status")).strip()
-        if not re.search(r": PASS\b", s):
+        if not passed(s):
             bad += 1
         out.append("%-12s %s" % (c, s or "FAIL (no status)"))
     out.append("block: %s (%d of %d checks failed)" % ("FAIL" if bad else "PASS", bad, len(CHECKS)))
@@ -51,7 +57,9 @@ def main():
     with open(os.path.join(d, "summary.txt"), "w") as f:
         f.write(text)
     sys.stdout.write(text)
+    # GATE: block_all_checks
     return 1 if bad else 0
 
 
-sys.exit(main())
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,6 +8,7 @@ Measures every point of the 7 x 7 (slew x load) table for both input edges, the 
 capacitance, internal energy and the leakage in each input state, and writes one JSON result.
 Any failure is one line naming the cell and arc, exit status 1, and no result file.
 """
+# NOGATE: fails only on bad input or a simulation that does not run (no limit: the tables are checked by lib-resim and verify)
 import argparse
 import json
 import os

@@ -6,6 +6,7 @@
 Deterministic: cells sorted by name, numbers through nldm.FMT, no dates. The file is written
 only when every result is present and belongs to the corner (never a partial library).
 """
+# NOGATE: fails only on bad input (it writes the Liberty; lib-equal, lib-resim and verify check it)
 import argparse
 import os
 import sys

@@ -17,6 +17,7 @@ Stimulus and measurement conventions (char/README.md, bench/README.md):
   held high for a half period, back low; tpd 50-50 %, transitions 10-90 %, input charge per edge,
   energy from the cell's own supply over the whole cycle, halved per transition.
 """
+# NOGATE: fails only when ngspice does not run or does not converge (a tool failure, no limit)
 import os
 import re
 import subprocess

@@ -5,6 +5,7 @@
 # (flow/check_drc_magic.sh) and the implant rules that deck leaves out (flow/klayout/implants.py).
 #   make -f flow/abut.mk -j3 abut [CELLDIR=build/cells] [ABUTDIR=build/abut/matrix]
 #   make -f flow/abut.mk abut-test      damaged copies must fail, the undamaged cells pass (tests/damage/abut_test.sh)
+#   ABUT_KINDS=k1,k2: only those kinds of positions.tsv (the test's cases that need no others)
 # Each check job always completes; `abut` then maps every marker to its placement
 # (flow/abut/report.py: counts per position kind, failing placements, ABUTDIR/failures.tsv)
 # and fails unless every shard is clean in all three checks.
@@ -13,6 +14,7 @@ include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 CELLDIR     ?= build/cells
 ABUTDIR     ?= build/abut/matrix
 ABUT_SHARDS ?= 8
+ABUT_KINDS  ?=
 A_FLOW  := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 A_ROOT  := $(patsubst %/flow,%,$(A_FLOW))
 A_MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -23,6 +25,8 @@ A_OUTS  := $(foreach t,$(A_TOPS),$(ABUTDIR)/$(t).klayout.txt $(ABUTDIR)/$(t).mag
 A_DATA  := $(A_FLOW)/abut/matrix.py $(A_FLOW)/abut/positions.tsv $(A_FLOW)/abut/kit_neighbours.list \
            $(A_ROOT)/tech/sky130A/template.tsv
 
+# NOGATE: the recipes below fail only on a missing output (a tool that did not run); the gates are
+# flow/abut/report.py (abut_lvtn_edge, abut_lvtn9, abut_magic) and flow/klayout/implants.py
 .PHONY: abut abut-test abut-clean FORCE
 .SECONDARY:
 
@@ -32,16 +36,16 @@ $(ABUTDIR)/gds/%.gds: $(CELLDIR)/%.mag $(A_FLOW)/magic/gds.tcl | kit-abut
 	   >$(ABUTDIR)/gds/$*.log 2>&1; grep -q '^GDS: PASS' $(ABUTDIR)/gds/$*.log || \
 	   { tail -n 1 $(ABUTDIR)/gds/$*.log; rm -f $@; exit 1; }
 
-# the shard count, rewritten only when it changes (islands.tsv depends on it)
+# the shard count and kinds, rewritten only when they change (islands.tsv depends on them)
 $(ABUTDIR)/shards: FORCE
-	@mkdir -p $(ABUTDIR); echo $(ABUT_SHARDS) >$@.tmp; cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@
+	@mkdir -p $(ABUTDIR); echo $(ABUT_SHARDS) $(ABUT_KINDS) >$@.tmp; cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@
 FORCE:
 
 # matrix.py writes every shard's GDS with islands.tsv
 $(ABUTDIR)/islands.tsv: $(A_GDS) $(A_DATA) $(ABUTDIR)/shards | kit-abut
 	@[ -n "$(A_CELLS)" ] || { echo "abut: no *.mag in $(CELLDIR)"; exit 1; }
 	@rm -f $(ABUTDIR)/abut_*.gds $(ABUTDIR)/islands.tsv
-	python3 $(A_FLOW)/abut/matrix.py $(ABUTDIR) $(ABUT_SHARDS) $(A_GDS)
+	python3 $(A_FLOW)/abut/matrix.py $(if $(ABUT_KINDS),--kinds $(ABUT_KINDS)) $(ABUTDIR) $(ABUT_SHARDS) $(A_GDS)
 $(ABUTDIR)/abut_%.gds: $(ABUTDIR)/islands.tsv
 	@[ -f $@ ] || { echo "abut: matrix.py wrote no $@"; exit 1; }
 

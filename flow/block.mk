@@ -15,6 +15,7 @@ THREADS   ?= $(shell nproc)
 KIT       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_LIB   := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_LEFS  := $(KIT)/techlef/sky130_fd_sc_hd__nom.tlef $(KIT)/lef/sky130_fd_sc_hd.lef
+SDC       ?= block/block.sdc
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 T         := block/timed.sh
 TOP       := mbg_block
@@ -24,10 +25,12 @@ BLOCK_CELLS := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.mag))))
 CELL_LEFS   := $(BLOCK_CELLS:%=$(CELLDIR)/%.lef)
 CELL_CDLS   := $(BLOCK_CELLS:%=$(CELLDIR)/%.cdl)
 CELL_GDS    := $(BLOCK_CELLS:%=$(BLOCKDIR)/gds/%.gds)
-PNR_SRC     := block/block.v block/block.sdc block/pnr.tcl block/rails.tcl block/floorplan.tcl block/tracks.tcl block/pdn.tcl
+PNR_SRC     := block/block.v block/block.sdc block/pnr.tcl block/pnr_gates.tcl block/rails.tcl block/floorplan.tcl block/tracks.tcl block/pdn.tcl
 CHECKS      := drc_magic drc_klayout implants lvs sta sta_ss sta_ff
 
 .PHONY: block block-clean flow-home
+# NOGATE: this file fails only on input errors (no ORFS folder, no cells, a tool that did not run);
+# the block's gates are in block/ (pnr_gates.tcl, sta.tcl, lvs_check.sh, summary.py) and the check scripts
 flow-home:
 	@[ -n "$(FLOW_HOME)" ] && [ -f "$(RCX_RULES)" ] || { echo "block: no RCX rules '$(RCX_RULES)': set FLOW_HOME to the ORFS flow folder"; exit 1; }
 block: kit-block flow-home $(CHECKS:%=$(BLOCKDIR)/%.status)
@@ -39,7 +42,7 @@ $(B).def: $(PNR_SRC) $(CELL_LEFS) block/timed.sh
 	@mkdir -p $(BLOCKDIR); rm -f $@
 	@CELLDIR=$(CELLDIR) OUT=$(BLOCKDIR) LIBS="$(KIT_LIB)" RCX_RULES=$(RCX_RULES) THREADS=$(THREADS) \
 	  $(T) pnr $(BLOCKDIR) openroad -no_init -exit block/pnr.tcl; rc=$$?; \
-	  grep -E '^(STEP|RAILS|CELLS|AREA|DRT violations|ANTENNA|PNR)' $(BLOCKDIR)/pnr.log; \
+	  grep -E '^(STEP|RAILS|CELLS|AREA|DRT violations|DRC markers|ANTENNA|PNR)' $(BLOCKDIR)/pnr.log; \
 	  if [ $$rc -ne 0 ] || ! grep -q '^PNR: PASS' $(BLOCKDIR)/pnr.log; then \
 	    grep -E 'ERROR|PNR: FAIL' $(BLOCKDIR)/pnr.log | head -5; echo "block: P&R failed, see $(BLOCKDIR)/pnr.log"; rm -f $@; exit 1; fi
 
@@ -56,7 +59,9 @@ $(B).gds: $(B).def $(CELL_GDS) block/merge.py block/def_layers.map
 	  { tail -5 $(BLOCKDIR)/merge.log; rm -f $@; exit 1; }
 	@tail -1 $(BLOCKDIR)/merge.log
 
-# 4. checks: each always completes and writes its status line
+# 4. checks: each always completes and writes its status line (the script's last line), which
+# block/summary.py passes only when it says ": PASS". The DRC and implant gates are the scripts'
+# (magic_drc, klayout_drc, implants_*); tests/block_gates.py runs these rules on the block's cases.
 $(BLOCKDIR)/drc_magic.status: $(B).gds flow/check_drc_magic.sh flow/magic/drc.tcl
 	@$(T) drc_magic $(BLOCKDIR) flow/check_drc_magic.sh $< $(TOP); \
 	  tail -1 $(BLOCKDIR)/drc_magic.log | tee $@
@@ -79,25 +84,28 @@ $(BLOCKDIR)/lvs/kit_hd.cdl: $(KIT)/cdl/sky130_fd_sc_hd.cdl flow/block.mk
 	@awk '/^[Mm]/ { $$1 = "X" substr($$1, 2); if ($$6 !~ /^sky130_fd_pr__/) $$6 = "sky130_fd_pr__" $$6 } \
 	      /^[Rr]/ { $$1 = "X" substr($$1, 2) } { print }' $< >$@
 
-$(BLOCKDIR)/lvs.status: $(B).gds $(B).def $(BLOCKDIR)/lvs/kit_hd.cdl $(CELL_CDLS) block/extract.tcl block/lvs.tcl
-	@rm -f $(BLOCKDIR)/lvs/$(TOP).spice $(BLOCKDIR)/lvs/$(TOP)_lvs.out
+# Extraction and netgen are two rules so that tests/block_gates.py re-runs netgen alone (-o the
+# extraction) on damaged copies of the routed Verilog and of our CDL; the decision is block/lvs_check.sh.
+# A failed extraction leaves no netlist and lvs.status says FAIL (the check still completes).
+$(BLOCKDIR)/lvs/$(TOP).spice: $(B).gds block/extract.tcl
+	@rm -f $@ $(BLOCKDIR)/lvs/$(TOP)_lvs.out
 	@GDS=$(B).gds TOP=$(TOP) OUT=$(BLOCKDIR)/lvs $(T) extract $(BLOCKDIR) $(MAGIC) block/extract.tcl; \
-	 LAYOUT=$(BLOCKDIR)/lvs/$(TOP).spice VERILOG=$(B).pwr.v TOP=$(TOP) KIT_CDL=$(BLOCKDIR)/lvs/kit_hd.cdl \
-	 CELL_CDLS="$(CELL_CDLS)" SETUP=$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl \
-	 REPORT=$(BLOCKDIR)/lvs/$(TOP)_lvs.out $(T) netgen $(BLOCKDIR) netgen -batch source block/lvs.tcl; \
-	 r=$(BLOCKDIR)/lvs/$(TOP)_lvs.out; \
-	 if ! grep -q '^EXTRACT: PASS' $(BLOCKDIR)/extract.log; then echo "LVS $(TOP): FAIL (extraction, see $(BLOCKDIR)/extract.log)"; \
-	 elif [ ! -s $$r ]; then echo "LVS $(TOP): FAIL (no report $$r)"; \
-	 elif grep -q '^Final result: Circuits match uniquely\.' $$r && ! grep -q 'Property errors were found' $$r; then \
-	   echo "LVS $(TOP): PASS"; \
-	 else echo "LVS $(TOP): FAIL ($$(grep -m1 '^Final result' $$r), see $$r)"; fi | tee $@
+	 grep -q '^EXTRACT: PASS' $(BLOCKDIR)/extract.log || rm -f $@
+
+$(BLOCKDIR)/lvs.status: $(BLOCKDIR)/lvs/$(TOP).spice $(B).def $(BLOCKDIR)/lvs/kit_hd.cdl $(CELL_CDLS) block/lvs.tcl block/lvs_check.sh
+	@if [ ! -s $(BLOCKDIR)/lvs/$(TOP).spice ]; then echo "LVS $(TOP): FAIL (extraction, see $(BLOCKDIR)/extract.log)"; \
+	 else LAYOUT=$(BLOCKDIR)/lvs/$(TOP).spice VERILOG=$(B).pwr.v TOP=$(TOP) KIT_CDL=$(BLOCKDIR)/lvs/kit_hd.cdl \
+	   CELL_CDLS="$(CELL_CDLS)" SETUP=$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl \
+	   REPORT=$(BLOCKDIR)/lvs/$(TOP)_lvs.out $(T) netgen $(BLOCKDIR) block/lvs_check.sh; \
+	   tail -1 $(BLOCKDIR)/netgen.log; fi | tee $@
 
 # STA with our Liberty beside the kit's of the same corner, on the tt-extracted SPEF; a missing
-# Liberty is a FAIL, never a skip. sta = tt; sta_ss, sta_ff: the committed corner Liberty (make corners)
+# Liberty is a FAIL, never a skip. sta = tt; sta_ss, sta_ff: the committed corner Liberty (make corners).
+# The gates are in block/sta.tcl; SDC is a variable for tests/block_gates.py's constraint cases.
 define STA_RULE
-$(BLOCKDIR)/$(1).status: $(B).def block/sta.tcl block/block.sdc $(wildcard $(LIBDIR)/mazebufgen__$(2).lib)
+$(BLOCKDIR)/$(1).status: $(B).def block/sta.tcl $(SDC) $(wildcard $(LIBDIR)/mazebufgen__$(2).lib)
 	@if [ ! -f $(LIBDIR)/mazebufgen__$(2).lib ]; then echo "STA $(TOP) $(2): FAIL (missing $(LIBDIR)/mazebufgen__$(2).lib: run make lib corners)"; \
-	 else LIBS="$(KIT)/lib/sky130_fd_sc_hd__$(2).lib $(LIBDIR)/mazebufgen__$(2).lib" NETLIST=$(B).v SPEF=$(B).spef SDC=block/block.sdc \
+	 else LIBS="$(KIT)/lib/sky130_fd_sc_hd__$(2).lib $(LIBDIR)/mazebufgen__$(2).lib" NETLIST=$(B).v SPEF=$(B).spef SDC=$(SDC) \
 	   $(T) $(1) $(BLOCKDIR) sta -no_init -exit block/sta.tcl; \
 	   grep -E '^STA_' $(BLOCKDIR)/$(1).log | sed 's/^/$(2) /'; \
 	   if grep -q '^STA: PASS' $(BLOCKDIR)/$(1).log; then echo "STA $(TOP) $(2): PASS"; \
@@ -125,3 +133,11 @@ $(BLOCKDIR)/pa/%.status: $(CELLDIR)/%.lef block/pinaccess.tcl block/tracks.tcl
 	  </dev/null >$(BLOCKDIR)/pa/$*.log 2>&1; \
 	 l=$$(grep '^PINACCESS' $(BLOCKDIR)/pa/$*.log | tail -1); e=$$(grep -m1 '^\[ERROR' $(BLOCKDIR)/pa/$*.log); \
 	 echo "$${l:-PINACCESS $*: FAIL (no result, see $(BLOCKDIR)/pa/$*.log)}$${e:+ $$e}" >$@
+
+# Cases at the limit of every gate above (issue 24; tests/gates/cases.tsv): damaged
+# copies of the results of a complete block run in $(BLOCKDIR), each through the rule or proc CI
+# applies. Run after `block`; results in build/gates/block and build/gates/results/block.tsv.
+GATES_J ?= 2
+.PHONY: block-gates
+block-gates: kit-block-gates
+	@python3 tests/block_gates.py --block $(BLOCKDIR) --cells $(CELLDIR) --lib $(LIBDIR) -j $(GATES_J)

@@ -4,6 +4,7 @@
 # Prints one "<check> <name>: PASS|FAIL" line per check and a final
 # "CELL <name>: PASS|FAIL"; exits 1 if any check fails.
 set -u
+# NOGATE: fails when one of its steps fails; the limits are in the steps' scripts
 [ $# -eq 3 ] || { echo "usage: $0 CELL CELLDIR OUT" >&2; exit 2; }
 cell=$1 celldir=$2 out=$3
 here=$(cd "$(dirname "$0")" && pwd)

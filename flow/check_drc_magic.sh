@@ -2,6 +2,7 @@
 # Magic full DRC of GDS/TOP. Usage: flow/check_drc_magic.sh GDS TOP
 # Exit 1 on any error count != 0 or when the count line is missing (Magic always exits 0).
 set -u
+# NOGATE: the other failures (usage, missing GDS, no count line) are bad input or Magic not running
 [ $# -eq 2 ] || { echo "usage: $0 GDS TOP" >&2; exit 2; }
 gds=$1 top=$2
 here=$(cd "$(dirname "$0")" && pwd)
@@ -15,6 +16,7 @@ n=$(sed -n 's/^MAGIC_DRC_COUNT \([0-9][0-9]*\)$/\1/p' "$log" | tail -n 1)
 grep '^MAGIC_DRC_WHY' "$log" | sed 's/^MAGIC_DRC_WHY /  /'
 if [ -z "$n" ]; then
     echo "MAGIC_DRC $top: FAIL (no error count in $log)"; exit 1
+# GATE: magic_drc (count: any error of Magic's full DRC fails)
 elif [ "$n" -ne 0 ]; then
     echo "MAGIC_DRC $top: FAIL ($n errors, see $log)"; exit 1
 fi

@@ -4,6 +4,7 @@
 # Usage: flow/check_lef.sh CELL CELLDIR OUT
 # Prints "LEFCHECK CELL: PASS|FAIL"; exits 1 on failure (a missing file is a failure).
 set -u
+# NOGATE: fails here only on a missing LEF or GDS; the limits are in klayout/lefcheck.py
 [ $# -eq 3 ] || { echo "usage: $0 CELL CELLDIR OUT" >&2; exit 2; }
 cell=$1 celldir=$2 out=$3
 here=$(cd "$(dirname "$0")" && pwd)

@@ -1,10 +1,13 @@
 #!/bin/sh
-# Extract CELLDIR/CELL.mag with Magic and run netgen LVS against CELLDIR/CELL.cdl.
+# Extract CELLDIR/CELL.mag with Magic and run netgen LVS against CELLDIR/CELL.cdl (setup:
+# flow/netgen/setup.tcl, the kit's with W and L of our devices held to 1e-4).
 # Usage: flow/check_lvs.sh CELL CELLDIR OUT
 # Also leaves OUT/CELL_rc.spice (extresist R + all C) for simulation.
 # netgen exits 0 whatever happens; pass = report exists AND
 # "^Final result: Circuits match uniquely." AND no "Property errors were found".
 set -u
+# NOGATE: the other failures (usage, missing CDL, CDL without a first comment line, extraction or
+# netgen not run) are bad input or a tool that did not run
 [ $# -eq 3 ] || { echo "usage: $0 CELL CELLDIR OUT" >&2; exit 2; }
 cell=$1 celldir=$2 out=$3
 here=$(cd "$(dirname "$0")" && pwd)
@@ -20,11 +23,13 @@ CELL=$cell CELLDIR=$celldir OUT=$out magic -dnull -noconsole \
 grep -q '^EXTRACT: PASS' "$out/${cell}_extract.log" || {
     echo "LVS $cell: FAIL (extraction, see $out/${cell}_extract.log)"; exit 1; }
 netgen -batch lvs "$out/${cell}_lvs.spice $cell" "$cdl $cell" \
-    "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" "$rep" -json \
+    "$here/netgen/setup.tcl" "$rep" -json \
     </dev/null >"$out/${cell}_netgen.log" 2>&1
 if [ ! -s "$rep" ]; then
     echo "LVS $cell: FAIL (no report $rep, see $out/${cell}_netgen.log)"; exit 1
 fi
+# GATE: cell_lvs (equality of the netlists; w of each parallel group and l within 1e-4,
+# flow/netgen/setup.tcl: the kit's setup with its 1 % tightened)
 if grep -q '^Final result: Circuits match uniquely\.' "$rep" &&
    ! grep -q 'Property errors were found' "$rep"; then
     echo "LVS $cell: PASS"; exit 0

@@ -6,6 +6,12 @@
 #   CHECKDIR/NAME/       GDS, test arrays, DRC reports, netlists, CELL_rc.spice
 # Each cell job always completes (so one failure does not stop the others);
 # `check` then prints a table and fails if any cell failed.
+# NOGATE: `check` fails when a cell's check_cell.sh failed (the limits are in its steps' scripts)
+# or on no cells; `check-gates` fails when a case of its runner was decided other than expected.
+#   make -f flow/checks.mk check-gates CELLDIR=build/cells [CHECK_GATES_J=2]
+# Cases at the limit of the cell-check gates (issue 24, tests/cases/cellcheck/run.py): each made
+# from a generated cell and put through the gate scripts -> build/gates/cellcheck/,
+# build/gates/results/cellcheck.tsv
 include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 
 CELLDIR  ?= build/cells
@@ -15,7 +21,10 @@ FLOW_SCRIPTS := $(wildcard $(FLOW_DIR)/*.sh $(FLOW_DIR)/magic/*.tcl $(FLOW_DIR)/
 CHECK_CELLS  := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.mag))))
 CHECK_STAMPS := $(CHECK_CELLS:%=$(CHECKDIR)/%.stamp)
 
-.PHONY: check check-clean
+CHECK_ROOT := $(patsubst %/flow,%,$(abspath $(FLOW_DIR)))
+CHECK_GATES_J ?= 2
+
+.PHONY: check check-clean check-gates
 
 $(CHECKDIR)/%.stamp: $(CELLDIR)/%.mag $(FLOW_SCRIPTS) $(wildcard $(CELLDIR)/%.cdl)
 	@mkdir -p $(CHECKDIR)
@@ -37,6 +46,9 @@ check: kit-check $(CHECK_STAMPS)
 	 n=$$(cat $(CHECK_STAMPS) /dev/null | grep -c -v '^PASS$$'); \
 	 echo "check: $(words $(CHECK_CELLS)) cells, $$n failing (logs: $(CHECKDIR)/<cell>.log)"; \
 	 [ $$n -eq 0 ]
+
+check-gates: kit-check-gates
+	@J=$(CHECK_GATES_J) python3 $(CHECK_ROOT)/tests/cases/cellcheck/run.py $(CELLDIR) build/gates/cellcheck
 
 check-clean:
 	rm -rf $(CHECKDIR)

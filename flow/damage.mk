@@ -1,5 +1,6 @@
 # Originality, LEF-vs-layout and damage checks (issue 8). Usable on its own:
 #   make -f flow/damage.mk -j$(nproc) lefcheck   LEF of every cell vs its layout  -> build/lefcheck/
+#   make -f flow/damage.mk lefcheck-test         the LEF gates' cases at the limit -> build/gates/layoutcmp/lefcheck/
 #   make -f flow/damage.mk -j$(nproc) kitxor     XOR vs same-width kit cells       -> build/lefcheck/kitxor.txt
 #   make -f flow/damage.mk kitxor-selftest       kit copies must fail the XOR      -> build/damage/kitxor/
 #   make -f flow/damage.mk damage                damage suite (tests/damage/run.sh) -> build/damage/suite/
@@ -16,7 +17,7 @@ D_CELLS := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.mag))))
 D_STAMPS := $(D_CELLS:%=$(LEFDIR)/%.stamp)
 D_SCRIPTS := $(D_FLOW)/check_lef.sh $(D_FLOW)/magic/gds.tcl $(D_FLOW)/klayout/lefcheck.py
 
-.PHONY: lefcheck kitxor kitxor-selftest damage ci-damage lefcheck-clean
+.PHONY: lefcheck lefcheck-test kitxor kitxor-selftest damage ci-damage lefcheck-clean
 
 # check_lef.sh also leaves LEFDIR/NAME/NAME.gds, which kitxor reads
 $(LEFDIR)/%.stamp: $(CELLDIR)/%.mag $(CELLDIR)/%.lef $(D_SCRIPTS)
@@ -25,6 +26,8 @@ $(LEFDIR)/%.stamp: $(CELLDIR)/%.mag $(CELLDIR)/%.lef $(D_SCRIPTS)
 	 then echo PASS; else echo FAIL; fi >$@.tmp; mv $@.tmp $@; \
 	 tail -n 1 $(LEFDIR)/$*.log
 
+# NOGATE: lefcheck and kitxor below only sum the per-cell decisions of klayout/lefcheck.py
+# (gates lefcheck_pin, lefcheck_label, lefcheck_names) and klayout/kitxor.py (gate kitxor_copy)
 lefcheck: kit-lefcheck $(D_STAMPS)
 	@[ -n "$(D_CELLS)" ] || { echo "lefcheck: no *.mag in $(CELLDIR)"; exit 1; }
 	@n=$$(cat $(D_STAMPS) | grep -c -v '^PASS$$'); \
@@ -39,13 +42,17 @@ $(LEFDIR)/kitxor.txt: $(D_STAMPS) $(D_FLOW)/klayout/kitxor.py
 kitxor: kit-kitxor $(LEFDIR)/kitxor.txt
 	@cat $(LEFDIR)/kitxor.txt; grep -q '^KITXOR: PASS$$' $(LEFDIR)/kitxor.txt
 
+# the cases of the LEF gates (tests/cases/layoutcmp/lefcheck.tsv), from CELLDIR's cells
+lefcheck-test: kit-lefcheck-test
+	@python3 $(D_ROOT)/tests/damage/lefcheck_test.py $(CELLDIR) build/gates/layoutcmp/lefcheck
+
 kitxor-selftest: kit-kitxor-selftest
 	@$(D_ROOT)/tests/damage/kitxor_selftest.sh build/damage/kitxor
 
 damage: kit-damage
 	@$(D_ROOT)/tests/damage/run.sh $(CELLDIR) build/damage/suite
 
-ci-damage: lefcheck kitxor kitxor-selftest damage
+ci-damage: lefcheck lefcheck-test kitxor kitxor-selftest damage
 
 lefcheck-clean:
-	rm -rf $(LEFDIR) build/damage
+	rm -rf $(LEFDIR) build/damage build/gates/layoutcmp/lefcheck

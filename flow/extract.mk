@@ -1,5 +1,6 @@
 # Extraction with parasitics (Magic extresist + C) of every generated cell and of the kit's
 # reference cells (same Magic commands), for simulation and characterisation.
+# NOGATE: fails only when Magic does not extract a cell (a tool failure; LVS and the benches check the netlists)
 #   make -f flow/extract.mk extract CELLDIR=build/cells
 #   build/extract/NAME/NAME_rc.spice           our cells
 #   build/extract/kit/NAME/NAME_rc.spice       sky130_fd_sc_hd reference cells (read from $PDK_ROOT)

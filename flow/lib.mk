@@ -6,7 +6,9 @@
 #   make -f flow/lib.mk lib-ci       the CI checks: lib-equal, lib-sta, lib-resim, lib-lef, lib-corners
 #     lib-equal   committed tt Liberty and LEF equal the regenerated ones (cmp)
 #     lib-sta     OpenSTA reads each committed Liberty without warnings; a netlist of our cells times
-#     lib-resim   one arc per cell re-simulated at each corner, within 10 % of that corner's table
+#     lib-resim   one arc per cell re-simulated at each corner: each table value within 10 % of the
+#                 simulated one (measurements kept in build/lib/resim-CORNER/measured.json; the
+#                 gate cases of tests/lib_test.sh compare damaged copies with them)
 #     lib-corners the ss/ff Liberty list the tt Liberty's cells, areas and pins (flow/lib/check_corners.py)
 #     lib-lef     OpenROAD reads the kit tlef + our LEF and places a netlist of our cells
 # Characterisation: one timing-engine session (char/timing.py) per cell and corner (char/characterise.py), results
@@ -44,6 +46,8 @@ lib-ci: kit-lib-ci lib-equal lib-sta lib-resim lib-lef lib-corners
 # (without the kit the kit-* prerequisite says nokit first)
 $(if $(LIB_CELLS),,$(if $(wildcard $(PDK_ROOT)/sky130A/libs.tech),$(error no *.sym in $(CELLDIR): run make first)))
 
+# NOGATE: extraction, GDS streaming (gds_lib.tcl) and the characteriser fail only when a tool
+# did not run or an input is missing; the gates are the checks below (GATE markers)
 define EXT_RULE
 $(EXTDIR)/$(1)/$(1)_rc.spice: $(CELLDIR)/$(1).mag flow/magic/extract.tcl flow/lib/extract_det.sh
 	@flow/lib/extract_det.sh $(1) $(CELLDIR) $(EXTDIR)/$(1) >/dev/null || \
@@ -81,10 +85,7 @@ $(LIBDIR)/%: $(BLIB)/%
 	@cmp -s $< $@ || { cp $< $@; echo "updated $@"; }
 
 lib-equal: $(BLIB)/mazebufgen.lef $(BLIB)/mazebufgen__$(TT).lib
-	@st=0; for f in mazebufgen.lef mazebufgen__$(TT).lib; do \
-	   if cmp -s $(BLIB)/$$f $(LIBDIR)/$$f; then echo "EQUAL $(LIBDIR)/$$f: PASS"; \
-	   else echo "EQUAL $(LIBDIR)/$$f: FAIL (differs from regenerated $(BLIB)/$$f; run make lib)"; \
-	        diff $(LIBDIR)/$$f $(BLIB)/$$f 2>&1 | head -n 20; st=1; fi; done; exit $$st
+	@flow/lib/check_equal.sh $(BLIB) $(LIBDIR) mazebufgen.lef mazebufgen__$(TT).lib
 
 # the checks read the committed files as they are (never a prerequisite: make would copy over them)
 lib-sta:

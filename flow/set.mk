@@ -1,11 +1,14 @@
 # Strike bench (issue 7): `mazebufgen set` on the Magic-extracted cells. Included by the top Makefile.
-#   make set-test            CI test: coarse sweep of classic_inv_1 and pst_inv_1, replica-cut copy
+#   make set-test            CI test: coarse sweep of classic_inv_1 and pst_inv_1, replica-cut copy, and
+#                            the strike bench's gates just past / just inside their limits (issue 24;
+#                            recorded in build/gates/results/set_test.tsv)
 #   make -j8 set-all         every cell of flow/set/cells.list at tt -> build/set/NAME_tt_*.csv, .txt
 #   make -j8 set-corners     the cells of flow/set/corners.list also at ss and ff, then
 #                            reports/set/corners_xD.png and the corner tables (flow/set/corners.py)
 #   make set-plots           PNGs (Fig. 5, 8, 9, noise) from build/set -> reports/set (committed), the
 #                            tables of reports/set.md on stdout and reports/set/qcrit_tt.csv (read by
 #                            the datasheets) (flow/set/summary.py)
+# NOGATE: its recipes fail only when the strike bench or a plot cannot run; the gates are in tests/set_test.sh and src/cli/set.cpp
 include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 SETDIR    ?= build/set
 SETCORNER ?= tt

@@ -26,10 +26,16 @@ KITNETS  := $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
 
 # --- 1. functional and swing check (one ngspice session per cell per corner) ---
 # A failing cell writes FAIL into its .res; the summary fails the target (a missing .res fails too).
+# NOGATE: the rules run the benches; the decisions are bench/simcheck.py's (its GATE markers).
+# Then the gates at their limits (issue 24, tests/cases/simset/sim_cases.py, about 6 s): copies of
+# these very logs with one level moved just past / just inside swing_tol and tie_tol, and one output
+# state flipped, re-decided by simcheck.py --log; recorded in build/gates/results/simcheck.tsv.
 CHECK_RES := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/check/$(c)_$(k).res))
 SELFTESTS := intact no_pullup nfet_pullup wrong_model
 simcheck: kit-simcheck $(CHECK_RES) $(foreach t,$(SELFTESTS),$(SIMDIR)/selftest/$(t).ok)
 	@$(PY) bench/simcheck_summary.py --res $(SIMDIR)/check --out $(SIMDIR)/simcheck.md
+	@$(PY) tests/cases/simset/sim_cases.py --check $(SIMDIR)/check --selftest $(SIMDIR)/selftest \
+	    --cells $(CELLDIR) --ext $(EXTDIR) --out build/gates/simset/sim
 
 # the check must be able to fail: damaged copies of classic_inv_2 must FAIL, the intact one PASS
 $(SIMDIR)/selftest/%.ok: $(call NET,classic_inv_2) $(CELLDIR)/classic_inv_2.v bench/selftest.py bench/simcheck.py bench/tpl/check.spice $(BENCHSRC)

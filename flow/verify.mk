@@ -46,6 +46,7 @@ endef
 $(foreach k,$(V_CORNERS),$(foreach c,$(V_CELLS),$(eval $(call V_MEAS,$(k),$(c)))))
 
 # the check reads the committed file as it is, every run (it takes well under a second)
+# NOGATE: the rule fails on verify/check.py's status; the gates are marked in check.py and bench.py
 define V_CHECK
 verify-$(1): $(foreach c,$(call v_cells,$(1)),$(VDIR)/$(1)/$(c).json)
 	@$(PY) verify/check.py --lib $(LIBDIR)/mazebufgen__$(1).lib --lef $(LIBDIR)/mazebufgen.lef \

@@ -4,7 +4,11 @@
 #   make -f flow/verify_figures.mk -j2 verify-figures        CI: every cell at tt, the ss cells of
 #                                                           verify/figures_cells.tsv, Qcrit and propagated Qcrit
 #                                                           of the x1 inverters
-#   make -f flow/verify_figures.mk -j2 verify-figures-test   CI: damaged copies of the reports must fail
+#   make -f flow/verify_figures.mk -j2 verify-figures-test   CI: damaged copies of the reports must fail, and
+#                                                           every gate of compare at its limit (issue 24:
+#                                                           tests/cases/figures/limits.tsv), just past must
+#                                                           fail, just inside pass; recorded for
+#                                                           tests/gates/complete.py (FIGURES_J cases at once)
 #   make -f flow/verify_figures.mk -j8 verify-figures-full   every cell at tt and ss (the agreement table; not CI)
 # One ngspice session (one thread) per cell and corner; outputs under build/verify/figures/ only.
 include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
@@ -33,8 +37,9 @@ verify-figures: kit-verify-figures $(VF_TT) $(VF_SS) $(VF_Q)
 verify-figures-full: kit-verify-figures-full $(VF_TT) $(foreach c,$(VFORDER),$(VFDIR)/$(c)_ss.tsv) $(VF_Q)
 	@python3 verify/figures.py compare --meas $(VFDIR) -v
 
+FIGURES_J ?= 2
 verify-figures-test: kit-verify-figures-test $(VF_TT) $(VF_SS) $(VF_Q)
-	@tests/verify_figures_test.sh $(VFDIR)
+	@FIGURES_J=$(FIGURES_J) tests/verify_figures_test.sh $(VFDIR)
 
 define VF_RULE
 $(VFDIR)/$(1)_$(2).tsv: $(EXTDIR)/$(1)/$(1)_rc.spice $(call KITNET,$(call KITOF,$(1))) $(VFSRC)

@@ -2,11 +2,15 @@
 # Command-line behaviour: bad input gets one line, exit 2 and no files; an unroutable net
 # exits 1 naming the net; any failing gen leaves --out as it was; gen --all writes 24 cells and
 # their datasheets; route --trace prints every net.
+# NOGATE: the bad-input, atomic-write and trace checks hold no limit (a tool's behaviour on bad
+# input); the datasheet checks are the gates cli_datasheet_* (md_* below).
 set -u
 BIN=${1:-build/mazebufgen}
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 T=$(mktemp -d)
 trap 'rm -rf "$T"' EXIT
+# the gate cases below are recorded in build/gates/results/cli.tsv (runner "cli"), emptied here
+[ -n "${GATES_NORECORD:-}" ] || python3 "$ROOT/tests/gates/record.py" cli --start
 pass=0 fail=0
 ok() { pass=$((pass + 1)); }
 bad() { fail=$((fail + 1)); echo "FAIL: $*"; }
@@ -109,39 +113,92 @@ done
 # simulated figures verbatim (headings one level down).
 SW=$(awk -F'\t' '$1 == "site_w" {print $2}' "$ROOT/tech/sky130A/template.tsv")
 [ "$(ls "$T/cells"/*.md | wc -l)" -eq 24 ] && ok || bad "gen --all: .md count"
-for md in "$T/cells"/*.md; do
-  n=$(basename "$md" .md) ref="$ROOT/reports/datasheets/$n.md"
-  sites=$(awk '$1 == "sites" {print $2}' "$T/cells/$n.sym")
-  lefw=$(awk '$1 == "SIZE" {print $2}' "$T/cells/$n.lef")
+# each check DIR NAME: 0 when DIR/NAME.md agrees (the gates cli_datasheet_*, cases below)
+md_sites() {  # GATE: cli_datasheet_sites (the .md's sites = the .sym's = LEF width / site width)
+  local d=$1 n=$2 sites lefw
+  sites=$(awk '$1 == "sites" {print $2}' "$d/$n.sym")
+  lefw=$(awk '$1 == "SIZE" {print $2}' "$d/$n.lef")
   awk -v s="$sites" -v w="$lefw" -v sw="$SW" 'BEGIN { d = s * sw - w; exit !(s > 0 && d < 1e-6 && d > -1e-6) }' &&
-    grep -q "^| $n | 2 | $sites | " "$md" && ok || bad "$n.md: sites ($sites, LEF width $lefw)"
+    grep -q "^| $n | 2 | $sites | " "$d/$n.md"
+}
+md_area() {  # GATE: cli_datasheet_area (our area and the kit cell's = the committed datasheet's)
+  local d=$1 n=$2 ref area kit ours
+  ref="$ROOT/reports/datasheets/$n.md"
   area=$(awk -F' [|] ' '$1 == "| area" {print $3, $4; exit}' "$ref")
   kit=$(grep -o 'Reference: `[^`]*`' "$ref" | tr -d '`' | cut -d' ' -f2)
-  ours=$(awk -F' [|] ' -v n="$n" -v k="$kit" '{ sub(/ [|]$/, "") } $1 == "| " n && $2 == 2 {c = $6} $1 == "| " k && $2 == 1 {r = $6} END {print c, r}' "$md")
-  [ -n "$kit" ] && [ "$ours" = "$area" ] && grep -q "^| twice $kit | 2 | " "$md" && ok ||
-    bad "$n.md: area and kit $kit: '$ours', committed datasheet '$area'"
-  awk -v cdl="$T/cells/$n.cdl" '
+  ours=$(awk -F' [|] ' -v n="$n" -v k="$kit" '{ sub(/ [|]$/, "") } $1 == "| " n && $2 == 2 {c = $6} $1 == "| " k && $2 == 1 {r = $6} END {print c, r}' "$d/$n.md")
+  [ -n "$kit" ] && [ "$ours" = "$area" ] && grep -q "^| twice $kit | 2 | " "$d/$n.md"
+}
+md_devices() {  # GATE: cli_datasheet_devices (one row per CDL device: fingers, nets, model, W, L)
+  awk -v cdl="$1/$2.cdl" '
     BEGIN { while ((getline l < cdl) > 0) { split(l, f, " "); if (f[1] !~ /^X/) continue
               d = substr(f[1], 2); sub(/_[0-9]+$/, "", d); cnt[d]++; key[d] = f[2] " " f[3] " " f[4] " " f[6] " " f[7] " " f[8] } }
     /^## / { dev = $0 == "## Devices"; next }
     dev && /^[|] / && !/^[|] device/ { split($0, c, / *[|] */); rows++
       if (key[c[2]] != c[8] " " c[9] " " c[10] " " c[4] " w=" c[5] " l=" c[6] || cnt[c[2]] != c[7]) bad++; delete cnt[c[2]] }
-    END { for (d in cnt) bad++; exit !(rows > 0 && bad == 0) }' "$md" && ok || bad "$n.md: device table does not match $n.cdl"
-  read -r kind style <<<"$(awk '$1 == "cell" {print $4, $6}' "$T/cells/$n.sym")"
+    END { for (d in cnt) bad++; exit !(rows > 0 && bad == 0) }' "$1/$2.md"
+}
+md_terminals() {  # GATE: cli_datasheet_terminals (per device, per finger as the CDL has them; paper Table II)
+  local d=$1 n=$2 kind style paper p want
+  read -r kind style <<<"$(awk '$1 == "cell" {print $4, $6}' "$d/$n.sym")"
   paper=$(awk -v k="${kind}_$style" '$1 == k {print $2}' "$ROOT/flow/set/paper_table2.tsv")
-  for p in $(awk '$1 == "pin" && $3 == "output" {print $2}' "$T/cells/$n.sym"); do
+  for p in $(awk '$1 == "pin" && $3 == "output" {print $2}' "$d/$n.sym"); do
     want=$(awk -v p="$p" -v paper="${paper:--}" '/^X/ { t = ($2 == p) + ($4 == p); fin += t; if ($1 ~ /_0$/) dev += t }
-      END { print "| " p " | " dev " | " fin " | " paper " |" }' "$T/cells/$n.cdl")
-    grep -qxF "$want" "$md" && ok || bad "$n.md: terminals on $p, want '$want'"
+      END { print "| " p " | " dev " | " fin " | " paper " |" }' "$d/$n.cdl")
+    grep -qxF "$want" "$d/$n.md" || return 1
   done
-  if [ -f "$ref" ]; then
-    sed '1d' "$ref" | sed '/./,$!d' | sed 's/^#/##/' >"$T/want.md"
-    sed '1,/^Copied verbatim from `reports\/datasheets\//d' "$md" | sed '1d' >"$T/got.md"
-    cmp -s "$T/want.md" "$T/got.md" && ok || bad "$n.md: simulated figures are not those of $ref"
-  else
-    bad "$n: no committed datasheet $ref"
-  fi
+}
+md_figures() {  # GATE: cli_datasheet_figures (the committed simulated figures verbatim, from NAME's own)
+  local d=$1 n=$2 ref="$ROOT/reports/datasheets/$2.md"
+  [ -f "$ref" ] && grep -q "^Copied verbatim from \`reports/datasheets/$n.md\` " "$d/$n.md" || return 1
+  sed '1d' "$ref" | sed '/./,$!d' | sed 's/^#/##/' >"$T/want.md"
+  sed '1,/^Copied verbatim from `reports\/datasheets\//d' "$d/$n.md" | sed '1d' >"$T/got.md"
+  cmp -s "$T/want.md" "$T/got.md"
+}
+for md in "$T/cells"/*.md; do
+  n=$(basename "$md" .md)
+  md_sites "$T/cells" "$n" && ok || bad "$n.md: sites ($(awk '$1 == "sites" {print $2}' "$T/cells/$n.sym"), LEF $(awk '$1 == "SIZE" {print $2}' "$T/cells/$n.lef"))"
+  md_area "$T/cells" "$n" && ok || bad "$n.md: area and kit cell differ from reports/datasheets/$n.md"
+  md_devices "$T/cells" "$n" && ok || bad "$n.md: device table does not match $n.cdl"
+  md_terminals "$T/cells" "$n" && ok || bad "$n.md: terminals on the output: $(grep -A4 '^## Terminals' "$md" | tail -1)"
+  md_figures "$T/cells" "$n" && ok || bad "$n.md: simulated figures are not those of reports/datasheets/$n.md"
 done
+# Gate cases (tests/gates/cases.tsv, runner "cli"): pst_inv_1's datasheet with one
+# value changed must fail its check, the unchanged one pass; recorded with tests/gates/record.py.
+results=()  # "gate<TAB>case<TAB>expect<TAB>got", recorded at the end in one process
+record() {  # GATE CASE EXPECT GOT
+  echo "case $1 $2: expect $3, got $4"
+  results+=("$1"$'\t'"$2"$'\t'"$3"$'\t'"$4")
+  [ "$3" = "$4" ] && ok || bad "gate $1 case $2: expected $3, the gate decided $4"
+}
+mdcase() {  # GATE CHECK CASE EXPECT SED [CELL]: CELL (pst_inv_1) with SED applied to its .md (one value), CHECK decides
+  local gate=$1 check=$2 name=$3 expect=$4 ex=$5 c=${6:-pst_inv_1} D="$T/mdcase"
+  rm -rf "$D" && mkdir -p "$D" && cp "$T/cells/$c".* "$D/"
+  [ -z "$ex" ] || { sed -i "$ex" "$D/$c.md"; ! cmp -s "$D/$c.md" "$T/cells/$c.md" || bad "$gate $name: the change changed nothing"; }
+  $check "$D" "$c" && record "$gate" "$name" "$expect" pass || record "$gate" "$name" "$expect" fail
+}
+mdcase cli_datasheet_sites md_sites unchanged pass ""
+mdcase cli_datasheet_sites md_sites classic_unchanged pass "" classic_inv_1
+mdcase cli_datasheet_sites md_sites sites_up fail 's/^| pst_inv_1 | 2 | 5 | /| pst_inv_1 | 2 | 6 | /'
+mdcase cli_datasheet_sites md_sites sites_down fail 's/^| pst_inv_1 | 2 | 5 | /| pst_inv_1 | 2 | 4 | /'
+mdcase cli_datasheet_area md_area unchanged pass ""
+mdcase cli_datasheet_area md_area area fail '/^| pst_inv_1 | 2 | /s/[0-9] |$/9 |/'
+mdcase cli_datasheet_area md_area kit_area fail '/^| sky130_fd_sc_hd__inv_1 | 1 | /s/[0-9] |$/9 |/'
+mdcase cli_datasheet_devices md_devices unchanged pass ""
+mdcase cli_datasheet_devices md_devices w fail '/^| MN | /s/| 0.52 |/| 0.525 |/'
+mdcase cli_datasheet_devices md_devices fingers fail '/^| MNE | /s/| 0.15 | 1 |/| 0.15 | 2 |/'
+mdcase cli_datasheet_devices md_devices net fail '/^| MNE | /s/| VPWR |/| VGND |/'
+mdcase cli_datasheet_terminals md_terminals unchanged pass ""
+mdcase cli_datasheet_terminals md_terminals classic_unchanged pass "" classic_inv_1
+mdcase cli_datasheet_terminals md_terminals classic_per_device_down fail 's/^| Y | 2 | 2 | 2 |$/| Y | 1 | 2 | 2 |/' classic_inv_1
+mdcase cli_datasheet_terminals md_terminals per_device_up fail 's/^| Y | 4 | 4 | 4 |$/| Y | 5 | 4 | 4 |/'
+mdcase cli_datasheet_terminals md_terminals per_device_down fail 's/^| Y | 4 | 4 | 4 |$/| Y | 3 | 4 | 4 |/'
+mdcase cli_datasheet_terminals md_terminals per_finger_up fail 's/^| Y | 4 | 4 | 4 |$/| Y | 4 | 5 | 4 |/'
+mdcase cli_datasheet_terminals md_terminals table2_up fail 's/^| Y | 4 | 4 | 4 |$/| Y | 4 | 4 | 5 |/'
+mdcase cli_datasheet_figures md_figures unchanged pass ""
+# the first digit of the copied figures one up; the figures said to be another cell's
+mdcase cli_datasheet_figures md_figures source fail 's/^Copied verbatim from `reports\/datasheets\/pst_inv_1.md`/Copied verbatim from `reports\/datasheets\/pst_inv_2.md`/'
+mdcase cli_datasheet_figures md_figures one_digit fail '/^Copied verbatim/,$ { /^Copied verbatim/b; /[0-9]/ { s/9/8/; t d; s/8/9/; t d; s/7/8/; t d; s/6/7/; t d; s/5/6/; t d; s/4/5/; t d; s/3/4/; t d; s/2/3/; t d; s/1/2/; t d; s/0/1/; :d; n; b d } }'
 # the kit comparison by hand for one cell: 12 sites beside twice the kit's inv_4 (5 sites)
 grep -q "^| sky130_fd_sc_hd__inv_4 | 1 | 5 | 2.30 | 2.72 | 6.26 |" "$T/cells/pst_inv_4.md" && ok || bad "pst_inv_4.md: kit inv_4 row"
 # gen_md DIR ARGS..: generate into DIR, md = its datasheet named by the last argument
@@ -190,5 +247,14 @@ for net in A Y nL nH VPWR VGND; do
 done
 grep -q "^li1 (row 15" "$T/trace" && grep -q "^met1 (row 15" "$T/trace" && ok || bad "trace has no grid pictures"
 
+if [ -z "${GATES_NORECORD:-}" ]; then
+  printf '%s\n' "${results[@]}" | python3 -c '
+import sys
+sys.path.insert(0, sys.argv[1])
+import record
+for l in sys.stdin.read().splitlines():
+    record.case("cli", *l.split("\t"))
+' "$ROOT/tests/gates" || bad "recording the cli cases"
+fi
 echo "$pass passed, $fail failed"
 [ $fail -eq 0 ]

@@ -11,6 +11,7 @@ gds, want = sys.argv[1], round(float(sys.argv[2]) * 1000)
 ly = db.Layout()
 ly.read(gds)
 hv = ly.find_layer(78, 44)
+# NOGATE: a kit without hvtp is bad input, not a limit
 if hv is None:
     print("KIT_HVTP: FAIL no hvtp (78/44) in " + gds)
     sys.exit(1)
@@ -27,6 +28,7 @@ for c in ly.each_cell():
 if not n:
     print("KIT_HVTP: FAIL no kit cell carries hvtp")
     sys.exit(1)
+# GATE: kit_hvtp_bot -- the lowest hvtp bottom equals template.tsv kit_hvtp_bot exactly
 ok = low[0] == want
 print("KIT_HVTP: %s %d cells with hvtp, lowest bottom %.3f um (%s), kit_hvtp_bot %.3f" %
       ("PASS" if ok else "FAIL", n, low[0] / 1000, low[1], want / 1000))

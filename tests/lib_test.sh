@@ -1,9 +1,14 @@
 #!/usr/bin/env bash
 # Tests of the library flow (issue 5) on small cases in tests/cases/char and tests/cases/lib:
 # bad input to the characteriser is a clear error naming the cell and arc and leaves no result;
-# the Liberty writer never leaves a partial file; and each CI check (STA, re-simulation,
-# equality, LEF merge) fails on a damaged input. Needs ngspice, sta and the PDK; the STA cell
-# count case also needs the committed lib/. Prints "N passed, M failed"; exit 1 on a failure.
+# the Liberty writer never leaves a partial file. And the library gates at their limits (issue 24,
+# tests/gates/cases.tsv): each gate of `make -f flow/lib.mk lib-ci` and of the library
+# GDS, run on copies of its inputs just past (must fail) and just inside (must pass) its limit,
+# recorded in build/gates/results/lib.tsv. Needs ngspice, sta, openroad, magic and the PDK, the
+# committed lib/, build/cells and build/lib/ext (`make lib`; CI's lib stage runs first and its tt
+# re-simulation's measurements are reused). Prints "N passed, M failed"; exit 1 on a failure.
+# NOGATE: a case runner; it fails when a gate decided other than its case expects (the limits are in
+# the scripts it runs, at their GATE markers) or a case could not be made
 set -u
 "$(dirname "$0")/../flow/needkit.sh" lib_test || exit 1
 cd "$(dirname "$0")/.."
@@ -92,18 +97,90 @@ assert r["d"]["tpd_fall_ps"] < 0.6 * r["k"]["tpd_fall_ps"], (r["d"]["tpd_fall_ps
 ' "$T/ds/${KIT}_tt.json" 2>"$T/ds_same.err"; then ok "datasheet bench, our cell named like the kit cell: kept apart"
 else bad "datasheet bench, our cell named like the kit cell: $(cat "$T/ds_$KIT.err" "$T/ds_same.err")"; fi
 
-# re-simulation: passes on a true table, fails when the table is 20 % off
-mkdir -p "$T/cells" "$T/ext/t_good"
-cp "$C/t_good.sym" "$T/cells/"
+# ---- the library gates at their limits (issue 24; tests/gates/cases.tsv) ----------
+# Each case is a copy of a committed (or generated) input with one change made here by
+# tests/cases/libgates/damage.py; the gate CI applies (resim.py, check_sta.py, check_lef.py,
+# check_corners.py, check_gds.py, merge_lef.py, the lib-equal recipe) decides, and the decision
+# is recorded in build/gates/results/lib.tsv (tests/gates/record.py).
+R=lib
+python3 tests/gates/record.py "$R" --start
+CELLS=${LIB_TEST_CELLS:-build/cells}   # the cells (and below the extraction, measurements) CI made
+DMG="python3 tests/cases/libgates/damage.py"
+TTL=lib/mazebufgen__tt_025C_1v80.lib SSL=lib/mazebufgen__ss_100C_1v60.lib FFL=lib/mazebufgen__ff_n40C_1v95.lib
+LEF=lib/mazebufgen.lef
+TLEF=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+NET=tests/cases/lib/sta_top.v
+gate() {   # GATE CASE EXPECT PATTERN COMMAND...: the gate passes (exit 0) or fails (non-zero and a
+           # line matching PATTERN, the gate's own failure); anything else did not decide
+    local g=$1 c=$2 e=$3 pat=$4 rc got; shift 4
+    "$@" >"$T/gate.out" 2>&1; rc=$?
+    if [ $rc -eq 0 ]; then got=pass
+    elif grep -q -- "$pat" "$T/gate.out"; then got=fail
+    else
+        [ "$e" = pass ] && got=fail || got=pass
+        python3 tests/gates/record.py "$R" "$g" "$c" "$e" "$got"
+        bad "$g $c: the gate did not decide (exit $rc): $(tail -n 3 "$T/gate.out" | cut -c1-300)"; return
+    fi
+    local why; why=$(grep -m1 -- "$pat" "$T/gate.out" | cut -c1-200)
+    [ $rc -eq 0 ] && why=$(tail -n 1 "$T/gate.out" | cut -c1-200)
+    if python3 tests/gates/record.py "$R" "$g" "$c" "$e" "$got"; then ok "$g $c: $got ($why)"
+    else bad "$g $c: expected $e, the gate said $got ($why)"; fi
+}
+mk() {   # OUT-NAME damage.py ARGS... -> $T/OUT-NAME; a case that cannot be made fails the run
+    local out=$1; shift
+    $DMG "$@" >"$T/mk.out" 2>&1 || { bad "case $out not made: $(tail -n 2 "$T/mk.out")"; return 1; }
+}
+
+# resim (char/resim.py): the 10 % tolerance on delay, transition and leakage, and the resolution
+# floor of the leakage. The cases compare copies of the Liberty with measurements already made
+# (--measured): CI's own tt re-simulation (build/lib/resim-tt_025C_1v80, lib stage), or one run
+# here when it is missing or was made on other netlists. e = tol / 100.
+RS="python3 char/resim.py --corner tt_025C_1v80"
+EXT=${LIB_TEST_EXT:-build/lib/ext}
+MEAS=${LIB_TEST_MEAS:-build/lib/resim-tt_025C_1v80/measured.json}
+if [ -s "$EXT/tie_1/tie_1_rc.spice" ] && ls "$CELLS"/*.sym >/dev/null 2>&1; then
+    if ! $RS --lib "$TTL" --celldir "$CELLS" --extdir "$EXT" --measured "$MEAS" >"$T/m.out" 2>&1; then
+        MEAS=$T/rsm/measured.json       # not made by CI's lib stage (or on other netlists): measure
+        $RS --lib "$TTL" --celldir "$CELLS" --extdir "$EXT" --work "$T/rsm" >"$T/m.out" 2>&1
+    fi
+    RSC="$RS --celldir $CELLS --extdir $EXT --measured $MEAS --lib"
+    gate resim_tol committed_tt pass "^RESIM .*FAIL" $RSC "$TTL"
+    for key in cell_rise cell_fall rise_transition fall_transition; do
+        case $key in cell_*) kind=delay ;; *) kind=transition ;; esac
+        for f in up_past:1.101:fail up_inside:1.099:pass down_past:0.899:fail down_inside:0.901:pass; do
+            IFS=: read -r name fac exp <<<"$f"
+            mk x.lib table "$TTL" "$MEAS" classic_inv_1 $key "$fac" "$T/x.lib" &&
+                gate resim_tol "classic_inv_1_${key}_$name" "$exp" "^RESIM classic_inv_1 .*FAIL" $RSC "$T/x.lib"
+        done
+    done
+    mk x.lib table "$TTL" "$MEAS" classic_inv_1 cell_fall 0.5 "$T/x.lib" &&
+        gate resim_tol classic_inv_1_cell_fall_halved fail "^RESIM classic_inv_1 .*FAIL" $RSC "$T/x.lib"
+    # tie_1 leaks far below ngspice's resolution (ABSTOL x vdd, 0.0018 nW): the floor decides
+    for f in up_past:1.01:fail up_inside:0.99:pass down_past:-1.01:fail down_inside:-0.99:pass; do
+        IFS=: read -r name off exp <<<"$f"
+        mk x.lib leak "$TTL" "$MEAS" tie_1 1 "$off" "$T/x.lib" &&
+            gate resim_leak_floor "tie_1_$name" "$exp" "^RESIM tie_1 .*FAIL" $RSC "$T/x.lib"
+    done
+else bad "resim cases: no $EXT/tie_1 or $CELLS (run make lib first)"; fi
+
+# resim on a test inverter: true tables pass, tables 20 % off fail; a leaky cell without arcs
+# (tests/cases/libgates/t_leak) for the relative leakage tolerance. One ngspice run measures both.
+L=tests/cases/libgates
+mkdir -p "$T/cells" "$T/gcells" "$T/lcells" "$T/ext/t_good" "$T/ext/t_leak"
+cp "$C/t_good.sym" "$T/cells/"; cp "$C/t_good.sym" "$T/gcells/"
+cp "$L/t_leak.sym" "$T/cells/"; cp "$L/t_leak.sym" "$T/lcells/"
 cp "$C/t_good.spice" "$T/ext/t_good/t_good_rc.spice"
+cp "$L/t_leak.spice" "$T/ext/t_leak/t_leak_rc.spice"
 if char t_good "$C/t_good.spice" "$C/tables_5x5.tsv" &&
-   python3 char/liberty.py --corner tt_025C_1v80 --out "$T/good.lib" "$T/t_good.json" >/dev/null; then
-    if python3 char/resim.py --lib "$T/good.lib" --corner tt_025C_1v80 --celldir "$T/cells" \
-            --extdir "$T/ext" --work "$T/rs" >"$T/rs.out" 2>&1; then
-        ok "resim on true tables: $(grep '^RESIM' "$T/rs.out")"
-    else bad "resim on true tables: $(cat "$T/rs.out")"; fi
-    # scale every cell_fall value by 1.2
-    python3 - "$T/good.lib" "$T/off.lib" <<'EOF'
+   python3 char/liberty.py --corner tt_025C_1v80 --out "$T/good.lib" "$T/t_good.json" >/dev/null &&
+   mk gl.lib addleak "$T/good.lib" t_leak "$T/gl.lib"; then
+    $RS --lib "$T/gl.lib" --celldir "$T/cells" --extdir "$T/ext" --work "$T/rs" >"$T/rs.out" 2>&1
+    TM=$T/rs/measured.json
+    if [ -s "$TM" ]; then
+        gate resim_tol t_good_true_tables pass "^RESIM t_good .*FAIL" \
+            $RS --lib "$T/good.lib" --celldir "$T/gcells" --extdir "$T/ext" --measured "$TM"
+        # every cell_fall value x 1.2
+        python3 - "$T/good.lib" "$T/off.lib" <<'PY'
 import re, sys
 t = open(sys.argv[1]).read()
 num = re.compile(r"-?[0-9.]+(?:e-?[0-9]+)?")
@@ -112,84 +189,136 @@ def scaled(m):  # m: one cell_fall group up to its values(...); scale the values
     return head + num.sub(lambda x: "%.6g" % (float(x.group(0)) * 1.2), vals) + ");"
 t = re.sub(r"(cell_fall \(.*?values\()(.*?)\);", scaled, t, flags=re.S)
 open(sys.argv[2], "w").write(t)
-EOF
-    if python3 char/resim.py --lib "$T/off.lib" --corner tt_025C_1v80 --celldir "$T/cells" \
-            --extdir "$T/ext" --work "$T/rs" >"$T/rs2.out" 2>&1; then
-        bad "resim on tables 20 % off: passed"
-    else ok "resim on tables 20 % off: $(grep '^RESIM' "$T/rs2.out")"; fi
-else bad "5x5 characterisation of t_good: $(cat "$T/t_good.err")"; fi
-
-# re-simulated leakage of the tie (no timing arc): the committed value passes, and a table value
-# 0.05 nW off (above ngspice's current resolution of 0.0018 nW) fails. Needs build/cells and
-# the extraction of `make lib` (CI runs it first), or another in LIB_TEST_EXT.
-EXT=${LIB_TEST_EXT:-build/lib/ext}
-if [ -s "$EXT/tie_1/tie_1_rc.spice" ] && [ -s build/cells/tie_1.sym ]; then
-    mkdir -p "$T/tiecells" && cp build/cells/tie_1.sym "$T/tiecells/"
-    if python3 char/resim.py --lib lib/mazebufgen__tt_025C_1v80.lib --corner tt_025C_1v80 --celldir "$T/tiecells" \
-            --extdir "$EXT" --work "$T/rs" >"$T/tie.out" 2>&1; then ok "resim tie leakage: $(grep '^RESIM' "$T/tie.out")"
-    else bad "resim tie leakage on the committed Liberty: $(cat "$T/tie.out")"; fi
-    python3 - lib/mazebufgen__tt_025C_1v80.lib "$T/tieoff.lib" <<'EOF2'
-import re, sys
-t = open(sys.argv[1]).read()
-t2 = re.sub(r'(cell \("tie_1"\).*?cell_leakage_power : )([^;]+);', lambda m: m.group(1) + "%.6g;" % (float(m.group(2)) + 0.05), t, count=1, flags=re.S)
-assert t2 != t
-open(sys.argv[2], "w").write(t2)
-EOF2
-    if python3 char/resim.py --lib "$T/tieoff.lib" --corner tt_025C_1v80 --celldir "$T/tiecells" \
-            --extdir "$EXT" --work "$T/rs" >"$T/tie2.out" 2>&1; then bad "resim tie leakage 0.05 nW off: passed"
-    else ok "resim tie leakage 0.05 nW off: $(grep '^RESIM' "$T/tie2.out")"; fi
-else bad "resim tie leakage: no $EXT/tie_1 or build/cells/tie_1.sym (run make lib first)"; fi
+PY
+        gate resim_tol t_good_cell_fall_x1.2 fail "^RESIM t_good .*FAIL" \
+            $RS --lib "$T/off.lib" --celldir "$T/gcells" --extdir "$T/ext" --measured "$TM"
+        for f in up_past:1.101:fail up_inside:1.099:pass down_past:0.899:fail down_inside:0.901:pass; do
+            IFS=: read -r name fac exp <<<"$f"
+            mk x.lib leak "$T/gl.lib" "$TM" t_leak "$fac" 0 "$T/x.lib" &&
+                gate resim_tol "t_leak_leakage_$name" "$exp" "^RESIM t_leak .*FAIL" \
+                    $RS --lib "$T/x.lib" --celldir "$T/lcells" --extdir "$T/ext" --measured "$TM"
+        done
+    else bad "resim measurement of t_good and t_leak: $(cat "$T/rs.out")"; fi
+else bad "5x5 characterisation of t_good: $(cat "$T/t_good.err" "$T/mk.out" 2>/dev/null)"; fi
 
 # Liberty writer: a missing result means no library at all
-if python3 char/liberty.py --corner tt_025C_1v80 --out "$T/x.lib" "$T/t_good.json" "$T/t_noswitch.json" \
+if python3 char/liberty.py --corner tt_025C_1v80 --out "$T/miss.lib" "$T/t_good.json" "$T/t_noswitch.json" \
         >"$T/lib.out" 2>&1; then bad "liberty with a missing result: exit status 0"
-elif [ -e "$T/x.lib" ]; then bad "liberty with a missing result: file written"
+elif [ -e "$T/miss.lib" ]; then bad "liberty with a missing result: file written"
 else ok "liberty with a missing result: $(cat "$T/lib.out")"; fi
 
-# OpenSTA check: a truncated Liberty, and a library missing a cell
-head -c 3000 "$T/good.lib" >"$T/trunc.lib" 2>/dev/null
-if python3 flow/lib/check_sta.py "$T/trunc.lib" tests/cases/lib/sta_top.v sta_top 1 >"$T/sta.out" 2>&1; then
-    bad "sta on a truncated Liberty: passed"; else ok "sta on a truncated Liberty: $(tail -n 1 "$T/sta.out")"; fi
-if [ -f lib/mazebufgen__tt_025C_1v80.lib ]; then
-    python3 - lib/mazebufgen__tt_025C_1v80.lib "$T/less.lib" <<'EOF'
-import sys
-t = open(sys.argv[1]).read()
-i = t.index('    cell ("pst_inv_1")')
-j = t.index('\n    cell (', i + 1)
-open(sys.argv[2], "w").write(t[:i] + t[j + 1:])
-EOF
-    n=$(ls build/cells/*.sym 2>/dev/null | wc -l)
-    if python3 flow/lib/check_sta.py "$T/less.lib" tests/cases/lib/sta_top.v sta_top "$n" >"$T/sta2.out" 2>&1; then
-        bad "sta on a library without pst_inv_1: passed"
-    else ok "sta on a library without pst_inv_1: $(tail -n 1 "$T/sta2.out")"; fi
-else bad "no lib/mazebufgen__tt_025C_1v80.lib to damage"; fi
+# lib-sta (flow/lib/check_sta.py): OpenSTA's messages, the cell count, the timed path
+NC=$(ls "$CELLS"/*.sym 2>/dev/null | wc -l)
+STA="python3 flow/lib/check_sta.py"
+gate lib_sta_msgs committed_tt pass "STA: FAIL OpenSTA says" $STA "$TTL" $NET sta_top "$NC"
+head -c 3000 "$TTL" >"$T/trunc.lib"
+gate lib_sta_msgs truncated fail "STA: FAIL OpenSTA says" $STA "$T/trunc.lib" $NET sta_top "$NC"
+mk x.lib sub "$TTL" 'related_pin : "A"' 'related_pin : "B"' "$T/x.lib" 'cell ("st_inv_1")' &&
+    gate lib_sta_msgs related_pin_renamed fail "STA: FAIL OpenSTA says" $STA "$T/x.lib" $NET sta_top "$NC"
+mk x.lib dropcell "$TTL" pst_inv_1 "$T/x.lib" &&
+    gate lib_sta_msgs netlist_cell_missing fail "STA: FAIL OpenSTA says" $STA "$T/x.lib" $NET sta_top "$NC"
+# the count alone: the netlist without pst_inv_1 (its stage a classic_inv_1), the library with
+# one cell less or one more
+sed 's/^  pst_inv_1 u12 /  classic_inv_1 u12 /' $NET >"$T/net23.v"
+gate lib_sta_cells committed_tt pass "STA: FAIL library has" $STA "$TTL" $NET sta_top "$NC"
+gate lib_sta_cells committed_tt_net23 pass "STA: FAIL library has" $STA "$TTL" "$T/net23.v" sta_top "$NC"
+mk x.lib dropcell "$TTL" pst_inv_1 "$T/x.lib" &&
+    gate lib_sta_cells one_cell_less fail "STA: FAIL library has" $STA "$T/x.lib" "$T/net23.v" sta_top "$NC"
+mk x.lib dupcell "$TTL" pst_inv_1 pst_inv_1_copy "$T/x.lib" &&
+    gate lib_sta_cells one_cell_more fail "STA: FAIL library has" $STA "$T/x.lib" $NET sta_top "$NC"
+gate lib_sta_paths committed_tt pass "STA: FAIL .*path" $STA "$TTL" $NET sta_top "$NC"
+mk x.lib notiming "$TTL" st_inv_1 "$T/x.lib" &&
+    gate lib_sta_paths one_arc_removed fail "STA: FAIL .*path" $STA "$T/x.lib" $NET sta_top "$NC"
 
-# LEF merge: a macro on the wrong site
-if python3 flow/lib/merge_lef.py "$T/m.lef" "$C/bad_site.lef" >"$T/lef.out" 2>&1 || [ -e "$T/m.lef" ]; then
-    bad "merge of a unithd macro: accepted"; else ok "merge of a unithd macro: $(cat "$T/lef.out")"; fi
+# lib-lef (flow/lib/check_lef.py): OpenROAD's messages, placement on unithddbl rows, macro size
+LC="python3 flow/lib/check_lef.py $TLEF"
+gate lib_lef_msgs committed pass "LEFCHECK: FAIL OpenROAD says" $LC "$LEF" "$TTL" $NET sta_top
+mk x.lef sub "$LEF" "LAYER li1 ;" "LAYER li2 ;" "$T/x.lef" "MACRO classic_inv_1" &&
+    gate lib_lef_msgs pin_layer_undefined fail "LEFCHECK: FAIL OpenROAD says" $LC "$T/x.lef" "$TTL" $NET sta_top
+gate lib_lef_rows committed pass "LEFCHECK: FAIL not placed on unithddbl" $LC "$LEF" "$TTL" $NET sta_top
+mk x.lef sub "$LEF" "SITE unithddbl ;" "SITE unithd ;" "$T/x.lef" "MACRO classic_inv_1" &&
+    gate lib_lef_rows one_macro_unithd fail "LEFCHECK: FAIL not placed on unithddbl" $LC "$T/x.lef" "$TTL" $NET sta_top
+for s in upper lower; do   # the committed sizes: the just-inside case of both sides
+    gate lib_lef_size "committed_$s" pass "LEFCHECK: FAIL .* size" $LC "$LEF" "$TTL" $NET sta_top
+done
+for f in height_up:5.445:BY_5.440:fail height_down:5.435:BY_5.440:fail; do
+    IFS=: read -r name v old exp <<<"$f"
+    mk x.lef sub "$LEF" "SIZE 1.380 BY 5.440" "SIZE 1.380 BY $v" "$T/x.lef" "MACRO classic_inv_1" &&
+        gate lib_lef_size "classic_inv_1_$name" "$exp" "LEFCHECK: FAIL .* size" $LC "$T/x.lef" "$TTL" $NET sta_top
+done
+for f in width_up:1.385:fail width_down:1.375:fail; do
+    IFS=: read -r name v exp <<<"$f"
+    mk x.lef sub "$LEF" "SIZE 1.380 BY 5.440" "SIZE $v BY 5.440" "$T/x.lef" "MACRO classic_inv_1" &&
+        gate lib_lef_size "classic_inv_1_$name" "$exp" "LEFCHECK: FAIL .* size" $LC "$T/x.lef" "$TTL" $NET sta_top
+done
 
-# equality: a committed file that differs from the regenerated one
-mkdir -p "$T/b" "$T/l"
-printf 'a\n' >"$T/b/mazebufgen.lef"; printf 'a\n' >"$T/l/mazebufgen.lef"
-printf 'x 1\n' >"$T/b/mazebufgen__tt_025C_1v80.lib"; printf 'x 2\n' >"$T/l/mazebufgen__tt_025C_1v80.lib"
-if make --no-print-directory -f flow/lib.mk lib-equal BLIB="$T/b" LIBDIR="$T/l" \
-        -o "$T/b/mazebufgen.lef" -o "$T/b/mazebufgen__tt_025C_1v80.lib" >"$T/eq.out" 2>&1; then
-    bad "lib-equal on differing files: passed"
-else grep -q 'EQUAL.*lef: PASS' "$T/eq.out" && grep -q 'EQUAL.*lib: FAIL' "$T/eq.out" &&
-    ok "lib-equal on differing files: $(grep FAIL "$T/eq.out")" || bad "lib-equal: $(cat "$T/eq.out")"; fi
+# LEF merge (flow/lib/merge_lef.py): a macro on the wrong site; the same macro on unithddbl merges
+gate merge_lef_site unithd_macro fail "merge_lef ERROR" python3 flow/lib/merge_lef.py "$T/m.lef" "$C/bad_site.lef"
+[ -e "$T/m.lef" ] && bad "merge of a unithd macro: file written"
+mkdir -p "$T/mg"; sed 's/SITE unithd ;/SITE unithddbl ;/' "$C/bad_site.lef" >"$T/mg/$(basename "$C/bad_site.lef")"
+gate merge_lef_site unithddbl_macro pass "merge_lef ERROR" python3 flow/lib/merge_lef.py "$T/m.lef" "$T/mg/$(basename "$C/bad_site.lef")"
 
-# corner Liberty: the committed ss file agrees with tt; a stale copy (one area changed, one cell
-# dropped) does not
-TTL=lib/mazebufgen__tt_025C_1v80.lib SSL=lib/mazebufgen__ss_100C_1v60.lib
-if python3 flow/lib/check_corners.py "$TTL" "$SSL" >"$T/co.out" 2>&1; then ok "corners, committed: $(cat "$T/co.out")"
-else bad "corners, committed: $(cat "$T/co.out")"; fi
-sed '0,/area : /s/area : [0-9.]*/area : 99.9/' "$SSL" >"$T/ss_area.lib"
-python3 flow/lib/check_corners.py "$TTL" "$T/ss_area.lib" >"$T/co2.out" 2>&1 && bad "corners, an area changed: passed" \
-    || { grep -q "differs in area" "$T/co2.out" && ok "corners, an area changed: $(cut -c1-120 "$T/co2.out")" || bad "corners: $(cat "$T/co2.out")"; }
-awk '/cell \("pst_inv_1"\)/ { skip = 1; depth = 0 } skip { n = gsub(/{/, "{"); m = gsub(/}/, "}"); depth += n - m; if (depth <= 0 && (n || m)) skip = 0; next } { print }' \
-    "$SSL" >"$T/ss_drop.lib"
-python3 flow/lib/check_corners.py "$TTL" "$T/ss_drop.lib" >"$T/co3.out" 2>&1 && bad "corners, a cell dropped: passed" \
-    || { grep -q "no cell pst_inv_1" "$T/co3.out" && ok "corners, a cell dropped: $(cut -c1-120 "$T/co3.out")" || bad "corners: $(cat "$T/co3.out")"; }
+# lib-equal (flow/lib.mk): the regenerated files against the committed ones; here copies of the
+# committed files on both sides, one value moved by one unit of its last digit
+eq() {   # CASE EXPECT: BLIB=$T/b (regenerated), LIBDIR=$T/l (committed, maybe changed)
+    gate lib_equal "$1" "$2" "EQUAL .*: FAIL" make --no-print-directory -f flow/lib.mk lib-equal CELLDIR="$CELLS" \
+        BLIB="$T/b" LIBDIR="$T/l" -o "$T/b/mazebufgen.lef" -o "$T/b/mazebufgen__tt_025C_1v80.lib"
+}
+mkdir -p "$T/b" "$T/l"; cp "$LEF" "$TTL" "$T/b/"; cp "$LEF" "$TTL" "$T/l/"
+eq unchanged pass
+V='values\("([0-9.e-]+),'
+for f in lib_value_up:"$V":1:mazebufgen__tt_025C_1v80.lib lib_value_down:"$V":-1:mazebufgen__tt_025C_1v80.lib \
+         lef_size_up:'SIZE ([0-9.]+) BY':1:mazebufgen.lef lef_size_down:'SIZE ([0-9.]+) BY':-1:mazebufgen.lef; do
+    IFS=: read -r name pat step file <<<"$f"
+    cp "$LEF" "$TTL" "$T/l/"
+    mk "$file" digit "$T/b/$file" "$pat" "$step" "$T/l/$file" && eq "$name" fail
+done
+cp "$LEF" "$TTL" "$T/l/"
+
+# lib-corners (flow/lib/check_corners.py): cells, areas, footprints and pins of ss/ff against tt
+CC="python3 flow/lib/check_corners.py $TTL"
+gate lib_corners committed pass "CORNERS: FAIL" $CC "$SSL" "$FFL"
+mk x.lib dropcell "$SSL" pst_inv_1 "$T/x.lib" && gate lib_corners ss_cell_missing fail "no cell pst_inv_1" $CC "$T/x.lib" "$FFL"
+mk x.lib dupcell "$FFL" pst_inv_1 pst_inv_1_copy "$T/x.lib" &&
+    gate lib_corners ff_cell_extra fail "cell pst_inv_1_copy is not in" $CC "$SSL" "$T/x.lib"
+A='cell \("classic_inv_1"\) \{\s*area : ([0-9.]+);'
+mk x.lib digit "$SSL" "$A" 1 "$T/x.lib" && gate lib_corners ss_area_up fail "classic_inv_1 differs in area" $CC "$T/x.lib" "$FFL"
+mk x.lib digit "$SSL" "$A" -1 "$T/x.lib" && gate lib_corners ss_area_down fail "classic_inv_1 differs in area" $CC "$T/x.lib" "$FFL"
+mk x.lib sub "$SSL" 'pin ("A")' 'pin ("B")' "$T/x.lib" 'cell ("classic_inv_1")' &&
+    gate lib_corners ss_pin_renamed fail "classic_inv_1 differs in pins" $CC "$T/x.lib" "$FFL"
+mk x.lib sub "$SSL" 'function : "(!A)"' 'function : "(A)"' "$T/x.lib" 'cell ("classic_inv_1")' &&
+    gate lib_corners ss_function fail "classic_inv_1 differs in pins" $CC "$T/x.lib" "$FFL"
+mk x.lib sub "$SSL" 'direction : "input"' 'direction : "inout"' "$T/x.lib" 'cell ("classic_inv_1")' &&
+    gate lib_corners ss_direction fail "classic_inv_1 differs in pins" $CC "$T/x.lib" "$FFL"
+mk x.lib sub "$FFL" 'cell_footprint : "mazebufgen__inv"' 'cell_footprint : "mazebufgen__buf"' "$T/x.lib" 'cell ("classic_inv_1")' &&
+    gate lib_corners ff_footprint fail "classic_inv_1 differs in footprint" $CC "$SSL" "$T/x.lib"
+
+# the library GDS (flow/lib/check_gds.py, `make lib` in the block stage): a GDS of two cells
+# streamed here by flow/lib/gds_lib.tcl, then a top cell dropped or added, or one prBoundary
+# edge moved by one grid step (0.005 um)
+if ls "$CELLS"/classic_inv_1.mag "$CELLS"/tie_1.mag >/dev/null 2>&1; then
+    mkdir -p "$T/gc"; cp "$CELLS"/classic_inv_1.mag "$CELLS"/tie_1.mag "$T/gc/"
+    CELLDIR="$T/gc" OUT="$T/g.gds" magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+        flow/lib/gds_lib.tcl </dev/null >"$T/gds.log" 2>&1
+    if grep -q '^GDSLIB: PASS' "$T/gds.log"; then
+        GC="python3 flow/lib/check_gds.py"
+        gate gds_cells as_streamed pass "GDSCHECK: FAIL top cells" $GC "$T/g.gds" classic_inv_1 tie_1
+        mk x.gds gds "$T/g.gds" drop:tie_1 "$T/x.gds" &&
+            gate gds_cells one_cell_missing fail "GDSCHECK: FAIL top cells" $GC "$T/x.gds" classic_inv_1 tie_1
+        mk x.gds gds "$T/g.gds" extra "$T/x.gds" &&
+            gate gds_cells one_cell_extra fail "GDSCHECK: FAIL top cells" $GC "$T/x.gds" classic_inv_1 tie_1
+        for s in upper lower; do
+            gate gds_boundary "as_streamed_$s" pass "GDSCHECK: FAIL classic_inv_1 prBoundary" $GC "$T/g.gds" classic_inv_1 tie_1
+        done
+        for f in top_up:0:0:0:5 top_down:0:0:0:-5 right_up:0:0:5:0 right_down:0:0:-5:0 \
+                 left_in:5:0:0:0 bottom_in:0:5:0:0; do
+            IFS=: read -r name d <<<"$f"
+            mk x.gds gds "$T/g.gds" "bound:classic_inv_1:$d" "$T/x.gds" &&
+                gate gds_boundary "classic_inv_1_$name" fail "GDSCHECK: FAIL classic_inv_1 prBoundary" \
+                    $GC "$T/x.gds" classic_inv_1 tie_1
+        done
+    else bad "gds_lib.tcl on two cells: $(tail -n 3 "$T/gds.log")"; fi
+else bad "gds cases: no $CELLS/classic_inv_1.mag (run make first)"; fi
 
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]

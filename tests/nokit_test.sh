@@ -2,6 +2,11 @@
 # nokit: with PDK_ROOT pointing at an empty folder (and with no PDK_ROOT), every test that needs
 # the kit prints `nokit: NAME` and fails; the tests that need no kit (unit, command line, release
 # gate) pass. Usage: tests/nokit_test.sh [BUILD_DIR]   (default build)
+# Gate nokit (flow/needkit.sh; tests/gates/cases.tsv, runner "nokit"): a kit tree
+# made here with libs.tech and libs.ref/sky130_fd_sc_hd passes, the same without either fails;
+# each kit test above, with PDK_ROOT empty and unset, fails with `nokit: NAME`. The tests run again
+# here without the kit do not record their cases (GATES_NORECORD): their own ctest runs do.
+# NOGATE: a test runner; it fails when a case is decided otherwise than it expects.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 B=$(cd "${1:-$ROOT/build}" && pwd)
@@ -38,18 +43,53 @@ cases=(
   "verify-figures|$M -f flow/verify_figures.mk verify-figures"
   "verify_figures_test|tests/verify_figures_test.sh"
 )
+[ -n "${GATES_NORECORD:-}" ] || python3 "$ROOT/tests/gates/record.py" nokit --start
+results=()  # "gate<TAB>case<TAB>expect<TAB>got", recorded at the end in one process
+record() {  # GATE CASE EXPECT GOT
+  echo "case $1 $2: expect $3, got $4"
+  results+=("$1"$'\t'"$2"$'\t'"$3"$'\t'"$4")
+  [ "$3" = "$4" ] && ok || bad "gate $1 case $2: expected $3, the gate decided $4"
+}
+# the flag itself: a kit tree as needkit.sh reads it, then the smallest changes that must raise it
+mkdir -p "$T/kit/sky130A/libs.tech" "$T/kit/sky130A/libs.ref/sky130_fd_sc_hd"
+needkit() {  # CASE EXPECT -- env args
+  local name=$1 expect=$2; shift 2
+  env "$@" sh flow/needkit.sh nokit_case >"$T/out" 2>&1
+  local rc=$? got=pass
+  [ $rc -ne 0 ] && got=fail
+  [ $got = pass ] || grep -q "^nokit: nokit_case" "$T/out" || bad "needkit $name: status $rc without the nokit line"
+  record nokit "$name" "$expect" $got
+}
+needkit kit_tree pass PDK_ROOT="$T/kit"
+rmdir "$T/kit/sky130A/libs.ref/sky130_fd_sc_hd"
+needkit no_sky130_fd_sc_hd fail PDK_ROOT="$T/kit"
+mkdir "$T/kit/sky130A/libs.ref/sky130_fd_sc_hd" && rmdir "$T/kit/sky130A/libs.tech"
+needkit no_libs_tech fail PDK_ROOT="$T/kit"
+needkit pdk_root_blank fail PDK_ROOT=
+needkit pdk_root_unset fail -u PDK_ROOT
 for kit in "$T/empty" ""; do
   for c in "${cases[@]}"; do
     name=${c%%|*} cmd=${c#*|}
     if [ -n "$kit" ]; then env PDK_ROOT="$kit" $cmd >"$T/out" 2>&1; else env -u PDK_ROOT $cmd >"$T/out" 2>&1; fi
     rc=$?
-    if [ $rc -ne 0 ] && grep -q "^nokit: $name" "$T/out"; then ok
-    else bad "PDK_ROOT='$kit' $name: status $rc, $(grep -m1 . "$T/out")"; fi
+    got=pass
+    [ $rc -ne 0 ] && grep -q "^nokit: $name" "$T/out" && got=fail
+    [ $got = fail ] || echo "PDK_ROOT='$kit' $name: status $rc, $(grep -m1 . "$T/out")"
+    record nokit "${name}_$([ -n "$kit" ] && echo empty || echo unset)" fail $got
   done
 done
 # the tests that need no kit pass without it
+outer=${GATES_NORECORD:-}
+export GATES_NORECORD=1
 env PDK_ROOT="$T/empty" "$B/unit_tests" >"$T/out" 2>&1 && ok || bad "unit tests without the kit: $(tail -2 "$T/out")"
 env PDK_ROOT="$T/empty" tests/cli_test.sh "$B/mazebufgen" >"$T/out" 2>&1 && ok || bad "cli_test without the kit: $(tail -2 "$T/out")"
 env -u PDK_ROOT tests/release_test.sh >"$T/out" 2>&1 && ok || bad "release_test without the kit: $(tail -2 "$T/out")"
+[ -n "$outer" ] || printf '%s\n' "${results[@]}" | python3 -c '
+import sys
+sys.path.insert(0, sys.argv[1])
+import record
+for l in sys.stdin.read().splitlines():
+    record.case("nokit", *l.split("\t"))
+' "$ROOT/tests/gates" || bad "recording the nokit cases"
 echo "nokit_test: $pass passed, $fail failed"
 [ $fail -eq 0 ]

@@ -3,6 +3,11 @@
 # (stale), a row whose measured value is not the latest, an unknown figure, a malformed list and a
 # repeated row each fail; the list as committed agrees with the measurements. The cells' widths
 # come from .sym files made here (sites N), so no build and no kit is needed.
+# Then the gate cases (tests/cases/testunit/unmet_cases.py, runner "unmet"): every target of
+# bench/targets*.tsv with a measured value at the target and 1e-5 (reports/speed.tsv's last digit)
+# past it, listed and not; a site over; stale rows one step either side; a row's value one unit of
+# its last printed digit off; a row nothing measures. Recorded with tests/gates/record.py.
+# NOGATE: a test runner; it fails when a case is decided otherwise than it expects.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 U="python3 $ROOT/flow/unmet/unmet.py"
@@ -52,5 +57,10 @@ expect 1 "OUTDATED ROW" --list "$T/l7" expect replica_cut_qcrit pst_inv_1 --targ
 printf '%s\n' "$hdr" >"$T/l8"
 expect 1 "MISS NOT LISTED" --list "$T/l8" expect replica_cut_qcrit pst_inv_1 --target T --measured M --met 0 --command c
 expect 0 "unmet expect" --list "$T/l8" expect replica_cut_qcrit pst_inv_1 --target T --measured M --met 1 --command c
+
+# ---- gate cases (tests/cases/testunit/unmet_cases.py, one process) ----------------------------
+python3 "$ROOT/tests/cases/testunit/unmet_cases.py" "$T/cells" "$T" >"$T/cases" 2>&1 && ok || bad "unmet gate cases: $(grep -m3 FAIL "$T/cases")"
+cat "$T/cases"
+
 echo "unmet_test: $pass passed, $fail failed"
 [ $fail -eq 0 ]

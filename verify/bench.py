@@ -220,7 +220,11 @@ def bench(args):
     lib = libread.read(args.lib)
     deck, plan, ins, outs = build(lib, args.cell, corner, args.netlist, args.steps)
     work = args.work or os.path.join(os.path.dirname(os.path.abspath(args.out)), "work")
-    rc, text, log = run(deck, work, args.cell)
+    if args.from_log:       # the decisions below on a session's log made before (the gate cases)
+        with open(args.from_log) as f:
+            rc, text, log = 0, f.read(), args.from_log
+    else:
+        rc, text, log = run(deck, work, args.cell)
     blocks, head = parse_log(text)
     for line in head:
         if BAD.search(line) or "could not find" in line.lower():
@@ -249,7 +253,8 @@ def bench(args):
         # reports such a pair as having no arc
         m = get(t["tag"], ["tin", "ti20", "ti80", "qsup", "qin", "vbeg", "vend"])
         r = dict(t)
-        moved = abs(m["vend"] - m["vbeg"]) > 0.5 * vdd
+        moved = abs(m["vend"] - m["vbeg"]) > 0.5 * vdd    # an arc; the check wants one exactly there
+        # GATE: verify_bench_settle (the output within 1 % of VDD of its rail at the window's end)
         if moved and abs(m["vend"] - round(m["vend"] / vdd) * vdd) > 0.01 * vdd:
             raise BenchError(f"{t['tag']}: output did not settle within {t['tstop'] * 1e9:.3g} ns "
                              f"(ends at {m['vend']:.4g} V, see {log})")
@@ -276,19 +281,21 @@ def bench(args):
           f"{time.time() - t_start:.1f} s", flush=True)
 
 
-def main():
+def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     for a in ("--lib", "--cell", "--corner", "--netlist", "--out"):
         ap.add_argument(a, required=True)
     ap.add_argument("--steps", type=int, default=1000,
                     help="largest time step = window / STEPS (and ramp / (STEPS/20)); for convergence studies")
     ap.add_argument("--work", help="folder for the deck and log (default: OUT's folder/work)")
-    args = ap.parse_args()
+    ap.add_argument("--from-log", help="no simulation: read this ngspice log of the same deck "
+                    "(tests/verify_lib_gates.py's cases of the settling gate)")
+    args = ap.parse_args(argv)
     if os.path.exists(args.out):
         os.unlink(args.out)          # a failure leaves no stale result
     try:
         bench(args)
-    except (BenchError, ValueError, KeyError) as e:
+    except (BenchError, ValueError, KeyError) as e:   # NOGATE: besides the settling gate, a tool that did not run or bad input
         print(f"verify bench {args.corner} {args.cell}: FAIL {e}", file=sys.stderr)
         return 1
     return 0

@@ -11,6 +11,7 @@ Prints one line per failed check and a summary line; --verbose prints every chec
 Exit status 1 on any failure.
 """
 import argparse
+import functools
 import json
 import math
 import os
@@ -23,7 +24,13 @@ from bench import corner_row, data_rows, points
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 POWER_DOWN = "(!VPWR + VGND)"
-FORMAT_REL = 2e-5        # files carry 6 significant digits: "equal" means equal to that
+
+
+def same6(a, b):
+    """Equal to the file's 6 significant digits: both round to the same 6-digit number, so one
+    unit of the 6th digit is a difference (issue 24: a tolerance of 2e-5 passed 0.181285 for
+    0.181284)."""
+    return float(f"{a:.6g}") == float(f"{b:.6g}")
 
 
 def tolerances(path=os.path.join(HERE, "tolerances.tsv")):
@@ -72,6 +79,7 @@ def evaluate(expr, values):
     return bool(eval(py, {"__builtins__": {}}))
 
 
+@functools.lru_cache(maxsize=None)      # the kit's file does not change within a run
 def kit_tie_limits(corner="tt_025C_1v80"):
     """max_capacitance/max_transition of the kit's conb_1 pins: the source char/limits.tsv names
     for a tie cell's outputs. The kit's typical corner at every corner, as for the other cells,
@@ -111,11 +119,12 @@ class Checker:
         """Numbers that must equal a definition (to the file's 6 digits)."""
         if lib is None:
             return self.result(False, entry, where, f"missing (want {want:.6g})")
-        ok = abs(lib - want) <= FORMAT_REL * abs(want) if want else lib == 0
-        self.result(ok, entry, where, f"lib {lib:.6g} want {want:.6g}")
+        # GATE: verify_max_capacitance, verify_max_transition_index, verify_area, verify_header
+        self.result(same6(lib, want), entry, where, f"lib {lib!r} want {want:.6g}")
 
     def same(self, entry, where, lib, want):
         """Strings that must equal a definition."""
+        # GATE: verify_header, verify_driver_waveform, verify_pin_entries, verify_timing_sense
         self.result(lib == want, entry, where, f"lib {lib!r} want {want!r}")
 
     def near(self, entry, where, lib, meas):
@@ -127,6 +136,9 @@ class Checker:
         d = abs(lib - meas)
         allowed = max(rel * abs(meas), ab)
         ratio = d / allowed
+        # GATE: verify_delay, verify_transition, verify_power, verify_capacitance, verify_leakage
+        # GATE: verify_cell_leakage_power, verify_max_transition, verify_input_slew
+        # (the limit of each is its row of tolerances.tsv; the call sites say which entry)
         r = d / abs(meas) if meas else math.inf
         w = self.worst.get(entry)
         if w is None or ratio > w[0]:
@@ -142,6 +154,8 @@ def num(node, attr):
 
 
 def check_header(ck, lib, corner, slews_all):
+    # GATE: verify_header (units, thresholds, operating conditions, voltage_map, split model: each
+    # string equal, each number equal to the file's 6 digits)
     vdd, temp = corner["vdd"], corner["temp"]
     a = lib.attrs
     # the units the bench converts to (ns, pF, nW; internal energy then in pF*V^2 = pJ)
@@ -173,7 +187,7 @@ def check_header(ck, lib, corner, slews_all):
               "switching_power_split_model", "define", "define(switching_power_split_model,library,string)")
     last = max(slews_all) if slews_all else None
     if last is not None:
-        ck.exact("default_max_transition", "library", num(lib, "default_max_transition"), last)
+        ck.exact("default_max_transition", "library", num(lib, "default_max_transition"), last)  # GATE: verify_max_transition_index
     # the input the tables were made with: a linear ramp, 20-80 % = slew, so 0 / 50 / 100 % at
     # 0, s/1.2, s/0.6; checked against that definition and the file's slews
     w = [g for g in lib.all("normalized_driver_waveform") if g.attrs.get("driver_waveform_name") == "ramp"]
@@ -185,9 +199,10 @@ def check_header(ck, lib, corner, slews_all):
                   f"{xs} against the tables' slews {sorted(slews_all)}")
         for s, row in zip(xs, rows):
             for v, want in zip(row, (0.0, s / 1.2, s / 0.6)):
-                ck.result(abs(v - want) <= FORMAT_REL * s, "normalized_driver_waveform",
+                # GATE: verify_driver_waveform (each value to the file's 6 digits)
+                ck.result(same6(v, want), "normalized_driver_waveform",
                           f"slew {s:g}", f"{row} want 0, {s / 1.2:.6g}, {s / 0.6:.6g}")
-                if abs(v - want) > FORMAT_REL * s:
+                if not same6(v, want):
                     break
     return w[0] if len(w) == 1 else None
 
@@ -198,13 +213,13 @@ def check_cell(ck, cell, meas, lef_area, tie_limits):
     if lef_area is None:
         ck.result(False, "area", name, "no MACRO SIZE in the LEF")
     else:
-        ck.exact("area", name, num(cell, "area"), lef_area)
-    for k in ("driver_waveform_rise", "driver_waveform_fall"):
+        ck.exact("area", name, num(cell, "area"), lef_area)  # GATE: verify_area
+    for k in ("driver_waveform_rise", "driver_waveform_fall"):  # GATE: verify_driver_waveform
         ck.same("driver_waveform", f"{name} {k}", cell.attrs.get(k), "ramp")
     pins = {p.name: p for p in cell.all("pin")}
     ins = [p for p in pins if pins[p].attrs.get("direction") == "input"]
     outs = [p for p in pins if pins[p].attrs.get("direction") == "output"]
-    for p in ins:
+    for p in ins:  # GATE: verify_pin_entries (clock, power_down_function)
         ck.same("clock", f"{name}.{p}", pins[p].attrs.get("clock"), "false")
     for o in outs:
         ck.same("power_down_function", f"{name}.{o}", pins[o].attrs.get("power_down_function"), POWER_DOWN)
@@ -215,10 +230,14 @@ def check_cell(ck, cell, meas, lef_area, tie_limits):
         for o in outs:
             f = pins[o].attrs.get("function")
             want = evaluate(f, st["inputs"]) if f else None
-            got = st["outputs"][o] > vdd / 2
-            ok = want is not None and want == got and abs(st["outputs"][o] - vdd * want) < 0.1 * vdd
-            ck.result(ok, "function", f"{name}.{o} inputs {st['inputs']}",
-                      f"function {f!r} measured {st['outputs'][o]:.4g} V")
+            level = st["outputs"][o]
+            # GATE: verify_function (the function's value against the measured level's side of VDD/2)
+            ck.result(want is not None and want == (level > vdd / 2), "function",
+                      f"{name}.{o} inputs {st['inputs']}", f"function {f!r} measured {level:.4g} V")
+            # GATE: verify_output_level (the measured level within 10 % of VDD of a rail: a logic level)
+            rail = vdd * (level > vdd / 2)
+            ck.result(abs(level - rail) < 0.1 * vdd, "output_level", f"{name}.{o} inputs {st['inputs']}",
+                      f"{level!r} V, rail {rail:g} V (within {0.1 * vdd:.4g} V)")
     groups = cell.all("leakage_power")
     whens = [g for g in groups if "when" in g.attrs]
     covered = [0] * len(states)
@@ -227,12 +246,13 @@ def check_cell(ck, cell, meas, lef_area, tie_limits):
         for k in hit:
             covered[k] += 1
         if not hit:
-            ck.result(False, "leakage", f"{name} when {g.attrs['when']}", "matches no input state")
+            ck.result(False, "leakage_when", f"{name} when {g.attrs['when']}", "matches no input state")
             continue
         m = sum(states[k]["leakage_nw"] for k in hit) / len(hit)
         ck.near("leakage", f"{name} when {g.attrs['when']}", num(g, "value"), m)
     if whens:
-        ck.result(all(c == 1 for c in covered), "leakage", f"{name} states",
+        # GATE: verify_leakage_when (each input state in exactly one when)
+        ck.result(all(c == 1 for c in covered), "leakage_when", f"{name} states",
                   f"each input state in exactly one when (counts {covered})")
     mean = sum(st["leakage_nw"] for st in states) / len(states)
     ck.near("cell_leakage_power", name, num(cell, "cell_leakage_power"), mean)
@@ -260,19 +280,19 @@ def check_cell(ck, cell, meas, lef_area, tie_limits):
         tim, pw = tim[0], pw[0]
         senses = {("positive_unate" if t["in_edge"] == t["out_edge"] else "negative_unate") for t in moved}
         meas_sense = senses.pop() if len(senses) == 1 else "non_unate"
-        ck.same("timing_sense", where, tim.attrs.get("timing_sense"), meas_sense)
+        ck.same("timing_sense", where, tim.attrs.get("timing_sense"), meas_sense)  # GATE: verify_timing_sense
         leak = {tuple(sorted(st["inputs"].items())): st["leakage_nw"] for st in states}
         for t in moved:
             e = t["out_edge"]
             at = f"{where} {e} slew[{t['i']}] {t['slew']:g} load[{t['j']}] {t['load']:g}"
             slews_all.add(t["slew"])
             # the bench's ramp: its 20-80 % time is the slew of the table (driver waveform)
-            ck.near("input_slew", at, t["input_slew_ns"], t["slew"])
+            ck.near("input_slew", at, t["input_slew_ns"], t["slew"])  # GATE: verify_input_slew
             for kind, key, val in (("delay", f"cell_{e}", t["delay_ns"]),
                                    ("transition", f"{e}_transition", t["transition_ns"])):
                 g = tim.one(key)
                 lib = interp(*libread.table(g), t["slew"], t["load"]) if g else None
-                ck.near(kind, f"{at} {key}", lib, val)
+                ck.near(kind, f"{at} {key}", lib, val)  # GATE: verify_delay, verify_transition
             # internal energy: the supply's energy in the window, less the leakage of the state
             # the cell ends in over the window, less C*V^2/2 of the load (the kit's split)
             end_state = {p: (1 if (t["in_edge"] == "rise") else 0) if p == a else 0 for p in meas["inputs"]}
@@ -281,7 +301,7 @@ def check_cell(ck, cell, meas, lef_area, tie_limits):
             energy = (vdd * t["supply_charge_c"] - pleak * win - 0.5 * t["load"] * 1e-12 * vdd ** 2) * 1e12
             g = pw.one(f"{e}_power")
             lib = interp(*libread.table(g), t["slew"], t["load"]) if g else None
-            ck.near("power", f"{at} {e}_power", lib, energy)
+            ck.near("power", f"{at} {e}_power", lib, energy)  # GATE: verify_power
         # input capacitance: charge from the input source over the edge / VDD at the middle point
         for e in ("rise", "fall"):
             c = [t for t in moved if (t["i"], t["j"]) == cap and t["in_edge"] == e]
@@ -291,26 +311,29 @@ def check_cell(ck, cell, meas, lef_area, tie_limits):
         # no more than the last slew (a driven input's table ends there)
         g = tim.one("cell_rise") or tim.one("cell_fall")
         xs, ys, _ = libread.table(g)
-        ck.exact("max_capacitance", f"{name}.{o}", num(pins[o], "max_capacitance"), ys[-1])
+        ck.exact("max_capacitance", f"{name}.{o}", num(pins[o], "max_capacitance"), ys[-1])  # GATE: verify_max_capacitance
         top = [t for t in moved if t["i"] == len(xs) and t["j"] == len(ys)]
         if not top:
             ck.result(False, "max_transition", f"{name}.{o}", "no measurement at the last slew and load")
         else:
             tmeas = max(t["transition_ns"] for t in top)
+            # GATE: verify_max_transition
             ck.near("max_transition", f"{name}.{o} (min of last slew {xs[-1]:g} and measured "
                     f"{tmeas:.4g})", num(pins[o], "max_transition"), min(xs[-1], tmeas))
             mt = num(pins[o], "max_transition")
-            ck.result(mt is not None and mt <= xs[-1] * (1 + FORMAT_REL), "max_transition",
-                      f"{name}.{o} not above the last slew index {xs[-1]:g}", f"lib {mt}")
+            # GATE: verify_max_transition_top (to the file's 6 digits: one unit above fails)
+            ck.result(mt is not None and float(f"{mt:.6g}") <= float(f"{xs[-1]:.6g}"), "max_transition_top",
+                      f"{name}.{o} not above the last slew index {xs[-1]:g}", f"lib {mt!r}")
     for p in ins:
         r, f = cin.get((p, "rise")), cin.get((p, "fall"))
         if r is None or f is None:
             ck.result(False, "capacitance", f"{name}.{p}", "no measurement at the capacitance point")
             continue
+        # GATE: verify_capacitance
         ck.near("capacitance", f"{name}.{p} rise_capacitance", num(pins[p], "rise_capacitance"), r)
         ck.near("capacitance", f"{name}.{p} fall_capacitance", num(pins[p], "fall_capacitance"), f)
         ck.near("capacitance", f"{name}.{p} capacitance", num(pins[p], "capacitance"), (r + f) / 2)
-        ck.exact("max_transition", f"{name}.{p} (input: the last slew index)",
+        ck.exact("max_transition_index", f"{name}.{p} (input: the last slew index)",  # GATE: verify_max_transition_index
                  num(pins[p], "max_transition"), max(slews_all) if slews_all else 0)
     if not pairs or not any(t["out_edge"] for t in trans):
         # no arcs (tie): the limits of the kit's cell of the same function at this corner
@@ -319,12 +342,12 @@ def check_cell(ck, cell, meas, lef_area, tie_limits):
                 ck.result(False, "max_capacitance", f"{name}.{o}", "no arcs and no kit limit for this pin")
                 continue
             kc, kt = tie_limits[o]
-            ck.exact("max_capacitance", f"{name}.{o} (kit conb_1)", num(pins[o], "max_capacitance"), kc)
-            ck.exact("max_transition", f"{name}.{o} (kit conb_1)", num(pins[o], "max_transition"), kt)
+            ck.exact("max_capacitance", f"{name}.{o} (kit conb_1)", num(pins[o], "max_capacitance"), kc)  # GATE: verify_max_capacitance
+            ck.exact("max_transition_index", f"{name}.{o} (kit conb_1)", num(pins[o], "max_transition"), kt)  # GATE: verify_max_transition_index
     return slews_all
 
 
-def main():
+def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--lib", required=True)
     ap.add_argument("--lef", required=True)
@@ -338,7 +361,7 @@ def main():
     ap.add_argument("--dump", help="write every comparison with a measurement here (TSV)")
     ap.add_argument("--verbose", action="store_true")
     ap.add_argument("meas", nargs="+")
-    a = ap.parse_args()
+    a = ap.parse_args(argv)
     corner = dict(corner_row(a.corner), name=a.corner)
     ck = Checker(a.corner, tolerances(a.tol), a.verbose)
     try:
@@ -378,15 +401,15 @@ def main():
     slews = set()
     for name in sorted(set(cells) | set(meas)):
         if name not in cells:
-            ck.result(False, "cell", name, "measured but not in the Liberty file")
+            ck.result(False, "cell", name, "measured but not in the Liberty file")  # GATE: verify_cells
             continue
         if name not in meas:
-            if a.all_cells:
+            if a.all_cells:  # GATE: verify_cells (no cell of the file unmeasured)
                 ck.result(False, "cell", name, "in the Liberty file but not measured")
             continue
         try:
             slews |= check_cell(ck, cells[name], meas[name], sizes.get(name), tie_limits)
-        except (KeyError, ValueError, TypeError, IndexError) as e:
+        except (KeyError, ValueError, TypeError, IndexError) as e:  # NOGATE: an unreadable file or measurement
             ck.result(False, "cell", name, f"unreadable entry: {e.__class__.__name__} {e}")
     # every table's slew index (all cells share one) for the header checks
     for c in cells.values():
@@ -405,9 +428,9 @@ def main():
                 f.write(f"{k}\t{ratio:.3g}\t{100 * r:.3g} %\t{d:.3g}\t{w}\n")
     if a.dump:
         with open(a.dump, "w") as f:
-            f.write("# entry\twhere\tlib\tmeasured\n")
+            f.write("# entry\twhere\tlib\tmeasured (full precision: the gate cases place values by them)\n")
             for e, w, l, m in ck.rows:
-                f.write(f"{e}\t{w}\t{l:.6g}\t{m:.6g}\n")
+                f.write(f"{e}\t{w}\t{l!r}\t{m!r}\n")
     print(f"verify {a.corner} {os.path.basename(a.lib)}: {len(meas)} cells measured, "
           f"{ck.passed} checks passed, {ck.failed} failed")
     return 1 if ck.failed else 0

@@ -5,6 +5,7 @@
   damage.py CASE CELL IN OUT        (CELL is ignored by the header cases; use -)
   damage.py --list                  the cases: name, entry type that must fail, cells
 
+NOGATE: it fails only on a bad case name or an entry it cannot find (no limit of its own).
 Works on the text, so every other byte of the copy is the committed file's. Exit status 2 when
 the damage cannot be applied (entry not found): a copy equal to the original proves nothing.
 """
@@ -195,12 +196,12 @@ CASES = {
     "max_transition_x2": (out_case(lambda t, a, b, c: set_attr(t, a, b, "max_transition", scale(2))),
         "max_transition", "reps"),
     "input_max_transition_half": (in_case(lambda t, a, b, c: set_attr(t, a, b, "max_transition", scale(0.5))),
-        "max_transition", "reps"),
+        "max_transition_index", "reps"),
     # tie outputs (no tables): the kit's limits of the same function and corner
     "tie_max_capacitance_x2": (out_case(lambda t, a, b, c: set_attr(t, a, b, "max_capacitance", scale(2))),
         "max_capacitance", "tie"),
     "tie_max_transition_x2": (out_case(lambda t, a, b, c: set_attr(t, a, b, "max_transition", scale(2))),
-        "max_transition", "tie"),
+        "max_transition_index", "tie"),
     # area, function, per-pin and per-cell entries
     "area_x2": (cell_case(lambda t, a, b, c: set_attr(t, a, b, "area", scale(2))),
         "area", "reps+tie"),
@@ -249,6 +250,85 @@ def index_x2(text, a, b):
     m = re.compile(r'index_2\("([^"]*)"\)').search(text, ts, te)
     new = ", ".join(fmt(2 * v) for v in nums(m.group(1)))
     return text[:m.start(1)] + new + text[m.end(1):]
+
+
+# One entry set to a given value (the gate cases at the limit, tests/verify_lib_gates.py): TARGET
+# names the entry in the file, fn maps its present text to the new text.
+#   table:PIN:KEY:I:J   value at slew index I, load index J (1-based) of table KEY of output PIN
+#   pin:PIN:ATTR        a simple attribute of a pin         cell:ATTR    of the cell
+#   leak:WHEN           the value of the leakage group of that `when`   when:WHEN   the `when` itself
+#   header:ATTR         a header attribute                  oc:ATTR      of the operating_conditions
+#   vmap:NAME           the voltage of voltage_map NAME
+#   wave:I:J            the normalized_driver_waveform value at row I, column J   waveidx:I  its index_1
+def pin_span(text, cell, pin):
+    a, b = cell_span(text, cell)
+    return span_of_group(text, r'\bpin \("' + re.escape(pin) + r'"\) \{', a, b)
+
+
+def replace_in_list(body, k, fn):
+    """The k-th (0-based) number of a comma-separated list, replaced by fn(its text)."""
+    items = body.split(",")
+    if not 0 <= k < len(items):
+        raise NoDamage(f"no item {k + 1} in {body!r}")
+    items[k] = " " * (k > 0) + fn(items[k].strip())
+    return ",".join(items)
+
+
+def set_table_point(text, a, b, key, i, j, fn):
+    s, e, v = table_values(text, a, b, key)
+    rows = list(re.finditer(r'"([^"]*)"', v))
+    if not 0 <= i < len(rows):
+        raise NoDamage(f"{key}: no row {i + 1}")
+    m = rows[i]
+    new = v[:m.start(1)] + replace_in_list(m.group(1), j, fn) + v[m.end(1):]
+    return text[:s] + new + text[e:]
+
+
+def leak_span(text, cell, when):
+    a, b = cell_span(text, cell)
+    s = a
+    while True:
+        ls, le = span_of_group(text, r"\bleakage_power \(\) \{", s, b)
+        if f'when : "{when}";' in text[ls:le]:
+            return ls, le
+        s = le
+
+
+def header_span(text):
+    return 0, text.index("\n    cell (")
+
+
+def edit(text, cell, target, fn):
+    w = target.split(":")
+    kind = w[0]
+    if kind == "table":
+        a, b = pin_span(text, cell, w[1])
+        return set_table_point(text, a, b, w[2], int(w[3]) - 1, int(w[4]) - 1, fn)
+    if kind == "pin":
+        return set_attr(text, *pin_span(text, cell, w[1]), w[2], fn)
+    if kind == "cell":
+        return set_attr(text, *cell_span(text, cell), w[1], fn)
+    if kind == "leak":
+        return set_attr(text, *leak_span(text, cell, w[1]), "value", fn)
+    if kind == "when":
+        return set_attr(text, *leak_span(text, cell, w[1]), "when", lambda s: '"' + fn(s.strip('"')) + '"')
+    if kind == "header":
+        return set_attr(text, *header_span(text), w[1], fn)
+    if kind == "oc":
+        a, b = span_of_group(text, r"\boperating_conditions \(", *header_span(text))
+        return set_attr(text, a, b, w[1], fn)
+    if kind == "vmap":
+        m = re.compile(r'voltage_map \("' + re.escape(w[1]) + r'", ([^)]*)\);').search(text, *header_span(text))
+        if not m:
+            raise NoDamage(f"no voltage_map {w[1]}")
+        return text[:m.start(1)] + fn(m.group(1)) + text[m.end(1):]
+    if kind in ("wave", "waveidx"):
+        a, b = span_of_group(text, r'\bnormalized_driver_waveform \("[^"]*"\) \{', *header_span(text))
+        if kind == "wave":
+            return set_table_point(text, a, b, "normalized_driver_waveform", int(w[1]) - 1, int(w[2]) - 1, fn)
+        m = re.compile(r'index_1\("([^"]*)"\)').search(text, a, b)
+        return text[:m.start(1)] + replace_in_list(m.group(1), int(w[1]) - 1, fn) + text[m.end(1):]
+    raise NoDamage(f"unknown target {target!r}")
 
 
 def main():

@@ -377,18 +377,19 @@ def qcrit(cell, ext, out):
     log = run_ngspice("\n".join(lines + ctl) + "\n", os.path.join(out, "work"), f"{cell}_qcrit")
     e = echoed(log)
     rows = []
+    qlog = os.path.join(out, "work", f"{cell}_qcrit.log")
     for state in ("high", "low"):
         for tau in cfg["taus_ps"].split(","):
             v = {}
             for k in ("q", "p"):
                 tag = f"{k}_{state}_{tau}"
                 if f"top_{tag}" not in e or tag not in e:
-                    sys.exit(f"figures: {cell} {tag}: no result (see {out}/work/{cell}_qcrit.log)")
+                    sys.exit(f"figures: {cell} {tag}: no result (see {qlog})")
                 if e[f"top_{tag}"] == 1:
                     v[k] = f"{e[tag]:.6g}"
                 elif k == "q":
                     sys.exit(f"figures: {cell} qcrit {state} {tau}: {tops[k]} fC does not upset the node"
-                             f" (see {out}/work/{cell}_qcrit.log)")
+                             f" (see {qlog})")
                 else:
                     v[k] = f">{tops[k]:g}"      # the fourth output does not flip in the range
             rows.append(f"{cell}\t{cfg['corner']}\t{state}\t{tau}\t{v['q']}\t{v['p']}")
@@ -438,11 +439,11 @@ def half_ulp(text):
     return 0.5 * 10 ** (exp - dec)
 
 
-def check_tie(cell, m, path, check, fails):
+def check_tie(cell, m, path, check, fail, tol):
     """The tie's sheet: HI / LO after power-up per R and the smallest R that powers up right, cell
     and kit, at each measured corner, and its leakage row (a bound below ngspice's resolution)."""
     if not os.path.exists(path):
-        fails.append(f"{cell}: no datasheet {path}")
+        fail(COMPLETE, f"{cell}: no datasheet {path}")
         return
     rows = parse_sheet(path)
     for cn in ("tt", "ss"):
@@ -454,26 +455,51 @@ def check_tie(cell, m, path, check, fails):
                 label = f"HI / LO with R = {r} k"
                 text = rows.get(label, {}).get(f"{cn} {who}", "")
                 if text.count("/") != 1:
-                    fails.append(f"{cell}.md: no '{label}' {cn} {who}")
+                    fail(COMPLETE, f"{cell}.md: no '{label}' {cn} {who}")
                     continue
                 hi, lo = (x.strip() for x in text.split("/"))
                 check(f"{cell}.md {label} {cn} {who} HI", "tie_level_v", m[(cn, who, f"hi_{r}k")], hi, cn)
                 check(f"{cell}.md {label} {cn} {who} LO", "tie_level_v", m[(cn, who, f"lo_{r}k")], lo, cn)
             text = rows.get("smallest swept R that powers up right", {}).get(f"{cn} {who}", "")
             check(f"{cell}.md smallest R {cn} {who}", "tie_rmin_kohm", m[(cn, who, "rmin_kohm")], text, cn)
-            # leakage: a bound "< B" (below ngspice's current resolution) holds when this bench's own
-            # value lies below B too; a number is compared like any leakage
+            # leakage: a bound "< B" holds when this bench's own value lies below B too, and B is no
+            # larger than ngspice's current resolution (figures_tol.tsv tie_leak_bound_na; above it the
+            # current is measurable and must be printed as a number, compared like any leakage)
             text = rows.get("leakage (no load)", {}).get(f"{cn} {who}", "")
             if text.startswith("<"):
                 try:
                     bound = float(text[1:])
                 except ValueError:
-                    fails.append(f"{cell}.md leakage {cn} {who}: '{text}' is not a bound")
+                    fail(COMPLETE, f"{cell}.md leakage {cn} {who}: '{text}' is not a bound")
                     continue
-                if not abs(m[(cn, who, "leak_na")]) < bound:
-                    fails.append(f"{cell}.md leakage {cn} {who}: committed {text}, measured {m[(cn, who, 'leak_na')]:.3g} nA")
+                got, top = m[(cn, who, "leak_na")], float(tol["tie_leak_bound_na"]["abs_tol"])
+                # GATE: figures_tie_leak_bound
+                if not abs(got) < bound:
+                    fail("figures_tie_leak_bound", f"{cell}.md leakage {cn} {who}: committed {text}, measured {got:.6g} nA")
+                elif bound > top:
+                    fail("figures_tie_leak_bound", f"{cell}.md leakage {cn} {who}: committed {text}, a bound above"
+                         f" ngspice's resolution ({top:g} nA): print the number")
             else:
                 check(f"{cell}.md leakage {cn} {who}", "leak_na", m[(cn, who, "leak_na")], text, cn)
+
+
+# a committed figure missing or unreadable (a row, a column, a datasheet) or a reported cell this bench
+# does not list: a count, none allowed. Every line of "FAIL <gate>: ..." names its gate; INPUT: no
+# measurement (make verify-figures did not run), not a limit
+# GATE: figures_complete
+COMPLETE, INPUT = "figures_complete", "input"
+
+
+# the ratio columns of speed.tsv: column -> (corner, figure); balance is |rise - fall| / mean at tt
+SPEED_COLS = {"delay_ratio": ("tt", "delay_ps"), "delay_ratio_ss": ("ss", "delay_ps"),
+              "fo4_delay_ratio": ("tt", "fo4_delay_ps"), "fo4_energy_ratio": ("tt", "fo4_energy_fj"),
+              "cin_ratio": ("tt", "cin_ff"), "energy_ratio": ("tt", "energy_fj"),
+              "energy_int_ratio": ("tt", "energy_int_fj")}
+
+
+def tol_gate(key):
+    """The gate of a row of figures_tol.tsv: tpd_rise_ps:ratio -> figures_tpd_rise_ps_ratio."""
+    return "figures_" + key.replace(":", "_")
 
 
 def compare(meas_dir, reports, cells_file, tol_file, verbose):
@@ -482,15 +508,20 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
     cells = read_tsv(cells_file)
     fails, checked, worst = [], 0, {}
 
+    def fail(gate, text):
+        """One line per miss, named by its gate (tests/gates/gates.tsv); 'input': no measurement."""
+        fails.append(f"{gate}: {text}")
+
     def check(what, key, got, ref_text, scope):
         """got: our measurement; ref_text: the committed text. Fails beyond tol x |got| plus the
-        committed number's own rounding."""
+        committed number's own rounding. The gate: figures_KEY (':' as '_'), one per row of
+        figures_tol.tsv, each with its own limit."""
         nonlocal checked
         t = tol[key]
         try:
             ref = float(ref_text.split()[0])
         except (ValueError, IndexError):
-            fails.append(f"{what}: committed value '{ref_text}' is not a number")
+            fail(COMPLETE, f"{what}: committed value '{ref_text}' is not a number")
             return
         allow = float(t["rel_tol"]) * abs(got) + float(t.get("abs_tol") or 0) + half_ulp(ref_text)
         dev = abs(ref - got)
@@ -502,15 +533,43 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
         excess = excess / abs(got) if float(t["rel_tol"]) > 0 and got else excess
         if excess >= worst.get(k, (-1,))[0]:
             worst[k] = (excess, what, ref_text, got)
+        # GATE: figures_tpd_rise_ps
+        # GATE: figures_tpd_fall_ps
+        # GATE: figures_delay_ps
+        # GATE: figures_tr_ps
+        # GATE: figures_tf_ps
+        # GATE: figures_cin_ff
+        # GATE: figures_energy_fj
+        # GATE: figures_energy_int_fj
+        # GATE: figures_leak_na
+        # GATE: figures_fo4_delay_ps
+        # GATE: figures_fo4_energy_fj
+        # GATE: figures_tpd_rise_ps_ratio
+        # GATE: figures_tpd_fall_ps_ratio
+        # GATE: figures_delay_ps_ratio
+        # GATE: figures_tr_ps_ratio
+        # GATE: figures_tf_ps_ratio
+        # GATE: figures_cin_ff_ratio
+        # GATE: figures_energy_fj_ratio
+        # GATE: figures_energy_int_fj_ratio
+        # GATE: figures_leak_na_ratio
+        # GATE: figures_fo4_delay_ps_ratio
+        # GATE: figures_fo4_energy_fj_ratio
+        # GATE: figures_balance
+        # GATE: figures_qcrit_fC
+        # GATE: figures_qprop_fC
+        # GATE: figures_tie_level_v
+        # GATE: figures_tie_rmin_kohm
         if dev > allow:
-            fails.append(f"{what}: committed {ref_text}, measured {got:.6g} (|diff| {dev:.4g} > {allow:.4g})")
+            fail(tol_gate(key), f"{what}: committed {ref_text}, measured {got:.6g} (|diff| {dev:.4g} > {allow:.4g})")
 
     sheet_rows = {r["figure"]: r["sheet_row"] for r in tol.values() if r.get("sheet_row")}
     # a reported cell that this bench does not list would go unchecked
     listed = {r["cell"] for r in cells}
     sheets = {f[:-3] for f in os.listdir(os.path.join(reports, "datasheets")) if f.endswith(".md")}
+    # GATE: figures_complete
     for c in sorted((set(speed) | sheets) - listed):
-        fails.append(f"{c}: reported but not in {os.path.basename(cells_file)}: its figures are not checked")
+        fail(COMPLETE, f"{c}: reported but not in {os.path.basename(cells_file)}: its figures are not checked")
     for cr in cells:
         cell = cr["cell"]
         m = {}
@@ -520,22 +579,19 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
                 for r in read_tsv(p):
                     m[(cn, r["who"], r["figure"])] = float(r["value"])
         if not any(k[0] == "tt" for k in m):
-            fails.append(f"{cell}: no measurement at tt ({meas_dir}/{cell}_tt.tsv)")
+            fail(INPUT, f"{cell}: no measurement at tt ({meas_dir}/{cell}_tt.tsv)")
             continue
         if cr["ss"] == "1" and not any(k[0] == "ss" for k in m):
-            fails.append(f"{cell}: no measurement at ss, which figures_cells.tsv asks for")
+            fail(INPUT, f"{cell}: no measurement at ss, which figures_cells.tsv asks for")
         if kind_drive(cell)[0] == "tie":
-            check_tie(cell, m, os.path.join(reports, "datasheets", f"{cell}.md"), check, fails)
+            check_tie(cell, m, os.path.join(reports, "datasheets", f"{cell}.md"), check, fail, tol)
             continue
         # speed.tsv
         s = speed.get(cell)
         if s is None:
-            fails.append(f"{cell}: no row in speed.tsv")
+            fail(COMPLETE, f"{cell}: no row in speed.tsv")
         else:
-            for col, (cn, fig) in {"delay_ratio": ("tt", "delay_ps"), "delay_ratio_ss": ("ss", "delay_ps"),
-                                   "fo4_delay_ratio": ("tt", "fo4_delay_ps"), "fo4_energy_ratio": ("tt", "fo4_energy_fj"),
-                                   "cin_ratio": ("tt", "cin_ff"), "energy_ratio": ("tt", "energy_fj"),
-                                   "energy_int_ratio": ("tt", "energy_int_fj")}.items():
+            for col, (cn, fig) in SPEED_COLS.items():
                 if (cn, "cell", fig) in m:
                     check(f"speed.tsv {cell} {col}", fig + ":ratio",
                           m[(cn, "cell", fig)] / m[(cn, "kit", fig)], s.get(col, ""), cn)
@@ -544,12 +600,12 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
         # datasheet table
         path = os.path.join(reports, "datasheets", f"{cell}.md")
         if not os.path.exists(path):
-            fails.append(f"{cell}: no datasheet {path}")
+            fail(COMPLETE, f"{cell}: no datasheet {path}")
             continue
         rows = parse_sheet(path)
         for fig, label in sheet_rows.items():
             if label not in rows:
-                fails.append(f"{cell}.md: no row '{label}'")
+                fail(COMPLETE, f"{cell}.md: no row '{label}'")
                 continue
             for cn in ("tt", "ss"):
                 if (cn, "cell", fig) not in m:
@@ -573,27 +629,30 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
         try:
             ref = float(ref_text.lstrip(">").split()[0])
         except (ValueError, IndexError):
-            fails.append(f"{what}: committed value '{ref_text}' is neither a number nor a bound '> N'")
+            fail(COMPLETE, f"{what}: committed value '{ref_text}' is neither a number nor a bound '> N'")
             return
         checked += 1
         t = tol[key]
         if not isinstance(got, tuple):
             # committed: no upset up to ref; ours upsets at got: fails when got is below ref
             allow = float(t["rel_tol"]) * got + float(t.get("abs_tol") or 0) + half_ulp(ref_text.lstrip(">"))
+            # GATE: figures_qbound_committed
             if got < ref - allow:
-                fails.append(f"{what}: committed {ref_text} (no upset in its range), measured {got:.6g} fC")
+                fail("figures_qbound_committed", f"{what}: committed {ref_text} (no upset in its range), measured {got:.6g} fC")
         elif not bound:
             # ours: no upset up to T; the committed number must lie at T or above, and above T this
             # bench cannot check it (its range is too small: a failure, not a pass)
             top = got[1]
             allow = float(t["rel_tol"]) * top + float(t.get("abs_tol") or 0) + half_ulp(ref_text)
+            # GATE: figures_qbound_measured
             if ref < top - allow:
-                fails.append(f"{what}: committed {ref_text}, but {top:g} fC does not upset the node here")
+                fail("figures_qbound_measured", f"{what}: committed {ref_text}, but {top:g} fC does not upset the node here")
             elif ref > top:
-                fails.append(f"{what}: committed {ref_text} lies above this bench's range ({top:g} fC): unchecked")
+                fail("figures_qbound_measured", f"{what}: committed {ref_text} lies above this bench's range ({top:g} fC): unchecked")
         elif got[1] < ref:
             # both bounds: ours confirms the committed one only when its range reaches as far
-            fails.append(f"{what}: committed {ref_text}, this bench's range ends at {got[1]:g} fC: unchecked")
+            # GATE: figures_qbound_both
+            fail("figures_qbound_both", f"{what}: committed {ref_text}, this bench's range ends at {got[1]:g} fC: unchecked")
 
     qcsv = {}
     with open(os.path.join(reports, "set", "qcrit_tt.csv")) as f:
@@ -607,7 +666,7 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
     for cell in sorted({r["cell"] for r in cells if r.get("qcrit") == "1"}):
         p = os.path.join(meas_dir, f"{cell}_qcrit.tsv")
         if not os.path.exists(p):
-            fails.append(f"{cell}: no Qcrit measurement ({p})")
+            fail(INPUT, f"{cell}: no Qcrit measurement ({p})")
             continue
         sp = os.path.join(reports, "datasheets", f"{cell}.md")
         qt = parse_qtable(sp) if os.path.exists(sp) else {}
@@ -616,18 +675,18 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
             for fig, topcol, label in qfigs:
                 m = r.get(fig, "")
                 if not m:
-                    fails.append(f"{cell}: no {fig} in {p}")
+                    fail(INPUT, f"{cell}: no {fig} in {p}")
                     continue
                 got = (">", float(m[1:])) if m.startswith(">") else float(m)
                 c = qcsv.get(k)
                 if c is None or fig not in c:
-                    fails.append(f"qcrit_tt.csv: no {fig} for {','.join(k)}")
+                    fail(COMPLETE, f"qcrit_tt.csv: no {fig} for {','.join(k)}")
                 else:
                     ref = c[fig] if c[fig] else ("> " + c.get(topcol, "") if c.get(topcol) else "")
                     check_q(f"qcrit_tt.csv {fig} {','.join(k)}", fig, got, ref, r["state"])
                 row = qt.get((label, r["state"]), {})
                 if r["tau_ps"] not in row:
-                    fails.append(f"{cell}.md: no '{label}' {r['state']} rise {r['tau_ps']} ps")
+                    fail(COMPLETE, f"{cell}.md: no '{label}' {r['state']} rise {r['tau_ps']} ps")
                 else:
                     check_q(f"{cell}.md {label} {r['state']} {r['tau_ps']} ps", fig, got, row[r["tau_ps"]], r["state"])
     for line in fails:
@@ -641,6 +700,7 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
             else:
                 print(f"  {key:22s} {scope:5s} {ex:8.5f} abs tol {t['abs_tol']}  ({what}: {ref} vs {got:.6g})")
     print(f"verify-figures: {checked} figures compared, {len(fails)} outside tolerance")
+    # NOGATE: nothing compared (no measurement, no report) fails as bad input, not on a limit
     return 1 if fails or checked == 0 else 0
 
 

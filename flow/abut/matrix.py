@@ -47,6 +47,7 @@ ORIENT = {(False, False): "N", (False, True): "FN", (True, False): "FS", (True, 
 
 
 def fail(msg):
+    # NOGATE: fails only on bad input (a missing GDS, a wrong boundary, no kit cell)
     print("ABUT_MATRIX: FAIL " + msg)
     sys.exit(1)
 

@@ -309,6 +309,10 @@ def main():
             print("    ... %d more in %s" % (len(mine) - SHOW, os.path.join(out, "failures.tsv")))
     for k, n in sorted(other.items()):
         print("ABUT other: %s x%d" % (k, n))
+    # GATE: abut_lvtn_edge -- no sky130A_mr.drc marker (lvtn.2, lvtn.1a: the band >= 0.19 off a VGND edge)
+    # GATE: abut_lvtn9 -- no implants.py marker (lvtn.9: the full-width band <= 0.87, kit hvtp from 1.25)
+    # GATE: abut_magic -- no Magic full-DRC marker (poly.2 across the shared rail and the rest)
+    # (on any placement; a missing or unreadable check output fails too, as bad input)
     if ok and not pairs and not other:
         print("ABUT: PASS %d placements in %d shards, clean in sky130A_mr.drc, Magic full DRC and implants.py"
               % (len(places), len({p[0] for p in places})))

@@ -25,6 +25,8 @@ SITE = 460        # site width
 
 
 def fail(msg):
+    # NOGATE: every failure but the boundary's (marked below) is bad input (usage, no kit, no cell,
+    # no prBoundary at all: gds.tcl's gds_fixed_bbox stops that first) or no output written
     print("ARRAYS: FAIL " + msg)
     sys.exit(1)
 
@@ -62,6 +64,7 @@ def main():
             fail("%s has no prBoundary 235/4 (FIXED_BBOX?)" % cell)
         bb = c.bbox_per_layer(bl)
         w = bb.width()
+        # GATE: cell_prboundary (length: origin 0,0, height 5.44, width k x 0.46, to the 1 nm dbu)
         if bb.left != 0 or bb.bottom != 0 or bb.height() != H or w % SITE:
             fail("%s boundary %s: expected (0,0) origin, height %d, width k*%d" % (cell, bb, H, SITE))
 

@@ -62,11 +62,15 @@ def main():
         return db.Region(cell.begin_shapes_rec(ly.layer(l, d)), dss)
 
     diff, poly, lvtn, hvtp, uhvi = layer(65, 20), layer(66, 20), layer(125, 44), layer(78, 44), layer(74, 22)
+    # NOGATE: no rules file, no GDS, no cell or no lvtn is bad input (fail() above), not a limit
     if lvtn.is_empty():
         fail(top, "no lvtn (125/44) in %s: nothing to check" % gds)
     gate = (diff & poly) - uhvi
     um = lambda x: int(round(x / dbu))
     # (rule, description, result); a rule may have two results (see the module comment)
+    # GATE: implants_lvtn3a -- lvtn spacing to a gate >= lvtn.3a (an item fails the run below)
+    # GATE: implants_lvtn4b -- lvtn enclosure of a gate >= lvtn.4b, a partly covered gate fails
+    # GATE: implants_lvtn9 -- lvtn spacing to hvtp >= lvtn.9, an overlap fails
     out = [
         ("lvtn.3a", "lvtn.3a : min. lvtn spacing to gate : %gum" % v["lvtn.3a"],
          lvtn.separation_check(gate, um(v["lvtn.3a"]), False, db.Metrics.Euclidian)),

@@ -17,9 +17,16 @@ both sides, so a difference only outside the cell cannot hide a copy):
   (K "as itself" against the whole double-height cell cannot be equal -- the
    heights differ -- so the rows are compared against K instead.)
 A 5.44-high kit cell is compared as itself against ours in R0, MX, MY and R180.
-A comparison is "equal" when the XOR is empty on all five layers. Any equal
-comparison fails the cell. For information the smallest normalised difference
-XOR area / union area (summed over the layers) is reported with its kit cell.
+Each comparison gives the difference d = XOR area / union area (summed over the five layers).
+A cell fails when any comparison has d < MIN_DIFF: an exact copy (d = 0) and a traced copy with
+small edits alike. MIN_DIFF = 0.10 from the kit itself: every pair of kit cells of one width that
+is one design with a small edit (lpflow *kapwr* vs the plain cell <= 0.0875, *n/*p clock
+variants <= 0.0892, tap variants <= 0.091, fahcin/fahcon 0.0951) lies below 0.10; distinct
+functions start at 0.106 (dfsbp_2/dfstp_4), nand2_1/nor2_1 0.147. A kit copy with one shape
+moved by one grid step (0.005 um) has d 0.006 (inv_1's output li1, tests/damage/kit_copies.py).
+Our cells: fold_inv_1 0.1066 (its top row against fill_4: a sparse row holds mostly the rails
+every cell shares), then classic_inv_2 0.245, the rest 0.42 and more.
+The smallest d is reported per cell with its kit cell.
 Prints "KITXOR CELL: PASS|FAIL ..." per cell; exits 1 if any cell fails.
 """
 import os
@@ -30,6 +37,7 @@ LAYERS = [("diff", 65, 20), ("tap", 65, 44), ("poly", 66, 20), ("li1", 67, 20), 
 H = 2720                      # kit row height, dbu (1 nm)
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KITLEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+MIN_DIFF = 0.10               # XOR / union below this is a copy (see the module comment)
 
 
 def regions(ly, cell):
@@ -95,23 +103,30 @@ def kit_cells(pdk):
     return by_size, nosize
 
 
-def check(cell, gds, by_w):
+class BadInput(Exception):
+    pass
+
+
+def compare(cell, gds, by_w):
+    """-> ([(d, kit cell, mode)] of every comparison, width, kit cells of that width, of them
+    double height). Raises BadInput on a GDS this check cannot judge."""
+    # NOGATE: an unreadable or malformed GDS fails the cell as bad input, not against a limit
     ly = db.Layout()
     ly.read(gds)
     if abs(ly.dbu - 0.001) > 1e-9:
-        return False, "dbu %g, expected 0.001" % ly.dbu
+        raise BadInput("dbu %g, expected 0.001" % ly.dbu)
     c = ly.cell(cell)
     if c is None:
-        return False, "no cell %s in %s" % (cell, gds)
+        raise BadInput("no cell %s in %s" % (cell, gds))
     b = width(ly, c)
     if b is None or b.left != 0 or b.bottom != 0 or b.height() != 2 * H:
-        return False, "boundary %s is not (0,0) W x 5.44" % b
+        raise BadInput("boundary %s is not (0,0) W x 5.44" % b)
     w = b.width()
     ours = regions(ly, c)
     # a layer map mistake would make every XOR trivially non-empty
     for k in ("diff", "poly", "li1", "met1"):
         if ours[k].is_empty():
-            return False, "layer %s is empty (layer map?)" % k
+            raise BadInput("layer %s is empty (layer map?)" % k)
     kits = by_w.get((w, H), [])
     dbl = by_w.get((w, 2 * H), [])
     full = db.Box(0, 0, w, 2 * H)
@@ -123,37 +138,35 @@ def check(cell, gds, by_w):
         "top": clip(xform(ours, db.Trans(db.Trans.M0, 0, 2 * H)), row),
     }
     my = db.Trans(db.Trans.M90, w, 0)            # mirror in x within 0..w
-    best, equal = (None, 2.0, None), []
+    found = []
     for kname, k in kits:
-        variants = {"R0": k, "MY": xform(k, my)}
-        tests = []
-        for vn, kv in variants.items():
+        for vn, kv in (("R0", k), ("MY", xform(k, my))):
             st = {n: kv[n] + kv[n].transformed(db.Trans(db.Trans.M0, 0, 2 * H)) for n in kv}
-            tests.append(("stack" if vn == "R0" else "stack_my", mine["full"], clip(st, full)))
             kr = clip(kv, row)
-            tests.append(("bot_" + vn, mine["bot"], kr))
-            tests.append(("top_" + vn, mine["top"], kr))
-        for mode, a, kb in tests:
-            eq, d = diff(a, kb)
-            if eq:
-                equal.append("%s (%s)" % (kname, mode))
-            if d < best[1]:
-                best = (kname, d, mode)
+            for mode, a, kb in (("stack" if vn == "R0" else "stack_my", mine["full"], clip(st, full)),
+                                ("bot_" + vn, mine["bot"], kr), ("top_" + vn, mine["top"], kr)):
+                found.append((diff(a, kb)[1], kname, mode))
     for kname, k in dbl:
         for mode, t in (("R0", db.Trans()), ("MY", my), ("MX", db.Trans(db.Trans.M0, 0, 2 * H)),
                         ("R180", db.Trans(db.Trans.R180, w, 2 * H))):
-            eq, d = diff(mine["full"], clip(xform(k, t), full))
-            eq, d = diff(a, kb)
-            if eq:
-                equal.append("%s (%s)" % (kname, mode))
-            if d < best[1]:
-                best = (kname, d, mode)
-    info = "width %.2f, %d kit cells of that width (%d double height)" % (
-        w / 1000, len(kits) + len(dbl), len(dbl))
-    if kits or dbl:
-        info += ", closest %s (%s) xor/union %.3f" % (best[0], best[2], best[1])
-    if equal:
-        return False, "equal to " + ", ".join(equal) + "; " + info
+            found.append((diff(mine["full"], clip(xform(k, t), full))[1], kname, mode))
+    return found, w, len(kits) + len(dbl), len(dbl)
+
+
+def check(cell, gds, by_w):
+    try:
+        found, w, nk, nd = compare(cell, gds, by_w)
+    except BadInput as e:
+        return False, str(e)
+    info = "width %.2f, %d kit cells of that width (%d double height)" % (w / 1000, nk, nd)
+    if found:
+        d, kname, mode = min(found)
+        info += ", closest %s (%s) xor/union %.4f" % (kname, mode, d)
+    # GATE: kitxor_copy -- a comparison closer than MIN_DIFF (d = 0: equal) fails the cell
+    near = sorted(f for f in found if f[0] < MIN_DIFF)
+    if near:
+        return False, "within %.2f of %s; %s" % (MIN_DIFF, ", ".join(
+            "%s (%s) %.4f" % (kname, mode, d) for d, kname, mode in near), info)
     return True, info
 
 
@@ -162,6 +175,7 @@ def main():
         print("usage: kitxor.py OUT.txt CELL=CELL.gds ...")
         sys.exit(2)
     pdk = os.environ.get("PDK_ROOT")
+    # NOGATE: no kit or no kit cells is a setup failure, not a limit
     if not pdk or not os.path.isfile(os.path.join(pdk, KIT)):
         print("KITXOR: FAIL (kit GDS not found under $PDK_ROOT)")
         sys.exit(1)
@@ -187,4 +201,5 @@ def main():
     sys.exit(1 if bad else 0)
 
 
-main()
+if __name__ == "__main__":
+    main()

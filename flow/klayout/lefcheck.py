@@ -12,10 +12,10 @@ Passes only when
   - every li1/mcon/met1 RECT of every LEF PIN lies on the drawn li1/mcon/met1 of the nets
     labelled with that pin's name (a shape off the net, or on a net shorted to
     another label, fails);
-  - every nwell RECT of a PIN lies on drawn nwell (pwell is not drawn in the GDS,
-    so pwell pins are only checked through their labels);
+  - every nwell RECT of a PIN lies on drawn nwell; pwell is not drawn in the GDS, so every
+    pwell RECT must lie inside the cell boundary (prBoundary 235/4) outside drawn nwell;
   - every label (its pin rectangle, or its text point when there is none) lies
-    inside a LEF PIN shape of the same name on the same layer;
+    inside a LEF PIN shape of the same name on the same layer (a point on its edge counts);
   - every LEF PIN has at least one label and every label has a LEF PIN.
 Prints "LEFCHECK CELL: PASS|FAIL" and exits 1 on failure.
 """
@@ -137,6 +137,7 @@ def main():
         print("usage: lefcheck.py CELL CELL.lef CELL.gds")
         sys.exit(2)
     cell, lef, gds = sys.argv[1:4]
+    # NOGATE: an unreadable GDS, a missing cell or a wrong dbu is bad input, not a limit
     ly = db.Layout()
     try:
         ly.read(gds)
@@ -154,34 +155,46 @@ def main():
     nets = nets_by_name(ly, top)
     nw = ly.find_layer(64, 20)
     nwell = db.Region(top.begin_shapes_rec(nw)) if nw is not None else db.Region()
+    bl = ly.find_layer(235, 4)
+    pwell = (db.Region(top.begin_shapes_rec(bl)) if bl is not None else db.Region()) - nwell
     nshapes = 0
     for pin, layers in sorted(pins.items()):
         for lname, boxes in sorted(layers.items()):
             for b in boxes:
                 nshapes += 1
                 where = "%s %s %s" % (pin, lname, b.to_dtype(DBU))
+                # GATE: lefcheck_pin -- every pin shape on the drawn layer of its net (0 um outside)
                 if lname in ("li1", "met1", "mcon"):
                     drawn = nets.get(pin, {}).get(lname, db.Region())
-                    if drawn.is_empty():
+                    if drawn.is_empty():          # no net of that name: lefcheck_names
                         err("%s: no drawn %s labelled %s" % (where, lname, pin))
                     elif not (db.Region(b) - drawn).is_empty():
                         err("%s: not on the drawn %s of net %s" % (where, lname, pin))
                 elif lname == "nwell":
                     if not (db.Region(b) - nwell).is_empty():
                         err("%s: not on drawn nwell" % where)
-                elif lname != "pwell":
+                elif lname == "pwell":
+                    if pwell.is_empty():
+                        err("%s: no cell boundary (235/4) to check pwell against" % where)
+                    elif not (db.Region(b) - pwell).is_empty():
+                        err("%s: not inside the cell boundary outside nwell" % where)
+                else:
                     err("%s: unexpected pin layer" % where)
     labs = labels(ly, top)
     seen = set()
     for name, lname, box in labs:
         seen.add(name)
         lefb = pins.get(name, {}).get(lname, [])
+        # GATE: lefcheck_label -- every label's box inside a LEF pin shape of its name (0 um outside)
         if not lefb:
             err("label %s on %s at %s: no LEF pin shape of that name and layer"
                 % (name, lname, box.to_dtype(DBU)))
-        elif not (db.Region(box) - db.Region(lefb)).is_empty():
+        elif (box.area() == 0 and not any(b.contains(box.p1) and b.contains(box.p2) for b in lefb)) \
+                or not (db.Region(box) - db.Region(lefb)).is_empty():
+            # (a point or line label makes an empty Region: it is tested by containment)
             err("label %s on %s at %s: not inside a LEF pin shape"
                 % (name, lname, box.to_dtype(DBU)))
+    # GATE: lefcheck_names -- every LEF pin has a label (and every label a pin, above)
     for pin in pins:
         if pin not in seen:
             err("LEF pin %s has no label in the layout" % pin)

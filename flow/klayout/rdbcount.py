@@ -2,9 +2,10 @@
 
   python3 flow/klayout/rdbcount.py REPORT.lyrdb
 Prints one line per violated rule ("  <n> <rule>: <description>") and then
-"RDB_ITEMS <total>". Exit 0 if the report parses and has no items, 1 otherwise
-(also 1 when the report is missing or unreadable).
+"RDB_ITEMS <total>". Exit 0 when the report parses, 1 when it is missing or unreadable; the
+limit (no item) is applied by flow/check_drc_klayout.sh alone.
 """
+# NOGATE: fails only on bad usage or a missing/unreadable report
 import collections
 import sys
 import xml.etree.ElementTree as ET
@@ -44,7 +45,7 @@ def main():
         print("  %d %s: %s" % (n, rule, desc.get(rule, "")))
     total = sum(count.values())
     print("RDB_ITEMS %d" % total)
-    return 0 if total == 0 else 1
+    return 0
 
 
 sys.exit(main())

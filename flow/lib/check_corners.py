@@ -50,12 +50,13 @@ def main():
         return 2
     ref_path, fails = sys.argv[1], []
     ref = cells(ref_path)
-    if not ref:
+    if not ref:                         # NOGATE: an empty reference, bad input
         print(f"CORNERS: FAIL no cell in {ref_path}")
         return 1
     for path in sys.argv[2:]:
         other = cells(path)
         for c in sorted(set(ref) | set(other)):
+            # GATE: lib_corners (the same cells, and per cell the same area, footprint and pins)
             if c not in other:
                 fails.append(f"{path}: no cell {c}")
             elif c not in ref:

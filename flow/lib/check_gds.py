@@ -15,10 +15,11 @@ def main():
     try:
         lay.read(gds)
     except Exception as e:          # klayout raises its own RuntimeError on a bad file
+        # NOGATE: an unreadable file, bad input
         print(f"GDSCHECK: FAIL cannot read {gds}: {e}")
         return 1
     tops = sorted(c.name for c in lay.top_cells())
-    if tops != cells:
+    if tops != cells:               # GATE: gds_cells (the top cells are exactly the cells)
         print(f"GDSCHECK: FAIL top cells {tops} != {cells}")
         return 1
     li = lay.find_layer(235, 4)
@@ -27,6 +28,7 @@ def main():
         box = db.Region(c.begin_shapes_rec(li)).bbox() if li is not None else db.Box()
         w, h = box.width() * lay.dbu, box.height() * lay.dbu
         sites = w / 0.46
+        # GATE: gds_boundary (at the origin, 5.44 um high, whole sites wide: 1e-6 um, below a dbu)
         if box.empty() or box.left != 0 or box.bottom != 0 or abs(h - 5.44) > 1e-6 \
                 or abs(sites - round(sites)) > 1e-6:
             print(f"GDSCHECK: FAIL {name} prBoundary {box} (w {w:.3f}, h {h:.3f})")

@@ -26,23 +26,24 @@ def main():
     def fail(msg):
         print(f"STA: FAIL {msg}")
         return 1
-    if not os.path.exists(lib):
+    if not os.path.exists(lib):         # NOGATE: a missing input, no limit
         return fail(f"missing {lib}")
     env = dict(os.environ, LIB=lib, NETLIST=netlist, TOP=top)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", os.path.join(HERE, "sta.tcl")],
                        capture_output=True, text=True, env=env)
     out = p.stdout + p.stderr
     bad = [l for l in out.splitlines() if re.search(r"warning|error", l, re.I)]
-    if bad:
+    if bad:                             # GATE: lib_sta_msgs (no warning, no error)
         return fail("OpenSTA says: " + " | ".join(bad[:5]))
-    if p.returncode != 0:
+    if p.returncode != 0:               # NOGATE: the tool did not finish
         return fail(f"sta exit status {p.returncode}")
     m = re.search(r"^LIBCELLS (\d+)$", out, re.M)
-    if not m or int(m.group(1)) != ncells:
+    if not m or int(m.group(1)) != ncells:      # GATE: lib_sta_cells (exactly NCELLS)
         return fail(f"library has {m.group(1) if m else 'no'} cells, expected {ncells}")
     with open(netlist) as f:
         insts = set(re.findall(r"^\s*\w+\s+(u\d+)\s*\(\s*\.A\(", f.read(), re.M))
     reports = out.split("Path Type: ")[1:]
+    # GATE: lib_sta_paths (a max and a min path through every instance, finite, arriving after 0)
     if len(reports) != 2:
         return fail(f"expected a max and a min path report, got {len(reports)}")
     for rep in reports:

@@ -11,6 +11,7 @@
 #   - the .mag and the script copied into a fresh folder whose name always has the same
 #     length, so the paths Magic sees have the same lengths.
 # Prints "EXTRACT: PASS|FAIL"; exit 1 on failure.
+# NOGATE: it fails only when Magic did not extract (a tool that did not run), no limit.
 set -u
 [ $# -eq 3 ] || { echo "usage: $0 CELL CELLDIR OUT" >&2; exit 2; }
 cell=$1 celldir=$2 out=$3

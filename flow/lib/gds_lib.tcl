@@ -2,6 +2,7 @@
 # Run: CELLDIR=build/cells OUT=build/lib/mazebufgen.gds \
 #      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/lib/gds_lib.tcl
 # Magic exits 0 on errors, so this prints "GDSLIB: PASS|FAIL" and exits 1 on failure.
+# NOGATE: it fails only on a missing input or property, or when Magic wrote nothing (no limit).
 proc fail {msg} { puts "GDSLIB: FAIL $msg"; exit 1 }
 foreach v {CELLDIR OUT} { if {![info exists ::env($v)]} { fail "env $v not set" } }
 set celldir [file normalize $::env(CELLDIR)]

@@ -24,4 +24,9 @@ foreach r [[ord::get_db_block] getRows] {
 foreach i [[ord::get_db_block] getInsts] {
     puts "INST [$i getName] [[$i getMaster] getName] [$i getOrient] [[[$i getMaster] getSite] getName] [$i getPlacementStatus] [lindex [$i getLocation] 1]"
 }
+foreach m [lsort -unique [lmap i [[ord::get_db_block] getInsts] {[$i getMaster] getName}]] {
+    set mm [[ord::get_db] findMaster $m]
+    set s [$mm getSite]
+    puts "MASTER $m [$mm getWidth] [$mm getHeight] [$s getName] [$s getWidth] [$s getHeight]"
+}
 puts "LEFCHECK DONE"

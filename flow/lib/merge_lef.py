@@ -36,12 +36,12 @@ def macro_of(path):
     with open(path) as f:
         text = f.read()
     m = re.search(r"^MACRO (\S+)\n.*?^END \1\n", text, re.S | re.M)
-    if not m:
+    if not m:                                            # NOGATE: a file without a macro, bad input
         raise ValueError(f"{path}: no MACRO ... END block")
     if m.group(1) != name:
         raise ValueError(f"{path}: MACRO {m.group(1)} in a file named {name}.lef")
     sites = re.findall(r"^\s*SITE (\S+) ;", m.group(0), re.M)
-    if sites != [SITE]:
+    if sites != [SITE]:                                  # GATE: merge_lef_site
         raise ValueError(f"{path}: macro site {sites}, expected [{SITE}]")
     return name, m.group(0)
 

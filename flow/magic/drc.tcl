@@ -1,8 +1,10 @@
 # Magic full DRC of a GDS file.
 # Run: GDS=x.gds TOP=x magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/magic/drc.tcl
-# Prints "MAGIC_DRC_COUNT <n>", one "MAGIC_DRC_WHY ..." line per rule, "MAGIC_DRC: PASS|FAIL"
+# Prints "MAGIC_DRC_COUNT <n>", one "MAGIC_DRC_WHY ..." line per rule and "MAGIC_DRC: DONE <top>"
 # (and with BOXES=1 in the environment one "MAGIC_BOX" line per error box).
-# Magic exits 0 whatever happens: callers parse the output (flow/check_drc_magic.sh).
+# Magic exits 0 whatever happens: callers parse the output; the limit (no error) is applied by
+# flow/check_drc_magic.sh alone.
+# NOGATE: fails only on a missing env, GDS or top cell, or when Magic gives no count
 proc fail {msg} { puts "MAGIC_DRC: FAIL $msg"; exit 1 }
 foreach v {GDS TOP} { if {![info exists ::env($v)]} { fail "env $v not set" } }
 set gds [file normalize $::env(GDS)]
@@ -36,5 +38,5 @@ foreach {why boxes} [drc listall why] {
     }
 }
 if {$n eq "" || ![string is integer -strict $n]} { fail "no error count" }
-if {$n == 0} { puts "MAGIC_DRC: PASS $top" } else { puts "MAGIC_DRC: FAIL $top $n errors" }
+puts "MAGIC_DRC: DONE $top"
 quit -noprompt

@@ -3,6 +3,7 @@
 #   OUT/CELL_rc.spice   R (extresist) + C (cthresh 0), for simulation
 # Run: CELL=x CELLDIR=build/cells OUT=build/check/x \
 #      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/magic/extract.tcl
+# NOGATE: fails only on a missing env or .mag, a wrong top cell or a netlist not written
 proc fail {msg} { puts "EXTRACT: FAIL $msg"; exit 1 }
 foreach v {CELL CELLDIR OUT} { if {![info exists ::env($v)]} { fail "env $v not set" } }
 set cell $::env(CELL)

@@ -2,6 +2,8 @@
 # Run: CELL=x CELLDIR=build/cells OUT=build/check/x \
 #      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/magic/gds.tcl
 # Magic exits 0 even on errors, so this prints "GDS: PASS|FAIL" and we exit 1 explicitly on failure.
+# NOGATE: the other failures (env, missing .mag, wrong top cell, no output) are bad input or a tool
+# that did not run; the two gates are marked where they decide.
 proc fail {msg} { puts "GDS: FAIL $msg"; exit 1 }
 foreach v {CELL CELLDIR OUT} {
     if {![info exists ::env($v)]} { fail "env $v not set" }
@@ -17,7 +19,9 @@ file delete -force $gds
 load [file rootname $mag]
 if {[cellname list self] ne $cell} { fail "top cell is '[cellname list self]', expected '$cell'" }
 # a GDS_FILE property makes gds write copy that file instead of the drawn layout
+# GATE: gds_file_property (flag: any GDS_FILE value fails)
 if {![catch {property GDS_FILE} g] && $g ne ""} { fail "$cell.mag carries GDS_FILE ($g); must be self-contained" }
+# GATE: gds_fixed_bbox (flag: no FIXED_BBOX fails; its value is cell_prboundary's, arrays.py)
 if {[catch {property FIXED_BBOX} bb] || $bb eq ""} { fail "$cell.mag has no FIXED_BBOX property" }
 select top cell
 expand

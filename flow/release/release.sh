@@ -8,8 +8,10 @@ v=${1:-}
 tag=v$v
 git rev-parse -q --verify "refs/tags/$tag" >/dev/null && { echo "release: tag $tag exists" >&2; exit 2; }
 [ -z "$(git status --porcelain --untracked-files=no)" ] || { echo "release: the work tree has uncommitted changes" >&2; exit 2; }
+# NOGATE (the exits above and the tag's): a bad version, an existing tag, uncommitted changes or
+# an unreadable list are bad input; the one limit is the row count below.
 rows=$(python3 flow/unmet/unmet.py rows) || exit 2
-if [ "$rows" != 0 ]; then
+if [ "$rows" != 0 ]; then  # GATE: release_unmet (no row)
   echo "release: refused, reports/unmet.tsv holds $rows unmet figure(s):" >&2
   python3 flow/unmet/unmet.py print >&2
   exit 1

@@ -6,6 +6,7 @@
                                    constant, one colour per cell, one line style per corner) and
                                    prints markdown tables (Qcrit and gain over classic per corner)
 """
+# NOGATE: fails only on bad input or missing runs (it plots; not a check)
 import csv
 import glob
 import os

@@ -11,6 +11,7 @@ fig9_xD.png     extra charge before the fourth output of the chain flips (propag
                 Qcrit), every cell of drive D (paper Fig. 9)
 noise_xD.png    failed time in 10 ns against noise amplitude, drive D (paper Fig. 10)
 """
+# NOGATE: fails only on bad input or missing runs (it plots; not a check)
 import csv
 import glob
 import os

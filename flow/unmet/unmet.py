@@ -9,8 +9,9 @@ measurement meets (stale). Every row must belong to a figure some check measures
 usage:
   unmet.py print                      the list and its row count (the end of .ci/run)
   unmet.py rows                       the number of rows (make release refuses any)
-  unmet.py check [--cells DIR]        the figures measured from files: bench/targets.tsv and
-                                      bench/targets_fo4.tsv against reports/speed.tsv,
+  unmet.py check [--cells DIR] [--speed FILE]
+                                      the figures measured from files: bench/targets.tsv and
+                                      bench/targets_fo4.tsv against reports/speed.tsv (or FILE),
                                       bench/targets_sites.tsv against the generated cells (DIR/NAME.sym)
   unmet.py expect FIGURE SCOPE --target T --measured M --met 0|1 --command C
                                       one figure measured by a test (e.g. tests/set_test.sh)
@@ -57,6 +58,8 @@ def read_list(path):
     return rows
 
 
+# NOGATE: read_list fails only on a malformed list (header, empty column, unknown figure, a row
+# listed twice); the gates are the comparisons below.
 def compare(rows, measured, owner):
     """measured: (figure, scope, target, value, met, command) of every figure this owner measured.
     Returns the problems: misses not listed, listed rows now met (stale), rows never measured."""
@@ -66,17 +69,17 @@ def compare(rows, measured, owner):
     for fig, scope, target, value, met, command in measured:
         seen.add((fig, scope))
         row = listed.get((fig, scope))
-        if not met and row is None:
+        if not met and row is None:  # GATE: unmet_listed
             problems.append(f"MISS NOT LISTED: {fig} {scope}: target {target}, measured {value} ({command}); "
                             "add a row to reports/unmet.tsv or meet it")
-        elif met and row is not None:
+        elif met and row is not None:  # GATE: unmet_stale
             problems.append(f"STALE ROW: {fig} {scope}: target {target}, measured {value} now meets it; "
                             "remove the row from reports/unmet.tsv")
-        elif row is not None and (row["measured"], row["target"]) != (value, target):
+        elif row is not None and (row["measured"], row["target"]) != (value, target):  # GATE: unmet_latest
             problems.append(f"OUTDATED ROW: {fig} {scope}: the list says target {row['target']}, measured "
                             f"{row['measured']}; the latest measurement is target {target}, measured {value}")
     for key, row in listed.items():
-        if key not in seen and owner == "check":
+        if key not in seen and owner == "check":  # GATE: unmet_unmeasured
             problems.append(f"UNMEASURED ROW: {key[0]} {key[1]}: no measurement of it was found")
     return problems
 
@@ -93,10 +96,10 @@ SPEED_LIMITS = [
 ]
 
 
-def speed_figures():
+def speed_figures(speed=None):
     """bench/targets.tsv (per style and kind) and bench/targets_fo4.tsv (per drive, '*' = all)
-    against the latest speed measurement (reports/speed.tsv)."""
-    speed = os.path.join(ROOT, "reports/speed.tsv")
+    against the latest speed measurement (reports/speed.tsv, or a copy: tests/unmet_test.sh)."""
+    speed = speed or os.path.join(ROOT, "reports/speed.tsv")
     if not os.path.exists(speed):
         raise SystemExit(f"unmet: {speed} is missing (make -f flow/sim.mk datasheets writes it)")
     cmd = "make -f flow/sim.mk -j8 datasheets"
@@ -112,7 +115,7 @@ def speed_figures():
                 if col not in r:
                     raise SystemExit(f"unmet: {speed} has no column {col} (make -f flow/sim.mk datasheets writes it)")
                 v, lim = float(r[col]), float(t[key])
-                out.append((fig, r["cell"], f"<= {lim:g}", f"{v:.4g}", v <= lim, cmd))
+                out.append((fig, r["cell"], f"<= {lim:g}", f"{v:.4g}", v <= lim, cmd))  # GATE: unmet_speed
     return out
 
 
@@ -128,7 +131,7 @@ def site_figures(celldir):
         if len(sites) != 1:
             raise SystemExit(f"unmet: {sym}: no single 'sites' line")
         lim = int(t["sites_max"])
-        out.append(("sites_max", t["cell"], f"<= {lim}", str(sites[0]), sites[0] <= lim, "make"))
+        out.append(("sites_max", t["cell"], f"<= {lim}", str(sites[0]), sites[0] <= lim, "make"))  # GATE: unmet_sites
     return out
 
 
@@ -140,6 +143,7 @@ def main():
     sub.add_parser("rows")
     c = sub.add_parser("check")
     c.add_argument("--cells", default=os.path.join(ROOT, "build/cells"))
+    c.add_argument("--speed", default=None, help="speed table (default reports/speed.tsv)")
     e = sub.add_parser("expect")
     e.add_argument("figure")
     e.add_argument("scope")
@@ -159,7 +163,7 @@ def main():
         print(f"--- {len(rows)} unmet figure(s); no release while the list holds a row")
         return 0
     if a.cmd == "check":
-        measured = speed_figures() + site_figures(a.cells)
+        measured = speed_figures(a.speed) + site_figures(a.cells)
         problems = compare(rows, measured, "check")
         missed = sum(1 for m in measured if not m[4])
         print(f"unmet check: {len(measured)} figures measured, {missed} missed, "

@@ -164,11 +164,16 @@ std::string write_deck(const StrikePlan& p) {
     // saves with it, so each transient names what it saves. A transient that stopped before tstop
     // (the count, or ngspice's own "Timestep too small") is echoed with the run it was and ends the
     // session: a failure, never a missing point.
+    // GATE: set_timepoint_limit (with src/cli/set.cpp): a transient may take n accepted points. The
+    // breakpoint sits one point further: a transient that ends exactly on a `stop after` count
+    // leaves the pause pending, and ngspice interrupts the next transient after its first point.
+    // So a run of n points never meets it, and a run of n + 1 is stopped and flagged here.
     auto tran = [&](double tstop, double tmax, const std::string& saves, const std::string& run) {
         long n = p.max_points(tstop, tmax);
-        o << "delete all\nstop after " << n << "\nsave " << saves << "\n";
+        o << "delete all\nstop after " << n + 1 << "\nsave " << saves << "\n";
         o << "tran " << num(p.tstep_ps) << "p " << num(tstop) << "p 0 " << num(tmax) << "p\n";
-        o << "let npts = length(time)\nlet early = time[npts - 1] lt " << num(tstop * (1 - 1e-6)) << "p\n";
+        o << "let npts = length(time)\nlet early = (time[npts - 1] lt " << num(tstop * (1 - 1e-6)) << "p) | (npts gt " << n
+          << ")\n";
         o << "echo \"T " << run << " " << n << " $&npts $&early\"\nif early\nquit\nend\n";
     };
     double vin_for[2];

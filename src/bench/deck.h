@@ -56,8 +56,8 @@ struct StrikePlan {
 
 // After every transient the deck echoes "T tag state i k value limit npts early" (tag R strike: i
 // tau index, k charge index, value fC; B/P bisection: k step, value fC; N noise: i amplitude index,
-// value uA; limit: its `stop after` count) and quits when the transient ended before its stop time
-// (early 1).
+// value uA; limit: the accepted points it may take) and quits when the transient ended before its
+// stop time or took more than limit points (early 1; ngspice's `stop after` sits at limit + 1).
 std::string write_deck(const StrikePlan& p);
 
 }  // namespace mbg

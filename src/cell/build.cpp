@@ -108,7 +108,7 @@ BuiltCell build_cell(const Netlist& nl, const Tech& tech, bool trace) {
         for (auto& pl : pls) {
             if (pl.sites > sites) continue;
             pad_placement(pl, sites);
-            if (sites > tech.tmpl.get("max_sites"))
+            if (sites > tech.tmpl.get("max_sites"))  // GATE: gen_max_sites
                 throw Error(nl.cell + ": needs more than " + fmt(tech.tmpl.get("max_sites")) +
                             " sites, the widest cell whose diffusion stays within 15 um of the taps (LU.2, LU.3)");
             try {

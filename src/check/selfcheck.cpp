@@ -57,7 +57,7 @@ struct Checker {
         PSet open = s;
         open.shrink2(w - 1, w - 1, w - 1, w - 1);
         open.bloat2(w - 1, w - 1, w - 1, w - 1);
-        add(rule, s - open);
+        add(rule, s - open);  // GATE: selfcheck_width
     }
     // euclidean gaps below sp between different polygons; notches inside one polygon by closing
     void spacing(const std::string& rule, const PSet& s, int sp) {
@@ -74,7 +74,7 @@ struct Checker {
             for (size_t j = i + 1; j < rs.size(); ++j)
                 for (auto& a : rs[i])
                     for (auto& b : rs[j])
-                        if (dist2(a, b) < lim)
+                        if (dist2(a, b) < lim)  // GATE: selfcheck_spacing (and the notch below)
                             out.push_back({rule, {std::min(a.x0, b.x0) / 2, std::min(a.y0, b.y0) / 2,
                                                   std::max(a.x1, b.x1) / 2, std::max(a.y1, b.y1) / 2}});
         for (auto& p : ps) {
@@ -117,6 +117,7 @@ struct Checker {
             for (size_t i = 0; i < reflex.size(); ++i)
                 for (size_t j = i + 1; j < reflex.size(); ++j) {
                     long long dx = reflex[i].x() - reflex[j].x(), dy = reflex[i].y() - reflex[j].y();
+                    // GATE: selfcheck_neck
                     if (dx * dx + dy * dy >= lim || (dx != 0 && dy != 0)) continue;  // necks are axis-aligned
                     long long mx = (reflex[i].x() + (long long)reflex[j].x()) / 2, my = (reflex[i].y() + (long long)reflex[j].y()) / 2;
                     // both sides of the segment inside: step across it perpendicular to its direction
@@ -135,7 +136,7 @@ struct Checker {
         s.get(ps);
         for (auto& p : ps) {
             double a = (double)bp::area(p) / 4.0 * kUnit * kUnit;
-            if (a + 1e-9 < min_um2) {
+            if (a + 1e-9 < min_um2) {  // GATE: selfcheck_area
                 PSet one;
                 one.insert(p);
                 out.push_back({rule, box2(one)});
@@ -148,7 +149,7 @@ struct Checker {
             PSet g = set2({{r.x0, r.y0, r.x1, r.y1}});
             g.bloat2(2 * ex, 2 * ex, 2 * ey, 2 * ey);
             PSet miss = g - outer;
-            if (!miss.empty()) out.push_back({rule, r});
+            if (!miss.empty()) out.push_back({rule, r});  // GATE: selfcheck_enclosure
         }
     }
     // enclosure e on two opposite sides (either pair) and at least 0 on the others
@@ -156,7 +157,7 @@ struct Checker {
         for (auto& r : inner) {
             PSet gx = set2({{r.x0 - e, r.y0, r.x1 + e, r.y1}}), gy = set2({{r.x0, r.y0 - e, r.x1, r.y1 + e}});
             PSet mx = gx - outer, my = gy - outer;
-            if (!mx.empty() && !my.empty()) out.push_back({rule, r});
+            if (!mx.empty() && !my.empty()) out.push_back({rule, r});  // GATE: selfcheck_enclosure (opposite sides)
         }
     }
 };
@@ -167,7 +168,7 @@ std::vector<std::string> template_check(const Tech& tech) {
     auto r = [&](const char* k) { return to_dbu(tech.rules.get(k)); };
     std::vector<std::string> bad;
     auto need = [&](bool ok, const std::string& rule, const std::string& why) {
-        if (!ok) bad.push_back(rule + " (template: " + why + ")");
+        if (!ok) bad.push_back(rule + " (template: " + why + ")");  // GATE: template_lvtn
     };
     // a neighbour beyond the shared VGND rail (any x) has its band lvtn_bot off the same edge
     need(2 * t("lvtn_bot") >= r("lvtn.2"), "lvtn.2", "2 x lvtn_bot < lvtn.2");
@@ -221,7 +222,7 @@ std::vector<Violation> self_check(const Layout& L, const Tech& tech) {
     // lvtn: the band encloses every nfet (lvt) gate and is wide enough; at abutment it keeps
     // lvtn.2 to a neighbour's band beyond the VGND rail and lvtn.9 to a kit neighbour's hvtp
     PSet lvtn = set2(lvtn_band(L.width, L.height, tech));
-    c.enclosure("lvtn.4b", by[Lyr::ngate], lvtn, d("lvtn.4b"), d("lvtn.4b"));
+    c.enclosure("lvtn.4b", by[Lyr::ngate], lvtn, d("lvtn.4b"), d("lvtn.4b"));  // GATE: selfcheck_lvtn4b
     c.width("lvtn.1a", lvtn, d("lvtn.1a"));
     c.necks("lvtn.1a", lvtn, d("lvtn.1a"));
     for (auto& v : template_check(tech)) c.out.push_back({v, {0, 0, L.width, L.height}});
@@ -229,7 +230,7 @@ std::vector<Violation> self_check(const Layout& L, const Tech& tech) {
     for (auto* gl : {&by[Lyr::ngate], &by[Lyr::pgate]}) {
         c.enclosure("poly.8", *gl, poly, 0, d("poly.8"));
         for (auto& g : *gl)  // transistor width runs along y (gates are vertical)
-            if (g.y1 - g.y0 < d("difftap.2")) c.out.push_back({"difftap.2", g});
+            if (g.y1 - g.y0 < d("difftap.2")) c.out.push_back({"difftap.2", g});  // GATE: selfcheck_gate_width
     }
     return c.out;
 }

@@ -98,7 +98,7 @@ int cmd_gen(const Args& a) {
     std::vector<std::pair<const Topology*, Netlist>> cells;
     std::set<std::string> names;
     for (auto& [t, d] : jobs) {
-        cells.push_back({t, t->expand(d)});  // refuses drives not offered
+        cells.push_back({t, t->expand(d)});  // refuses drives not offered or above the largest (gate gen_max_drive)
         if (!names.insert(cells.back().second.cell).second) throw Error("cell " + cells.back().second.cell + " is given twice");
     }
     // cells are independent: build them on all cores, then report and write in list order
@@ -111,6 +111,8 @@ int cmd_gen(const Args& a) {
             BuiltCell b = build_cell(nl, tech, verbose);
             std::string base = out + "/" + nl.cell;
             Layout full = full_layout(b, tech);
+            // the self-check's gates (selfcheck_* and template_lvtn of tests/gates, decided in
+            // check/selfcheck.cpp) refuse the cell here, before any file is written
             auto bad = self_check(full, tech);
             if (!bad.empty()) {
                 std::string msg = nl.cell + ": self-check failed, " + std::to_string(bad.size()) +

@@ -230,13 +230,20 @@ int cmd_set(const Args& a) {
         if (f.empty()) continue;
         if (line.find("Timestep too small") != std::string::npos) too_small = true;
         try {
-            if (f[0] == "T" && f.size() == 9) {
+            if (f[0] == "T" && f.size() != 9) {
+                // a transient whose end the deck could not read (no points, no flag): never a result
+                std::string said;
+                for (auto& w : f) said += (said.empty() ? "" : " ") + w;
+                if (stopped.empty()) stopped = "unreadable transient report '" + said + "'";
+            } else if (f[0] == "T") {
                 long lim = to_int(f[6], "T"), n = (long)to_double(f[7], "T");
                 max_points = std::max(max_points, n), max_share = std::max(max_share, (double)n / lim);
+                // GATE: set_timepoint_limit: more than lim accepted points (the deck stops at lim + 1)
+                // GATE: set_timestep_too_small: a transient that ended before its stop time fails
                 if (f[8] == "1" && stopped.empty())
-                    stopped = run_name(f) + ": " + (n >= lim ? "timepoint limit " + f[6] + " reached (" + fmt(p.max_points_factor) + " x tstop/tmax)"
-                                                    : too_small ? std::string("timestep too small")
-                                                                : "ended at point " + f[7] + " before its stop time");
+                    stopped = run_name(f) + ": " + (n > lim ? "timepoint limit " + f[6] + " reached (" + fmt(p.max_points_factor) + " x tstop/tmax)"
+                                                   : too_small ? std::string("timestep too small")
+                                                               : "ended at point " + f[7] + " before its stop time");
             } else if (f[0] == "D" && f.size() == 3 + p.probes.size()) {
                 int s = to_int(f[1], "D");
                 itot[s] = std::fabs(to_double(f[2], "D"));
@@ -358,6 +365,7 @@ int cmd_set(const Args& a) {
     double share[2];
     for (int s = 0; s < 2; ++s) share[s] = itot[s] > 0 ? ierr[s] / itot[s] : 0;
     if (p.probes.empty()) replica = "no replica (no device between " + out_pin + " and an internal node)";
+    // GATE: set_replica_not_effective: either state's error-device share below replica_min_share
     else if (share[0] < min_share || share[1] < min_share)
         replica = "replica not effective: the error devices carry " + fmt(100 * share[0], 3) + "% (high) and " +
                   fmt(100 * share[1], 3) + "% (low) of the restoring current";

@@ -332,7 +332,7 @@ std::vector<Placement> place_candidates(const Netlist& nl, const Tech& tech, boo
     for (size_t d = 0; d < nl.devices.size(); ++d) {
         const auto& dev = nl.devices[d];
         double mx = dev.type == DevType::nfet ? nmax : pmax;
-        if (dev.w > mx + 1e-9 || dev.w < wmin - 1e-9)
+        if (dev.w > mx + 1e-9 || dev.w < wmin - 1e-9)  // GATE: gen_finger_width
             throw Error(nl.cell + ": device " + dev.name + " finger width " + std::to_string(dev.w) +
                         " outside the template's range");
         // a device row is drawn with one diffusion width, and any device may land in any row of its

@@ -98,7 +98,7 @@ Netlist Topology::expand(int drive) const {
         if (!scales)
             throw Error("drive " + std::to_string(drive) + " is not offered for " + style + " " + kind + " (offered: " +
                         offered + "; its finger counts do not scale with the drive)");
-        if (drive > max_drive)
+        if (drive > max_drive)  // GATE: gen_max_drive
             throw Error("drive " + std::to_string(drive) + " is above the largest the generator places (" +
                         std::to_string(max_drive) + ")");
     }

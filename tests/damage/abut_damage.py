@@ -25,6 +25,7 @@ U = 0.005
 
 
 def die(msg):
+    # NOGATE: fails only when the input is not as expected (the case cannot be made)
     print("ABUT_DAMAGE: FAIL " + msg)
     sys.exit(1)
 

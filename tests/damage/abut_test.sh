@@ -1,14 +1,18 @@
 #!/usr/bin/env bash
 # Abutment matrix damage test (issue 22): copies of generated cells with their lvtn band just past
-# the limit, or a poly end near the VGND edge (tests/cases/abut/damage.tsv, made from CELLDIR's
-# .mag by tests/damage/abut_damage.py) must fail a small abutment matrix (flow/abut.mk, every kind
-# of flow/abut/positions.tsv) with the expected rule on the expected kind of pair; the undamaged
-# copies must pass the same matrix.
+# the limit, or a poly end at and past poly.2 from the VGND edge (tests/cases/abut/damage.tsv, made
+# from CELLDIR's .mag by tests/damage/abut_damage.py) must fail a small abutment matrix
+# (flow/abut.mk, the case's kinds of flow/abut/positions.tsv) with the expected rule on the
+# expected kind of pair; the undamaged copies must pass the matrix of every kind, and a poly end at
+# poly.2 the kinds where it meets a neighbour.
 # Also each rule of flow/klayout/implants.py on shapes at and just past its value
 # (tests/cases/abut/implant_shapes.py). CELLDIR is only read; everything goes under OUT.
 # Usage: tests/damage/abut_test.sh [CELLDIR] [OUT]     (default build/cells build/abut/test)
+# Every case is a case of a gate of tests/gates (damage.tsv's gate column; implants_<rule> for the
+# shapes) and its decision is recorded (tests/gates/record.py abut).
 # Prints one line per case and "N passed, N failed"; exits 1 on any failed case.
 set -uo pipefail
+# NOGATE: the case runner of abut_*/implants_* (the gates are in flow/abut/report.py, implants.py)
 "$(dirname "$0")/../../flow/needkit.sh" abut_test || exit 1
 root=$(cd "$(dirname "$0")/../.." && pwd)
 celldir=${1:-build/cells}
@@ -18,23 +22,31 @@ J=${ABUT_J:-2}
 pass=0 fail=0
 ok()  { pass=$((pass + 1)); echo "PASS $*"; }
 bad() { fail=$((fail + 1)); echo "FAIL $*"; }
+rec() { python3 "$root/tests/gates/record.py" abut "$@" >/dev/null; }   # GATE CASE EXPECT GOT
+rec --start || exit 1
 
 rm -rf "$out" && mkdir -p "$out"
 out=$(cd "$out" && pwd)
-cells=$(awk -F'\t' '$1 == "cells" {print $2}' "$data" | tr ',' ' ')
+cells=$(awk -F'\t' '$1 == "cells" {print $3}' "$data" | tr ',' ' ')
 [ -n "$cells" ] || { echo "abut_test: no cells row in $data"; exit 1; }
 
 # implants.py on its own shapes
 shapes=$out/implant_shapes.gds
 if python3 "$root/tests/cases/abut/implant_shapes.py" "$shapes" >"$out/implant_shapes.txt"; then
-    while read -r top expect; do
+    while read -r top expect gate; do
         r=$(python3 "$root/flow/klayout/implants.py" "$shapes" "$top" "$out/$top.lyrdb" </dev/null 2>&1)
+        got=fail; echo "$r" | grep -q "^IMPLANTS $top: PASS" && got=pass
         if [ "$expect" = PASS ]; then
-            echo "$r" | grep -q "^IMPLANTS $top: PASS" && ok "implants $top: clean at the rule's value" \
+            rec "$gate" "$top" pass $got && ok "implants $top: clean at the rule's value" \
                 || bad "implants $top: expected clean, got: $(echo "$r" | tr '\n' ' ')"
         else
-            echo "$r" | grep -q "^IMPLANTS $top: FAIL" && echo "$r" | grep -q "^  [0-9]* $expect:" \
-                && ok "implants $top: $expect caught" \
+            # a failure must name the rule of the case (another rule failing would prove nothing:
+            # such a case is not recorded, so the completeness test misses it too)
+            if [ $got = fail ] && ! echo "$r" | grep -q "^  [0-9]* $expect:"; then
+                bad "implants $top: failed, but not on $expect: $(echo "$r" | tr '\n' ' ')"
+                continue
+            fi
+            rec "$gate" "$top" fail $got && ok "implants $top: $expect caught" \
                 || bad "implants $top: expected $expect, got: $(echo "$r" | tr '\n' ' ')"
         fi
     done <"$out/implant_shapes.txt"
@@ -43,7 +55,7 @@ else
 fi
 
 # the damage cases, each a small matrix of its own
-while IFS=$'\t' read -r name damaged damage expect what; do
+while IFS=$'\t' read -r name gates damaged damage kinds expect what; do
     case $name in '#'*|''|cells) continue;; esac
     d=$out/$name
     mkdir -p "$d/cells"
@@ -59,12 +71,15 @@ while IFS=$'\t' read -r name damaged damage expect what; do
         fi
     done
     [ $made = 1 ] || continue
+    [ "$kinds" = - ] && kinds=
     make --no-print-directory -f "$root/flow/abut.mk" -j"$J" abut CELLDIR="$d/cells" ABUTDIR="$d/m" \
-        ABUT_SHARDS=2 </dev/null >"$d/log" 2>&1
+        ABUT_SHARDS=2 ABUT_KINDS="$kinds" </dev/null >"$d/log" 2>&1
     rc=$?
     summary=$(grep '^ABUT: ' "$d/log" | tail -n 1)
     if [ "$expect" = PASS ]; then
-        [ $rc -eq 0 ] && [[ $summary == "ABUT: PASS"* ]] && ok "$name ($what): $summary" \
+        got=fail; [ $rc -eq 0 ] && [[ $summary == "ABUT: PASS"* ]] && got=pass
+        r=0; for g in ${gates//,/ }; do rec "$g" "$name" pass $got || r=1; done
+        [ $r = 0 ] && ok "$name ($what): $summary" \
             || bad "$name ($what): expected to pass, got rc=$rc ${summary:-no summary} (see $d/log)"
         continue
     fi
@@ -74,7 +89,15 @@ while IFS=$'\t' read -r name damaged damage expect what; do
         BEGIN { n = split(rules, r, "|") }
         index(kinds, "," $1 ",") { for (i = 1; i <= n; i++) if (index($3, r[i] " x")) { c[$1]++; break } }
         END { for (k in c) printf "%s %d pairs, ", k, c[k] }' "$d/m/failures.tsv" 2>/dev/null)
-    if [ $rc -ne 0 ] && [[ $summary == "ABUT: FAIL"* ]] && [ -n "$hits" ]; then
+    # a failure must show the expected rule on the expected kind of pair; one that does not (or
+    # a matrix that did not run) is not recorded, so the completeness test misses the case too
+    got=pass; [ $rc -eq 0 ] && [[ $summary == "ABUT: PASS"* ]] || got=fail
+    if [ $got = fail ] && { [[ $summary != "ABUT: FAIL"* ]] || [ -z "$hits" ]; }; then
+        bad "$name ($what): failed, but not with $rules on $kinds: rc=$rc ${summary:-no summary}; ${hits:-none of those} (see $d/log)"
+        continue
+    fi
+    r=0; for g in ${gates//,/ }; do rec "$g" "$name" fail $got || r=1; done
+    if [ $r = 0 ]; then
         ok "$name ($what): caught, $rules on ${hits%, }"
     else
         bad "$name ($what): expected $rules on $kinds, got rc=$rc ${summary:-no summary}; ${hits:-none of those} (see $d/log)"

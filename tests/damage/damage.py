@@ -5,12 +5,12 @@
   damage.py cdl-net   IN.cdl OUT.cdl DEV TERM NET   terminal TERM (d|g|s|b) of device DEV moved to NET
   damage.py cdl-swap  IN.cdl OUT.cdl NET1 NET2      NET1 and NET2 exchanged in every device line
   damage.py lefpin    IN.lef OUT.lef PIN DX DY      every RECT of PIN moved by (DX, DY) um
-  damage.py lib-halve IN.lib OUT.lib CELL           every cell_rise/cell_fall value of CELL halved
 
 IN.gds is the GDS Magic streams from IN.mag (flow/magic/gds.tcl); it is used only
 to find nets (flow/klayout/lefcheck.py trace) -- the damage is made in the .mag.
 Prints one line saying what was changed; exits 1 if the damage cannot be made.
 """
+# NOGATE: fails only when a damage cannot be made (bad input)
 import os
 import re
 import sys
@@ -205,30 +205,6 @@ def lefpin(src, out, pin, dx, dy):
     print("DAMAGE lefpin: %d RECTs of pin %s moved by (%g, %g) um" % (n, pin, dx, dy))
 
 
-def lib_halve(src, out, cell):
-    """halve the numbers inside values(...) of cell_rise/cell_fall groups of CELL"""
-    text = open(src).read()
-    m = re.search(r'\bcell\s*\(\s*"?%s"?\s*\)' % re.escape(cell), text)
-    if not m:
-        die("cell %s not in %s" % (cell, src))
-    nxt = re.compile(r'\bcell\s*\(').search(text, m.end())
-    end = nxt.start() if nxt else len(text)
-    body, n = text[m.start():end], [0]
-
-    def half_values(g):
-        def num(x):
-            n[0] += 1
-            return "%.6g" % (float(x.group(0)) / 2)
-        v = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", num, g.group(2))
-        return g.group(1) + v + g.group(3)
-    body = re.sub(r"((?:cell_rise|cell_fall)\s*\([^)]*\)\s*\{[^}]*?values\s*\()([^)]*)(\))",
-                  half_values, body, flags=re.S)
-    if n[0] == 0:
-        die("no cell_rise/cell_fall values in cell %s" % cell)
-    open(out, "w").write(text[:m.start()] + body + text[end:])
-    print("DAMAGE lib-halve: %d cell_rise/cell_fall values of %s halved" % (n[0], cell))
-
-
 def main():
     a = sys.argv[1:]
     if not a:
@@ -246,8 +222,6 @@ def main():
         cdl_swap(*a[1:])
     elif a[0] == "lefpin" and len(a) == 6:
         lefpin(a[1], a[2], a[3], float(a[4]), float(a[5]))
-    elif a[0] == "lib-halve" and len(a) == 4:
-        lib_halve(*a[1:])
     else:
         die("bad arguments: " + " ".join(a))
 

@@ -1,26 +1,44 @@
 #!/bin/sh
-# Proves that the originality XOR (flow/klayout/kitxor.py) can fail: kit cells copied
-# into our double-height frame (tests/damage/kit_copies.py, from $PDK_ROOT at run time)
-# must each be reported FAIL as equal to the kit cell they were made from.
+# Cases of the originality gate kitxor_copy (flow/klayout/kitxor.py, MIN_DIFF): kit cells copied
+# into our double-height frame at run time (tests/damage/kit_copies.py, from $PDK_ROOT): exact
+# copies, a copy with one shape moved one grid step, a double-height kit cell, and copies placed
+# MIN_DIFF - E (must fail, as near the kit cell named) and MIN_DIFF + E (must pass) from inv_1.
+# Each case's decision is recorded (tests/gates/record.py kitxor).
 # Usage: tests/damage/kitxor_selftest.sh [OUT]   (default build/damage/kitxor)
 set -u
 "$(dirname "$0")/../../flow/needkit.sh" kitxor_selftest || exit 1
 here=$(cd "$(dirname "$0")" && pwd)
+rec="python3 $here/../gates/record.py kitxor"
 out=${1:-build/damage/kitxor}
 rm -rf "$out" && mkdir -p "$out"
-python3 "$here/kit_copies.py" "$out" >"$out/expect.txt" || { echo "KITXOR_SELFTEST: FAIL (kit_copies.py)"; exit 1; }
+$rec --start || exit 1
+# NOGATE: kit_copies.py failing is a setup failure (no kit cell, a case not placed at its value)
+python3 "$here/kit_copies.py" "$out" >"$out/expect.txt" 2>"$out/copies.log" ||
+    { cat "$out/expect.txt" "$out/copies.log"; echo "KITXOR_SELFTEST: FAIL (kit_copies.py)"; exit 1; }
 args=$(awk -v d="$out" '{printf "%s=%s/%s.gds ", $1, d, $1}' "$out/expect.txt")
 # shellcheck disable=SC2086
-python3 "$here/../../flow/klayout/kitxor.py" "$out/kitxor.txt" $args >/dev/null; rc=$?
+python3 "$here/../../flow/klayout/kitxor.py" "$out/kitxor.txt" $args >/dev/null
 bad=0
-[ $rc -ne 0 ] || { echo "  kitxor.py exited 0 on kit copies"; bad=1; }
-while read -r name expect; do
+while read -r name expect text; do
     line=$(grep "^KITXOR $name: " "$out/kitxor.txt")
     case $line in
-        *": FAIL (equal to "*"$expect"*) echo "  $name: caught ($expect)";;
-        *) echo "  $name: NOT caught as $expect: ${line:-no line}"; bad=1;;
+        *": PASS ("*) got=pass;;
+        *": FAIL (within "*) got=fail;;
+        *) got=error;;
     esac
+    if [ "$got" = error ]; then
+        echo "  $name: no decision: ${line:-no line}"; bad=1; continue
+    fi
+    # a copy must fail as near the kit cell it was made from; failing otherwise is not recorded
+    case $got:$line in
+        fail:*"$text"*) ;;
+        fail:*) echo "  $name: failed, but not as $text: $line"; bad=1; continue;;
+    esac
+    $rec kitxor_copy "$name" "$expect" "$got" || bad=1
+    if [ "$got" = fail ]; then echo "  $name: $got, expected $expect ($text)"
+    else echo "  $name: $got, expected $expect: $line"; fi
 done <"$out/expect.txt"
 [ -s "$out/expect.txt" ] || bad=1
+sed -n 's/^# /  /p' "$out/copies.log"
 if [ $bad -eq 0 ]; then echo "KITXOR_SELFTEST: PASS"; else echo "KITXOR_SELFTEST: FAIL"; fi
 exit $bad

@@ -6,6 +6,10 @@
 # Prints one line per damage: CAUGHT by <checks> / UNCAUGHT; exits 1 if any damage is
 # uncaught, if an undamaged control copy fails its checks (then a "catch" would mean
 # nothing), or if a damage could not be made.
+# Each case is also a case of the gates it names (tests/gates/cases.tsv, runner damage): the
+# decision of each named gate is recorded with tests/gates/record.py. These damages lie far
+# past the limits (factor-2 faults); tests/cases/cellcheck/run.py has the cases at the limits.
+# NOGATE: a case runner; it fails when a gate decided other than its case expects
 set -uo pipefail
 "$(dirname "$0")/../../flow/needkit.sh" damage || exit 1
 here=$(cd "$(dirname "$0")" && pwd)
@@ -14,7 +18,7 @@ celldir=${1:-build/cells}
 out=${2:-build/damage/suite}
 flow=$root/flow
 dmg="python3 $here/damage.py"
-LIB=${LIB:-lib/mazebufgen__tt_025C_1v80.lib}
+rec="python3 $root/tests/gates/record.py damage"
 
 for c in pst_inv_1 pst_buf_2 tie_1; do
     for e in mag cdl lef; do
@@ -23,6 +27,7 @@ for c in pst_inv_1 pst_buf_2 tie_1; do
 done
 rm -rf "$out" && mkdir -p "$out"
 celldir=$(cd "$celldir" && pwd) out=$(cd "$out" && pwd)
+$rec --start
 
 # copy CELL into a fresh case directory (the checks read CASE/CELL.{mag,cdl,lef})
 mkcase() {  # mkcase CASE CELL
@@ -42,19 +47,22 @@ gds_of() {  # gds_of CELL -> $out/gds/CELL/CELL.gds
     grep -q '^GDS: PASS' "$out/gds_$1.log"
 }
 
-# name | cell | checks to run | checks any of which must fail | what
+# name | cell | checks to run | checks any of which must fail | what | gate:expect recorded
+# (checks: cell = flow/check_cell.sh, lvs = its LVS step alone (flow/check_lvs.sh: a CDL damage
+# is seen by nothing else), lef = flow/check_lef.sh)
+# (gates: magic_drc MAGIC_DRC, klayout_drc KLAYOUT_DRC, cell_lvs LVS, lefcheck_* LEFCHECK)
 CASES=(
-  "control_pst_inv_1|pst_inv_1|cell lef|-|undamaged copy"
-  "control_pst_buf_2|pst_buf_2|cell lef|-|undamaged copy"
-  "control_tie_1|tie_1|cell|-|undamaged copy"
-  "spacing|pst_inv_1|cell|MAGIC_DRC KLAYOUT_DRC|li1 edge moved to 0.12 um from another net (.mag)"
-  "only_contact|pst_inv_1|cell|LVS MAGIC_DRC KLAYOUT_DRC|only licon of a source/drain node removed (.mag)"
-  "swap_inputs_tie|tie_1|cell|LVS|HI and LO exchanged on every device (CDL)"
-  "swap_A_Y|pst_inv_1|cell|LVS|A and Y exchanged on every device (CDL)"
-  "cut_n1|pst_buf_2|cell|LVS|inner node n1 cut: gate of XMN2_0 on n1_cut (CDL)"
-  "cut_nL|pst_inv_1|cell|LVS|replica node nL cut: source of XMNE_0 on nL_cut (CDL)"
-  "cut_error_gate|pst_inv_1|cell|LVS|gate of L-level error device XMNE_0 cut from VPWR (CDL)"
-  "lef_pin_moved|pst_buf_2|lef|LEFCHECK|all RECTs of pin A moved by +0.5 um in x (LEF)"
+  "control_pst_inv_1|pst_inv_1|cell lef|-|undamaged copy|magic_drc:pass klayout_drc:pass cell_lvs:pass lefcheck_pin:pass"
+  "control_pst_buf_2|pst_buf_2|cell lef|-|undamaged copy|magic_drc:pass klayout_drc:pass cell_lvs:pass lefcheck_pin:pass"
+  "control_tie_1|tie_1|cell|-|undamaged copy|magic_drc:pass klayout_drc:pass cell_lvs:pass"
+  "spacing|pst_inv_1|cell|MAGIC_DRC KLAYOUT_DRC|li1 edge moved to 0.12 um from another net (.mag)|magic_drc:fail klayout_drc:fail"
+  "only_contact|pst_inv_1|cell|LVS MAGIC_DRC KLAYOUT_DRC|only licon of a source/drain node removed (.mag)|cell_lvs:fail"
+  "swap_inputs_tie|tie_1|lvs|LVS|HI and LO exchanged on every device (CDL)|cell_lvs:fail"
+  "swap_A_Y|pst_inv_1|lvs|LVS|A and Y exchanged on every device (CDL)|cell_lvs:fail"
+  "cut_n1|pst_buf_2|lvs|LVS|inner node n1 cut: gate of XMN2_0 on n1_cut (CDL)|cell_lvs:fail"
+  "cut_nL|pst_inv_1|lvs|LVS|replica node nL cut: source of XMNE_0 on nL_cut (CDL)|cell_lvs:fail"
+  "cut_error_gate|pst_inv_1|lvs|LVS|gate of L-level error device XMNE_0 cut from VPWR (CDL)|cell_lvs:fail"
+  "lef_pin_moved|pst_buf_2|lef|LEFCHECK|all RECTs of pin A moved by +0.5 um in x (LEF)|lefcheck_pin:fail"
 )
 
 # make the damaged copies (sequential: each takes < 1 s)
@@ -76,7 +84,7 @@ make_damage() {  # make_damage CASE CELL
     esac
 }
 for row in "${CASES[@]}"; do
-    IFS='|' read -r name cell checks expect what <<<"$row"
+    IFS='|' read -r name cell checks expect what gates <<<"$row"
     mkcase "$name" "$cell"
     make_damage "$name" "$cell" >"$out/$name/damage.log" 2>&1 ||
         { cat "$out/$name/damage.log"; echo "DAMAGE $name: FAIL (damage not made)"; bad=1; }
@@ -85,11 +93,12 @@ done
 # run the normal checks on every case in parallel (one background job per case)
 t0=$SECONDS
 for row in "${CASES[@]}"; do
-    IFS='|' read -r name cell checks expect what <<<"$row"
+    IFS='|' read -r name cell checks expect what gates <<<"$row"
     (
         for k in $checks; do
             case $k in
               cell) "$flow/check_cell.sh" "$cell" "$out/$name" "$out/$name/check" ;;
+              lvs)  "$flow/check_lvs.sh" "$cell" "$out/$name" "$out/$name/check" ;;
               lef)  "$flow/check_lef.sh" "$cell" "$out/$name" "$out/$name/lef" ;;
             esac
         done >"$out/$name/checks.log" 2>&1
@@ -106,9 +115,36 @@ failed_checks() {  # -> names of the checks that failed in a case log
 ran_checks() {  # -> number of result lines (a check that printed nothing did not run)
     grep -cE '^(GDS|ARRAYS|MAGIC_DRC|KLAYOUT_DRC|LVS) \S+ +(PASS|FAIL)|^LEFCHECK \S+: (PASS|FAIL)' "$1"
 }
+# what one gate decided in a case log: pass, fail, or - (it did not run or its tool failed).
+# fail: the gate's own message (the detail lines check_cell.sh passes on); pass: every step of
+# that check passed
+decided() {  # decided LOG GATE
+    local k m
+    case $2 in
+      magic_drc)    k=MAGIC_DRC   m='MAGIC_DRC \S+: FAIL \([1-9][0-9]* errors';;
+      klayout_drc)  k=KLAYOUT_DRC m='KLAYOUT_DRC \S+: FAIL \([1-9][0-9]* items';;
+      cell_lvs)     k=LVS         m='LVS \S+: FAIL \(see ';;
+      # lefcheck.py's pin-on-drawn-layer gate (its other gates say other things)
+      lefcheck_pin) k=LEFCHECK    m='not on the drawn|: no drawn ';;
+      *) echo -; return;;
+    esac
+    if grep -qE "^ *($m)" "$1" || { [ $k = LEFCHECK ] && grep -qE "$m" "$1"; }; then echo fail
+    elif grep -qE "^$k \S+ +FAIL" "$1"; then echo -
+    elif grep -qE "^$k \S+ +PASS" "$1"; then echo pass
+    else echo -; fi
+}
 for row in "${CASES[@]}"; do
-    IFS='|' read -r name cell checks expect what <<<"$row"
+    IFS='|' read -r name cell checks expect what gates <<<"$row"
     log=$out/$name/checks.log
+    for ge in $gates; do
+        g=${ge%%:*} e=${ge#*:}
+        d=$(decided "$log" "$g")
+        if [ "$d" = - ]; then
+            echo "DAMAGE $name: FAIL (gate $g did not decide, see $log)"; bad=1
+        else
+            $rec "$g" "$name" "$e" "$d" || { echo "DAMAGE $name: FAIL (gate $g decided $d, expected $e)"; bad=1; }
+        fi
+    done
     f=$(failed_checks "$log")
     n=$(ran_checks "$log")
     if [ "$expect" = "-" ]; then
@@ -124,29 +160,6 @@ for row in "${CASES[@]}"; do
     printf 'DAMAGE %-16s %-10s %-58s %s\n' "$name" "$cell" "$what" "$r"
 done
 
-# --- HOOK: Liberty delay halved -> the re-simulation check must fail ----------------------
-# The re-simulation check (one arc per cell re-simulated within 10% of its table) is built
-# by issue 5 in flow/lib.mk. Contract expected here: `make -f flow/lib.mk resim-check LIB=F`
-# exits non-zero when a table of F is off by more than 10%. Until both exist: PENDING.
-if [ -f "$root/$LIB" ] && [ -f "$root/flow/lib.mk" ] &&
-   make -C "$root" -n -f flow/lib.mk resim-check LIB="$root/$LIB" >/dev/null 2>&1; then
-    mkdir -p "$out/lib_halved"
-    lib_d=$out/lib_halved/$(basename "$LIB")
-    what="cell_rise/cell_fall of pst_inv_1 halved (Liberty)"
-    if ! $dmg lib-halve "$root/$LIB" "$lib_d" pst_inv_1 >"$out/lib_halved/damage.log" 2>&1; then
-        cat "$out/lib_halved/damage.log"; echo "DAMAGE lib_halved: FAIL (damage not made)"; bad=1
-    elif make -C "$root" -f flow/lib.mk resim-check LIB="$lib_d" >"$out/lib_halved/checks.log" 2>&1; then
-        printf 'DAMAGE %-16s %-10s %-58s %s\n' lib_halved pst_inv_1 "$what" "UNCAUGHT (resim-check passed)"; bad=1
-    else
-        printf 'DAMAGE %-16s %-10s %-58s %s\n' lib_halved pst_inv_1 "$what" "CAUGHT by resim-check"
-    fi
-else
-    printf 'DAMAGE %-16s %-10s %-58s %s\n' lib_halved pst_inv_1 "cell_rise/cell_fall halved (Liberty)" \
-        "PENDING (needs $LIB and 'make -f flow/lib.mk resim-check', issue 5)"
-    # REQUIRE_LIB=1 turns the pending hook into a failure (set it in CI once issue 5 lands)
-    [ "${REQUIRE_LIB:-0}" = 1 ] && bad=1
-fi
-# -------------------------------------------------------------------------------------------
 
 echo "DAMAGE checks ran in ${dt}s (parallel, ${#CASES[@]} cases); logs: $out/<case>/checks.log"
 if [ $bad -eq 0 ]; then echo "DAMAGE SUITE: PASS"; else echo "DAMAGE SUITE: FAIL"; fi

@@ -1,8 +1,8 @@
 """Shapes at and just past each rule of flow/klayout/implants.py, one top cell per case.
 
-  python3 tests/cases/abut/implant_shapes.py OUT.gds     -> prints "TOP EXPECT" per case
+  python3 tests/cases/abut/implant_shapes.py OUT.gds     -> prints "TOP EXPECT GATE" per case
 
-EXPECT is PASS or the rule that must fail. Values come from tech/sky130A/rules.tsv, so a case
+EXPECT is PASS or the rule that must fail; GATE the gate of tests/gates (implants_<rule>). Values come from tech/sky130A/rules.tsv, so a case
 sits exactly at the rule's value (must pass) or 0.005 um inside it (must fail).
 A gate is diff (65/20) crossed by poly (66/20): gate box (0, 0; 0.15, 0.42) um.
 """
@@ -15,6 +15,7 @@ DIFF, POLY, LVTN, HVTP = (65, 20), (66, 20), (125, 44), (78, 44)
 
 
 def rule(name):
+    # NOGATE: fails only on a rule missing from tech/sky130A/rules.tsv
     for line in open(RULES):
         p = line.split("\t")
         if p[0] == name:
@@ -46,7 +47,7 @@ def main():
         c = ly.create_cell(name)
         for lay, box in shapes:
             c.shapes(L[lay]).insert(db.DBox(*box))
-        print(name, expect)
+        print(name, expect, "implants_lvtn" + name.split("_")[1])
     ly.write(sys.argv[1])
 
 

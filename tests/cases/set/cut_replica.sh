@@ -9,13 +9,17 @@
 # current can flow from the replica pull-up/pull-down to the output any more.
 # --strip instead deletes both transistors and the net's R and C: what is left is the classic
 # pull-up/pull-down with the PST cell's wiring (the poly of the replica gates on A stays).
+# --only nfet|pfet cuts only the replica net(s) whose replica transistor is of that type (one
+# transistor terminal moved: the smallest cut, issue 24); the other replica path stays intact.
 # For one-stage cells (inverters). Fails (exit 1) if an internal net drives a gate (a stage
 # node), if there is no replica net, or a replica net has no replica transistor to cut.
+# NOGATE: makes a damaged copy; it fails only on a netlist it cannot cut (bad input).
 set -euo pipefail
-strip=0
+strip=0 only=
 [ "${1:-}" = --strip ] && { strip=1; shift; }
+[ "${1:-}" = --only ] && { only=$2; shift 2; case $only in nfet|pfet) ;; *) echo "cut_replica: --only nfet or pfet" >&2; exit 2;; esac; }
 in=$1 out=$2
-awk -v strip=$strip '
+awk -v strip=$strip -v only="$only" '
   function net(n) { sub(/\..*/, "", n); return n }
   FNR == NR {   # pass 1: ports, gate nets, output-side terminals
     if (tolower($1) == ".subckt") { for (i = 3; i <= NF; i++) port[$i] = 1; outnet = $NF }
@@ -30,7 +34,10 @@ awk -v strip=$strip '
   $1 ~ /^X/ {
     a = net($2); b = net($4)
     # replica transistor: one side on a replica net, the other on a port that is not the output
-    if ((a in rep) && (b in port) && b != outnet) { if (strip) { cut[a]++; next } $2 = $2 "_cut"; cut[a]++ }
+    if (only != "" && (((a in rep) && (b in port) && b != outnet) || ((b in rep) && (a in port) && a != outnet)) && index($6, only) == 0) {
+      kept[(a in rep) ? a : b]++   # --only: a replica transistor of the other type stays connected
+    }
+    else if ((a in rep) && (b in port) && b != outnet) { if (strip) { cut[a]++; next } $2 = $2 "_cut"; cut[a]++ }
     else if ((b in rep) && (a in port) && a != outnet) { if (strip) { cut[b]++; next } $4 = $4 "_cut"; cut[b]++ }
     else if (strip && ((a in rep) || (b in rep))) next
   }
@@ -38,7 +45,10 @@ awk -v strip=$strip '
   { print }
   END {
     if (bad) exit 1
-    for (r in rep) if (!cut[r]) { print "cut_replica: no replica transistor on " r > "/dev/stderr"; exit 1 }
-    for (r in rep) printf "cut_replica: %s: %d replica transistor(s) %s\n", r, cut[r], strip ? "and their error transistors removed" : "cut off" > "/dev/stderr"
+    for (r in rep) if (!cut[r] && !kept[r]) { print "cut_replica: no replica transistor on " r > "/dev/stderr"; exit 1 }
+    for (r in rep) ncut += cut[r] > 0
+    if (!ncut) { print "cut_replica: no " only " replica transistor to cut" > "/dev/stderr"; exit 1 }
+    for (r in rep) if (cut[r]) printf "cut_replica: %s: %d replica transistor(s) %s\n", r, cut[r], strip ? "and their error transistors removed" : "cut off" > "/dev/stderr"
+    for (r in rep) if (kept[r]) printf "cut_replica: %s: %d replica transistor(s) left connected (--only %s)\n", r, kept[r], only > "/dev/stderr"
   }
 ' "$in" "$in" >"$out"

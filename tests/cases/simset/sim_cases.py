@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""The simcheck gates at their limits (issue 24): copies of CI's own measurements with one value
+moved just past / just inside a limit, decided by bench/simcheck.py itself (--log).
+
+usage: sim_cases.py [--check build/sim/check] [--selftest build/sim/selftest] [--cells build/cells]
+                    [--ext build/extract] [--out build/gates/simset/sim]
+Reads the logs CI's simcheck wrote (CELL_CORNER.log; selftest/CASE/out/classic_inv_2_tt.log), writes
+one altered copy per case, runs `simcheck.py CELL CORNER --log COPY` and reads which gate failed
+(the "[gate]" that leads each failure line). Records every case with tests/gates/record.py
+(runner "simcheck"), prints one line per case, exit 1 when a gate decided other than expected.
+Levels: tol = swing_tol x VDD (tie_1: tie_tol x VDD) of bench/conditions.tsv, e = tol / 10; the
+value moved is the one nearest that limit on that side (the state the gate would fail first).
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "gates"))
+import benchlib as bl  # noqa: E402
+import record  # noqa: E402
+
+RUNNER = "simcheck"
+# (cell, tolerance key, gate of its levels) measured at every bench corner
+CELLS = [("classic_inv_2", "swing_tol", "simcheck_level"), ("tie_1", "tie_tol", "simcheck_tie_level")]
+# the existing damaged copies of bench/selftest.py (far past): the gate each must fail, or none
+SELFTESTS = [("intact", "simcheck_function", "pass"), ("intact", "simcheck_level", "pass"),
+             ("no_pullup", "simcheck_function", "fail"), ("nfet_pullup", "simcheck_level", "fail"),
+             ("wrong_model", "simcheck_function", "fail")]
+
+
+def read_vals(log):
+    vals = {}
+    for line in log.splitlines():
+        m = bl.MEAS_RE.match(line.strip())
+        if m:
+            vals[m.group(1).lower()] = float(m.group(2))
+    return vals
+
+
+def altered(log, changes):
+    """the log with the measured value of each key replaced (every line that reports it)"""
+    for key, v in changes.items():
+        log, n = re.subn(r"^(\s*" + re.escape(key) + r"\s+=\s+)[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?",
+                         lambda m: m.group(1) + f"{v:.9e}", log, flags=re.M | re.I)
+        if n == 0:
+            raise SystemExit(f"sim_cases: no measurement {key} in the log")  # NOGATE: CI's log lacks a value
+    return log
+
+
+def decide(a, cell, corner, log_text, name, cells=None, ext=None):
+    """simcheck.py on a log copy: (exit status, set of gates that failed, output)"""
+    d = os.path.join(a.out, name)
+    os.makedirs(d, exist_ok=True)
+    path = os.path.join(d, f"{cell}_{corner}.log")
+    with open(path, "w") as f:
+        f.write(log_text)
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "simcheck.py"), cell, corner,
+                        "--cells", cells or a.cells, "--ext", ext or a.ext, "--out", d, "--log", path],
+                       capture_output=True, text=True)
+    gates = set(re.findall(r"^\s+\[(\w+)\]", r.stdout, re.M))
+    return r.returncode, gates, r.stdout
+
+
+def main():
+    p = argparse.ArgumentParser()
+    p.add_argument("--check", default=os.path.join(ROOT, "build/sim/check"))
+    p.add_argument("--selftest", default=os.path.join(ROOT, "build/sim/selftest"))
+    p.add_argument("--cells", default=os.path.join(ROOT, "build/cells"))
+    p.add_argument("--ext", default=os.path.join(ROOT, "build/extract"))
+    p.add_argument("--out", default=os.path.join(ROOT, "build/gates/simset/sim"))
+    a = p.parse_args()
+    record.start(RUNNER)
+    cond, corners = bl.conditions(), bl.corners()
+    bad = 0
+
+    def case(gate, name, expect, cell, corner, log_text, cells=None, ext=None, what=""):
+        nonlocal bad
+        rc, gates, out = decide(a, cell, corner, log_text, name, cells, ext)
+        got = "fail" if gate in gates else "pass"
+        other = rc != 0 and gate not in gates  # failed, but not by this gate: the case is not clean
+        ok = record.case(RUNNER, gate, name, expect, got) and not other
+        bad += not ok
+        print(f"{'ok  ' if ok else 'BAD '} {gate:20} {name:34} expect {expect} got {got}"
+              + (f" (simcheck failed otherwise: {out.strip().splitlines()[-1]})" if other else "") + f"  {what}")
+
+    for cell, tolkey, level_gate in CELLS:
+        for corner, c in corners.items():
+            src = os.path.join(a.check, f"{cell}_{corner}.log")
+            if not os.path.isfile(src):  # NOGATE: CI's simcheck did not run
+                print(f"BAD  no CI measurement {src} (run make -f flow/sim.mk simcheck)")
+                bad += 1
+                continue
+            log = open(src).read()
+            vals = read_vals(log)
+            vdd = c["vdd"]
+            tol = cond[tolkey] * vdd
+            e = tol / 10
+            # the states of each output as measured (the unchanged log must pass: case "unchanged")
+            lows = sorted({k[:-4] for k in vals if k.endswith("_max") and vals[k] < vdd / 2})
+            highs = sorted({k[:-4] for k in vals if k.endswith("_min") and vals[k] > vdd / 2})
+            if not lows or not highs:  # NOGATE: CI's log has no state at one rail
+                print(f"BAD  {src}: no measured state at both rails")
+                bad += 1
+                continue
+            tag = f"{cell}_{corner}"
+            case("simcheck_function", f"{tag}_unchanged", "pass", cell, corner, log, what="CI's log as measured")
+            case(level_gate, f"{tag}_unchanged", "pass", cell, corner, log, what="CI's log as measured")
+            # each limit: the state nearest it, moved to tol + e (fail) and tol - e (pass) past its rail
+            near = {("0", "upper"): max(lows, key=lambda s: vals[s + "_max"]),
+                    ("0", "lower"): min(lows, key=lambda s: vals[s + "_min"]),
+                    ("1", "lower"): min(highs, key=lambda s: vals[s + "_min"]),
+                    ("1", "upper"): max(highs, key=lambda s: vals[s + "_max"])}
+            for (rail, side), s in near.items():
+                key = s + ("_max" if side == "upper" else "_min")
+                base = vdd if rail == "1" else 0.0
+                sign = 1 if side == "upper" else -1
+                for expect, d in (("fail", tol + e), ("pass", tol - e)):
+                    v = base + sign * d
+                    case(level_gate, f"{tag}_{'voh' if rail == '1' else 'vol'}_{side}_{expect}", expect, cell, corner,
+                         altered(log, {key: v}),
+                         what=f"{key} {vals[key]:.6g} -> {v:.6g} V (tol {tol:.4g} V {'+' if d > tol else '-'} e {e:.4g})")
+            # one output state wrong: a low state at the levels of a measured high one, and the reverse
+            lo_s, hi_s = lows[0], highs[0]
+            case("simcheck_function", f"{tag}_state_0_reads_1", "fail", cell, corner,
+                 altered(log, {lo_s + "_min": vals[hi_s + "_min"], lo_s + "_max": vals[hi_s + "_max"]}),
+                 what=f"{lo_s} (expected 0) at {hi_s}'s levels")
+            case("simcheck_function", f"{tag}_state_1_reads_0", "fail", cell, corner,
+                 altered(log, {hi_s + "_min": vals[lo_s + "_min"], hi_s + "_max": vals[lo_s + "_max"]}),
+                 what=f"{hi_s} (expected 1) at {lo_s}'s levels")
+
+    # the damaged copies of selftest.py (classic_inv_2 at tt), re-decided on their own measurements
+    for name, gate, expect in SELFTESTS:
+        d = os.path.join(a.selftest, name)
+        src = os.path.join(d, "out", "classic_inv_2_tt.log")
+        if not os.path.isfile(src):  # NOGATE: the self-test did not run
+            print(f"BAD  no self-test measurement {src}")
+            bad += 1
+            continue
+        case(gate, f"selftest_{name}", expect, "classic_inv_2", "tt", open(src).read(),
+             cells=os.path.join(d, "cells"), ext=os.path.join(d, "ext"), what=f"bench/selftest.py {name}")
+    print(f"sim_cases: {'PASS' if bad == 0 else 'FAIL'} ({bad} case(s) decided other than expected)")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

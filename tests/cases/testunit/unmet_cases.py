@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""Gate cases of flow/unmet/unmet.py (tests/gates/cases.tsv, runner "unmet").
+
+usage: unmet_cases.py CELLS TMP
+  CELLS: .sym files as wide as reports/unmet.tsv says (tests/unmet_test.sh makes them)
+  TMP:   a scratch folder
+Each case is made here from the committed reports/unmet.tsv, reports/speed.tsv and
+bench/targets*.tsv (one value changed) and decided by unmet.py's own main() (`check` or
+`expect`), in this one process. Misses of other figures that a case's value brings are listed
+first (a row with their latest value), so that the check decides on the case's figure alone;
+got = fail when a FAIL line names the case's figure and scope. Prints one line per case,
+exits 1 when any case is decided otherwise than it expects.
+"""
+# NOGATE: a case runner; it fails when unmet.py decides otherwise than a case expects
+import contextlib
+import io
+import os
+import re
+import shutil
+import sys
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "flow", "unmet"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "gates"))
+import unmet  # noqa: E402
+import record  # noqa: E402
+
+RUNNER = "unmet"
+LIST = os.path.join(ROOT, "reports", "unmet.tsv")
+SPEED = os.path.join(ROOT, "reports", "speed.tsv")
+E = 0.00001  # reports/speed.tsv's last printed digit
+# figure, a cell it applies to (met and unlisted today), speed column, target file, target column
+SPEED_CASES = [
+    ("delay_ratio_max", "classic_inv_1", "delay_ratio", "targets.tsv", "delay_max"),
+    ("delay_ratio_aim", "classic_inv_1", "delay_ratio", "targets.tsv", "delay_aim"),
+    ("balance_max", "pst_clkbuf_16", "balance", "targets.tsv", "balance_max"),
+    ("energy_ratio_aim", "pst_inv_1", "energy_ratio", "targets.tsv", "energy_aim"),
+    ("fo4_delay_max", "classic_inv_1", "fo4_delay_ratio", "targets_fo4.tsv", "fo4_delay_max"),
+    ("fo4_energy_max", "pst_buf_8", "fo4_energy_ratio", "targets_fo4.tsv", "fo4_energy_max"),
+    ("cin_max", "pst_inv_1", "cin_ratio", "targets_fo4.tsv", "cin_max"),
+]
+MISS = re.compile(r"^FAIL MISS NOT LISTED: (\S+) ([^:]+): target (.*), measured (\S+) \(")
+
+
+def run(argv):
+    """unmet.py's main() on argv: (status, output)."""
+    out = io.StringIO()
+    old = sys.argv
+    sys.argv = ["unmet.py"] + argv
+    try:
+        with contextlib.redirect_stdout(out):
+            rc = unmet.main()
+    except SystemExit as e:  # a malformed list or table
+        rc = e.code if isinstance(e.code, int) else 1
+        out.write(f"{e.code}\n")
+    finally:
+        sys.argv = old
+    return rc, out.getvalue()
+
+
+def lines(path):
+    with open(path) as f:
+        return f.read().splitlines()
+
+
+def write(path, ls):
+    with open(path, "w") as f:
+        f.write("\n".join(ls) + "\n")
+
+
+def row(fig, scope, target, measured):
+    return f"{fig}\t{scope}\t{target}\t{measured}\tmake\ta row of the gate case"
+
+
+class Cases:
+    def __init__(self, cells, tmp):
+        self.cells, self.tmp, self.bad = cells, tmp, 0
+        self.rec = not os.environ.get("GATES_NORECORD")  # tests/nokit_test.sh's runs record nothing
+        if self.rec:
+            record.start(RUNNER)
+
+    def note(self, gate, name, expect, got, why=""):
+        print(f"case {gate} {name}: expect {expect}, got {got}{why}")
+        if self.rec:
+            record.case(RUNNER, gate, name, expect, got)
+        if got != expect:
+            print(f"FAIL: gate {gate} case {name}: expected {expect}, the gate decided {got}")
+            self.bad += 1
+
+    def decide(self, gate, name, expect, fig, scope, lst, speed=SPEED, cells=None):
+        cells = cells or self.cells
+        path = os.path.join(self.tmp, "case.tsv")
+        write(path, lst)
+        argv = ["--list", path, "check", "--speed", speed, "--cells", cells]
+        _, first = run(argv)
+        extra = [row(*m.groups()) for m in map(MISS.match, first.splitlines()) if m and m.group(1, 2) != (fig, scope)]
+        write(path, lst + extra)
+        rc, out = run(argv)
+        named = [l for l in out.splitlines() if re.match(rf"^FAIL [A-Z ]+: {re.escape(fig)} {re.escape(scope)}:", l)]
+        got, why = ("fail" if named else "pass"), ""
+        if got == "pass" and rc != 0:  # a pass must leave the whole check passing
+            got, why = "fail", " (the check failed elsewhere: " + next((l for l in out.splitlines() if l.startswith("FAIL")), out.strip()) + ")"
+        self.note(gate, name, expect, got, why)
+        return first
+
+    def expect(self, gate, name, expect_, lst, measured, met):
+        path = os.path.join(self.tmp, "case.tsv")
+        write(path, lst)
+        rc, _ = run(["--list", path, "expect", "replica_cut_qcrit", "pst_inv_1", "--target", "T", "--measured", measured,
+                     "--met", met, "--command", "c"])
+        self.note(gate, name, expect_, "pass" if rc == 0 else "fail")
+
+
+def speed_with(tmp, cell, col, value):
+    """reports/speed.tsv with one value replaced"""
+    ls, out, head, n = lines(SPEED), [], None, 0
+    for l in ls:
+        f = l.split("\t")
+        if l.startswith("#") or not l.strip():
+            out.append(l)
+            continue
+        if head is None:
+            head = f
+        elif f[0] == cell:
+            f[head.index(col)] = value
+            n += 1
+        out.append("\t".join(f))
+    if n != 1:
+        raise SystemExit(f"unmet_cases: {cell} is not once in {SPEED}")
+    path = os.path.join(tmp, f"speed_{cell}_{col}_{value}.tsv")
+    write(path, out)
+    return path
+
+
+def cells_with(cells, tmp, cell, sites):
+    d = os.path.join(tmp, f"cells_{cell}_{sites}")
+    shutil.rmtree(d, ignore_errors=True)
+    shutil.copytree(cells, d)
+    write(os.path.join(d, cell + ".sym"), ["sym 1", f"sites {sites}"])
+    return d
+
+
+def with_field(lst, fig, scope, k, value):
+    out, n = [], 0
+    for l in lst:
+        f = l.split("\t")
+        if f[:2] == [fig, scope]:
+            f[k] = value
+            n += 1
+        out.append("\t".join(f))
+    if n != 1:
+        raise SystemExit(f"unmet_cases: no row {fig} {scope} in the list")
+    return out
+
+
+def main(cells, tmp):
+    C = Cases(cells, tmp)
+    L = lines(LIST)
+    # unmet_speed: at the committed target passes; E past fails unless listed; listed with its latest value passes
+    for fig, cell, col, tfile, tcol in SPEED_CASES:
+        r = next(r for r in unmet.read_tsv(os.path.join(ROOT, "bench", tfile)) if cell.startswith(f"{r['style']}_{r['kind']}_")
+                 and r.get("drive", "*") in ("*", cell.rsplit("_", 1)[1]))
+        t = float(r[tcol])
+        C.decide("unmet_speed", f"{fig}_at", "pass", fig, cell, L, speed_with(tmp, cell, col, f"{t:.5f}"))
+        past = speed_with(tmp, cell, col, f"{t + E:.5f}")
+        first = C.decide("unmet_speed", f"{fig}_past", "fail", fig, cell, L, past)
+        m = [x for x in map(MISS.match, first.splitlines()) if x and x.group(1, 2) == (fig, cell)]
+        if len(m) != 1:
+            raise SystemExit(f"unmet_cases: {fig} {cell} at {t + E:.5f} gave no miss to list")
+        C.decide("unmet_speed", f"{fig}_past_listed", "pass", fig, cell, L + [row(*m[0].groups())], past)
+    # unmet_sites: classic_inv_1 at its target passes, one site over fails unless listed
+    n = int(next(r["sites_max"] for r in unmet.read_tsv(os.path.join(ROOT, "bench", "targets_sites.tsv")) if r["cell"] == "classic_inv_1"))
+    C.decide("unmet_sites", "at", "pass", "sites_max", "classic_inv_1", L, cells=cells_with(cells, tmp, "classic_inv_1", n))
+    over = cells_with(cells, tmp, "classic_inv_1", n + 1)
+    C.decide("unmet_sites", "one_over", "fail", "sites_max", "classic_inv_1", L, cells=over)
+    C.decide("unmet_sites", "one_over_listed", "pass", "sites_max", "classic_inv_1", L + [row("sites_max", "classic_inv_1", f"<= {n}", n + 1)],
+             cells=over)
+    # unmet_listed: a listed miss's row removed fails; the committed list passes
+    C.decide("unmet_listed", "row_removed", "fail", "sites_max", "pst_inv_1", [l for l in L if not l.startswith("sites_max\tpst_inv_1\t")])
+    C.decide("unmet_listed", "committed", "pass", "sites_max", "pst_inv_1", L)
+    # unmet_stale: a listed row whose figure is measured at its target fails; E (one site) past passes
+    st = with_field(L, "delay_ratio_aim", "classic_inv_2", 3, "0.85")
+    C.decide("unmet_stale", "speed_at_target", "fail", "delay_ratio_aim", "classic_inv_2", st, speed_with(tmp, "classic_inv_2", "delay_ratio", "0.85000"))
+    C.decide("unmet_stale", "speed_past", "pass", "delay_ratio_aim", "classic_inv_2", st, speed_with(tmp, "classic_inv_2", "delay_ratio", "0.85001"))
+    C.decide("unmet_stale", "sites_at_target", "fail", "sites_max", "pst_inv_1", L, cells=cells_with(cells, tmp, "pst_inv_1", 4))
+    C.decide("unmet_stale", "sites_past", "pass", "sites_max", "pst_inv_1", L)
+    # unmet_latest: a row's value one unit of its last printed digit off, either way; its target changed
+    if with_field(L, "delay_ratio_aim", "classic_inv_2", 3, "0.9007") != L:
+        raise SystemExit("unmet_cases: delay_ratio_aim classic_inv_2 is not listed at 0.9007")
+    for name, expect, fig, scope, k, v in [("speed_unchanged", "pass", "delay_ratio_aim", "classic_inv_2", 3, "0.9007"),
+                                           ("speed_up", "fail", "delay_ratio_aim", "classic_inv_2", 3, "0.9008"),
+                                           ("speed_down", "fail", "delay_ratio_aim", "classic_inv_2", 3, "0.9006"),
+                                           ("speed_target", "fail", "delay_ratio_aim", "classic_inv_2", 2, "<= 0.86"),
+                                           ("sites_unchanged", "pass", "sites_max", "pst_inv_1", 3, "5"),
+                                           ("sites_up", "fail", "sites_max", "pst_inv_1", 3, "6"),
+                                           ("sites_down", "fail", "sites_max", "pst_inv_1", 3, "4"),
+                                           ("measured_99", "fail", "sites_max", "pst_inv_1", 3, "99")]:
+        C.decide("unmet_latest", name, expect, fig, scope, with_field(L, fig, scope, k, v))
+    # unmet_unmeasured: a row for a cell no check measures (pst_inv_3 has no width target)
+    C.decide("unmet_unmeasured", "row_for_pst_inv_3", "fail", "sites_max", "pst_inv_3", L + [row("sites_max", "pst_inv_3", "<= 5", 6)])
+    C.decide("unmet_unmeasured", "committed", "pass", "sites_max", "pst_inv_3", L)
+    # a figure a test measures (tests/set_test.sh through `unmet.py expect`)
+    hdr = L[0]
+    l7 = [hdr, "replica_cut_qcrit\tpst_inv_1\tT\tM\tmake set-test\twhy"]
+    C.expect("unmet_listed", "expect_listed_miss", "pass", l7, "M", "0")
+    C.expect("unmet_listed", "expect_unlisted_miss", "fail", [hdr], "M", "0")
+    C.expect("unmet_stale", "expect_met_listed", "fail", l7, "M", "1")
+    C.expect("unmet_latest", "expect_outdated", "fail", l7, "M2", "0")
+    print(f"unmet_cases: {C.bad} case(s) decided otherwise than expected")
+    return 1 if C.bad else 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        print(__doc__.strip().splitlines()[0], file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(sys.argv[1], sys.argv[2]))

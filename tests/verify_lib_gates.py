@@ -1,0 +1,446 @@
+#!/usr/bin/env python3
+"""Cases of the gates of verify/check.py (issue 24): the damaged copies of verify/damage.py (a factor
+of 2, a swap, ...) and the cases at each gate's limit of tests/cases/verifylib/limits.tsv, each run
+through the very check CI applies (verify/check.py's main, in this process) and recorded with
+tests/gates/record.py (runner "verifylib").
+
+  verify_lib_gates.py run   [--vdir build/verify] [--libdir lib]    every case; exit 1 if any decided
+                                                                   other than expected
+  verify_lib_gates.py table                                        the rows of tests/gates/cases.tsv
+
+NOGATE: a case runner: it fails when a case decides other than expected (the gates are in
+verify/check.py and verify/bench.py).
+Needs the bench's measurements (make -f flow/verify.mk verify-meas); simulates nothing.
+A damaged copy must fail on its entry type. A case at the limit must fail on its entry (and on
+nothing else) or pass the whole check; the check's own dump (full precision) must show the entry at
+the value the case placed, so that the case really sits where it says (F = 0.05 of tol past or inside).
+"""
+import argparse
+import contextlib
+import io
+import json
+import math
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "verify"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "gates"))
+import bench    # noqa: E402
+import check    # noqa: E402
+import damage   # noqa: E402
+import record   # noqa: E402
+
+RUNNER = "verifylib"
+LIMITS = os.path.join(ROOT, "tests", "cases", "verifylib", "limits.tsv")
+F = 0.05                       # how far past or inside the limit, as a share of the tolerance
+TT = "tt_025C_1v80"
+REPS = ["classic_inv_1", "st_inv_2", "pst_inv_4", "fold_inv_8", "pst_buf_16", "pst_clkbuf_4"]
+# the check's entry type -> the gate (tests/gates/gates.tsv)
+GATE = {"delay": "verify_delay", "transition": "verify_transition", "power": "verify_power",
+        "capacitance": "verify_capacitance", "leakage": "verify_leakage",
+        "cell_leakage_power": "verify_cell_leakage_power", "max_transition": "verify_max_transition",
+        "input_slew": "verify_input_slew", "max_transition_top": "verify_max_transition_top",
+        "max_capacitance": "verify_max_capacitance", "max_transition_index": "verify_max_transition_index",
+        "default_max_transition": "verify_max_transition_index", "area": "verify_area",
+        "driver_waveform": "verify_driver_waveform", "normalized_driver_waveform": "verify_driver_waveform",
+        "units": "verify_header", "thresholds": "verify_header", "operating_conditions": "verify_header",
+        "switching_power_split_model": "verify_header", "library": "verify_header",
+        "function": "verify_function", "output_level": "verify_output_level",
+        "timing_sense": "verify_timing_sense", "leakage_when": "verify_leakage_when",
+        "clock": "verify_pin_entries", "power_down_function": "verify_pin_entries", "cell": "verify_cells"}
+# gates with a side only (a string is not above or below): their cases are all "upper"
+ONE_SIDED = {"verify_function", "verify_timing_sense", "verify_leakage_when", "verify_pin_entries",
+             "verify_cells", "verify_max_transition_top"}
+KIND = {"verify_delay": "delay", "verify_transition": "transition", "verify_power": "power",
+        "verify_capacitance": "capacitance", "verify_leakage": "leakage",
+        "verify_cell_leakage_power": "leakage", "verify_max_transition": "transition",
+        "verify_input_slew": "transition", "verify_max_transition_top": "transition",
+        "verify_output_level": "flag", "verify_cells": "count", "verify_bench_settle": "flag"}
+
+
+def short(corner):
+    return corner.split("_")[0]
+
+
+class Ctx:
+    def __init__(self, vdir, libdir, work, extdir):
+        self.vdir, self.libdir, self.work, self.extdir = vdir, libdir, work, extdir
+        os.makedirs(work, exist_ok=True)
+        self.text = {}
+        self.lists = measured_cells()
+
+    def lib(self, corner):
+        if corner not in self.text:
+            with open(os.path.join(self.libdir, f"mazebufgen__{corner}.lib")) as f:
+                self.text[corner] = f.read()
+        return self.text[corner]
+
+    def json(self, corner, cell):
+        return os.path.join(self.vdir, corner, cell + ".json")
+
+    def check(self, lib, corner, jsons, extra=()):
+        """verify/check.py on LIB (a path) and the measurements: (status, FAIL lines, dump rows)."""
+        dump = os.path.join(self.work, "dump.tsv")
+        argv = ["--lib", lib, "--lef", os.path.join(self.libdir, "mazebufgen.lef"), "--corner", corner,
+                "--dump", dump, *extra, *jsons]
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            st = check.main(argv)
+        fails = [l for l in out.getvalue().splitlines() if l.startswith("VERIFY") and l.endswith("FAIL")]
+        rows = []
+        if os.path.exists(dump):
+            for line in open(dump):
+                if not line.startswith("#"):
+                    e, w, l, m = line.rstrip("\n").split("\t")
+                    rows.append((e, w, float(l), float(m)))
+            os.unlink(dump)
+        return st, fails, rows, out.getvalue()
+
+    def write(self, name, text):
+        p = os.path.join(self.work, name)
+        with open(p, "w") as f:
+            f.write(text)
+        return p
+
+
+def measured_cells():
+    """corner -> cells measured there (flow/verify.mk verify-list, as CI measures them)."""
+    out = subprocess.run(["make", "--no-print-directory", "-s", "-f", "flow/verify.mk", "verify-list"],
+                         cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    cells = {}
+    for line in out.splitlines():
+        k, c = line.split()
+        cells.setdefault(k, []).append(c)
+    return cells
+
+
+# ---- the damaged copies of verify/damage.py (factor 2, swaps, ...) ----
+
+def damage_cases(lists):
+    """(case, entry, cell, corner) as tests/verify_lib_test.sh ran them before issue 24."""
+    arcs = [c for c in lists[TT] if not c.startswith("tie_")]
+    for case, (_, entry, scope) in damage.CASES.items():
+        cells = {"reps": REPS, "reps+tie": REPS + ["tie_1"], "tie": ["tie_1"], "header": ["-"],
+                 "arcs": arcs}[scope]
+        for c in cells:
+            yield case, entry, c, TT
+        if scope == "arcs":             # the swaps at the other corners too
+            for k in sorted(lists):
+                if k != TT:
+                    for c in lists[k]:
+                        if not c.startswith("tie_"):
+                            yield case, entry, c, k
+
+
+def damage_side(case, gate):
+    if gate in ONE_SIDED:
+        return "upper"
+    low = ("half", "_min", "slew_threshold_10", "nom_voltage_tt")
+    return "lower" if any(w in case for w in low) else "upper"
+
+
+def damage_row(case, entry, cell, corner):
+    gate = GATE[entry]
+    name = f"{case}/{cell}/{short(corner)}"
+    what = (f"verify/damage.py {case} on {'the header' if cell == '-' else cell} of lib/mazebufgen__{corner}.lib "
+            f"(in memory, check.py --damage); must fail on {entry}")
+    return gate, name, damage_side(case, gate), KIND.get(gate, "equality"), "fail", what
+
+
+def run_damage(ctx, case, entry, cell, corner):
+    jsons = [ctx.json(corner, c) for c in ctx.lists[corner]]
+    lib = os.path.join(ctx.libdir, f"mazebufgen__{corner}.lib")
+    st, fails, _, out = ctx.check(lib, corner, jsons, ["--damage", case, cell])
+    if st not in (0, 1):
+        return None, f"no damaged copy: {out.strip().splitlines()[-1]}"
+    hit = [l for l in fails if l.startswith(f"VERIFY {corner} {entry} ")]
+    if st == 0:
+        return "pass", "the damaged copy passes"
+    if not hit:
+        return "pass", f"fails, but not on {entry}: {fails[0] if fails else out.strip()[-100:]}"
+    return "fail", hit[0][len(f"VERIFY {corner} "):]
+
+
+# ---- the cases at the limit (tests/cases/verifylib/limits.tsv) ----
+
+def limit_rows():
+    for line in open(LIMITS):
+        if line.startswith("#") or not line.strip():
+            continue
+        gate, name, corner, cell, entry, target, kind, term = line.rstrip("\n").split("\t")
+        yield dict(gate=gate, set=name, corner=corner, cell=cell, entry=entry, target=target,
+                   kind=kind, term=term)
+
+
+def unit6(v, sign=1):
+    """One unit of the 6th significant digit of v (the file's printed precision), on the side of
+    the change: below a power of ten (1 -> 0.999999) the unit is ten times smaller."""
+    return 10.0 ** (math.floor(math.log10(abs(v) * (1 - 1e-12 if sign < 0 else 1))) - 5)
+
+
+def limit_cases(r):
+    """(case name, side, expect, how: a value function or a string, description) of one row."""
+    k, n, tg = r["kind"], r["set"], r["target"]
+    if k == "tol":
+        for side, sg in (("upper", 1), ("lower", -1)):
+            yield f"{n}_{side}_past", side, "fail", ("tol", sg * (1 + F)), f"{tg}: measured {'+-'[sg < 0]} tol x {1 + F:g}"
+            yield f"{n}_{side}_inside", side, "pass", ("tol", sg * (1 - F)), f"{tg}: measured {'+-'[sg < 0]} tol x {1 - F:g}"
+    elif k in ("unit", "exact"):
+        for side, sg in (("upper", 1), ("lower", -1)):
+            yield f"{n}_{side}_1unit", side, "fail", ("unit", sg), f"{tg} {'+-'[sg < 0]}1 unit of the 6th digit"
+            if k == "unit":
+                yield f"{n}_{side}_0.45unit", side, "pass", ("unit", sg * 0.45), f"{tg} {'+-'[sg < 0]}0.45 unit of the 6th digit"
+        if k == "exact":
+            yield f"{n}_unchanged", "upper", "pass", ("unit", 0), f"{tg} as committed"
+    elif k == "top":
+        yield f"{n}_1unit", "upper", "fail", ("unit", 1), f"{tg} +1 unit of the 6th digit above the last slew index"
+        yield f"{n}_0.45unit", "upper", "pass", ("unit", 0.45), f"{tg} +0.45 unit (equal to 6 digits)"
+        yield f"{n}_unchanged", "upper", "pass", ("unit", 0), f"{tg} as committed (equal to the last slew index)"
+    elif k.startswith("str:"):
+        yield f"{n}_changed", "upper", "fail", ("str", k[4:]), f"{tg} set to {k[4:]}"
+        yield f"{n}_unchanged", "upper", "pass", ("unit", 0), f"{tg} as committed"
+    elif k == "level":
+        for side, sg in (("upper", 1), ("lower", -1)):
+            yield f"{n}_{side}_past", side, "fail", ("level", sg * (1 + F)), f"{tg}: rail {'+-'[sg < 0]} 0.1 VDD x {1 + F:g}"
+            yield f"{n}_{side}_inside", side, "pass", ("level", sg * (1 - F)), f"{tg}: rail {'+-'[sg < 0]} 0.1 VDD x {1 - F:g}"
+    elif k == "settle":
+        for side, sg in (("upper", 1), ("lower", -1)):
+            yield f"{n}_{side}_past", side, "fail", ("settle", sg * (1 + F)), f"{tg} end level: rail {'+-'[sg < 0]} 0.01 VDD x {1 + F:g}"
+            yield f"{n}_{side}_inside", side, "pass", ("settle", sg * (1 - F)), f"{tg} end level: rail {'+-'[sg < 0]} 0.01 VDD x {1 - F:g}"
+    elif k == "cells":
+        yield f"{n}_one_unmeasured", "upper", "fail", ("cells", 1), "check --all-cells on every measured cell but one"
+        yield f"{n}_none_unmeasured", "upper", "pass", ("cells", 0), "check --all-cells on every measured cell"
+    else:
+        raise ValueError(f"{LIMITS}: unknown kind {k!r}")
+
+
+def dump_where(r):
+    """The dump row (entry, where-test) of a tolerance row's comparison."""
+    cell, w = r["cell"], r["target"].split(":")
+    if w[0] == "table":
+        pin, key, i, j = w[1], w[2], w[3], w[4]
+        return lambda where: (where.startswith(cell + " ") and f"->{pin} " in where and f" slew[{i}] " in where
+                              and f" load[{j}] " in where and where.endswith(" " + key))
+    if w[0] == "pin" and w[2] == "max_transition":
+        return lambda where: where.startswith(f"{cell}.{w[1]} (min of ")
+    if w[0] == "pin":
+        return lambda where: where == f"{cell}.{w[1]} {w[2]}"
+    if w[0] == "leak":
+        return lambda where: where == f"{cell} when {w[1]}"
+    if w[0] == "cell":
+        return lambda where: where == cell
+    if w[0] == "jslew":
+        a, o, e, i, j = w[1:]
+        return lambda where: where.startswith(f"{cell} {a}->{o} {e} slew[{i}] ") and f" load[{j}] " in where
+    raise ValueError(f"no dump row for {r['target']}")
+
+
+def find_row(rows, entry, test):
+    hit = [x for x in rows if x[0] == entry and test(x[1])]
+    if len(hit) != 1:
+        raise ValueError(f"{len(hit)} comparisons of {entry} match")
+    return hit[0]
+
+
+def edit_json(path, target, value, work):
+    with open(path) as f:
+        m = json.load(f)
+    w = target.split(":")
+    if w[0] == "jslew":
+        a, o, e, i, j = w[1], w[2], w[3], int(w[4]), int(w[5])
+        ts = [t for t in m["transients"] if t["from"] == a and t["to"] == o and t["out_edge"] == e
+              and t["i"] == i and t["j"] == j]
+        if len(ts) != 1:
+            raise ValueError(f"{len(ts)} transients match {target}")
+        ts[0]["input_slew_ns"] = value
+    elif w[0] == "jlevel":
+        st = [s for s in m["states"] if "".join(str(s["inputs"][p]) for p in m["inputs"]) == w[2]]
+        if len(st) != 1:
+            raise ValueError(f"{len(st)} states match {target}")
+        st[0]["outputs"][w[1]] = value
+    p = os.path.join(work, os.path.basename(path))
+    with open(p, "w") as f:
+        json.dump(m, f)
+    return p
+
+
+def json_value(path, target):
+    with open(path) as f:
+        m = json.load(f)
+    w = target.split(":")
+    st = [s for s in m["states"] if "".join(str(s["inputs"][p]) for p in m["inputs"]) == w[2]][0]
+    return st["outputs"][w[1]], m["corner"]["vdd"]
+
+
+def run_settle(ctx, r, x):
+    """verify/bench.py on a copy of the CI session's log with one transient's end level moved."""
+    corner, cell, tag = r["corner"], r["cell"], r["target"]
+    log = os.path.join(ctx.vdir, corner, "work", cell + ".log")
+    lines = open(log).read().split("\n")
+    hit = [k for k, l in enumerate(lines) if l.strip().startswith(f"VM {tag} vend ")]
+    if len(hit) != 1:
+        raise ValueError(f"{len(hit)} lines 'VM {tag} vend' in {log}")
+    vdd = check.corner_row(corner)["vdd"]
+    v = float(lines[hit[0]].split()[3])
+    value = round(v / vdd) * vdd + x * 0.01 * vdd
+    lines[hit[0]] = f"VM {tag} vend {value!r}"
+    copy = ctx.write("case.log", "\n".join(lines))
+    out = os.path.join(ctx.work, "bench.json")
+    argv = ["--lib", os.path.join(ctx.libdir, f"mazebufgen__{corner}.lib"), "--cell", cell, "--corner", corner,
+            "--netlist", os.path.join(ctx.extdir, cell, cell + "_rc.spice"), "--out", out, "--from-log", copy]
+    err, so = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stderr(err), contextlib.redirect_stdout(so):
+        st = bench.main(argv)
+    msg = (err.getvalue() + so.getvalue()).strip()
+    if st == 0:
+        return "pass", f"bench passes (end {value!r} V)", None
+    if f"{tag}: output did not settle" in msg:
+        return "fail", msg.splitlines()[0], None
+    return "fail", msg, "the bench failed on something else"
+
+
+def run_limit(ctx, r, how, base):
+    """Make one case and run the check on it: (got, detail, problem or None)."""
+    corner, cell, target, entry = r["corner"], r["cell"], r["target"], r["entry"]
+    if how[0] == "settle":
+        return run_settle(ctx, r, how[1])
+    libp = os.path.join(ctx.libdir, f"mazebufgen__{corner}.lib")
+    jsons = [ctx.json(corner, cell)]
+    extra = []
+    want_row = None
+    op, x = how
+    text = ctx.lib(corner)
+    if op == "tol":
+        _, m = base
+        rel, ab = check.tolerances()[entry]
+        tol = max(rel * abs(m), ab)
+        value = m + x * tol
+        if target.startswith("j"):
+            jsons = [edit_json(jsons[0], target, value, ctx.work)]
+        else:
+            libp = ctx.write("case.lib", damage.edit(text, cell, target, lambda s: repr(value)))
+        want_row = (value, m, tol, x)
+    elif op == "level":
+        level, vdd = json_value(jsons[0], target)
+        rail = round(level / vdd) * vdd
+        value = rail + x * 0.1 * vdd
+        jsons = [edit_json(jsons[0], target, value, ctx.work)]
+    elif op == "unit":
+        if x:
+            libp = ctx.write("case.lib", damage.edit(text, cell, target, lambda s: repr(float(s) + x * unit6(float(s), x))))
+    elif op == "str":
+        libp = ctx.write("case.lib", damage.edit(text, cell, target, lambda s: x))
+    elif op == "cells":
+        extra = ["--all-cells"]
+        cells = ctx.lists[corner][:-1] if x else ctx.lists[corner]
+        jsons = [ctx.json(corner, c) for c in cells]
+    st, fails, rows, out = ctx.check(libp, corner, jsons, extra)
+    if st not in (0, 1):
+        return None, out.strip()[-200:], "the check did not run"
+    got = "pass" if st == 0 else "fail"
+    problem = None
+    entry, *also = entry.split("+")          # entries that must fail too (a moved `when`)
+    mine = [l for l in fails if l.startswith(f"VERIFY {corner} {entry} ")]
+    if got == "fail" and len([l for l in fails if l.split()[2] in also]) + len(mine) != len(fails):
+        problem = f"fails on another entry too: {[l for l in fails if l not in mine][0]}"
+    if got == "fail" and not mine:
+        got = "pass"          # this gate did not decide fail
+    detail = mine[0][len(f"VERIFY {corner} "):] if mine else "check passes"
+    if want_row:
+        value, m, tol, x = want_row
+        _, _, l2, m2 = find_row(rows, entry, dump_where(r))
+        ratio = (l2 - m2) / tol
+        if l2 != value or m2 != m or abs(ratio - x) > 1e-6 * abs(x):
+            problem = f"the check compared {l2!r} with {m2!r}, not {value!r} with {m!r}"
+        # could the file's printed 6 digits hold this case? (the copy carries every digit anyway)
+        r6 = (float(f"{value:.6g}") - m) / tol
+        detail += f" [diff/tol {ratio:+.6f}; printed to 6 digits {r6:+.6f}" + (
+            ", which 6 digits cannot express]" if (abs(r6) > 1) != (abs(x) > 1) else "]")
+    return got, detail, problem
+
+
+def baseline(ctx, r):
+    """The measured value of a tolerance row, from the check's dump of the unchanged file."""
+    libp = os.path.join(ctx.libdir, f"mazebufgen__{r['corner']}.lib")
+    st, fails, rows, out = ctx.check(libp, r["corner"], [ctx.json(r["corner"], r["cell"])])
+    if st != 0:
+        raise ValueError(f"the unchanged file fails: {fails[:1]}")
+    _, _, lib, m = find_row(rows, r["entry"], dump_where(r))
+    rel, ab = check.tolerances()[r["entry"]]
+    term = "rel" if rel * abs(m) > ab else "abs"
+    if term != r["term"]:
+        raise ValueError(f"{r['set']}: at measured {m!r} the {term} term governs, not {r['term']}")
+    return lib, m
+
+
+def case_rows(lists):
+    for c in damage_cases(lists):
+        yield damage_row(*c)
+    # recorded by tests/verify_lib_test.sh (a bench session of its own)
+    yield ("verify_timing_sense", "bench_noswitch/classic_inv_1/tt", "upper", "equality", "fail",
+           "tests/verify_lib_test.sh: verify/bench.py on tests/cases/char/t_noswitch.spice (output behind "
+           "1 Gohm, never switches) as classic_inv_1, then check.py: no arc expected where the Liberty has one")
+    for r in limit_rows():
+        for name, side, expect, how, what in limit_cases(r):
+            yield (r["gate"], name, side, KIND.get(r["gate"], "equality"), expect,
+                   f"{r['cell']} at {r['corner']}: {what}" + ("" if how[0] in ("cells", "level", "settle") or r["target"].startswith("j")
+                                                               else " (a copy of lib/, one entry set)"))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("what", choices=["run", "table"])
+    ap.add_argument("--vdir", default=os.path.join(ROOT, "build", "verify"))
+    ap.add_argument("--libdir", default=os.path.join(ROOT, "lib"))
+    ap.add_argument("--work", default=os.path.join(ROOT, "build", "gates", "verifylib"))
+    ap.add_argument("--extdir", default=os.path.join(ROOT, "build", "lib", "ext"))
+    ap.add_argument("--only", help="run only the cases whose gate/name contains this (not recorded)")
+    a = ap.parse_args()
+    if a.what == "table":
+        for g, n, side, kind, expect, what in case_rows(measured_cells()):
+            print("\t".join((g, n, side, kind, expect, RUNNER, what)))
+        return 0
+    ctx = Ctx(a.vdir, a.libdir, a.work, a.extdir)
+    if not a.only:
+        record.start(RUNNER)
+    ok = bad = 0
+
+    def report(gate, name, expect, got, detail, problem=None):
+        nonlocal ok, bad
+        if got is not None and not a.only:       # a partial run (--only) records nothing
+            record.case(RUNNER, gate, name, expect, got)
+        good = got == expect and problem is None
+        print(f"{'PASS' if good else 'FAIL'} {gate} {name}: expect {expect}, got {got}: {detail}"
+              + (f" PROBLEM {problem}" if problem else ""), flush=True)
+        ok, bad = ok + good, bad + (not good)
+
+    for case, entry, cell, corner in damage_cases(ctx.lists):
+        gate, name = GATE[entry], f"{case}/{cell}/{short(corner)}"
+        if a.only and a.only not in f"{gate}/{name}":
+            continue
+        got, detail = run_damage(ctx, case, entry, cell, corner)
+        report(gate, name, "fail", got, detail, None if got else detail)
+    for r in limit_rows():
+        cases = [c for c in limit_cases(r) if not a.only or a.only in f"{r['gate']}/{c[0]}"]
+        if not cases:
+            continue
+        try:
+            base = baseline(ctx, r) if r["kind"] == "tol" else None
+        except ValueError as e:
+            for name, side, expect, how, what in cases:
+                report(r["gate"], name, expect, None, "", str(e))
+            continue
+        for name, side, expect, how, what in cases:
+            try:
+                got, detail, problem = run_limit(ctx, r, how, base)
+            except (ValueError, OSError, damage.NoDamage) as e:
+                got, detail, problem = None, "", f"{e.__class__.__name__} {e}"
+            report(r["gate"], name, expect, got, f"{what}: {detail}", problem)
+    print(f"verify gates: {ok} cases as expected, {bad} not")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -56,7 +56,7 @@ indices (as an STA tool reads it), so a damaged index shows as a wrong value.
 | capacitance, rise_/fall_capacitance | input-source charge over the whole edge / VDD at the middle point (4,4), input rising / falling (Miller charge included, `char/README.md`); capacitance = their mean |
 | leakage_power (each `when`) | supply power in the input state(s) the `when` selects; every state in exactly one `when` |
 | cell_leakage_power | mean over the input states |
-| function | output levels in every input state (within 10 % of VDD) |
+| function | the output level's side of VDD/2 in every input state; each level must also lie within 10 % of VDD of a rail (`output_level`) |
 | max_capacitance | = the last load index of the output's tables (6 digits); the bench has simulated that load (the output settled). Tie outputs (no tables): = the kit's conb_1 at tt, the source `char/limits.tsv` names, as the other cells' limits are the kit's tt ones at every corner |
 | max_transition (output) | = min(last slew index, largest transition measured at the last slew and load), within the transition tolerance; never above the last slew index. Tie: the kit's conb_1 |
 | max_transition (input), default_max_transition | = the last slew index |
@@ -64,6 +64,13 @@ indices (as an STA tool reads it), so a damaged index shows as a wrong value.
 | normalized_driver_waveform "ramp" | index_1 = the tables' slews, index_2 = 0, 0.5, 1, times 0, s/1.2, s/0.6 (a linear ramp whose 20-80 % is s) |
 | driver_waveform_rise/fall, clock, power_down_function | "ramp"; "false" on inputs; "(!VPWR + VGND)" on outputs |
 | header | units (1ns, 1V, 1pf, 1nW), thresholds 50 / 20 / 80 % and derate 1, nom_voltage / temperature, operating_conditions and voltage_map of the corner, `switching_power_split_model : "true"` with its define |
+
+"Equal to 6 digits" (max_capacitance, max_transition against an index or the kit, area, the
+driver waveform's values, the header's numbers) means both numbers round to the same 6
+significant digits (`same6`), so one unit of the 6th digit fails; the output max_transition's
+bound "never above the last slew index" is read the same way (issue 24: it was |a - b| <= 2e-5 |b|,
+which passed up to 2 to 15 units of the 6th digit, e.g. max_capacitance 0.181285 for 0.181284,
+area 7.50721 for 7.5072, max_transition 1.50001 above the last slew 1.5).
 
 ## Tolerances (`tolerances.tsv`) and the measured agreement
 Pass when |Liberty - measured| <= max(rel x |measured|, abs). Each is about twice the worst
@@ -109,7 +116,7 @@ Where the differences come from (measured, not assumed):
   measures 1.3e-7 nW: both are solver noise far below the 5e-5 nW abs term, so a factor of 2 on
   it cannot be caught (the damage test uses cells with real leakage).
 
-## Damage test (`tests/verify_lib_test.sh`, `damage.py`)
+## Damage test (`tests/verify_lib_test.sh`, `damage.py`, `tests/verify_lib_gates.py`)
 Copies of the committed files are damaged at run time, in memory (`check.py --damage CASE CELL`,
 cases in `damage.py`), one entry of one cell (or of the header) each: a factor of 2 or 1/2 on each
 timing and power table, swapped rise/fall tables (delay, transition, power), a flipped
@@ -127,12 +134,59 @@ The bench itself must fail loudly: a missing netlist, an output behind 1 Gohm th
 (`tests/cases/char/t_noswitch.spice`: "output never switches: no arc expected") and a transient
 that cannot converge (`t_nonconv.spice`: "Timestep too small") each fail with one line naming the
 cell and point, and leave no measurement. 336 cases, all passing.
+The damaged copies and the cases at the limit below run in one Python process
+(`tests/verify_lib_gates.py run`, check.py's `main` called per case) and are recorded with
+`tests/gates/record.py` (runner `verifylib`; gates and cases in `tests/gates/gates.tsv, cases.tsv`,
+regenerated with `tests/verify_lib_gates.py table`).
+
+## The gates and their cases at the limit (issue 24, `tests/cases/verifylib/limits.tsv`)
+Every decision of `check.py` (and the bench's settling) is a gate: the 8 tolerance rows of
+`tolerances.tsv` (delay, transition, power, capacitance, leakage, cell_leakage_power,
+max_transition, input_slew), the equalities (max_capacitance, max_transition against the last slew
+index or the kit, max_transition not above the last slew, area, driver waveform, header), the
+strings (function, timing_sense, the `when` states, clock and power_down_function), the output
+level (within 10 % of VDD of a rail), every cell measured (`--all-cells`), and the bench's
+"output within 1 % of VDD of its rail at the window's end". Each has cases made at run time from
+lib/ and the JSONs (and session logs) CI's `verify-lib` made, no new simulation:
+- **Tolerances**: one entry of a copy set to m +/- tol x 1.05 (must fail) and m +/- tol x 0.95
+  (must pass), m the measured value the check itself dumps (full precision) and tol = max(rel x |m|,
+  abs). The check's dump must show the entry at that value and m, and nothing else may fail. One
+  entry where rel governs for each, one where abs governs for delay (cell_fall (1,1), 13.5 ps: 1 ps
+  against 0.2 ps), transition (8.3 ps: 2 ps against 0.4 ps), power (-1.75e-3 pJ), leakage (!A
+  state of classic_inv_1, 2.1e-3 nW) and cell_leakage_power (tie_1, 9e-8 nW); for input_slew the
+  two terms are equal at the first slew (0.01 ns: 1e-5 ns). The abs term never governs for
+  capacitance (the smallest pin capacitance, 0.00226 pF, gives 6.8e-6 pF against 1e-6 pF) nor
+  max_transition (smallest compared value 0.886 ns: 44 ps against 2 ps). Extra rows at ss (delay,
+  pst_buf_16) and ff (transition, pst_clkbuf_16) and a negative power (pst_buf_4 fall). Written
+  with every digit; the file's 6 digits could hold every case too (rounding moves a case by at
+  most 0.0033 tol, against e = 0.05 tol). The output max_transition's upper side is checked on
+  pst_buf_16 (measured 0.979 ns, below the last slew): where the measurement is clamped to the
+  last slew (most outputs), any value above it fails the "not above the last slew" gate first.
+- **Equalities**: +1 and -1 unit of the 6th significant digit must fail (1 -> 0.999999 below a
+  power of ten), +/-0.45 unit passes (the gate's limit is half a unit); the waveform's index_1 is
+  compared as floats, so only +/-1 unit (fail) and the unchanged file (pass).
+- **Strings**: the smallest change ("(!A)" -> "(A)", "negative_unate" for "positive_unate", when
+  "!A" -> "A", one byte of "ramp", "false", "1ns", "true", the power-down function) fails, the
+  unchanged copy passes. A moved `when` also moves a leakage value onto the other state (that
+  comparison fails too; no one-value change can cover a state twice otherwise).
+- **Output level, settling**: a copy of the JSON (of the session log, read by `bench.py
+  --from-log`) with one level at rail +/- 0.1 VDD (0.01 VDD) x 1.05 fails, x 0.95 passes.
+- **Cells**: `--all-cells` at tt with one cell's JSON left out fails, with all passes.
+164 such cases, the 336 damaged copies and the bench's output behind 1 Gohm (timing_sense: no arc
+expected): 501 recorded cases, all as expected.
+Which gates were loose: the tolerance gates are not (every case 0.05 tol past fails). The
+equalities were: the old `|a - b| <= 2e-5 |b|` passed every +/-1 unit case of max_capacitance,
+max_transition (input, tie, default, not above the last slew), area, the waveform's values and the
+header's numbers; `same6` fixes them (the committed files pass unchanged).
 
 ## Run time
 Sessions take 4 s (classic_inv_1) to 13 s (pst_buf_16) alone, ~4 s of it the models.
 - `verify-lib` (38 sessions: 24 at tt, 7 at ss, 7 at ff), `taskset -c` two cores, `-j2`: 1 min 46 s,
   with another helper's ngspice sharing one of the two cores part of the time.
-- `verify-lib-test` (after verify-lib): 1 min 31 s on the same two cores (one Python check per case).
+- `verify-lib-test` (after verify-lib): 56 s to 1 min 12 s on two cores (`taskset -c 3,4`, with the
+  machine's load), 501 recorded cases, 500 of them in one Python process (0.11 s a case), plus the
+  undamaged files and the three bench cases; it took 1 min 31 s for the 336 damaged copies alone
+  with one Python process per case.
 - `VERIFY_ALL=1` (72 sessions), `-j3` on three cores: 2 min 28 s.
 
 ## The reported figures (`figures.py`, `flow/verify_figures.mk`)
