@@ -70,12 +70,7 @@ def shapes():
     return out
 
 
-def read(path):
-    try:
-        with open(path) as f:
-            return f.read()
-    except OSError:
-        return ""
+read = summary.read  # a missing file reads as empty, as make block reads it
 
 
 class Run:

@@ -42,6 +42,9 @@ cases=(
   "verify_lib_test|tests/verify_lib_test.sh"
   "verify-figures|$M -f flow/verify_figures.mk verify-figures"
   "verify_figures_test|tests/verify_figures_test.sh"
+  "check-gates|$M -f flow/checks.mk check-gates"
+  "lefcheck-test|$M -f flow/damage.mk lefcheck-test"
+  "block-gates|$M -f flow/block.mk block-gates"
 )
 [ -n "${GATES_NORECORD:-}" ] || python3 "$ROOT/tests/gates/record.py" nokit --start
 results=()  # "gate<TAB>case<TAB>expect<TAB>got", recorded at the end in one process

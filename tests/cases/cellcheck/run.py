@@ -77,24 +77,23 @@ def arrays(d, cell):
     raise Broken("arrays.py did not decide (see %s/arrays.log)" % d)
 
 
-def drc_magic(d, top):
-    rc, text = run([os.path.join(FLOW, "check_drc_magic.sh"), os.path.join(d, top + ".gds"), top],
-                   os.path.join(d, "magic_drc.txt"))
-    if rc == 0 and re.search(r"^MAGIC_DRC \S+: PASS \(0 errors\)", text, re.M):
+def drc(d, top, script, tag, unit, extra=()):
+    """one DRC deck's decision on d/top.gds: pass only with 0, fail only with a count of 1 or more"""
+    log = os.path.join(d, script.replace("check_", "").replace(".sh", ".txt"))
+    rc, text = run([os.path.join(FLOW, script), os.path.join(d, top + ".gds"), top, *extra], log)
+    if rc == 0 and re.search(r"^%s \S+: PASS \(0 %s\)" % (tag, unit), text, re.M):
         return "pass"
-    if rc != 0 and re.search(r"^MAGIC_DRC \S+: FAIL \([1-9][0-9]* errors", text, re.M):
+    if rc != 0 and re.search(r"^%s \S+: FAIL \([1-9][0-9]* %s" % (tag, unit), text, re.M):
         return "fail"
-    raise Broken("check_drc_magic.sh did not decide (see %s/magic_drc.txt)" % d)
+    raise Broken("%s did not decide (see %s)" % (script, log))
+
+
+def drc_magic(d, top):
+    return drc(d, top, "check_drc_magic.sh", "MAGIC_DRC", "errors")
 
 
 def drc_klayout(d, top):
-    rc, text = run([os.path.join(FLOW, "check_drc_klayout.sh"), os.path.join(d, top + ".gds"), top, d],
-                   os.path.join(d, "klayout_drc.txt"))
-    if rc == 0 and re.search(r"^KLAYOUT_DRC \S+: PASS \(0 items\)", text, re.M):
-        return "pass"
-    if rc != 0 and re.search(r"^KLAYOUT_DRC \S+: FAIL \([1-9][0-9]* items", text, re.M):
-        return "fail"
-    raise Broken("check_drc_klayout.sh did not decide (see %s/klayout_drc.txt)" % d)
+    return drc(d, top, "check_drc_klayout.sh", "KLAYOUT_DRC", "items", (d,))
 
 
 def lvs(d, cell):

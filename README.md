@@ -161,7 +161,8 @@ header's `normalized_driver_waveform` (our characteriser's ramp), `switching_pow
 requires them to equal the committed files byte for byte; extraction for it runs under fixed
 conditions (`flow/lib/extract_det.sh`) because plain Magic runs list parasitics in a varying order.
 CI also reads the library with OpenSTA, places the cells with OpenROAD, and re-simulates one off-grid
-arc per cell (within 10 %) at each of the three corners, and requires the ss and ff files to list the tt
+arc per cell (each table value within 10 % of the simulated one, a tie's leakage within ngspice's
+resolution) at each of the three corners, and requires the ss and ff files to list the tt
 file's cells, areas and pins (`flow/lib/check_corners.py`). **After changing any cell, run `make lib` and
 `make corners` and commit `lib/` with the change.**
 
@@ -192,8 +193,9 @@ and measurements, its own Liberty and report readers, on the same extractions.
   again beside its kit cell (tt; one cell per family and the tie at ss) with its own deck and waveform
   reader, and the Qcrit of the x1 inverters at 2 and 30 ps with its own strike source and bisection,
   and compares them with `reports/speed.tsv`, the datasheets and `reports/set/qcrit_tt.csv` within
-  `verify/figures_tol.tsv` (e.g. 0.2 % on delays, 1 % on Qcrit); 66 damaged copies of the reports must
-  each fail. tie_1's leakage lies below ngspice's resolution (1 pA) and is stated as that bound.
+  `verify/figures_tol.tsv` (e.g. 0.2 % on delays, 1 % on Qcrit); 82 damaged copies of the reports must
+  each fail on their gate. tie_1's leakage lies below ngspice's resolution (1 pA) and is stated as that
+  bound, which may not exceed that resolution.
 Details and the measured agreement: `verify/README.md`.
 
 ## Block (`make block`)
@@ -245,19 +247,25 @@ cell beside a kit cell (lvtn.9).
 (`tests/cases/abut/damage.tsv`: release 1's band to the edge; the band 0.005 um nearer the VGND edge;
 its full-width part 0.005 um too high; a poly end 0.03 um from the edge) must fail a small matrix on
 the expected rule and position, the undamaged cells must pass it, and each rule of `implants.py`
-must hold shapes at its value and catch them 0.005 um past it. These gates and their cases are rows of
-`tests/gates.tsv`, the gate table that "Just past every gate" completes.
+must hold shapes at its value and catch them 0.005 um past it; a poly end 0.105 um from the VGND edge
+(poly.2 exactly) passes and 0.10 um fails.
 
 ## Originality, LEF and damage checks (`make -f flow/damage.mk -j$(nproc) ci-damage`)
-- **Originality.** `flow/klayout/kitxor.py` XORs diff, tap, poly, li1 and met1 of every cell against every
-  sky130_fd_sc_hd cell of the same width: a kit cell is compared as a stack (R0 below, mirrored above, as our
-  template stacks its rows) and against each of our rows, in R0 and mirrored left-right. Any empty XOR fails.
-  `tests/damage/kitxor_selftest.sh` proves it fails on kit copies made at run time.
-- **LEF.** `flow/check_lef.sh` requires every LEF pin shape to lie on the drawn li1/met1 of its labelled net
-  and every label to lie inside its pin.
+- **Originality.** `flow/klayout/kitxor.py` compares diff, tap, poly, li1 and met1 of every cell with every
+  sky130_fd_sc_hd cell of the same width: a kit cell as a stack (R0 below, mirrored above, as our template
+  stacks its rows) and against each of our rows, in R0 and mirrored left-right; double-height kit cells as
+  themselves. Each comparison gives d = XOR area / union area, and a cell fails when any d is below 0.10:
+  within the kit, one design with a small edit (the kapwr, clock and tap variants) lies at 0.0951 or below,
+  distinct designs from 0.106. Our closest is fold_inv_1 at 0.107 (against fill_4: its sparse top row holds
+  mostly rails), then classic_inv_2 at 0.245. `tests/damage/kitxor_selftest.sh` makes kit copies at run time
+  (exact, one shape moved 0.005 um (d 0.006), a double-height kit cell, copies at 0.10 +- 0.001).
+- **LEF.** `flow/check_lef.sh` requires every LEF pin shape to lie on the drawn li1/met1 of its labelled net,
+  on drawn nwell or (pwell) inside the cell boundary outside nwell, every label to lie inside its pin, and
+  pins and labels to match by name. `make -f flow/damage.mk lefcheck-test` (CI) moves pins and labels one
+  grid step past the limit (`tests/cases/layoutcmp/lefcheck.tsv`).
 - **Damage suite.** `tests/damage/run.sh` damages copies of cells (a spacing cut, the only contact of a node
   removed, swapped pins, the inner node n1 and the replica node nL cut, the L-level error gate cut, a moved
-  LEF pin, a halved Liberty delay); each must be caught by the normal DRC, LVS, LEF or re-simulation checks,
+  LEF pin); each must be caught by the normal DRC, LVS or LEF checks (the CDL damages by LVS alone),
   and undamaged copies must pass. One line per damage; it fails if any damage goes uncaught.
 
 ## Tests
@@ -274,6 +282,39 @@ them needs the kit.
 `flow/needkit.sh NAME`: without sky130A under `$PDK_ROOT` (or without `PDK_ROOT`) it prints
 `nokit: NAME` and fails. `tests/nokit_test.sh` runs each of them with `PDK_ROOT` pointed at an
 empty folder and unset, and the tests above without the kit.
+
+## Just past every gate (`tests/gates/`, CI)
+Every pass/fail gate of CI (a tolerance, a count, an equality, a flag, a length on the layout, a
+voltage level or a charge) is a row of `tests/gates/gates.tsv`: the command that applies it, the file
+that decides (with a `GATE: name` comment there), its limit, its sides and kinds. `tests/gates/cases.tsv`
+lists its cases: on each side and of each kind one just past the limit that must fail, and on each side
+one just inside that must pass (a tolerance +-(tol + e) and +-(tol - e) with e <= tol/10, placed on the
+value the gate compares against, e.g. this run's measurement; a count one over; an equality one byte or
+one value; a length one grid step; a flag the smallest change that raises it). Each case is made at run
+time from committed inputs by the runner of its stage (`make test`, `check-gates`, `lefcheck-test`,
+`kitxor-selftest`, `abut-test`, `tests/lib_test.sh`, `verify-lib-test`, `verify-figures-test`,
+`simcheck`, `make set-test`, `damage`, `block-gates`), goes through the very check CI applies, and is
+recorded in `build/gates/results/RUNNER.tsv` (`tests/gates/record.py`). `make gates`, CI's last stage,
+runs `tests/gates/complete.py`: it expands each stage of `.ci/run` with `make -n -B`, follows the
+repository's files those commands run, and fails when a `GATE:` marker names a gate missing from the
+table, a gate of the table is applied nowhere, a script that can fail holds neither a marker nor a
+`NOGATE:` reason, a gate lacks a case on a side or kind it declares, or a case did not run in this CI
+run or decided otherwise than it expects; `tests/gates/complete_test.py` damages a small committed table
+(`tests/cases/gates/`) one step at a time to show each of those failing. 148 gates, 1287 cases.
+See `tests/gates/README.md`.
+
+Gates that proved loose (a just-past case passed) and were fixed in the gate: the re-simulation
+divided by the table value (sim x 1.101 passed); the LEF placement check took any macro size; kitxor
+failed only exact copies (a kit copy with one shape moved 0.005 um passed) and never compared
+double-height kit cells; the LEF check never held pwell pins or point labels; the Liberty entries
+"equal to 6 digits" allowed 2-15 units of the 6th digit; the tie's leakage bound had no upper limit;
+simcheck held each rail level on one side only; a strike transient needing exactly the time-point
+limit cut the next one short (a wrong Qcrit with no error); the block's LVS let property errors
+through and its STA never failed on unannotated nets; the unit tests' connectivity (corner contact),
+CDL (W changed), Table II (a source moved onto Y), `.sym` round trip (grid line) and Verilog
+(`specify` line) checks. Cell LVS now holds W and L of our devices to 1e-4 (`flow/netgen/setup.tcl`):
+netgen compares the summed W of parallel fingers, so under the kit's 1 % one finger of a 16-finger
+group could be 0.08 um off, and one grid step on a 0.52 um finger (0.96 %) passed.
 
 ## Unmet figures and releases
 `reports/unmet.tsv` is the one list of figures not yet met: figure, scope (cell), target, the latest

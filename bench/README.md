@@ -33,13 +33,17 @@ python3 bench/characterise.py CELL ss # one cell beside its kit cell, with FO4 -
 ## What each bench does
 - **simcheck.py** (functional + swing). Inputs step through every input vector and every
   single-input toggle from it; each state is held 2 ns with a 10 fF/unit load. At the end of each
-  state every output must be within 1 % of VDD of the rail that the cell's Verilog model
-  (`build/cells/NAME.v`, its gate primitives) gives. It prints VOL, VOH and the swing reached.
+  state every output must be in the logic state of the cell's Verilog model (`build/cells/NAME.v`,
+  its gate primitives; read at VDD/2) and within 1 % of VDD of that rail, both its lowest and its
+  highest value (a level past the rail fails too). It prints VOL, VOH and the swing reached.
   **Tie cell:** VPWR ramps 0 -> VDD in 10 ns with 1 MOhm from HI to VGND and from LO to VPWR plus
-  10 fF on each; 10 ns later HI >= 0.99 VDD and LO <= 0.01 VDD. The summary (`simcheck_summary.py`)
+  10 fF on each; 10 ns later HI and LO within 1 % of VDD of their rails, on both sides. The summary (`simcheck_summary.py`)
   expects every release cell (expanded from `cells/release1.list`) at every corner; a missing result fails.
   **selftest.py** damages classic_inv_2 (pfets removed; pfets turned into always-on nfets, which
   gives VDD - Vt; the Verilog model turned into a buffer). Each damaged copy must FAIL and the intact copy must PASS.
+  `simcheck` then runs `tests/cases/simset/sim_cases.py`: copies of the CI run's logs with one level
+  1.1 x tol past and 0.9 x tol inside each limit, and one output state flipped, decided by
+  `simcheck.py --log` (runner `simcheck` of `tests/gates/cases.tsv`).
 - **characterise.py** puts our cell and the kit cell in one deck (one session of `char/timing.py`),
   each with its own supply and input source. All inputs get the same pulse: low until 0.5 ns, a 50 ps
   (10-90 %) ramp, held 2 ns, back down. It measures the following, at gmin 1e-15.

@@ -33,10 +33,22 @@ A self-test cell lives in `tests/cases/flow/`: run `make_inv2h.sh DIR [NW]`, the
   nwell.4/LU.2/LU.3 errors.
   - Magic: `gds read`, `drc(full)`, euclidean. The check fails on any non-zero `drc list count total`.
   - KLayout: `sky130A_mr.drc` with feol, beol and offgrid on. The check fails on any `<item>`.
-- **LVS.** Magic `ext2spice lvs` is compared by netgen with `sky130A_setup.tcl` against `X.cdl`. A pass needs all of:
+- **LVS.** Magic `ext2spice lvs` is compared by netgen with `netgen/setup.tcl` (the kit's `sky130A_setup.tcl`, W and L of our devices to 1e-4) against `X.cdl`. A pass needs all of:
   - the report exists,
   - it contains `^Final result: Circuits match uniquely.`,
   - it does not contain `Property errors were found`.
+
+## Gates and their cases at the limit
+`make -f flow/checks.mk check-gates CELLDIR=build/cells` (CI; `tests/cases/cellcheck/run.py`) makes its cases
+from `pst_inv_1`, `classic_inv_4` and `fold_inv_8` at run time and puts them through `gds.tcl`, `arrays.py`,
+`check_drc_magic.sh`, `check_drc_klayout.sh` (on `CELL_tap`) and `check_lvs.sh`. Measured: both DRC decks fail
+an added li1 shape 0.165 um from a li1 edge and pass it at 0.170 (met1: 0.135 / 0.140); `arrays.py` fails a
+prBoundary moved or resized by 0.005 um. LVS runs with `flow/netgen/setup.tcl`: the kit's setup with W and L
+of our two device models held to 1e-4 instead of 1 % (netgen compares the summed W of parallel fingers, so
+under 1 % one finger of a 4-finger group could be 3.6 % off and one grid step on a 0.52 um finger, 0.96 %,
+passed). W or L x (1 +- 1.1e-4) fails, x (1 +- 0.9e-4) passes; one finger of fold_inv_8's 16-finger group one
+grid step narrower fails. `drc.tcl` and `rdbcount.py` only report counts; the zero limits are applied in
+`check_drc_magic.sh` and `check_drc_klayout.sh`.
 
 ## Observed behaviour (Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321)
 - **Run times** (8-core machine): gds 0.5 s, arrays 0.4 s (python3) or 2.7 s (`klayout -b`), Magic DRC 1.0–1.2 s

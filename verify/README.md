@@ -208,6 +208,12 @@ figure means "> qprop_max_fC" (or "> q_max_fC"), a sheet prints "> N"; a committ
 bench flips the node below it, a committed number fails when this bench's top does not flip the node
 (its result is then "> top") or when the number lies above that top (unchecked), and two bounds pass
 only when this bench's top reaches the committed one. No Qcrit of the x1 inverters at 2 and 30 ps is a
-bound today. `tests/verify_figures_test.sh` makes the damaged copies of `figures_damage.tsv` (81 and
-the undamaged one) and each must fail; it then checks the bench's own bound on a copy of the
-measurements (under a committed number: must fail; against committed bounds: must pass).
+bound today. `tests/verify_figures_test.sh` (`figures_damage.py run`) makes the 82 damaged copies of
+`figures_damage.tsv`; each must fail on its gate and cell, on the side it declares. It then probes
+each gate at its limit (`tests/cases/figures/limits.tsv`): one committed figure at this run's measured
+value +- its allowance x 1.05 must fail and x 0.95 pass, printed with enough digits that its half unit
+is under 1/1000 of the allowance; the bounds are tested against a copy of the measurements with the
+propagated Qcrit set to "> 150". Every case is recorded with `tests/gates/record.py` (runner
+`figures`), and each FAIL line of `compare` names its gate. The tie's leakage bound was loose on its
+upper side (any bound above the measured value passed): it may not exceed ngspice's resolution
+(`tie_leak_bound_na`).
