@@ -39,15 +39,20 @@ def cell_span(text, cell):
     return span_of_group(text, r'\bcell \("' + re.escape(cell) + r'"\) \{')
 
 
-def first_pin_span(text, cell, direction):
-    """The first pin group of the cell with this direction."""
+def group_in_cell(text, cell, head, holding):
+    """The first group of the cell whose head matches HEAD and whose text holds HOLDING."""
     a, b = cell_span(text, cell)
     s = a
     while True:
-        ps, pe = span_of_group(text, r'\bpin \("\w+"\) \{', s, b)
-        if f'direction : "{direction}"' in text[ps:pe]:
-            return ps, pe
-        s = pe
+        gs, ge = span_of_group(text, head, s, b)
+        if holding in text[gs:ge]:
+            return gs, ge
+        s = ge
+
+
+def first_pin_span(text, cell, direction):
+    """The first pin group of the cell with this direction."""
+    return group_in_cell(text, cell, r'\bpin \("\w+"\) \{', f'direction : "{direction}"')
 
 
 def first_output_span(text, cell):
@@ -285,13 +290,7 @@ def set_table_point(text, a, b, key, i, j, fn):
 
 
 def leak_span(text, cell, when):
-    a, b = cell_span(text, cell)
-    s = a
-    while True:
-        ls, le = span_of_group(text, r"\bleakage_power \(\) \{", s, b)
-        if f'when : "{when}";' in text[ls:le]:
-            return ls, le
-        s = le
+    return group_in_cell(text, cell, r"\bleakage_power \(\) \{", f'when : "{when}";')
 
 
 def header_span(text):
