@@ -21,7 +21,7 @@ bin: build/Makefile
 	$(MAKE) -C build -j$(NPROC) --no-print-directory
 
 # gen reads the committed datasheets and two bench tables for NAME.md
-SOURCES := $(shell find src cells tech reports/datasheets -type f) bench/kitref.tsv flow/set/paper_table2.tsv
+SOURCES := $(shell find src topologies tech reports/datasheets -type f) timing/kitref.tsv flow/strike/paper_table2.tsv
 $(CELLDIR)/.stamp: $(SOURCES) | bin
 	@rm -rf $(CELLDIR).new && mkdir -p $(CELLDIR).new
 	$(BIN) gen --all --out $(CELLDIR).new
@@ -39,11 +39,11 @@ clean:
 check: cells
 	$(MAKE) --no-print-directory -f flow/checks.mk check CELLDIR=$(CELLDIR)
 
-# drives outside the release (cells/anydrive.list), generated and checked like the release cells
+# drives outside the release (topologies/anydrive.list), generated and checked like the release cells
 ANYDIR := build/cells-any
 anydrive: bin
 	@rm -rf $(ANYDIR) && mkdir -p $(ANYDIR)
-	@grep -v '^#' cells/anydrive.list | while read -r k s d; do $(BIN) gen --kind $$k --style $$s --drives $$d --out $(ANYDIR) || exit 1; done
+	@grep -v '^#' topologies/anydrive.list | while read -r k s d; do $(BIN) gen --kind $$k --style $$s --drives $$d --out $(ANYDIR) || exit 1; done
 	$(MAKE) --no-print-directory -f flow/checks.mk check CELLDIR=$(ANYDIR) CHECKDIR=build/check-any
 
 # parasitic extraction of every cell and of the kit's reference cells (flow/extract.mk)
@@ -80,4 +80,4 @@ gates:
 	python3 tests/gates/complete.py
 
 # strike bench (issue 7): set-test (CI), set-all, set-plots
-include flow/set.mk
+include flow/strike.mk

@@ -1,7 +1,7 @@
 """The timing engine: every timing figure of the library comes from an ngspice session built and
-read here. Callers: char/characterise.py (NLDM tables for the Liberty), bench/characterise.py
+read here. Callers: char/characterise.py (NLDM tables for the Liberty), timing/characterise.py
 (datasheet point and self-loaded FO4 beside the kit cell), char/resim.py (Liberty re-simulation).
-The strike bench (`mazebufgen set`, flow/set/) is a different bench and does not use it.
+The strike bench (`mazebufgen set`, flow/strike/) is a different bench and does not use it.
 
 A session is one deck and one ngspice run: the models of one corner loaded once, one thread,
 each extracted cell copied under a prefix (ours "d", the kit's "k") so that same-named
@@ -9,7 +9,7 @@ subcircuits never collide. Results are echoed as tagged lines: `BEGIN TAG`, `M T
 `END TAG`. Any failure raises TimingError, one line naming the cell and the arc; the caller prints
 it, exits 1 and leaves no result file (`guarded`).
 
-Stimulus and measurement conventions (char/README.md, bench/README.md):
+Stimulus and measurement conventions (char/README.md, timing/README.md):
 - NLDM edge (Liberty, the kit's conventions): one input edge at T0, a linear ramp lasting
   slew / 0.6 (the table slew is 20-80 %); delay at 50 %, transitions 20-80 %, last crossings;
   charge from the supply and from the input source over the window.

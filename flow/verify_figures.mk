@@ -1,5 +1,5 @@
 # Second, independent bench for the reported figures (issue 23): verify/figures.py has its own deck
-# writer and waveform reader (nothing of bench/, char/ or src/bench/) and compares its results with
+# writer and waveform reader (nothing of timing/, char/ or src/strike/) and compares its results with
 # reports/speed.tsv, reports/datasheets/NAME.md and reports/set/qcrit_tt.csv (verify/figures_tol.tsv).
 #   make -f flow/verify_figures.mk -j2 verify-figures        CI: every cell at tt, the ss cells of
 #                                                           verify/figures_cells.tsv, Qcrit and propagated Qcrit
@@ -19,10 +19,10 @@ VFDIR   ?= build/verify/figures
 VFCELLS := $(shell awk -F'\t' '!/^\#/ && $$1 != "cell" && NF {print $$1}' verify/figures_cells.tsv)
 VFSS    := $(shell awk -F'\t' '!/^\#/ && $$2 == "1" {print $$1}' verify/figures_cells.tsv)
 VFQ     := $(shell awk -F'\t' '!/^\#/ && $$3 == "1" {print $$1}' verify/figures_cells.tsv)
-VFSRC   := verify/figures.py tech/sky130A/corners.tsv bench/conditions.tsv bench/kitref.tsv
+VFSRC   := verify/figures.py tech/sky130A/corners.tsv timing/conditions.tsv timing/kitref.tsv
 KITNET   = $(EXTDIR)/kit/$(1)/$(1)_rc.spice
-# the kit cell of the same drive (bench/kitref.tsv: kind = the name's second-last word, {D} = its last)
-KITOF    = $(subst {D},$(lastword $(subst _, ,$(1))),$(shell awk -F'\t' '$$1 == "$(word $(words $(subst _, ,$(1))),x $(subst _, ,$(1)))" {print $$2}' bench/kitref.tsv))
+# the kit cell of the same drive (timing/kitref.tsv: kind = the name's second-last word, {D} = its last)
+KITOF    = $(subst {D},$(lastword $(subst _, ,$(1))),$(shell awk -F'\t' '$$1 == "$(word $(words $(subst _, ,$(1))),x $(subst _, ,$(1)))" {print $$2}' timing/kitref.tsv))
 
 .PHONY: verify-figures verify-figures-test verify-figures-full
 # the largest cells first, so that the last job of make -jN is a short one

@@ -5,12 +5,12 @@
 #include "util/error.h"
 
 static const char* kUsage =
-    "usage: mazebufgen gen (--all | --kind K [--style S] [--drives 1,2,4]) --out DIR [--cells DIR] [--tech DIR] [--verbose]\n"
+    "usage: mazebufgen gen (--all | --kind K [--style S] [--drives 1,2,4] | --cell NAME[,NAME]) --out DIR [--topologies DIR] [--specify FILE] [--tech DIR] [--verbose]\n"
     "       mazebufgen route FILE.sym [--trace] [--tech DIR]\n"
     "       mazebufgen set --cell NAME [--corner tt] [--taus 2:30:2] [--charges A:B:S] [--noise A:B:S|none]\n"
     "                      [--prop-factor F] [--bench FILE] [--extract DIR | --netlist FILE_rc.spice [--label L]] [--mag-dir DIR]\n"
-    "                      [--cells DIR] [--out DIR]\n"
-    "                      (ps, fC, uA; defaults in flow/set/bench.tsv, corners in tech/sky130A/corners.tsv; a cell with no\n"
+    "                      [--topologies DIR] [--out DIR]\n"
+    "                      (ps, fC, uA; defaults in flow/strike/bench.tsv, corners in tech/sky130A/corners.tsv; a cell with no\n"
     "                      netlist in --extract (build/extract) is first extracted by Magic from --mag-dir/NAME.mag (build/cells))\n"
     "       mazebufgen CMD --help    this text\n";
 

@@ -40,10 +40,10 @@ expect_error 2 "drive 1 is given twice" gen --style pst --kind inv --drives 1,1
 expect_error 2 "drive 2 is given twice" gen --style pst --kind inv --drives 2,1,2
 
 # a topology whose devices of one type differ in finger width: the rows draw one width, so refuse
-mkdir -p "$T/mixw" && cp "$ROOT"/cells/* "$T/mixw/"
+mkdir -p "$T/mixw" && cp "$ROOT"/topologies/* "$T/mixw/"
 sed -i 's#^dev MNR nfet nL A    VGND wn D/2#dev MNR nfet nL A    VGND 0.42 D/2#' "$T/mixw/inv_pst.topo"
 grep -q "VGND 0.42 D/2" "$T/mixw/inv_pst.topo" || bad "mixed-width case: sed found nothing to change"
-expect_error 2 "nfet finger widths differ (MN .*, MNR 0.42)" gen --cells "$T/mixw" --style pst --kind inv --drives 1
+expect_error 2 "nfet finger widths differ (MN .*, MNR 0.42)" gen --topologies "$T/mixw" --style pst --kind inv --drives 1
 
 # --help on any command: usage on stdout, status 0, nothing run
 for c in gen route set; do
@@ -55,10 +55,10 @@ done
 [ ! -e "$T/partial" ] && ok || bad "partial files left after a failing drive"
 
 # a topology that cannot be routed (a pin no device touches): exit 1 naming it, no folder made
-mkdir -p "$T/nopin" && cp "$ROOT"/cells/* "$T/nopin/"
+mkdir -p "$T/nopin" && cp "$ROOT"/topologies/* "$T/nopin/"
 sed -i 's/^pin Y output$/pin Y output\npin Z input/' "$T/nopin/inv_pst.topo"
 grep -q "^pin Z input" "$T/nopin/inv_pst.topo" || bad "unroutable case: sed found nothing to change"
-"$BIN" gen --cells "$T/nopin" --style pst --kind inv --drives 1 --out "$T/new/a/b" 2>"$T/err"
+"$BIN" gen --topologies "$T/nopin" --style pst --kind inv --drives 1 --out "$T/new/a/b" 2>"$T/err"
 [ $? -eq 1 ] && grep -q "pin Z has no li1 node" "$T/err" && [ ! -e "$T/new" ] && ok || bad "unroutable pin: $(cat "$T/err")"
 
 # An existing --out with files of its own stays byte for byte as it was after any failing gen,
@@ -75,7 +75,7 @@ same() { diff -r "$K" "$T/keep.ref" >/dev/null && [ "$(ls -A "$K" | wc -l)" -eq 
 [ $? -eq 2 ] && same && ok || bad "unknown style changed $K: $(cat "$T/err")"
 "$BIN" gen --style pst --kind inv --drives 1,1 --out "$K" 2>"$T/err"
 [ $? -eq 2 ] && same && ok || bad "repeated drive changed $K: $(cat "$T/err")"
-"$BIN" gen --cells "$T/nopin" --style pst --kind inv --drives 1 --out "$K" 2>"$T/err"
+"$BIN" gen --topologies "$T/nopin" --style pst --kind inv --drives 1 --out "$K" 2>"$T/err"
 [ $? -eq 1 ] && same && ok || bad "route failure changed $K: $(cat "$T/err")"
 "$BIN" gen --style pst --kind inv --drives 1,2 --out "$K" 2>"$T/err"
 [ $? -eq 2 ] && grep -q "cannot write .*pst_inv_2.lef" "$T/err" && same && ok || bad "half-way failure changed $K: $(cat "$T/err")"
@@ -141,7 +141,7 @@ md_devices() {  # GATE: cli_datasheet_devices (one row per CDL device: fingers, 
 md_terminals() {  # GATE: cli_datasheet_terminals (per device, per finger as the CDL has them; paper Table II)
   local d=$1 n=$2 kind style paper p want
   read -r kind style <<<"$(awk '$1 == "cell" {print $4, $6}' "$d/$n.sym")"
-  paper=$(awk -v k="${kind}_$style" '$1 == k {print $2}' "$ROOT/flow/set/paper_table2.tsv")
+  paper=$(awk -v k="${kind}_$style" '$1 == k {print $2}' "$ROOT/flow/strike/paper_table2.tsv")
   for p in $(awk '$1 == "pin" && $3 == "output" {print $2}' "$d/$n.sym"); do
     want=$(awk -v p="$p" -v paper="${paper:--}" '/^X/ { t = ($2 == p) + ($4 == p); fin += t; if ($1 ~ /_0$/) dev += t }
       END { print "| " p " | " dev " | " fin " | " paper " |" }' "$d/$n.cdl")
@@ -206,12 +206,12 @@ gen_md() { local d=$1 c=$2; shift 2; "$BIN" gen "$@" --out "$d" 2>"$T/err"; rc=$
 # a drive not released: no kit cell of that drive, no simulated figures but the targets that measure them
 gen_md "$T/d3out" pst_inv_3 --style pst --kind inv --drives 3
 [ $rc -eq 0 ] && grep -q "^| pst_inv_3 | 2 | " "$md" && grep -q '`sky130_fd_sc_hd__inv_3` is not in the kit' "$md" &&
-  grep -q 'measured by `make extract`, `make -f flow/sim.mk datasheets` and `mazebufgen set --cell pst_inv_3`' "$md" &&
+  grep -q 'measured by `make extract`, `make -f flow/timing.mk datasheets` and `mazebufgen set --cell pst_inv_3`' "$md" &&
   ! grep -q "Copied verbatim" "$md" && ok || bad "pst_inv_3.md (not released): $(cat "$T/err")"
 # a released name from another topology: the committed figures are not copied
-mkdir -p "$T/wn" && cp "$ROOT"/cells/* "$T/wn/"
+mkdir -p "$T/wn" && cp "$ROOT"/topologies/* "$T/wn/"
 sed -i 's/^param wn 0.52$/param wn 0.48/' "$T/wn/inv_pst.topo"
-gen_md "$T/wnout" pst_inv_1 --cells "$T/wn" --style pst --kind inv --drives 1
+gen_md "$T/wnout" pst_inv_1 --topologies "$T/wn" --style pst --kind inv --drives 1
 [ $rc -eq 0 ] && grep -q "| MN | nfet | sky130_fd_pr__nfet_01v8_lvt | 0.48 |" "$md" && grep -q "which differs from this one" "$md" &&
   ! grep -q "Copied verbatim" "$md" && ok || bad "pst_inv_1.md from another topology: $(cat "$T/err")"
 

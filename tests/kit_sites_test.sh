@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # tech/sky130A/kit_sites.tsv against the kit's LEF: every row's cell is a MACRO of one row
 # (SITE unithd, height cell_h / 2) whose SIZE width is its sites x site_w; every cell that
-# bench/kitref.tsv names, at every drive the kit has, and every cell of flow/kit_reference.list
+# timing/kitref.tsv names, at every drive the kit has, and every cell of flow/kit_reference.list
 # is a row. gen reads the file so that it needs no kit; this test needs the kit. Also the kit's
 # hvtp against template.tsv kit_hvtp_bot (tests/kit_hvtp.py).
 # Then the cases of these gates (tests/gates, runner kit_sites), each through the same check on a
@@ -50,17 +50,17 @@ widths() {
   [ $n -eq 0 ]
 }
 
-# rows DATA: every kit cell of the kinds bench/kitref.tsv names, at every drive the kit has, and
+# rows DATA: every kit cell of the kinds timing/kitref.tsv names, at every drive the kit has, and
 # every cell of flow/kit_reference.list is a row; prints one line per missing cell, exit 1 on any
 rows() {
   local pat re cell k n=0
-  for pat in $(awk -F'\t' '!/^#/ && NF && $1 != "kind" {print $2}' "$ROOT/bench/kitref.tsv"); do
+  for pat in $(awk -F'\t' '!/^#/ && NF && $1 != "kind" {print $2}' "$ROOT/timing/kitref.tsv"); do
     re="^${pat//\{D\}/[0-9]+}\$"
     k=0
     for cell in $(awk '{print $1}' "$KIT" | grep -E "$re"); do
       k=$((k + 1))
       # GATE: kit_sites_rows -- a kit cell of a named kind missing from the table fails
-      grep -q "^$cell	" "$1" || { echo "$cell (bench/kitref.tsv $pat) is missing from $1"; n=$((n + 1)); }
+      grep -q "^$cell	" "$1" || { echo "$cell (timing/kitref.tsv $pat) is missing from $1"; n=$((n + 1)); }
     done
     [ $k -gt 0 ] || { echo "the kit has no cell $pat"; n=$((n + 1)); }
   done

@@ -43,7 +43,7 @@ expect_error "no output transition" t_noswitch "$C/t_noswitch.spice" \
 expect_error "non-converging simulation" t_nonconv "$C/t_nonconv.spice" \
     "t_nonconv: arc A->Y (input rise, output fall)" "did not converge"
 
-# the datasheet/FO4 bench on the same engine (bench/characterise.py): the kit's inv_1 is stood in
+# the datasheet/FO4 bench on the same engine (timing/characterise.py): the kit's inv_1 is stood in
 # for by t_good (renamed), so that no kit extraction is needed. sheet CELL [NETLIST] -> $T/ds
 sheet_setup() {   # CELL NETLIST: .sym from the cases, a Verilog model and a LEF size made here
     mkdir -p "$T/dcells" "$T/dext/$1"
@@ -55,7 +55,7 @@ sheet_setup() {   # CELL NETLIST: .sym from the cases, a Verilog model and a LEF
 KIT=sky130_fd_sc_hd__inv_1
 mkdir -p "$T/dkit/$KIT" && sed "s/^\.subckt t_good /.subckt $KIT /" "$C/t_good.spice" >"$T/dkit/$KIT/${KIT}_rc.spice"
 sheet() {
-    python3 bench/characterise.py "$1" tt --cells "$T/dcells" --ext "$T/dext" --kitext "$T/dkit" \
+    python3 timing/characterise.py "$1" tt --cells "$T/dcells" --ext "$T/dext" --kitext "$T/dkit" \
         --out "$T/ds" >"$T/ds_$1.out" 2>"$T/ds_$1.err"
 }
 expect_sheet_error() {   # NAME CELL PATTERN...

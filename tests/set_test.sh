@@ -32,7 +32,7 @@ MAGS=${MAG_DIR:-$ROOT/build/cells}
 OUT=${SET_TEST_OUT:-$ROOT/build/set_test}
 SWEEP=(--taus 2:30:7 --charges 2:64:2 --noise 625 --extract "$EXT" --out "$OUT")
 STEP=2
-BENCH=$ROOT/flow/set/bench.tsv
+BENCH=$ROOT/flow/strike/bench.tsv
 pass=0 fail=0
 ok() { pass=$((pass + 1)); }
 bad() { fail=$((fail + 1)); echo "FAIL: $*"; }
@@ -45,7 +45,7 @@ gcase() {
   else bad "case $1 $2: the gate decided $4, expected $3${5:+; $5}"; fi
 }
 info() { awk -F, -v k="$2" '$1 == k { print $2 }' "$1"; }
-# bench_copy KEY VALUE FILE: flow/set/bench.tsv with one value changed
+# bench_copy KEY VALUE FILE: flow/strike/bench.tsv with one value changed
 bench_copy() {
   awk -v k="$1" -v v="$2" '$1 == k { $0 = k " " v; n++ } { print } END { exit n != 1 }' "$BENCH" >"$3" || bad "bench copy: no one $1 in $BENCH"
 }
@@ -373,7 +373,7 @@ unmet_expect "$measured" "$met" "$OUT/unmet_norow.txt" "$OUT/unmet_norow.tsv" &&
 gcase unmet_listed replica_cut_row_removed "$([ $met = 0 ] && echo fail || echo pass)" $got "reports/unmet.tsv without its row"
 
 # 4. plots
-if python3 "$ROOT/flow/set/plot.py" "$OUT" "$OUT/plots" tt >"$OUT/plot.log" 2>&1; then
+if python3 "$ROOT/flow/strike/plot.py" "$OUT" "$OUT/plots" tt >"$OUT/plot.log" 2>&1; then
   for f in "$OUT"/plots/*.png; do
     [ "$(head -c 4 "$f" | od -An -c | tr -d ' ')" = "211PNG" ] || bad "$f is not a PNG"
   done
@@ -383,13 +383,13 @@ else
 fi
 # corner tables: with one corner, PST's mean gain over classic is positive in both states (as the
 # sweep above asserts point by point); a corner no cell was run at is an error, not an empty table
-if python3 "$ROOT/flow/set/corners.py" "$OUT" "$OUT/plots" tt >"$OUT/corners.md" 2>"$OUT/corners.log"; then
+if python3 "$ROOT/flow/strike/corners.py" "$OUT" "$OUT/plots" tt >"$OUT/corners.md" 2>"$OUT/corners.log"; then
   grep -Eq '^\| pst_inv_1 \| \+[0-9]+% / \+[0-9]+% \|$' "$OUT/corners.md" && ok || bad "corners.py: no positive pst_inv_1 gain row"
   [ -s "$OUT/plots/corners_x1.png" ] && ok || bad "corners.py: no corners_x1.png"
 else
   bad "corners.py tt: $(tail -2 "$OUT/corners.log")"
 fi
-python3 "$ROOT/flow/set/corners.py" "$OUT" "$OUT/plots" tt,ss >/dev/null 2>"$OUT/corners.log" && bad "corners.py tt,ss: no ss runs, yet no error" \
+python3 "$ROOT/flow/strike/corners.py" "$OUT" "$OUT/plots" tt,ss >/dev/null 2>"$OUT/corners.log" && bad "corners.py tt,ss: no ss runs, yet no error" \
   || { grep -q "no cell .* was run at all of tt, ss" "$OUT/corners.log" && ok || bad "corners.py tt,ss: $(cat "$OUT/corners.log")"; }
 
 echo "set_test: $pass passed, $fail failed"

@@ -4,7 +4,7 @@
 # repeated row each fail; the list as committed agrees with the measurements. The cells' widths
 # come from .sym files made here (sites N), so no build and no kit is needed.
 # Then the gate cases (tests/cases/testunit/unmet_cases.py, runner "unmet"): every target of
-# bench/targets*.tsv with a measured value at the target and 1e-5 (reports/speed.tsv's last digit)
+# timing/targets*.tsv with a measured value at the target and 1e-5 (reports/speed.tsv's last digit)
 # past it, listed and not; a site over; stale rows one step either side; a row's value one unit of
 # its last printed digit off; a row nothing measures. Recorded with tests/gates/record.py.
 # NOGATE: a test runner; it fails when a case is decided otherwise than it expects.
@@ -20,7 +20,7 @@ bad() { fail=$((fail + 1)); echo "FAIL: $*"; }
 # cells as wide as the list says (listed rows) or as their target allows (the others)
 mkdir -p "$T/cells"
 awk -F'\t' 'FNR == 1 { f++ } f == 1 && $1 == "sites_max" { w[$2] = $4 } f == 2 && !/^#/ && $1 != "cell" { print $1, ($1 in w ? w[$1] : $2) }' \
-  "$L" "$ROOT/bench/targets_sites.tsv" | while read -r c s; do printf 'sym 1\nsites %s\n' "$s" >"$T/cells/$c.sym"; done
+  "$L" "$ROOT/timing/targets_sites.tsv" | while read -r c s; do printf 'sym 1\nsites %s\n' "$s" >"$T/cells/$c.sym"; done
 expect() {  # expect STATUS PATTERN -- unmet.py args
   local want=$1 pat=$2; shift 2
   $U "$@" >"$T/out" 2>&1

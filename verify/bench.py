@@ -4,7 +4,7 @@
   bench.py --lib lib/mazebufgen__tt_025C_1v80.lib --cell NAME --corner tt_025C_1v80 \
            --netlist build/lib/ext/NAME/NAME_rc.spice --out build/verify/tt_025C_1v80/NAME.json
 
-Shares no code with char/ or bench/: its own deck, stimulus, `meas` lines and Liberty reader.
+Shares no code with char/ or timing/: its own deck, stimulus, `meas` lines and Liberty reader.
 From the Liberty it takes only where to look (pin names and directions, each output's table
 indices); what it measures is written to a JSON file that verify/check.py compares with any
 Liberty file (every input state is simulated; the check matches each `when` to them).

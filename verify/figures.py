@@ -2,7 +2,7 @@
 """Second, independent bench for the reported figures (issue 23): reports/speed.tsv, the tables of
 reports/datasheets/NAME.md and the Qcrit of reports/set/qcrit_tt.csv.
 
-It shares no code with bench/, char/ or src/bench/: its own deck writer, its own waveform reader
+It shares no code with timing/, char/ or src/strike/: its own deck writer, its own waveform reader
 (wrdata columns, linear-interpolated crossings, trapezoid integrals) and its own strike bench with
 the bisection in the .control loop. Three commands:
 
@@ -49,7 +49,7 @@ def corner(name):
 
 
 def conditions():
-    return {r["key"]: r["value"] for r in read_tsv(os.path.join(ROOT, "bench/conditions.tsv"))}
+    return {r["key"]: r["value"] for r in read_tsv(os.path.join(ROOT, "timing/conditions.tsv"))}
 
 
 def kind_drive(cell):
@@ -60,7 +60,7 @@ def kind_drive(cell):
 
 def kit_cell(cell):
     kind, d = kind_drive(cell)
-    for r in read_tsv(os.path.join(ROOT, "bench/kitref.tsv")):
+    for r in read_tsv(os.path.join(ROOT, "timing/kitref.tsv")):
         if r["kind"] == kind:
             return r["kitcell"].replace("{D}", str(d))
     sys.exit(f"figures: no kit reference for kind {kind}")
@@ -128,7 +128,7 @@ def write_atomic(path, text):
 
 
 # ---------- datasheet bench ----------
-T1_NS = 0.5      # the input leaves 0 V here (bench/README.md: "low until 0.5 ns")
+T1_NS = 0.5      # the input leaves 0 V here (timing/README.md: "low until 0.5 ns")
 
 
 def measure(cell, cname, ext, out):

@@ -22,7 +22,7 @@ mkdir -p build/release
   echo "mazebufgen $v"
   echo
   echo "Commit $(git rev-parse HEAD), $(git log -1 --format=%cd --date=short)."
-  echo "Every figure of the mission, the issues and bench/targets*.tsv is met (reports/unmet.tsv is empty)."
+  echo "Every figure of the mission, the issues and timing/targets*.tsv is met (reports/unmet.tsv is empty)."
   echo
   echo "Cells (lib/mazebufgen.lef):"
   grep '^MACRO ' lib/mazebufgen.lef | awk '{print "- " $2}'

@@ -10,9 +10,9 @@ usage:
   unmet.py print                      the list and its row count (the end of .ci/run)
   unmet.py rows                       the number of rows (make release refuses any)
   unmet.py check [--cells DIR] [--speed FILE]
-                                      the figures measured from files: bench/targets.tsv and
-                                      bench/targets_fo4.tsv against reports/speed.tsv (or FILE),
-                                      bench/targets_sites.tsv against the generated cells (DIR/NAME.sym)
+                                      the figures measured from files: timing/targets.tsv and
+                                      timing/targets_fo4.tsv against reports/speed.tsv (or FILE),
+                                      timing/targets_sites.tsv against the generated cells (DIR/NAME.sym)
   unmet.py expect FIGURE SCOPE --target T --measured M --met 0|1 --command C
                                       one figure measured by a test (e.g. tests/set_test.sh)
 Options: --list FILE (default reports/unmet.tsv).
@@ -97,13 +97,13 @@ SPEED_LIMITS = [
 
 
 def speed_figures(speed=None):
-    """bench/targets.tsv (per style and kind) and bench/targets_fo4.tsv (per drive, '*' = all)
+    """timing/targets.tsv (per style and kind) and timing/targets_fo4.tsv (per drive, '*' = all)
     against the latest speed measurement (reports/speed.tsv, or a copy: tests/unmet_test.sh)."""
     speed = speed or os.path.join(ROOT, "reports/speed.tsv")
     if not os.path.exists(speed):
-        raise SystemExit(f"unmet: {speed} is missing (make -f flow/sim.mk datasheets writes it)")
-    cmd = "make -f flow/sim.mk -j8 datasheets"
-    tables = {f: read_tsv(os.path.join(ROOT, "bench", f)) for f in {l[0] for l in SPEED_LIMITS}}
+        raise SystemExit(f"unmet: {speed} is missing (make -f flow/timing.mk datasheets writes it)")
+    cmd = "make -f flow/timing.mk -j8 datasheets"
+    tables = {f: read_tsv(os.path.join(ROOT, "timing", f)) for f in {l[0] for l in SPEED_LIMITS}}
     out = []
     for r in read_tsv(speed):
         for file, fig, col, key in SPEED_LIMITS:
@@ -113,16 +113,16 @@ def speed_figures(speed=None):
                 if t.get(key, "-") in ("-", ""):
                     continue
                 if col not in r:
-                    raise SystemExit(f"unmet: {speed} has no column {col} (make -f flow/sim.mk datasheets writes it)")
+                    raise SystemExit(f"unmet: {speed} has no column {col} (make -f flow/timing.mk datasheets writes it)")
                 v, lim = float(r[col]), float(t[key])
                 out.append((fig, r["cell"], f"<= {lim:g}", f"{v:.4g}", v <= lim, cmd))  # GATE: unmet_speed
     return out
 
 
 def site_figures(celldir):
-    """bench/targets_sites.tsv against the generated cells' width in sites."""
+    """timing/targets_sites.tsv against the generated cells' width in sites."""
     out = []
-    for t in read_tsv(os.path.join(ROOT, "bench/targets_sites.tsv")):
+    for t in read_tsv(os.path.join(ROOT, "timing/targets_sites.tsv")):
         sym = os.path.join(celldir, t["cell"] + ".sym")
         if not os.path.exists(sym):
             raise SystemExit(f"unmet: {sym} is missing (make builds the cells)")

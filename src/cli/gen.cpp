@@ -53,7 +53,8 @@ std::vector<std::string> missing_dirs(const std::string& d) {
 }  // namespace
 
 int cmd_gen(const Args& a) {
-    std::string style, kind, drives, out, celldir = default_dir("cells"), techdir = default_dir("tech/sky130A");
+    std::string style, kind, drives, cell_names, out, topodir = default_dir("topologies"), techdir = default_dir("tech/sky130A");
+    std::string specify = default_dir("lib/specify.tsv");
     bool all = false, verbose = false;
     for (size_t i = 0; i < a.size(); ++i) {
         auto val = [&]() -> std::string {
@@ -63,32 +64,42 @@ int cmd_gen(const Args& a) {
         if (a[i] == "--style") style = val();
         else if (a[i] == "--kind") kind = val();
         else if (a[i] == "--drives") drives = val();
+        else if (a[i] == "--cell") cell_names = val();
         else if (a[i] == "--out") out = val();
-        else if (a[i] == "--cells") celldir = val();
+        else if (a[i] == "--topologies") topodir = val();
         else if (a[i] == "--tech") techdir = val();
+        else if (a[i] == "--specify") specify = val();
         else if (a[i] == "--all") all = true;
         else if (a[i] == "--verbose") verbose = true;
         else throw Error("unknown option " + a[i] + " for gen");
     }
     if (out.empty()) throw Error("gen needs --out DIR");
-    if (!all && kind.empty()) throw Error("gen needs --kind (inv, buf, clkbuf, tie) or --all");
+    if (!all && kind.empty() && cell_names.empty()) throw Error("gen needs --kind (inv, buf, clkbuf, tie), --cell NAME[,NAME] or --all");
+    if (!cell_names.empty() && (all || !kind.empty() || !style.empty() || !drives.empty()))
+        throw Error("gen --cell names the cells itself: give it without --all, --kind, --style and --drives");
 
     Tech tech = Tech::load(techdir);
-    auto topos = load_release(celldir);
-    SpecifyTable delays = read_specify(celldir + "/specify.tsv");
+    auto topos = load_release(topodir);
+    SpecifyTable delays = read_specify(specify);
     std::set<std::string> kinds, styles;
     for (auto& t : topos) kinds.insert(t.kind), styles.insert(t.style);
-    if (!all) {
+    if (!all && cell_names.empty()) {
         if (!kinds.count(kind)) throw Error("unknown kind '" + kind + "'");
         if (!style.empty() && !styles.count(style)) throw Error("unknown style '" + style + "'");
     }
     std::vector<std::pair<const Topology*, int>> jobs;
     std::vector<int> want = drives.empty() ? std::vector<int>{} : parse_drives(drives);
+    for (auto& name : cell_names.empty() ? std::vector<std::string>{} : split_on(cell_names, ',')) {
+        auto [t, d] = find_cell(topos, name);
+        if (!t) throw Error("unknown cell '" + name + "': no topology of " + topodir + "/release1.list is named so");
+        jobs.push_back({t, d});
+    }
     for (auto& t : topos) {
+        if (!cell_names.empty()) break;
         if (!all && (t.kind != kind || (!style.empty() && t.style != style && t.style != "any"))) continue;
         for (int d : want.empty() ? t.drives : want) jobs.push_back({&t, d});
     }
-    if (jobs.empty()) throw Error("no " + style + " " + kind + " cell in " + celldir + "/release1.list");
+    if (jobs.empty()) throw Error("no " + style + " " + kind + " cell in " + topodir + "/release1.list");
     std::vector<std::string> new_dirs = missing_dirs(out);
     DatasheetRefs refs = DatasheetRefs::load(techdir, MBG_SOURCE_DIR);
 

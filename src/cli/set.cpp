@@ -15,9 +15,9 @@
 #include <iostream>
 #include <sstream>
 
-#include "bench/deck.h"
-#include "bench/netlist.h"
-#include "bench/result.h"
+#include "strike/deck.h"
+#include "strike/netlist.h"
+#include "strike/result.h"
 #include "cli/commands.h"
 #include "topology/topology.h"
 #include "util/error.h"
@@ -86,8 +86,8 @@ void extract_cell(const std::string& cell, const std::string& magdir, const std:
 
 int cmd_set(const Args& a) {
     std::string cell, corner = "tt", taus, charges, noise, out = "build/set", label, netlist, prop_factor;
-    std::string extract = "build/extract", celldir = default_dir("cells"), magdir = "build/cells";
-    std::string corners = default_dir("tech/sky130A/corners.tsv"), benchfile = default_dir("flow/set/bench.tsv");
+    std::string extract = "build/extract", topodir = default_dir("topologies"), magdir = "build/cells";
+    std::string corners = default_dir("tech/sky130A/corners.tsv"), benchfile = default_dir("flow/strike/bench.tsv");
     for (size_t i = 0; i < a.size(); ++i) {
         auto val = [&]() -> std::string {
             if (i + 1 >= a.size()) throw Error("option " + a[i] + " needs a value");
@@ -103,7 +103,7 @@ int cmd_set(const Args& a) {
         else if (a[i] == "--netlist") netlist = val();
         else if (a[i] == "--label") label = val();
         else if (a[i] == "--out") out = val();
-        else if (a[i] == "--cells") celldir = val();
+        else if (a[i] == "--topologies") topodir = val();
         else if (a[i] == "--mag-dir") magdir = val();
         else if (a[i] == "--corners") corners = val();
         else if (a[i] == "--bench") benchfile = val();
@@ -111,14 +111,10 @@ int cmd_set(const Args& a) {
     }
     if (cell.empty()) throw Error("set needs --cell NAME");
 
-    // the cell must be one of the release (its topology says which pins and whether it inverts)
-    const Topology* topo = nullptr;
-    int drive = 0;
-    auto topos = load_release(celldir);
-    for (auto& t : topos)
-        for (int d : t.drives)
-            if (t.cell_name(d) == cell) topo = &t, drive = d;
-    if (!topo) throw Error("unknown cell '" + cell + "' (not in " + celldir + "/release1.list)");
+    // any drive of a topology of the release list (its topology says which pins and whether it inverts)
+    auto topos = load_release(topodir);
+    auto [topo, drive] = find_cell(topos, cell);
+    if (!topo) throw Error("unknown cell '" + cell + "': no topology of " + topodir + "/release1.list is named so");
     Netlist nl = topo->expand(drive);
     std::string in_pin, out_pin;
     for (auto& p : nl.pins) (p.dir == "input" ? in_pin : out_pin) = p.name;
@@ -179,7 +175,7 @@ int cmd_set(const Args& a) {
     double min_share = bs.num("replica_min_share");
     int paper_terms = -1;
     {
-        BenchSettings paper = BenchSettings::load(default_dir("flow/set/paper_table2.tsv"));
+        BenchSettings paper = BenchSettings::load(default_dir("flow/strike/paper_table2.tsv"));
         auto it = paper.kv.find(nl.kind + "_" + nl.style);
         if (it != paper.kv.end()) paper_terms = to_int(it->second, paper.path);
     }

@@ -57,7 +57,7 @@ std::vector<Chain> build_chains(std::vector<FingerInfo> fs) {
         bool flip = !is_supply(f0.a) && is_supply(f0.b);
         c.net = {flip ? f0.b : f0.a, flip ? f0.a : f0.b};
         c.gate = {f0.gate};
-        c.finger = {f0.id};
+        c.finger.push_back(f0.id);  // (not = {id}: a false -Warray-bounds in g++ 12)
         used[first] = 1;
         --left;
         while (left) {

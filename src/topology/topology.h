@@ -1,7 +1,8 @@
-// Cell topology descriptions (cells/*.topo) and their expansion at one drive strength into
+// Cell topology descriptions (topologies/*.topo) and their expansion at one drive strength into
 // a flat netlist of devices. Everything downstream (placement, CDL, Verilog) derives from it.
 #pragma once
 #include <map>
+#include <utility>
 #include <string>
 #include <vector>
 
@@ -53,8 +54,12 @@ struct Topology {
 // Finger count expression: an integer, "D", "k*D", "D/m" or "k*D/m"; ceiling, at least 1.
 int eval_fingers(const std::string& expr, int drive);
 
-// The release-1 set: every topology named in cells/release1.list.
+// The release-1 set: every topology named in topologies/release1.list.
 std::vector<Topology> load_release(const std::string& celldir);
+
+// The topology and drive a cell name stands for (pst_inv_3: inv_pst.topo at drive 3), any drive of
+// a topology named in the release list; {nullptr, 0} when no topology's name pattern matches.
+std::pair<const Topology*, int> find_cell(const std::vector<Topology>& topos, const std::string& name);
 
 bool is_supply(const std::string& net);
 }  // namespace mbg

@@ -47,12 +47,12 @@ bool same_cell(const Netlist& a, const Netlist& b) {
 DatasheetRefs DatasheetRefs::load(const std::string& techdir, const std::string& srcdir) {
     DatasheetRefs r;
     r.srcdir = srcdir;
-    for (auto& f : rows(srcdir + "/bench/kitref.tsv", "kind", 2)) r.kit_pattern[f[0]] = f[1];
+    for (auto& f : rows(srcdir + "/timing/kitref.tsv", "kind", 2)) r.kit_pattern[f[0]] = f[1];
     for (auto& f : rows(techdir + "/kit_sites.tsv", "kitcell", 2))
         r.kit_sites[f[0]] = to_int(f[1], techdir + "/kit_sites.tsv");
-    std::string paper = srcdir + "/flow/set/paper_table2.tsv";
+    std::string paper = srcdir + "/flow/strike/paper_table2.tsv";
     for (auto& f : rows(paper, "", 2)) r.paper_terms[f[0]] = to_int(f[1], paper);
-    for (auto& t : load_release(srcdir + "/cells"))
+    for (auto& t : load_release(srcdir + "/topologies"))
         for (int d : t.drives) r.released[t.cell_name(d)] = t.expand(d);
     return r;
 }
@@ -83,7 +83,7 @@ std::string write_datasheet(const Netlist& nl, const std::string& topo, int site
     auto pat = refs.kit_pattern.find(nl.kind);
     std::string note;
     if (pat == refs.kit_pattern.end()) {
-        note = "bench/kitref.tsv names no kit cell for kind " + nl.kind + ".";
+        note = "timing/kitref.tsv names no kit cell for kind " + nl.kind + ".";
     } else {
         std::string kit = pat->second;
         auto p = kit.find("{D}");
@@ -134,11 +134,11 @@ std::string write_datasheet(const Netlist& nl, const std::string& topo, int site
     const std::string sheet = "reports/datasheets/" + nl.cell + ".md";
     auto rel = refs.released.find(nl.cell);
     std::ifstream committed(refs.srcdir + "/" + sheet);
-    const std::string how = "Its figures are measured by `make extract`, `make -f flow/sim.mk datasheets` and `mazebufgen set --cell " +
+    const std::string how = "Its figures are measured by `make extract`, `make -f flow/timing.mk datasheets` and `mazebufgen set --cell " +
                             nl.cell + "`.\n";
     if (rel != refs.released.end() && committed && same_cell(rel->second, nl)) {
         o << "Copied verbatim from `" << sheet << "` (committed in the source tree; its headings one level down): "
-          << "measured on the released layout, extracted by Magic, by `make -f flow/sim.mk datasheets` and the strike "
+          << "measured on the released layout, extracted by Magic, by `make -f flow/timing.mk datasheets` and the strike "
              "bench (`mazebufgen set`, `make set-all set-plots`).\n\n";
         std::string line;
         std::getline(committed, line);  // its title: ours is above
@@ -152,7 +152,7 @@ std::string write_datasheet(const Netlist& nl, const std::string& topo, int site
         o << "Not simulated as generated here: the committed `" << sheet
           << "` was measured on the release topology, which differs from this one. " << how;
     } else {
-        o << "Not simulated: " << nl.cell << " is not a release cell (cells/release1.list) with a committed datasheet ("
+        o << "Not simulated: " << nl.cell << " is not a release cell (topologies/release1.list) with a committed datasheet ("
           << sheet << "). " << how;
     }
     return o.str();

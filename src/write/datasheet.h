@@ -11,10 +11,10 @@ namespace mbg {
 
 // Everything the datasheet reads besides the cell, loaded once per run from data files.
 struct DatasheetRefs {
-    std::map<std::string, std::string> kit_pattern;  // kind -> kit cell, {D} = drive (bench/kitref.tsv)
+    std::map<std::string, std::string> kit_pattern;  // kind -> kit cell, {D} = drive (timing/kitref.tsv)
     std::map<std::string, int> kit_sites;            // kit cell -> width in sites (TECH/kit_sites.tsv)
-    std::map<std::string, int> paper_terms;          // kind_style -> paper Table II (flow/set/paper_table2.tsv)
-    std::map<std::string, Netlist> released;         // the source tree's release cells (cells/release1.list)
+    std::map<std::string, int> paper_terms;          // kind_style -> paper Table II (flow/strike/paper_table2.tsv)
+    std::map<std::string, Netlist> released;         // the source tree's release cells (topologies/release1.list)
     std::string srcdir;                              // where reports/datasheets/NAME.md are committed
     static DatasheetRefs load(const std::string& techdir, const std::string& srcdir);
 };

@@ -103,7 +103,7 @@ std::string write_verilog(const Netlist& nl, const SpecifyTable& delays) {
                               out.c_str(), d->rise_ns, d->fall_ns, d->condition.c_str());
             } else {
                 std::snprintf(buf, sizeof buf,
-                              "    (%s => %s) = (0.000, 0.000);  // PLACEHOLDER: not characterised yet (cells/specify.tsv)\n",
+                              "    (%s => %s) = (0.000, 0.000);  // PLACEHOLDER: not characterised yet (lib/specify.tsv)\n",
                               i.c_str(), out.c_str());
             }
             o << buf;

@@ -11,7 +11,7 @@
 namespace mbg {
 std::vector<std::string> port_order(const Netlist& nl);  // inputs, supplies, outputs (kit order)
 std::string write_cdl(const Netlist& nl, const Tech& tech, const std::string& source);
-// Characterised delays for the specify block (cells/specify.tsv): cell -> arcs.
+// Characterised delays for the specify block (lib/specify.tsv): cell -> arcs.
 struct ArcDelay {
     std::string input, output, condition;
     double rise_ns = 0, fall_ns = 0;

@@ -15,8 +15,8 @@
 #include <tuple>
 #include <sstream>
 
-#include "bench/deck.h"
-#include "bench/netlist.h"
+#include "strike/deck.h"
+#include "strike/netlist.h"
 #include "cell/build.h"
 #include "check/selfcheck.h"
 #include "write/physical.h"
@@ -293,9 +293,9 @@ static std::string cdl_mismatch(const std::string& cdl, const Netlist& nl, const
     return "";
 }
 
-// paper Table II (flow/set/paper_table2.tsv): terminals on the output of an inverter, by style
+// paper Table II (flow/strike/paper_table2.tsv): terminals on the output of an inverter, by style
 static int paper_table2(const std::string& kind, const std::string& style) {
-    std::ifstream in(root() + "/flow/set/paper_table2.tsv");
+    std::ifstream in(root() + "/flow/strike/paper_table2.tsv");
     std::string line;
     while (std::getline(in, line)) {
         auto f = split_ws(strip_comment(line));
@@ -355,7 +355,7 @@ static bool verilog_holds(const std::string& v, const Netlist& nl) {
     }
     return v.find("module " + nl.cell + " (") != std::string::npos && (nl.kind == "tie" || (open && close));  // GATE: unit_verilog
 }
-// the cells of the release (cells/release1.list and the drives of its topologies): 24
+// the cells of the release (topologies/release1.list and the drives of its topologies): 24
 static int release_cells(const std::string& celldir) {
     int n = 0;
     for (auto& t : load_release(celldir)) n += (int)t.drives.size();
@@ -364,7 +364,7 @@ static int release_cells(const std::string& celldir) {
 static const int kReleaseCells = 24, kMinSites = 3;
 
 static void cell_tests(const Tech& tech) {
-    auto topos = load_release(root() + "/cells");
+    auto topos = load_release(root() + "/topologies");
     int cells = 0;
     for (auto& t : topos)
         for (int d : t.drives) {
@@ -405,7 +405,7 @@ static void cell_tests(const Tech& tech) {
             CHECK(verilog_holds(write_verilog(nl), nl), nl.cell + ": verilog module or specify");
             CHECK(b.sym.pl.sites >= kMinSites, nl.cell + ": width");  // GATE: unit_min_sites
         }
-    CHECK(cells == kReleaseCells && release_cells(root() + "/cells") == kReleaseCells,
+    CHECK(cells == kReleaseCells && release_cells(root() + "/topologies") == kReleaseCells,
           "release 1 has 24 cells, found " + std::to_string(cells));  // GATE: unit_release_cells
 }
 
@@ -564,7 +564,7 @@ static void gate_tests(const Tech& tech) {
     }
 
     // pst_inv_1 and classic_inv_1 built as gen builds them
-    Topology pst = Topology::parse(root() + "/cells/inv_pst.topo"), classic = Topology::parse(root() + "/cells/inv_classic.topo");
+    Topology pst = Topology::parse(root() + "/topologies/inv_pst.topo"), classic = Topology::parse(root() + "/topologies/inv_classic.topo");
     Netlist p1 = pst.expand(1), c1 = classic.expand(1);
     // unit_cdl: the CDL with one value changed
     const std::string cdl = write_cdl(p1, tech, "test");
@@ -646,7 +646,7 @@ static void gate_tests(const Tech& tech) {
             }
         return !error_gates_hold(x);
     };
-    Netlist s1 = Topology::parse(root() + "/cells/inv_st.topo").expand(1);
+    Netlist s1 = Topology::parse(root() + "/topologies/inv_st.topo").expand(1);
     gate_case("unit_error_gates", "pst_unchanged", "pass", !error_gates_hold(p1));
     gate_case("unit_error_gates", "st_unchanged", "pass", !error_gates_hold(s1));
     gate_case("unit_error_gates", "pst_error_l_on_A", "fail", regate(p1, "error_l", "A"));
@@ -668,13 +668,13 @@ static void gate_tests(const Tech& tech) {
     CHECK(narrowest == kMinSites, "unit_min_sites: classic_inv_1 is " + std::to_string(narrowest) + " sites");
     gate_case("unit_min_sites", "at", "pass", !(narrowest >= kMinSites));
     gate_case("unit_min_sites", "one_less", "fail", !(narrowest - 1 >= kMinSites));
-    // unit_release_cells: cells/ as committed, and with one released drive more and one less
+    // unit_release_cells: topologies/ as committed, and with one released drive more and one less
     namespace fs = std::filesystem;
     fs::path rd = fs::temp_directory_path() / ("mbg_release_" + std::to_string(::getpid()));
     auto release_with = [&](const std::string& drives) {
         fs::remove_all(rd);
         fs::create_directories(rd);
-        for (auto& f : fs::directory_iterator(root() + "/cells")) fs::copy(f.path(), rd / f.path().filename());
+        for (auto& f : fs::directory_iterator(root() + "/topologies")) fs::copy(f.path(), rd / f.path().filename());
         std::string topo = read_file((rd / "inv_pst.topo").string());
         const std::string was = "\ndrives 1 2 4 8\n";
         size_t at = topo.find(was);
@@ -683,7 +683,7 @@ static void gate_tests(const Tech& tech) {
         { std::ofstream((rd / "inv_pst.topo").string()) << topo; }
         return release_cells(rd.string()) != kReleaseCells;
     };
-    gate_case("unit_release_cells", "committed", "pass", release_cells(root() + "/cells") != kReleaseCells);
+    gate_case("unit_release_cells", "committed", "pass", release_cells(root() + "/topologies") != kReleaseCells);
     gate_case("unit_release_cells", "one_more", "fail", release_with("1 2 3 4 8"));
     gate_case("unit_release_cells", "one_less", "fail", release_with("1 2 4"));
     gate_case("unit_release_cells", "one_less_one_more", "pass", release_with("1 2 3 8"));  // 24 again: the count decides
@@ -747,7 +747,7 @@ static void topology_tests() {
         threw = true;
     }
     CHECK(threw, "bad finger expression throws");
-    auto t = Topology::parse(root() + "/cells/inv_pst.topo");
+    auto t = Topology::parse(root() + "/topologies/inv_pst.topo");
     // any drive of a scaling topology (D = 3: ceil(3/2) = 2 replica fingers); none above 32, none of the tie's
     Netlist n3 = t.expand(3);
     CHECK(n3.cell == "pst_inv_3" && n3.devices[0].nf == 3 && n3.devices[2].nf == 2, "pst_inv_3 expands: " + n3.cell);
@@ -760,7 +760,7 @@ static void topology_tests() {
     CHECK(threw, "drive 33 is refused");
     threw = false;
     try {
-        Topology::parse(root() + "/cells/tie.topo").expand(2);
+        Topology::parse(root() + "/topologies/tie.topo").expand(2);
     } catch (const Error& e) {
         threw = std::string(e.what()).find("not offered") != std::string::npos;
     }

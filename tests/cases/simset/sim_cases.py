@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The simcheck gates at their limits (issue 24): copies of CI's own measurements with one value
-moved just past / just inside a limit, decided by bench/simcheck.py itself (--log).
+moved just past / just inside a limit, decided by timing/simcheck.py itself (--log).
 
 usage: sim_cases.py [--check build/sim/check] [--selftest build/sim/selftest] [--cells build/cells]
                     [--ext build/extract] [--out build/gates/simset/sim]
@@ -8,7 +8,7 @@ Reads the logs CI's simcheck wrote (CELL_CORNER.log; selftest/CASE/out/classic_i
 one altered copy per case, runs `simcheck.py CELL CORNER --log COPY` and reads which gate failed
 (the "[gate]" that leads each failure line). Records every case with tests/gates/record.py
 (runner "simcheck"), prints one line per case, exit 1 when a gate decided other than expected.
-Levels: tol = swing_tol x VDD (tie_1: tie_tol x VDD) of bench/conditions.tsv, e = tol / 10; the
+Levels: tol = swing_tol x VDD (tie_1: tie_tol x VDD) of timing/conditions.tsv, e = tol / 10; the
 value moved is the one nearest that limit on that side (the state the gate would fail first).
 """
 import argparse
@@ -18,7 +18,7 @@ import subprocess
 import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", ".."))
-sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "timing"))
 sys.path.insert(0, os.path.join(ROOT, "tests", "gates"))
 import benchlib as bl  # noqa: E402
 import record  # noqa: E402
@@ -26,7 +26,7 @@ import record  # noqa: E402
 RUNNER = "simcheck"
 # (cell, tolerance key, gate of its levels) measured at every bench corner
 CELLS = [("classic_inv_2", "swing_tol", "simcheck_level"), ("tie_1", "tie_tol", "simcheck_tie_level")]
-# the existing damaged copies of bench/selftest.py (far past): the gate each must fail, or none
+# the existing damaged copies of timing/selftest.py (far past): the gate each must fail, or none
 SELFTESTS = [("intact", "simcheck_function", "pass"), ("intact", "simcheck_level", "pass"),
              ("no_pullup", "simcheck_function", "fail"), ("nfet_pullup", "simcheck_level", "fail"),
              ("wrong_model", "simcheck_function", "fail")]
@@ -58,7 +58,7 @@ def decide(a, cell, corner, log_text, name, cells=None, ext=None):
     path = os.path.join(d, f"{cell}_{corner}.log")
     with open(path, "w") as f:
         f.write(log_text)
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "simcheck.py"), cell, corner,
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "timing", "simcheck.py"), cell, corner,
                         "--cells", cells or a.cells, "--ext", ext or a.ext, "--out", d, "--log", path],
                        capture_output=True, text=True)
     gates = set(re.findall(r"^\s+\[(\w+)\]", r.stdout, re.M))
@@ -91,7 +91,7 @@ def main():
         for corner, c in corners.items():
             src = os.path.join(a.check, f"{cell}_{corner}.log")
             if not os.path.isfile(src):  # NOGATE: CI's simcheck did not run
-                print(f"BAD  no CI measurement {src} (run make -f flow/sim.mk simcheck)")
+                print(f"BAD  no CI measurement {src} (run make -f flow/timing.mk simcheck)")
                 bad += 1
                 continue
             log = open(src).read()
@@ -141,7 +141,7 @@ def main():
             bad += 1
             continue
         case(gate, f"selftest_{name}", expect, "classic_inv_2", "tt", open(src).read(),
-             cells=os.path.join(d, "cells"), ext=os.path.join(d, "ext"), what=f"bench/selftest.py {name}")
+             cells=os.path.join(d, "cells"), ext=os.path.join(d, "ext"), what=f"timing/selftest.py {name}")
     print(f"sim_cases: {'PASS' if bad == 0 else 'FAIL'} ({bad} case(s) decided other than expected)")
     return 1 if bad else 0
 

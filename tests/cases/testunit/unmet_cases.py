@@ -5,7 +5,7 @@ usage: unmet_cases.py CELLS TMP
   CELLS: .sym files as wide as reports/unmet.tsv says (tests/unmet_test.sh makes them)
   TMP:   a scratch folder
 Each case is made here from the committed reports/unmet.tsv, reports/speed.tsv and
-bench/targets*.tsv (one value changed) and decided by unmet.py's own main() (`check` or
+timing/targets*.tsv (one value changed) and decided by unmet.py's own main() (`check` or
 `expect`), in this one process. Misses of other figures that a case's value brings are listed
 first (a row with their latest value), so that the check decides on the case's figure alone;
 got = fail when a FAIL line names the case's figure and scope. Prints one line per case,
@@ -158,7 +158,7 @@ def main(cells, tmp):
     L = lines(LIST)
     # unmet_speed: at the committed target passes; E past fails unless listed; listed with its latest value passes
     for fig, cell, col, tfile, tcol in SPEED_CASES:
-        r = next(r for r in unmet.read_tsv(os.path.join(ROOT, "bench", tfile)) if cell.startswith(f"{r['style']}_{r['kind']}_")
+        r = next(r for r in unmet.read_tsv(os.path.join(ROOT, "timing", tfile)) if cell.startswith(f"{r['style']}_{r['kind']}_")
                  and r.get("drive", "*") in ("*", cell.rsplit("_", 1)[1]))
         t = float(r[tcol])
         C.decide("unmet_speed", f"{fig}_at", "pass", fig, cell, L, speed_with(tmp, cell, col, f"{t:.5f}"))
@@ -169,7 +169,7 @@ def main(cells, tmp):
             raise SystemExit(f"unmet_cases: {fig} {cell} at {t + E:.5f} gave no miss to list")
         C.decide("unmet_speed", f"{fig}_past_listed", "pass", fig, cell, L + [row(*m[0].groups())], past)
     # unmet_sites: classic_inv_1 at its target passes, one site over fails unless listed
-    n = int(next(r["sites_max"] for r in unmet.read_tsv(os.path.join(ROOT, "bench", "targets_sites.tsv")) if r["cell"] == "classic_inv_1"))
+    n = int(next(r["sites_max"] for r in unmet.read_tsv(os.path.join(ROOT, "timing", "targets_sites.tsv")) if r["cell"] == "classic_inv_1"))
     C.decide("unmet_sites", "at", "pass", "sites_max", "classic_inv_1", L, cells=cells_with(cells, tmp, "classic_inv_1", n))
     over = cells_with(cells, tmp, "classic_inv_1", n + 1)
     C.decide("unmet_sites", "one_over", "fail", "sites_max", "classic_inv_1", L, cells=over)

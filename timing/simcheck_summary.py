@@ -35,7 +35,7 @@ def main():
             bad += status != "PASS"
             rows.append((cell, corner, status, detail))
     with open(a.out, "w") as f:
-        f.write("# Functional and swing check of the extracted cells (bench/simcheck.py)\n\n")
+        f.write("# Functional and swing check of the extracted cells (timing/simcheck.py)\n\n")
         f.write("Corners: " + ", ".join(f"{k} ({v['vdd']} V, {v['temp']:g} C)" for k, v in corners.items())
                 + f". {len(cells)} cells, {len(rows) - bad}/{len(rows)} passed.\n\n")
         f.write("| cell | corner | result | detail |\n|---|---|---|---|\n")

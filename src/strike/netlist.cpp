@@ -1,4 +1,4 @@
-#include "bench/netlist.h"
+#include "strike/netlist.h"
 
 #include <algorithm>
 #include <fstream>

@@ -1,4 +1,4 @@
-* simcheck @CELL@ at @CORNER@: tie DC test (bench/simcheck.py)
+* simcheck @CELL@ at @CORNER@: tie DC test (timing/simcheck.py)
 * Power-up: VPWR ramps 0 -> VDD in 10 ns and holds; each output carries @RLOAD@ to the opposite rail
 * and @CLOAD@ to ground. Levels (min and max of each) are read after the supply has been stable for 10 ns.
 .lib "@MODELS@" @LIB@

@@ -57,7 +57,7 @@ def kit_ref(kind, drive):
     raise BenchError(f"no kit reference for kind {kind}")
 
 
-def release_cells(celldir_src=os.path.join(ROOT, "cells")):
+def release_cells(celldir_src=os.path.join(ROOT, "topologies")):
     """Names of all release cells, expanded from the topology files in release1.list."""
     names = []
     for topo in read_lines(os.path.join(celldir_src, "release1.list")):
@@ -180,7 +180,7 @@ def run_ngspice(deck_text, deck_path):
     log_path = os.path.splitext(deck_path)[0] + ".log"
     t0 = time.time()
     # one thread per session (make runs sessions in parallel): ngspice ignores OMP_NUM_THREADS
-    # and starts 2 threads unless the deck says `set num_threads=1` (every bench/tpl deck does)
+    # and starts 2 threads unless the deck says `set num_threads=1` (every timing/tpl deck does)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True, env=env)
     secs = time.time() - t0

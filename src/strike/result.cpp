@@ -1,4 +1,4 @@
-#include "bench/result.h"
+#include "strike/result.h"
 
 #include <fstream>
 #include <sstream>

@@ -6,7 +6,7 @@
 #include <string>
 #include <vector>
 
-#include "bench/netlist.h"
+#include "strike/netlist.h"
 
 namespace mbg {
 
@@ -21,7 +21,7 @@ struct Corner {
 // liberty optional); the corner is matched by its short name or its Liberty name.
 Corner find_corner(const std::string& file, const std::string& corner);
 
-// key value table (flow/set/bench.tsv)
+// key value table (flow/strike/bench.tsv)
 struct BenchSettings {
     std::map<std::string, std::string> kv;
     std::string path;

@@ -1,4 +1,4 @@
-#include "bench/deck.h"
+#include "strike/deck.h"
 
 #include <algorithm>
 #include <cmath>

@@ -1,10 +1,10 @@
-# SPICE benches on the extracted cells (issue 4); scripts and data in bench/.
-#   make -f flow/sim.mk -j2 simcheck     functional + swing check, every cell at tt and ss (CI)
-#   make -f flow/sim.mk -j8 datasheets   reports/datasheets/NAME.md, reports/speed.md, reports/speed.tsv,
-#                                        cells/specify.tsv (strike figures from reports/set/qcrit_tt.csv:
+# SPICE benches on the extracted cells (issue 4); scripts and data in timing/.
+#   make -f flow/timing.mk -j2 simcheck     functional + swing check, every cell at tt and ss (CI)
+#   make -f flow/timing.mk -j8 datasheets   reports/datasheets/NAME.md, reports/speed.md, reports/speed.tsv,
+#                                        lib/specify.tsv (strike figures from reports/set/qcrit_tt.csv:
 #                                        make set-all set-plots); SIMDIR, SHEETS, SPEED, SPEED_TSV and
 #                                        SPECIFY put them elsewhere
-#   make -f flow/sim.mk sizing           finger width/count sweep -> reports/sizing.md (long; not in CI)
+#   make -f flow/timing.mk sizing           finger width/count sweep -> reports/sizing.md (long; not in CI)
 # Needs the cells (make) first; extraction comes from flow/extract.mk.
 include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 include flow/extract.mk
@@ -13,12 +13,12 @@ SIMDIR   ?= build/sim
 SHEETS   ?= reports/datasheets
 SPEED    ?= reports/speed.md
 SPEED_TSV ?= reports/speed.tsv
-SPECIFY  ?= cells/specify.tsv
+SPECIFY  ?= lib/specify.tsv
 PY       := python3
 # the corners whose bench column is 1 in the project's corner table
 CORNERS  := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "corner" && $$6 == 1 {print $$1}' tech/sky130A/corners.tsv)
-CELLS    := $(shell $(PY) -c 'import sys; sys.path.insert(0, "bench"); import benchlib; print(" ".join(benchlib.release_cells()))')
-BENCHSRC := bench/benchlib.py tech/sky130A/corners.tsv bench/conditions.tsv bench/kitref.tsv
+CELLS    := $(shell $(PY) -c 'import sys; sys.path.insert(0, "timing"); import benchlib; print(" ".join(benchlib.release_cells()))')
+BENCHSRC := timing/benchlib.py tech/sky130A/corners.tsv timing/conditions.tsv timing/kitref.tsv
 NET       = $(EXTDIR)/$(1)/$(1)_rc.spice
 KITNETS  := $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
 
@@ -26,25 +26,25 @@ KITNETS  := $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
 
 # --- 1. functional and swing check (one ngspice session per cell per corner) ---
 # A failing cell writes FAIL into its .res; the summary fails the target (a missing .res fails too).
-# NOGATE: the rules run the benches; the decisions are bench/simcheck.py's (its GATE markers).
+# NOGATE: the rules run the benches; the decisions are timing/simcheck.py's (its GATE markers).
 # Then the gates at their limits (issue 24, tests/cases/simset/sim_cases.py, about 6 s): copies of
 # these very logs with one level moved just past / just inside swing_tol and tie_tol, and one output
 # state flipped, re-decided by simcheck.py --log; recorded in build/gates/results/simcheck.tsv.
 CHECK_RES := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/check/$(c)_$(k).res))
 SELFTESTS := intact no_pullup nfet_pullup wrong_model
 simcheck: kit-simcheck $(CHECK_RES) $(foreach t,$(SELFTESTS),$(SIMDIR)/selftest/$(t).ok)
-	@$(PY) bench/simcheck_summary.py --res $(SIMDIR)/check --out $(SIMDIR)/simcheck.md
+	@$(PY) timing/simcheck_summary.py --res $(SIMDIR)/check --out $(SIMDIR)/simcheck.md
 	@$(PY) tests/cases/simset/sim_cases.py --check $(SIMDIR)/check --selftest $(SIMDIR)/selftest \
 	    --cells $(CELLDIR) --ext $(EXTDIR) --out build/gates/simset/sim
 
 # the check must be able to fail: damaged copies of classic_inv_2 must FAIL, the intact one PASS
-$(SIMDIR)/selftest/%.ok: $(call NET,classic_inv_2) $(CELLDIR)/classic_inv_2.v bench/selftest.py bench/simcheck.py bench/tpl/check.spice $(BENCHSRC)
+$(SIMDIR)/selftest/%.ok: $(call NET,classic_inv_2) $(CELLDIR)/classic_inv_2.v timing/selftest.py timing/simcheck.py timing/tpl/check.spice $(BENCHSRC)
 	@rm -f $@
-	@$(PY) bench/selftest.py tt $* --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/selftest && touch $@
+	@$(PY) timing/selftest.py tt $* --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/selftest && touch $@
 
 define CHECK_RULE
-$(SIMDIR)/check/$(1)_$(2).res: $(call NET,$(1)) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym bench/simcheck.py bench/tpl/check.spice bench/tpl/tie_check.spice $(BENCHSRC)
-	@$(PY) bench/simcheck.py $(1) $(2) --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/check || true
+$(SIMDIR)/check/$(1)_$(2).res: $(call NET,$(1)) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym timing/simcheck.py timing/tpl/check.spice timing/tpl/tie_check.spice $(BENCHSRC)
+	@$(PY) timing/simcheck.py $(1) $(2) --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/check || true
 endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHECK_RULE,$(c),$(k)))))
 
@@ -52,21 +52,21 @@ $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHECK_RULE,$(c),$(k)))
 # timing engine, char/timing.py, per cell per corner) ---
 CHAR_JSON := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/char/$(c)_$(k).json))
 datasheets: kit-datasheets $(CHAR_JSON)
-	@$(PY) bench/datasheets.py --char $(SIMDIR)/char --sheets $(SHEETS) --speed $(SPEED) \
+	@$(PY) timing/datasheets.py --char $(SIMDIR)/char --sheets $(SHEETS) --speed $(SPEED) \
 	    --speed-tsv $(SPEED_TSV) --specify $(SPECIFY)
 
 define CHAR_RULE
-$(SIMDIR)/char/$(1)_$(2).json: $(call NET,$(1)) $(KITNETS) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym bench/characterise.py char/timing.py $(BENCHSRC)
-	@$(PY) bench/characterise.py $(1) $(2) --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/char
+$(SIMDIR)/char/$(1)_$(2).json: $(call NET,$(1)) $(KITNETS) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym timing/characterise.py char/timing.py $(BENCHSRC)
+	@$(PY) timing/characterise.py $(1) $(2) --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/char
 endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k)))))
 
 # --- 2. sizing sweep (about 1.5 h on 8 cores for the whole grid; not in CI). Writes reports/sizing.md
 # and build/sizing/results.{json,tsv}; SIZING_ARGS=--missing runs only grid points not yet simulated.
-# The chosen sizes are applied to cells/*.topo by hand, then make check and make lib.
+# The chosen sizes are applied to topologies/*.topo by hand, then make check and make lib.
 SIZING_ARGS ?=
 sizing: kit-sizing $(KITNETS)
-	@$(PY) bench/sizing.py --jobs $(shell nproc) --out build/sizing --report reports/sizing.md $(SIZING_ARGS)
+	@$(PY) timing/sizing.py --jobs $(shell nproc) --out build/sizing --report reports/sizing.md $(SIZING_ARGS)
 
 sim-clean:
 	rm -rf $(SIMDIR)

@@ -2,7 +2,7 @@
 """Datasheets, the speed table and the Verilog specify delays from the characterisation results.
 
 usage: datasheets.py [--char build/sim/char] [--sheets reports/datasheets] [--speed reports/speed.md]
-                     [--specify cells/specify.tsv]
+                     [--specify lib/specify.tsv]
 Every release cell must have a result at every corner (a missing one fails). Each figure of our
 cell is printed beside the kit cell's from the same ngspice session, with the ratio.
 """
@@ -31,7 +31,7 @@ def targets():
     return {(r["style"], r["kind"]): r for r in bl.read_tsv(os.path.join(bl.BENCH, "targets.tsv"))}
 
 
-FO4_ROWS = [  # self-loaded fan-out of four, from the same session (bench/characterise.py)
+FO4_ROWS = [  # self-loaded fan-out of four, from the same session (timing/characterise.py)
     ("fo4_delay_ps", "FO4 delay (self-loaded, fan-out 4)", "ps", "{:.1f}"),
     ("fo4_energy_fj", "FO4 energy per transition", "fJ", "{:.2f}"),
 ]
@@ -51,7 +51,7 @@ def logic_sheet(cell, res, corners):
            f"{tt['style']} {tt['kind']}, drive {tt['drive']}, {tt['inputs'][0]} -> {tt['outputs'][0]}. "
            f"Reference: `{tt['kit']}`, extracted from its layout by the same Magic commands "
            f"(R by extresist, C) and simulated in the same ngspice session as this cell "
-           f"(bench/characterise.py on the timing engine, char/timing.py). Load {tt['load_ff']:g} fF, "
+           f"(timing/characterise.py on the timing engine, char/timing.py). Load {tt['load_ff']:g} fF, "
            f"input ramp {tt['slew_ps']:g} ps 10-90 %. FO4: the cell drives {tt['fo4_fanout']} copies of "
            f"itself (extracted, outputs unloaded) and the kit cell {tt['fo4_fanout']} copies of the kit "
            f"cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy "
@@ -157,7 +157,7 @@ def tie_sheet(cell, res, corners):
             "{:.3f} / {:.3f} | {:.3f} / {:.3f}".format(*res[k]["d"]["sweep"][r], *res[k]["k"]["sweep"][r])
             for k in corners) + " |")
     out += ["", "Our tie is two cross-coupled devices (no gate on a rail) and two diode-connected starters "
-            "(`cells/tie.topo`): the state HI = 0, LO = 1, in which both cross-coupled devices are off, turns "
+            "(`topologies/tie.topo`): the state HI = 0, LO = 1, in which both cross-coupled devices are off, turns "
             "the starters on, so the cell cannot latch there. Under a load much stronger than a gate "
             "(tens of kOhm to the opposite rail) its levels sag, where the kit's conb_1 (poly resistors "
             "to the rails) holds them."]
@@ -171,7 +171,7 @@ def main():
     p.add_argument("--speed", default=os.path.join(bl.ROOT, "reports/speed.md"))
     p.add_argument("--speed-tsv", default=os.path.join(bl.ROOT, "reports/speed.tsv"),
                    help="the same figures, unrounded, for flow/unmet/unmet.py")
-    p.add_argument("--specify", default=os.path.join(bl.ROOT, "cells/specify.tsv"))
+    p.add_argument("--specify", default=os.path.join(bl.ROOT, "lib/specify.tsv"))
     p.add_argument("--set", default=os.path.join(bl.ROOT, "reports/set/qcrit_tt.csv"),
                    help="strike bench results (make set-plots)")
     a = p.parse_args()
@@ -243,7 +243,7 @@ def main():
                 "(extracted, outputs unloaded) against the kit cell driving four kit cells, same session, "
                 "same ramp; FO4 delay = mean of the output rise and fall tpd, FO4 energy from the driving "
                 "cell's VPWR per transition. Cin: charge drawn by the input over an edge / VDD. Details: "
-                "`reports/datasheets/NAME.md`; targets: `bench/targets.tsv`.\n\n"
+                "`reports/datasheets/NAME.md`; targets: `timing/targets.tsv`.\n\n"
                 "| cell | kit | load fF | tpd r / f ps | kit r / f ps | delay ratio tt | ratio ss | balance | "
                 "FO4 delay ratio | FO4 energy ratio | Cin ratio | energy ratio | int. energy ratio | area ratio | "
                 "target | verdict |\n"
@@ -261,7 +261,7 @@ def main():
             f.write("\t".join(str(x) if isinstance(x, (str, int)) else f"{x:.5f}" for x in r) + "\n")
     with open(a.specify, "w") as f:
         f.write("# cell\tinput\toutput\trise_ns\tfall_ns\tcondition  "
-                "(tpd 50 %-50 % of the extracted cell, bench/characterise.py via make -f flow/sim.mk datasheets)\n")
+                "(tpd 50 %-50 % of the extracted cell, timing/characterise.py via make -f flow/timing.mk datasheets)\n")
         f.write("\n".join(spec) + "\n")
     print(f"DATASHEETS: PASS {len(cells)} datasheets, {a.speed}, {a.specify}")
     return 0

@@ -6,7 +6,7 @@ usage: characterise.py CELL CORNER [--cells DIR] [--ext DIR] [--kitext DIR] [--o
                                    [--load-ff F] [--slew-ps S]
 
 Our cell (d) and the kit cell of the same drive (k) sit in one deck, each with its own supply and
-input source, all driven by the same pulse (slew_ps 10-90 %, bench/conditions.tsv).
+input source, all driven by the same pulse (slew_ps 10-90 %, timing/conditions.tsv).
 - Datasheet point: load_per_unit_ff * drive on the output. tpd 50-50 % of the rising and falling
   output, 10-90 % transitions, input capacitance (charge drawn from the input source over an edge
   / VDD, Miller effect included), energy from VPWR per output transition (half of one full cycle,

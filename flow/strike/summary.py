@@ -41,7 +41,7 @@ def main():
     show = [t for t in (2, 10, 20, 30) if t in taus] or taus
 
     def qb(cell, state, tau):
-        r = runs[cell]["q"].get((state, tau))  # None: not on this cell's grid (flow/set/sweep.tsv)
+        r = runs[cell]["q"].get((state, tau))  # None: not on this cell's grid (flow/strike/sweep.tsv)
         return float(r["qcrit_bisect_fC"]) if r and r["qcrit_bisect_fC"] else None
 
     def order(c):
@@ -178,7 +178,7 @@ def main():
 
 def prop_factor(cell, corner, here=os.path.dirname(os.path.abspath(__file__))):
     """The propagated-Qcrit range factor the run used: --prop-factor of the cell's sweep.tsv row for
-    the corner, else bench.tsv's prop_charge_factor (the same files flow/set.mk passes to the run)."""
+    the corner, else bench.tsv's prop_charge_factor (the same files flow/strike.mk passes to the run)."""
     for line in open(os.path.join(here, "sweep.tsv")):
         f = line.split("#", 1)[0].split()
         if len(f) > 2 and f[0] == cell and f[1] in ("*", corner) and "--prop-factor" in f:

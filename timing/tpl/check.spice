@@ -1,4 +1,4 @@
-* simcheck @CELL@ at @CORNER@: functional check and swing against the Verilog model (bench/simcheck.py)
+* simcheck @CELL@ at @CORNER@: functional check and swing against the Verilog model (timing/simcheck.py)
 .lib "@MODELS@" @LIB@
 .include "@NETLIST@"
 .option gmin=1e-15

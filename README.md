@@ -30,7 +30,7 @@ mazebufgen gen --all --out cells/                                     # all of r
 mazebufgen route cells/pst_inv_4.sym --trace                         # re-route, print grid and paths
 ```
 `gen` writes per cell `NAME.sym`, `NAME.cdl` (from the topology, never from geometry),
-`NAME.v` (functional model; its `specify` delays are those of `cells/specify.tsv` for a released
+`NAME.v` (functional model; its `specify` delays are those of `lib/specify.tsv` for a released
 cell, placeholders otherwise), `NAME.mag`, `NAME.lef` and the datasheet `NAME.md`: function, pins,
 size in sites and um^2 beside twice the kit cell of the same drive, devices (model, W, L, fingers,
 nets, role), terminals on the output (per device, per finger, paper Table II), and for a released
@@ -41,7 +41,7 @@ targets that measure them. gen needs no kit: the kit cells' widths are in
 Any drive of a topology whose finger counts scale with D (`--drives 3`, 5, 6, 12 ...; the listed
 drives are the released ones, the tie has only its own); a cell wider than `max_sites` of
 `tech/sky130A/template.tsv` (32: diffusion within 15 um of the taps) is refused. `make anydrive`
-(CI) generates the drives of `cells/anydrive.list`, one per style, and runs the cell checks on them.
+(CI) generates the drives of `topologies/anydrive.list`, one per style, and runs the cell checks on them.
 
 Bad input (unknown kind or style, a drive not offered or given twice, a malformed list, a missing
 or corrupt `.sym`) gets a one-line error, exit status 2 and no files. Any non-zero exit leaves
@@ -53,13 +53,13 @@ naming the net and why.
 
 | family | cells | topology |
 |---|---|---|
-| classic inverter | classic_inv_1/2/4/8 | `cells/inv_classic.topo` |
-| ST inverter | st_inv_1/2/4/8 | `cells/inv_st.topo` |
-| PST inverter | pst_inv_1/2/4/8 | `cells/inv_pst.topo` |
-| folded inverter | fold_inv_1/2/4/8 | `cells/inv_fold.topo` |
-| PST buffer | pst_buf_2/4/8/16 | `cells/buf_pst.topo` |
-| PST clock buffer | pst_clkbuf_4/8/16 | `cells/clkbuf_pst.topo` |
-| tie (HI and LO) | tie_1 | `cells/tie.topo` |
+| classic inverter | classic_inv_1/2/4/8 | `topologies/inv_classic.topo` |
+| ST inverter | st_inv_1/2/4/8 | `topologies/inv_st.topo` |
+| PST inverter | pst_inv_1/2/4/8 | `topologies/inv_pst.topo` |
+| folded inverter | fold_inv_1/2/4/8 | `topologies/inv_fold.topo` |
+| PST buffer | pst_buf_2/4/8/16 | `topologies/buf_pst.topo` |
+| PST clock buffer | pst_clkbuf_4/8/16 | `topologies/clkbuf_pst.topo` |
+| tie (HI and LO) | tie_1 | `topologies/tie.topo` |
 
 Devices are `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8`, L = 0.15 um. Magic's full
 DRC holds `nfetlvt` to W >= 0.42 um even in a standard cell (only the locked sc* types get 0.36),
@@ -68,7 +68,7 @@ so every nfet finger is at least 0.42 um wide.
 ## Layout of the source
 
 ```
-src/topology  cells/*.topo reader and expansion at a drive      cells/      topology data, release1.list
+src/topology  topologies/*.topo reader and expansion at a drive      topologies/      topology data, release1.list
 src/rules     rule table and cell template readers              tech/sky130A rules.tsv, template.tsv, devices.tsv, corners.tsv
 src/place     device-column placer                               flow/       Magic, KLayout, netgen scripts
 src/geom      placement -> rectangles on the kit's layers        tests/      unit/, cli_test.sh, cases/
@@ -166,16 +166,16 @@ resolution) at each of the three corners, and requires the ss and ff files to li
 file's cells, areas and pins (`flow/lib/check_corners.py`). **After changing any cell, run `make lib` and
 `make corners` and commit `lib/` with the change.**
 
-## Simulation, sizing, datasheets (`flow/sim.mk`)
-`make -f flow/sim.mk simcheck` (CI) simulates every extracted cell (R and C) at tt (1.80 V, 25 C) and ss
+## Simulation, sizing, datasheets (`flow/timing.mk`)
+`make -f flow/timing.mk simcheck` (CI) simulates every extracted cell (R and C) at tt (1.80 V, 25 C) and ss
 (1.60 V, 100 C) against its Verilog function on every input transition and states the swing reached.
-`make -f flow/sim.mk datasheets` writes `reports/datasheets/NAME.md` and `reports/speed.md`, each cell beside
+`make -f flow/timing.mk datasheets` writes `reports/datasheets/NAME.md` and `reports/speed.md`, each cell beside
 the kit cell of the same drive extracted by the same Magic commands and simulated in the same session;
-`make -f flow/sim.mk sizing` (about an hour) writes `reports/sizing.md`; the chosen sizes are the `param`
-lines of `cells/*.topo`. The Verilog `specify` delays come from `cells/specify.tsv`.
+`make -f flow/timing.mk sizing` (about an hour) writes `reports/sizing.md`; the chosen sizes are the `param`
+lines of `topologies/*.topo`. The Verilog `specify` delays come from `lib/specify.tsv`.
 
 ## Every figure checked twice (`verify/`, CI)
-A second bench that shares no code with `char/`, `bench/` or the strike bench: its own ngspice decks
+A second bench that shares no code with `char/`, `timing/` or the strike bench: its own ngspice decks
 and measurements, its own Liberty and report readers, on the same extractions.
 - `make -f flow/verify.mk -j$(nproc) verify-lib` checks every entry type of the committed Liberty
   files: the four timing tables at five index points and timing_sense from the measured direction,
@@ -219,13 +219,13 @@ When the cell has no extraction (`build/extract/NAME/NAME_rc.spice`, e.g. on a f
 `make`), `set` extracts that cell alone with the rule of `flow/extract.mk` from `--mag-dir` (default
 `build/cells`) and says so on stderr; with `--netlist FILE` nothing is extracted. Every transient is
 limited by a count, not by time: at most `max_points_factor` (5) x tstop/tmax accepted time points
-(`flow/set/bench.tsv`; measured need: 1.0 x for strikes, 1.55 x for noise). A transient that reaches
+(`flow/strike/bench.tsv`; measured need: 1.0 x for strikes, 1.55 x for noise). A transient that reaches
 it, or that ngspice ends with "Timestep too small", fails the run (exit 1, no CSV), naming the run:
-state, rise constant, charge or bisection step, and the reason. Defaults are in `flow/set/bench.tsv` (charges per drive
-unit), other grids per cell and corner in `flow/set/sweep.tsv`; corners in `tech/sky130A/corners.tsv`.
+state, rise constant, charge or bisection step, and the reason. Defaults are in `flow/strike/bench.tsv` (charges per drive
+unit), other grids per cell and corner in `flow/strike/sweep.tsv`; corners in `tech/sky130A/corners.tsv`.
 `make set-test` (CI: coarse sweep of classic_inv_1, pst_inv_1 and a replica-cut copy), `make -j8 set-all`
-(every cell of `flow/set/cells.list` at tt, about 1.5 h on 8 cores), `make set-plots` (PNGs into `reports/set/`,
-tables on stdout) and `make -j8 set-corners` (the x1 and x2 inverters of `flow/set/corners.list` also at ss and
+(every cell of `flow/strike/cells.list` at tt, about 1.5 h on 8 cores), `make set-plots` (PNGs into `reports/set/`,
+tables on stdout) and `make -j8 set-corners` (the x1 and x2 inverters of `flow/strike/corners.list` also at ss and
 ff, about 25 min; corner plots and tables). Results and the comparison with the paper: `reports/set.md`.
 
 ## Abutment matrix (`make -f flow/abut.mk -j$(nproc) abut`, CI)
@@ -319,8 +319,8 @@ group could be 0.08 um off, and one grid step on a 0.52 um finger (0.96 %) passe
 ## Unmet figures and releases
 `reports/unmet.tsv` is the one list of figures not yet met: figure, scope (cell), target, the latest
 measured value, the command that measures it, and why. `make unmet` (CI) measures what is measured
-from files (`bench/targets.tsv` against `reports/speed.tsv`, written with the datasheets;
-`bench/targets_sites.tsv` against the generated cells) and fails on a miss that is not listed, on a
+from files (`timing/targets.tsv` against `reports/speed.tsv`, written with the datasheets;
+`timing/targets_sites.tsv` against the generated cells) and fails on a miss that is not listed, on a
 listed row the measurement now meets (stale) and on a row whose measured value is not the latest;
 `tests/set_test.sh` does the same for the mission's replica-cut figure. `.ci/run` ends by printing
 the list. `make release VERSION=x.y` tags `vx.y` with release notes (`build/release/notes-x.y.md`,

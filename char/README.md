@@ -20,8 +20,8 @@ make -f flow/lib.mk -j$(nproc) lib | corners | lib-ci | lib-test
 ## The timing engine (`timing.py`)
 Every timing figure of the project comes from a session that `timing.py` builds and reads: the
 Liberty tables (`characterise.py`), the datasheet points and FO4 beside the kit cell
-(`bench/characterise.py`, see `bench/README.md`) and the Liberty re-simulation (`resim.py`). The
-strike bench (`mazebufgen set`, `flow/set/`) is a separate bench. The engine owns:
+(`timing/characterise.py`, see `timing/README.md`) and the Liberty re-simulation (`resim.py`). The
+strike bench (`mazebufgen set`, `flow/strike/`) is a separate bench. The engine owns:
 - **the deck header**: the models of the corner, `.temp`, `.option klu`, and `set num_threads=1`
   (ngspice ignores `OMP_NUM_THREADS` and would start two threads);
 - **the cells**: each extracted `.subckt` is copied with its elements sorted (see Determinism) and
@@ -29,7 +29,7 @@ strike bench (`mazebufgen set`, `flow/set/`) is a separate bench. The engine own
   never collide (`tests/lib_test.sh` gives our cell the kit cell's name and checks that the two
   stay apart);
 - **the stimulus and measurement conventions**: the NLDM edge below, and the datasheet pulse of
-  `bench/README.md`;
+  `timing/README.md`;
 - **the results**: every value is echoed as `M TAG NAME VALUE` between `BEGIN TAG` and `END TAG`,
   so each figure is read from the block of its own analysis;
 - **the errors**: see Errors below.
@@ -87,7 +87,7 @@ temporary file. The errors are:
 - an output at the wrong static level.
 
 `tests/lib_test.sh` exercises these failures on the cells in `tests/cases/char/`, through both
-`characterise.py` and `bench/characterise.py`.
+`characterise.py` and `timing/characterise.py`.
 
 ## Determinism
 The committed Liberty must equal a regenerated one on any machine, and ngspice with adaptive time

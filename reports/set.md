@@ -13,8 +13,8 @@ one ngspice session per cell:
   grid (within one charge step) and refined by bisection (10 halvings of 0..max charge);
 - the propagated Qcrit (the paper's Fig. 9): the charge on the first output that flips the
   fourth output, by the same bisection over 0..2 x the largest charge (0..1 x for pst_inv_8 and the
-  x16 buffers, whose transients at 2 x and 2 ps stall: `flow/set/sweep.tsv`; every transient may
-  take at most `max_points_factor` (5) x tstop/tmax accepted time points, `flow/set/bench.tsv`: one
+  x16 buffers, whose transients at 2 x and 2 ps stall: `flow/strike/sweep.tsv`; every transient may
+  take at most `max_points_factor` (5) x tstop/tmax accepted time points, `flow/strike/bench.tsv`: one
   that reaches it, or that ngspice ends with "Timestep too small", fails the run, named);
 - 10 ns of uniform noise (a new value every 10 ps, linear in between, same seed for every cell)
   injected at the first output, the failed time (past Vdd/2) summed per amplitude;
@@ -25,12 +25,12 @@ one ngspice session per cell:
 Reproduce: `make -j8 set-all` (about 1.5 h on 8 cores, the x16 buffers and pst_inv_8 last; results in
 `build/set/`), then
 `make set-plots` (PNGs into `reports/set/`, the tables below on stdout from
-`flow/set/summary.py`; `reports/set/qcrit_tt.csv`, which the datasheets read). CI runs `make set-test`
+`flow/strike/summary.py`; `reports/set/qcrit_tt.csv`, which the datasheets read). CI runs `make set-test`
 (`tests/set_test.sh`, about 110 s).
 
 ## Charge range and why
 
-Default: 3 to 75 fC in steps of 3 fC **per drive unit** (`flow/set/bench.tsv`), rise constants
+Default: 3 to 75 fC in steps of 3 fC **per drive unit** (`flow/strike/bench.tsv`), rise constants
 2 to 30 ps in steps of 2 ps (the paper: 1 to 30 ps). The range is chosen so that the Qcrit edge of
 every cell at every rise constant lies inside the grid, measured rather than extrapolated: the
 smallest Qcrit we see is about 5 fC per unit (classic, high node, 2 ps: just above one step) and the
@@ -43,7 +43,7 @@ MeV cm2/mg, the threshold region where the styles differ. Heavier ions upset eve
 matters is the switching time, which the bench records over the whole range. The paper's 0 to 45 fC
 came from 5 nm FinFET measurements and does not carry over to SKY130 at 1.8 V.
 
-The two x16 buffers run a coarser grid (`flow/set/sweep.tsv`: rise constants 2:30:7, charges
+The two x16 buffers run a coarser grid (`flow/strike/sweep.tsv`: rise constants 2:30:7, charges
 96:1200:96 fC): one transient of a chain of four extracted x16 buffers takes about 5.5 s, and the
 default grid would take about 100 min per cell. Their Qcrit is still found by bisection.
 
@@ -57,7 +57,7 @@ default grid would take about 100 min per cell. Their Qcrit is still found by bi
 - `reports/set/noise_xD.png`: failed time in 10 ns against the noise amplitude (the paper's Fig. 10).
 - `reports/set/corners_x1.png`, `corners_x2.png`: Qcrit over rise constant at tt, ss and ff (below).
 
-## Results (tt; tables from `flow/set/summary.py build/set tt`, dense cells)
+## Results (tt; tables from `flow/strike/summary.py build/set tt`, dense cells)
 ### The lvtn band off the VGND edges (issue 22): nfet 0.52 um per finger
 
 The lvtn band now keeps 0.19 um clear of the VGND edges, so an nfet gate spans at most 0.37..0.89 um
@@ -390,7 +390,7 @@ drive (and so the downstream timing and power) must stay as it is.
 
 ### Sizing the replica: a measured variant (not in the library)
 The replica and error devices are D/2 (one finger at x1). `pst_inv_2` with replica and error devices at
-D instead (built by the generator from a modified `cells/inv_pst.topo` in `build/`, extracted, not
+D instead (built by the generator from a modified `topologies/inv_pst.topo` in `build/`, extracted, not
 DRC/LVS-checked) needs 9 sites instead of 8; the error devices' share of the restoring current rises
 from 19 % / 20 % to 31 % / 36 %. Qcrit (fC, high / low node):
 
@@ -406,13 +406,13 @@ It is a candidate drive variant for release 2, not adopted here.
 
 ## Corners: ss and ff beside tt
 
-`make -j4 set-corners` runs the inverters of every style at x1 and x2 (`flow/set/corners.list`) also
+`make -j4 set-corners` runs the inverters of every style at x1 and x2 (`flow/strike/corners.list`) also
 at ss (1.60 V, 100 C) and ff (1.95 V, -40 C) of `tech/sky130A/corners.tsv`, on the same tt-extracted
 netlists, and writes `reports/set/corners_x1.png` and `corners_x2.png` (Qcrit over rise constant, one
-colour per cell, one line style per corner) and the tables below (`flow/set/corners.py build/set
+colour per cell, one line style per corner) and the tables below (`flow/strike/corners.py build/set
 reports/set tt,ss,ff`). Rerun on the cells of issue 22 (nfet 0.52 um): about 20 min on 4 of 8 cores.
 At ff the low-node Qcrit of pst_inv_1, fold_inv_1 and fold_inv_2 at 30 ps lies above the default 75 fC
-per drive unit: those three ff runs use 105 fC per unit (`flow/set/sweep.tsv`), so every edge is
+per drive unit: those three ff runs use 105 fC per unit (`flow/strike/sweep.tsv`), so every edge is
 inside its grid.
 
 What the corners show:

@@ -1,4 +1,4 @@
-# Functional and swing check of the extracted cells (bench/simcheck.py)
+# Functional and swing check of the extracted cells (timing/simcheck.py)
 
 Corners: tt (1.8 V, 25 C), ss (1.6 V, 100 C). 24 cells, 48/48 passed.
 

@@ -1,6 +1,6 @@
-# Sizing sweep (make -f flow/sim.mk sizing)
+# Sizing sweep (make -f flow/timing.mk sizing)
 
-Objective: for each topology, the finger widths and, for the buffers, the first-stage finger count that minimise the extracted path delay at a fanout-of-4 load with a realistic input slew, at tt. Bench per drive N: ideal 50 ps ramp -> kit inv_N (driver) -> cell -> 4 x kit inv_N; path delay = ramp 50 % to cell output 50 %, mean of both edges. The driver pays for the cell's input capacitance, so a wider input is only chosen when the cell's own speed-up outweighs it. Score = geometric mean over the drives of path delay / path delay of the same chain with the kit cell (inv_N, buf_N, clkbuf_N), simulated in the same session. Not eligible: variants with a cell wider than 28 sites (bench/conditions.tsv: wider buffers did not place between the kit taps of a block), variants in bench/sizing_rejected.tsv, and clock buffers whose rise and fall tpd at the datasheet condition (10 fF per drive unit, 50 ps ideal ramp) differ by more than the balance limit of bench/targets.tsv at any drive. The replica fractions of the hardened inverters (D/2) are not swept. All cells extracted with R and C by flow/magic/extract.tcl; grid: bench/sizing.tsv.
+Objective: for each topology, the finger widths and, for the buffers, the first-stage finger count that minimise the extracted path delay at a fanout-of-4 load with a realistic input slew, at tt. Bench per drive N: ideal 50 ps ramp -> kit inv_N (driver) -> cell -> 4 x kit inv_N; path delay = ramp 50 % to cell output 50 %, mean of both edges. The driver pays for the cell's input capacitance, so a wider input is only chosen when the cell's own speed-up outweighs it. Score = geometric mean over the drives of path delay / path delay of the same chain with the kit cell (inv_N, buf_N, clkbuf_N), simulated in the same session. Not eligible: variants with a cell wider than 28 sites (timing/conditions.tsv: wider buffers did not place between the kit taps of a block), variants in timing/sizing_rejected.tsv, and clock buffers whose rise and fall tpd at the datasheet condition (10 fF per drive unit, 50 ps ideal ramp) differ by more than the balance limit of timing/targets.tsv at any drive. The replica fractions of the hardened inverters (D/2) are not swept. All cells extracted with R and C by flow/magic/extract.tcl; grid: timing/sizing.tsv.
 
 **Since issue 22 no nfet finger is wider than 0.52 um** (the lvtn band keeps clear of the VGND edges,
 `tech/sky130A/template.tsv` nfet_wmax): the chosen wn 0.62 (classic, buffers) and 0.58 (ST, PST) became
@@ -10,13 +10,13 @@ the buffers' table below lists no wn 0.52, wp 0.94, stage 1 D/4 variant. The swe
 the new limit; what the change measured (FO4, delay, energy, Qcrit) is in `reports/speed.md` and
 `reports/set.md`.
 
-'(in use)' and 'now:' mark the sizes that cells/*.topo held when the sweep ran; each 'Chosen:' line gives the sizes cells/*.topo holds now (applied afterwards, then `make check`, `make lib`, `make block`).
+'(in use)' and 'now:' mark the sizes that topologies/*.topo held when the sweep ran; each 'Chosen:' line gives the sizes topologies/*.topo holds now (applied afterwards, then `make check`, `make lib`, `make block`).
 
 204 variants; generator at commit(s) 04e1aa3+wip, 076036d, c44a625+wip ('+wip': with uncommitted changes in the tree).
 
 ## inv_classic.topo
 
-20 variants, 20 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_classic.topo now: wn 0.58, wp 0.94.
+20 variants, 20 scored. Before the sweep: wn 0.52, wp 0.84; in topologies/inv_classic.topo now: wn 0.58, wp 0.94.
 
 | rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Chosen: wn 0.62, wp 0.94 (rank 1, score 0.887).
 
 ## inv_st.topo
 
-20 variants, 19 scored, 1 not built (gen failed: mazebufgen: route failed: st_inv_4: net Y cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84; in cells/inv_st.topo now: wn 0.58, wp 0.94.
+20 variants, 19 scored, 1 not built (gen failed: mazebufgen: route failed: st_inv_4: net Y cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84; in topologies/inv_st.topo now: wn 0.58, wp 0.94.
 
 | rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Chosen: wn 0.58, wp 0.94 (rank 1, score 1.043).
 
 ## inv_pst.topo
 
-20 variants, 20 scored. Before the sweep: wn 0.52, wp 0.84; in cells/inv_pst.topo now: wn 0.58, wp 0.94.
+20 variants, 20 scored. Before the sweep: wn 0.52, wp 0.84; in topologies/inv_pst.topo now: wn 0.58, wp 0.94.
 
 | rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Chosen: wn 0.58, wp 0.94 (rank 1, score 1.057).
 
 ## inv_fold.topo
 
-20 variants, 16 scored, 4 not built (gen failed: mazebufgen: route failed: fold_inv_1: net Y cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84; in cells/inv_fold.topo now: wn 0.52, wp 0.84.
+20 variants, 16 scored, 4 not built (gen failed: mazebufgen: route failed: fold_inv_1: net Y cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84; in topologies/inv_fold.topo now: wn 0.52, wp 0.84.
 
 | rank | sizes | score | D1 path ps (kit) | D1 tpd r/f ps | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Chosen: wn 0.52, wp 0.84 (rank 1, score 0.840).
 
 ## buf_pst.topo
 
-64 variants, 50 scored, 14 not built (gen failed: mazebufgen: route failed: pst_buf_4: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes; gen failed: mazebufgen: route failed: pst_buf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84, stage 1 D/4; in cells/buf_pst.topo now: wn 0.58, wp 0.94, stage 1 D/4.
+64 variants, 50 scored, 14 not built (gen failed: mazebufgen: route failed: pst_buf_4: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes; gen failed: mazebufgen: route failed: pst_buf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes). Before the sweep: wn 0.52, wp 0.84, stage 1 D/4; in topologies/buf_pst.topo now: wn 0.58, wp 0.94, stage 1 D/4.
 
 | rank | sizes | score | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | D16 path ps (kit) | D16 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Chosen: wn 0.62, wp 0.94, stage 1 D/4 (rank 20, score 0.995).
 
 ## clkbuf_pst.topo
 
-60 variants, 20 scored, 10 not built (gen failed: mazebufgen: route failed: pst_clkbuf_4: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes; gen failed: mazebufgen: route failed: pst_clkbuf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes), 30 over the balance limit. Before the sweep: wn 0.45, wp 0.94, stage 1 D/4; in cells/clkbuf_pst.topo now: wn 0.58, wp 0.94, stage 1 D/4.
+60 variants, 20 scored, 10 not built (gen failed: mazebufgen: route failed: pst_clkbuf_4: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes; gen failed: mazebufgen: route failed: pst_clkbuf_8: net X cannot be routed: every path to its unconnected terminals is blocked by fixed shapes), 30 over the balance limit. Before the sweep: wn 0.45, wp 0.94, stage 1 D/4; in topologies/clkbuf_pst.topo now: wn 0.58, wp 0.94, stage 1 D/4.
 
 | rank | sizes | score | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | D16 path ps (kit) | D16 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ No eligible variant meets the balance limit (5 %). Chosen instead: the eligible 
 ## Rerun on the dense cells (issue 14)
 
 The four inverter topologies swept again on the dense placement (same bench, grid and objective;
-`python3 bench/sizing.py --only TOPO --out build/sizing-dense`, 2 jobs, 200 s a topology). The
+`python3 timing/sizing.py --only TOPO --out build/sizing-dense`, 2 jobs, 200 s a topology). The
 optimum stays where the cells are, within 0.4 % of the score: classic (wn 0.62, wp 0.94) and folded
 (wn 0.52, wp 0.84) rank first as they are; for ST and PST wn 0.62 ranks first by 0.2 % and 0.4 %
 over the wn 0.58 in use, less than the spread between drives, so the sizes are kept. The buffers

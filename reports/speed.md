@@ -1,6 +1,6 @@
 # Speed of the extracted cells beside the kit (tt)
 
-Each row comes from one ngspice session holding our cell and the kit cell of the same drive, both extracted from layout by the same Magic commands (R and C). tt: 1.8 V, 25 C; load 10 fF per drive unit; input ramp 50 ps (10-90 %). delay = mean of tpd rise and fall; ratios are ours / kit. balance = |rise - fall| / mean. Energy per transition from VPWR, load included (int: load CV^2/2 removed). FO4: the cell driving four copies of itself (extracted, outputs unloaded) against the kit cell driving four kit cells, same session, same ramp; FO4 delay = mean of the output rise and fall tpd, FO4 energy from the driving cell's VPWR per transition. Cin: charge drawn by the input over an edge / VDD. Details: `reports/datasheets/NAME.md`; targets: `bench/targets.tsv`.
+Each row comes from one ngspice session holding our cell and the kit cell of the same drive, both extracted from layout by the same Magic commands (R and C). tt: 1.8 V, 25 C; load 10 fF per drive unit; input ramp 50 ps (10-90 %). delay = mean of tpd rise and fall; ratios are ours / kit. balance = |rise - fall| / mean. Energy per transition from VPWR, load included (int: load CV^2/2 removed). FO4: the cell driving four copies of itself (extracted, outputs unloaded) against the kit cell driving four kit cells, same session, same ramp; FO4 delay = mean of the output rise and fall tpd, FO4 energy from the driving cell's VPWR per transition. Cin: charge drawn by the input over an edge / VDD. Details: `reports/datasheets/NAME.md`; targets: `timing/targets.tsv`.
 
 | cell | kit | load fF | tpd r / f ps | kit r / f ps | delay ratio tt | ratio ss | balance | FO4 delay ratio | FO4 energy ratio | Cin ratio | energy ratio | int. energy ratio | area ratio | target | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

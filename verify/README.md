@@ -2,7 +2,7 @@
 
 `char/` makes the Liberty files; `char/resim.py` re-simulates one arc per cell on the same timing
 engine. This folder checks **every entry type** of the committed `lib/mazebufgen__*.lib` with code
-that shares nothing with `char/` or `bench/`: its own ngspice decks and `meas` lines
+that shares nothing with `char/` or `timing/`: its own ngspice decks and `meas` lines
 (`bench.py`), its own Liberty reader (`libread.py`) and its own comparison (`check.py`).
 What it shares with the characteriser is only what defines the figures: the kit's models
 (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section of `tech/sky130A/corners.tsv`),
@@ -190,7 +190,7 @@ Sessions take 4 s (classic_inv_1) to 13 s (pst_buf_16) alone, ~4 s of it the mod
 - `VERIFY_ALL=1` (72 sessions), `-j3` on three cores: 2 min 28 s.
 
 ## The reported figures (`figures.py`, `flow/verify_figures.mk`)
-`figures.py measure CELL CORNER` puts our cell, its kit cell (bench/kitref.tsv) and both FO4 rigs in one
+`figures.py measure CELL CORNER` puts our cell, its kit cell (timing/kitref.tsv) and both FO4 rigs in one
 ngspice session of its own (netlists renamed `vfu_*`/`vfk_*`, 1 ps step, waveforms written with
 `wrdata` and read by its own crossing and trapezoid code) and measures tpd, transitions, input
 capacitance, energy (load included and internal), leakage (DC, input low and high), FO4 delay and

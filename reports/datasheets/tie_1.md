@@ -17,4 +17,4 @@ Tie cell, outputs HI and LO. Reference: `sky130_fd_sc_hd__conb_1` (extracted the
 | HI / LO with R = 700 k | V | 1.786 / 0.006 | 1.799 / 0.001 | 1.585 / 0.007 | 1.599 / 0.001 |
 | HI / LO with R = 1000 k | V | 1.791 / 0.004 | 1.799 / 0.001 | 1.589 / 0.005 | 1.599 / 0.001 |
 
-Our tie is two cross-coupled devices (no gate on a rail) and two diode-connected starters (`cells/tie.topo`): the state HI = 0, LO = 1, in which both cross-coupled devices are off, turns the starters on, so the cell cannot latch there. Under a load much stronger than a gate (tens of kOhm to the opposite rail) its levels sag, where the kit's conb_1 (poly resistors to the rails) holds them.
+Our tie is two cross-coupled devices (no gate on a rail) and two diode-connected starters (`topologies/tie.topo`): the state HI = 0, LO = 1, in which both cross-coupled devices are off, turns the starters on, so the cell cannot latch there. Under a load much stronger than a gate (tens of kOhm to the opposite rail) its levels sag, where the kit's conb_1 (poly resistors to the rails) holds them.

@@ -1,4 +1,4 @@
-# bench/: SPICE benches on the extracted cells
+# timing/: SPICE benches on the extracted cells
 
 Everything runs on the netlists of `make extract` (Magic, R by `extresist` and C), ours in
 `build/extract/NAME/` and the kit's reference cells in `build/extract/kit/` (list:
@@ -11,13 +11,13 @@ the reports listed below are the only files written outside build/.
 
 ```
 make && make extract
-make -f flow/sim.mk -j2 simcheck      # functional + swing check, 24 cells x {tt, ss} + 4 self-tests (CI)
-make -f flow/sim.mk -j8 datasheets    # reports/datasheets/NAME.md, reports/speed.{md,tsv}, cells/specify.tsv
-make -f flow/sim.mk -j3 datasheets SIMDIR=build-x/sim SHEETS=build-x/datasheets SPEED=build-x/speed.md \
+make -f flow/timing.mk -j2 simcheck      # functional + swing check, 24 cells x {tt, ss} + 4 self-tests (CI)
+make -f flow/timing.mk -j8 datasheets    # reports/datasheets/NAME.md, reports/speed.{md,tsv}, lib/specify.tsv
+make -f flow/timing.mk -j3 datasheets SIMDIR=build-x/sim SHEETS=build-x/datasheets SPEED=build-x/speed.md \
     SPEED_TSV=build-x/speed.tsv SPECIFY=build-x/specify.tsv     # the same, written elsewhere
-make -f flow/sim.mk sizing            # sizing sweep -> reports/sizing.md (~1.5 h on 8 cores; SIZING_ARGS=--missing)
-python3 bench/simcheck.py CELL tt     # one cell, one corner; prints PASS/FAIL, exit 1 on failure
-python3 bench/characterise.py CELL ss # one cell beside its kit cell, with FO4 -> build/sim/char/CELL_ss.json
+make -f flow/timing.mk sizing            # sizing sweep -> reports/sizing.md (~1.5 h on 8 cores; SIZING_ARGS=--missing)
+python3 timing/simcheck.py CELL tt     # one cell, one corner; prints PASS/FAIL, exit 1 on failure
+python3 timing/characterise.py CELL ss # one cell beside its kit cell, with FO4 -> build/sim/char/CELL_ss.json
 ```
 
 ## Data
@@ -38,7 +38,7 @@ python3 bench/characterise.py CELL ss # one cell beside its kit cell, with FO4 -
   highest value (a level past the rail fails too). It prints VOL, VOH and the swing reached.
   **Tie cell:** VPWR ramps 0 -> VDD in 10 ns with 1 MOhm from HI to VGND and from LO to VPWR plus
   10 fF on each; 10 ns later HI and LO within 1 % of VDD of their rails, on both sides. The summary (`simcheck_summary.py`)
-  expects every release cell (expanded from `cells/release1.list`) at every corner; a missing result fails.
+  expects every release cell (expanded from `topologies/release1.list`) at every corner; a missing result fails.
   **selftest.py** damages classic_inv_2 (pfets removed; pfets turned into always-on nfets, which
   gives VDD - Vt; the Verilog model turned into a buffer). Each damaged copy must FAIL and the intact copy must PASS.
   `simcheck` then runs `tests/cases/simset/sim_cases.py`: copies of the CI run's logs with one level
@@ -69,7 +69,7 @@ python3 bench/characterise.py CELL ss # one cell beside its kit cell, with FO4 -
   transitions, input capacitances and energies by at most 1e-4 of their value.
 - **datasheets.py** writes the per-cell sheets (with the FO4 rows), the speed table (`reports/speed.md`,
   with the FO4 delay and energy ratios and the Cin ratio; the same unrounded in `reports/speed.tsv`,
-  columns `fo4_delay_ratio`, `fo4_energy_ratio`, `cin_ratio`), and `cells/specify.tsv`: tt tpd in ns
+  columns `fo4_delay_ratio`, `fo4_energy_ratio`, `cin_ratio`), and `lib/specify.tsv`: tt tpd in ns
   per arc, which the Verilog writer will read.
 - **sizing.py** builds every variant of each topology in `sizing.tsv` with `build/mazebufgen gen --cells`,
   extracts it with `flow/magic/extract.tcl`, and simulates a 50 ps ramp driving kit inv_N, then the cell, then
@@ -82,5 +82,5 @@ python3 bench/characterise.py CELL ss # one cell beside its kit cell, with FO4 -
 
   If no variant meets the balance, the one closest to it is chosen and the report says so.
   Results accumulate in `build/sizing/results.json`; `--missing` runs only new grid points, and
-  `--report-only` rewrites the report. Apply the chosen sizes to `cells/*.topo` by hand, then run
+  `--report-only` rewrites the report. Apply the chosen sizes to `topologies/*.topo` by hand, then run
   `make -j8 check` and `make lib`.
