@@ -2,16 +2,20 @@
 #   make            build the generator and all release-1 cells (build/cells)
 #   make test       unit and command-line tests (what CI runs)
 #   make check      Magic/KLayout DRC and netgen LVS of every cell (flow/checks.mk)
+include flow/env.mk
 NPROC  ?= $(shell nproc)
 BIN    := build/mazebufgen
 CELLDIR ?= build/cells
+# the fragments' cells are independent: run them on every core unless the caller gave -j
+PAR     = $(if $(filter -j%,$(MAKEFLAGS)),,-j$(NPROC))
 
 .PHONY: all deps bin cells test check extract report-physical lib corners block clean unmet release anydrive gates
 all: deps cells
 
-# Python packages beyond the image (requirements.txt), into the python3 on PATH
+# what the image lacks: missing Debian packages (apt-get), requirements.txt into the project's own
+# venv build/venv (first on PATH: flow/env.mk); the image's tools, the kit and the flow are checked
 deps:
-	@python3 -c 'import matplotlib, klayout.db' 2>/dev/null || python3 -m pip install -q -r requirements.txt
+	@flow/deps/deps.sh
 
 build/Makefile: CMakeLists.txt
 	@mkdir -p build
@@ -37,18 +41,18 @@ clean:
 
 # DRC (Magic full, KLayout sky130A_mr) on each cell between taps and in a 2x2 array, and LVS
 check: cells
-	$(MAKE) --no-print-directory -f flow/checks.mk check CELLDIR=$(CELLDIR)
+	$(MAKE) $(PAR) --no-print-directory -f flow/checks.mk check CELLDIR=$(CELLDIR)
 
 # drives outside the release (topologies/anydrive.list), generated and checked like the release cells
 ANYDIR := build/cells-any
 anydrive: bin
 	@rm -rf $(ANYDIR) && mkdir -p $(ANYDIR)
 	@grep -v '^#' topologies/anydrive.list | while read -r k s d; do $(BIN) gen --kind $$k --style $$s --drives $$d --out $(ANYDIR) || exit 1; done
-	$(MAKE) --no-print-directory -f flow/checks.mk check CELLDIR=$(ANYDIR) CHECKDIR=build/check-any
+	$(MAKE) $(PAR) --no-print-directory -f flow/checks.mk check CELLDIR=$(ANYDIR) CHECKDIR=build/check-any
 
 # parasitic extraction of every cell and of the kit's reference cells (flow/extract.mk)
 extract: cells
-	$(MAKE) --no-print-directory -f flow/extract.mk extract CELLDIR=$(CELLDIR)
+	$(MAKE) $(PAR) --no-print-directory -f flow/extract.mk extract CELLDIR=$(CELLDIR)
 
 # reports/physical.md (widths, areas beside the kit, DRC/LVS per cell) after `make check`
 report-physical: check
@@ -57,13 +61,13 @@ report-physical: check
 # the merged library: lib/mazebufgen.lef and lib/mazebufgen__tt_025C_1v80.lib (committed), GDS and
 # Verilog in build/lib (flow/lib.mk); corners writes lib/ ss_100C_1v60 and ff_n40C_1v95 Liberty (outside CI)
 lib: cells
-	$(MAKE) --no-print-directory -f flow/lib.mk lib CELLDIR=$(CELLDIR)
+	$(MAKE) $(PAR) --no-print-directory -f flow/lib.mk lib CELLDIR=$(CELLDIR)
 corners: cells
-	$(MAKE) --no-print-directory -f flow/lib.mk corners CELLDIR=$(CELLDIR)
+	$(MAKE) $(PAR) --no-print-directory -f flow/lib.mk corners CELLDIR=$(CELLDIR)
 
 # a real block placed and routed with every cell, DRC/LVS/STA of the merged GDS (flow/block.mk)
 block: lib
-	$(MAKE) --no-print-directory -f flow/block.mk block CELLDIR=$(CELLDIR)
+	$(MAKE) $(PAR) --no-print-directory -f flow/block.mk block CELLDIR=$(CELLDIR)
 
 # the one list of unmet figures (reports/unmet.tsv): the figures measured from files (targets against
 # reports/speed.tsv and the generated cells) must agree with it; `make release VERSION=x.y` tags

@@ -1,0 +1,48 @@
+#!/usr/bin/env bash
+# flow/ci: home_written.sh fails on one entry written into HOME during a run, git_clean.sh on one file
+# changed or not ignored in a checkout; each passes on the same folder without it. Gates home_written
+# and git_clean (tests/gates/cases.tsv, runner "ci").
+# NOGATE: a test runner; it fails when a case is decided otherwise than it expects.
+set -u
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+cd "$ROOT"
+T=$(mktemp -d)
+trap 'rm -rf "$T"' EXIT
+pass=0 fail=0
+ok() { pass=$((pass + 1)); }
+bad() { fail=$((fail + 1)); echo "FAIL: $*"; }
+REC="python3 tests/gates/record.py ci"
+[ -n "${GATES_NORECORD:-}" ] || $REC --start
+record() {  # GATE CASE EXPECT GOT
+  echo "case $1 $2: expect $3, got $4"
+  [ -n "${GATES_NORECORD:-}" ] || $REC "$1" "$2" "$3" "$4" >/dev/null
+  [ "$3" = "$4" ] && ok || bad "gate $1 case $2: expected $3, the gate decided $4"
+}
+decide() {  # GATE CASE EXPECT COMMAND...: status 0 pass, 1 fail, other a refusal (bad)
+  local gate=$1 name=$2 expect=$3; shift 3
+  "$@" >"$T/out" 2>&1
+  local rc=$? got=pass
+  [ $rc -ne 0 ] && got=fail
+  [ $rc -le 1 ] || bad "$gate $name: status $rc (want 0 or 1): $(cat "$T/out")"
+  record "$gate" "$name" "$expect" $got
+}
+mkdir -p "$T/home" && : >"$T/home/.profile" && ls -A "$T/home" >"$T/before"
+decide home_written none_written pass flow/ci/home_written.sh "$T/home" "$T/before"
+: >"$T/home/.nokitrc"
+decide home_written one_written fail flow/ci/home_written.sh "$T/home" "$T/before"
+flow/ci/home_written.sh "$T/home" "$T/nolist" >"$T/out" 2>&1
+[ $? -eq 2 ] && ok || bad "home_written.sh without its listing: not refused with status 2"
+
+g=$T/repo
+git init -q "$g" && printf 'build/\n' >"$g/.gitignore" && printf 'a\n' >"$g/a.txt" &&
+  git -C "$g" add -A && git -C "$g" -c user.name=t -c user.email=t@t commit -qm t || bad "git: no test repository"
+mkdir -p "$g/build" && : >"$g/build/out.log"
+decide git_clean ignored_only pass flow/ci/git_clean.sh "$g"
+: >"$g/new.txt"
+decide git_clean one_untracked fail flow/ci/git_clean.sh "$g"
+rm "$g/new.txt" && printf 'b\n' >>"$g/a.txt"
+decide git_clean one_changed fail flow/ci/git_clean.sh "$g"
+flow/ci/git_clean.sh "$T/home" >"$T/out" 2>&1
+[ $? -eq 2 ] && ok || bad "git_clean.sh outside a checkout: not refused with status 2"
+echo "ci_test: $pass passed, $fail failed"
+[ $fail -eq 0 ]

@@ -8,19 +8,28 @@ inverters as references and a tie cell.
 ## Two commands on a fresh machine
 
 ```
-make            # installs requirements.txt (matplotlib, klayout, from PyPI, when python3 lacks them), builds the generator (CMake, g++, Boost) and all 24 release-1 cells into build/cells
+make            # installs what the image lacks (make deps), builds the generator (CMake, g++, Boost) and all 24 release-1 cells into build/cells
 make test       # unit tests and command-line tests; .ci/run runs this first
 ```
-`.ci/run` then runs the physical checks (`make check`) and prints a timing summary per stage.
+`.ci/run` runs `make deps`, `make test`, then every check of the library, and prints a timing
+summary per stage and the list of unmet figures (once). It passes with HOME an empty folder and
+checks at the end that nothing was written into HOME.
 
 Other targets: `make check` (Magic full DRC and the kit's KLayout deck on each cell between kit
 taps and in a 2 x 2 abutment array assembled from each cell's own GDS, and netgen LVS against the
 CDL; see `flow/README.md`), `make extract` (parasitic extraction of every cell and of the kit's
 reference cells), `make report-physical` (writes `reports/physical.md`).
 
-Needs only what the machine image has: g++ 12, CMake, Boost (headers), Magic, netgen, KLayout,
-ngspice and the PDK under `$PDK_ROOT` (sky130A), plus matplotlib (strike-bench plots) and the klayout Python module (test arrays, abutment matrix, implant rules) from PyPI
-(`make deps`, part of `make` and `.ci/run`). No `-march=native` anywhere.
+**What it needs** (`make deps`, part of `make` and `.ci/run`; `flow/deps/deps.sh`): the Debian
+packages of `flow/deps/debian.tsv` (g++, make, cmake, libboost-dev, git, python3-venv), installed
+with apt-get when missing; the Python packages of `requirements.txt` (matplotlib for the strike-bench
+plots, klayout for test arrays, the abutment matrix and implant rules), installed into the project's
+own virtual environment `build/venv`, never into the machine's interpreter (the Makefiles put
+`build/venv/bin` first on PATH and the tools' caches under `build/cache`: `flow/env.mk`); and, from the
+machine image, the tools of `flow/deps/tools.tsv` (Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA,
+Yosys, Icarus Verilog), the kit under `$PDK_ROOT` (sky130A with sky130_fd_sc_hd) and the OpenROAD flow
+under `$FLOW_HOME`: what is missing is named in one line (`deps: MISSING ...`) and `make deps` fails.
+`flow/deps/deps.sh --check` installs nothing. No `-march=native` anywhere.
 
 ## Commands
 
@@ -68,14 +77,20 @@ so every nfet finger is at least 0.42 um wide.
 ## Layout of the source
 
 ```
-src/topology  topologies/*.topo reader and expansion at a drive      topologies/      topology data, release1.list
-src/rules     rule table and cell template readers              tech/sky130A rules.tsv, template.tsv, devices.tsv, corners.tsv
-src/place     device-column placer                               flow/       Magic, KLayout, netgen scripts
-src/geom      placement -> rectangles on the kit's layers        tests/      unit/, cli_test.sh, cases/
-src/route     Lee maze router with rip-up (li1, met1)
-src/sym       .sym read/write/trace      src/write  CDL, Verilog      src/cell  the cell flow steps
-src/cli       one file per command        src/main.cpp  dispatch and exit codes
+src/topology  topology reader, expansion at a drive   topologies/  the cells' topologies (*.topo), release1.list, anydrive.list
+src/rules     rule table and cell template readers    tech/sky130A rules.tsv, template.tsv, devices.tsv, corners.tsv
+src/place     device-column placer                    lib/         the library views (LEF, Liberty) and specify.tsv
+src/geom      placement -> rectangles on the kit's layers
+src/route     Lee maze router with rip-up (li1, met1)  flow/        make fragments; Magic, KLayout, netgen scripts
+src/sym       .sym read/write/trace                   char/        the characteriser and timing engine (Liberty)
+src/write     CDL, Verilog, LEF, datasheet            timing/      the timing benches: datasheets, speed, simcheck, sizing
+src/strike    the strike bench's deck writer          flow/strike/ the strike bench's scripts (plots, tables); make set-*
+src/cell      the cell flow steps                     verify/      the independent second bench
+src/cli       one file per command                    tests/       unit/, cli_test.sh, cases/, gates/
+src/main.cpp  dispatch and exit codes                 flow/deps/   what the image lacks (make deps)
 ```
+`cells/` at the top is yours: `mazebufgen gen ... --out cells/` writes there, git ignores it and no
+build step reads it (the build's own cells are in `build/cells`).
 
 ### The cell template
 Two 2.72 um rows, the top one mirrored: VGND met1 rails (0.48 um) on both outer edges, VPWR on the
