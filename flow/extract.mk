@@ -3,12 +3,16 @@
 # NOGATE: fails only when Magic does not extract a cell (a tool failure; LVS and the benches check the netlists)
 #   make -f flow/extract.mk extract CELLDIR=build/cells
 #   build/extract/NAME/NAME_rc.spice           our cells
-#   build/extract/kit/NAME/NAME_rc.spice       sky130_fd_sc_hd reference cells (read from $PDK_ROOT)
+#   build/extract/kit/NAME/NAME_rc.spice       sky130_fd_sc_hd reference cells (read from $PDK_ROOT): those of
+#                                              flow/kit_reference.list and, included by flow/timing.mk with
+#                                              a cell list, the kit cells of its nearest drives
 include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 CELLDIR ?= build/cells
 EXTDIR  ?= build/extract
 KITMAG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 KITREF  := $(shell grep -v '^\#' flow/kit_reference.list)
+# and the kit cells of the nearest drives of a cell list (KIT_NEAREST, set by flow/timing.mk for CELLS)
+KITREF  += $(filter-out $(KITREF),$(KIT_NEAREST))
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EXT_CELLS := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.mag))))
 

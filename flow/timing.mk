@@ -2,11 +2,28 @@
 #   make -f flow/timing.mk -j2 simcheck     functional + swing check, every cell at tt and ss (CI)
 #   make -f flow/timing.mk -j8 datasheets   reports/datasheets/NAME.md, reports/speed.md, reports/speed.tsv,
 #                                        lib/specify.tsv (strike figures from reports/set/qcrit_tt.csv:
-#                                        make set-all set-plots); SIMDIR, SHEETS, SPEED, SPEED_TSV and
-#                                        SPECIFY put them elsewhere
+#                                        make set-all set-plots); SIMDIR, SHEETS, SPEED, SPEED_TSV,
+#                                        SPECIFY and QCRIT put them elsewhere
+#   make -f flow/timing.mk -j3 datasheets CELLS="pst_inv_3 fold_inv_6" CELLDIR=D EXTDIR=D SIMDIR=D \
+#        SHEETS=D SPEED=F SPEED_TSV=F SPECIFY=F QCRIT=F
+#                                        the same for any drives of the listed topologies (default: the
+#                                        release), each beside the kit cell of the nearest drive the kit
+#                                        has (timing/kitref.tsv), extracted into EXTDIR/kit/; QCRIT: their
+#                                        strike results (flow/strike.mk set-summary)
 #   make -f flow/timing.mk sizing           finger width/count sweep -> reports/sizing.md (long; not in CI)
 # Needs the cells (make) first; extraction comes from flow/extract.mk.
 include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
+PY       := python3
+CELLS    := $(shell $(PY) -c 'import sys; sys.path.insert(0, "timing"); import benchlib; print(" ".join(benchlib.release_cells()))')
+ifneq ($(origin CELLS),file)
+# a list of the user's: every name a drive of a listed topology, none twice (one line, exit 2, nothing
+# run); the kit cells of their nearest drives are extracted beside the list's (flow/extract.mk)
+CELLS_BAD := $(shell $(PY) timing/cells.py check "flow/timing.mk CELLS" $(CELLS) 2>&1)
+$(if $(CELLS_BAD),$(error $(CELLS_BAD)))
+KIT_PAIRS   := $(shell $(PY) timing/cells.py kit $(CELLS))
+KIT_NEAREST := $(sort $(foreach p,$(KIT_PAIRS),$(lastword $(subst :, ,$(p)))))
+CELLS_ARG := --cells "$(CELLS)"
+endif
 include flow/extract.mk
 
 SIMDIR   ?= build/sim
@@ -14,13 +31,15 @@ SHEETS   ?= reports/datasheets
 SPEED    ?= reports/speed.md
 SPEED_TSV ?= reports/speed.tsv
 SPECIFY  ?= lib/specify.tsv
-PY       := python3
+QCRIT    ?= reports/set/qcrit_tt.csv
 # the corners whose bench column is 1 in the project's corner table
 CORNERS  := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "corner" && $$6 == 1 {print $$1}' tech/sky130A/corners.tsv)
-CELLS    := $(shell $(PY) -c 'import sys; sys.path.insert(0, "timing"); import benchlib; print(" ".join(benchlib.release_cells()))')
 BENCHSRC := timing/benchlib.py tech/sky130A/corners.tsv timing/conditions.tsv timing/kitref.tsv
 NET       = $(EXTDIR)/$(1)/$(1)_rc.spice
 KITNETS  := $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
+# the kit netlist a cell's characterisation needs: a list's cell its own kit cell; the release every
+# reference cell (as before)
+CHARKIT   = $(if $(CELLS_ARG),$(foreach c,$(lastword $(subst :, ,$(filter $(1):%,$(KIT_PAIRS)))),$(EXTDIR)/kit/$(c)/$(c)_rc.spice),$(KITNETS))
 
 .PHONY: simcheck datasheets sizing sim-clean
 
@@ -52,11 +71,11 @@ $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHECK_RULE,$(c),$(k)))
 # timing engine, char/timing.py, per cell per corner) ---
 CHAR_JSON := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/char/$(c)_$(k).json))
 datasheets: kit-datasheets $(CHAR_JSON)
-	@$(PY) timing/datasheets.py --char $(SIMDIR)/char --sheets $(SHEETS) --speed $(SPEED) \
-	    --speed-tsv $(SPEED_TSV) --specify $(SPECIFY)
+	@$(PY) timing/datasheets.py $(CELLS_ARG) --char $(SIMDIR)/char --sheets $(SHEETS) \
+	    --speed $(SPEED) --speed-tsv $(SPEED_TSV) --specify $(SPECIFY) --set $(QCRIT)
 
 define CHAR_RULE
-$(SIMDIR)/char/$(1)_$(2).json: $(call NET,$(1)) $(KITNETS) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym timing/characterise.py char/timing.py $(BENCHSRC)
+$(SIMDIR)/char/$(1)_$(2).json: $(call NET,$(1)) $(call CHARKIT,$(1)) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym timing/characterise.py char/timing.py $(BENCHSRC)
 	@$(PY) timing/characterise.py $(1) $(2) --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/char
 endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k)))))

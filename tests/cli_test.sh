@@ -205,9 +205,53 @@ grep -q "^| sky130_fd_sc_hd__inv_4 | 1 | 5 | 2.30 | 2.72 | 6.26 |" "$T/cells/pst
 gen_md() { local d=$1 c=$2; shift 2; "$BIN" gen "$@" --out "$d" 2>"$T/err"; rc=$?; md="$d/$c.md"; }
 # a drive not released: no kit cell of that drive, no simulated figures but the targets that measure them
 gen_md "$T/d3out" pst_inv_3 --style pst --kind inv --drives 3
-[ $rc -eq 0 ] && grep -q "^| pst_inv_3 | 2 | " "$md" && grep -q '`sky130_fd_sc_hd__inv_3` is not in the kit' "$md" &&
-  grep -q 'measured by `make extract`, `make -f flow/timing.mk datasheets` and `mazebufgen set --cell pst_inv_3`' "$md" &&
+[ $rc -eq 0 ] && grep -q "^| pst_inv_3 | 2 | " "$md" && grep -q "^| sky130_fd_sc_hd__inv_4 | 1 | 5 | 2.30 | 2.72 | 6.26 |" "$md" &&
+  grep -q 'twice `sky130_fd_sc_hd__inv_4` (the kit.s nearest drive: it has no `sky130_fd_sc_hd__inv_3`; the larger on a tie' "$md" &&
+  grep -q 'measured by `make lib CELLS=pst_inv_3` (extraction, characterisation at every corner, ' "$md" &&
+  grep -q 'the specify delays of pst_inv_3.v are estimates from characterised cells (marked ESTIMATE there)' "$md" &&
   ! grep -q "Copied verbatim" "$md" && ok || bad "pst_inv_3.md (not released): $(cat "$T/err")"
+# Specify delays. Released cells: each arc's delays are its row of lib/specify.tsv, never an estimate
+# or a zero. An unlisted drive: non-zero delays marked ESTIMATE, linear in the drive between the
+# neighbours of the table (pst_inv_2 and 4, pst_buf_4 and 8; computed here by awk); with none of
+# its style (a table without st_inv rows), another inv style's (classic_inv_2 and 4 for st_inv_3).
+# With --specify of an empty table (or one of inverters only, for a buffer) or of no file, gen
+# refuses: one line, exit 2, nothing written.
+SPEC=$ROOT/lib/specify.tsv
+specrow() { awk -F'\t' -v c="$1" '$1 == c { printf "(%s => %s) = (%.4f, %.4f);", $2, $3, $4, $5 }' "$SPEC"; }
+nrel=0
+for v in "$T/cells"/*.v; do
+  n=$(basename "$v" .v)
+  [ "$n" = tie_1 ] && continue
+  nrel=$((nrel + 1))
+  grep -qF "    $(specrow "$n")  // rise, fall ns: " "$v" && ! grep -q 'ESTIMATE\|= (0\.0000\|, 0\.0000)' "$v" && ok ||
+    bad "$n.v: specify line is not its row of lib/specify.tsv: $(grep '=>' "$v")"
+done
+[ $nrel -eq 23 ] && ok || bad "gen --all: $nrel Verilog models with arcs, want 23"
+# est V CELL LO HI D NAME: V holds the line gen must write for CELL at drive D between LO and HI's
+# rows of lib/specify.tsv, the table named NAME in the comment
+est() {
+  local want
+  want=$(awk -F'\t' -v lo="$3" -v hi="$4" -v d="$5" -v cell="$2" -v name="$6" '
+    $1 == lo { a = $2; b = $3; r0 = $4; f0 = $5; split(lo, x, "_"); d0 = x[3] }
+    $1 == hi { r1 = $4; f1 = $5; split(hi, x, "_"); d1 = x[3] }
+    END { w = (d - d0) / (d1 - d0); printf "(%s => %s) = (%.4f, %.4f);  // ESTIMATE: interpolated between %s and %s of %s", a, b, r0 + w * (r1 - r0), f0 + w * (f1 - f0), lo, hi, name }' "$SPEC")
+  grep -qF "    $want" "$1" && grep -qF "not characterised (make lib CELLS=$2 characterises it); rise, fall ns: " "$1" &&
+    ! grep -q '0\.0000' "$1" && ok || bad "$2.v: want '$want', got '$(grep '=>' "$1")'"
+}
+est "$T/d3out/pst_inv_3.v" pst_inv_3 pst_inv_2 pst_inv_4 3 lib/specify.tsv  # gen --drives 3 above, the default table
+grep -v '^st_inv' "$SPEC" >"$T/no_st.tsv"
+"$BIN" gen --cell pst_inv_3,pst_buf_6,st_inv_3 --specify "$T/no_st.tsv" --out "$T/est" 2>"$T/err" && ok ||
+  bad "gen --cell pst_inv_3,pst_buf_6,st_inv_3: $(cat "$T/err")"
+est "$T/est/pst_inv_3.v" pst_inv_3 pst_inv_2 pst_inv_4 3 "$T/no_st.tsv"
+est "$T/est/pst_buf_6.v" pst_buf_6 pst_buf_4 pst_buf_8 6 "$T/no_st.tsv"
+est "$T/est/st_inv_3.v" st_inv_3 classic_inv_2 classic_inv_4 3 "$T/no_st.tsv (style classic: no st inv is characterised)"
+! command -v iverilog >/dev/null || { iverilog -o "$T/est.vvp" "$T/est"/*.v 2>"$T/err" && ok || bad "iverilog on the estimated models: $(head -3 "$T/err")"; }
+: >"$T/empty.tsv"
+expect_error 2 "pst_inv_3: no inv cell with the arc A => Y is characterised in $T/empty.tsv" gen --cell pst_inv_3 --specify "$T/empty.tsv"
+grep '^pst_inv' "$SPEC" >"$T/inv_only.tsv"
+expect_error 2 "pst_buf_6: no buf cell with the arc A => X is characterised" gen --cell pst_inv_3,pst_buf_6 --specify "$T/inv_only.tsv"
+expect_error 2 "cannot read the specify table $T/none.tsv" gen --cell pst_inv_3 --specify "$T/none.tsv"
+
 # a released name from another topology: the committed figures are not copied
 mkdir -p "$T/wn" && cp "$ROOT"/topologies/* "$T/wn/"
 sed -i 's/^param wn 0.52$/param wn 0.48/' "$T/wn/inv_pst.topo"

@@ -50,11 +50,72 @@ def conditions():
     return out
 
 
-def kit_ref(kind, drive):
+KIT_SITES = os.path.join(ROOT, "tech/sky130A/kit_sites.tsv")
+
+
+def kit_pattern(kind):
+    """The kit cell name of timing/kitref.tsv for a kind ({D} = the drive)."""
     for r in read_tsv(os.path.join(BENCH, "kitref.tsv")):
         if r["kind"] == kind:
-            return r["kitcell"].replace("{D}", str(drive))
+            return r["kitcell"]
     raise BenchError(f"no kit reference for kind {kind}")
+
+
+def kit_ref(kind, drive):
+    """The kit cell beside which our cell of this kind and drive is measured: the kit's cell of the
+    nearest drive it has (tech/sky130A/kit_sites.tsv lists every drive; on a tie the larger one),
+    which is the same drive wherever the kit has it."""
+    pat = kit_pattern(kind)
+    if "{D}" not in pat:
+        return pat
+    rx = re.compile(re.escape(pat).replace(re.escape("{D}"), "([0-9]+)") + "$")
+    have = [int(m.group(1)) for m in (rx.match(r["kitcell"]) for r in read_tsv(KIT_SITES)) if m]
+    if not have:
+        raise BenchError(f"no cell {pat} in {KIT_SITES}")
+    return pat.replace("{D}", str(min(have, key=lambda d: (abs(d - drive), -d))))
+
+
+def find_cell(name, topodir=os.path.join(ROOT, "topologies")):
+    """(kind, style, drive, inputs) of a cell name: any drive of a topology of release1.list (the
+    name rule of `mazebufgen gen --cell`, src/topology find_cell); None when no topology is named so."""
+    for topo in read_lines(os.path.join(topodir, "release1.list")):
+        t = {"drives": [], "inputs": 0}
+        for line in read_lines(os.path.join(topodir, topo)):
+            f = line.split()
+            if f[0] in ("name", "kind", "style"):
+                t[f[0]] = f[1]
+            elif f[0] == "drives":
+                t["drives"] = f[1:]
+            elif f[0] == "pin" and f[2:3] == ["input"]:
+                t["inputs"] += 1
+        pre, d, post = t["name"].partition("{D}")
+        if not d:  # a fixed name (the tie): its listed drive
+            if name == pre and t["drives"]:
+                return t["kind"], t["style"], int(t["drives"][0]), t["inputs"]
+            continue
+        m = re.fullmatch(re.escape(pre) + "([1-9][0-9]{0,2})" + re.escape(post), name)
+        if m:
+            return t["kind"], t["style"], int(m.group(1)), t["inputs"]
+    return None
+
+
+def cell_list(names, what, need_input=False):
+    """Check a cell list given by the user: every name a drive of a listed topology, none twice,
+    not empty (need_input: each with an input, as the strike bench needs). Returns the names;
+    raises BenchError with one line naming the first bad one."""
+    if not names:
+        raise BenchError(f"{what}: empty cell list")
+    seen = set()
+    for n in names:
+        if n in seen:
+            raise BenchError(f"{what}: cell '{n}' is given twice")
+        seen.add(n)
+        c = find_cell(n)
+        if c is None:
+            raise BenchError(f"{what}: unknown cell '{n}': no topology of topologies/release1.list is named so")
+        if need_input and not c[3]:
+            raise BenchError(f"{what}: {n} has no input; the strike bench strikes a chain of one-input cells")
+    return names
 
 
 def release_cells(celldir_src=os.path.join(ROOT, "topologies")):

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Datasheets, the speed table and the Verilog specify delays from the characterisation results.
 
-usage: datasheets.py [--char build/sim/char] [--sheets reports/datasheets] [--speed reports/speed.md]
-                     [--specify lib/specify.tsv]
-Every release cell must have a result at every corner (a missing one fails). Each figure of our
-cell is printed beside the kit cell's from the same ngspice session, with the ratio.
+usage: datasheets.py [--cells NAME,NAME] [--char build/sim/char] [--sheets reports/datasheets]
+                     [--speed reports/speed.md] [--speed-tsv reports/speed.tsv] [--specify lib/specify.tsv]
+                     [--set reports/set/qcrit_tt.csv]
+--cells: the cells (default: the release); every one must have a result at every corner and, but
+the tie, strike results in --set (a missing one fails, one line, nothing written). Each figure of
+our cell is printed beside the kit cell's from the same ngspice session, with the ratio; the kit
+cell is that of the same drive, or the kit's nearest drive where it has none (timing/kitref.tsv).
 """
+# NOGATE: fails only on bad input (an unknown or repeated cell) or a missing result; it writes reports, no limit
 import argparse
 import json
 import os
@@ -45,11 +49,20 @@ def ratio(a, b):
     return a / b if b else float("nan")
 
 
+def nearest_note(tt):
+    """'' when the kit cell is of our drive; else the words that say it is the kit's nearest drive."""
+    same = bl.kit_pattern(tt["kind"]).replace("{D}", str(tt["drive"]))
+    if tt["kit"] == same:
+        return ""
+    return (f", the kit's nearest drive (the kit has no `{same}`; timing/kitref.tsv: the larger drive on a tie; "
+            f"both cells carry this cell's load, {tt['load_ff']:g} fF)")
+
+
 def logic_sheet(cell, res, corners):
     tt = res[corners[0]]
     out = [f"# {cell}", "",
            f"{tt['style']} {tt['kind']}, drive {tt['drive']}, {tt['inputs'][0]} -> {tt['outputs'][0]}. "
-           f"Reference: `{tt['kit']}`, extracted from its layout by the same Magic commands "
+           f"Reference: `{tt['kit']}`{nearest_note(tt)}, extracted from its layout by the same Magic commands "
            f"(R by extresist, C) and simulated in the same ngspice session as this cell "
            f"(timing/characterise.py on the timing engine, char/timing.py). Load {tt['load_ff']:g} fF, "
            f"input ramp {tt['slew_ps']:g} ps 10-90 %. FO4: the cell drives {tt['fo4_fanout']} copies of "
@@ -88,8 +101,9 @@ def read_set(path):
     return out
 
 
-def set_section(cell, kind, drive, strikes):
-    """Qcrit and propagated Qcrit at a few rise constants, beside the classic inverter of the same drive."""
+def set_section(cell, kind, drive, strikes, plots="reports/set"):
+    """Qcrit and propagated Qcrit at a few rise constants, beside the classic inverter of the same drive.
+    plots: the folder of the strike plots (that of the strike results, reports/set for the release's)."""
     q = strikes[cell]
     ref = strikes.get(f"classic_inv_{drive}") if cell != f"classic_inv_{drive}" else None
     if cell == f"classic_inv_{drive}":
@@ -97,13 +111,16 @@ def set_section(cell, kind, drive, strikes):
     elif ref:
         against = f"`classic_inv_{drive}`" + (
             " (Qcrit only: a chain of buffers has twice the stages of a chain of inverters)" if kind != "inv" else "")
-    else:
+    elif cell in bl.release_cells() and f"classic_inv_{drive}" not in bl.release_cells():
         against = f"nothing (the library has no classic inverter of drive {drive})"
+    else:  # a list of the user's: its strike results hold only its cells
+        against = f"nothing (no `classic_inv_{drive}` among the strike results: list it with the cells to compare)"
     taus = [t for t in (2, 10, 20, 30) if ("high", t) in q] or sorted({t for _, t in q})
     corner = next(iter(q.values()))["corner"]
     out = ["", f"## Single-event strikes ({corner})", "",
            "Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the "
-           "first output (`mazebufgen set`, `reports/set.md`). Qcrit: the smallest charge that takes the struck "
+           "first output (`mazebufgen set`, `" + ("reports/set.md" if plots == "reports/set" else f"{plots}/set_{corner}.md") +
+           "`). Qcrit: the smallest charge that takes the struck "
            "output past VDD/2; at the fourth output: the smallest charge on the first output that flips the "
            "chain's fourth. fC, by bisection; in brackets: against " + against + ".", "",
            "| figure | node struck | " + " | ".join(f"rise {t:g} ps" for t in taus) + " |",
@@ -127,7 +144,7 @@ def set_section(cell, kind, drive, strikes):
     out.append("")
     out.append(f"Restoring current with the output held at VDD/2: {r0[0]['i_restore_uA']} uA (high) / "
                f"{r0[1]['i_restore_uA']} uA (low){share}. Switching time over charge and rise constant: "
-               f"`reports/set/fig5_{cell}_{corner}.png`.")
+               f"`{plots}/fig5_{cell}_{corner}.png`.")
     return out
 
 
@@ -164,8 +181,15 @@ def tie_sheet(cell, res, corners):
     return out
 
 
+def shown(path):
+    """A path as the reports name it: relative to the repository when inside it."""
+    r = os.path.relpath(os.path.abspath(path), bl.ROOT)
+    return os.path.abspath(path) if r.startswith("..") else r
+
+
 def main():
     p = argparse.ArgumentParser()
+    p.add_argument("--cells", default=None, help="comma- or space-separated cell names (default: the release)")
     p.add_argument("--char", default=os.path.join(bl.ROOT, "build/sim/char"))
     p.add_argument("--sheets", default=os.path.join(bl.ROOT, "reports/datasheets"))
     p.add_argument("--speed", default=os.path.join(bl.ROOT, "reports/speed.md"))
@@ -176,7 +200,12 @@ def main():
                    help="strike bench results (make set-plots)")
     a = p.parse_args()
     corners = list(bl.corners())
-    cells = bl.release_cells()
+    release = bl.release_cells()
+    try:
+        cells = release if a.cells is None else bl.cell_list(a.cells.replace(",", " ").split(), "datasheets")
+    except bl.BenchError as e:
+        print(f"DATASHEETS: FAIL {e}")
+        return 2
     data, missing = {}, []
     for cell in cells:
         for k in corners:
@@ -191,17 +220,20 @@ def main():
     if missing:
         print("DATASHEETS: FAIL missing results: " + ", ".join(missing))
         return 1
-    os.makedirs(a.sheets, exist_ok=True)
     tg = targets()
     speed, spec, rows = [], [], []
+    files = {}   # path -> text; written only when every one is made
     k0 = corners[0]
+    plots = shown(os.path.dirname(os.path.abspath(a.set)))
+    nearest = []
     for cell in cells:
         res = data[cell]
         tt = res[k0]
         lines = tie_sheet(cell, res, corners) if tt.get("tie") else (
-            logic_sheet(cell, res, corners) + set_section(cell, tt["kind"], tt["drive"], strikes))
-        with open(os.path.join(a.sheets, cell + ".md"), "w") as f:
-            f.write("\n".join(lines) + "\n")
+            logic_sheet(cell, res, corners) + set_section(cell, tt["kind"], tt["drive"], strikes, plots))
+        files[os.path.join(a.sheets, cell + ".md")] = "\n".join(lines) + "\n"
+        if nearest_note(tt):
+            nearest.append(f"{cell} beside {tt['kit'].replace('sky130_fd_sc_hd__', '')}")
         if tt.get("tie"):
             continue
         d, kt = tt["d"], tt["k"]
@@ -232,39 +264,62 @@ def main():
         spec.append(f"{cell}\t{tt['inputs'][0]}\t{tt['outputs'][0]}\t{d['tpd_rise_ps'] / 1000:.4f}\t"
                     f"{d['tpd_fall_ps'] / 1000:.4f}\t{k0} {tt['vdd']}V {tt['temp']:g}C "
                     f"{bl.conditions()['load_per_unit_ff']:g}fF/unit {tt['slew_ps']:g}ps")
-    with open(a.speed, "w") as f:
-        f.write("# Speed of the extracted cells beside the kit (tt)\n\n"
-                "Each row comes from one ngspice session holding our cell and the kit cell of the same "
-                "drive, both extracted from layout by the same Magic commands (R and C). "
-                f"{k0}: {data[cells[0]][k0]['vdd']} V, {data[cells[0]][k0]['temp']:g} C; load 10 fF per "
-                "drive unit; input ramp 50 ps (10-90 %). delay = mean of tpd rise and fall; ratios are "
-                "ours / kit. balance = |rise - fall| / mean. Energy per transition from VPWR, load "
-                "included (int: load CV^2/2 removed). FO4: the cell driving four copies of itself "
-                "(extracted, outputs unloaded) against the kit cell driving four kit cells, same session, "
-                "same ramp; FO4 delay = mean of the output rise and fall tpd, FO4 energy from the driving "
-                "cell's VPWR per transition. Cin: charge drawn by the input over an edge / VDD. Details: "
-                "`reports/datasheets/NAME.md`; targets: `timing/targets.tsv`.\n\n"
-                "| cell | kit | load fF | tpd r / f ps | kit r / f ps | delay ratio tt | ratio ss | balance | "
-                "FO4 delay ratio | FO4 energy ratio | Cin ratio | energy ratio | int. energy ratio | area ratio | "
-                "target | verdict |\n"
-                "|" + "---|" * 16 + "\n")
-        f.write("\n".join(speed) + "\n")
-        tie = data[[c for c in cells if data[c][k0].get("tie")][0]] if any(data[c][k0].get("tie") for c in cells) else None
-        if tie:
-            f.write("\nTie cell: see `reports/datasheets/tie_1.md` (DC levels under load, power-up).\n")
-    with open(a.speed_tsv, "w") as f:
-        f.write("# ratios to the kit cell of the same drive (reports/speed.md), tt unless named\n"
-                "cell\tstyle\tkind\tdrive\tdelay_ratio\tdelay_ratio_ss\tbalance\tfo4_delay_ratio\t"
-                "fo4_energy_ratio\tcin_ratio\t"
-                "energy_ratio\tenergy_int_ratio\tarea_ratio\n")
-        for r in rows:
-            f.write("\t".join(str(x) if isinstance(x, (str, int)) else f"{x:.5f}" for x in r) + "\n")
-    with open(a.specify, "w") as f:
-        f.write("# cell\tinput\toutput\trise_ns\tfall_ns\tcondition  "
-                "(tpd 50 %-50 % of the extracted cell, timing/characterise.py via make -f flow/timing.mk datasheets)\n")
-        f.write("\n".join(spec) + "\n")
+    sheets = shown(a.sheets)
+    tie = any(data[c][k0].get("tie") for c in cells)
+    files[a.speed] = (
+        "# Speed of the extracted cells beside the kit (tt)\n\n"
+        "Each row comes from one ngspice session holding our cell and the kit cell of the same "
+        "drive, both extracted from layout by the same Magic commands (R and C). "
+        + ("Where the kit has no cell of our drive, the kit column names the kit's nearest drive (the "
+           "larger on a tie, timing/kitref.tsv), loaded like our cell: " + ", ".join(nearest) + ". "
+           if nearest else "")
+        + f"{k0}: {data[cells[0]][k0]['vdd']} V, {data[cells[0]][k0]['temp']:g} C; load 10 fF per "
+        "drive unit; input ramp 50 ps (10-90 %). delay = mean of tpd rise and fall; ratios are "
+        "ours / kit. balance = |rise - fall| / mean. Energy per transition from VPWR, load "
+        "included (int: load CV^2/2 removed). FO4: the cell driving four copies of itself "
+        "(extracted, outputs unloaded) against the kit cell driving four kit cells, same session, "
+        "same ramp; FO4 delay = mean of the output rise and fall tpd, FO4 energy from the driving "
+        "cell's VPWR per transition. Cin: charge drawn by the input over an edge / VDD. Details: "
+        f"`{sheets}/NAME.md`; targets: `timing/targets.tsv`.\n\n"
+        "| cell | kit | load fF | tpd r / f ps | kit r / f ps | delay ratio tt | ratio ss | balance | "
+        "FO4 delay ratio | FO4 energy ratio | Cin ratio | energy ratio | int. energy ratio | area ratio | "
+        "target | verdict |\n"
+        "|" + "---|" * 16 + "\n"
+        + "\n".join(speed) + "\n"
+        + (f"\nTie cell: see `{sheets}/tie_1.md` (DC levels under load, power-up).\n" if tie else ""))
+    files[a.speed_tsv] = (
+        "# ratios to the kit cell of the same drive "
+        + (f"(or the kit's nearest drive: {', '.join(nearest)}) " if nearest else "")
+        + f"({shown(a.speed)}), tt unless named\n"
+        "cell\tstyle\tkind\tdrive\tdelay_ratio\tdelay_ratio_ss\tbalance\tfo4_delay_ratio\t"
+        "fo4_energy_ratio\tcin_ratio\t"
+        "energy_ratio\tenergy_int_ratio\tarea_ratio\n"
+        + "".join("\t".join(str(x) if isinstance(x, (str, int)) else f"{x:.5f}" for x in r) + "\n" for r in rows))
+    files[a.specify] = (
+        "# cell\tinput\toutput\trise_ns\tfall_ns\tcondition  "
+        "(tpd 50 %-50 % of the extracted cell, timing/characterise.py via make -f flow/timing.mk datasheets)\n"
+        + "\n".join(spec) + "\n")
+    write_all(files)
     print(f"DATASHEETS: PASS {len(cells)} datasheets, {a.speed}, {a.specify}")
     return 0
+
+
+def write_all(files):
+    """Every file through a temporary one beside it, renamed only when all are written: a failure
+    leaves none half-written and the old ones in place."""
+    tmps = []
+    try:
+        for path, text in files.items():
+            os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+            tmps.append((path + ".tmp", path))
+            with open(path + ".tmp", "w") as f:
+                f.write(text)
+        for tmp, path in tmps:
+            os.replace(tmp, path)
+    finally:
+        for tmp, _ in tmps:
+            if os.path.exists(tmp):
+                os.unlink(tmp)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plots of the strike bench (mazebufgen set) from its CSV files.
 
-  plot.py DIR OUTDIR [CORNER]
+  plot.py DIR OUTDIR [CORNER] [--cells "A B"]   (--cells: only these cells' runs, label NAME_CORNER)
 
 fig5_LABEL.png  switching time over charge and rise constant, both output states, with the
                 bisection Qcrit (paper Fig. 5)
@@ -42,19 +42,30 @@ def by_state(draw, ylabel, title, suptitle, path):
     fig.tight_layout()
     fig.savefig(path, dpi=110)
     plt.close(fig)
+    print(path, flush=True)
     return path
 
 
 def main():
-    if len(sys.argv) < 3:
+    args = sys.argv[1:]
+    want = None
+    if "--cells" in args:
+        i = args.index("--cells")
+        if i + 1 >= len(args):
+            sys.exit("plot.py: --cells needs a value")
+        want = args[i + 1].split()
+        del args[i:i + 2]
+    if len(args) < 2:
         sys.exit(__doc__)
-    src, out = sys.argv[1], sys.argv[2]
-    corner = sys.argv[3] if len(sys.argv) > 3 else None
+    src, out = args[0], args[1]
+    corner = args[2] if len(args) > 2 else None
     os.makedirs(out, exist_ok=True)
     runs = {}
     for info_path in sorted(glob.glob(os.path.join(src, "*_info.csv"))):
         info = {r["key"]: r["value"] for r in read(info_path)}
         if corner and info["corner"] != corner:
+            continue
+        if want is not None and (info["cell"] not in want or info["label"] != info["cell"] + "_" + info["corner"]):
             continue
         base = info_path[: -len("_info.csv")]
         runs[info["label"]] = dict(info=info, qcrit=read(base + "_qcrit.csv"), strike=read(base + "_strike.csv"),
@@ -86,6 +97,7 @@ def main():
         fig.tight_layout()
         made.append(os.path.join(out, "fig5_%s.png" % label))
         fig.savefig(made[-1], dpi=80)  # one per cell, committed with reports/set.md: kept small
+        print(made[-1], flush=True)  # as each is written (about 1 s per plot)
         plt.close(fig)
 
     by_drive = {}
@@ -136,9 +148,8 @@ def main():
             fig.tight_layout()
             made.append(os.path.join(out, "noise_x%d.png" % d))
             fig.savefig(made[-1], dpi=110)
+            print(made[-1], flush=True)
             plt.close(fig)
-    for m in made:
-        print(m)
 
 
 if __name__ == "__main__":

@@ -4,9 +4,16 @@
   summary.py DIR [CORNER] [--csv FILE]   reads DIR/*_info.csv and the CSVs beside them, prints
                                          markdown; --csv also writes Qcrit and propagated Qcrit per
                                          cell, state and rise constant (read by the datasheets)
+  --cells "A B"   only these cells' runs (label NAME_CORNER); a cell without one fails (one line, exit 1,
+                  nothing written)
+  --set-args "S"  the options given to `mazebufgen set` after the cell's own (flow/strike.mk SET_ARGS):
+                  its --prop-factor, if any, is the one the runs used
+  --md FILE       the markdown into FILE instead of stdout
 """
+# NOGATE: fails only on bad input or missing runs (it tabulates; not a check)
 import csv
 import glob
+import io
 import os
 import sys
 
@@ -18,25 +25,38 @@ def read(path):
 
 def main():
     args = sys.argv[1:]
-    csv_out = None
-    if "--csv" in args:
-        i = args.index("--csv")
-        if i + 1 >= len(args):
-            sys.exit("summary.py: --csv needs a file")
-        csv_out = args[i + 1]
-        del args[i:i + 2]
+    opt = {}
+    for o in ("--csv", "--cells", "--set-args", "--md"):
+        if o in args:
+            i = args.index(o)
+            if i + 1 >= len(args):
+                sys.exit("summary.py: %s needs a value" % o)
+            opt[o] = args[i + 1]
+            del args[i:i + 2]
+    csv_out = opt.get("--csv")
     if not args:
         sys.exit(__doc__)
     src = args[0]
     corner = args[1] if len(args) > 1 else "tt"
+    want = opt["--cells"].split() if "--cells" in opt else None
+    if want is not None and (not want or len(set(want)) != len(want)):
+        sys.exit("summary.py: --cells needs distinct names, got '%s'" % opt["--cells"])
     runs = {}
     for p in sorted(glob.glob(os.path.join(src, "*_%s_info.csv" % corner))):
         info = {r["key"]: r["value"] for r in read(p)}
+        if want is not None and (info["cell"] not in want or info["label"] != info["cell"] + "_" + corner):
+            continue
         base = p[: -len("_info.csv")]
         q = {(r["state"], float(r["tau_ps"])): r for r in read(base + "_qcrit.csv")}
         runs[info["cell"]] = dict(info=info, q=q, noise=read(base + "_noise.csv"), strike=read(base + "_strike.csv"))
+    if want is not None and [c for c in want if c not in runs]:
+        sys.exit("summary.py: no strike results at %s for %s in %s" % (corner, ", ".join(c for c in want if c not in runs), src))
     if not runs:
         sys.exit("summary.py: nothing in " + src)
+    given = opt.get("--set-args", "").split()
+    override = float(given[given.index("--prop-factor") + 1]) if "--prop-factor" in given[:-1] else None
+    if "--md" in opt:  # the tables into a file, written whole at the end
+        md, sys.stdout = opt["--md"], io.StringIO()
     taus = sorted({t for r in runs.values() for (_, t) in r["q"]})
     show = [t for t in (2, 10, 20, 30) if t in taus] or taus
 
@@ -62,7 +82,7 @@ def main():
                 qmax = max(float(x["q_fC"]) for x in runs[c]["strike"])  # empty qcrit/qprop: above these
                 for (state, t), r in sorted(runs[c]["q"].items()):
                     w.writerow([c, corner, state, "%g" % t, r["qcrit_bisect_fC"], r.get("qprop_bisect_fC", ""),
-                                "%g" % qmax, "%g" % (qmax * prop_factor(c, corner)),
+                                "%g" % qmax, "%g" % (qmax * (override or prop_factor(c, corner))),
                                 "%.0f" % float(i["i_restore_%s_uA" % state]),
                                 "" if i["error_devices"] == "0" else "%.3f" % float(i["replica_share_" + state])])
         os.replace(tmp, csv_out)  # never a half-written file
@@ -174,6 +194,11 @@ def main():
             c, i["terminals_on_output"], i["terminals_topology_fingers"], i["terminals_topology"], i["terminals_paper"] or "-",
             float(i["i_restore_high_uA"]), float(i["i_restore_low_uA"]), share, float(i["max_tsw_ps"]), i["max_tsw_tau_ps"],
             ("%.0f" % first + ratio) if first is not None else "> %.0f" % top, float(i["runtime_s"])))
+    if "--md" in opt:
+        text, sys.stdout = sys.stdout.getvalue(), sys.__stdout__
+        with open(md + ".tmp", "w") as f:
+            f.write(text)
+        os.replace(md + ".tmp", md)
 
 
 def prop_factor(cell, corner, here=os.path.dirname(os.path.abspath(__file__))):

@@ -112,12 +112,18 @@ int cmd_gen(const Args& a) {
         cells.push_back({t, t->expand(d)});  // refuses drives not offered or above the largest (gate gen_max_drive)
         if (!names.insert(cells.back().second.cell).second) throw Error("cell " + cells.back().second.cell + " is given twice");
     }
+    // specify delays before any cell is built: a cell that cannot have any is refused at once
+    const std::string src = std::string(MBG_SOURCE_DIR) + "/";
+    const std::string table_name = specify.rfind(src, 0) == 0 ? specify.substr(src.size()) : specify;
+    std::vector<std::vector<SpecifyArc>> arcs;
+    for (auto& c : cells) arcs.push_back(specify_arcs(c.second, delays, topos, table_name));
     // cells are independent: build them on all cores, then report and write in list order
     std::vector<std::future<std::vector<std::pair<std::string, std::string>>>> work;
-    for (auto& [t, nl] : cells) {
-        const Topology* tp = t;
-        const Netlist* np = &nl;
-        work.push_back(std::async(std::launch::async, [&, tp, np] {
+    for (size_t k = 0; k < cells.size(); ++k) {
+        const Topology* tp = cells[k].first;
+        const Netlist* np = &cells[k].second;
+        const std::vector<SpecifyArc>* ap = &arcs[k];
+        work.push_back(std::async(std::launch::async, [&, tp, np, ap] {
             const Netlist& nl = *np;
             BuiltCell b = build_cell(nl, tech, verbose);
             std::string base = out + "/" + nl.cell;
@@ -136,13 +142,15 @@ int cmd_gen(const Args& a) {
                 throw Error(msg);
             }
             const std::string topo = tp->path.substr(tp->path.rfind('/') + 1);
+            bool estimated = false;
+            for (auto& a : *ap) estimated |= !a.estimate.empty();
             std::vector<std::pair<std::string, std::string>> f = {
                 {base + ".sym", write_sym(b.sym, b.grid)},
                 {base + ".cdl", write_cdl(nl, tech, topo)},
-                {base + ".v", write_verilog(nl, delays)},
+                {base + ".v", write_verilog(nl, *ap)},
                 {base + ".mag", write_mag(full, nl, tech)},
                 {base + ".lef", write_lef(full, nl, tech)},
-                {base + ".md", write_datasheet(nl, topo, b.sym.pl.sites, tech, refs)},
+                {base + ".md", write_datasheet(nl, topo, b.sym.pl.sites, tech, refs, estimated)},
                 {"", "gen " + nl.cell + ": " + std::to_string(b.sym.pl.sites) + " sites, " +
                          std::to_string(b.sym.routes.nets.size()) + " nets routed, " +
                          std::to_string(b.sym.routes.ripups) + " rip-ups"}};

@@ -13,6 +13,7 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <map>
 #include <sstream>
 
 #include "strike/deck.h"
@@ -190,6 +191,7 @@ int cmd_set(const Args& a) {
     // one ngspice session; results come back as tagged echo lines
     size_t nt = p.taus_ps.size(), nq = p.charges_fc.size(), na = p.amps_ua.size();
     size_t total = 2 * nt * nq + 4 * nt * (p.bisect_steps + 1) + 2 * na, done = 0, shown = 0;
+    size_t bisect_seen = 0;  // transients of the bisection under way, counted as they end
     std::vector<std::vector<std::vector<Strike>>> res(2, std::vector<std::vector<Strike>>(nt, std::vector<Strike>(nq)));
     std::vector<double> itot(2, NAN), ierr(2, NAN);
     std::vector<std::vector<double>> bis_lo(2, std::vector<double>(nt, NAN)), bis_hi = bis_lo;
@@ -200,6 +202,15 @@ int cmd_set(const Args& a) {
     auto secs = [&] {
         return std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count();
     };
+    // Progress on stderr: a line at every twentieth of the runs, and while runs end at least every
+    // progress_s seconds (a noise run lasts about 20 strike runs, so the last twentieth took a
+    // fifth of a sweep), naming the phase.
+    const double progress_s = 5;
+    double shown_at = 0;
+    size_t shown_done = 0;
+    std::string phase;  // of the last transient, by its tag
+    const std::map<std::string, std::string> phases = {
+        {"R", "strikes"}, {"B", "Qcrit bisection"}, {"P", "propagated-Qcrit bisection"}, {"N", "noise"}};
     std::cerr << "set " << label << ": " << total << " runs in one ngspice session (" << deck << ")\n";
     FILE* pipe = popen(("ngspice -b " + sh_quote(deck) + " 2>&1").c_str(), "r");
     if (!pipe) throw Error("cannot start ngspice");
@@ -232,6 +243,9 @@ int cmd_set(const Args& a) {
                 for (auto& w : f) said += (said.empty() ? "" : " ") + w;
                 if (stopped.empty()) stopped = "unreadable transient report '" + said + "'";
             } else if (f[0] == "T") {
+                auto ph = phases.find(f[1]);
+                if (ph != phases.end()) phase = ph->second;
+                if (f[1] == "B" || f[1] == "P") ++done, ++bisect_seen;  // its steps count as they end
                 long lim = to_int(f[6], "T"), n = (long)to_double(f[7], "T");
                 max_points = std::max(max_points, n), max_share = std::max(max_share, (double)n / lim);
                 // GATE: set_timepoint_limit: more than lim accepted points (the deck stops at lim + 1)
@@ -265,7 +279,10 @@ int cmd_set(const Args& a) {
                 size_t it = to_int(f[2], f[0]);
                 if (it >= nt) continue;
                 lo[s][it] = to_double(f[3], f[0]), hi[s][it] = to_double(f[4], f[0]);
-                done += p.bisect_steps + 1;
+                // bisect_steps + 1 runs in all; fewer ran when the largest charge did not upset
+                size_t runs = p.bisect_steps + 1;
+                done += runs > bisect_seen ? runs - bisect_seen : 0;
+                bisect_seen = 0;
             } else if (f[0] == "N" && f.size() == 3) {
                 noise_done[to_int(f[1], "N")][to_int(f[2], "N")] = true;
                 ++done;
@@ -275,14 +292,20 @@ int cmd_set(const Args& a) {
         } catch (const Error&) {
             // a result line ngspice could not fill ($&vector missing) is caught below as missing
         }
-        if (done * 20 / std::max<size_t>(total, 1) > shown) {
-            shown = done * 20 / total;
-            std::cerr << "set " << label << ": " << done << "/" << total << " runs, " << fmt(secs(), 3) << " s\n";
+        done = std::min(done, total);
+        double now = secs();
+        if (done * 20 / std::max<size_t>(total, 1) > shown || (done > shown_done && now - shown_at >= progress_s)) {
+            shown = done * 20 / std::max<size_t>(total, 1), shown_done = done, shown_at = now;
+            std::cerr << "set " << label << ": " << done << "/" << total << " runs, " << fmt(now, 3) << " s ("
+                      << phase << ")\n";
         }
     }
     free(lp);
     int rc = pclose(pipe);
     log.close();
+    if (end && rc == 0 && stopped.empty())
+        std::cerr << "set " << label << ": ngspice finished, " << fmt(secs(), 3) << " s; reading the " << 2 * na
+                  << " noise waveforms, writing the results\n";
     auto fail = [&](const std::string& why) {
         std::cerr << "mazebufgen: set " << label << ": " << why << " (see " << logf << ")\n";
         return 1;

@@ -1,6 +1,7 @@
 #include "write/datasheet.h"
 
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
@@ -58,7 +59,7 @@ DatasheetRefs DatasheetRefs::load(const std::string& techdir, const std::string&
 }
 
 std::string write_datasheet(const Netlist& nl, const std::string& topo, int sites, const Tech& tech,
-                            const DatasheetRefs& refs) {
+                            const DatasheetRefs& refs, bool estimated) {
     const double site_w = tech.tmpl.get("site_w"), cell_h = tech.tmpl.get("cell_h");
     const double kit_h = cell_h / 2;  // a kit cell is one row; ours spans two
     std::ostringstream o;
@@ -85,12 +86,29 @@ std::string write_datasheet(const Netlist& nl, const std::string& topo, int site
     if (pat == refs.kit_pattern.end()) {
         note = "timing/kitref.tsv names no kit cell for kind " + nl.kind + ".";
     } else {
-        std::string kit = pat->second;
-        auto p = kit.find("{D}");
-        if (p != std::string::npos) kit.replace(p, 3, std::to_string(nl.drive));
+        // the kit cell of our drive, or where the kit has none (inv_3, inv_5 ...) its nearest drive,
+        // the larger one on a tie: the rule of the timing benches (timing/kitref.tsv)
+        std::string pattern = pat->second, same = pattern;
+        auto p = pattern.find("{D}");
+        if (p != std::string::npos) same.replace(p, 3, std::to_string(nl.drive));
+        std::string kit = same;
+        if (!refs.kit_sites.count(same) && p != std::string::npos) {
+            const std::string pre = pattern.substr(0, p), post = pattern.substr(p + 3);
+            int best = -1;
+            for (auto& [name, n] : refs.kit_sites) {
+                if (name.size() <= pre.size() + post.size() || name.compare(0, pre.size(), pre) != 0 ||
+                    name.compare(name.size() - post.size(), post.size(), post) != 0)
+                    continue;
+                std::string d = name.substr(pre.size(), name.size() - pre.size() - post.size());
+                if (d.empty() || d.find_first_not_of("0123456789") != std::string::npos) continue;
+                int k = std::stoi(d), dist = std::abs(k - nl.drive), bdist = std::abs(best - nl.drive);
+                if (best < 0 || dist < bdist || (dist == bdist && k > best)) best = k;
+            }
+            if (best > 0) kit = pre + std::to_string(best) + post;
+        }
         auto k = refs.kit_sites.find(kit);
         if (k == refs.kit_sites.end()) {
-            note = "The kit has no cell of this drive: `" + kit + "` is not in the kit (tech/sky130A/kit_sites.tsv "
+            note = "The kit has no cell of this kind: `" + same + "` is not in the kit (tech/sky130A/kit_sites.tsv "
                    "lists every drive it has).";
         } else {
             double one = k->second * site_w * kit_h;
@@ -99,7 +117,9 @@ std::string write_datasheet(const Netlist& nl, const std::string& topo, int site
             o << "| twice " << kit << " | 2 | " << k->second << " | " << f2(k->second * site_w) << " | " << f2(cell_h)
               << " | " << f2(2 * one) << " |\n";
             note = "This cell takes " + f2(sites * site_w * cell_h / (2 * one)) + " times the area of twice `" + kit +
-                   "` (the kit cell of the same drive; widths from tech/sky130A/kit_sites.tsv, the kit's LEF).";
+                   (kit == same ? "` (the kit cell of the same drive"
+                                : "` (the kit's nearest drive: it has no `" + same + "`; the larger on a tie") +
+                   "; widths from tech/sky130A/kit_sites.tsv, the kit's LEF).";
         }
     }
     o << "\n" << note << "\n";
@@ -134,8 +154,13 @@ std::string write_datasheet(const Netlist& nl, const std::string& topo, int site
     const std::string sheet = "reports/datasheets/" + nl.cell + ".md";
     auto rel = refs.released.find(nl.cell);
     std::ifstream committed(refs.srcdir + "/" + sheet);
-    const std::string how = "Its figures are measured by `make extract`, `make -f flow/timing.mk datasheets` and `mazebufgen set --cell " +
-                            nl.cell + "`.\n";
+    const std::string how = "Its figures are measured by `make lib CELLS=" + nl.cell +
+                            "` (extraction, characterisation at every corner, LEF, Liberty, datasheet and strike bench, "
+                            "under build/)." +
+                            (estimated ? " Until then the specify delays of " + nl.cell +
+                                             ".v are estimates from characterised cells (marked ESTIMATE there)."
+                                       : std::string()) +
+                            "\n";
     if (rel != refs.released.end() && committed && same_cell(rel->second, nl)) {
         o << "Copied verbatim from `" << sheet << "` (committed in the source tree; its headings one level down): "
           << "measured on the released layout, extracted by Magic, by `make -f flow/timing.mk datasheets` and the strike "

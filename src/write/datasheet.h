@@ -19,7 +19,8 @@ struct DatasheetRefs {
     static DatasheetRefs load(const std::string& techdir, const std::string& srcdir);
 };
 
-// topo: the topology file's name, as the CDL names it; sites: the built cell's width.
+// topo: the topology file's name, as the CDL names it; sites: the built cell's width; estimated:
+// its Verilog's specify delays are estimates (write/netlist.h specify_arcs).
 std::string write_datasheet(const Netlist& nl, const std::string& topo, int sites, const Tech& tech,
-                            const DatasheetRefs& refs);
+                            const DatasheetRefs& refs, bool estimated = false);
 }  // namespace mbg

@@ -365,6 +365,7 @@ static const int kReleaseCells = 24, kMinSites = 3;
 
 static void cell_tests(const Tech& tech) {
     auto topos = load_release(root() + "/topologies");
+    const SpecifyTable committed = read_specify(root() + "/lib/specify.tsv");
     int cells = 0;
     for (auto& t : topos)
         for (int d : t.drives) {
@@ -402,7 +403,8 @@ static void cell_tests(const Tech& tech) {
                                                  " (CDL), " + std::to_string(output_terminals(nl)) + " (topology), Table II " +
                                                  std::to_string(paper_table2(nl.kind, nl.style)));
             if (nl.style == "pst" || nl.style == "st") CHECK(error_gates_hold(nl), nl.cell + ": error devices' gates");
-            CHECK(verilog_holds(write_verilog(nl), nl), nl.cell + ": verilog module or specify");
+            CHECK(verilog_holds(write_verilog(nl, specify_arcs(nl, committed, topos, "lib/specify.tsv")), nl),
+                  nl.cell + ": verilog module or specify");
             CHECK(b.sym.pl.sites >= kMinSites, nl.cell + ": width");  // GATE: unit_min_sites
         }
     CHECK(cells == kReleaseCells && release_cells(root() + "/topologies") == kReleaseCells,
@@ -653,7 +655,8 @@ static void gate_tests(const Tech& tech) {
     gate_case("unit_error_gates", "pst_error_h_on_VPWR", "fail", regate(p1, "error_h", "VPWR"));
     gate_case("unit_error_gates", "st_error_l_on_A", "fail", regate(s1, "error_l", "A"));
     // unit_verilog: the module's name one byte off, the specify block dropped
-    const std::string v = write_verilog(p1);
+    const std::string v =
+        write_verilog(p1, specify_arcs(p1, read_specify(root() + "/lib/specify.tsv"), load_release(root() + "/topologies"), "t"));
     std::string vname = v, vspec = v;
     vname.replace(vname.find("module pst_inv_1 (") + 15, 1, "2");
     vspec.replace(vspec.find("  specify\n"), 9, "  spec_fy");
@@ -767,6 +770,119 @@ static void topology_tests() {
     CHECK(threw, "tie drive 2 is refused");
 }
 
+// Specify delays (write/netlist.h specify_arcs): a characterised cell gets its row; any other an
+// estimate linear in the drive between its style's nearest characterised drives, outside them the
+// nearest one's; with none of its style another style's of the kind; with none of its kind a refusal
+// (gate gen_specify_estimate). The table refuses a delay that would print as zero (gen_specify_nonzero).
+static void specify_tests() {
+    auto topos = load_release(root() + "/topologies");
+    auto find = [&](const std::string& name) {
+        auto [t, d] = find_cell(topos, name);
+        return t->expand(d);
+    };
+    auto row = [](double r, double f) { return std::vector<ArcDelay>{{"A", "Y", "cond", r, f}}; };
+    auto near = [](double a, double b) { return std::fabs(a - b) < 1e-12; };
+    SpecifyTable t;
+    t["pst_inv_2"] = row(0.10, 0.20);
+    t["pst_inv_4"] = row(0.30, 0.60);
+    t["pst_inv_8"] = row(0.50, 0.70);
+    t["classic_inv_2"] = row(1.0, 2.0);
+    t["classic_inv_8"] = row(4.0, 8.0);
+    auto one = [&](const std::string& cell, const SpecifyTable& tab) { return specify_arcs(find(cell), tab, topos, "T.tsv"); };
+    // characterised: the row itself, no estimate
+    auto a = one("pst_inv_4", t);
+    CHECK(a.size() == 1 && a[0].estimate.empty() && near(a[0].delay.rise_ns, 0.30) && near(a[0].delay.fall_ns, 0.60),
+          "specify: a characterised cell gets its row");
+    // interpolation: 3 between 2 and 4 (half way), 6 between 4 and 8 (half way), 7 at three quarters
+    a = one("pst_inv_3", t);
+    CHECK(a.size() == 1 && near(a[0].delay.rise_ns, 0.20) && near(a[0].delay.fall_ns, 0.40) &&
+              a[0].estimate.find("interpolated between pst_inv_2 and pst_inv_4 of T.tsv") == 0 &&
+              a[0].estimate.find("make lib CELLS=pst_inv_3") != std::string::npos,
+          "specify: pst_inv_3 half way between pst_inv_2 and pst_inv_4: " + (a.empty() ? "" : a[0].estimate));
+    a = one("pst_inv_7", t);
+    CHECK(a.size() == 1 && near(a[0].delay.rise_ns, 0.45) && near(a[0].delay.fall_ns, 0.675) &&
+              a[0].estimate.find("between pst_inv_4 and pst_inv_8") != std::string::npos,
+          "specify: pst_inv_7 three quarters from pst_inv_4 to pst_inv_8");
+    // the edges: below the smallest and above the largest characterised drive, that drive's values
+    a = one("pst_inv_1", t);
+    CHECK(a.size() == 1 && near(a[0].delay.rise_ns, 0.10) && near(a[0].delay.fall_ns, 0.20) &&
+              a[0].estimate.find("as pst_inv_2 of T.tsv, the nearest characterised drive (not extrapolated)") == 0,
+          "specify: pst_inv_1 takes pst_inv_2's values: " + (a.empty() ? "" : a[0].estimate));
+    a = one("pst_inv_16", t);
+    CHECK(a.size() == 1 && near(a[0].delay.rise_ns, 0.50) && near(a[0].delay.fall_ns, 0.70) &&
+              a[0].estimate.find("as pst_inv_8 of T.tsv") == 0,
+          "specify: pst_inv_16 takes pst_inv_8's values");
+    // another style only when the cell's own has none: st has none, so the first inv style with some (classic)
+    a = one("st_inv_5", t);
+    CHECK(a.size() == 1 && near(a[0].delay.rise_ns, 2.5) && near(a[0].delay.fall_ns, 5.0) &&
+              a[0].estimate.find("between classic_inv_2 and classic_inv_8") != std::string::npos &&
+              a[0].estimate.find("(style classic: no st inv is characterised)") != std::string::npos,
+          "specify: st_inv_5 from classic: " + (a.empty() ? "" : a[0].estimate));
+    a = one("st_inv_8", t);
+    CHECK(a.size() == 1 && near(a[0].delay.rise_ns, 4.0) && a[0].estimate.find("as classic_inv_8 of T.tsv (style classic") == 0,
+          "specify: st_inv_8 as classic_inv_8");
+    // a row of another arc is not the cell's: the buffer's arc is A => X
+    SpecifyTable wrong;
+    wrong["pst_buf_4"] = row(0.1, 0.1);
+    bool refused = false;
+    try {
+        one("pst_buf_6", wrong);
+    } catch (const Error& e) {
+        refused = std::string(e.what()).find("no buf cell with the arc A => X is characterised in T.tsv") != std::string::npos;
+    }
+    CHECK(refused, "specify: a row of another arc does not count");
+    // the tie has no arc: nothing to estimate, even from an empty table
+    CHECK(one("tie_1", SpecifyTable{}).empty(), "specify: the tie has no arc");
+    // gen_specify_estimate: pst_buf_6 with no buffer characterised (only inverters) is refused; with
+    // one buffer (pst_buf_16) it takes that one's values
+    auto refuses = [&](const SpecifyTable& tab) {
+        try {
+            auto arcs = one("pst_buf_6", tab);
+            return arcs.size() != 1 || !(arcs[0].delay.rise_ns > 0);
+        } catch (const Error&) {
+            return true;
+        }
+    };
+    SpecifyTable one_buf = t;
+    one_buf["pst_buf_16"] = {{"A", "X", "cond", 0.17, 0.18}};
+    gate_case("gen_specify_estimate", "none_of_kind", "fail", refuses(t));
+    gate_case("gen_specify_estimate", "one_of_kind", "pass", refuses(one_buf));
+    // the Verilog: an estimate is marked, a characterised row is written as before
+    Netlist p3 = find("pst_inv_3");
+    std::string v = write_verilog(p3, one("pst_inv_3", t));
+    CHECK(v.find("    (A => Y) = (0.2000, 0.4000);  // ESTIMATE: interpolated between pst_inv_2 and pst_inv_4 of T.tsv, "
+                 "not characterised (make lib CELLS=pst_inv_3 characterises it); rise, fall ns: cond\n") != std::string::npos,
+          "specify: the estimate in pst_inv_3.v:\n" + v);
+    v = write_verilog(find("pst_inv_4"), one("pst_inv_4", t));
+    CHECK(v.find("    (A => Y) = (0.3000, 0.6000);  // rise, fall ns: cond\n") != std::string::npos, "specify: pst_inv_4.v:\n" + v);
+    refused = false;
+    try {
+        write_verilog(p3, {});
+    } catch (const Error& e) {
+        refused = std::string(e.what()).find("no specify delay for the arc A => Y") != std::string::npos;
+    }
+    CHECK(refused, "specify: the Verilog writer refuses an arc without a delay");
+    // gen_specify_nonzero: a table row at 0.0001 ns (the resolution) is read, 0.00009 refused
+    namespace fs = std::filesystem;
+    const std::string f = (fs::temp_directory_path() / ("mbg_specify_" + std::to_string(::getpid()) + ".tsv")).string();
+    auto table_refused = [&](const std::string& rise, const std::string& fall) {
+        std::ofstream(f) << "# cell\tinput\toutput\trise_ns\tfall_ns\tcondition\npst_inv_2\tA\tY\t" << rise << "\t" << fall
+                         << "\ttt\n";
+        try {
+            auto tab = read_specify(f);
+            auto arcs = specify_arcs(find("pst_inv_2"), tab, topos, "T.tsv");
+            return !(arcs.size() == 1 && arcs[0].delay.rise_ns >= 0.0001 && arcs[0].delay.fall_ns >= 0.0001);
+        } catch (const Error&) {
+            return true;
+        }
+    };
+    gate_case("gen_specify_nonzero", "rise_at", "pass", table_refused("0.0001", "0.0500"));
+    gate_case("gen_specify_nonzero", "rise_past", "fail", table_refused("0.00009", "0.0500"));
+    gate_case("gen_specify_nonzero", "fall_at", "pass", table_refused("0.0500", "0.0001"));
+    gate_case("gen_specify_nonzero", "fall_past", "fail", table_refused("0.0500", "0.00009"));
+    fs::remove(f);
+}
+
 // Output terminals counted from an extracted netlist, one per finger (a drain shared by two fingers counts twice).
 static void netlist_tests() {
     SpiceCell c = read_subckt(root() + "/tests/cases/set/pst_x2_fingers_rc.spice");
@@ -862,6 +978,7 @@ int main(int argc, char** argv) {
     if (only.empty() || only == "router")
         for (auto& c : list_dir(root() + "/tests/cases/router", ".grid")) router_case(c, tech);
     if (only.empty() || only == "netlist") netlist_tests();
+    if (only.empty() || only == "specify") specify_tests();
     if (only.empty() || only == "corners") corner_tests();
     if (only.empty() || only == "write") write_tests();
     if (only.empty() || only == "pads") pad_tests();

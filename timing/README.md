@@ -15,6 +15,9 @@ make -f flow/timing.mk -j2 simcheck      # functional + swing check, 24 cells x 
 make -f flow/timing.mk -j8 datasheets    # reports/datasheets/NAME.md, reports/speed.{md,tsv}, lib/specify.tsv
 make -f flow/timing.mk -j3 datasheets SIMDIR=build-x/sim SHEETS=build-x/datasheets SPEED=build-x/speed.md \
     SPEED_TSV=build-x/speed.tsv SPECIFY=build-x/specify.tsv     # the same, written elsewhere
+make -f flow/timing.mk -j3 datasheets CELLS="pst_inv_3 fold_inv_6" CELLDIR=D/cells EXTDIR=D/ext SIMDIR=D/sim \
+    SHEETS=D/datasheets SPEED=D/speed.md SPEED_TSV=D/speed.tsv SPECIFY=D/specify.tsv QCRIT=D/set/qcrit_tt.csv
+                                          # any drives of the listed topologies (make lib CELLS=... runs this)
 make -f flow/timing.mk sizing            # sizing sweep -> reports/sizing.md (~1.5 h on 8 cores; SIZING_ARGS=--missing)
 python3 timing/simcheck.py CELL tt     # one cell, one corner; prints PASS/FAIL, exit 1 on failure
 python3 timing/characterise.py CELL ss # one cell beside its kit cell, with FO4 -> build/sim/char/CELL_ss.json
@@ -25,10 +28,25 @@ python3 timing/characterise.py CELL ss # one cell beside its kit cell, with FO4 
 |---|---|
 | `../tech/sky130A/corners.tsv` | the project's corner table; the bench runs the rows with bench = 1 (tt 1.80 V 25 C, ss 1.60 V 100 C) |
 | `conditions.tsv` | load per drive unit (10 fF), input slew (50 ps 10-90 %), FO4 fan-out (4), hold time, swing tolerance, tie loads |
-| `kitref.tsv` | kit reference cell per kind (inv_N, buf_N, clkbuf_N, conb_1) |
+| `kitref.tsv` | kit reference cell per kind (inv_N, buf_N, clkbuf_N, conb_1); where the kit has no cell of our drive, its nearest drive (the larger on a tie) |
 | `targets.tsv` | the issue's targets per style and kind (delay ratio, clock balance, energy aim) |
 | `sizing.tsv` | the sizing grid per topology; `sizing_rejected.tsv`: variants that failed `make check` |
 | `tpl/*.spice` | deck templates (`@KEY@` placeholders) |
+
+## Any cell list (`CELLS=...`)
+`CELLS="a b"` takes any drive of a topology of `topologies/release1.list` (the names `mazebufgen gen
+--cell` takes; `cells.py` checks them: an unknown or repeated name, or an empty list, is one line and
+exit 2 before anything runs). Each cell is measured beside the kit cell of its own drive where the kit
+has one, else beside the kit's nearest drive, the larger one on a tie (`benchlib.kit_ref`; the kit's
+drives are the rows of `tech/sky130A/kit_sites.tsv`, which `tests/kit_sites_test.sh` holds to the kit's
+LEF): pst_inv_3 beside `sky130_fd_sc_hd__inv_4`, st_inv_5 beside `inv_6`, pst_clkbuf_6 beside
+`clkbuf_8`, classic_inv_9 beside `inv_8`. The load stays ours (10 fF x our drive) on both cells, so
+the ratios compare the two cells on the same load; the datasheet, `speed.md` and `speed.tsv` name the
+kit cell and say when it is the nearest drive. Those kit cells are extracted into `EXTDIR/kit/` by
+`flow/extract.mk` beside `flow/kit_reference.list`'s. The strike section reads `QCRIT` (the
+`qcrit_tt.csv` of `flow/strike.mk set-summary` for the same cells) and links the plots beside it.
+`datasheets.py` writes nothing until every sheet, table and specify row is made; a cell without a
+result at a bench corner or without strike results fails naming it.
 
 ## What each bench does
 - **simcheck.py** (functional + swing). Inputs step through every input vector and every
