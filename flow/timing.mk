@@ -1,5 +1,5 @@
 # SPICE benches on the extracted cells (issue 4); scripts and data in timing/.
-#   make -f flow/timing.mk -j2 simcheck     functional + swing check, every cell at tt and ss (CI)
+#   make -f flow/timing.mk -j2 simcheck     functional + swing check, every cell at tt and ss (CI; CELLS=... a list)
 #   make -f flow/timing.mk -j8 datasheets   reports/datasheets/NAME.md, reports/speed.md, reports/speed.tsv,
 #                                        lib/specify.tsv (strike figures from reports/set/qcrit_tt.csv:
 #                                        make set-all set-plots); SIMDIR, SHEETS, SPEED, SPEED_TSV,
@@ -51,10 +51,12 @@ CHARKIT   = $(if $(CELLS_ARG),$(foreach c,$(lastword $(subst :, ,$(filter $(1):%
 # state flipped, re-decided by simcheck.py --log; recorded in build/gates/results/simcheck.tsv.
 CHECK_RES := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/check/$(c)_$(k).res))
 SELFTESTS := intact no_pullup nfet_pullup wrong_model
-simcheck: kit-simcheck $(CHECK_RES) $(foreach t,$(SELFTESTS),$(SIMDIR)/selftest/$(t).ok)
-	@$(PY) timing/simcheck_summary.py --res $(SIMDIR)/check --out $(SIMDIR)/simcheck.md
-	@$(PY) tests/cases/simset/sim_cases.py --check $(SIMDIR)/check --selftest $(SIMDIR)/selftest \
-	    --cells $(CELLDIR) --ext $(EXTDIR) --out build/gates/simset/sim
+# A user's list (CELLS=...) gets its cells checked and summarised; the self-tests and the gate cases
+# belong to the release's run.
+simcheck: kit-simcheck $(CHECK_RES) $(if $(CELLS_ARG),,$(foreach t,$(SELFTESTS),$(SIMDIR)/selftest/$(t).ok))
+	@$(PY) timing/simcheck_summary.py $(CELLS_ARG) --res $(SIMDIR)/check --out $(SIMDIR)/simcheck.md
+	$(if $(CELLS_ARG),,@$(PY) tests/cases/simset/sim_cases.py --check $(SIMDIR)/check --selftest $(SIMDIR)/selftest \
+	    --cells $(CELLDIR) --ext $(EXTDIR) --out build/gates/simset/sim)
 
 # the check must be able to fail: damaged copies of classic_inv_2 must FAIL, the intact one PASS
 $(SIMDIR)/selftest/%.ok: $(call NET,classic_inv_2) $(CELLDIR)/classic_inv_2.v timing/selftest.py timing/simcheck.py timing/tpl/check.spice $(BENCHSRC)

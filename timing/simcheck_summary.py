@@ -17,8 +17,9 @@ def main():
     p = argparse.ArgumentParser()
     p.add_argument("--res", default=os.path.join(bl.ROOT, "build/sim/check"))
     p.add_argument("--out", default=os.path.join(bl.ROOT, "build/sim/simcheck.md"))
+    p.add_argument("--cells", help="a cell list (space-separated; default: the release)")
     a = p.parse_args()
-    cells, corners = bl.release_cells(), bl.corners()
+    cells, corners = (a.cells.split() if a.cells else bl.release_cells()), bl.corners()
     rows, bad = [], 0
     for cell in cells:
         for corner in corners:
