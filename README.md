@@ -39,16 +39,22 @@ mazebufgen gen --all --out cells/                                     # all of r
 mazebufgen route cells/pst_inv_4.sym --trace                         # re-route, print grid and paths
 ```
 `gen` writes per cell `NAME.sym`, `NAME.cdl` (from the topology, never from geometry),
-`NAME.v` (functional model; its `specify` delays are those of `lib/specify.tsv` for a released
-cell, placeholders otherwise), `NAME.mag`, `NAME.lef` and the datasheet `NAME.md`: function, pins,
-size in sites and um^2 beside twice the kit cell of the same drive, devices (model, W, L, fingers,
-nets, role), terminals on the output (per device, per finger, paper Table II), and for a released
-cell the simulated figures of its committed `reports/datasheets/NAME.md`, for any other the make
-targets that measure them. gen needs no kit: the kit cells' widths are in
+`NAME.v` (functional model; its `specify` delays are the cell's rows of `lib/specify.tsv`, `--specify
+FILE`), `NAME.mag`, `NAME.lef` and the datasheet `NAME.md`: function, pins, size in sites and um^2
+beside twice the kit cell of the same drive (where the kit has none, its nearest drive, the larger on
+a tie), devices (model, W, L, fingers, nets, role), terminals on the output (per device, per finger,
+paper Table II), and for a released cell the simulated figures of its committed
+`reports/datasheets/NAME.md`, for any other the command that measures them, `make lib CELLS=NAME`.
+A cell without rows in the specify table gets estimates from the characterised cells of its
+topology: linear in the drive between the nearest characterised drives below and above, outside them
+the nearest one's (never extrapolated); with none of its style, another style of the same kind. Each
+estimated line says `ESTIMATE:`, names the cells and the table it came from and that `make lib
+CELLS=NAME` characterises it. With nothing of its kind characterised, or a table that is missing or
+holds a delay below 0.0001 ns, gen refuses (exit 2): it never writes a zero delay. gen needs no kit: the kit cells' widths are in
 `tech/sky130A/kit_sites.tsv`, which `tests/kit_sites_test.sh` checks against the kit's LEF.
 
-Any drive of a topology whose finger counts scale with D (`--drives 3`, 5, 6, 12 ...; the listed
-drives are the released ones, the tie has only its own); a cell wider than `max_sites` of
+Any drive of a topology whose finger counts scale with D (`--drives 3`, 5, 6, 12 ..., or by name:
+`--cell pst_inv_3,pst_buf_6`; the listed drives are the released ones, the tie has only its own); a cell wider than `max_sites` of
 `tech/sky130A/template.tsv` (32: diffusion within 15 um of the taps) is refused. `make anydrive`
 (CI) generates the drives of `topologies/anydrive.list`, one per style, and runs the cell checks on them.
 
@@ -185,7 +191,11 @@ file's cells, areas and pins (`flow/lib/check_corners.py`). **After changing any
 `make -f flow/timing.mk simcheck` (CI) simulates every extracted cell (R and C) at tt (1.80 V, 25 C) and ss
 (1.60 V, 100 C) against its Verilog function on every input transition and states the swing reached.
 `make -f flow/timing.mk datasheets` writes `reports/datasheets/NAME.md` and `reports/speed.md`, each cell beside
-the kit cell of the same drive extracted by the same Magic commands and simulated in the same session;
+the kit cell of the same drive extracted by the same Magic commands and simulated in the same session.
+`CELLS="a b"` (any drive of a listed topology) writes the same figures for those cells elsewhere
+(`CELLDIR EXTDIR SIMDIR SHEETS SPEED SPEED_TSV SPECIFY QCRIT`; simcheck too): where the kit has no cell
+of the drive, the kit's nearest drive, the larger on a tie (pst_inv_3 beside inv_4, st_inv_5 beside
+inv_6), named in the datasheet and speed table; the load stays ours, 10 fF x our drive.
 `make -f flow/timing.mk sizing` (about an hour) writes `reports/sizing.md`; the chosen sizes are the `param`
 lines of `topologies/*.topo`. The Verilog `specify` delays come from `lib/specify.tsv`.
 
@@ -229,7 +239,12 @@ router's small metal3 patches (met3.6) from the database.
 first output in both states, charge x rise constant swept, Qcrit per rise constant (grid edge and bisection),
 the propagated Qcrit (the charge that flips the chain's fourth output), 10 ns of uniform noise, terminals on the output from the extracted netlist, and a "replica not effective"
 flag when the error devices carry no restoring current. It prints a table, writes CSVs and reports progress
-on stderr; `mazebufgen set --help` lists the options.
+on stderr: a line at each twentieth of the runs and at least every 5 s while runs finish, naming the
+phase (strikes, Qcrit bisection, propagated-Qcrit bisection, noise), and one when ngspice has
+finished; `mazebufgen set --help` lists the options. It takes any drive of a listed topology
+(`set --cell pst_inv_3`). `make -f flow/strike.mk set-all set-summary SET_CELLS="a b" SETDIR=D
+EXTDIR=D MAGDIR=D [SET_ARGS=...]` runs a list and writes `D/qcrit_tt.csv`, `D/set_tt.md` and the
+plots for exactly those cells; under make the progress lines show as they come.
 When the cell has no extraction (`build/extract/NAME/NAME_rc.spice`, e.g. on a fresh clone after
 `make`), `set` extracts that cell alone with the rule of `flow/extract.mk` from `--mag-dir` (default
 `build/cells`) and says so on stderr; with `--netlist FILE` nothing is extracted. Every transient is
