@@ -22,7 +22,7 @@ build/Makefile: CMakeLists.txt
 	cd build && cmake .. -DCMAKE_BUILD_TYPE=Release >/dev/null
 
 bin: build/Makefile
-	$(MAKE) -C build -j$(NPROC) --no-print-directory
+	$(MAKE) -C build $(PAR) --no-print-directory
 
 # gen reads the committed datasheets and two bench tables for NAME.md
 SOURCES := $(shell find src topologies tech reports/datasheets -type f) timing/kitref.tsv flow/strike/paper_table2.tsv
@@ -60,8 +60,16 @@ report-physical: check
 
 # the merged library: lib/mazebufgen.lef and lib/mazebufgen__tt_025C_1v80.lib (committed), GDS and
 # Verilog in build/lib (flow/lib.mk); corners writes lib/ ss_100C_1v60 and ff_n40C_1v95 Liberty (outside CI)
+# make lib CELLS="pst_inv_3 pst_buf_6" | CELL_LIST=FILE [OUT=build/user]: the user's cells through every
+# view into OUT (flow/cells.mk); without them, the release as before
+ifneq ($(filter-out undefined,$(origin CELLS) $(origin CELL_LIST)),)
+USER_PREREQ := deps bin
+include flow/cells.mk
+lib: user-lib
+else
 lib: cells
 	$(MAKE) $(PAR) --no-print-directory -f flow/lib.mk lib CELLDIR=$(CELLDIR)
+endif
 corners: cells
 	$(MAKE) $(PAR) --no-print-directory -f flow/lib.mk corners CELLDIR=$(CELLDIR)
 

@@ -58,12 +58,26 @@ def read_tables(path=os.path.join(HERE, "tables.tsv")):
     return t
 
 
+def max_load(tables, kind, drive):
+    """The kind/drive's max_load (pF) of tables.tsv; a drive without a row (one the kit does not
+    have, e.g. inv 3) interpolates linearly in the drive between the nearest rows of its kind below
+    and above, and beyond the rows takes the nearest row's value (never extrapolated)."""
+    rows = sorted((d, v) for (k, d), v in tables["max_load"].items() if k == kind)
+    if not rows:
+        raise TimingError(f"no load index for kind {kind} in tables.tsv")
+    below = [r for r in rows if r[0] <= drive]
+    above = [r for r in rows if r[0] >= drive]
+    if not below:
+        return above[0][1]
+    if not above:
+        return below[-1][1]
+    (d0, v0), (d1, v1) = below[-1], above[0]
+    return v0 if d0 == d1 else v0 + (v1 - v0) * (drive - d0) / (d1 - d0)
+
+
 def loads_for(tables, kind, drive, n):
     """n loads (pF), geometric from min_load to the kind/drive's max_load, like the kit."""
-    key = (kind, drive)
-    if key not in tables["max_load"]:
-        raise TimingError(f"no load index for kind {kind} drive {drive} in tables.tsv")
-    lo, hi = tables["min_load"], tables["max_load"][key]
+    lo, hi = tables["min_load"], max_load(tables, kind, drive)
     if n == 1:
         return [hi]
     return [lo * (hi / lo) ** (i / (n - 1)) for i in range(n)]

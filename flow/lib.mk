@@ -11,6 +11,8 @@
 #                 gate cases of tests/lib_test.sh compare damaged copies with them)
 #     lib-corners the ss/ff Liberty list the tt Liberty's cells, areas and pins (flow/lib/check_corners.py)
 #     lib-lef     OpenROAD reads the kit tlef + our LEF and places a netlist of our cells
+# A cell list of the user's (make lib CELLS=...) runs the same rules into its own folder: flow/cells.mk
+# (CELLDIR, EXTDIR, CHARDIR, BLIB and VLOGDIR there; never LIBDIR's committed copies).
 # Characterisation: one timing-engine session (char/timing.py) per cell and corner (char/characterise.py), results
 # in $(CHARDIR)/CORNER/NAME.json, merged by char/liberty.py. Needs the cells (make). The
 # netlists are extracted here by flow/lib/extract_det.sh: the same Magic commands as
@@ -23,6 +25,9 @@ EXTDIR  ?= build/lib/ext
 CHARDIR ?= build/char
 BLIB    ?= build/lib
 LIBDIR  ?= lib
+# the cells' Verilog models merged into $(BLIB)/mazebufgen.v (flow/cells.mk: regenerated with the
+# characterised specify delays of its list)
+VLOGDIR ?= $(CELLDIR)
 .DEFAULT_GOAL := lib
 
 LIB_CELLS := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.sym))))
@@ -74,9 +79,9 @@ $(BLIB)/mazebufgen.gds: $(LIB_CELLS:%=$(CELLDIR)/%.mag) flow/lib/gds_lib.tcl flo
 	 grep -q '^GDSLIB: PASS' $(BLIB)/gds.log || { echo "gds: FAIL (see $(BLIB)/gds.log)"; rm -f $@; exit 1; }
 	@$(PY) flow/lib/check_gds.py $@ $(LIB_CELLS) || { rm -f $@; exit 1; }
 
-$(BLIB)/mazebufgen.v: $(LIB_CELLS:%=$(CELLDIR)/%.v)
+$(BLIB)/mazebufgen.v: $(LIB_CELLS:%=$(VLOGDIR)/%.v)
 	@mkdir -p $(BLIB)
-	@{ echo "// mazebufgen: functional models of all cells (generated from $(CELLDIR)/*.v)"; \
+	@{ echo "// mazebufgen: functional models of all cells (generated from $(VLOGDIR)/*.v)"; \
 	   for f in $^; do echo; cat $$f; done; } >$@.tmp && mv $@.tmp $@
 
 # the committed copies

@@ -43,8 +43,13 @@ set-test: kit-set-test deps bin extract
 # one ngspice session per cell; cells run in parallel under make -j (ngspice is set to one thread).
 # The run's progress lines (stderr: "set NAME_tt: n/N runs, s") show as they come and stay in NAME_tt.err.
 SET_CMD = $(strip $(BIN) set --cell $(1) --corner $(SETCORNER) $(shell awk '!/^\#/ && $$1 == "$(1)" && ($$2 == "*" || $$2 == "$(SETCORNER)") { $$1 = $$2 = ""; print }' flow/strike/sweep.tsv) $(SET_ARGS) --extract $(EXTDIR) --mag-dir $(MAGDIR) --out $(SETDIR))
+# SET_ARGS as a file that changes only when they do: other options run the cells again
+SET_ARGS_FILE := $(SETDIR)/set_args_$(SETCORNER).txt
+$(SET_ARGS_FILE): FORCE
+	@mkdir -p $(@D) && echo '$(SET_ARGS)' >$@.new && { cmp -s $@.new $@ && rm $@.new || mv $@.new $@; }
+.PHONY: FORCE
 define SET_RULE
-$(SETDIR)/$(1)_$(SETCORNER)_info.csv: $(call SET_NET,$(1)) flow/strike/bench.tsv flow/strike/sweep.tsv $(BIN) | $(SET_EXTRACT)
+$(SETDIR)/$(1)_$(SETCORNER)_info.csv: $(call SET_NET,$(1)) flow/strike/bench.tsv flow/strike/sweep.tsv $(BIN) $(SET_ARGS_FILE) | $(SET_EXTRACT)
 	@mkdir -p $(SETDIR)
 	@echo '$(call SET_CMD,$(1))'
 	@{ $(call SET_CMD,$(1)) 2>&1 >$(SETDIR)/$(1)_$(SETCORNER).txt; echo $$$$? >$(SETDIR)/$(1)_$(SETCORNER).rc; } | tee $(SETDIR)/$(1)_$(SETCORNER).err >&2; \

@@ -7,7 +7,8 @@
 # The last digits of every simulated delay change with them. Our Liberty must be the same
 # bytes on every machine, so Magic runs with the same memory layout every time:
 #   - no address randomisation (setarch -R);
-#   - an empty environment except PDK_ROOT, a fixed PATH and HOME (the temporary folder);
+#   - an empty environment except PDK_ROOT, a fixed PATH (Magic's folder, /usr/bin, /bin) and HOME
+#     (the temporary folder);
 #   - the .mag and the script copied into a fresh folder whose name always has the same
 #     length, so the paths Magic sees have the same lengths.
 # Prints "EXTRACT: PASS|FAIL"; exit 1 on failure.
@@ -22,7 +23,9 @@ trap 'rm -rf "$tmp"' EXIT
 mkdir "$tmp/c" "$tmp/o"
 cp "$celldir/$cell.mag" "$tmp/c/"
 cp "$here/magic/extract.tcl" "$tmp/extract.tcl"
-(cd "$tmp" && env -i HOME="$tmp" PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT="$PDK_ROOT" CELL="$cell" CELLDIR=c OUT=o \
+# the fixed PATH: Magic's own folder (the image's), then the system's
+magic=$(command -v magic) || { echo "EXTRACT: FAIL no magic on PATH"; exit 1; }
+(cd "$tmp" && env -i HOME="$tmp" PATH="$(dirname "$magic"):/usr/bin:/bin" PDK_ROOT="$PDK_ROOT" CELL="$cell" CELLDIR=c OUT=o \
     setarch "$(uname -m)" -R magic -dnull -noconsole \
     -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" extract.tcl </dev/null >"$tmp/log" 2>&1)
 mkdir -p "$out"

@@ -187,6 +187,28 @@ resolution) at each of the three corners, and requires the ss and ff files to li
 file's cells, areas and pins (`flow/lib/check_corners.py`). **After changing any cell, run `make lib` and
 `make corners` and commit `lib/` with the change.**
 
+### Your own cells: any drive through every view
+`make lib CELLS="pst_inv_3 pst_buf_6"` (or `CELL_LIST=FILE`: one name per line, `#` comments) takes
+any drive of a listed topology through every view the release cells have, into `OUT` (default
+`build/user`; inside the repository only below `build/` or a `build-*/` folder, never `lib/`,
+`reports/` or the user's `cells/`, which no step reads) (`flow/cells.mk`):
+- `OUT/cells` (gen) and `OUT/check`: Magic and KLayout DRC between taps and in arrays, and LVS; these
+  must be clean;
+- `OUT/ext`: the deterministic extraction of `make lib`;
+- `OUT/set`: the strike bench at tt and `OUT/set/qcrit_tt.csv` (`SET_ARGS` replaces its grid);
+- `OUT/datasheets/NAME.md`, `OUT/speed.md`, `OUT/speed.tsv` and `OUT/specify.tsv`: each cell beside
+  the kit cell of the nearest drive;
+- `OUT/char/CORNER/NAME.json` at tt, ss and ff, and `OUT/lib`: `mazebufgen.lef`, the three Liberty
+  files, `mazebufgen.gds`, and `mazebufgen.v` regenerated with the characterised delays of
+  `OUT/specify.tsv` (`flow/lib/check_verilog.py` fails if an estimate is left).
+A drive the kit has no table indices for interpolates the kit's `max_capacitance` between its
+nearest drives (`char/README.md`). The flow runs on every core unless given `-j`, prints one line
+per step (logs in `OUT/log/`), and refuses bad input in one line with exit 2 before anything runs.
+`tests/anycell_test.sh` (CI, about 2.5 min on 2 cores) runs pst_inv_3 through the whole chain with a
+coarse strike sweep, checks every view against a source it was not written from (gates just past
+their limits), and runs OpenSTA, OpenROAD and `verify-lib` on the cell's library. The datasheet and
+Qcrit figures of a user's cells are measured once (`verify/figures.py` compares the release's).
+
 ## Simulation, sizing, datasheets (`flow/timing.mk`)
 `make -f flow/timing.mk simcheck` (CI) simulates every extracted cell (R and C) at tt (1.80 V, 25 C) and ss
 (1.60 V, 100 C) against its Verilog function on every input transition and states the swing reached.

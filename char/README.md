@@ -40,7 +40,11 @@ strike bench (`mazebufgen set`, `flow/strike/`) is a separate bench. The engine 
 - `tables.tsv`: the 7 input slews, shared by every cell and the same as the kit's (0.01–1.5 ns).
   It also gives the 7 loads per kind and drive, geometric from 0.5 fF to the kit's `max_capacitance`
   for the same function and drive. For buf_8/16 the kit's buf cells use a 5 pF / 5 ns table, so
-  the clkbuf_8/16 values are used instead.
+  the clkbuf_8/16 values are used instead. It has a row for every drive the kit has of inv, buf and
+  clkbuf (buf_12: the 5 pF table again, no row); any other drive (`make lib CELLS=pst_inv_3`, the kit
+  has no inv_3) interpolates linearly in the drive between the nearest rows of its kind below and
+  above (inv 3: 0.447245 pF between inv 2 and 4), and beyond the rows takes the nearest row's value,
+  never extrapolated (`nldm.max_load`).
 - Cell kind, drive, width, pins and functions come from the generator's `.sym` header. The port
   order comes from the extracted `.subckt` line.
 
