@@ -1,7 +1,10 @@
 #!/usr/bin/env bash
-# flow/ci: home_written.sh fails on one entry written into HOME during a run, git_clean.sh on one file
-# changed or not ignored in a checkout; each passes on the same folder without it. Gates home_written
-# and git_clean (tests/gates/cases.tsv, runner "ci").
+# What CI needs and what it leaves. flow/deps/deps.sh --check names in one line everything missing (a
+# Debian package, a tool of the image, the kit, the flow) and passes when nothing is: hermetic, a kit
+# tree, a flow tree and a tools table are made here (the made-up name `nokit` stands for what is
+# missing), nothing is installed. flow/ci/home_written.sh fails on one entry written into HOME during a
+# run, flow/ci/git_clean.sh on one file changed or not ignored in a checkout; each passes on the same
+# folder without it. Gates deps_missing, home_written and git_clean (tests/gates/cases.tsv, runner "ci").
 # NOGATE: a test runner; it fails when a case is decided otherwise than it expects.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -26,6 +29,34 @@ decide() {  # GATE CASE EXPECT COMMAND...: status 0 pass, 1 fail, other a refusa
   [ $rc -le 1 ] || bad "$gate $name: status $rc (want 0 or 1): $(cat "$T/out")"
   record "$gate" "$name" "$expect" $got
 }
+mkdir -p "$T/kit/sky130A/libs.tech" "$T/kit/sky130A/libs.ref/sky130_fd_sc_hd" "$T/flow/platforms/sky130hd" "$T/empty"
+printf '# tool\tused for\ntool\tused for\nsh\tthe test\n' >"$T/tools.tsv"
+{ cat "$T/tools.tsv"; printf 'nokit\ta tool that is missing\n'; } >"$T/tools_nokit.tsv"
+{ cat flow/deps/debian.tsv; printf 'command\tnokit\tnokit\n'; } >"$T/debian_nokit.tsv"
+base=(DEPS_TOOLS="$T/tools.tsv" PDK_ROOT="$T/kit" FLOW_HOME="$T/flow")
+deps() {  # CASE EXPECT WANT -- env assignments (after the base ones)
+  local name=$1 expect=$2 want=$3; shift 3
+  env "${base[@]}" "$@" flow/deps/deps.sh --check >"$T/out" 2>&1
+  local rc=$? got=pass
+  [ $rc -ne 0 ] && got=fail
+  if [ $got = fail ]; then
+    [ $rc -eq 1 ] || bad "deps $name: status $rc (want 1)"
+    [ "$(wc -l <"$T/out")" -eq 1 ] || bad "deps $name: $(wc -l <"$T/out") lines (want one): $(tr '\n' '|' <"$T/out")"
+    for w in $want; do grep -q -- "$w" "$T/out" || bad "deps $name: '$w' not named: $(cat "$T/out")"; done
+  fi
+  record deps_missing "$name" "$expect" $got
+}
+deps all_present pass ""
+deps tool_missing fail "nokit.(tool.of.the.image)" DEPS_TOOLS="$T/tools_nokit.tsv"
+deps debian_missing fail "nokit.(Debian.package)" DEPS_DEBIAN="$T/debian_nokit.tsv"
+deps kit_missing fail "nokit:.sky130A" PDK_ROOT="$T/empty"
+deps kit_unset fail "nokit:.sky130A" PDK_ROOT=
+deps flow_missing fail "FLOW_HOME" FLOW_HOME="$T/empty"
+deps all_missing fail "nokit.(tool nokit.(Debian nokit:.sky130A FLOW_HOME" DEPS_TOOLS="$T/tools_nokit.tsv" \
+  DEPS_DEBIAN="$T/debian_nokit.tsv" PDK_ROOT="$T/empty" FLOW_HOME="$T/empty"
+env "${base[@]}" flow/deps/deps.sh --nokit >"$T/out" 2>&1
+[ $? -eq 2 ] && ok || bad "deps.sh --nokit: not refused with status 2"
+
 mkdir -p "$T/home" && : >"$T/home/.profile" && ls -A "$T/home" >"$T/before"
 decide home_written none_written pass flow/ci/home_written.sh "$T/home" "$T/before"
 : >"$T/home/.nokitrc"
