@@ -57,12 +57,13 @@ if [ $check = 0 ] && [ -z "$pkgs" ]; then
   if ! cmp -s "$ROOT/requirements.txt" "$VENV/requirements.txt"; then
     echo "deps: Python packages of requirements.txt into build/venv"
     rm -rf "$VENV"
-    # pip asks rustc its version for its user agent: the machine's rustup proxy would write its
-    # settings into HOME, so it gets a folder under build/ instead; pip's cache goes there too
-    if python3 -m venv "$VENV" &&
-       RUSTUP_HOME="$ROOT/build/cache/rustup" PIP_CACHE_DIR="$ROOT/build/cache/pip" \
-         "$VENV/bin/python3" -m pip install -q --disable-pip-version-check -r "$ROOT/requirements.txt" \
-         >"$ROOT/build/pip.log" 2>&1; then
+    # pip (also the one ensurepip runs inside venv) asks rustc its version for its user agent: the
+    # machine's rustup proxy would write its settings into HOME, so it gets a folder under build/
+    # instead; pip's cache goes there too
+    export RUSTUP_HOME="$ROOT/build/cache/rustup" PIP_CACHE_DIR="$ROOT/build/cache/pip"
+    if python3 -m venv "$VENV" >"$ROOT/build/pip.log" 2>&1 &&
+       "$VENV/bin/python3" -m pip install -q --disable-pip-version-check -r "$ROOT/requirements.txt" \
+         >>"$ROOT/build/pip.log" 2>&1; then
       cp "$ROOT/requirements.txt" "$VENV/requirements.txt"
     else
       venv_ok=0
