@@ -13,11 +13,16 @@
 #  4. OpenSTA reads each Liberty and times a netlist of the cell (flow/lib/check_sta.py), OpenROAD
 #     places it with our LEF (flow/lib/check_lef.py), the corners list the same cell (check_corners.py);
 #  5. every Liberty entry of the cell at every corner against the independent bench (flow/verify.mk
-#     verify-lib on OUT/lib, VERIFY_ALL=1).
+#     verify-lib on OUT/lib, VERIFY_ALL=1);
+#  6. every figure of the cell's datasheet and speed.tsv row (tt, ss) and its Qcrit and propagated Qcrit
+#     in qcrit_tt.csv and the datasheet, measured again by the independent bench beside the kit's nearest
+#     drive (flow/verify_figures.mk verify-figures-list: verify/figures.py, its own decks and readers),
+#     within verify/figures_tol.tsv; and one case of its gate figures_complete: a copy of OUT without
+#     set/qcrit_tt.csv must fail (the compare's other gates have their cases in verify-figures-test).
 # Usage: tests/anycell_test.sh [BIN]   (BIN: build/mazebufgen; ANYCELL_OUT: build/anycell; ANYCELL_J: nproc)
 # NOGATE: the bad-input and progress checks hold no limit; the views' gates are in tests/anycell/views.py
 # and flow/lib/check_verilog.py, the others in the scripts it runs (check_cell, check_sta, check_lef,
-# check_corners, verify/check.py)
+# check_corners, verify/check.py, verify/figures.py)
 set -u
 "$(dirname "$0")/../flow/needkit.sh" anycell_test || exit 1
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -90,6 +95,27 @@ python3 flow/lib/check_corners.py $(for k in $CORNERS; do echo "$OUT/lib/mazebuf
 # 5. every Liberty entry of the cell at every corner, by the independent bench (verify/)
 make --no-print-directory -f flow/verify.mk -j"$J" verify-lib VERIFY_ALL=1 CELLDIR="$OUT/cells" EXTDIR="$OUT/ext" \
   LIBDIR="$OUT/lib" VDIR="$OUT/verify" && ok || bad "verify-lib on $OUT/lib"
+
+# 6. the reported figures and Qcrit, by the independent bench (verify/figures.py compare: its gates decide)
+t6=$SECONDS
+VF="$OUT/verify/figures"
+make --no-print-directory -f flow/verify_figures.mk -j"$J" verify-figures-list CELL_LIST=$CASES/cells.list OUT="$OUT" \
+  VFDIR="$VF" >"$OUT/figures.log" 2>&1 && ok || bad "verify-figures-list on $OUT (log $OUT/figures.log)"
+cat "$OUT/figures.log"
+# figures_complete on the list: OUT's reports as made pass it (a compare that did not run decides nothing:
+# recorded as fail), the same reports without qcrit_tt.csv must fail, naming the gate
+got=fail
+grep -q "^verify-figures: [0-9]* figures compared" "$OUT/figures.log" && ! grep -q "^FAIL figures_complete" "$OUT/figures.log" && got=pass
+python3 tests/gates/record.py anycell figures_complete list_as_made pass $got && ok \
+  || bad "figures_complete list_as_made: expected pass, decided $got (log $OUT/figures.log)"
+echo "CASE figures_complete list_as_made: $got (expected pass)"
+rm -rf "$OUT/cases/figures" && mkdir -p "$OUT/cases/figures" && cp -a "$OUT/speed.tsv" "$OUT/datasheets" "$OUT/cases/figures/"
+msg=$(python3 verify/figures.py compare --meas "$VF" --reports "$OUT/cases/figures" --cells "$VF/cells.tsv" 2>&1); rc=$?
+got=pass; [ $rc -ne 0 ] && printf '%s\n' "$msg" | grep -q "^FAIL figures_complete: no .*qcrit_tt.csv" && got=fail
+python3 tests/gates/record.py anycell figures_complete list_qcrit_csv_missing fail $got && ok \
+  || bad "figures_complete list_qcrit_csv_missing: expected fail, decided $got: $msg"
+echo "CASE figures_complete list_qcrit_csv_missing: $got (expected fail)"
+echo "anycell: figures $((SECONDS - t6)) s"
 
 echo "anycell_test: $pass passed, $fail failed, $((SECONDS - t0)) s"
 [ $fail -eq 0 ]

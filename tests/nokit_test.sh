@@ -47,6 +47,7 @@ cases=(
   "block-gates|$M -f flow/block.mk block-gates"
   "anycell_test|tests/anycell_test.sh $B/mazebufgen"
   "user-lib|$M -f flow/cells.mk user-lib CELLS=pst_inv_3 OUT=build/nokit-user"
+  "verify-figures-list|$M -f flow/verify_figures.mk verify-figures-list CELLS=pst_inv_3 OUT=build/nokit-user"
 )
 [ -n "${GATES_NORECORD:-}" ] || python3 "$ROOT/tests/gates/record.py" nokit --start
 results=()  # "gate<TAB>case<TAB>expect<TAB>got", recorded at the end in one process

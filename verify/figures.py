@@ -1,22 +1,30 @@
 #!/usr/bin/env python3
 """Second, independent bench for the reported figures (issue 23): reports/speed.tsv, the tables of
-reports/datasheets/NAME.md and the Qcrit of reports/set/qcrit_tt.csv.
+reports/datasheets/NAME.md and the Qcrit of reports/set/qcrit_tt.csv, or the same reports of a
+user's list in the OUT of `make lib CELLS=...` (issue 25). Each cell beside the kit cell of the
+nearest drive the kit has, the larger on a tie.
 
 It shares no code with timing/, char/ or src/strike/: its own deck writer, its own waveform reader
 (wrdata columns, linear-interpolated crossings, trapezoid integrals) and its own strike bench with
-the bisection in the .control loop. Three commands:
+the bisection in the .control loop. Commands:
 
   figures.py measure CELL CORNER [--ext DIR] [--out DIR]   our cell + kit cell + both FO4 rigs, one
                                                            ngspice session -> OUT/CELL_CORNER.tsv
                                                            (tie_1: power-up levels against each R)
   figures.py qcrit CELL [--ext DIR] [--out DIR]            chain of four, both states, the rise constants
-                                                           of figures_qcrit.tsv: Qcrit and the propagated
+                    [--state high|low]                     of figures_qcrit.tsv: Qcrit and the propagated
                                                            Qcrit (fourth output) -> OUT/CELL_qcrit.tsv
+                                                           (one state: OUT/CELL_qcrit_STATE.tsv)
   figures.py compare [--meas DIR] [--reports DIR]          measured against committed, per tolerance of
-                                                           figures_tol.tsv; one line per miss, exit 1
+                    [--cells TABLE]                        figures_tol.tsv; one line per miss, exit 1
+  figures.py kits [CELL ...] [--list FILE]                 "CELL:KIT ..." (the kit cell of the nearest drive)
+                                                           for flow/verify_figures.mk; a bad list: one line, exit 2
+  figures.py table --out FILE CELL ...                     the cells table of a user's list (make lib CELLS=...):
+                                                           tt and ss, Qcrit of every cell but a tie
 """
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -59,11 +67,57 @@ def kind_drive(cell):
 
 
 def kit_cell(cell):
+    """The kit cell CELL is measured beside: the pattern of its kind (timing/kitref.tsv) at the nearest
+    drive the kit has, the larger on a tie (the kit's drives: tech/sky130A/kit_sites.tsv, from its LEF);
+    the same drive wherever the kit has it (every release cell). pst_inv_3 -> inv_4, st_inv_5 -> inv_6."""
     kind, d = kind_drive(cell)
-    for r in read_tsv(os.path.join(ROOT, "timing/kitref.tsv")):
-        if r["kind"] == kind:
-            return r["kitcell"].replace("{D}", str(d))
-    sys.exit(f"figures: no kit reference for kind {kind}")
+    pat = next((r["kitcell"] for r in read_tsv(os.path.join(ROOT, "timing/kitref.tsv")) if r["kind"] == kind), None)
+    if pat is None:
+        sys.exit(f"figures: no kit reference for kind {kind}")
+    if "{D}" not in pat:
+        return pat
+    pre, post = pat.split("{D}")
+    have = [int(k[len(pre):len(k) - len(post)]) for k in
+            (r["kitcell"] for r in read_tsv(os.path.join(ROOT, "tech/sky130A/kit_sites.tsv")))
+            if k.startswith(pre) and k.endswith(post) and k[len(pre):len(k) - len(post)].isdigit()]
+    if not have:
+        sys.exit(f"figures: no {pat} in tech/sky130A/kit_sites.tsv")
+    return pre + str(min(have, key=lambda x: (abs(x - d), -x))) + post
+
+
+class BadList(Exception):
+    pass
+
+
+def cell_list(names, listfile):
+    """The names of a list (blank- or comma-separated, or a file with '#' comments), checked: each
+    STYLE_KIND_DRIVE with a kind of timing/kitref.tsv, none twice. BadList names the first problem."""
+    if listfile is not None:
+        if names:
+            raise BadList("give cells or --list, not both")
+        if not os.path.isfile(listfile):
+            raise BadList(f"--list {listfile}: no such file")
+        names = [w for line in open(listfile) for w in line.split("#", 1)[0].split()]
+    names = [w for n in names for w in n.replace(",", " ").split()]
+    if not names:
+        raise BadList("empty cell list")
+    kinds = {r["kind"] for r in read_tsv(os.path.join(ROOT, "timing/kitref.tsv"))}
+    seen = set()
+    for n in names:
+        if not re.fullmatch(r"[a-z0-9]+(_[a-z0-9]+)*_[0-9]+", n) or n.split("_")[-2] not in kinds:
+            raise BadList(f"cell '{n}' is not STYLE_KIND_DRIVE with a kind of timing/kitref.tsv ({', '.join(sorted(kinds))})")
+        if n in seen:
+            raise BadList(f"cell '{n}' is given twice")
+        seen.add(n)
+    return names
+
+
+def write_table(path, names):
+    """The cells table of compare for a user's list: every cell at tt and ss (the datasheets of
+    flow/timing.mk report its bench corners, tt and ss), Qcrit of every cell but a tie (the strike
+    bench of make lib runs every one-input cell)."""
+    rows = [f"{n}\t1\t{0 if kind_drive(n)[0] == 'tie' else 1}" for n in names]
+    write_atomic(path, "# a user's list (verify/figures.py table)\ncell\tss\tqcrit\n" + "\n".join(rows) + "\n")
 
 
 def models():
@@ -318,11 +372,12 @@ def measure_tie(cell, cname, ext, out):
 
 
 # ---------- strike bench ----------
-def qcrit(cell, ext, out):
+def qcrit(cell, ext, out, states=("high", "low")):
     """Chain of four copies; a double-exponential current (fall = tf_per_tr x rise) on the first
     output, away from its level. Qcrit = the smallest charge that takes it past VDD/2; the propagated
     Qcrit = the smallest charge on it that takes the fourth output past VDD/2. Both by bisection in
-    the .control loop (one session, models loaded once)."""
+    the .control loop (one session, models loaded once). states: one of them alone (--state) writes
+    OUT/CELL_qcrit_STATE.tsv, so that two sessions can run side by side (the same runs)."""
     cfg = {r["key"]: r["value"] for r in read_tsv(os.path.join(HERE, "figures_qcrit.tsv"))}
     c = corner(cfg["corner"])
     vdd = c["vdd"]
@@ -341,7 +396,7 @@ def qcrit(cell, ext, out):
     tops = {"q": float(cfg["qmax_fC_per_drive"]) * drive, "p": float(cfg["qprop_max_fC_per_drive"]) * drive}
     steps = int(cfg["bisect_steps"])
     ctl = [".control", "set num_threads=1"]
-    for state in ("high", "low"):
+    for state in states:
         vin = 0 if (state == "high") == inverting else vdd     # y1 = inverse of y0 for an inverter
         s4 = state if not inverting else ("low" if state == "high" else "high")   # y4's level (y1 x 3 stages)
         for tau in cfg["taus_ps"].split(","):
@@ -374,11 +429,12 @@ def qcrit(cell, ext, out):
                                          "let const.lo = const.q", "end", "destroy all", "end",
                                          "let const.qc = (const.lo + const.hi) / 2", f"echo VF {tag} $&const.qc"]
     ctl += ["echo VF done 1", ".endc", ".end"]
-    log = run_ngspice("\n".join(lines + ctl) + "\n", os.path.join(out, "work"), f"{cell}_qcrit")
+    base = f"{cell}_qcrit" + ("" if len(states) == 2 else f"_{states[0]}")
+    log = run_ngspice("\n".join(lines + ctl) + "\n", os.path.join(out, "work"), base)
     e = echoed(log)
     rows = []
-    qlog = os.path.join(out, "work", f"{cell}_qcrit.log")
-    for state in ("high", "low"):
+    qlog = os.path.join(out, "work", f"{base}.log")
+    for state in states:
         for tau in cfg["taus_ps"].split(","):
             v = {}
             for k in ("q", "p"):
@@ -393,7 +449,7 @@ def qcrit(cell, ext, out):
                 else:
                     v[k] = f">{tops[k]:g}"      # the fourth output does not flip in the range
             rows.append(f"{cell}\t{cfg['corner']}\t{state}\t{tau}\t{v['q']}\t{v['p']}")
-    write_atomic(os.path.join(out, f"{cell}_qcrit.tsv"),
+    write_atomic(os.path.join(out, f"{base}.tsv"),
                  "cell\tcorner\tstate\ttau_ps\tqcrit_fC\tqprop_fC\n" + "\n".join(rows) + "\n")
 
 
@@ -654,16 +710,20 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
             # GATE: figures_qbound_both
             fail("figures_qbound_both", f"{what}: committed {ref_text}, this bench's range ends at {got[1]:g} fC: unchecked")
 
-    qcsv = {}
-    with open(os.path.join(reports, "set", "qcrit_tt.csv")) as f:
-        head = f.readline().strip().split(",")
-        for line in f:
-            if line.strip():
-                r = dict(zip(head, line.strip().split(",")))
-                qcsv[(r["cell"], r["corner"], r["state"], r["tau_ps"])] = r
+    qcsv, qpath = {}, os.path.join(reports, "set", "qcrit_tt.csv")
+    qcells = sorted({r["cell"] for r in cells if r.get("qcrit") == "1"})
+    if qcells and not os.path.exists(qpath):
+        fail(COMPLETE, f"no {qpath}: the Qcrit of {', '.join(qcells)} is not reported")
+    elif qcells:
+        with open(qpath) as f:
+            head = f.readline().strip().split(",")
+            for line in f:
+                if line.strip():
+                    r = dict(zip(head, line.strip().split(",")))
+                    qcsv[(r["cell"], r["corner"], r["state"], r["tau_ps"])] = r
     # figure: its csv column, the column of the range's top (an empty figure is "> top"), the datasheet row
     qfigs = (("qcrit_fC", "q_max_fC", "Qcrit"), ("qprop_fC", "qprop_max_fC", "Qcrit at the fourth output"))
-    for cell in sorted({r["cell"] for r in cells if r.get("qcrit") == "1"}):
+    for cell in qcells:
         p = os.path.join(meas_dir, f"{cell}_qcrit.tsv")
         if not os.path.exists(p):
             fail(INPUT, f"{cell}: no Qcrit measurement ({p})")
@@ -712,8 +772,16 @@ def main():
         p.add_argument("cell")
         if name == "measure":
             p.add_argument("corner")
+        else:
+            p.add_argument("--state", choices=("high", "low"))
         p.add_argument("--ext", default=os.path.join(ROOT, "build/extract"))
         p.add_argument("--out", default=os.path.join(ROOT, "build/verify/figures"))
+    p = sp.add_parser("kits")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--list")
+    p = sp.add_parser("table")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--out", required=True)
     p = sp.add_parser("compare")
     p.add_argument("--meas", default=os.path.join(ROOT, "build/verify/figures"))
     p.add_argument("--reports", default=os.path.join(ROOT, "reports"))
@@ -724,7 +792,18 @@ def main():
     if a.cmd == "measure":
         (measure_tie if kind_drive(a.cell)[0] == "tie" else measure)(a.cell, a.corner, a.ext, a.out)
     elif a.cmd == "qcrit":
-        qcrit(a.cell, a.ext, a.out)
+        qcrit(a.cell, a.ext, a.out, (a.state,) if a.state else ("high", "low"))
+    elif a.cmd in ("kits", "table"):
+        # NOGATE: refuses a bad list (one line, exit 2), no limit
+        try:
+            names = cell_list(a.cells, a.list if a.cmd == "kits" else None)
+        except BadList as e:
+            print(f"verify-figures: {e}")
+            sys.exit(2)
+        if a.cmd == "kits":
+            print(" ".join(f"{n}:{kit_cell(n)}" for n in names))
+        else:
+            write_table(a.out, names)
     else:
         sys.exit(compare(a.meas, a.reports, a.cells, a.tol, a.verbose))
 

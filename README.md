@@ -204,10 +204,13 @@ any drive of a listed topology through every view the release cells have, into `
 A drive the kit has no table indices for interpolates the kit's `max_capacitance` between its
 nearest drives (`char/README.md`). The flow runs on every core unless given `-j`, prints one line
 per step (logs in `OUT/log/`), and refuses bad input in one line with exit 2 before anything runs.
-`tests/anycell_test.sh` (CI, about 2.5 min on 2 cores) runs pst_inv_3 through the whole chain with a
+`tests/anycell_test.sh` (CI, about 3.5 min on 2 cores) runs pst_inv_3 through the whole chain with a
 coarse strike sweep, checks every view against a source it was not written from (gates just past
-their limits), and runs OpenSTA, OpenROAD and `verify-lib` on the cell's library. The datasheet and
-Qcrit figures of a user's cells are measured once (`verify/figures.py` compares the release's).
+their limits), runs OpenSTA, OpenROAD and `verify-lib` on the cell's library, and checks its
+datasheet figures, speed row and Qcrit twice: `make -f flow/verify_figures.mk verify-figures-list
+CELLS="a b" OUT=D` measures a list's cells again with the independent bench of `verify/` (tt and ss
+beside the kit's nearest drive, Qcrit and propagated Qcrit) and compares them with D's reports
+within `verify/figures_tol.tsv`.
 
 ## Simulation, sizing, datasheets (`flow/timing.mk`)
 `make -f flow/timing.mk simcheck` (CI) simulates every extracted cell (R and C) at tt (1.80 V, 25 C) and ss
@@ -243,7 +246,8 @@ and measurements, its own Liberty and report readers, on the same extractions.
   `verify/figures_tol.tsv` (e.g. 0.2 % on delays, 1 % on Qcrit); 82 damaged copies of the reports must
   each fail on their gate. tie_1's leakage lies below ngspice's resolution (1 pA) and is stated as that
   bound, which may not exceed that resolution.
-Details and the measured agreement: `verify/README.md`.
+`verify-figures-list CELLS=... OUT=D` does the same for a user's list after `make lib CELLS=...`,
+each cell beside the kit cell of its nearest drive. Details and the measured agreement: `verify/README.md`.
 
 ## Block (`make block`)
 `make block` places and routes `mbg_block` (`block/block.v`: a registered 4-bit adder using all 24 cells

@@ -190,13 +190,19 @@ Sessions take 4 s (classic_inv_1) to 13 s (pst_buf_16) alone, ~4 s of it the mod
 - `VERIFY_ALL=1` (72 sessions), `-j3` on three cores: 2 min 28 s.
 
 ## The reported figures (`figures.py`, `flow/verify_figures.mk`)
-`figures.py measure CELL CORNER` puts our cell, its kit cell (timing/kitref.tsv) and both FO4 rigs in one
+`figures.py measure CELL CORNER` puts our cell, its kit cell and both FO4 rigs in one
 ngspice session of its own (netlists renamed `vfu_*`/`vfk_*`, 1 ps step, waveforms written with
 `wrdata` and read by its own crossing and trapezoid code) and measures tpd, transitions, input
 capacitance, energy (load included and internal), leakage (DC, input low and high), FO4 delay and
-energy; for tie_1 the power-up levels against every swept R. `figures.py qcrit CELL` strikes the first
-output of a chain of four with its own double-exponential source (fall = 2.2 x rise) and bisects in
-`.control`, in the same session, twice per state and rise constant: Qcrit (the struck output past
+energy; for tie_1 the power-up levels against every swept R. The kit cell is the pattern of the
+cell's kind (`timing/kitref.tsv`) at the nearest drive the kit has, the larger on a tie (the kit's drives:
+`tech/sky130A/kit_sites.tsv`; `figures.py kits` prints them), in verify's own code: the same drive for
+every release cell (pst_inv_3 beside inv_4, st_inv_5 beside inv_6, pst_clkbuf_6 beside clkbuf_8); for
+every drive 1 to 32 of inv, buf and clkbuf it names the same kit cell as the timing bench's `kit_ref`.
+The decks of every release cell (24 at tt and ss, the Qcrit of the 23 logic cells: 71) are byte for byte
+those written before this choice. `figures.py qcrit CELL` strikes the first output of a chain of four
+with its own double-exponential source (fall = 2.2 x rise) and bisects in `.control`, in the same
+session, twice per state and rise constant: Qcrit (the struck output past
 VDD/2, range 0..100 fC per drive unit) and the propagated Qcrit (the fourth output past VDD/2, range
 0..150 fC per drive unit, the committed bench's range; `figures_qcrit.tsv`). `figures.py compare` reads
 `reports/speed.tsv`, the datasheets and `reports/set/qcrit_tt.csv` with its own parsers and fails on
@@ -217,3 +223,38 @@ propagated Qcrit set to "> 150". Every case is recorded with `tests/gates/record
 `figures`), and each FAIL line of `compare` names its gate. The tie's leakage bound was loose on its
 upper side (any bound above the measured value passed): it may not exceed ngspice's resolution
 (`tie_leak_bound_na`).
+
+## A user's cells (`verify-figures-list`)
+After `make lib CELLS="pst_inv_3 pst_buf_6" OUT=D` (or `CELL_LIST=FILE`; `flow/cells.mk`) the same
+bench checks the user's reports in D:
+```
+make -f flow/verify_figures.mk -j2 verify-figures-list CELLS="pst_inv_3 pst_buf_6" OUT=D [VFDIR=D/verify/figures]
+```
+Every listed cell is measured at tt and ss (a list's datasheets report both) beside the kit cell of
+its nearest drive, on D's netlists (`D/ext/NAME`, the deterministic extraction the reports were made
+on; the kit cells in `D/ext/kit/`; nothing is extracted here: a missing netlist fails naming it), and
+every cell but a tie gets Qcrit and the propagated Qcrit (make lib's strike bench runs every one-input
+cell) in two sessions, one per state (`figures.py qcrit --state`, the same runs as one session: on
+pst_inv_3 the same eight numbers to 6 digits), so that `-j2` runs them side by side. Then
+`figures.py table` writes the list's cells table (`VFDIR/cells.tsv`: ss and qcrit as above) and
+`figures.py compare --reports D --cells VFDIR/cells.tsv` holds `D/speed.tsv`, `D/datasheets/NAME.md`
+and `D/set/qcrit_tt.csv` to the same `figures_tol.tsv` and the same gates: a datasheet in D of a cell
+not in the list (left from an earlier list) fails as unchecked, and a missing `qcrit_tt.csv` fails
+(`figures_complete`). A bad list (a name given twice, a kind the kit table does not name, an empty list
+or a missing list file) is one line and exit 2 before anything runs.
+
+`tests/anycell_test.sh` (CI) runs it on pst_inv_3 after its chain, whose strike sweep is coarse
+(`--taus 2:30:28 --charges 4:64:4`: Qcrit by bisection of 0..64 fC, 0.0625 fC steps). Measured, 90
+figures, none outside tolerance; the largest shares of a tolerance: energy_int_fj at ss (kit 10.24 vs
+10.268 fJ, 0.22 % of 0.5 %), tpd_fall_ps at ss (kit, 0.053 % of 0.2 %), energy_fj at ss (0.047 % of
+0.2 %). Qcrit 22.6562 vs 22.6593 fC (high, 2 ps) and 25.5938 vs 25.589 (low, 2 ps); propagated
+62.5625 vs 62.7182 (0.25 % of 1.5 %), 75.4375 vs 75.5722 and 111.312 vs 111.305 (high, 30 ps). The
+coarse sweep's range leaves three as bounds, each confirmed: Qcrit at 30 ps "> 64" (this bench 77.87
+high, 128.95 low) and the propagated Qcrit low at 30 ps "> 128" (162.25). Two cases of
+`figures_complete` on the list (runner anycell): D's reports as made pass, a copy without
+`qcrit_tt.csv` fails. Run time on two cores (`taskset -c 0,1`, `-j2`, other work on the machine): 71
+to 86 s, of it the two Qcrit sessions about 60 s each side by side and tt and ss 20 s each.
+A buffer's Qcrit is measured by the same chain (non-inverting): the release's pst_buf_2 against
+`reports/set/qcrit_tt.csv` agrees within 0.50 % (Qcrit low 2 ps 15.8264 vs 15.747, inside the committed
+bisection's half step of 0.073 fC) and 0.50 % on the propagated Qcrit (low 2 ps 86.12 vs 85.69); its
+bound "> 300" (high, 2 ps) is this bench's too.
