@@ -62,9 +62,10 @@ refused "no cell list"
 refused "never among the sources" CELLS=$CELL OUT=$CASES/out
 echo "anycell: bad input refused ($pass cases)"
 
-# 2. the chain, as a user runs it (the progress lines are the user's)
+# 2. the chain, as a user runs it: the top Makefile's `make lib` with a list (the progress lines are
+# the user's)
 mkdir -p "$OUT"
-make --no-print-directory -f flow/cells.mk -j"$J" user-lib CELL_LIST=$CASES/cells.list OUT="$OUT" BIN="$BIN" \
+make --no-print-directory -j"$J" lib CELL_LIST=$CASES/cells.list OUT="$OUT" BIN="$BIN" \
   SET_ARGS="$SET_ARGS" >"$OUT/chain.log" 2>&1
 rc=$?
 grep -v "^set $CELL" "$OUT/chain.log"   # all but the strike bench's progress
