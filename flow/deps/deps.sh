@@ -8,7 +8,7 @@
 #    build/venv/bin first on PATH (flow/env.mk, .ci/run).
 # 3. The image's EDA tools (tools.tsv), the kit (sky130A under PDK_ROOT) and the OpenROAD flow
 #    (FLOW_HOME): not installable here; what is missing is named in one line.
-# DEPS_DEBIAN and DEPS_TOOLS name other tables (tests/deps_test.sh).
+# DEPS_DEBIAN and DEPS_TOOLS name other tables (tests/ci_test.sh).
 set -u
 HERE=$(cd "$(dirname "$0")" && pwd)
 ROOT=$(cd "$HERE/../.." && pwd)
