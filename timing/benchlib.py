@@ -75,9 +75,9 @@ def kit_ref(kind, drive):
     return pat.replace("{D}", str(min(have, key=lambda d: (abs(d - drive), -d))))
 
 
-def find_cell(name, topodir=os.path.join(ROOT, "topologies")):
-    """(kind, style, drive, inputs) of a cell name: any drive of a topology of release1.list (the
-    name rule of `mazebufgen gen --cell`, src/topology find_cell); None when no topology is named so."""
+def topologies(topodir=os.path.join(ROOT, "topologies")):
+    """The topologies of release1.list: dicts of name (pattern), kind, style, drives, inputs."""
+    out = []
     for topo in read_lines(os.path.join(topodir, "release1.list")):
         t = {"drives": [], "inputs": 0}
         for line in read_lines(os.path.join(topodir, topo)):
@@ -88,6 +88,14 @@ def find_cell(name, topodir=os.path.join(ROOT, "topologies")):
                 t["drives"] = f[1:]
             elif f[0] == "pin" and f[2:3] == ["input"]:
                 t["inputs"] += 1
+        out.append(t)
+    return out
+
+
+def find_cell(name, topodir=os.path.join(ROOT, "topologies")):
+    """(kind, style, drive, inputs) of a cell name: any drive of a topology of release1.list (the
+    name rule of `mazebufgen gen --cell`, src/topology find_cell); None when no topology is named so."""
+    for t in topologies(topodir):
         pre, d, post = t["name"].partition("{D}")
         if not d:  # a fixed name (the tie): its listed drive
             if name == pre and t["drives"]:
@@ -118,19 +126,9 @@ def cell_list(names, what, need_input=False):
     return names
 
 
-def release_cells(celldir_src=os.path.join(ROOT, "topologies")):
+def release_cells(topodir=os.path.join(ROOT, "topologies")):
     """Names of all release cells, expanded from the topology files in release1.list."""
-    names = []
-    for topo in read_lines(os.path.join(celldir_src, "release1.list")):
-        pat, drives = None, []
-        for line in read_lines(os.path.join(celldir_src, topo)):
-            f = line.split()
-            if f[0] == "name":
-                pat = f[1]
-            elif f[0] == "drives":
-                drives = f[1:]
-        names += [pat.replace("{D}", d) for d in drives]
-    return names
+    return [t["name"].replace("{D}", d) for t in topologies(topodir) for d in t["drives"]]
 
 
 def read_lines(path):

@@ -76,17 +76,15 @@ def logic_sheet(cell, res, corners):
     out.append(f"| area | um^2 | " + " | ".join(
         f"{res[k]['area']:.2f} | {res[k]['kit_area']:.2f} | {ratio(res[k]['area'], res[k]['kit_area']):.2f}"
         for k in corners) + " |")
-    for key, label, unit, fmt in ROWS:
-        out.append(f"| {label} | {unit} | " + " | ".join(
+    def figure(key, label, unit, fmt):  # one figure: ours, the kit's and the ratio at each corner
+        return f"| {label} | {unit} | " + " | ".join(
             f"{fmt.format(res[k]['d'][key])} | {fmt.format(res[k]['k'][key])} | "
-            f"{ratio(res[k]['d'][key], res[k]['k'][key]):.2f}" for k in corners) + " |")
+            f"{ratio(res[k]['d'][key], res[k]['k'][key]):.2f}" for k in corners) + " |"
+    out += [figure(*r) for r in ROWS]
     out.append(f"| delay (mean of rise, fall) | ps | " + " | ".join(
         f"{delay(res[k]['d']):.1f} | {delay(res[k]['k']):.1f} | {ratio(delay(res[k]['d']), delay(res[k]['k'])):.2f}"
         for k in corners) + " |")
-    for key, label, unit, fmt in FO4_ROWS:
-        out.append(f"| {label} | {unit} | " + " | ".join(
-            f"{fmt.format(res[k]['d'][key])} | {fmt.format(res[k]['k'][key])} | "
-            f"{ratio(res[k]['d'][key], res[k]['k'][key]):.2f}" for k in corners) + " |")
+    out += [figure(*r) for r in FO4_ROWS]
     return out
 
 

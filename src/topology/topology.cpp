@@ -140,20 +140,25 @@ std::vector<Topology> load_release(const std::string& celldir) {
     return out;
 }
 
+int pattern_drive(const std::string& pattern, const std::string& name) {
+    auto p = pattern.find("{D}");
+    if (p == std::string::npos) return 0;
+    std::string pre = pattern.substr(0, p), post = pattern.substr(p + 3);
+    if (name.size() <= pre.size() + post.size() || name.compare(0, pre.size(), pre) != 0 ||
+        name.compare(name.size() - post.size(), post.size(), post) != 0)
+        return 0;
+    std::string d = name.substr(pre.size(), name.size() - pre.size() - post.size());
+    if (d.size() > 3 || d[0] == '0' || d.find_first_not_of("0123456789") != std::string::npos) return 0;
+    return std::stoi(d);
+}
+
 std::pair<const Topology*, int> find_cell(const std::vector<Topology>& topos, const std::string& name) {
     for (auto& t : topos) {
-        auto p = t.name_pattern.find("{D}");
-        if (p == std::string::npos) {  // a fixed name (the tie): its listed drive
+        if (t.name_pattern.find("{D}") == std::string::npos) {  // a fixed name (the tie): its listed drive
             if (name == t.name_pattern && !t.drives.empty()) return {&t, t.drives.front()};
-            continue;
+        } else if (int d = pattern_drive(t.name_pattern, name)) {
+            return {&t, d};
         }
-        std::string pre = t.name_pattern.substr(0, p), post = t.name_pattern.substr(p + 3);
-        if (name.size() <= pre.size() + post.size() || name.compare(0, pre.size(), pre) != 0 ||
-            name.compare(name.size() - post.size(), post.size(), post) != 0)
-            continue;
-        std::string d = name.substr(pre.size(), name.size() - pre.size() - post.size());
-        if (d.size() > 3 || d[0] == '0' || d.find_first_not_of("0123456789") != std::string::npos) continue;
-        return {&t, std::stoi(d)};
     }
     return {nullptr, 0};
 }

@@ -57,6 +57,10 @@ int eval_fingers(const std::string& expr, int drive);
 // The release-1 set: every topology named in topologies/release1.list.
 std::vector<Topology> load_release(const std::string& celldir);
 
+// The drive D of a name made from a pattern with one {D} (sky130_fd_sc_hd__inv_{D}, pst_inv_{D}):
+// inv_4 -> 4; 0 when the name is not the pattern's (a drive of 1 to 3 digits, no leading zero).
+int pattern_drive(const std::string& pattern, const std::string& name);
+
 // The topology and drive a cell name stands for (pst_inv_3: inv_pst.topo at drive 3), any drive of
 // a topology named in the release list; {nullptr, 0} when no topology's name pattern matches.
 std::pair<const Topology*, int> find_cell(const std::vector<Topology>& topos, const std::string& name);

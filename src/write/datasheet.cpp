@@ -93,18 +93,12 @@ std::string write_datasheet(const Netlist& nl, const std::string& topo, int site
         if (p != std::string::npos) same.replace(p, 3, std::to_string(nl.drive));
         std::string kit = same;
         if (!refs.kit_sites.count(same) && p != std::string::npos) {
-            const std::string pre = pattern.substr(0, p), post = pattern.substr(p + 3);
-            int best = -1;
+            int best = 0;
             for (auto& [name, n] : refs.kit_sites) {
-                if (name.size() <= pre.size() + post.size() || name.compare(0, pre.size(), pre) != 0 ||
-                    name.compare(name.size() - post.size(), post.size(), post) != 0)
-                    continue;
-                std::string d = name.substr(pre.size(), name.size() - pre.size() - post.size());
-                if (d.empty() || d.find_first_not_of("0123456789") != std::string::npos) continue;
-                int k = std::stoi(d), dist = std::abs(k - nl.drive), bdist = std::abs(best - nl.drive);
-                if (best < 0 || dist < bdist || (dist == bdist && k > best)) best = k;
+                int k = pattern_drive(pattern, name), dist = std::abs(k - nl.drive), bdist = std::abs(best - nl.drive);
+                if (k && (!best || dist < bdist || (dist == bdist && k > best))) best = k;
             }
-            if (best > 0) kit = pre + std::to_string(best) + post;
+            if (best) kit = pattern.substr(0, p) + std::to_string(best) + pattern.substr(p + 3);
         }
         auto k = refs.kit_sites.find(kit);
         if (k == refs.kit_sites.end()) {
