@@ -9,8 +9,8 @@ CELLDIR ?= build/cells
 # the fragments' cells are independent: run them on every core unless the caller gave -j
 PAR     = $(if $(filter -j%,$(MAKEFLAGS)),,-j$(NPROC))
 
-.PHONY: all deps bin cells test check extract report-physical lib corners block clean unmet release anydrive gates
-all: deps cells
+.PHONY: all deps bin cells models test check extract report-physical lib corners block clean unmet release anydrive gates
+all: deps cells models
 
 # what the image lacks: missing Debian packages (apt-get), requirements.txt into the project's own
 # venv build/venv (first on PATH: flow/env.mk); the image's tools, the kit and the flow are checked
@@ -33,6 +33,12 @@ $(CELLDIR)/.stamp: $(SOURCES) | bin
 
 cells: bin $(CELLDIR)/.stamp
 
+# the model library every SPICE bench loads: the kit's combined library with the benches' devices only
+# (tech/sky130A/sim_devices.list), which loads in well under a second instead of about 5 s
+models: build/models/sky130.lib.spice
+build/models/sky130.lib.spice: flow/models/subset.py tech/sky130A/sim_devices.list
+	@flow/needkit.sh models && python3 flow/models/subset.py build/models
+
 test: bin
 	cd build && ctest --output-on-failure -j$(NPROC)
 
@@ -48,7 +54,7 @@ ANYDIR := build/cells-any
 anydrive: bin
 	@rm -rf $(ANYDIR) && mkdir -p $(ANYDIR)
 	@grep -v '^#' topologies/anydrive.list | while read -r k s d; do $(BIN) gen --kind $$k --style $$s --drives $$d --out $(ANYDIR) || exit 1; done
-	$(MAKE) $(PAR) --no-print-directory -f flow/checks.mk check CELLDIR=$(ANYDIR) CHECKDIR=build/check-any
+	$(MAKE) $(PAR) --no-print-directory -f flow/checks.mk check CELLDIR=$(ANYDIR) CHECKDIR=build/check-any EXTDIR=build/extract-any
 
 # parasitic extraction of every cell and of the kit's reference cells (flow/extract.mk)
 extract: cells
@@ -63,7 +69,7 @@ report-physical: check
 # make lib CELLS="pst_inv_3 pst_buf_6" | CELL_LIST=FILE [OUT=build/user]: the user's cells through every
 # view into OUT (flow/cells.mk); without them, the release as before
 ifneq ($(filter-out undefined,$(origin CELLS) $(origin CELL_LIST)),)
-USER_PREREQ := deps bin
+USER_PREREQ := deps bin models
 include flow/cells.mk
 lib: user-lib
 else

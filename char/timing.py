@@ -68,12 +68,10 @@ def atomic_write(path, text):
 
 
 def model_lib():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TimingError("PDK_ROOT is not set")
-    p = os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    """The kit's combined library with the benches' devices only (make models: flow/models/subset.py)."""
+    p = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "models", "sky130.lib.spice")
     if not os.path.exists(p):
-        raise TimingError(f"missing model library {p}")
+        raise TimingError(f"missing model library {p} (make models)")
     return p
 
 

@@ -7,7 +7,7 @@
 # repository below build/ or a build-*/ folder; the user's cells/ folder is never read):
 #   OUT/cells/        gen --cell (BIN)
 #   OUT/check/        DRC (Magic, KLayout; between taps and in arrays) and LVS (flow/checks.mk): must be clean
-#   OUT/ext/          extraction (flow/lib/extract_det.sh, through flow/lib.mk)
+#   OUT/ext/          extraction (flow/lib/extract_det.sh, through flow/extract.mk)
 #   OUT/set/          strike bench, OUT/set/qcrit_tt.csv (flow/strike.mk set-all set-summary; SET_ARGS)
 #   OUT/datasheets/NAME.md, OUT/speed.md, OUT/speed.tsv, OUT/specify.tsv   (flow/timing.mk datasheets)
 #   OUT/char/CORNER/NAME.json   characterisation at every corner of tech/sky130A/corners.tsv (flow/lib.mk)
@@ -70,7 +70,7 @@ user-cells: kit-user-lib $(USER_PREREQ)
 	@echo "cells: $(U_N) generated ($(OUT)/cells)"
 
 user-check: user-cells
-	@$(call U_SUB,checks) check CELLDIR=$(OUT)/cells CHECKDIR=$(OUT)/check >$(U_LOG)/check.log 2>&1 || $(call U_FAIL,check)
+	@$(call U_SUB,checks) check CELLDIR=$(OUT)/cells CHECKDIR=$(OUT)/check EXTDIR=$(OUT)/ext >$(U_LOG)/check.log 2>&1 || $(call U_FAIL,check)
 	@echo "check: $(U_N) clean (Magic and KLayout DRC between taps and in arrays, LVS; $(OUT)/check)"
 
 user-ext: user-check

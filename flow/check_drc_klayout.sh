@@ -1,34 +1,49 @@
 #!/bin/sh
-# KLayout DRC (sky130A_mr.drc, FEOL+BEOL+offgrid) of GDS/TOP.
-# Usage: flow/check_drc_klayout.sh GDS TOP REPORTDIR
+# KLayout DRC (sky130A_mr.drc, FEOL+BEOL+offgrid) of GDS/TOP, for one layout or several.
+# Usage: flow/check_drc_klayout.sh GDS TOP REPORTDIR [GDS TOP REPORTDIR ...]
+# Several layouts run in one KLayout process (flow/klayout/drc_jobs.rb: a new DRC engine and the
+# deck's own text per layout; KLayout's start costs more than the deck on a small cell). Each
+# layout is decided alone, as if run by itself, with one line "KLAYOUT_DRC TOP: PASS|FAIL ...".
 # klayout exits 0 even with violations: we count <item>s in the lyrdb.
-# Any item, or a missing/unreadable report, is a failure.
+# Any item, or a missing/unreadable report, is a failure; exit 1 if any layout failed.
 set -u
 # NOGATE: the other failures (usage, missing GDS/deck, no or unreadable report) are bad input or
 # KLayout not running
-[ $# -eq 3 ] || { echo "usage: $0 GDS TOP REPORTDIR" >&2; exit 2; }
-gds=$1 top=$2 dir=$3
+[ $# -ge 3 ] && [ $(($# % 3)) -eq 0 ] || { echo "usage: $0 GDS TOP REPORTDIR [GDS TOP REPORTDIR ...]" >&2; exit 2; }
 here=$(cd "$(dirname "$0")" && pwd)
 deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
-mkdir -p "$dir" && dir=$(cd "$dir" && pwd)
-case $gds in /*) ;; *) gds=$(pwd)/$gds ;; esac
-rep=$dir/$top.lyrdb log=$dir/$top.klayout_drc.log
-rm -f "$rep"
-[ -f "$gds" ] || { echo "KLAYOUT_DRC $top: FAIL (missing $gds)"; exit 1; }
-[ -f "$deck" ] || { echo "KLAYOUT_DRC $top: FAIL (missing $deck)"; exit 1; }
-klayout -b -r "$deck" -rd input="$gds" -rd top_cell="$top" \
-    -rd report="$rep" -rd feol=1 -rd beol=1 -rd offgrid=1 </dev/null >"$log" 2>&1
-if [ ! -s "$rep" ]; then
-    echo "KLAYOUT_DRC $top: FAIL (no report $rep, see $log)"; exit 1
+jobs=$(mktemp) klog=$(mktemp)
+trap 'rm -f "$jobs" "$klog"' EXIT
+bad=0
+while [ $# -gt 0 ]; do
+    gds=$1 top=$2 dir=$3; shift 3
+    mkdir -p "$dir" && dir=$(cd "$dir" && pwd)
+    case $gds in /*) ;; *) gds=$(pwd)/$gds ;; esac
+    rm -f "$dir/$top.lyrdb"
+    if [ ! -f "$gds" ]; then echo "KLAYOUT_DRC $top: FAIL (missing $gds)"; bad=1; continue; fi
+    printf '%s\t%s\t%s\n' "$gds" "$top" "$dir/$top.lyrdb" >>"$jobs"
+done
+[ -f "$deck" ] || { echo "KLAYOUT_DRC: FAIL (missing $deck)"; exit 1; }
+if [ -s "$jobs" ]; then
+    klayout -b -r "$here/klayout/drc_jobs.rb" -rd deck="$deck" -rd jobs="$jobs" </dev/null >"$klog" 2>&1
 fi
-out=$(python3 "$here/klayout/rdbcount.py" "$rep"); rc=$?
-echo "$out" | grep -v '^RDB_ITEMS'
-n=$(echo "$out" | sed -n 's/^RDB_ITEMS \([0-9][0-9]*\)$/\1/p')
-if [ $rc -ne 0 ] || [ -z "$n" ]; then
-    echo "KLAYOUT_DRC $top: FAIL (unreadable report $rep)"; exit 1
-fi
-# GATE: klayout_drc (count: any item of sky130A_mr.drc, feol+beol+offgrid, fails)
-if [ "$n" -ne 0 ]; then
-    echo "KLAYOUT_DRC $top: FAIL ($n items, see $rep)"; exit 1
-fi
-echo "KLAYOUT_DRC $top: PASS (0 items)"
+tab=$(printf '\t')
+while IFS=$tab read -r gds top rep; do
+    log=${rep%.lyrdb}.klayout_drc.log
+    cp "$klog" "$log"
+    if [ ! -s "$rep" ]; then
+        echo "KLAYOUT_DRC $top: FAIL (no report $rep, see $log)"; bad=1; continue
+    fi
+    out=$(python3 "$here/klayout/rdbcount.py" "$rep" </dev/null); rc=$?
+    echo "$out" | grep -v '^RDB_ITEMS'
+    n=$(echo "$out" | sed -n 's/^RDB_ITEMS \([0-9][0-9]*\)$/\1/p')
+    if [ $rc -ne 0 ] || [ -z "$n" ]; then
+        echo "KLAYOUT_DRC $top: FAIL (unreadable report $rep)"; bad=1; continue
+    fi
+    # GATE: klayout_drc (count: any item of sky130A_mr.drc, feol+beol+offgrid, fails)
+    if [ "$n" -ne 0 ]; then
+        echo "KLAYOUT_DRC $top: FAIL ($n items, see $rep)"; bad=1; continue
+    fi
+    echo "KLAYOUT_DRC $top: PASS (0 items)"
+done <"$jobs"
+exit $bad

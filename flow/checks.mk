@@ -1,5 +1,5 @@
 # Cell checks (include from the top Makefile: `include flow/checks.mk`).
-#   make -j$(nproc) check CELLDIR=build/cells [CHECKDIR=build/check]
+#   make -j$(nproc) check CELLDIR=build/cells [CHECKDIR=build/check] [EXTDIR=build/extract]
 # Runs flow/check_cell.sh on every CELLDIR/*.mag in parallel; per cell:
 #   CHECKDIR/NAME.log    full check output
 #   CHECKDIR/NAME.stamp  PASS or FAIL (rebuilt when .mag/.cdl/flow scripts change)
@@ -12,11 +12,11 @@
 # Cases at the limit of the cell-check gates (issue 24, tests/cases/cellcheck/run.py): each made
 # from a generated cell and put through the gate scripts -> build/gates/cellcheck/,
 # build/gates/results/cellcheck.tsv
-include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
-
+FLOW_DIR := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 CELLDIR  ?= build/cells
 CHECKDIR ?= build/check
-FLOW_DIR := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
+# LVS reads the cell's one extraction (EXTDIR/NAME/NAME_lvs.spice, flow/extract.mk)
+include $(FLOW_DIR)/extract.mk
 FLOW_SCRIPTS := $(wildcard $(FLOW_DIR)/*.sh $(FLOW_DIR)/magic/*.tcl $(FLOW_DIR)/klayout/*.py)
 CHECK_CELLS  := $(sort $(basename $(notdir $(wildcard $(CELLDIR)/*.mag))))
 CHECK_STAMPS := $(CHECK_CELLS:%=$(CHECKDIR)/%.stamp)
@@ -26,9 +26,11 @@ CHECK_GATES_J ?= 2
 
 .PHONY: check check-clean check-gates
 
+# (a pattern prerequisite takes the stem once: the netlist of each cell is named here)
+$(foreach c,$(CHECK_CELLS),$(eval $(CHECKDIR)/$(c).stamp: $(EXTDIR)/$(c)/$(c)_lvs.spice))
 $(CHECKDIR)/%.stamp: $(CELLDIR)/%.mag $(FLOW_SCRIPTS) $(wildcard $(CELLDIR)/%.cdl)
 	@mkdir -p $(CHECKDIR)
-	@if $(FLOW_DIR)/check_cell.sh $* $(CELLDIR) $(CHECKDIR)/$* >$(CHECKDIR)/$*.log 2>&1; \
+	@if $(FLOW_DIR)/check_cell.sh $* $(CELLDIR) $(CHECKDIR)/$* $(EXTDIR)/$* >$(CHECKDIR)/$*.log 2>&1; \
 	 then echo PASS; else echo FAIL; fi >$@.tmp; mv $@.tmp $@; \
 	 echo "checked $*: $$(cat $@)"
 

@@ -15,13 +15,13 @@
 # (CELLDIR, EXTDIR, CHARDIR, BLIB and VLOGDIR there; never LIBDIR's committed copies).
 # Characterisation: one timing-engine session (char/timing.py) per cell and corner (char/characterise.py), results
 # in $(CHARDIR)/CORNER/NAME.json, merged by char/liberty.py. Needs the cells (make). The
-# netlists are extracted here by flow/lib/extract_det.sh: the same Magic commands as
-# flow/extract.mk, run so that Magic's output is the same bytes on every run (see the script);
-# plain runs list parasitics in a varying order, which changes the last digits of the tables.
+# netlists are the cells' one extraction (flow/extract.mk), made by flow/lib/extract_det.sh so that
+# Magic's output is the same bytes on every run (see the script); plain runs list parasitics in a
+# varying order, which changes the last digits of the tables.
 # Run with -j: the cells are independent.
 include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 CELLDIR ?= build/cells
-EXTDIR  ?= build/lib/ext
+EXTDIR  ?= build/extract
 CHARDIR ?= build/char
 BLIB    ?= build/lib
 LIBDIR  ?= lib
@@ -51,14 +51,10 @@ lib-ci: kit-lib-ci lib-equal lib-sta lib-resim lib-lef lib-corners
 # (without the kit the kit-* prerequisite says nokit first)
 $(if $(LIB_CELLS),,$(if $(wildcard $(PDK_ROOT)/sky130A/libs.tech),$(error no *.sym in $(CELLDIR): run make first)))
 
-# NOGATE: extraction, GDS streaming (gds_lib.tcl) and the characteriser fail only when a tool
-# did not run or an input is missing; the gates are the checks below (GATE markers)
-define EXT_RULE
-$(EXTDIR)/$(1)/$(1)_rc.spice: $(CELLDIR)/$(1).mag flow/magic/extract.tcl flow/lib/extract_det.sh
-	@flow/lib/extract_det.sh $(1) $(CELLDIR) $(EXTDIR)/$(1) >/dev/null || \
-	 { echo "extract $(1): FAIL (see $(EXTDIR)/$(1)/extract.log)"; exit 1; }
-endef
-$(foreach c,$(LIB_CELLS),$(eval $(call EXT_RULE,$(c))))
+# NOGATE: GDS streaming (gds_lib.tcl) and the characteriser fail only when a tool did not run or an
+# input is missing; the gates are the checks below (GATE markers)
+# the netlists: the one extraction of each cell (flow/extract.mk, deterministic: flow/lib/extract_det.sh)
+include flow/extract.mk
 
 # one characterisation per corner and cell
 define CHAR_RULE

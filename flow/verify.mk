@@ -4,11 +4,11 @@
 #   make -f flow/verify.mk verify-lib-test               damaged copies must fail (tests/verify_lib_test.sh)
 # One ngspice session per cell and corner (verify/bench.py -> build/verify/CORNER/NAME.json), then one
 # check per corner of every Liberty entry against them (verify/check.py -> build/verify/CORNER.log).
-# Netlists: build/lib/ext (flow/lib/extract_det.sh, made through flow/lib.mk), the extraction the
-# committed tables were characterised on. Needs the cells (make). Outputs under build/verify only.
+# Netlists: build/extract, the cells' one extraction (flow/extract.mk: flow/lib/extract_det.sh), the
+# extraction the committed tables were characterised on. Needs the cells (make). Outputs under build/verify only.
 include $(dir $(lastword $(MAKEFILE_LIST)))kit.mk
 CELLDIR ?= build/cells
-EXTDIR  ?= build/lib/ext
+EXTDIR  ?= build/extract
 LIBDIR  ?= lib
 VDIR    ?= build/verify
 PY      := python3
@@ -30,10 +30,10 @@ $(if $(V_CELLS),,$(if $(wildcard $(PDK_ROOT)/sky130A/libs.tech),$(error no *.mag
 V_JSON := $(foreach c,$(V_CELLS),$(foreach k,$(V_CORNERS),$(if $(filter $(c),$(call v_cells,$(k))),$(VDIR)/$(k)/$(c).json)))
 verify-lib: kit-verify-lib $(V_JSON) $(V_CORNERS:%=verify-%)
 
-# the netlists are flow/lib.mk's (deterministic extraction); made there if missing or stale
+# the netlists: the cells' one extraction (flow/extract.mk), made there if missing or stale
 define V_EXT
 $(EXTDIR)/$(1)/$(1)_rc.spice: $(CELLDIR)/$(1).mag
-	@$$(MAKE) --no-print-directory -f flow/lib.mk CELLDIR=$(CELLDIR) EXTDIR=$(EXTDIR) $$@
+	@$$(MAKE) --no-print-directory -f flow/extract.mk CELLDIR=$(CELLDIR) EXTDIR=$(EXTDIR) $$@
 endef
 $(foreach c,$(V_CELLS),$(eval $(call V_EXT,$(c))))
 

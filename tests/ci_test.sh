@@ -54,6 +54,17 @@ deps kit_unset fail "nokit:.sky130A" PDK_ROOT=
 deps flow_missing fail "FLOW_HOME" FLOW_HOME="$T/empty"
 deps all_missing fail "nokit.(tool nokit.(Debian nokit:.sky130A FLOW_HOME" DEPS_TOOLS="$T/tools_nokit.tsv" \
   DEPS_DEBIAN="$T/debian_nokit.tsv" PDK_ROOT="$T/empty" FLOW_HOME="$T/empty"
+# README's first command on the checkout exactly as cloned: no build/ folder. The tracked files of this
+# working tree (a clone of HEAD would miss what is not committed yet) in a fresh folder; make deps there
+# installs its own venv (pip's wheels from this checkout's cache) and must pass
+fresh=$T/fresh
+mkdir -p "$fresh" && git ls-files -z | xargs -0 cp --parents -t "$fresh" 2>/dev/null
+if [ -f "$fresh/Makefile" ] && [ ! -e "$fresh/build" ]; then
+  decide deps_missing fresh_clone pass env PIP_CACHE_DIR="$ROOT/build/cache/pip" make -C "$fresh" --no-print-directory deps
+  [ -x "$fresh/build/venv/bin/python3" ] && ok || bad "make deps in a fresh copy: no build/venv"
+else
+  bad "fresh copy: tracked files not copied or build/ already there"
+fi
 env "${base[@]}" flow/deps/deps.sh --nokit >"$T/out" 2>&1
 [ $? -eq 2 ] && ok || bad "deps.sh --nokit: not refused with status 2"
 

@@ -5,7 +5,7 @@
 # tests/gates/cases.tsv): each gate of `make -f flow/lib.mk lib-ci` and of the library
 # GDS, run on copies of its inputs just past (must fail) and just inside (must pass) its limit,
 # recorded in build/gates/results/lib.tsv. Needs ngspice, sta, openroad, magic and the PDK, the
-# committed lib/, build/cells and build/lib/ext (`make lib`; CI's lib stage runs first and its tt
+# committed lib/, build/cells and build/extract (`make lib`; CI's lib stage runs first and its tt
 # re-simulation's measurements are reused). Prints "N passed, M failed"; exit 1 on a failure.
 # NOGATE: a case runner; it fails when a gate decided other than its case expects (the limits are in
 # the scripts it runs, at their GATE markers) or a case could not be made
@@ -136,7 +136,7 @@ mk() {   # OUT-NAME damage.py ARGS... -> $T/OUT-NAME; a case that cannot be made
 # (--measured): CI's own tt re-simulation (build/lib/resim-tt_025C_1v80, lib stage), or one run
 # here when it is missing or was made on other netlists. e = tol / 100.
 RS="python3 char/resim.py --corner tt_025C_1v80"
-EXT=${LIB_TEST_EXT:-build/lib/ext}
+EXT=${LIB_TEST_EXT:-build/extract}
 MEAS=${LIB_TEST_MEAS:-build/lib/resim-tt_025C_1v80/measured.json}
 if [ -s "$EXT/tie_1/tie_1_rc.spice" ] && ls "$CELLS"/*.sym >/dev/null 2>&1; then
     if ! $RS --lib "$TTL" --celldir "$CELLS" --extdir "$EXT" --measured "$MEAS" >"$T/m.out" 2>&1; then

@@ -36,6 +36,8 @@ cases=(
   "kitxor_selftest|tests/damage/kitxor_selftest.sh $T/kitxor"
   "set_test|tests/set_test.sh $B/mazebufgen"
   "kit_sites|tests/kit_sites_test.sh"
+  "models|$M -B models"
+  "models_test|python3 tests/models_test.py $T/models"
   "abut|$M -f flow/abut.mk abut"
   "abut_test|tests/damage/abut_test.sh build/cells $T/abut"
   "verify-lib|$M -f flow/verify.mk verify-lib"

@@ -7,7 +7,8 @@ import time
 BENCH = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCH)
 PDK = os.environ.get("PDK_ROOT", "")  # from the environment; flow/needkit.sh guards every bench
-MODELS = os.path.join(PDK, "sky130A/libs.tech/combined/sky130.lib.spice")
+# the kit's combined library with the benches' devices only (make models: flow/models/subset.py)
+MODELS = os.path.join(ROOT, "build", "models", "sky130.lib.spice")
 KIT_LEF = os.path.join(PDK, "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
 
 
@@ -234,6 +235,8 @@ MEAS_RE = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
 
 def run_ngspice(deck_text, deck_path):
     """Write and run a deck; return (values, log text, seconds). A measure that failed is absent."""
+    if not os.path.isfile(MODELS):
+        raise BenchError(f"missing model library {MODELS} (make models)")
     with open(deck_path, "w") as f:
         f.write(deck_text)
     log_path = os.path.splitext(deck_path)[0] + ".log"

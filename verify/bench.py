@@ -2,7 +2,7 @@
 """Independent bench: simulate one cell at one corner at the points a Liberty file will be checked at.
 
   bench.py --lib lib/mazebufgen__tt_025C_1v80.lib --cell NAME --corner tt_025C_1v80 \
-           --netlist build/lib/ext/NAME/NAME_rc.spice --out build/verify/tt_025C_1v80/NAME.json
+           --netlist build/extract/NAME/NAME_rc.spice --out build/verify/tt_025C_1v80/NAME.json
 
 Shares no code with char/ or timing/: its own deck, stimulus, `meas` lines and Liberty reader.
 From the Liberty it takes only where to look (pin names and directions, each output's table
@@ -30,6 +30,8 @@ import libread
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+# the kit's combined library with the benches' devices only (make models: flow/models/subset.py)
+MODELS = os.path.join(ROOT, "build", "models", "sky130.lib.spice")
 T0 = 0.1e-9            # s: the ramp starts here; before it the cell sits at its DC point
 SUPPLIES = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
 # ngspice prints these and carries on; a block with any of them is a failed point
@@ -113,7 +115,7 @@ def build(lib, cellname, corner, netlist, steps=1000):
     outs = [p for p in signals if pins[p] == "output"]
     vdd = corner["vdd"]
     node = {p: "n_" + p.lower() for p in signals}
-    circ = [f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner['section']}",
+    circ = [f".lib {MODELS} {corner['section']}",
             f".temp {corner['temp']}", ".option klu",      # KLU: 1.6x faster on pst_buf_16
             f".include {os.path.abspath(netlist)}",
             f"vsupply vpwr 0 {vdd}"]
@@ -175,6 +177,8 @@ def build(lib, cellname, corner, netlist, steps=1000):
 
 
 def run(deck, work, base):
+    if not os.path.isfile(MODELS):
+        raise BenchError(f"missing model library {MODELS} (make models)")
     work = os.path.abspath(work)
     os.makedirs(work, exist_ok=True)
     sp, log = os.path.join(work, base + ".sp"), os.path.join(work, base + ".log")

@@ -121,10 +121,11 @@ def write_table(path, names):
 
 
 def models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        sys.exit("figures: PDK_ROOT is not set")
-    return os.path.join(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    """The kit's combined library with the benches' devices only (make models: flow/models/subset.py)."""
+    p = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "models", "sky130.lib.spice")
+    if not os.path.isfile(p):
+        sys.exit(f"figures: missing model library {p} (make models)")
+    return p
 
 
 def subckt(path, prefix):

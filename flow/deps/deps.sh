@@ -22,6 +22,8 @@ case "${1:-}" in
   *) echo "deps: unknown option '$1' (usage: deps.sh [--check])"; exit 2 ;;
 esac
 for f in "$DEBIAN" "$TOOLS"; do [ -r "$f" ] || { echo "deps: cannot read $f"; exit 2; }; done
+# the logs below go to build/, which a fresh clone does not have (README's first command runs this first)
+[ $check = 1 ] || mkdir -p "$ROOT/build"
 
 rows() { grep -v '^#' "$1" | tail -n +2; }   # the table without comments and header
 have() {  # HOW WHAT: is it there?
@@ -60,7 +62,8 @@ if [ $check = 0 ] && [ -z "$pkgs" ]; then
     # pip (also the one ensurepip runs inside venv) asks rustc its version for its user agent: the
     # machine's rustup proxy would write its settings into HOME, so it gets a folder under build/
     # instead; pip's cache goes there too
-    export RUSTUP_HOME="$ROOT/build/cache/rustup" PIP_CACHE_DIR="$ROOT/build/cache/pip"
+    # (a PIP_CACHE_DIR given by the caller is kept: tests/ci_test.sh's fresh copy reuses this checkout's)
+    export RUSTUP_HOME="$ROOT/build/cache/rustup" PIP_CACHE_DIR="${PIP_CACHE_DIR:-$ROOT/build/cache/pip}"
     if python3 -m venv "$VENV" >"$ROOT/build/pip.log" 2>&1 &&
        "$VENV/bin/python3" -m pip install -q --disable-pip-version-check -r "$ROOT/requirements.txt" \
          >>"$ROOT/build/pip.log" 2>&1; then

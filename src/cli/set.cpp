@@ -137,8 +137,9 @@ int cmd_set(const Args& a) {
 
     const char* pdk = std::getenv("PDK_ROOT");
     if (!pdk || !*pdk) throw Error("PDK_ROOT is not set");
-    p.lib = std::string(pdk) + "/sky130A/libs.tech/combined/sky130.lib.spice";
-    if (!exists(p.lib)) throw Error("model file " + p.lib + " not found");
+    // the kit's combined library with the benches' devices only (make models: flow/models/subset.py)
+    p.lib = default_dir("build/models/sky130.lib.spice");
+    if (!exists(p.lib)) throw Error("model file " + p.lib + " not found (make models)");
     if (netlist.empty()) {  // the extraction of the cell, made here when missing (not with --netlist)
         netlist = extract + "/" + cell + "/" + cell + "_rc.spice";
         if (!exists(netlist)) extract_cell(cell, magdir, extract);

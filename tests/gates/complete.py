@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Completeness of the gate table (issue 24): tests/gates/README.md says what is checked.
 
-  complete.py scan  [--ci .ci/run] [--out build/gates/reached.tsv]
-      expand every stage of .ci/run (make -n -B for its make targets) and list the repository's
-      files CI runs: "stage<TAB>file" per line
+  complete.py scan  [--ci flow/ci/stages.tsv] [--out build/gates/reached.tsv]
+      expand every stage of CI (flow/ci/stages.tsv, which .ci/run runs as one make graph; make -n -B
+      for its make targets) and list the repository's files CI runs: "stage<TAB>file" per line
   complete.py check [--reached build/gates/reached.tsv] [--gates G] [--cases C] [--results DIR]
       the table against the markers of those files, the cases against each gate's sides and
       kinds, and (--results) the recorded outcome of every case
@@ -59,19 +59,25 @@ def tracked():
 
 
 def stages(ci):
-    """(name, argv) of every `stage NAME COMMAND...` line of .ci/run"""
+    """(name, argv) of every stage of CI's table (stage, after, unit, count, command), and the runner
+    itself: .ci/run and the graph's files (read, never expanded: make -n runs a graph's + recipes)"""
     out = []
     with open(ci) as f:
         for line in f:
-            line = line.split("#", 1)[0].strip()
-            if not line.startswith("stage "):
+            if not line.strip() or line.startswith("#"):
                 continue
-            words = shlex.split(line.replace('"$J"', "1").replace("$J", "1"))
-            if len(words) < 3:
-                raise Bad(f"{ci}: stage line without a command: {line}")
-            out.append((words[1], words[2:]))
+            cols = line.rstrip("\n").split("\t")
+            if len(cols) != 5:
+                raise Bad(f"{ci}: a stage row of {len(cols)} columns, not 5: {line.strip()}")
+            if cols[0] == "stage":
+                continue
+            words = shlex.split(cols[4])
+            if not words:
+                raise Bad(f"{ci}: stage {cols[0]} without a command")
+            out.append((cols[0], words))
     if not out:
-        raise Bad(f"{ci}: no stage lines")
+        raise Bad(f"{ci}: no stage rows")
+    out.append(("ci", ["python3", ".ci/run", "flow/ci.mk", "flow/ci/stage.py", "flow/ci/summary.py"]))
     return out
 
 
@@ -379,7 +385,7 @@ def read_reached(path):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("mode", nargs="?", choices=["scan", "check", "all"], default="all")
-    ap.add_argument("--ci", default=os.path.join(ROOT, ".ci", "run"))
+    ap.add_argument("--ci", default=os.path.join(ROOT, "flow", "ci", "stages.tsv"))
     ap.add_argument("--reached", default=os.path.join(ROOT, "build", "gates", "reached.tsv"))
     ap.add_argument("--gates", default=os.path.join(HERE, "gates.tsv"))
     ap.add_argument("--cases", default=os.path.join(HERE, "cases.tsv"))

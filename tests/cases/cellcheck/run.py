@@ -96,6 +96,23 @@ def drc_klayout(d, top):
     return drc(d, top, "check_drc_klayout.sh", "KLAYOUT_DRC", "items", (d,))
 
 
+def klayout_batch(out, unchanged, damaged, top):
+    """check_drc_klayout.sh on three layouts in one KLayout run, the damaged one between two unchanged
+    copies: the decisions in job order ({"one_past": the damaged one's, "rest": pass if both others pass})"""
+    d = os.path.join(out, "batch")
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    args = []
+    for i, src in enumerate((unchanged, damaged, unchanged)):
+        args += [os.path.join(src, top + ".gds"), top, os.path.join(d, str(i))]
+    rc, text = run([os.path.join(FLOW, "check_drc_klayout.sh")] + args, os.path.join(d, "batch.txt"))
+    got = re.findall(r"^KLAYOUT_DRC \S+: (PASS \(0 items\)|FAIL \([1-9][0-9]* items)", text, re.M)
+    if len(got) != 3 or (rc != 0) != any(g.startswith("FAIL") for g in got):
+        raise Broken("check_drc_klayout.sh did not decide the batch (see %s/batch.txt)" % d)
+    dec = ["pass" if g.startswith("PASS") else "fail" for g in got]
+    return {"one_past": dec[1], "rest": "pass" if dec[0] == dec[2] == "pass" else "fail"}
+
+
 def lvs(d, cell):
     rc, text = run([os.path.join(FLOW, "check_lvs.sh"), cell, d, os.path.join(d, "lvs")],
                    os.path.join(d, "lvs.txt"))
@@ -210,6 +227,19 @@ def main():
             bad |= not ok
             print("CELLCHECK %-20s %-18s expect %-4s got %-4s %s  (%s: %s)"
                   % (r["case"], g, r["expect"], got[g], "ok" if ok else "WRONG", r["cell"], what))
+    # several layouts in one KLayout process are each decided alone: the case just past li.3 between
+    # two unchanged copies fails, the two copies pass
+    try:
+        b = klayout_batch(out, os.path.join(out, "cases", "unchanged"), os.path.join(out, "cases", "li1_space_0.165"),
+                          "pst_inv_1_tap")
+        for case, key, expect in (("batch_one_past", "one_past", "fail"), ("batch_rest_unchanged", "rest", "pass")):
+            ok = record.case(RUNNER, "klayout_drc", case, expect, b[key])
+            bad |= not ok
+            print("CELLCHECK %-20s %-18s expect %-4s got %-4s %s  (li1_space_0.165 between two unchanged copies, one run)"
+                  % (case, "klayout_drc", expect, b[key], "ok" if ok else "WRONG"))
+    except Broken as e:
+        print("CELLCHECK batch klayout_drc BROKEN %s" % e)
+        bad = 1
     print("CELLCHECK: %s (%d cases in %.0f s, J=%s; results build/gates/results/%s.tsv)"
           % ("PASS" if not bad else "FAIL", len(rows), time.time() - t0, os.environ.get("J", "2"), RUNNER))
     return bad

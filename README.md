@@ -8,12 +8,18 @@ inverters as references and a tie cell.
 ## Two commands on a fresh machine
 
 ```
-make            # installs what the image lacks (make deps), builds the generator (CMake, g++, Boost) and all 24 release-1 cells into build/cells
-make test       # unit tests and command-line tests; .ci/run runs this first
+make            # installs what the image lacks (make deps), builds the generator (CMake, g++, Boost), all 24 release-1 cells into build/cells and the benches' model library (build/models)
+make test       # unit tests and command-line tests; CI runs this among its stages
 ```
-`.ci/run` runs `make deps`, `make test`, then every check of the library, and prints a timing
-summary per stage and the list of unmet figures (once). It passes with HOME an empty folder and
-checks at the end that nothing was written into HOME.
+`.ci/run` runs `make` on the checkout exactly as cloned (it writes nothing there before), then every
+other stage of `flow/ci/stages.tsv` (`make test` and every check of the library) as one make graph
+under `-j$(nproc)` (`flow/ci.mk`): a stage starts once the stages whose outputs it reads have passed,
+the others run beside it, and the makes inside the stages share the graph's job slots (make's
+jobserver). Each stage's output is printed whole when it ends (`build/ci/NAME.log`), then a summary:
+per stage its status, wall and CPU seconds, its unit of work (cells, netlists, placements, ngspice
+sessions, cases) and how many it did, and the seconds per unit (`flow/ci/stage.py`, `flow/ci/summary.py`);
+then the list of unmet figures, once. It passes with HOME an empty folder and checks at the end that
+nothing was written into HOME (the listing is taken into a temporary file outside the checkout).
 
 Other targets: `make check` (Magic full DRC and the kit's KLayout deck on each cell between kit
 taps and in a 2 x 2 abutment array assembled from each cell's own GDS, and netgen LVS against the
@@ -29,7 +35,22 @@ own virtual environment `build/venv`, never into the machine's interpreter (the 
 machine image, the tools of `flow/deps/tools.tsv` (Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA,
 Yosys, Icarus Verilog), the kit under `$PDK_ROOT` (sky130A with sky130_fd_sc_hd) and the OpenROAD flow
 under `$FLOW_HOME`: what is missing is named in one line (`deps: MISSING ...`) and `make deps` fails.
-`flow/deps/deps.sh --check` installs nothing. No `-march=native` anywhere.
+`flow/deps/deps.sh --check` installs nothing. No `-march=native` anywhere. `tests/ci_test.sh` runs `make deps`
+in a fresh copy of the tracked files with no `build/` folder (case `deps_missing fresh_clone`).
+
+**The benches' model library** (`make models`, part of `make`): every SPICE bench (the characteriser,
+the timing benches, the strike bench, the two independent benches of `verify/`) loads
+`build/models/sky130.lib.spice`, written by `flow/models/subset.py` from the kit's
+`libs.tech/combined/sky130.lib.spice`: every section with its `.param` lines, the kit's parameter files
+and `models_global.spice` as they are, and of each `continuous/models_*.spice` the lines outside any
+`.subckt` and the `.subckt` blocks of the devices of `tech/sky130A/sim_devices.list` verbatim (ours, the
+kit reference cells' `nfet_01v8`, `pfet_01v8_hvt` and conb_1's poly resistor); the legacy discrete
+includes (`corners/`, `rescap/`) are left out. The kit's full file takes about 5 s of CPU to load in
+every ngspice session, this one under 1 s. `tests/models_test.py` (CI stage models) requires every
+listed device's current at a fixed bias, at every corner of `tech/sky130A/corners.tsv`, to equal the full
+library's to the 12 digits ngspice prints (gate `models_subset_equal`, with a copy whose
+`nfet_01v8_lvt` oxide thickness is one unit of its last digit off either way, and one without that
+device, which must fail); the tt Liberty regenerated with it equals the committed one byte for byte.
 
 ## Commands
 
@@ -181,6 +202,9 @@ header's `normalized_driver_waveform` (our characteriser's ramp), `switching_pow
 "true"` (internal power per edge less the load's C*V^2/2) and `default_max_transition`. CI regenerates the tt Liberty and the LEF and
 requires them to equal the committed files byte for byte; extraction for it runs under fixed
 conditions (`flow/lib/extract_det.sh`) because plain Magic runs list parasitics in a varying order.
+That extraction is the one extraction of each cell (`flow/extract.mk`, `build/extract/NAME/`): LVS
+(`flow/checks.mk`), characterisation, re-simulation, the independent benches, simcheck, the datasheets
+and the strike bench all read it.
 CI also reads the library with OpenSTA, places the cells with OpenROAD, and re-simulates one off-grid
 arc per cell (each table value within 10 % of the simulated one, a tie's leakage within ngspice's
 resolution) at each of the three corners, and requires the ss and ff files to list the tt

@@ -12,8 +12,10 @@ python3 flow/klayout/arrays.py x build/check/x/x.gds build/check/x       # -> x_
   # or: klayout -b -r flow/klayout/arrays.py -rd cell=x -rd gds=... -rd out=...
 flow/check_drc_magic.sh   build/check/x/x_arr.gds x_arr                  # uses magic/drc.tcl
 flow/check_drc_klayout.sh build/check/x/x_arr.gds x_arr build/check/x    # uses klayout/rdbcount.py
+flow/check_drc_klayout.sh A.gds A dirA B.gds B dirB ...                   # several layouts, one KLayout run
 flow/check_lvs.sh x build/cells build/check/x    # magic/extract.tcl + netgen; also writes x_rc.spice
-flow/check_cell.sh x build/cells build/check/x   # runs all of the above
+flow/check_lvs.sh x build/cells build/check/x build/extract/x   # netgen on the extraction already made
+flow/check_cell.sh x build/cells build/check/x [build/extract/x]   # runs all of the above
 make -j$(nproc) check CELLDIR=build/cells        # needs `include flow/checks.mk`; writes build/check/<cell>.{log,stamp}
 ```
 
@@ -32,8 +34,13 @@ A self-test cell lives in `tests/cases/flow/`: run `make_inv2h.sh DIR [NW]`, the
 - **DRC.** Both decks run on `X_tap` and `X_arr`, not on the lone cell. Without taps the lone cell always gets
   nwell.4/LU.2/LU.3 errors.
   - Magic: `gds read`, `drc(full)`, euclidean. The check fails on any non-zero `drc list count total`.
-  - KLayout: `sky130A_mr.drc` with feol, beol and offgrid on. The check fails on any `<item>`.
-- **LVS.** Magic `ext2spice lvs` is compared by netgen with `netgen/setup.tcl` (the kit's `sky130A_setup.tcl`, W and L of our devices to 1e-4) against `X.cdl`. A pass needs all of:
+  - KLayout: `sky130A_mr.drc` with feol, beol and offgrid on. The check fails on any `<item>`. `X_tap` and
+    `X_arr` run in one KLayout process (`klayout/drc_jobs.rb`: a new DRC engine and the deck's own text per
+    layout, which gives the same report item for item as a run of its own), because KLayout takes about
+    2.4 s of CPU to start, about as much as the deck needs on a cell; each layout is still decided alone
+    (check-gates: a case 0.005 um past li.3 between two unchanged copies in one run fails, the copies pass).
+- **LVS.** `make check` reads the cell's one extraction, `build/extract/NAME/NAME_lvs.spice` (`flow/extract.mk`,
+  shared with every bench); a damaged copy without it is extracted by `check_lvs.sh` itself. Magic `ext2spice lvs` is compared by netgen with `netgen/setup.tcl` (the kit's `sky130A_setup.tcl`, W and L of our devices to 1e-4) against `X.cdl`. A pass needs all of:
   - the report exists,
   - it contains `^Final result: Circuits match uniquely.`,
   - it does not contain `Property errors were found`.

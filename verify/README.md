@@ -14,7 +14,7 @@ make -f flow/verify.mk -j$(nproc) verify-lib               # CI: cells of verify
 make -f flow/verify.mk -j$(nproc) verify-lib VERIFY_ALL=1  # every cell at every corner
 make -f flow/verify.mk verify-lib-test                     # damaged copies must fail (tests/verify_lib_test.sh)
 python3 verify/bench.py --lib lib/mazebufgen__tt_025C_1v80.lib --cell pst_buf_16 --corner tt_025C_1v80 \
-    --netlist build/lib/ext/pst_buf_16/pst_buf_16_rc.spice --out build/verify/tt_025C_1v80/pst_buf_16.json
+    --netlist build/extract/pst_buf_16/pst_buf_16_rc.spice --out build/verify/tt_025C_1v80/pst_buf_16.json
 python3 verify/check.py --lib lib/mazebufgen__tt_025C_1v80.lib --lef lib/mazebufgen.lef \
     --corner tt_025C_1v80 build/verify/tt_025C_1v80/*.json [--verbose] [--damage CASE CELL]
 ```
@@ -22,11 +22,11 @@ Outputs: `build/verify/CORNER/NAME.json` (measurements), `CORNER.log` (failed ch
 summary), `compare-CORNER.tsv` (every comparison), `agreement-CORNER.tsv` (the worst one per entry).
 
 ## Netlists
-`build/lib/ext/NAME/NAME_rc.spice`, made by `flow/lib/extract_det.sh` through `flow/lib.mk` (built
-there when missing). They are the bytes the committed tables were characterised on: Magic run
-under fixed conditions gives the same file every time. `build/extract/` holds the same Magic
-commands run plainly, whose parasitics come in a varying order with varying last digits
-(`char/README.md`, Determinism), which would add extraction noise to every comparison.
+`build/extract/NAME/NAME_rc.spice`, the cells' one extraction, made by `flow/lib/extract_det.sh`
+through `flow/extract.mk` (built there when missing) and read by every stage that needs a netlist.
+They are the bytes the committed tables were characterised on: Magic run under fixed conditions
+gives the same file every time, where plain runs list the parasitics in a varying order with varying
+last digits (`char/README.md`, Determinism), which would add extraction noise to every comparison.
 
 ## The bench (`bench.py`): one ngspice session per cell and corner
 Models loaded once, `set num_threads=1`, `.option klu`, every analysis in `.control`. The subckt
