@@ -85,10 +85,15 @@ block: lib
 
 # the one list of unmet figures (reports/unmet.tsv): the figures measured from files (targets against
 # reports/speed.tsv and the generated cells) must agree with it; `make release VERSION=x.y` tags
-# only when the list is empty (flow/release/release.sh)
+# only when the list is empty (flow/release/release.sh) and the full abutment matrix (every ordered
+# pair in every position; CI runs the unit matrix) passes on the cells: the list first (it takes a
+# second), then the matrix, then the tag
 unmet: cells
 	python3 flow/unmet/unmet.py check --cells $(CELLDIR)
 release:
+	@flow/release/release.sh "$(VERSION)" check
+	@$(MAKE) --no-print-directory cells
+	@$(MAKE) --no-print-directory -f flow/abut.mk abut-full
 	@flow/release/release.sh "$(VERSION)"
 
 # every pass/fail gate of CI is in tests/gates/gates.tsv with its cases just past and inside its
@@ -99,3 +104,7 @@ gates:
 
 # strike bench (issue 7): set-test (CI), set-all, set-plots
 include flow/strike.mk
+
+# how CI's stages grow with the cell list (a benchmark, not in CI): flow/ci/cost.mk
+include flow/ci/cost.mk
+ci-cost: deps bin models

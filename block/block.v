@@ -5,8 +5,8 @@
 //   operand b   b_q[i] -> pst_inv_k     -> fold_inv_k
 //   adder       4 x fa_1, carry-in from tie_1 LO; tie_1 HI is the output `one`
 //   outputs     s_q[i] -> pst_buf_{2,4,8,16} -> y[i]
-// Hand-written structural netlist (no synthesis); the clock buffers are placed
-// here by hand and no CTS is run (see block/pnr.tcl).
+// A structural netlist written as such (no synthesis); the clock buffers are placed
+// in it and no CTS is run (see block/pnr.tcl).
 module mbg_block (clk, a, b, y, co, one);
   input clk;
   input [3:0] a, b;

@@ -73,7 +73,7 @@ step place
 if {[set err [gate_rails]] ne ""} { fail $err }
 if {[set err [gate_cells $cells]] ne ""} { fail $err }
 
-# ---- clock: the tree is hand-built from our PST clock buffers ------------
+# ---- clock: the tree is built in the netlist from our PST clock buffers ------------
 # No clock_tree_synthesis: it would insert kit clkbufs and resize nothing of
 # ours; the clock nets are routed like other nets and timed as propagated.
 set_propagated_clock [all_clocks]

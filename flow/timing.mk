@@ -84,7 +84,7 @@ $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k))))
 
 # --- 2. sizing sweep (about 1.5 h on 8 cores for the whole grid; not in CI). Writes reports/sizing.md
 # and build/sizing/results.{json,tsv}; SIZING_ARGS=--missing runs only grid points not yet simulated.
-# The chosen sizes are applied to topologies/*.topo by hand, then make check and make lib.
+# The chosen sizes go into the param lines of topologies/*.topo, then make check and make lib.
 SIZING_ARGS ?=
 sizing: kit-sizing $(KITNETS)
 	@$(PY) timing/sizing.py --jobs $(shell nproc) --out build/sizing --report reports/sizing.md $(SIZING_ARGS)

@@ -30,6 +30,8 @@ cd "$ROOT" || exit 1
 BIN=${1:-build/mazebufgen}
 OUT=${ANYCELL_OUT:-build/anycell}
 J=${ANYCELL_J:-$(nproc)}
+# under CI's make graph (a job server in MAKEFLAGS) the makes below take the graph's slots; alone, J
+case " ${MAKEFLAGS:-} " in *jobserver-auth*) JOBS= ;; *) JOBS=-j$J ;; esac
 CASES=tests/cases/anycell
 CELL=pst_inv_3
 # coarse: the two ends of the rise constants, 4 fC steps, no noise run (tests/set_test.sh sweeps the release)
@@ -65,7 +67,7 @@ echo "anycell: bad input refused ($pass cases)"
 # 2. the chain, as a user runs it: the top Makefile's `make lib` with a list (the progress lines are
 # the user's)
 mkdir -p "$OUT"
-make --no-print-directory -j"$J" lib CELL_LIST=$CASES/cells.list OUT="$OUT" BIN="$BIN" \
+make --no-print-directory $JOBS lib CELL_LIST=$CASES/cells.list OUT="$OUT" BIN="$BIN" \
   SET_ARGS="$SET_ARGS" >"$OUT/chain.log" 2>&1
 rc=$?
 grep -v "^set $CELL" "$OUT/chain.log"   # all but the strike bench's progress
@@ -94,13 +96,13 @@ python3 flow/lib/check_lef.py "$TLEF" "$OUT/lib/mazebufgen.lef" "$OUT/lib/mazebu
 python3 flow/lib/check_corners.py $(for k in $CORNERS; do echo "$OUT/lib/mazebufgen__$k.lib"; done) && ok || bad "corner files"
 
 # 5. every Liberty entry of the cell at every corner, by the independent bench (verify/)
-make --no-print-directory -f flow/verify.mk -j"$J" verify-lib VERIFY_ALL=1 CELLDIR="$OUT/cells" EXTDIR="$OUT/ext" \
+make --no-print-directory -f flow/verify.mk $JOBS verify-lib VERIFY_ALL=1 CELLDIR="$OUT/cells" EXTDIR="$OUT/ext" \
   LIBDIR="$OUT/lib" VDIR="$OUT/verify" && ok || bad "verify-lib on $OUT/lib"
 
 # 6. the reported figures and Qcrit, by the independent bench (verify/figures.py compare: its gates decide)
 t6=$SECONDS
 VF="$OUT/verify/figures"
-make --no-print-directory -f flow/verify_figures.mk -j"$J" verify-figures-list CELL_LIST=$CASES/cells.list OUT="$OUT" \
+make --no-print-directory -f flow/verify_figures.mk $JOBS verify-figures-list CELL_LIST=$CASES/cells.list OUT="$OUT" \
   VFDIR="$VF" >"$OUT/figures.log" 2>&1 && ok || bad "verify-figures-list on $OUT (log $OUT/figures.log)"
 cat "$OUT/figures.log"
 # figures_complete on the list: OUT's reports as made pass it (a compare that did not run decides nothing:

@@ -199,7 +199,7 @@ mdcase cli_datasheet_figures md_figures unchanged pass ""
 # the first digit of the copied figures one up; the figures said to be another cell's
 mdcase cli_datasheet_figures md_figures source fail 's/^Copied verbatim from `reports\/datasheets\/pst_inv_1.md`/Copied verbatim from `reports\/datasheets\/pst_inv_2.md`/'
 mdcase cli_datasheet_figures md_figures one_digit fail '/^Copied verbatim/,$ { /^Copied verbatim/b; /[0-9]/ { s/9/8/; t d; s/8/9/; t d; s/7/8/; t d; s/6/7/; t d; s/5/6/; t d; s/4/5/; t d; s/3/4/; t d; s/2/3/; t d; s/1/2/; t d; s/0/1/; :d; n; b d } }'
-# the kit comparison by hand for one cell: 12 sites beside twice the kit's inv_4 (5 sites)
+# the kit comparison worked out for one cell: 12 sites beside twice the kit's inv_4 (5 sites)
 grep -q "^| sky130_fd_sc_hd__inv_4 | 1 | 5 | 2.30 | 2.72 | 6.26 |" "$T/cells/pst_inv_4.md" && ok || bad "pst_inv_4.md: kit inv_4 row"
 # gen_md DIR ARGS..: generate into DIR, md = its datasheet named by the last argument
 gen_md() { local d=$1 c=$2; shift 2; "$BIN" gen "$@" --out "$d" 2>"$T/err"; rc=$?; md="$d/$c.md"; }

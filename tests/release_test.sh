@@ -29,7 +29,7 @@ if [ "$(python3 flow/unmet/unmet.py rows)" = 0 ]; then
   git commit -qam "test: one row" || bad "commit of the test row"
 fi
 first=$(awk -F'\t' 'NR == 2 {print $1 " " $2}' $list | tr -s ' ' | cut -d' ' -f1)
-make -s release VERSION=9.8 >"$T/out" 2>&1
+flow/release/release.sh 9.8 >"$T/out" 2>&1
 rc=$?
 [ $rc -ne 0 ] && ok || bad "release with rows exited 0"
 grep -q "refused" "$T/out" && grep -q -- "$first" "$T/out" && ok || bad "refusal does not name the rows: $(head -3 "$T/out")"
@@ -39,7 +39,7 @@ git rev-parse -q --verify refs/tags/v9.8 >/dev/null && bad "a tag was made despi
 head -n 2 $list >$list.new && mv $list.new $list
 git commit -qam "test: one row" || bad "commit of the one-row list"
 [ "$(python3 flow/unmet/unmet.py rows)" = 1 ] || bad "the one-row list has $(python3 flow/unmet/unmet.py rows) rows"
-make -s release VERSION=9.8 >"$T/out" 2>&1
+flow/release/release.sh 9.8 >"$T/out" 2>&1
 rc=$?
 got=pass
 [ $rc -ne 0 ] && got=fail
@@ -47,18 +47,26 @@ got=pass
   [ ! -e build/release/notes-9.8.md ]; } || bad "one-row release: not the refusal, or a tag or notes were made: $(head -2 "$T/out")"
 record release_unmet one_row fail $got
 # bad version
-make -s release VERSION=x >"$T/out" 2>&1 && bad "VERSION=x accepted" || { grep -q "x.y" "$T/out" && ok || bad "bad version message: $(cat "$T/out")"; }
+flow/release/release.sh x >"$T/out" 2>&1 && bad "VERSION=x accepted" || { grep -q "x.y" "$T/out" && ok || bad "bad version message: $(cat "$T/out")"; }
 # the list emptied (header only): tagged, with notes
 head -n 1 $list >$list.new && mv $list.new $list
 git commit -qam "test: list emptied" || bad "commit of the empty list"
-make -s release VERSION=9.8 >"$T/out" 2>&1
+flow/release/release.sh 9.8 >"$T/out" 2>&1
 rc=$?
 [ $rc -eq 0 ] && ok || bad "release with an empty list: status $rc, $(tail -3 "$T/out")"
 git rev-parse -q --verify refs/tags/v9.8 >/dev/null && ok || bad "no tag v9.8"
 record release_unmet empty pass "$([ $rc -eq 0 ] && git rev-parse -q --verify refs/tags/v9.8 >/dev/null && echo pass || echo fail)"
 [ -s build/release/notes-9.8.md ] && grep -q "MACRO\|^- " build/release/notes-9.8.md && ok || bad "no notes"
 git tag -n1 v9.8 | grep -q "mazebufgen 9.8" && ok || bad "tag message is not the notes"
+# make release: the list's check, then the full abutment matrix, then the tag, in that order
+order=$(awk '/^release:/ {f = 1; next} f && !/^\t/ {exit} f' Makefile |
+  grep -n -e 'release.sh "$(VERSION)" check$' -e 'abut.mk abut-full$' -e 'release.sh "$(VERSION)"$' | cut -d: -f1 | tr '\n' ' ')
+set -- $order
+[ $# -eq 3 ] && [ "$1" -lt "$2" ] && [ "$2" -lt "$3" ] && ok || bad "make release does not run check, abut-full, tag in that order (recipe lines: $order)"
+# check alone neither tags nor writes notes
+flow/release/release.sh 9.9 check >"$T/out" 2>&1 && ! git rev-parse -q --verify refs/tags/v9.9 >/dev/null &&
+  [ ! -e build/release/notes-9.9.md ] && ok || bad "release.sh 9.9 check: $(cat "$T/out")"
 # a second release of the same version is refused
-make -s release VERSION=9.8 >"$T/out" 2>&1 && bad "same tag twice" || ok
+flow/release/release.sh 9.8 >"$T/out" 2>&1 && bad "same tag twice" || ok
 echo "release_test: $pass passed, $fail failed"
 [ $fail -eq 0 ]

@@ -395,7 +395,7 @@ def main():
     ap.add_argument("--vdir", default=os.path.join(ROOT, "build", "verify"))
     ap.add_argument("--libdir", default=os.path.join(ROOT, "lib"))
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "gates", "verifylib"))
-    ap.add_argument("--extdir", default=os.path.join(ROOT, "build", "lib", "ext"))
+    ap.add_argument("--extdir", default=os.path.join(ROOT, "build", "extract"))
     ap.add_argument("--only", help="run only the cases whose gate/name contains this (not recorded)")
     a = ap.parse_args()
     if a.what == "table":

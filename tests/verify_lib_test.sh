@@ -14,7 +14,9 @@ set -u
 cd "$(dirname "$0")/.."
 V=${VDIR:-build/verify}
 LIBDIR=${LIBDIR:-lib}
-make --no-print-directory -f flow/verify.mk -j"${VERIFY_J:-2}" VDIR="$V" verify-meas >/dev/null ||
+# under CI's make graph (a job server in MAKEFLAGS) the make takes the graph's slots; alone, VERIFY_J
+case " ${MAKEFLAGS:-} " in *jobserver-auth*) JOBS= ;; *) JOBS=-j${VERIFY_J:-2} ;; esac
+make --no-print-directory -f flow/verify.mk $JOBS VDIR="$V" verify-meas >/dev/null ||
     { echo "FAIL measurements (make -f flow/verify.mk verify-meas)"; echo "0 passed, 1 failed"; exit 1; }
 T=$(mktemp -d)
 trap 'rm -rf "$T"' EXIT

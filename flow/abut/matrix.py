@@ -210,14 +210,9 @@ def fill(isl, width):
             s += width[f]
 
 
-def main():
-    argv = sys.argv[1:]
-    want = None
-    if argv[:1] == ["--kinds"] and len(argv) > 1:
-        want, argv = argv[1].split(","), argv[2:]
-    if len(argv) < 3 or not argv[1].isdigit() or int(argv[1]) < 1:
-        fail("usage: matrix.py [--kinds K1,K2] OUTDIR SHARDS NAME.gds...")
-    out, shards, gds = argv[0], int(argv[1]), argv[2:]
+def load(gds, want=None):
+    """Read our cells' GDS and the kit cells into one layout. Returns (layout, our widths, kit
+    neighbour widths, every cell's width in sites, the kinds of positions.tsv to build)."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         fail("PDK_ROOT not set")
@@ -261,14 +256,17 @@ def main():
         ly.create_cell(name).copy_tree(kc)
         width[name] = bb.width() // SITE
     kit = {k: width[k] for k in kitnames}
+    return ly, ours, kit, width, kinds
 
-    islands = list(build(kinds, ours, kit))
-    if not islands:
-        fail("no placements")
-    for isl in islands:
-        fill(isl, width)
+
+TRANS = {(False, False): db.Trans.R0, (False, True): db.Trans.M90,
+         (True, False): db.Trans.M0, (True, True): db.Trans.R180}
+
+
+def write(ly, islands, out, shards, width):
+    """Islands into SHARDS GDS files (round robin keeps each kind spread over all shards; shelf
+    packing within a shard) and OUT/islands.tsv. Returns placements per kind."""
     shards = min(shards, len(islands))
-    # shards: round robin keeps each kind spread over all shards; shelf packing within a shard
     os.makedirs(out, exist_ok=True)
     tsv = open(os.path.join(out, "islands.tsv.tmp"), "w")
     tsv.write("# shard\tisland\tkind\tx0\ty0\tx1\ty1\tcells (x0,y0,x1,y1;...)\tplacement   (um, top cell abut_<shard>)\n")
@@ -283,14 +281,13 @@ def main():
             w, h = isl.width * SITE, len(isl.rows) * R
             if x and x + w > shelf_w:
                 x, y, shelf_h = 0, y + shelf_h + GAP, 0
+            isl.at = (s, n, x, y)           # where the island went (units.py maps its units)
             for name, sx, row, nrows, mx, fx in isl.items:
                 c = ly.cell(name)
                 cw, ch = width[name] * SITE, nrows * R
                 px, py = x + sx * SITE, y + row * R
-                rot = {(False, False): db.Trans.R0, (False, True): db.Trans.M90,
-                       (True, False): db.Trans.M0, (True, True): db.Trans.R180}[(mx, fx)]
                 top.insert(db.CellInstArray(c.cell_index(),
-                                            db.Trans(rot, px + (cw if fx else 0), py + (ch if mx else 0))))
+                                            db.Trans(TRANS[(mx, fx)], px + (cw if fx else 0), py + (ch if mx else 0))))
             for text, own in isl.places:
                 boxes = []
                 for i in own:
@@ -310,10 +307,29 @@ def main():
         print("ABUT_MATRIX: wrote %s (%d islands, %s um)" % (path, len(mine), top.bbox().to_dtype(ly.dbu)))
     tsv.close()
     os.replace(os.path.join(out, "islands.tsv.tmp"), os.path.join(out, "islands.tsv"))
+    return counts
+
+
+def main():
+    argv = sys.argv[1:]
+    want = None
+    if argv[:1] == ["--kinds"] and len(argv) > 1:
+        want, argv = argv[1].split(","), argv[2:]
+    if len(argv) < 3 or not argv[1].isdigit() or int(argv[1]) < 1:
+        fail("usage: matrix.py [--kinds K1,K2] OUTDIR SHARDS NAME.gds...")
+    out, shards, gds = argv[0], int(argv[1]), argv[2:]
+    ly, ours, kit, width, kinds = load(gds, want)
+    islands = list(build(kinds, ours, kit))
+    if not islands:
+        fail("no placements")
+    for isl in islands:
+        fill(isl, width)
+    counts = write(ly, islands, out, shards, width)
     for k, _, _, _ in kinds:
         print("ABUT_MATRIX: %-10s %5d placements" % (k, counts.get(k, 0)))
     print("ABUT_MATRIX: PASS %d cells, %d kit neighbours, %d placements in %d islands" % (
         len(ours), len(kit), sum(counts.values()), len(islands)))
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -19,7 +19,8 @@ follows from where the two cells sit (beside, stacked across a VGND rail, diagon
 so a failure at an island's row-end tap or fill is named as what it is (our cell beside a kit
 tap) and counted under that kind. A placement fails when a marker involves two of its own cells.
 Prints per kind: placements checked and failing, distinct failing pairs with rules and the first
-few; writes every failing pair to OUTDIR/failures.tsv; ends with "ABUT: PASS|FAIL".
+few; writes every failing pair to OUTDIR/failures.tsv and every failing placement to
+OUTDIR/failing.tsv (flow/abut/compare.py); ends with "ABUT: PASS|FAIL".
 """
 import collections
 import os
@@ -194,11 +195,10 @@ def involved(grid, geo):
     return out
 
 
-def main():
-    if len(sys.argv) != 2:
-        print("usage: report.py OUTDIR")
-        return 2
-    out = sys.argv[1]
+def analyse(out, hook=None):
+    """Map every marker of OUTDIR's shards to its cells. hook(shard, tool, rule, geo, cells), when
+    given, sees every marker placed on cells (flow/abut/unit_report.py maps them to units).
+    Returns (places, kinds, pairs, failing placement -> Counter of rules, other, ok)."""
     places = []                                  # (shard, kind, text, own boxes)
     with open(os.path.join(out, "islands.tsv")) as f:
         for line in f:
@@ -219,7 +219,7 @@ def main():
         for b in own:
             own_of[(s, b)].append(pid)
     pairs = collections.defaultdict(collections.Counter)   # (kind, label) -> Counter("tool rule")
-    failing = set()
+    failing = collections.defaultdict(collections.Counter)  # placement id -> Counter("tool rule")
     other = collections.Counter()
     ok = True
     for s in sorted({p[0] for p in places}):
@@ -236,12 +236,18 @@ def main():
             inv = involved(grid, geo)
             if layers and len(inv) > 1:
                 inv = [i for i in inv if has_shapes(ly, i, layers, geo[0][1])] or inv
+            if hook:
+                hook(s, tool, rule, geo, inv)
             ours = [i for i in inv if i.ours]
             if not ours:
                 other["%s %s %s: %s" % (top, tool, rule, " ".join(i.label() for i in inv) or "no cell")] += 1
                 return
             if len(inv) == 1:
                 pairs[("inside", "inside %s" % ours[0].label())]["%s %s" % (tool, rule)] += 1
+                # a marker inside one cell of a placement's own fails that placement (its island holds it)
+                a = ours[0]
+                for pid in own_of.get((s, (round(a.x0, 3), round(a.y0, 3), round(a.x1, 3), round(a.y1, 3))), []):
+                    failing[pid]["%s %s" % (tool, rule)] += 1
                 return
             for a in ours:
                 for b in inv:
@@ -250,7 +256,8 @@ def main():
                         pairs[(kind, label)]["%s %s" % (tool, rule)] += 1
                         ka = own_of.get((s, (round(a.x0, 3), round(a.y0, 3), round(a.x1, 3), round(a.y1, 3))), [])
                         kb = own_of.get((s, (round(b.x0, 3), round(b.y0, 3), round(b.x1, 3), round(b.y1, 3))), [])
-                        failing.update(set(ka) & set(kb))
+                        for pid in set(ka) & set(kb):
+                            failing[pid]["%s %s" % (tool, rule)] += 1
 
         for tool, tag, sub in CHECKS:
             txt = os.path.join(out, "%s.%s.txt" % (top, tool))
@@ -270,6 +277,11 @@ def main():
                         n += 1
                         if cell != top:
                             other["%s %s %s inside cell %s (all its instances)" % (top, tool, rule, cell)] += 1
+                            # every placement of this shard that holds the cell fails with it
+                            word = re.compile(r"(^|[\s|:])%s\s" % re.escape(cell))
+                            for pid, (ps, _, text, _) in enumerate(places):
+                                if ps == s and word.search(text):
+                                    failing[pid]["%s %s" % (tool, rule)] += 1
                         else:
                             hit(tool, rule, geometry(text))
                 except (OSError, ET.ParseError) as e:
@@ -289,7 +301,24 @@ def main():
                         n += 1
             if n == 0:
                 other["%s %s: FAIL with no markers (see %s)" % (top, tool, txt)] += 1
+    return places, kinds, pairs, failing, other, ok
 
+
+def write_failing(path, rows):
+    """failing.tsv: one row per failing placement (kind, placement, rules), for flow/abut/compare.py."""
+    with open(path, "w") as f:
+        f.write("# kind\tplacement (flow/abut/matrix.py)\tmarkers (tool rule xN)\n")
+        for kind, text, c in sorted(rows, key=lambda r: r[:2]):
+            f.write("%s\t%s\t%s\n" % (kind, text, ", ".join("%s x%d" % kv for kv in sorted(c.items()))))
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: report.py OUTDIR")
+        return 2
+    out = sys.argv[1]
+    places, kinds, pairs, failing, other, ok = analyse(out)
+    write_failing(os.path.join(out, "failing.tsv"), [(places[p][1], places[p][2], c) for p, c in failing.items()])
     with open(os.path.join(out, "failures.tsv"), "w") as f:
         f.write("# kind\tpair (where the second cell sits from the first)\tmarkers (tool rule xN)\n")
         for (kind, label), c in sorted(pairs.items()):
@@ -301,7 +330,7 @@ def main():
         mine = sorted((l, c) for (k, l), c in pairs.items() if k == kind)
         rules = collections.Counter(r for _, c in mine for r in c)
         print("ABUT %-9s %5d placements, %5d failing; %5d failing pairs of this kind%s" % (
-            kind, len(pids), len(failing.intersection(pids)), len(mine),
+            kind, len(pids), len(set(failing).intersection(pids)), len(mine),
             (" (" + ", ".join("%s in %d" % kv for kv in sorted(rules.items())) + ")") if rules else ""))
         for label, c in mine[:SHOW]:
             print("    FAIL %s: %s" % (label, ", ".join("%s x%d" % kv for kv in sorted(c.items()))))
@@ -323,4 +352,5 @@ def main():
     return 1
 
 
-sys.exit(main())
+if __name__ == "__main__":
+    sys.exit(main())

@@ -26,7 +26,7 @@ def main():
         rows.append((name, status, wall, c, count, unit, per))
         cpu += float(c)
         bad += status != "ok"
-    print("--- CI stages (nproc=%d): wall s, CPU s, count, unit, wall s per unit" % os.cpu_count())
+    print("--- CI stages (nproc=%d): wall s, CPU s, count, unit, wall s per unit" % len(os.sched_getaffinity(0)))
     for name, status, wall, c, count, unit, per in rows:
         print("%-11s %-7s %6s %7s %7s  %-34s %s" % (name, status, wall, c, count, unit, per))
     total = sys.argv[1] if len(sys.argv) > 1 else "?"

@@ -1,10 +1,13 @@
 #!/usr/bin/env bash
 # make release VERSION=x.y: tag vX.Y with release notes, only when reports/unmet.tsv holds no row.
 # With a row it refuses, names the rows and exits 1; nothing is written and no tag is made.
+#   release.sh VERSION check    the same checks, no notes, no tag (make release runs it first, then the
+#                               full abutment matrix, flow/abut.mk abut-full, then release.sh VERSION)
 set -uo pipefail
 cd "$(dirname "$0")/../.."
-v=${1:-}
+v=${1:-} mode=${2:-tag}
 [[ $v =~ ^[0-9]+\.[0-9]+$ ]] || { echo "release: VERSION must be x.y (got '$v')" >&2; exit 2; }
+[ "$mode" = tag ] || [ "$mode" = check ] || { echo "release: unknown mode '$mode' (check, or none)" >&2; exit 2; }
 tag=v$v
 git rev-parse -q --verify "refs/tags/$tag" >/dev/null && { echo "release: tag $tag exists" >&2; exit 2; }
 [ -z "$(git status --porcelain --untracked-files=no)" ] || { echo "release: the work tree has uncommitted changes" >&2; exit 2; }
@@ -16,6 +19,7 @@ if [ "$rows" != 0 ]; then  # GATE: release_unmet (no row)
   python3 flow/unmet/unmet.py print >&2
   exit 1
 fi
+[ "$mode" = tag ] || { echo "release: $tag may be tagged once the full abutment matrix passes"; exit 0; }
 notes=build/release/notes-$v.md
 mkdir -p build/release
 {

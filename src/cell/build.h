@@ -8,7 +8,7 @@ namespace mbg {
 
 struct BuiltCell {
     SymCell sym;
-    Layout fixed;  // fixed shapes (and the extra blockages of a hand-made case)
+    Layout fixed;  // fixed shapes (and the extra blockages of a test case)
     Grid grid;
 };
 

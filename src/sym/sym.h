@@ -18,7 +18,7 @@ struct SymCell {
         int c = 0, r = 0;  // li1 node
     };
     std::vector<PinLabel> labels;
-    std::vector<Node> blocks;  // hand-made obstructions (test cases): no net may use these nodes
+    std::vector<Node> blocks;  // obstructions written into test cases: no net may use these nodes
 };
 
 std::string write_sym(const SymCell& s, const Grid& g);

@@ -2,6 +2,7 @@
 
   python3 tests/damage/abut_damage.py IN.mag OUT.mag band [lvtn_bot=UM] [lvtn_side_top=UM]
   python3 tests/damage/abut_damage.py IN.mag OUT.mag poly_end UM
+  python3 tests/damage/abut_damage.py IN.mag OUT.mag cut TYPE UM [MARGIN]
 
 band: the lvtn band (MASKHINTS_LVTN). As tech/sky130A/template.tsv draws it, W the cell width
   (FIXED_BBOX), H = cell_h:
@@ -13,6 +14,10 @@ band: the lvtn band (MASKHINTS_LVTN). As tech/sky130A/template.tsv draws it, W t
   gives the bands to the VGND edge that release 1 had).
 poly_end: the poly rectangle nearest the bottom VGND edge gets its bottom at UM from that edge
   (a poly end a neighbour across the rail meets; Magic and KLayout both check poly.2).
+cut: the longest rectangle of the .mag type TYPE (poly, locali, ...) lying wholly MARGIN um
+  (default 1.51: nwell's reach 1.27 plus the rails' 0.24 overhang, flow/abut/reach.tsv) or more
+  inside every edge is cut across its middle, leaving a gap of UM: a spacing error in the cell's
+  interior, beyond every layer's reach of its edges (no unit key sees it; the per-cell check must).
 Values in um, written in .mag units of 0.005 um. Prints what changed; exits 1 when the input is
 not as expected or nothing changed.
 """
@@ -100,9 +105,36 @@ def poly_end(lines, um):
     return "poly %s -> %s" % (" ".join(map(str, r)), lines[i])
 
 
+def cut(lines, w, h, typ, um, margin):
+    g, m = units(um, "cut"), units(margin, "margin")
+    sec, best = None, None
+    for i, l in enumerate(lines):
+        t = re.match(r"^<< (\S+) >>$", l)
+        if t:
+            sec = t.group(1)
+        elif sec == typ and l.startswith("rect "):
+            r = list(map(int, l.split()[1:5]))
+            size = max(r[2] - r[0], r[3] - r[1])
+            if r[0] >= m and r[1] >= m and r[2] <= w - m and r[3] <= h - m and size > g + 2 * 30 and \
+                    (best is None or size > best[2]):
+                best = (i, r, size)
+    if best is None:
+        die("no %s rect %s um inside every edge, longer than the gap and two 0.15 um ends" % (typ, margin))
+    i, (x0, y0, x1, y1), _ = best
+    if x1 - x0 >= y1 - y0:
+        c = (x0 + x1 - g) // 2
+        new = ["rect %d %d %d %d" % (x0, y0, c, y1), "rect %d %d %d %d" % (c + g, y0, x1, y1)]
+    else:
+        c = (y0 + y1 - g) // 2
+        new = ["rect %d %d %d %d" % (x0, y0, x1, c), "rect %d %d %d %d" % (x0, c + g, x1, y1)]
+    old = lines[i]
+    lines[i:i + 1] = new
+    return "%s %s -> %s" % (typ, old, " + ".join(new))
+
+
 def main():
-    if len(sys.argv) < 4 or sys.argv[3] not in ("band", "poly_end"):
-        die("usage: abut_damage.py IN.mag OUT.mag band [lvtn_bot=UM] [lvtn_side_top=UM] | poly_end UM")
+    if len(sys.argv) < 4 or sys.argv[3] not in ("band", "poly_end", "cut"):
+        die("usage: abut_damage.py IN.mag OUT.mag band [lvtn_bot=UM] [lvtn_side_top=UM] | poly_end UM | cut TYPE UM [MARGIN]")
     src, dst, op = sys.argv[1:4]
     lines = open(src).read().split("\n")
     bb = [l for l in lines if l.startswith("string FIXED_BBOX ")]
@@ -113,6 +145,10 @@ def main():
         die("%s: FIXED_BBOX %s" % (src, bb[0]))
     if op == "band":
         what = band(lines, w, h, sys.argv[4:])
+    elif op == "cut":
+        if len(sys.argv) not in (6, 7):
+            die("cut needs TYPE UM [MARGIN]")
+        what = cut(lines, w, h, sys.argv[4], sys.argv[5], sys.argv[6] if len(sys.argv) == 7 else "1.51")
     else:
         if len(sys.argv) != 5:
             die("poly_end needs UM")

@@ -1,10 +1,15 @@
 #!/usr/bin/env bash
 # Abutment matrix damage test (issue 22): copies of generated cells with their lvtn band just past
-# the limit, or a poly end at and past poly.2 from the VGND edge (tests/cases/abut/damage.tsv, made
-# from CELLDIR's .mag by tests/damage/abut_damage.py) must fail a small abutment matrix
-# (flow/abut.mk, the case's kinds of flow/abut/positions.tsv) with the expected rule on the
-# expected kind of pair; the undamaged copies must pass the matrix of every kind, and a poly end at
-# poly.2 the kinds where it meets a neighbour.
+# the limit, a poly end at and past poly.2 from the VGND edge, or a cut in a cell's interior
+# (tests/cases/abut/damage.tsv, made from CELLDIR's .mag by tests/damage/abut_damage.py) must fail
+# a small unit matrix (make -f flow/abut.mk abut, the CI matrix; the case's kinds of
+# flow/abut/positions.tsv) with the expected rule on the expected kind of pair; the undamaged
+# copies must pass the matrix of every kind, and a poly end at poly.2 the kinds where it meets a
+# neighbour. Every case also runs the full matrix (abut-full) and flow/abut/compare.py (one
+# COMPARE line per case: a placement the full matrix fails must fail the unit matrix), and an
+# interior case runs flow/check_cell.sh on the damaged cell, which must fail DRC.
+# Also the unit matrix's own gates: units.py with a reach table lacking a layer must fail, and the
+# comparison must fail a unit result that misses one placement the full matrix fails.
 # Also each rule of flow/klayout/implants.py on shapes at and just past its value
 # (tests/cases/abut/implant_shapes.py). CELLDIR is only read; everything goes under OUT.
 # Usage: tests/damage/abut_test.sh [CELLDIR] [OUT]     (default build/cells build/abut/test)
@@ -19,6 +24,8 @@ celldir=${1:-build/cells}
 out=${2:-build/abut/test}
 data=$root/tests/cases/abut/damage.tsv
 J=${ABUT_J:-2}
+# under CI's make graph (a job server in MAKEFLAGS) the makes below take the graph's slots; alone, J
+case " ${MAKEFLAGS:-} " in *jobserver-auth*) JOBS= ;; *) JOBS=-j$J ;; esac
 pass=0 fail=0
 ok()  { pass=$((pass + 1)); echo "PASS $*"; }
 bad() { fail=$((fail + 1)); echo "FAIL $*"; }
@@ -55,7 +62,7 @@ else
 fi
 
 # the damage cases, each a small matrix of its own
-while IFS=$'\t' read -r name gates damaged damage kinds expect what; do
+while IFS=$'\t' read -r name gates damaged damage kinds expect cellcheck what; do
     case $name in '#'*|''|cells) continue;; esac
     d=$out/$name
     mkdir -p "$d/cells"
@@ -72,10 +79,30 @@ while IFS=$'\t' read -r name gates damaged damage kinds expect what; do
     done
     [ $made = 1 ] || continue
     [ "$kinds" = - ] && kinds=
-    make --no-print-directory -f "$root/flow/abut.mk" -j"$J" abut CELLDIR="$d/cells" ABUTDIR="$d/m" \
+    make --no-print-directory -f "$root/flow/abut.mk" $JOBS abut CELLDIR="$d/cells" ABUTDIR="$d/m" \
         ABUT_SHARDS=2 ABUT_KINDS="$kinds" </dev/null >"$d/log" 2>&1
     rc=$?
     summary=$(grep '^ABUT: ' "$d/log" | tail -n 1)
+    # the full matrix of the same case, and the comparison (gate abut_unit_vs_full)
+    make --no-print-directory -f "$root/flow/abut.mk" $JOBS abut-full CELLDIR="$d/cells" ABUTFULLDIR="$d/full" \
+        ABUT_SHARDS=2 ABUT_KINDS="$kinds" </dev/null >"$d/full.log" 2>&1
+    cmp=$(python3 "$root/flow/abut/compare.py" "$d/full" "$d/m" "$name" 2>&1)
+    got=fail; echo "$cmp" | grep -q "^ABUT_COMPARE $name: \(AGREE\|DIFFER\)" && got=pass
+    echo "$cmp" >"$d/compare.txt"
+    line=$(echo "$cmp" | tail -n 1)
+    rec abut_unit_vs_full "cmp_$name" pass $got && ok "COMPARE $name: full: $(grep '^ABUT: ' "$d/full.log" | tail -n 1 | sed "s| (all: .*||"); ${line#ABUT_COMPARE }" \
+        || bad "COMPARE $name: $line (see $d/compare.txt)"
+    if [ "$cellcheck" = FAIL ]; then
+        for c in ${damaged//,/ }; do
+            for e in cdl sym v lef; do [ -f "$celldir/$c.$e" ] && cp "$celldir/$c.$e" "$d/cells/"; done
+            "$root/flow/check_cell.sh" "$c" "$d/cells" "$d/check_$c" >"$d/check_$c.log" 2>&1
+            if grep -q '^\(MAGIC\|KLAYOUT\)_DRC .* FAIL' "$d/check_$c.log"; then
+                ok "$name: flow/check_cell.sh $c fails DRC: $(grep -c '^\(MAGIC\|KLAYOUT\)_DRC .* FAIL' "$d/check_$c.log") DRC steps"
+            else
+                bad "$name: flow/check_cell.sh $c passes DRC on the damaged copy (see $d/check_$c.log)"
+            fi
+        done
+    fi
     if [ "$expect" = PASS ]; then
         got=fail; [ $rc -eq 0 ] && [[ $summary == "ABUT: PASS"* ]] && got=pass
         r=0; for g in ${gates//,/ }; do rec "$g" "$name" pass $got || r=1; done
@@ -103,6 +130,35 @@ while IFS=$'\t' read -r name gates damaged damage kinds expect what; do
         bad "$name ($what): expected $rules on $kinds, got rc=$rc ${summary:-no summary}; ${hits:-none of those} (see $d/log)"
     fi
 done <"$data"
+
+# the unit matrix's own gates, on the control case's outputs
+c=$out/control
+if [ -f "$c/m/placements.tsv" ] && [ -f "$c/full/failing.tsv" ]; then
+    # a reach table without one layer's row: units.py cannot decide and must fail
+    grep -v '^68/20	' "$root/flow/abut/reach.tsv" >"$out/reach_no_met1.tsv"
+    for t in reach_all:"$root/flow/abut/reach.tsv":pass reach_no_met1:"$out/reach_no_met1.tsv":fail; do
+        IFS=: read -r case table expect <<<"$t"
+        r=$(python3 "$root/flow/abut/units.py" --kinds lr --reach "$table" "$out/$case" 1 "$c"/m/gds/*.gds 2>&1)
+        got=fail; echo "$r" | grep -q '^ABUT_UNITS: PASS' && got=pass
+        rec abut_units_reach "$case" $expect $got && ok "units.py $case: $(echo "$r" | tail -n 1)" \
+            || bad "units.py $case: expected $expect, got: $(echo "$r" | tail -n 1)"
+    done
+    # one placement only the full matrix fails (a row of edge's full result) must fail the comparison
+    # (cmp_control above is the same comparison with none)
+    mkdir -p "$out/missed_one"
+    cp "$c/full/failures.tsv" "$out/missed_one/"
+    { cat "$c/full/failing.tsv"; grep -v '^#' "$out/edge/full/failing.tsv" 2>/dev/null | head -n 1; } >"$out/missed_one/failing.tsv"
+    for t in cmp_missed_one:"$out/missed_one":fail; do
+        IFS=: read -r case full expect <<<"$t"
+        r=$(python3 "$root/flow/abut/compare.py" "$full" "$c/m" "$case" 2>&1)
+        got=fail; echo "$r" | grep -q "^ABUT_COMPARE $case: \(AGREE\|DIFFER\)" && got=pass
+        [ $expect = fail ] && [ "$(grep -vc '^#' "$out/missed_one/failing.tsv")" -ne 1 ] && { bad "$case: no failing row to add"; continue; }
+        rec abut_unit_vs_full "$case" $expect $got && ok "compare.py $case: $(echo "$r" | tail -n 1)" \
+            || bad "compare.py $case: expected $expect, got: $(echo "$r" | tail -n 1)"
+    done
+else
+    bad "control: no unit or full matrix results for the unit matrix's gates"
+fi
 
 echo "abut_test: $pass passed, $fail failed"
 [ $fail -eq 0 ]

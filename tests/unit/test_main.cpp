@@ -1,5 +1,5 @@
 // mazebufgen unit tests: a plain runner that ends with "N passed, N failed".
-// Router tests run on hand-made grids (tests/cases/router/*.grid); cell tests run the whole
+// Router tests run on the grids (tests/cases/router/*.grid); cell tests run the whole
 // symbolic flow on every release-1 cell and check its result independently of the router.
 #include <dirent.h>
 #include <unistd.h>
@@ -133,7 +133,7 @@ static int spacing_violations(const Layout& L, const std::vector<Shape>& routed,
     return n;
 }
 
-// ---- router on hand-made grids --------------------------------------------------------------
+// ---- router on the grids of tests/cases/router --------------------------------------------------------------
 static void router_case(const std::string& path, const Tech& tech) {
     Layout L;
     L.cell = path.substr(path.rfind('/') + 1);
@@ -411,7 +411,7 @@ static void cell_tests(const Tech& tech) {
           "release 1 has 24 cells, found " + std::to_string(cells));  // GATE: unit_release_cells
 }
 
-// The self-check must find what it claims to check: for every rule, hand-made shapes at the rule's
+// The self-check must find what it claims to check: for every rule, shapes written at the rule's
 // value pass and one grid step (0.005 um) past it fail (gates selfcheck_*, template_lvtn).
 static void selfcheck_tests(const Tech& tech) {
     auto um = [](double a) { return to_dbu(a); };

@@ -1,4 +1,4 @@
-* Hand-written in the form of a Magic extraction (nodes NET.tK): a PST inverter at drive 2 whose
+* Written in the form of a Magic extraction (nodes NET.tK): a PST inverter at drive 2 whose
 * main devices have two fingers each and whose error devices have one: 6 terminals on Y counted
 * per finger (4 per device, as the paper's Table II counts them).
 .subckt pst_x2 A VGND VNB VPB VPWR Y

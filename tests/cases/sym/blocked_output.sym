@@ -12,7 +12,7 @@ row bot n w 0.52 contacts VGND,Y gates A fingers 0 links 1 islands 0,0
 row bot p w 0.84 contacts VPWR,Y gates A fingers 1 links 1 islands 0,0
 row top n w 0.65 contacts -,- gates - fingers -1 links 0 islands -1,-1
 row top p w 0.96 contacts -,- gates - fingers -1 links 0 islands -1,-1
-# hand-made: the right-hand li1 column at the gate-contact row and the whole met1 row above the
+# written as obstructions: the right-hand li1 column at the gate-contact row and the whole met1 row above the
 # nfet row are blocked, so Y has no way from its nfet drain to its pfet drain.
 block li1 5 3
 block met1 1 3

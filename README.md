@@ -179,7 +179,7 @@ row bot|top n|p w W contacts N1,N2,.. gates G1,.. fingers F1,.. links L1,.. isla
                                         across the gate slot; islands: diffusion island of a contact
 pads bot|top C1,C2,..                   grid column of each gate slot's poly contact, -1 = none
 path NET li1:c,r met1:c,r ...           a routed path; neighbours or a via (same c, r)
-block li1|met1 c r                      a hand-made obstruction (test cases)
+block li1|met1 c r                      an obstruction written into a test case
 label NET li1 c r                       the pin's label node
 end
 ```
@@ -308,7 +308,7 @@ unit), other grids per cell and corner in `flow/strike/sweep.tsv`; corners in `t
 tables on stdout) and `make -j8 set-corners` (the x1 and x2 inverters of `flow/strike/corners.list` also at ss and
 ff, about 25 min; corner plots and tables). Results and the comparison with the paper: `reports/set.md`.
 
-## Abutment matrix (`make -f flow/abut.mk -j$(nproc) abut`, CI)
+## Abutment matrix (`make -f flow/abut.mk -j$(nproc) abut`, CI; `abut-full`, make release)
 Every cell against every cell of ours (itself included) and against the kit cells of
 `flow/abut/kit_neighbours.list` (fill_1, tapvpwrvgnd_1, decap_3, inv_1, dfxtp_1, conb_1), in every
 position a placed block allows (`flow/abut/positions.tsv`): beside in one row (ours N/FN; a kit cell
@@ -316,19 +316,40 @@ N/FN in the bottom row and S/FS in the top), stacked across the shared VGND rail
 (top halves facing, bottom halves facing) with left edges aligned and staggered by one site, diagonal
 at a corner with kit fill around it, and kit rows above and below. Congruent arrangements (mirror
 images) are built once (`flow/abut/matrix.py` says which). Placements are merged in KLayout from each
-cell's own GDS, as def2stream merges a block, each in an island with kit taps at its row ends, into 8
+cell's own GDS, as def2stream merges a block, each in an island with kit taps at its row ends, into
 GDS files checked in parallel by `sky130A_mr.drc`, Magic's full DRC and `flow/klayout/implants.py`
 (lvtn.3a, lvtn.4b, lvtn.9: the kit's implant rules that the `_mr` deck leaves out; the block runs it
-too). `flow/abut/report.py` names the pair and position behind every marker, prints counts per
-position kind and writes every failing pair to `build/abut/matrix/failures.tsv`. 13,948 placements,
-5.7 min on 2 cores. Release 1's cells fail it: every diagonal placement (lvtn.1a, lvtn.2) and every
-cell beside a kit cell (lvtn.9).
+too). The report names the pair and position behind every marker, prints counts per position kind and
+writes every failing pair to `failures.tsv` and every failing placement to `failing.tsv`; a marker
+inside one cell fails every placement whose island holds it.
+
+**The unit matrix (`abut`, CI) grows with the cells, not their square.** A DRC error across a cell edge
+depends only on the shapes within the reach of the rules of their layers. `flow/abut/units.py` cuts
+every placement of the full matrix (the same placements: no kind, neighbour, offset or flip dropped)
+along its own cells' boundaries into units (a vertical edge per 0.68 um, a horizontal edge per site
+column, the corners) and keys each unit by the exact shapes within each layer's reach of its edge
+(`flow/abut/reach.tsv`, each row citing the rules of Magic's tech file, `sky130A_mr.drc` and
+`implants.py` that set it: nwell 1.27 um, diff, poly and the implants 0.42 (0.74 where hvtp is near:
+Magic's lvtn.9), met1 0.28, li1 0.17 ...; a layer with shapes and no row fails; `flow/abut/holes.tsv`
+keys met1 wider where a small hole is near, as met1.7 decides a hole whole; a cell with a 1.5 um square
+of met1, which could form wide metal across an edge, fails). A greedy cover picks whole, unclipped
+islands of the full matrix's construction that together hold every distinct unit; the same three
+checks run on them, with every rule (latch-up too), and `flow/abut/unit_report.py` fails every placement
+holding a failed unit. Release 1: 13,948 placements, 13,269 distinct units, 3,320 of 12,412 islands
+checked. `make -f flow/abut.mk abut-full` checks every island (run by `make release` before it tags),
+`abut-compare` runs both on CELLDIR and compares their failing placements (`flow/abut/compare.py`).
+Results and timings: `reports/abut_compare.md`: on release 1, on release 1's old lvtn bands (3,504
+failing placements in both), on 37 cells and on every damaged case of `abut-test`, the two fail the same
+placements; 24 to 37 cells (1.54 x) took the full matrix 2.46 x as long and the unit matrix 1.45 x.
 `make -f flow/abut.mk abut-test` (CI, `tests/damage/abut_test.sh`): damaged copies made at run time
 (`tests/cases/abut/damage.tsv`: release 1's band to the edge; the band 0.005 um nearer the VGND edge;
 its full-width part 0.005 um too high; a poly end 0.03 um from the edge) must fail a small matrix on
 the expected rule and position, the undamaged cells must pass it, and each rule of `implants.py`
 must hold shapes at its value and catch them 0.005 um past it; a poly end 0.105 um from the VGND edge
-(poly.2 exactly) passes and 0.10 um fails.
+(poly.2 exactly) passes and 0.10 um fails. Each case runs the unit and the full matrix and compares
+them (gate `abut_unit_vs_full`: a placement only the full matrix fails, 0; a case with one such placement
+must fail); an interior case (an li1 bar of pst_buf_2 cut 0.10 um apart, beyond every layer's reach of
+its edges) must fail `flow/check_cell.sh` and is failed by both matrices as an interior finding.
 
 ## Originality, LEF and damage checks (`make -f flow/damage.mk -j$(nproc) ci-damage`)
 - **Originality.** `flow/klayout/kitxor.py` compares diff, tap, poly, li1 and met1 of every cell with every
@@ -348,8 +369,22 @@ must hold shapes at its value and catch them 0.005 um past it; a poly end 0.105 
   LEF pin); each must be caught by the normal DRC, LVS or LEF checks (the CDL damages by LVS alone),
   and undamaged copies must pass. One line per damage; it fails if any damage goes uncaught.
 
+## What CI costs (`make ci-cost`)
+`make -jN ci-cost` (a benchmark, not in CI; N is nproc unless given) measures how CI grows with the
+cell list. Every stage of `flow/ci/stages.tsv` whose work reads the list runs its own work
+(`flow/ci/cost_stages.tsv`: gen, extract, check, lefcheck, kitxor, lib at tt with its re-simulation,
+verify and figures at tt, sim, abut) one at a time on list A (release 1, 24 cells), list B (release 1
+plus the 24 drives of `flow/ci/cost_cells.list`, about as wide per cell: 260 sites against 232) and
+list C (those 24 drives alone), into `build/cost/{A,B,C}`, printing a line as each starts and ends.
+The table (also `build/cost/cost.tsv`, `cost.md`) gives per stage its unit, counts, wall and CPU
+seconds and two growths: per unit, (CPU B / CPU A) / (count B / count A), which also moves with how hard
+B's cells are against A's; and added, CPU B / (CPU A + CPU C): 1.0 when the work adds up cell by cell,
+2.0 for work over every pair of cells when A and C are as large. A stage is linear when added is at most
+1.15. Stages that do not read the list are listed as fixed. A failed stage is printed as failed and the
+exit status is 1. `COST_A="..." COST_B="..."` measures other lists.
+
 ## Tests
-`make test` runs `tests/unit` (topology, the router on hand-made grids in `tests/cases/router`
+`make test` runs `tests/unit` (topology, the router on the grids of `tests/cases/router`
 including a blocked only track and a case that needs rip-up, and all 24 cells: every net
 connected, no spacing violation between nets, `.sym` round trip, CDL against the topology and
 the terminals on the output of the paper's Table II), `tests/cli_test.sh` (bad input, atomic
@@ -403,6 +438,7 @@ from files (`timing/targets.tsv` against `reports/speed.tsv`, written with the d
 `timing/targets_sites.tsv` against the generated cells) and fails on a miss that is not listed, on a
 listed row the measurement now meets (stale) and on a row whose measured value is not the latest;
 `tests/set_test.sh` does the same for the mission's replica-cut figure. `.ci/run` ends by printing
-the list. `make release VERSION=x.y` tags `vx.y` with release notes (`build/release/notes-x.y.md`,
+the list. `make release VERSION=x.y` checks the list, runs the full abutment matrix (`abut-full`) on the
+generated cells, and tags `vx.y` with release notes (`build/release/notes-x.y.md`,
 also the tag's message) only when the list is empty; otherwise it names the rows and exits 1.
 Nothing else is skipped anywhere: no skipped test, no expected failure.

@@ -41,9 +41,9 @@ and LEFs without mcon shapes (now in PIN ports and OBS). `make check` now also a
 rows of kit cells across both outer rails, which catches the rail-mcon defect.
 
 ## The block
-A registered 4-bit adder, hand-written structural Verilog (`block/block.v`), no synthesis.
+A registered 4-bit adder, structural Verilog written as such (`block/block.v`), no synthesis.
 - **Clock.** `clk` -> pst_clkbuf_4 -> pst_clkbuf_16 (8 input flops) and pst_clkbuf_8 (5 sum flops).
-  The tree is built by hand and **CTS is not run**: TritonCTS would only add kit clkbufs under ours. The clock nets are routed like signals and
+  The tree is written into the netlist and **CTS is not run**: TritonCTS would only add kit clkbufs under ours. The clock nets are routed like signals and
   timed as propagated clocks.
 - **Operands.** Operand a goes through classic_inv_k then st_inv_k. Operand b goes through
   pst_inv_k then fold_inv_k (k = 1, 2, 4, 8). Both feed 4 x fa_1.

@@ -100,5 +100,5 @@ result at a bench corner or without strike results fails naming it.
 
   If no variant meets the balance, the one closest to it is chosen and the report says so.
   Results accumulate in `build/sizing/results.json`; `--missing` runs only new grid points, and
-  `--report-only` rewrites the report. Apply the chosen sizes to `topologies/*.topo` by hand, then run
+  `--report-only` rewrites the report. Write the chosen sizes into the param lines of `topologies/*.topo`, then run
   `make -j8 check` and `make lib`.
