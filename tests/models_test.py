@@ -20,7 +20,9 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tests", "gates"))
+sys.path.insert(0, os.path.join(ROOT, "timing"))
 import record  # noqa: E402
+import benchlib  # noqa: E402
 
 # bias per device kind: W, L (um) and the terminals' voltages as fractions of the corner's vdd
 BIAS = {"nfet": "d g s b", "pfet": "d g s b", "res": "r0 r1"}
@@ -35,16 +37,8 @@ def devices():
 
 
 def corners():
-    rows, head = [], None
-    for line in open(os.path.join(ROOT, "tech", "sky130A", "corners.tsv")):
-        if not line.strip() or line.startswith("#"):
-            continue
-        cols = line.rstrip("\n").split("\t")
-        if head is None:
-            head = cols
-        else:
-            rows.append(dict(zip(head, cols)))
-    return rows
+    """Every row of tech/sky130A/corners.tsv (the benches run all of them between them)."""
+    return benchlib.read_tsv(benchlib.CORNERS)
 
 
 def deck(lib, corner, devs):

@@ -304,6 +304,24 @@ def analyse(out, hook=None):
     return places, kinds, pairs, failing, other, ok
 
 
+def print_pairs(mine, out):
+    """The first SHOW failing pairs of a kind, each with its markers, and how many more."""
+    for label, c in mine[:SHOW]:
+        print("    FAIL %s: %s" % (label, ", ".join("%s x%d" % kv for kv in sorted(c.items()))))
+    if len(mine) > SHOW:
+        print("    ... %d more in %s" % (len(mine) - SHOW, os.path.join(out, "failures.tsv")))
+
+
+def write_failures(path, pairs, other):
+    """failures.tsv: every failing pair with its markers, then the markers on no pair of ours."""
+    with open(path, "w") as f:
+        f.write("# kind\tpair (where the second cell sits from the first)\tmarkers (tool rule xN)\n")
+        for (kind, label), c in sorted(pairs.items()):
+            f.write("%s\t%s\t%s\n" % (kind, label, ", ".join("%s x%d" % kv for kv in sorted(c.items()))))
+        for k, n in sorted(other.items()):
+            f.write("other\t%s\tx%d\n" % (k, n))
+
+
 def write_failing(path, rows):
     """failing.tsv: one row per failing placement (kind, placement, rules), for flow/abut/compare.py."""
     with open(path, "w") as f:
@@ -319,12 +337,7 @@ def main():
     out = sys.argv[1]
     places, kinds, pairs, failing, other, ok = analyse(out)
     write_failing(os.path.join(out, "failing.tsv"), [(places[p][1], places[p][2], c) for p, c in failing.items()])
-    with open(os.path.join(out, "failures.tsv"), "w") as f:
-        f.write("# kind\tpair (where the second cell sits from the first)\tmarkers (tool rule xN)\n")
-        for (kind, label), c in sorted(pairs.items()):
-            f.write("%s\t%s\t%s\n" % (kind, label, ", ".join("%s x%d" % kv for kv in sorted(c.items()))))
-        for k, n in sorted(other.items()):
-            f.write("other\t%s\tx%d\n" % (k, n))
+    write_failures(os.path.join(out, "failures.tsv"), pairs, other)
     for kind in kinds + sorted({k for k, _ in pairs if k not in kinds}):
         pids = [i for i, p in enumerate(places) if p[1] == kind]
         mine = sorted((l, c) for (k, l), c in pairs.items() if k == kind)
@@ -332,10 +345,7 @@ def main():
         print("ABUT %-9s %5d placements, %5d failing; %5d failing pairs of this kind%s" % (
             kind, len(pids), len(set(failing).intersection(pids)), len(mine),
             (" (" + ", ".join("%s in %d" % kv for kv in sorted(rules.items())) + ")") if rules else ""))
-        for label, c in mine[:SHOW]:
-            print("    FAIL %s: %s" % (label, ", ".join("%s x%d" % kv for kv in sorted(c.items()))))
-        if len(mine) > SHOW:
-            print("    ... %d more in %s" % (len(mine) - SHOW, os.path.join(out, "failures.tsv")))
+        print_pairs(mine, out)
     for k, n in sorted(other.items()):
         print("ABUT other: %s x%d" % (k, n))
     # GATE: abut_lvtn_edge -- no sky130A_mr.drc marker (lvtn.2, lvtn.1a: the band >= 0.19 off a VGND edge)

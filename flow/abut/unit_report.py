@@ -20,7 +20,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import report  # noqa: E402
 
-SHOW = 6
 EPS = 0.0005
 
 
@@ -113,12 +112,7 @@ def main():
     for cell, c in interior.items():
         pairs[("inside", "inside %s" % cell)].update(c)
     report.write_failing(os.path.join(out, "failing.tsv"), failing.values())
-    with open(os.path.join(out, "failures.tsv"), "w") as f:
-        f.write("# kind\tpair (where the second cell sits from the first)\tmarkers (tool rule xN)\n")
-        for (kind, label), c in sorted(pairs.items()):
-            f.write("%s\t%s\t%s\n" % (kind, label, ", ".join("%s x%d" % kv for kv in sorted(c.items()))))
-        for k, n in sorted(other.items()):
-            f.write("other\t%s\tx%d\n" % (k, n))
+    report.write_failures(os.path.join(out, "failures.tsv"), pairs, other)
 
     kinds = list(dict.fromkeys(p[1] for p in places))
     for kind in kinds + sorted({k for k, _ in pairs if k not in kinds}):
@@ -130,10 +124,7 @@ def main():
             sum(1 for p in pids if p in failing),
             (" (" + ", ".join("%s in %d" % kv for kv in sorted(collections.Counter(
                 r for _, c in mine for r in c).items())) + ")") if mine else ""))
-        for label, c in mine[:SHOW]:
-            print("    FAIL %s: %s" % (label, ", ".join("%s x%d" % kv for kv in sorted(c.items()))))
-        if len(mine) > SHOW:
-            print("    ... %d more in %s" % (len(mine) - SHOW, os.path.join(out, "failures.tsv")))
+        report.print_pairs(mine, out)
     for k, n in sorted(other.items()):
         print("ABUT other: %s x%d" % (k, n))
     nkeys = len({k for v in keys_of.values() for k, _, _ in v})

@@ -30,7 +30,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "timing"))
-from stage import stages as ci_stages  # noqa: E402  (flow/ci/stages.tsv)
+from stage import stages as ci_stages, table as read_table  # noqa: E402  (flow/ci/stages.tsv)
 
 TABLE = os.path.join(HERE, "cost_stages.tsv")
 EXTRA = os.path.join(HERE, "cost_cells.list")
@@ -51,16 +51,7 @@ def refuse(msg):
 
 def rows():
     """cost_stages.tsv as dicts, in order; exits 2 on a malformed row."""
-    out = []
-    with open(TABLE) as f:
-        for n, line in enumerate(f, 1):
-            if not line.strip() or line.startswith("#"):
-                continue
-            p = line.rstrip("\n").split("\t")
-            if len(p) != len(FIELDS) or not all(p):
-                refuse("cost: %s line %d: %d fields, want %d (%s)" % (TABLE, n, len(p), len(FIELDS), " ".join(FIELDS)))
-            out.append(dict(zip(FIELDS, p)))
-    return out
+    return read_table(TABLE, FIELDS, "cost")
 
 
 def names(path):

@@ -24,18 +24,26 @@ OUT = os.path.join(ROOT, "build", "ci")
 FIELDS = ("stage", "after", "unit", "count", "command")
 
 
-def stages():
-    """The rows of stages.tsv as dicts, in order; exits 2 on a malformed row."""
+def table(path, fields, tag):
+    """The rows of a tab-separated table (no header row) as dicts, in order; a malformed row: one line
+    naming it, exit 2."""
     rows = []
-    with open(TABLE) as f:
+    with open(path) as f:
         for n, line in enumerate(f, 1):
             if not line.strip() or line.startswith("#"):
                 continue
             p = line.rstrip("\n").split("\t")
-            if len(p) != len(FIELDS) or not all(p):
-                sys.exit("ci: %s line %d: %d fields, want %d (%s)" % (TABLE, n, len(p), len(FIELDS), " ".join(FIELDS)))
-            rows.append(dict(zip(FIELDS, p)))
+            if len(p) != len(fields) or not all(p):
+                print("%s: %s line %d: %d fields, want %d (%s)" % (tag, path, n, len(p), len(fields), " ".join(fields)),
+                      file=sys.stderr)
+                sys.exit(2)
+            rows.append(dict(zip(fields, p)))
     return rows
+
+
+def stages():
+    """The rows of stages.tsv as dicts, in order."""
+    return table(TABLE, FIELDS, "ci")
 
 
 def cpu_children():
