@@ -383,6 +383,19 @@ B's cells are against A's; and added, CPU B / (CPU A + CPU C): 1.0 when the work
 1.15. Stages that do not read the list are listed as fixed. A failed stage is printed as failed and the
 exit status is 1. `COST_A="..." COST_B="..."` measures other lists.
 
+**CI on a larger library** (`flow/ci/larger.sh DIR [JOBS] [FROM]`, a benchmark): makes in DIR (outside
+the checkout) a clone of HEAD with the working tree's uncommitted changes, whose release is release 1
+plus the 24 drives of `flow/ci/cost_cells.list` (48 cells; the tie keeps its one drive). Every view CI
+compares against is regenerated for them and committed in DIR's own git: the topologies' `drives` lines,
+`flow/kit_reference.list`, `flow/strike/cells.list`, `verify/figures_cells.tsv`, `lib/` (`make lib`,
+`make corners`, `specify.tsv`), the datasheets and speed tables, `reports/set/qcrit_tt.csv` (the new
+cells by a coarse strike sweep: rise constants 2 and 30 ps, no noise run, propagated Qcrit up to the
+largest charge), `reports/unmet.tsv` (a row for each miss of a new cell, with its measured value) and the
+tests that name release 1's size or an unreleased drive (`flow/ci/larger_edits.tsv`). It prints a line
+per step, stops with one line at a failed step (FROM resumes there), logs into DIR-logs/ and leaves DIR
+without build/; then `cd DIR && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. About 15 min on
+4 cores.
+
 ## Tests
 `make test` runs `tests/unit` (topology, the router on the grids of `tests/cases/router`
 including a blocked only track and a case that needs rip-up, and all 24 cells: every net
