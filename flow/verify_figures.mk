@@ -42,8 +42,10 @@ VFSS    := $(shell awk -F'\t' '!/^\#/ && $$2 == "1" {print $$1}' verify/figures_
 VFQ     := $(shell awk -F'\t' '!/^\#/ && $$3 == "1" {print $$1}' verify/figures_cells.tsv)
 VF_RES  := $(shell python3 verify/figures.py kits $(VFCELLS) 2>&1; echo rc=$$?)
 $(call VF_CHECK)
-# the largest cells first, so that the last job of make -jN is a short one
-VFORDER := $(foreach d,16 8 4 2 1,$(filter %_$(d),$(VFCELLS)))
+# the largest drives first, so that the last job of make -jN is a short one (every cell of the list,
+# whatever its drive: the drive is the last word of the name)
+VFORDER := $(shell printf '%s\n' $(VFCELLS) | awk -F_ '{print $$NF, $$0}' | sort -s -k1,1nr | cut -d' ' -f2)
+$(if $(filter-out $(VFORDER),$(VFCELLS))$(filter-out $(words $(VFCELLS)),$(words $(VFORDER))),$(error verify-figures: the run order lost or added cells: $(VFCELLS) against $(VFORDER)))
 VF_TT   := $(foreach c,$(VFORDER),$(VFDIR)/$(c)_tt.tsv)
 VF_SS   := $(foreach c,$(VFSS),$(VFDIR)/$(c)_ss.tsv)
 VF_Q    := $(foreach c,$(VFQ),$(VFDIR)/$(c)_qcrit.tsv)

@@ -15,7 +15,8 @@ make test       # unit tests and command-line tests; CI runs this among its stag
 other stage of `flow/ci/stages.tsv` (`make test` and every check of the library) as one make graph
 under `-j$(nproc)` (`flow/ci.mk`): a stage starts once the stages whose outputs it reads have passed,
 the others run beside it, and the makes inside the stages share the graph's job slots (make's
-jobserver). Each stage's output is printed whole when it ends (`build/ci/NAME.log`), then a summary:
+jobserver). A failed stage stops the stages that read from it; the others run to the end, so that one
+run shows every failure. Each stage's output is printed whole when it ends (`build/ci/NAME.log`), then a summary:
 per stage its status, wall and CPU seconds, its unit of work (cells, netlists, placements, ngspice
 sessions, cases) and how many it did, and the seconds per unit (`flow/ci/stage.py`, `flow/ci/summary.py`);
 then the list of unmet figures, once. It passes with HOME an empty folder and checks at the end that
