@@ -8,8 +8,9 @@
 The point is off the table grid on both axes (geometric middle of slew indices 3-4 and load
 indices 4-5, 1-based), so the check covers interpolation as well as characterisation. The
 bench is a session of the timing engine (timing.py) of its own, independent of the
-characterisation run: all cells in one ngspice session, each with
-its own source and load, a 1 ps maximum step (the characteriser uses window/300), both input
+characterisation run: the cells in sessions of CHUNK cells (one transient over a circuit
+holding every cell grows faster than the cell count: 48 cells took 1.4 x as long as 24 and
+24 others apart), each with its own source and load, a 1 ps maximum step (the characteriser uses window/300), both input
 edges in one transient. cell_rise, cell_fall, rise_transition and fall_transition of the arc
 (the bilinear table value) must each be within --tol of the simulated value. Cells without arcs
 (tie) are checked on leakage instead (same tolerance, or a difference below ngspice's current
@@ -34,6 +35,7 @@ from nldm import num
 from timing import TimingError
 
 TMAX = 1e-12
+CHUNK = 4         # cells per ngspice session
 ABSTOL_A = 1e-12  # ngspice default abstol; no deck here or in the characteriser changes it
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -83,10 +85,25 @@ def make_plan(libc, cells, extdir):
 
 
 def measure(a, corner, cells, plan):
-    """One ngspice session for every cell of the plan: {cell: {figure: value}} (a figure the
-    session did not give is missing), the session's errors and its exit status."""
+    """The cells of the plan in sessions of CHUNK: {cell: {figure: value}} (a figure a session did
+    not give is missing), the sessions' errors and the largest exit status."""
+    todo = [c for c in cells if c in plan]
+    m = {"corner": a.corner, "plan": plan, "sim": {}, "errors": [], "rc": 0, "see": []}
+    for i in range(0, len(todo), CHUNK):
+        part = measure_session(a, corner, todo[i:i + CHUNK], plan, f"resim_{a.corner}_{i // CHUNK}")
+        m["sim"].update(part["sim"])
+        m["errors"] += part["errors"]
+        m["rc"] = max(m["rc"], part["rc"])
+        m["see"].append(part["see"])
+    m["see"] = " ".join(m["see"])
+    return m
+
+
+def measure_session(a, corner, cells, plan, name):
+    """One ngspice session for the given cells of the plan: {cell: {figure: value}}, the session's
+    errors and its exit status."""
     vdd = corner["vdd"]
-    s = timing.Session("resim", corner, a.work, f"resim_{a.corner}")
+    s = timing.Session("resim", corner, a.work, name)
     body, leak, arcs, tstop = [], [], [], 0.0
     for k, c in enumerate(c for c in cells if c in plan):
         p = plan[c]
@@ -127,7 +144,7 @@ def measure(a, corner, cells, plan):
                 meas += timing.echo("tran", [name])
     if arcs:
         s.control += timing.block("tran", [f"tran {TMAX:.1e} {tstop:.6e} 0 {TMAX:.1e}"] + meas)
-    spice = s.run(f"resim {a.corner}")
+    spice = s.run(f"resim {a.corner} {name}")
     vals, errors = {}, []
     for tag in ("leak", "tran"):
         err = spice.error(tag) if tag in spice.blocks else None
@@ -148,8 +165,7 @@ def measure(a, corner, cells, plan):
             if None not in (t50, t20, t80):
                 sims[c][f"cell_{d}"] = (t50 - (t_in + ramp / 2)) * 1e9                    # ns
                 sims[c][f"{d}_transition"] = abs(t80 - t20) * 1e9
-    return {"corner": a.corner, "plan": plan, "sim": sims, "errors": errors,
-            "rc": spice.rc, "see": spice.see}
+    return {"sim": sims, "errors": errors, "rc": spice.rc, "see": spice.see}
 
 
 def compare(a, corner, cells, libc, tabs, m):
