@@ -19,7 +19,9 @@
 #   remake     make again: gen reads the datasheets and specify delays just written
 #   lib        make lib (LEF, tt Liberty) and make corners (ss, ff Liberty)
 #   unmet      a row of reports/unmet.tsv for every miss the unmet check measures and the list lacks
-#   tests      the edits of flow/ci/larger_edits.tsv (tests that name release 1's size or drives)
+#   tests      the edits of flow/ci/larger_edits.tsv (tests that name release 1's size or drives; the
+#              chain test's unlisted drive, pst_inv_3, is released there: pst_inv_9 instead) and the
+#              block design with the new cells too (tests/cases/larger/block.v)
 #   commit     git commit in DIR
 #   fresh      DIR/build removed: DIR is as a clone of its commit, so that .ci/run starts from nothing
 # The tie has one drive (gen offers no other): it stays tie_1.
@@ -162,6 +164,8 @@ EOF
 fi
 
 if step tests; then
+  # the block's P&R requires every library cell in the block: the copy's design holds the new ones too
+  run tests cp "$SRC/tests/cases/larger/block.v" "$DIR/block/block.v"
   run tests python3 - "$EDITS" <<'EOF'
 import sys
 n = 0

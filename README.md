@@ -391,8 +391,10 @@ compares against is regenerated for them and committed in DIR's own git: the top
 `flow/kit_reference.list`, `flow/strike/cells.list`, `verify/figures_cells.tsv`, `lib/` (`make lib`,
 `make corners`, `specify.tsv`), the datasheets and speed tables, `reports/set/qcrit_tt.csv` (the new
 cells by a coarse strike sweep: rise constants 2 and 30 ps, no noise run, propagated Qcrit up to the
-largest charge), `reports/unmet.tsv` (a row for each miss of a new cell, with its measured value) and the
-tests that name release 1's size or an unreleased drive (`flow/ci/larger_edits.tsv`). It prints a line
+largest charge), `reports/unmet.tsv` (a row for each miss of a new cell, with its measured value), the
+tests that name release 1's size or an unreleased drive (`flow/ci/larger_edits.tsv`; the chain test's
+pst_inv_3 is released there, so it takes pst_inv_9) and the block design, which must hold every library
+cell (`tests/cases/larger/block.v`: the new cells in chains before the output drivers). It prints a line
 per step, stops with one line at a failed step (FROM resumes there), logs into DIR-logs/ and leaves DIR
 without build/; then `cd DIR && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. About 15 min on
 4 cores.
