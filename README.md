@@ -22,6 +22,20 @@ sessions, cases) and how many it did, and the seconds per unit (`flow/ci/stage.p
 then the list of unmet figures, once. It passes with HOME an empty folder and checks at the end that
 nothing was written into HOME (the listing is taken into a temporary file outside the checkout).
 
+**Measured** (`d=$(mktemp -d) && git clone -q . $d && cd $d && HOME=$(mktemp -d) CI=true taskset -c 0,1
+bash .ci/run`): commit 42382f6, 2 cores of this machine (x86_64, AMD EPYC, 8 cores; other runs on the
+other cores), 2026-12-17: green in 1,275 s (21.3 min) of wall time and 2,477 s of CPU, where issue 32
+measured 2,985 s (49.8 min) on 99b4551. Longest stages: figures 361 s, abut 309 s, abuttest 306 s, lib
+237 s, check 221 s. What made it so, in CPU seconds per stage against CI on 99b4551 run the same way on
+5 cores of this machine the same day: the model library (simcheck 399 before, 61 now; verify 394, now
+117; figures 937, now 369; lib 637, now 236), the unit abutment matrix (1,125 s of CPU before,
+263 s now), the graph (stages side by side: 2,477 s of CPU in 1,275 s on 2 cores), KLayout's start paid
+once per cell instead of per layout, the re-simulation in sessions of four cells. The two independent
+benches (`verify-lib`, `verify-figures`) still run their own ngspice sessions: ngspice loads the models
+again for every circuit, so one session holding both benches' circuits would either load them twice or
+simulate both circuits in every transient; the model library took the load from about 5 s to under 1 s
+in every session of every bench instead.
+
 Other targets: `make check` (Magic full DRC and the kit's KLayout deck on each cell between kit
 taps and in a 2 x 2 abutment array assembled from each cell's own GDS, and netgen LVS against the
 CDL; see `flow/README.md`), `make extract` (parasitic extraction of every cell and of the kit's
@@ -382,7 +396,10 @@ seconds and two growths: per unit, (CPU B / CPU A) / (count B / count A), which 
 B's cells are against A's; and added, CPU B / (CPU A + CPU C): 1.0 when the work adds up cell by cell,
 2.0 for work over every pair of cells when A and C are as large. A stage is linear when added is at most
 1.15. Stages that do not read the list are listed as fixed. A failed stage is printed as failed and the
-exit status is 1. `COST_A="..." COST_B="..."` measures other lists.
+exit status is 1. `COST_A="..." COST_B="..."` measures other lists. The run of `reports/ci_cost.md`
+(`taskset -c 4-7 make -j4 ci-cost`, commit 21b655d, this machine, 2026-12-17, 23 min): every measured
+stage linear, added 0.78 to 1.08 (abut 0.86: 13,948 placements against 47,692; lib 1.00 since the
+re-simulation runs in sessions of four cells: in one session of all cells it was 1.17).
 
 **CI on a larger library** (`flow/ci/larger.sh DIR [JOBS] [FROM]`, a benchmark): makes in DIR (outside
 the checkout) a clone of HEAD with the working tree's uncommitted changes, whose release is release 1
