@@ -30,6 +30,9 @@ OWNERS = {
     "energy_ratio_aim": "check", "sites_max": "check",
     "fo4_delay_max": "check", "fo4_energy_max": "check", "cin_max": "check",
     "replica_cut_qcrit": "tests/set_test.sh",
+    # measured by benchmarks and runs outside CI: their rows carry the latest run's figure
+    "ci_minutes_2core": "flow/ci/larger.sh",
+    "time_point_limit": "verify/figures.py",
 }
 
 

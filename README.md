@@ -415,6 +415,13 @@ cell (`tests/cases/larger/block.v`: the new cells in chains before the output dr
 per step, stops with one line at a failed step (FROM resumes there), logs into DIR-logs/ and leaves DIR
 without build/; then `cd DIR && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. About 15 min on
 4 cores.
+Measured (a copy of 42382f6 made by `flow/ci/larger.sh`, `taskset -c 2,3`, this machine, 2026-12-17):
+not within the 45 minutes, on the unmet list (`ci_minutes_2core`). Every stage but the chain test had ended
+by 48 min (22 passed, 3,566 s of CPU in all: figures 605, abut 492 for 47,692 placements, lib 456, check
+432); blockgates failed in the copy (its block gets no antenna diode for the case that cuts one); the chain
+test, which in the copy takes pst_inv_9 (pst_inv_3 is released there), was still in one Qcrit session of
+the independent bench after 33.5 min of CPU when the run was stopped at 55.4 min: that bench has no
+time-point limit (unmet row `time_point_limit`).
 
 ## Tests
 `make test` runs `tests/unit` (topology, the router on the grids of `tests/cases/router`
