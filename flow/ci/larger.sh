@@ -21,7 +21,7 @@
 #   unmet      a row of reports/unmet.tsv for every miss the unmet check measures and the list lacks
 #   tests      the edits of flow/ci/larger_edits.tsv (tests that name release 1's size or drives; the
 #              chain test's unlisted drive, pst_inv_3, is released there: pst_inv_9 instead) and the
-#              block design with the new cells too (tests/cases/larger/block.v)
+#              block design with the new cells too (tests/cases/larger/block.patch)
 #   commit     git commit in DIR
 #   fresh      DIR/build removed: DIR is as a clone of its commit, so that .ci/run starts from nothing
 # The tie has one drive (gen offers no other): it stays tie_1.
@@ -165,7 +165,7 @@ fi
 
 if step tests; then
   # the block's P&R requires every library cell in the block: the copy's design holds the new ones too
-  run tests cp "$SRC/tests/cases/larger/block.v" "$DIR/block/block.v"
+  run tests git apply "$SRC/tests/cases/larger/block.patch"
   run tests python3 - "$EDITS" <<'EOF'
 import sys
 n = 0

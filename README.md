@@ -2,7 +2,7 @@
 
 A C++17 generator of radiation-tolerant double-height standard cells for SKY130 (sky130A):
 inverters and buffers hardened against single-event transients by node strengthening
-(ST, PST; paper in `../shared/refs/000_8718cc8a9d266440.txt`), with the classic and two-way folded
+(ST, PST: the strengthening paper, Fig. 2), with the classic and two-way folded
 inverters as references and a tie cell.
 
 ## Two commands on a fresh machine
@@ -411,7 +411,7 @@ cells by a coarse strike sweep: rise constants 2 and 30 ps, no noise run, propag
 largest charge), `reports/unmet.tsv` (a row for each miss of a new cell, with its measured value), the
 tests that name release 1's size or an unreleased drive (`flow/ci/larger_edits.tsv`; the chain test's
 pst_inv_3 is released there, so it takes pst_inv_9) and the block design, which must hold every library
-cell (`tests/cases/larger/block.v`: the new cells in chains before the output drivers). It prints a line
+cell (`tests/cases/larger/block.patch` on `block/block.v`: the new cells in chains before the output drivers). It prints a line
 per step, stops with one line at a failed step (FROM resumes there), logs into DIR-logs/ and leaves DIR
 without build/; then `cd DIR && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. About 15 min on
 4 cores.

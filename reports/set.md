@@ -1,6 +1,6 @@
 # Strike bench: Qcrit, switching time and noise of the extracted cells (issue 7)
 
-`mazebufgen set` reproduces section 3 of the paper (`../shared/refs/000_8718cc8a9d266440.txt`) on
+`mazebufgen set` reproduces section 3 of the strengthening paper on
 our Magic-extracted netlists (R and C, `make extract`), at tt (1.80 V, 25 C, sky130A models),
 one ngspice session per cell:
 
