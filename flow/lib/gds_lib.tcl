@@ -11,6 +11,8 @@ set mags [lsort [glob -nocomplain -directory $celldir *.mag]]
 if {[llength $mags] == 0} { fail "no .mag in $celldir" }
 file delete -force $out
 set cells {}
+# no file locks: this only reads the cells, which CI's other stages read at the same time
+locking disable
 foreach mag $mags {
     set cell [file rootname [file tail $mag]]
     load [file rootname $mag]

@@ -15,6 +15,9 @@ if {![file readable $mag]} { fail "missing $mag" }
 file mkdir $out
 set gds [file join $out $cell.gds]
 file delete -force $gds
+# no file locks: this only reads the .mag, and CI's stages read the same cells side by side (a cell
+# another Magic holds locked is opened read-only, with no top cell: seen on 8 cores)
+locking disable
 # load by full path; a missing file would otherwise silently create an empty cell
 load [file rootname $mag]
 if {[cellname list self] ne $cell} { fail "top cell is '[cellname list self]', expected '$cell'" }
