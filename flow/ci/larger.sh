@@ -25,6 +25,8 @@
 #   commit     git commit in DIR
 #   fresh      DIR/build removed: DIR is as a clone of its commit, so that .ci/run starts from nothing
 # The tie has one drive (gen offers no other): it stays tie_1.
+# NOGATE: a benchmark's copy maker, never run by CI; it fails only when one of its steps (a make target,
+# a tool, an edit whose text is missing) fails, which it names in one line
 set -uo pipefail
 HERE=$(cd "$(dirname "$0")" && pwd)
 SRC=$(cd "$HERE/../.." && pwd)
