@@ -26,7 +26,7 @@ three checks as the full matrix. Writes, besides matrix.py's islands.tsv of the 
   keys.tsv        every placement's units: placement id, key, pair kind and label (report.py's)
   units.tsv       every unit of the chosen islands: shard, key, the box a marker must touch to be
                   the unit's (um, shard coordinates), the boxes of the unit's two cells
-Fails (ABUT_UNITS: FAIL) on a layer with shapes and no row in reach.tsv, or a 1.5 um square of met1
+Fails (ABUT_UNITS: FAIL) on a layer with shapes and no row in reach.tsv, or a met1 square of 1.5 um or wider
 in a cell (met1.3a/3b's wide metal would no longer be decided near the edge).
 """
 import collections
@@ -107,8 +107,11 @@ class Shapes:
             nrows = 2 if name in ours else 1
             cw, ch = width[name] * SITE, nrows * R
             m1 = ly.find_layer(68, 20)
-            if m1 is not None and not region(cell, m1).merged().sized(-750).is_empty():
-                fail("%s has a 1.5 um square of met1 (met1.3a/3b wide metal)" % name)
+            # GATE: abut_units_wide_met1 -- a met1 square of 1.5 um or wider in a cell fails (two of them
+            # across an edge could form a 3 um square of wide metal, which no unit key holds); shrunk by
+            # 0.749 um a 1.5 um square keeps 2 nm, one a grid step narrower (1.495) nothing
+            if m1 is not None and not region(cell, m1).merged().sized(-749).is_empty():
+                fail("%s has a met1 square of 1.5 um or wider (met1.3a/3b wide metal)" % name)
             for mx in (False, True):
                 for fx in (False, True):
                     t = db.Trans(matrix.TRANS[(mx, fx)], cw if fx else 0, ch if mx else 0)

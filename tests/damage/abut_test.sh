@@ -143,6 +143,28 @@ if [ -f "$c/m/placements.tsv" ] && [ -f "$c/full/failing.tsv" ]; then
         rec abut_units_reach "$case" $expect $got && ok "units.py $case: $(echo "$r" | tail -n 1)" \
             || bad "units.py $case: expected $expect, got: $(echo "$r" | tail -n 1)"
     done
+    # a met1 square of 1.5 um in a copy of the first cell's GDS must fail units.py, one grid step
+    # narrower (1.495 um) pass
+    first=$(ls "$c"/m/gds/*.gds | head -n 1)
+    for t in met1_square_1.500:1500:fail met1_square_1.495:1495:pass; do
+        IFS=: read -r case side expect <<<"$t"
+        mkdir -p "$out/$case/gds"
+        for g in "$c"/m/gds/*.gds; do cp "$g" "$out/$case/gds/"; done
+        python3 - "$first" "$out/$case/gds/$(basename "$first")" "$side" <<'PY'
+import sys
+import klayout.db as db
+src, dst, side = sys.argv[1], sys.argv[2], int(sys.argv[3])
+ly = db.Layout()
+ly.read(src)
+top = ly.top_cell()
+top.shapes(ly.layer(68, 20)).insert(db.Box(0, 1500, side, 1500 + side))   # over the bottom rail's edge
+ly.write(dst)
+PY
+        r=$(python3 "$root/flow/abut/units.py" --kinds lr "$out/$case/m" 1 "$out/$case"/gds/*.gds 2>&1)
+        got=fail; echo "$r" | grep -q '^ABUT_UNITS: PASS' && got=pass
+        rec abut_units_wide_met1 "$case" $expect $got && ok "units.py $case: $(echo "$r" | tail -n 1)" \
+            || bad "units.py $case: expected $expect, got: $(echo "$r" | tail -n 1)"
+    done
     # one placement only the full matrix fails (a row of edge's full result) must fail the comparison
     # (cmp_control above is the same comparison with none)
     mkdir -p "$out/missed_one"
