@@ -145,16 +145,25 @@ def damage_row(case, entry, cell, corner):
     gate = GATE[entry]
     name = f"{case}/{cell}/{short(corner)}"
     what = (f"verify/damage.py {case} on {'the header' if cell == '-' else cell} of lib/mazebufgen__{corner}.lib "
-            f"(in memory, check.py --damage); must fail on {entry}")
+            f"(a copy written at run time); must fail on {entry}")
     return gate, name, damage_side(case, gate), KIND.get(gate, "equality"), "fail", what
 
 
 def run_damage(ctx, case, entry, cell, corner):
+    """The damage applied to a copy of the committed file written here, then verify/check.py on it."""
     jsons = [ctx.json(corner, c) for c in ctx.lists[corner]]
-    lib = os.path.join(ctx.libdir, f"mazebufgen__{corner}.lib")
-    st, fails, _, out = ctx.check(lib, corner, jsons, ["--damage", case, cell])
+    with open(os.path.join(ctx.libdir, f"mazebufgen__{corner}.lib")) as f:
+        text = f.read()
+    try:
+        new = damage.CASES[case][0](text, cell)
+    except (KeyError, damage.NoDamage, ValueError, AttributeError) as e:
+        return None, f"no damaged copy: {e.__class__.__name__} {e}"
+    if new == text:
+        return None, "no damaged copy: the damage leaves the file as it was"
+    lib = ctx.write(f"damaged_{corner}.lib", f"/* a deliberate test fault: verify/damage.py {case} on {cell} */\n" + new)
+    st, fails, _, out = ctx.check(lib, corner, jsons)
     if st not in (0, 1):
-        return None, f"no damaged copy: {out.strip().splitlines()[-1]}"
+        return None, f"check.py did not decide: {out.strip().splitlines()[-1]}"
     hit = [l for l in fails if l.startswith(f"VERIFY {corner} {entry} ")]
     if st == 0:
         return "pass", "the damaged copy passes"

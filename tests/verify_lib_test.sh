@@ -3,7 +3,7 @@
 # and the cases at each gate's limit must decide as expected (issue 24, tests/verify_lib_gates.py).
 # NOGATE: a case runner: it fails when a case decides other than expected; the gates are in verify/check.py.
 # Each case (verify/damage.py --list) changes one entry of one cell, or of the header, of a copy made
-# at run time from lib/ (in memory: verify/check.py --damage) the way a real mistake would (a factor of 2, a swapped edge, a flipped timing_sense,
+# at run time from lib/ (written by tests/verify_lib_gates.py, its first line naming the deliberate fault) the way a real mistake would (a factor of 2, a swapped edge, a flipped timing_sense,
 # min for max, a swapped leakage state...). The copy must fail, and fail on that entry type. The
 # undamaged files must pass. At tt every case runs on one cell per family (swaps, sense and leakage
 # on every cell with tables); at ss and ff the swaps run on the cells CI measures there.

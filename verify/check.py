@@ -355,9 +355,6 @@ def main(argv=None):
     ap.add_argument("--tol", default=os.path.join(HERE, "tolerances.tsv"))
     ap.add_argument("--all-cells", action="store_true", help="every cell of the file must be measured")
     ap.add_argument("--agreement", help="write the worst difference per entry type here")
-    ap.add_argument("--damage", nargs=2, metavar=("CASE", "CELL"),
-                    help="check a copy of LIB damaged in memory by verify/damage.py CASE on CELL "
-                         "(tests/verify_lib_test.sh); exit status 2 if it cannot be applied")
     ap.add_argument("--dump", help="write every comparison with a measurement here (TSV)")
     ap.add_argument("--verbose", action="store_true")
     ap.add_argument("meas", nargs="+")
@@ -367,17 +364,6 @@ def main(argv=None):
     try:
         with open(a.lib) as f:
             text = f.read()
-        if a.damage:
-            import damage
-            try:
-                new = damage.CASES[a.damage[0]][0](text, a.damage[1])
-            except (KeyError, damage.NoDamage, ValueError, AttributeError) as e:
-                print(f"VERIFY {a.corner}: cannot damage {a.damage}: {e.__class__.__name__} {e}")
-                return 2
-            if new == text:
-                print(f"VERIFY {a.corner}: damage {a.damage} leaves the file as it was")
-                return 2
-            text = new
         lib = libread.parse(text)
     except (OSError, ValueError) as e:
         print(f"VERIFY {a.corner}: FAIL cannot read {a.lib}: {e}")

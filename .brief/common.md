@@ -21,7 +21,7 @@ Rules you must follow (never bend them):
 - Never compile with -march=native.
 - Draw/generate every layout ourselves; kit cells are only referenced from $PDK_ROOT at run time (as
   references for comparison or tap/fill), never copied into the repo.
-- Commit nothing yourself (the lead commits). Never put GDS, waveforms, raw files, extraction output or
+- Commit nothing (commits are made once the report is read). Never put GDS, waveforms, raw files, extraction output or
   routed results in the repo: everything generated goes under build/ (git-ignored).
 - Never waive a rule, loosen a check, widen a tolerance or skip a cell to go green. A check must be
   able to fail; a test that asserts nothing, a hard-coded result or a stub called done is a defect.
@@ -30,8 +30,8 @@ Rules you must follow (never bend them):
 - Data (corners, loads, cell lists) lives in files, not scattered constants. Small, plain code;
   one folder per stage; short comments that say why.
 - Shared files: do NOT edit README.md, .ci/run, CMakeLists.txt, the top Makefile or files under
-  src/ that another helper owns, except where your brief says so. Put your make rules in your own
-  fragment `flow/<name>.mk`; the lead adds the include line. End your work with a report: files,
+  src/ that another brief covers, except where your brief says so. Put your make rules in your own
+  fragment `flow/<name>.mk`; the include line is added when the work is taken in. End your work with a report: files,
   exact commands, timings (8 cores here; CI machines may have 2), measured numbers, the README text
   you want added, the .ci/run lines you want added (with their run time), and what is left.
 - Other helpers work in the same tree at the same time on other issues; keep to your folders.

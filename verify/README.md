@@ -16,7 +16,7 @@ make -f flow/verify.mk verify-lib-test                     # damaged copies must
 python3 verify/bench.py --lib lib/mazebufgen__tt_025C_1v80.lib --cell pst_buf_16 --corner tt_025C_1v80 \
     --netlist build/extract/pst_buf_16/pst_buf_16_rc.spice --out build/verify/tt_025C_1v80/pst_buf_16.json
 python3 verify/check.py --lib lib/mazebufgen__tt_025C_1v80.lib --lef lib/mazebufgen.lef \
-    --corner tt_025C_1v80 build/verify/tt_025C_1v80/*.json [--verbose] [--damage CASE CELL]
+    --corner tt_025C_1v80 build/verify/tt_025C_1v80/*.json [--verbose]
 ```
 Outputs: `build/verify/CORNER/NAME.json` (measurements), `CORNER.log` (failed checks and a
 summary), `compare-CORNER.tsv` (every comparison), `agreement-CORNER.tsv` (the worst one per entry).
@@ -117,7 +117,7 @@ Where the differences come from (measured, not assumed):
   it cannot be caught (the damage test uses cells with real leakage).
 
 ## Damage test (`tests/verify_lib_test.sh`, `damage.py`, `tests/verify_lib_gates.py`)
-Copies of the committed files are damaged at run time, in memory (`check.py --damage CASE CELL`,
+Copies of the committed files are damaged at run time and written under build/ with a first line naming the deliberate fault (`tests/verify_lib_gates.py`; the checker has no damage option),
 cases in `damage.py`), one entry of one cell (or of the header) each: a factor of 2 or 1/2 on each
 timing and power table, swapped rise/fall tables (delay, transition, power), a flipped
 timing_sense, a doubled load index, the pin capacitances x2 or /2, leakage states swapped or x2,
