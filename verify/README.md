@@ -182,7 +182,7 @@ header's numbers; `same6` fixes them (the committed files pass unchanged).
 ## Run time
 Sessions take 4 s (classic_inv_1) to 13 s (pst_buf_16) alone, ~4 s of it the models.
 - `verify-lib` (38 sessions: 24 at tt, 7 at ss, 7 at ff), `taskset -c` two cores, `-j2`: 1 min 46 s,
-  with another helper's ngspice sharing one of the two cores part of the time.
+  with another ngspice run sharing one of the two cores part of the time.
 - `verify-lib-test` (after verify-lib): 56 s to 1 min 12 s on two cores (`taskset -c 3,4`, with the
   machine's load), 501 recorded cases, 500 of them in one Python process (0.11 s a case), plus the
   undamaged files and the three bench cases; it took 1 min 31 s for the 336 damaged copies alone
