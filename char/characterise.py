@@ -6,6 +6,8 @@
 
 Measures every point of the 7 x 7 (slew x load) table for both input edges, the input pin
 capacitance, internal energy and the leakage in each input state, and writes one JSON result.
+The deck and log live in the run's own folder, OUT's folder/work/CELL_CORNER (ngspice's working
+folder; made fresh), so that cells characterised at once never share one.
 Any failure is one line naming the cell and arc, exit status 1, and no result file.
 """
 # NOGATE: fails only on bad input or a simulation that does not run (no limit: the tables are checked by lib-resim and verify)
@@ -77,7 +79,8 @@ def characterise(args):
     tables = nldm.read_tables(args.tables) if args.tables else nldm.read_tables()
     t0 = time.time()
     info = nldm.read_sym(args.sym, args.cell)
-    s = timing.Session(args.cell, corner, args.work or os.path.dirname(args.out), args.cell)
+    # the session's own run folder, WORK/work/CELL_CORNER (timing.run_folder)
+    s = timing.Session(args.cell, corner, args.work or os.path.dirname(args.out), f"{args.cell}_{args.corner}")
     sub, ports = s.cell("d", args.cell, args.netlist)
     points, arcs = build_session(s, info, ports, sub, corner, tables)
     sim = s.run(f"characterise {args.cell} {corner['name']}")
@@ -156,7 +159,8 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--tables", help="table index file (default char/tables.tsv)")
     ap.add_argument("--corners", help="corner file (default tech/sky130A/corners.tsv)")
-    ap.add_argument("--work", help="folder for the deck and log (default: that of --out)")
+    ap.add_argument("--work", help="the run folder is WORK/work/CELL_CORNER: deck, log, ngspice's "
+                    "working folder (default WORK: the folder of --out)")
     args = ap.parse_args()
     return timing.guarded("char ERROR:", args.out, lambda: characterise(args))
 

@@ -17,6 +17,7 @@ edges in one transient. cell_rise, cell_fall, rise_transition and fall_transitio
 resolution ABSTOL x vdd). Prints one line per cell and "resim: N passed, M failed"; exit status
 1 on any failure or missing cell.
 
+Each session runs in its own folder, WORK/work/resim_CORNER_I (deck, log, ngspice's working folder).
 Measuring and comparing are apart: the measurements are written to WORK/measured.json (with the
 point, arc and netlist digest of each cell); --measured FILE compares a Liberty file with them
 without simulating (the gate cases of tests/lib_test.sh), and refuses them (exit 2) when the
@@ -103,7 +104,7 @@ def measure_session(a, corner, cells, plan, name):
     """One ngspice session for the given cells of the plan: {cell: {figure: value}}, the session's
     errors and its exit status."""
     vdd = corner["vdd"]
-    s = timing.Session("resim", corner, a.work, name)
+    s = timing.Session("resim", corner, a.work, name)      # run folder WORK/work/NAME
     body, leak, arcs, tstop = [], [], [], 0.0
     for k, c in enumerate(c for c in cells if c in plan):
         p = plan[c]

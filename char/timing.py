@@ -18,8 +18,10 @@ Stimulus and measurement conventions (char/README.md, timing/README.md):
   energy from the cell's own supply over the whole cycle, halved per transition.
 """
 # NOGATE: fails only when ngspice does not run or does not converge (a tool failure, no limit)
+import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -133,15 +135,26 @@ def echo(tag, names):
     return [f"echo M {tag} {n} $&{n}" for n in names]
 
 
+def run_folder(work, base):
+    """WORK/work/BASE, emptied and made again: one session's own folder. ngspice writes files
+    into its working folder (bsim4v5.out), so no two runs, serial or parallel, may share one."""
+    d = os.path.join(os.path.abspath(work), "work", base)
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    return d
+
+
 class Session:
-    """One deck, one ngspice run. `who` starts every error message (the cell, the corner)."""
+    """One deck, one ngspice run. `who` starts every error message (the cell, the corner). The
+    deck, its log and the cells' copies live in the session's own run folder, WORK/work/BASE
+    (run_folder), which is also ngspice's working folder: BASE names one cell (or set of cells) at
+    one corner."""
 
     def __init__(self, who, corner, work, base):
         self.who, self.corner = who, corner
-        self.work = os.path.abspath(work)
+        self.work = run_folder(work, base)
         self.base = base
         self.includes, self.circuit, self.control = [], [], []
-        os.makedirs(self.work, exist_ok=True)
 
     def cell(self, prefix, cell, netlist):
         """Include `cell` from an extracted netlist as PREFIX_CELL; returns (name, ports)."""
@@ -191,27 +204,42 @@ class Results:
             if m:
                 cur = m.group(2) if m.group(1) == "BEGIN" else None
                 if cur is not None:
-                    self.blocks[cur] = {"lines": [], "m": {}}
+                    self.blocks[cur] = {"lines": [], "m": {}, "bad": []}
                 continue
             if cur is None:
                 self.head.append(line)
                 continue
             self.blocks[cur]["lines"].append(line)
-            mm = re.match(r"^M (\S+) (\S+)\s*(\S*)$", line.strip())
-            if mm and mm.group(1) == cur and mm.group(3):
-                try:
-                    self.blocks[cur]["m"][mm.group(2)] = float(mm.group(3))
-                except ValueError:
-                    pass
+            if not line.strip().startswith("M "):
+                continue
+            # `echo M TAG NAME $&NAME`: no value when ngspice has no such vector (a measurement that
+            # failed: the caller names it missing); anything else that is not one finite number is
+            # kept as unparsable and fails the block (error)
+            t = line.split()
+            try:
+                if t[1] != cur or len(t) > 4:
+                    raise ValueError
+                if len(t) == 4:
+                    v = float(t[3])
+                    if not math.isfinite(v):
+                        raise ValueError
+                    self.blocks[cur]["m"][t[2]] = v
+            except (ValueError, IndexError):
+                self.blocks[cur]["bad"].append(line.strip())
 
     def error(self, tag):
-        """Why block `tag` failed (did not run, did not converge), or None."""
+        """Why block `tag` failed (did not run, did not converge, a measurement line that does not
+        parse), or None."""
         b = self.blocks.get(tag)
         if b is None:
             return "simulation did not run (session ended early)"
         for line in b["lines"]:
             if FAIL_RE.search(line):
                 return "simulation did not converge (" + line.strip() + ")"
+        if b["bad"]:
+            # GATE: engine_meas_parse: every measurement line of a block is `M TAG NAME VALUE` with
+            # one finite number (or no value: missing); one that is not fails the block, named
+            return f"unparsable measurement line '{b['bad'][0]}'"
         return None
 
     def values(self, tag, what, need=()):

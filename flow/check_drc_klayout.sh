@@ -5,7 +5,9 @@
 # deck's own text per layout; KLayout's start costs more than the deck on a small cell). Each
 # layout is decided alone, as if run by itself, with one line "KLAYOUT_DRC TOP: PASS|FAIL ...".
 # klayout exits 0 even with violations: we count <item>s in the lyrdb.
-# Any item, or a missing/unreadable report, is a failure; exit 1 if any layout failed.
+# Any item, a missing/unreadable report, a non-zero exit status of KLayout or a layout whose deck
+# did not run to its end (no "DRC_JOBS: DONE REPORT" line in KLayout's log) is a failure; exit 1 if
+# any layout failed.
 set -u
 # NOGATE: the other failures (usage, missing GDS/deck, no or unreadable report) are bad input or
 # KLayout not running
@@ -24,13 +26,23 @@ while [ $# -gt 0 ]; do
     printf '%s\t%s\t%s\n' "$gds" "$top" "$dir/$top.lyrdb" >>"$jobs"
 done
 [ -f "$deck" ] || { echo "KLAYOUT_DRC: FAIL (missing $deck)"; exit 1; }
+krc=0
 if [ -s "$jobs" ]; then
     klayout -b -r "$here/klayout/drc_jobs.rb" -rd deck="$deck" -rd jobs="$jobs" </dev/null >"$klog" 2>&1
+    krc=$?
 fi
 tab=$(printf '\t')
 while IFS=$tab read -r gds top rep; do
     log=${rep%.lyrdb}.klayout_drc.log
     cp "$klog" "$log"
+    # GATE: klayout_drc_ran (flag: KLayout exited 0 and the deck ran to its end on this layout)
+    if [ $krc -ne 0 ]; then
+        echo "KLAYOUT_DRC $top: FAIL (klayout exit status $krc, see $log)"; bad=1; continue
+    fi
+    if ! grep -qxF "DRC_JOBS: DONE $rep" "$klog"; then
+        why=$(grep -F "DRC_JOBS: FAIL $rep: " "$klog" | head -n 1 | sed 's/^DRC_JOBS: FAIL [^:]*: //')
+        echo "KLAYOUT_DRC $top: FAIL (the deck stopped before its end: ${why:-no DONE line}; see $log)"; bad=1; continue
+    fi
     if [ ! -s "$rep" ]; then
         echo "KLAYOUT_DRC $top: FAIL (no report $rep, see $log)"; bad=1; continue
     fi

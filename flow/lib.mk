@@ -14,7 +14,9 @@
 # A cell list of the user's (make lib CELLS=...) runs the same rules into its own folder: flow/cells.mk
 # (CELLDIR, EXTDIR, CHARDIR, BLIB and VLOGDIR there; never LIBDIR's committed copies).
 # Characterisation: one timing-engine session (char/timing.py) per cell and corner (char/characterise.py), results
-# in $(CHARDIR)/CORNER/NAME.json, merged by char/liberty.py. Needs the cells (make). The
+# in $(CHARDIR)/CORNER/NAME.json, merged by char/liberty.py; each session's deck and log in its own run
+# folder (ngspice's working folder), $(CHARDIR)/CORNER/work/NAME_CORNER (re-simulation:
+# $(BLIB)/resim-CORNER/work/), so that sessions run at once never share one. Needs the cells (make). The
 # netlists are the cells' one extraction (flow/extract.mk), made by flow/lib/extract_det.sh so that
 # Magic's output is the same bytes on every run (see the script); plain runs list parasitics in a
 # varying order, which changes the last digits of the tables.

@@ -1,5 +1,6 @@
 # SPICE benches on the extracted cells (issue 4); scripts and data in timing/.
 #   make -f flow/timing.mk -j2 simcheck     functional + swing check, every cell at tt and ss (CI; CELLS=... a list)
+#   make -f flow/timing.mk simcheck-test    CI: simcheck's gates on damaged copies and at their limits (tests/simcheck_test.sh)
 #   make -f flow/timing.mk -j8 datasheets   reports/datasheets/NAME.md, reports/speed.md, reports/speed.tsv,
 #                                        lib/specify.tsv (strike figures from reports/set/qcrit_tt.csv:
 #                                        make set-all set-plots); SIMDIR, SHEETS, SPEED, SPEED_TSV,
@@ -41,31 +42,24 @@ KITNETS  := $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
 # reference cell (as before)
 CHARKIT   = $(if $(CELLS_ARG),$(foreach c,$(lastword $(subst :, ,$(filter $(1):%,$(KIT_PAIRS)))),$(EXTDIR)/kit/$(c)/$(c)_rc.spice),$(KITNETS))
 
-.PHONY: simcheck datasheets sizing sim-clean
+.PHONY: simcheck simcheck-test datasheets sizing sim-clean
 
 # --- 1. functional and swing check (one ngspice session per cell per corner) ---
 # A failing cell writes FAIL into its .res; the summary fails the target (a missing .res fails too).
 # NOGATE: the rules run the benches; the decisions are timing/simcheck.py's (its GATE markers).
-# Then the gates at their limits (issue 24, tests/cases/simset/sim_cases.py, about 6 s): copies of
-# these very logs with one level moved just past / just inside swing_tol and tie_tol, and one output
-# state flipped, re-decided by simcheck.py --log; recorded in build/gates/results/simcheck.tsv.
 CHECK_RES := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/check/$(c)_$(k).res))
-SELFTESTS := intact no_pullup nfet_pullup wrong_model
-# A user's list (CELLS=...) gets its cells checked and summarised; the self-tests and the gate cases
-# belong to the release's run.
-simcheck: kit-simcheck $(CHECK_RES) $(if $(CELLS_ARG),,$(foreach t,$(SELFTESTS),$(SIMDIR)/selftest/$(t).ok))
+simcheck: kit-simcheck $(CHECK_RES)
 	@$(PY) timing/simcheck_summary.py $(CELLS_ARG) --res $(SIMDIR)/check --out $(SIMDIR)/simcheck.md
-	$(if $(CELLS_ARG),,@$(PY) tests/cases/simset/sim_cases.py --check $(SIMDIR)/check --selftest $(SIMDIR)/selftest \
-	    --cells $(CELLDIR) --ext $(EXTDIR) --out build/gates/simset/sim)
 
-# the check must be able to fail: damaged copies of classic_inv_2 must FAIL, the intact one PASS
-$(SIMDIR)/selftest/%.ok: $(call NET,classic_inv_2) $(CELLDIR)/classic_inv_2.v timing/selftest.py timing/simcheck.py timing/tpl/check.spice $(BENCHSRC)
-	@rm -f $@
-	@$(PY) timing/selftest.py tt $* --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/selftest && touch $@
+# CI: simcheck's gates on planted faults (damaged copies of classic_inv_2, tests/damage/simcheck_damage.py)
+# and at their limits (copies of these very logs, tests/cases/simset/sim_cases.py): tests/simcheck_test.sh
+simcheck-test: kit-simcheck-test simcheck
+	@tests/simcheck_test.sh $(SIMDIR) $(CELLDIR) $(EXTDIR)
 
 define CHECK_RULE
+# GATE: simcheck_make_status: the rule fails when simcheck.py fails (its exit status is never dropped)
 $(SIMDIR)/check/$(1)_$(2).res: $(call NET,$(1)) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym timing/simcheck.py timing/tpl/check.spice timing/tpl/tie_check.spice $(BENCHSRC)
-	@$(PY) timing/simcheck.py $(1) $(2) --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/check || true
+	@$(PY) timing/simcheck.py $(1) $(2) --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/check
 endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHECK_RULE,$(c),$(k)))))
 

@@ -8,7 +8,9 @@
 #                                                           every gate of compare at its limit (issue 24:
 #                                                           tests/cases/figures/limits.tsv), just past must
 #                                                           fail, just inside pass; recorded for
-#                                                           tests/gates/complete.py (FIGURES_J cases at once)
+#                                                           tests/gates/complete.py (FIGURES_J cases at once);
+#                                                           the Qcrit bench's time-point limit at its edge
+#                                                           (tests/figures_limit_test.sh)
 #   make -f flow/verify_figures.mk -j8 verify-figures-full   every cell at tt and ss (the agreement table; not CI)
 #   make -f flow/verify_figures.mk -j2 verify-figures-list CELLS="pst_inv_3 pst_buf_6" | CELL_LIST=FILE \
 #        [OUT=build/user] [VFDIR=OUT/verify/figures]
@@ -58,7 +60,7 @@ verify-figures-full: kit-verify-figures-full $(VF_TT) $(foreach c,$(VFORDER),$(V
 
 FIGURES_J ?= 2
 verify-figures-test: kit-verify-figures-test $(VF_TT) $(VF_SS) $(VF_Q)
-	@FIGURES_J=$(FIGURES_J) tests/verify_figures_test.sh $(VFDIR)
+	@r=0; tests/figures_limit_test.sh $(EXTDIR) || r=1; FIGURES_J=$(FIGURES_J) tests/verify_figures_test.sh $(VFDIR) || r=1; exit $$r
 
 verify-figures-list:
 	@echo "verify-figures-list: give CELLS=\"A B\" or CELL_LIST=FILE (and the OUT of make lib)"; exit 2

@@ -86,5 +86,17 @@ rm "$g/new.txt" && printf 'b\n' >>"$g/a.txt"
 decide git_clean one_changed fail flow/ci/git_clean.sh "$g"
 flow/ci/git_clean.sh "$T/home" >"$T/out" 2>&1
 [ $? -eq 2 ] && ok || bad "git_clean.sh outside a checkout: not refused with status 2"
+# CI's end prints the unmet list and takes its status: a copy of the files flow/ci/finish.sh reads, every
+# stage recorded ok, with the committed list (must pass) and with a copy of it whose one row has a field
+# cut off (a deliberate test bug: unmet.py print refuses it, must fail)
+fin=$T/finish
+mkdir -p "$fin/flow/ci" "$fin/flow/unmet" "$fin/reports" "$fin/build/ci" &&
+  cp flow/ci/finish.sh flow/ci/summary.py flow/ci/stage.py flow/ci/stages.tsv "$fin/flow/ci/" &&
+  cp flow/unmet/unmet.py "$fin/flow/unmet/" && cp reports/unmet.tsv "$fin/reports/" || bad "finish: no copy"
+for s in $(awk -F'\t' '!/^#/ && NF {print $1}' flow/ci/stages.tsv); do printf '%s\tok\t1\t1\tunit\t1\n' "$s" >"$fin/build/ci/$s.tsv"; done
+decide ci_unmet_print list_as_committed pass "$fin/flow/ci/finish.sh" 0 1
+awk -F'\t' -v OFS='\t' 'NR == 2 { NF = 5 } { print }' reports/unmet.tsv >"$fin/reports/unmet.tsv"
+decide ci_unmet_print list_row_cut fail "$fin/flow/ci/finish.sh" 0 1
+grep -q "row 2: every one of the 6 columns must be filled" "$T/out" && ok || bad "finish: list_row_cut not named: $(tail -1 "$T/out")"
 echo "ci_test: $pass passed, $fail failed"
 [ $fail -eq 0 ]

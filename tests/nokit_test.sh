@@ -50,6 +50,10 @@ cases=(
   "anycell_test|tests/anycell_test.sh $B/mazebufgen"
   "user-lib|$M -f flow/cells.mk user-lib CELLS=pst_inv_3 OUT=build/nokit-user"
   "verify-figures-list|$M -f flow/verify_figures.mk verify-figures-list CELLS=pst_inv_3 OUT=build/nokit-user"
+  "figures_limit_test|tests/figures_limit_test.sh"
+  "cannotrun|python3 tests/cannotrun_test.py"
+  "lvs-cases|$M -f flow/lvs_cases.mk lvs-cases"
+  "simcheck_test|tests/simcheck_test.sh"
 )
 [ -n "${GATES_NORECORD:-}" ] || python3 "$ROOT/tests/gates/record.py" nokit --start
 results=()  # "gate<TAB>case<TAB>expect<TAB>got", recorded at the end in one process

@@ -2,7 +2,7 @@
 # The gates of `verify/figures.py compare` (issues 23, 24), on copies of the committed reports made at
 # run time against the CI run's own measurements (argument: their folder, from `make -f
 # flow/verify_figures.mk verify-figures`): the undamaged copy must pass; every damaged copy of
-# verify/figures_damage.tsv (a figure doubled, rise and fall swapped, ...) must fail on its gate; and
+# tests/damage/figures_damage.tsv (a figure doubled, rise and fall swapped, ...) must fail on its gate; and
 # every gate is probed at its limit (tests/cases/figures/limits.tsv): one figure at the measured value
 # +- its allowance x 1.05 must fail, x 0.95 must pass, on each side. Every case is recorded with
 # tests/gates/record.py (build/gates/results/figures.tsv). One line per case, then "N passed, M failed";
@@ -13,4 +13,4 @@ set -u
 cd "$(dirname "$0")/.."
 MEAS=${1:-build/verify/figures}
 [ -f "$MEAS/classic_inv_1_tt.tsv" ] || { echo "FAIL no measurements in $MEAS (run make -f flow/verify_figures.mk verify-figures)"; exit 1; }
-exec python3 verify/figures_damage.py run "$MEAS"
+exec python3 tests/damage/figures_damage.py run "$MEAS"

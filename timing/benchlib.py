@@ -1,6 +1,8 @@
 """Shared pieces of the SPICE benches: data files, cell views, Verilog models, ngspice runs."""
+import math
 import os
 import re
+import shutil
 import subprocess
 import time
 
@@ -231,12 +233,51 @@ def fill(template, values):
 
 
 MEAS_RE = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
+# a measurement line as ngspice prints it, "NAME = VALUE" (MIN/MAX/WHEN add " at= TIME"): read
+# strictly by read_meas, where VALUE must be one whole finite number
+MEAS_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 
 
-def run_ngspice(deck_text, deck_path):
-    """Write and run a deck; return (values, log text, seconds). A measure that failed is absent."""
+class NgspiceError(BenchError):
+    """ngspice did not finish: one line naming the run (cell, corner) and its log."""
+
+
+def read_meas(log):
+    """The measurements of an ngspice log: ({name: value}, {name: line}). The second holds every
+    line of the form NAME = VALUE whose VALUE is not one finite number (1.8x, nan): never dropped,
+    the caller fails on those it needs."""
+    vals, bad = {}, {}
+    for line in log.splitlines():
+        m = MEAS_LINE.match(line.strip())
+        if not m:
+            continue
+        try:
+            v = float(m.group(2))
+            if not math.isfinite(v):
+                raise ValueError
+            vals[m.group(1).lower()] = v
+        except ValueError:
+            bad[m.group(1).lower()] = line.strip()
+    return vals, bad
+
+
+def run_folder(out, name):
+    """OUT/work/NAME, emptied and made again: one run's own folder. ngspice writes files into its
+    working folder (bsim4v5.out), so no two runs, serial or parallel, may share one."""
+    d = os.path.join(os.path.abspath(out), "work", name)
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    return d
+
+
+def run_ngspice(deck_text, deck_path, who=None):
+    """Write and run a deck in its folder (ngspice's working folder: give each run its own, see
+    run_folder); return (values, log text, seconds). A measure that failed is absent; so is a line
+    whose value is not a number (read_meas names it). ngspice's exit status is never dropped: a
+    non-zero one raises NgspiceError naming `who` (the cell and corner) and the log."""
     if not os.path.isfile(MODELS):
         raise BenchError(f"missing model library {MODELS} (make models)")
+    deck_path = os.path.abspath(deck_path)
     with open(deck_path, "w") as f:
         f.write(deck_text)
     log_path = os.path.splitext(deck_path)[0] + ".log"
@@ -244,16 +285,16 @@ def run_ngspice(deck_text, deck_path):
     # one thread per session (make runs sessions in parallel): ngspice ignores OMP_NUM_THREADS
     # and starts 2 threads unless the deck says `set num_threads=1` (every timing/tpl deck does)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True, env=env)
+    p = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True, env=env,
+                       cwd=os.path.dirname(deck_path))
     secs = time.time() - t0
     log = p.stdout + p.stderr
     with open(log_path, "w") as f:
         f.write(log)
-    vals = {}
-    for line in log.splitlines():
-        m = MEAS_RE.match(line.strip())
-        if m:
-            vals[m.group(1).lower()] = float(m.group(2))
+    if p.returncode != 0:
+        # GATE: bench_ngspice_status: ngspice's exit status is 0, else the run fails (one line)
+        raise NgspiceError(f"{who or deck_path}: ngspice exited with status {p.returncode} (see {log_path})")
+    vals, _ = read_meas(log)
     return vals, log, secs
 
 

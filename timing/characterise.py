@@ -15,8 +15,9 @@ input source, all driven by the same pulse (slew_ps 10-90 %, timing/conditions.t
   has its own supply. tpd 50-50 % per output edge and the driver's energy from its VPWR per
   transition.
 - Tie cell: leakage, and the levels after power-up against opposing loads (tie_rsweep_kohm).
-The whole bench runs at gmin 1e-15. Writes OUT/CELL_CORNER.json (deck, log and subcircuit copies
-beside it); any failure is one line naming the cell and the arc, exit 1 and no JSON.
+The whole bench runs at gmin 1e-15. Writes OUT/CELL_CORNER.json; the deck, log and subcircuit copies
+are in the run's own folder OUT/work/CELL_CORNER (ngspice's working folder, made fresh: cells run at
+once never share one). Any failure is one line naming the cell and the arc, exit 1 and no JSON.
 """
 # NOGATE: fails only when a simulation does not run or an arc has no transition (a bench error, no limit)
 import argparse
@@ -147,7 +148,7 @@ def characterise(a, jpath):
         kit_area = bl.lef_area(bl.KIT_LEF, kit)
     except (bl.BenchError, OSError) as e:
         raise TimingError(f"{who}: {e}")
-    s = timing.Session(who, corner, a.out, f"{a.cell}_{a.corner}")
+    s = timing.Session(who, corner, a.out, f"{a.cell}_{a.corner}")    # run folder OUT/work/CELL_CORNER
     res = (tie if c["kind"] == "tie" else logic)(a, c, corner, cond, s, kit, kitnet)
     res.update(cell=a.cell, corner=a.corner, kit=kit, kind=c["kind"], style=c["style"],
                drive=c["drive"], area=c["area"], kit_area=kit_area,

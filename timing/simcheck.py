@@ -11,11 +11,15 @@ Verilog model gives (read at VDD/2: gate simcheck_function) and within swing_tol
 rail on both sides (gate simcheck_level). The tie cell gets the DC test of tpl/tie_check.spice
 instead (the same two decisions, with tie_tol: simcheck_tie_level). --log decides on the
 measurements of an earlier run's log (a copy of it: the gate cases, tests/cases/simset) instead
-of simulating. Writes OUT/CELL_CORNER.{spice,log,res}; prints one PASS/FAIL line; exit 1 on
-failure. Each failure line starts with the gate that decided it, e.g. "[simcheck_level]".
+of simulating. The decisions read only the measurements they need: each must be in the log and
+be a number (simcheck_measured), and ngspice must exit with status 0 (bench_ngspice_status).
+The deck and log are in the run's own folder OUT/work/CELL_CORNER (ngspice's working folder, made
+fresh); writes OUT/CELL_CORNER.res and a copy of the log, OUT/CELL_CORNER.log; prints one PASS/FAIL
+line; exit 1 on failure. Each failure line starts with the gate that decided it, e.g. "[simcheck_level]".
 """
 import argparse
 import os
+import shutil
 import sys
 
 import benchlib as bl
@@ -38,28 +42,31 @@ def input_sequence(n):
 
 
 def measure(deck, a):
-    """Run the deck, or (--log) read the measurements of an earlier run's log; (values, log, seconds)."""
-    if not a.log:
-        return bl.run_ngspice(deck, a.deck)
-    log = open(a.log).read()
-    vals = {}
-    for line in log.splitlines():
-        m = bl.MEAS_RE.match(line.strip())
-        if m:
-            vals[m.group(1).lower()] = float(m.group(2))
-    return vals, log, 0.0
+    """Run the deck in the run's own folder (a non-zero exit status of ngspice raises), or (--log)
+    read an earlier run's log; (values, unparsable lines, log, seconds): benchlib.read_meas."""
+    if a.log:
+        log, secs = open(a.log).read(), 0.0
+    else:
+        _, log, secs = bl.run_ngspice(deck, a.deck, f"{a.cell} {a.corner}")
+    vals, bad = bl.read_meas(log)
+    return vals, bad, log, secs
 
 
-def judge(expect, vals, vdd, tol, level_gate):
+def judge(expect, vals, bad, vdd, tol, level_gate, log):
     """The decisions on one run's measurements. expect: (output, state index, state text, bit) of
-    every output in every state; vals: the min and max of each over its window (OUTPUT_K_min/max).
+    every output in every state; vals: the min and max of each over its window (OUTPUT_K_min/max);
+    bad: the measurement lines whose value is not a number; log: the log they came from.
     Returns the failures, each led by the gate that decided it."""
     errors = []
     for o, k, label, bit in expect:
-        lo, hi = vals.get(f"{o}_{k}_min".lower()), vals.get(f"{o}_{k}_max".lower())
-        if lo is None or hi is None:  # NOGATE: a measurement ngspice did not make (a run that failed)
-            errors.append(f"state {k}: no measurement of {o}")
+        names = (f"{o}_{k}_min".lower(), f"{o}_{k}_max".lower())
+        # GATE: simcheck_measured: every measurement the decisions need is in the log and is a
+        # number (ngspice that did not make one, or a line that does not parse, fails naming it)
+        unread = [f"'{bad[n]}' is not a number" if n in bad else f"no {n}" for n in names if n not in vals]
+        if unread:
+            errors.append(f"[simcheck_measured] state {k}: {o} not measured ({'; '.join(unread)}) in {log}")
             continue
+        lo, hi = (vals[n] for n in names)
         # GATE: simcheck_function: the output's logic state over the whole window (both extremes on
         # one side of VDD/2) equals the Verilog model's; a window that crosses VDD/2 is no state
         got = 1 if lo > vdd / 2 else 0 if hi < vdd / 2 else None
@@ -107,8 +114,8 @@ def check_logic(cell, corner, a, cond, c):
         "NETLIST": a.netlist, "TEMP": corner["temp"], "VDD": vdd, "SOURCES": "\n".join(sources),
         "PORTS": port_map(c["ports"]), "LOADS": "\n".join(f"C{o} {o} 0 {load}f" for o in outs),
         "TSTOP": f"{len(seq) * half}n", "MEAS": "\n".join(meas)})
-    vals, log, secs = measure(deck, a)
-    errors = judge(expect, vals, vdd, cond["swing_tol"] * vdd, "simcheck_level")
+    vals, bad, log, secs = measure(deck, a)
+    errors = judge(expect, vals, bad, vdd, cond["swing_tol"] * vdd, "simcheck_level", a.logname)
     for o in outs:
         if {bit for oo, _, _, bit in expect if oo == o} != {0, 1}:  # NOGATE: the model, not the cell
             errors.append(f"{o} never both 0 and 1 in the sequence")
@@ -134,10 +141,10 @@ def check_tie(cell, corner, a, cond, c):
         "CELL": cell, "CORNER": a.corner, "MODELS": bl.MODELS, "LIB": corner["lib"],
         "NETLIST": a.netlist, "TEMP": corner["temp"], "VDD": vdd, "PORTS": port_map(c["ports"]),
         "RLOAD": f"{rload:g}k", "CLOAD": f"{cload:g}f"})
-    vals, log, secs = measure(deck, a)
+    vals, bad, log, secs = measure(deck, a)
     # the same decisions as the logic cells' on the one state after power-up, with tie_tol
-    errors = judge([("HI", 0, "after power-up", 1), ("LO", 0, "after power-up", 0)], vals, vdd,
-                   cond["tie_tol"] * vdd, "simcheck_tie_level")
+    errors = judge([("HI", 0, "after power-up", 1), ("LO", 0, "after power-up", 0)], vals, bad, vdd,
+                   cond["tie_tol"] * vdd, "simcheck_tie_level", a.logname)
     hi, lo = vals.get("hi_0_min"), vals.get("lo_0_max")
     detail = (f"power-up 0->{vdd} V in 10 ns, {rload:g} kOhm to the opposite rail + {cload:g} fF on each output; "
               + (f"HI {hi:.4f} V ({vdd - hi:.4f} V below VDD), LO {1000 * lo:.3f} mV" if hi is not None and lo is not None else ""))
@@ -154,21 +161,32 @@ def main():
     p.add_argument("--log", help="decide on this log's measurements instead of simulating")
     a = p.parse_args()
     os.makedirs(a.out, exist_ok=True)
-    base = os.path.join(a.out, f"{a.cell}_{a.corner}")
-    a.deck = base + ".spice"
+    name = f"{a.cell}_{a.corner}"
+    base = os.path.join(a.out, name)
     res = base + ".res"
     if os.path.exists(res):
         os.remove(res)
+    if os.path.exists(base + ".log") and not a.log:
+        os.remove(base + ".log")
     try:
         corner = bl.corners()[a.corner]
         cond = bl.conditions()
         c = bl.cell_info(a.cell, a.cells)
         a.netlist = bl.netlist(a.cell, a.ext)
         c["ports"] = bl.subckt_ports(a.netlist, a.cell)
+        if not a.log:
+            # the run's own folder OUT/work/CELL_CORNER: deck, log, ngspice's working folder
+            a.deck = os.path.join(bl.run_folder(a.out, name), name + ".spice")
+        a.logname = a.log or os.path.splitext(a.deck)[0] + ".log"
         run = check_tie if c["kind"] == "tie" else check_logic
-        errors, detail, secs, log = run(a.cell, corner, a, cond, c)
-        if "rror" in log and not errors:  # NOGATE: the simulator failed, no limit
-            errors.append("ngspice reported an error (see log)")
+        try:
+            errors, detail, secs, log = run(a.cell, corner, a, cond, c)
+        finally:
+            if not a.log and os.path.exists(a.logname):
+                # the log beside the result too: the gate cases (tests/cases/simset) read it there
+                shutil.copyfile(a.logname, base + ".log")
+    except bl.NgspiceError as e:
+        errors, detail, secs = [f"[bench_ngspice_status] {e}"], "", 0.0
     except (bl.BenchError, KeyError, OSError) as e:  # NOGATE: bad input (a missing file, model or corner)
         errors, detail, secs = [f"bench error: {e}"], "", 0.0
     status = "FAIL" if errors else "PASS"

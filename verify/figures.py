@@ -23,6 +23,7 @@ the bisection in the .control loop. Commands:
                                                            tt and ss, Qcrit of every cell but a tie
 """
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -150,9 +151,15 @@ def inst(iname, sub, pins, nets):
     return f"X{iname} " + " ".join(nets[p] for p in pins) + f" {sub}"
 
 
+def run_dir(out, tag):
+    """The folder of one session, OUT/work/TAG: its deck, log and waveforms, and whatever ngspice
+    writes into its working folder; sessions side by side (make -j) never share one."""
+    return os.path.join(out, "work", tag)
+
+
 def run_ngspice(deck, workdir, tag):
-    """Run one batch session; returns stdout. ngspice exits 0 on many failures: the callers
-    require every value they need to be in the output."""
+    """Run one batch session in WORKDIR (run_dir: the session's own); returns stdout. ngspice exits
+    0 on many failures: the callers require every value they need to be in the output."""
     os.makedirs(workdir, exist_ok=True)
     path = os.path.join(workdir, f"{tag}.sp")
     with open(path, "w") as f:
@@ -233,7 +240,7 @@ def measure(cell, cname, ext, out):
               # 1 ps print step, at most 1 ps between solver points: crossings to well under 1 %
               f"tran 1p {tstop:.6e} 0 1p", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9", f"wrdata {wav} " + " ".join(vecs), "echo VF done 1", ".endc", ".end"]
-    work = os.path.join(out, "work")
+    work = run_dir(out, f"{cell}_{cname}")
     log = run_ngspice("\n".join(lines) + "\n", work, f"{cell}_{cname}")
     e = echoed(log)
     need = ["leak_lo_u", "leak_lo_k", "leak_hi_u", "leak_hi_k", "done"]
@@ -349,7 +356,7 @@ def measure_tie(cell, cname, ext, out):
     wav = f"{cell}_{cname}.dat"
     lines += [".control", "set num_threads=1", "tran 10p 20n", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9", f"wrdata {wav} " + " ".join(vecs), "echo VF done 1", ".endc", ".end"]
-    work = os.path.join(out, "work")
+    work = run_dir(out, f"{cell}_{cname}")
     if "done" not in echoed(run_ngspice("\n".join(lines) + "\n", work, f"{cell}_{cname}")):
         sys.exit(f"figures: {cell} {cname}: no result (see {work}/{cell}_{cname}.log)")
     cols = read_wrdata(os.path.join(work, wav))
@@ -376,9 +383,13 @@ def measure_tie(cell, cname, ext, out):
 def qcrit(cell, ext, out, states=("high", "low")):
     """Chain of four copies; a double-exponential current (fall = tf_per_tr x rise) on the first
     output, away from its level. Qcrit = the smallest charge that takes it past VDD/2; the propagated
-    Qcrit = the smallest charge on it that takes the fourth output past VDD/2. Both by bisection in
-    the .control loop (one session, models loaded once). states: one of them alone (--state) writes
-    OUT/CELL_qcrit_STATE.tsv, so that two sessions can run side by side (the same runs)."""
+    Qcrit = the smallest charge on it that takes the fourth output past VDD/2. Each is bracketed from
+    below (the range's top / 2^bracket_doublings, doubled until it upsets or reaches the top: a charge
+    far above Qcrit can stall the solver), then bisected in the bracket, in the .control loop (one
+    session, models loaded once). Every transient may take max_points_factor x tstop/tmax accepted time
+    points; one that takes more, or ends before tstop, ends the session and the run fails naming it.
+    states: one of them alone (--state) writes OUT/CELL_qcrit_STATE.tsv, so that two sessions can run
+    side by side (the same runs)."""
     cfg = {r["key"]: r["value"] for r in read_tsv(os.path.join(HERE, "figures_qcrit.tsv"))}
     c = corner(cfg["corner"])
     vdd = c["vdd"]
@@ -396,7 +407,10 @@ def qcrit(cell, ext, out, states=("high", "low")):
     lines += [f"Ihigh y1 0 EXP(0 0 {ts} 1p {ts} 2p)", f"Ilow 0 y1 EXP(0 0 {ts} 1p {ts} 2p)"]
     tops = {"q": float(cfg["qmax_fC_per_drive"]) * drive, "p": float(cfg["qprop_max_fC_per_drive"]) * drive}
     steps = int(cfg["bisect_steps"])
-    ctl = [".control", "set num_threads=1"]
+    doublings = int(cfg["bracket_doublings"])
+    factor = float(cfg["max_points_factor"])
+    limits = {}                            # run tag -> its time-point limit
+    ctl = [".control", "set num_threads=1", "setplot const", "let pmax = 0", "setplot"]
     for state in states:
         vin = 0 if (state == "high") == inverting else vdd     # y1 = inverse of y0 for an inverter
         s4 = state if not inverting else ("low" if state == "high" else "high")   # y4's level (y1 x 3 stages)
@@ -405,6 +419,11 @@ def qcrit(cell, ext, out, states=("high", "low")):
             tf = float(cfg["tf_per_tr"]) * tr
             tstop = ts + max(float(cfg["tail_min_ps"]) * 1e-12, float(cfg["tail_per_tf"]) * tf)
             tmax = min(float(cfg["tmax_ps"]) * 1e-12, tr / 4)
+            # GATE: figures_timepoint_limit: a transient may take n accepted points. `stop after n + 1`:
+            # a transient that ends exactly on a `stop after` count leaves the pause pending and
+            # ngspice interrupts the next transient after its first point, so a run of n points never
+            # meets it and a run of n + 1 is stopped and flagged (as src/strike/deck.cpp does)
+            n = math.ceil(factor * tstop / tmax)
             src, off = ("ihigh", "ilow") if state == "high" else ("ilow", "ihigh")
             ctl.append(f"alter vin dc={vin}")
             # q: the struck node y1; p: the fourth output y4. Past VDD/2: the minimum of a high
@@ -412,35 +431,55 @@ def qcrit(cell, ext, out, states=("high", "low")):
             for k, node, lvl in (("q", "y1", state), ("p", "y4", s4)):
                 test = f"meas tran vx {'MIN' if lvl == 'high' else 'MAX'} v({node})"
                 cond = f"vx < {vdd / 2}" if lvl == "high" else f"vx > {vdd / 2}"
+                tag = f"{k}_{state}_{tau}"
+                limits[tag] = n
+
                 def strike(q):
                     return [f"let const.amp = {q} * 1e-15 / {tf - tr:.6e}",
                             f"alter @{src}[exp] = [ 0 $&const.amp {ts} {tr:.6e} {ts} {tf:.6e} ]",
                             f"alter @{off}[exp] = [ 0 0 {ts} {tr:.6e} {ts} {tf:.6e} ]",
-                            f"tran {tmax:.6e} {tstop:.6e} 0 {tmax:.6e}", test]
-                tag = f"{k}_{state}_{tau}"
+                            "delete all", f"stop after {n + 1}",
+                            f"tran {tmax:.6e} {tstop:.6e} 0 {tmax:.6e}",
+                            "let npts = length(time)",
+                            f"let early = (time[npts - 1] lt {tstop * (1 - 1e-6):.9e}) | (npts gt {n})",
+                            f"if early", f"echo VF stopped_{tag} $&npts", "quit", "end",
+                            "if npts gt const.pmax", "let const.pmax = npts", "end", test]
                 # vectors that outlive a tran must live in the const plot, and exist before `let const.x`
                 ctl += ["setplot const", "let lo = 0", f"let hi = {tops[k]}",
-                        "let up = 0", "let q = 0", "let amp = 0", "let qc = 0", "setplot"]
-                # does the top of the range upset the node? Qcrit: it must (or there is no Qcrit to
-                # find in it); propagated: if not, the result is the bound "> top"
-                ctl += strike(tops[k]) + [f"if {cond}", "let const.up = 1", "end", "destroy all",
-                                          f"echo VF top_{tag} $&const.up"]
-                ctl += [f"repeat {steps}", "let const.q = (const.lo + const.hi) / 2"] + \
+                        f"let q = {tops[k]} / {2 ** doublings}", "let up = 0", "let amp = 0", "let qc = 0",
+                        "setplot"]
+                # the bracket: the charge doubles until it upsets the node or has reached the top;
+                # Qcrit: the top must upset it (or there is no Qcrit to find in the range); propagated:
+                # if it does not, the result is the bound "> top"
+                ctl += [f"repeat {doublings + 1}", "if const.up eq 0"] + strike("const.q") + \
+                    [f"if {cond}", "let const.up = 1", "let const.hi = const.q", "else",
+                     "let const.lo = const.q", "let const.q = const.q * 2", "end", "destroy all", "end", "end",
+                     f"echo VF top_{tag} $&const.up"]
+                ctl += ["if const.up eq 1", f"repeat {steps}", "let const.q = (const.lo + const.hi) / 2"] + \
                     strike("const.q") + [f"if {cond}", "let const.hi = const.q", "else",
                                          "let const.lo = const.q", "end", "destroy all", "end",
-                                         "let const.qc = (const.lo + const.hi) / 2", f"echo VF {tag} $&const.qc"]
-    ctl += ["echo VF done 1", ".endc", ".end"]
+                                         "let const.qc = (const.lo + const.hi) / 2", f"echo VF {tag} $&const.qc",
+                                         "end"]
+    ctl += ["echo VF points_max $&const.pmax", "echo VF done 1", ".endc", ".end"]
     base = f"{cell}_qcrit" + ("" if len(states) == 2 else f"_{states[0]}")
-    log = run_ngspice("\n".join(lines + ctl) + "\n", os.path.join(out, "work"), base)
+    log = run_ngspice("\n".join(lines + ctl) + "\n", run_dir(out, base), base)
     e = echoed(log)
     rows = []
-    qlog = os.path.join(out, "work", f"{base}.log")
+    qlog = os.path.join(run_dir(out, base), f"{base}.log")
+    for tag, n in limits.items():
+        if f"stopped_{tag}" in e:
+            got = int(e[f"stopped_{tag}"])
+            sys.exit(f"figures: {cell} qcrit {tag.replace('_', ' ')}: " +
+                     (f"timepoint limit {n} reached ({cfg['max_points_factor']} x tstop/tmax)" if got > n else
+                      f"the transient ended before tstop after {got} time points") + f" (see {qlog})")
+    if "done" not in e or "points_max" not in e:
+        sys.exit(f"figures: {cell} qcrit: the session did not end (see {qlog})")
     for state in states:
         for tau in cfg["taus_ps"].split(","):
             v = {}
             for k in ("q", "p"):
                 tag = f"{k}_{state}_{tau}"
-                if f"top_{tag}" not in e or tag not in e:
+                if f"top_{tag}" not in e or (e[f"top_{tag}"] == 1 and tag not in e):
                     sys.exit(f"figures: {cell} {tag}: no result (see {qlog})")
                 if e[f"top_{tag}"] == 1:
                     v[k] = f"{e[tag]:.6g}"
@@ -452,6 +491,7 @@ def qcrit(cell, ext, out, states=("high", "low")):
             rows.append(f"{cell}\t{cfg['corner']}\t{state}\t{tau}\t{v['q']}\t{v['p']}")
     write_atomic(os.path.join(out, f"{base}.tsv"),
                  "cell\tcorner\tstate\ttau_ps\tqcrit_fC\tqprop_fC\n" + "\n".join(rows) + "\n")
+    print(f"figures: {cell} qcrit: at most {int(e['points_max'])} accepted time points in a transient")
 
 
 # ---------- the committed reports, read by our own small parsers ----------

@@ -9,7 +9,7 @@ Reads OUTDIR/islands.tsv (flow/abut/matrix.py) and, for every shard abut_<i> nam
                                               (flow/magic/drc.tcl with BOXES=1)
   abut_<i>.implants.txt + imp/abut_<i>.lyrdb  flow/klayout/implants.py
 A shard passes a check only on that check's PASS line; a missing output, or a FAIL without
-markers, is a failure.
+markers, is a failure; an islands.tsv without a placement (nothing was checked) fails the run.
 
 Each marker is put on the cells it involves: an edge pair's two edges each on the cell that holds
 the shape the edge belongs to (see geometry(); ours before a kit cell where boundaries still
@@ -336,6 +336,10 @@ def main():
         return 2
     out = sys.argv[1]
     places, kinds, pairs, failing, other, ok = analyse(out)
+    # GATE: abut_placements_checked -- a matrix of no placement checked nothing: it fails
+    if not places:
+        print("ABUT: FAIL no placement in %s (nothing was checked)" % os.path.join(out, "islands.tsv"))
+        return 1
     write_failing(os.path.join(out, "failing.tsv"), [(places[p][1], places[p][2], c) for p, c in failing.items()])
     write_failures(os.path.join(out, "failures.tsv"), pairs, other)
     for kind in kinds + sorted({k for k, _ in pairs if k not in kinds}):

@@ -10,7 +10,8 @@ OUTDIR/failures.tsv and per failing placement in OUTDIR/failing.tsv, in report.p
 marker inside one cell of ours (or a deck's marker in the cell's own coordinates) is an interior
 finding of that cell, attributed to every placement of the cell; a marker on our cell and a row-end tap or fill (no unit) is named as report.py names
 it. Prints per position kind: placements, distinct units, islands checked, failing placements;
-"abut: N placements, U distinct units, R islands checked"; ends with "ABUT: PASS|FAIL".
+"abut: N placements, U distinct units, R islands checked"; ends with "ABUT: PASS|FAIL". An empty
+placements.tsv or islands.tsv (nothing was checked) fails.
 """
 import collections
 import os
@@ -87,7 +88,12 @@ def main():
                 for k in hit:
                     failed[k][tr] += 1
 
-    _, _, _, _, other, ok = report.analyse(out, hook)
+    islands, _, _, _, other, ok = report.analyse(out, hook)
+    # GATE: abut_placements_checked -- no placement, or no island checked: nothing was checked, it fails
+    for what, rows in (("placements.tsv", places), ("islands.tsv", islands)):
+        if not rows:
+            print("ABUT: FAIL no placement in %s (nothing was checked)" % os.path.join(out, what))
+            return 1
     for k, n in other.items():            # a deck's marker in a cell's own coordinates: interior too
         m = re.match(r"abut_\d+ (\S+) (\S+) inside cell (\S+) \(all its instances\)$", k)
         if m:

@@ -1,9 +1,7 @@
 """Unit matrix: the placements of flow/abut/matrix.py cut into local units, each distinct unit
 checked once, in whole islands chosen to hold every distinct unit.
 
-  python3 flow/abut/units.py [--kinds K1,K2] [--reach TSV] OUTDIR SHARDS NAME.gds...
-
---reach: another reach table than flow/abut/reach.tsv (tests/damage/abut_test.sh's gate cases).
+  python3 flow/abut/units.py [--kinds K1,K2] OUTDIR SHARDS NAME.gds...
 
 Builds the same islands as matrix.py (its build() and fill(): every kind, neighbour, offset and
 flip). Each placement is cut along the boundaries between its own cells (A and B, or A and the kit
@@ -273,14 +271,11 @@ def pair_units(a, b):
 def main():
     argv = sys.argv[1:]
     want, reach = None, os.path.join(HERE, "reach.tsv")
-    while argv[:1] in (["--kinds"], ["--reach"]) and len(argv) > 1:
-        if argv[0] == "--kinds":
-            want = argv[1].split(",")
-        else:
-            reach = argv[1]
+    while argv[:1] == ["--kinds"] and len(argv) > 1:
+        want = argv[1].split(",")
         argv = argv[2:]
     if len(argv) < 3 or not argv[1].isdigit() or int(argv[1]) < 1:
-        fail("usage: units.py [--kinds K1,K2] [--reach TSV] OUTDIR SHARDS NAME.gds...")
+        fail("usage: units.py [--kinds K1,K2] OUTDIR SHARDS NAME.gds...")
     out, shards, gds = argv[0], int(argv[1]), argv[2:]
     ly, ours, kit, width, kinds = matrix.load(gds, want)
     islands = list(build_all(kinds, ours, kit, width))

@@ -27,6 +27,9 @@ moved by one grid step (0.005 um) has d 0.006 (inv_1's output li1, tests/damage/
 Our cells: fold_inv_1 0.1066 (its top row against fill_4: a sparse row holds mostly the rails
 every cell shares), then classic_inv_2 0.245, the rest 0.42 and more.
 The smallest d is reported per cell with its kit cell.
+A cell of a width no kit cell has (no comparison could be made) fails, and so does the whole run when a
+kit cell of the GDS has no MACRO SIZE in the kit LEF (it could not be sorted by width, so every cell
+of its width would miss it).
 Prints "KITXOR CELL: PASS|FAIL ..." per cell; exits 1 if any cell fails.
 """
 import os
@@ -88,19 +91,19 @@ def lef_sizes(path):
 
 
 def kit_cells(pdk):
-    """-> ({(w, h): [(name, regions)]}, kit cells in the GDS without a LEF size)"""
+    """-> ({(w, h): [(name, regions)]}, [kit cells in the GDS without a LEF size])"""
     sizes = lef_sizes(os.path.join(pdk, KITLEF))
     ly = db.Layout()
     ly.read(os.path.join(pdk, KIT))
-    by_size, nosize = {}, 0
+    by_size, nosize = {}, []
     for c in ly.each_cell():
         if not c.name.startswith("sky130_fd_sc_hd__"):
             continue
         if c.name not in sizes:
-            nosize += 1
+            nosize.append(c.name)
             continue
         by_size.setdefault(sizes[c.name], []).append((c.name, regions(ly, c)))
-    return by_size, nosize
+    return by_size, sorted(nosize)
 
 
 class BadInput(Exception):
@@ -159,9 +162,11 @@ def check(cell, gds, by_w):
     except BadInput as e:
         return False, str(e)
     info = "width %.2f, %d kit cells of that width (%d double height)" % (w / 1000, nk, nd)
-    if found:
-        d, kname, mode = min(found)
-        info += ", closest %s (%s) xor/union %.4f" % (kname, mode, d)
+    # GATE: kitxor_compared -- a cell no kit cell shares a width with was compared with nothing: it fails
+    if not found:
+        return False, "no kit cell of width %.2f um: nothing to compare with" % (w / 1000)
+    d, kname, mode = min(found)
+    info += ", closest %s (%s) xor/union %.4f" % (kname, mode, d)
     # GATE: kitxor_copy -- a comparison closer than MIN_DIFF (d = 0: equal) fails the cell
     near = sorted(f for f in found if f[0] < MIN_DIFF)
     if near:
@@ -181,10 +186,15 @@ def main():
         sys.exit(1)
     by_w, nosize = kit_cells(pdk)
     n = sum(len(v) for v in by_w.values())
-    lines = ["KITXOR: %d kit cells read (%d GDS cells without a LEF MACRO skipped)" % (n, nosize)]
+    lines = ["KITXOR: %d kit cells read" % n]
     if n == 0:
         lines.append("KITXOR: FAIL (no kit cells)")
-    bad = n == 0
+    # GATE: kitxor_kit_sized -- a kit cell of the GDS without a LEF MACRO SIZE would be compared with
+    # nothing: the run fails
+    if nosize:
+        lines.append("KITXOR: FAIL (%d kit GDS cells without a MACRO SIZE in %s: %s)"
+                     % (len(nosize), KITLEF, " ".join(nosize)))
+    bad = n == 0 or bool(nosize)
     for arg in sys.argv[2:]:
         cell, _, gds = arg.partition("=")
         try:

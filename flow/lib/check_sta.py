@@ -5,7 +5,9 @@
 
 Runs flow/lib/sta.tcl and fails (exit 1) unless: no line mentions a warning or an error,
 the library has NCELLS cells, and the max and min paths list every instance of NETLIST that
-has a timing arc, each with a finite delay, and end in a finite positive arrival time.
+has a timing arc (an input pin A), each with a finite delay, and end in a finite positive arrival
+time. Every instance of NETLIST must connect its pins by name (else its arcs cannot be told), and
+at least one must have an arc (else there is no path to hold).
 Prints "STA: PASS|FAIL reason".
 """
 import math
@@ -15,6 +17,8 @@ import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+DECL = {"module", "macromodule", "input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1",
+        "assign", "parameter", "localparam", "timescale"}
 
 
 def main():
@@ -40,8 +44,25 @@ def main():
     m = re.search(r"^LIBCELLS (\d+)$", out, re.M)
     if not m or int(m.group(1)) != ncells:      # GATE: lib_sta_cells (exactly NCELLS)
         return fail(f"library has {m.group(1) if m else 'no'} cells, expected {ncells}")
+    # every statement of the netlist that is no declaration is an instance "CELL NAME (.PIN(net), ...)"
     with open(netlist) as f:
-        insts = set(re.findall(r"^\s*\w+\s+(u\d+)\s*\(\s*\.A\(", f.read(), re.M))
+        text = re.sub(r"//[^\n]*|/\*.*?\*/", "", f.read(), flags=re.S)
+    insts, blind = set(), []
+    for st in (t.strip() for t in text.split(";")):
+        st = re.sub(r"^endmodule\b", "", st).strip()
+        if not st or st.split()[0] in DECL:
+            continue
+        m = re.match(r"^(\w+)\s+(\S+)\s*\((.*)\)$", st, re.S)
+        pins = re.findall(r"\.\s*(\w+)\s*\(", m.group(3)) if m else []
+        if not pins:
+            blind.append(m.group(2) if m else " ".join(st.split())[:40])
+        elif "A" in pins:
+            insts.add(m.group(2))
+    # GATE: lib_sta_matched (flag: every instance read by pin name, and one at least with an arc)
+    if blind:
+        return fail(f"{netlist}: {blind[:5]} not read as instances with pins by name: their arcs cannot be told")
+    if not insts:
+        return fail(f"{netlist}: no instance with an input pin A: no path to check")
     reports = out.split("Path Type: ")[1:]
     # GATE: lib_sta_paths (a max and a min path through every instance, finite, arriving after 0)
     if len(reports) != 2:
@@ -50,7 +71,7 @@ def main():
         kind = rep.split()[0]
         seen = {}
         for line in rep.splitlines():
-            mm = re.search(r"(\S+)\s+(\S+)\s+[\^v] (u\d+)/\w+ \(", line)
+            mm = re.search(r"(\S+)\s+(\S+)\s+[\^v] (\S+)/\w+ \(", line)
             if mm:
                 seen[mm.group(3)] = float(mm.group(1))
         missing = insts - set(seen)

@@ -9,8 +9,11 @@
   --set-args "S"  the options given to `mazebufgen set` after the cell's own (flow/strike.mk SET_ARGS):
                   its --prop-factor, if any, is the one the runs used
   --md FILE       the markdown into FILE instead of stdout
+A missing or unreadable CSV of a run fails (one line, exit 1, nothing written), and so does a run
+without noise rows, unless its noise run was left out on purpose (`--noise none` in --set-args or in
+the cell's flow/strike/sweep.tsv row): the table then says "not run (--noise none)".
 """
-# NOGATE: fails only on bad input or missing runs (it tabulates; not a check)
+# NOGATE: fails otherwise only on bad input or missing runs (it tabulates; not a check)
 import csv
 import glob
 import io
@@ -19,8 +22,11 @@ import sys
 
 
 def read(path):
-    with open(path) as f:
-        return list(csv.DictReader(f))
+    try:
+        with open(path) as f:
+            return list(csv.DictReader(f))
+    except OSError as e:
+        sys.exit("summary.py: cannot read %s (%s)" % (path, e.strerror))
 
 
 def main():
@@ -41,6 +47,7 @@ def main():
     want = opt["--cells"].split() if "--cells" in opt else None
     if want is not None and (not want or len(set(want)) != len(want)):
         sys.exit("summary.py: --cells needs distinct names, got '%s'" % opt["--cells"])
+    given = opt.get("--set-args", "").split()
     runs = {}
     for p in sorted(glob.glob(os.path.join(src, "*_%s_info.csv" % corner))):
         info = {r["key"]: r["value"] for r in read(p)}
@@ -48,12 +55,16 @@ def main():
             continue
         base = p[: -len("_info.csv")]
         q = {(r["state"], float(r["tau_ps"])): r for r in read(base + "_qcrit.csv")}
-        runs[info["cell"]] = dict(info=info, q=q, noise=read(base + "_noise.csv"), strike=read(base + "_strike.csv"))
+        noise, skipped = read(base + "_noise.csv"), noise_none(info["cell"], corner, given)
+        # GATE: strike_noise_present -- a run whose noise run was asked for and left no row fails
+        if not noise and not skipped:
+            sys.exit("summary.py: %s: no noise run in %s_noise.csv, and none was left out (--noise none)"
+                     % (info["label"], base))
+        runs[info["cell"]] = dict(info=info, q=q, noise=noise, strike=read(base + "_strike.csv"))
     if want is not None and [c for c in want if c not in runs]:
         sys.exit("summary.py: no strike results at %s for %s in %s" % (corner, ", ".join(c for c in want if c not in runs), src))
     if not runs:
         sys.exit("summary.py: nothing in " + src)
-    given = opt.get("--set-args", "").split()
     override = float(given[given.index("--prop-factor") + 1]) if "--prop-factor" in given[:-1] else None
     if "--md" in opt:  # the tables into a file, written whole at the end
         md, sys.stdout = opt["--md"], io.StringIO()
@@ -184,7 +195,10 @@ def main():
     for c in cells:
         i = runs[c]["info"]
         first = amp_for_1ns(runs[c]["noise"])
-        top = max((float(x["amp_uA"]) for x in runs[c]["noise"]), default=0)
+        if runs[c]["noise"]:
+            amp = ("%.0f" % first) if first is not None else "> %.0f" % max(float(x["amp_uA"]) for x in runs[c]["noise"])
+        else:
+            amp = "not run (--noise none)"
         share = "-" if i["error_devices"] == "0" else "%.0f%% / %.0f%%" % (100 * float(i["replica_share_high"]), 100 * float(i["replica_share_low"]))
         ref = runs.get("classic_inv_%s" % i["drive"])
         ratio = ""
@@ -193,7 +207,7 @@ def main():
         print("| %s | %s / %s | %s / %s | %.0f / %.0f | %s | %.0f (%s ps) | %s | %.0f |" % (
             c, i["terminals_on_output"], i["terminals_topology_fingers"], i["terminals_topology"], i["terminals_paper"] or "-",
             float(i["i_restore_high_uA"]), float(i["i_restore_low_uA"]), share, float(i["max_tsw_ps"]), i["max_tsw_tau_ps"],
-            ("%.0f" % first + ratio) if first is not None else "> %.0f" % top, float(i["runtime_s"])))
+            amp + (ratio if first is not None else ""), float(i["runtime_s"])))
     if "--md" in opt:
         text, sys.stdout = sys.stdout.getvalue(), sys.__stdout__
         with open(md + ".tmp", "w") as f:
@@ -213,6 +227,19 @@ def prop_factor(cell, corner, here=os.path.dirname(os.path.abspath(__file__))):
         if len(f) == 2 and f[0] == "prop_charge_factor":
             return float(f[1])
     sys.exit("summary.py: no prop_charge_factor in bench.tsv")
+
+
+def noise_none(cell, corner, given, here=os.path.dirname(os.path.abspath(__file__))):
+    """Was the cell's noise run left out on purpose: the last --noise of its sweep.tsv row and then of
+    GIVEN (flow/strike.mk passes them in that order, and `set` takes the last) is "none"?"""
+    words = []
+    for line in open(os.path.join(here, "sweep.tsv")):
+        f = line.split("#", 1)[0].split()
+        if len(f) > 2 and f[0] == cell and f[1] in ("*", corner):
+            words += f[2:]
+    words += given
+    vals = [words[i + 1] for i, w in enumerate(words[:-1]) if w == "--noise"]
+    return bool(vals) and vals[-1] == "none"
 
 
 def amp_for_1ns(noise):

@@ -32,7 +32,6 @@ OWNERS = {
     "replica_cut_qcrit": "tests/set_test.sh",
     # measured by benchmarks and runs outside CI: their rows carry the latest run's figure
     "ci_minutes_2core": "flow/ci/larger.sh",
-    "time_point_limit": "verify/figures.py",
 }
 
 
@@ -108,7 +107,21 @@ def speed_figures(speed=None):
     cmd = "make -f flow/timing.mk -j8 datasheets"
     tables = {f: read_tsv(os.path.join(ROOT, "timing", f)) for f in {l[0] for l in SPEED_LIMITS}}
     out = []
-    for r in read_tsv(speed):
+    rows = read_tsv(speed)
+    # every release cell that a target table names (by style and kind) must have its row: a cell left
+    # out of the speed table would otherwise never be measured against its targets
+    sys.path.insert(0, os.path.join(ROOT, "timing"))
+    import benchlib
+    have = {r["cell"] for r in rows}
+    for t in benchlib.topologies(os.path.join(ROOT, "topologies")):
+        if not any((r["style"], r["kind"]) == (t["style"], t["kind"]) for rs in tables.values() for r in rs):
+            continue
+        for d in t["drives"]:
+            cell = t["name"].replace("{D}", d)
+            if cell not in have:  # GATE: unmet_speed_rows
+                raise SystemExit(f"unmet: {speed} has no row for release cell {cell} "
+                                 "(make -f flow/timing.mk datasheets writes it)")
+    for r in rows:
         for file, fig, col, key in SPEED_LIMITS:
             for t in tables[file]:
                 if (t["style"], t["kind"]) != (r["style"], r["kind"]) or t.get("drive", "*") not in ("*", r["drive"]):

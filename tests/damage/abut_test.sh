@@ -134,11 +134,15 @@ done <"$data"
 # the unit matrix's own gates, on the control case's outputs
 c=$out/control
 if [ -f "$c/m/placements.tsv" ] && [ -f "$c/full/failing.tsv" ]; then
-    # a reach table without one layer's row: units.py cannot decide and must fail
-    grep -v '^68/20	' "$root/flow/abut/reach.tsv" >"$out/reach_no_met1.tsv"
-    for t in reach_all:"$root/flow/abut/reach.tsv":pass reach_no_met1:"$out/reach_no_met1.tsv":fail; do
-        IFS=: read -r case table expect <<<"$t"
-        r=$(python3 "$root/flow/abut/units.py" --kinds lr --reach "$table" "$out/$case" 1 "$c"/m/gds/*.gds 2>&1)
+    # a reach table without one layer's row: units.py cannot decide and must fail. The unchanged
+    # units.py runs from a copy of flow/abut/ whose reach.tsv lacks met1's row (a deliberate test bug,
+    # said in the copy's first line)
+    rm -rf "$out/abut_no_met1" && cp -r "$root/flow/abut" "$out/abut_no_met1" &&
+        { echo "# a deliberate test bug: flow/abut/reach.tsv without its met1 (68/20) row"
+          grep -v '^68/20	' "$root/flow/abut/reach.tsv"; } >"$out/abut_no_met1/reach.tsv"
+    for t in reach_all:"$root/flow/abut":pass reach_no_met1:"$out/abut_no_met1":fail; do
+        IFS=: read -r case dir expect <<<"$t"
+        r=$(python3 "$dir/units.py" --kinds lr "$out/$case" 1 "$c"/m/gds/*.gds 2>&1)
         got=fail; echo "$r" | grep -q '^ABUT_UNITS: PASS' && got=pass
         rec abut_units_reach "$case" $expect $got && ok "units.py $case: $(echo "$r" | tail -n 1)" \
             || bad "units.py $case: expected $expect, got: $(echo "$r" | tail -n 1)"

@@ -1,4 +1,7 @@
-"""Make one damaged copy of a cell view. Never writes to the input files.
+"""A deliberate test bug maker: one damaged copy of a cell view (a planted fault), for the damage
+suite (tests/damage/run.sh). Never writes to the input files. A CDL copy starts with a `*` line and a
+LEF copy with a `#` line saying it is a deliberate test bug and what was changed (a .mag copy has no
+comment syntax: the suite's case table says it).
 
   damage.py spacing   IN.mag IN.gds OUT.mag        li1 edge moved to 0.12 um from another net (li.3: 0.17)
   damage.py nocontact IN.mag IN.gds OUT.mag        the only licon of a source/drain node removed
@@ -166,6 +169,7 @@ def cdl_net(src, out, dev, term, net):
             done += 1
     if done != 1:
         die("device %s found %d times in %s" % (dev, done, src))
+    lines.insert(0, "* a deliberate test bug (tests/damage/damage.py): terminal %s of %s moved from %s to %s" % (term, dev, old, net))
     open(out, "w").write("\n".join(lines))
     print("DAMAGE cdl-net: %s %s %s -> %s" % (dev, term, old, net))
 
@@ -182,6 +186,7 @@ def cdl_swap(src, out, a, b):
             lines[k] = " ".join(t)
     if n == 0:
         die("nets %s/%s not in any device line of %s" % (a, b, src))
+    lines.insert(0, "* a deliberate test bug (tests/damage/damage.py): nets %s and %s exchanged on every device" % (a, b))
     open(out, "w").write("\n".join(lines))
     print("DAMAGE cdl-swap: %s <-> %s on %d device terminals" % (a, b, n))
 
@@ -201,6 +206,7 @@ def lefpin(src, out, pin, dx, dy):
             n += 1
     if n == 0:
         die("pin %s has no RECT in %s" % (pin, src))
+    lines.insert(0, "# a deliberate test bug (tests/damage/damage.py): every RECT of pin %s moved by (%g, %g) um" % (pin, dx, dy))
     open(out, "w").write("\n".join(lines))
     print("DAMAGE lefpin: %d RECTs of pin %s moved by (%g, %g) um" % (n, pin, dx, dy))
 

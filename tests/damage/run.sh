@@ -7,8 +7,10 @@
 # uncaught, if an undamaged control copy fails its checks (then a "catch" would mean
 # nothing), or if a damage could not be made.
 # Each case is also a case of the gates it names (tests/gates/cases.tsv, runner damage): the
-# decision of each named gate is recorded with tests/gates/record.py. These damages lie far
-# past the limits (factor-2 faults); tests/cases/cellcheck/run.py has the cases at the limits.
+# decision of each named gate is recorded with tests/gates/record.py. Each damage is a deliberate test
+# bug of a kind a generator bug makes (an li1 edge 0.12 um from another net against li.3's 0.17, the only
+# contact of a node removed, nets exchanged or cut in the CDL, a LEF pin moved), not a case at a limit:
+# tests/cases/cellcheck/run.py has the cases at the limits.
 # NOGATE: a case runner; it fails when a gate decided other than its case expects
 set -uo pipefail
 "$(dirname "$0")/../../flow/needkit.sh" damage || exit 1

@@ -9,6 +9,10 @@
       kinds, and (--results) the recorded outcome of every case
   complete.py       scan, then check with --results build/gates/results (CI's last stage)
 Prints one line per problem and "GATES: PASS|FAIL ..."; exit 1 on any problem, 2 on bad input.
+The scan cannot be partial: a failing git (no list of the repository's files), a file CI runs that
+cannot be read, or a make call in a script it cannot expand fails it (one line, exit 2). A results
+folder holds RUN, this run's token (tests/gates/record.py); a results file whose first line names
+another run, or none, counts as not run.
 """
 import argparse
 import csv
@@ -44,18 +48,22 @@ class Bad(Exception):
     """bad input (exit 2)"""
 
 
-def tracked():
-    """the repository's files (git's list; a tree without git: every file outside build/)"""
+def git_files(*args):
     try:
-        out = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
-        files = [f for f in out.splitlines() if os.path.isfile(os.path.join(ROOT, f))]
-        # files not yet committed count too (a new script is CI's as soon as CI names it)
-        out = subprocess.run(["git", "ls-files", "--others", "--exclude-standard"], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout
-        return sorted(set(files) | set(out.splitlines()))
-    except (OSError, subprocess.CalledProcessError):
-        return sorted(os.path.relpath(p, ROOT) for p in glob.glob(os.path.join(ROOT, "**", "*"), recursive=True)
-                      if os.path.isfile(p) and not os.path.relpath(p, ROOT).startswith("build"))
+        r = subprocess.run(["git", "ls-files"] + list(args), cwd=ROOT, capture_output=True, text=True)
+    except OSError as e:
+        raise Bad(f"cannot run git to list the repository's files: {e}")
+    if r.returncode != 0:
+        raise Bad(f"{' '.join(['git', 'ls-files'] + list(args))} exit {r.returncode}: "
+                  + (r.stderr.strip().splitlines() or ["no message"])[-1])
+    return r.stdout.splitlines()
+
+
+def tracked():
+    """the repository's files: git's list, and the files not yet committed (a new script is CI's as
+    soon as CI names it). Without git's list there is no list: a failing git fails the scan"""
+    files = [f for f in git_files() if os.path.isfile(os.path.join(ROOT, f))]
+    return sorted(set(files) | set(git_files("--others", "--exclude-standard")))
 
 
 def stages(ci):
@@ -128,38 +136,262 @@ def expand(argv):
     return r.stdout, mks
 
 
-def nested_make(body):
-    """make invocations in a shell script's code, expanded like a stage's (best effort: a call
-    whose makefile or targets are not literal is skipped; the stages themselves are expanded strictly)"""
-    text, mks = "", set()
-    for m in re.finditer(r"(?<![\w$/.-])make\s+((?:[^\n;|&<>]|\\\n)*)", body.replace("\\\n", " ")):
-        try:
-            words = shlex.split(m.group(1))
-        except ValueError:
-            continue
-        mk, targets, ok = "Makefile", [], True
-        it = iter(words)
-        for w in it:
-            if w in ("-f", "-o", "-C"):
-                v = next(it, "")
-                if w == "-f":
-                    mk = re.sub(r"^(\$\{?\w+\}?/)+", "", v)
-                elif w == "-C":
-                    ok = False
-            elif w.startswith("-") or "=" in w:
+SEP = set(";&|()<>")
+ASSIGN_WORDS = {"local", "export", "readonly", "declare", "typeset", "then", "do", "else", "elif", "if",
+                "while", "until", "!", "time"}
+
+
+def shell_code(body):
+    """BODY with what the shell does not run blanked out, same length: comments, quoted text and
+    here-documents (a $(...) inside double quotes stays: it runs)"""
+    out, i, n, stack, docs = list(body), 0, len(body), ["top"], []
+    while i < n:
+        ch, st = body[i], stack[-1]
+        if st in ("'", '"'):
+            if st == '"' and ch == "\\":
+                out[i:i + 2] = [c if c == "\n" else " " for c in body[i:i + 2]]
+                i += 2
                 continue
-            elif re.match(r"^[A-Za-z0-9_.-]+$", w):
-                targets.append(w)
+            if st == '"' and body.startswith("$(", i) and not body.startswith("$((", i):
+                stack.append("sub")
+                i += 2
+                continue
+            if ch == st:
+                stack.pop()
+            out[i] = " " if ch != "\n" else ch
+        elif ch == "\\":
+            i += 2
+            continue
+        elif ch in "'\"":
+            stack.append(ch)
+            out[i] = " "
+        elif ch == "#" and (i == 0 or body[i - 1] in " \t\n;&|("):
+            j = body.find("\n", i)
+            j = n if j < 0 else j
+            out[i:j] = " " * (j - i)
+            i = j
+            continue
+        elif body.startswith("$(", i):
+            stack.append("sub")
+            i += 2
+            continue
+        elif ch == "(":
+            stack.append("paren")
+        elif ch == ")" and st in ("sub", "paren"):
+            stack.pop()
+        elif body.startswith("<<", i) and not body.startswith("<<<", i):
+            m = re.match(r"<<-?\s*['\"]?(\w+)['\"]?", body[i:])
+            if m:
+                docs.append(m.group(1))
+                i += m.end()
+                continue
+        elif ch == "\n" and docs:
+            j = i + 1
+            for tag in docs:
+                m = re.compile(r"^\s*" + tag + r"\s*$", re.M).search(body, j)
+                e = m.end() if m else n
+                out[j:e] = [c if c == "\n" else " " for c in body[j:e]]
+                j = e
+            docs = []
+            i = j
+            continue
+        i += 1
+    return "".join(out)
+
+
+def shell_words(body, i):
+    """the raw shell words of BODY from I to the end of its command (an unquoted ; & | ( ) < > or
+    new line), quotes kept"""
+    words, w, depth, q = [], "", 0, None
+    while i < len(body):
+        ch = body[i]
+        if q:
+            w += ch
+            if ch == "\\" and q == '"':
+                w += body[i + 1:i + 2]
+                i += 1
+            elif ch == q:
+                q = None
+        elif ch == "\\":
+            w += body[i:i + 2]
+            i += 1
+        elif ch in "'\"":
+            q = ch
+            w += ch
+        elif body.startswith("$(", i) or body.startswith("${", i):
+            depth += 1
+            w += body[i:i + 2]
+            i += 1
+        elif depth and ch in ")}":
+            depth -= 1
+            w += ch
+        elif not depth and (ch in " \t\n" or ch in SEP):
+            if w and not (ch in "<>" and w.isdigit()):     # 2>&1: a file descriptor, no word
+                words.append(w)
+            w = ""
+            if ch != " " and ch != "\t":
+                break
+        else:
+            w += ch
+        i += 1
+    return words + ([w] if w else [])
+
+
+class Shell:
+    """what a script's make calls resolve to: its assignments VAR=value and its functions' calls"""
+    def __init__(self, body):
+        self.lines = body                     # continued lines joined below, same length
+        self.body = body.replace("\\\n", "  ")
+        self.code = shell_code(self.body)
+        self.vars = {}
+        for m in re.finditer(r"(?:^|(?<=[\s;&|(]))([A-Za-z_]\w*)=", self.code):
+            # an assignment stands at a command's start (VAR=x cmd is one too), not among its arguments
+            before = re.split(r"[;&|()\n{]", self.code[:m.start()])[-1].split()
+            if not all(re.match(r"^\w+=", b) or b in ASSIGN_WORDS for b in before):
+                continue
+            nxt = self.body[m.end():m.end() + 1]
+            empty = nxt in ("", " ", "\t", "\n") or nxt in SEP
+            self.vars.setdefault(m.group(1), []).append("" if empty else shell_words(self.body, m.end())[0])
+
+    def value(self, raw, seen=()):
+        """RAW with its quotes taken off and its variables put in, or None when the script does not
+        give them one literal value (a command's output, a loop variable, a function's argument)"""
+        out, i, q = "", 0, None
+        while i < len(raw):
+            ch = raw[i]
+            if q == "'":
+                if ch == "'":
+                    q = None
+                else:
+                    out += ch
+            elif ch == "\\":
+                out += raw[i + 1:i + 2]
+                i += 1
+            elif ch in "'\"" and q in (None, ch):
+                q = None if q else ch
+            elif ch == "`" or raw.startswith("$(", i):
+                return None
+            elif ch == "$":
+                m = re.match(r"\$(?:\{(\w+)(?::?[-=]((?:[^{}]|\{[^{}]*\})*))?\}|(\w+))", raw[i:])
+                if not m:
+                    return None
+                name = m.group(1) or m.group(3)
+                if name in self.vars and name not in seen:
+                    vals = {self.value(v, seen + (name,)) for v in self.vars[name]}
+                    if len(vals) != 1 or None in vals:
+                        return None
+                    out += vals.pop()
+                elif m.group(2) is not None:           # ${ENV:-default}, ${1:-default}: the default
+                    v = self.value(m.group(2), seen)
+                    if v is None:
+                        return None
+                    out += v
+                else:
+                    return None
+                i += m.end() - 1
             else:
-                ok = False
-        if not ok or not targets or "$" in mk or not os.path.isfile(os.path.join(ROOT, mk)):
-            continue
-        try:
-            t, k = expand(["make", "-f", mk] + targets)
-        except Bad:
-            continue
-        text += t
-        mks |= k
+                out += ch
+            i += 1
+        return out
+
+    def options_only(self, raw):
+        """RAW is one variable whose every value is empty or an option (JOBS=-j$J)"""
+        m = re.fullmatch(r'"?\$\{?(\w+)\}?"?', raw)
+        return bool(m and m.group(1) in self.vars and all(
+            v.strip("'\"") == "" or v.strip("'\"").startswith("-") for v in self.vars[m.group(1)]))
+
+    def arg_sites(self, pos):
+        """the words "$@" stands for at POS: those of every call of the function POS lies in, less
+        the words its `shift`s take ([] when nothing calls it); None outside a function (the
+        script's own arguments)"""
+        fns = [m for m in re.finditer(r"(?m)^[ \t]*(?:function[ \t]+)?(\w+)[ \t]*\(\)[ \t]*\{", self.code)
+               if m.start() < pos]
+        if not fns:
+            return None
+        fn, depth = fns[-1], 1
+        for ch in self.code[fn.end():pos]:
+            depth += (ch == "{") - (ch == "}")
+            if depth == 0:
+                return None
+        shifts = sum(int(k or 1) for k in re.findall(r"\bshift\b[ \t]*(\d*)", self.code[fn.end():pos]))
+        sites = []
+        for m in re.finditer(r"(?<![\w$/.-])%s(?![\w.-])" % re.escape(fn.group(1)), self.code):
+            if m.start() != fn.start() + fn.group(0).index(fn.group(1)):
+                sites.append(shell_words(self.body, m.end())[shifts:])
+        return sites
+
+    def make_calls(self):
+        """(line, raw words after `make`) of every make the script runs; in `run NAME make ...` the
+        step's name is no call"""
+        for m in re.finditer(r"(?<![\w$/.=-])make(?![\w.=-])", self.code):
+            words = shell_words(self.body, m.end())
+            if words[:1] == ["make"]:
+                continue
+            yield self.lines.count("\n", 0, m.start()) + 1, m.start(), words
+
+
+EXPANDED = {}
+ARGS = ('"$@"', "$@", "$*", '"$*"')     # a function's arguments
+
+
+def nested_make(body, where):
+    """make calls in a shell script's code, expanded like a stage's, with the words the script gives
+    them. A call fails the scan when a word of its makefile, directory or targets cannot be resolved,
+    or when make cannot expand it, unless make refuses the very arguments the call passes (its
+    makefile's own error: it runs nothing then). An option whose value the script computes is left
+    out (-j$J); so is an assignment whose value it computes (the makefile's default then decides)."""
+    sh = Shell(body)
+    text, mks = "", set()
+    for line, pos, raw in sh.make_calls():
+        call = f"{where}:{line}: make {' '.join(raw)}"
+        variants = [raw]
+        if any(w in ARGS for w in raw):
+            sites = sh.arg_sites(pos)
+            if sites is None:
+                raise Bad(f"cannot expand {call}: the script's own arguments")
+            variants = [sum(([*site] if w in ARGS else [w] for w in raw), []) for site in sites]
+        for words in variants:
+            mk, targets, assigns, exact = "Makefile", [], [], True
+            it = iter(words)
+            for w in it:
+                if w in ("-f", "-C", "-o", "-I", "-W", "--file", "--directory"):
+                    v = next(it, "")
+                    if w in ("-f", "--file"):
+                        mk = sh.value(v)
+                        if mk is None:    # a path under a computed folder ($root/flow/x.mk): from the root
+                            mk = sh.value(re.sub(r'^"?(\$\{?\w+\}?/)+', "", v).rstrip('"'))
+                        if mk is None:
+                            raise Bad(f"cannot expand {call}: makefile {v} has no literal value")
+                    # -o, -I, -W take a file; -C DIR: a make in the checkout or in a copy of its
+                    # files (tests/ci_test.sh) is expanded in the checkout
+                elif w.startswith("-") or sh.options_only(w):
+                    continue
+                elif re.match(r"^\w+=", w):
+                    v = sh.value(w)
+                    if v is None:
+                        exact = False
+                    else:
+                        assigns.append(v)
+                else:
+                    t = sh.value(w)
+                    if t is None or not re.match(r"^[A-Za-z0-9_./%-]+$", t):
+                        raise Bad(f"cannot expand {call}: target word {w} has no literal value")
+                    targets.append(t)
+            mk = os.path.normpath(mk)
+            if not os.path.isfile(os.path.join(ROOT, mk)):
+                raise Bad(f"cannot expand {call}: no makefile {mk}")
+            key = (mk, tuple(assigns), tuple(targets))
+            if key not in EXPANDED:
+                try:
+                    EXPANDED[key] = expand(["make", "-f", mk] + assigns + targets)
+                except Bad as e:
+                    # the makefile's own error on the call's own arguments: make refuses them and runs
+                    # nothing (bad-input cases of a test)
+                    if not (exact and re.search(r"\S+:\d+: \*\*\* .*\bStop\.$", str(e))):
+                        raise Bad(f"cannot expand {call}: {e}")
+                    EXPANDED[key] = ("", set())
+            text += EXPANDED[key][0]
+            mks |= EXPANDED[key][1]
     return text, mks
 
 
@@ -206,6 +438,8 @@ def code_only(f, body):
 
 
 def scan(ci):
+    # GATE: gates_scan_complete (flag: git lists the files, every file followed is read, every make
+    # call of a script is expanded; any of them failing raises Bad, exit 2)
     files = tracked()
     bybase = {}
     for f in files:
@@ -222,9 +456,10 @@ def scan(ci):
             seen.add(f)
             if f == "CMakeLists.txt" or f.endswith(CODE) and not f.endswith(".mk"):
                 try:
-                    body = code_only(f, open(os.path.join(ROOT, f), errors="replace").read())
-                except OSError:
-                    continue
+                    raw = open(os.path.join(ROOT, f), errors="replace").read()
+                except OSError as e:
+                    raise Bad(f"cannot read {f} (stage {name}): {e.strerror}")
+                body = code_only(f, raw)
                 if f.endswith(".cpp") or f.endswith(".h"):
                     refs = set()
                     for inc in re.findall(r'#include\s+"([^"]+)"', body):
@@ -238,7 +473,7 @@ def scan(ci):
                 else:
                     refs = references(body, f, files, bybase)
                     if f.endswith(".sh"):
-                        t, k = nested_make(body)
+                        t, k = nested_make(raw, f)
                         refs |= references(t, "", files, bybase) | k
                 todo |= refs - seen
         for f in seen:
@@ -339,10 +574,26 @@ def check(reached, gates_path, cases_path, results_dir):
     n_run = 0
     if results_dir is not None:
         got = {}
+        # GATE: gates_run_identity (flag: every results file is of this run, RUN's token on its first line)
+        run_file = os.path.join(results_dir, "RUN")
+        try:
+            run = open(run_file).read().strip()
+        except OSError:
+            run = ""
+        if not run:
+            problems.append(f"{run_file}: no run token: no result can be told to be of this run "
+                            f"(tests/gates/record.py --new-run at the start of the run)")
         for p in sorted(glob.glob(os.path.join(results_dir, "*.tsv"))):
             runner = os.path.basename(p)[:-4]
-            for i, l in enumerate(open(p), 1):
-                w = l.rstrip("\n").split("\t")
+            lines = open(p).read().splitlines()
+            m = re.match(r"^# run (\S+)$", lines[0]) if lines else None
+            if not m or m.group(1) != run:
+                problems.append(f"{p}: " + (f"results of run {m.group(1)}, not of this run {run or '(none)'}"
+                                             if m else "no '# run TOKEN' first line: of no known run")
+                                + ": its cases count as not run")
+                continue
+            for i, l in enumerate(lines[1:], 2):
+                w = l.split("\t")
                 if len(w) != 4:
                     problems.append(f"{p}:{i}: not gate, case, expect, got")
                     continue

@@ -104,7 +104,7 @@ def main():
                             "--cases", os.path.join(d, "cases.tsv"), "--results", os.path.join(d, "results")],
                            capture_output=True, text=True)
         got = {0: "pass", 1: "fail"}.get(r.returncode, "error")
-        if got == "fail" and WHY[name] not in r.stdout:
+        if got == "fail" and WHY.get(name, "") not in r.stdout:
             got = "error"  # failed, but not for the reason the case was made for
         expect = "pass" if name == "control" else "fail"
         last = (r.stdout.strip().splitlines() or ["(no output)"])[-1]

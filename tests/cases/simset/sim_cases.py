@@ -2,9 +2,10 @@
 """The simcheck gates at their limits (issue 24): copies of CI's own measurements with one value
 moved just past / just inside a limit, decided by timing/simcheck.py itself (--log).
 
-usage: sim_cases.py [--check build/sim/check] [--selftest build/sim/selftest] [--cells build/cells]
+usage: sim_cases.py [--check build/sim/check] [--damaged build/gates/simcheck_damage] [--cells build/cells]
                     [--ext build/extract] [--out build/gates/simset/sim]
-Reads the logs CI's simcheck wrote (CELL_CORNER.log; selftest/CASE/out/classic_inv_2_tt.log), writes
+Reads the logs CI's simcheck wrote (CELL_CORNER.log) and those of the damaged copies
+(tests/damage/simcheck_damage.py: DAMAGED/CASE/out/classic_inv_2_tt.log), writes
 one altered copy per case, runs `simcheck.py CELL CORNER --log COPY` and reads which gate failed
 (the "[gate]" that leads each failure line). Records every case with tests/gates/record.py
 (runner "simcheck"), prints one line per case, exit 1 when a gate decided other than expected.
@@ -26,8 +27,9 @@ import record  # noqa: E402
 RUNNER = "simcheck"
 # (cell, tolerance key, gate of its levels) measured at every bench corner
 CELLS = [("classic_inv_2", "swing_tol", "simcheck_level"), ("tie_1", "tie_tol", "simcheck_tie_level")]
-# the existing damaged copies of timing/selftest.py (far past): the gate each must fail, or none
-SELFTESTS = [("intact", "simcheck_function", "pass"), ("intact", "simcheck_level", "pass"),
+# the damaged copies of tests/damage/simcheck_damage.py (deliberate test bugs, far past a limit): the gate
+# each must fail, or none
+DAMAGED = [("intact", "simcheck_function", "pass"), ("intact", "simcheck_level", "pass"),
              ("no_pullup", "simcheck_function", "fail"), ("nfet_pullup", "simcheck_level", "fail"),
              ("wrong_model", "simcheck_function", "fail")]
 
@@ -68,7 +70,7 @@ def decide(a, cell, corner, log_text, name, cells=None, ext=None):
 def main():
     p = argparse.ArgumentParser()
     p.add_argument("--check", default=os.path.join(ROOT, "build/sim/check"))
-    p.add_argument("--selftest", default=os.path.join(ROOT, "build/sim/selftest"))
+    p.add_argument("--damaged", default=os.path.join(ROOT, "build/gates/simcheck_damage"))
     p.add_argument("--cells", default=os.path.join(ROOT, "build/cells"))
     p.add_argument("--ext", default=os.path.join(ROOT, "build/extract"))
     p.add_argument("--out", default=os.path.join(ROOT, "build/gates/simset/sim"))
@@ -132,16 +134,16 @@ def main():
                  altered(log, {hi_s + "_min": vals[lo_s + "_min"], hi_s + "_max": vals[lo_s + "_max"]}),
                  what=f"{hi_s} (expected 1) at {lo_s}'s levels")
 
-    # the damaged copies of selftest.py (classic_inv_2 at tt), re-decided on their own measurements
-    for name, gate, expect in SELFTESTS:
-        d = os.path.join(a.selftest, name)
+    # the damaged copies of simcheck_damage.py (classic_inv_2 at tt), re-decided on their own measurements
+    for name, gate, expect in DAMAGED:
+        d = os.path.join(a.damaged, name)
         src = os.path.join(d, "out", "classic_inv_2_tt.log")
-        if not os.path.isfile(src):  # NOGATE: the self-test did not run
-            print(f"BAD  no self-test measurement {src}")
+        if not os.path.isfile(src):  # NOGATE: the damaged copy was not simulated
+            print(f"BAD  no measurement of the damaged copy {src}")
             bad += 1
             continue
         case(gate, f"selftest_{name}", expect, "classic_inv_2", "tt", open(src).read(),
-             cells=os.path.join(d, "cells"), ext=os.path.join(d, "ext"), what=f"timing/selftest.py {name}")
+             cells=os.path.join(d, "cells"), ext=os.path.join(d, "ext"), what=f"tests/damage/simcheck_damage.py {name}")
     print(f"sim_cases: {'PASS' if bad == 0 else 'FAIL'} ({bad} case(s) decided other than expected)")
     return 1 if bad else 0
 

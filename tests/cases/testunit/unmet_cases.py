@@ -199,6 +199,18 @@ def main(cells, tmp):
     # unmet_unmeasured: a row for a cell no check measures (pst_inv_3 has no width target)
     C.decide("unmet_unmeasured", "row_for_pst_inv_3", "fail", "sites_max", "pst_inv_3", L + [row("sites_max", "pst_inv_3", "<= 5", 6)])
     C.decide("unmet_unmeasured", "committed", "pass", "sites_max", "pst_inv_3", L)
+    # unmet_speed_rows: a copy of reports/speed.tsv without one release cell's row (a deliberate test bug)
+    # cannot be measured: the check fails naming it; the whole table passes
+    sp = os.path.join(tmp, "speed_no_pst_buf_8.tsv")
+    write(sp, ["# a deliberate test bug: reports/speed.tsv without its pst_buf_8 row"] +
+          [l for l in lines(SPEED) if not l.startswith("pst_buf_8\t")])
+    for name, expect, speed in (("row_missing", "fail", sp), ("all_rows", "pass", SPEED)):
+        path = os.path.join(tmp, "case.tsv")
+        write(path, L)
+        rc, out = run(["--list", path, "check", "--speed", speed, "--cells", cells])
+        named = "has no row for release cell pst_buf_8" in out
+        C.note("unmet_speed_rows", name, expect, "fail" if rc != 0 and named else "pass" if rc == 0 else "other",
+               "" if rc == 0 or named else f" (failed otherwise: {out.strip().splitlines()[-1]})")
     # a figure a test measures (tests/set_test.sh through `unmet.py expect`)
     hdr = L[0]
     l7 = [hdr, "replica_cut_qcrit\tpst_inv_1\tT\tM\tmake set-test\twhy"]

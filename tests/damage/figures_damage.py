@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Damaged copies of the committed reports and the cases at each gate's limit, for
-tests/verify_figures_test.sh (issues 23, 24).
+"""A deliberate test bug maker: it writes damaged copies of the committed reports (each a planted
+fault) and the cases at each gate's limit, for tests/verify_figures_test.sh; the unchanged product
+command (verify/figures.py compare) runs on each copy.
 
   figures_damage.py list                          the cases of figures_damage.tsv and the cell each damages
   figures_damage.py make CASE REPORTS OUT [MEAS]  copy REPORTS' speed.tsv, datasheets/ and set/qcrit_tt.csv
@@ -28,7 +29,9 @@ import sys
 import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
+ROOT = os.path.dirname(os.path.dirname(HERE))
+VERIFY = os.path.join(ROOT, "verify")
+sys.path.insert(0, VERIFY)
 import figures  # noqa: E402  (read_tsv only: the data-file reader)
 
 
@@ -243,7 +246,6 @@ def qswap(lines, i, j, q):
 
 
 # ---------- cases at the limit (issue 24) and the case runner ----------
-ROOT = os.path.dirname(HERE)
 LIMITS = os.path.join(ROOT, "tests", "cases", "figures", "limits.tsv")
 RUNNER = "figures"                      # build/gates/results/figures.tsv
 F = 0.05                                # e = F x the allowance (tests/gates/README.md: at most a tenth)
@@ -288,8 +290,8 @@ def limit_cases(meas):
     """Every case of tests/cases/figures/limits.tsv: dicts of gate, case, side, kind, expect,
     edits [(action, args)], qmeas (CELL, STATE, TAU, TEXT: the measured propagated Qcrit replaced
     in a copy of the measurements, or None) and what (how it is placed)."""
-    tol = {figures.tol_gate(r["figure"]): r for r in figures.read_tsv(os.path.join(HERE, "figures_tol.tsv"))}
-    qcfg = {r["key"]: r["value"] for r in figures.read_tsv(os.path.join(HERE, "figures_qcrit.tsv"))}
+    tol = {figures.tol_gate(r["figure"]): r for r in figures.read_tsv(os.path.join(VERIFY, "figures_tol.tsv"))}
+    qcfg = {r["key"]: r["value"] for r in figures.read_tsv(os.path.join(VERIFY, "figures_qcrit.tsv"))}
     m, q = (measured(meas) if meas else ({}, {}))
     out = []
 
@@ -416,7 +418,7 @@ def all_cases(meas):
 
 def compare_run(meas, reports):
     """The gate as CI applies it: figures.py compare; returns (exit status, [(gate, line)])."""
-    p = subprocess.run([sys.executable, os.path.join(HERE, "figures.py"), "compare", "--meas", meas,
+    p = subprocess.run([sys.executable, os.path.join(VERIFY, "figures.py"), "compare", "--meas", meas,
                         "--reports", reports], capture_output=True, text=True)
     fails = [(line[5:].split(":", 1)[0], line[5:]) for line in p.stdout.splitlines() if line.startswith("FAIL ")]
     return p.returncode, fails, p.stdout + p.stderr

@@ -33,8 +33,11 @@ A self-test cell lives in `tests/cases/flow/`: run `make_inv2h.sh DIR [NW]`, the
   - arrays.py checks that prBoundary (235/4) is (0,0) with height 5.44 and a width that is a multiple of 0.46.
 - **DRC.** Both decks run on `X_tap` and `X_arr`, not on the lone cell. Without taps the lone cell always gets
   nwell.4/LU.2/LU.3 errors.
-  - Magic: `gds read`, `drc(full)`, euclidean. The check fails on any non-zero `drc list count total`.
-  - KLayout: `sky130A_mr.drc` with feol, beol and offgrid on. The check fails on any `<item>`. `X_tap` and
+  - Magic: `gds read`, `drc(full)`, euclidean. The check fails on any non-zero `drc list count total`, and
+    when Magic did not finish (no `MAGIC_DRC: DONE TOP` line, or a non-zero exit status).
+  - KLayout: `sky130A_mr.drc` with feol, beol and offgrid on. The check fails on any `<item>`, on a non-zero
+    exit status of KLayout, and on a layout without `DRC_JOBS: DONE REPORT` in its log (a deck that stops
+    part-way still writes a report of the rules run before the stop). `X_tap` and
     `X_arr` run in one KLayout process (`klayout/drc_jobs.rb`: a new DRC engine and the deck's own text per
     layout, which gives the same report item for item as a run of its own), because KLayout takes about
     2.4 s of CPU to start, about as much as the deck needs on a cell; each layout is still decided alone
@@ -43,7 +46,25 @@ A self-test cell lives in `tests/cases/flow/`: run `make_inv2h.sh DIR [NW]`, the
   shared with every bench); a damaged copy without it is extracted by `check_lvs.sh` itself. Magic `ext2spice lvs` is compared by netgen with `netgen/setup.tcl` (the kit's `sky130A_setup.tcl`, W and L of our devices to 1e-4) against `X.cdl`. A pass needs all of:
   - the report exists,
   - it contains `^Final result: Circuits match uniquely.`,
-  - it does not contain `Property errors were found`.
+  - it contains no "property errors" in any form (below a wrapper netgen says `with property errors`, not
+    `Property errors were found`),
+  - the CDL's `.subckt` ports are in the layout's order. netgen pairs a top cell's pins by name only, so
+    `check_lvs.sh` compares both netlists inside a wrapper cell `CELL_lvsbind` that instantiates CELL by
+    position with nets named in the extraction's port order (Magic writes it from the `.mag` port
+    indices). A CDL whose `.subckt` line lists ports in another order fails with `Top level cell failed
+    pin matching` and lines `port order: the CDL has P where the layout has Q`. The CDL and the `.mag`
+    port indices both come from the generator's one port-order rule: a fault in that rule itself is not
+    seen by LVS.
+
+`make -f flow/lvs_cases.mk lvs-cases` (CI stage lvscases; `tests/lvs_cases.py`, cases in
+`tests/cases/lvs/cases.tsv`) puts copies of every release cell's CDL through LVS alone (`check_lvs.sh`, no
+DRC): unchanged (must pass), an input and the output swapped on the `.subckt` line (the tie: HI and LO;
+must fail), and one device's w and l at 1 +- (1e-4 + 1e-5) (must fail) and 1 +- (1e-4 - 1e-5) (must pass),
+a device in a parallel group scaled on the group's summed w. Each copy's first line says it is a
+deliberate test bug. A case counts as caught only for its own reason (the swap names the swapped pair; a
+W/L case shows the changed value in netgen's property errors). 240 cases, all decided as expected, 24 to
+33 s on one core (this machine, 2026-12-17). No release cell has a single signal port, so the VPWR/VGND
+swap the runner would use for one is not exercised.
 
 ## Gates and their cases at the limit
 `make -f flow/checks.mk check-gates CELLDIR=build/cells` (CI; `tests/cases/cellcheck/run.py`) makes its cases

@@ -11,7 +11,8 @@ the reports listed below are the only files written outside build/.
 
 ```
 make && make extract
-make -f flow/timing.mk -j2 simcheck      # functional + swing check, 24 cells x {tt, ss} + 4 self-tests (CI)
+make -f flow/timing.mk -j2 simcheck      # functional + swing check, 24 cells x {tt, ss} (CI)
+make -f flow/timing.mk simcheck-test      # its gates on damaged copies and at their limits (CI)
 make -f flow/timing.mk -j8 datasheets    # reports/datasheets/NAME.md, reports/speed.{md,tsv}, lib/specify.tsv
 make -f flow/timing.mk -j3 datasheets SIMDIR=build-x/sim SHEETS=build-x/datasheets SPEED=build-x/speed.md \
     SPEED_TSV=build-x/speed.tsv SPECIFY=build-x/specify.tsv     # the same, written elsewhere
@@ -57,11 +58,18 @@ result at a bench corner or without strike results fails naming it.
   **Tie cell:** VPWR ramps 0 -> VDD in 10 ns with 1 MOhm from HI to VGND and from LO to VPWR plus
   10 fF on each; 10 ns later HI and LO within 1 % of VDD of their rails, on both sides. The summary (`simcheck_summary.py`)
   expects every release cell (expanded from `topologies/release1.list`) at every corner; a missing result fails.
-  **selftest.py** damages classic_inv_2 (pfets removed; pfets turned into always-on nfets, which
-  gives VDD - Vt; the Verilog model turned into a buffer). Each damaged copy must FAIL and the intact copy must PASS.
-  `simcheck` then runs `tests/cases/simset/sim_cases.py`: copies of the CI run's logs with one level
-  1.1 x tol past and 0.9 x tol inside each limit, and one output state flipped, decided by
-  `simcheck.py --log` (runner `simcheck` of `tests/gates/cases.tsv`).
+  simcheck, the datasheet bench and sizing run ngspice in their own folder (`OUT/work/CELL_CORNER`;
+  simcheck also copies the log to `OUT/CELL_CORNER.log`). A non-zero exit status of ngspice fails the
+  run with one line naming the cell, the corner and the log. simcheck decides on the measurements it
+  needs, each present and a number, never on words in the log, and its make rule fails with it (cases
+  in `tests/runfolder_timing_test.sh`).
+  `make -f flow/timing.mk simcheck-test` (CI, `tests/simcheck_test.sh`) holds simcheck to planted faults:
+  `tests/damage/simcheck_damage.py` writes damaged copies of classic_inv_2 (deliberate test bugs: pfets
+  removed; pfets turned into always-on nfets, which gives VDD - Vt; the Verilog model turned into a
+  buffer) that the unchanged simcheck must FAIL, beside the intact copy that must PASS. It then runs
+  `tests/cases/simset/sim_cases.py`: copies of the CI run's logs with one level 1.1 x tol past and
+  0.9 x tol inside each limit, and one output state flipped, decided by `simcheck.py --log` (runner
+  `simcheck` of `tests/gates/cases.tsv`).
 - **characterise.py** puts our cell and the kit cell in one deck (one session of `char/timing.py`),
   each with its own supply and input source. All inputs get the same pulse: low until 0.5 ns, a 50 ps
   (10-90 %) ramp, held 2 ns, back down. It measures the following, at gmin 1e-15.

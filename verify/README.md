@@ -201,10 +201,22 @@ every release cell (pst_inv_3 beside inv_4, st_inv_5 beside inv_6, pst_clkbuf_6 
 every drive 1 to 32 of inv, buf and clkbuf it names the same kit cell as the timing bench's `kit_ref`.
 The decks of every release cell (24 at tt and ss, the Qcrit of the 23 logic cells: 71) are byte for byte
 those written before this choice. `figures.py qcrit CELL` strikes the first output of a chain of four
-with its own double-exponential source (fall = 2.2 x rise) and bisects in `.control`, in the same
+with its own double-exponential source (fall = 2.2 x rise) and searches in `.control`, in the same
 session, twice per state and rise constant: Qcrit (the struck output past
 VDD/2, range 0..100 fC per drive unit) and the propagated Qcrit (the fourth output past VDD/2, range
-0..150 fC per drive unit, the committed bench's range; `figures_qcrit.tsv`). `figures.py compare` reads
+0..150 fC per drive unit, the committed bench's range; `figures_qcrit.tsv`). Each search brackets from
+below (the top / 16, doubled until the node upsets or the top is reached) and then bisects the bracket
+in 14 steps: a charge far above Qcrit can stall ngspice's timestep (pst_inv_9, high node, 900 fC at a
+2 ps rise constant had no result after 4 min where a strike near Qcrit takes 4 s), so the top is struck
+only when nothing below it upsets the node. Every transient may take `max_points_factor` (5) x
+tstop/tmax accepted time points (ngspice `stop after`, as the strike bench); one that takes more, or
+ends before its stop time ("Timestep too small"), fails the run naming its cell, state, rise constant
+and search (gates `figures_timepoint_limit`, `figures_timestep_too_small`; `tests/figures_limit_test.sh`
+runs the unchanged `figures.py` from a copy of `verify/` whose `figures_qcrit.tsv` puts the limit one
+point below and at the measured need of classic_inv_1's high-state 2 ps session, 708 points, and on the
+strike bench's collapsing netlist switched on a tenth of a step before and after the stop time).
+Measured (`python3 verify/figures.py qcrit pst_inv_9 --ext build/t9/ext`, this machine, 2026-12-17,
+other work beside it): 481 s for both states, at most 850 points in a transient (limit 3,500 at 2 ps). `figures.py compare` reads
 `reports/speed.tsv`, the datasheets and `reports/set/qcrit_tt.csv` with its own parsers and fails on
 any figure beyond `figures_tol.tsv`, on a missing row or measurement, and on a reported cell it does
 not list (`figures_cells.tsv`). The propagated Qcrit is checked against `qprop_fC` and the datasheets'
@@ -214,8 +226,8 @@ figure means "> qprop_max_fC" (or "> q_max_fC"), a sheet prints "> N"; a committ
 bench flips the node below it, a committed number fails when this bench's top does not flip the node
 (its result is then "> top") or when the number lies above that top (unchecked), and two bounds pass
 only when this bench's top reaches the committed one. No Qcrit of the x1 inverters at 2 and 30 ps is a
-bound today. `tests/verify_figures_test.sh` (`figures_damage.py run`) makes the 82 damaged copies of
-`figures_damage.tsv`; each must fail on its gate and cell, on the side it declares. It then probes
+bound today. `tests/verify_figures_test.sh` (`tests/damage/figures_damage.py run`) makes the 82 damaged copies of
+`tests/damage/figures_damage.tsv` (each a deliberate test bug); each must fail on its gate and cell, on the side it declares. It then probes
 each gate at its limit (`tests/cases/figures/limits.tsv`): one committed figure at this run's measured
 value +- its allowance x 1.05 must fail and x 0.95 pass, printed with enough digits that its half unit
 is under 1/1000 of the allowance; the bounds are tested against a copy of the measurements with the

@@ -20,8 +20,10 @@ inside that must pass.
   - `expect`: `fail` (just past the limit) or `pass` (just inside).
   - `runner`: the name of the results file the case's run writes, `build/gates/results/RUNNER.tsv`.
   - `what`: how the case is made, at run time, from committed inputs.
-- `record.py`: the one writer of those results (`record.py RUNNER --start`, then one
-  `record.py RUNNER GATE CASE EXPECT GOT` per case; or `import record` from Python).
+- `record.py`: the one writer of those results (`record.py RUNNER --start`, which writes `# run TOKEN`
+  as the file's first line, then one `record.py RUNNER GATE CASE EXPECT GOT` per case; or `import record`
+  from Python). `record.py --new-run` writes a fresh token into `build/gates/results/RUN` at the start of a
+  CI run (`.ci/run`, right after `make`); a runner started outside CI with no RUN makes one.
 - `complete.py`: the completeness test (CI's last stage).
 
 ## How far past
@@ -44,4 +46,9 @@ repository's files that those commands name (scripts, their imports and the file
   `NOGATE: <why>` (it fails only on bad input or a tool that did not run, not on a limit);
 - every gate has a failing case for each side and kind it declares and a passing case on each side;
 - with `--results`: every case of `cases.tsv` was run in this CI run and decided as expected
-  (`build/gates/results/*.tsv`), and no result names a case missing from the table.
+  (`build/gates/results/*.tsv`), and no result names a case missing from the table. A folder without
+  RUN fails; a results file whose first line names another run, or none, counts as not run.
+The scan fails rather than skips on a failing git, a file CI runs that it cannot read, or a make call
+of a script that it cannot expand with the script's own words (`$VAR` from the script's assignments,
+`"$@"` from the calling function's call sites; an assignment whose value the script computes is left
+out, so the makefile's default applies).
