@@ -8,6 +8,7 @@ only when every result is present and belongs to the corner (never a partial lib
 """
 # NOGATE: fails only on bad input (it writes the Liberty; lib-equal, lib-resim and verify check it)
 import argparse
+import decimal
 import os
 import sys
 
@@ -32,17 +33,60 @@ def read_limits(path=LIMITS):
     return out
 
 
+def floor6(x):
+    """x rounded down to the file's 6 significant digits (nldm.FMT), so that the written number
+    never lies above x; a number that prints as itself is returned unchanged."""
+    r = float(num(x))
+    if r > x:
+        r = float(decimal.Context(prec=6, rounding=decimal.ROUND_FLOOR).create_decimal(x))
+    return r
+
+
+def first_crossing(loads, row, tmax):
+    """The smallest load at which ROW (transitions at one slew, per load) reaches TMAX, linear in
+    the load between the two load indices around it; the last load when it never does."""
+    if row[0] > tmax:
+        return None
+    for j in range(1, len(loads)):
+        if row[j] > tmax:
+            return loads[j - 1] + (tmax - row[j - 1]) / (row[j] - row[j - 1]) * (loads[j] - loads[j - 1])
+    return loads[-1]
+
+
+def max_load_within(cell, arcs, tmax):
+    """max_capacitance of an output: the load at which its output transition (rise or fall, the
+    first to get there) at the largest input slew reaches max_transition TMAX, from the tables as
+    written (6 digits), linear in the load between two load indices: an STA tool reads a table
+    linearly between its indices, so reading ours at that slew and load gives TMAX. Never above the
+    last load index; rounded down to 6 digits. So no load a tool may give the cell drives its output
+    past max_transition, and the next cell's input slew stays within that cell's tables."""
+    best = None
+    for a in arcs:
+        loads = [float(num(c)) for c in a["loads"]]
+        k = max(range(len(a["slews"])), key=lambda i: a["slews"][i])
+        for key in ("rise_transition", "fall_transition"):
+            c = first_crossing(loads, [float(num(v)) for v in a[key][k]], tmax)
+            if c is None:
+                raise TimingError(f"{cell}: {a['from']}->{a['to']} {key} at the largest slew "
+                                  f"{num(a['slews'][k])} ns exceeds max_transition {num(tmax)} ns "
+                                  f"even at the smallest load {num(loads[0])} pF: no max_capacitance")
+            best = c if best is None else min(best, c)
+    return floor6(best)
+
+
 def output_limits(r, o, limits):
-    """max_capacitance and max_transition of output o: the last load index of its tables and the
-    largest transition in them, no more than the last slew index (a next stage's table ends there);
-    for a cell without tables, limits.tsv."""
+    """max_capacitance and max_transition of output o. max_transition: the largest transition in
+    its tables, no more than the last slew index (a next stage's table ends there); max_capacitance:
+    the load where the transition at the largest slew reaches it (max_load_within). For a cell
+    without tables, limits.tsv."""
     arcs = [a for a in r["arcs"] if a["to"] == o]
     if not arcs:
         if (r["kind"], o) not in limits:
             raise TimingError(f"{r['cell']}: output {o} has no tables and no row in {LIMITS}")
         return limits[(r["kind"], o)]
     tmax = max(v for a in arcs for k in ("rise_transition", "fall_transition") for row in a[k] for v in row)
-    return r["max_capacitance"][o], min(tmax, max(s for a in arcs for s in a["slews"]))
+    tmax = float(num(min(tmax, max(s for a in arcs for s in a["slews"]))))   # as written
+    return max_load_within(r["cell"], arcs, tmax), tmax
 
 
 def q(s):

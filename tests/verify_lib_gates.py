@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Cases of the gates of verify/check.py (issue 24): the damaged copies of verify/damage.py (a factor
+"""Cases of the gates of verify/check.py: the damaged copies of tests/damage/liberty_damage.py (a factor
 of 2, a swap, ...) and the cases at each gate's limit of tests/cases/verifylib/limits.tsv, each run
 through the very check CI applies (verify/check.py's main, in this process) and recorded with
 tests/gates/record.py (runner "verifylib").
@@ -27,9 +27,10 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "verify"))
 sys.path.insert(0, os.path.join(ROOT, "tests", "gates"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "damage"))
 import bench    # noqa: E402
 import check    # noqa: E402
-import damage   # noqa: E402
+import liberty_damage as damage   # noqa: E402
 import record   # noqa: E402
 
 RUNNER = "verifylib"
@@ -43,6 +44,7 @@ GATE = {"delay": "verify_delay", "transition": "verify_transition", "power": "ve
         "cell_leakage_power": "verify_cell_leakage_power", "max_transition": "verify_max_transition",
         "input_slew": "verify_input_slew", "max_transition_top": "verify_max_transition_top",
         "max_capacitance": "verify_max_capacitance", "max_transition_index": "verify_max_transition_index",
+        "maxcap_transition": "verify_maxcap_transition",
         "default_max_transition": "verify_max_transition_index", "area": "verify_area",
         "driver_waveform": "verify_driver_waveform", "normalized_driver_waveform": "verify_driver_waveform",
         "units": "verify_header", "thresholds": "verify_header", "operating_conditions": "verify_header",
@@ -52,12 +54,13 @@ GATE = {"delay": "verify_delay", "transition": "verify_transition", "power": "ve
         "clock": "verify_pin_entries", "power_down_function": "verify_pin_entries", "cell": "verify_cells"}
 # gates with a side only (a string is not above or below): their cases are all "upper"
 ONE_SIDED = {"verify_function", "verify_timing_sense", "verify_leakage_when", "verify_pin_entries",
-             "verify_cells", "verify_max_transition_top"}
+             "verify_cells", "verify_max_transition_top", "verify_maxcap_transition"}
 KIND = {"verify_delay": "delay", "verify_transition": "transition", "verify_power": "power",
         "verify_capacitance": "capacitance", "verify_leakage": "leakage",
         "verify_cell_leakage_power": "leakage", "verify_max_transition": "transition",
         "verify_input_slew": "transition", "verify_max_transition_top": "transition",
-        "verify_output_level": "flag", "verify_cells": "count", "verify_bench_settle": "flag"}
+        "verify_output_level": "flag", "verify_cells": "count", "verify_bench_settle": "flag",
+        "verify_maxcap_transition": "capacitance"}
 
 
 def short(corner):
@@ -104,6 +107,10 @@ class Ctx:
             f.write(text)
         return p
 
+    def write_lib(self, what, text):
+        """A Liberty copy for one case, its first line saying it is a deliberate test change."""
+        return self.write("case.lib", f"/* a deliberate test change (tests/verify_lib_gates.py): {what} */\n" + text)
+
 
 def measured_cells():
     """corner -> cells measured there (flow/verify.mk verify-list, as CI measures them)."""
@@ -116,7 +123,7 @@ def measured_cells():
     return cells
 
 
-# ---- the damaged copies of verify/damage.py (factor 2, swaps, ...) ----
+# ---- the damaged copies of tests/damage/liberty_damage.py (factor 2, swaps, ...) ----
 
 def damage_cases(lists):
     """(case, entry, cell, corner) as tests/verify_lib_test.sh ran them before issue 24."""
@@ -144,7 +151,7 @@ def damage_side(case, gate):
 def damage_row(case, entry, cell, corner):
     gate = GATE[entry]
     name = f"{case}/{cell}/{short(corner)}"
-    what = (f"verify/damage.py {case} on {'the header' if cell == '-' else cell} of lib/mazebufgen__{corner}.lib "
+    what = (f"tests/damage/liberty_damage.py {case} on {'the header' if cell == '-' else cell} of lib/mazebufgen__{corner}.lib "
             f"(a copy written at run time); must fail on {entry}")
     return gate, name, damage_side(case, gate), KIND.get(gate, "equality"), "fail", what
 
@@ -160,7 +167,7 @@ def run_damage(ctx, case, entry, cell, corner):
         return None, f"no damaged copy: {e.__class__.__name__} {e}"
     if new == text:
         return None, "no damaged copy: the damage leaves the file as it was"
-    lib = ctx.write(f"damaged_{corner}.lib", f"/* a deliberate test fault: verify/damage.py {case} on {cell} */\n" + new)
+    lib = ctx.write(f"damaged_{corner}.lib", f"/* a deliberate test bug: tests/damage/liberty_damage.py {case} on {cell} */\n" + new)
     st, fails, _, out = ctx.check(lib, corner, jsons)
     if st not in (0, 1):
         return None, f"check.py did not decide: {out.strip().splitlines()[-1]}"
@@ -221,8 +228,56 @@ def limit_cases(r):
     elif k == "cells":
         yield f"{n}_one_unmeasured", "upper", "fail", ("cells", 1), "check --all-cells on every measured cell but one"
         yield f"{n}_none_unmeasured", "upper", "pass", ("cells", 0), "check --all-cells on every measured cell"
+        yield f"{n}_none_measured", "lower", "fail", ("nomeas", 1), "check (no --all-cells) given no measurement file"
+        yield f"{n}_one_measured", "lower", "pass", ("nomeas", 0), "check (no --all-cells) given one cell's measurement"
+    elif k in ("maxcap", "maxcap:swap"):
+        sw = " (rise and fall transition tables swapped: the worse edge is fall)" if k.endswith("swap") else ""
+        lim = "L = min(the check's crossing, the last load index)"
+        yield f"{n}_plus1pct", "upper", "fail", ("maxcap", "plus1pct"), f"{tg} = L x 1.01, {lim}{sw}"
+        yield f"{n}_1unit", "upper", "fail", ("maxcap", "1unit"), f"{tg} as written + 1 unit of the 6th digit{sw}"
+        yield f"{n}_minus1pct", "upper", "pass", ("maxcap", "minus1pct"), f"{tg} = L x 0.99, {lim}{sw}"
+        yield f"{n}_at", "upper", "pass", ("maxcap", "at"), f"{tg} = L (every digit), {lim}{sw}"
+        yield f"{n}_unchanged", "upper", "pass", ("maxcap", "unchanged"), f"{tg} as written{sw}"
     else:
         raise ValueError(f"{LIMITS}: unknown kind {k!r}")
+
+
+def pin_of(text, cell, pin):
+    lp = [p for c in check.libread.parse(text).all("cell") if c.name == cell for p in c.all("pin") if p.name == pin]
+    if len(lp) != 1:
+        raise ValueError(f"{len(lp)} pins {cell}.{pin}")
+    return lp[0]
+
+
+def maxcap_copy(ctx, r, which, text):
+    """A copy of the Liberty file with one output's max_capacitance placed against L = min(the
+    crossing, the last load index), from verify/check.py's output_limits on the file as committed.
+    Kind maxcap:swap first swaps the output's rise and fall transition tables (the worse edge is then
+    fall): the copy's crossing must be the same load, now reached by the fall transition.
+    Returns (path, what was placed)."""
+    cell, pin = r["cell"], r["target"].split(":")[1]
+    lim = check.output_limits(pin_of(text, cell, pin))
+    L = min(lim["crossing"], lim["last_load"])
+    swap = r["kind"].endswith("swap")
+    if swap:
+        a, b = damage.pin_span(text, cell, pin)
+        text = damage.swap_tables(text, a, b, "rise_transition", "fall_transition")
+        lim2 = check.output_limits(pin_of(text, cell, pin))
+        want = {"rise_transition": "fall_transition", "fall_transition": "rise_transition"}[lim["edge"]]
+        if lim2["crossing"] != lim["crossing"] or lim2["edge"] != want:
+            raise ValueError(f"swapped copy: crossing {lim2['crossing']!r} by {lim2['edge']}, "
+                             f"not {lim['crossing']!r} by {want}")
+    written = pin_of(text, cell, pin).num("max_capacitance")
+    value = {"plus1pct": L * 1.01, "minus1pct": L * 0.99, "at": L, "unchanged": written,
+             "1unit": written + unit6(written)}[which]
+    if which == "1unit" and not value > L:
+        raise ValueError(f"{value!r} is not past L = {L!r}")
+    new = damage.edit(text, cell, r["target"], lambda s: repr(value))
+    lw = lim2 if swap else lim
+    what = (f"{r['set']}_{which}: {cell}.{pin} max_capacitance {value!r} pF, L {L!r} pF "
+            f"({lw['edge']} at the last slew reaches {lw['tmax']!r} ns at {lw['crossing']!r}; "
+            f"last load {lw['last_load']!r})" + (", transition tables swapped" if swap else ""))
+    return ctx.write_lib(what, new), what
 
 
 def dump_where(r):
@@ -286,7 +341,11 @@ def json_value(path, target):
 def run_settle(ctx, r, x):
     """verify/bench.py on a copy of the CI session's log with one transient's end level moved."""
     corner, cell, tag = r["corner"], r["cell"], r["target"]
-    log = os.path.join(ctx.vdir, corner, "work", cell + ".log")
+    # the session's log: WORK/CELL_CORNER/CELL.log (verify/bench.py: a folder per session), or
+    # WORK/CELL.log as bench.py wrote it before it gave each session its own folder
+    logs = [os.path.join(ctx.vdir, corner, "work", f"{cell}_{corner}", cell + ".log"),
+            os.path.join(ctx.vdir, corner, "work", cell + ".log")]
+    log = next((p for p in logs if os.path.exists(p)), logs[0])
     lines = open(log).read().split("\n")
     hit = [k for k, l in enumerate(lines) if l.strip().startswith(f"VM {tag} vend ")]
     if len(hit) != 1:
@@ -323,13 +382,14 @@ def run_limit(ctx, r, how, base):
     text = ctx.lib(corner)
     if op == "tol":
         _, m = base
-        rel, ab = check.tolerances()[entry]
+        rel, ab = check.tolerances()[entry.split("+")[0]]
         tol = max(rel * abs(m), ab)
         value = m + x * tol
         if target.startswith("j"):
             jsons = [edit_json(jsons[0], target, value, ctx.work)]
         else:
-            libp = ctx.write("case.lib", damage.edit(text, cell, target, lambda s: repr(value)))
+            libp = ctx.write_lib(f"{r['set']}: {target} of {cell} set to {value!r}",
+                                 damage.edit(text, cell, target, lambda s: repr(value)))
         want_row = (value, m, tol, x)
     elif op == "level":
         level, vdd = json_value(jsons[0], target)
@@ -338,13 +398,18 @@ def run_limit(ctx, r, how, base):
         jsons = [edit_json(jsons[0], target, value, ctx.work)]
     elif op == "unit":
         if x:
-            libp = ctx.write("case.lib", damage.edit(text, cell, target, lambda s: repr(float(s) + x * unit6(float(s), x))))
+            libp = ctx.write_lib(f"{r['set']}: {target} of {cell} moved by {x:g} unit of the 6th digit",
+                                 damage.edit(text, cell, target, lambda s: repr(float(s) + x * unit6(float(s), x))))
     elif op == "str":
-        libp = ctx.write("case.lib", damage.edit(text, cell, target, lambda s: x))
+        libp = ctx.write_lib(f"{r['set']}: {target} of {cell} set to {x}", damage.edit(text, cell, target, lambda s: x))
     elif op == "cells":
         extra = ["--all-cells"]
         cells = ctx.lists[corner][:-1] if x else ctx.lists[corner]
         jsons = [ctx.json(corner, c) for c in cells]
+    elif op == "nomeas":
+        jsons = [] if x else jsons
+    elif op == "maxcap":
+        libp, placed = maxcap_copy(ctx, r, x, text)
     st, fails, rows, out = ctx.check(libp, corner, jsons, extra)
     if st not in (0, 1):
         return None, out.strip()[-200:], "the check did not run"
@@ -356,7 +421,11 @@ def run_limit(ctx, r, how, base):
         problem = f"fails on another entry too: {[l for l in fails if l not in mine][0]}"
     if got == "fail" and not mine:
         got = "pass"          # this gate did not decide fail
-    detail = mine[0][len(f"VERIFY {corner} "):] if mine else "check passes"
+    others = sorted({l.split()[2] for l in fails if l not in mine})
+    detail = (mine[0][len(f"VERIFY {corner} "):] if mine else "check passes" if not fails
+              else f"{entry} passes (the copy fails on {', '.join(others)} only)")
+    if op == "maxcap":
+        detail += f" [{placed}]"
     if want_row:
         value, m, tol, x = want_row
         _, _, l2, m2 = find_row(rows, entry, dump_where(r))
@@ -376,12 +445,29 @@ def baseline(ctx, r):
     st, fails, rows, out = ctx.check(libp, r["corner"], [ctx.json(r["corner"], r["cell"])])
     if st != 0:
         raise ValueError(f"the unchanged file fails: {fails[:1]}")
-    _, _, lib, m = find_row(rows, r["entry"], dump_where(r))
-    rel, ab = check.tolerances()[r["entry"]]
+    entry = r["entry"].split("+")[0]          # the entry the case is placed on
+    _, _, lib, m = find_row(rows, entry, dump_where(r))
+    rel, ab = check.tolerances()[entry]
     term = "rel" if rel * abs(m) > ab else "abs"
     if term != r["term"]:
         raise ValueError(f"{r['set']}: at measured {m!r} the {term} term governs, not {r['term']}")
     return lib, m
+
+
+def unreadable_index(ctx):
+    """A copy of the tt file with fold_inv_8's first cell_rise index_1 unreadable ("0.01x"), checked
+    with classic_inv_1's measurement only: must fail, naming that table."""
+    text = ctx.lib(TT)
+    a, b = damage.cell_span(text, "fold_inv_8")
+    ts, te = damage.span_of_group(text, r'\bcell_rise \("[^"]*"\) \{', a, b)
+    k = text.index('index_1("', ts, te) + len('index_1("')
+    k = text.index(",", k)
+    libp = ctx.write_lib("fold_inv_8's first cell_rise index_1: a number made unreadable", text[:k] + "x" + text[k:])
+    st, fails, _, out = ctx.check(libp, TT, [ctx.json(TT, "classic_inv_1")])
+    hit = [l for l in fails if l.startswith(f"VERIFY {TT} table fold_inv_8.Y cell_rise")]
+    if st == 1 and hit:
+        return "fail", hit[0]
+    return ("pass" if st == 0 else "fail"), f"status {st}, not failed on the table: {fails[:1] or out.strip()[-120:]}"
 
 
 def case_rows(lists):
@@ -394,7 +480,7 @@ def case_rows(lists):
     for r in limit_rows():
         for name, side, expect, how, what in limit_cases(r):
             yield (r["gate"], name, side, KIND.get(r["gate"], "equality"), expect,
-                   f"{r['cell']} at {r['corner']}: {what}" + ("" if how[0] in ("cells", "level", "settle") or r["target"].startswith("j")
+                   f"{r['cell']} at {r['corner']}: {what}" + ("" if how[0] in ("cells", "nomeas", "level", "settle") or r["target"].startswith("j")
                                                                else " (a copy of lib/, one entry set)"))
 
 
@@ -447,6 +533,13 @@ def main():
             except (ValueError, OSError, damage.NoDamage) as e:
                 got, detail, problem = None, "", f"{e.__class__.__name__} {e}"
             report(r["gate"], name, expect, got, f"{what}: {detail}", problem)
+    # no limit, but never a pass: an index that cannot be read fails, also in a cell not measured
+    # (NOGATE in verify/check.py; not recorded: no gate)
+    if not a.only or "unreadable_index" in a.only:
+        got, detail = unreadable_index(ctx)
+        good = got == "fail"
+        print(f"{'PASS' if good else 'FAIL'} nogate unreadable_index/fold_inv_8/tt: expect fail, got {got}: {detail}")
+        ok, bad = ok + good, bad + (not good)
     print(f"verify gates: {ok} cases as expected, {bad} not")
     return 1 if bad else 0
 

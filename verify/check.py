@@ -5,12 +5,17 @@
            --corner tt_025C_1v80 build/verify/tt_025C_1v80/*.json [--all-cells] [--agreement FILE]
 
 Measurements come from verify/bench.py (one JSON per cell); tolerances from verify/tolerances.tsv.
-Cells without a measurement file are not checked, unless --all-cells (then they fail).
+The outputs' limits (max_capacitance against the file's own transition tables) are checked on every
+cell of the file. The entries compared with a measurement are checked on the measured cells: without
+--all-cells a cell of the file without a measurement is named in the summary and not compared (CI
+measures every cell at tt and one cell per family at ss and ff, verify/ci.tsv; the bench's own
+test checks one cell); with --all-cells it fails. No measurement at all fails.
 Prints one line per failed check and a summary line; --verbose prints every check.
 --agreement writes, per entry type, the worst difference seen (to justify the tolerances).
 Exit status 1 on any failure.
 """
 import argparse
+import decimal
 import functools
 import json
 import math
@@ -55,6 +60,89 @@ def interp(xs, ys, rows, x, y):
     j, fy = cell(y, ys)
     return (rows[i][j] * (1 - fx) * (1 - fy) + rows[i + 1][j] * fx * (1 - fy)
             + rows[i][j + 1] * (1 - fx) * fy + rows[i + 1][j + 1] * fx * fy)
+
+
+def down6(x):
+    """x rounded down to the file's 6 significant digits; a number that prints as itself stays."""
+    r = float(f"{x:.6g}")
+    if r <= x:
+        return r
+    d = decimal.Decimal(x)
+    return float(d.quantize(decimal.Decimal(1).scaleb(d.adjusted() - 5), rounding=decimal.ROUND_FLOOR))
+
+
+def reach(loads, row, limit):
+    """The smallest load at which a table row (one slew, one value per load) reaches LIMIT, read
+    linearly between the two load indices around it as an STA tool reads the table; the last load
+    index when the row stays at or below LIMIT; None when its first value is already above it."""
+    if row[0] > limit:
+        return None
+    for j in range(1, len(loads)):
+        if row[j] > limit:
+            f = (limit - row[j - 1]) / (row[j] - row[j - 1])
+            return loads[j - 1] + f * (loads[j] - loads[j - 1])
+    return loads[-1]
+
+
+def output_limits(pin):
+    """The limits of an output that its own transition tables define (independent of char/):
+    tmax = min(last slew index, largest rise/fall transition in the tables) (the max_transition
+    definition); crossing = the smallest load at which a transition at the last slew index reaches
+    tmax; want = min(crossing, last load index) rounded down to 6 digits (max_capacitance).
+    Raises ValueError on a missing or unreadable table."""
+    tabs = []
+    for t in pin.all("timing"):
+        for k in ("rise_transition", "fall_transition"):
+            g = t.one(k)
+            if g is None:
+                raise ValueError(f"timing from {t.attrs.get('related_pin')}: no {k} table")
+            xs, ys, rows = libread.table(g)
+            if len(rows) != len(xs) or any(len(r) != len(ys) for r in rows) or len(ys) < 2:
+                raise ValueError(f"{k}: values are not {len(xs)} x {len(ys)}")
+            tabs.append((k, xs, ys, rows))
+    if not tabs:
+        raise ValueError("no transition tables")
+    last_slew = max(max(xs) for _, xs, _, _ in tabs)
+    tmax = min(last_slew, max(v for *_, rows in tabs for r in rows for v in r))
+    crossing, worst, last_load = None, None, min(ys[-1] for _, _, ys, _ in tabs)
+    for k, xs, ys, rows in tabs:
+        c = reach(ys, rows[xs.index(max(xs))], tmax)
+        if c is None:
+            raise ValueError(f"{k} exceeds {tmax:g} ns at the last slew even at the first load {ys[0]:g} pF")
+        if crossing is None or c < crossing:
+            crossing, worst = c, k
+    return dict(tmax=tmax, crossing=crossing, edge=worst, last_load=last_load,
+                want=down6(min(crossing, last_load)), tables=tabs)
+
+
+def check_output_limits(ck, cell):
+    """max_capacitance of every output with tables against the file's own tables (no measurement)."""
+    for p in cell.all("pin"):
+        if p.attrs.get("direction") != "output" or not p.all("timing"):
+            continue           # a tie's outputs: the kit's limits, checked with its measurement
+        where = f"{cell.name}.{p.name}"
+        try:
+            lim = output_limits(p)
+        except (KeyError, ValueError, TypeError, IndexError) as e:
+            ck.result(False, "max_capacitance", where, f"cannot read the transition tables: {e}")
+            continue
+        mc, mt = num(p, "max_capacitance"), num(p, "max_transition")
+        # GATE: verify_max_capacitance (equal to the file's 6 digits)
+        ck.exact("max_capacitance", f"{where} (the {lim['edge']} at the last slew reaches "
+                 f"{lim['tmax']:g} ns at {lim['crossing']:.7g} pF; last load index {lim['last_load']:g})",
+                 mc, lim["want"])
+        if mc is None or mt is None:
+            ck.result(False, "maxcap_transition", where, f"max_capacitance {mc} max_transition {mt}")
+            continue
+        # the worst transition an STA tool reads at the load max_capacitance, at every slew index
+        worst = max(interp(xs, ys, rows, x, mc) for _, xs, ys, rows in lim["tables"] for x in xs)
+        # GATE: verify_maxcap_transition (max_capacitance not above the last load index to the
+        # file's 6 digits; the transition read there not above max_transition: float rounding only)
+        ok = (float(f"{mc:.6g}") <= float(f"{lim['last_load']:.6g}")
+              and worst <= mt * (1 + 1e-12))
+        ck.result(ok, "maxcap_transition", where,
+                  f"max_capacitance {mc!r} pF (last load index {lim['last_load']:g}): the tables' "
+                  f"transition there {worst!r} ns, max_transition {mt!r} ns")
 
 
 def lef_sizes(path):
@@ -307,11 +395,10 @@ def check_cell(ck, cell, meas, lef_area, tie_limits):
             c = [t for t in moved if (t["i"], t["j"]) == cap and t["in_edge"] == e]
             if c:
                 cin.setdefault((a, e), c[0]["input_charge_c"] / vdd * 1e12)
-        # the output's limits: the last load of its tables; the largest transition in them, but
-        # no more than the last slew (a driven input's table ends there)
+        # the output's max_transition: the largest transition measured, but no more than the
+        # last slew (a driven input's table ends there); its max_capacitance: check_output_limits
         g = tim.one("cell_rise") or tim.one("cell_fall")
         xs, ys, _ = libread.table(g)
-        ck.exact("max_capacitance", f"{name}.{o}", num(pins[o], "max_capacitance"), ys[-1])  # GATE: verify_max_capacitance
         top = [t for t in moved if t["i"] == len(xs) and t["j"] == len(ys)]
         if not top:
             ck.result(False, "max_transition", f"{name}.{o}", "no measurement at the last slew and load")
@@ -353,11 +440,12 @@ def main(argv=None):
     ap.add_argument("--lef", required=True)
     ap.add_argument("--corner", required=True)
     ap.add_argument("--tol", default=os.path.join(HERE, "tolerances.tsv"))
-    ap.add_argument("--all-cells", action="store_true", help="every cell of the file must be measured")
+    ap.add_argument("--all-cells", action="store_true", help="every cell of the file must be measured "
+                    "(without it a cell without a measurement is named and its measured entries not compared)")
     ap.add_argument("--agreement", help="write the worst difference per entry type here")
     ap.add_argument("--dump", help="write every comparison with a measurement here (TSV)")
     ap.add_argument("--verbose", action="store_true")
-    ap.add_argument("meas", nargs="+")
+    ap.add_argument("meas", nargs="*")
     a = ap.parse_args(argv)
     corner = dict(corner_row(a.corner), name=a.corner)
     ck = Checker(a.corner, tolerances(a.tol), a.verbose)
@@ -385,11 +473,16 @@ def main(argv=None):
     cells = {c.name: c for c in lib.all("cell")}
     tie_limits, _ = kit_tie_limits()
     slews = set()
+    # GATE: verify_cells (at least one cell measured: a check of no measurement checks nothing)
+    ck.result(bool(meas), "cell", "measured", f"{len(meas)} measurement files")
+    unmeasured = []
     for name in sorted(set(cells) | set(meas)):
         if name not in cells:
             ck.result(False, "cell", name, "measured but not in the Liberty file")  # GATE: verify_cells
             continue
+        check_output_limits(ck, cells[name])       # from the file alone: every cell
         if name not in meas:
+            unmeasured.append(name)
             if a.all_cells:  # GATE: verify_cells (no cell of the file unmeasured)
                 ck.result(False, "cell", name, "in the Liberty file but not measured")
             continue
@@ -404,8 +497,9 @@ def main(argv=None):
                 for k in t.kids:
                     try:
                         slews |= set(libread.table(k)[0])
-                    except (KeyError, ValueError):
-                        pass
+                    except (KeyError, ValueError, IndexError) as e:  # NOGATE: an unreadable file
+                        ck.result(False, "table", f"{c.name}.{p.name} {k.kind}",
+                                  f"unreadable table: {e.__class__.__name__} {e}")
     check_header(ck, lib, corner, sorted(slews))
     if a.agreement:
         with open(a.agreement, "w") as f:
@@ -417,7 +511,9 @@ def main(argv=None):
             f.write("# entry\twhere\tlib\tmeasured (full precision: the gate cases place values by them)\n")
             for e, w, l, m in ck.rows:
                 f.write(f"{e}\t{w}\t{l!r}\t{m!r}\n")
-    print(f"verify {a.corner} {os.path.basename(a.lib)}: {len(meas)} cells measured, "
+    left = (f"; not measured (measured entries not compared): {len(unmeasured)} "
+            f"({' '.join(unmeasured)})" if unmeasured else "")
+    print(f"verify {a.corner} {os.path.basename(a.lib)}: {len(cells)} cells, {len(meas)} measured{left}; "
           f"{ck.passed} checks passed, {ck.failed} failed")
     return 1 if ck.failed else 0
 

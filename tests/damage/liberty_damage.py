@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Write a damaged copy of a Liberty file (for tests/verify_lib_test.sh): one entry of one cell
-(or of the header) changed the way a real mistake would change it.
+"""A deliberate test bug maker: a damaged copy (a planted fault) of a Liberty file, for
+tests/verify_lib_test.sh: one entry of one cell (or of the header) changed the way a real mistake
+would change it. The unchanged checker (verify/check.py) reads the copy, whose first line
+(tests/verify_lib_gates.py writes it) says it is a deliberate test bug.
 
-  damage.py CASE CELL IN OUT        (CELL is ignored by the header cases; use -)
-  damage.py --list                  the cases: name, entry type that must fail, cells
+  liberty_damage.py CASE CELL IN OUT        (CELL is ignored by the header cases; use -)
+  liberty_damage.py --list                  the cases: name, entry type that must fail, cells
 
 NOGATE: it fails only on a bad case name or an entry it cannot find (no limit of its own).
 Works on the text, so every other byte of the copy is the committed file's. Exit status 2 when

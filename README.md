@@ -210,9 +210,12 @@ Timing is NLDM, 7 input slews x 7 loads with the kit's indices for the same driv
 characteriser in `char/` (Python standard library + ngspice, one session per cell and corner, models
 loaded once) run on Magic R+C extractions; `lctime` and `charlib` were not used because they reload
 the models for every simulation (see `char/README.md`). Besides the tables each file carries the
-entries the kit's cells of the same kind carry: output `max_capacitance` (the last load index) and
-`max_transition` (the largest table transition, at most the last slew index; tie_1: the kit conb_1's
-limits), `power_down_function`, `clock : "false"` on inputs, `driver_waveform_rise/fall` with the
+entries the kit's cells of the same kind carry: output `max_transition` (the largest table transition,
+at most the last slew index) and `max_capacitance`: the load at which the output's rise or fall
+transition at the last slew index reaches that `max_transition`, read linearly between load indices as
+an STA tool reads the table, never above the last load index and rounded down to 6 digits (tie_1: the
+kit conb_1's limits; at tt classic_inv_1 0.14393 pF where the last load index, 0.181284, gave a 1.816 ns
+transition against its 1.5 ns `max_transition`), `power_down_function`, `clock : "false"` on inputs, `driver_waveform_rise/fall` with the
 header's `normalized_driver_waveform` (our characteriser's ramp), `switching_power_split_model :
 "true"` (internal power per edge less the load's C*V^2/2) and `default_max_transition`. CI regenerates the tt Liberty and the LEF and
 requires them to equal the committed files byte for byte; extraction for it runs under fixed
@@ -269,7 +272,8 @@ and measurements, its own Liberty and report readers, on the same extractions.
 - `make -f flow/verify.mk -j$(nproc) verify-lib` checks every entry type of the committed Liberty
   files: the four timing tables at five index points and timing_sense from the measured direction,
   rise/fall_power (the kit's split), pin capacitances, leakage per `when` state and the cell mean,
-  function, max_capacitance (the last load index), max_transition, area against the LEF, and the
+  function, max_capacitance (recomputed from the file's own transition tables on every cell of the file;
+  the transition read there may not exceed max_transition), max_transition, area against the LEF, and the
   header and pin entries (split model, default_max_transition, driver waveform, clock,
   power_down_function). CI measures every cell at tt and one cell per family at ss and ff
   (`verify/ci.tsv`); `VERIFY_ALL=1` every cell at every corner. Tolerances (`verify/tolerances.tsv`)
@@ -383,6 +387,40 @@ its edges) must fail `flow/check_cell.sh` and is failed by both matrices as an i
   removed, swapped pins, the inner node n1 and the replica node nL cut, the L-level error gate cut, a moved
   LEF pin); each must be caught by the normal DRC, LVS or LEF checks (the CDL damages by LVS alone),
   and undamaged copies must pass. One line per damage; it fails if any damage goes uncaught.
+- **LVS alone, every cell.** `make -f flow/lvs_cases.mk lvs-cases` (CI stage lvscases) puts copies of every
+  release cell's CDL through LVS alone: unchanged (must pass), an input and the output swapped on the
+  `.subckt` line (the tie: HI and LO; must fail), and one device's w and l at 1 +- (1e-4 + 1e-5) (must fail)
+  and 1 +- (1e-4 - 1e-5) (must pass). netgen pairs a top cell's pins by name only, so `flow/check_lvs.sh`
+  binds the cell by position in a wrapper cell with the extraction's port order (`flow/README.md`). 240
+  cases, 24 to 33 s on one core.
+
+**Planted faults are copies.** Every fault a test plants is a copy of a file that the test writes and the
+unchanged product command reads; no product command has an option, variable or target that plants one.
+The fault makers live in `tests/damage/`: `damage.py` (cell views), `figures_damage.py` with
+`figures_damage.tsv` (the committed reports), `liberty_damage.py` (Liberty files), `simcheck_damage.py`
+(netlist and Verilog model); each says in its first lines that it writes deliberate test bugs, and where
+the file format has comments (CDL, SPICE, LEF, Verilog, Liberty) each copy's first line says so too (a
+`.mag`, GDS or CSV copy has no comment syntax: its case table says it). Options that read recorded data
+instead of running stay where a user has a use for them: `timing/simcheck.py --log` and `verify/bench.py
+--from-log` decide again on an earlier run's ngspice log (after a limit or the Liberty file changed, with
+no new simulation); `char/resim.py --measured` compares another Liberty file with an earlier run's
+measurements; `ABUT_KINDS` checks only some kinds of abutment position while a layout is being changed;
+the block's `SDC` variable runs its STA with the user's own constraints; a `.sym` `block` record keeps
+the router off grid nodes a user reserves. `flow/abut/units.py --reach` (another reach table) had no use
+but a test's: the test now runs `units.py` from a copy of `flow/abut/` whose table lacks a layer.
+
+**A check that cannot run fails** (`python3 tests/cannotrun_test.py`, CI stage cannotrun, 33 cases, about
+37 s on one core). Magic DRC passes only when `drc.tcl` printed `MAGIC_DRC: DONE TOP` and Magic exited 0.
+KLayout DRC passes only when KLayout exited 0 and its log holds `DRC_JOBS: DONE REPORT` for the layout.
+kitxor fails a cell of a width no kit cell has (34 sites) and a kit GDS cell without a LEF macro. The
+abutment reports fail an empty islands.tsv or placements.tsv. `flow/lib/check_sta.py` fails an instance not
+connected by pin name, and a netlist with no instance that has input A. The strike summary fails a run
+without noise rows unless `--noise none` was given, and prints a missing CSV as one line. CI's end fails
+when the unmet list cannot be printed (`flow/ci/finish.sh`, gate `ci_unmet_print`), and `make unmet` fails
+on a release cell missing from `reports/speed.tsv` (`unmet_speed_rows`). ngspice's exit status and every
+measurement the benches need are read (`timing/benchlib.py`, `timing/simcheck.py`, `char/timing.py`:
+`tests/runfolder_timing_test.sh`); the independent Qcrit bench fails a transient that needs more than its
+time-point count or ends before its stop time (`tests/figures_limit_test.sh`).
 
 ## What CI costs (`make ci-cost`)
 `make -jN ci-cost` (a benchmark, not in CI; N is nproc unless given) measures how CI grows with the
@@ -455,7 +493,12 @@ repository's files those commands run, and fails when a `GATE:` marker names a g
 table, a gate of the table is applied nowhere, a script that can fail holds neither a marker nor a
 `NOGATE:` reason, a gate lacks a case on a side or kind it declares, or a case did not run in this CI
 run or decided otherwise than it expects; `tests/gates/complete_test.py` damages a small committed table
-(`tests/cases/gates/`) one step at a time to show each of those failing. 148 gates, 1287 cases.
+(`tests/cases/gates/`) one step at a time to show each of those failing. Each results file's first
+line names its run: `.ci/run` writes a fresh token into `build/gates/results/RUN` right after `make`
+(`tests/gates/record.py --new-run`; a runner started outside CI with no RUN makes one), and `complete.py`
+counts a file of another run, or of none, as not run. Its scan cannot be partial: a failing git, a file
+CI runs that it cannot read, or a make call of a script it cannot expand with the script's own words
+fails it in one line. GATES_COUNT.
 See `tests/gates/README.md`.
 
 Gates that proved loose (a just-past case passed) and were fixed in the gate: the re-simulation

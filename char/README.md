@@ -69,9 +69,14 @@ strike bench (`mazebufgen set`, `flow/strike/`) is a separate bench. The engine 
   (abstol 1 pA, 0.0018 nW at 1.8 V): `resim.py` accepts a leakage within 10 % or within that resolution,
   and `tests/lib_test.sh` shows a table value 0.05 nW off still fails.
 
-- **Limits and the kit's other entries.** An output's `max_capacitance` is the last load index of
-  its tables, and its `max_transition` the largest transition in its tables, at most the last slew
-  index (a next stage's table ends there); the header's `default_max_transition` and the inputs'
+- **Limits and the kit's other entries.** An output's `max_transition` is the largest transition in
+  its tables, at most the last slew index (a next stage's table ends there). Its `max_capacitance` is
+  the load at which its rise or fall transition at the largest slew (whichever comes first, from the
+  tables as written) reaches that `max_transition`, interpolated linearly between the two load indices
+  around it, as STA tools read NLDM, so a tool reading the table there gets `max_transition`; never
+  above the last load index, rounded down to 6 digits. Measured at tt: classic_inv_1 0.14393 pF (was
+  the last load index, 0.181284) and st_inv_1 0.146648; at ss 13 outputs are lowered, at ff 4. An
+  output already past `max_transition` at the smallest load is an error; the header's `default_max_transition` and the inputs'
   `max_transition` are that last slew index. The tie, which has no tables, takes the kit conb_1's
   limits (`limits.tsv`). As the kit's cells: `clock : "false"` on inputs, `power_down_function :
   "(!VPWR + VGND)"` on outputs, `driver_waveform_rise/fall : "ramp"` with the header's
@@ -88,7 +93,15 @@ temporary file. The errors are:
   aborted", and the like). Any of these makes the point a failure whatever values follow,
   because ngspice goes on and may read a stale plot;
 - an output that never crosses 20/50/80 %, or does not settle;
-- an output at the wrong static level.
+- an output at the wrong static level;
+- a measurement line that is not one number (`M TAG NAME VALUE`): its block fails, naming the line and
+  the log (never dropped).
+
+**Run folders.** Each session has its own working folder, `WORK/work/CELL_CORNER` (`characterise.py`:
+WORK is the folder of `--out`; `resim.py`: `--work`, `work/resim_CORNER_I`), emptied at its start: its
+deck, log and subcircuit copies, and what ngspice writes into its working folder (`bsim4v5.out`).
+Sessions run at once never share one; `tests/runfolder_timing_test.sh` runs two cells at once and one
+after the other, and their results are equal byte for byte.
 
 `tests/lib_test.sh` exercises these failures on the cells in `tests/cases/char/`, through both
 `characterise.py` and `timing/characterise.py`.

@@ -57,7 +57,7 @@ indices (as an STA tool reads it), so a damaged index shows as a wrong value.
 | leakage_power (each `when`) | supply power in the input state(s) the `when` selects; every state in exactly one `when` |
 | cell_leakage_power | mean over the input states |
 | function | the output level's side of VDD/2 in every input state; each level must also lie within 10 % of VDD of a rail (`output_level`) |
-| max_capacitance | = the last load index of the output's tables (6 digits); the bench has simulated that load (the output settled). Tie outputs (no tables): = the kit's conb_1 at tt, the source `char/limits.tsv` names, as the other cells' limits are the kit's tt ones at every corner |
+| max_capacitance | = min(the load at which a rise or fall transition at the last slew index reaches min(last slew index, largest table transition), linear between load indices; the last load index), rounded down to 6 digits, from the file's own tables for every cell of the file (gate `verify_max_capacitance`). Gate `verify_maxcap_transition`: not above the last load index, and the transition the tables give there, at every slew index, not above the pin's `max_transition` (cases: classic_inv_1 at tt, rise worse; the same with rise and fall tables swapped, fall worse; fold_inv_1, crossing above the last index; st_inv_2 at ss; st_inv_1 at ff: 1 % above fails, 1 % below passes this gate). Tie outputs (no tables): = the kit's conb_1 at tt, the source `char/limits.tsv` names, as the other cells' limits are the kit's tt ones at every corner |
 | max_transition (output) | = min(last slew index, largest transition measured at the last slew and load), within the transition tolerance; never above the last slew index. Tie: the kit's conb_1 |
 | max_transition (input), default_max_transition | = the last slew index |
 | area | = the LEF's SIZE product (`lib/mazebufgen.lef`) |
@@ -116,9 +116,9 @@ Where the differences come from (measured, not assumed):
   measures 1.3e-7 nW: both are solver noise far below the 5e-5 nW abs term, so a factor of 2 on
   it cannot be caught (the damage test uses cells with real leakage).
 
-## Damage test (`tests/verify_lib_test.sh`, `damage.py`, `tests/verify_lib_gates.py`)
+## Damage test (`tests/verify_lib_test.sh`, `tests/damage/liberty_damage.py`, `tests/verify_lib_gates.py`)
 Copies of the committed files are damaged at run time and written under build/ with a first line naming the deliberate fault (`tests/verify_lib_gates.py`; the checker has no damage option),
-cases in `damage.py`), one entry of one cell (or of the header) each: a factor of 2 or 1/2 on each
+cases in `tests/damage/liberty_damage.py`, each copy a deliberate test bug), one entry of one cell (or of the header) each: a factor of 2 or 1/2 on each
 timing and power table, swapped rise/fall tables (delay, transition, power), a flipped
 timing_sense, a doubled load index, the pin capacitances x2 or /2, leakage states swapped or x2,
 cell_leakage_power x2, max_capacitance set to the first load index (min for max) or x2,
@@ -172,8 +172,8 @@ lib/ and the JSONs (and session logs) CI's `verify-lib` made, no new simulation:
 - **Output level, settling**: a copy of the JSON (of the session log, read by `bench.py
   --from-log`) with one level at rail +/- 0.1 VDD (0.01 VDD) x 1.05 fails, x 0.95 passes.
 - **Cells**: `--all-cells` at tt with one cell's JSON left out fails, with all passes.
-164 such cases, the 336 damaged copies and the bench's output behind 1 Gohm (timing_sense: no arc
-expected): 501 recorded cases, all as expected.
+195 such cases, the 336 damaged copies and the bench's output behind 1 Gohm (timing_sense: no arc
+expected): 532 recorded cases, all as expected.
 Which gates were loose: the tolerance gates are not (every case 0.05 tol past fails). The
 equalities were: the old `|a - b| <= 2e-5 |b|` passed every +/-1 unit case of max_capacitance,
 max_transition (input, tie, default, not above the last slew), area, the waveform's values and the
@@ -184,7 +184,7 @@ Sessions take 4 s (classic_inv_1) to 13 s (pst_buf_16) alone, ~4 s of it the mod
 - `verify-lib` (38 sessions: 24 at tt, 7 at ss, 7 at ff), `taskset -c` two cores, `-j2`: 1 min 46 s,
   with another ngspice run sharing one of the two cores part of the time.
 - `verify-lib-test` (after verify-lib): 56 s to 1 min 12 s on two cores (`taskset -c 3,4`, with the
-  machine's load), 501 recorded cases, 500 of them in one Python process (0.11 s a case), plus the
+  machine's load), 532 recorded cases, 531 of them in one Python process (0.11 s a case), plus the
   undamaged files and the three bench cases; it took 1 min 31 s for the 336 damaged copies alone
   with one Python process per case.
 - `VERIFY_ALL=1` (72 sessions), `-j3` on three cores: 2 min 28 s.
