@@ -40,7 +40,8 @@ SET_NET      = $(or $(wildcard $(EXTDIR)/$(1)/$(1)_rc.spice),$(if $(SET_EXTRACT)
 set-test: kit-set-test deps bin extract
 	tests/set_test.sh build/mazebufgen
 
-# one ngspice session per cell; cells run in parallel under make -j (ngspice is set to one thread).
+# one ngspice session per cell; cells run in parallel under make -j (ngspice is set to one thread), each
+# session in a folder of its own, SETDIR/work/NAME_CORNER (deck, log, noise waveforms).
 # The run's progress lines (stderr: "set NAME_tt: n/N runs, s") show as they come and stay in NAME_tt.err.
 SET_CMD = $(strip $(BIN) set --cell $(1) --corner $(SETCORNER) $(shell awk '!/^\#/ && $$1 == "$(1)" && ($$2 == "*" || $$2 == "$(SETCORNER)") { $$1 = $$2 = ""; print }' flow/strike/sweep.tsv) $(SET_ARGS) --extract $(EXTDIR) --mag-dir $(MAGDIR) --out $(SETDIR))
 # SET_ARGS as a file that changes only when they do: other options run the cells again

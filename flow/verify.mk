@@ -2,7 +2,8 @@
 #   make -f flow/verify.mk -j$(nproc) verify-lib        CI: the cells of verify/ci.tsv per corner
 #   make -f flow/verify.mk -j$(nproc) verify-lib VERIFY_ALL=1    every cell at every corner
 #   make -f flow/verify.mk verify-lib-test               damaged copies must fail (tests/verify_lib_test.sh)
-# One ngspice session per cell and corner (verify/bench.py -> build/verify/CORNER/NAME.json), then one
+# One ngspice session per cell and corner (verify/bench.py -> build/verify/CORNER/NAME.json; its deck and
+# log in a folder of its own, build/verify/CORNER/work/NAME_CORNER, never shared by two -j jobs), then one
 # check per corner of every Liberty entry against them (verify/check.py -> build/verify/CORNER.log).
 # Netlists: build/extract, the cells' one extraction (flow/extract.mk: flow/lib/extract_det.sh), the
 # extraction the committed tables were characterised on. Needs the cells (make). Outputs under build/verify only.

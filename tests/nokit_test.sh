@@ -54,6 +54,8 @@ cases=(
   "cannotrun|python3 tests/cannotrun_test.py"
   "lvs-cases|$M -f flow/lvs_cases.mk lvs-cases"
   "simcheck_test|tests/simcheck_test.sh"
+  "runfolder_verify_test|tests/runfolder_verify_test.sh $B/mazebufgen"
+  "runfolder_timing_test|tests/runfolder_timing_test.sh"
 )
 [ -n "${GATES_NORECORD:-}" ] || python3 "$ROOT/tests/gates/record.py" nokit --start
 results=()  # "gate<TAB>case<TAB>expect<TAB>got", recorded at the end in one process

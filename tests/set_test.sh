@@ -22,6 +22,8 @@
 #     noise: at a uniform noise of +-625 uA, classic_inv_1 fails for some time and PST for less;
 #     propagated Qcrit: the fourth output needs at least the charge that upsets the first;
 #  4. the plot script turns the results into PNGs.
+# Runs side by side never share a folder: each has an --out of its own (set runs its ngspice session
+# in OUT/work/LABEL); the four sweeps' CSVs are then copied into OUT for the checks and plots.
 set -u
 "$(dirname "$0")/../flow/needkit.sh" set_test || exit 1
 BIN=${1:-build/mazebufgen}
@@ -30,7 +32,7 @@ ROOT=$(cd "$(dirname "$0")/.." && pwd)
 EXT=${EXTRACT:-$ROOT/build/extract}
 MAGS=${MAG_DIR:-$ROOT/build/cells}
 OUT=${SET_TEST_OUT:-$ROOT/build/set_test}
-SWEEP=(--taus 2:30:7 --charges 2:64:2 --noise 625 --extract "$EXT" --out "$OUT")
+SWEEP=(--taus 2:30:7 --charges 2:64:2 --noise 625 --extract "$EXT")
 STEP=2
 BENCH=$ROOT/flow/strike/bench.tsv
 pass=0 fail=0
@@ -102,7 +104,7 @@ RATIO=$(awk -v m="$M" -v s="$SH" -v f="$F0" 'BEGIN { if (m > 0 && s > 0 && f > 0
 # "Timestep too small": the committed collapse netlist's current switched on a tenth of the largest
 # step before the stop time of the 2 ps transients (must fail naming the run) and a tenth after it
 # (never reached: must pass); stop time and step read from the fresh clone's deck
-read -r TSTOP TMAX < <(awk '$1 == "tran" { sub(/p$/, "", $3); sub(/p$/, "", $5); print $3, $5; exit }' "$F/out/classic_inv_1_tt.sp")
+read -r TSTOP TMAX < <(awk '$1 == "tran" { sub(/p$/, "", $3); sub(/p$/, "", $5); print $3, $5; exit }' "$F/out/work/classic_inv_1_tt/classic_inv_1_tt.sp")
 SMALL=(--taus 2:2:2 --charges 2:4:2 --noise none)
 if [ -z "$RATIO" ] || [ -z "$TSTOP" ] || [ ! -s "$FN" ]; then
   bad "no measurement for the limit cases (fresh clone: timepoints_max '$M', share '$SH', tstop '$TSTOP')"
@@ -110,20 +112,20 @@ else
   for L in $((M - 1)) $M; do
     bench_copy max_points_factor "$(awk -v l=$L -v r="$RATIO" 'BEGIN { printf "%.12g", (l - 0.5) / r }')" "$OUT/limit_$L.tsv"
     ( "$BIN" set --cell classic_inv_1 --netlist "$FN" --label limit_$L --bench "$OUT/limit_$L.tsv" "${SMALL[@]}" \
-      --out "$OUT/limit" >/dev/null 2>"$OUT/limit_$L.log"; echo $? >"$OUT/limit_$L.rc" ) &
+      --out "$OUT/limit/$L" >/dev/null 2>"$OUT/limit_$L.log"; echo $? >"$OUT/limit_$L.rc" ) &
   done
   for T in $(awk -v t="$TSTOP" -v m="$TMAX" 'BEGIN { printf "%.12g %.12g", t - m / 10, t + m / 10 }'); do
     sed "s/time > 60p/time > ${T}p/" "$ROOT/tests/cases/set/timestep_collapse_rc.spice" >"$OUT/collapse_$T.spice"
     grep -q "time > ${T}p" "$OUT/collapse_$T.spice" || bad "collapse netlist: no 'time > 60p' to move"
     ( "$BIN" set --cell pst_inv_1 --netlist "$OUT/collapse_$T.spice" --label collapse_$T "${SMALL[@]}" \
-      --out "$OUT/collapse" >/dev/null 2>"$OUT/collapse_$T.log"; echo $? >"$OUT/collapse_$T.rc" ) &
+      --out "$OUT/collapse/$T" >/dev/null 2>"$OUT/collapse_$T.log"; echo $? >"$OUT/collapse_$T.rc" ) &
   done
   wait
   for L in $((M - 1)) $M; do
     rc=$(cat "$OUT/limit_$L.rc")
     if [ $rc -eq 1 ] && grep -q "strike run: high state, rise constant 2 ps, charge 2 fC: timepoint limit $L reached" "$OUT/limit_$L.log" \
-       && [ ! -e "$OUT/limit/limit_${L}_qcrit.csv" ]; then got=fail
-    elif [ $rc -eq 0 ] && [ "$(info "$OUT/limit/limit_${L}_info.csv" timepoints_max)" = "$M" ]; then got=pass
+       && [ ! -e "$OUT/limit/$L/limit_${L}_qcrit.csv" ]; then got=fail
+    elif [ $rc -eq 0 ] && [ "$(info "$OUT/limit/$L/limit_${L}_info.csv" timepoints_max)" = "$M" ]; then got=pass
     else got=other; bad "limit $L: '$(tail -n 1 "$OUT/limit_$L.log")'"; fi
     gcase set_timepoint_limit "$([ $L -lt $M ] && echo limit_one_below_need || echo limit_at_need)" "$([ $L -lt $M ] && echo fail || echo pass)" \
       "${got/other/fail}" "need $M points, limit $L"
@@ -131,8 +133,8 @@ else
   for T in $(awk -v t="$TSTOP" -v m="$TMAX" 'BEGIN { printf "%.12g %.12g", t - m / 10, t + m / 10 }'); do
     rc=$(cat "$OUT/collapse_$T.rc")
     if [ $rc -eq 1 ] && grep -q "^mazebufgen: set collapse_$T: strike run: high state, rise constant 2 ps, charge 2 fC: timestep too small" "$OUT/collapse_$T.log" \
-       && [ ! -e "$OUT/collapse/collapse_${T}_qcrit.csv" ]; then got=fail
-    elif [ $rc -eq 0 ] && [ -s "$OUT/collapse/collapse_${T}_qcrit.csv" ]; then got=pass
+       && [ ! -e "$OUT/collapse/$T/collapse_${T}_qcrit.csv" ]; then got=fail
+    elif [ $rc -eq 0 ] && [ -s "$OUT/collapse/$T/collapse_${T}_qcrit.csv" ]; then got=pass
     else got=fail; bad "collapse at $T ps: '$(tail -n 1 "$OUT/collapse_$T.log")'"; fi
     gcase set_timestep_too_small "$(awk -v t=$T -v s=$TSTOP 'BEGIN { print (t < s) ? "collapse_before_stop" : "collapse_after_stop" }')" \
       "$(awk -v t=$T -v s=$TSTOP 'BEGIN { print (t < s) ? "fail" : "pass" }')" $got \
@@ -155,13 +157,14 @@ CUT1=$OUT/cut/pst_inv_1_cut_nfet_rc.spice
 
 # four sweeps and the one-cut copy's short run at once (each ngspice runs one thread)
 t0=$(date +%s)
-"$BIN" set --cell pst_inv_1 --netlist "$CUT1" --label pst_inv_1_cut_nfet --taus 2:2:2 --charges 2:2:2 --noise none --out "$OUT/share" \
+"$BIN" set --cell pst_inv_1 --netlist "$CUT1" --label pst_inv_1_cut_nfet --taus 2:2:2 --charges 2:2:2 --noise none --out "$OUT/share/cut_nfet" \
   >"$OUT/cut_nfet.txt" 2>"$OUT/cut_nfet.err" & p5=$!
-"$BIN" set --cell classic_inv_1 "${SWEEP[@]}" >"$OUT/classic.txt" 2>"$OUT/classic.err" & p1=$!
-"$BIN" set --cell pst_inv_1 "${SWEEP[@]}" >"$OUT/pst.txt" 2>"$OUT/pst.err" & p2=$!
-"$BIN" set --cell pst_inv_1 --netlist "$CUT" --label pst_inv_1_cut "${SWEEP[@]}" >"$OUT/cut.txt" 2>"$OUT/cut.err" & p3=$!
-"$BIN" set --cell pst_inv_1 --netlist "$STRIP" --label pst_inv_1_strip "${SWEEP[@]}" >"$OUT/strip.txt" 2>"$OUT/strip.err" & p4=$!
+"$BIN" set --cell classic_inv_1 "${SWEEP[@]}" --out "$OUT/run/classic" >"$OUT/classic.txt" 2>"$OUT/classic.err" & p1=$!
+"$BIN" set --cell pst_inv_1 "${SWEEP[@]}" --out "$OUT/run/pst" >"$OUT/pst.txt" 2>"$OUT/pst.err" & p2=$!
+"$BIN" set --cell pst_inv_1 --netlist "$CUT" --label pst_inv_1_cut "${SWEEP[@]}" --out "$OUT/run/cut" >"$OUT/cut.txt" 2>"$OUT/cut.err" & p3=$!
+"$BIN" set --cell pst_inv_1 --netlist "$STRIP" --label pst_inv_1_strip "${SWEEP[@]}" --out "$OUT/run/strip" >"$OUT/strip.txt" 2>"$OUT/strip.err" & p4=$!
 for p in $p1 $p2 $p3 $p4 $p5; do wait $p || bad "set run $p failed"; done
+for r in classic pst cut strip; do cp "$OUT/run/$r"/*.csv "$OUT/" || bad "no results in $OUT/run/$r"; done
 for e in "$OUT"/*.err; do grep -q "^mazebufgen" "$e" && bad "$(basename "$e"): $(grep "^mazebufgen" "$e")"; done
 echo "set_test: four sweeps in $(( $(date +%s) - t0 )) s"
 
@@ -175,11 +178,11 @@ else
   for k in above below; do
     bench_copy replica_min_share "$(awk -v s="$SMIN" -v k=$k 'BEGIN { printf "%.12g", s * (k == "above" ? 1.001 : 0.999) }')" "$OUT/share_$k.tsv"
     "$BIN" set --cell pst_inv_1 --bench "$OUT/share_$k.tsv" --label share_$k --taus 2:2:2 --charges 2:2:2 --noise none \
-      --extract "$EXT" --out "$OUT/share" >"$OUT/share_$k.txt" 2>"$OUT/share_$k.err" &
+      --extract "$EXT" --out "$OUT/share/$k" >"$OUT/share_$k.txt" 2>"$OUT/share_$k.err" &
   done
   wait
   for k in above below; do
-    f=$(info "$OUT/share/share_${k}_info.csv" replica_not_effective)
+    f=$(info "$OUT/share/$k/share_${k}_info.csv" replica_not_effective)
     case "$f:$(grep -c '^replica not effective' "$OUT/share_$k.txt")" in 1:1) got=fail ;; 0:0) got=pass ;; *) got=fail; bad "share_$k: flag '$f'" ;; esac
     gcase set_replica_not_effective "min_share_${k}_share" "$([ $k = above ] && echo fail || echo pass)" $got \
       "replica_min_share $(awk '$1 == "replica_min_share" { print $2 }' "$OUT/share_$k.tsv"), measured share $SMIN"
@@ -252,7 +255,7 @@ flag() {  # INFO TXT -> fail (flagged), pass (effective), or nothing
   case "$(info "$1" replica_not_effective):$(grep -c '^replica not effective' "$2"):$(grep -c '^replica effective' "$2")" in
     1:1:0) echo fail ;; 0:0:1) echo pass ;; esac
 }
-for c in "cut_nfet share/pst_inv_1_cut_nfet_info.csv cut_nfet.txt fail" "cut pst_inv_1_cut_info.csv cut.txt fail" \
+for c in "cut_nfet share/cut_nfet/pst_inv_1_cut_nfet_info.csv cut_nfet.txt fail" "cut pst_inv_1_cut_info.csv cut.txt fail" \
          "intact pst_inv_1_tt_info.csv pst.txt pass"; do
   read -r name inf txt want <<<"$c"
   got=$(flag "$OUT/$inf" "$OUT/$txt")

@@ -17,6 +17,8 @@ What is measured (definitions in verify/README.md):
   transition, supply charge and input charge from the ramp start to the end of the window,
   output level before and after.
 Exit status 1 with one line naming cell, corner and point on any failure; no JSON then.
+The session runs in a folder of its own, WORK/CELL_CORNER (its deck, its log and whatever ngspice
+writes into its working folder), never shared with another session running beside it.
 """
 import argparse
 import json
@@ -176,24 +178,31 @@ def build(lib, cellname, corner, netlist, steps=1000):
     return "\n".join(deck), plan, ins, outs
 
 
-def run(deck, work, base):
+def run(deck, rundir, base):
+    """One ngspice session in RUNDIR, the session's own folder (ngspice writes files into its
+    working folder: two sessions side by side must not share one)."""
     if not os.path.isfile(MODELS):
         raise BenchError(f"missing model library {MODELS} (make models)")
-    work = os.path.abspath(work)
-    os.makedirs(work, exist_ok=True)
-    sp, log = os.path.join(work, base + ".sp"), os.path.join(work, base + ".log")
+    rundir = os.path.abspath(rundir)
+    os.makedirs(rundir, exist_ok=True)
+    sp, log = os.path.join(rundir, base + ".sp"), os.path.join(rundir, base + ".log")
     with open(sp, "w") as f:
         f.write(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
     with open(log, "w") as f:
         rc = subprocess.run(["ngspice", "-b", sp], stdout=f, stderr=subprocess.STDOUT, env=env,
-                            cwd=work).returncode
+                            cwd=rundir).returncode
     with open(log) as f:
         return rc, f.read(), log
 
 
 def parse_log(text):
-    blocks, head, cur = {}, [], None
+    """Blocks (tag -> measurements and ngspice's complaints), the lines before the first block, and
+    the measurement lines that cannot be parsed. A measurement line is "VM TAG NAME VALUE" in block TAG,
+    or "VM TAG NAME" (ngspice's echo of a measurement that found nothing: left out, the caller
+    decides); any other line starting "VM " (a value that is no number, a line outside its block)
+    is unparsable: the caller fails on it rather than lose the value."""
+    blocks, head, cur, unparsed = {}, [], None, []
     for line in text.splitlines():
         s = line.strip()
         m = re.match(r"^V(BEGIN|END) (\S+)$", s)
@@ -202,18 +211,21 @@ def parse_log(text):
             if cur:
                 blocks[cur] = {"bad": [], "m": {}}
             continue
+        if s.startswith("VM ") or s == "VM":
+            w = s.split()
+            try:
+                if cur is None or len(w) not in (3, 4) or w[1] != cur:
+                    raise ValueError(s)
+                if len(w) == 4:
+                    blocks[cur]["m"][w[2]] = float(w[3])
+            except ValueError:
+                unparsed.append(s)
+            continue
         if cur is None:
             head.append(s)
-            continue
-        m = re.match(r"^VM (\S+) (\S+) (\S+)$", s)
-        if m and m.group(1) == cur:
-            try:
-                blocks[cur]["m"][m.group(2)] = float(m.group(3))
-            except ValueError:
-                pass
         elif BAD.search(s) and not NOT_FOUND.match(s):
             blocks[cur]["bad"].append(s)
-    return blocks, head
+    return blocks, head, unparsed
 
 
 def bench(args):
@@ -228,8 +240,11 @@ def bench(args):
         with open(args.from_log) as f:
             rc, text, log = 0, f.read(), args.from_log
     else:
-        rc, text, log = run(deck, work, args.cell)
-    blocks, head = parse_log(text)
+        rc, text, log = run(deck, os.path.join(work, f"{args.cell}_{args.corner}"), args.cell)
+    blocks, head, unparsed = parse_log(text)
+    if unparsed:
+        raise BenchError(f"unparsable measurement line '{unparsed[0]}'"
+                         + (f" and {len(unparsed) - 1} more" if len(unparsed) > 1 else "") + f" (see {log})")
     for line in head:
         if BAD.search(line) or "could not find" in line.lower():
             raise BenchError(f"ngspice failed before the first point: {line} (see {log})")
@@ -291,7 +306,8 @@ def main(argv=None):
         ap.add_argument(a, required=True)
     ap.add_argument("--steps", type=int, default=1000,
                     help="largest time step = window / STEPS (and ramp / (STEPS/20)); for convergence studies")
-    ap.add_argument("--work", help="folder for the deck and log (default: OUT's folder/work)")
+    ap.add_argument("--work", help="the session runs in WORK/CELL_CORNER, a folder of its own holding its deck "
+                    "and log (default WORK: OUT's folder/work)")
     ap.add_argument("--from-log", help="no simulation: read this ngspice log of the same deck "
                     "(tests/verify_lib_gates.py's cases of the settling gate)")
     args = ap.parse_args(argv)
@@ -299,7 +315,7 @@ def main(argv=None):
         os.unlink(args.out)          # a failure leaves no stale result
     try:
         bench(args)
-    except (BenchError, ValueError, KeyError) as e:   # NOGATE: besides the settling gate, a tool that did not run or bad input
+    except (BenchError, ValueError, KeyError) as e:   # NOGATE: besides the settling gate, a tool that did not run, an unparsable line or bad input
         print(f"verify bench {args.corner} {args.cell}: FAIL {e}", file=sys.stderr)
         return 1
     return 0

@@ -423,6 +423,8 @@ def qcrit(cell, ext, out, states=("high", "low")):
             # a transient that ends exactly on a `stop after` count leaves the pause pending and
             # ngspice interrupts the next transient after its first point, so a run of n points never
             # meets it and a run of n + 1 is stopped and flagged (as src/strike/deck.cpp does)
+            # GATE: figures_timestep_too_small: a transient whose last point lies before tstop x (1 - 1e-6)
+            # (ngspice "Timestep too small") is flagged the same way and fails the run
             n = math.ceil(factor * tstop / tmax)
             src, off = ("ihigh", "ilow") if state == "high" else ("ilow", "ihigh")
             ctl.append(f"alter vin dc={vin}")

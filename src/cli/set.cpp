@@ -185,8 +185,12 @@ int cmd_set(const Args& a) {
     if (label.empty()) label = cell + "_" + cor.name;
     std::filesystem::create_directories(out);
     std::string base = out + "/" + label;
-    p.noise_prefix = std::filesystem::absolute(base + "_noise").string();
-    std::string deck = base + ".sp", logf = base + ".log";
+    // the session's own folder OUT/work/LABEL: its deck, log and noise waveforms, and whatever ngspice
+    // writes into its working folder; runs side by side (make -j) never share one
+    std::string run = out + "/work/" + label;
+    std::filesystem::create_directories(run);
+    p.noise_prefix = std::filesystem::absolute(run + "/" + label + "_noise").string();
+    std::string deck = run + "/" + label + ".sp", logf = run + "/" + label + ".log";
     write_text(deck, write_deck(p));
 
     // one ngspice session; results come back as tagged echo lines
@@ -213,7 +217,14 @@ int cmd_set(const Args& a) {
     const std::map<std::string, std::string> phases = {
         {"R", "strikes"}, {"B", "Qcrit bisection"}, {"P", "propagated-Qcrit bisection"}, {"N", "noise"}};
     std::cerr << "set " << label << ": " << total << " runs in one ngspice session (" << deck << ")\n";
-    FILE* pipe = popen(("ngspice -b " + sh_quote(deck) + " 2>&1").c_str(), "r");
+    // no waveform of an earlier run may stand in for one this session did not write
+    for (int s = 0; s < 2; ++s)
+        for (size_t k = 0; k < na; ++k) {
+            std::string f = p.noise_prefix + "_" + std::to_string(s) + "_" + std::to_string(k) + ".dat";
+            std::error_code ec;
+            if (!std::filesystem::remove(f, ec) && ec) throw Error("cannot remove " + f + ": " + ec.message());
+        }
+    FILE* pipe = popen(("cd " + sh_quote(run) + " 2>&1 && exec ngspice -b " + sh_quote(label + ".sp") + " 2>&1").c_str(), "r");
     if (!pipe) throw Error("cannot start ngspice");
     std::ofstream log(logf);
     long max_points = 0;        // the most accepted time points one transient took

@@ -307,7 +307,9 @@ router's small metal3 patches (met3.6) from the database.
 (section 3) on the extracted cells in one ngspice session: a chain of four, a double-exponential strike on the
 first output in both states, charge x rise constant swept, Qcrit per rise constant (grid edge and bisection),
 the propagated Qcrit (the charge that flips the chain's fourth output), 10 ns of uniform noise, terminals on the output from the extracted netlist, and a "replica not effective"
-flag when the error devices carry no restoring current. It prints a table, writes CSVs and reports progress
+flag when the error devices carry no restoring current. It prints a table, writes CSVs (each session runs in
+a folder of its own, `OUT/work/LABEL`: deck, log, noise waveforms; ngspice writes files into its working
+folder, so runs side by side under `make -j` never share one) and reports progress
 on stderr: a line at each twentieth of the runs and at least every 5 s while runs finish, naming the
 phase (strikes, Qcrit bisection, propagated-Qcrit bisection, noise), and one when ngspice has
 finished; `mazebufgen set --help` lists the options. It takes any drive of a listed topology
@@ -393,6 +395,16 @@ its edges) must fail `flow/check_cell.sh` and is failed by both matrices as an i
   and 1 +- (1e-4 - 1e-5) (must pass). netgen pairs a top cell's pins by name only, so `flow/check_lvs.sh`
   binds the cell by position in a wrapper cell with the extraction's port order (`flow/README.md`). 240
   cases, 24 to 33 s on one core.
+
+**One run folder per worker.** Every ngspice session runs in a folder of its own (`char/`, `timing/`,
+`verify/bench.py`, `verify/figures.py`, `mazebufgen set`): ngspice writes files into its working folder.
+`tests/runfolder_timing_test.sh` (CI) runs char/timing.py, the datasheet bench and simcheck, and
+`tests/runfolder_verify_test.sh` (CI) runs `verify/bench.py`, `verify/figures.py` measure and qcrit and
+`mazebufgen set`, each on classic_inv_1 and pst_inv_1, two sessions of a stage at once in one output
+folder and the same one after the other: the results must be equal byte for byte (gates
+`runfolder_timing_parallel_equal`, `runfolder_verify_parallel_equal`; a copy with one byte changed fails),
+each session's deck and log in its own folder. Against the code before the change the results were
+equal too (no corruption was seen in these runs); what failed there were the folder checks.
 
 **Planted faults are copies.** Every fault a test plants is a copy of a file that the test writes and the
 unchanged product command reads; no product command has an option, variable or target that plants one.

@@ -43,6 +43,11 @@ look: pin names and directions, and the slew and load indices of each output's t
   settle within 1 % of a rail. Measured: input and output 50 % crossings (last), output 20 and
   80 % crossings (last), the output level before and after, the charge from the supply and
   from the input source over the window.
+- **Run folder and parsing.** The session runs in `WORK/CELL_CORNER` (`--work`, default the output's
+  folder/work; `flow/verify.mk`: `build/verify/CORNER/work/NAME_CORNER`), a folder of its own holding the
+  deck, the log and whatever ngspice writes. A measurement line that cannot be parsed (a `VM` line whose
+  value is no number, or outside its block) fails the session in one line naming the cell, the corner,
+  the line and the log.
 
 ## The checks (`check.py`) and what each entry is compared with
 A table is read at the simulated slew and load by bilinear interpolation on the file's own
@@ -191,7 +196,7 @@ Sessions take 4 s (classic_inv_1) to 13 s (pst_buf_16) alone, ~4 s of it the mod
 
 ## The reported figures (`figures.py`, `flow/verify_figures.mk`)
 `figures.py measure CELL CORNER` puts our cell, its kit cell and both FO4 rigs in one
-ngspice session of its own (netlists renamed `vfu_*`/`vfk_*`, 1 ps step, waveforms written with
+ngspice session of its own (in `OUT/work/CELL_CORNER`; qcrit in `OUT/work/CELL_qcrit[_STATE]`) (netlists renamed `vfu_*`/`vfk_*`, 1 ps step, waveforms written with
 `wrdata` and read by its own crossing and trapezoid code) and measures tpd, transitions, input
 capacitance, energy (load included and internal), leakage (DC, input low and high), FO4 delay and
 energy; for tie_1 the power-up levels against every swept R. The kit cell is the pattern of the
