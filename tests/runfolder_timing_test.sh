@@ -223,7 +223,8 @@ for c in intact undefined_model; do
     cp "$CELLDIR/$C1.sym" "$CELLDIR/$C1.v" "$CELLDIR/$C1.lef" "$M/cells/"   # no .mag: make extracts nothing
     if [ $c = intact ]; then cp "$EXTDIR/$C1/${C1}_rc.spice" "$M/ext/$C1/"; else cp "$U/ext/$C1/${C1}_rc.spice" "$M/ext/$C1/"; fi
     e=$([ $c = intact ] && echo pass || echo fail)
-    gate simcheck_make_status "make_$c" $e "^make: \*\*\* \[flow/timing.mk:[0-9]*: $M/sim/check/${C1}_[a-z]*\.res\] Error 1" \
+    # make's own line: "make: ***" alone, "make[N]: ***" under another make (CI's graph)
+    gate simcheck_make_status "make_$c" $e "^make\(\[[0-9]*\]\)\{0,1\}: \*\*\* \[flow/timing.mk:[0-9]*: $M/sim/check/${C1}_[a-z]*\.res\] Error 1" \
         make --no-print-directory -f flow/timing.mk CELLS=$C1 CELLDIR="$M/cells" EXTDIR="$M/ext" SIMDIR="$M/sim" simcheck
 done
 
