@@ -102,7 +102,7 @@ gates:
 	python3 tests/gates/complete_test.py
 	python3 tests/gates/complete.py
 
-# strike bench (issue 7): set-test (CI), set-all, set-plots
+# strike bench: set-test (CI), set-all, set-plots
 include flow/strike.mk
 
 # how CI's stages grow with the cell list (a benchmark, not in CI): flow/ci/cost.mk

@@ -6,7 +6,7 @@
 #   RCX_RULES OpenRCX rules for sky130hd (ORFS platform file)
 # Writes OUT/mbg_block.{odb,def,v,pwr.v,spef} and prints "STEP <name> <seconds>"
 # after every step and "PNR: PASS|FAIL". OpenROAD exits non-zero on an ERROR;
-# we also exit 1 on every check below that fails: the gates are procs of block/pnr_gates.tcl
+# this script also exits 1 on every check below that fails: the gates are procs of block/pnr_gates.tcl
 # (tests/block_gates.py applies them to damaged copies of the routed database).
 # NOGATE: here only env, missing files and OpenROAD errors (input errors); the limits are in pnr_gates.tcl
 set t_start [clock milliseconds]

@@ -238,7 +238,7 @@ def main():
     ap.add_argument("--corner", required=True)
     ap.add_argument("--celldir", required=True)
     ap.add_argument("--extdir", required=True)
-    ap.add_argument("--tol", type=float, default=0.10)
+    ap.add_argument("--tol", type=float, default=0.10)  # limit: spec/checks.tsv resim.tol
     ap.add_argument("--work", default="build/lib/resim")
     ap.add_argument("--measured", help="compare with these measurements (WORK/measured.json of a run)")
     a = ap.parse_args()

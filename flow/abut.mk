@@ -1,4 +1,4 @@
-# Abutment matrix (issue 22): every cell of ours against every cell of ours and against the kit
+# Abutment matrix: every cell of ours against every cell of ours and against the kit
 # cells of flow/abut/kit_neighbours.list, in every position of flow/abut/positions.tsv, merged in
 # KLayout from each cell's own GDS, split into ABUT_SHARDS GDS files that are checked in parallel
 # by sky130A_mr.drc (flow/check_drc_klayout.sh), Magic's full DRC (flow/check_drc_magic.sh) and

@@ -1,4 +1,4 @@
-# A real block placed and routed with every release-1 cell (issue 6); scripts in block/.
+# A real block placed and routed with every release-1 cell; scripts in block/.
 #   make -f flow/block.mk block      P&R, merged GDS, Magic + KLayout DRC, netgen LVS, OpenSTA
 #   make -f flow/block.mk block-clean
 # Needs the cells (make) and, for STA, our Liberty lib/mazebufgen__{tt,ss,ff}*.lib (make lib, make corners).
@@ -70,7 +70,8 @@ $(BLOCKDIR)/drc_klayout.status: $(B).gds flow/check_drc_klayout.sh flow/klayout/
 	@$(T) drc_klayout $(BLOCKDIR) flow/check_drc_klayout.sh $< $(TOP) $(BLOCKDIR); \
 	  tail -1 $(BLOCKDIR)/drc_klayout.log | tee $@
 
-# the kit's implant rules that sky130A_mr.drc leaves out (lvtn.3a, lvtn.4b, lvtn.9: issue 22)
+# the kit's implant rules that sky130A_mr.drc leaves out (lvtn.3a, lvtn.4b, lvtn.9; values in
+# tech/sky130A/rules.tsv, each the kit's rule of that name: spec/area.tsv rule.lvtn.*)
 $(BLOCKDIR)/implants.status: $(B).gds flow/klayout/implants.py tech/sky130A/rules.tsv
 	@$(T) implants $(BLOCKDIR) python3 flow/klayout/implants.py $< $(TOP) $(BLOCKDIR)/implants.lyrdb; \
 	  tail -1 $(BLOCKDIR)/implants.log | tee $@
@@ -134,7 +135,7 @@ $(BLOCKDIR)/pa/%.status: $(CELLDIR)/%.lef block/pinaccess.tcl block/tracks.tcl
 	 l=$$(grep '^PINACCESS' $(BLOCKDIR)/pa/$*.log | tail -1); e=$$(grep -m1 '^\[ERROR' $(BLOCKDIR)/pa/$*.log); \
 	 echo "$${l:-PINACCESS $*: FAIL (no result, see $(BLOCKDIR)/pa/$*.log)}$${e:+ $$e}" >$@
 
-# Cases at the limit of every gate above (issue 24; tests/gates/cases.tsv): damaged
+# Cases at the limit of every gate above (tests/gates/cases.tsv): damaged
 # copies of the results of a complete block run in $(BLOCKDIR), each through the rule or proc CI
 # applies. Run after `block`; results in build/gates/block and build/gates/results/block.tsv.
 GATES_J ?= 2

@@ -1,4 +1,4 @@
-# A cell list of the user's through every view of the library (issue 25): any drive of a topology of
+# A cell list of the user's through every view of the library: any drive of a topology of
 # topologies/release1.list (pst_inv_3, pst_buf_6, ...), as the release cells get them.
 #   make lib CELLS="pst_inv_3 pst_buf_6" [OUT=build/user] [SET_ARGS="--taus 2:30:7 ..."]
 #   make lib CELL_LIST=FILE              one name per line, '#' comments

@@ -4,7 +4,7 @@
 # Several layouts run in one KLayout process (flow/klayout/drc_jobs.rb: a new DRC engine and the
 # deck's own text per layout; KLayout's start costs more than the deck on a small cell). Each
 # layout is decided alone, as if run by itself, with one line "KLAYOUT_DRC TOP: PASS|FAIL ...".
-# klayout exits 0 even with violations: we count <item>s in the lyrdb.
+# klayout exits 0 even with violations: this script counts the <item>s in the lyrdb.
 # Any item, a missing/unreadable report, a non-zero exit status of KLayout or a layout whose deck
 # did not run to its end (no "DRC_JOBS: DONE REPORT" line in KLayout's log) is a failure; exit 1 if
 # any layout failed.
@@ -52,7 +52,7 @@ while IFS=$tab read -r gds top rep; do
     if [ $rc -ne 0 ] || [ -z "$n" ]; then
         echo "KLAYOUT_DRC $top: FAIL (unreadable report $rep)"; bad=1; continue
     fi
-    # GATE: klayout_drc (count: any item of sky130A_mr.drc, feol+beol+offgrid, fails)
+    # GATE: klayout_drc (count: any item of sky130A_mr.drc, feol+beol+offgrid, fails; limit: spec/checks.tsv drc.klayout_items)
     if [ "$n" -ne 0 ]; then
         echo "KLAYOUT_DRC $top: FAIL ($n items, see $rep)"; bad=1; continue
     fi

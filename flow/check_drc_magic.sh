@@ -25,7 +25,7 @@ if [ $rc -ne 0 ] || ! grep -qxF "MAGIC_DRC: DONE $top" "$log"; then
 fi
 if [ -z "$n" ]; then
     echo "MAGIC_DRC $top: FAIL (no error count in $log)"; exit 1
-# GATE: magic_drc (count: any error of Magic's full DRC fails)
+# GATE: magic_drc (count: any error of Magic's full DRC fails; limit: spec/checks.tsv drc.magic_errors)
 elif [ "$n" -ne 0 ]; then
     echo "MAGIC_DRC $top: FAIL ($n errors, see $log)"; exit 1
 fi

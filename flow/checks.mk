@@ -9,7 +9,7 @@
 # NOGATE: `check` fails when a cell's check_cell.sh failed (the limits are in its steps' scripts)
 # or on no cells; `check-gates` fails when a case of its runner was decided other than expected.
 #   make -f flow/checks.mk check-gates CELLDIR=build/cells [CHECK_GATES_J=2]
-# Cases at the limit of the cell-check gates (issue 24, tests/cases/cellcheck/run.py): each made
+# Cases at the limit of the cell-check gates (tests/cases/cellcheck/run.py): each made
 # from a generated cell and put through the gate scripts -> build/gates/cellcheck/,
 # build/gates/results/cellcheck.tsv
 FLOW_DIR := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))

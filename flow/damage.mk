@@ -1,4 +1,4 @@
-# Originality, LEF-vs-layout and damage checks (issue 8). Usable on its own:
+# Originality, LEF-vs-layout and damage checks. Usable on its own:
 #   make -f flow/damage.mk -j$(nproc) lefcheck   LEF of every cell vs its layout  -> build/lefcheck/
 #   make -f flow/damage.mk lefcheck-test         the LEF gates' cases at the limit -> build/gates/layoutcmp/lefcheck/
 #   make -f flow/damage.mk -j$(nproc) kitxor     XOR vs same-width kit cells       -> build/lefcheck/kitxor.txt

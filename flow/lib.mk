@@ -1,4 +1,4 @@
-# The merged library (issue 5): LEF, Liberty, GDS and Verilog of every cell in CELLDIR.
+# The merged library: LEF, Liberty, GDS and Verilog of every cell in CELLDIR.
 #   make -f flow/lib.mk lib          build/lib/* and the committed lib/mazebufgen.lef,
 #                                    lib/mazebufgen__tt_025C_1v80.lib (copied from build/lib)
 #   make -f flow/lib.mk corners      also the ss_100C_1v60 and ff_n40C_1v95 Liberty (committed in lib/,

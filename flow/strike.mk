@@ -1,7 +1,7 @@
-# Strike bench (issue 7): `mazebufgen set` on the Magic-extracted cells. Included by the top Makefile.
+# Strike bench: `mazebufgen set` on the Magic-extracted cells. Included by the top Makefile.
 #   make set-test            CI test: coarse sweep of classic_inv_1 and pst_inv_1, replica-cut copy, and
-#                            the strike bench's gates just past / just inside their limits (issue 24;
-#                            recorded in build/gates/results/set_test.tsv)
+#                            the strike bench's gates just past / just inside their limits (recorded
+#                            in build/gates/results/set_test.tsv)
 #   make -j8 set-all         every cell of flow/strike/cells.list at tt -> build/set/NAME_tt_*.csv, .txt
 #   make -j8 set-corners     the cells of flow/strike/corners.list also at ss and ff, then
 #                            reports/set/corners_xD.png and the corner tables (flow/strike/corners.py)

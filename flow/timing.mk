@@ -1,4 +1,4 @@
-# SPICE benches on the extracted cells (issue 4); scripts and data in timing/.
+# SPICE benches on the extracted cells; scripts and data in timing/.
 #   make -f flow/timing.mk -j2 simcheck     functional + swing check, every cell at tt and ss (CI; CELLS=... a list)
 #   make -f flow/timing.mk simcheck-test    CI: simcheck's gates on damaged copies and at their limits (tests/simcheck_test.sh)
 #   make -f flow/timing.mk -j8 datasheets   reports/datasheets/NAME.md, reports/speed.md, reports/speed.tsv,

@@ -1,4 +1,4 @@
-# Independent verification of the committed Liberty files (issue 23): verify/README.md.
+# Independent verification of the committed Liberty files: verify/README.md.
 #   make -f flow/verify.mk -j$(nproc) verify-lib        CI: the cells of verify/ci.tsv per corner
 #   make -f flow/verify.mk -j$(nproc) verify-lib VERIFY_ALL=1    every cell at every corner
 #   make -f flow/verify.mk verify-lib-test               damaged copies must fail (tests/verify_lib_test.sh)

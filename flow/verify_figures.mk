@@ -1,12 +1,12 @@
-# Second, independent bench for the reported figures (issue 23): verify/figures.py has its own deck
+# Second, independent bench for the reported figures: verify/figures.py has its own deck
 # writer and waveform reader (nothing of timing/, char/ or src/strike/) and compares its results with
 # reports/speed.tsv, reports/datasheets/NAME.md and reports/set/qcrit_tt.csv (verify/figures_tol.tsv).
 #   make -f flow/verify_figures.mk -j2 verify-figures        CI: every cell at tt, the ss cells of
 #                                                           verify/figures_cells.tsv, Qcrit and propagated Qcrit
 #                                                           of the x1 inverters
 #   make -f flow/verify_figures.mk -j2 verify-figures-test   CI: damaged copies of the reports must fail, and
-#                                                           every gate of compare at its limit (issue 24:
-#                                                           tests/cases/figures/limits.tsv), just past must
+#                                                           every gate of compare at its limit
+#                                                           (tests/cases/figures/limits.tsv), just past must
 #                                                           fail, just inside pass; recorded for
 #                                                           tests/gates/complete.py (FIGURES_J cases at once);
 #                                                           the Qcrit bench's time-point limit at its edge

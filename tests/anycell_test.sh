@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Chain test (issue 25): one unlisted drive, pst_inv_3 (tests/cases/anycell/cells.list), through every
+# Chain test: one unlisted drive, pst_inv_3 (tests/cases/anycell/cells.list), through every
 # view of `make lib CELLS=...` (flow/cells.mk) in a temporary OUT, with a coarse strike sweep:
 #  1. bad input to the flow (an unknown or repeated name, an empty list or list file, a missing list
 #     file, both lists, an OUT among the sources): one line, exit 2, nothing written;

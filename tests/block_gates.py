@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Cases at the limit of every gate of the block (issue 24; tests/gates/cases.tsv).
+"""Cases at the limit of every gate of the block (tests/gates/cases.tsv).
 
   python3 tests/block_gates.py [--block build/block] [--cells build/cells] [--lib lib]
                                [--out build/gates/block] [-j 2] [--only REGEX]

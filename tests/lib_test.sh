@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
-# Tests of the library flow (issue 5) on small cases in tests/cases/char and tests/cases/lib:
+# Tests of the library flow on small cases in tests/cases/char and tests/cases/lib:
 # bad input to the characteriser is a clear error naming the cell and arc and leaves no result;
-# the Liberty writer never leaves a partial file. And the library gates at their limits (issue 24,
-# tests/gates/cases.tsv): each gate of `make -f flow/lib.mk lib-ci` and of the library
+# the Liberty writer never leaves a partial file. And the library gates at their limits
+# (tests/gates/cases.tsv): each gate of `make -f flow/lib.mk lib-ci` and of the library
 # GDS, run on copies of its inputs just past (must fail) and just inside (must pass) its limit,
 # recorded in build/gates/results/lib.tsv. Needs ngspice, sta, openroad, magic and the PDK, the
 # committed lib/, build/cells and build/extract (`make lib`; CI's lib stage runs first and its tt
@@ -97,7 +97,7 @@ assert r["d"]["tpd_fall_ps"] < 0.6 * r["k"]["tpd_fall_ps"], (r["d"]["tpd_fall_ps
 ' "$T/ds/${KIT}_tt.json" 2>"$T/ds_same.err"; then ok "datasheet bench, our cell named like the kit cell: kept apart"
 else bad "datasheet bench, our cell named like the kit cell: $(cat "$T/ds_$KIT.err" "$T/ds_same.err")"; fi
 
-# ---- the library gates at their limits (issue 24; tests/gates/cases.tsv) ----------
+# ---- the library gates at their limits (tests/gates/cases.tsv) ----------
 # Each case is a copy of a committed (or generated) input with one change made here by
 # tests/cases/libgates/damage.py; the gate CI applies (resim.py, check_sta.py, check_lef.py,
 # check_corners.py, check_gds.py, merge_lef.py, the lib-equal recipe) decides, and the decision

@@ -1,8 +1,11 @@
 #!/usr/bin/env bash
-# make release: refuses while reports/unmet.tsv holds a row (names it, exit 1, no tag, no notes);
-# tags with notes once the list is empty. Runs in a temporary clone of HEAD; needs no kit.
-# Gate release_unmet (tests/gates/cases.tsv, runner "release"): the list with one
-# row refuses, the list emptied tags; recorded with tests/gates/record.py.
+# make release: refuses while reports/unmet.tsv holds a row of any kind (names the count and the rows,
+# exit 1, no tag, no notes); tags with notes once the list is empty. Runs in a temporary clone of HEAD
+# with the work tree's release.sh, unmet.py and unmet.tsv committed on top (the files under test; on a
+# clean clone they are HEAD's); needs no kit.
+# Gate release_unmet (tests/gates/cases.tsv, runner "release"): the list cut to one row of each kind
+# (a missed figure, not_built, known_miss) refuses, the list emptied tags; recorded with
+# tests/gates/record.py.
 # NOGATE: a test runner; it fails when the release gate decides otherwise than a case expects.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -23,11 +26,19 @@ record() {  # GATE CASE EXPECT GOT
 git clone -q "$ROOT" "$T/c" || { echo "FAIL: clone"; exit 1; }
 cd "$T/c"
 list=reports/unmet.tsv
-# a list with a row: the real one, or (once the real one is empty) one row added for the test
-if [ "$(python3 flow/unmet/unmet.py rows)" = 0 ]; then
-  printf 'sites_max\tpst_inv_1\t<= 4\t5\tmake\ta row for the release test\n' >>$list
-  git commit -qam "test: one row" || bad "commit of the test row"
-fi
+for f in flow/release/release.sh flow/unmet/unmet.py $list; do cp "$ROOT/$f" "$f" || bad "copy of $f"; done
+git diff --quiet || git commit -qam "test: the work tree's release files" || bad "commit of the work tree's release files"
+# one row of each kind: the list's first of that kind, or (once the list has none) a row written for the test
+kinds="figure not_built known_miss"
+declare -A own=(
+  [figure]=$'sites_max\tpst_inv_1\t<= 4\t5\tmake\ta row for the release test'
+  [not_built]=$'not_built\tpst_nand2_1\tbuilds (exit 0)\texit 2: refused\tbuild/mazebufgen gen --cell pst_nand2_1 --out {tmp}\ta row for the release test'
+  [known_miss]=$'known_miss\tset_strip_run\tjudged\tnot measured\tnone\ta row for the release test')
+declare -A one
+for k in $kinds; do
+  one[$k]=$(awk -F'\t' -v k=$k 'NR > 1 && ((k == "figure" && $1 != "not_built" && $1 != "known_miss") || $1 == k) { print; exit }' $list)
+  [ -n "${one[$k]}" ] || one[$k]=${own[$k]}
+done
 first=$(awk -F'\t' 'NR == 2 {print $1 " " $2}' $list | tr -s ' ' | cut -d' ' -f1)
 flow/release/release.sh 9.8 >"$T/out" 2>&1
 rc=$?
@@ -35,17 +46,22 @@ rc=$?
 grep -q "refused" "$T/out" && grep -q -- "$first" "$T/out" && ok || bad "refusal does not name the rows: $(head -3 "$T/out")"
 git rev-parse -q --verify refs/tags/v9.8 >/dev/null && bad "a tag was made despite the rows" || ok
 [ ! -e build/release/notes-9.8.md ] && ok || bad "notes written despite the rows"
-# just past the limit (no row): the list cut to one row refuses (non-zero exit, no tag, no notes)
-head -n 2 $list >$list.new && mv $list.new $list
-git commit -qam "test: one row" || bad "commit of the one-row list"
-[ "$(python3 flow/unmet/unmet.py rows)" = 1 ] || bad "the one-row list has $(python3 flow/unmet/unmet.py rows) rows"
-flow/release/release.sh 9.8 >"$T/out" 2>&1
-rc=$?
-got=pass
-[ $rc -ne 0 ] && got=fail
-[ $got = pass ] || { grep -q "refused, reports/unmet.tsv holds 1 unmet" "$T/out" && ! git rev-parse -q --verify refs/tags/v9.8 >/dev/null &&
-  [ ! -e build/release/notes-9.8.md ]; } || bad "one-row release: not the refusal, or a tag or notes were made: $(head -2 "$T/out")"
-record release_unmet one_row fail $got
+# just past the limit (no row): the list cut to one row of each kind refuses (non-zero exit, the count
+# named, no tag, no notes)
+for k in $kinds; do
+  { head -n 1 $list; printf '%s\n' "${one[$k]}"; } >$list.new && mv $list.new $list
+  git commit -qam "test: one $k row" || bad "commit of the one-row list ($k)"
+  [ "$(python3 flow/unmet/unmet.py rows)" = 1 ] || bad "the one-row list ($k) has $(python3 flow/unmet/unmet.py rows) rows"
+  flow/release/release.sh 9.8 >"$T/out" 2>&1
+  rc=$?
+  got=pass
+  [ $rc -ne 0 ] && got=fail
+  [ $got = pass ] || { grep -q "refused, reports/unmet.tsv holds 1 row" "$T/out" && grep -qF -- "$(cut -f2 <<<"${one[$k]}")" "$T/out" &&
+    ! git rev-parse -q --verify refs/tags/v9.8 >/dev/null && [ ! -e build/release/notes-9.8.md ]; } ||
+    bad "one-row release ($k): not the refusal naming the count and the row, or a tag or notes were made: $(head -2 "$T/out")"
+  ! grep -qi "mission" "$T/out" || bad "the refusal speaks of the mission: $(grep -i mission "$T/out")"
+  record release_unmet "one_row_$k" fail $got
+done
 # bad version
 flow/release/release.sh x >"$T/out" 2>&1 && bad "VERSION=x accepted" || { grep -q "x.y" "$T/out" && ok || bad "bad version message: $(cat "$T/out")"; }
 # the list emptied (header only): tagged, with notes
@@ -57,6 +73,8 @@ rc=$?
 git rev-parse -q --verify refs/tags/v9.8 >/dev/null && ok || bad "no tag v9.8"
 record release_unmet empty pass "$([ $rc -eq 0 ] && git rev-parse -q --verify refs/tags/v9.8 >/dev/null && echo pass || echo fail)"
 [ -s build/release/notes-9.8.md ] && grep -q "MACRO\|^- " build/release/notes-9.8.md && ok || bad "no notes"
+# the notes claim no more than the list says: no "every figure of the mission ... is met"
+grep -qi "mission\|every figure" build/release/notes-9.8.md && bad "the notes claim: $(grep -i "mission\|every figure" build/release/notes-9.8.md)" || ok
 git tag -n1 v9.8 | grep -q "mazebufgen 9.8" && ok || bad "tag message is not the notes"
 # make release: the list's check, then the full abutment matrix, then the tag, in that order
 order=$(awk '/^release:/ {f = 1; next} f && !/^\t/ {exit} f' Makefile |

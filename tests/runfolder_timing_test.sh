@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# One run folder per worker, and a check that cannot run fails (issue 33, items 3 and 4, for char/
-# and timing/). Writes build/runfolder/test/ (made fresh); records its cases in
+# One run folder per worker, and a check that cannot run fails (for char/ and timing/). Writes build/runfolder/test/ (made fresh); records its cases in
 # build/gates/results/runfolder_timing.tsv (tests/gates/record.py). Prints "N passed, M failed"; exit 1 on
 # a failure. Needs ngspice, the kit, build/cells, build/extract and build/models (make, make extract).
 #

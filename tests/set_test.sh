@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Strike bench test (issue 7) and the strike bench's gates at their limits (issue 24). Needs `make
+# Strike bench test and the strike bench's gates at their limits (tests/gates/README.md). Needs `make
 # extract` (build/extract), the generated cells (build/cells) and ngspice + $PDK_ROOT.
 #  1. bad arguments: one line, exit 2; with no extraction, set extracts the one cell it needs (a
 #     fresh clone after `make`) and runs;
@@ -33,6 +33,8 @@ EXT=${EXTRACT:-$ROOT/build/extract}
 MAGS=${MAG_DIR:-$ROOT/build/cells}
 OUT=${SET_TEST_OUT:-$ROOT/build/set_test}
 SWEEP=(--taus 2:30:7 --charges 2:64:2 --noise 625 --extract "$EXT")
+# limits: spec/hardness.tsv replica_cut.step_fC (STEP), replica_cut.sweep_step_fC (SWEEP's charge step),
+#   set_test.timepoint_headroom (tests/spec_test.py holds this file to it)
 STEP=2
 BENCH=$ROOT/flow/strike/bench.tsv
 pass=0 fail=0
@@ -323,8 +325,9 @@ gcase set_noise_pst_below pst_just_below_classic pass $got "pst $nc x 0.999 ps"
 echo "noise +-625 uA, failed time in 10 ns: classic_inv_1 $nc ps, pst_inv_1 $np ps"
 echo "Qcrit by bisection (fC): replica cut, replica+error removed (strip), classic, intact PST; cut within one step ($STEP fC) of classic?"
 join "$OUT/x.q" "$OUT/c.q" | join - "$OUT/p.q" | join - "$OUT/s.q" | sort -t_ -k1,1 -k2,2n | awk -v st=$STEP '{ d = $4 - $8; printf "  %-8s cut %6.2f  strip %6.2f  classic %6.2f  intact %6.2f  %s\n", $1, $4, $16, $8, $12, (d <= st && d >= -st) ? "within one step" : "not within one step" }'
-# The mission's figure: the cut copy shows the classic cell's Qcrit within one sweep step, at every
-# rise constant and in both states. Its miss is a row of reports/unmet.tsv (flow/unmet/unmet.py):
+# The replica-cut figure (spec/hardness.tsv replica_cut.step_fC: with its replica nets cut the cell has
+# no restoring path, so it shows the classic cell's Qcrit to the sweep's resolution): the cut copy shows
+# the classic cell's Qcrit within one sweep step, at every rise constant and in both states. Its miss is a row of reports/unmet.tsv (flow/unmet/unmet.py):
 # a miss not listed fails, and so does a listed row once it is met or its measured value changed.
 # GATE: set_replica_cut_step: |cut - classic| (bisection Qcrit) <= one sweep step (STEP fC) at every
 # rise constant in both states; prints "MET MEASURED" (1 when met; the worst key)

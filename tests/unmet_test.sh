@@ -1,12 +1,16 @@
 #!/usr/bin/env bash
 # The unmet list (flow/unmet/unmet.py): a miss that is not listed, a listed row that is now met
 # (stale), a row whose measured value is not the latest, an unknown figure, a malformed list and a
-# repeated row each fail; the list as committed agrees with the measurements. The cells' widths
-# come from .sym files made here (sites N), so no build and no kit is needed.
+# repeated row each fail; the list as committed agrees with the measurements, the tries of its
+# not_built rows (build/mazebufgen, made by `make test`) and the known misses measured from verify/
+# and lib/. The cells' widths come from .sym files made here (sites N); no kit is needed.
 # Then the gate cases (tests/cases/testunit/unmet_cases.py, runner "unmet"): every target of
 # timing/targets*.tsv with a measured value at the target and 1e-5 (reports/speed.tsv's last digit)
 # past it, listed and not; a site over; stale rows one step either side; a row's value one unit of
-# its last printed digit off; a row nothing measures. Recorded with tests/gates/record.py.
+# its last printed digit off; a row nothing measures; not_built rows whose try builds, is refused
+# otherwise or cannot run, and the row of a cell or option of spec/releases.tsv removed; each known
+# miss at its limit and one short of it, its row removed or said "not measured". Recorded with
+# tests/gates/record.py.
 # NOGATE: a test runner; it fails when a case is decided otherwise than it expects.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -29,7 +33,7 @@ expect() {  # expect STATUS PATTERN -- unmet.py args
 }
 expect 0 "figures measured" --list "$L" check --cells "$T/cells"
 n=$($U --list "$L" rows)
-expect 0 "$n unmet figure" --list "$L" print
+expect 0 "^--- $n row(s): .* not built, .* known miss" --list "$L" print
 # a listed miss removed: not listed
 grep -v $'^sites_max\tpst_inv_1\t' "$L" >"$T/l1"
 expect 1 "MISS NOT LISTED: sites_max pst_inv_1" --list "$T/l1" check --cells "$T/cells"
@@ -48,6 +52,20 @@ expect 1 "rows listed twice" --list "$T/l4" rows
 expect 1 "must be filled" --list "$T/l5" rows
 sed '1s/why/reason/' "$L" >"$T/l6"
 expect 1 "header must be" --list "$T/l6" rows
+# a not_built row holds the one target; a known miss is "not measured" with command "none", or neither
+{ cat "$L"; printf 'not_built\tx\tbuilt\texit 2: x\tfalse\twhy\n'; } >"$T/l9"
+expect 1 "a not_built row's target is" --list "$T/l9" rows
+{ cat "$L"; printf 'known_miss\tx\tT\tnot measured\tmake\twhy\n'; } >"$T/l10"
+expect 1 "a known miss is measured 'not measured' with command 'none'" --list "$T/l10" rows
+{ cat "$L"; printf 'known_miss\tx\tT\t3\tnone\twhy\n'; } >"$T/l11"
+expect 1 "a known miss is measured 'not measured' with command 'none'" --list "$T/l11" rows
+# a not_built row's try that builds (pst_inv_1 is a release cell): stale; the check prints each try
+{ cat "$L"; printf 'not_built\tpst_inv_1\tbuilds (exit 0)\texit 2: x\tbuild/mazebufgen gen --cell pst_inv_1 --out {tmp}\twhy\n'; } >"$T/l12"
+expect 1 "STALE ROW: not_built pst_inv_1" --list "$T/l12" check --cells "$T/cells"
+grep -q "^try not_built pst_inv_1: build/mazebufgen gen --cell pst_inv_1 --out {tmp} -> exit 0$" "$T/out" && ok || bad "no line of the try: $(grep -m1 '^try' "$T/out")"
+# a known miss nothing measures says so; claiming a value for it: unmeasured
+sed $'s/^known_miss\tset_strip_run\t\([^\t]*\)\tnot measured\tnone\t/known_miss\tset_strip_run\t\\1\t2 fC\tmake set-test\t/' "$L" >"$T/l13"
+expect 1 "UNMEASURED ROW: known_miss set_strip_run" --list "$T/l13" check --cells "$T/cells"
 # one figure measured by a test: listed miss agrees; a met figure with a row is stale; an unlisted miss fails
 hdr=$(head -n 1 "$L")
 printf '%s\nreplica_cut_qcrit\tpst_inv_1\tT\tM\tmake set-test\twhy\n' "$hdr" >"$T/l7"

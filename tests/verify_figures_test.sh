@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The gates of `verify/figures.py compare` (issues 23, 24), on copies of the committed reports made at
+# The gates of `verify/figures.py compare`, on copies of the committed reports made at
 # run time against the CI run's own measurements (argument: their folder, from `make -f
 # flow/verify_figures.mk verify-figures`): the undamaged copy must pass; every damaged copy of
 # tests/damage/figures_damage.tsv (a figure doubled, rise and fall swapped, ...) must fail on its gate; and

@@ -126,7 +126,7 @@ def measured_cells():
 # ---- the damaged copies of tests/damage/liberty_damage.py (factor 2, swaps, ...) ----
 
 def damage_cases(lists):
-    """(case, entry, cell, corner) as tests/verify_lib_test.sh ran them before issue 24."""
+    """(case, entry, cell, corner): the damage cases tests/verify_lib_test.sh ran before the cases at the limit."""
     arcs = [c for c in lists[TT] if not c.startswith("tie_")]
     for case, (_, entry, scope) in damage.CASES.items():
         cells = {"reps": REPS, "reps+tie": REPS + ["tie_1"], "tie": ["tie_1"], "header": ["-"],

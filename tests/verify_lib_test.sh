@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Damaged copies of the committed Liberty files must fail the independent check (verify/, issue 23),
-# and the cases at each gate's limit must decide as expected (issue 24, tests/verify_lib_gates.py).
+# Damaged copies of the committed Liberty files must fail the independent check (verify/),
+# and the cases at each gate's limit must decide as expected (tests/verify_lib_gates.py).
 # NOGATE: a case runner: it fails when a case decides other than expected; the gates are in verify/check.py.
 # Each case (tests/damage/liberty_damage.py --list) changes one entry of one cell, or of the header, of a copy made
 # at run time from lib/ (written by tests/verify_lib_gates.py, its first line naming the deliberate fault) the way a real mistake would (a factor of 2, a swapped edge, a flipped timing_sense,
@@ -37,7 +37,7 @@ for k in tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95; do
     else bad "undamaged $k: $(grep -m 1 FAIL "$T/out")"; fi
 done
 
-# every damaged copy of tests/damage/liberty_damage.py (as before issue 24) and every case at a gate's limit
+# every damaged copy of tests/damage/liberty_damage.py and every case at a gate's limit
 # (tests/cases/verifylib/limits.tsv), in one Python process through verify/check.py's main, each
 # recorded with tests/gates/record.py (runner verifylib, started here; the bench cases below add to it)
 python3 tests/verify_lib_gates.py run --vdir "$V" --libdir "$LIBDIR" >"$T/gates" 2>&1

@@ -4,6 +4,8 @@
 usage: datasheets.py [--cells NAME,NAME] [--char build/sim/char] [--sheets reports/datasheets]
                      [--speed reports/speed.md] [--speed-tsv reports/speed.tsv] [--specify lib/specify.tsv]
                      [--set reports/set/qcrit_tt.csv]
+Each report names its run (flow/runinfo.py): the command, the commit, the cores, the date, and when
+the ngspice results it reads were written.
 --cells: the cells (default: the release); every one must have a result at every corner and, but
 the tie, strike results in --set (a missing one fails, one line, nothing written). Each figure of
 our cell is printed beside the kit cell's from the same ngspice session, with the ratio; the kit
@@ -16,6 +18,9 @@ import os
 import sys
 
 import benchlib as bl
+
+sys.path.insert(0, os.path.join(bl.ROOT, "flow"))
+import runinfo                       # noqa: E402
 
 ROWS = [  # key, label, unit, format
     ("cin_ff", "input capacitance", "fF", "{:.2f}"),
@@ -58,7 +63,13 @@ def nearest_note(tt):
             f"both cells carry this cell's load, {tt['load_ff']:g} fF)")
 
 
-def logic_sheet(cell, res, corners):
+def run_note(run, jsons):
+    """The line that names the run: RUN (command, commit, cores, date) and when its results were written."""
+    return (f"Run: {run}; the ngspice results it reads (timing/characterise.py, one session per cell and corner) "
+            f"written {runinfo.file_times(jsons)}.")
+
+
+def logic_sheet(cell, res, corners, run):
     tt = res[corners[0]]
     out = [f"# {cell}", "",
            f"{tt['style']} {tt['kind']}, drive {tt['drive']}, {tt['inputs'][0]} -> {tt['outputs'][0]}. "
@@ -69,8 +80,9 @@ def logic_sheet(cell, res, corners):
            f"itself (extracted, outputs unloaded) and the kit cell {tt['fo4_fanout']} copies of the kit "
            f"cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy "
            f"from the driving cell's VPWR per transition. "
-           f"Models: `combined/sky130.lib.spice`; " +
-           ", ".join(f"{k} = {res[k]['vdd']} V {res[k]['temp']:g} C" for k in corners) + ".", ""]
+           f"Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with "
+           f"the benches' devices only); " +
+           ", ".join(f"{k} = {res[k]['vdd']} V {res[k]['temp']:g} C" for k in corners) + ".", "", run, ""]
     hdr = "| figure | unit | " + " | ".join(f"{k} cell | {k} kit | {k} ratio" for k in corners) + " |"
     out += [hdr, "|" + "---|" * (2 + 3 * len(corners))]
     out.append(f"| area | um^2 | " + " | ".join(
@@ -101,7 +113,8 @@ def read_set(path):
 
 def set_section(cell, kind, drive, strikes, plots="reports/set"):
     """Qcrit and propagated Qcrit at a few rise constants, beside the classic inverter of the same drive.
-    plots: the folder of the strike plots (that of the strike results, reports/set for the release's)."""
+    plots: the folder of the strike plots (that of the strike results, reports/set for the release's),
+    whose report names the strike bench's run."""
     q = strikes[cell]
     ref = strikes.get(f"classic_inv_{drive}") if cell != f"classic_inv_{drive}" else None
     if cell == f"classic_inv_{drive}":
@@ -115,10 +128,11 @@ def set_section(cell, kind, drive, strikes, plots="reports/set"):
         against = f"nothing (no `classic_inv_{drive}` among the strike results: list it with the cells to compare)"
     taus = [t for t in (2, 10, 20, 30) if ("high", t) in q] or sorted({t for _, t in q})
     corner = next(iter(q.values()))["corner"]
+    report = "reports/set.md" if plots == "reports/set" else f"{plots}/set_{corner}.md"
     out = ["", f"## Single-event strikes ({corner})", "",
            "Chain of four copies of this cell, extracted; a double-exponential current (fall = 2.2 x rise) on the "
-           "first output (`mazebufgen set`, `" + ("reports/set.md" if plots == "reports/set" else f"{plots}/set_{corner}.md") +
-           "`). Qcrit: the smallest charge that takes the struck "
+           "first output (`mazebufgen set`, `" + report + "`, which names the strike bench's run; read here from `"
+           + f"{plots}/qcrit_{corner}.csv" + "`). Qcrit: the smallest charge that takes the struck "
            "output past VDD/2; at the fourth output: the smallest charge on the first output that flips the "
            "chain's fourth. fC, by bisection; in brackets: against " + against + ".", "",
            "| figure | node struck | " + " | ".join(f"rise {t:g} ps" for t in taus) + " |",
@@ -146,12 +160,12 @@ def set_section(cell, kind, drive, strikes, plots="reports/set"):
     return out
 
 
-def tie_sheet(cell, res, corners):
+def tie_sheet(cell, res, corners, run):
     tt = res[corners[0]]
     out = [f"# {cell}", "",
            f"Tie cell, outputs HI and LO. Reference: `{tt['kit']}` (extracted the same way, same ngspice "
            f"session). Each output carries {tt['load_ff']:g} fF and a resistor R to the opposite rail "
-           f"while VPWR ramps from 0 to VDD in 10 ns; levels are read 10 ns later.", ""]
+           f"while VPWR ramps from 0 to VDD in 10 ns; levels are read 10 ns later.", "", run, ""]
     out += ["| figure | unit | " + " | ".join(f"{k} cell | {k} kit" for k in corners) + " |",
             "|" + "---|" * (2 + 2 * len(corners))]
     out.append("| area | um^2 | " + " | ".join(f"{res[k]['area']:.2f} | {res[k]['kit_area']:.2f}" for k in corners) + " |")
@@ -196,7 +210,10 @@ def main():
     p.add_argument("--specify", default=os.path.join(bl.ROOT, "lib/specify.tsv"))
     p.add_argument("--set", default=os.path.join(bl.ROOT, "reports/set/qcrit_tt.csv"),
                    help="strike bench results (make set-plots)")
+    p.add_argument("--command", default=None, help="the command the reports name (default: the make command "
+                   "flow/timing.mk datasheets runs under, or this script's)")
     a = p.parse_args()
+    run = runinfo.run_line(a.command or runinfo.command("flow/timing.mk", "datasheets", "timing/datasheets.py"))
     corners = list(bl.corners())
     release = bl.release_cells()
     try:
@@ -204,12 +221,13 @@ def main():
     except bl.BenchError as e:
         print(f"DATASHEETS: FAIL {e}")
         return 2
-    data, missing = {}, []
+    data, missing, jsons = {}, [], {}
     for cell in cells:
         for k in corners:
             path = os.path.join(a.char, f"{cell}_{k}.json")
             if os.path.exists(path):
                 data.setdefault(cell, {})[k] = json.load(open(path))
+                jsons.setdefault(cell, []).append(path)
             else:
                 missing.append(f"{cell} {k}")
     strikes = read_set(a.set) if os.path.exists(a.set) else {}
@@ -227,8 +245,9 @@ def main():
     for cell in cells:
         res = data[cell]
         tt = res[k0]
-        lines = tie_sheet(cell, res, corners) if tt.get("tie") else (
-            logic_sheet(cell, res, corners) + set_section(cell, tt["kind"], tt["drive"], strikes, plots))
+        note = run_note(run, jsons[cell])
+        lines = tie_sheet(cell, res, corners, note) if tt.get("tie") else (
+            logic_sheet(cell, res, corners, note) + set_section(cell, tt["kind"], tt["drive"], strikes, plots))
         files[os.path.join(a.sheets, cell + ".md")] = "\n".join(lines) + "\n"
         if nearest_note(tt):
             nearest.append(f"{cell} beside {tt['kit'].replace('sky130_fd_sc_hd__', '')}")
@@ -279,6 +298,7 @@ def main():
         "same ramp; FO4 delay = mean of the output rise and fall tpd, FO4 energy from the driving "
         "cell's VPWR per transition. Cin: charge drawn by the input over an edge / VDD. Details: "
         f"`{sheets}/NAME.md`; targets: `timing/targets.tsv`.\n\n"
+        + run_note(run, [p for c in cells for p in jsons[c]]) + "\n\n"
         "| cell | kit | load fF | tpd r / f ps | kit r / f ps | delay ratio tt | ratio ss | balance | "
         "FO4 delay ratio | FO4 energy ratio | Cin ratio | energy ratio | int. energy ratio | area ratio | "
         "target | verdict |\n"
@@ -289,6 +309,7 @@ def main():
         "# ratios to the kit cell of the same drive "
         + (f"(or the kit's nearest drive: {', '.join(nearest)}) " if nearest else "")
         + f"({shown(a.speed)}), tt unless named\n"
+        + "# " + run_note(run, [p for c in cells for p in jsons[c]]).replace("`", "") + "\n"
         "cell\tstyle\tkind\tdrive\tdelay_ratio\tdelay_ratio_ss\tbalance\tfo4_delay_ratio\t"
         "fo4_energy_ratio\tcin_ratio\t"
         "energy_ratio\tenergy_int_ratio\tarea_ratio\n"

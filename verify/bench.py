@@ -273,7 +273,8 @@ def bench(args):
         m = get(t["tag"], ["tin", "ti20", "ti80", "qsup", "qin", "vbeg", "vend"])
         r = dict(t)
         moved = abs(m["vend"] - m["vbeg"]) > 0.5 * vdd    # an arc; the check wants one exactly there
-        # GATE: verify_bench_settle (the output within 1 % of VDD of its rail at the window's end)
+        # GATE: verify_bench_settle (the output within 1 % of VDD of its rail at the window's end;
+        # limit: spec/checks.tsv verify.settle)
         if moved and abs(m["vend"] - round(m["vend"] / vdd) * vdd) > 0.01 * vdd:
             raise BenchError(f"{t['tag']}: output did not settle within {t['tstop'] * 1e9:.3g} ns "
                              f"(ends at {m['vend']:.4g} V, see {log})")

@@ -33,7 +33,7 @@ POWER_DOWN = "(!VPWR + VGND)"
 
 def same6(a, b):
     """Equal to the file's 6 significant digits: both round to the same 6-digit number, so one
-    unit of the 6th digit is a difference (issue 24: a tolerance of 2e-5 passed 0.181285 for
+    unit of the 6th digit is a difference (a tolerance of 2e-5 passed 0.181285 for
     0.181284)."""
     return float(f"{a:.6g}") == float(f"{b:.6g}")
 
@@ -322,7 +322,8 @@ def check_cell(ck, cell, meas, lef_area, tie_limits):
             # GATE: verify_function (the function's value against the measured level's side of VDD/2)
             ck.result(want is not None and want == (level > vdd / 2), "function",
                       f"{name}.{o} inputs {st['inputs']}", f"function {f!r} measured {level:.4g} V")
-            # GATE: verify_output_level (the measured level within 10 % of VDD of a rail: a logic level)
+            # GATE: verify_output_level (the measured level within 10 % of VDD of a rail: a logic level;
+            # limit: spec/checks.tsv verify.output_level)
             rail = vdd * (level > vdd / 2)
             ck.result(abs(level - rail) < 0.1 * vdd, "output_level", f"{name}.{o} inputs {st['inputs']}",
                       f"{level!r} V, rail {rail:g} V (within {0.1 * vdd:.4g} V)")

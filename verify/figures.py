@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Second, independent bench for the reported figures (issue 23): reports/speed.tsv, the tables of
+"""Second, independent bench for the reported figures: reports/speed.tsv, the tables of
 reports/datasheets/NAME.md and the Qcrit of reports/set/qcrit_tt.csv, or the same reports of a
-user's list in the OUT of `make lib CELLS=...` (issue 25). Each cell beside the kit cell of the
+user's list in the OUT of `make lib CELLS=...`. Each cell beside the kit cell of the
 nearest drive the kit has, the larger on a tie.
 
 It shares no code with timing/, char/ or src/strike/: its own deck writer, its own waveform reader

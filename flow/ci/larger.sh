@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# CI on a larger library (issue "CI that grows with the library"): makes in DIR a copy of this checkout
+# CI on a larger library (a measure of how CI grows with the library): makes in DIR a copy of this checkout
 # (a clone of HEAD with the working tree's uncommitted changes applied, committed there) whose release
 # is release 1 plus the drives of flow/ci/cost_cells.list, with every committed view that CI compares
 # against regenerated for the larger list and committed in DIR's own git. Then, in DIR:
@@ -9,7 +9,8 @@
 # JOBS: make -j (default nproc). FROM: resume at that step in an existing DIR (after a failed step).
 # Steps (one line each; its output in DIR-logs/STEP.log, beside DIR, since the last step removes DIR/build):
 #   clone      git clone of HEAD, the working tree's changes and new files applied, committed in DIR
-#   lists      the topologies' drives lines, flow/kit_reference.list (the new cells' nearest kit drives),
+#   lists      the topologies' drives lines (and spec/releases.tsv's release 1 with them),
+#              flow/kit_reference.list (the new cells' nearest kit drives),
 #              flow/strike/cells.list, verify/figures_cells.tsv (ss 0, qcrit 0)
 #   make       make (deps, generator, the cells of the larger list, models)
 #   extract    every cell's extraction and the kit's reference cells
@@ -97,6 +98,18 @@ for topo in bl.read_lines("topologies/release1.list"):
     open(path, "w").write("\n".join(lines))
 missing = [n for n in new if n not in bl.release_cells()]
 assert not missing, f"not drives of a listed topology: {missing}"
+# the specification's release 1 as the copy's release (tests/spec_test.py holds the topologies to it)
+spec = open("spec/releases.tsv").read().split("\n")
+drives = {t["name"].replace("_{D}", ""): " ".join(t["drives"]) for t in bl.topologies()}
+for i, l in enumerate(spec):
+    f = l.split("\t")
+    key = f[0].split(".")
+    if len(key) == 3 and key[0] == "release1" and key[2] == "drives" and key[1] in drives:
+        f[1] = drives[key[1]]
+    elif f[0] == "release1.cells":
+        f[1] = str(len(bl.release_cells()))
+    spec[i] = "\t".join(f)
+open("spec/releases.tsv", "w").write("\n".join(spec))
 # the kit cells of the new cells' nearest drives (datasheets, figures)
 kits = [p.split(":")[1] for p in subprocess.run(["python3", "timing/cells.py", "kit", *new], check=True,
                                                 capture_output=True, text=True).stdout.split()]

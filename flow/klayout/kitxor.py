@@ -40,6 +40,7 @@ LAYERS = [("diff", 65, 20), ("tap", 65, 44), ("poly", 66, 20), ("li1", 67, 20), 
 H = 2720                      # kit row height, dbu (1 nm)
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KITLEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+# limit: spec/checks.tsv kitxor.min_diff
 MIN_DIFF = 0.10               # XOR / union below this is a copy (see the module comment)
 
 

@@ -1,7 +1,7 @@
 # Write OUT/CELL.gds from CELLDIR/CELL.mag.
 # Run: CELL=x CELLDIR=build/cells OUT=build/check/x \
 #      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/magic/gds.tcl
-# Magic exits 0 even on errors, so this prints "GDS: PASS|FAIL" and we exit 1 explicitly on failure.
+# Magic exits 0 even on errors, so this prints "GDS: PASS|FAIL" and exits 1 explicitly on failure.
 # NOGATE: the other failures (env, missing .mag, wrong top cell, no output) are bad input or a tool
 # that did not run; the two gates are marked where they decide.
 proc fail {msg} { puts "GDS: FAIL $msg"; exit 1 }

@@ -4,6 +4,7 @@
 # off, and one grid step (0.005 um) on a 0.52 um finger (0.96 %) would pass; 1e-4 catches one grid
 # step on one finger of the widest group (0.06 % of fold_inv_8's 8.32 um). Magic extracts the drawn
 # widths exactly, so every cell matches at this tolerance.
+# limits: spec/checks.tsv lvs.w_tol, lvs.l_tol (tests/spec_test.py holds this file to it).
 source $::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 foreach dev {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8} {
     foreach c {-circuit1 -circuit2} {

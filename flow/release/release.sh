@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# make release VERSION=x.y: tag vX.Y with release notes, only when reports/unmet.tsv holds no row.
-# With a row it refuses, names the rows and exits 1; nothing is written and no tag is made.
+# make release VERSION=x.y: tag vX.Y with release notes, only when reports/unmet.tsv holds no row of
+# any kind (a missed figure, a thing of the specification not built, a known miss of the checks).
+# With a row it refuses, names the count and the rows and exits 1; nothing is written and no tag is made.
 #   release.sh VERSION check    the same checks, no notes, no tag (make release runs it first, then the
 #                               full abutment matrix, flow/abut.mk abut-full, then release.sh VERSION)
 set -uo pipefail
@@ -15,7 +16,7 @@ git rev-parse -q --verify "refs/tags/$tag" >/dev/null && { echo "release: tag $t
 # an unreadable list are bad input; the one limit is the row count below.
 rows=$(python3 flow/unmet/unmet.py rows) || exit 2
 if [ "$rows" != 0 ]; then  # GATE: release_unmet (no row)
-  echo "release: refused, reports/unmet.tsv holds $rows unmet figure(s):" >&2
+  echo "release: refused, reports/unmet.tsv holds $rows row(s):" >&2
   python3 flow/unmet/unmet.py print >&2
   exit 1
 fi
@@ -26,7 +27,8 @@ mkdir -p build/release
   echo "mazebufgen $v"
   echo
   echo "Commit $(git rev-parse HEAD), $(git log -1 --format=%cd --date=short)."
-  echo "Every figure of the mission, the issues and timing/targets*.tsv is met (reports/unmet.tsv is empty)."
+  echo "reports/unmet.tsv holds no row at this commit: no figure it measures is missed, nothing is listed as not built"
+  echo "and no known miss of the checks is listed (README: Unmet figures and releases)."
   echo
   echo "Cells (lib/mazebufgen.lef):"
   grep '^MACRO ' lib/mazebufgen.lef | awk '{print "- " $2}'

@@ -4,7 +4,8 @@
   corners.py DIR OUTDIR tt,ss,ff   reads DIR/CELL_CORNER_{info,qcrit}.csv of every cell run at
                                    all the corners; writes OUTDIR/corners_xD.png (Qcrit over rise
                                    constant, one colour per cell, one line style per corner) and
-                                   prints markdown tables (Qcrit and gain over classic per corner)
+                                   prints markdown tables (Qcrit and gain over classic per corner),
+                                   first a line naming the run (flow/runinfo.py)
 """
 # NOGATE: fails only on bad input or missing runs (it plots; not a check)
 import csv
@@ -13,6 +14,9 @@ import os
 import sys
 
 import matplotlib
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import runinfo  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -36,7 +40,7 @@ def load(src, corners):
                 continue  # a damaged copy or another label
             q = {(r["state"], float(r["tau_ps"])): (float(r["qcrit_bisect_fC"]) if r["qcrit_bisect_fC"] else None)
                  for r in read(p[: -len("_info.csv")] + "_qcrit.csv")}
-            runs.setdefault(info["cell"], {})[k] = dict(info=info, q=q)
+            runs.setdefault(info["cell"], {})[k] = dict(info=info, q=q, path=p)
     return {c: r for c, r in runs.items() if all(k in r for k in corners)}
 
 
@@ -77,6 +81,9 @@ def main():
         plt.close(fig)
         print(path, file=sys.stderr)
 
+    print("Run: %s; the strike bench's results it reads (%s/*_CORNER_info.csv) written %s." % (
+        runinfo.run_line(" ".join(["python3 flow/strike/corners.py"] + sys.argv[1:])), src,
+        runinfo.file_times([runs[c][k]["path"] for c in cells for k in corners])))
     for state in ("high", "low"):
         print("\n#### Qcrit (fC, bisection) by corner, %s node; in brackets: vs classic of the same drive and corner\n" % state)
         print("| cell | " + " | ".join("%s %g ps" % (k, t) for t in show for k in corners) + " |")

@@ -12,6 +12,8 @@
 A missing or unreadable CSV of a run fails (one line, exit 1, nothing written), and so does a run
 without noise rows, unless its noise run was left out on purpose (`--noise none` in --set-args or in
 the cell's flow/strike/sweep.tsv row): the table then says "not run (--noise none)".
+The markdown begins with the run (flow/runinfo.py): this command, the commit, the cores, the date, and
+when the runs' results were written.
 """
 # NOGATE: fails otherwise only on bad input or missing runs (it tabulates; not a check)
 import csv
@@ -19,6 +21,9 @@ import glob
 import io
 import os
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import runinfo  # noqa: E402
 
 
 def read(path):
@@ -60,7 +65,7 @@ def main():
         if not noise and not skipped:
             sys.exit("summary.py: %s: no noise run in %s_noise.csv, and none was left out (--noise none)"
                      % (info["label"], base))
-        runs[info["cell"]] = dict(info=info, q=q, noise=noise, strike=read(base + "_strike.csv"))
+        runs[info["cell"]] = dict(info=info, q=q, noise=noise, strike=read(base + "_strike.csv"), path=p)
     if want is not None and [c for c in want if c not in runs]:
         sys.exit("summary.py: no strike results at %s for %s in %s" % (corner, ", ".join(c for c in want if c not in runs), src))
     if not runs:
@@ -68,6 +73,9 @@ def main():
     override = float(given[given.index("--prop-factor") + 1]) if "--prop-factor" in given[:-1] else None
     if "--md" in opt:  # the tables into a file, written whole at the end
         md, sys.stdout = opt["--md"], io.StringIO()
+    print("Run: %s; the strike bench's results it reads (`mazebufgen set`, %s/*_%s_info.csv and the CSVs beside "
+          "them) written %s." % (runinfo.run_line(" ".join(["python3 flow/strike/summary.py"] + sys.argv[1:])), src, corner,
+                                 runinfo.file_times([r["path"] for r in runs.values()])))
     taus = sorted({t for r in runs.values() for (_, t) in r["q"]})
     show = [t for t in (2, 10, 20, 30) if t in taus] or taus
 

@@ -91,6 +91,7 @@ Netlist Topology::expand(int drive) const {
     // ones); a topology of fixed finger counts (the tie) offers only its listed drives.
     bool scales = false;
     for (auto& d : devs) scales |= d.nf.find('D') != std::string::npos;
+    // limit: spec/releases.tsv gen.max_drive
     const int max_drive = 32;  // the placer's search is sized for rows of up to about 2 x 32 fingers
     if (std::find(drives.begin(), drives.end(), drive) == drives.end()) {
         std::string offered;

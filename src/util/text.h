@@ -1,4 +1,4 @@
-// Small text helpers shared by the readers of our data files.
+// Small text functions shared by the readers of our data files.
 #pragma once
 #include <string>
 #include <vector>

@@ -11,6 +11,7 @@
 
 namespace mbg {
 
+// limit: spec/checks.tsv gen.specify_min_ns
 static const double kMinDelayNs = 0.0001;  // the specify block's resolution (4 decimals)
 
 std::vector<std::string> port_order(const Netlist& nl) {

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Abutment matrix damage test (issue 22): copies of generated cells with their lvtn band just past
+# Abutment matrix damage test: copies of generated cells with their lvtn band just past
 # the limit, a poly end at and past poly.2 from the VGND edge, or a cut in a cell's interior
 # (tests/cases/abut/damage.tsv, made from CELLDIR's .mag by tests/damage/abut_damage.py) must fail
 # a small unit matrix (make -f flow/abut.mk abut, the CI matrix; the case's kinds of

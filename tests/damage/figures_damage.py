@@ -245,7 +245,7 @@ def qswap(lines, i, j, q):
 
 
 
-# ---------- cases at the limit (issue 24) and the case runner ----------
+# ---------- cases at the limit and the case runner ----------
 LIMITS = os.path.join(ROOT, "tests", "cases", "figures", "limits.tsv")
 RUNNER = "figures"                      # build/gates/results/figures.tsv
 F = 0.05                                # e = F x the allowance (tests/gates/README.md: at most a tenth)

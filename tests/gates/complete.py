@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Completeness of the gate table (issue 24): tests/gates/README.md says what is checked.
+"""Completeness of the gate table: tests/gates/README.md says what is checked.
 
   complete.py scan  [--ci flow/ci/stages.tsv] [--out build/gates/reached.tsv]
       expand every stage of CI (flow/ci/stages.tsv, which .ci/run runs as one make graph; make -n -B

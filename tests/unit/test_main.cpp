@@ -44,14 +44,18 @@ static std::string root() { return MBG_SOURCE_DIR; }
 // ---- gate cases (tests/gates/README.md) -----------------------------------------------------
 // Each case of tests/gates/cases.tsv with runner "unit" goes through the real
 // decision and is recorded as tests/gates/record.py does: build/gates/results/unit.tsv, one line
-// "gate<TAB>case<TAB>expect<TAB>got", emptied at the start of the run. GATES_NORECORD (set by
-// tests/nokit_test.sh, which runs this binary a second time) leaves the file alone.
+// "gate<TAB>case<TAB>expect<TAB>got", started by record.py itself (its first line names the run,
+// build/gates/results/RUN). GATES_NORECORD (set by tests/nokit_test.sh, which runs this binary a
+// second time) leaves the file alone.
 static std::string results_file() { return root() + "/build/gates/results/unit.tsv"; }
 static bool recording() { return std::getenv("GATES_NORECORD") == nullptr; }
 static void gate_start() {
     if (!recording()) return;
-    std::filesystem::create_directories(root() + "/build/gates/results");
-    std::ofstream(results_file(), std::ios::trunc);
+    const std::string cmd = "python3 '" + root() + "/tests/gates/record.py' unit --start";
+    if (std::system(cmd.c_str()) != 0) {
+        std::cerr << "unit tests: " << cmd << " failed: the results cannot be recorded\n";
+        std::exit(1);
+    }
 }
 // got: what the gate decided ("fail" when it refused the case)
 static void gate_case(const std::string& gate, const std::string& name, const std::string& expect, bool refused) {
@@ -361,6 +365,7 @@ static int release_cells(const std::string& celldir) {
     for (auto& t : load_release(celldir)) n += (int)t.drives.size();
     return n;
 }
+// limits: spec/releases.tsv release1.cells, spec/area.tsv cell.min_sites
 static const int kReleaseCells = 24, kMinSites = 3;
 
 static void cell_tests(const Tech& tech) {
@@ -500,7 +505,7 @@ static void selfcheck_tests(const Tech& tech) {
             c("selfcheck_gate_width", std::string(g == Lyr::ngate ? "nfet" : "pfet") + (past ? "_past" : "_at"), past ? "fail" : "pass",
               fires({{g, R(0, 0, 0.15, w), 0}, {Lyr::poly, R(0, -0.13, 0.15, w + 0.13), 0}}, "difftap.2"));
         }
-    // lvtn band (issue 22), 3-site cell: an nfet gate with its bottom at lvtn_bot + lvtn.4b (0.37), its
+    // lvtn band (tech/sky130A/template.tsv), 3-site cell: an nfet gate with its bottom at lvtn_bot + lvtn.4b (0.37), its
     // top at lvtn_top - lvtn.4b (0.89), its left side at lvtn_inset + lvtn.4b (0.56); each one step past
     auto gate_at = [&](double x0, double y0, double y1) {
         return fires({{Lyr::ngate, R(x0, y0, x0 + 0.15, y1), 0}, {Lyr::poly, R(x0, y0 - 0.13, x0 + 0.15, y1 + 0.13), 0}}, "lvtn.4b",

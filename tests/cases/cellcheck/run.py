@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Cases at the limit of the cell-check gates (issue 24): every row of tests/cases/cellcheck/cases.tsv
+"""Cases at the limit of the cell-check gates: every row of tests/cases/cellcheck/cases.tsv
 is made at run time from a generated cell (make_case.py) and put through the scripts that hold the
 gates, called as flow/check_cell.sh calls them:
   flow/magic/gds.tcl          gds_file_property, gds_fixed_bbox

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Hand-drawn throwaway double-height inverter for testing flow/ (not a kit cell).
+# A throwaway double-height inverter drawn by tests/cases/flow/inv2h_draw.tcl, for testing flow/ (not a kit cell).
 # Usage: tests/cases/flow/make_inv2h.sh OUTDIR [NW]   -> OUTDIR/inv2h.mag + inv2h.cdl
 # Then:  flow/check_cell.sh inv2h OUTDIR build/check/inv2h   (expect all PASS)
 # NW=0.36 gives the Magic diff/tap.2 failure (nfetlvt W < 0.42).

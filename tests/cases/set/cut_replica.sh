@@ -10,7 +10,7 @@
 # --strip instead deletes both transistors and the net's R and C: what is left is the classic
 # pull-up/pull-down with the PST cell's wiring (the poly of the replica gates on A stays).
 # --only nfet|pfet cuts only the replica net(s) whose replica transistor is of that type (one
-# transistor terminal moved: the smallest cut, issue 24); the other replica path stays intact.
+# transistor terminal moved: the smallest cut); the other replica path stays intact.
 # For one-stage cells (inverters). Fails (exit 1) if an internal net drives a gate (a stage
 # node), if there is no replica net, or a replica net has no replica transistor to cut.
 # NOGATE: makes a damaged copy; it fails only on a netlist it cannot cut (bad input).

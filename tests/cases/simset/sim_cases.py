@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The simcheck gates at their limits (issue 24): copies of CI's own measurements with one value
+"""The simcheck gates at their limits: copies of CI's own measurements with one value
 moved just past / just inside a limit, decided by timing/simcheck.py itself (--log).
 
 usage: sim_cases.py [--check build/sim/check] [--damaged build/gates/simcheck_damage] [--cells build/cells]

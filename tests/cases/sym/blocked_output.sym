@@ -1,4 +1,4 @@
-# mazebufgen symbolic layout (hand-edited test case: output route blocked)
+# mazebufgen symbolic layout (a written test case: output route blocked)
 sym 1
 cell classic_inv_1 kind inv style classic drive 1
 sites 3

@@ -4,12 +4,14 @@
 usage: unmet_cases.py CELLS TMP
   CELLS: .sym files as wide as reports/unmet.tsv says (tests/unmet_test.sh makes them)
   TMP:   a scratch folder
-Each case is made here from the committed reports/unmet.tsv, reports/speed.tsv and
-timing/targets*.tsv (one value changed) and decided by unmet.py's own main() (`check` or
-`expect`), in this one process. Misses of other figures that a case's value brings are listed
-first (a row with their latest value), so that the check decides on the case's figure alone;
-got = fail when a FAIL line names the case's figure and scope. Prints one line per case,
-exits 1 when any case is decided otherwise than it expects.
+Each case is made here from the committed reports/unmet.tsv, reports/speed.tsv,
+timing/targets*.tsv and verify/ (one value changed, one row added or cut, or one table of a copy of
+verify/ changed) and decided by unmet.py's own main() (`check` or `expect`), in this one process.
+Misses of other figures that a case's value brings are listed first (a row with their latest
+value), so that the check decides on the case's figure alone; a case that asks whether a miss is
+still a miss at its limit lists its own row with the latest value too (`latest`); got = fail when a
+FAIL line names the case's figure and scope. Prints one line per case, exits 1 when any case is
+decided otherwise than it expects.
 """
 # NOGATE: a case runner; it fails when unmet.py decides otherwise than a case expects
 import contextlib
@@ -40,6 +42,8 @@ SPEED_CASES = [
     ("cin_max", "pst_inv_1", "cin_ratio", "targets_fo4.tsv", "cin_max"),
 ]
 MISS = re.compile(r"^FAIL MISS NOT LISTED: (\S+) ([^:]+): target (.*), measured (\S+) \(")
+OUTDATED = re.compile(r"^FAIL OUTDATED ROW: (\S+) (\S+): the list says .*; the latest measurement is target (.*), measured (.*)$")
+VERIFY = os.path.join(ROOT, "verify")
 
 
 def run(argv):
@@ -87,13 +91,17 @@ class Cases:
             print(f"FAIL: gate {gate} case {name}: expected {expect}, the gate decided {got}")
             self.bad += 1
 
-    def decide(self, gate, name, expect, fig, scope, lst, speed=SPEED, cells=None):
+    def decide(self, gate, name, expect, fig, scope, lst, speed=SPEED, cells=None, vdir=VERIFY, latest=False):
         cells = cells or self.cells
         path = os.path.join(self.tmp, "case.tsv")
         write(path, lst)
-        argv = ["--list", path, "check", "--speed", speed, "--cells", cells]
+        argv = ["--list", path, "check", "--speed", speed, "--cells", cells, "--verify", vdir]
         _, first = run(argv)
         extra = [row(*m.groups()) for m in map(MISS.match, first.splitlines()) if m and m.group(1, 2) != (fig, scope)]
+        if latest:  # the case's own row with the latest target and value (a miss at its limit: still a miss?)
+            for m in filter(None, map(OUTDATED.match, first.splitlines())):
+                if m.group(1, 2) == (fig, scope):
+                    lst = with_field(with_field(lst, fig, scope, 2, m.group(3)), fig, scope, 3, m.group(4))
         write(path, lst + extra)
         rc, out = run(argv)
         named = [l for l in out.splitlines() if re.match(rf"^FAIL [A-Z ]+: {re.escape(fig)} {re.escape(scope)}:", l)]
@@ -151,6 +159,145 @@ def with_field(lst, fig, scope, k, value):
     if n != 1:
         raise SystemExit(f"unmet_cases: no row {fig} {scope} in the list")
     return out
+
+
+def nb_row(scope, measured, command):
+    return "\t".join(["not_built", scope, unmet.BUILT, measured, command, "a row of the gate case"])
+
+
+def not_built_cases(C, L, tmp):
+    """unmet_not_built: each not_built row's try runs; exit 0 (the thing builds) is stale, another
+    outcome than the row's is outdated, a try that cannot run fails; the committed rows pass."""
+    for scope in ("pst_nand2_1", "filter_4x", "pulse_bench", "swap_two_inputs"):
+        C.decide("unmet_not_built", f"committed_{scope}", "pass", "not_built", scope, L)
+    gen = "build/mazebufgen gen --cell pst_inv_1 --out {tmp}"
+    # a release cell: gen builds it (fail, stale); the same try with one option gen refuses beside
+    # --cell, listed with that refusal (pass: the row holds)
+    C.decide("unmet_not_built", "cell_builds", "fail", "not_built", "pst_inv_1", L + [nb_row("pst_inv_1", "exit 2: x", gen)])
+    C.decide("unmet_not_built", "cell_refused", "pass", "not_built", "pst_inv_1",
+             L + [nb_row("pst_inv_1", "exit 2: x", gen + " --drives 1")], latest=True)
+    # an option gen offers (fail, stale); the same with its last letter cut, which gen refuses, listed
+    # with that refusal (pass)
+    opt = "build/mazebufgen gen --kind inv --style pst --drives 1 --verbose --out {tmp}"
+    C.decide("unmet_not_built", "option_builds", "fail", "not_built", "verbose", L + [nb_row("verbose", "exit 2: x", opt)])
+    C.decide("unmet_not_built", "option_refused", "pass", "not_built", "verbose",
+             L + [nb_row("verbose", "exit 2: x", opt.replace("--verbose", "--verbos"))], latest=True)
+    # the row's outcome one character or the status off: outdated
+    m = next(l.split("\t")[3] for l in L if l.startswith("not_built\tpst_nand2_1\t"))
+    C.decide("unmet_not_built", "outcome_one_char", "fail", "not_built", "pst_nand2_1",
+             with_field(L, "not_built", "pst_nand2_1", 3, m[:-1] + chr(ord(m[-1]) + 1)))
+    C.decide("unmet_not_built", "outcome_status", "fail", "not_built", "pst_nand2_1",
+             with_field(L, "not_built", "pst_nand2_1", 3, m.replace("exit 2:", "exit 1:", 1)))
+    # a cell of spec/releases.tsv that no topology offers, its row removed: gen's try is a miss not listed
+    C.decide("unmet_not_built", "spec_cell_row_removed", "fail", "not_built", "pst_nand2_1",
+             [l for l in L if not l.startswith("not_built\tpst_nand2_1\t")])
+    # the same for an option of spec/releases.tsv (its filter's length ratios)
+    C.decide("unmet_not_built", "spec_option_row_removed", "fail", "not_built", "filter_8x",
+             [l for l in L if not l.startswith("not_built\tfilter_8x\t")])
+    # a try that cannot run (no such program: status 127) fails, whatever the row says
+    C.decide("unmet_not_built", "cannot_run", "fail", "not_built", "pst_nand2_1",
+             with_field(L, "not_built", "pst_nand2_1", 4, "build/mazebufgen_missing gen --cell pst_nand2_1 --out {tmp}"))
+
+
+def verify_with(tmp, name, table, edit):
+    """A copy of verify/ with TABLE's lines passed through edit (a deliberate test bug, said on its first line)."""
+    d = os.path.join(tmp, f"verify_{name}")
+    shutil.rmtree(d, ignore_errors=True)
+    shutil.copytree(VERIFY, d, ignore=shutil.ignore_patterns("__pycache__"))
+    ls = edit(lines(os.path.join(VERIFY, table)))
+    write(os.path.join(d, table), [f"# a deliberate test bug (tests/cases/testunit/unmet_cases.py): {name}"] + ls)
+    return d
+
+
+def known_miss_cases(C, L, tmp):
+    """unmet_known_miss: each miss of the checks measured from the committed files; at its limit (the
+    check covers everything) the row is stale (fail); one short of it the row with the latest value
+    holds (pass). A measured miss's row removed, a measured miss said "not measured": fail."""
+    cells = unmet.release_cells()
+    corners = sorted(unmet.lib_files(os.path.join(ROOT, "lib")))
+    K = "known_miss"
+    for scope in unmet.KNOWN_MISSES:
+        C.decide("unmet_known_miss", f"committed_{scope}", "pass", K, scope, L)
+
+    def ci(short):  # verify/ci.tsv: every cell at every corner, the last corner one cell short
+        def edit(ls):
+            out = [l for l in ls if not l.startswith("corner\t")]
+            for k in corners:
+                out.append(f"corner\t{k}\t" + (" ".join(cells[1:]) if short and k == corners[-1] else "all"))
+            return out
+        return edit
+    C.decide("unmet_known_miss", "corners_all", "fail", K, "verify_lib_corners", L, vdir=verify_with(tmp, "ci_all", "ci.tsv", ci(False)))
+    C.decide("unmet_known_miss", "corners_one_short", "pass", K, "verify_lib_corners", L,
+             vdir=verify_with(tmp, "ci_short", "ci.tsv", ci(True)), latest=True)
+    n = int(next(r for r in L if r.startswith("known_miss\tverify_lib_points\t")).split("\t")[2].split()[0])
+    side = int(round(n ** 0.5))
+
+    def pts(short):  # verify/points.tsv: every index point (the cap point kept), or all but one
+        def edit(ls):
+            cap = next(l for l in ls if l.startswith("cap\t")).split("\t")[1:3]
+            every = [(i, j) for i in range(1, side + 1) for j in range(1, side + 1)]
+            if short:
+                every.remove(next(p for p in every if [str(p[0]), str(p[1])] != cap))
+            return [l for l in ls if not l.startswith("point\t")] + [f"point\t{i}\t{j}" for i, j in every]
+        return edit
+    C.decide("unmet_known_miss", "points_all", "fail", K, "verify_lib_points", L, vdir=verify_with(tmp, "points_all", "points.tsv", pts(False)))
+    C.decide("unmet_known_miss", "points_one_short", "pass", K, "verify_lib_points", L,
+             vdir=verify_with(tmp, "points_short", "points.tsv", pts(True)), latest=True)
+
+    def fc(col, short):  # verify/figures_cells.tsv: column COL 1 on every row, or on all but the first
+        def edit(ls):
+            head, out, first = None, [], True
+            for l in ls:
+                f = l.split("\t")
+                if l.startswith("#") or not l.strip():
+                    out.append(l)
+                    continue
+                if head is None:
+                    head = f
+                elif f[head.index("cell")] != "tie_1" or col == "ss":
+                    f[head.index(col)] = "0" if short and first else "1"
+                    first = False
+                out.append("\t".join(f))
+            return out
+        return edit
+    C.decide("unmet_known_miss", "figures_ss_all", "fail", K, "verify_figures_ss", L, vdir=verify_with(tmp, "ss_all", "figures_cells.tsv", fc("ss", False)))
+    C.decide("unmet_known_miss", "figures_ss_one_short", "pass", K, "verify_figures_ss", L,
+             vdir=verify_with(tmp, "ss_short", "figures_cells.tsv", fc("ss", True)), latest=True)
+    with open(os.path.join(ROOT, "reports/set/qcrit_tt.csv")) as f:
+        taus = sorted({float(l.split(",")[3]) for l in f.read().splitlines()[1:] if l.strip()})
+
+    def qc(cell_short, tau_short):  # Qcrit of every cell of qcrit_tt.csv at every rise constant, or one short
+        def edit_q(ls):
+            t = taus[:-1] if tau_short else taus
+            return [f"taus_ps\t{','.join(f'{x:g}' for x in t)}\t{l.split(chr(9), 2)[2]}" if l.startswith("taus_ps\t") else l for l in ls]
+        d = verify_with(tmp, f"qcrit_{cell_short}_{tau_short}", "figures_cells.tsv", fc("qcrit", cell_short))
+        ls = edit_q(lines(os.path.join(VERIFY, "figures_qcrit.tsv")))
+        write(os.path.join(d, "figures_qcrit.tsv"), ["# a deliberate test bug (tests/cases/testunit/unmet_cases.py): taus_ps"] + ls)
+        return d
+    C.decide("unmet_known_miss", "qcrit_all", "fail", K, "verify_qcrit", L, vdir=qc(False, False))
+    C.decide("unmet_known_miss", "qcrit_one_cell_short", "pass", K, "verify_qcrit", L, vdir=qc(True, False), latest=True)
+    C.decide("unmet_known_miss", "qcrit_one_tau_short", "pass", K, "verify_qcrit", L, vdir=qc(False, True), latest=True)
+    # tie_1's leakage: verify/tolerances.tsv's abs term at the largest |value| x (1 -+ e), e = 0.01
+    worst = float(next(r for r in L if r.startswith("known_miss\ttie_1_leakage_x2\t")).split("\t")[3].split()[0])
+
+    def tol(factor):
+        def edit(ls):
+            return [l if not l.startswith("cell_leakage_power\t") else
+                    "\t".join(l.split("\t")[:2] + [f"{worst * factor:.6g}"] + l.split("\t")[3:]) for l in ls]
+        return edit
+    C.decide("unmet_known_miss", "tie_tolerance_below", "fail", K, "tie_1_leakage_x2", L,
+             vdir=verify_with(tmp, "tie_below", "tolerances.tsv", tol(0.99)))
+    C.decide("unmet_known_miss", "tie_tolerance_above", "pass", K, "tie_1_leakage_x2", L,
+             vdir=verify_with(tmp, "tie_above", "tolerances.tsv", tol(1.01)), latest=True)
+    # a measured miss's row removed: a miss not listed; said "not measured": outdated
+    C.decide("unmet_known_miss", "row_removed", "fail", K, "verify_lib_corners",
+             [l for l in L if not l.startswith("known_miss\tverify_lib_corners\t")])
+    C.decide("unmet_known_miss", "said_not_measured", "fail", K, "verify_lib_corners",
+             with_field(with_field(L, K, "verify_lib_corners", 3, unmet.NOT_MEASURED), K, "verify_lib_corners", 4, unmet.NO_COMMAND))
+    # unmet_unmeasured: a known miss nothing measures passes saying "not measured"; with a value claimed, fails
+    C.decide("unmet_unmeasured", "known_miss_not_measured", "pass", K, "set_strip_run", L)
+    C.decide("unmet_unmeasured", "known_miss_value_claimed", "fail", K, "set_strip_run",
+             with_field(with_field(L, K, "set_strip_run", 3, "1.8 fC"), K, "set_strip_run", 4, "make set-test"))
 
 
 def main(cells, tmp):
@@ -211,6 +358,8 @@ def main(cells, tmp):
         named = "has no row for release cell pst_buf_8" in out
         C.note("unmet_speed_rows", name, expect, "fail" if rc != 0 and named else "pass" if rc == 0 else "other",
                "" if rc == 0 or named else f" (failed otherwise: {out.strip().splitlines()[-1]})")
+    not_built_cases(C, L, tmp)
+    known_miss_cases(C, L, tmp)
     # a figure a test measures (tests/set_test.sh through `unmet.py expect`)
     hdr = L[0]
     l7 = [hdr, "replica_cut_qcrit\tpst_inv_1\tT\tM\tmake set-test\twhy"]

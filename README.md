@@ -24,9 +24,9 @@ nothing was written into HOME (the listing is taken into a temporary file outsid
 
 **Measured** (`d=$(mktemp -d) && git clone -q . $d && cd $d && HOME=$(mktemp -d) CI=true taskset -c 0,1
 bash .ci/run`): commit 42382f6, 2 cores of this machine (x86_64, AMD EPYC, 8 cores; other runs on the
-other cores), 2026-12-17: green in 1,275 s (21.3 min) of wall time and 2,477 s of CPU, where issue 32
-measured 2,985 s (49.8 min) on 99b4551. Longest stages: figures 361 s, abut 309 s, abuttest 306 s, lib
-237 s, check 221 s. What made it so, in CPU seconds per stage against CI on 99b4551 run the same way on
+other cores), 2026-12-17: green in 1,275 s (21.3 min) of wall time and 2,477 s of CPU, where CI on
+99b4551 had taken 2,985 s (49.8 min; that run's command and cores not recorded). Longest stages:
+figures 361 s, abut 309 s, abuttest 306 s, lib 237 s, check 221 s. What made it so, in CPU seconds per stage against CI on 99b4551 run the same way on
 5 cores of this machine the same day: the model library (simcheck 399 before, 61 now; verify 394, now
 117; figures 937, now 369; lib 637, now 236), the unit abutment matrix (1,125 s of CPU before,
 263 s now), the graph (stages side by side: 2,477 s of CPU in 1,275 s on 2 cores), KLayout's start paid
@@ -48,8 +48,8 @@ plots, klayout for test arrays, the abutment matrix and implant rules), installe
 own virtual environment `build/venv`, never into the machine's interpreter (the Makefiles put
 `build/venv/bin` first on PATH and the tools' caches under `build/cache`: `flow/env.mk`); and, from the
 machine image, the tools of `flow/deps/tools.tsv` (Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA,
-Yosys, Icarus Verilog), the kit under `$PDK_ROOT` (sky130A with sky130_fd_sc_hd) and the OpenROAD flow
-under `$FLOW_HOME`: what is missing is named in one line (`deps: MISSING ...`) and `make deps` fails.
+Icarus Verilog; not Yosys: the block is a structural netlist and nothing synthesises), the kit under
+`$PDK_ROOT` (sky130A with sky130_fd_sc_hd) and the OpenROAD flow under `$FLOW_HOME`: what is missing is named in one line (`deps: MISSING ...`) and `make deps` fails.
 `flow/deps/deps.sh --check` installs nothing. No `-march=native` anywhere. `tests/ci_test.sh` runs `make deps`
 in a fresh copy of the tracked files with no `build/` folder (case `deps_missing fresh_clone`).
 
@@ -79,7 +79,7 @@ mazebufgen route cells/pst_inv_4.sym --trace                         # re-route,
 FILE`), `NAME.mag`, `NAME.lef` and the datasheet `NAME.md`: function, pins, size in sites and um^2
 beside twice the kit cell of the same drive (where the kit has none, its nearest drive, the larger on
 a tie), devices (model, W, L, fingers, nets, role), terminals on the output (per device, per finger,
-paper Table II), and for a released cell the simulated figures of its committed
+the strengthening paper's Table II), and for a released cell the simulated figures of its committed
 `reports/datasheets/NAME.md`, for any other the command that measures them, `make lib CELLS=NAME`.
 A cell without rows in the specify table gets estimates from the characterised cells of its
 topology: linear in the drive between the nearest characterised drives below and above, outside them
@@ -115,6 +115,17 @@ naming the net and why.
 Devices are `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8`, L = 0.15 um. Magic's full
 DRC holds `nfetlvt` to W >= 0.42 um even in a standard cell (only the locked sc* types get 0.36),
 so every nfet finger is at least 0.42 um wide.
+
+**The specification (`spec/`).** Every limit, target and budget the library holds itself to is a row
+of `spec/*.tsv` (releases and cells, area and layout, speed and energy, hardness, the checks'
+tolerances, CI's budget, corners). Each row gives the unit, the file and locator that apply it, and the
+reason for its value: a kit figure with its file under `$PDK_ROOT`, a rule of the kit's decks by name, a
+measurement with its run, or the strengthening paper or the filter study by section. A number that
+nothing fixes says so (`spec/README.md`). The files that apply a limit keep their values and cite its
+spec key. `python3 tests/spec_test.py` (CI stage spec, no kit, about 2 s) fails on an applied value that
+differs from its row, a row whose locator finds no value or two, a limit of an applying table
+(`spec/tables.tsv`) that no row holds, and a spec or applying file that attributes a value to an issue or
+a person (gates `spec_applied` and `spec_no_attribution`, 19 cases).
 
 ## Layout of the source
 
@@ -219,7 +230,10 @@ transition against its 1.5 ns `max_transition`), `power_down_function`, `clock :
 header's `normalized_driver_waveform` (our characteriser's ramp), `switching_power_split_model :
 "true"` (internal power per edge less the load's C*V^2/2) and `default_max_transition`. CI regenerates the tt Liberty and the LEF and
 requires them to equal the committed files byte for byte; extraction for it runs under fixed
-conditions (`flow/lib/extract_det.sh`) because plain Magic runs list parasitics in a varying order.
+conditions (`flow/lib/extract_det.sh`) because plain Magic runs list parasitics in a varying order. Its
+working folder is made by mktemp under TMPDIR; the committed files were made with TMPDIR unset (/tmp),
+and the script says on stderr when TMPDIR gives a folder path of another length, which can change the
+order (TMPDIR=/tmp/abcdefghijk did on classic_inv_1; /var/tmp gave the same bytes).
 That extraction is the one extraction of each cell (`flow/extract.mk`, `build/extract/NAME/`): LVS
 (`flow/checks.mk`), characterisation, re-simulation, the independent benches, simcheck, the datasheets
 and the strike bench all read it.
@@ -266,31 +280,45 @@ inv_6), named in the datasheet and speed table; the load stays ours, 10 fF x our
 `make -f flow/timing.mk sizing` (about an hour) writes `reports/sizing.md`; the chosen sizes are the `param`
 lines of `topologies/*.topo`. The Verilog `specify` delays come from `lib/specify.tsv`.
 
-## Every figure checked twice (`verify/`, CI)
+## Figures checked by a second bench (`verify/`, CI)
 A second bench that shares no code with `char/`, `timing/` or the strike bench: its own ngspice decks
-and measurements, its own Liberty and report readers, on the same extractions.
+and measurements, its own Liberty and report readers, on the same extractions. CI checks with it every
+kind of figure, but not every figure: what is checked twice and what is not is below.
 - `make -f flow/verify.mk -j$(nproc) verify-lib` checks every entry type of the committed Liberty
-  files: the four timing tables at five index points and timing_sense from the measured direction,
+  files: the four timing tables and timing_sense from the measured direction,
   rise/fall_power (the kit's split), pin capacitances, leakage per `when` state and the cell mean,
   function, max_capacitance (recomputed from the file's own transition tables on every cell of the file;
   the transition read there may not exceed max_transition), max_transition, area against the LEF, and the
   header and pin entries (split model, default_max_transition, driver waveform, clock,
-  power_down_function). CI measures every cell at tt and one cell per family at ss and ff
-  (`verify/ci.tsv`); `VERIFY_ALL=1` every cell at every corner. Tolerances (`verify/tolerances.tsv`)
+  power_down_function). The tables are simulated again at 5 of their 49 points (`verify/points.tsv`:
+  index pairs (1,1), (4,4), (7,7), (2,6), (6,2)); the other 44 are not. CI measures every cell at tt
+  and 7 cells at ss and at ff (one per family and the tie, `verify/ci.tsv`); the other 17 cells at ss
+  and ff are not simulated again in CI (`VERIFY_ALL=1`, outside CI, takes every cell at every corner,
+  at the same 5 points). Tolerances (`verify/tolerances.tsv`)
   are about twice the worst agreement measured on all 24 cells at the three corners (delay 1.5 %,
   transition 5 %, power 2 %, capacitance 0.3 %, leakage 0.1 %). `make -f flow/verify.mk
   verify-lib-test` damages copies of `lib/` at run time (factor 2 and 1/2, rise/fall swaps, a flipped
   timing_sense, min for max, leakage states swapped, header entries; 336 cases): every copy must fail
   on the damaged entry. A rise/fall capacitance swap cannot be seen (the two agree within 0.34 %).
 - `make -f flow/verify_figures.mk -j$(nproc) verify-figures verify-figures-test` simulates every cell
-  again beside its kit cell (tt; one cell per family and the tie at ss) with its own deck and waveform
-  reader, and the Qcrit of the x1 inverters at 2 and 30 ps with its own strike source and bisection,
-  and compares them with `reports/speed.tsv`, the datasheets and `reports/set/qcrit_tt.csv` within
-  `verify/figures_tol.tsv` (e.g. 0.2 % on delays, 1 % on Qcrit); 82 damaged copies of the reports must
+  again beside its kit cell with its own deck and waveform reader and compares the result with
+  `reports/speed.tsv` and the datasheets within `verify/figures_tol.tsv` (e.g. 0.2 % on delays):
+  every cell at tt (tpd, transitions, input capacitance, energy, internal energy, leakage, FO4 delay and
+  energy, their ratios to the kit cell, the balance; tie_1's power-up levels), and at ss the 7 cells
+  of `verify/figures_cells.tsv` (one per family and the tie); the ss figures of the other 17 cells are
+  not checked in CI (`verify-figures-full`, outside CI, takes every cell at ss). With its own strike
+  source and bisection it measures Qcrit and the propagated Qcrit of four cells (classic_inv_1,
+  st_inv_1, pst_inv_1, fold_inv_1), both states, at two rise constants, 2 and 30 ps, and compares them
+  with `reports/set/qcrit_tt.csv` and the datasheets (1 % on Qcrit). Not checked twice: the Qcrit of
+  the other 19 logic cells, the csv's other rise constants (13 of its 15 on most cells; the datasheets
+  print 10 and 20 ps too), the restoring current and the error devices' share, the switching times, the noise runs and
+  the ss and ff strike tables of `reports/set.md`. A datasheet's area is checked against the generated
+  cell by `tests/cli_test.sh`, not by this bench. 82 damaged copies of the reports must
   each fail on their gate. tie_1's leakage lies below ngspice's resolution (1 pA) and is stated as that
   bound, which may not exceed that resolution.
 `verify-figures-list CELLS=... OUT=D` does the same for a user's list after `make lib CELLS=...`,
-each cell beside the kit cell of its nearest drive. Details and the measured agreement: `verify/README.md`.
+each cell beside the kit cell of its nearest drive, every listed cell at tt and ss and every one-input
+cell's Qcrit. Details and the measured agreement: `verify/README.md`.
 
 ## Block (`make block`)
 `make block` places and routes `mbg_block` (`block/block.v`: a registered 4-bit adder using all 24 cells
@@ -303,9 +331,9 @@ anything left. DEF, Verilog and database are written before `extract_parasitics`
 router's small metal3 patches (met3.6) from the database.
 
 ## Strike bench (`mazebufgen set`)
-`mazebufgen set --cell pst_inv_4 --corner tt --taus 2:30:2` runs the single-event strike bench of the paper
-(section 3) on the extracted cells in one ngspice session: a chain of four, a double-exponential strike on the
-first output in both states, charge x rise constant swept, Qcrit per rise constant (grid edge and bisection),
+`mazebufgen set --cell pst_inv_4 --corner tt --taus 2:30:2` runs the single-event strike bench of the
+strengthening paper (section 3) on the extracted cells in one ngspice session: a chain of four, a
+double-exponential strike on the first output in both states, charge x rise constant swept, Qcrit per rise constant (grid edge and bisection),
 the propagated Qcrit (the charge that flips the chain's fourth output), 10 ns of uniform noise, terminals on the output from the extracted netlist, and a "replica not effective"
 flag when the error devices carry no restoring current. It prints a table, writes CSVs (each session runs in
 a folder of its own, `OUT/work/LABEL`: deck, log, noise waveforms; ngspice writes files into its working
@@ -327,7 +355,8 @@ unit), other grids per cell and corner in `flow/strike/sweep.tsv`; corners in `t
 `make set-test` (CI: coarse sweep of classic_inv_1, pst_inv_1 and a replica-cut copy), `make -j8 set-all`
 (every cell of `flow/strike/cells.list` at tt, about 1.5 h on 8 cores), `make set-plots` (PNGs into `reports/set/`,
 tables on stdout) and `make -j8 set-corners` (the x1 and x2 inverters of `flow/strike/corners.list` also at ss and
-ff, about 25 min; corner plots and tables). Results and the comparison with the paper: `reports/set.md`.
+ff, about 25 min; corner plots and tables). Results, the runs behind them and the comparison with the
+strengthening paper: `reports/set.md`.
 
 ## Abutment matrix (`make -f flow/abut.mk -j$(nproc) abut`, CI; `abut-full`, make release)
 Every cell against every cell of ours (itself included) and against the kit cells of
@@ -477,7 +506,7 @@ time-point limit (unmet row `time_point_limit`).
 `make test` runs `tests/unit` (topology, the router on the grids of `tests/cases/router`
 including a blocked only track and a case that needs rip-up, and all 24 cells: every net
 connected, no spacing violation between nets, `.sym` round trip, CDL against the topology and
-the terminals on the output of the paper's Table II), `tests/cli_test.sh` (bad input, atomic
+the terminals on the output of the strengthening paper's Table II), `tests/cli_test.sh` (bad input, atomic
 writes, the blocked-output case `tests/cases/sym/blocked_output.sym`, `route --trace`, the
 datasheets), `tests/unmet_test.sh`, `tests/release_test.sh` and `tests/nokit_test.sh`. None of
 them needs the kit.
@@ -510,7 +539,8 @@ line names its run: `.ci/run` writes a fresh token into `build/gates/results/RUN
 (`tests/gates/record.py --new-run`; a runner started outside CI with no RUN makes one), and `complete.py`
 counts a file of another run, or of none, as not run. Its scan cannot be partial: a failing git, a file
 CI runs that it cannot read, or a make call of a script it cannot expand with the script's own words
-fails it in one line. GATES_COUNT.
+fails it in one line. CI's summary gives how many cases the gates stage held the tables to (stage
+`gates`, unit cases).
 See `tests/gates/README.md`.
 
 Gates that proved loose (a just-past case passed) and were fixed in the gate: the re-simulation
@@ -527,13 +557,41 @@ netgen compares the summed W of parallel fingers, so under the kit's 1 % one fin
 group could be 0.08 um off, and one grid step on a 0.52 um finger (0.96 %) passed.
 
 ## Unmet figures and releases
-`reports/unmet.tsv` is the one list of figures not yet met: figure, scope (cell), target, the latest
-measured value, the command that measures it, and why. `make unmet` (CI) measures what is measured
-from files (`timing/targets.tsv` against `reports/speed.tsv`, written with the datasheets;
-`timing/targets_sites.tsv` against the generated cells) and fails on a miss that is not listed, on a
-listed row the measurement now meets (stale) and on a row whose measured value is not the latest;
-`tests/set_test.sh` does the same for the mission's replica-cut figure. `.ci/run` ends by printing
-the list. `make release VERSION=x.y` checks the list, runs the full abutment matrix (`abut-full`) on the
-generated cells, and tags `vx.y` with release notes (`build/release/notes-x.y.md`,
-also the tag's message) only when the list is empty; otherwise it names the rows and exits 1.
-Nothing else is skipped anywhere: no skipped test, no expected failure.
+`reports/unmet.tsv` is the one list of what is not met: figure, scope, target, the latest measured value, the command that measures it, and why. Every row is measured, of three kinds. Missed figures: `make unmet` (CI) measures them from files (`timing/targets.tsv` and `timing/targets_fo4.tsv` against `reports/speed.tsv`, written with the datasheets; `timing/targets_sites.tsv` against the generated cells), and `tests/set_test.sh` measures the replica-cut figure. `not_built`: every cell, option, bench and fault of the specification not built yet (pst/classic nand2 and nor2 at drives 1, 2, 4; pst_buf_{2,4,8}_f4 and _f8; the output filter at 4x and 8x; the 100–520 ps pulse bench; the filter's cost table; the strike and speed benches for two-input cells; inputs A and B of a NAND2 swapped). The row's command is the try: `make unmet` runs it (bash in the repository, `LC_ALL=C`, `{tmp}` a fresh folder), prints one line per try, and holds the row to its outcome, `exit N: LAST LINE`. Each cell and filter option of `spec/releases.tsv` that gen does not offer must have its row. `known_miss`: what the checks cannot see or do not cover. Five are measured from the committed files: verify-lib's cells per corner (`verify/ci.tsv`), its index points per timing table (`verify/points.tsv`), verify-figures' cells at ss, the second strike bench's Qcrit cells and rise constants, and tie_1's leakage against verify-lib's tolerance. Three are measured by nothing and say so (measured "not measured", command "none", and the why says how one would measure them): a rise/fall capacitance swap (the two agree within 0.34 %), rails not joined inside a cell (invisible to LVS, `flow/README.md`), and the strip run of `tests/set_test.sh`. The check fails on a miss that is not listed, on a listed row the measurement now meets (a met figure, a thing that now builds, a check that now covers everything: stale), on a row whose value is not the latest, and on a try that cannot run. `.ci/run` ends by printing the list with its count by kind. `make release VERSION=x.y` refuses while the list holds a row of any kind (it names the count and prints the rows, exit 1). Once the list is empty it runs the full abutment matrix (`abut-full`) on the generated cells and tags `vx.y` with release notes (`build/release/notes-x.y.md`, also the tag's message), which say only that the list held no row at that commit. Nothing else is skipped anywhere: no skipped test, no expected failure.
+
+## The runs behind the figures
+Every figure names the run that made it: the command, the commit, the cores and the date. The
+reports carry their own line (`reports/datasheets/NAME.md`, `speed.md`, `speed.tsv`, `physical.md`,
+`simcheck.md`, `block.md`, `abut_compare.md`, `ci_cost.md`, `sizing.md`, `set.md`); the report writers
+of `timing/` and `flow/` write it with `flow/runinfo.py` (HEAD's commit, "with uncommitted changes" when
+a tracked file differs from it, the cores the run could use, the date in UTC, and when the results
+a report reads were written). Where a run recorded no more than a time, the commit that recorded it is
+given and the rest is said to be not recorded.
+
+What CI regenerates: the tt Liberty and the LEF (`make -f flow/lib.mk lib-ci`, stage lib: equal to
+`lib/` byte for byte). No file in `reports/` is regenerated by CI: CI measures their figures again
+with the second bench (stage figures, the figures listed in "Figures checked by a second bench"),
+re-simulates one arc per cell of every Liberty file (stage lib), rebuilds `build/sim/simcheck.md`
+(stage sim; `reports/simcheck.md` is a copy with its own run) and holds the generated cells' datasheets
+to the committed ones (stage test, `tests/cli_test.sh`).
+
+| figure (section) | run |
+|---|---|
+| CI, 1,275 s and the stages' seconds ("Two commands") | the command given there, commit 42382f6, cores 0,1 of 8 (x86_64, AMD EPYC), 2026-12-17 |
+| CI on 99b4551: 2,985 s; per-stage CPU seconds | 2,985 s: run not recorded; the per-stage seconds: the same command on 5 cores of the same machine (which not recorded), 2026-12-17 |
+| the kit's model file about 5 s to load, ours under 1 s ("The benches' model library") | run not recorded (recorded in 90fc27f, 2026-12-17) |
+| `make corners` about 6 min on 4 cores ("Library") | run not recorded (e0099ef, 2026-12-16) |
+| classic_inv_1's max_capacitance 0.14393 pF, 1.816 ns at 0.181284 pF ("Library") | `lib/mazebufgen__tt_025C_1v80.lib`, regenerated and compared by CI (stage lib); committed in 0996765, 2026-12-17 |
+| `tests/anycell_test.sh` about 3.5 min on 2 cores | run not recorded (f1283ec, 2026-12-17); CI prints its time every run (stage anycell) |
+| the Liberty tolerances' measured agreement ("Figures checked by a second bench") | `verify/README.md`, "Tolerances" and "Run time" |
+| the strike bench's need of 1.0 x and 1.55 x tstop/tmax points | run not recorded (dba71c5, 2026-12-16) |
+| `set-all` about 1.5 h on 8 cores, `set-corners` about 25 min ("Strike bench") | `reports/set.md`, "The runs behind this report" (25a0755 and b27c435, 2026-12-16) |
+| `sizing` about an hour | run not recorded (076036d, 2026-12-16); `reports/sizing.md` names its runs |
+| the abutment counts (13,948 placements, 13,269 units, 3,320 of 12,412 islands) and growth (1.54, 2.46, 1.45 x) | `reports/abut_compare.md`; CI's stage abut prints the counts of its own run |
+| kitxor's d (0.0951, 0.106, fold_inv_1 0.107, classic_inv_2 0.245) | CI computes them every run (stage kitxor); the values were recorded in a854d4f, 2026-12-17, run not recorded |
+| LVS alone: 240 cases, 24 to 33 s on one core | the cases: CI every run (stage lvscases); the time: run not recorded (0996765, 2026-12-17) |
+| `tests/cannotrun_test.py`: 33 cases, about 37 s on one core | the same: stage cannotrun; time run not recorded (0996765, 2026-12-17) |
+| `make ci-cost` | `reports/ci_cost.md`: `taskset -c 4-7 make -j4 ci-cost`, commit 21b655d, 4 of 8 cores, 2026-12-17 |
+| `flow/ci/larger.sh` about 15 min on 4 cores; CI on its copy | the 15 min: run not recorded (a1010a4, 2026-12-17); CI on the copy: given there (copy of 42382f6, cores 2,3, 2026-12-17) |
+| the block's checks, slack, area and run times | `reports/block.md` |
+| the datasheets, speed table, physical table, simcheck table | each file's `Run:` line |

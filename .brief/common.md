@@ -1,4 +1,4 @@
-# Common brief for every helper on mazebufgen (read fully before starting)
+# Common brief for every task brief on mazebufgen (read fully before starting)
 
 Project: this repository, "mazebufgen", a C++17 generator of double-height (5.44 um) radiation-tolerant
 standard cells for SKY130 (sky130A under $PDK_ROOT). Read README.md, flow/README.md,
@@ -34,7 +34,7 @@ Rules you must follow (never bend them):
 - Never waive a rule, loosen a check, widen a tolerance or skip a cell to go green. A check must be
   able to fail; a test that asserts nothing, a hard-coded result or a stub called done is a defect.
   Report only what you measured.
-- Test inputs we write go in tests/cases/; files taken from elsewhere in tests/fixtures/.
+- Test inputs written for this project go in tests/cases/; files taken from elsewhere in tests/fixtures/.
 - Data (corners, loads, cell lists) lives in files, not scattered constants. Small, plain code;
   one folder per stage; short comments that say why.
 - Shared files: do NOT edit README.md, .ci/run, CMakeLists.txt, the top Makefile or files under
@@ -42,7 +42,7 @@ Rules you must follow (never bend them):
   fragment `flow/<name>.mk`; the include line is added when the work is taken in. End your work with a report: files,
   exact commands, timings (8 cores here; CI machines may have 2), measured numbers, the README text
   you want added, the .ci/run lines you want added (with their run time), and what is left.
-- Other helpers work in the same tree at the same time on other issues; keep to your folders.
+- Other tasks run in the same tree at the same time; keep to your folders.
 - ngspice: use build/models/sky130.lib.spice (`make models`), `set num_threads=1`, one session per
   bench with models loaded once and sweeps looped in .control; each parallel run in its own working folder.
 - A planted fault is a patch (or a written copy) that a test applies to a copy of a file, never a switch,
@@ -52,7 +52,7 @@ Rules you must follow (never bend them):
 - Every gate you add: a row in tests/gates/gates.tsv, a `GATE:` comment where it decides, cases just past
   the limit on each side and kind (must fail) and just inside (must pass) in tests/gates/cases.tsv, each
   recorded at run time (tests/gates/record.py). Run `python3 tests/gates/complete.py` to check the tables.
-- Words say what was run: a limit cites the file it comes from, never an issue or a person; files never
-  say a person did a thing (no "by hand", "hand-written", "the lead", "helper").
+- Words say what was run: a limit cites the file it comes from, never an issue or a person; files say
+  what a thing is ("a written test grid", "an adder placed in block/floorplan.tcl"), never who made it.
 - Limits by count, never by seconds; fixed seeds; one thread per ngspice run; one run folder per worker.
 - Use only the cores your brief gives you (taskset -c LIST, make -jN).

@@ -112,8 +112,11 @@ steps turns any change of its input into changes in the 5th or 6th digit.
 - **Extraction.** Magic's ext2spice and extresist list the parasitics in pointer-hash order, and
   some capacitances are summed in that order. Two plain runs of the same `.mag` therefore give
   different files. `flow/lib/extract_det.sh` runs the same `flow/magic/extract.tcl` with fixed
-  conditions: no address randomisation (`setarch -R`), an empty environment, and paths of fixed
-  length. Five runs from different folders and environments gave identical files.
+  conditions: no address randomisation (`setarch -R`), an empty environment (a PATH of the folders
+  of the programs it runs), and a working folder made by mktemp under TMPDIR whose path has a fixed
+  length while TMPDIR is unset. Five runs from different folders and environments gave identical files;
+  the path's length matters: TMPDIR=/tmp/abcdefghijk gave other bytes on classic_inv_1 (the script
+  says so on stderr for any length but the committed one's).
 - **Element order.** The engine also sorts the netlist's elements by content
   (`timing.copy_subckt`), so their order cannot matter.
 - **ngspice.** Runs use `OMP_NUM_THREADS=1` and `OMP_WAIT_POLICY=passive`.
@@ -122,5 +125,5 @@ steps turns any change of its input into changes in the 5th or 6th digit.
 
 Measured: the tt Liberty regenerated with `-j8`, with `-j2` on two cores, and in a fresh copy of
 the tree is byte-identical to the committed one. When the two characterisers were folded into
-the engine (issue 14), the tt Liberty of the same extraction written before and after was
+the engine, the tt Liberty of the same extraction written before and after was
 byte-identical, and so were all 24 per-cell results.

@@ -25,7 +25,7 @@ A self-test cell lives in `tests/cases/flow/`: run `make_inv2h.sh DIR [NW]`, the
 - **GDS.** Magic writes it from the `.mag`. The check fails if the `.mag` is missing, has a `GDS_FILE` property
   (Magic would then copy that file instead of the drawn layout), or has no `FIXED_BBOX`.
 - **Arrays.** These are merged in KLayout from the cell's own GDS plus the kit tap, which is read from `$PDK_ROOT`
-  at run time. This is how a def2stream block merge works; we do not go through a Magic parent cell, because Magic
+  at run time. This is how a def2stream block merge works; the arrays do not go through a Magic parent cell, because Magic
   fills implant and LVTN gaps in a parent.
   - `X_tap`: tap column | X | tap column.
   - `X_arr`: 2x2 cells (column 2 MY, row 2 MX, sharing VGND at y=5.44) with tap columns at both ends.

@@ -4,7 +4,10 @@
 `make -f flow/abut.mk abut-full` checks every island as before (flow/abut/matrix.py,
 flow/abut/report.py). flow/abut/compare.py compares their failing placements (failing.tsv of each)
 per position kind. Every figure below comes from the command beside it, run on 3 cores (-j3) on a
-machine that other jobs shared at the same time (load average 4 to 10 on 8 cores).
+machine that other jobs shared at the same time (load average 4 to 10 on 8 cores). Runs: those
+commands, whose results this file took into commit 4af3a3d (2026-12-17); the runs' own commit, which
+3 of the 8 cores and their times of day were not recorded. CI runs `make -f flow/abut.mk abut` and `abut-test`
+every run (stages abut and abuttest) and prints their counts; it does not rewrite this file.
 
 ## Release 1 and its damaged cases
 
@@ -31,7 +34,7 @@ pst_buf_2, tests/cases/abut/damage.tsv; `ABUT_J=3 tests/damage/abut_test.sh buil
 
 The interior case cuts an li1 bar of pst_buf_2 0.10 um apart (li.3 0.17) 1.51 um or more inside
 every edge (`tests/damage/abut_damage.py IN OUT cut locali 0.1`; pst_buf_2 has no poly rectangle
-that long that far inside, so li1 stands in for the poly of the issue's example). No unit key sees
+that long that far inside, so li1 stands in for poly). No unit key sees
 it; both matrices still fail, since the islands checked hold whole cells, and
 `flow/check_cell.sh pst_buf_2` on the damaged copy fails it (Magic li.3 on pst_buf_2_tap and
 pst_buf_2_arr, KLayout li.3 on both, LVS as well: the bar's two halves are two nets).

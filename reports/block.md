@@ -1,8 +1,16 @@
-# Block: `mbg_block` placed and routed with every release-1 cell (issue 6)
+# Block: `mbg_block` placed and routed with every release-1 cell
 
 `make -f flow/block.mk block` (scripts in `block/`, results in `build/block/`, never committed).
 
-## Status: clean (measured 2026-12-16 on this machine, 8 cores, under load; rerun on the cells of issue 22)
+## Status: clean
+
+Run: `taskset -c 4,5 make -f flow/block.mk block BLOCKDIR=build/w34/block THREADS=2` on commit eeb8dbe
+with uncommitted changes (the cells of `build/cells`, the committed `lib/`), cores 4-5 of 8 (x86_64,
+Intel(R) Xeon(R) Processor @ 2.00GHz, other jobs on the other cores), 2026-12-17 19:15 to 19:17 UTC, 83 s of wall
+time. Every figure of this section (the table, the paths, the cells, the area, the run times) is that
+run's. The run committed in 447c119 (2026-12-16, 2 threads on the 8-core machine, its commit not
+recorded) gave the same slacks and areas, but 274 tap and fill cells against 278 here. CI runs `make
+block` on every run (stage block) and prints the same summary; it does not rewrite this file.
 
 | check | result |
 |---|---|
@@ -21,19 +29,21 @@ At ss the same path arrives at 5.006 ns against 5.206 ns required: the four kit 
 about 1 ns each there, our classic_inv_1 and st_inv_1 0.083 and 0.088 ns.
 The SPEF is the tt extraction for all three corners (OpenRCX has one RC corner here).
 
-Cells: 24 of ours (one of each release-1 cell, dense placement of issue 14), 19 kit logic cells
+Cells: 24 of ours (one of each release-1 cell, dense placement), 19 kit logic cells
 (13 dfxtp_1, 4 fa_1, 1 buf_2, and 1 diode_2 that `repair_antennas` inserted on `a[1]`, whose met2
-side area broke the kit dfxtp_1's ratio in the new placement), 274 tap and fill cells. Core 2522.4 um2;
-ours 580.6 um2 (583.1 before the lvtn fix of issue 22, 658.1 before the dense placement), kit logic 347.8 um2;
-utilisation 36.8 %.
+side area broke the kit dfxtp_1's ratio in the new placement), 278 tap and fill cells. Core 2522.4 um2;
+ours 580.6 um2 (583.1 with the lvtn band to the VGND edges, 658.1 before the dense placement: earlier
+runs, committed in 447c119 and 0e9985b, 2026-12-16), kit logic 347.8 um2; utilisation 36.8 %.
 DEF, Verilog and database are written before `extract_parasitics`, which otherwise removes the
 router's small metal3 patches and leaves met3.6 errors in the merged GDS (seen with the dense cells).
 
-Run time per step (s, one run, 2 threads, 8 cores under load): P&R 13.1 (detailed route 12.4), GDS merge 0.3,
-Magic DRC 1.4, KLayout DRC 3.4, Magic extraction 8.6, netgen 0.5, STA 0.4 (0.4 per extra corner).
+Run time per step (s, wall, the run above: 2 threads on 2 cores): P&R 31.5 (detailed route 29.8), GDS
+merge 0.6, Magic DRC 3.3, KLayout DRC 8.9, Magic extraction 17.7, netgen 1.3, STA 0.7 (0.7 and 0.8 at ss
+and ff). The run of 447c119 (2 threads on a loaded 8-core machine) took 13.1 for P&R (detailed route
+12.4), 8.6 for the extraction.
 
 ### History
-A first run found four defects in the cells, all fixed in the generator: fold_inv_1's pin A had no
+A first run (committed in 0e9985b, 2026-12-16; its command, commit and cores not recorded) found four defects in the cells, all fixed in the generator: fold_inv_1's pin A had no
 access point (pins now get a reserved mcon landing when routing leaves none); the outer-rail mcons sat
 at x = 0.46 k, 0.06 um from a kit neighbour's at 0.23 + 0.46 k (the outer rails now carry an li1 band
 and mcons at the kit's site centres); router vias next to the rail band (now blocked by those mcons);
@@ -41,7 +51,9 @@ and LEFs without mcon shapes (now in PIN ports and OBS). `make check` now also a
 rows of kit cells across both outer rails, which catches the rail-mcon defect.
 
 ## The block
-A registered 4-bit adder, structural Verilog written as such (`block/block.v`), no synthesis.
+A registered 4-bit adder, a structural netlist (`block/block.v`), no synthesis. The counts and areas
+of this section are the first run's (0e9985b, release-1 cells before the dense placement); the run
+above gives today's.
 - **Clock.** `clk` -> pst_clkbuf_4 -> pst_clkbuf_16 (8 input flops) and pst_clkbuf_8 (5 sum flops).
   The tree is written into the netlist and **CTS is not run**: TritonCTS would only add kit clkbufs under ours. The clock nets are routed like signals and
   timed as propagated clocks.
@@ -89,6 +101,7 @@ A registered 4-bit adder, structural Verilog written as such (`block/block.v`), 
   on one thread, so only detailed routing uses `THREADS` (default `nproc`).
 
 ## Run times
-See the status table above (one full run of `make -f flow/block.mk block` on this machine). An earlier
-development run on 2 cores (`taskset -c 0,1 make -j2`) took 47 s for the whole flow; detailed routing
-dominates, most of it in pin access. `make -f flow/block.mk -j8 pinaccess` (24 cells, each alone) takes 24 s.
+See the status section above (the run named there: 83 s for the whole flow on 2 cores). An earlier
+development run on 2 cores (`taskset -c 0,1 make -j2`, recorded in 0e9985b, 2026-12-16, its commit not
+recorded) took 47 s; detailed routing dominates, most of it in pin access. `make -f flow/block.mk -j8
+pinaccess` (24 cells, each alone) took 24 s (recorded in 0e9985b, run not recorded).

@@ -1,4 +1,4 @@
-# Strike bench: Qcrit, switching time and noise of the extracted cells (issue 7)
+# Strike bench: Qcrit, switching time and noise of the extracted cells
 
 `mazebufgen set` reproduces section 3 of the strengthening paper on
 our Magic-extracted netlists (R and C, `make extract`), at tt (1.80 V, 25 C, sky130A models),
@@ -11,7 +11,7 @@ one ngspice session per cell:
 - charge x rise constant swept; switching time = time the struck node spends past Vdd/2;
   Qcrit per rise constant = the edge where the switching time leaves zero, bracketed by the
   grid (within one charge step) and refined by bisection (10 halvings of 0..max charge);
-- the propagated Qcrit (the paper's Fig. 9): the charge on the first output that flips the
+- the propagated Qcrit (the strengthening paper, Fig. 9): the charge on the first output that flips the
   fourth output, by the same bisection over 0..2 x the largest charge (0..1 x for pst_inv_8 and the
   x16 buffers, whose transients at 2 x and 2 ps stall: `flow/strike/sweep.tsv`; every transient may
   take at most `max_points_factor` (5) x tstop/tmax accepted time points, `flow/strike/bench.tsv`: one
@@ -19,28 +19,46 @@ one ngspice session per cell:
 - 10 ns of uniform noise (a new value every 10 ps, linear in between, same seed for every cell)
   injected at the first output, the failed time (past Vdd/2) summed per amplitude;
 - the terminals on the output counted from the extracted netlist (parallel fingers of one
-  transistor count once, as the paper's Table II counts transistors), and the share of the
+  transistor count once, as the strengthening paper's Table II counts transistors), and the share of the
   restoring current at Vdd/2 carried by the error devices (the replica path).
 
 Reproduce: `make -j8 set-all` (about 1.5 h on 8 cores, the x16 buffers and pst_inv_8 last; results in
 `build/set/`), then
 `make set-plots` (PNGs into `reports/set/`, the tables below on stdout from
-`flow/strike/summary.py`; `reports/set/qcrit_tt.csv`, which the datasheets read). CI runs `make set-test`
-(`tests/set_test.sh`, about 110 s).
+`flow/strike/summary.py`, which begin with a line naming their run; `reports/set/qcrit_tt.csv`, which the
+datasheets read). CI runs `make set-test` (`tests/set_test.sh`, about 110 s; that time was recorded in
+25a0755, 2026-12-16, its run not recorded) and checks `reports/set/qcrit_tt.csv` of four x1 inverters at
+2 and 30 ps with the independent bench of `verify/` (README, "Figures checked by a second bench").
+
+## The runs behind this report
+
+None of these runs recorded its commit or which cores it had: each is named by its command, the
+number of cores this text gave it, and the commit and date that committed its results.
+- "Results (tt)", its tables, `reports/set/qcrit_tt.csv` and the plots `fig5_*`, `fig8_*`, `fig9_*`
+  and `noise_*`: `make -j5 set-all` (39 min on 5 of 8 cores), then `make set-plots`, on the cells with
+  0.52 um nfets; committed in b1f5c88, 2026-12-16.
+- "Dense cells against release 1": the dense cells by `make -j6 set-all` (about 1 h on 6 cores),
+  committed in 97e88d1, 2026-12-16; the release-1 numbers from the first run of every cell (`make
+  set-all`, its cores not recorded), committed in 285f458, 2026-12-16.
+- The sections after the tables ("Beside the strengthening paper", masking, the buffers, the
+  replica-cut copy, equal area, the replica variant): that first run and its `make set-test`, committed
+  in 285f458 (the propagated Qcrit in df3b382), 2026-12-16; "about 1.5 h on 8 cores" above was
+  recorded with it.
+- "Corners": `make -j4 set-corners` (about 20 min on 4 of 8 cores), committed in 04dbbd4, 2026-12-16.
 
 ## Charge range and why
 
 Default: 3 to 75 fC in steps of 3 fC **per drive unit** (`flow/strike/bench.tsv`), rise constants
 2 to 30 ps in steps of 2 ps (the paper: 1 to 30 ps). The range is chosen so that the Qcrit edge of
 every cell at every rise constant lies inside the grid, measured rather than extrapolated: the
-smallest Qcrit we see is about 5 fC per unit (classic, high node, 2 ps: just above one step) and the
+smallest Qcrit measured is about 5 fC per unit (classic, high node, 2 ps: just above one step) and the
 largest about 64 fC per unit (pst_inv_1, low node, 30 ps), below the top. The restoring current and
 the node capacitance both grow with the drive, so Qcrit does too (classic high node at 30 ps:
 19, 40, 75, 142 fC at x1, x2, x4, x8): a range per drive unit keeps the grid equally fine for every
 drive. In physical terms, silicon collects about 10.3 fC per um of track per MeV cm2/mg of LET;
 with a collection depth of order 1 to 2 um in a 130 nm bulk process, 75 fC is an ion of LET of a few
 MeV cm2/mg, the threshold region where the styles differ. Heavier ions upset every cell; what then
-matters is the switching time, which the bench records over the whole range. The paper's 0 to 45 fC
+matters is the switching time, which the bench records over the whole range. The strengthening paper's 0 to 45 fC
 came from 5 nm FinFET measurements and does not carry over to SKY130 at 1.8 V.
 
 The two x16 buffers run a coarser grid (`flow/strike/sweep.tsv`: rise constants 2:30:7, charges
@@ -58,13 +76,13 @@ default grid would take about 100 min per cell. Their Qcrit is still found by bi
 - `reports/set/corners_x1.png`, `corners_x2.png`: Qcrit over rise constant at tt, ss and ff (below).
 
 ## Results (tt; tables from `flow/strike/summary.py build/set tt`, dense cells)
-### The lvtn band off the VGND edges (issue 22): nfet 0.52 um per finger
+### The lvtn band off the VGND edges: nfet 0.52 um per finger
 
 The lvtn band now keeps 0.19 um clear of the VGND edges, so an nfet gate spans at most 0.37..0.89 um
 and every nfet finger is 0.52 um wide (was 0.62 in classic and the buffers, 0.58 in ST and PST;
 README, "Implants at abutment"). Every cell was run again at tt (`make -j5 set-all`, 39 min on 5 of 8
 cores). Folded inverters and clock buffers already had 0.52 um nfets: their results are identical to
-the last run, digit for digit. Qcrit in fC (bisection), dense (issue 14) -> now:
+the last run, digit for digit. Qcrit in fC (bisection), dense cells with the old nfet -> now:
 
 | cell | old wn | high node 2 ps | high node 30 ps | low node 2 ps | low node 30 ps |
 |---|---|---|---|---|---|
@@ -84,7 +102,7 @@ constant (-16 % at worst, at 30 ps, where Qcrit is the restoring current times t
 high node, held by the unchanged pfets, -0.9 % on average. The styles keep their order. The tables
 below are the new runs.
 
-### Dense cells against release 1 (issue 14)
+### Dense cells against release 1
 
 Every cell was run again at tt on the dense placement (`make -j6 set-all`, about 1 h on 6 cores). The
 dense cells carry less wiring and diffusion on their nodes, so the same restoring current meets less
@@ -106,9 +124,10 @@ The styles keep their order. At x1 the hardened cells lose more than classic, wh
 least: PST's gain over classic_inv_1 on the high node falls from +158 % to +104 % at 2 ps and from
 +89 % to +70 % at 30 ps (ST: +124 % to +81 %, +43 % to +30 %). Per site pst_inv_1 holds about the same
 hardness: 2.0 fC a site (10.1 fC in 5 sites) against 2.2 (12.9 in 6) at 2 ps, 6.5 against 6.1 at 30 ps.
-Hardness per area (sizing of the replica and error devices for Qcrit per site) is issue 17.
+Hardness per area (sizing of the replica and error devices for Qcrit per site) is not studied here.
 The sections below the tables (paper comparison, masking, buffers, damaged copy, equal area, corners)
-discuss the release-1 runs and keep their numbers, except the corners section (rerun for issue 22).
+discuss the release-1 runs and keep their numbers, except the corners section (rerun on the cells with
+0.52 um nfets).
 
 #### Qcrit (fC, bisection), high node; in brackets: vs classic of the same drive
 
@@ -297,7 +316,7 @@ discuss the release-1 runs and keep their numbers, except the corners section (r
 | pst_clkbuf_8 | 20 / 20 | 4 / - | 998 / 1613 | 11% / 13% | 232 (30 ps) | 2769 (power x1.0) | 933 |
 | pst_clkbuf_16 | 40 / 40 | 4 / - | 1922 / 3175 | 10% / 12% | 227 (30 ps) | 5104 | 1183 |
 
-## Beside the paper (comparisons, not pass marks: 7 nm FinFET at 0.7 V there, SKY130 at 1.8 V here)
+## Beside the strengthening paper (comparisons, not pass marks: 7 nm FinFET at 0.7 V there, SKY130 at 1.8 V here)
 
 | | paper | ours (tt, extracted) |
 |---|---|---|
@@ -410,7 +429,7 @@ It is a candidate drive variant for release 2, not adopted here.
 at ss (1.60 V, 100 C) and ff (1.95 V, -40 C) of `tech/sky130A/corners.tsv`, on the same tt-extracted
 netlists, and writes `reports/set/corners_x1.png` and `corners_x2.png` (Qcrit over rise constant, one
 colour per cell, one line style per corner) and the tables below (`flow/strike/corners.py build/set
-reports/set tt,ss,ff`). Rerun on the cells of issue 22 (nfet 0.52 um): about 20 min on 4 of 8 cores.
+reports/set tt,ss,ff`). Rerun on the cells with 0.52 um nfets: about 20 min on 4 of 8 cores.
 At ff the low-node Qcrit of pst_inv_1, fold_inv_1 and fold_inv_2 at 30 ps lies above the default 75 fC
 per drive unit: those three ff runs use 105 fC per unit (`flow/strike/sweep.tsv`), so every edge is
 inside its grid.
@@ -430,7 +449,7 @@ What the corners show:
   4.0 fC at ss against 4.7 at tt; the low node at 30 ps loses most (classic_inv_1 35.4 -> 21.4 fC,
   -40 %; pst_inv_1 57.1 -> 35.0 fC, -39 %), as the restoring nfet current drops with the supply and the
   temperature. A user who budgets Qcrit should budget at ss.
-- st_inv_2's low node at 30 ps, level with classic before issue 22, is now 9 to 12 % above it at every
+- st_inv_2's low node at 30 ps, level with classic with the wider nfets, is now 9 to 12 % above it at every
   corner: classic lost 15 % of that Qcrit with its nfet (0.62 -> 0.52 um), ST 9 % (0.58 -> 0.52).
 
 #### Qcrit (fC, bisection) by corner, high node; in brackets: vs classic of the same drive and corner

@@ -1,8 +1,16 @@
 # Sizing sweep (make -f flow/timing.mk sizing)
 
+Runs: the tables below (but the last section) are `make -f flow/timing.mk sizing` (timing/sizing.py
+--jobs $(nproc)) over several runs, each result with the generator commit it ran on (the line "generator
+at commit(s)" below); the cores and dates of those runs were not recorded, and this part of the file was
+last written by the sweep committed in be559fc, 2026-12-16. "Rerun on the dense cells":
+`python3 timing/sizing.py --only TOPO --out build/sizing-dense` with 2 jobs (cores not recorded),
+committed in 97e88d1, 2026-12-16. The paragraph on the 0.52 um nfet limit ran nothing new (e596b0d,
+2026-12-16).
+
 Objective: for each topology, the finger widths and, for the buffers, the first-stage finger count that minimise the extracted path delay at a fanout-of-4 load with a realistic input slew, at tt. Bench per drive N: ideal 50 ps ramp -> kit inv_N (driver) -> cell -> 4 x kit inv_N; path delay = ramp 50 % to cell output 50 %, mean of both edges. The driver pays for the cell's input capacitance, so a wider input is only chosen when the cell's own speed-up outweighs it. Score = geometric mean over the drives of path delay / path delay of the same chain with the kit cell (inv_N, buf_N, clkbuf_N), simulated in the same session. Not eligible: variants with a cell wider than 28 sites (timing/conditions.tsv: wider buffers did not place between the kit taps of a block), variants in timing/sizing_rejected.tsv, and clock buffers whose rise and fall tpd at the datasheet condition (10 fF per drive unit, 50 ps ideal ramp) differ by more than the balance limit of timing/targets.tsv at any drive. The replica fractions of the hardened inverters (D/2) are not swept. All cells extracted with R and C by flow/magic/extract.tcl; grid: timing/sizing.tsv.
 
-**Since issue 22 no nfet finger is wider than 0.52 um** (the lvtn band keeps clear of the VGND edges,
+**No nfet finger is wider than 0.52 um any more** (the lvtn band keeps clear of the VGND edges,
 `tech/sky130A/template.tsv` nfet_wmax): the chosen wn 0.62 (classic, buffers) and 0.58 (ST, PST) became
 0.52, which the sweep below did not choose. In the first sweep wn 0.52 (wp 0.94) scored 0.897 against
 0.887 for classic (rank 3 of 20), 1.050 against 1.043 for ST and 1.060 against 1.057 for PST (rank 2);
@@ -122,14 +130,14 @@ Not eligible (20 scored variants): wider than 28 sites (pst_clkbuf_16).
 No eligible variant meets the balance limit (5 %). Chosen instead: the eligible variant with the smallest worst-drive imbalance, wn 0.42, wp 0.94, stage 1 D/4 (5.2 %; path score 0.909).
 
 
-## Rerun on the dense cells (issue 14)
+## Rerun on the dense cells
 
 The four inverter topologies swept again on the dense placement (same bench, grid and objective;
 `python3 timing/sizing.py --only TOPO --out build/sizing-dense`, 2 jobs, 200 s a topology). The
 optimum stays where the cells are, within 0.4 % of the score: classic (wn 0.62, wp 0.94) and folded
 (wn 0.52, wp 0.84) rank first as they are; for ST and PST wn 0.62 ranks first by 0.2 % and 0.4 %
 over the wn 0.58 in use, less than the spread between drives, so the sizes are kept. The buffers
-were not swept again (their dense placement is issue 16). Ranks 1 and 2 and the sizes in use:
+were not swept again on the dense placement. Ranks 1 and 2 and the sizes in use:
 
 #### inv_classic.topo
 

@@ -2,6 +2,8 @@
 
 Each row comes from one ngspice session holding our cell and the kit cell of the same drive, both extracted from layout by the same Magic commands (R and C). tt: 1.8 V, 25 C; load 10 fF per drive unit; input ramp 50 ps (10-90 %). delay = mean of tpd rise and fall; ratios are ours / kit. balance = |rise - fall| / mean. Energy per transition from VPWR, load included (int: load CV^2/2 removed). FO4: the cell driving four copies of itself (extracted, outputs unloaded) against the kit cell driving four kit cells, same session, same ramp; FO4 delay = mean of the output rise and fall tpd, FO4 energy from the driving cell's VPWR per transition. Cin: charge drawn by the input over an edge / VDD. Details: `reports/datasheets/NAME.md`; targets: `timing/targets.tsv`.
 
+Run: `make -j2 -f flow/timing.mk datasheets SIMDIR=build/w34/sim` on commit eeb8dbe with uncommitted changes, cores 4-5 of 8 (x86_64, Intel(R) Xeon(R) Processor @ 2.00GHz), 2026-12-17 19:11 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-17 19:07 to 19:10 UTC.
+
 | cell | kit | load fF | tpd r / f ps | kit r / f ps | delay ratio tt | ratio ss | balance | FO4 delay ratio | FO4 energy ratio | Cin ratio | energy ratio | int. energy ratio | area ratio | target | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | classic_inv_1 | inv_1 | 10 | 93.9 / 56.2 | 117.7 / 59.5 | **0.85** | 0.83 | 50.2 % | 0.80 | 0.86 | 0.88 | 0.96 | 0.77 | 2.00 | 1.0 | delay met, aim met |

@@ -2,12 +2,14 @@
 
 Everything runs on the netlists of `make extract` (Magic, R by `extresist` and C), ours in
 `build/extract/NAME/` and the kit's reference cells in `build/extract/kit/` (list:
-`flow/kit_reference.list`). Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
-one ngspice session per bench, gmin 1e-15, one thread per session (make runs them in parallel).
+`flow/kit_reference.list`). Models: `build/models/sky130.lib.spice` (`make models`: the kit's
+`combined/sky130.lib.spice` with the benches' devices only), one ngspice session per bench, gmin 1e-15, one thread per session (make runs them in parallel).
 The datasheet bench (`characterise.py`) is a session of the timing engine, `char/timing.py`, the same
 one that computes the Liberty tables (`char/README.md`): it writes the deck, includes the extracted
 cells under prefixes, and reads the tagged results. Outputs go under `build/sim/` and `build/sizing/`;
-the reports listed below are the only files written outside build/.
+the reports listed below are the only files written outside build/. Each report names its run
+(`flow/runinfo.py`): the datasheets, `speed.md`, `speed.tsv` and `simcheck.md` a `Run:` line with the
+command, the commit, the cores, the date and when the ngspice results it reads were written.
 
 ```
 make && make extract

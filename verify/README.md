@@ -1,11 +1,25 @@
-# verify/: every Liberty figure checked by a second, independent bench (issue 23)
+# verify/: the Liberty files and the reported figures checked by a second, independent bench
 
 `char/` makes the Liberty files; `char/resim.py` re-simulates one arc per cell on the same timing
 engine. This folder checks **every entry type** of the committed `lib/mazebufgen__*.lib` with code
 that shares nothing with `char/` or `timing/`: its own ngspice decks and `meas` lines
-(`bench.py`), its own Liberty reader (`libread.py`) and its own comparison (`check.py`).
+(`bench.py`), its own Liberty reader (`libread.py`) and its own comparison (`check.py`); and, with
+`figures.py`, the figures of the datasheets, `reports/speed.tsv` and `reports/set/qcrit_tt.csv`.
+
+What CI checks twice, and what it does not:
+- Liberty (`verify-lib`): every entry type, the timing and power tables at 5 of their 49 points
+  (`points.tsv`), every cell at tt and 7 cells at ss and at ff (`ci.tsv`: one per family and the tie).
+  Not in CI: the other 44 points of each table, the other 17 cells at ss and ff (`VERIFY_ALL=1` adds
+  those cells, at the same 5 points).
+- Reported figures (`verify-figures`): every figure of the datasheets' first table and of the speed
+  table for every cell at tt, the same at ss for 7 cells (`figures_cells.tsv`); Qcrit and the
+  propagated Qcrit of classic_inv_1, st_inv_1, pst_inv_1 and fold_inv_1, both states, at 2 and 30 ps.
+  Not in CI: the ss figures of the other 17 cells (`verify-figures-full`), the Qcrit of the other 19
+  logic cells and at the csv's other rise constants (13 of its 15 on most cells), the restoring current and replica share, the
+  switching times, the noise runs and the ss and ff strike tables of `reports/set.md`.
 What it shares with the characteriser is only what defines the figures: the kit's models
-(`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section of `tech/sky130A/corners.tsv`),
+(`build/models/sky130.lib.spice`, the kit's `combined/sky130.lib.spice` with the benches' devices
+only, `make models`; section of `tech/sky130A/corners.tsv`),
 the extracted netlists, and the Liberty conventions written in the file itself (thresholds,
 units, the driver waveform).
 
@@ -73,14 +87,15 @@ indices (as an STA tool reads it), so a damaged index shows as a wrong value.
 "Equal to 6 digits" (max_capacitance, max_transition against an index or the kit, area, the
 driver waveform's values, the header's numbers) means both numbers round to the same 6
 significant digits (`same6`), so one unit of the 6th digit fails; the output max_transition's
-bound "never above the last slew index" is read the same way (issue 24: it was |a - b| <= 2e-5 |b|,
-which passed up to 2 to 15 units of the 6th digit, e.g. max_capacitance 0.181285 for 0.181284,
+bound "never above the last slew index" is read the same way (the earlier |a - b| <= 2e-5 |b|
+passed up to 2 to 15 units of the 6th digit, e.g. max_capacitance 0.181285 for 0.181284,
 area 7.50721 for 7.5072, max_transition 1.50001 above the last slew 1.5).
 
 ## Tolerances (`tolerances.tsv`) and the measured agreement
 Pass when |Liberty - measured| <= max(rel x |measured|, abs). Each is about twice the worst
-agreement measured on all 24 cells at each committed corner (`VERIFY_ALL=1`, 1419 checks per
-corner, all passing). Worst agreement, as the share of the tolerance used, the relative and the
+agreement measured on all 24 cells at each committed corner (`make -f flow/verify.mk -j3 verify-lib
+VERIFY_ALL=1` on three cores, 1419 checks per corner, all passing; recorded in 21eb2fe, 2026-12-16, the
+run's commit not recorded). Worst agreement, as the share of the tolerance used, the relative and the
 absolute difference, and where:
 
 | entry | tolerance | tt | ss | ff |
@@ -144,7 +159,7 @@ The damaged copies and the cases at the limit below run in one Python process
 `tests/gates/record.py` (runner `verifylib`; gates and cases in `tests/gates/gates.tsv, cases.tsv`,
 regenerated with `tests/verify_lib_gates.py table`).
 
-## The gates and their cases at the limit (issue 24, `tests/cases/verifylib/limits.tsv`)
+## The gates and their cases at the limit (`tests/cases/verifylib/limits.tsv`)
 Every decision of `check.py` (and the bench's settling) is a gate: the 8 tolerance rows of
 `tolerances.tsv` (delay, transition, power, capacitance, leakage, cell_leakage_power,
 max_transition, input_slew), the equalities (max_capacitance, max_transition against the last slew
@@ -185,7 +200,12 @@ max_transition (input, tie, default, not above the last slew), area, the wavefor
 header's numbers; `same6` fixes them (the committed files pass unchanged).
 
 ## Run time
-Sessions take 4 s (classic_inv_1) to 13 s (pst_buf_16) alone, ~4 s of it the models.
+None of these runs recorded its commit; each is given with its cores and the commit that recorded it.
+Sessions took 4 s (classic_inv_1) to 13 s (pst_buf_16) alone, ~4 s of it the models, when every bench
+still loaded the kit's full model file (recorded in 21eb2fe, 2026-12-16; since `make models` a session
+loads the models in under 1 s). The verify-lib and `VERIFY_ALL=1` times below were recorded in 21eb2fe
+(2026-12-16), the verify-lib-test times in a465e9c (2026-12-17; its case counts were updated later
+without a new time), all before the model library.
 - `verify-lib` (38 sessions: 24 at tt, 7 at ss, 7 at ff), `taskset -c` two cores, `-j2`: 1 min 46 s,
   with another ngspice run sharing one of the two cores part of the time.
 - `verify-lib-test` (after verify-lib): 56 s to 1 min 12 s on two cores (`taskset -c 3,4`, with the
@@ -221,7 +241,7 @@ runs the unchanged `figures.py` from a copy of `verify/` whose `figures_qcrit.ts
 point below and at the measured need of classic_inv_1's high-state 2 ps session, 708 points, and on the
 strike bench's collapsing netlist switched on a tenth of a step before and after the stop time).
 Measured (`python3 verify/figures.py qcrit pst_inv_9 --ext build/t9/ext`, this machine, 2026-12-17,
-other work beside it): 481 s for both states, at most 850 points in a transient (limit 3,500 at 2 ps). `figures.py compare` reads
+other work beside it; recorded in 1ec4ef5, the run's commit and cores not recorded): 481 s for both states, at most 850 points in a transient (limit 3,500 at 2 ps). `figures.py compare` reads
 `reports/speed.tsv`, the datasheets and `reports/set/qcrit_tt.csv` with its own parsers and fails on
 any figure beyond `figures_tol.tsv`, on a missing row or measurement, and on a reported cell it does
 not list (`figures_cells.tsv`). The propagated Qcrit is checked against `qprop_fC` and the datasheets'
@@ -261,8 +281,9 @@ not in the list (left from an earlier list) fails as unchecked, and a missing `q
 or a missing list file) is one line and exit 2 before anything runs.
 
 `tests/anycell_test.sh` (CI) runs it on pst_inv_3 after its chain, whose strike sweep is coarse
-(`--taus 2:30:28 --charges 4:64:4`: Qcrit by bisection of 0..64 fC, 0.0625 fC steps). Measured, 90
-figures, none outside tolerance; the largest shares of a tolerance: energy_int_fj at ss (kit 10.24 vs
+(`--taus 2:30:28 --charges 4:64:4`: Qcrit by bisection of 0..64 fC, 0.0625 fC steps). Measured
+(`tests/anycell_test.sh` and the runs below, recorded in f1283ec, 2026-12-17; their commit not
+recorded), 90 figures, none outside tolerance; the largest shares of a tolerance: energy_int_fj at ss (kit 10.24 vs
 10.268 fJ, 0.22 % of 0.5 %), tpd_fall_ps at ss (kit, 0.053 % of 0.2 %), energy_fj at ss (0.047 % of
 0.2 %). Qcrit 22.6562 vs 22.6593 fC (high, 2 ps) and 25.5938 vs 25.589 (low, 2 ps); propagated
 62.5625 vs 62.7182 (0.25 % of 1.5 %), 75.4375 vs 75.5722 and 111.312 vs 111.305 (high, 30 ps). The

@@ -2,6 +2,8 @@
 
 Tie cell, outputs HI and LO. Reference: `sky130_fd_sc_hd__conb_1` (extracted the same way, same ngspice session). Each output carries 10 fF and a resistor R to the opposite rail while VPWR ramps from 0 to VDD in 10 ns; levels are read 10 ns later.
 
+Run: `make -j2 -f flow/timing.mk datasheets SIMDIR=build/w34/sim` on commit eeb8dbe with uncommitted changes, cores 4-5 of 8 (x86_64, Intel(R) Xeon(R) Processor @ 2.00GHz), 2026-12-17 19:11 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-17 19:10 UTC.
+
 | figure | unit | tt cell | tt kit | ss cell | ss kit |
 |---|---|---|---|---|---|
 | area | um^2 | 10.01 | 3.75 | 10.01 | 3.75 |

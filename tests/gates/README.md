@@ -34,7 +34,7 @@ inside that must pass.
 - a flag: the smallest change that must raise it fails, the input just short of it passes;
 - a length on the layout: one grid step (0.005 um) past fails, the value itself passes.
 Cases are made at run time from committed inputs (a table scaled to the measured value x (1 + tol + e),
-one extra DRC shape, one moved pin), never hand-edited copies of results. A limit that proves loose
+one extra DRC shape, one moved pin), never edited copies of results. A limit that proves loose
 (a just-past case passes) is fixed in the gate, never by moving the case.
 
 ## Completeness
