@@ -52,8 +52,7 @@ check: cells
 # drives outside the release (topologies/anydrive.list), generated and checked like the release cells
 ANYDIR := build/cells-any
 anydrive: bin
-	@rm -rf $(ANYDIR) && mkdir -p $(ANYDIR)
-	@grep -v '^#' topologies/anydrive.list | while read -r k s d; do $(BIN) gen --kind $$k --style $$s --drives $$d --out $(ANYDIR) || exit 1; done
+	@$(MAKE) --no-print-directory -f flow/checks.mk anydrive-cells ANYLIST=topologies/anydrive.list ANYDIR=$(ANYDIR) BIN=$(BIN)
 	$(MAKE) $(PAR) --no-print-directory -f flow/checks.mk check CELLDIR=$(ANYDIR) CHECKDIR=build/check-any EXTDIR=build/extract-any
 
 # parasitic extraction of every cell and of the kit's reference cells (flow/extract.mk)

@@ -9,8 +9,7 @@
 # did not run to its end (no "DRC_JOBS: DONE REPORT" line in KLayout's log) is a failure; exit 1 if
 # any layout failed.
 set -u
-# NOGATE: the other failures (usage, missing GDS/deck, no or unreadable report) are bad input or
-# KLayout not running
+# NOGATE: the other failures (usage, missing deck) are bad input or KLayout not running
 [ $# -ge 3 ] && [ $(($# % 3)) -eq 0 ] || { echo "usage: $0 GDS TOP REPORTDIR [GDS TOP REPORTDIR ...]" >&2; exit 2; }
 here=$(cd "$(dirname "$0")" && pwd)
 deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
@@ -22,6 +21,7 @@ while [ $# -gt 0 ]; do
     mkdir -p "$dir" && dir=$(cd "$dir" && pwd)
     case $gds in /*) ;; *) gds=$(pwd)/$gds ;; esac
     rm -f "$dir/$top.lyrdb"
+    # GATE: gds_input_read (flag: a missing GDS fails; KLayout stops the deck on one cut short: klayout_drc_ran)
     if [ ! -f "$gds" ]; then echo "KLAYOUT_DRC $top: FAIL (missing $gds)"; bad=1; continue; fi
     printf '%s\t%s\t%s\n' "$gds" "$top" "$dir/$top.lyrdb" >>"$jobs"
 done
@@ -43,14 +43,17 @@ while IFS=$tab read -r gds top rep; do
         why=$(grep -F "DRC_JOBS: FAIL $rep: " "$klog" | head -n 1 | sed 's/^DRC_JOBS: FAIL [^:]*: //')
         echo "KLAYOUT_DRC $top: FAIL (the deck stopped before its end: ${why:-no DONE line}; see $log)"; bad=1; continue
     fi
+    # GATE: klayout_drc_report_read (flag: no report, or one rdbcount.py cannot read as a report
+    # database, fails)
     if [ ! -s "$rep" ]; then
         echo "KLAYOUT_DRC $top: FAIL (no report $rep, see $log)"; bad=1; continue
     fi
     out=$(python3 "$here/klayout/rdbcount.py" "$rep" </dev/null); rc=$?
-    echo "$out" | grep -v '^RDB_ITEMS'
+    echo "$out" | grep -v '^RDB_ITEMS\|^RDB: FAIL'
     n=$(echo "$out" | sed -n 's/^RDB_ITEMS \([0-9][0-9]*\)$/\1/p')
     if [ $rc -ne 0 ] || [ -z "$n" ]; then
-        echo "KLAYOUT_DRC $top: FAIL (unreadable report $rep)"; bad=1; continue
+        why=$(echo "$out" | sed -n 's/^RDB: FAIL //p' | head -n 1)
+        echo "KLAYOUT_DRC $top: FAIL (unreadable report: ${why:-no RDB_ITEMS line from rdbcount.py on $rep})"; bad=1; continue
     fi
     # GATE: klayout_drc (count: any item of sky130A_mr.drc, feol+beol+offgrid, fails; limit: spec/checks.tsv drc.klayout_items)
     if [ "$n" -ne 0 ]; then

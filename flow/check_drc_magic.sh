@@ -4,11 +4,12 @@
 # no "MAGIC_DRC: DONE TOP" line (drc.tcl's last line) or a non-zero exit status (Magic exits 0 on
 # DRC errors and on its own script errors; a count printed before Magic stopped proves nothing).
 set -u
-# NOGATE: the other failures (usage, missing GDS, no count line) are bad input or Magic not running
+# NOGATE: the other failure (usage) is bad input
 [ $# -eq 2 ] || { echo "usage: $0 GDS TOP" >&2; exit 2; }
 gds=$1 top=$2
 here=$(cd "$(dirname "$0")" && pwd)
 log=$(dirname "$gds")/$top.magic_drc.log
+# GATE: gds_input_read (flag: a missing GDS fails here; one cut short fails in drc.tcl)
 [ -f "$gds" ] || { echo "MAGIC_DRC $top: FAIL (missing $gds)"; exit 1; }
 GDS=$gds TOP=$top magic -dnull -noconsole \
     -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
@@ -23,6 +24,7 @@ if [ $rc -ne 0 ] || ! grep -qxF "MAGIC_DRC: DONE $top" "$log"; then
     echo "MAGIC_DRC $top: FAIL (${why:-Magic stopped before the end of drc.tcl}: exit $rc, no 'MAGIC_DRC: DONE $top' in $log)"
     exit 1
 fi
+# GATE: magic_drc_counted (flag: a log that ends without its "MAGIC_DRC_COUNT n" line fails)
 if [ -z "$n" ]; then
     echo "MAGIC_DRC $top: FAIL (no error count in $log)"; exit 1
 # GATE: magic_drc (count: any error of Magic's full DRC fails; limit: spec/checks.tsv drc.magic_errors)

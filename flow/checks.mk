@@ -54,3 +54,25 @@ check-gates: kit-check-gates
 
 check-clean:
 	rm -rf $(CHECKDIR)
+
+# Drives outside the release (make anydrive): one `gen` per row "kind style drive" of ANYLIST into
+# ANYDIR, which `check` then checks like the release cells.
+#   make -f flow/checks.mk anydrive-cells [ANYLIST=topologies/anydrive.list] [ANYDIR=build/cells-any]
+ANYLIST ?= topologies/anydrive.list
+ANYDIR  ?= build/cells-any
+BIN     ?= build/mazebufgen
+.PHONY: anydrive-cells
+# GATE: anydrive_list (flag: a missing list, a row that is not three words, a row gen cannot make or a
+# list without rows fails, naming the list and the row)
+anydrive-cells:
+	@[ -f $(ANYLIST) ] || { echo "anydrive: FAIL (missing $(ANYLIST))"; exit 1; }
+	@rm -rf $(ANYDIR) && mkdir -p $(ANYDIR)
+	@n=0; while read -r k s d x; do n=$$((n + 1)); \
+	   case $$k in ''|'#'*) continue;; esac; \
+	   [ -n "$$d" ] && [ -z "$$x" ] || \
+	     { echo "anydrive: FAIL ($(ANYLIST) line $$n: '$$(echo $$k $$s $$d $$x)' is not: kind style drive)"; exit 1; }; \
+	   o=$$($(BIN) gen --kind $$k --style $$s --drives $$d --out $(ANYDIR) 2>&1) || \
+	     { echo "anydrive: FAIL ($(ANYLIST) line $$n '$$k $$s $$d': $$(echo "$$o" | tail -n 1))"; exit 1; }; \
+	   echo "$$o"; \
+	 done <$(ANYLIST)
+	@ls $(ANYDIR)/*.mag >/dev/null 2>&1 || { echo "anydrive: FAIL (no row in $(ANYLIST))"; exit 1; }

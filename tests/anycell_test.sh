@@ -2,7 +2,8 @@
 # Chain test: one unlisted drive, pst_inv_3 (tests/cases/anycell/cells.list), through every
 # view of `make lib CELLS=...` (flow/cells.mk) in a temporary OUT, with a coarse strike sweep:
 #  1. bad input to the flow (an unknown or repeated name, an empty list or list file, a missing list
-#     file, both lists, an OUT among the sources): one line, exit 2, nothing written;
+#     file, both lists, an OUT among the sources): one line, exit 2, nothing written (a list file empty
+#     or missing: cases of the gate anycell_input_refused, judged in refused());
 #  2. the chain: cells, DRC/LVS clean, extraction, strike bench, datasheets, characterisation at every
 #     corner, LEF/Liberty/GDS/Verilog, each step's progress line;
 #  3. every view against a source it was not written from, and its gates at their limits
@@ -46,19 +47,24 @@ rm -rf "$OUT"
 t0=$SECONDS
 
 # 1. bad input: one line naming it, exit 2, nothing written (no OUT, nor the OUT a case names)
+# A list file empty or missing is also a case of the gate anycell_input_refused (INCASE=CASE), recorded
+# after views.py starts the record of runner anycell (below); the list file there: the chain (list_file_read)
+inputs=()
 refused() {  # PATTERN VAR=VALUE...
   local pat=$1; shift
   local msg rc
   msg=$(make --no-print-directory -f flow/cells.mk user-lib BIN="$BIN" OUT="$OUT" "$@" 2>&1); rc=$?
+  # GATE: anycell_input_refused (a list file empty or missing: exit 2, one line naming it, nothing written)
   if [ $rc -eq 2 ] && [ "$(printf '%s\n' "$msg" | wc -l)" -eq 1 ] && printf '%s' "$msg" | grep -q -- "$pat" \
-     && [ ! -e "$OUT" ] && [ ! -e "$CASES/out" ]; then ok
-  else bad "make lib $*: exit $rc, '$msg' (want exit 2, one line with '$pat', nothing written)"; fi
+     && [ ! -e "$OUT" ] && [ ! -e "$CASES/out" ]; then ok; [ -z "${INCASE:-}" ] || inputs+=("$INCASE fail fail")
+  else bad "make lib $*: exit $rc, '$msg' (want exit 2, one line with '$pat', nothing written)"
+    [ -z "${INCASE:-}" ] || [ $rc -ne 0 ] || inputs+=("$INCASE fail pass"); fi
 }
 refused "unknown cell 'pst_nand_3'" CELLS="pst_inv_3 pst_nand_3"
 refused "cell 'pst_inv_3' is given twice" CELLS="pst_inv_3,pst_inv_3"
 refused "empty cell list" CELLS=
-refused "empty cell list" CELL_LIST=$CASES/empty.list
-refused "no such file" CELL_LIST=$CASES/missing.list
+INCASE=empty_list_file refused "CELL_LIST=$CASES/empty.list: empty cell list" CELL_LIST=$CASES/empty.list
+INCASE=missing_list_file refused "$CASES/missing.list: no such file" CELL_LIST=$CASES/missing.list
 refused "not both" CELLS=$CELL CELL_LIST=$CASES/cells.list
 refused "no cell list"
 refused "never among the sources" CELLS=$CELL OUT=$CASES/out
@@ -69,7 +75,7 @@ echo "anycell: bad input refused ($pass cases)"
 mkdir -p "$OUT"
 make --no-print-directory $JOBS lib CELL_LIST=$CASES/cells.list OUT="$OUT" BIN="$BIN" \
   SET_ARGS="$SET_ARGS" >"$OUT/chain.log" 2>&1
-rc=$?
+rc=$? chain_rc=$?
 grep -v "^set $CELL" "$OUT/chain.log"   # all but the strike bench's progress
 if [ $rc -ne 0 ]; then
   bad "make lib CELL_LIST=$CASES/cells.list: exit $rc (log $OUT/chain.log)"
@@ -86,6 +92,13 @@ done
 
 # 3. every view, and the gates at their limits
 python3 tests/anycell/views.py "$OUT" $CELL --runner anycell --work "$OUT/cases" && ok || bad "views (tests/anycell/views.py)"
+# the cases of anycell_input_refused (1. above), the list file read by the chain (2.) beside them
+inputs+=("list_file_read pass $([ $chain_rc -eq 0 ] && echo pass || echo fail)")
+for l in "${inputs[@]}"; do
+  read -r c e g <<<"$l"
+  python3 tests/gates/record.py anycell anycell_input_refused "$c" "$e" "$g" && ok && echo "CASE anycell_input_refused $c: $g (expected $e)" \
+    || bad "anycell_input_refused $c: expected $e, decided $g"
+done
 
 # 4. OpenSTA, OpenROAD, the corner files
 for k in $CORNERS; do

@@ -9,11 +9,13 @@ Needs a complete block run in --block (make block). Every case is made at run ti
 results and the committed inputs, then goes through the gate CI applies:
   STA      block/sta.tcl through flow/block.mk's status rule (-o the P&R results, SDC a variable):
            the clock period or a hold uncertainty set so that the worst slack the run measured
-           becomes -0.1 ps (must fail) or +0.1 ps (must pass), per corner; one SPEF net removed;
-           one cell removed from a copy of our Liberty
+           becomes -0.1 ps (must fail) or +0.1 ps (must pass), per corner; a design max_transition
+           (max_capacitance) 0.1 ps (0.01 fF) below and above the largest slew (load) of each corner,
+           through that corner's STA alone; one SPEF net removed; one cell removed from a copy of our Liberty
   LVS      flow/block.mk's lvs.status (netgen only, -o the extraction) and block/lvs_check.sh on a copy
            of the routed Verilog with one pin moved to another net, and on our CDL with every W of one
-           cell scaled by 1 +- (1 % + 0.1 %) (netgen's tolerance 1 %: fail) and 1 +- (1 % - 0.1 %) (pass)
+           cell scaled by 1 +- (1 % + 0.1 %) (netgen's tolerance 1 %: fail) and 1 +- (1 % - 0.1 %) (pass),
+           then one device's W alone and apart one device's L alone by the same factors
   DRC      flow/block.mk's drc_magic, drc_klayout and implants status rules on copies of the merged GDS
            with one extra shape (tests/cases/block/extra_shape.py) at the rule and 0.005 um inside it
   P&R      the procs of block/pnr_gates.tcl on the routed database (tests/cases/block/pnr_case.tcl)
@@ -82,6 +84,7 @@ class Run:
         self.b = os.path.join(self.blk, TOP)
         self.base = {}      # corner -> (setup, hold) slack measured on the unchanged constraints
         self.boxes = {}     # extra shape name -> {pass: box, fail: box}
+        self.limits = {}    # corner -> (largest slew ns, largest load pF) on design limits of 1e-6
 
     def dir(self, name):
         d = os.path.join(self.out, name)
@@ -137,29 +140,30 @@ class Run:
         self.base[corner] = (self.slack(log, "SETUP"), self.slack(log, "HOLD"))
         return status, log
 
-    def measure_limits(self):
-        """the worst slew (ns) and load (pF) at tt: with design limits of 1e-6 every pin is over its
-        limit and sta.tcl's worst slacks are 1e-6 - the largest slew and load"""
-        d = self.dir("sta_base_limits")
+    def measure_limits(self, check="sta", corner="tt"):
+        """the worst slew (ns) and load (pF) at one corner: with design limits of 1e-6 every pin is
+        over its limit and sta.tcl's worst slacks are 1e-6 - the largest slew and load"""
+        d = self.dir("sta_base_limits" + ("" if corner == "tt" else "_" + corner))
         sdc = self.sdc(d, extra="set_max_transition 1e-6 [current_design]\nset_max_capacitance 1e-6 [current_design]")
-        status, log = self.sta(d, "sta", sdc=sdc)
+        status, log = self.sta(d, check, sdc=sdc)
         m = re.search(r"^STA_LIMIT_SLACK slew (\S+) ns capacitance (\S+) pF", log, re.M)
         if not m:
             raise CaseError("no STA_LIMIT_SLACK in the log")
-        self.limits = (1e-6 - float(m.group(1)), 1e-6 - float(m.group(2)))
-        print("  largest slew %.6f ns, largest load %.7f pF at tt" % self.limits)
+        self.limits[corner] = (1e-6 - float(m.group(1)), 1e-6 - float(m.group(2)))
+        print("  largest slew %.6f ns, largest load %.7f pF at %s" % (self.limits[corner] + (corner,)))
         return "measured: PASS", log
 
-    def sta_limit_case(self, which, sign):
-        """a design max_transition (max_capacitance) e below or above the largest slew (load)"""
-        if not hasattr(self, "limits"):
-            raise CaseError("no measurement of the limits")
+    def sta_limit_case(self, which, sign, check="sta", corner="tt"):
+        """a design max_transition (max_capacitance) e below or above the largest slew (load) of one
+        corner, through that corner's STA alone (each corner is a status of its own)"""
+        if corner not in self.limits:
+            raise CaseError("no measurement of the limits at %s" % corner)
         e = E_SLACK if which == "slew" else E_CAP
-        worst = self.limits[0 if which == "slew" else 1]
-        d = self.dir("sta_%s_%s" % (which, "past" if sign < 0 else "inside"))
+        worst = self.limits[corner][0 if which == "slew" else 1]
+        d = self.dir("sta_%s_%s%s" % (which, "past" if sign < 0 else "inside", "" if corner == "tt" else "_" + corner))
         cmd = "set_max_transition" if which == "slew" else "set_max_capacitance"
         sdc = self.sdc(d, extra="%s %.9f [current_design]" % (cmd, worst + sign * e))
-        status, log = self.sta(d, "sta", sdc=sdc)
+        status, log = self.sta(d, check, sdc=sdc)
         m = re.search(r"^STA_LIMIT_SLACK slew (\S+) ns capacitance (\S+) pF", log, re.M)
         got = float(m.group(1 if which == "slew" else 2)) if m else None
         if got is None or abs(got - sign * e) > e / 5:
@@ -272,9 +276,10 @@ class Run:
         print("  lvs_pin_moved: %s %s -> %s" % (inst, old, new))
         return self.lvs(d, verilog=text[:pos] + new + text[pos + len(old):])
 
-    def lvs_w_scaled(self, factor):
-        """every W of classic_inv_1's devices scaled by factor in a copy of our CDL"""
-        d = self.dir("lvs_w_%.3f" % factor)
+    def lvs_w_scaled(self, factor, prop="w", device=None):
+        """every W of classic_inv_1's devices scaled by factor in a copy of our CDL; with device, only
+        that device's PROP (w or l), every other device and property as generated"""
+        d = self.dir("lvs_%s_%.3f" % (prop if device is None else "%s_%s" % (prop, device), factor))
         cd = os.path.join(d, "cells")
         os.makedirs(cd)
         for f in os.listdir(self.cells):
@@ -287,9 +292,14 @@ class Run:
         def scale(m):
             n[0] += 1
             return "%s%.6g" % (m.group(1), float(m.group(2)) * factor)
-        text = re.sub(r"(\b[wW]\s*=\s*)([0-9.]+(?:[eE][-+]?\d+)?)(?![0-9.a-zA-Z])", scale, text)
-        if not n[0]:
-            raise CaseError("no w= in %s" % cdl)
+        num = r"(\b%s\s*=\s*)([0-9.]+(?:[eE][-+]?\d+)?)(?![0-9.a-zA-Z])" % ("[%s%s]" % (prop, prop.upper()))
+        if device is None:
+            text = re.sub(num, scale, text)
+        else:       # the device's own line (a device name is a line's first word)
+            text = re.sub(r"^%s\s.*$" % re.escape(device), lambda m: re.sub(num, scale, m.group(0), count=1),
+                          text, flags=re.M)
+        if not n[0] or (device is not None and n[0] != 1):
+            raise CaseError("%s %s= in %s: %d values changed" % (device or "every", prop, cdl, n[0]))
         os.remove(os.path.join(cd, cdl))
         with open(os.path.join(cd, cdl), "w") as f:
             f.write(text)
@@ -363,7 +373,9 @@ def cases(run):
     for check, corner, _ in CORNERS:
         out.append((0, None, "sta_base_" + corner, None, None,
                     lambda c=check, k=corner: run.measure(c, k, None)))
-    out.append((0, None, "sta_base_limits", None, None, run.measure_limits))
+    for check, corner, _ in CORNERS:
+        out.append((0, None, "sta_base_limits" + ("" if corner == "tt" else "_" + corner), None, None,
+                    lambda c=check, k=corner: run.measure_limits(c, k)))
     for name, ref, box, rname, space, w, l in shapes():
         out.append((0, None, "shape_" + name, None, None,
                     lambda a=(name, ref, box, space, w, l): run.shape(*a)))
@@ -374,11 +386,13 @@ def cases(run):
                             "%s_%s_%s" % (which, corner, "minus_0.1ps" if sign < 0 else "plus_0.1ps"),
                             expect, r"STA: FAIL negative %s slack" % which,
                             lambda c=check, k=corner, w=which, s=sign: run.sta_slack_case(c, k, w, s)))
-    for which, unit, e in (("slew", "ps", E_SLACK * 1e3), ("cap", "fF", E_CAP * 1e3)):
-        for sign, expect in ((-1, "fail"), (1, "pass")):
-            out.append((1, "block_sta_" + which, "limit_%s_%g%s" % ("minus" if sign < 0 else "plus", e, unit), expect,
-                        r"STA: FAIL max_%s exceeded" % ("transition" if which == "slew" else "capacitance"),
-                        lambda w=which, s=sign: run.sta_limit_case(w, s)))
+    for check, corner, _ in CORNERS:
+        for which, unit, e in (("slew", "ps", E_SLACK * 1e3), ("cap", "fF", E_CAP * 1e3)):
+            for sign, expect in ((-1, "fail"), (1, "pass")):
+                out.append((1, "block_sta_" + which, "limit_%s_%g%s%s" % ("minus" if sign < 0 else "plus", e, unit,
+                                                                        "" if corner == "tt" else "_" + corner), expect,
+                            r"STA: FAIL max_%s exceeded" % ("transition" if which == "slew" else "capacitance"),
+                            lambda w=which, s=sign, c=check, k=corner: run.sta_limit_case(w, s, c, k)))
     out.append((1, "block_sta_parasitics", "one_spef_net_removed", "fail", r"STA: FAIL 1 drivers without parasitics",
                 run.sta_spef_case))
     out.append((1, "block_sta_parasitics", "unchanged_spef", "pass", None,
@@ -393,6 +407,10 @@ def cases(run):
                       (1 + LVS_TOL - LVS_E, "pass"), (1 - LVS_TOL + LVS_E, "pass")):
         out.append((1, "block_lvs_property", "w_x%.3f" % f, expect, r"LVS \S+: FAIL \(property errors",
                     lambda f=f: run.lvs_w_scaled(f)))
+        # one device's W alone (the nfet), and apart one device's L alone (the pfet)
+        for prop, dev in (("w", "XMN_0"), ("l", "XMP_0")):
+            out.append((1, "block_lvs_property", "%s_%s_x%.3f" % (prop, dev, f), expect, r"LVS \S+: FAIL \(property errors",
+                        lambda f=f, p=prop, v=dev: run.lvs_w_scaled(f, p, v)))
     for name, checks in (("met2", ("drc_magic", "drc_klayout")), ("hvtp", ("implants",))):
         for check in checks:
             for case in ("pass", "fail"):

@@ -4,7 +4,9 @@
 # tree, a flow tree and a tools table are made here (the made-up name `nokit` stands for what is
 # missing), nothing is installed. flow/ci/home_written.sh fails on one entry written into HOME during a
 # run, flow/ci/git_clean.sh on one file changed or not ignored in a checkout; each passes on the same
-# folder without it. Gates deps_missing, home_written and git_clean (tests/gates/cases.tsv, runner "ci").
+# folder without it, and refuses (status 2, one line) to decide without its input: HOME's listing taken
+# at the start, a git checkout. Gates deps_missing, home_written, git_clean, home_input_refused,
+# gitclean_input_refused (tests/gates/cases.tsv, runner "ci").
 # NOGATE: a test runner; it fails when a case is decided otherwise than it expects.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -27,6 +29,15 @@ decide() {  # GATE CASE EXPECT COMMAND...: status 0 pass, 1 fail, other a refusa
   local rc=$? got=pass
   [ $rc -ne 0 ] && got=fail
   [ $rc -le 1 ] || bad "$gate $name: status $rc (want 0 or 1): $(cat "$T/out")"
+  record "$gate" "$name" "$expect" $got
+}
+refused() {  # GATE CASE EXPECT PATTERN COMMAND...: fail when refused (status 2, one line matching PATTERN), pass on 0
+  local gate=$1 name=$2 expect=$3 pat=$4; shift 4
+  "$@" >"$T/out" 2>&1
+  local rc=$? got
+  if [ $rc -eq 0 ]; then got=pass
+  elif [ $rc -eq 2 ] && [ "$(wc -l <"$T/out")" -eq 1 ] && grep -q -- "$pat" "$T/out"; then got=fail
+  else bad "$gate $name: status $rc, '$(cat "$T/out")' (want 2 and one line '$pat')"; return; fi
   record "$gate" "$name" "$expect" $got
 }
 mkdir -p "$T/kit/sky130A/libs.tech" "$T/kit/sky130A/libs.ref/sky130_fd_sc_hd" "$T/flow/platforms/sky130hd" "$T/empty"
@@ -70,22 +81,25 @@ env "${base[@]}" flow/deps/deps.sh --nokit >"$T/out" 2>&1
 
 mkdir -p "$T/home" && : >"$T/home/.profile" && ls -A "$T/home" >"$T/before"
 decide home_written none_written pass flow/ci/home_written.sh "$T/home" "$T/before"
+# the listing taken at the start (.ci/run: CI_HOME_BEFORE) missing, or never named: refused
+refused home_input_refused listing_present pass "" flow/ci/home_written.sh "$T/home" "$T/before"
+refused home_input_refused listing_missing fail "^home: usage: .*no folder '$T/home' or listing '$T/nolist'" \
+  flow/ci/home_written.sh "$T/home" "$T/nolist"
+refused home_input_refused listing_unnamed fail "^home: usage: .*no folder '$T/home' or listing ''" flow/ci/home_written.sh "$T/home" ""
 : >"$T/home/.nokitrc"
 decide home_written one_written fail flow/ci/home_written.sh "$T/home" "$T/before"
-flow/ci/home_written.sh "$T/home" "$T/nolist" >"$T/out" 2>&1
-[ $? -eq 2 ] && ok || bad "home_written.sh without its listing: not refused with status 2"
 
 g=$T/repo
 git init -q "$g" && printf 'build/\n' >"$g/.gitignore" && printf 'a\n' >"$g/a.txt" &&
   git -C "$g" add -A && git -C "$g" -c user.name=t -c user.email=t@t commit -qm t || bad "git: no test repository"
 mkdir -p "$g/build" && : >"$g/build/out.log"
 decide git_clean ignored_only pass flow/ci/git_clean.sh "$g"
+refused gitclean_input_refused checkout pass "" flow/ci/git_clean.sh "$g"
+refused gitclean_input_refused not_a_checkout fail "^gitclean: $T/home is not a git checkout" flow/ci/git_clean.sh "$T/home"
 : >"$g/new.txt"
 decide git_clean one_untracked fail flow/ci/git_clean.sh "$g"
 rm "$g/new.txt" && printf 'b\n' >>"$g/a.txt"
 decide git_clean one_changed fail flow/ci/git_clean.sh "$g"
-flow/ci/git_clean.sh "$T/home" >"$T/out" 2>&1
-[ $? -eq 2 ] && ok || bad "git_clean.sh outside a checkout: not refused with status 2"
 # CI's end prints the unmet list and takes its status: a copy of the files flow/ci/finish.sh reads, every
 # stage recorded ok, with the committed list (must pass) and with a copy of it whose one row has a field
 # cut off (a deliberate test bug: unmet.py print refuses it, must fail)

@@ -2,8 +2,9 @@
 # Command-line behaviour: bad input gets one line, exit 2 and no files; an unroutable net
 # exits 1 naming the net; any failing gen leaves --out as it was; gen --all writes 24 cells and
 # their datasheets; route --trace prints every net.
-# NOGATE: the bad-input, atomic-write and trace checks hold no limit (a tool's behaviour on bad
-# input); the datasheet checks are the gates cli_datasheet_* (md_* below).
+# NOGATE: the bad-argument, atomic-write and trace checks hold no limit (a tool's behaviour on bad
+# arguments); an input file missing or garbled is the gate cli_input_refused (refusal below), the
+# datasheet checks are the gates cli_datasheet_* (md_* below).
 set -u
 BIN=${1:-build/mazebufgen}
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -14,6 +15,25 @@ trap 'rm -rf "$T"' EXIT
 pass=0 fail=0
 ok() { pass=$((pass + 1)); }
 bad() { fail=$((fail + 1)); echo "FAIL: $*"; }
+results=()  # "gate<TAB>case<TAB>expect<TAB>got", recorded at the end in one process
+record() {  # GATE CASE EXPECT GOT
+  echo "case $1 $2: expect $3, got $4"
+  results+=("$1"$'\t'"$2"$'\t'"$3"$'\t'"$4")
+  [ "$3" = "$4" ] && ok || bad "gate $1 case $2: expected $3, the gate decided $4"
+}
+# refusal CASE EXPECT PATTERN OUT COMMAND...: a case of cli_input_refused (an input file missing or
+# garbled; its copy's first line says it is a deliberate test bug): got fail on the refusal, pass on
+# exit 0; any other outcome is no decision (bad, not recorded)
+refusal() {
+  local name=$1 expect=$2 pat=$3 out=$4; shift 4
+  "$@" >/dev/null 2>"$T/err"
+  local rc=$? got
+  # GATE: cli_input_refused: exit 2, one stderr line naming the fault, no --out made; the intact file: exit 0
+  if [ $rc -eq 0 ]; then got=pass
+  elif [ $rc -eq 2 ] && [ "$(wc -l <"$T/err")" -eq 1 ] && grep -q -- "$pat" "$T/err" && [ ! -e "$out" ]; then got=fail
+  else bad "cli_input_refused $name: status $rc, '$(cat "$T/err")' (want 2, one line naming '$pat', no '$out')"; return; fi
+  record cli_input_refused "$name" "$expect" $got
+}
 
 # expect_error STATUS PATTERN -- args: exit status, one stderr line containing PATTERN, no --out made
 expect_error() {
@@ -40,10 +60,14 @@ expect_error 2 "drive 1 is given twice" gen --style pst --kind inv --drives 1,1
 expect_error 2 "drive 2 is given twice" gen --style pst --kind inv --drives 2,1,2
 
 # a topology whose devices of one type differ in finger width: the rows draw one width, so refuse
+# (the copy as committed is drawn)
 mkdir -p "$T/mixw" && cp "$ROOT"/topologies/* "$T/mixw/"
-sed -i 's#^dev MNR nfet nL A    VGND wn D/2#dev MNR nfet nL A    VGND 0.42 D/2#' "$T/mixw/inv_pst.topo"
+refusal topology_intact pass "" "$T/mixw_ok" "$BIN" gen --topologies "$T/mixw" --style pst --kind inv --drives 1 --out "$T/mixw_ok"
+{ echo "# a deliberate test bug (tests/cli_test.sh): MNR's fingers 0.42 wide, MN's wn"
+  sed 's#^dev MNR nfet nL A    VGND wn D/2#dev MNR nfet nL A    VGND 0.42 D/2#' "$ROOT/topologies/inv_pst.topo"; } >"$T/mixw/inv_pst.topo"
 grep -q "VGND 0.42 D/2" "$T/mixw/inv_pst.topo" || bad "mixed-width case: sed found nothing to change"
-expect_error 2 "nfet finger widths differ (MN .*, MNR 0.42)" gen --topologies "$T/mixw" --style pst --kind inv --drives 1
+refusal topology_finger_widths_differ fail "nfet finger widths differ (MN .*, MNR 0.42)" "$T/mixw_out" \
+  "$BIN" gen --topologies "$T/mixw" --style pst --kind inv --drives 1 --out "$T/mixw_out"
 
 # --help on any command: usage on stdout, status 0, nothing run
 for c in gen route set; do
@@ -85,12 +109,13 @@ rm -r "$K/pst_inv_2.lef"
 [ $? -eq 0 ] && cmp -s "$K/note.txt" "$T/keep.ref/note.txt" && ! grep -q "# edited" "$K"/pst_inv_1.* &&
   [ "$(ls -A "$K" | wc -l)" -eq 13 ] && ok || bad "gen into an existing folder: $(ls -A "$K")"
 
-# route: missing, corrupt, truncated .sym
-"$BIN" route "$T/none.sym" 2>"$T/err"; [ $? -eq 2 ] && grep -q "cannot read" "$T/err" && ok || bad "missing .sym"
-echo "hello" >"$T/bad.sym"
-"$BIN" route "$T/bad.sym" 2>"$T/err"; [ $? -eq 2 ] && grep -q "not a .sym" "$T/err" && ok || bad "corrupt .sym"
-head -12 "$ROOT/tests/cases/sym/blocked_output.sym" >"$T/trunc.sym"
-"$BIN" route "$T/trunc.sym" 2>"$T/err"; [ $? -eq 2 ] && grep -q "truncated" "$T/err" && ok || bad "truncated .sym"
+# route: missing, corrupt, truncated .sym (the intact one: route_sym_intact below, after gen --all)
+refusal route_sym_missing fail "cannot read $T/none.sym" "" "$BIN" route "$T/none.sym"
+printf '# a deliberate test bug (tests/cli_test.sh): not a .sym\nhello\n' >"$T/bad.sym"
+refusal route_sym_corrupt fail "$T/bad.sym:2: not a .sym" "" "$BIN" route "$T/bad.sym"
+{ echo "# a deliberate test bug (tests/cli_test.sh): tests/cases/sym/blocked_output.sym cut after 12 lines"
+  head -12 "$ROOT/tests/cases/sym/blocked_output.sym"; } >"$T/trunc.sym"
+refusal route_sym_truncated fail "$T/trunc.sym: truncated" "" "$BIN" route "$T/trunc.sym"
 
 # the only way for Y is blocked: exit 1 naming the net, nothing printed on stdout
 "$BIN" route "$ROOT/tests/cases/sym/blocked_output.sym" >"$T/o" 2>"$T/err"
@@ -105,6 +130,7 @@ for ext in cdl v; do
   [ "$(ls "$T/cells"/*.$ext | wc -l)" -eq 24 ] && ok || bad "gen --all: .$ext count"
 done
 [ -z "$(ls "$T/cells" | grep '\.tmp$')" ] && ok || bad "temporary files left"
+refusal route_sym_intact pass "" "" "$BIN" route "$T/cells/pst_inv_1.sym"
 
 # Every cell's datasheet: its sites as the .sym and the LEF have them; its area and the kit cell's
 # as its committed datasheet measured them (kit widths from tech/sky130A/kit_sites.tsv, the kit's
@@ -165,12 +191,6 @@ for md in "$T/cells"/*.md; do
 done
 # Gate cases (tests/gates/cases.tsv, runner "cli"): pst_inv_1's datasheet with one
 # value changed must fail its check, the unchanged one pass; recorded with tests/gates/record.py.
-results=()  # "gate<TAB>case<TAB>expect<TAB>got", recorded at the end in one process
-record() {  # GATE CASE EXPECT GOT
-  echo "case $1 $2: expect $3, got $4"
-  results+=("$1"$'\t'"$2"$'\t'"$3"$'\t'"$4")
-  [ "$3" = "$4" ] && ok || bad "gate $1 case $2: expected $3, the gate decided $4"
-}
 mdcase() {  # GATE CHECK CASE EXPECT SED [CELL]: CELL (pst_inv_1) with SED applied to its .md (one value), CHECK decides
   local gate=$1 check=$2 name=$3 expect=$4 ex=$5 c=${6:-pst_inv_1} D="$T/mdcase"
   rm -rf "$D" && mkdir -p "$D" && cp "$T/cells/$c".* "$D/"
@@ -246,11 +266,15 @@ est "$T/est/pst_inv_3.v" pst_inv_3 pst_inv_2 pst_inv_4 3 "$T/no_st.tsv"
 est "$T/est/pst_buf_6.v" pst_buf_6 pst_buf_4 pst_buf_8 6 "$T/no_st.tsv"
 est "$T/est/st_inv_3.v" st_inv_3 classic_inv_2 classic_inv_4 3 "$T/no_st.tsv (style classic: no st inv is characterised)"
 ! command -v iverilog >/dev/null || { iverilog -o "$T/est.vvp" "$T/est"/*.v 2>"$T/err" && ok || bad "iverilog on the estimated models: $(head -3 "$T/err")"; }
-: >"$T/empty.tsv"
-expect_error 2 "pst_inv_3: no inv cell with the arc A => Y is characterised in $T/empty.tsv" gen --cell pst_inv_3 --specify "$T/empty.tsv"
+# the table as committed, without a row, missing: classic_inv_3 (no row of its own, drawn in 0.01 s)
+refusal specify_intact pass "" "$T/spec_ok" "$BIN" gen --cell classic_inv_3 --specify "$SPEC" --out "$T/spec_ok"
+echo "# a deliberate test bug (tests/cli_test.sh): a specify table without a row" >"$T/empty.tsv"
+refusal specify_empty fail "classic_inv_3: no inv cell with the arc A => Y is characterised in $T/empty.tsv" "$T/spec_empty" \
+  "$BIN" gen --cell classic_inv_3 --specify "$T/empty.tsv" --out "$T/spec_empty"
+refusal specify_missing fail "cannot read the specify table $T/none.tsv" "$T/spec_none" \
+  "$BIN" gen --cell classic_inv_3 --specify "$T/none.tsv" --out "$T/spec_none"
 grep '^pst_inv' "$SPEC" >"$T/inv_only.tsv"
 expect_error 2 "pst_buf_6: no buf cell with the arc A => X is characterised" gen --cell pst_inv_3,pst_buf_6 --specify "$T/inv_only.tsv"
-expect_error 2 "cannot read the specify table $T/none.tsv" gen --cell pst_inv_3 --specify "$T/none.tsv"
 
 # a released name from another topology: the committed figures are not copied
 mkdir -p "$T/wn" && cp "$ROOT"/topologies/* "$T/wn/"

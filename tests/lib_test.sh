@@ -8,7 +8,8 @@
 # committed lib/, build/cells and build/extract (`make lib`; CI's lib stage runs first and its tt
 # re-simulation's measurements are reused). Prints "N passed, M failed"; exit 1 on a failure.
 # NOGATE: a case runner; it fails when a gate decided other than its case expects (the limits are in
-# the scripts it runs, at their GATE markers) or a case could not be made
+# the scripts it runs, at their GATE markers; a missing input's refusal is judged here: GATE
+# lib_input_refused) or a case could not be made
 set -u
 "$(dirname "$0")/../flow/needkit.sh" lib_test || exit 1
 cd "$(dirname "$0")/.."
@@ -18,26 +19,34 @@ trap 'rm -rf "$T"' EXIT
 pass=0 fail=0
 ok()  { echo "PASS $1"; pass=$((pass + 1)); }
 bad() { echo "FAIL $1"; fail=$((fail + 1)); }
+# lib_input_refused (tests/gates/cases.tsv): the characteriser, the datasheet bench and the Liberty
+# writer with an input that is not there (a netlist, a characterisation result) must fail with the
+# line naming it and leave no result; with the input there they write one. The outcomes are kept
+# here and recorded once the record of runner lib is started (below)
+inputs=()
+incase() { inputs+=("$1"$'\t'"$2"$'\t'"$3"); }   # CASE EXPECT GOT
 
 char() {   # char CELL NETLIST TABLES -> runs the characteriser, output in $T/CELL.{json,err}
     python3 char/characterise.py --cell "$1" --sym "$C/$1.sym" --netlist "$2" \
         --corner tt_025C_1v80 --tables "$3" --out "$T/$1.json" >"$T/$1.out" 2>"$T/$1.err"
 }
-expect_error() {   # NAME CELL NETLIST PATTERN...
+expect_error() {   # NAME CELL NETLIST PATTERN...; with INCASE=CASE also a case of lib_input_refused
     local name=$1 cell=$2 net=$3; shift 3
     echo '{"stale": true}' >"$T/$cell.json"     # an old result must not survive a failure
-    if char "$cell" "$net" "$C/tables_1x1.tsv"; then bad "$name: exit status 0"; return; fi
+    if char "$cell" "$net" "$C/tables_1x1.tsv"; then bad "$name: exit status 0"; [ -z "${INCASE:-}" ] || incase "$INCASE" fail pass; return; fi
     [ -e "$T/$cell.json" ] && { bad "$name: result file left behind"; return; }
     for p in "$@"; do
         grep -q -- "$p" "$T/$cell.err" || { bad "$name: no '$p' in: $(cat "$T/$cell.err")"; return; }
     done
     ok "$name: $(head -c 160 "$T/$cell.err")"
+    [ -z "${INCASE:-}" ] || incase "$INCASE" fail fail   # GATE: lib_input_refused (refused: non-zero, named, no result)
 }
 
 # control case: the same bench on a plain inverter works
 if char t_good "$C/t_good.spice" "$C/tables_1x1.tsv" && [ -s "$T/t_good.json" ]; then
-    ok "good inverter characterises"; else bad "good inverter: $(cat "$T/t_good.err")"; fi
-expect_error "missing netlist" t_good "$C/no_such.spice" "t_good" "missing netlist"
+    ok "good inverter characterises"; incase char_netlist_present pass pass
+else bad "good inverter: $(cat "$T/t_good.err")"; incase char_netlist_present pass fail; fi
+INCASE=char_netlist_missing expect_error "missing netlist" t_good "$C/no_such.spice" "t_good" "missing netlist $C/no_such.spice"
 expect_error "no output transition" t_noswitch "$C/t_noswitch.spice" \
     "t_noswitch: arc A->Y (input rise, output fall)" "no output transition"
 expect_error "non-converging simulation" t_nonconv "$C/t_nonconv.spice" \
@@ -58,19 +67,22 @@ sheet() {
     python3 timing/characterise.py "$1" tt --cells "$T/dcells" --ext "$T/dext" --kitext "$T/dkit" \
         --out "$T/ds" >"$T/ds_$1.out" 2>"$T/ds_$1.err"
 }
-expect_sheet_error() {   # NAME CELL PATTERN...
+expect_sheet_error() {   # NAME CELL PATTERN...; with INCASE=CASE also a case of lib_input_refused
     local name=$1 cell=$2; shift 2
     mkdir -p "$T/ds" && echo '{"stale": true}' >"$T/ds/${cell}_tt.json"
-    if sheet "$cell"; then bad "$name: exit status 0"; return; fi
+    if sheet "$cell"; then bad "$name: exit status 0"; [ -z "${INCASE:-}" ] || incase "$INCASE" fail pass; return; fi
     [ -e "$T/ds/${cell}_tt.json" ] && { bad "$name: result file left behind"; return; }
     [ "$(wc -l <"$T/ds_$cell.err")" -eq 1 ] || { bad "$name: not one line: $(cat "$T/ds_$cell.err")"; return; }
     for p in "$@"; do
         grep -q -- "$p" "$T/ds_$cell.err" || { bad "$name: no '$p' in: $(cat "$T/ds_$cell.err")"; return; }
     done
     ok "$name: $(head -c 160 "$T/ds_$cell.err")"
+    [ -z "${INCASE:-}" ] || incase "$INCASE" fail fail   # GATE: lib_input_refused (refused: one line, named, no result)
 }
 sheet_setup t_good "$C/t_good.spice"
-if sheet t_good && python3 -c '
+sheet t_good; rc=$?
+[ $rc -eq 0 ] && [ -s "$T/ds/t_good_tt.json" ] && incase sheet_netlist_present pass pass || incase sheet_netlist_present pass fail
+if [ $rc -eq 0 ] && python3 -c '
 import json, sys
 r = json.load(open(sys.argv[1]))
 for x in "dk":   # same netlist on both sides: the same figures, FO4 slower than the 10 fF point
@@ -79,7 +91,8 @@ assert abs(r["d"]["fo4_delay_ps"] / r["k"]["fo4_delay_ps"] - 1) < 1e-3, (r["d"],
 ' "$T/ds/t_good_tt.json"; then ok "datasheet bench on a good inverter: FO4 and the 10 fF point"
 else bad "datasheet bench on a good inverter: $(cat "$T/ds_t_good.err")"; fi
 sheet_setup t_missing ""
-expect_sheet_error "datasheet bench, missing netlist" t_missing "t_missing tt" "missing extracted netlist"
+INCASE=sheet_netlist_missing expect_sheet_error "datasheet bench, missing netlist" t_missing "t_missing tt" \
+    "missing extracted netlist .*/t_missing/t_missing_rc.spice"
 sheet_setup t_noswitch "$C/t_noswitch.spice"
 expect_sheet_error "datasheet bench, no output transition" t_noswitch "t_noswitch tt: t_noswitch arc A->Y" \
     "no output transition"
@@ -104,6 +117,11 @@ else bad "datasheet bench, our cell named like the kit cell: $(cat "$T/ds_$KIT.e
 # is recorded in build/gates/results/lib.tsv (tests/gates/record.py).
 R=lib
 python3 tests/gates/record.py "$R" --start
+for l in "${inputs[@]}"; do   # the cases of lib_input_refused above
+    IFS=$'\t' read -r c e g <<<"$l"
+    python3 tests/gates/record.py "$R" lib_input_refused "$c" "$e" "$g" && echo "CASE lib_input_refused $c: $g (expected $e)" \
+        || bad "lib_input_refused $c: expected $e, decided $g"
+done
 CELLS=${LIB_TEST_CELLS:-build/cells}   # the cells (and below the extraction, measurements) CI made
 DMG="python3 tests/cases/libgates/damage.py"
 TTL=lib/mazebufgen__tt_025C_1v80.lib SSL=lib/mazebufgen__ss_100C_1v60.lib FFL=lib/mazebufgen__ff_n40C_1v95.lib
@@ -111,11 +129,13 @@ LEF=lib/mazebufgen.lef
 TLEF=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 NET=tests/cases/lib/sta_top.v
 gate() {   # GATE CASE EXPECT PATTERN COMMAND...: the gate passes (exit 0) or fails (non-zero and a
-           # line matching PATTERN, the gate's own failure); anything else did not decide
+           # line matching PATTERN, the gate's own failure); anything else did not decide. With
+           # ALONE=REGEX set, a failure must also be the only line matching REGEX (one item fails
+           # while every other item of the check passes)
     local g=$1 c=$2 e=$3 pat=$4 rc got; shift 4
     "$@" >"$T/gate.out" 2>&1; rc=$?
     if [ $rc -eq 0 ]; then got=pass
-    elif grep -q -- "$pat" "$T/gate.out"; then got=fail
+    elif grep -q -- "$pat" "$T/gate.out" && { [ -z "${ALONE:-}" ] || [ "$(grep -c -- "$ALONE" "$T/gate.out")" -eq 1 ]; }; then got=fail
     else
         [ "$e" = pass ] && got=fail || got=pass
         python3 tests/gates/record.py "$R" "$g" "$c" "$e" "$got"
@@ -161,6 +181,34 @@ if [ -s "$EXT/tie_1/tie_1_rc.spice" ] && ls "$CELLS"/*.sym >/dev/null 2>&1; then
         mk x.lib leak "$TTL" "$MEAS" tie_1 1 "$off" "$T/x.lib" &&
             gate resim_leak_floor "tie_1_$name" "$exp" "^RESIM tie_1 .*FAIL" $RSC "$T/x.lib"
     done
+    # the same cases at ss and ff, each corner's own file against its own re-simulation (CI's lib
+    # stage: build/lib/resim-CORNER, or one run here as above): one cell's table (a cell of
+    # verify/ci.tsv at that corner) or tie_1's leakage just past or inside, every other cell and
+    # figure as committed, so the cell's line must be the only failing one (ALONE)
+    for KC in ss_100C_1v60:"$SSL":pst_buf_16 ff_n40C_1v95:"$FFL":fold_inv_4; do
+        IFS=: read -r K KL RC <<<"$KC"
+        k=${K%%_*}
+        RK="python3 char/resim.py --corner $K"
+        MK=${LIB_TEST_MEAS_DIR:-build/lib}/resim-$K/measured.json
+        if ! $RK --lib "$KL" --celldir "$CELLS" --extdir "$EXT" --measured "$MK" >"$T/m.out" 2>&1; then
+            MK=$T/rsm_$k/measured.json
+            $RK --lib "$KL" --celldir "$CELLS" --extdir "$EXT" --work "$T/rsm_$k" >"$T/m.out" 2>&1
+        fi
+        RKC="$RK --celldir $CELLS --extdir $EXT --measured $MK --lib"
+        gate resim_tol "committed_$k" pass "^RESIM .*FAIL" $RKC "$KL"
+        for key in cell_rise cell_fall rise_transition fall_transition; do
+            for f in up_past:1.101:fail up_inside:1.099:pass down_past:0.899:fail down_inside:0.901:pass; do
+                IFS=: read -r name fac exp <<<"$f"
+                mk x.lib table "$KL" "$MK" "$RC" $key "$fac" "$T/x.lib" &&
+                    ALONE="^RESIM .*FAIL" gate resim_tol "${k}_${RC}_${key}_$name" "$exp" "^RESIM $RC .*FAIL" $RKC "$T/x.lib"
+            done
+        done
+        for f in up_past:1.01:fail up_inside:0.99:pass down_past:-1.01:fail down_inside:-0.99:pass; do
+            IFS=: read -r name off exp <<<"$f"
+            mk x.lib leak "$KL" "$MK" tie_1 1 "$off" "$T/x.lib" &&
+                ALONE="^RESIM .*FAIL" gate resim_leak_floor "${k}_tie_1_$name" "$exp" "^RESIM tie_1 .*FAIL" $RKC "$T/x.lib"
+        done
+    done
 else bad "resim cases: no $EXT/tie_1 or $CELLS (run make lib first)"; fi
 
 # resim on a test inverter: true tables pass, tables 20 % off fail; a leaky cell without arcs
@@ -199,13 +247,38 @@ PY
                     $RS --lib "$T/x.lib" --celldir "$T/lcells" --extdir "$T/ext" --measured "$TM"
         done
     else bad "resim measurement of t_good and t_leak: $(cat "$T/rs.out")"; fi
+    # t_leak at ss and ff: added to a copy of that corner's committed file and measured there (one
+    # operating point per corner); its leakage at sim x 1 +- (tol +- e)
+    for KC in ss_100C_1v60:"$SSL" ff_n40C_1v95:"$FFL"; do
+        IFS=: read -r K KL <<<"$KC"
+        k=${K%%_*}
+        RK="python3 char/resim.py --corner $K"
+        mk kl.lib addleak "$KL" t_leak "$T/kl_$k.lib" || continue
+        $RK --lib "$T/kl_$k.lib" --celldir "$T/lcells" --extdir "$T/ext" --work "$T/rs_$k" >"$T/rs_$k.out" 2>&1
+        TMK=$T/rs_$k/measured.json
+        [ -s "$TMK" ] || { bad "resim measurement of t_leak at $K: $(cat "$T/rs_$k.out")"; continue; }
+        for f in up_past:1.101:fail up_inside:1.099:pass down_past:0.899:fail down_inside:0.901:pass; do
+            IFS=: read -r name fac exp <<<"$f"
+            mk x.lib leak "$T/kl_$k.lib" "$TMK" t_leak "$fac" 0 "$T/x.lib" &&
+                gate resim_tol "${k}_t_leak_leakage_$name" "$exp" "^RESIM t_leak .*FAIL" \
+                    $RK --lib "$T/x.lib" --celldir "$T/lcells" --extdir "$T/ext" --measured "$TMK"
+        done
+    done
 else bad "5x5 characterisation of t_good: $(cat "$T/t_good.err" "$T/mk.out" 2>/dev/null)"; fi
 
-# Liberty writer: a missing result means no library at all
+# Liberty writer: a missing result means no library at all; with the result there (t_good's 5x5
+# characterisation above), a library (lib_input_refused: liberty_results_present, liberty_result_missing)
+got=fail
+python3 char/liberty.py --corner tt_025C_1v80 --out "$T/one.lib" "$T/t_good.json" >"$T/lib1.out" 2>&1 && [ -s "$T/one.lib" ] && got=pass
+python3 tests/gates/record.py "$R" lib_input_refused liberty_results_present pass $got && ok "liberty with its result: $(cat "$T/lib1.out")" \
+    || bad "liberty with its result: $(cat "$T/lib1.out")"
+got=
 if python3 char/liberty.py --corner tt_025C_1v80 --out "$T/miss.lib" "$T/t_good.json" "$T/t_noswitch.json" \
-        >"$T/lib.out" 2>&1; then bad "liberty with a missing result: exit status 0"
+        >"$T/lib.out" 2>&1; then bad "liberty with a missing result: exit status 0"; got=pass
 elif [ -e "$T/miss.lib" ]; then bad "liberty with a missing result: file written"
-else ok "liberty with a missing result: $(cat "$T/lib.out")"; fi
+elif ! grep -q "missing characterisation result $T/t_noswitch.json" "$T/lib.out"; then bad "liberty with a missing result: not named: $(cat "$T/lib.out")"
+else ok "liberty with a missing result: $(cat "$T/lib.out")"; got=fail; fi   # GATE: lib_input_refused
+[ -z "$got" ] || python3 tests/gates/record.py "$R" lib_input_refused liberty_result_missing fail $got >/dev/null
 
 # lib-sta (flow/lib/check_sta.py): OpenSTA's messages, the cell count, the timed path
 NC=$(ls "$CELLS"/*.sym 2>/dev/null | wc -l)
@@ -229,6 +302,27 @@ mk x.lib dupcell "$TTL" pst_inv_1 pst_inv_1_copy "$T/x.lib" &&
 gate lib_sta_paths committed_tt pass "STA: FAIL .*path" $STA "$TTL" $NET sta_top "$NC"
 mk x.lib notiming "$TTL" st_inv_1 "$T/x.lib" &&
     gate lib_sta_paths one_arc_removed fail "STA: FAIL .*path" $STA "$T/x.lib" $NET sta_top "$NC"
+# the same cases on the ss and ff files (lib-sta checks each corner's file on its own: the damaged
+# corner must fail while the other two, as committed, pass: their committed_* cases)
+for KL in ss:"$SSL" ff:"$FFL"; do
+    IFS=: read -r k L <<<"$KL"
+    gate lib_sta_msgs "committed_$k" pass "STA: FAIL OpenSTA says" $STA "$L" $NET sta_top "$NC"
+    head -c 3000 "$L" >"$T/trunc.lib"
+    gate lib_sta_msgs "truncated_$k" fail "STA: FAIL OpenSTA says" $STA "$T/trunc.lib" $NET sta_top "$NC"
+    mk x.lib sub "$L" 'related_pin : "A"' 'related_pin : "B"' "$T/x.lib" 'cell ("st_inv_1")' &&
+        gate lib_sta_msgs "related_pin_renamed_$k" fail "STA: FAIL OpenSTA says" $STA "$T/x.lib" $NET sta_top "$NC"
+    mk x.lib dropcell "$L" pst_inv_1 "$T/x.lib" &&
+        gate lib_sta_msgs "netlist_cell_missing_$k" fail "STA: FAIL OpenSTA says" $STA "$T/x.lib" $NET sta_top "$NC"
+    gate lib_sta_cells "committed_$k" pass "STA: FAIL library has" $STA "$L" $NET sta_top "$NC"
+    gate lib_sta_cells "committed_${k}_net23" pass "STA: FAIL library has" $STA "$L" "$T/net23.v" sta_top "$NC"
+    mk x.lib dropcell "$L" pst_inv_1 "$T/x.lib" &&
+        gate lib_sta_cells "one_cell_less_$k" fail "STA: FAIL library has" $STA "$T/x.lib" "$T/net23.v" sta_top "$NC"
+    mk x.lib dupcell "$L" pst_inv_1 pst_inv_1_copy "$T/x.lib" &&
+        gate lib_sta_cells "one_cell_more_$k" fail "STA: FAIL library has" $STA "$T/x.lib" $NET sta_top "$NC"
+    gate lib_sta_paths "committed_$k" pass "STA: FAIL .*path" $STA "$L" $NET sta_top "$NC"
+    mk x.lib notiming "$L" st_inv_1 "$T/x.lib" &&
+        gate lib_sta_paths "one_arc_removed_$k" fail "STA: FAIL .*path" $STA "$T/x.lib" $NET sta_top "$NC"
+done
 
 # lib-lef (flow/lib/check_lef.py): OpenROAD's messages, placement on unithddbl rows, macro size
 LC="python3 flow/lib/check_lef.py $TLEF"

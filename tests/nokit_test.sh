@@ -56,6 +56,7 @@ cases=(
   "simcheck_test|tests/simcheck_test.sh"
   "runfolder_verify_test|tests/runfolder_verify_test.sh $B/mazebufgen"
   "runfolder_timing_test|tests/runfolder_timing_test.sh"
+  "garbled_layout|python3 tests/garbled_layout_test.py"
 )
 [ -n "${GATES_NORECORD:-}" ] || python3 "$ROOT/tests/gates/record.py" nokit --start
 results=()  # "gate<TAB>case<TAB>expect<TAB>got", recorded at the end in one process

@@ -142,14 +142,16 @@ done
 [ -z "$(ls -A "$OUT/cwd")" ] && ok || bad "sessions wrote into the folder they were started from: $(ls -A "$OUT/cwd" | tr '\n' ' ')"
 
 # verify/bench.py on its session's log (--from-log): as written (pass, the same JSON), and a copy with its
-# first transient measurement line garbled (must fail in one line naming it); no JSON on failure
+# first transient measurement line garbled (must fail in one line naming it); no JSON on failure. Both
+# are cases of the gate verify_input_refused (judged here)
 LOG=$OUT/parallel/bench/work/${C1}_$BC/$C1.log
 fromlog() {  # LOG JSON -> status; stderr in JSON.err
   python3 verify/bench.py --lib "$ROOT/lib/mazebufgen__$BC.lib" --cell "$C1" --corner "$BC" --netlist "$EXT/$C1/${C1}_rc.spice" \
     --out "$2" --from-log "$1" >/dev/null 2>"$2.err"
 }
-if fromlog "$LOG" "$OUT/cases/fromlog.json" && cmp -s "$OUT/cases/fromlog.json" "$A"; then ok
-else bad "bench.py --from-log on $LOG: '$(head -n 1 "$OUT/cases/fromlog.json.err")', or a JSON other than the session's"; fi
+if fromlog "$LOG" "$OUT/cases/fromlog.json" && cmp -s "$OUT/cases/fromlog.json" "$A"; then ok; got=pass
+else bad "bench.py --from-log on $LOG: '$(head -n 1 "$OUT/cases/fromlog.json.err")', or a JSON other than the session's"; got=fail; fi
+python3 tests/gates/record.py $R verify_input_refused log_as_written pass $got || bad "verify_input_refused log_as_written: decided $got"
 G=$OUT/cases/garbled.log
 awk -v f="$C1" 'BEGIN { print "* DELIBERATE TEST BUG (tests/runfolder_verify_test.sh): a copy of the session log of " f " with its first transient measurement line garbled; bench.py must refuse it" }
   !done && $1 == "VM" && $2 ~ /^tr_/ && NF == 4 { $4 = $4 "x"; done = 1; line = $0 } { print } END { print line > "/dev/stderr"; exit !done }' \
@@ -158,9 +160,12 @@ GL=$(cat "$G.line")
 fromlog "$G" "$OUT/cases/garbled.json"
 rc=$?
 msg=$(cat "$OUT/cases/garbled.json.err")
+# GATE: verify_input_refused (a garbled log: status 1, one line naming the line and the log, no JSON)
 if [ $rc -eq 1 ] && [ "$(wc -l <"$OUT/cases/garbled.json.err")" -eq 1 ] && [ ! -e "$OUT/cases/garbled.json" ] &&
-   [ "$msg" = "verify bench $BC $C1: FAIL unparsable measurement line '$GL' (see $G)" ]; then ok
-else bad "bench.py on the garbled log: status $rc, '$msg' (want 1 and one line naming '$GL' and $G)"; fi
+   [ "$msg" = "verify bench $BC $C1: FAIL unparsable measurement line '$GL' (see $G)" ]; then ok; got=fail
+else bad "bench.py on the garbled log: status $rc, '$msg' (want 1 and one line naming '$GL' and $G)"; got=; [ $rc -ne 0 ] || got=pass; fi
+[ -z "$got" ] || python3 tests/gates/record.py $R verify_input_refused log_line_garbled fail $got \
+  || bad "verify_input_refused log_line_garbled: decided $got"
 echo "garbled log: $msg"
 
 echo "runfolder_verify_test: $pass passed, $fail failed"

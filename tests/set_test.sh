@@ -70,13 +70,23 @@ expect2 "not start:stop:step" --cell pst_inv_1 --charges 1:10
 expect2 "not a one-input" --cell tie_1
 expect2 "needs --cell" --taus 2:30:2
 expect2 "must be at least 1" --cell pst_inv_1 --prop-factor 0.5
+# GATE: set_input_refused: an input file missing (no extraction and no layout to extract it from; a
+# --netlist that is not there) is refused: exit 2, one line naming it, nothing written. With the file
+# there the same command runs: the fresh clone below (layout_present) and --netlist on its extraction
+# (netlist_present, with the limit cases)
+setin() {  # CASE EXPECT STATUS PATTERN ERR: a case of set_input_refused from a run's status and stderr
+  local got
+  if [ "$3" -eq 0 ]; then got=pass
+  elif [ "$3" -eq 2 ] && [ "$(wc -l <"$5")" -eq 1 ] && grep -q -- "$4" "$5"; then got=fail
+  else bad "set_input_refused $1: status $3, '$(cat "$5")' (want 2 and one line '$4')"; return; fi
+  gcase set_input_refused "$1" "$2" $got "$([ $got = fail ] && cat "$5" || echo "exit 0")"
+}
 # no extraction and no layout to extract it from: one line, exit 2, nothing written
 "$BIN" set --cell pst_inv_1 --extract "$OUT/none" --mag-dir "$OUT/none" --out "$OUT/bad" >/dev/null 2>"$OUT/err"
-[ $? -eq 2 ] && [ "$(wc -l <"$OUT/err")" -eq 1 ] && grep -q "no layout .*pst_inv_1.mag .*(run make first)" "$OUT/err" && ok \
-  || bad "missing extraction and layout: $(cat "$OUT/err")"
+setin layout_missing fail $? "no layout .*pst_inv_1.mag .*(run make first)" "$OUT/err"
 # --netlist: nothing is extracted, a missing file is an error
 "$BIN" set --cell pst_inv_1 --netlist "$OUT/none/x_rc.spice" --extract "$OUT/none" --mag-dir "$MAGS" --out "$OUT/bad" >/dev/null 2>"$OUT/err"
-[ $? -eq 2 ] && grep -q "no netlist $OUT/none/x_rc.spice" "$OUT/err" && ok || bad "missing --netlist: $(cat "$OUT/err")"
+setin netlist_missing fail $? "no netlist $OUT/none/x_rc.spice" "$OUT/err"
 [ ! -e "$OUT/bad" ] && [ ! -e "$OUT/none" ] && ok || bad "bad arguments left files in $OUT/bad or $OUT/none"
 # a fresh clone after `make`: the generated cells but no build/extract. set (default folders, run
 # from the clone) extracts the one cell it needs, with the same Magic rule as `make extract`, and runs
@@ -84,6 +94,7 @@ F=$OUT/fresh
 mkdir -p "$F/build/cells" && cp "$MAGS/classic_inv_1.mag" "$F/build/cells/"
 (cd "$F" && "$BIN" set --cell classic_inv_1 --taus 2:2:2 --charges 2:4:2 --noise none --out out >out.txt 2>err.txt)
 rc=$?
+setin layout_present pass $rc "" "$F/err.txt"
 if [ $rc -eq 0 ] && grep -q "^set: extracting classic_inv_1 (Magic" "$F/err.txt" && [ -s "$F/out/classic_inv_1_tt_qcrit.csv" ] \
    && [ "$(ls "$F/build/extract")" = classic_inv_1 ]; then ok
 else bad "fresh clone: status $rc, '$(grep -v '^set ' "$F/err.txt" | tail -n 2)', extract folder: $(ls "$F/build/extract" 2>&1 | tr '\n' ' ')"; fi
@@ -122,7 +133,12 @@ else
     ( "$BIN" set --cell pst_inv_1 --netlist "$OUT/collapse_$T.spice" --label collapse_$T "${SMALL[@]}" \
       --out "$OUT/collapse/$T" >/dev/null 2>"$OUT/collapse_$T.log"; echo $? >"$OUT/collapse_$T.rc" ) &
   done
+  ( "$BIN" set --cell classic_inv_1 --netlist "$FN" --label netlist_present "${SMALL[@]}" --out "$OUT/netlist_present" \
+    >/dev/null 2>"$OUT/netlist_present.log"; echo $? >"$OUT/netlist_present.rc" ) &
   wait
+  rc=$(cat "$OUT/netlist_present.rc")
+  [ $rc -ne 0 ] || [ -s "$OUT/netlist_present/netlist_present_qcrit.csv" ] || { rc=1; bad "netlist_present: no qcrit.csv"; }
+  setin netlist_present pass $rc "" "$OUT/netlist_present.log"
   for L in $((M - 1)) $M; do
     rc=$(cat "$OUT/limit_$L.rc")
     if [ $rc -eq 1 ] && grep -q "strike run: high state, rise constant 2 ps, charge 2 fC: timepoint limit $L reached" "$OUT/limit_$L.log" \
@@ -173,9 +189,9 @@ echo "set_test: four sweeps in $(( $(date +%s) - t0 )) s"
 # GATE cases: set_replica_not_effective. replica_min_share moved just above the intact cell's smaller
 # share s (of the two states, measured by the sweep above: the flag must rise) and just below it (it
 # must not): s x (1 +- 1e-3), two short runs of the intact cell
-SHI=$(info "$OUT/pst_inv_1_tt_info.csv" replica_share_high) SLO=$(info "$OUT/pst_inv_1_tt_info.csv" replica_share_low)
-SMIN=$(awk -v a="$SHI" -v b="$SLO" 'BEGIN { if (a > 0 && b > 0) printf "%.12g", a < b ? a : b }')
-if [ -z "$SMIN" ]; then bad "no replica shares measured ('$SHI', '$SLO')"
+# (the smaller share: tests/cases/set/replica.py, which tests/order_strike_test.py feeds in both orders)
+SMIN=$(python3 "$ROOT/tests/cases/set/replica.py" smaller "$OUT/pst_inv_1_tt_info.csv" 2>"$OUT/smin.err")
+if [ -z "$SMIN" ]; then bad "$(cat "$OUT/smin.err")"
 else
   for k in above below; do
     bench_copy replica_min_share "$(awk -v s="$SMIN" -v k=$k 'BEGIN { printf "%.12g", s * (k == "above" ? 1.001 : 0.999) }')" "$OUT/share_$k.tsv"
@@ -330,10 +346,10 @@ join "$OUT/x.q" "$OUT/c.q" | join - "$OUT/p.q" | join - "$OUT/s.q" | sort -t_ -k
 # the classic cell's Qcrit within one sweep step, at every rise constant and in both states. Its miss is a row of reports/unmet.tsv (flow/unmet/unmet.py):
 # a miss not listed fails, and so does a listed row once it is met or its measured value changed.
 # GATE: set_replica_cut_step: |cut - classic| (bisection Qcrit) <= one sweep step (STEP fC) at every
-# rise constant in both states; prints "MET MEASURED" (1 when met; the worst key)
+# rise constant in both states; prints "MET MEASURED" (1 when met; the worst key), or nothing and the
+# reason on stderr (tests/cases/set/replica.py, which tests/order_strike_test.py feeds in both orders)
 cut_figure() {  # CUT.q CLASSIC.q
-  join "$1" "$2" | awk -v st=$STEP '{ d = $4 - $8; if (d < 0) d = -d; if (k == "" || d > w) { w = d; k = $1; c = $4; q = $8 } }
-    END { split(k, kk, "_"); printf "%d %s\n", (k != "" && w <= st), sprintf("%.1f_vs_%.1f_fC_(%s,_%s_ps)", c, q, kk[1], kk[2]) }'
+  python3 "$ROOT/tests/cases/set/replica.py" worst "$1" "$2" "$STEP"
 }
 # the figure (met or not, measured) against its row of reports/unmet.tsv: flow/unmet/unmet.py's gates
 # unmet_listed, unmet_stale, unmet_latest (LIST: the list, a copy for the cases)
@@ -341,7 +357,8 @@ unmet_expect() {  # MEASURED MET LOG [LIST]
   python3 "$ROOT/flow/unmet/unmet.py" ${4:+--list "$4"} expect replica_cut_qcrit pst_inv_1 --target "|cut - classic| <= 1 step (2 fC)" \
     --measured "$1" --met "$2" --command "make set-test" >"$3" 2>&1
 }
-read -r met worst < <(cut_figure "$OUT/x.q" "$OUT/c.q")
+read -r met worst < <(cut_figure "$OUT/x.q" "$OUT/c.q" 2>"$OUT/worst.err")
+[ -n "$met" ] || bad "replica-cut figure: $(cat "$OUT/worst.err")"
 measured=$(echo "$worst" | tr '_' ' ')
 if unmet_expect "$measured" "$met" "$OUT/unmet.txt"; then ok
 else bad "unmet list: $(cat "$OUT/unmet.txt")"; fi

@@ -1,16 +1,16 @@
 #!/usr/bin/env bash
 # The unmet list (flow/unmet/unmet.py): a miss that is not listed, a listed row that is now met
-# (stale), a row whose measured value is not the latest, an unknown figure, a malformed list and a
-# repeated row each fail; the list as committed agrees with the measurements, the tries of its
-# not_built rows (build/mazebufgen, made by `make test`) and the known misses measured from verify/
-# and lib/. The cells' widths come from .sym files made here (sites N); no kit is needed.
+# (stale), a row whose measured value is not the latest each fail; the list as committed agrees
+# with the measurements, the tries of its not_built rows (build/mazebufgen, made by `make test`)
+# and the known misses measured from verify/ and lib/. The cells' widths come from .sym files made here (sites N); no kit is needed.
 # Then the gate cases (tests/cases/testunit/unmet_cases.py, runner "unmet"): every target of
 # timing/targets*.tsv with a measured value at the target and 1e-5 (reports/speed.tsv's last digit)
 # past it, listed and not; a site over; stale rows one step either side; a row's value one unit of
 # its last printed digit off; a row nothing measures; not_built rows whose try builds, is refused
 # otherwise or cannot run, and the row of a cell or option of spec/releases.tsv removed; each known
-# miss at its limit and one short of it, its row removed or said "not measured". Recorded with
-# tests/gates/record.py.
+# miss at its limit and one short of it, its row removed or said "not measured"; and each input
+# missing or garbled (the list malformed, reports/speed.tsv missing, a row cut or a value not a
+# number, a .sym without one `sites N` line), refused in one line. Recorded with tests/gates/record.py.
 # NOGATE: a test runner; it fails when a case is decided otherwise than it expects.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -43,22 +43,8 @@ expect 1 "STALE ROW: sites_max pst_inv_1" --list "$L" check --cells "$T/cells2"
 # an old measured value
 sed $'s/^sites_max\tpst_inv_1\t\\([^\t]*\\)\t[^\t]*/sites_max\tpst_inv_1\t\\1\t99/' "$L" >"$T/l2"
 expect 1 "OUTDATED ROW: sites_max pst_inv_1" --list "$T/l2" check --cells "$T/cells"
-# malformed lists
-{ cat "$L"; printf 'made_up\tx\t1\t2\tmake\twhy\n'; } >"$T/l3"
-expect 1 "unknown figure 'made_up'" --list "$T/l3" rows
-{ cat "$L"; sed -n 2p "$L"; } >"$T/l4"
-expect 1 "rows listed twice" --list "$T/l4" rows
-{ cat "$L"; printf 'sites_max\tx\t\t2\tmake\twhy\n'; } >"$T/l5"
-expect 1 "must be filled" --list "$T/l5" rows
-sed '1s/why/reason/' "$L" >"$T/l6"
-expect 1 "header must be" --list "$T/l6" rows
-# a not_built row holds the one target; a known miss is "not measured" with command "none", or neither
-{ cat "$L"; printf 'not_built\tx\tbuilt\texit 2: x\tfalse\twhy\n'; } >"$T/l9"
-expect 1 "a not_built row's target is" --list "$T/l9" rows
-{ cat "$L"; printf 'known_miss\tx\tT\tnot measured\tmake\twhy\n'; } >"$T/l10"
-expect 1 "a known miss is measured 'not measured' with command 'none'" --list "$T/l10" rows
-{ cat "$L"; printf 'known_miss\tx\tT\t3\tnone\twhy\n'; } >"$T/l11"
-expect 1 "a known miss is measured 'not measured' with command 'none'" --list "$T/l11" rows
+# malformed lists (a row of an unknown figure, twice, with a column empty, the header changed, a not_built
+# target or a known miss's value and command apart): cases of unmet_input_refused, in unmet_cases.py below
 # a not_built row's try that builds (pst_inv_1 is a release cell): stale; the check prints each try
 { cat "$L"; printf 'not_built\tpst_inv_1\tbuilds (exit 0)\texit 2: x\tbuild/mazebufgen gen --cell pst_inv_1 --out {tmp}\twhy\n'; } >"$T/l12"
 expect 1 "STALE ROW: not_built pst_inv_1" --list "$T/l12" check --cells "$T/cells"

@@ -230,6 +230,11 @@ def limit_cases(r):
         yield f"{n}_none_unmeasured", "upper", "pass", ("cells", 0), "check --all-cells on every measured cell"
         yield f"{n}_none_measured", "lower", "fail", ("nomeas", 1), "check (no --all-cells) given no measurement file"
         yield f"{n}_one_measured", "lower", "pass", ("nomeas", 0), "check (no --all-cells) given one cell's measurement"
+    elif k == "cells:part":     # a corner measured in part (verify/ci.tsv): no --all-cells
+        yield f"{n}_one_not_in_file", "upper", "fail", ("partcells", 1), "check on every cell measured there, the Liberty without CELL (measured but not in the file)"
+        yield f"{n}_all_in_file", "upper", "pass", ("partcells", 0), "check on every cell measured there, the Liberty as committed"
+        yield f"{n}_none_measured", "lower", "fail", ("nomeas", 1), "check given no measurement file"
+        yield f"{n}_one_measured", "lower", "pass", ("nomeas", 0), "check given CELL's measurement"
     elif k in ("maxcap", "maxcap:swap"):
         sw = " (rise and fall transition tables swapped: the worse edge is fall)" if k.endswith("swap") else ""
         lim = "L = min(the check's crossing, the last load index)"
@@ -408,6 +413,13 @@ def run_limit(ctx, r, how, base):
         jsons = [ctx.json(corner, c) for c in cells]
     elif op == "nomeas":
         jsons = [] if x else jsons
+    elif op == "partcells":
+        jsons = [ctx.json(corner, c) for c in ctx.lists[corner]]
+        if cell not in ctx.lists[corner] or len(jsons) < 2:
+            raise ValueError(f"{cell} is not one of several cells measured at {corner}")
+        if x:
+            a, b = damage.cell_span(text, cell)
+            libp = ctx.write_lib(f"{r['set']}: cell {cell} removed", text[:a] + text[b:])
     elif op == "maxcap":
         libp, placed = maxcap_copy(ctx, r, x, text)
     st, fails, rows, out = ctx.check(libp, corner, jsons, extra)
@@ -465,9 +477,20 @@ def unreadable_index(ctx):
     libp = ctx.write_lib("fold_inv_8's first cell_rise index_1: a number made unreadable", text[:k] + "x" + text[k:])
     st, fails, _, out = ctx.check(libp, TT, [ctx.json(TT, "classic_inv_1")])
     hit = [l for l in fails if l.startswith(f"VERIFY {TT} table fold_inv_8.Y cell_rise")]
+    # GATE: verify_lib_input_refused (judged here: check.py fails naming the table it cannot read; a
+    # failure on anything else decides nothing)
     if st == 1 and hit:
         return "fail", hit[0]
-    return ("pass" if st == 0 else "fail"), f"status {st}, not failed on the table: {fails[:1] or out.strip()[-120:]}"
+    if st == 0:
+        return "pass", "status 0"
+    return None, f"status {st}, not failed on the table: {fails[:1] or out.strip()[-120:]}"
+
+
+def committed_index(ctx):
+    """The tt file as committed, checked with classic_inv_1's measurement only: passes (the pair of
+    unreadable_index)."""
+    st, fails, _, out = ctx.check(os.path.join(ctx.libdir, f"mazebufgen__{TT}.lib"), TT, [ctx.json(TT, "classic_inv_1")])
+    return ("pass" if st == 0 else "fail"), f"status {st}" + (f": {fails[:1] or out.strip()[-120:]}" if st else "")
 
 
 def case_rows(lists):
@@ -477,10 +500,17 @@ def case_rows(lists):
     yield ("verify_timing_sense", "bench_noswitch/classic_inv_1/tt", "upper", "equality", "fail",
            "tests/verify_lib_test.sh: verify/bench.py on tests/cases/char/t_noswitch.spice (output behind "
            "1 Gohm, never switches) as classic_inv_1, then check.py: no arc expected where the Liberty has one")
+    yield ("verify_input_refused", "netlist_missing", "upper", "flag", "fail",
+           "tests/verify_lib_test.sh: verify/bench.py on classic_inv_1 at tt with --netlist naming a file that is not there")
+    yield ("verify_lib_input_refused", "lib_as_committed/tt", "upper", "flag", "pass",
+           "tests/verify_lib_gates.py: check.py on the tt Liberty as committed with classic_inv_1's measurement")
+    yield ("verify_lib_input_refused", "lib_index_unreadable/fold_inv_8/tt", "upper", "flag", "fail",
+           "tests/verify_lib_gates.py: the same on a copy with fold_inv_8's first cell_rise index_1 unreadable "
+           "(0.01x; its first line says it is a deliberate test bug), a cell not measured")
     for r in limit_rows():
         for name, side, expect, how, what in limit_cases(r):
             yield (r["gate"], name, side, KIND.get(r["gate"], "equality"), expect,
-                   f"{r['cell']} at {r['corner']}: {what}" + ("" if how[0] in ("cells", "nomeas", "level", "settle") or r["target"].startswith("j")
+                   f"{r['cell']} at {r['corner']}: {what}" + ("" if how[0] in ("cells", "nomeas", "level", "settle", "partcells") or r["target"].startswith("j")
                                                                else " (a copy of lib/, one entry set)"))
 
 
@@ -533,13 +563,13 @@ def main():
             except (ValueError, OSError, damage.NoDamage) as e:
                 got, detail, problem = None, "", f"{e.__class__.__name__} {e}"
             report(r["gate"], name, expect, got, f"{what}: {detail}", problem)
-    # no limit, but never a pass: an index that cannot be read fails, also in a cell not measured
-    # (NOGATE in verify/check.py; not recorded: no gate)
-    if not a.only or "unreadable_index" in a.only:
+    # a Liberty index that cannot be read fails, also in a cell not measured (verify_lib_input_refused);
+    # the file as committed passes
+    if not a.only or "verify_lib_input_refused" in a.only:
+        got, detail = committed_index(ctx)
+        report("verify_lib_input_refused", "lib_as_committed/tt", "pass", got, detail)
         got, detail = unreadable_index(ctx)
-        good = got == "fail"
-        print(f"{'PASS' if good else 'FAIL'} nogate unreadable_index/fold_inv_8/tt: expect fail, got {got}: {detail}")
-        ok, bad = ok + good, bad + (not good)
+        report("verify_lib_input_refused", "lib_index_unreadable/fold_inv_8/tt", "fail", got, detail, None if got else detail)
     print(f"verify gates: {ok} cases as expected, {bad} not")
     return 1 if bad else 0
 

@@ -63,8 +63,10 @@ bench_case() {   # NAME NETLIST PATTERN [GATE CASE]: bench + check of classic_in
     else bad "bench $name: fails without '$pat': $(grep -m 1 FAIL "$T/out")"; fi
     [ -z "$gate" ] || python3 tests/gates/record.py verifylib "$gate" "$case" fail $got >/dev/null
 }
-# (a missing netlist and a transient that cannot converge are no limit: NOGATE, not recorded)
-bench_case "missing netlist" "$T/none.spice" "missing netlist"
+# a missing netlist: a case of verify_input_refused (the bench fails naming it; its intact inputs pass
+# in tests/runfolder_verify_test.sh); a transient that cannot converge is no limit: NOGATE, not recorded
+# GATE: verify_input_refused (judged by bench_case: the run fails with the line naming the netlist)
+bench_case "missing netlist" "$T/none.spice" "missing netlist $T/none.spice" verify_input_refused netlist_missing
 for c in t_noswitch t_nonconv; do
     sed "s/^\.subckt $c /.subckt classic_inv_1 /" "tests/cases/char/$c.spice" >"$T/$c.spice"
 done

@@ -121,13 +121,20 @@ def tie(a, c, corner, cond, s, kit, kitnet):
     sweep = {r: sim.values(f"r{r}", f"{s.who}: power-up against {r} Ohm", need=names) for r in rs}
     for x, *_ in sides:
         lv = {r: (sweep[r][f"vhi_{x}"], sweep[r][f"vlo_{x}"]) for r in rs}
-        ok = [r for r in rs if lv[r][0] >= vdd / 2 and lv[r][1] <= vdd / 2]
+        rmin_ok, rmax_bad = tie_resistances(lv, vdd)
         res[x] = {"leak_na": -1e9 * p[f"leak_{x}"], "sweep": {str(r): lv[r] for r in rs},
-                  "rmin_ok_ohm": min(ok) if ok else None,
-                  "rmax_bad_ohm": max([r for r in rs if r not in ok], default=None)}
+                  "rmin_ok_ohm": rmin_ok, "rmax_bad_ohm": rmax_bad}
     res["d"]["hi0"], res["d"]["lo0"] = p["hi0_d"], p["lo0_d"]
     sim.check_exit()
     return res
+
+
+def tie_resistances(lv, vdd):
+    """(the smallest R that powers up right: HI >= VDD/2 >= LO, the largest that does not), None where
+    there is none; lv: {R: (HI, LO)} in any order (the datasheet's smallest swept R that powers up right)."""
+    ok = [r for r, (h, l) in lv.items() if h >= vdd / 2 and l <= vdd / 2]
+    bad = [r for r in lv if r not in ok]
+    return (min(ok) if ok else None), max(bad, default=None)
 
 
 def characterise(a, jpath):

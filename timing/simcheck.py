@@ -82,6 +82,17 @@ def judge(expect, vals, bad, vdd, tol, level_gate, log):
     return errors
 
 
+def levels(expect, vals, outs):
+    """The swing of each output: VOL, the greatest low level (the largest maximum over the states the
+    model puts at 0), and VOH, the least high level (the smallest minimum over the states at 1), in
+    any order of the states (tests/order_test.py); None for an output with no such state measured."""
+    vol = {o: max((vals[f"{o}_{k}_max".lower()] for oo, k, _, bit in expect if oo == o and bit == 0
+                   and f"{o}_{k}_max".lower() in vals), default=None) for o in outs}
+    voh = {o: min((vals[f"{o}_{k}_min".lower()] for oo, k, _, bit in expect if oo == o and bit == 1
+                   and f"{o}_{k}_min".lower() in vals), default=None) for o in outs}
+    return vol, voh
+
+
 def check_logic(cell, corner, a, cond, c):
     model = bl.verilog_model(os.path.join(a.cells, cell + ".v"))
     ins, outs = c["inputs"], c["outputs"]
@@ -119,11 +130,7 @@ def check_logic(cell, corner, a, cond, c):
     for o in outs:
         if {bit for oo, _, _, bit in expect if oo == o} != {0, 1}:  # NOGATE: the model, not the cell
             errors.append(f"{o} never both 0 and 1 in the sequence")
-    # swing: the worst levels of the states the model puts at each rail
-    vol = {o: max((vals[f"{o}_{k}_max".lower()] for oo, k, _, bit in expect if oo == o and bit == 0
-                   and f"{o}_{k}_max".lower() in vals), default=None) for o in outs}
-    voh = {o: min((vals[f"{o}_{k}_min".lower()] for oo, k, _, bit in expect if oo == o and bit == 1
-                   and f"{o}_{k}_min".lower() in vals), default=None) for o in outs}
+    vol, voh = levels(expect, vals, outs)
     ntrans = sum(1 for k in range(1, len(seq)) for j in range(len(ins)) if seq[k][j] != seq[k - 1][j])
     detail = (f"{ntrans} input transitions, {len(seq)} states, load {load:g} fF; "
               + "; ".join(f"{o}: VOL {1000 * vol[o]:.3f} mV VOH {voh[o]:.4f} V swing {100 * (voh[o] - vol[o]) / vdd:.2f}% of VDD"
@@ -151,6 +158,10 @@ def check_tie(cell, corner, a, cond, c):
     return errors, detail, secs, log
 
 
+class NoLog(Exception):
+    """--log names no file: there is nothing to decide on"""
+
+
 def main():
     p = argparse.ArgumentParser()
     p.add_argument("cell")
@@ -169,6 +180,8 @@ def main():
     if os.path.exists(base + ".log") and not a.log:
         os.remove(base + ".log")
     try:
+        if a.log and not os.path.isfile(a.log):
+            raise NoLog(f"no log {a.log} to decide on (nothing was measured)")
         corner = bl.corners()[a.corner]
         cond = bl.conditions()
         c = bl.cell_info(a.cell, a.cells)
@@ -185,6 +198,8 @@ def main():
             if not a.log and os.path.exists(a.logname):
                 # the log beside the result too: the gate cases (tests/cases/simset) read it there
                 shutil.copyfile(a.logname, base + ".log")
+    except NoLog as e:  # GATE: sim_input_refused (a log to decide on that is not there fails, one line)
+        errors, detail, secs = [f"[sim_input_refused] {e}"], "", 0.0
     except bl.NgspiceError as e:
         errors, detail, secs = [f"[bench_ngspice_status] {e}"], "", 0.0
     except (bl.BenchError, KeyError, OSError) as e:  # NOGATE: bad input (a missing file, model or corner)

@@ -115,6 +115,14 @@ def output_limits(pin):
                 want=down6(min(crossing, last_load)), tables=tabs)
 
 
+def max_transition_want(top, last_slew):
+    """An output's max_transition by its definition, from the measurements at the last slew and load
+    (TOP, rise and fall, in any order: tests/order_test.py): the largest transition measured, but no
+    more than the last slew index LAST_SLEW. Returns (largest measured, max_transition)."""
+    tmeas = max(t["transition_ns"] for t in top)
+    return tmeas, min(last_slew, tmeas)
+
+
 def check_output_limits(ck, cell):
     """max_capacitance of every output with tables against the file's own tables (no measurement)."""
     for p in cell.all("pin"):
@@ -404,10 +412,10 @@ def check_cell(ck, cell, meas, lef_area, tie_limits):
         if not top:
             ck.result(False, "max_transition", f"{name}.{o}", "no measurement at the last slew and load")
         else:
-            tmeas = max(t["transition_ns"] for t in top)
+            tmeas, want = max_transition_want(top, xs[-1])
             # GATE: verify_max_transition
             ck.near("max_transition", f"{name}.{o} (min of last slew {xs[-1]:g} and measured "
-                    f"{tmeas:.4g})", num(pins[o], "max_transition"), min(xs[-1], tmeas))
+                    f"{tmeas:.4g})", num(pins[o], "max_transition"), want)
             mt = num(pins[o], "max_transition")
             # GATE: verify_max_transition_top (to the file's 6 digits: one unit above fails)
             ck.result(mt is not None and float(f"{mt:.6g}") <= float(f"{xs[-1]:.6g}"), "max_transition_top",

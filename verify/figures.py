@@ -367,16 +367,22 @@ def measure_tie(cell, cname, ext, out):
     for x, who in (("u", "cell"), ("k", "kit")):
         leak = -integ(t, cols[f"i(vq{x})"], 19e-9, 20e-9) / 1e-9
         rows.append((who, "leak_na", leak * 1e9))
-        good = []
+        levels = {}
         for r in rs:
             h = min(cols[f"v(h{x}{r})"][i] for i in win)
             l = max(cols[f"v(l{x}{r})"][i] for i in win)
             rows += [(who, f"hi_{r}k", h), (who, f"lo_{r}k", l)]
-            if h >= vdd / 2 >= l:      # powers up into the right state
-                good.append(r)
-        rows.append((who, "rmin_kohm", min(good) if good else -1))
+            levels[r] = (h, l)
+        rows.append((who, "rmin_kohm", tie_rmin(levels, vdd)))
     write_atomic(os.path.join(out, f"{cell}_{cname}.tsv"), "cell\tcorner\twho\tfigure\tvalue\n" +
                  "".join(f"{cell}\t{cname}\t{w}\t{k}\t{v:.7g}\n" for w, k, v in rows))
+
+
+def tie_rmin(levels, vdd):
+    """The smallest R (kOhm) that powers up into the right state (HI >= VDD/2 >= LO), -1 when none does;
+    levels: {R: (HI, LO)} in any order."""
+    good = [r for r, (h, l) in levels.items() if h >= vdd / 2 >= l]
+    return min(good) if good else -1
 
 
 # ---------- strike bench ----------
@@ -601,6 +607,13 @@ def tol_gate(key):
     return "figures_" + key.replace(":", "_")
 
 
+def keep_worst(worst, k, excess, what, ref_text, got):
+    """The worst agreement of figure and scope K (the basis of figures_tol.tsv): the largest excess
+    seen, whatever the order of the figures (tests/order_test.py); a tie keeps the later one."""
+    if excess >= worst.get(k, (-1,))[0]:
+        worst[k] = (excess, what, ref_text, got)
+
+
 def compare(meas_dir, reports, cells_file, tol_file, verbose):
     tol = {r["figure"]: r for r in read_tsv(tol_file)}
     speed = {r["cell"]: r for r in read_tsv(os.path.join(reports, "speed.tsv"))}
@@ -630,8 +643,7 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
         excess = max(0.0, dev - half_ulp(ref_text))
         # a figure held by an absolute tolerance alone (balance) is reported absolute
         excess = excess / abs(got) if float(t["rel_tol"]) > 0 and got else excess
-        if excess >= worst.get(k, (-1,))[0]:
-            worst[k] = (excess, what, ref_text, got)
+        keep_worst(worst, k, excess, what, ref_text, got)
         # GATE: figures_tpd_rise_ps
         # GATE: figures_tpd_fall_ps
         # GATE: figures_delay_ps

@@ -41,7 +41,7 @@ def main():
     for name, d in (("full", full), ("unit", unit)):
         try:
             got[name] = (rows(os.path.join(d, "failing.tsv")), rows(os.path.join(d, "failures.tsv")))
-        except OSError as e:
+        except OSError as e:  # GATE: abut_input_refused (a matrix without its results decides nothing)
             print("ABUT_COMPARE %s: FAIL no results of the %s matrix (%s)" % (label, name, e))
             return 1
     (ff, fr), (uf, ur) = got["full"], got["unit"]

@@ -47,7 +47,8 @@ ORIENT = {(False, False): "N", (False, True): "FN", (True, False): "FS", (True, 
 
 
 def fail(msg):
-    # NOGATE: fails only on bad input (a missing GDS, a wrong boundary, no kit cell)
+    # GATE: abut_input_refused: an input the matrix cannot be built from (a missing GDS, a cell GDS
+    # without prBoundary or with a wrong one, no kit cell) fails in one line naming it
     print("ABUT_MATRIX: FAIL " + msg)
     sys.exit(1)
 
@@ -237,7 +238,9 @@ def load(gds, want=None):
             fail("no cell %s in %s" % (name, f))
         bl = ly.find_layer(235, 4)          # prBoundary, from FIXED_BBOX
         bb = c.bbox_per_layer(bl) if bl is not None else db.Box()
-        if bb.empty() or bb.left != 0 or bb.bottom != 0 or bb.height() != H or bb.width() % SITE:
+        if bb.empty():
+            fail("%s: no prBoundary (235/4) in %s" % (name, f))
+        if bb.left != 0 or bb.bottom != 0 or bb.height() != H or bb.width() % SITE:
             fail("%s boundary %s: expected (0,0) origin, height %d, width k*%d" % (name, bb, H, SITE))
         ours[name] = bb.width() // SITE
     kly = db.Layout()

@@ -261,7 +261,7 @@ def analyse(out, hook=None):
 
         for tool, tag, sub in CHECKS:
             txt = os.path.join(out, "%s.%s.txt" % (top, tool))
-            if not os.path.isfile(txt):
+            if not os.path.isfile(txt):  # GATE: abut_input_refused (a shard's check output missing fails)
                 other["%s %s: no output %s" % (top, tool, txt)] += 1
                 ok = False
                 continue

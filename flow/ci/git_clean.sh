@@ -4,6 +4,7 @@
 # folder cells/; the committed lib/ and reports/ are rewritten only by the targets that own them,
 # which CI does not run or which leave them equal).
 d=${1:-$(cd "$(dirname "$0")/../.." && pwd)}
+# GATE: gitclean_input_refused (a folder that is not a git checkout: one line, status 2, never a pass)
 git -C "$d" rev-parse --git-dir >/dev/null 2>&1 || { echo "gitclean: $d is not a git checkout"; exit 2; }
 changes=$(git -C "$d" status --porcelain --untracked-files=all)
 n=$(printf '%s' "$changes" | grep -c .)

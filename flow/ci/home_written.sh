@@ -3,6 +3,7 @@
 # BEFORE (`ls -A DIR` at the start, .ci/run) does not hold. CI passes with HOME an empty folder:
 # caches and configuration go under build/ (flow/env.mk, flow/deps/deps.sh).
 d=${1:-} before=${2:-}
+# GATE: home_input_refused (no folder, or no listing taken at the start: one line, status 2, never a pass)
 [ -n "$d" ] && [ -d "$d" ] && [ -r "$before" ] || { echo "home: usage: home_written.sh DIR BEFORE (no folder '$d' or listing '$before')"; exit 2; }
 new=$(ls -A "$d" | grep -v -x -F -f "$before")
 n=$(printf '%s' "$new" | grep -c .)

@@ -25,8 +25,8 @@ SITE = 460        # site width
 
 
 def fail(msg):
-    # NOGATE: every failure but the boundary's (marked below) is bad input (usage, no kit, no cell,
-    # no prBoundary at all: gds.tcl's gds_fixed_bbox stops that first) or no output written
+    # NOGATE: every failure but the GDS read and the boundary (marked below) is bad input (usage, no
+    # kit, no cell, no prBoundary at all: gds.tcl's gds_fixed_bbox stops that first) or no output written
     print("ARRAYS: FAIL " + msg)
     sys.exit(1)
 
@@ -46,6 +46,7 @@ def main():
     if not pdk:
         fail("PDK_ROOT not set")
     kit = os.path.join(pdk, "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+    # GATE: gds_input_read (flag: a missing GDS, or one KLayout cannot read whole, fails)
     for f in (gds, kit):
         if not os.path.isfile(f):
             fail("missing " + f)
@@ -55,7 +56,10 @@ def main():
     for kind in ("tap", "arr"):
         ly = db.Layout()
         ly.dbu = 0.001
-        ly.read(gds)
+        try:
+            ly.read(gds)
+        except RuntimeError as e:          # KLayout's reader: a GDS cut short, not a GDS
+            fail("cannot read %s: %s" % (gds, e))
         c = ly.cell(cell)
         if c is None:
             fail("no cell %s in %s" % (cell, gds))

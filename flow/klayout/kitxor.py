@@ -114,9 +114,13 @@ class BadInput(Exception):
 def compare(cell, gds, by_w):
     """-> ([(d, kit cell, mode)] of every comparison, width, kit cells of that width, of them
     double height). Raises BadInput on a GDS this check cannot judge."""
-    # NOGATE: an unreadable or malformed GDS fails the cell as bad input, not against a limit
+    # GATE: kitxor_inputs (flag: a cell GDS that is missing or KLayout cannot read whole fails the cell)
     ly = db.Layout()
-    ly.read(gds)
+    try:
+        ly.read(gds)
+    except RuntimeError as e:          # KLayout's reader: no file, a GDS cut short, not a GDS
+        raise BadInput("cannot read %s: %s" % (gds, e))
+    # NOGATE: a wrong dbu, a missing cell or boundary, an empty layer is malformed input, not a limit
     if abs(ly.dbu - 0.001) > 1e-9:
         raise BadInput("dbu %g, expected 0.001" % ly.dbu)
     c = ly.cell(cell)
@@ -176,15 +180,26 @@ def check(cell, gds, by_w):
     return True, info
 
 
+def finish(lines, bad):
+    """print the lines and write them to OUT.txt (make -f flow/damage.mk kitxor shows that file)"""
+    lines.append("KITXOR: %s" % ("FAIL" if bad else "PASS"))
+    text = "\n".join(lines) + "\n"
+    sys.stdout.write(text)
+    with open(sys.argv[1], "w") as f:
+        f.write(text)
+    sys.exit(1 if bad else 0)
+
+
 def main():
     if len(sys.argv) < 3:
         print("usage: kitxor.py OUT.txt CELL=CELL.gds ...")
         sys.exit(2)
     pdk = os.environ.get("PDK_ROOT")
-    # NOGATE: no kit or no kit cells is a setup failure, not a limit
-    if not pdk or not os.path.isfile(os.path.join(pdk, KIT)):
-        print("KITXOR: FAIL (kit GDS not found under $PDK_ROOT)")
-        sys.exit(1)
+    # GATE: kitxor_inputs (flag: a missing kit GDS or kit LEF fails the run: nothing to compare with)
+    for f in (KIT, KITLEF):
+        if not pdk or not os.path.isfile(os.path.join(pdk, f)):
+            finish(["KITXOR: FAIL (no %s under $PDK_ROOT %s)" % (f, pdk or "(not set)")], True)
+    # NOGATE: no kit cells is a setup failure, not a limit
     by_w, nosize = kit_cells(pdk)
     n = sum(len(v) for v in by_w.values())
     lines = ["KITXOR: %d kit cells read" % n]
@@ -200,16 +215,11 @@ def main():
         cell, _, gds = arg.partition("=")
         try:
             ok, msg = check(cell, gds, by_w)
-        except Exception as e:           # unreadable GDS etc.
+        except Exception as e:           # a failure in the comparison itself
             ok, msg = False, str(e)
         bad |= not ok
         lines.append("KITXOR %s: %s (%s)" % (cell, "PASS" if ok else "FAIL", msg))
-    lines.append("KITXOR: %s" % ("FAIL" if bad else "PASS"))
-    text = "\n".join(lines) + "\n"
-    sys.stdout.write(text)
-    with open(sys.argv[1], "w") as f:
-        f.write(text)
-    sys.exit(1 if bad else 0)
+    finish(lines, bad)
 
 
 if __name__ == "__main__":

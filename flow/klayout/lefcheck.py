@@ -38,32 +38,45 @@ def err(msg):
     errors.append(msg)
 
 
+class BadInput(Exception):
+    pass
+
+
 def read_lef(path, cell):
-    """-> {pin: {layer: [db.Box]}} of MACRO cell."""
+    """-> {pin: {layer: [db.Box]}} of MACRO cell. Raises BadInput on a LEF this check cannot read whole."""
+    # GATE: lefcheck_inputs (flag: a missing LEF, or one cut short: its last line not END LIBRARY, fails;
+    # the pins read from part of a LEF would be checked as if they were all)
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise BadInput("cannot read %s: %s" % (path, e.strerror or e))
+    words = [l.split() for l in lines if l.split()]
+    if not words or words[-1] != ["END", "LIBRARY"]:
+        raise BadInput("%s is cut off: its last line is not END LIBRARY" % path)
     pins, macro, pin, layer = {}, None, None, None
-    with open(path) as f:
-        for line in f:
-            t = line.split()
-            if not t:
-                continue
-            if t[0] == "MACRO":
-                macro = t[1]
-            elif macro != cell:
-                continue
-            elif t[0] == "PIN":
-                pin = t[1]
-                pins.setdefault(pin, {})
-            elif t[0] == "OBS":
-                pin = None
-            elif t[0] == "END" and len(t) > 1 and t[1] == pin:
-                pin = None
-            elif t[0] == "LAYER":
-                layer = t[1]
-            elif t[0] == "RECT" and pin is not None:
-                x1, y1, x2, y2 = (int(round(float(v) / DBU)) for v in t[1:5])
-                pins[pin].setdefault(layer, []).append(db.Box(x1, y1, x2, y2))
-            elif t[0] in ("POLYGON", "PATH") and pin is not None:
-                err("%s: %s shapes are not supported by this check" % (pin, t[0]))
+    for line in lines:
+        t = line.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            macro = t[1]
+        elif macro != cell:
+            continue
+        elif t[0] == "PIN":
+            pin = t[1]
+            pins.setdefault(pin, {})
+        elif t[0] == "OBS":
+            pin = None
+        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
+            pin = None
+        elif t[0] == "LAYER":
+            layer = t[1]
+        elif t[0] == "RECT" and pin is not None:
+            x1, y1, x2, y2 = (int(round(float(v) / DBU)) for v in t[1:5])
+            pins[pin].setdefault(layer, []).append(db.Box(x1, y1, x2, y2))
+        elif t[0] in ("POLYGON", "PATH") and pin is not None:
+            err("%s: %s shapes are not supported by this check" % (pin, t[0]))
     if not pins:
         err("no MACRO %s with pins in %s" % (cell, path))
     return pins
@@ -137,8 +150,14 @@ def main():
         print("usage: lefcheck.py CELL CELL.lef CELL.gds")
         sys.exit(2)
     cell, lef, gds = sys.argv[1:4]
-    # NOGATE: an unreadable GDS, a missing cell or a wrong dbu is bad input, not a limit
+    # NOGATE: a missing cell or a wrong dbu is bad input, not a limit
+    try:
+        pins = read_lef(lef, cell)
+    except BadInput as e:
+        print("LEFCHECK %s: FAIL (%s)" % (cell, e))
+        sys.exit(1)
     ly = db.Layout()
+    # GATE: lefcheck_inputs (flag: a missing GDS, or one KLayout cannot read whole, fails)
     try:
         ly.read(gds)
     except Exception as e:
@@ -151,7 +170,6 @@ def main():
     if abs(ly.dbu - DBU) > 1e-9:
         print("LEFCHECK %s: FAIL (dbu %g, expected %g)" % (cell, ly.dbu, DBU))
         sys.exit(1)
-    pins = read_lef(lef, cell)
     nets = nets_by_name(ly, top)
     nw = ly.find_layer(64, 20)
     nwell = db.Region(top.begin_shapes_rec(nw)) if nw is not None else db.Region()

@@ -4,12 +4,32 @@
 # (and with BOXES=1 in the environment one "MAGIC_BOX" line per error box).
 # Magic exits 0 whatever happens: callers parse the output; the limit (no error) is applied by
 # flow/check_drc_magic.sh alone.
-# NOGATE: fails only on a missing env, GDS or top cell, or when Magic gives no count
+# NOGATE: fails only on a missing env or top cell, or when Magic gives no count (the GDS read: marked)
 proc fail {msg} { puts "MAGIC_DRC: FAIL $msg"; exit 1 }
 foreach v {GDS TOP} { if {![info exists ::env($v)]} { fail "env $v not set" } }
 set gds [file normalize $::env(GDS)]
 set top $::env(TOP)
+# a GDS cut short reads without a Tcl error (Magic prints "Unexpected EOF" and keeps what it read: a
+# copy of a tap array without its last 40 bytes passed with 0 errors): walk its records (2-byte
+# length, record type) to ENDLIB (type 4), the last record of a whole file
+# GATE: gds_input_read (flag: a missing GDS, or one whose records end before ENDLIB, fails)
+proc gds_end {path} {
+    set fh [open $path rb]
+    set data [read $fh]
+    close $fh
+    set n [string length $data]
+    set i 0
+    while {$i + 4 <= $n} {
+        binary scan $data "@${i}Sucu" len type
+        if {$len < 4 || $i + $len > $n} { return "a record at byte $i runs past the end ($n bytes)" }
+        if {$type == 4} { return "" }
+        incr i $len
+    }
+    return "no ENDLIB record in $n bytes"
+}
 if {![file readable $gds]} { fail "missing $gds" }
+set why [gds_end $gds]
+if {$why ne ""} { fail "$gds is cut off: $why" }
 # work in a scratch dir so no .mag lying around can shadow a GDS cell
 set tmp [file join [file dirname $gds] .magic_drc_$top]
 file mkdir $tmp

@@ -2,8 +2,8 @@
 # Run: CELL=x CELLDIR=build/cells OUT=build/check/x \
 #      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/magic/gds.tcl
 # Magic exits 0 even on errors, so this prints "GDS: PASS|FAIL" and exits 1 explicitly on failure.
-# NOGATE: the other failures (env, missing .mag, wrong top cell, no output) are bad input or a tool
-# that did not run; the two gates are marked where they decide.
+# NOGATE: the other failures (env, wrong top cell, no output) are bad input or a tool that did not
+# run; the three gates are marked where they decide.
 proc fail {msg} { puts "GDS: FAIL $msg"; exit 1 }
 foreach v {CELL CELLDIR OUT} {
     if {![info exists ::env($v)]} { fail "env $v not set" }
@@ -11,7 +11,14 @@ foreach v {CELL CELLDIR OUT} {
 set cell $::env(CELL)
 set mag [file normalize [file join $::env(CELLDIR) $cell.mag]]
 set out [file normalize $::env(OUT)]
+# a .mag cut short loads without a Tcl error (Magic says "format error" and keeps what it read: a
+# copy without its last line wrote a GDS and passed); Magic ends every .mag with "<< end >>"
+# GATE: cell_inputs_whole (flag: a missing .mag, or one whose last line is not "<< end >>", fails)
 if {![file readable $mag]} { fail "missing $mag" }
+set fh [open $mag r]
+set last [lindex [split [string trimright [read $fh]] "\n"] end]
+close $fh
+if {$last ne "<< end >>"} { fail "$mag is cut off: its last line is not '<< end >>'" }
 file mkdir $out
 set gds [file join $out $cell.gds]
 file delete -force $gds

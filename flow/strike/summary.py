@@ -98,7 +98,7 @@ def main():
                 i = runs[c]["info"]
                 if i["label"] != c + "_" + corner:
                     continue
-                qmax = max(float(x["q_fC"]) for x in runs[c]["strike"])  # empty qcrit/qprop: above these
+                qmax = largest_charge(runs[c]["strike"])  # empty qcrit/qprop: above these
                 for (state, t), r in sorted(runs[c]["q"].items()):
                     w.writerow([c, corner, state, "%g" % t, r["qcrit_bisect_fC"], r.get("qprop_bisect_fC", ""),
                                 "%g" % qmax, "%g" % (qmax * (override or prop_factor(c, corner))),
@@ -125,7 +125,7 @@ def main():
                 if ref in runs and ref != c and qb(ref, state, t):
                     s += " (%+.0f%%)" % (100 * (v / qb(ref, state, t) - 1))
                 row.append(s)
-            mt = max(float(r["max_tsw_ps"]) for (st, _), r in runs[c]["q"].items() if st == state)
+            mt = longest_tsw(runs[c]["q"], state)
             print("| %s | %s | %.0f |" % (c, " | ".join(row), mt))
 
     def qp(cell, state, tau):
@@ -204,7 +204,7 @@ def main():
         i = runs[c]["info"]
         first = amp_for_1ns(runs[c]["noise"])
         if runs[c]["noise"]:
-            amp = ("%.0f" % first) if first is not None else "> %.0f" % max(float(x["amp_uA"]) for x in runs[c]["noise"])
+            amp = ("%.0f" % first) if first is not None else "> %.0f" % top_amplitude(runs[c]["noise"])
         else:
             amp = "not run (--noise none)"
         share = "-" if i["error_devices"] == "0" else "%.0f%% / %.0f%%" % (100 * float(i["replica_share_high"]), 100 * float(i["replica_share_low"]))
@@ -248,6 +248,23 @@ def noise_none(cell, corner, given, here=os.path.dirname(os.path.abspath(__file_
     words += given
     vals = [words[i + 1] for i, w in enumerate(words[:-1]) if w == "--noise"]
     return bool(vals) and vals[-1] == "none"
+
+
+# The greatest values of a run (tests/order_strike_test.py feeds each unequal rows in both orders)
+def largest_charge(strike):
+    """The largest swept charge of a run's strike rows (fC)."""
+    return max(float(x["q_fC"]) for x in strike)
+
+
+def longest_tsw(q, state):
+    """The longest switching time of one state over its rise constants (ps): q maps (state, tau) to
+    the qcrit.csv row, whose max_tsw_ps is the sweep's longest."""
+    return max(float(r["max_tsw_ps"]) for (st, _), r in q.items() if st == state)
+
+
+def top_amplitude(noise):
+    """The largest noise amplitude of a run's noise rows (uA)."""
+    return max(float(x["amp_uA"]) for x in noise)
 
 
 def amp_for_1ns(noise):

@@ -36,6 +36,7 @@ Options: --list FILE (default reports/unmet.tsv).
 import argparse
 import csv
 import glob
+import math
 import os
 import re
 import shlex
@@ -69,6 +70,10 @@ def read_tsv(path):
     return list(csv.DictReader(lines, delimiter="\t"))
 
 
+# GATE: unmet_input_refused: a missing or malformed input (the list's header, an empty column, an
+# unknown figure, a row listed twice, a not_built target, a known miss's "not measured" and "none" not
+# together; reports/speed.tsv missing, a row cut or a value not a number; a .sym missing or without one
+# `sites N` line) fails with one line naming the file (SystemExit: exit 1), never a pass or a traceback
 def read_list(path):
     with open(path) as f:
         head = f.readline().rstrip("\n").split("\t")
@@ -92,9 +97,6 @@ def read_list(path):
     return rows
 
 
-# NOGATE: read_list fails only on a malformed list (header, empty column, unknown figure, a row
-# listed twice, a not_built target or a known miss's "not measured" and "none" not as above); the
-# gates are the comparisons below.
 def compare(rows, measured, owner):
     """measured: (figure, scope, target, value, met, command) of every figure this owner measured.
     Returns the problems: misses not listed, listed rows now met (stale), rows never measured."""
@@ -123,6 +125,17 @@ def compare(rows, measured, owner):
     return problems
 
 
+def number(path, what, text):
+    """TEXT as one finite number, else the input is refused naming PATH and WHAT (unmet_input_refused)"""
+    try:
+        v = float(text)
+    except (TypeError, ValueError):
+        v = math.nan
+    if not math.isfinite(v):
+        raise SystemExit(f"unmet: {path}: {what} is {text!r}, not a number")
+    return v
+
+
 # (target file, figure, speed.tsv column, target column): every limit is "measured <= target"
 SPEED_LIMITS = [
     ("targets.tsv", "delay_ratio_max", "delay_ratio", "delay_max"),
@@ -145,6 +158,10 @@ def speed_figures(speed=None):
     tables = {f: read_tsv(os.path.join(ROOT, "timing", f)) for f in {l[0] for l in SPEED_LIMITS}}
     out = []
     rows = read_tsv(speed)
+    for r in rows:  # a row cut short or with a field too many (csv gives None for what is not there)
+        if None in r or None in r.values():  # GATE: unmet_input_refused
+            raise SystemExit(f"unmet: {speed}: the row of {r.get('cell')} has a field missing or one too many "
+                             f"(the header has {len([k for k in r if k is not None])} columns)")
     # every release cell that a target table names (by style and kind) must have its row: a cell left
     # out of the speed table would otherwise never be measured against its targets
     sys.path.insert(0, os.path.join(ROOT, "timing"))
@@ -167,7 +184,8 @@ def speed_figures(speed=None):
                     continue
                 if col not in r:
                     raise SystemExit(f"unmet: {speed} has no column {col} (make -f flow/timing.mk datasheets writes it)")
-                v, lim = float(r[col]), float(t[key])
+                v = number(speed, f"{r['cell']} {col}", r[col])
+                lim = number(os.path.join(ROOT, "timing", file), f"{t['style']} {t['kind']} {key}", t[key])
                 out.append((fig, r["cell"], f"<= {lim:g}", f"{v:.4g}", v <= lim, cmd))  # GATE: unmet_speed
     return out
 
@@ -180,9 +198,11 @@ def site_figures(celldir):
         if not os.path.exists(sym):
             raise SystemExit(f"unmet: {sym} is missing (make builds the cells)")
         with open(sym) as f:
-            sites = [int(l.split()[1]) for l in f if l.startswith("sites ")]
-        if len(sites) != 1:
-            raise SystemExit(f"unmet: {sym}: no single 'sites' line")
+            said = [l.split() for l in f if l.split()[:1] == ["sites"]]
+        sites = [int(w[1]) for w in said if len(w) == 2 and w[1].isdigit()]
+        if len(said) != 1 or len(sites) != 1:  # GATE: unmet_input_refused
+            raise SystemExit(f"unmet: {sym}: no single 'sites N' line (N a whole number of sites): "
+                             f"{len(said)} 'sites' line(s){', ' + repr(' '.join(said[0])) if said else ''}")
         lim = int(t["sites_max"])
         out.append(("sites_max", t["cell"], f"<= {lim}", str(sites[0]), sites[0] <= lim, "make"))  # GATE: unmet_sites
     return out

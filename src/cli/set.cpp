@@ -227,8 +227,7 @@ int cmd_set(const Args& a) {
     FILE* pipe = popen(("cd " + sh_quote(run) + " 2>&1 && exec ngspice -b " + sh_quote(label + ".sp") + " 2>&1").c_str(), "r");
     if (!pipe) throw Error("cannot start ngspice");
     std::ofstream log(logf);
-    long max_points = 0;        // the most accepted time points one transient took
-    double max_share = 0;       // the largest share of its timepoint limit that a transient took
+    std::vector<long> points, limits;  // accepted time points and the limit of every transient, in order
     std::string stopped;        // the transient that ended before its stop time, and why
     bool too_small = false;     // ngspice said "Timestep too small"
     auto run_name = [&](const std::vector<std::string>& f) {
@@ -259,7 +258,7 @@ int cmd_set(const Args& a) {
                 if (ph != phases.end()) phase = ph->second;
                 if (f[1] == "B" || f[1] == "P") ++done, ++bisect_seen;  // its steps count as they end
                 long lim = to_int(f[6], "T"), n = (long)to_double(f[7], "T");
-                max_points = std::max(max_points, n), max_share = std::max(max_share, (double)n / lim);
+                points.push_back(n), limits.push_back(lim);
                 // GATE: set_timepoint_limit: more than lim accepted points (the deck stops at lim + 1)
                 // GATE: set_timestep_too_small: a transient that ended before its stop time fails
                 if (f[8] == "1" && stopped.empty())
@@ -352,11 +351,18 @@ int cmd_set(const Args& a) {
     strike_csv << "cell,corner,state,tau_ps,q_fC,vext_V,tsw_ps,open,qin_fC\n";
     qcrit_csv << "cell,corner,state,tau_ps,qcrit_lo_fC,qcrit_hi_fC,monotonic,max_tsw_ps,qcrit_bisect_fC,qprop_bisect_fC\n";
     noise_csv << "cell,corner,amp_uA,failed_high_ps,failed_low_ps,failed_ps\n";
-    double max_tsw = 0, max_tau = 0, max_q = 0;
-    int max_s = 0;
     bool any_open = false;
     std::vector<std::vector<QcritEdge>> edges(2, std::vector<QcritEdge>(nt));
-    std::vector<std::vector<double>> max_by_tau(2, std::vector<double>(nt, 0));
+    // the longest switching time of each sweep and of the run (src/strike/result.cpp tsw_max)
+    std::vector<std::vector<std::vector<double>>> tsws(2, std::vector<std::vector<double>>(nt));
+    for (int s = 0; s < 2; ++s)
+        for (size_t it = 0; it < nt; ++it)
+            for (size_t iq = 0; iq < nq; ++iq) tsws[s][it].push_back(res[s][it][iq].tsw);
+    const TswMax tm = tsw_max(tsws);
+    const auto& max_by_tau = tm.by_tau;
+    double max_tsw = tm.tsw, max_tau = tm.tau < 0 ? 0 : p.taus_ps[tm.tau], max_q = tm.charge < 0 ? 0 : p.charges_fc[tm.charge];
+    int max_s = tm.state;
+    const PointTally pt = point_tally(points, limits);
     for (int s = 0; s < 2; ++s)
         for (size_t it = 0; it < nt; ++it) {
             std::vector<double> tsw;
@@ -365,9 +371,7 @@ int cmd_set(const Args& a) {
                 tsw.push_back(r.tsw);
                 strike_csv << label << "," << cor.name << "," << state_name(s) << "," << p.taus_ps[it] << ","
                            << p.charges_fc[iq] << "," << r.vext << "," << r.tsw << "," << r.open << "," << r.qin << "\n";
-                max_by_tau[s][it] = std::max(max_by_tau[s][it], r.tsw);
                 any_open |= r.open;
-                if (r.tsw > max_tsw) max_tsw = r.tsw, max_tau = p.taus_ps[it], max_q = p.charges_fc[iq], max_s = s;
             }
             QcritEdge e = qcrit_edge(p.charges_fc, tsw);
             edges[s][it] = e;
@@ -414,7 +418,7 @@ int cmd_set(const Args& a) {
              << "\nreplica_not_effective," << (replica.rfind("replica not effective", 0) == 0)
              << "\nmax_tsw_ps," << max_tsw << "\nmax_tsw_tau_ps," << max_tau << "\nmax_tsw_q_fC," << max_q
              << "\nmax_tsw_state," << state_name(max_s) << "\nany_open," << any_open
-             << "\ntimepoints_max," << max_points << "\ntimepoint_share_max," << max_share << "\nruntime_s," << secs() << "\n";
+             << "\ntimepoints_max," << pt.points << "\ntimepoint_share_max," << pt.share << "\nruntime_s," << secs() << "\n";
     write_text(base + "_strike.csv", strike_csv.str());
     write_text(base + "_qcrit.csv", qcrit_csv.str());
     write_text(base + "_noise.csv", noise_csv.str());

@@ -1,7 +1,9 @@
 #include "strike/result.h"
 
+#include <algorithm>
 #include <fstream>
 #include <sstream>
+#include <string>
 
 #include "util/error.h"
 
@@ -29,6 +31,35 @@ QcritEdge qcrit_edge(const std::vector<double>& q, const std::vector<double>& ts
         }
     }
     return e;
+}
+
+PointTally point_tally(const std::vector<long>& points, const std::vector<long>& limits) {
+    if (points.size() != limits.size()) throw Error("point_tally: points and limits differ in number");
+    PointTally t;
+    for (size_t i = 0; i < points.size(); ++i) {
+        if (limits[i] <= 0) throw Error("point_tally: a timepoint limit of " + std::to_string(limits[i]));
+        double share = (double)points[i] / limits[i];
+        t.points = i ? std::max(t.points, points[i]) : points[i];
+        t.share = i ? std::max(t.share, share) : share;
+    }
+    return t;
+}
+
+TswMax tsw_max(const std::vector<std::vector<std::vector<double>>>& tsw) {
+    TswMax m;
+    for (size_t s = 0; s < tsw.size(); ++s) {
+        m.by_tau.emplace_back();
+        for (size_t it = 0; it < tsw[s].size(); ++it) {
+            double by = 0;
+            for (size_t iq = 0; iq < tsw[s][it].size(); ++iq) {
+                double v = tsw[s][it][iq];
+                by = iq ? std::max(by, v) : v;
+                if (v > 0 && (m.tau < 0 || v > m.tsw)) m.tsw = v, m.state = (int)s, m.tau = (long)it, m.charge = (long)iq;
+            }
+            m.by_tau[s].push_back(by);
+        }
+    }
+    return m;
 }
 
 double failed_time(const std::string& file, double from, double to, double vh, bool high) {

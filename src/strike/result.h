@@ -18,6 +18,26 @@ struct QcritEdge {
 // tsw[i] is the switching time at charges[i] (ascending).
 QcritEdge qcrit_edge(const std::vector<double>& charges, const std::vector<double>& tsw);
 
+// The most accepted time points one transient took (timepoints_max) and the largest share of its own
+// limit one took (timepoint_share_max): the limits differ with the rise constant, so the two need not
+// be one transient's. points[i] of limits[i]; none: both 0.
+struct PointTally {
+    long points = 0;
+    double share = 0;
+};
+PointTally point_tally(const std::vector<long>& points, const std::vector<long>& limits);
+
+// The longest switching time of each sweep (by_tau[state][tau], over the charges) and of the whole
+// run with where it was (the first on a tie; none upset: tsw 0, tau and charge -1).
+// tsw[state][tau][charge].
+struct TswMax {
+    std::vector<std::vector<double>> by_tau;
+    double tsw = 0;
+    int state = 0;
+    long tau = -1, charge = -1;
+};
+TswMax tsw_max(const std::vector<std::vector<std::vector<double>>>& tsw);
+
 // Sum of intervals where the node is past vh (below it when high) within [from, to], with linear
 // interpolation between the written points. File: wrdata "time value" rows.
 double failed_time(const std::string& file, double from, double to, double vh, bool high);

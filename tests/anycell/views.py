@@ -341,23 +341,27 @@ def main(argv):
     case("anycell_lef_macro", "macro_renamed", "fail", cl,
          edit(lef, w("renamed.lef"), lambda t: re.sub(rf"\b{re.escape(name)}\b", name + "x", t)))
 
-    tt = libs[0]
     ck = lambda p: check_liberty(p, name, sy)  # noqa: E731
     cell_at = rf'(cell \("{re.escape(name)}"\) \{{(?:.*\n)*?)'
-    case("anycell_liberty_cell", "as_made", "pass", ck, tt)
-    case("anycell_liberty_cell", "as_made_lower", "pass", ck, tt)
     out_pin = [p for p, d in sy["pins"] if d == "output"][0]
-    case("anycell_liberty_cell", "function_changed", "fail", ck,
-         edit(tt, w("func.lib"), sub1(cell_at + r'(\s*function : ")([^"]*)"',
-                                      lambda m: m.group(1) + m.group(2) + "!(" + m.group(3) + ')"')))
-    case("anycell_liberty_cell", "cell_renamed", "fail", ck,
-         edit(tt, w("renamed.lib"), sub1(rf'cell \("{re.escape(name)}"\)', f'cell ("{name}x")')))
-    case("anycell_liberty_cell", "pin_direction_changed", "fail", ck,
-         edit(tt, w("dir.lib"), sub1(cell_at + r'(\s*pin \("' + out_pin + r'"\) \{\s*direction : ")output', lambda m: m.group(1) + m.group(2) + "inout")))
-    case("anycell_liberty_cell", "one_value_more", "fail", ck,
-         edit(tt, w("more.lib"), sub1(cell_at + r'(\s*cell_rise \([^)]*\) \{(?:.*\n)*?\s*values\(")', lambda m: m.group(1) + m.group(2) + "0.1, ")))
-    case("anycell_liberty_cell", "one_value_fewer", "fail", ck,
-         edit(tt, w("fewer.lib"), sub1(cell_at + r'(\s*cell_fall \([^)]*\) \{(?:.*\n)*?\s*values\(")[^,"]*, ', lambda m: m.group(1) + m.group(2))))
+    # the same cases on the file of each corner (tt: the names without a suffix); the check reads one
+    # corner's file at a time, so each damaged copy is one corner failing while the others, as made,
+    # pass (their as_made cases)
+    for k, lib in zip(corners(), libs):
+        sfx = "" if k.split("_")[0] == "tt" else "_" + k.split("_")[0]
+        case("anycell_liberty_cell", "as_made" + sfx, "pass", ck, lib)
+        case("anycell_liberty_cell", "as_made_lower" + sfx, "pass", ck, lib)
+        case("anycell_liberty_cell", "function_changed" + sfx, "fail", ck,
+             edit(lib, w(f"func{sfx}.lib"), sub1(cell_at + r'(\s*function : ")([^"]*)"',
+                                                 lambda m: m.group(1) + m.group(2) + "!(" + m.group(3) + ')"')))
+        case("anycell_liberty_cell", "cell_renamed" + sfx, "fail", ck,
+             edit(lib, w(f"renamed{sfx}.lib"), sub1(rf'cell \("{re.escape(name)}"\)', f'cell ("{name}x")')))
+        case("anycell_liberty_cell", "pin_direction_changed" + sfx, "fail", ck,
+             edit(lib, w(f"dir{sfx}.lib"), sub1(cell_at + r'(\s*pin \("' + out_pin + r'"\) \{\s*direction : ")output', lambda m: m.group(1) + m.group(2) + "inout")))
+        case("anycell_liberty_cell", "one_value_more" + sfx, "fail", ck,
+             edit(lib, w(f"more{sfx}.lib"), sub1(cell_at + r'(\s*cell_rise \([^)]*\) \{(?:.*\n)*?\s*values\(")', lambda m: m.group(1) + m.group(2) + "0.1, ")))
+        case("anycell_liberty_cell", "one_value_fewer" + sfx, "fail", ck,
+             edit(lib, w(f"fewer{sfx}.lib"), sub1(cell_at + r'(\s*cell_fall \([^)]*\) \{(?:.*\n)*?\s*values\(")[^,"]*, ', lambda m: m.group(1) + m.group(2))))
 
     cs = lambda p: check_sheet(p, name, sy)  # noqa: E731
     kit = nearest_kit(sy["kind"], sy["drive"])

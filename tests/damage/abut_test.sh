@@ -9,7 +9,8 @@
 # COMPARE line per case: a placement the full matrix fails must fail the unit matrix), and an
 # interior case runs flow/check_cell.sh on the damaged cell, which must fail DRC.
 # Also the unit matrix's own gates: units.py with a reach table lacking a layer must fail, and the
-# comparison must fail a unit result that misses one placement the full matrix fails.
+# comparison must fail a unit result that misses one placement the full matrix fails; and its inputs
+# missing (a cell GDS without prBoundary, a shard's check output, a matrix's results) must be refused.
 # Also each rule of flow/klayout/implants.py on shapes at and just past its value
 # (tests/cases/abut/implant_shapes.py). CELLDIR is only read; everything goes under OUT.
 # Usage: tests/damage/abut_test.sh [CELLDIR] [OUT]     (default build/cells build/abut/test)
@@ -182,6 +183,46 @@ PY
         rec abut_unit_vs_full "$case" $expect $got && ok "compare.py $case: $(echo "$r" | tail -n 1)" \
             || bad "compare.py $case: expected $expect, got: $(echo "$r" | tail -n 1)"
     done
+    # abut_input_refused, on copies of the control case's inputs and results: a cell GDS without its
+    # prBoundary (units.py, through matrix.py), a shard's Magic output missing (unit_report.py, through
+    # report.py) and the full matrix's failing.tsv missing (compare.py) must fail with a line naming
+    # it; the GDS and the results as made pass (the comparison as made: cmp_control above)
+    refuse() {  # CASE EXPECT PATTERN COMMAND...: fail when COMMAND fails with a line matching PATTERN
+        local case=$1 expect=$2 pat=$3 r rc got why; shift 3
+        r=$("$@" 2>&1); rc=$?
+        if [ $rc -eq 0 ]; then got=pass why=$(echo "$r" | tail -n 1)
+        elif echo "$r" | grep -q -- "$pat"; then got=fail why=$(echo "$r" | grep -m 1 -- "$pat")
+        else bad "abut_input_refused $case: status $rc, no line '$pat': $(echo "$r" | tail -n 1)"; return; fi
+        rec abut_input_refused "$case" $expect $got && ok "abut_input_refused $case: $why" \
+            || bad "abut_input_refused $case: expected $expect, got $got: $(echo "$r" | tail -n 1)"
+    }
+    i=$out/input
+    rm -rf "$i" && mkdir -p "$i/gds" "$i/nob/gds" && cp "$c"/m/gds/*.gds "$i/gds/" && cp "$c"/m/gds/*.gds "$i/nob/gds/"
+    nob=$(basename "$first" .gds)
+    python3 - "$i/nob/gds/$nob.gds" "$nob" <<'PY'
+import sys
+import klayout.db as db
+path, cell = sys.argv[1], sys.argv[2]
+ly = db.Layout()
+ly.read(path)
+li = ly.find_layer(235, 4)
+ly.cell(cell).shapes(li).clear()
+opt = db.SaveLayoutOptions()
+opt.gds2_libname = "deliberate test bug: prBoundary removed (tests/damage/abut_test.sh)"
+ly.write(path, opt)
+PY
+    refuse gds_as_made pass "ABUT_MATRIX: FAIL" python3 "$root/flow/abut/units.py" --kinds lr "$i/m_ok" 1 "$i"/gds/*.gds
+    refuse gds_no_prboundary fail "^ABUT_MATRIX: FAIL $nob: no prBoundary (235/4) in " \
+        python3 "$root/flow/abut/units.py" --kinds lr "$i/m_nob" 1 "$i"/nob/gds/*.gds
+    rm -rf "$i/report" "$i/shard" && cp -r "$c/m" "$i/report" && cp -r "$c/m" "$i/shard" && rm "$i/shard/abut_0.magic.txt" &&
+        echo "deliberate test bug (tests/damage/abut_test.sh): abut_0.magic.txt removed" >"$i/shard/DELIBERATE_TEST_BUG.txt"
+    refuse report_as_made pass "ABUT: FAIL" python3 "$root/flow/abut/unit_report.py" "$i/report"
+    refuse shard_output_missing fail "^ABUT other: abut_0 magic: no output $i/shard/abut_0.magic.txt" \
+        python3 "$root/flow/abut/unit_report.py" "$i/shard"
+    rm -rf "$i/full" && cp -r "$c/full" "$i/full" && rm "$i/full/failing.tsv" &&
+        echo "deliberate test bug (tests/damage/abut_test.sh): failing.tsv removed" >"$i/full/DELIBERATE_TEST_BUG.txt"
+    refuse compare_full_results_missing fail "^ABUT_COMPARE input: FAIL no results of the full matrix" \
+        python3 "$root/flow/abut/compare.py" "$i/full" "$c/m" input
 else
     bad "control: no unit or full matrix results for the unit matrix's gates"
 fi

@@ -334,7 +334,9 @@ def limit_cases(meas):
                     text, at = placed(got, lim, sign, k) if meas else ("0", k)
                     edit = ({"sheet": "sheet_text", "speed": "speed_text", "qcsv": "qcsv_text",
                              "qsheet": "sheet_qtext", "pair": "sheet_pair_text"}[place], a + [text])
-                    add(g, kind, f"{short}_{side}_{'past' if expect == 'fail' else 'inside'}", side, expect, [edit],
+                    # a pair's second item (LO) is a row of its own: its case names say lo
+                    lo = "_lo" if place == "pair" and a[3] == "1" else ""
+                    add(g, kind, f"{short}{lo}_{side}_{'past' if expect == 'fail' else 'inside'}", side, expect, [edit],
                         f"{'; '.join(a)}: measured {'+' if sign > 0 else '-'} A x {k:g}, A = {key} allowance"
                         f" (figures_tol.tsv, with the printed digits' half unit) | written {text} ({at:.4f} A)")
         elif place == "rmin":               # equality: CELL; ROW; 'CORNER WHO'

@@ -22,6 +22,8 @@ flow=$root/flow
 dmg="python3 $here/damage.py"
 rec="python3 $root/tests/gates/record.py damage"
 
+# GATE: damage_inputs (flag: a missing .mag, .cdl or .lef of a cell the damages are made from fails the
+# suite before anything is made; with all of them here the gate passes, recorded below)
 for c in pst_inv_1 pst_buf_2 tie_1; do
     for e in mag cdl lef; do
         [ -f "$celldir/$c.$e" ] || { echo "DAMAGE: FAIL (missing $celldir/$c.$e; run make first)"; exit 1; }
@@ -30,6 +32,7 @@ done
 rm -rf "$out" && mkdir -p "$out"
 celldir=$(cd "$celldir" && pwd) out=$(cd "$out" && pwd)
 $rec --start
+$rec damage_inputs unchanged pass pass || exit 1
 
 # copy CELL into a fresh case directory (the checks read CASE/CELL.{mag,cdl,lef})
 mkcase() {  # mkcase CASE CELL

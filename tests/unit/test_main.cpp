@@ -25,6 +25,7 @@
 #include "util/error.h"
 #include "util/text.h"
 #include "write/netlist.h"
+#include "../cases/order_strike/strike_orders.h"
 
 using namespace mbg;
 
@@ -973,6 +974,16 @@ static void pad_tests() {
     CHECK(assign_pads(d, &nopad) && d.pad[1] == -1 && d.pad[2] - d.pad[0] >= 3, "pads: B needs none, A and C fit");
 }
 
+// The strike bench's greatest values (src/strike/result.cpp: timepoints_max, timepoint_share_max, the
+// longest switching time per rise constant and of the run) from unequal inputs in both orders
+// (tests/cases/order_strike/strike_orders.h): each result must be the greatest input.
+static void order_strike_tests() {
+    for (const auto& c : strike_orders::all()) {
+        gate_case(c.gate, c.name, "pass", !c.holds);
+        if (!c.holds) std::cout << "  got " << c.got << ", the greatest input is " << c.greatest << "\n";
+    }
+}
+
 int main(int argc, char** argv) {
     std::string only = argc > 1 ? argv[1] : "";
     Tech tech = Tech::load(root() + "/tech/sky130A");
@@ -987,6 +998,7 @@ int main(int argc, char** argv) {
     if (only.empty() || only == "corners") corner_tests();
     if (only.empty() || only == "write") write_tests();
     if (only.empty() || only == "pads") pad_tests();
+    if (only.empty() || only == "order_strike") order_strike_tests();
     if (only.empty() || only == "cells") cell_tests(tech);
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed ? 1 : 0;

@@ -193,6 +193,8 @@ def main():
     if subprocess.run([os.path.join(FLOW, "needkit.sh"), "check-gates"]).returncode:
         return 1
     rows = read_cases()
+    # GATE: cellcheck_inputs (flag: a missing .mag or .cdl of a cell the cases are made from fails the run
+    # before any case is made; with all of them here the gate passes, recorded below)
     for c in sorted({r["cell"] for r in rows}):
         for ext in ("mag", "cdl"):
             if not os.path.isfile(os.path.join(celldir, c + "." + ext)):
@@ -201,6 +203,7 @@ def main():
     t0 = time.time()
     shutil.rmtree(out, ignore_errors=True)
     record.start(RUNNER)
+    record.case(RUNNER, "cellcheck_inputs", "unchanged", "pass", "pass")
     # the unchanged cell's GDS and test array: GDS_FILE's target and the context make_case.py
     # searches for a free place
     for c in sorted({r["cell"] for r in rows if r["make"].split()[0] in ("shape", "prop")}):

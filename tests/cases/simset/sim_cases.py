@@ -9,8 +9,11 @@ Reads the logs CI's simcheck wrote (CELL_CORNER.log) and those of the damaged co
 one altered copy per case, runs `simcheck.py CELL CORNER --log COPY` and reads which gate failed
 (the "[gate]" that leads each failure line). Records every case with tests/gates/record.py
 (runner "simcheck"), prints one line per case, exit 1 when a gate decided other than expected.
+And one input missing: --log naming no file must fail (sim_input_refused), CI's log as measured pass.
 Levels: tol = swing_tol x VDD (tie_1: tie_tol x VDD) of timing/conditions.tsv, e = tol / 10; the
-value moved is the one nearest that limit on that side (the state the gate would fail first).
+value moved is the one nearest that limit on that side (the state the gate would fail first). The
+tie's low state is LO's and its high state HI's: each level and function case moves one output alone;
+simcheck_measured: one of HI's and, apart, one of LO's measurements removed.
 """
 import argparse
 import os
@@ -53,13 +56,26 @@ def altered(log, changes):
     return log
 
 
+def removed(log, key):
+    """the log without the line that reports key (a measurement ngspice did not make)"""
+    log, n = re.subn(r"^\s*" + re.escape(key) + r"\s+=.*\n", "", log, flags=re.M | re.I)
+    if n != 1:
+        raise SystemExit(f"sim_cases: {n} lines of {key} in the log, not one")  # NOGATE: CI's log lacks a value
+    return log
+
+
 def decide(a, cell, corner, log_text, name, cells=None, ext=None):
-    """simcheck.py on a log copy: (exit status, set of gates that failed, output)"""
+    """simcheck.py on a log copy (log_text None: on a log that is not there): (exit status, set of gates
+    that failed, output)"""
     d = os.path.join(a.out, name)
     os.makedirs(d, exist_ok=True)
     path = os.path.join(d, f"{cell}_{corner}.log")
-    with open(path, "w") as f:
-        f.write(log_text)
+    if log_text is None:
+        if os.path.exists(path):
+            os.remove(path)
+    else:
+        with open(path, "w") as f:
+            f.write(log_text)
     r = subprocess.run([sys.executable, os.path.join(ROOT, "timing", "simcheck.py"), cell, corner,
                         "--cells", cells or a.cells, "--ext", ext or a.ext, "--out", d, "--log", path],
                        capture_output=True, text=True)
@@ -79,11 +95,13 @@ def main():
     cond, corners = bl.conditions(), bl.corners()
     bad = 0
 
-    def case(gate, name, expect, cell, corner, log_text, cells=None, ext=None, what=""):
+    def case(gate, name, expect, cell, corner, log_text, cells=None, ext=None, what="", named=None):
         nonlocal bad
         rc, gates, out = decide(a, cell, corner, log_text, name, cells, ext)
         got = "fail" if gate in gates else "pass"
         other = rc != 0 and gate not in gates  # failed, but not by this gate: the case is not clean
+        if got == "fail" and named and not re.search(named, out, re.M):  # the gate's line must name the input
+            other, out = True, out + f"\n(no line {named!r})"
         ok = record.case(RUNNER, gate, name, expect, got) and not other
         bad += not ok
         print(f"{'ok  ' if ok else 'BAD '} {gate:20} {name:34} expect {expect} got {got}"
@@ -133,6 +151,25 @@ def main():
             case("simcheck_function", f"{tag}_state_1_reads_0", "fail", cell, corner,
                  altered(log, {hi_s + "_min": vals[lo_s + "_min"], hi_s + "_max": vals[lo_s + "_max"]}),
                  what=f"{hi_s} (expected 1) at {lo_s}'s levels")
+            if cell.startswith("tie_"):
+                # the tie's outputs apart: one measurement of one output missing, the other output's
+                # (and the same output's other extreme) as measured; each low state is LO's, each high HI's
+                case("simcheck_measured", f"{tag}_unchanged", "pass", cell, corner, log, what="CI's log as measured")
+                for key in (hi_s + "_min", lo_s + "_max"):
+                    case("simcheck_measured", f"{tag}_{key}_missing", "fail", cell, corner, removed(log, key),
+                         what=f"the line of {key} removed")
+
+    # sim_input_refused: CI's log of classic_inv_2 at tt as measured (pass), and no log where --log points
+    # (simcheck.py must fail naming it, never pass on measurements it does not have)
+    src = os.path.join(a.check, "classic_inv_2_tt.log")
+    if os.path.isfile(src):
+        case("sim_input_refused", "log_present", "pass", "classic_inv_2", "tt", open(src).read(), what="CI's log as measured")
+        gone = os.path.join(a.out, "log_missing", "classic_inv_2_tt.log")
+        case("sim_input_refused", "log_missing", "fail", "classic_inv_2", "tt", None,
+             what="--log names no file", named=rf"^\s+\[sim_input_refused\] no log {re.escape(gone)} ")
+    else:  # NOGATE: CI's simcheck did not run
+        print(f"BAD  no CI measurement {src} (run make -f flow/timing.mk simcheck)")
+        bad += 1
 
     # the damaged copies of simcheck_damage.py (classic_inv_2 at tt), re-decided on their own measurements
     for name, gate, expect in DAMAGED:

@@ -10,8 +10,9 @@ verify/ changed) and decided by unmet.py's own main() (`check` or `expect`), in 
 Misses of other figures that a case's value brings are listed first (a row with their latest
 value), so that the check decides on the case's figure alone; a case that asks whether a miss is
 still a miss at its limit lists its own row with the latest value too (`latest`); got = fail when a
-FAIL line names the case's figure and scope. Prints one line per case, exits 1 when any case is
-decided otherwise than it expects.
+FAIL line names the case's figure and scope. The inputs missing or garbled (unmet_input_refused:
+copies of the list, of reports/speed.tsv and of a .sym) must be refused in one line naming the fault.
+Prints one line per case, exits 1 when any case is decided otherwise than it expects.
 """
 # NOGATE: a case runner; it fails when unmet.py decides otherwise than a case expects
 import contextlib
@@ -300,6 +301,98 @@ def known_miss_cases(C, L, tmp):
              with_field(with_field(L, K, "set_strip_run", 3, "1.8 fC"), K, "set_strip_run", 4, "make set-test"))
 
 
+BUG = "# a deliberate test bug (tests/cases/testunit/unmet_cases.py): "
+
+
+def input_cases(C, L, cells, tmp):
+    """unmet_input_refused: each input of unmet.py missing or garbled in a copy (its first line, or for
+    the list the line after its header, says it is a deliberate test bug) must be refused with one line
+    `unmet: FILE ...` naming the fault; the committed inputs pass. A traceback or a refusal for another
+    reason is neither: the case fails the runner and is not recorded."""
+    G = "unmet_input_refused"
+
+    def case(name, expect, argv, reason):
+        try:
+            rc, out = run(argv)
+        except Exception as e:  # noqa: BLE001  a traceback, not a refusal
+            rc, out = "traceback", f"{type(e).__name__}: {e}"
+        last = (out.strip().splitlines() or [""])[-1]
+        if rc == 0:
+            got = "pass"
+        elif rc == 1 and re.search(reason, last):
+            got = "fail"
+        else:
+            print(f"FAIL: gate {G} case {name}: not a one-line refusal naming {reason!r}: status {rc}, {last!r}")
+            C.bad += 1
+            return
+        C.note(G, name, expect, got, f" ({last})" if got == "fail" else "")
+
+    def listed(name, ls):  # a copy of the list: header, the note, then the rows (a header case: its own first line)
+        path = os.path.join(tmp, f"{name}.tsv")
+        write(path, ls[:1] + [BUG + name] + ls[1:])
+        return path
+
+    def speed(name, edit):  # a copy of reports/speed.tsv through edit, the note on its first line
+        path = os.path.join(tmp, f"{name}.tsv")
+        write(path, [BUG + name] + edit(lines(SPEED)))
+        return path
+
+    def cells_copy(name, sym):  # a copy of CELLS with classic_inv_1.sym replaced (None: removed)
+        d = os.path.join(tmp, f"cells_{name}")
+        shutil.rmtree(d, ignore_errors=True)
+        shutil.copytree(cells, d)
+        os.remove(os.path.join(d, "classic_inv_1.sym"))
+        if sym is not None:
+            write(os.path.join(d, "classic_inv_1.sym"), [BUG + name] + sym)
+        return d
+
+    def on_row(cell, f):  # speed.tsv lines with the row of CELL passed through f (its fields)
+        def edit(ls):
+            out = [("\t".join(f(l.split("\t"))) if l.split("\t")[0] == cell else l) for l in ls]
+            if out == ls:
+                raise SystemExit(f"unmet_cases: no row {cell} in {SPEED} to change")
+            return out
+        return edit
+
+    path = os.path.join(tmp, "list_committed.tsv")
+    write(path, L)
+    # the list (read_list: rows, print, check and expect all read it first)
+    case("list_as_committed", "pass", ["--list", path, "rows"], "")
+    for name, ls, reason in [
+            ("list_header_renamed", [L[0].replace("why", "reason")] + L[1:], r"header must be figure scope"),
+            ("list_unknown_figure", L + ["made_up\tx\t1\t2\tmake\twhy"], r"unknown figure 'made_up'"),
+            ("list_row_twice", L + [L[1]], r"rows listed twice"),
+            ("list_column_empty", L + ["sites_max\tx\t\t2\tmake\twhy"], r"every one of the 6 columns must be filled"),
+            ("list_not_built_target", L + ["not_built\tx\tbuilt\texit 2: x\tfalse\twhy"], r"a not_built row's target is"),
+            ("list_known_miss_not_measured_with_command", L + ["known_miss\tx\tT\tnot measured\tmake\twhy"],
+             r"a known miss is measured 'not measured' with command 'none'"),
+            ("list_known_miss_value_without_command", L + ["known_miss\tx\tT\t3\tnone\twhy"],
+             r"a known miss is measured 'not measured' with command 'none'")]:
+        case(name, "fail", ["--list", listed(name, ls), "rows"], reason)
+    # reports/speed.tsv and the cells' .sym files (check)
+    chk = ["--list", path, "check", "--cells", cells]
+    case("inputs_as_committed", "pass", chk + ["--speed", SPEED], "")
+    miss = os.path.join(tmp, "speed_removed.tsv")
+    case("speed_missing", "fail", chk + ["--speed", miss], rf"^unmet: {re.escape(miss)} is missing")
+    for name, edit, reason in [
+            ("speed_value_not_number", on_row("classic_inv_1", lambda f: f[:4] + [f[4] + "x"] + f[5:]),
+             r"classic_inv_1 delay_ratio is '[0-9.]+x', not a number"),
+            ("speed_value_empty", on_row("classic_inv_1", lambda f: f[:4] + [""] + f[5:]),
+             r"classic_inv_1 delay_ratio is '', not a number"),
+            ("speed_row_cut", on_row("classic_inv_1", lambda f: f[:6]),
+             r"the row of classic_inv_1 has a field missing or one too many"),
+            ("speed_column_renamed", lambda ls: [l.replace("\tdelay_ratio\t", "\tdelay_rati\t") if l.startswith("cell\t") else l
+                                                 for l in ls], r"has no column delay_ratio")]:
+        sp = speed(name, edit)
+        case(name, "fail", chk + ["--speed", sp], rf"^unmet: {re.escape(sp)}:? .*?{reason}")
+    for name, sym, reason in [("sym_missing", None, r"classic_inv_1\.sym is missing"),
+                              ("sym_no_sites", ["sym 1"], r"classic_inv_1\.sym: no single 'sites N' line"),
+                              ("sym_sites_not_number", ["sym 1", "sites 4x"], r"classic_inv_1\.sym: no single 'sites N' line"),
+                              ("sym_sites_twice", ["sym 1", "sites 4", "sites 4"], r"classic_inv_1\.sym: no single 'sites N' line")]:
+        d = cells_copy(name, sym)
+        case(name, "fail", ["--list", path, "check", "--cells", d, "--speed", SPEED], reason)
+
+
 def main(cells, tmp):
     C = Cases(cells, tmp)
     L = lines(LIST)
@@ -360,6 +453,7 @@ def main(cells, tmp):
                "" if rc == 0 or named else f" (failed otherwise: {out.strip().splitlines()[-1]})")
     not_built_cases(C, L, tmp)
     known_miss_cases(C, L, tmp)
+    input_cases(C, L, cells, tmp)
     # a figure a test measures (tests/set_test.sh through `unmet.py expect`)
     hdr = L[0]
     l7 = [hdr, "replica_cut_qcrit\tpst_inv_1\tT\tM\tmake set-test\twhy"]

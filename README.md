@@ -23,11 +23,11 @@ then the list of unmet figures, once. It passes with HOME an empty folder and ch
 nothing was written into HOME (the listing is taken into a temporary file outside the checkout).
 
 **Measured** (`d=$(mktemp -d) && git clone -q . $d && cd $d && HOME=$(mktemp -d) CI=true taskset -c 0,1
-bash .ci/run`): commit 42382f6, 2 cores of this machine (x86_64, AMD EPYC, 8 cores; other runs on the
+bash .ci/run`): REL1_MEASURED Earlier: commit 42382f6, 2 cores of the machine of that session (x86_64, AMD EPYC, 8 cores; other runs on the
 other cores), 2026-12-17: green in 1,275 s (21.3 min) of wall time and 2,477 s of CPU, where CI on
 99b4551 had taken 2,985 s (49.8 min; that run's command and cores not recorded). Longest stages:
 figures 361 s, abut 309 s, abuttest 306 s, lib 237 s, check 221 s. What made it so, in CPU seconds per stage against CI on 99b4551 run the same way on
-5 cores of this machine the same day: the model library (simcheck 399 before, 61 now; verify 394, now
+5 cores of that machine the same day: the model library (simcheck 399 before, 61 now; verify 394, now
 117; figures 937, now 369; lib 637, now 236), the unit abutment matrix (1,125 s of CPU before,
 263 s now), the graph (stages side by side: 2,477 s of CPU in 1,275 s on 2 cores), KLayout's start paid
 once per cell instead of per layout, the re-simulation in sessions of four cells. The two independent
@@ -476,7 +476,7 @@ B's cells are against A's; and added, CPU B / (CPU A + CPU C): 1.0 when the work
 2.0 for work over every pair of cells when A and C are as large. A stage is linear when added is at most
 1.15. Stages that do not read the list are listed as fixed. A failed stage is printed as failed and the
 exit status is 1. `COST_A="..." COST_B="..."` measures other lists. The run of `reports/ci_cost.md`
-(`taskset -c 4-7 make -j4 ci-cost`, commit 21b655d, this machine, 2026-12-17, 23 min): every measured
+(`taskset -c 4-7 make -j4 ci-cost`, commit 21b655d, the AMD EPYC machine of an earlier session, 2026-12-17, 23 min): every measured
 stage linear, added 0.78 to 1.08 (abut 0.86: 13,948 placements against 47,692; lib 1.00 since the
 re-simulation runs in sessions of four cells: in one session of all cells it was 1.17).
 
@@ -494,13 +494,21 @@ cell (`tests/cases/larger/block.patch` on `block/block.v`: the new cells in chai
 per step, stops with one line at a failed step (FROM resumes there), logs into DIR-logs/ and leaves DIR
 without build/; then `cd DIR && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. About 15 min on
 4 cores.
-Measured (a copy of 42382f6 made by `flow/ci/larger.sh`, `taskset -c 2,3`, this machine, 2026-12-17):
-not within the 45 minutes, on the unmet list (`ci_minutes_2core`). Every stage but the chain test had ended
-by 48 min (22 passed, 3,566 s of CPU in all: figures 605, abut 492 for 47,692 placements, lib 456, check
-432); blockgates failed in the copy (its block gets no antenna diode for the case that cuts one); the chain
-test, which in the copy takes pst_inv_9 (pst_inv_3 is released there), was still in one Qcrit session of
-the independent bench after 33.5 min of CPU when the run was stopped at 55.4 min: that bench has no
-time-point limit (unmet row `time_point_limit`).
+Measured twice, both over the 45 minutes and on the unmet list (`ci_minutes_2core`, 48 cells):
+- a copy of 42382f6 (`taskset -c 2,3`, the AMD EPYC machine of that session, 2026-12-17): every stage but
+  the chain test had ended by 48 min (3,566 s of CPU); the chain test's pst_inv_9 was still in one Qcrit
+  session of the independent bench after 33.5 min of CPU when the run was stopped at 55.4 min: that bench
+  had no time-point limit. It now brackets each Qcrit from below and bounds every transient by a count
+  of time points (`verify/README.md`);
+- a copy of 8b7062c's working tree with that change (`taskset -c 6,7`, this checkout's machine: Intel
+  Xeon 2.0 GHz, 8 cores, a release-1 CI on two other cores, 2026-12-17): 3,761 s (62.7 min), 7,334 s of
+  CPU; lib 1,002 s, figures 1,417 s, abut 815 s (47,692 placements), check 766 s. The chain test's Qcrit
+  sessions ended (at most 850 time points a transient) but the stage failed on the copy's STA netlist,
+  which still named pst_inv_3 (`flow/ci/larger_edits.tsv` lacked `tests/cases/anycell/sta_top.v`; added
+  since); blockgates failed as before: the copy's block needs no antenna diode, so the case
+  `antenna_diode_cut` has none to cut (unmet row `known_miss block_antenna_case`). This machine is slower:
+  release 1's CI at 42382f6 took 33.1 min here (1,988 s, 3,868 s of CPU, `taskset -c 6,7`) against
+  21.3 min on the EPYC machine.
 
 ## Tests
 `make test` runs `tests/unit` (topology, the router on the grids of `tests/cases/router`
@@ -542,6 +550,43 @@ CI runs that it cannot read, or a make call of a script it cannot expand with th
 fails it in one line. CI's summary gives how many cases the gates stage held the tables to (stage
 `gates`, unit cases).
 See `tests/gates/README.md`.
+
+Three more kinds of case hold every stage:
+- **A removed or garbled input fails.** A test writes a copy of the input with one fault (where the
+  format allows comments, its first line says it is a deliberate test bug); the copy must fail with one
+  line naming the fault, never a pass or a traceback, and the intact input beside it must pass.
+  `tests/garbled_layout_test.py` (CI stage garbled_layout) gives each layout stage (check, anydrive,
+  checkgates, lefcheck, kitxor, damage) copies of its inputs that are missing, cut short or garbled, a
+  Magic log without its count line, a KLayout report that is not XML and a netgen report cut before its
+  verdict (gates `cell_inputs_whole`, `lvs_verdict_read`, `gds_input_read`, `magic_drc_counted`,
+  `klayout_drc_report_read`, `anydrive_list`, `lefcheck_inputs`, `kitxor_inputs`, `damage_inputs`,
+  `cellcheck_inputs`); each other stage's own runner records its refusals (`unmet_`, `abut_`, `sim_`,
+  `home_`, `gitclean_`, `cli_`, `set_`, `lib_`, `anycell_`, `verify_` and `verify_lib_input_refused`).
+  Five of these inputs passed before: a `.mag` cut before `<< end >>` (Magic wrote the GDS), a CDL
+  without `.ENDS` (netgen matched it), a GDS cut short (Magic DRC counted 0), a netgen report cut before
+  its verdict (failed without naming why), and a garbled `reports/speed.tsv` or `.sym` (a traceback).
+  `make anydrive` reads `topologies/anydrive.list` through `make -f flow/checks.mk anydrive-cells`.
+- **Greatest and least values in both orders.** Each worst, least or greatest value that is judged,
+  reported or written to Liberty goes through the function that computes it with unequal inputs in one
+  order and then the other, and must be the right extreme; a copy of that function's file with min and
+  max exchanged or made order-dependent (a deliberate test bug written under `build/gates/`) must fail
+  each case, with the other extreme as its result. `python3 tests/order_test.py` (CI stage order, no
+  kit, under a second): input and output `max_transition` (`char/liberty.py`; `verify/check.py`'s
+  `output_limits` and `max_transition_want`), `char/nldm.py`'s `max_load`, simcheck's VOL and VOH, the
+  worst agreement of `verify/check.py` and `verify/figures.py` (gates `order_max_transition`,
+  `order_max_load`, `order_simcheck_levels`, `order_worst_agreement`, 67 cases). `python3
+  tests/order_strike_test.py` (CI stage order_strike, about 3.5 s) and the unit tests: the strike
+  bench's `timepoints_max`, `timepoint_share_max` and longest switching time per rise constant and of
+  the run (`src/strike/result.cpp`), `flow/strike/summary.py`'s largest charge, longest switching time
+  per state and top noise amplitude, the tie's smallest R that powers up right (`verify/figures.py`,
+  `timing/characterise.py`), `tests/set_test.sh`'s largest |cut - classic| and smaller replica share
+  (`tests/cases/set/replica.py`) (gates `order_set_*`, `order_summary_max`, `order_figures_tie_rmin`,
+  `order_timing_tie_r`, 56 cases).
+- **One item fails alone.** Gates over several corners, ports or layers have single-item cases: resim
+  and `lib-sta` at ss and ff, every `verify_*` limit at ss and ff, the block's slew and capacitance limits
+  per corner, one device's W and, apart, one device's L in block LVS, the anycell Liberty at every corner,
+  and the tie's HI and LO apart. In each, one item just past fails alone while every other item stays as
+  committed (362 cases in the runners lib, verifylib, block, anycell, simcheck and figures).
 
 Gates that proved loose (a just-past case passed) and were fixed in the gate: the re-simulation
 divided by the table value (sim x 1.101 passed); the LEF placement check took any macro size; kitxor

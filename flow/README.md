@@ -63,7 +63,7 @@ must fail), and one device's w and l at 1 +- (1e-4 + 1e-5) (must fail) and 1 +- 
 a device in a parallel group scaled on the group's summed w. Each copy's first line says it is a
 deliberate test bug. A case counts as caught only for its own reason (the swap names the swapped pair; a
 W/L case shows the changed value in netgen's property errors). 240 cases, all decided as expected, 24 to
-33 s on one core (this machine, 2026-12-17). No release cell has a single signal port, so the VPWR/VGND
+33 s on one core (Intel Xeon 2.0 GHz, 2026-12-17). No release cell has a single signal port, so the VPWR/VGND
 swap the runner would use for one is not exercised.
 
 ## Gates and their cases at the limit

@@ -1,6 +1,6 @@
 # What CI costs as the cell list grows (`make ci-cost`)
 
-Made by `taskset -c 4-7 make -j4 ci-cost` on commit 21b655d (the code of the commit this file came in with, less the later changes to flow/ci/larger.sh, its data and the README), on this machine (x86_64, AMD EPYC, 8 cores; 4 for the run, other runs on the other cores), 2026-12-17; copied from build/cost/cost.md. Every measured stage grows linearly by the added test (at most 1.15: the largest is make, gen, 1.08); per unit, gen's 1.57 reflects that the 24 added drives take longer to route than release 1's (list C alone costs 18 s against A's 9 s).
+Made by `taskset -c 4-7 make -j4 ci-cost` on commit 21b655d (the code of the commit this file came in with, less the later changes to flow/ci/larger.sh, its data and the README), on the machine of that session (x86_64, AMD EPYC, 8 cores; 4 for the run, other runs on the other cores), 2026-12-17; copied from build/cost/cost.md. Every measured stage grows linearly by the added test (at most 1.15: the largest is make, gen, 1.08); per unit, gen's 1.57 reflects that the 24 added drives take longer to route than release 1's (list C alone costs 18 s against A's 9 s).
 
 ci-cost: CPU and wall seconds per stage on list A (24 cells, 232 sites: release 1), list B (48 cells, 492 sites: release 1 + flow/ci/cost_cells.list) and list C (24 cells, 260 sites: B less A)  
 make -j4 on x86_64, AMD EPYC, 8 cores (4 for this run); commit 21b655d; started 2026-12-17 15:19:57; one stage at a time, A, B, then C  

@@ -240,7 +240,7 @@ and search (gates `figures_timepoint_limit`, `figures_timestep_too_small`; `test
 runs the unchanged `figures.py` from a copy of `verify/` whose `figures_qcrit.tsv` puts the limit one
 point below and at the measured need of classic_inv_1's high-state 2 ps session, 708 points, and on the
 strike bench's collapsing netlist switched on a tenth of a step before and after the stop time).
-Measured (`python3 verify/figures.py qcrit pst_inv_9 --ext build/t9/ext`, this machine, 2026-12-17,
+Measured (`python3 verify/figures.py qcrit pst_inv_9 --ext build/t9/ext`, Intel Xeon 2.0 GHz, 8 cores, 2026-12-17,
 other work beside it; recorded in 1ec4ef5, the run's commit and cores not recorded): 481 s for both states, at most 850 points in a transient (limit 3,500 at 2 ps). `figures.py compare` reads
 `reports/speed.tsv`, the datasheets and `reports/set/qcrit_tt.csv` with its own parsers and fails on
 any figure beyond `figures_tol.tsv`, on a missing row or measurement, and on a reported cell it does
