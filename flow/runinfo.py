@@ -40,16 +40,19 @@ def spans(ids):
     return ",".join(out)
 
 
-def cores():
-    """The cores this process may run on, of the machine's, and the processor."""
-    model = "?"
+def processor():
+    """The processor's model name (/proc/cpuinfo), or '?'."""
     try:
         with open("/proc/cpuinfo") as f:
-            model = next((l.split(":", 1)[1].strip() for l in f if l.startswith("model name")), "?")
+            return next((l.split(":", 1)[1].strip() for l in f if l.startswith("model name")), "?")
     except OSError:
-        pass
+        return "?"
+
+
+def cores():
+    """The cores this process may run on, of the machine's, and the processor."""
     mine = sorted(os.sched_getaffinity(0))
-    return f"cores {spans(mine)} of {os.cpu_count()} ({platform.machine()}, {model})"
+    return f"cores {spans(mine)} of {os.cpu_count()} ({platform.machine()}, {processor()})"
 
 
 def command(makefile, goal, script):

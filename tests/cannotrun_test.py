@@ -30,6 +30,7 @@ import time
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(ROOT, "tests", "gates"))
 import record  # noqa: E402
+import table as gtable  # noqa: E402
 
 RUNNER = "cannotrun"
 CASES = os.path.join(ROOT, "tests", "cases", "cannotrun")
@@ -397,18 +398,8 @@ def main():
     r = subprocess.run([os.path.join(ROOT, "flow/needkit.sh"), "cannotrun"])
     if r.returncode != 0:
         return 1
-    table = []
-    with open(os.path.join(ROOT, "tests/gates/cases.tsv")) as f:
-        for row in csv.reader((l for l in f if l.strip() and not l.startswith("#")), delimiter="\t",
-                              quoting=csv.QUOTE_NONE):
-            if len(row) == 7 and row[5] == RUNNER:
-                table.append(row)
-    reasons = {}
-    with open(os.path.join(CASES, "reasons.tsv")) as f:
-        for row in csv.reader((l for l in f if l.strip() and not l.startswith("#")), delimiter="\t",
-                              quoting=csv.QUOTE_NONE):
-            if row[0] != "gate":
-                reasons[(row[0], row[1])] = re.compile(row[2], re.M)
+    table = gtable.runner_cases(RUNNER)
+    reasons = gtable.reasons(os.path.join(CASES, "reasons.tsv"))
     record.start(RUNNER)
     t0 = time.time()
     got = {}

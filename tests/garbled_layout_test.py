@@ -18,7 +18,6 @@ Prints one line per case and "GARBLED_LAYOUT: PASS|FAIL"; exit 1 when a case dec
 than it expects or cannot be made.
 """
 # NOGATE: a case runner; the gates are in the scripts it runs (tests/gates/gates.tsv)
-import csv
 import os
 import re
 import shutil
@@ -29,6 +28,7 @@ import time
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(ROOT, "tests", "gates"))
 import record  # noqa: E402
+import table as gtable  # noqa: E402
 
 RUNNER = "garbled_layout"
 CASES = os.path.join(ROOT, "tests", "cases", "garbled_layout")
@@ -348,18 +348,8 @@ def main():
     out = os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/gates/garbled_layout"))
     if subprocess.run([os.path.join(FLOW, "needkit.sh"), RUNNER]).returncode != 0:
         return 1
-    table = []
-    with open(TABLE) as f:
-        for row in csv.reader((l for l in f if l.strip() and not l.startswith("#")), delimiter="\t",
-                              quoting=csv.QUOTE_NONE):
-            if len(row) == 7 and row[5] == RUNNER:
-                table.append(row)
-    reasons = {}
-    with open(os.path.join(CASES, "reasons.tsv")) as f:
-        for row in csv.reader((l for l in f if l.strip() and not l.startswith("#")), delimiter="\t",
-                              quoting=csv.QUOTE_NONE):
-            if row[0] != "gate":
-                reasons[(row[0], row[1])] = re.compile(row[2], re.M)
+    table = gtable.runner_cases(RUNNER, TABLE)
+    reasons = gtable.reasons(os.path.join(CASES, "reasons.tsv"))
     record.start(RUNNER)
     t0 = time.time()
     got = {}

@@ -29,8 +29,10 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))  # flow/: runinfo
 sys.path.insert(0, os.path.join(ROOT, "timing"))
 from stage import stages as ci_stages, table as read_table  # noqa: E402  (flow/ci/stages.tsv)
+import runinfo  # noqa: E402  (flow/runinfo.py: the processor)
 
 TABLE = os.path.join(HERE, "cost_stages.tsv")
 EXTRA = os.path.join(HERE, "cost_cells.list")
@@ -111,13 +113,8 @@ def init(a, b):
 
 
 def machine():
-    model = "?"
-    try:
-        with open("/proc/cpuinfo") as f:
-            model = next((l.split(":", 1)[1].strip() for l in f if l.startswith("model name")), "?")
-    except OSError:
-        pass
-    return "%s, %s, %d cores (%d for this run)" % (platform.machine(), model, os.cpu_count(), len(os.sched_getaffinity(0)))
+    return "%s, %s, %d cores (%d for this run)" % (platform.machine(), runinfo.processor(), os.cpu_count(),
+                                                   len(os.sched_getaffinity(0)))
 
 
 def cpu_children():
