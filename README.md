@@ -23,7 +23,7 @@ then the list of unmet figures, once. It passes with HOME an empty folder and ch
 nothing was written into HOME (the listing is taken into a temporary file outside the checkout).
 
 **Measured** (`d=$(mktemp -d) && git clone -q . $d && cd $d && HOME=$(mktemp -d) CI=true taskset -c 0,1
-bash .ci/run`): commit b78ffd9, cores 0,1 of this checkout's machine (Intel Xeon 2.0 GHz, 8 cores; other runs on the other cores), 2026-12-17: green in 2,083 s (34.7 min) of wall time and 4,033 s of CPU, over the 30 minutes (unmet row `ci_minutes_2core` release 1); longest stages figures 596 s, abut 477 s, abuttest 472 s, check 354 s, lib 339 s. The same machine took 1,988 s (33.1 min, 3,868 s of CPU, cores 6,7) for commit 42382f6. Earlier: commit 42382f6, 2 cores of the machine of that session (x86_64, AMD EPYC, 8 cores; other runs on the
+bash .ci/run`): commit 394c931, cores 0,1 of this checkout's machine (Intel Xeon 2.0 GHz, 8 cores; another CI run on two other cores part of the time), 2026-12-17: green in 2,246 s (37.4 min) of wall time and 4,368 s of CPU, over the 30 minutes (unmet row `ci_minutes_2core` release 1); longest stages figures 649 s, abuttest 523 s, abut 470 s, lib 417 s, check 315 s. Commit b78ffd9 the same way: 2,083 s (34.7 min), 4,033 s of CPU. The same machine took 1,988 s (33.1 min, 3,868 s of CPU, cores 6,7) for commit 42382f6. Earlier: commit 42382f6, 2 cores of the machine of that session (x86_64, AMD EPYC, 8 cores; other runs on the
 other cores), 2026-12-17: green in 1,275 s (21.3 min) of wall time and 2,477 s of CPU, where CI on
 99b4551 had taken 2,985 s (49.8 min; that run's command and cores not recorded). Longest stages:
 figures 361 s, abut 309 s, abuttest 306 s, lib 237 s, check 221 s. What made it so, in CPU seconds per stage against CI on 99b4551 run the same way on
