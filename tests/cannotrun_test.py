@@ -421,27 +421,7 @@ def main():
     except (Setup, OSError, subprocess.SubprocessError) as e:
         print(f"CANNOTRUN: FAIL (cannot make the cases: {e})")
         return 1
-    bad = 0
-    for gate, case, _, _, expect, _, _ in table:
-        if (gate, case) not in got or (gate, case) not in reasons:
-            print(f"CASE {gate} {case}: ERROR no such case in tests/cannotrun_test.py or no reason in reasons.tsv")
-            bad = 1
-            continue
-        rc, txt = got[(gate, case)]
-        decided = "pass" if rc == 0 else "fail"
-        if not reasons[(gate, case)].search(txt):
-            # decided, but not as the case shows it: a failure for another reason proves nothing
-            print(f"CASE {gate} {case}: ERROR exit {rc} without /{reasons[(gate, case)].pattern}/:\n{txt.rstrip()}")
-            bad = 1
-            continue
-        ok = record.case(RUNNER, gate, case, expect, decided)
-        bad |= not ok
-        line = reasons[(gate, case)].search(txt).group(0)
-        print(f"CASE {gate} {case}: expected {expect}, got {decided} {'ok' if ok else 'WRONG'} ({line.strip()})")
-    extra = sorted(set(got) - {(r[0], r[1]) for r in table})
-    for gate, case in extra:
-        print(f"CASE {gate} {case}: ERROR made here but not in tests/gates/cases.tsv")
-        bad = 1
+    bad = gtable.judge(RUNNER, "tests/cannotrun_test.py", table, got, reasons)
     print(f"CANNOTRUN: {'PASS' if not bad else 'FAIL'} ({len(table)} cases in {time.time() - t0:.0f} s; "
           f"results {os.path.relpath(record.path(RUNNER), ROOT)})")
     return bad

@@ -364,24 +364,7 @@ def main():
     except (Setup, OSError, subprocess.SubprocessError) as e:
         print(f"GARBLED_LAYOUT: FAIL (cannot make the cases: {e})")
         return 1
-    bad = 0
-    for gate, case, _, _, expect, _, _ in table:
-        if (gate, case) not in got or (gate, case) not in reasons:
-            print(f"CASE {gate} {case}: ERROR no such case in tests/garbled_layout_test.py or no reason in reasons.tsv")
-            bad = 1
-            continue
-        rc, txt = got[(gate, case)]
-        decided, line = decide((gate, case), rc, txt, reasons[(gate, case)])
-        if decided is None:
-            print(f"CASE {gate} {case}: ERROR exit {rc} without /{reasons[(gate, case)].pattern}/:\n{txt.rstrip()}")
-            bad = 1
-            continue
-        ok = record.case(RUNNER, gate, case, expect, decided)
-        bad |= not ok
-        print(f"CASE {gate} {case}: expected {expect}, got {decided} {'ok' if ok else 'WRONG'} ({line.strip()})")
-    for gate, case in sorted(set(got) - {(r[0], r[1]) for r in table}):
-        print(f"CASE {gate} {case}: ERROR made here but not in tests/gates/cases.tsv")
-        bad = 1
+    bad = gtable.judge(RUNNER, "tests/garbled_layout_test.py", table, got, reasons, decide)
     print(f"GARBLED_LAYOUT: {'PASS' if not bad else 'FAIL'} ({len(table)} cases in {time.time() - t0:.0f} s; "
           f"results {os.path.relpath(record.path(RUNNER), ROOT)})")
     return bad

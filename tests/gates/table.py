@@ -25,3 +25,36 @@ def runner_cases(runner, table=os.path.join(ROOT, "tests", "gates", "cases.tsv")
 def reasons(path):
     """{(gate, case): compiled pattern} of a reasons table (its header row starts with 'gate')."""
     return {(r[0], r[1]): re.compile(r[2], re.M) for r in rows(path) if r[0] != "gate"}
+
+
+def by_exit(key, rc, txt, reason):
+    """A case's decision by the exit status, only when its reason's line is there: (pass|fail|None, line)."""
+    m = reason.search(txt)
+    return (("pass" if rc == 0 else "fail"), m.group(0)) if m else (None, None)
+
+
+def judge(runner, script, table, got, reasons, decide=by_exit):
+    """Records every case of TABLE (its runner's rows) from GOT {(gate, case): (exit status, output)}:
+    decided by DECIDE with the case's reason, or an ERROR line (no such case, no reason, or its reason's
+    line missing: a failure for another reason proves nothing); a case made but not in the table is an
+    ERROR too. Prints one line a case; returns 1 when any case is an ERROR or decided otherwise."""
+    import record
+    bad = 0
+    for gate, case, _, _, expect, _, _ in table:
+        if (gate, case) not in got or (gate, case) not in reasons:
+            print(f"CASE {gate} {case}: ERROR no such case in {script} or no reason in reasons.tsv")
+            bad = 1
+            continue
+        rc, txt = got[(gate, case)]
+        decided, line = decide((gate, case), rc, txt, reasons[(gate, case)])
+        if decided is None:
+            print(f"CASE {gate} {case}: ERROR exit {rc} without /{reasons[(gate, case)].pattern}/:\n{txt.rstrip()}")
+            bad = 1
+            continue
+        ok = record.case(runner, gate, case, expect, decided)
+        bad |= not ok
+        print(f"CASE {gate} {case}: expected {expect}, got {decided} {'ok' if ok else 'WRONG'} ({line.strip()})")
+    for gate, case in sorted(set(got) - {(r[0], r[1]) for r in table}):
+        print(f"CASE {gate} {case}: ERROR made here but not in tests/gates/cases.tsv")
+        bad = 1
+    return bad
