@@ -1,7 +1,7 @@
 # SPICE benches on the extracted cells; scripts and data in timing/.
 #   make -f flow/timing.mk -j2 simcheck     functional + swing check, every cell at tt and ss (CI; CELLS=... a list)
 #   make -f flow/timing.mk simcheck-test    CI: simcheck's gates on damaged copies and at their limits (tests/simcheck_test.sh)
-#   make -f flow/timing.mk -j8 datasheets   reports/datasheets/NAME.md, reports/speed.md, reports/speed.tsv,
+#   make -f flow/timing.mk -j8 datasheets   every corner: reports/datasheets/NAME.md, reports/speed.md, reports/speed.tsv,
 #                                        lib/specify.tsv (strike figures from reports/set/qcrit_tt.csv:
 #                                        make set-all set-plots); SIMDIR, SHEETS, SPEED, SPEED_TSV,
 #                                        SPECIFY and QCRIT put them elsewhere
@@ -35,6 +35,8 @@ SPECIFY  ?= lib/specify.tsv
 QCRIT    ?= reports/set/qcrit_tt.csv
 # the corners whose bench column is 1 in the project's corner table
 CORNERS  := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "corner" && $$6 == 1 {print $$1}' tech/sky130A/corners.tsv)
+# the datasheets run every corner of the table (the clock buffers' balance is held at each)
+CHAR_CORNERS := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "corner" {print $$1}' tech/sky130A/corners.tsv)
 BENCHSRC := timing/benchlib.py tech/sky130A/corners.tsv timing/conditions.tsv timing/kitref.tsv
 NET       = $(EXTDIR)/$(1)/$(1)_rc.spice
 KITNETS  := $(foreach c,$(KITREF),$(EXTDIR)/kit/$(c)/$(c)_rc.spice)
@@ -65,7 +67,7 @@ $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHECK_RULE,$(c),$(k)))
 
 # --- 3/4. datasheets beside the kit with FO4, speed table, specify delays (one session of the
 # timing engine, char/timing.py, per cell per corner) ---
-CHAR_JSON := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(SIMDIR)/char/$(c)_$(k).json))
+CHAR_JSON := $(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(SIMDIR)/char/$(c)_$(k).json))
 datasheets: kit-datasheets $(CHAR_JSON)
 	@$(PY) timing/datasheets.py $(CELLS_ARG) --char $(SIMDIR)/char --sheets $(SHEETS) \
 	    --speed $(SPEED) --speed-tsv $(SPEED_TSV) --specify $(SPECIFY) --set $(QCRIT)
@@ -74,7 +76,7 @@ define CHAR_RULE
 $(SIMDIR)/char/$(1)_$(2).json: $(call NET,$(1)) $(call CHARKIT,$(1)) $(CELLDIR)/$(1).v $(CELLDIR)/$(1).sym timing/characterise.py char/timing.py $(BENCHSRC)
 	@$(PY) timing/characterise.py $(1) $(2) --cells $(CELLDIR) --ext $(EXTDIR) --out $(SIMDIR)/char
 endef
-$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k)))))
+$(foreach c,$(CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_RULE,$(c),$(k)))))
 
 # --- 2. sizing sweep (about 1.5 h on 8 cores for the whole grid; not in CI). Writes reports/sizing.md
 # and build/sizing/results.{json,tsv}; SIZING_ARGS=--missing runs only grid points not yet simulated.

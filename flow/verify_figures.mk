@@ -1,7 +1,7 @@
 # Second, independent bench for the reported figures: verify/figures.py has its own deck
 # writer and waveform reader (nothing of timing/, char/ or src/strike/) and compares its results with
 # reports/speed.tsv, reports/datasheets/NAME.md and reports/set/qcrit_tt.csv (verify/figures_tol.tsv).
-#   make -f flow/verify_figures.mk -j2 verify-figures        CI: every cell at tt, the ss cells of
+#   make -f flow/verify_figures.mk -j2 verify-figures        CI: every cell at tt, the ss and ff cells of
 #                                                           verify/figures_cells.tsv, Qcrit and propagated Qcrit
 #                                                           of the x1 inverters
 #   make -f flow/verify_figures.mk -j2 verify-figures-test   CI: damaged copies of the reports must fail, and
@@ -11,11 +11,11 @@
 #                                                           tests/gates/complete.py (FIGURES_J cases at once);
 #                                                           the Qcrit bench's time-point limit at its edge
 #                                                           (tests/figures_limit_test.sh)
-#   make -f flow/verify_figures.mk -j8 verify-figures-full   every cell at tt and ss (the agreement table; not CI)
+#   make -f flow/verify_figures.mk -j8 verify-figures-full   every cell at tt, ss and ff (the agreement table; not CI)
 #   make -f flow/verify_figures.mk -j2 verify-figures-list CELLS="pst_inv_3 pst_buf_6" | CELL_LIST=FILE \
 #        [OUT=build/user] [VFDIR=OUT/verify/figures]
 #                                                           a user's list after `make lib CELLS=...` (flow/cells.mk)
-#                                                           into OUT: every cell at tt and ss, Qcrit and propagated
+#                                                           into OUT: every cell at tt, ss and ff, Qcrit and propagated
 #                                                           Qcrit of every cell but a tie, on OUT's netlists
 #                                                           (OUT/ext, kit cells in OUT/ext/kit) against
 #                                                           OUT/speed.tsv, OUT/datasheets and OUT/set/qcrit_tt.csv
@@ -42,6 +42,7 @@ VFDIR   ?= build/verify/figures
 VFCELLS := $(shell awk -F'\t' '!/^\#/ && $$1 != "cell" && NF {print $$1}' verify/figures_cells.tsv)
 VFSS    := $(shell awk -F'\t' '!/^\#/ && $$2 == "1" {print $$1}' verify/figures_cells.tsv)
 VFQ     := $(shell awk -F'\t' '!/^\#/ && $$3 == "1" {print $$1}' verify/figures_cells.tsv)
+VFFF    := $(shell awk -F'\t' '!/^\#/ && $$4 == "1" {print $$1}' verify/figures_cells.tsv)
 VF_RES  := $(shell python3 verify/figures.py kits $(VFCELLS) 2>&1; echo rc=$$?)
 $(call VF_CHECK)
 # the largest drives first, so that the last job of make -jN is a short one (every cell of the list,
@@ -50,16 +51,17 @@ VFORDER := $(shell printf '%s\n' $(VFCELLS) | awk -F_ '{print $$NF, $$0}' | sort
 $(if $(filter-out $(VFORDER),$(VFCELLS))$(filter-out $(words $(VFCELLS)),$(words $(VFORDER))),$(error verify-figures: the run order lost or added cells: $(VFCELLS) against $(VFORDER)))
 VF_TT   := $(foreach c,$(VFORDER),$(VFDIR)/$(c)_tt.tsv)
 VF_SS   := $(foreach c,$(VFSS),$(VFDIR)/$(c)_ss.tsv)
+VF_FF   := $(foreach c,$(VFFF),$(VFDIR)/$(c)_ff.tsv)
 VF_Q    := $(foreach c,$(VFQ),$(VFDIR)/$(c)_qcrit.tsv)
 
-verify-figures: kit-verify-figures $(VF_TT) $(VF_SS) $(VF_Q)
+verify-figures: kit-verify-figures $(VF_TT) $(VF_SS) $(VF_FF) $(VF_Q)
 	@python3 verify/figures.py compare --meas $(VFDIR) -v
 
-verify-figures-full: kit-verify-figures-full $(VF_TT) $(foreach c,$(VFORDER),$(VFDIR)/$(c)_ss.tsv) $(VF_Q)
+verify-figures-full: kit-verify-figures-full $(VF_TT) $(foreach c,$(VFORDER),$(VFDIR)/$(c)_ss.tsv $(VFDIR)/$(c)_ff.tsv) $(VF_Q)
 	@python3 verify/figures.py compare --meas $(VFDIR) -v
 
 FIGURES_J ?= 2
-verify-figures-test: kit-verify-figures-test $(VF_TT) $(VF_SS) $(VF_Q)
+verify-figures-test: kit-verify-figures-test $(VF_TT) $(VF_SS) $(VF_FF) $(VF_Q)
 	@r=0; tests/figures_limit_test.sh $(EXTDIR) || r=1; FIGURES_J=$(FIGURES_J) tests/verify_figures_test.sh $(VFDIR) || r=1; exit $$r
 
 verify-figures-list:
@@ -82,16 +84,18 @@ VF_RES  := $(shell python3 verify/figures.py kits $(if $(filter undefined,$(orig
              $(if $(filter undefined,$(origin CELL_LIST)),,--list $(call VF_QUOTE,$(CELL_LIST))) 2>&1; echo rc=$$?)
 $(call VF_CHECK)
 VFCELLS := $(foreach p,$(filter-out rc=%,$(VF_RES)),$(firstword $(subst :, ,$(p))))
-# tt and ss: a list's datasheets report flow/timing.mk's bench corners, tt and ss
+# tt, ss and ff: a list's datasheets report every corner (flow/timing.mk)
 VFSS    := $(VFCELLS)
+VFFF    := $(VFCELLS)
 # Qcrit: every cell but a tie (make lib's strike bench runs every one-input cell)
 VFQ     := $(foreach c,$(VFCELLS),$(if $(filter tie,$(call KINDOF,$(c))),,$(c)))
 VF_TT   := $(foreach c,$(VFCELLS),$(VFDIR)/$(c)_tt.tsv)
 VF_SS   := $(foreach c,$(VFSS),$(VFDIR)/$(c)_ss.tsv)
+VF_FF   := $(foreach c,$(VFFF),$(VFDIR)/$(c)_ff.tsv)
 VF_Q    := $(foreach c,$(VFQ),$(VFDIR)/$(c)_qcrit.tsv)
 
 # the Qcrit sessions (the longest) first; the list's cells table (figures.py table), then the comparison
-verify-figures-list: kit-verify-figures-list $(VF_Q) $(VF_TT) $(VF_SS)
+verify-figures-list: kit-verify-figures-list $(VF_Q) $(VF_TT) $(VF_SS) $(VF_FF)
 	@python3 verify/figures.py table --out $(VFDIR)/cells.tsv $(VFCELLS)
 	@python3 verify/figures.py compare --meas $(VFDIR) --reports $(OUT) --cells $(VFDIR)/cells.tsv -v
 
@@ -122,4 +126,4 @@ define VF_RULE
 $(VFDIR)/$(1)_$(2).tsv: $(EXTDIR)/$(1)/$(1)_rc.spice $(EXTDIR)/kit/$(call KITOF,$(1))/$(call KITOF,$(1))_rc.spice $(VFSRC)
 	@python3 verify/figures.py measure $(1) $(2) --ext $(EXTDIR) --out $(VFDIR)
 endef
-$(foreach c,$(VFCELLS),$(foreach k,tt ss,$(eval $(call VF_RULE,$(c),$(k)))))
+$(foreach c,$(VFCELLS),$(foreach k,tt ss ff,$(eval $(call VF_RULE,$(c),$(k)))))

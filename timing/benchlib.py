@@ -39,10 +39,11 @@ def read_tsv(path):
 CORNERS = os.path.join(ROOT, "tech/sky130A/corners.tsv")
 
 
-def corners():
-    """The corners the sim bench runs (bench = 1 in the project's corner table), by short name."""
+def corners(every=False):
+    """The corners the sim bench runs (bench = 1 in the project's corner table), by short name; every:
+    all corners of the table (the datasheets: the clock buffers' balance is held at each)."""
     return {r["corner"]: {"lib": r["section"], "section": r["section"], "vdd": float(r["vdd"]), "temp": float(r["temp"])}
-            for r in read_tsv(CORNERS) if r["bench"] == "1"}
+            for r in read_tsv(CORNERS) if every or r["bench"] == "1"}
 
 
 def conditions():

@@ -140,9 +140,9 @@ def tie_resistances(lv, vdd):
 def characterise(a, jpath):
     t0 = time.time()
     who = f"{a.cell} {a.corner}"
-    corners = bl.corners()
+    corners = bl.corners(every=True)
     if a.corner not in corners:
-        raise TimingError(f"{who}: unknown corner (bench corners: {', '.join(corners)})")
+        raise TimingError(f"{who}: unknown corner (corners: {', '.join(corners)})")
     corner = corners[a.corner]
     try:
         cond = bl.conditions()

@@ -214,7 +214,7 @@ def main():
                    "flow/timing.mk datasheets runs under, or this script's)")
     a = p.parse_args()
     run = runinfo.run_line(a.command or runinfo.command("flow/timing.mk", "datasheets", "timing/datasheets.py"))
-    corners = list(bl.corners())
+    corners = list(bl.corners(every=True))
     release = bl.release_cells()
     try:
         cells = release if a.cells is None else bl.cell_list(a.cells.replace(",", " ").split(), "datasheets")
@@ -256,8 +256,10 @@ def main():
         d, kt = tt["d"], tt["k"]
         t = tg.get((tt["style"], tt["kind"]), {})
         dr = ratio(delay(d), delay(kt))
-        ss = res[corners[-1]]
-        bal = abs(d["tpd_rise_ps"] - d["tpd_fall_ps"]) / delay(d)
+        ss = res["ss"]
+        # balance at every corner (the clock buffers' limit holds at each)
+        bals = {k: abs(res[k]["d"]["tpd_rise_ps"] - res[k]["d"]["tpd_fall_ps"]) / delay(res[k]["d"]) for k in corners}
+        bal = bals[k0]
         er = ratio(d["energy_fj"], kt["energy_fj"])
         fo4_dr = ratio(d["fo4_delay_ps"], kt["fo4_delay_ps"])
         fo4_er = ratio(d["fo4_energy_fj"], kt["fo4_energy_fj"])
@@ -266,16 +268,20 @@ def main():
             verdict.append("delay " + ("met" if dr <= float(t["delay_max"]) else "MISSED")
                            + (", aim met" if dr <= float(t["delay_aim"]) else ""))
         if t.get("balance_max", "-") != "-":
-            verdict.append("balance " + ("met" if bal <= float(t["balance_max"]) else "MISSED"))
+            verdict.append("balance " + ("met" if max(bals.values()) <= float(t["balance_max"]) else "MISSED")
+                           + " (" + ", ".join(corners) + ")")
         if t.get("energy_aim", "-") != "-":
             verdict.append("energy aim " + ("met" if er <= float(t["energy_aim"]) else "missed"))
         speed.append(
             f"| {cell} | {tt['kit'].replace('sky130_fd_sc_hd__', '')} | {tt['load_ff']:g} | "
             f"{d['tpd_rise_ps']:.1f} / {d['tpd_fall_ps']:.1f} | {kt['tpd_rise_ps']:.1f} / {kt['tpd_fall_ps']:.1f} | "
-            f"**{dr:.2f}** | {ratio(delay(ss['d']), delay(ss['k'])):.2f} | {100 * bal:.1f} % | "
+            f"**{dr:.2f}** | {ratio(delay(ss['d']), delay(ss['k'])):.2f} | "
+            + " | ".join(f"{100 * bals[k]:.1f} %" for k in corners) + " | "
+            f"
             f"{fo4_dr:.2f} | {fo4_er:.2f} | {ratio(d['cin_ff'], kt['cin_ff']):.2f} | {er:.2f} | {ratio(d['energy_int_fj'], kt['energy_int_fj']):.2f} | "
             f"{ratio(tt['area'], tt['kit_area']):.2f} | {t.get('delay_max', '-')} | {'; '.join(verdict) or '-'} |")
         rows.append([cell, tt["style"], tt["kind"], tt["drive"], dr, ratio(delay(ss["d"]), delay(ss["k"])), bal,
+                     *[bals[k] for k in corners[1:]],
                      fo4_dr, fo4_er, ratio(d["cin_ff"], kt["cin_ff"]), er, ratio(d["energy_int_fj"], kt["energy_int_fj"]),
                      ratio(tt["area"], tt["kit_area"])])
         spec.append(f"{cell}\t{tt['inputs'][0]}\t{tt['outputs'][0]}\t{d['tpd_rise_ps'] / 1000:.4f}\t"
@@ -284,7 +290,7 @@ def main():
     sheets = shown(a.sheets)
     tie = any(data[c][k0].get("tie") for c in cells)
     files[a.speed] = (
-        "# Speed of the extracted cells beside the kit (tt)\n\n"
+        "# Speed of the extracted cells beside the kit (tt; the ss delay ratio and the balance at every corner)\n\n"
         "Each row comes from one ngspice session holding our cell and the kit cell of the same "
         "drive, both extracted from layout by the same Magic commands (R and C). "
         + ("Where the kit has no cell of our drive, the kit column names the kit's nearest drive (the "
@@ -292,17 +298,18 @@ def main():
            if nearest else "")
         + f"{k0}: {data[cells[0]][k0]['vdd']} V, {data[cells[0]][k0]['temp']:g} C; load 10 fF per "
         "drive unit; input ramp 50 ps (10-90 %). delay = mean of tpd rise and fall; ratios are "
-        "ours / kit. balance = |rise - fall| / mean. Energy per transition from VPWR, load "
+        "ours / kit. balance = |rise - fall| / mean, at each corner. Energy per transition from VPWR, load "
         "included (int: load CV^2/2 removed). FO4: the cell driving four copies of itself "
         "(extracted, outputs unloaded) against the kit cell driving four kit cells, same session, "
         "same ramp; FO4 delay = mean of the output rise and fall tpd, FO4 energy from the driving "
         "cell's VPWR per transition. Cin: charge drawn by the input over an edge / VDD. Details: "
         f"`{sheets}/NAME.md`; targets: `timing/targets.tsv`.\n\n"
         + run_note(run, [p for c in cells for p in jsons[c]]) + "\n\n"
-        "| cell | kit | load fF | tpd r / f ps | kit r / f ps | delay ratio tt | ratio ss | balance | "
+        "| cell | kit | load fF | tpd r / f ps | kit r / f ps | delay ratio tt | ratio ss | "
+        + " | ".join(f"balance {k}" for k in corners) + " | "
         "FO4 delay ratio | FO4 energy ratio | Cin ratio | energy ratio | int. energy ratio | area ratio | "
         "target | verdict |\n"
-        "|" + "---|" * 16 + "\n"
+        "|" + "---|" * (15 + len(corners)) + "\n"
         + "\n".join(speed) + "\n"
         + (f"\nTie cell: see `{sheets}/tie_1.md` (DC levels under load, power-up).\n" if tie else ""))
     files[a.speed_tsv] = (
@@ -310,7 +317,8 @@ def main():
         + (f"(or the kit's nearest drive: {', '.join(nearest)}) " if nearest else "")
         + f"({shown(a.speed)}), tt unless named\n"
         + "# " + run_note(run, [p for c in cells for p in jsons[c]]).replace("`", "") + "\n"
-        "cell\tstyle\tkind\tdrive\tdelay_ratio\tdelay_ratio_ss\tbalance\tfo4_delay_ratio\t"
+        "cell\tstyle\tkind\tdrive\tdelay_ratio\tdelay_ratio_ss\tbalance\t"
+        + "".join(f"balance_{k}\t" for k in corners[1:]) + "fo4_delay_ratio\t"
         "fo4_energy_ratio\tcin_ratio\t"
         "energy_ratio\tenergy_int_ratio\tarea_ratio\n"
         + "".join("\t".join(str(x) if isinstance(x, (str, int)) else f"{x:.5f}" for x in r) + "\n" for r in rows))

@@ -116,7 +116,7 @@ def run_variant(job):
             f.write(topo + "\n")
         with open(os.path.join(cdir, topo), "w") as f:
             f.write(rewrite(open(os.path.join(bl.ROOT, "topologies", topo)).read(), sz))
-        p = subprocess.run([os.path.join(bl.ROOT, "build/mazebufgen"), "gen", "--cells", cdir, "--out", gdir, "--all"],
+        p = subprocess.run([os.path.join(bl.ROOT, "build/mazebufgen"), "gen", "--topologies", cdir, "--out", gdir, "--all"],
                            capture_output=True, text=True, cwd=bl.ROOT)
         if p.returncode != 0:
             raise bl.BenchError("gen failed: " + (p.stderr or p.stdout).strip().splitlines()[-1])

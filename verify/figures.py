@@ -114,11 +114,11 @@ def cell_list(names, listfile):
 
 
 def write_table(path, names):
-    """The cells table of compare for a user's list: every cell at tt and ss (the datasheets of
-    flow/timing.mk report its bench corners, tt and ss), Qcrit of every cell but a tie (the strike
-    bench of make lib runs every one-input cell)."""
-    rows = [f"{n}\t1\t{0 if kind_drive(n)[0] == 'tie' else 1}" for n in names]
-    write_atomic(path, "# a user's list (verify/figures.py table)\ncell\tss\tqcrit\n" + "\n".join(rows) + "\n")
+    """The cells table of compare for a user's list: every cell at tt, ss and ff (the datasheets of
+    flow/timing.mk report every corner), Qcrit of every cell but a tie (the strike bench of make lib
+    runs every one-input cell)."""
+    rows = [f"{n}\t1\t{0 if kind_drive(n)[0] == 'tie' else 1}\t1" for n in names]
+    write_atomic(path, "# a user's list (verify/figures.py table)\ncell\tss\tqcrit\tff\n" + "\n".join(rows) + "\n")
 
 
 def models():
@@ -551,7 +551,7 @@ def check_tie(cell, m, path, check, fail, tol):
         fail(COMPLETE, f"{cell}: no datasheet {path}")
         return
     rows = parse_sheet(path)
-    for cn in ("tt", "ss"):
+    for cn in CORNERS:
         for who in ("cell", "kit"):
             if (cn, who, "rmin_kohm") not in m:
                 continue
@@ -595,7 +595,10 @@ def check_tie(cell, m, path, check, fail, tol):
 COMPLETE, INPUT = "figures_complete", "input"
 
 
-# the ratio columns of speed.tsv: column -> (corner, figure); balance is |rise - fall| / mean at tt
+# the corners this bench measures and compares (the datasheets report each)
+CORNERS = ("tt", "ss", "ff")
+# the ratio columns of speed.tsv: column -> (corner, figure); balance is |rise - fall| / mean at each
+# corner (balance at tt, balance_ss, balance_ff)
 SPEED_COLS = {"delay_ratio": ("tt", "delay_ps"), "delay_ratio_ss": ("ss", "delay_ps"),
               "fo4_delay_ratio": ("tt", "fo4_delay_ps"), "fo4_energy_ratio": ("tt", "fo4_energy_fj"),
               "cin_ratio": ("tt", "cin_ff"), "energy_ratio": ("tt", "energy_fj"),
@@ -684,7 +687,7 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
     for cr in cells:
         cell = cr["cell"]
         m = {}
-        for cn in ("tt", "ss"):
+        for cn in CORNERS:
             p = os.path.join(meas_dir, f"{cell}_{cn}.tsv")
             if os.path.exists(p):
                 for r in read_tsv(p):
@@ -692,8 +695,9 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
         if not any(k[0] == "tt" for k in m):
             fail(INPUT, f"{cell}: no measurement at tt ({meas_dir}/{cell}_tt.tsv)")
             continue
-        if cr["ss"] == "1" and not any(k[0] == "ss" for k in m):
-            fail(INPUT, f"{cell}: no measurement at ss, which figures_cells.tsv asks for")
+        for cn in ("ss", "ff"):
+            if cr.get(cn) == "1" and not any(k[0] == cn for k in m):
+                fail(INPUT, f"{cell}: no measurement at {cn}, which figures_cells.tsv asks for")
         if kind_drive(cell)[0] == "tie":
             check_tie(cell, m, os.path.join(reports, "datasheets", f"{cell}.md"), check, fail, tol)
             continue
@@ -706,8 +710,13 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
                 if (cn, "cell", fig) in m:
                     check(f"speed.tsv {cell} {col}", fig + ":ratio",
                           m[(cn, "cell", fig)] / m[(cn, "kit", fig)], s.get(col, ""), cn)
-            r_, f_ = m[("tt", "cell", "tpd_rise_ps")], m[("tt", "cell", "tpd_fall_ps")]
-            check(f"speed.tsv {cell} balance", "balance", abs(r_ - f_) / ((r_ + f_) / 2), s.get("balance", ""), "tt")
+            # the balance at every measured corner (speed.tsv: balance at tt, balance_ss, balance_ff)
+            for cn in CORNERS:
+                if (cn, "cell", "tpd_rise_ps") not in m:
+                    continue
+                col = "balance" if cn == "tt" else f"balance_{cn}"
+                r_, f_ = m[(cn, "cell", "tpd_rise_ps")], m[(cn, "cell", "tpd_fall_ps")]
+                check(f"speed.tsv {cell} {col}", "balance", abs(r_ - f_) / ((r_ + f_) / 2), s.get(col, ""), cn)
         # datasheet table
         path = os.path.join(reports, "datasheets", f"{cell}.md")
         if not os.path.exists(path):
@@ -718,7 +727,7 @@ def compare(meas_dir, reports, cells_file, tol_file, verbose):
             if label not in rows:
                 fail(COMPLETE, f"{cell}.md: no row '{label}'")
                 continue
-            for cn in ("tt", "ss"):
+            for cn in CORNERS:
                 if (cn, "cell", fig) not in m:
                     continue
                 row = rows[label]

@@ -50,6 +50,7 @@ COLUMNS = ["figure", "scope", "target", "measured", "command", "why"]
 # figures and the check that measures each; a row naming another figure is an error
 OWNERS = {
     "delay_ratio_max": "check", "delay_ratio_aim": "check", "balance_max": "check",
+    "balance_max_ss": "check", "balance_max_ff": "check",
     "energy_ratio_aim": "check", "sites_max": "check",
     "fo4_delay_max": "check", "fo4_energy_max": "check", "cin_max": "check",
     "replica_cut_qcrit": "tests/set_test.sh",
@@ -140,7 +141,9 @@ def number(path, what, text):
 SPEED_LIMITS = [
     ("targets.tsv", "delay_ratio_max", "delay_ratio", "delay_max"),
     ("targets.tsv", "delay_ratio_aim", "delay_ratio", "delay_aim"),
-    ("targets.tsv", "balance_max", "balance", "balance_max"),
+    ("targets.tsv", "balance_max", "balance", "balance_max"),        # tt
+    ("targets.tsv", "balance_max_ss", "balance_ss", "balance_max"),
+    ("targets.tsv", "balance_max_ff", "balance_ff", "balance_max"),
     ("targets.tsv", "energy_ratio_aim", "energy_ratio", "energy_aim"),
     ("targets_fo4.tsv", "fo4_delay_max", "fo4_delay_ratio", "fo4_delay_max"),
     ("targets_fo4.tsv", "fo4_energy_max", "fo4_energy_ratio", "fo4_energy_max"),

@@ -96,17 +96,22 @@ static BuiltCell finish(const Netlist& nl, const Placement& pl, const Tech& tech
 
 BuiltCell build_cell(const Netlist& nl, const Tech& tech, bool trace) {
     // The dense placements (the narrowest few) and the release-1 one; at each width, from the
-    // narrowest up, they are routed in that order. A cell that routes at none is widened by a
-    // site, at most widen_limit times.
+    // narrowest up, they are routed in that order, the chain placer's before the column search's.
+    // A cell that routes at none is widened by a site, up to widen_limit sites past the chain
+    // placer's narrowest.
     const int candidates = 64, widen_limit = 4;
     std::vector<Placement> pls = place_candidates(nl, tech, true, candidates);
     pls.push_back(place(nl, tech, false));
-    int lo = pls[0].sites;
+    int lo = pls[0].sites, lo_chain = 1 << 20;
     for (auto& p : pls) lo = std::min(lo, p.sites);
+    for (auto& p : pls)
+        if (!p.searched) lo_chain = std::min(lo_chain, p.sites);
     for (int sites = lo;; ++sites) {
         std::exception_ptr last;  // the last routing failure at this width
+        // the chain placer's placements first, then those with a half of the column search
+        for (int pass = 0; pass < 2; ++pass)
         for (auto& pl : pls) {
-            if (pl.sites > sites) continue;
+            if (pl.sites > sites || pl.searched != (pass == 1)) continue;
             pad_placement(pl, sites);
             if (sites > tech.tmpl.get("max_sites"))  // GATE: gen_max_sites
                 throw Error(nl.cell + ": needs more than " + fmt(tech.tmpl.get("max_sites")) +
@@ -124,7 +129,7 @@ BuiltCell build_cell(const Netlist& nl, const Tech& tech, bool trace) {
                 }
             }
         }
-        if (last && sites >= lo + widen_limit) std::rethrow_exception(last);
+        if (last && sites >= lo_chain + widen_limit) std::rethrow_exception(last);
     }
 }
 

@@ -184,6 +184,10 @@ Layout fixed_layout(const Netlist& nl, const Placement& pl, const Tech& tech) {
             if (!padnet[j].empty()) padcol[j] = j < (int)half.pad.size() ? half.pad[j] : 2 * j + 3;
         int prev = -1;
         for (int j = 0; j < ngates; ++j) {
+            if (!padnet[j].empty() && padcol[j] == kJoined) {  // a bar from the gate before (same net)
+                int x0 = (2 * j + 1) * px, x1 = (2 * j + 3) * px;
+                b.add(Lyr::poly, b.m(x0 - gl2, gy - pad_y, x1 + gl2, gy + pad_y), L.net_id(padnet[j]));
+            }
             if (padnet[j].empty() || padcol[j] < 0) continue;
             int net = L.net_id(padnet[j]);
             int x = padcol[j] * px, xg = (2 * j + 3) * px;
@@ -209,7 +213,7 @@ Layout fixed_layout(const Netlist& nl, const Placement& pl, const Tech& tech) {
     const auto& tpad = pl.half[1].pad;
     const int pend = to_dbu(T.get("pdiff_bot")) + to_dbu(pb.w) + endcap, ptop = H - to_dbu(T.get("pdiff_bot")) - to_dbu(pt.w) - endcap;
     for (size_t j = 0; j < pb.gate.size() && j < pt.gate.size(); ++j)
-        if (!pb.gate[j].empty() && pb.gate[j] == pt.gate[j] && j < tpad.size() && tpad[j] < 0) {
+        if (!pb.gate[j].empty() && pb.gate[j] == pt.gate[j] && j < tpad.size() && tpad[j] == kNoPad) {
             int x = (int)(2 * j + 3) * px;
             L.shapes.push_back({Lyr::poly, {x - gl2, pend, x + gl2, ptop}, L.net_id(pb.gate[j]), -1, false});
         }

@@ -33,11 +33,7 @@ struct Chain {
     }
 };
 
-struct FingerInfo {
-    std::string gate, a, b;  // a = source, b = drain
-    int id;
-    int device;
-};
+using FingerInfo = SlotFinger;  // a = source, b = drain
 
 // Greedy chaining: extend the right end with a finger that shares its net, preferring the
 // same gate net (no stretch needed), then the same device.
@@ -249,10 +245,34 @@ void pad_row(Row& r, int k) {
 }
 }  // namespace
 
+// Moves a half d contact slots to the right (empty slots on the left) and assigns its pads again.
+bool shift_half(Half& h, int d) {
+    for (Row* r : {&h.n, &h.p}) {
+        if (r->contact.empty()) continue;
+        r->contact.insert(r->contact.begin(), d, "");
+        r->island.insert(r->island.begin(), d, -1);
+        r->gate.insert(r->gate.begin(), d, "");
+        r->finger.insert(r->finger.begin(), d, -1);
+        r->link.insert(r->link.begin(), d, 0);
+    }
+    return assign_pads(h);
+}
+
 bool own_pads(Half& h) {
     h.pad.assign(std::max(h.n.gate.size(), h.p.gate.size()), -1);
     for (size_t j = 0; j < h.pad.size(); ++j)
         if (!at(h.n.gate, j).empty() || !at(h.p.gate, j).empty()) h.pad[j] = 2 * (int)j + 3;
+    return true;
+}
+
+bool pad_rule(int c, int a, int b, bool gate, bool gate1, bool same1, bool same2) {
+    if ((c == 3) != !gate) return false;
+    if (c == 4) return gate1 && same1;  // joined: the bar lies between two gates of one net
+    if (c == 3) return true;
+    if (c == 0 && gate1 && !same1) return false;  // a pad on the left needs the slot before free or alike
+    if (a <= 2 && !same1 && c - a < 1) return false;  // different nets: pads 3 columns apart
+    if (a <= 2 && c < a) return false;               // same net: 2 apart (licon.2)
+    if (b <= 2 && !same2 && c - b < -1) return false;
     return true;
 }
 
@@ -266,32 +286,32 @@ bool assign_pads(Half& h, const std::vector<char>* nopad) {
         return !a.empty() && a == at(h.p.contact, k) && !is_supply(a);
     };
     // Dynamic programme over the gate slots. Choice c of slot j puts its pad on column 2j+2+c
-    // (3 = no gate); the state is the choice of the two slots before. Costs: 1 per pad beside
-    // its gate, 1 per same-net neighbours whose pads no longer touch, 5 per wanted contact
-    // column that a pad shuts (a pad shuts its own column and, on a gate column, both neighbours).
-    const int INF = 1 << 29, NS = 16;
+    // (3 = no gate or no pad needed, 4 = joined by a bar to the gate before); the state is the
+    // choice of the two slots before. Costs: 1 per pad beside its gate, 1 per same-net neighbours
+    // whose pads no longer touch, 5 per wanted contact column that a pad shuts (a pad shuts its own
+    // column and, on a gate column, both neighbours). A joined gate is chosen only where it is
+    // cheaper (it opens a wanted column): a pad per gate keeps the poly short.
+    const int INF = 1 << 29, NC = 5, NS = NC * NC;
     std::vector<std::vector<int>> cost(G + 1, std::vector<int>(NS, INF)), from(G + 1, std::vector<int>(NS, -1));
-    cost[0][3 * 4 + 3] = 0;
+    cost[0][3 * NC + 3] = 0;
     for (int j = 0; j < G; ++j) {
         const std::string nj = net(j);
+        const bool gate = !nj.empty() && need(j);
         for (int st = 0; st < NS; ++st) {
             if (cost[j][st] >= INF) continue;
-            int a = st / 4, b = st % 4;  // choices of slots j-1 and j-2
-            for (int c = 0; c < 4; ++c) {
-                if ((c == 3) != (nj.empty() || !need(j))) continue;
+            int a = st / NC, b = st % NC;  // choices of slots j-1 and j-2
+            for (int c = 0; c < NC; ++c) {
+                if (!pad_rule(c, a, b, gate, !net(j - 1).empty(), net(j - 1) == nj, net(j - 2) == nj)) continue;
+                if (c == 4 && (!h.join || !need(j - 1))) continue;  // joined only to a gate of this half's pad row
+                if (c == 2 && !net(j + 1).empty() && net(j + 1) != nj) continue;
                 int add = 0;
-                if (c != 3) {
-                    if (c == 0 && !net(j - 1).empty() && net(j - 1) != nj) continue;
-                    if (c == 2 && !net(j + 1).empty() && net(j + 1) != nj) continue;
-                    if (a != 3 && net(j - 1) != nj && c - a < 1) continue;   // 3 columns apart
-                    if (a != 3 && c < a) continue;  // same net: 2 apart (licon.2)
-                    if (b != 3 && net(j - 2) != nj && c - b < -1) continue;
+                if (c <= 2) {
                     add += c != 1;
-                    if (a != 3 && net(j - 1) == nj && 2 + c - a > 3) add += 1;
+                    if (a <= 2 && net(j - 1) == nj && 2 + c - a > 3) add += 1;
                 }
                 bool shut = (a == 1 || a == 2) || c == 0 || c == 1;  // contact slot j
                 if (want(j) && shut) add += 5;
-                int ns = (c == 3 ? 3 : c) * 4 + a;
+                int ns = c * NC + a;
                 if (cost[j][st] + add < cost[j + 1][ns]) cost[j + 1][ns] = cost[j][st] + add, from[j + 1][ns] = st;
             }
         }
@@ -299,14 +319,15 @@ bool assign_pads(Half& h, const std::vector<char>* nopad) {
     int best = -1, bc = INF;
     for (int st = 0; st < NS; ++st) {
         if (cost[G][st] >= INF) continue;
-        int a = st / 4, c = cost[G][st] + ((want(G) && (a == 1 || a == 2)) ? 5 : 0);
+        int a = st / NC, c = cost[G][st] + ((want(G) && (a == 1 || a == 2)) ? 5 : 0);
         if (c < bc) bc = c, best = st;
     }
     if (best < 0) return false;
-    h.pad.assign(G, -1);
+    h.pad.assign(G, kNoPad);
     for (int j = G, st = best; j > 0; st = from[j][st], --j) {
-        int c = st / 4;
-        if (c != 3) h.pad[j - 1] = 2 * (j - 1) + 2 + c;
+        int c = st / NC;
+        if (c <= 2) h.pad[j - 1] = 2 * (j - 1) + 2 + c;
+        if (c == 4) h.pad[j - 1] = kJoined;
     }
     return true;
 }
@@ -382,7 +403,9 @@ std::vector<Placement> place_candidates(const Netlist& nl, const Tech& tech, boo
         int sites, cross, mask;
         Placement pl;
     };
-    std::vector<Cand> cands;
+    std::vector<Cand> cands, extra;  // extra: with a half of the column search
+    std::map<std::string, std::vector<Half>> searched;
+    int extra_sites = 1 << 20;  // the narrowest of extra
     // each group goes to the bottom half, the top half or (dense, every device of at least two
     // fingers) is split between them: mixed-radix choices, at most 3^6 of them
     std::vector<int> radix(groups.size(), 2);
@@ -418,40 +441,80 @@ std::vector<Placement> place_candidates(const Netlist& nl, const Tech& tech, boo
                 h = seen[d]++ < (dev.nf + 1) / 2 ? 0 : 1;
             rows[h][dev.type == DevType::pfet].push_back({dev.gate, dev.source, dev.drain, (int)f, d});
         }
+        // the chain placer's halves, and the column search's where it finds them as narrow or narrower
         HalfResult r[2];
-        int sites = 0;
+        std::vector<Half> found[2];
         for (int h = 0; h < 2; ++h) {
             r[h] = place_half(build_chains(rows[h][0]), build_chains(rows[h][1]), dense);
-            sites = std::max(sites, r[h].width + 1);
+            if (!dense) continue;
+            std::string key;  // the half's fingers: masks that give a half the same fingers share its search
+            for (int t = 0; t < 2; ++t) {
+                for (auto& f : rows[h][t]) key += std::to_string(f.id) + ",";
+                key += "|";
+            }
+            auto it = searched.find(key);
+            if (it == searched.end()) it = searched.emplace(key, search_half(rows[h][0], rows[h][1], r[h].width, 16)).first;
+            found[h] = it->second;
         }
-        for (size_t ib = 0; ib < r[0].all.size(); ++ib)
-        for (size_t it = 0; it < r[1].all.size(); ++it) {
-        Placement cand = pl;
-        cand.half[0] = r[0].all[ib], cand.half[1] = r[1].all[it];
-        // nets that must cross the middle rail cost routing; fewer is better at equal width
-        int cross = 0;
-        for (auto& net : nets) {
-            bool in[2] = {false, false};
-            for (int h = 0; h < 2; ++h)
-                for (auto* r : {&cand.half[h].n, &cand.half[h].p}) {
-                    for (auto& c : r->contact) in[h] |= c == net;
-                    for (auto& g : r->gate) in[h] |= g == net;
-                }
-            cross += in[0] && in[1];
-        }
-        cand.sites = sites;
-        cands.push_back({sites, cross, mask, cand});
-        }
+        auto add = [&](const Half& bot, const Half& top, bool from_search) {
+            Placement cand = pl;
+            cand.half[0] = bot, cand.half[1] = top;
+            // nets that must cross the middle rail cost routing; fewer is better at equal width. The
+            // column search's placements count a net bridged by a pfet gate of it in the same slot of
+            // both halves (one poly line) as not crossing.
+            int cross = 0;
+            for (auto& net : nets) {
+                bool in[2] = {false, false}, bridge = false;
+                for (int h = 0; h < 2; ++h)
+                    for (auto* r : {&cand.half[h].n, &cand.half[h].p}) {
+                        for (auto& c : r->contact) in[h] |= c == net;
+                        for (auto& g : r->gate) in[h] |= g == net;
+                    }
+                for (size_t j = 0; j < bot.p.gate.size() && from_search; ++j)
+                    bridge |= bot.p.gate[j] == net && at(top.p.gate, (int)j) == net;
+                cross += in[0] && in[1] && !bridge;
+            }
+            cand.sites = std::max(width_of(bot), width_of(top)) + 1;
+            cand.searched = from_search;
+            if (from_search) {  // only the narrowest two widths can be among the first max_out
+                if (cand.sites > extra_sites + 1) return;
+                extra_sites = std::min(extra_sites, cand.sites);
+            }
+            (from_search ? extra : cands).push_back({cand.sites, cross, mask, cand});
+        };
+        // a search half narrower than the other goes at every offset within the other's width
+        auto add_shifted = [&](const Half& bot, const Half& top) {
+            const int wb = width_of(bot), wt = width_of(top);
+            if (std::max(wb, wt) + 1 > extra_sites + 1) return;
+            for (int d = 0; d <= std::abs(wb - wt); ++d) {
+                Half b = bot, t = top;
+                Half& narrow = wb < wt ? b : t;
+                if (d > 0 && !(narrow.join && shift_half(narrow, d))) continue;
+                add(b, t, true);
+            }
+        };
+        for (auto& bot : r[0].all)
+            for (auto& top : r[1].all) add(bot, top, false);
+        // with at least one half from the column search
+        for (int fb = 0; fb < 2; ++fb)
+            for (int ft = 0; ft < 2; ++ft) {
+                if (!fb && !ft) continue;
+                for (auto& bot : fb ? found[0] : r[0].all)
+                    for (auto& top : ft ? found[1] : r[1].all) add_shifted(bot, top);
+            }
     }
     // narrowest first, then fewest nets across the middle; the router takes them in this order
-    std::stable_sort(cands.begin(), cands.end(), [](const Cand& a, const Cand& b) {
-        return a.sites != b.sites ? a.sites < b.sites : a.cross < b.cross;
-    });
+    // (the chain placer's first, then the column search's: at equal width the router takes the
+    // chain placer's first, as it did before the column search)
+    auto order = [](const Cand& a, const Cand& b) { return a.sites != b.sites ? a.sites < b.sites : a.cross < b.cross; };
+    std::stable_sort(cands.begin(), cands.end(), order);
+    std::stable_sort(extra.begin(), extra.end(), order);
+    if ((int)cands.size() > max_out) cands.resize(max_out);
+    if ((int)extra.size() > max_out) extra.resize(max_out);
+    cands.insert(cands.end(), extra.begin(), extra.end());
+    std::stable_sort(cands.begin(), cands.end(), [](const Cand& a, const Cand& b) { return a.sites < b.sites; });
     std::vector<Placement> out;
-    for (auto& c : cands) {
-        if ((int)out.size() == max_out) break;
-        out.push_back(finish_placement(c.pl, nl, dense, nmax, pmax));
-    }
+    for (auto& c : cands) out.push_back(finish_placement(c.pl, nl, dense, nmax, pmax));
     return out;
 }
 

@@ -30,15 +30,17 @@ struct Finger {
 
 struct Half {
     Row n, p;  // n: row by the outer VGND rail, p: row by the middle VPWR rail
-    // Grid column of the poly-contact pad of each gate slot (-1 = no gate): the gate's own column
+    // Grid column of the poly-contact pad of each gate slot (kNoPad, kJoined below): the gate's own column
     // 2j+3, or the contact column beside it (2j+2, 2j+4) when the gate slot on that side is free,
     // so that two neighbouring gates of different nets need no stretch between them and a contact
     // column can pass the gate-contact row.
     std::vector<int> pad;
+    bool join = false;  // pads may be kJoined (halves of the column search)
 };
 
 struct Placement {
     int sites = 0;
+    bool searched = false;  // a half comes from the column search
     Half half[2];  // 0 = bottom, 1 = top (mirrored about y = 2.72)
     std::vector<Finger> fingers;
     int columns() const { return 2 * sites; }  // grid columns 0..2*sites (edges excluded)
@@ -48,7 +50,8 @@ struct Tech;
 // dense: rows without stretches where the pads fit beside their gates (assign_pads); otherwise the
 // release-1 placement (a stretch between gates of different nets, pads on the gate columns).
 Placement place(const Netlist& nl, const Tech& tech, bool dense = true);
-// The placements of every split of the devices marked `any` (at most max_out), narrowest first.
+// The placements of every split of the devices marked `any` (at most max_out of the chain placer and
+// max_out with a half of the column search), narrowest first.
 std::vector<Placement> place_candidates(const Netlist& nl, const Tech& tech, bool dense, int max_out);
 void pad_placement(Placement& pl, int sites);  // widen to a given number of sites
 // Chooses the pad columns of a half (fewest pads beside their gate, fewest contact columns
@@ -56,4 +59,25 @@ void pad_placement(Placement& pl, int sites);  // widen to a given number of sit
 // two pads of different nets cannot be kept 3 columns apart. nopad: gate slots that need no pad
 // (their gates reach a pad of the other half through the middle).
 bool assign_pads(Half& h, const std::vector<char>* nopad = nullptr);
+
+// The pad of a gate slot: its column, kNoPad (no gate, or a top-half gate bridged through the middle
+// to the bottom pad) or kJoined (no pad: a poly bar in the gate-contact row joins the gate to the
+// gate of the same net before it, so that the contact column between them stays open to li1).
+constexpr int kNoPad = -1, kJoined = -2;
+// assign_pads' hard rules for the choice c of a gate slot, given the choices a and b of the two
+// slots before: 0..2 = pad on column 2j+2+c, 3 = no gate, 4 = joined. gate: the slot has a gate;
+// gate1: the slot before has one; same1, same2: the slot's gate net is that of the slot one, two
+// before. (A pad beside its gate on the right also needs the next slot free or of its net: the
+// caller checks that one slot later.)
+bool pad_rule(int c, int a, int b, bool gate, bool gate1, bool same1, bool same2);
+
+// A finger for the placers: gate, source a, drain b, its index in Placement::fingers, its device.
+struct SlotFinger {
+    std::string gate, a, b;
+    int id, device;
+};
+// Column search (columns.cpp): placements of one half's nfet and pfet fingers of the least width
+// (at most max_width gate slots), at most max_out of them, pads assigned; empty if none is found.
+std::vector<Half> search_half(const std::vector<SlotFinger>& n, const std::vector<SlotFinger>& p, int max_width,
+                              int max_out);
 }  // namespace mbg

@@ -974,6 +974,56 @@ static void pad_tests() {
     CHECK(assign_pads(d, &nopad) && d.pad[1] == -1 && d.pad[2] - d.pad[0] >= 3, "pads: B needs none, A and C fit");
 }
 
+// Joined gates (halves of the column search): a same-net gate may go without a pad when its bar
+// opens a contact column that must pass the gate-contact row; never the first gate of a run, never
+// across nets; without join the rules are those above.
+static void join_tests() {
+    // three A gates over Y, VGND, Y contacts in both rows: Y's columns 4 and 8 want to pass
+    Half y = half_of({"A", "A", "A"}, {"A", "A", "A"}, {"VGND", "Y", "VGND", "Y"}, {"VPWR", "Y", "VPWR", "Y"});
+    y.join = true;
+    CHECK(assign_pads(y) && y.pad[0] >= 0, "join: the first gate of a run keeps its pad");
+    CHECK(y.pad.size() == 3 && y.pad[1] == kJoined, "join: the second A joins the first and opens column 4");
+    Half y0 = half_of({"A", "A", "A"}, {"A", "A", "A"}, {"VGND", "Y", "VGND", "Y"}, {"VPWR", "Y", "VPWR", "Y"});
+    CHECK(assign_pads(y0) && std::count(y0.pad.begin(), y0.pad.end(), kJoined) == 0, "join: none without join");
+    // nothing wanted: every gate keeps its pad (short poly)
+    Half n = half_of({"A", "A"}, {"A", "A"}, {"VGND", "Y", "VGND"}, {"VPWR", "Z", "VPWR"});
+    n.join = true;
+    CHECK(assign_pads(n) && n.pad[0] >= 0 && n.pad[1] >= 0, "join: no wanted column, no join");
+    // the rule itself: joined needs a gate of its net just before it
+    CHECK(pad_rule(4, 1, 3, true, true, true, false), "join: after a gate of its net");
+    CHECK(!pad_rule(4, 1, 3, true, true, false, false), "join: not after another net");
+    CHECK(!pad_rule(4, 3, 3, true, false, false, false), "join: not after a free slot");
+    CHECK(!pad_rule(4, 3, 3, false, true, true, false), "join: not without a gate");
+}
+
+// The column search against a known half: the top half of pst_buf_2 (stage 1 and one finger of each
+// stage-2 main device). Its least width is 7 contact slots: five gate columns at least (two of A,
+// one of n1, the nfet on VPWR, the pfet on VGND), and four gate nets in a row need a free column
+// between them (at most two changes of net between free columns, pad_tests). Every result carries
+// legal pads, and each comes with its mirror image.
+static void search_tests() {
+    auto f = [](const char* g, const char* a, const char* b, int id, int dev) { return SlotFinger{g, a, b, id, dev}; };
+    std::vector<SlotFinger> n = {f("A", "VGND", "n1", 0, 0), f("A", "VGND", "nL1", 2, 2), f("VPWR", "nL1", "n1", 3, 3),
+                                 f("n1", "VGND", "X", 7, 6)};
+    std::vector<SlotFinger> p = {f("A", "VPWR", "n1", 1, 1), f("A", "VPWR", "nH1", 4, 4), f("VGND", "nH1", "n1", 5, 5),
+                                 f("n1", "VPWR", "X", 9, 7)};
+    auto out = search_half(n, p, 20, 4);
+    CHECK(!out.empty(), "search: pst_buf_2's top half is placed");
+    for (auto& h : out) {
+        int w = std::max(h.n.used(), h.p.used());
+        CHECK(w == 7, "search: pst_buf_2's top half in 7 contact slots, got " + std::to_string(w));
+        Half again = h;
+        CHECK(assign_pads(again), "search: the result's pads are legal");
+        int fingers = 0;
+        for (auto* r : {&h.n, &h.p})
+            for (int x : r->finger) fingers += x >= 0;
+        CHECK(fingers == 8, "search: every finger placed once");
+    }
+    CHECK(out.size() % 2 == 0, "search: each result and its mirror");
+    // a bound below the least width finds nothing
+    CHECK(search_half(n, p, 5, 4).empty(), "search: nothing within 5 gate slots");
+}
+
 // The strike bench's greatest values (src/strike/result.cpp: timepoints_max, timepoint_share_max, the
 // longest switching time per rise constant and of the run) from unequal inputs in both orders
 // (tests/cases/order_strike/strike_orders.h): each result must be the greatest input.
@@ -997,7 +1047,7 @@ int main(int argc, char** argv) {
     if (only.empty() || only == "specify") specify_tests();
     if (only.empty() || only == "corners") corner_tests();
     if (only.empty() || only == "write") write_tests();
-    if (only.empty() || only == "pads") pad_tests();
+    if (only.empty() || only == "pads") pad_tests(), join_tests(), search_tests();
     if (only.empty() || only == "order_strike") order_strike_tests();
     if (only.empty() || only == "cells") cell_tests(tech);
     std::cout << passed << " passed, " << failed << " failed\n";

@@ -181,6 +181,24 @@ between gates of different nets, pads on the gate columns) is kept as a fallback
 routes the narrowest candidates first (at most 64, fewest nets across the middle first), then
 the release-1 placement, and widens only when none routes.
 
+**Column search** (`src/place/columns.cpp`). Beside the chain placer, each half is also placed by a
+breadth-first search over its columns: both device rows are built one gate slot at a time (a finger
+that shares diffusion with the row's end, a stretch, an end of the island, or a new island after one
+empty contact slot), the pads' hard rules are carried along as the set of `assign_pads`' reachable
+states, and the first complete state is a half of the least width. Unlike the chain placer it chooses
+the diffusion chains together with their alignment: an error device whose gate is a rail faces a
+stretch of the other row, and one stage's chain ends where the next one's begins. It keeps at most
+500 states per column (those with the fewest fingers left: a count, not a time) and returns up to 16
+halves and their mirror images. In its halves a gate may go without a pad (`kJoined`): a poly bar in
+the gate-contact row joins it to the gate of the same net before it, which `assign_pads` chooses only
+where it opens a contact column whose nfet and pfet contacts carry one signal net (the output between
+the fingers of a buffer's last stage goes straight up in li1). A half narrower than the other is tried
+at every offset, and a net whose pfet gates meet in one slot of both halves (one poly line across the
+middle) counts as not crossing. At each width the chain placer's candidates are routed first, then
+the column search's (at most 64 each), so a cell that the chain placer already fits keeps its layout;
+the column search made the buffers (13/13/18/26 -> 8/8/12/23 sites) and st_inv_8 (13 -> 11)
+narrower.
+
 ### Router
 Grid: columns every 0.23 um, rows every 0.34 um, layers li1 and met1, vias are mcons. A node is
 usable by a net only when its wire (or mcon with its met1 pad) keeps the rule spacing from every

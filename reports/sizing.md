@@ -1,11 +1,11 @@
 # Sizing sweep (make -f flow/timing.mk sizing)
 
-Runs: the tables below (but the last section) are `make -f flow/timing.mk sizing` (timing/sizing.py
+Runs: the tables below (but the last two sections) are `make -f flow/timing.mk sizing` (timing/sizing.py
 --jobs $(nproc)) over several runs, each result with the generator commit it ran on (the line "generator
 at commit(s)" below); the cores and dates of those runs were not recorded, and this part of the file was
 last written by the sweep committed in be559fc, 2026-12-16. "Rerun on the dense cells":
 `python3 timing/sizing.py --only TOPO --out build/sizing-dense` with 2 jobs (cores not recorded),
-committed in 97e88d1, 2026-12-16. The paragraph on the 0.52 um nfet limit ran nothing new (e596b0d,
+committed in 97e88d1, 2026-12-16. "Buffers on the dense placement" names its run there. The paragraph on the 0.52 um nfet limit ran nothing new (e596b0d,
 2026-12-16).
 
 Objective: for each topology, the finger widths and, for the buffers, the first-stage finger count that minimise the extracted path delay at a fanout-of-4 load with a realistic input slew, at tt. Bench per drive N: ideal 50 ps ramp -> kit inv_N (driver) -> cell -> 4 x kit inv_N; path delay = ramp 50 % to cell output 50 %, mean of both edges. The driver pays for the cell's input capacitance, so a wider input is only chosen when the cell's own speed-up outweighs it. Score = geometric mean over the drives of path delay / path delay of the same chain with the kit cell (inv_N, buf_N, clkbuf_N), simulated in the same session. Not eligible: variants with a cell wider than 28 sites (timing/conditions.tsv: wider buffers did not place between the kit taps of a block), variants in timing/sizing_rejected.tsv, and clock buffers whose rise and fall tpd at the datasheet condition (10 fF per drive unit, 50 ps ideal ramp) differ by more than the balance limit of timing/targets.tsv at any drive. The replica fractions of the hardened inverters (D/2) are not swept. All cells extracted with R and C by flow/magic/extract.tcl; grid: timing/sizing.tsv.
@@ -137,7 +137,8 @@ The four inverter topologies swept again on the dense placement (same bench, gri
 optimum stays where the cells are, within 0.4 % of the score: classic (wn 0.62, wp 0.94) and folded
 (wn 0.52, wp 0.84) rank first as they are; for ST and PST wn 0.62 ranks first by 0.2 % and 0.4 %
 over the wn 0.58 in use, less than the spread between drives, so the sizes are kept. The buffers
-were not swept again on the dense placement. Ranks 1 and 2 and the sizes in use:
+were swept again on the column search's placement: "Buffers on the dense placement" below. Ranks 1
+and 2 and the sizes in use:
 
 #### inv_classic.topo
 
@@ -166,3 +167,59 @@ were not swept again on the dense placement. Ranks 1 and 2 and the sizes in use:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 (in use) (before) | wn 0.52, wp 0.84 | 0.820 | 107.0 (131.4) | 60.5/44.0 | 102.4 (121.7) | 59.5/44.2 | 107.2 (132.5) | 64.0/46.3 | 108.1 (132.3) | 65.4/47.2 | 4/4/6/10 | 51.5 % |
 | 2 | wn 0.48, wp 0.84 | 0.821 | 107.3 (131.4) | 60.0/46.2 | 102.4 (121.7) | 58.9/46.2 | 107.2 (132.5) | 63.2/48.2 | 108.1 (132.3) | 64.7/49.2 | 4/4/6/10 | 46.2 % |
+
+## Buffers on the dense placement
+
+The two buffer topologies swept again on the column search's dense cells (src/place/columns.cpp; stage
+1 in the top half, stage 2 shared by both halves), with the same bench, objective and eligibility
+(at most 28 sites, the clock buffers' balance limit), on the grid of `timing/sizing.tsv` (wn up to the
+template's 0.52 um; stage 1 D/8 left out: one finger at every drive below 8). Run: `taskset -c 2-7
+python3 timing/sizing.py --jobs 6 --only TOPO --out build/sizing-dbuf --report FILE` for each TOPO, on
+commit f1d0e2e with the column search uncommitted (committed with this text), cores 2-7 of 8 (x86_64,
+AMD EPYC), 2026-12-17 22:49 to 23:00 UTC.
+
+Both sweeps choose wn 0.52, wp 0.84 and a first stage of 3*D/8 (its replica and error devices
+3*D/16), which the topologies now hold: the clock buffers and the buffers are drawn alike. The first
+stage at D/4 (the size in use before) scores 0.960 for the buffers against 0.916 and keeps pst_buf_8
+and pst_buf_16 at 12 and 23 sites against 15 and 25, but every D/4 clock buffer is 6 to 8 % off
+balance at some drive. At D/2 pst_buf_16 is 30 sites, past the sweep's 28. The site targets of
+`timing/targets_sites.tsv` are not among the sweep's rules; `reports/unmet.tsv` lists the misses.
+
+#### buf_pst.topo
+
+27 variants, 27 scored. Before the sweep: wn 0.52, wp 0.94, stage 1 D/4; in topologies/buf_pst.topo now: wn 0.52, wp 0.94, stage 1 D/4.
+
+| rank | sizes | score | D2 path ps (kit) | D2 tpd r/f ps | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | D16 path ps (kit) | D16 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 (not eligible) | wn 0.52, wp 0.84, stage 1 D/2 | 0.895 | 177.7 (188.2) | 141.4/130.1 | 166.2 (206.5) | 136.2/121.3 | 172.9 (189.2) | 142.8/127.1 | 179.4 (194.5) | 150.8/133.5 | 8/9/16/30 | 3.6 % |
+| 2 (not eligible) | wn 0.52, wp 0.94, stage 1 D/2 | 0.900 | 175.7 (188.2) | 137.9/128.2 | 163.7 (206.5) | 131.7/119.7 | 172.9 (189.2) | 142.4/126.3 | 188.7 (194.5) | 165.9/137.0 | 8/9/16/30 | 10.3 % |
+| 3 (not eligible) | wn 0.48, wp 0.84, stage 1 D/2 | 0.900 | 178.7 (188.2) | 142.9/131.3 | 167.3 (206.5) | 137.5/122.8 | 174.1 (189.2) | 144.2/128.6 | 180.3 (194.5) | 151.8/134.7 | 8/9/16/30 | 3.1 % |
+| 4 (not eligible) | wn 0.48, wp 0.94, stage 1 D/2 | 0.906 | 176.9 (188.2) | 139.6/129.6 | 165.1 (206.5) | 133.2/121.3 | 174.1 (189.2) | 143.6/127.9 | 189.6 (194.5) | 166.8/138.3 | 8/9/16/30 | 9.5 % |
+| 5 (not eligible) | wn 0.42, wp 0.84, stage 1 D/2 | 0.914 | 181.4 (188.2) | 146.1/134.1 | 170.1 (206.5) | 140.3/126.1 | 177.0 (189.2) | 147.1/132.2 | 182.7 (194.5) | 154.2/137.7 | 8/9/16/30 | 1.9 % |
+| 7 | wn 0.52, wp 0.84, stage 1 3*D/8 | 0.916 | 177.7 (188.2) | 141.4/130.1 | 166.2 (206.5) | 136.2/121.3 | 180.6 (189.2) | 150.4/138.2 | 189.1 (194.5) | 160.5/146.2 | 8/9/15/25 | 2.7 % |
+| 19 (in use) (before) | wn 0.52, wp 0.94, stage 1 D/4 | 0.960 | 175.7 (188.2) | 137.9/128.2 | 184.4 (206.5) | 147.9/149.4 | 188.5 (189.2) | 155.0/156.1 | 199.0 (194.5) | 170.3/161.4 | 8/8/12/23 | 7.9 % |
+
+Not eligible (9 scored variants): wider than 28 sites (pst_buf_16).
+
+Best eligible per drive alone: D2: wn 0.52, wp 0.94, stage 1 3*D/8 (0.933); D4: wn 0.52, wp 0.94, stage 1 3*D/8 (0.793); D8: wn 0.52, wp 0.84, stage 1 3*D/8 (0.954); D16: wn 0.52, wp 0.84, stage 1 3*D/8 (0.973).
+
+Chosen: wn 0.52, wp 0.84, stage 1 3*D/8 (rank 7, score 0.916).
+
+#### clkbuf_pst.topo
+
+24 variants, 12 scored, 12 over the balance limit. Before the sweep: wn 0.42, wp 0.94, stage 1 D/4; in topologies/clkbuf_pst.topo now: wn 0.42, wp 0.94, stage 1 D/4.
+
+| rank | sizes | score | D4 path ps (kit) | D4 tpd r/f ps | D8 path ps (kit) | D8 tpd r/f ps | D16 path ps (kit) | D16 tpd r/f ps | sites | max balance, 10 fF/unit 50 ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 (not eligible) | wn 0.52, wp 0.84, stage 1 D/2 | 0.771 | 166.2 (221.3) | 136.2/121.3 | 172.9 (222.3) | 142.8/127.1 | 179.4 (228.5) | 150.8/133.5 | 9/16/30 | 3.6 % |
+| 2 (not eligible) | wn 0.48, wp 0.84, stage 1 D/2 | 0.776 | 167.3 (221.3) | 137.5/122.8 | 174.1 (222.3) | 144.2/128.6 | 180.3 (228.5) | 151.8/134.7 | 9/16/30 | 3.1 % |
+| 3 (not eligible) | wn 0.45, wp 0.84, stage 1 D/2 | 0.781 | 168.5 (221.3) | 138.7/124.3 | 175.4 (222.3) | 145.5/130.2 | 181.3 (228.5) | 152.8/136.0 | 9/16/30 | 2.6 % |
+| 4 (not eligible) | wn 0.42, wp 0.84, stage 1 D/2 | 0.788 | 170.1 (221.3) | 140.3/126.1 | 177.0 (222.2) | 147.1/132.2 | 182.7 (228.5) | 154.2/137.7 | 9/16/30 | 1.9 % |
+| 5 | wn 0.52, wp 0.84, stage 1 3*D/8 | 0.796 | 166.2 (221.3) | 136.2/121.3 | 180.6 (222.2) | 150.4/138.2 | 189.1 (228.5) | 160.5/146.2 | 9/15/25 | 2.7 % |
+| - (in use) (before) | wn 0.42, wp 0.94, stage 1 D/4 | over limit | 190.2 (221.3) | 156.0/153.8 | 194.3 (222.3) | 162.7/160.6 | 204.2 (228.5) | 177.0/165.6 | 8/12/23 | 6.2 % |
+
+Not eligible (4 scored variants): wider than 28 sites (pst_clkbuf_16).
+
+Best eligible per drive alone: D4: wn 0.52, wp 0.94, stage 1 3*D/8 (0.740); D8: wn 0.52, wp 0.84, stage 1 3*D/8 (0.813); D16: wn 0.52, wp 0.84, stage 1 3*D/8 (0.828).
+
+Chosen: wn 0.52, wp 0.84, stage 1 3*D/8 (rank 5, score 0.796).
