@@ -277,7 +277,6 @@ def main():
             f"{d['tpd_rise_ps']:.1f} / {d['tpd_fall_ps']:.1f} | {kt['tpd_rise_ps']:.1f} / {kt['tpd_fall_ps']:.1f} | "
             f"**{dr:.2f}** | {ratio(delay(ss['d']), delay(ss['k'])):.2f} | "
             + " | ".join(f"{100 * bals[k]:.1f} %" for k in corners) + " | "
-            f"
             f"{fo4_dr:.2f} | {fo4_er:.2f} | {ratio(d['cin_ff'], kt['cin_ff']):.2f} | {er:.2f} | {ratio(d['energy_int_fj'], kt['energy_int_fj']):.2f} | "
             f"{ratio(tt['area'], tt['kit_area']):.2f} | {t.get('delay_max', '-')} | {'; '.join(verdict) or '-'} |")
         rows.append([cell, tt["style"], tt["kind"], tt["drive"], dr, ratio(delay(ss["d"]), delay(ss["k"])), bal,

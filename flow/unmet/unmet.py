@@ -367,6 +367,13 @@ def miss_figures_ss(vdir, libdir, cells):
     return f"{len(cells)} of {len(cells)} cells at ss", f"{len(ss)} of {len(cells)} cells at ss", len(ss) == len(cells)
 
 
+def miss_figures_ff(vdir, libdir, cells):
+    """verify-figures in CI checks the reported figures at ff of the cells with ff 1 in
+    verify/figures_cells.tsv: every release cell?"""
+    ff = {r["cell"] for r in read_tsv(os.path.join(vdir, "figures_cells.tsv")) if r["ff"] == "1"} & set(cells)
+    return f"{len(cells)} of {len(cells)} cells at ff", f"{len(ff)} of {len(cells)} cells at ff", len(ff) == len(cells)
+
+
 def miss_qcrit(vdir, libdir, cells):
     """verify-figures checks Qcrit of the cells with qcrit 1 in verify/figures_cells.tsv at the rise
     constants of verify/figures_qcrit.tsv: every cell and rise constant of reports/set/qcrit_tt.csv?"""
@@ -412,6 +419,7 @@ KNOWN_MISSES = {
     "verify_lib_corners": miss_lib_corners,
     "verify_lib_points": miss_lib_points,
     "verify_figures_ss": miss_figures_ss,
+    "verify_figures_ff": miss_figures_ff,
     "verify_qcrit": miss_qcrit,
     "tie_1_leakage_x2": miss_tie_leakage,
 }

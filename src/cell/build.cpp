@@ -8,7 +8,9 @@
 namespace mbg {
 
 // A pin's access point: an li1 node on the pin's own shapes where a block router can drop an
-// mcon with its met1 pad, keeping every rule against the shapes of other nets. -1 if none.
+// mcon with its met1 pad in either orientation (the kit's L1M1_PR and L1M1_PR_R: OpenROAD's pin access
+// found none on pst_buf_4's A where only one of them fitted), keeping every rule against the shapes
+// of other nets. -1 if none.
 static SymCell::PinLabel find_access(const std::string& pin, const Layout& L, const std::vector<Shape>& extra,
                                      const Grid& g, const Tech& tech) {
     const auto& R = tech.rules;
@@ -24,6 +26,7 @@ static SymCell::PinLabel find_access(const std::string& pin, const Layout& L, co
             Rect li{g.x(c) - lih, g.y(r) - lih, g.x(c) + lih, g.y(r) + lih};
             Rect mc{g.x(c) - mch, g.y(r) - mch, g.x(c) + mch, g.y(r) + mch};
             Rect pad{g.x(c) - px, g.y(r) - py, g.x(c) + px, g.y(r) + py};
+            Rect pad_r{g.x(c) - py, g.y(r) - px, g.x(c) + py, g.y(r) + px};  // rotated
             bool covered = false, legal = true;
             auto look = [&](const Shape& s) {
                 if (s.net == net && s.layer == Lyr::li && !s.keepout && s.r.x0 <= li.x0 && s.r.y0 <= li.y0 &&
@@ -32,12 +35,27 @@ static SymCell::PinLabel find_access(const std::string& pin, const Layout& L, co
                 // an mcon of the pin's own net exactly there is the via a block router would drop
                 bool same_via = s.net == net && s.r.x0 == mc.x0 && s.r.y0 == mc.y0 && s.r.x1 == mc.x1 && s.r.y1 == mc.y1;
                 if (s.layer == Lyr::mcon && !(s.keepout && s.net == net) && !same_via && dist2(s.r, mc) < ct_sp) legal = false;
-                if (s.net != net && s.layer == Lyr::met1 && dist2(s.r, pad) < m1_sp) legal = false;
+                if (s.net != net && s.layer == Lyr::met1 && (dist2(s.r, pad) < m1_sp || dist2(s.r, pad_r) < m1_sp)) legal = false;
                 if (s.net != net && s.layer == Lyr::li && dist2(s.r, li) < li_sp) legal = false;
             };
             for (auto& s : L.shapes) look(s);
             for (auto& s : extra) look(s);
             if (!covered || !legal) continue;
+            // A node on a gate column (odd c) needs li1 room in the row above or below it: OpenROAD's pin
+            // access took no via on pst_buf_4's A pad, whose gate-column nodes lay between other nets'
+            // contact stripes above and below (it took one on a contact column, as on classic_inv_1's).
+            if (c % 2 == 1) {
+                bool room = false;
+                for (int dr : {-1, 1}) {
+                    Rect e{g.x(c) - lih, g.y(r + dr) - lih, g.x(c) + lih, g.y(r + dr) + lih};
+                    bool ok = true;
+                    for (const auto* v : {&L.shapes, &extra})
+                        for (auto& s : *v)
+                            if (s.net != net && s.layer == Lyr::li && dist2(s.r, e) < li_sp) ok = false;
+                    room |= ok;
+                }
+                if (!room) continue;
+            }
             // prefer nodes near the gate-contact rows and the middle of the cell's width
             long long score = 1000 - std::abs(2 * c - g.cols) - 4 * std::min(std::abs(r - 3), std::abs(r - 12));
             if (score > best_score) best_score = score, best.c = c, best.r = r;
@@ -88,6 +106,7 @@ static BuiltCell finish(const Netlist& nl, const Placement& pl, const Tech& tech
             if (a.c < 0) throw RouteFailure(nl.cell + ": pin " + p.name + " has no li1 node where an mcon can land");
             int x = b.grid.x(a.c), y = b.grid.y(a.r), net = b.fixed.find_net(p.name);
             b.fixed.shapes.push_back({Lyr::met1, {x - px, y - py, x + px, y + py}, net, -1, true});
+            b.fixed.shapes.push_back({Lyr::met1, {x - py, y - px, x + py, y + px}, net, -1, true});
             b.fixed.shapes.push_back({Lyr::mcon, {x - mch, y - mch, x + mch, y + mch}, net, -1, true});
         }
     }

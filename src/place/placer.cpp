@@ -476,7 +476,7 @@ std::vector<Placement> place_candidates(const Netlist& nl, const Tech& tech, boo
             }
             cand.sites = std::max(width_of(bot), width_of(top)) + 1;
             cand.searched = from_search;
-            if (from_search) {  // only the narrowest two widths can be among the first max_out
+            if (from_search) {  // extra keeps what lies within a site of its narrowest (a bound on its size)
                 if (cand.sites > extra_sites + 1) return;
                 extra_sites = std::min(extra_sites, cand.sites);
             }

@@ -255,7 +255,7 @@ def known_miss_cases(C, L, tmp):
                     continue
                 if head is None:
                     head = f
-                elif f[head.index("cell")] != "tie_1" or col == "ss":
+                elif f[head.index("cell")] != "tie_1" or col in ("ss", "ff"):
                     f[head.index(col)] = "0" if short and first else "1"
                     first = False
                 out.append("\t".join(f))
@@ -264,6 +264,9 @@ def known_miss_cases(C, L, tmp):
     C.decide("unmet_known_miss", "figures_ss_all", "fail", K, "verify_figures_ss", L, vdir=verify_with(tmp, "ss_all", "figures_cells.tsv", fc("ss", False)))
     C.decide("unmet_known_miss", "figures_ss_one_short", "pass", K, "verify_figures_ss", L,
              vdir=verify_with(tmp, "ss_short", "figures_cells.tsv", fc("ss", True)), latest=True)
+    C.decide("unmet_known_miss", "figures_ff_all", "fail", K, "verify_figures_ff", L, vdir=verify_with(tmp, "ff_all", "figures_cells.tsv", fc("ff", False)))
+    C.decide("unmet_known_miss", "figures_ff_one_short", "pass", K, "verify_figures_ff", L,
+             vdir=verify_with(tmp, "ff_short", "figures_cells.tsv", fc("ff", True)), latest=True)
     with open(os.path.join(ROOT, "reports/set/qcrit_tt.csv")) as f:
         taus = sorted({float(l.split(",")[3]) for l in f.read().splitlines()[1:] if l.strip()})
 

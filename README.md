@@ -282,7 +282,7 @@ per step (logs in `OUT/log/`), and refuses bad input in one line with exit 2 bef
 coarse strike sweep, checks every view against a source it was not written from (gates just past
 their limits), runs OpenSTA, OpenROAD and `verify-lib` on the cell's library, and checks its
 datasheet figures, speed row and Qcrit twice: `make -f flow/verify_figures.mk verify-figures-list
-CELLS="a b" OUT=D` measures a list's cells again with the independent bench of `verify/` (tt and ss
+CELLS="a b" OUT=D` measures a list's cells again with the independent bench of `verify/` (tt, ss and ff
 beside the kit's nearest drive, Qcrit and propagated Qcrit) and compares them with D's reports
 within `verify/figures_tol.tsv`.
 
@@ -290,7 +290,9 @@ within `verify/figures_tol.tsv`.
 `make -f flow/timing.mk simcheck` (CI) simulates every extracted cell (R and C) at tt (1.80 V, 25 C) and ss
 (1.60 V, 100 C) against its Verilog function on every input transition and states the swing reached.
 `make -f flow/timing.mk datasheets` writes `reports/datasheets/NAME.md` and `reports/speed.md`, each cell beside
-the kit cell of the same drive extracted by the same Magic commands and simulated in the same session.
+the kit cell of the same drive extracted by the same Magic commands and simulated in the same session, at
+every corner of `tech/sky130A/corners.tsv` (tt, ss, ff): the speed table gives the delay ratio at tt and ss
+and the rise/fall balance at each corner, which `make unmet` holds to the clock buffers' limit.
 `CELLS="a b"` (any drive of a listed topology) writes the same figures for those cells elsewhere
 (`CELLDIR EXTDIR SIMDIR SHEETS SPEED SPEED_TSV SPECIFY QCRIT`; simcheck too): where the kit has no cell
 of the drive, the kit's nearest drive, the larger on a tie (pst_inv_3 beside inv_4, st_inv_5 beside
@@ -322,9 +324,11 @@ kind of figure, but not every figure: what is checked twice and what is not is b
   again beside its kit cell with its own deck and waveform reader and compares the result with
   `reports/speed.tsv` and the datasheets within `verify/figures_tol.tsv` (e.g. 0.2 % on delays):
   every cell at tt (tpd, transitions, input capacitance, energy, internal energy, leakage, FO4 delay and
-  energy, their ratios to the kit cell, the balance; tie_1's power-up levels), and at ss the 7 cells
-  of `verify/figures_cells.tsv` (one per family and the tie); the ss figures of the other 17 cells are
-  not checked in CI (`verify-figures-full`, outside CI, takes every cell at ss). With its own strike
+  energy, their ratios to the kit cell, the balance; tie_1's power-up levels), at ss the 7 cells
+  of `verify/figures_cells.tsv` (one per family and the tie) and at ff pst_clkbuf_4 (the balance of
+  `reports/speed.tsv` at each corner among them); the ss figures of the other 17 cells and the ff
+  figures of the other 23 are not checked in CI (`verify-figures-full`, outside CI, takes every cell at
+  ss and ff). With its own strike
   source and bisection it measures Qcrit and the propagated Qcrit of four cells (classic_inv_1,
   st_inv_1, pst_inv_1, fold_inv_1), both states, at two rise constants, 2 and 30 ps, and compares them
   with `reports/set/qcrit_tt.csv` and the datasheets (1 % on Qcrit). Not checked twice: the Qcrit of
@@ -335,7 +339,7 @@ kind of figure, but not every figure: what is checked twice and what is not is b
   each fail on their gate. tie_1's leakage lies below ngspice's resolution (1 pA) and is stated as that
   bound, which may not exceed that resolution.
 `verify-figures-list CELLS=... OUT=D` does the same for a user's list after `make lib CELLS=...`,
-each cell beside the kit cell of its nearest drive, every listed cell at tt and ss and every one-input
+each cell beside the kit cell of its nearest drive, every listed cell at tt, ss and ff and every one-input
 cell's Qcrit. Details and the measured agreement: `verify/README.md`.
 
 ## Block (`make block`)
@@ -620,7 +624,7 @@ netgen compares the summed W of parallel fingers, so under the kit's 1 % one fin
 group could be 0.08 um off, and one grid step on a 0.52 um finger (0.96 %) passed.
 
 ## Unmet figures and releases
-`reports/unmet.tsv` is the one list of what is not met: figure, scope, target, the latest measured value, the command that measures it, and why. Every row is measured, of three kinds. Missed figures: `make unmet` (CI) measures them from files (`timing/targets.tsv` and `timing/targets_fo4.tsv` against `reports/speed.tsv`, written with the datasheets; `timing/targets_sites.tsv` against the generated cells), and `tests/set_test.sh` measures the replica-cut figure. `not_built`: every cell, option, bench and fault of the specification not built yet (pst/classic nand2 and nor2 at drives 1, 2, 4; pst_buf_{2,4,8}_f4 and _f8; the output filter at 4x and 8x; the 100–520 ps pulse bench; the filter's cost table; the strike and speed benches for two-input cells; inputs A and B of a NAND2 swapped). The row's command is the try: `make unmet` runs it (bash in the repository, `LC_ALL=C`, `{tmp}` a fresh folder), prints one line per try, and holds the row to its outcome, `exit N: LAST LINE`. Each cell and filter option of `spec/releases.tsv` that gen does not offer must have its row. `known_miss`: what the checks cannot see or do not cover. Five are measured from the committed files: verify-lib's cells per corner (`verify/ci.tsv`), its index points per timing table (`verify/points.tsv`), verify-figures' cells at ss, the second strike bench's Qcrit cells and rise constants, and tie_1's leakage against verify-lib's tolerance. Three are measured by nothing and say so (measured "not measured", command "none", and the why says how one would measure them): a rise/fall capacitance swap (the two agree within 0.34 %), rails not joined inside a cell (invisible to LVS, `flow/README.md`), and the strip run of `tests/set_test.sh`. The check fails on a miss that is not listed, on a listed row the measurement now meets (a met figure, a thing that now builds, a check that now covers everything: stale), on a row whose value is not the latest, and on a try that cannot run. `.ci/run` ends by printing the list with its count by kind. `make release VERSION=x.y` refuses while the list holds a row of any kind (it names the count and prints the rows, exit 1). Once the list is empty it runs the full abutment matrix (`abut-full`) on the generated cells and tags `vx.y` with release notes (`build/release/notes-x.y.md`, also the tag's message), which say only that the list held no row at that commit. Nothing else is skipped anywhere: no skipped test, no expected failure.
+`reports/unmet.tsv` is the one list of what is not met: figure, scope, target, the latest measured value, the command that measures it, and why. Every row is measured, of three kinds. Missed figures: `make unmet` (CI) measures them from files (`timing/targets.tsv` and `timing/targets_fo4.tsv` against `reports/speed.tsv`, written with the datasheets; `timing/targets_sites.tsv` against the generated cells), and `tests/set_test.sh` measures the replica-cut figure. `not_built`: every cell, option, bench and fault of the specification not built yet (pst/classic nand2 and nor2 at drives 1, 2, 4; pst_buf_{2,4,8}_f4 and _f8; the output filter at 4x and 8x; the 100–520 ps pulse bench; the filter's cost table; the strike and speed benches for two-input cells; inputs A and B of a NAND2 swapped). The row's command is the try: `make unmet` runs it (bash in the repository, `LC_ALL=C`, `{tmp}` a fresh folder), prints one line per try, and holds the row to its outcome, `exit N: LAST LINE`. Each cell and filter option of `spec/releases.tsv` that gen does not offer must have its row. `known_miss`: what the checks cannot see or do not cover. Six are measured from the committed files: verify-lib's cells per corner (`verify/ci.tsv`), its index points per timing table (`verify/points.tsv`), verify-figures' cells at ss and at ff, the second strike bench's Qcrit cells and rise constants, and tie_1's leakage against verify-lib's tolerance. Three are measured by nothing and say so (measured "not measured", command "none", and the why says how one would measure them): a rise/fall capacitance swap (the two agree within 0.34 %), rails not joined inside a cell (invisible to LVS, `flow/README.md`), and the strip run of `tests/set_test.sh`. The check fails on a miss that is not listed, on a listed row the measurement now meets (a met figure, a thing that now builds, a check that now covers everything: stale), on a row whose value is not the latest, and on a try that cannot run. `.ci/run` ends by printing the list with its count by kind. `make release VERSION=x.y` refuses while the list holds a row of any kind (it names the count and prints the rows, exit 1). Once the list is empty it runs the full abutment matrix (`abut-full`) on the generated cells and tags `vx.y` with release notes (`build/release/notes-x.y.md`, also the tag's message), which say only that the list held no row at that commit. Nothing else is skipped anywhere: no skipped test, no expected failure.
 
 ## The runs behind the figures
 Every figure names the run that made it: the command, the commit, the cores and the date. The

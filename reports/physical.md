@@ -1,6 +1,6 @@
 # Physical views: width, area, DRC and LVS per cell
 
-Generated from build/cells/*.lef, the kit LEF and the logs of `make check` (build/w34/check/NAME.log). Run: `python3 flow/physical_report.py build/cells build/w34/check reports/physical.md` on commit eeb8dbe with uncommitted changes, cores 4-5 of 8 (x86_64, Intel(R) Xeon(R) Processor @ 2.00GHz), 2026-12-17 19:14 UTC; the check logs written 2026-12-17 19:11 to 19:14 UTC.
+Generated from build/cells/*.lef, the kit LEF and the logs of `make check` (build/check/NAME.log). Run: `python3 flow/physical_report.py build/cells build/check reports/physical.md` on commit f49e752 with uncommitted changes, cores 0-7 of 8 (x86_64, AMD EPYC), 2026-12-17 23:14 UTC; the check logs written 2026-12-17 23:10 to 23:11 UTC.
 Height 5.44 um (two rows). Kit area is doubled: a double-height cell takes two rows.
 DRC columns: between kit taps / in the 2x2 abutment array (assembled from each cell's GDS in KLayout).
 
@@ -14,13 +14,13 @@ DRC columns: between kit taps / in the 2x2 abutment array (assembled from each c
 | fold_inv_2 | 4 | 10.01 | inv_2 | 3 | 7.51 | 1.33 | PASS/PASS | PASS/PASS | PASS |
 | fold_inv_4 | 6 | 15.01 | inv_4 | 5 | 12.51 | 1.20 | PASS/PASS | PASS/PASS | PASS |
 | fold_inv_8 | 10 | 25.02 | inv_8 | 9 | 22.52 | 1.11 | PASS/PASS | PASS/PASS | PASS |
-| pst_buf_16 | 26 | 65.06 | buf_16 | 22 | 55.05 | 1.18 | PASS/PASS | PASS/PASS | PASS |
-| pst_buf_2 | 13 | 32.53 | buf_2 | 4 | 10.01 | 3.25 | PASS/PASS | PASS/PASS | PASS |
-| pst_buf_4 | 13 | 32.53 | buf_4 | 6 | 15.01 | 2.17 | PASS/PASS | PASS/PASS | PASS |
-| pst_buf_8 | 18 | 45.04 | buf_8 | 12 | 30.03 | 1.50 | PASS/PASS | PASS/PASS | PASS |
-| pst_clkbuf_16 | 26 | 65.06 | clkbuf_16 | 20 | 50.05 | 1.30 | PASS/PASS | PASS/PASS | PASS |
-| pst_clkbuf_4 | 13 | 32.53 | clkbuf_4 | 6 | 15.01 | 2.17 | PASS/PASS | PASS/PASS | PASS |
-| pst_clkbuf_8 | 18 | 45.04 | clkbuf_8 | 11 | 27.53 | 1.64 | PASS/PASS | PASS/PASS | PASS |
+| pst_buf_16 | 25 | 62.56 | buf_16 | 22 | 55.05 | 1.14 | PASS/PASS | PASS/PASS | PASS |
+| pst_buf_2 | 8 | 20.02 | buf_2 | 4 | 10.01 | 2.00 | PASS/PASS | PASS/PASS | PASS |
+| pst_buf_4 | 9 | 22.52 | buf_4 | 6 | 15.01 | 1.50 | PASS/PASS | PASS/PASS | PASS |
+| pst_buf_8 | 15 | 37.54 | buf_8 | 12 | 30.03 | 1.25 | PASS/PASS | PASS/PASS | PASS |
+| pst_clkbuf_16 | 25 | 62.56 | clkbuf_16 | 20 | 50.05 | 1.25 | PASS/PASS | PASS/PASS | PASS |
+| pst_clkbuf_4 | 9 | 22.52 | clkbuf_4 | 6 | 15.01 | 1.50 | PASS/PASS | PASS/PASS | PASS |
+| pst_clkbuf_8 | 15 | 37.54 | clkbuf_8 | 11 | 27.53 | 1.36 | PASS/PASS | PASS/PASS | PASS |
 | pst_inv_1 | 5 | 12.51 | inv_1 | 3 | 7.51 | 1.67 | PASS/PASS | PASS/PASS | PASS |
 | pst_inv_2 | 6 | 15.01 | inv_2 | 3 | 7.51 | 2.00 | PASS/PASS | PASS/PASS | PASS |
 | pst_inv_4 | 7 | 17.52 | inv_4 | 5 | 12.51 | 1.40 | PASS/PASS | PASS/PASS | PASS |
@@ -28,5 +28,5 @@ DRC columns: between kit taps / in the 2x2 abutment array (assembled from each c
 | st_inv_1 | 4 | 10.01 | inv_1 | 3 | 7.51 | 1.33 | PASS/PASS | PASS/PASS | PASS |
 | st_inv_2 | 5 | 12.51 | inv_2 | 3 | 7.51 | 1.67 | PASS/PASS | PASS/PASS | PASS |
 | st_inv_4 | 7 | 17.52 | inv_4 | 5 | 12.51 | 1.40 | PASS/PASS | PASS/PASS | PASS |
-| st_inv_8 | 13 | 32.53 | inv_8 | 9 | 22.52 | 1.44 | PASS/PASS | PASS/PASS | PASS |
+| st_inv_8 | 11 | 27.53 | inv_8 | 9 | 22.52 | 1.22 | PASS/PASS | PASS/PASS | PASS |
 | tie_1 | 4 | 10.01 | conb_1 | 3 | 7.51 | 1.33 | PASS/PASS | PASS/PASS | PASS |

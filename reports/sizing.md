@@ -179,7 +179,8 @@ commit f1d0e2e with the column search uncommitted (committed with this text), co
 AMD EPYC), 2026-12-17 22:49 to 23:00 UTC.
 
 Both sweeps choose wn 0.52, wp 0.84 and a first stage of 3*D/8 (its replica and error devices
-3*D/16), which the topologies now hold: the clock buffers and the buffers are drawn alike. The first
+3*D/16), which `topologies/buf_pst.topo` now holds; the clock buffers hold the same but wn 0.48, which
+keeps their balance within the limit at ss and ff too ("The clock buffers at every corner"). The first
 stage at D/4 (the size in use before) scores 0.960 for the buffers against 0.916 and keeps pst_buf_8
 and pst_buf_16 at 12 and 23 sites against 15 and 25, but every D/4 clock buffer is 6 to 8 % off
 balance at some drive. At D/2 pst_buf_16 is 30 sites, past the sweep's 28. The site targets of
@@ -223,3 +224,25 @@ Not eligible (4 scored variants): wider than 28 sites (pst_clkbuf_16).
 Best eligible per drive alone: D4: wn 0.52, wp 0.94, stage 1 3*D/8 (0.740); D8: wn 0.52, wp 0.84, stage 1 3*D/8 (0.813); D16: wn 0.52, wp 0.84, stage 1 3*D/8 (0.828).
 
 Chosen: wn 0.52, wp 0.84, stage 1 3*D/8 (rank 5, score 0.796).
+
+### The clock buffers at every corner
+
+The sweep holds the clock buffers' balance at tt only; the specification holds it at tt, ss and ff
+(`spec/speed.tsv` balance_max.pst_clkbuf). The four wn of the sweep's first stage and wp (3*D/8, wp
+0.84) measured again at each corner with the datasheets' bench on the sweep's own cells and
+extractions: `python3 timing/characterise.py CELL CORNER --cells build/sizing-dbuf/clkbuf_pst/VARIANT/gen
+--ext build/sizing-dbuf/clkbuf_pst/VARIANT/ext --kitext build/extract/kit` for each cell, corner and
+variant, on commit f49e752 with uncommitted changes, cores 0-2 of 8 (x86_64, AMD EPYC), 2026-12-17
+23:15 to 23:17 UTC. Balance = (tpd rise - tpd fall) / mean at 10 fF per drive unit and a 50 ps ramp, tt / ss /
+ff in %:
+
+| sizes | pst_clkbuf_4 | pst_clkbuf_8 | pst_clkbuf_16 | worst |
+|---|---|---|---|---|
+| wn 0.42, wp 0.84, stage 1 3*D/8 | +1.1 / -1.9 / +3.8 | -0.1 / -2.3 / +2.0 | -0.1 / -3.0 / +2.7 | 3.8 % |
+| wn 0.45, wp 0.84, stage 1 3*D/8 | +1.7 / -1.2 / +4.4 | +0.1 / -2.1 / +2.3 | +0.3 / -2.6 / +3.1 | 4.4 % |
+| wn 0.48, wp 0.84, stage 1 3*D/8 | +2.2 / -0.7 / +4.8 | +0.3 / -2.0 / +2.6 | +0.6 / -2.4 / +3.5 | 4.8 % |
+| wn 0.52, wp 0.84, stage 1 3*D/8 | +2.7 / -0.1 / +5.3 | +0.5 / -2.0 / +2.8 | +1.0 / -2.2 / +3.9 | 5.3 % |
+
+Rise is slower at ff and fall slower at ss; a narrower nfet moves every corner towards a slower fall.
+wn 0.52 (the sweep's choice) is 5.3 % off at ff; the clock buffers take wn 0.48, the best score
+(0.801 against 0.796) within the limit at every corner. The buffers (no balance limit) keep wn 0.52.

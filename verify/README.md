@@ -12,9 +12,10 @@ What CI checks twice, and what it does not:
   Not in CI: the other 44 points of each table, the other 17 cells at ss and ff (`VERIFY_ALL=1` adds
   those cells, at the same 5 points).
 - Reported figures (`verify-figures`): every figure of the datasheets' first table and of the speed
-  table for every cell at tt, the same at ss for 7 cells (`figures_cells.tsv`); Qcrit and the
+  table for every cell at tt, the same at ss for 7 cells and at ff for pst_clkbuf_4 (`figures_cells.tsv`;
+  the speed table's balance at each corner among them); Qcrit and the
   propagated Qcrit of classic_inv_1, st_inv_1, pst_inv_1 and fold_inv_1, both states, at 2 and 30 ps.
-  Not in CI: the ss figures of the other 17 cells (`verify-figures-full`), the Qcrit of the other 19
+  Not in CI: the ss figures of the other 17 cells and the ff figures of the other 23 (`verify-figures-full`), the Qcrit of the other 19
   logic cells and at the csv's other rise constants (13 of its 15 on most cells), the restoring current and replica share, the
   switching times, the noise runs and the ss and ff strike tables of `reports/set.md`.
 What it shares with the characteriser is only what defines the figures: the kit's models
@@ -267,13 +268,13 @@ bench checks the user's reports in D:
 ```
 make -f flow/verify_figures.mk -j2 verify-figures-list CELLS="pst_inv_3 pst_buf_6" OUT=D [VFDIR=D/verify/figures]
 ```
-Every listed cell is measured at tt and ss (a list's datasheets report both) beside the kit cell of
+Every listed cell is measured at tt, ss and ff (a list's datasheets report every corner) beside the kit cell of
 its nearest drive, on D's netlists (`D/ext/NAME`, the deterministic extraction the reports were made
 on; the kit cells in `D/ext/kit/`; nothing is extracted here: a missing netlist fails naming it), and
 every cell but a tie gets Qcrit and the propagated Qcrit (make lib's strike bench runs every one-input
 cell) in two sessions, one per state (`figures.py qcrit --state`, the same runs as one session: on
 pst_inv_3 the same eight numbers to 6 digits), so that `-j2` runs them side by side. Then
-`figures.py table` writes the list's cells table (`VFDIR/cells.tsv`: ss and qcrit as above) and
+`figures.py table` writes the list's cells table (`VFDIR/cells.tsv`: ss, ff and qcrit as above) and
 `figures.py compare --reports D --cells VFDIR/cells.tsv` holds `D/speed.tsv`, `D/datasheets/NAME.md`
 and `D/set/qcrit_tt.csv` to the same `figures_tol.tsv` and the same gates: a datasheet in D of a cell
 not in the list (left from an earlier list) fails as unchecked, and a missing `qcrit_tt.csv` fails

@@ -1,23 +1,23 @@
 # pst_clkbuf_16
 
-pst clkbuf, drive 16, A -> X. Reference: `sky130_fd_sc_hd__clkbuf_16`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 160 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+pst clkbuf, drive 16, A -> X. Reference: `sky130_fd_sc_hd__clkbuf_16`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 160 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j2 -f flow/timing.mk datasheets SIMDIR=build/w34/sim` on commit eeb8dbe with uncommitted changes, cores 4-5 of 8 (x86_64, Intel(R) Xeon(R) Processor @ 2.00GHz), 2026-12-17 19:11 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-17 19:10 UTC.
+Run: `make -j3 -f flow/timing.mk datasheets` on commit f49e752 with uncommitted changes, cores 4-6 of 8 (x86_64, AMD EPYC), 2026-12-17 23:38 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-17 23:38 UTC.
 
-| figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
-|---|---|---|---|---|---|---|---|
-| area | um^2 | 65.06 | 25.02 | 2.60 | 65.06 | 25.02 | 2.60 |
-| input capacitance | fF | 16.16 | 8.23 | 1.96 | 15.98 | 8.06 | 1.98 |
-| tpd, output rising | ps | 173.6 | 209.8 | 0.83 | 242.5 | 303.1 | 0.80 |
-| tpd, output falling | ps | 181.3 | 209.9 | 0.86 | 253.5 | 304.6 | 0.83 |
-| output transition rise 10-90 % | ps | 187.9 | 249.1 | 0.75 | 238.1 | 327.2 | 0.73 |
-| output transition fall 90-10 % | ps | 126.5 | 165.6 | 0.76 | 189.7 | 250.4 | 0.76 |
-| energy per transition (from VPWR, load included) | fJ | 408.55 | 354.70 | 1.15 | 324.50 | 280.98 | 1.15 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 149.35 | 95.50 | 1.56 | 119.70 | 76.18 | 1.57 |
-| leakage (mean of input low / high) | nA | 2.898 | 0.01533 | 189.12 | 18.88 | 0.01466 | 1287.55 |
-| delay (mean of rise, fall) | ps | 177.5 | 209.8 | 0.85 | 248.0 | 303.9 | 0.82 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 138.4 | 136.5 | 1.01 | 194.1 | 198.9 | 0.98 |
-| FO4 energy per transition | fJ | 252.26 | 143.58 | 1.76 | 199.69 | 113.26 | 1.76 |
+| figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| area | um^2 | 62.56 | 25.02 | 2.50 | 62.56 | 25.02 | 2.50 | 62.56 | 25.02 | 2.50 |
+| input capacitance | fF | 19.61 | 8.23 | 2.38 | 19.32 | 8.06 | 2.40 | 19.86 | 8.33 | 2.38 |
+| tpd, output rising | ps | 162.6 | 209.8 | 0.78 | 216.1 | 303.1 | 0.71 | 135.2 | 170.6 | 0.79 |
+| tpd, output falling | ps | 161.6 | 209.9 | 0.77 | 221.3 | 304.6 | 0.73 | 130.6 | 170.0 | 0.77 |
+| output transition rise 10-90 % | ps | 218.6 | 249.1 | 0.88 | 268.6 | 327.2 | 0.82 | 192.1 | 220.6 | 0.87 |
+| output transition fall 90-10 % | ps | 127.4 | 165.6 | 0.77 | 178.6 | 250.4 | 0.71 | 102.1 | 128.7 | 0.79 |
+| energy per transition (from VPWR, load included) | fJ | 410.11 | 354.70 | 1.16 | 326.39 | 280.98 | 1.16 | 479.00 | 414.75 | 1.15 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 150.91 | 95.50 | 1.58 | 121.59 | 76.18 | 1.60 | 174.80 | 110.55 | 1.58 |
+| leakage (mean of input low / high) | nA | 2.675 | 0.01533 | 174.56 | 18.52 | 0.01466 | 1263.20 | 0.4863 | 0.05065 | 9.60 |
+| delay (mean of rise, fall) | ps | 162.1 | 209.8 | 0.77 | 218.7 | 303.9 | 0.72 | 132.9 | 170.3 | 0.78 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 126.5 | 136.5 | 0.93 | 170.7 | 198.9 | 0.86 | 103.6 | 109.5 | 0.95 |
+| FO4 energy per transition | fJ | 276.68 | 143.58 | 1.93 | 219.23 | 113.26 | 1.94 | 324.93 | 168.51 | 1.93 |
 
 ## Single-event strikes (tt)
 

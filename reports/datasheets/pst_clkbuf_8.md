@@ -1,23 +1,23 @@
 # pst_clkbuf_8
 
-pst clkbuf, drive 8, A -> X. Reference: `sky130_fd_sc_hd__clkbuf_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 80 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C.
+pst clkbuf, drive 8, A -> X. Reference: `sky130_fd_sc_hd__clkbuf_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 80 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j2 -f flow/timing.mk datasheets SIMDIR=build/w34/sim` on commit eeb8dbe with uncommitted changes, cores 4-5 of 8 (x86_64, Intel(R) Xeon(R) Processor @ 2.00GHz), 2026-12-17 19:11 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-17 19:09 to 19:10 UTC.
+Run: `make -j3 -f flow/timing.mk datasheets` on commit f49e752 with uncommitted changes, cores 4-6 of 8 (x86_64, AMD EPYC), 2026-12-17 23:38 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-17 23:38 UTC.
 
-| figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio |
-|---|---|---|---|---|---|---|---|
-| area | um^2 | 45.04 | 13.76 | 3.27 | 45.04 | 13.76 | 3.27 |
-| input capacitance | fF | 9.11 | 4.28 | 2.13 | 9.02 | 4.19 | 2.15 |
-| tpd, output rising | ps | 172.0 | 203.2 | 0.85 | 242.8 | 295.8 | 0.82 |
-| tpd, output falling | ps | 184.3 | 203.8 | 0.90 | 259.3 | 297.8 | 0.87 |
-| output transition rise 10-90 % | ps | 185.0 | 233.2 | 0.79 | 235.1 | 309.4 | 0.76 |
-| output transition fall 90-10 % | ps | 128.9 | 150.1 | 0.86 | 193.1 | 232.7 | 0.83 |
-| energy per transition (from VPWR, load included) | fJ | 206.90 | 177.54 | 1.17 | 164.57 | 140.65 | 1.17 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 77.30 | 47.94 | 1.61 | 62.17 | 38.25 | 1.63 |
-| leakage (mean of input low / high) | nA | 1.449 | 0.007658 | 189.22 | 9.443 | 0.007329 | 1288.34 |
-| delay (mean of rise, fall) | ps | 178.1 | 203.5 | 0.88 | 251.1 | 296.8 | 0.85 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 143.9 | 134.0 | 1.07 | 203.5 | 196.6 | 1.03 |
-| FO4 energy per transition | fJ | 135.50 | 73.14 | 1.85 | 107.55 | 57.74 | 1.86 |
+| figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| area | um^2 | 37.54 | 13.76 | 2.73 | 37.54 | 13.76 | 2.73 | 37.54 | 13.76 | 2.73 |
+| input capacitance | fF | 10.35 | 4.28 | 2.42 | 10.19 | 4.19 | 2.43 | 10.49 | 4.33 | 2.42 |
+| tpd, output rising | ps | 154.0 | 203.2 | 0.76 | 209.8 | 295.8 | 0.71 | 125.4 | 163.9 | 0.77 |
+| tpd, output falling | ps | 153.5 | 203.8 | 0.75 | 214.1 | 297.8 | 0.72 | 122.2 | 164.3 | 0.74 |
+| output transition rise 10-90 % | ps | 193.1 | 233.2 | 0.83 | 243.5 | 309.4 | 0.79 | 166.5 | 206.4 | 0.81 |
+| output transition fall 90-10 % | ps | 109.8 | 150.1 | 0.73 | 161.6 | 232.7 | 0.69 | 84.1 | 113.9 | 0.74 |
+| energy per transition (from VPWR, load included) | fJ | 211.53 | 177.54 | 1.19 | 168.50 | 140.65 | 1.20 | 246.34 | 207.53 | 1.19 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 81.93 | 47.94 | 1.71 | 66.10 | 38.25 | 1.73 | 94.24 | 55.43 | 1.70 |
+| leakage (mean of input low / high) | nA | 1.362 | 0.007658 | 177.83 | 9.486 | 0.007329 | 1294.33 | 0.2458 | 0.02532 | 9.71 |
+| delay (mean of rise, fall) | ps | 153.7 | 203.5 | 0.76 | 211.9 | 296.8 | 0.71 | 123.8 | 164.1 | 0.75 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 123.1 | 134.0 | 0.92 | 169.5 | 196.6 | 0.86 | 99.3 | 106.9 | 0.93 |
+| FO4 energy per transition | fJ | 148.28 | 73.14 | 2.03 | 117.63 | 57.74 | 2.04 | 173.37 | 85.69 | 2.02 |
 
 ## Single-event strikes (tt)
 
