@@ -206,6 +206,11 @@ shape of every other net, computed from the real rectangles. Each net grows from
 by breadth-first (Lee) expansion to the nearest unconnected terminal. If no free path exists a
 costed search may cross other nets' routed wires; those nets are ripped up and routed again,
 up to a limit. If a cell does not route it is widened by one site and routed again (at most 4).
+Each pin's label marks a node where a block router can drop an mcon: on the pin's li1, its met1 pad
+legal in both orientations (the kit's L1M1_PR and L1M1_PR_R), and, on a gate column, with li1 room in
+the row above or below (OpenROAD's pin access found no via on a pad between other nets' contact
+stripes above and below: DRT-0073 on pst_buf_4's A; `make -f flow/block.mk pinaccess` routes every
+cell alone). A pin without such a node gets a keep-out there and the cell is routed again.
 
 ## The `.sym` format
 Plain text, one record per line, `#` starts a comment.

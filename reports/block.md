@@ -4,13 +4,11 @@
 
 ## Status: clean
 
-Run: `taskset -c 4,5 make -f flow/block.mk block BLOCKDIR=build/w34/block THREADS=2` on commit eeb8dbe
-with uncommitted changes (the cells of `build/cells`, the committed `lib/`), cores 4-5 of 8 (x86_64,
-Intel(R) Xeon(R) Processor @ 2.00GHz, other jobs on the other cores), 2026-12-17 19:15 to 19:17 UTC, 83 s of wall
-time. Every figure of this section (the table, the paths, the cells, the area, the run times) is that
-run's. The run committed in 447c119 (2026-12-16, 2 threads on the 8-core machine, its commit not
-recorded) gave the same slacks and areas, but 274 tap and fill cells against 278 here. CI runs `make
-block` on every run (stage block) and prints the same summary; it does not rewrite this file.
+Run: `taskset -c 0,1 make -f flow/block.mk block THREADS=2` on commit 560d0fc with uncommitted changes
+(the cells of `build/cells`, `lib/` as regenerated with them: the column search's buffers), cores 0-1 of 8
+(x86_64, AMD EPYC, other jobs on the other cores), 2026-12-18 00:17 UTC. Every figure of this section
+(the table, the paths, the cells, the area, the run times) is that run's. CI runs `make block` on every
+run (stage block) and prints the same summary; it does not rewrite this file.
 
 | check | result |
 |---|---|
@@ -19,28 +17,28 @@ block` on every run (stage block) and prints the same summary; it does not rewri
 | KLayout `sky130A_mr` (feol, beol, offgrid) | PASS, 0 items |
 | Implant rules the `_mr` deck leaves out (`flow/klayout/implants.py`: lvtn.3a, lvtn.4b, lvtn.9) | PASS, 0 items |
 | LVS (netgen, Magic extraction vs routed Verilog + kit CDL + our CDL) | Circuits match uniquely |
-| OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.801 ns** at a 5 ns clock, hold WNS +0.589 ns, TNS 0 |
-| OpenSTA at ss: `lib/mazebufgen__ss_100C_1v60.lib` + kit `ss_100C_1v60`, same SPEF | setup WNS **+0.200 ns**, hold WNS +0.614 ns, TNS 0 |
-| OpenSTA at ff: `lib/mazebufgen__ff_n40C_1v95.lib` + kit `ff_n40C_1v95`, same SPEF | setup WNS +3.396 ns, hold WNS **+0.372 ns**, TNS 0 |
+| OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.777 ns** at a 5 ns clock, hold WNS +0.589 ns, TNS 0 |
+| OpenSTA at ss: `lib/mazebufgen__ss_100C_1v60.lib` + kit `ss_100C_1v60`, same SPEF | setup WNS **+0.161 ns**, hold WNS +0.662 ns, TNS 0 |
+| OpenSTA at ff: `lib/mazebufgen__ff_n40C_1v95.lib` + kit `ff_n40C_1v95`, same SPEF | setup WNS +3.415 ns, hold WNS **+0.373 ns**, TNS 0 |
 
-Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (60 ps) -> st_inv_1 (56 ps) -> fa0..fa3 carry chain -> rs3/D;
-arrival 2.405 ns, required 5.206 ns (clock network delay 0.324 ns through pst_clkbuf_4 -> pst_clkbuf_16).
-At ss the same path arrives at 5.006 ns against 5.206 ns required: the four kit fa_1 stages take
-about 1 ns each there, our classic_inv_1 and st_inv_1 0.083 and 0.088 ns.
+Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (60 ps) -> st_inv_1 (57 ps) -> fa0..fa3 carry chain -> rs3/D;
+arrival 2.405 ns, required 5.182 ns (clock network delay 0.301 ns through pst_clkbuf_4 -> pst_clkbuf_16).
 The SPEF is the tt extraction for all three corners (OpenRCX has one RC corner here).
 
-Cells: 24 of ours (one of each release-1 cell, dense placement), 19 kit logic cells
-(13 dfxtp_1, 4 fa_1, 1 buf_2, and 1 diode_2 that `repair_antennas` inserted on `a[1]`, whose met2
-side area broke the kit dfxtp_1's ratio in the new placement), 278 tap and fill cells. Core 2522.4 um2;
-ours 580.6 um2 (583.1 with the lvtn band to the VGND edges, 658.1 before the dense placement: earlier
-runs, committed in 447c119 and 0e9985b, 2026-12-16), kit logic 347.8 um2; utilisation 36.8 %.
+Cells: 24 of ours (one of each release-1 cell; the buffers and clock buffers of the column search, 3*D/8
+first stage), 18 kit logic cells (13 dfxtp_1, 4 fa_1, 1 buf_2; `repair_antennas` inserted no diode this
+time), 287 tap and fill cells. Core 2522.4 um2; ours 523.0 um2 (580.6 with the buffers of the dense chain
+placer, reports/block.md at f1d0e2e), kit logic 345.3 um2; utilisation 34.4 %.
 DEF, Verilog and database are written before `extract_parasitics`, which otherwise removes the
 router's small metal3 patches and leaves met3.6 errors in the merged GDS (seen with the dense cells).
 
-Run time per step (s, wall, the run above: 2 threads on 2 cores): P&R 31.5 (detailed route 29.8), GDS
-merge 0.6, Magic DRC 3.3, KLayout DRC 8.9, Magic extraction 17.7, netgen 1.3, STA 0.7 (0.7 and 0.8 at ss
-and ff). The run of 447c119 (2 threads on a loaded 8-core machine) took 13.1 for P&R (detailed route
-12.4), 8.6 for the extraction.
+Run time per step (s, wall, the run above: 2 threads on 2 cores): P&R 12.4, GDS merge 0.3, Magic DRC 1.4,
+KLayout DRC 3.8, Magic extraction 9.0, netgen 1.1, STA 0.4 (0.4 and 0.4 at ss and ff).
+
+An earlier layout of pst_buf_4 and pst_clkbuf_4 (input A a single pad between other nets' contact
+stripes) stopped P&R with DRT-0073, no access point for A; the generator now labels a pin only where
+OpenROAD's pin access finds a via (README, "Router"). `taskset -c 4,5 make -f flow/block.mk -j2
+pinaccess` on the same cells (2026-12-18 00:19 UTC, 14 s) routed each of the 24 cells alone: 0 failing.
 
 ### History
 A first run (committed in 0e9985b, 2026-12-16; its command, commit and cores not recorded) found four defects in the cells, all fixed in the generator: fold_inv_1's pin A had no

@@ -1,6 +1,6 @@
 # Physical views: width, area, DRC and LVS per cell
 
-Generated from build/cells/*.lef, the kit LEF and the logs of `make check` (build/check/NAME.log). Run: `python3 flow/physical_report.py build/cells build/check reports/physical.md` on commit f49e752 with uncommitted changes, cores 0-7 of 8 (x86_64, AMD EPYC), 2026-12-17 23:14 UTC; the check logs written 2026-12-17 23:10 to 23:11 UTC.
+Generated from build/cells/*.lef, the kit LEF and the logs of `make check` (build/check/NAME.log). Run: `python3 flow/physical_report.py build/cells build/check reports/physical.md` on commit 560d0fc with uncommitted changes, cores 0-7 of 8 (x86_64, AMD EPYC), 2026-12-18 00:17 UTC; the check logs written 2026-12-18 00:14 UTC.
 Height 5.44 um (two rows). Kit area is doubled: a double-height cell takes two rows.
 DRC columns: between kit taps / in the 2x2 abutment array (assembled from each cell's GDS in KLayout).
 

@@ -2,22 +2,22 @@
 
 pst inv, drive 2, A -> Y. Reference: `sky130_fd_sc_hd__inv_2`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 20 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j3 -f flow/timing.mk datasheets` on commit f49e752 with uncommitted changes, cores 4-6 of 8 (x86_64, AMD EPYC), 2026-12-17 23:38 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-17 23:37 UTC.
+Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
 | area | um^2 | 15.01 | 3.75 | 4.00 | 15.01 | 3.75 | 4.00 | 15.01 | 3.75 | 4.00 |
 | input capacitance | fF | 8.69 | 5.00 | 1.74 | 8.59 | 4.90 | 1.75 | 8.78 | 5.07 | 1.73 |
-| tpd, output rising | ps | 91.5 | 114.8 | 0.80 | 113.2 | 152.3 | 0.74 | 82.5 | 103.5 | 0.80 |
-| tpd, output falling | ps | 55.4 | 58.3 | 0.95 | 81.7 | 81.7 | 1.00 | 41.8 | 44.3 | 0.94 |
-| output transition rise 10-90 % | ps | 148.4 | 190.1 | 0.78 | 187.6 | 255.5 | 0.73 | 131.7 | 171.9 | 0.77 |
-| output transition fall 90-10 % | ps | 72.4 | 76.9 | 0.94 | 112.1 | 115.3 | 0.97 | 54.5 | 57.7 | 0.94 |
+| tpd, output rising | ps | 91.5 | 114.8 | 0.80 | 113.3 | 152.3 | 0.74 | 82.6 | 103.5 | 0.80 |
+| tpd, output falling | ps | 55.2 | 58.3 | 0.95 | 81.5 | 81.7 | 1.00 | 41.6 | 44.3 | 0.94 |
+| output transition rise 10-90 % | ps | 148.9 | 190.1 | 0.78 | 188.0 | 255.5 | 0.74 | 132.2 | 171.9 | 0.77 |
+| output transition fall 90-10 % | ps | 71.4 | 76.9 | 0.93 | 111.1 | 115.3 | 0.96 | 53.4 | 57.7 | 0.93 |
 | energy per transition (from VPWR, load included) | fJ | 44.19 | 38.35 | 1.15 | 35.46 | 30.55 | 1.16 | 51.19 | 44.62 | 1.15 |
 |   of which internal (load C*VDD^2/2 removed) | fJ | 11.79 | 5.95 | 1.98 | 9.86 | 4.95 | 1.99 | 13.17 | 6.60 | 2.00 |
 | leakage (mean of input low / high) | nA | 0.3126 | 0.001621 | 192.79 | 2.091 | 0.004263 | 490.50 | 0.06132 | 0.005073 | 12.09 |
-| delay (mean of rise, fall) | ps | 73.4 | 86.5 | 0.85 | 97.5 | 117.0 | 0.83 | 62.2 | 73.9 | 0.84 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 98.2 | 80.3 | 1.22 | 128.1 | 104.9 | 1.22 | 85.3 | 71.9 | 1.19 |
-| FO4 energy per transition | fJ | 68.12 | 38.28 | 1.78 | 53.81 | 29.98 | 1.79 | 80.00 | 45.12 | 1.77 |
+| delay (mean of rise, fall) | ps | 73.4 | 86.5 | 0.85 | 97.4 | 117.0 | 0.83 | 62.1 | 73.9 | 0.84 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 98.1 | 80.3 | 1.22 | 128.0 | 104.9 | 1.22 | 85.2 | 71.9 | 1.19 |
+| FO4 energy per transition | fJ | 68.12 | 38.28 | 1.78 | 53.82 | 29.98 | 1.80 | 80.01 | 45.12 | 1.77 |
 
 ## Single-event strikes (tt)
 

@@ -2,22 +2,22 @@
 
 st inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 40 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j3 -f flow/timing.mk datasheets` on commit f49e752 with uncommitted changes, cores 4-6 of 8 (x86_64, AMD EPYC), 2026-12-17 23:38 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-17 23:37 UTC.
+Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
 | area | um^2 | 17.52 | 6.26 | 2.80 | 17.52 | 6.26 | 2.80 | 17.52 | 6.26 | 2.80 |
-| input capacitance | fF | 13.13 | 10.29 | 1.28 | 12.92 | 10.09 | 1.28 | 13.30 | 10.44 | 1.27 |
-| tpd, output rising | ps | 98.0 | 122.4 | 0.80 | 120.3 | 161.7 | 0.74 | 88.9 | 109.7 | 0.81 |
-| tpd, output falling | ps | 57.8 | 62.0 | 0.93 | 85.7 | 86.2 | 0.99 | 43.6 | 47.5 | 0.92 |
-| output transition rise 10-90 % | ps | 190.3 | 205.8 | 0.92 | 237.3 | 273.3 | 0.87 | 170.2 | 185.3 | 0.92 |
-| output transition fall 90-10 % | ps | 95.0 | 87.1 | 1.09 | 143.6 | 126.8 | 1.13 | 72.5 | 67.0 | 1.08 |
-| energy per transition (from VPWR, load included) | fJ | 86.21 | 77.34 | 1.11 | 69.06 | 61.59 | 1.12 | 100.01 | 90.04 | 1.11 |
-|   of which internal (load C*VDD^2/2 removed) | fJ | 21.41 | 12.54 | 1.71 | 17.86 | 10.39 | 1.72 | 23.96 | 13.99 | 1.71 |
+| input capacitance | fF | 13.05 | 10.29 | 1.27 | 12.84 | 10.09 | 1.27 | 13.22 | 10.44 | 1.27 |
+| tpd, output rising | ps | 99.1 | 122.4 | 0.81 | 121.4 | 161.7 | 0.75 | 90.1 | 109.7 | 0.82 |
+| tpd, output falling | ps | 59.1 | 62.0 | 0.95 | 86.8 | 86.2 | 1.01 | 45.0 | 47.5 | 0.95 |
+| output transition rise 10-90 % | ps | 189.6 | 205.8 | 0.92 | 236.3 | 273.3 | 0.86 | 169.6 | 185.3 | 0.92 |
+| output transition fall 90-10 % | ps | 93.5 | 87.1 | 1.07 | 142.1 | 126.8 | 1.12 | 71.2 | 67.0 | 1.06 |
+| energy per transition (from VPWR, load included) | fJ | 85.59 | 77.34 | 1.11 | 68.57 | 61.59 | 1.11 | 99.27 | 90.04 | 1.10 |
+|   of which internal (load C*VDD^2/2 removed) | fJ | 20.79 | 12.54 | 1.66 | 17.37 | 10.39 | 1.67 | 23.22 | 13.99 | 1.66 |
 | leakage (mean of input low / high) | nA | 0.6252 | 0.003228 | 193.70 | 4.182 | 0.008525 | 490.50 | 0.1226 | 0.01014 | 12.10 |
-| delay (mean of rise, fall) | ps | 77.9 | 92.2 | 0.84 | 103.0 | 124.0 | 0.83 | 66.2 | 78.6 | 0.84 |
-| FO4 delay (self-loaded, fan-out 4) | ps | 88.4 | 86.6 | 1.02 | 112.7 | 112.2 | 1.00 | 78.0 | 77.8 | 1.00 |
-| FO4 energy per transition | fJ | 106.34 | 79.09 | 1.34 | 83.89 | 61.94 | 1.35 | 125.07 | 93.25 | 1.34 |
+| delay (mean of rise, fall) | ps | 79.1 | 92.2 | 0.86 | 104.1 | 124.0 | 0.84 | 67.5 | 78.6 | 0.86 |
+| FO4 delay (self-loaded, fan-out 4) | ps | 88.1 | 86.6 | 1.02 | 112.3 | 112.2 | 1.00 | 77.8 | 77.8 | 1.00 |
+| FO4 energy per transition | fJ | 105.12 | 79.09 | 1.33 | 82.93 | 61.94 | 1.34 | 123.63 | 93.25 | 1.33 |
 
 ## Single-event strikes (tt)
 
