@@ -32,11 +32,21 @@ datasheets read). CI runs `make set-test` (`tests/set_test.sh`, about 110 s; tha
 
 ## The runs behind this report
 
-None of these runs recorded its commit or which cores it had: each is named by its command, the
-number of cores this text gave it, and the commit and date that committed its results.
-- "Results (tt)", its tables, `reports/set/qcrit_tt.csv` and the plots `fig5_*`, `fig8_*`, `fig9_*`
-  and `noise_*`: `make -j5 set-all` (39 min on 5 of 8 cores), then `make set-plots`, on the cells with
-  0.52 um nfets; committed in b1f5c88, 2026-12-16.
+- "Results (tt)", its tables, `reports/set/qcrit_tt.csv`, the plots `fig5_*`, `fig8_*`, `fig9_*` and
+  `noise_*`, and "Dense buffers: the column search": every cell but the tie by
+  `make -f flow/strike.mk set-all SET_CELLS="..." SETDIR=DIR` in four runs, merged into `build/set`
+  (files copied with their times), then `make set-plots` (its tables begin with their run line):
+  st_inv_8 in `build/set-dbuf` (`-j5`, cores 3-7, commit f49e752 with uncommitted changes that do not
+  touch st_inv_8's cell, 2026-12-17 23:10 to 23:37 UTC); ten inverters in `build/set-dbuf3` (`-j3`,
+  cores 0-2, the same commit and cells, 23:19 to 23:48 UTC); the buffers, clock buffers and the five
+  inverters whose cells changed in `build/set-dbuf4` (`-j8`, cores 0-7, commit 560d0fc, 2026-12-17
+  23:58 to 2026-12-18 00:14 UTC), pst_buf_8 again there with `--prop-factor 1` (`-j1`, core 7, 00:14 to
+  00:29 UTC). Machine: x86_64, AMD EPYC, 8 cores.
+- "The lvtn band off the VGND edges": `make -j5 set-all` (39 min on 5 of 8 cores), then `make
+  set-plots`, on the cells with 0.52 um nfets; committed in b1f5c88, 2026-12-16 (commit and cores of
+  that run not recorded).
+The runs below recorded neither commit nor cores: each is named by its command, the number of cores
+this text gave it, and the commit and date that committed its results.
 - "Dense cells against release 1": the dense cells by `make -j6 set-all` (about 1 h on 6 cores),
   committed in 97e88d1, 2026-12-16; the release-1 numbers from the first run of every cell (`make
   set-all`, its cores not recorded), committed in 285f458, 2026-12-16.
@@ -75,14 +85,48 @@ default grid would take about 100 min per cell. Their Qcrit is still found by bi
 - `reports/set/noise_xD.png`: failed time in 10 ns against the noise amplitude (the paper's Fig. 10).
 - `reports/set/corners_x1.png`, `corners_x2.png`: Qcrit over rise constant at tt, ss and ff (below).
 
-## Results (tt; tables from `flow/strike/summary.py build/set tt`, dense cells)
+## Results (tt; tables from `flow/strike/summary.py build/set tt`, dense cells, the column search's buffers)
+### Dense buffers: the column search
+The buffers and clock buffers are placed by the column search (README, "Column search") and sized
+again on it (`reports/sizing.md`, "Buffers on the dense placement": a 3*D/8 first stage, wn 0.52 for
+pst_buf_N and 0.48 for pst_clkbuf_N, wp 0.84), and st_inv_8 too is the column search's (11 sites).
+fold_inv_1, pst_inv_2, pst_inv_8 and st_inv_2 carry their pin labels elsewhere (README, "Router": a
+label only where OpenROAD's pin access finds a via), which moves the point from which the extraction
+measures the output's resistance, and st_inv_4 is routed again. Every cell was run again at tt; the
+ten unchanged inverters give the last run's `qcrit_tt.csv` rows digit for digit (Qcrit and propagated
+Qcrit at every rise constant). Qcrit in fC (bisection), last run (f1d0e2e) -> now, with the width in
+sites:
+
+| cell | sites | high node 2 ps | high node 30 ps | low node 2 ps | low node 30 ps |
+|---|---|---|---|---|---|
+| st_inv_8 | 13 -> 11 | 44.8 -> 39.0 (-13 %) | 154.4 -> 150.9 (-2 %) | 53.0 -> 43.7 (-18 %) | 269.8 -> 250.5 (-7 %) |
+| st_inv_4 | 7 -> 7 | 25.0 -> 24.2 (-4 %) | 82.5 -> 82.8 (+0 %) | 29.4 -> 28.3 (-4 %) | 141.9 -> 143.7 (+1 %) |
+| pst_buf_2 | 13 -> 8 | 13.7 -> 13.1 (-4 %) | 48.9 -> 46.2 (-5 %) | 15.7 -> 16.2 (+3 %) | 83.6 -> 86.9 (+4 %) |
+| pst_buf_4 | 13 -> 9 | 17.4 -> 17.7 (+2 %) | 81.3 -> 76.3 (-6 %) | 22.1 -> 23.0 (+4 %) | 152.2 -> 147.8 (-3 %) |
+| pst_buf_8 | 18 -> 15 | 33.1 -> 31.3 (-5 %) | 160.3 -> 142.7 (-11 %) | 40.7 -> 40.1 (-1 %) | 287.4 -> 276.3 (-4 %) |
+| pst_buf_16 | 26 -> 25 | 56.8 -> 54.8 (-3 %) | 305.4 -> 271.4 (-11 %) | 71.4 -> 67.0 (-6 %) | 559.7 -> 505.8 (-10 %) |
+| pst_clkbuf_4 | 13 -> 9 | 16.8 -> 17.4 (+3 %) | 80.7 -> 76.0 (-6 %) | 19.5 -> 21.8 (+12 %) | 123.2 -> 137.3 (+11 %) |
+| pst_clkbuf_8 | 18 -> 15 | 32.5 -> 30.8 (-5 %) | 159.7 -> 142.1 (-11 %) | 37.2 -> 38.4 (+3 %) | 237.0 -> 257.5 (+9 %) |
+| pst_clkbuf_16 | 26 -> 25 | 54.6 -> 53.9 (-1 %) | 304.3 -> 270.5 (-11 %) | 64.7 -> 65.2 (+1 %) | 461.8 -> 475.8 (+3 %) |
+
+fold_inv_1, pst_inv_2, pst_inv_8 and st_inv_2 move by 2 % at most. The dense buffers lose high-node
+Qcrit at 30 ps (-5 to -11 %): their output stage carries less diffusion and wiring, and with the pfet
+narrowed to 0.84 um its restoring current falls (pst_buf_8, high / low: 998 / 1989 -> 907 / 1942 uA).
+The clock buffers' low node, held by the nfets, gains where the nfet widened from 0.42 to 0.48 um
+(+3 to +12 %). The x16 buffers' grid stops at 960 fC (`flow/strike/sweep.tsv`: their transient at
+1152 fC and 2 ps reaches the time-point limit); their largest Qcrit is 505.8 fC (pst_buf_16) and their
+largest propagated Qcrit 937.0 fC (pst_clkbuf_16), both inside the grid. pst_buf_8 and pst_clkbuf_8 start
+the propagated-Qcrit bisection at the largest charge (`--prop-factor 1`), as pst_inv_8 and st_inv_8:
+at twice it and 2 ps the transient reaches the same limit.
+
 ### The lvtn band off the VGND edges: nfet 0.52 um per finger
 
 The lvtn band now keeps 0.19 um clear of the VGND edges, so an nfet gate spans at most 0.37..0.89 um
 and every nfet finger is 0.52 um wide (was 0.62 in classic and the buffers, 0.58 in ST and PST;
 README, "Implants at abutment"). Every cell was run again at tt (`make -j5 set-all`, 39 min on 5 of 8
 cores). Folded inverters and clock buffers already had 0.52 um nfets: their results are identical to
-the last run, digit for digit. Qcrit in fC (bisection), dense cells with the old nfet -> now:
+the last run, digit for digit. Qcrit in fC (bisection), dense cells with the old nfet -> with 0.52 um
+(that run's cells; the buffers and st_inv_8 have changed since: "Dense buffers: the column search"):
 
 | cell | old wn | high node 2 ps | high node 30 ps | low node 2 ps | low node 30 ps |
 |---|---|---|---|---|---|
@@ -99,8 +143,7 @@ the last run, digit for digit. Qcrit in fC (bisection), dense cells with the old
 
 The low node, held by the nfets, loses most: -8.9 % on average over the changed cells and every rise
 constant (-16 % at worst, at 30 ps, where Qcrit is the restoring current times the pulse length); the
-high node, held by the unchanged pfets, -0.9 % on average. The styles keep their order. The tables
-below are the new runs.
+high node, held by the unchanged pfets, -0.9 % on average. The styles keep their order.
 
 ### Dense cells against release 1
 
@@ -129,6 +172,8 @@ The sections below the tables (paper comparison, masking, buffers, damaged copy,
 discuss the release-1 runs and keep their numbers, except the corners section (rerun on the cells with
 0.52 um nfets).
 
+Run: `python3 flow/strike/summary.py build/set tt --csv reports/set/qcrit_tt.csv` on commit 9c787fb with uncommitted changes, cores 0-7 of 8 (x86_64, AMD EPYC), 2026-12-18 00:30 UTC; the strike bench's results it reads (`mazebufgen set`, build/set/*_tt_info.csv and the CSVs beside them) written 2026-12-17 23:24 to 2026-12-18 00:29 UTC.
+
 #### Qcrit (fC, bisection), high node; in brackets: vs classic of the same drive
 
 | cell | 2 ps | 10 ps | 20 ps | 30 ps | max tsw (ps) |
@@ -139,23 +184,23 @@ discuss the release-1 runs and keep their numbers, except the corners section (r
 | classic_inv_8 | 33.7 | 66.5 | 103.4 | 139.7 | 240 |
 | st_inv_1 | 8.8 (+85%) | 13.9 (+52%) | 19.4 (+37%) | 24.6 (+29%) | 235 |
 | st_inv_2 | 13.3 (+40%) | 22.8 (+25%) | 33.0 (+17%) | 43.1 (+14%) | 238 |
-| st_inv_4 | 25.0 (+44%) | 43.5 (+27%) | 63.4 (+19%) | 82.5 (+14%) | 241 |
-| st_inv_8 | 44.8 (+33%) | 81.2 (+22%) | 118.7 (+15%) | 154.4 (+10%) | 247 |
+| st_inv_4 | 24.2 (+39%) | 43.5 (+27%) | 63.4 (+19%) | 82.8 (+15%) | 241 |
+| st_inv_8 | 39.0 (+16%) | 79.4 (+19%) | 116.3 (+12%) | 150.9 (+8%) | 255 |
 | pst_inv_1 | 9.8 (+107%) | 17.1 (+88%) | 24.9 (+76%) | 32.3 (+70%) | 234 |
-| pst_inv_2 | 15.5 (+64%) | 27.8 (+52%) | 40.6 (+44%) | 53.1 (+40%) | 241 |
+| pst_inv_2 | 15.5 (+64%) | 27.8 (+52%) | 40.8 (+45%) | 53.2 (+41%) | 241 |
 | pst_inv_4 | 27.1 (+55%) | 50.2 (+47%) | 74.9 (+40%) | 98.6 (+37%) | 241 |
-| pst_inv_8 | 48.9 (+45%) | 96.4 (+45%) | 143.3 (+39%) | 187.8 (+34%) | 248 |
-| fold_inv_1 | 8.3 (+76%) | 16.1 (+76%) | 24.9 (+77%) | 33.7 (+77%) | 184 |
+| pst_inv_8 | 48.9 (+45%) | 96.4 (+45%) | 143.3 (+39%) | 188.4 (+35%) | 248 |
+| fold_inv_1 | 8.4 (+78%) | 16.2 (+78%) | 25.2 (+78%) | 33.9 (+79%) | 184 |
 | fold_inv_2 | 16.3 (+73%) | 32.0 (+76%) | 49.4 (+75%) | 66.6 (+76%) | 186 |
 | fold_inv_4 | 31.8 (+82%) | 62.3 (+82%) | 95.9 (+79%) | 129.1 (+79%) | 190 |
 | fold_inv_8 | 61.2 (+82%) | 122.8 (+85%) | 188.4 (+82%) | 252.8 (+81%) | 195 |
-| pst_buf_2 | 13.7 (+45%) | 25.3 (+39%) | 37.3 (+32%) | 48.9 (+29%) | 243 |
-| pst_buf_4 | 17.4 (+0%) | 37.9 (+11%) | 59.9 (+12%) | 81.3 (+13%) | 226 |
-| pst_buf_8 | 33.1 (-2%) | 74.1 (+11%) | 118.7 (+15%) | 160.3 (+15%) | 233 |
-| pst_buf_16 | 56.8 | - | - | 305.4 | 229 |
-| pst_clkbuf_4 | 16.8 (-3%) | 37.4 (+9%) | 59.3 (+11%) | 80.7 (+12%) | 224 |
-| pst_clkbuf_8 | 32.5 (-3%) | 72.9 (+10%) | 117.5 (+14%) | 159.7 (+14%) | 232 |
-| pst_clkbuf_16 | 54.6 | - | - | 304.3 | 227 |
+| pst_buf_2 | 13.1 (+39%) | 23.8 (+31%) | 35.2 (+25%) | 46.2 (+22%) | 248 |
+| pst_buf_4 | 17.7 (+2%) | 36.5 (+7%) | 56.7 (+6%) | 76.3 (+6%) | 237 |
+| pst_buf_8 | 31.3 (-7%) | 67.1 (+1%) | 105.8 (+2%) | 142.7 (+2%) | 243 |
+| pst_buf_16 | 54.8 | - | - | 271.4 | 227 |
+| pst_clkbuf_4 | 17.4 (+0%) | 36.2 (+6%) | 56.1 (+5%) | 76.0 (+5%) | 236 |
+| pst_clkbuf_8 | 30.8 (-9%) | 66.5 (+0%) | 105.2 (+2%) | 142.1 (+2%) | 242 |
+| pst_clkbuf_16 | 53.9 | - | - | 270.5 | 226 |
 
 #### Qcrit (fC, bisection), low node; in brackets: vs classic of the same drive
 
@@ -167,23 +212,23 @@ discuss the release-1 runs and keep their numbers, except the corners section (r
 | classic_inv_8 | 41.9 | 106.3 | 181.9 | 256.3 | 177 |
 | st_inv_1 | 10.1 (+68%) | 19.7 (+34%) | 30.3 (+20%) | 40.5 (+14%) | 144 |
 | st_inv_2 | 15.9 (+35%) | 33.9 (+18%) | 54.4 (+12%) | 74.5 (+10%) | 162 |
-| st_inv_4 | 29.4 (+37%) | 64.3 (+18%) | 103.3 (+11%) | 141.9 (+9%) | 165 |
-| st_inv_8 | 53.0 (+27%) | 121.0 (+14%) | 196.0 (+8%) | 269.8 (+5%) | 172 |
+| st_inv_4 | 28.3 (+31%) | 64.9 (+19%) | 104.7 (+13%) | 143.7 (+10%) | 164 |
+| st_inv_8 | 43.7 (+4%) | 112.8 (+6%) | 182.5 (+0%) | 250.5 (-2%) | 178 |
 | pst_inv_1 | 11.7 (+93%) | 25.6 (+73%) | 41.5 (+65%) | 57.1 (+61%) | 136 |
-| pst_inv_2 | 18.2 (+55%) | 41.4 (+45%) | 67.2 (+39%) | 92.7 (+36%) | 161 |
+| pst_inv_2 | 18.5 (+57%) | 42.0 (+47%) | 68.0 (+41%) | 93.8 (+38%) | 160 |
 | pst_inv_4 | 32.7 (+52%) | 76.3 (+40%) | 125.8 (+36%) | 175.0 (+34%) | 164 |
-| pst_inv_8 | 54.8 (+31%) | 135.6 (+28%) | 222.9 (+23%) | 309.7 (+21%) | 178 |
-| fold_inv_1 | 11.1 (+84%) | 28.2 (+91%) | 48.6 (+93%) | 68.9 (+95%) | 99 |
+| pst_inv_8 | 54.8 (+31%) | 135.1 (+27%) | 221.8 (+22%) | 307.9 (+20%) | 179 |
+| fold_inv_1 | 10.9 (+81%) | 27.8 (+88%) | 48.0 (+91%) | 68.0 (+92%) | 99 |
 | fold_inv_2 | 21.0 (+78%) | 53.5 (+87%) | 91.9 (+90%) | 130.0 (+91%) | 104 |
 | fold_inv_4 | 40.9 (+90%) | 105.0 (+93%) | 180.0 (+94%) | 254.4 (+95%) | 106 |
 | fold_inv_8 | 78.2 (+87%) | 204.8 (+93%) | 350.7 (+93%) | 495.4 (+93%) | 109 |
-| pst_buf_2 | 15.7 (+34%) | 36.4 (+27%) | 60.1 (+24%) | 83.6 (+23%) | 169 |
-| pst_buf_4 | 22.1 (+3%) | 61.4 (+13%) | 107.1 (+15%) | 152.2 (+16%) | 170 |
-| pst_buf_8 | 40.7 (-3%) | 114.6 (+8%) | 201.9 (+11%) | 287.4 (+12%) | 178 |
-| pst_buf_16 | 71.4 | - | - | 559.7 | 172 |
-| pst_clkbuf_4 | 19.5 (-10%) | 51.1 (-6%) | 87.5 (-6%) | 123.2 (-6%) | 197 |
-| pst_clkbuf_8 | 37.2 (-11%) | 97.6 (-8%) | 167.9 (-8%) | 237.0 (-8%) | 207 |
-| pst_clkbuf_16 | 64.7 | - | - | 461.8 | 199 |
+| pst_buf_2 | 16.2 (+37%) | 37.6 (+31%) | 62.5 (+29%) | 86.9 (+28%) | 168 |
+| pst_buf_4 | 23.0 (+7%) | 60.5 (+11%) | 104.4 (+13%) | 147.8 (+13%) | 172 |
+| pst_buf_8 | 40.1 (-4%) | 110.4 (+4%) | 193.7 (+6%) | 276.3 (+8%) | 178 |
+| pst_buf_16 | 67.0 | - | - | 505.8 | 154 |
+| pst_clkbuf_4 | 21.8 (+1%) | 56.7 (+4%) | 97.1 (+5%) | 137.3 (+5%) | 181 |
+| pst_clkbuf_8 | 38.4 (-8%) | 104.0 (-2%) | 181.3 (-0%) | 257.5 (+0%) | 187 |
+| pst_clkbuf_16 | 65.2 | - | - | 475.8 | 166 |
 
 #### Propagated Qcrit (fC): the charge on the first output that flips the fourth, high node struck; in brackets: minus Qcrit (masking)
 
@@ -195,23 +240,23 @@ discuss the release-1 runs and keep their numbers, except the corners section (r
 | classic_inv_8 | 75.6 (+41.9) | 103.7 (+37.2) | 141.2 (+37.8) | 178.7 (+39.0) |
 | st_inv_1 | 35.5 (+26.8) | 29.8 (+15.9) | 34.5 (+15.1) | 39.6 (+15.1) |
 | st_inv_2 | 36.2 (+22.9) | 42.3 (+19.6) | 52.3 (+19.3) | 62.5 (+19.4) |
-| st_inv_4 | 71.8 (+46.7) | 82.3 (+38.8) | 101.1 (+37.6) | 121.0 (+38.5) |
-| st_inv_8 | 135.1 (+90.2) | 153.8 (+72.7) | 190.7 (+72.1) | 228.2 (+73.8) |
+| st_inv_4 | 74.7 (+50.5) | 82.3 (+38.8) | 101.1 (+37.6) | 121.0 (+38.2) |
+| st_inv_8 | 139.2 (+100.2) | 154.4 (+75.0) | 188.4 (+72.1) | 224.1 (+73.2) |
 | pst_inv_1 | 26.3 (+16.5) | 30.8 (+13.7) | 37.7 (+12.9) | 44.9 (+12.6) |
-| pst_inv_2 | 39.7 (+24.2) | 48.2 (+20.4) | 60.2 (+19.6) | 72.8 (+19.7) |
+| pst_inv_2 | 39.7 (+24.2) | 48.2 (+20.4) | 60.5 (+19.7) | 72.8 (+19.6) |
 | pst_inv_4 | 70.6 (+43.5) | 87.0 (+36.8) | 111.0 (+36.2) | 135.1 (+36.5) |
-| pst_inv_8 | 148.5 (+99.6) | 172.6 (+76.2) | 217.1 (+73.8) | 262.8 (+75.0) |
-| fold_inv_1 | 18.2 (+9.9) | 25.1 (+9.0) | 34.2 (+9.3) | 43.3 (+9.6) |
+| pst_inv_8 | 147.9 (+99.0) | 172.6 (+76.2) | 217.7 (+74.4) | 263.4 (+75.0) |
+| fold_inv_1 | 18.2 (+9.9) | 25.1 (+8.9) | 34.4 (+9.2) | 43.6 (+9.6) |
 | fold_inv_2 | 36.2 (+19.8) | 50.0 (+17.9) | 67.8 (+18.4) | 86.0 (+19.4) |
 | fold_inv_4 | 71.2 (+39.4) | 97.6 (+35.3) | 132.1 (+36.2) | 166.7 (+37.6) |
 | fold_inv_8 | 143.6 (+82.3) | 193.9 (+71.2) | 261.9 (+73.5) | 329.9 (+77.1) |
-| pst_buf_2 | > range | 60.2 (+34.9) | 66.9 (+29.7) | 77.2 (+28.3) |
-| pst_buf_4 | > range | 513.6 (+475.6) | 143.3 (+83.3) | 141.5 (+60.2) |
-| pst_buf_8 | > range | > range | 329.9 (+211.2) | 297.1 (+136.8) |
-| pst_buf_16 | > range | - | - | 563.1 (+257.6) |
-| pst_clkbuf_4 | > range | 293.3 (+255.9) | 126.3 (+66.9) | 135.1 (+54.3) |
-| pst_clkbuf_8 | > range | > range | 288.9 (+171.4) | 283.0 (+123.3) |
-| pst_clkbuf_16 | > range | - | - | 537.2 (+232.9) |
+| pst_buf_2 | > range | 54.9 (+31.1) | 61.1 (+25.9) | 70.5 (+24.2) |
+| pst_buf_4 | > range | 92.3 (+55.8) | 95.8 (+39.1) | 113.4 (+37.1) |
+| pst_buf_8 | > range | 275.1 (+208.0) | 203.6 (+97.9) | 232.3 (+89.6) |
+| pst_buf_16 | > range | - | - | 463.6 (+192.2) |
+| pst_clkbuf_4 | > range | 88.8 (+52.6) | 94.6 (+38.5) | 112.2 (+36.2) |
+| pst_clkbuf_8 | > range | 258.7 (+192.2) | 199.5 (+94.3) | 229.4 (+87.3) |
+| pst_clkbuf_16 | > range | - | - | 457.0 (+186.6) |
 
 #### Propagated Qcrit (fC): the charge on the first output that flips the fourth, low node struck; in brackets: minus Qcrit (masking)
 
@@ -223,31 +268,31 @@ discuss the release-1 runs and keep their numbers, except the corners section (r
 | classic_inv_8 | 88.5 (+46.6) | 142.4 (+36.0) | 213.9 (+31.9) | 286.5 (+30.2) |
 | st_inv_1 | 41.4 (+31.2) | 37.7 (+18.0) | 46.2 (+15.9) | 55.3 (+14.8) |
 | st_inv_2 | 41.7 (+25.9) | 54.1 (+20.1) | 72.5 (+18.1) | 91.6 (+17.1) |
-| st_inv_4 | 86.4 (+57.0) | 106.9 (+42.6) | 141.5 (+38.2) | 178.4 (+36.5) |
-| st_inv_8 | 167.3 (+114.3) | 201.3 (+80.3) | 267.5 (+71.5) | 337.2 (+67.4) |
+| st_inv_4 | 89.4 (+61.1) | 108.1 (+43.2) | 143.3 (+38.5) | 179.6 (+35.9) |
+| st_inv_8 | 176.1 (+132.4) | 197.2 (+84.4) | 255.8 (+73.2) | 318.5 (+68.0) |
 | pst_inv_1 | 32.7 (+21.1) | 41.4 (+15.8) | 55.0 (+13.5) | 69.7 (+12.6) |
-| pst_inv_2 | 47.3 (+29.1) | 63.1 (+21.8) | 86.6 (+19.4) | 110.6 (+17.9) |
+| pst_inv_2 | 47.3 (+28.8) | 63.4 (+21.5) | 86.9 (+18.8) | 111.5 (+17.7) |
 | pst_inv_4 | 84.7 (+52.0) | 115.1 (+38.8) | 160.3 (+34.4) | 207.1 (+32.1) |
-| pst_inv_8 | 174.9 (+120.1) | 222.4 (+86.7) | 300.3 (+77.3) | 381.2 (+71.5) |
-| fold_inv_1 | 21.8 (+10.7) | 36.7 (+8.5) | 56.2 (+7.6) | 75.8 (+6.9) |
+| pst_inv_8 | 175.5 (+120.7) | 221.8 (+86.7) | 299.1 (+77.3) | 379.4 (+71.5) |
+| fold_inv_1 | 21.8 (+10.8) | 36.4 (+8.6) | 55.7 (+7.7) | 75.1 (+7.1) |
 | fold_inv_2 | 43.5 (+22.5) | 71.0 (+17.5) | 107.7 (+15.7) | 144.3 (+14.3) |
 | fold_inv_4 | 86.4 (+45.6) | 139.7 (+34.7) | 211.2 (+31.2) | 283.3 (+28.9) |
 | fold_inv_8 | 176.4 (+98.1) | 278.3 (+73.5) | 417.8 (+67.1) | 557.2 (+61.8) |
-| pst_buf_2 | 85.7 (+69.9) | 72.2 (+35.8) | 90.1 (+30.0) | 111.2 (+27.6) |
-| pst_buf_4 | 358.9 (+336.8) | 114.6 (+53.2) | 152.1 (+45.0) | 194.2 (+42.0) |
-| pst_buf_8 | 1008.4 (+967.7) | 247.9 (+133.3) | 307.6 (+105.8) | 386.1 (+98.7) |
-| pst_buf_16 | > range | - | - | 761.1 (+201.4) |
-| pst_clkbuf_4 | 402.8 (+383.3) | 102.8 (+51.7) | 129.8 (+42.3) | 162.6 (+39.4) |
-| pst_clkbuf_8 | 902.9 (+865.7) | 222.1 (+124.5) | 265.4 (+97.6) | 326.4 (+89.4) |
-| pst_clkbuf_16 | > range | - | - | 644.1 (+182.2) |
+| pst_buf_2 | 130.5 (+114.3) | 66.9 (+29.4) | 86.0 (+23.5) | 108.0 (+21.0) |
+| pst_buf_4 | 109.9 (+86.9) | 97.0 (+36.5) | 135.1 (+30.6) | 176.7 (+28.9) |
+| pst_buf_8 | > range | 208.3 (+97.9) | 272.8 (+79.1) | 348.9 (+72.7) |
+| pst_buf_16 | > range | - | - | 660.5 (+154.7) |
+| pst_clkbuf_4 | 102.8 (+81.0) | 91.7 (+35.0) | 126.9 (+29.7) | 164.9 (+27.7) |
+| pst_clkbuf_8 | 582.1 (+543.8) | 197.2 (+93.2) | 256.9 (+75.6) | 327.2 (+69.7) |
+| pst_clkbuf_16 | > range | - | - | 623.0 (+147.2) |
 
 #### Mean Qcrit gain over classic of the same drive, all rise constants (high / low node)
 
 | style | x1 | x2 | x4 | x8 |
 |---|---|---|---|---|
-| st | +47% / +30% | +22% / +17% | +24% / +16% | +19% / +12% |
-| pst | +83% / +71% | +49% / +42% | +44% / +39% | +41% / +25% |
-| fold | +77% / +91% | +75% / +88% | +81% / +93% | +83% / +92% |
+| st | +47% / +30% | +22% / +17% | +24% / +17% | +15% / +3% |
+| pst | +83% / +71% | +49% / +44% | +44% / +39% | +41% / +25% |
+| fold | +78% / +89% | +75% / +88% | +81% / +93% | +83% / +92% |
 
 #### Switching time at the same strike (tau 10 ps; charge per drive unit), high / low node (ps)
 
@@ -259,22 +304,22 @@ discuss the release-1 runs and keep their numbers, except the corners section (r
 | classic_inv_8 | 110 / 81 | 129 / 101 |
 | st_inv_1 | 105 / 57 | 141 / 98 |
 | st_inv_2 | 114 / 68 | 136 / 101 |
-| st_inv_4 | 116 / 69 | 138 / 103 |
-| st_inv_8 | 119 / 73 | 144 / 107 |
+| st_inv_4 | 116 / 68 | 137 / 102 |
+| st_inv_8 | 123 / 77 | 149 / 110 |
 | pst_inv_1 | 95 / 34 | 145 / 105 |
-| pst_inv_2 | 115 / 56 | 142 / 107 |
+| pst_inv_2 | 115 / 56 | 143 / 107 |
 | pst_inv_4 | 117 / 61 | 140 / 105 |
-| pst_inv_8 | 120 / 69 | 144 / 114 |
-| fold_inv_1 | 79 / 18 | 110 / 76 |
+| pst_inv_8 | 119 / 69 | 144 / 114 |
+| fold_inv_1 | 79 / 20 | 110 / 76 |
 | fold_inv_2 | 80 / 25 | 111 / 79 |
 | fold_inv_4 | 83 / 27 | 113 / 81 |
 | fold_inv_8 | 85 / 29 | 116 / 82 |
-| pst_buf_2 | 119 / 62 | 142 / 114 |
-| pst_buf_4 | 103 / 72 | 122 / 102 |
-| pst_buf_8 | 107 / 73 | 127 / 106 |
+| pst_buf_2 | 122 / 63 | 142 / 107 |
+| pst_buf_4 | 108 / 76 | 127 / 103 |
+| pst_buf_8 | 112 / 76 | 132 / 105 |
 | pst_buf_16 | - / - | - / - |
-| pst_clkbuf_4 | 101 / 88 | 121 / 114 |
-| pst_clkbuf_8 | 105 / 90 | 126 / 120 |
+| pst_clkbuf_4 | 108 / 81 | 127 / 107 |
+| pst_clkbuf_8 | 112 / 82 | 131 / 109 |
 | pst_clkbuf_16 | - / - | - / - |
 
 #### Equal area: PST against classic at twice the drive (Qcrit fC, bisection)
@@ -283,8 +328,8 @@ discuss the release-1 runs and keep their numbers, except the corners section (r
 |---|---|---|---|---|---|---|
 | pst_inv_1 | classic_inv_2 | high | 9.8 / 9.4 | 17.1 / 18.2 | 24.9 / 28.2 | 32.3 / 37.9 |
 | pst_inv_1 | classic_inv_2 | low | 11.7 / 11.8 | 25.6 / 28.6 | 41.5 / 48.4 | 57.1 / 67.9 |
-| pst_inv_2 | classic_inv_4 | high | 15.5 / 17.4 | 27.8 / 34.1 | 40.6 / 53.5 | 53.1 / 72.2 |
-| pst_inv_2 | classic_inv_4 | low | 18.2 / 21.5 | 41.4 / 54.3 | 67.2 / 92.7 | 92.7 / 130.8 |
+| pst_inv_2 | classic_inv_4 | high | 15.5 / 17.4 | 27.8 / 34.1 | 40.8 / 53.5 | 53.2 / 72.2 |
+| pst_inv_2 | classic_inv_4 | low | 18.5 / 21.5 | 42.0 / 54.3 | 68.0 / 92.7 | 93.8 / 130.8 |
 | pst_inv_4 | classic_inv_8 | high | 27.1 / 33.7 | 50.2 / 66.5 | 74.9 / 103.4 | 98.6 / 139.7 |
 | pst_inv_4 | classic_inv_8 | low | 32.7 / 41.9 | 76.3 / 106.3 | 125.8 / 181.9 | 175.0 / 256.3 |
 
@@ -292,29 +337,29 @@ discuss the release-1 runs and keep their numbers, except the corners section (r
 
 | cell | terminals on output, per finger: extracted / topology | per device: topology / paper | I restore high / low (uA) | error devices' share high / low | max tsw (ps, at tau) | noise amplitude for 1 ns failed (uA) | runtime (s) |
 |---|---|---|---|---|---|---|---|
-| classic_inv_1 | 2 / 2 | 2 / 2 | 120 / 241 | - | 235 (30 ps) | 380 | 59 |
-| classic_inv_2 | 4 / 4 | 2 / 2 | 238 / 461 | - | 237 (30 ps) | 756 | 95 |
-| classic_inv_4 | 8 / 8 | 2 / 2 | 465 / 904 | - | 235 (30 ps) | 1405 | 175 |
-| classic_inv_8 | 16 / 16 | 2 / 2 | 894 / 1772 | - | 240 (30 ps) | 2724 | 346 |
-| st_inv_1 | 4 / 4 | 4 / 4 | 127 / 248 | 6% / 10% | 235 (30 ps) | 553 (power x2.1) | 110 |
-| st_inv_2 | 6 / 6 | 4 / 4 | 245 / 479 | 3% / 4% | 238 (30 ps) | 923 (power x1.5) | 139 |
-| st_inv_4 | 12 / 12 | 4 / 4 | 473 / 933 | 2% / 5% | 241 (30 ps) | 1758 (power x1.6) | 294 |
-| st_inv_8 | 24 / 24 | 4 / 4 | 891 / 1779 | 3% / 4% | 247 (30 ps) | 3297 (power x1.5) | 1068 |
-| pst_inv_1 | 4 / 4 | 4 / 4 | 175 / 371 | 33% / 41% | 234 (30 ps) | 687 (power x3.3) | 97 |
-| pst_inv_2 | 6 / 6 | 4 / 4 | 300 / 605 | 21% / 24% | 241 (30 ps) | 1114 (power x2.2) | 141 |
-| pst_inv_4 | 12 / 12 | 4 / 4 | 573 / 1172 | 21% / 24% | 241 (30 ps) | 2052 (power x2.1) | 301 |
-| pst_inv_8 | 24 / 24 | 4 / 4 | 1086 / 2066 | 19% / 17% | 248 (30 ps) | 3776 (power x1.9) | 1133 |
-| fold_inv_1 | 4 / 4 | 4 / 4 | 215 / 478 | - | 184 (30 ps) | 679 (power x3.2) | 80 |
-| fold_inv_2 | 8 / 8 | 4 / 4 | 426 / 904 | - | 186 (30 ps) | 1335 (power x3.1) | 159 |
-| fold_inv_4 | 16 / 16 | 4 / 4 | 820 / 1771 | - | 190 (30 ps) | 2602 (power x3.4) | 343 |
-| fold_inv_8 | 32 / 32 | 4 / 4 | 1588 / 3446 | - | 195 (30 ps) | 5123 (power x3.5) | 894 |
-| pst_buf_2 | 6 / 6 | 4 / - | 285 / 568 | 21% / 22% | 243 (30 ps) | 1022 (power x1.8) | 290 |
-| pst_buf_4 | 10 / 10 | 4 / - | 520 / 1058 | 11% / 14% | 226 (30 ps) | 1551 (power x1.2) | 417 |
-| pst_buf_8 | 20 / 20 | 4 / - | 998 / 1989 | 11% / 13% | 233 (30 ps) | 3014 (power x1.2) | 1069 |
-| pst_buf_16 | 40 / 40 | 4 / - | 1922 / 3895 | 10% / 11% | 229 (30 ps) | 5476 | 1142 |
-| pst_clkbuf_4 | 10 / 10 | 4 / - | 520 / 846 | 11% / 14% | 224 (30 ps) | 1448 (power x1.1) | 428 |
-| pst_clkbuf_8 | 20 / 20 | 4 / - | 998 / 1613 | 11% / 13% | 232 (30 ps) | 2769 (power x1.0) | 933 |
-| pst_clkbuf_16 | 40 / 40 | 4 / - | 1922 / 3175 | 10% / 12% | 227 (30 ps) | 5104 | 1183 |
+| classic_inv_1 | 2 / 2 | 2 / 2 | 120 / 241 | - | 235 (30 ps) | 380 | 42 |
+| classic_inv_2 | 4 / 4 | 2 / 2 | 238 / 461 | - | 237 (30 ps) | 756 | 88 |
+| classic_inv_4 | 8 / 8 | 2 / 2 | 465 / 904 | - | 235 (30 ps) | 1405 | 168 |
+| classic_inv_8 | 16 / 16 | 2 / 2 | 894 / 1772 | - | 240 (30 ps) | 2724 | 359 |
+| st_inv_1 | 4 / 4 | 4 / 4 | 127 / 248 | 6% / 10% | 235 (30 ps) | 553 (power x2.1) | 109 |
+| st_inv_2 | 6 / 6 | 4 / 4 | 245 / 479 | 3% / 4% | 238 (30 ps) | 923 (power x1.5) | 156 |
+| st_inv_4 | 12 / 12 | 4 / 4 | 473 / 939 | 2% / 5% | 241 (30 ps) | 1756 (power x1.6) | 318 |
+| st_inv_8 | 24 / 24 | 4 / 4 | 852 / 1628 | 1% / 0% | 255 (30 ps) | 3148 (power x1.3) | 854 |
+| pst_inv_1 | 4 / 4 | 4 / 4 | 175 / 371 | 33% / 41% | 234 (30 ps) | 687 (power x3.3) | 114 |
+| pst_inv_2 | 6 / 6 | 4 / 4 | 299 / 610 | 21% / 24% | 241 (30 ps) | 1116 (power x2.2) | 153 |
+| pst_inv_4 | 12 / 12 | 4 / 4 | 573 / 1172 | 21% / 24% | 241 (30 ps) | 2052 (power x2.1) | 324 |
+| pst_inv_8 | 24 / 24 | 4 / 4 | 1089 / 2056 | 19% / 17% | 248 (30 ps) | 3773 (power x1.9) | 772 |
+| fold_inv_1 | 4 / 4 | 4 / 4 | 217 / 474 | - | 184 (30 ps) | 681 (power x3.2) | 80 |
+| fold_inv_2 | 8 / 8 | 4 / 4 | 426 / 904 | - | 186 (30 ps) | 1335 (power x3.1) | 168 |
+| fold_inv_4 | 16 / 16 | 4 / 4 | 820 / 1771 | - | 190 (30 ps) | 2602 (power x3.4) | 346 |
+| fold_inv_8 | 32 / 32 | 4 / 4 | 1588 / 3446 | - | 195 (30 ps) | 5123 (power x3.5) | 767 |
+| pst_buf_2 | 6 / 6 | 4 / - | 265 / 579 | 20% / 23% | 248 (30 ps) | 978 (power x1.7) | 282 |
+| pst_buf_4 | 10 / 10 | 4 / - | 480 / 1025 | 11% / 13% | 237 (30 ps) | 1511 (power x1.2) | 428 |
+| pst_buf_8 | 20 / 20 | 4 / - | 907 / 1942 | 11% / 11% | 243 (30 ps) | 2738 (power x1.0) | 924 |
+| pst_buf_16 | 40 / 40 | 4 / - | 1727 / 3598 | 10% / 9% | 227 (30 ps) | 5008 | 722 |
+| pst_clkbuf_4 | 10 / 10 | 4 / - | 480 / 946 | 11% / 13% | 236 (30 ps) | 1476 (power x1.1) | 430 |
+| pst_clkbuf_8 | 20 / 20 | 4 / - | 907 / 1802 | 11% / 11% | 242 (30 ps) | 2669 (power x1.0) | 899 |
+| pst_clkbuf_16 | 40 / 40 | 4 / - | 1727 / 3368 | 10% / 10% | 226 (30 ps) | 4886 | 726 |
 
 ## Beside the strengthening paper (comparisons, not pass marks: 7 nm FinFET at 0.7 V there, SKY130 at 1.8 V here)
 
@@ -351,6 +396,14 @@ come from that filtering of short pulses, not from a failed search (each bracket
 without and the first with a flip).
 
 ## Buffers and clock buffers
+The column search's buffers (the tables above; "Dense buffers: the column search"), against the classic
+inverter of the same drive, 2 / 10 / 20 / 30 ps: pst_buf_2 +39 / +31 / +25 / +22 % on the high node
+and +37 / +31 / +29 / +28 % on the low; pst_buf_4 +2 to +7 % and +7 to +13 %; pst_buf_8 -7 to +2 % and
+-4 to +8 %; the clock buffers pst_clkbuf_4 +0 to +6 % and +1 to +5 %, pst_clkbuf_8 -9 to +2 % and -8
+to +0 %. The x16 buffers have no classic inverter of their drive. At 2 ps the x8 cells fall below the
+classic inverter; their error devices carry 11 % of the restoring current (the per-cell table). The rest
+of this section is release 1's.
+
 The strike is on the buffer's output X (its second stage); the bracket compares with the classic
 inverter of the same drive. PST buffers gain +0 to +34 % with their output stage's replica at D/2
 (error devices' share 10 to 21 %), except pst_buf_2's low node (-2 to -4 %). The clock buffers, whose

@@ -2,7 +2,7 @@
 
 fold inv, drive 1, A -> Y. Reference: `sky130_fd_sc_hd__inv_1`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 10 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
+Run: `make -j6 -f flow/timing.mk datasheets` on commit 9c787fb with uncommitted changes, cores 0-5 of 8 (x86_64, AMD EPYC), 2026-12-18 00:30 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -25,9 +25,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 8.3 (+76 %) | 16.1 (+76 %) | 24.9 (+77 %) | 33.7 (+77 %) |
-| Qcrit | low (to VPWR) | 11.1 (+84 %) | 28.2 (+91 %) | 48.6 (+93 %) | 68.9 (+95 %) |
-| Qcrit at the fourth output | high (to VGND) | 18.2 (+77 %) | 25.1 (+78 %) | 34.2 (+78 %) | 43.3 (+79 %) |
-| Qcrit at the fourth output | low (to VPWR) | 21.8 (+80 %) | 36.7 (+88 %) | 56.2 (+91 %) | 75.8 (+93 %) |
+| Qcrit | high (to VGND) | 8.4 (+78 %) | 16.2 (+78 %) | 25.2 (+78 %) | 33.9 (+79 %) |
+| Qcrit | low (to VPWR) | 10.9 (+81 %) | 27.8 (+88 %) | 48.0 (+91 %) | 68.0 (+92 %) |
+| Qcrit at the fourth output | high (to VGND) | 18.2 (+77 %) | 25.1 (+78 %) | 34.4 (+78 %) | 43.6 (+80 %) |
+| Qcrit at the fourth output | low (to VPWR) | 21.8 (+80 %) | 36.4 (+86 %) | 55.7 (+90 %) | 75.1 (+91 %) |
 
-Restoring current with the output held at VDD/2: 215 uA (high) / 478 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_1_tt.png`.
+Restoring current with the output held at VDD/2: 217 uA (high) / 474 uA (low). Switching time over charge and rise constant: `reports/set/fig5_fold_inv_1_tt.png`.

@@ -2,7 +2,7 @@
 
 pst buf, drive 2, A -> X. Reference: `sky130_fd_sc_hd__buf_2`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 20 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
+Run: `make -j6 -f flow/timing.mk datasheets` on commit 9c787fb with uncommitted changes, cores 0-5 of 8 (x86_64, AMD EPYC), 2026-12-18 00:30 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -25,9 +25,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 13.7 (+45 %) | 25.3 (+39 %) | 37.3 (+32 %) | 48.9 (+29 %) |
-| Qcrit | low (to VPWR) | 15.7 (+34 %) | 36.4 (+27 %) | 60.1 (+24 %) | 83.6 (+23 %) |
-| Qcrit at the fourth output | high (to VGND) | > 300 | 60.2 | 66.9 | 77.2 |
-| Qcrit at the fourth output | low (to VPWR) | 85.7 | 72.2 | 90.1 | 111.2 |
+| Qcrit | high (to VGND) | 13.1 (+39 %) | 23.8 (+31 %) | 35.2 (+25 %) | 46.2 (+22 %) |
+| Qcrit | low (to VPWR) | 16.2 (+37 %) | 37.6 (+31 %) | 62.5 (+29 %) | 86.9 (+28 %) |
+| Qcrit at the fourth output | high (to VGND) | > 300 | 54.9 | 61.1 | 70.5 |
+| Qcrit at the fourth output | low (to VPWR) | 130.5 | 66.9 | 86.0 | 108.0 |
 
-Restoring current with the output held at VDD/2: 285 uA (high) / 568 uA (low); the error devices carry 21 % / 22 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_2_tt.png`.
+Restoring current with the output held at VDD/2: 265 uA (high) / 579 uA (low); the error devices carry 20 % / 23 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_2_tt.png`.

@@ -2,7 +2,7 @@
 
 pst buf, drive 4, A -> X. Reference: `sky130_fd_sc_hd__buf_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 40 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 to 00:18 UTC.
+Run: `make -j6 -f flow/timing.mk datasheets` on commit 9c787fb with uncommitted changes, cores 0-5 of 8 (x86_64, AMD EPYC), 2026-12-18 00:30 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 to 00:18 UTC.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -25,9 +25,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 17.4 (+0 %) | 37.9 (+11 %) | 59.9 (+12 %) | 81.3 (+13 %) |
-| Qcrit | low (to VPWR) | 22.1 (+3 %) | 61.4 (+13 %) | 107.1 (+15 %) | 152.2 (+16 %) |
-| Qcrit at the fourth output | high (to VGND) | > 600 | 513.6 | 143.3 | 141.5 |
-| Qcrit at the fourth output | low (to VPWR) | 358.9 | 114.6 | 152.1 | 194.2 |
+| Qcrit | high (to VGND) | 17.7 (+2 %) | 36.5 (+7 %) | 56.7 (+6 %) | 76.3 (+6 %) |
+| Qcrit | low (to VPWR) | 23.0 (+7 %) | 60.5 (+11 %) | 104.4 (+13 %) | 147.8 (+13 %) |
+| Qcrit at the fourth output | high (to VGND) | > 600 | 92.3 | 95.8 | 113.4 |
+| Qcrit at the fourth output | low (to VPWR) | 109.9 | 97.0 | 135.1 | 176.7 |
 
-Restoring current with the output held at VDD/2: 520 uA (high) / 1058 uA (low); the error devices carry 11 % / 14 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_4_tt.png`.
+Restoring current with the output held at VDD/2: 480 uA (high) / 1025 uA (low); the error devices carry 11 % / 13 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_4_tt.png`.

@@ -2,7 +2,7 @@
 
 pst buf, drive 8, A -> X. Reference: `sky130_fd_sc_hd__buf_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 80 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:18 UTC.
+Run: `make -j6 -f flow/timing.mk datasheets` on commit 9c787fb with uncommitted changes, cores 0-5 of 8 (x86_64, AMD EPYC), 2026-12-18 00:30 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:18 UTC.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -25,9 +25,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 33.1 (-2 %) | 74.1 (+11 %) | 118.7 (+15 %) | 160.3 (+15 %) |
-| Qcrit | low (to VPWR) | 40.7 (-3 %) | 114.6 (+8 %) | 201.9 (+11 %) | 287.4 (+12 %) |
-| Qcrit at the fourth output | high (to VGND) | > 1200 | > 1200 | 329.9 | 297.1 |
-| Qcrit at the fourth output | low (to VPWR) | 1008.4 | 247.9 | 307.6 | 386.1 |
+| Qcrit | high (to VGND) | 31.3 (-7 %) | 67.1 (+1 %) | 105.8 (+2 %) | 142.7 (+2 %) |
+| Qcrit | low (to VPWR) | 40.1 (-4 %) | 110.4 (+4 %) | 193.7 (+6 %) | 276.3 (+8 %) |
+| Qcrit at the fourth output | high (to VGND) | > 600 | 275.1 | 203.6 | 232.3 |
+| Qcrit at the fourth output | low (to VPWR) | > 600 | 208.3 | 272.8 | 348.9 |
 
-Restoring current with the output held at VDD/2: 998 uA (high) / 1989 uA (low); the error devices carry 11 % / 13 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_8_tt.png`.
+Restoring current with the output held at VDD/2: 907 uA (high) / 1942 uA (low); the error devices carry 11 % / 11 %. Switching time over charge and rise constant: `reports/set/fig5_pst_buf_8_tt.png`.

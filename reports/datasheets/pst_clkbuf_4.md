@@ -2,7 +2,7 @@
 
 pst clkbuf, drive 4, A -> X. Reference: `sky130_fd_sc_hd__clkbuf_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 40 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:18 UTC.
+Run: `make -j6 -f flow/timing.mk datasheets` on commit 9c787fb with uncommitted changes, cores 0-5 of 8 (x86_64, AMD EPYC), 2026-12-18 00:30 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:18 UTC.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -25,9 +25,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 16.8 (-3 %) | 37.4 (+9 %) | 59.3 (+11 %) | 80.7 (+12 %) |
-| Qcrit | low (to VPWR) | 19.5 (-10 %) | 51.1 (-6 %) | 87.5 (-6 %) | 123.2 (-6 %) |
-| Qcrit at the fourth output | high (to VGND) | > 600 | 293.3 | 126.3 | 135.1 |
-| Qcrit at the fourth output | low (to VPWR) | 402.8 | 102.8 | 129.8 | 162.6 |
+| Qcrit | high (to VGND) | 17.4 (+0 %) | 36.2 (+6 %) | 56.1 (+5 %) | 76.0 (+5 %) |
+| Qcrit | low (to VPWR) | 21.8 (+1 %) | 56.7 (+4 %) | 97.1 (+5 %) | 137.3 (+5 %) |
+| Qcrit at the fourth output | high (to VGND) | > 600 | 88.8 | 94.6 | 112.2 |
+| Qcrit at the fourth output | low (to VPWR) | 102.8 | 91.7 | 126.9 | 164.9 |
 
-Restoring current with the output held at VDD/2: 520 uA (high) / 846 uA (low); the error devices carry 11 % / 14 %. Switching time over charge and rise constant: `reports/set/fig5_pst_clkbuf_4_tt.png`.
+Restoring current with the output held at VDD/2: 480 uA (high) / 946 uA (low); the error devices carry 11 % / 13 %. Switching time over charge and rise constant: `reports/set/fig5_pst_clkbuf_4_tt.png`.

@@ -2,7 +2,7 @@
 
 pst inv, drive 2, A -> Y. Reference: `sky130_fd_sc_hd__inv_2`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 20 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
+Run: `make -j6 -f flow/timing.mk datasheets` on commit 9c787fb with uncommitted changes, cores 0-5 of 8 (x86_64, AMD EPYC), 2026-12-18 00:30 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -25,9 +25,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 15.5 (+64 %) | 27.8 (+52 %) | 40.6 (+44 %) | 53.1 (+40 %) |
-| Qcrit | low (to VPWR) | 18.2 (+55 %) | 41.4 (+45 %) | 67.2 (+39 %) | 92.7 (+36 %) |
-| Qcrit at the fourth output | high (to VGND) | 39.7 (+87 %) | 48.2 (+69 %) | 60.2 (+55 %) | 72.8 (+49 %) |
-| Qcrit at the fourth output | low (to VPWR) | 47.3 (+93 %) | 63.1 (+64 %) | 86.6 (+51 %) | 110.6 (+45 %) |
+| Qcrit | high (to VGND) | 15.5 (+64 %) | 27.8 (+52 %) | 40.8 (+45 %) | 53.2 (+41 %) |
+| Qcrit | low (to VPWR) | 18.5 (+57 %) | 42.0 (+47 %) | 68.0 (+41 %) | 93.8 (+38 %) |
+| Qcrit at the fourth output | high (to VGND) | 39.7 (+87 %) | 48.2 (+69 %) | 60.5 (+56 %) | 72.8 (+49 %) |
+| Qcrit at the fourth output | low (to VPWR) | 47.3 (+93 %) | 63.4 (+65 %) | 86.9 (+52 %) | 111.5 (+47 %) |
 
-Restoring current with the output held at VDD/2: 300 uA (high) / 605 uA (low); the error devices carry 21 % / 24 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_2_tt.png`.
+Restoring current with the output held at VDD/2: 299 uA (high) / 610 uA (low); the error devices carry 20 % / 24 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_2_tt.png`.

@@ -2,7 +2,7 @@
 
 pst inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 80 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
+Run: `make -j6 -f flow/timing.mk datasheets` on commit 9c787fb with uncommitted changes, cores 0-5 of 8 (x86_64, AMD EPYC), 2026-12-18 00:30 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -25,9 +25,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 48.9 (+45 %) | 96.4 (+45 %) | 143.3 (+39 %) | 187.8 (+34 %) |
-| Qcrit | low (to VPWR) | 54.8 (+31 %) | 135.6 (+28 %) | 222.9 (+23 %) | 309.7 (+21 %) |
-| Qcrit at the fourth output | high (to VGND) | 148.5 (+97 %) | 172.6 (+66 %) | 217.1 (+54 %) | 262.8 (+47 %) |
-| Qcrit at the fourth output | low (to VPWR) | 174.9 (+98 %) | 222.4 (+56 %) | 300.3 (+40 %) | 381.2 (+33 %) |
+| Qcrit | high (to VGND) | 48.9 (+45 %) | 96.4 (+45 %) | 143.3 (+39 %) | 188.4 (+35 %) |
+| Qcrit | low (to VPWR) | 54.8 (+31 %) | 135.1 (+27 %) | 221.8 (+22 %) | 307.9 (+20 %) |
+| Qcrit at the fourth output | high (to VGND) | 147.9 (+96 %) | 172.6 (+66 %) | 217.7 (+54 %) | 263.4 (+47 %) |
+| Qcrit at the fourth output | low (to VPWR) | 175.5 (+98 %) | 221.8 (+56 %) | 299.1 (+40 %) | 379.4 (+32 %) |
 
-Restoring current with the output held at VDD/2: 1086 uA (high) / 2066 uA (low); the error devices carry 19 % / 17 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_8_tt.png`.
+Restoring current with the output held at VDD/2: 1089 uA (high) / 2056 uA (low); the error devices carry 19 % / 17 %. Switching time over charge and rise constant: `reports/set/fig5_pst_inv_8_tt.png`.

@@ -2,7 +2,7 @@
 
 st inv, drive 4, A -> Y. Reference: `sky130_fd_sc_hd__inv_4`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 40 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
+Run: `make -j6 -f flow/timing.mk datasheets` on commit 9c787fb with uncommitted changes, cores 0-5 of 8 (x86_64, AMD EPYC), 2026-12-18 00:30 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -25,9 +25,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 25.0 (+44 %) | 43.5 (+27 %) | 63.4 (+19 %) | 82.5 (+14 %) |
-| Qcrit | low (to VPWR) | 29.4 (+37 %) | 64.3 (+18 %) | 103.3 (+11 %) | 141.9 (+9 %) |
-| Qcrit at the fourth output | high (to VGND) | 71.8 (+87 %) | 82.3 (+55 %) | 101.1 (+39 %) | 121.0 (+31 %) |
-| Qcrit at the fourth output | low (to VPWR) | 86.4 (+93 %) | 106.9 (+48 %) | 141.5 (+30 %) | 178.4 (+23 %) |
+| Qcrit | high (to VGND) | 24.2 (+39 %) | 43.5 (+27 %) | 63.4 (+19 %) | 82.8 (+15 %) |
+| Qcrit | low (to VPWR) | 28.3 (+31 %) | 64.9 (+19 %) | 104.7 (+13 %) | 143.7 (+10 %) |
+| Qcrit at the fourth output | high (to VGND) | 74.7 (+95 %) | 82.3 (+55 %) | 101.1 (+39 %) | 121.0 (+31 %) |
+| Qcrit at the fourth output | low (to VPWR) | 89.4 (+99 %) | 108.1 (+49 %) | 143.3 (+32 %) | 179.6 (+23 %) |
 
-Restoring current with the output held at VDD/2: 473 uA (high) / 933 uA (low); the error devices carry 2 % / 5 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_4_tt.png`.
+Restoring current with the output held at VDD/2: 473 uA (high) / 939 uA (low); the error devices carry 2 % / 5 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_4_tt.png`.

@@ -2,7 +2,7 @@
 
 st inv, drive 8, A -> Y. Reference: `sky130_fd_sc_hd__inv_8`, extracted from its layout by the same Magic commands (R by extresist, C) and simulated in the same ngspice session as this cell (timing/characterise.py on the timing engine, char/timing.py). Load 80 fF, input ramp 50 ps 10-90 %. FO4: the cell drives 4 copies of itself (extracted, outputs unloaded) and the kit cell 4 copies of the kit cell, from the same ramp; delay = mean of the output rise and fall tpd (50 %), energy from the driving cell's VPWR per transition. Models: `build/models/sky130.lib.spice` (`make models`: the kit's `combined/sky130.lib.spice` with the benches' devices only); tt = 1.8 V 25 C, ss = 1.6 V 100 C, ff = 1.95 V -40 C.
 
-Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
+Run: `make -j6 -f flow/timing.mk datasheets` on commit 9c787fb with uncommitted changes, cores 0-5 of 8 (x86_64, AMD EPYC), 2026-12-18 00:30 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:17 UTC.
 
 | figure | unit | tt cell | tt kit | tt ratio | ss cell | ss kit | ss ratio | ff cell | ff kit | ff ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -25,9 +25,9 @@ Chain of four copies of this cell, extracted; a double-exponential current (fall
 
 | figure | node struck | rise 2 ps | rise 10 ps | rise 20 ps | rise 30 ps |
 |---|---|---|---|---|---|
-| Qcrit | high (to VGND) | 44.8 (+33 %) | 81.2 (+22 %) | 118.7 (+15 %) | 154.4 (+10 %) |
-| Qcrit | low (to VPWR) | 53.0 (+27 %) | 121.0 (+14 %) | 196.0 (+8 %) | 269.8 (+5 %) |
-| Qcrit at the fourth output | high (to VGND) | 135.1 (+79 %) | 153.8 (+48 %) | 190.7 (+35 %) | 228.2 (+28 %) |
-| Qcrit at the fourth output | low (to VPWR) | 167.3 (+89 %) | 201.3 (+41 %) | 267.5 (+25 %) | 337.2 (+18 %) |
+| Qcrit | high (to VGND) | 39.0 (+16 %) | 79.4 (+19 %) | 116.3 (+12 %) | 150.9 (+8 %) |
+| Qcrit | low (to VPWR) | 43.7 (+4 %) | 112.8 (+6 %) | 182.5 (+0 %) | 250.5 (-2 %) |
+| Qcrit at the fourth output | high (to VGND) | 139.2 (+84 %) | 154.4 (+49 %) | 188.4 (+33 %) | 224.1 (+25 %) |
+| Qcrit at the fourth output | low (to VPWR) | 176.1 (+99 %) | 197.2 (+38 %) | 255.8 (+20 %) | 318.5 (+11 %) |
 
-Restoring current with the output held at VDD/2: 891 uA (high) / 1779 uA (low); the error devices carry 3 % / 4 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_8_tt.png`.
+Restoring current with the output held at VDD/2: 852 uA (high) / 1628 uA (low); the error devices carry 1 % / 0 %. Switching time over charge and rise constant: `reports/set/fig5_st_inv_8_tt.png`.

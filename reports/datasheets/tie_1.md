@@ -2,7 +2,7 @@
 
 Tie cell, outputs HI and LO. Reference: `sky130_fd_sc_hd__conb_1` (extracted the same way, same ngspice session). Each output carries 10 fF and a resistor R to the opposite rail while VPWR ramps from 0 to VDD in 10 ns; levels are read 10 ns later.
 
-Run: `make -j5 -f flow/timing.mk datasheets` on commit 560d0fc with uncommitted changes, cores 2-6 of 8 (x86_64, AMD EPYC), 2026-12-18 00:18 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:18 UTC.
+Run: `make -j6 -f flow/timing.mk datasheets` on commit 9c787fb with uncommitted changes, cores 0-5 of 8 (x86_64, AMD EPYC), 2026-12-18 00:30 UTC; the ngspice results it reads (timing/characterise.py, one session per cell and corner) written 2026-12-18 00:18 UTC.
 
 | figure | unit | tt cell | tt kit | ss cell | ss kit | ff cell | ff kit |
 |---|---|---|---|---|---|---|---|
