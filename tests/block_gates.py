@@ -431,7 +431,8 @@ def cases(run):
             ("block_route_drc", "route_drc_pass", "pass", None, ("met2", "pass")),
             ("block_route_drc", "route_drc_fail", "fail", r"FAIL 1 routing DRC markers", ("met2", "fail")),
             ("block_antenna", "antenna_unchanged", "pass", None, None),
-            ("block_antenna", "antenna_diode_cut", "fail", r"FAIL 1 antenna violations", None)):
+            ("block_antenna", "antenna_wire_past", "fail", r"FAIL 1 antenna violations", None),
+            ("block_antenna", "antenna_wire_inside", "pass", None, None)):
         out.append((1, gate, case, expect, why, lambda c=case, b=box: run.pnr(c, b)))
     for case, expect in (("all_pass", "pass"), ("one_failing", "fail"), ("one_missing", "fail")):
         out.append((2, "block_all_checks", case, expect, r"block: FAIL \(1 of", lambda c=case: run.summary(c)))

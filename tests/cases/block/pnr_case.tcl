@@ -9,7 +9,10 @@
 #   rails_unchanged, rails_y0.005, rails_y2.72, rails_y5.44   the lowest double-height cell moved up
 #   cells_unchanged, cells_one_removed     one instance of one of our cells deleted
 #   route_drc_unchanged, route_drc_pass, route_drc_fail   a met2 box on a new net at BOX (um)
-#   antenna_unchanged, antenna_diode_cut    the diode repair_antennas inserted cut from its net
+#   antenna_unchanged, antenna_wire_past, antenna_wire_inside   the first kit dfxtp_1's D (by instance
+#                                          name) moved to a net of its own with one li1 wire from its pin:
+#                                          the shortest wire check_antennas flags (past), and 5 nm shorter
+#                                          (inside), found by bisection on this block
 set here [file dirname [file normalize [info script]]]
 set blk [file normalize $here/../../../block]
 proc done {msg} { puts "CASE $::env(CASE): $msg"; exit 0 }
@@ -83,19 +86,50 @@ switch -regexp -matchvar m -- $case {
         verdict [gate_route_drc $::env(OUT)/drc.rpt]
     }
     {^antenna_unchanged$} { verdict [gate_antenna $::env(OUT)/antenna.rpt] }
-    {^antenna_diode_cut$} {
-        set cut 0
-        foreach inst [lsort [lmap i [$block getInsts] {$i getName}]] {
-            set inst [$block findInst $inst]
-            if {![string match sky130_fd_sc_hd__diode_* [[$inst getMaster] getName]]} continue
-            set it [$inst findITerm DIODE]
-            if {$it eq "NULL" || [$it getNet] eq "NULL"} continue
-            puts "cut [$inst getName] from net [[$it getNet] getName]"
-            $it disconnect
-            set cut 1
-            break
+    {^antenna_wire_(past|inside)$} {
+        set it ""
+        foreach n [lsort [lmap i [$block getInsts] {$i getName}]] {
+            set inst [$block findInst $n]
+            if {[[$inst getMaster] getName] eq "sky130_fd_sc_hd__dfxtp_1"} { set it [$inst findITerm D]; break }
         }
-        if {!$cut} { error_out "no connected antenna diode in the block" }
+        if {$it eq "" || $it eq "NULL"} { error_out "no kit dfxtp_1 in the block" }
+        lassign [$it getAvgXY] ok xc yc
+        if {!$ok} { error_out "[[$it getInst] getName]/D has no shape" }
+        set li [[ord::get_db_tech] findLayer li1]
+        set k 0
+        # a net of its own for the pin, with an li1 wire of L dbu from the pin's centre
+        proc wired {L} {
+            global it xc yc li k
+            set net [odb::dbNet_create $::block gate_case_antenna_[incr k]]
+            $it disconnect
+            $it connect $net
+            set enc [odb::new_dbWireEncoder]
+            odb::dbWireEncoder_begin $enc [odb::dbWire_create $net]
+            odb::dbWireEncoder_newPath $enc $li ROUTED
+            odb::dbWireEncoder_addPoint $enc $xc $yc
+            odb::dbWireEncoder_addITerm $enc $it
+            odb::dbWireEncoder_addPoint $enc [expr {$xc + $L}] $yc
+            odb::dbWireEncoder_end $enc
+            return [$net getName]
+        }
+        proc flagged {L} {
+            check_antennas -net [wired $L]
+            return [expr {[ant::antenna_violation_count] > 0}]
+        }
+        # bisection in 5 nm steps between no wire and 200 um (which must be flagged): at most 20 halvings
+        set step [expr {round(0.005 * $dbu)}]
+        set lo 0
+        set hi [expr {round(200 * $dbu)}]
+        if {![flagged $hi]} { error_out "a 200 um li1 wire on [[$it getInst] getName]/D is not flagged" }
+        set n 0
+        while {$hi - $lo > $step} {
+            if {[incr n] > 20} { error_out "no edge after 20 halvings" }
+            set mid [expr {$lo + (($hi - $lo) / $step / 2) * $step}]
+            if {[flagged $mid]} { set hi $mid } else { set lo $mid }
+        }
+        set L [expr {[lindex $m 1] eq "past" ? $hi : $lo}]
+        puts "[[$it getInst] getName]/D with an li1 wire of [expr {double($L) / $dbu}] um (flagged from [expr {double($hi) / $dbu}] um)"
+        wired $L
         verdict [gate_antenna $::env(OUT)/antenna.rpt]
     }
     default { error_out "unknown case" }

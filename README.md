@@ -425,7 +425,7 @@ the expected rule and position, the undamaged cells must pass it, and each rule 
 must hold shapes at its value and catch them 0.005 um past it; a poly end 0.105 um from the VGND edge
 (poly.2 exactly) passes and 0.10 um fails. Each case runs the unit and the full matrix and compares
 them (gate `abut_unit_vs_full`: a placement only the full matrix fails, 0; a case with one such placement
-must fail); an interior case (an li1 bar of pst_buf_2 cut 0.10 um apart, beyond every layer's reach of
+must fail); an interior case (an li1 bar of pst_buf_4 cut 0.10 um apart, beyond every layer's reach of
 its edges) must fail `flow/check_cell.sh` and is failed by both matrices as an interior finding.
 
 ## Originality, LEF and damage checks (`make -f flow/damage.mk -j$(nproc) ci-damage`)
@@ -533,7 +533,10 @@ Measured twice, both over the 45 minutes and on the unmet list (`ci_minutes_2cor
   sessions ended (at most 850 time points a transient) but the stage failed on the copy's STA netlist,
   which still named pst_inv_3 (`flow/ci/larger_edits.tsv` lacked `tests/cases/anycell/sta_top.v`; added
   since); blockgates failed as before: the copy's block needs no antenna diode, so the case
-  `antenna_diode_cut` has none to cut (unmet row `known_miss block_antenna_case`). This machine is slower:
+  `antenna_diode_cut` had none to cut (the release block, with the column search's buffers, needed
+  none either; the case is now `antenna_wire_past` / `antenna_wire_inside`: the first kit flop's D on a
+  net of its own with the shortest li1 wire `check_antennas` flags, found by bisection, and 5 nm
+  shorter, which any block allows). This machine is slower:
   release 1's CI at 42382f6 took 33.1 min here (1,988 s, 3,868 s of CPU, `taskset -c 6,7`) against
   21.3 min on the EPYC machine.
 
