@@ -16,7 +16,14 @@ Passes only when
     pwell RECT must lie inside the cell boundary (prBoundary 235/4) outside drawn nwell;
   - every label (its pin rectangle, or its text point when there is none) lies
     inside a LEF PIN shape of the same name on the same layer (a point on its edge counts);
-  - every LEF PIN has at least one label and every label has a LEF PIN.
+  - every LEF PIN has at least one label and every label has a LEF PIN;
+  - the macro's SIZE is the width and height of the cell boundary (prBoundary 235/4) and its ORIGIN
+    the boundary's lower left corner negated, exactly;
+  - its OBS is the drawn li1, mcon and met1 of the nets without a PIN on that layer, exactly (the
+    LEF writer, src/write/physical.cpp, writes the drawn shapes without bloat): every such drawn shape
+    covered by an OBS of its layer, and no OBS outside the drawn shapes of its layer. (The drawn
+    shapes of a net with a PIN on the layer are left to the pin checks: VGND's and VPWR's met1 off
+    the rails is in OBS, and an OBS of it removed is not seen.)
 Prints "LEFCHECK CELL: PASS|FAIL" and exits 1 on failure.
 """
 import sys
@@ -43,7 +50,8 @@ class BadInput(Exception):
 
 
 def read_lef(path, cell):
-    """-> {pin: {layer: [db.Box]}} of MACRO cell. Raises BadInput on a LEF this check cannot read whole."""
+    """-> ({pin: {layer: [db.Box]}}, {layer: [db.Box]} of OBS, SIZE (w, h) or None, ORIGIN (x, y) or
+    None) of MACRO cell, in dbu. Raises BadInput on a LEF this check cannot read whole."""
     # GATE: lefcheck_inputs (flag: a missing LEF, or one cut short: its last line not END LIBRARY, fails;
     # the pins read from part of a LEF would be checked as if they were all)
     try:
@@ -54,7 +62,9 @@ def read_lef(path, cell):
     words = [l.split() for l in lines if l.split()]
     if not words or words[-1] != ["END", "LIBRARY"]:
         raise BadInput("%s is cut off: its last line is not END LIBRARY" % path)
-    pins, macro, pin, layer = {}, None, None, None
+    pins, obs, size, origin = {}, {}, None, None
+    macro, pin, layer, in_obs = None, None, None, False
+    dbu = lambda v: int(round(float(v) / DBU))
     for line in lines:
         t = line.split()
         if not t:
@@ -63,23 +73,31 @@ def read_lef(path, cell):
             macro = t[1]
         elif macro != cell:
             continue
+        elif t[0] == "SIZE" and len(t) >= 4 and t[2] == "BY":
+            size = (dbu(t[1]), dbu(t[3].rstrip(";")))
+        elif t[0] == "ORIGIN" and len(t) >= 3:
+            origin = (dbu(t[1]), dbu(t[2].rstrip(";")))
         elif t[0] == "PIN":
-            pin = t[1]
+            pin, in_obs = t[1], False
             pins.setdefault(pin, {})
         elif t[0] == "OBS":
-            pin = None
+            pin, in_obs = None, True
         elif t[0] == "END" and len(t) > 1 and t[1] == pin:
             pin = None
+        elif t[0] == "END" and len(t) == 1 and in_obs:
+            in_obs = False
+        elif t[0] == "END" and len(t) > 1 and t[1] == macro:
+            macro = None
         elif t[0] == "LAYER":
             layer = t[1]
-        elif t[0] == "RECT" and pin is not None:
-            x1, y1, x2, y2 = (int(round(float(v) / DBU)) for v in t[1:5])
-            pins[pin].setdefault(layer, []).append(db.Box(x1, y1, x2, y2))
-        elif t[0] in ("POLYGON", "PATH") and pin is not None:
-            err("%s: %s shapes are not supported by this check" % (pin, t[0]))
+        elif t[0] == "RECT" and (pin is not None or in_obs):
+            x1, y1, x2, y2 = (dbu(v) for v in t[1:5])
+            (pins[pin] if pin is not None else obs).setdefault(layer, []).append(db.Box(x1, y1, x2, y2))
+        elif t[0] in ("POLYGON", "PATH") and (pin is not None or in_obs):
+            err("%s: %s shapes are not supported by this check" % (pin or "OBS", t[0]))
     if not pins:
         err("no MACRO %s with pins in %s" % (cell, path))
-    return pins
+    return pins, obs, size, origin
 
 
 def trace(ly, top):
@@ -152,7 +170,7 @@ def main():
     cell, lef, gds = sys.argv[1:4]
     # NOGATE: a missing cell or a wrong dbu is bad input, not a limit
     try:
-        pins = read_lef(lef, cell)
+        pins, obs, size, origin = read_lef(lef, cell)
     except BadInput as e:
         print("LEFCHECK %s: FAIL (%s)" % (cell, e))
         sys.exit(1)
@@ -212,6 +230,37 @@ def main():
             # (a point or line label makes an empty Region: it is tested by containment)
             err("label %s on %s at %s: not inside a LEF pin shape"
                 % (name, lname, box.to_dtype(DBU)))
+    # GATE: lefcheck_size -- SIZE and ORIGIN equal to the cell boundary (0 um apart)
+    bbox = (db.Region(top.begin_shapes_rec(bl)) if bl is not None else db.Region()).bbox()
+    if bbox.empty():
+        err("no cell boundary (235/4) to check SIZE and ORIGIN against")
+    else:
+        want = (bbox.width(), bbox.height())
+        if size != want:
+            err("SIZE %s: the cell boundary is %.3f BY %.3f" % ("missing" if size is None else
+                "%.3f BY %.3f" % (size[0] * DBU, size[1] * DBU), want[0] * DBU, want[1] * DBU))
+        if origin != (-bbox.left, -bbox.bottom):
+            err("ORIGIN %s: the cell boundary's lower left corner is %.3f %.3f" % ("missing" if origin is None else
+                "%.3f %.3f" % (origin[0] * DBU, origin[1] * DBU), bbox.left * DBU, bbox.bottom * DBU))
+    # GATE: lefcheck_obs -- OBS equal to the drawn li1, mcon and met1 outside the pins (0 um apart)
+    for lname, ld in (("li1", (67, 20)), ("mcon", (67, 44)), ("met1", (68, 20))):
+        li = ly.find_layer(*ld)
+        drawn = db.Region(top.begin_shapes_rec(li)) if li is not None else db.Region()
+        drawn.merge()
+        # the drawn shapes of a net that has a PIN on this layer are the pin checks' (lefcheck_pin)
+        pinned = db.Region()
+        for pin, layers in pins.items():
+            if layers.get(lname):
+                pinned += nets.get(pin, {}).get(lname, db.Region())
+        o = db.Region(obs.get(lname, []))
+        bare = (drawn - pinned) - o
+        if not bare.is_empty():
+            err("OBS %s: drawn %s outside the pins not covered, first at %s (%d pieces)"
+                % (lname, lname, bare.bbox().to_dtype(DBU), bare.count()))
+        extra = o - drawn
+        if not extra.is_empty():
+            err("OBS %s: obstruction outside the drawn %s, first at %s (%d pieces)"
+                % (lname, lname, extra.bbox().to_dtype(DBU), extra.count()))
     # GATE: lefcheck_names -- every LEF pin has a label (and every label a pin, above)
     for pin in pins:
         if pin not in seen:

@@ -1,13 +1,15 @@
-"""Cases of the LEF-on-layout gates lefcheck_pin, lefcheck_label and lefcheck_names: copies of one
-cell's .mag and .lef with a pin moved one grid step, a label at and one grid step past its pin's
-edge, a pin without a label and a label without a pin (tests/cases/layoutcmp/lefcheck.tsv), each
-through flow/check_lef.sh as CI runs it. CELLDIR is only read.
+"""Cases of the LEF-on-layout gates lefcheck_pin, lefcheck_label, lefcheck_names, lefcheck_size and
+lefcheck_obs: copies of one cell's .mag and .lef with a pin moved one grid step, a label at and one
+grid step past its pin's edge, a pin without a label and a label without a pin, SIZE a site wider or
+narrower, ORIGIN a grid step off, an OBS removed or moved a grid step
+(tests/cases/layoutcmp/lefcheck.tsv), each through flow/check_lef.sh as CI runs it. CELLDIR is only
+read.
 
   python3 tests/damage/lefcheck_test.py [CELLDIR] [OUT]   (default build/cells build/gates/layoutcmp/lefcheck)
   LEFCHECK_J=N: cases run N at a time (default 2)
 
 A failing case counts as failed by its gate only when check_lef.sh fails with a problem of that
-gate (and of no other). Records every case (tests/gates/record.py lefcheck); prints one line per
+gate (and of no gate outside the case's). Records every case (tests/gates/record.py lefcheck); prints one line per
 case and exits 1 when any case decided other than expected.
 """
 import os
@@ -31,6 +33,8 @@ PROBLEMS = {
     "lefcheck_label": (": not inside a LEF pin shape",),
     # (a pin without a label has no drawn net of its name either)
     "lefcheck_names": ("has no label in the layout", ": no LEF pin shape of that name", ": no drawn "),
+    "lefcheck_size": ("  SIZE ", "  ORIGIN ", "to check SIZE and ORIGIN against"),
+    "lefcheck_obs": ("  OBS ",),
 }
 
 
@@ -73,7 +77,55 @@ def pin_block(lines, pin):
     return a, b
 
 
+def obs_rects(lines, cell, layer):
+    """Line indices of the OBS RECTs of LAYER in MACRO cell, in file order."""
+    out, macro, in_obs, lay = [], None, False, None
+    for i, line in enumerate(lines):
+        t = line.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            macro = t[1]
+        elif macro != cell:
+            continue
+        elif t[0] == "OBS":
+            in_obs = True
+        elif t[0] == "END" and len(t) == 1:
+            in_obs = False
+        elif t[0] == "LAYER":
+            lay = t[1]
+        elif t[0] == "RECT" and in_obs and lay == layer:
+            out.append(i)
+    return out
+
+
 def edit_lef(lines, cell, op, args):
+    if op in ("size", "origin"):         # DX DY: SIZE w+DX BY h+DY, or ORIGIN x+DX y+DY
+        key = op.upper()
+        i = next((k for k, l in enumerate(lines) if l.split()[:1] == [key]), None)
+        if i is None:
+            raise Bad("no %s line in the LEF" % key)
+        t = lines[i].split()
+        a, b = (1, 3) if op == "size" else (1, 2)
+        x, y = float(t[a]), float(t[b].rstrip(";"))
+        t[a], t[b] = "%.3f" % (x + float(args[0])), "%.3f" % (y + float(args[1]))
+        ind = lines[i][:len(lines[i]) - len(lines[i].lstrip())]
+        lines[i] = ind + " ".join(t) + ("" if t[-1] == ";" else " ;")
+        return "%s -> %s" % (key, lines[i].strip())
+    if op in ("obs", "dropobs"):         # LAYER N [DX DY]: the N-th OBS RECT of LAYER moved, or removed
+        rects = obs_rects(lines, cell, args[0])
+        n = int(args[1])
+        if n >= len(rects):
+            raise Bad("no OBS RECT %d on %s (%d of them)" % (n, args[0], len(rects)))
+        i = rects[n]
+        if op == "dropobs":
+            old = lines[i].strip()
+            del lines[i]
+            return "OBS %s %s removed" % (args[0], old)
+        b = db.Box(*(um(v) for v in lines[i].split()[1:5])).moved(um(args[2]), um(args[3]))
+        ind = lines[i][:len(lines[i]) - len(lines[i].lstrip())]
+        lines[i] = "%sRECT %.3f %.3f %.3f %.3f ;" % (ind, b.left / 1e3, b.bottom / 1e3, b.right / 1e3, b.top / 1e3)
+        return "OBS %s RECT %d moved %s %s um" % (args[0], n, args[2], args[3])
     if op == "pin":
         pin, layer, dx, dy = args[0], args[1], um(args[2]), um(args[3])
         rects = lef_pins(lines, cell).get(pin, {}).get(layer)
@@ -173,9 +225,11 @@ def main():
         last = text.strip().splitlines()[-1] if text.strip() else "no output"
         passed = rc == 0 and last.startswith("LEFCHECK %s: PASS" % cell)
         failed = rc != 0 and last.startswith("LEFCHECK %s: FAIL" % cell)
+        # a problem of none of the case's gates makes its decision unclean
+        ours = [l for l in text.splitlines() if any(k in l for g in gates.split(",") for k in PROBLEMS[g])]
         for gate in gates.split(","):
             mine = [l for l in text.splitlines() if any(k in l for k in PROBLEMS[gate])]
-            other = [l for l in text.splitlines() if l.startswith("  ") and l not in mine]
+            other = [l for l in text.splitlines() if l.startswith("  ") and l not in ours]
             got = "pass" if passed else "fail" if failed and mine and not other else "error"
             if got == "error":
                 print("FAIL %s %s: no clean decision (rc %d, %d problems of this gate, %d others): %s"

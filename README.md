@@ -441,9 +441,14 @@ its edges) must fail `flow/check_cell.sh` and is failed by both matrices as an i
   mostly rails), then classic_inv_2 at 0.245. `tests/damage/kitxor_selftest.sh` makes kit copies at run time
   (exact, one shape moved 0.005 um (d 0.006), a double-height kit cell, copies at 0.10 +- 0.001).
 - **LEF.** `flow/check_lef.sh` requires every LEF pin shape to lie on the drawn li1/met1 of its labelled net,
-  on drawn nwell or (pwell) inside the cell boundary outside nwell, every label to lie inside its pin, and
-  pins and labels to match by name. `make -f flow/damage.mk lefcheck-test` (CI) moves pins and labels one
-  grid step past the limit (`tests/cases/layoutcmp/lefcheck.tsv`).
+  on drawn nwell or (pwell) inside the cell boundary outside nwell, every label to lie inside its pin,
+  pins and labels to match by name, the macro's SIZE and ORIGIN to equal the cell boundary (prBoundary
+  235/4), and its OBS to equal the drawn li1, mcon and met1 of the nets without a pin on that layer
+  (every such shape obstructed, no obstruction off the drawn shapes; the drawn shapes of a net with a
+  pin on the layer are the pin checks', so an OBS of VGND's or VPWR's met1 off the rails removed is not
+  seen). `make -f flow/damage.mk lefcheck-test` (CI) moves pins and labels one grid step past the
+  limit, makes SIZE a site wider and narrower, moves ORIGIN a grid step, and removes or moves an OBS
+  a grid step (`tests/cases/layoutcmp/lefcheck.tsv`).
 - **Damage suite.** `tests/damage/run.sh` damages copies of cells (a spacing cut, the only contact of a node
   removed, swapped pins, the inner node n1 and the replica node nL cut, the L-level error gate cut, a moved
   LEF pin); each must be caught by the normal DRC, LVS or LEF checks (the CDL damages by LVS alone),
