@@ -12,7 +12,8 @@ One ngspice session: the models loaded once, every operating point and transient
 
 What is measured (definitions in verify/README.md):
 - each input state: supply current (leakage, gmin 1e-15) and the output levels;
-- each (input, output) pair, both input edges, at the points of verify/points.tsv: the input a
+- each (input, output) pair, both input edges, at the points of verify/points.tsv (every index
+  point at a corner it names in an "every" row): the input a
   linear ramp 0-100 % over slew/0.6 (20-80 % = slew); delay 50 % to 50 %, output 20-80 %
   transition, supply charge and input charge from the ramp start to the end of the window,
   output level before and after.
@@ -78,6 +79,12 @@ def points(path=os.path.join(HERE, "points.tsv")):
     return pts, cap
 
 
+def every_point(corner, path=os.path.join(HERE, "points.tsv")):
+    """Whether points.tsv has the bench simulate every index point of every table at CORNER (a row
+    "every CORNER"), not only the points above."""
+    return any(r[0] == "every" and r[1:2] == [corner] for r in data_rows(path))
+
+
 def subckt_ports(netlist, cell):
     if not os.path.exists(netlist):
         raise BenchError(f"missing netlist {netlist}")
@@ -136,6 +143,7 @@ def build(lib, cellname, corner, netlist, steps=1000):
         plan["states"].append({"tag": tag, "inputs": st})
     ctl.append("option gmin=1e-12")
     pts, _ = points()
+    every = every_point(corner["name"])
     for o in outs:
         pin = cell.one("pin", o)
         tims = pin.all("timing")
@@ -145,6 +153,8 @@ def build(lib, cellname, corner, netlist, steps=1000):
         # table of the file under test at exactly these slews and loads)
         first = next(t.one(k) for k in ("cell_rise", "cell_fall") for t in tims if t.one(k))
         slews, loads, _ = libread.table(first)
+        if every:       # every index point of the tables (and the capacitance point among them)
+            pts = [(i, j) for i in range(1, len(slews) + 1) for j in range(1, len(loads) + 1)]
         for a in ins:
             others = {p: 0.0 for p in ins if p != a}      # single-input cells: none
             for (i, j) in pts:

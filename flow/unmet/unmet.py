@@ -344,11 +344,14 @@ def miss_lib_corners(vdir, libdir, cells):
 
 def miss_lib_points(vdir, libdir, cells):
     """verify-lib simulates the index points of verify/points.tsv (verify/bench.py points) of each
-    timing table: all of them?"""
+    timing table, every one at a corner it names in an "every" row (bench.every_point): all of them
+    at every corner of the Liberty files?"""
     bench, _, libread = verify_modules()
-    pts, _ = bench.points(os.path.join(vdir, "points.tsv"))
+    path = os.path.join(vdir, "points.tsv")
+    pts, _ = bench.points(path)
     sizes = set()
-    for f in lib_files(libdir).values():
+    files = lib_files(libdir)
+    for f in files.values():
         for c in read_lib(f).all("cell"):
             for t in (t for p in c.all("pin") for t in p.all("timing")):
                 for tb in (k for k in t.kids if "values" in k.cplx and "index_2" in k.cplx):
@@ -357,7 +360,13 @@ def miss_lib_points(vdir, libdir, cells):
     if not sizes:
         raise SystemExit(f"unmet: no timing table with index_1 and index_2 in {libdir}")
     n, k = max(sizes), len(set(pts))
-    return f"{n} of {n} index points per timing table", f"{k} of {n} index points", k >= n
+    every = sorted(c for c in files if bench.every_point(c, path))
+    part = sorted(c for c in files if c not in every)
+    if not part:
+        k = n
+    measured = (f"{n} of {n} index points at {', '.join(every)}; " if every else "") + \
+        (f"{k} of {n} at {', '.join(part)}" if part else f"{n} of {n} index points")
+    return f"{n} of {n} index points per timing table at every corner", measured, k >= n or not part
 
 
 def miss_figures_ss(vdir, libdir, cells):
