@@ -10,7 +10,7 @@ indices 4-5, 1-based), so the check covers interpolation as well as characterisa
 bench is a session of the timing engine (timing.py) of its own, independent of the
 characterisation run: the cells in sessions of CHUNK cells (one transient over a circuit
 holding every cell grows faster than the cell count: 48 cells took 1.4 x as long as 24 and
-24 others apart), each with its own source and load, a 1 ps maximum step (the characteriser uses window/300), both input
+24 others apart), each with its own source and load, a 1 ps maximum step (the characteriser uses window/1000), both input
 edges in one transient. cell_rise, cell_fall, rise_transition and fall_transition of the arc
 (the bilinear table value) must each be within --tol of the simulated value. Cells without arcs
 (tie) are checked on leakage instead (same tolerance, or a difference below ngspice's current

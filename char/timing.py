@@ -267,7 +267,10 @@ def nldm_window(slew_ns, load_pf, max_load_pf):
     ramp = slew_ns * 1e-9 / 0.6
     settle = 0.5e-9 + 25e-9 * load_pf / max_load_pf
     tstop = T0 + ramp + settle
-    return tstop, tstop / 300.0      # 300 vs 3000 steps: < 0.7 % (or < 5 ps) apart
+    # window/1000: at window/300 the ff tables of pst_buf_2 and pst_clkbuf_16 were 2 % slow at
+    # (slew 5, load 7) against the independent bench (verify-lib at every index point); at window/1000
+    # pst_buf_2's is 0.02 % from it
+    return tstop, tstop / 1000.0
 
 
 def nldm_point(tag, vin, out, vdd, slew_ns, load_pf, tstop, tmax, in_rise, out_rise, cload,

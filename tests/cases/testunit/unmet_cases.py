@@ -230,20 +230,18 @@ def known_miss_cases(C, L, tmp):
     C.decide("unmet_known_miss", "corners_all", "fail", K, "verify_lib_corners", L, vdir=verify_with(tmp, "ci_all", "ci.tsv", ci(False)))
     C.decide("unmet_known_miss", "corners_one_short", "pass", K, "verify_lib_corners", L,
              vdir=verify_with(tmp, "ci_short", "ci.tsv", ci(True)), latest=True)
-    n = int(next(r for r in L if r.startswith("known_miss\tverify_lib_points\t")).split("\t")[2].split()[0])
-    side = int(round(n ** 0.5))
-
-    def pts(short):  # verify/points.tsv: every index point (the cap point kept), or all but one
+    # verify/points.tsv has every index point simulated at every corner (its "every" rows), so the list
+    # holds no verify_lib_points row. A copy without the first corner's "every" row is a miss: unlisted
+    # it fails; listed at its latest value it holds.
+    def no_every(k):
         def edit(ls):
-            cap = next(l for l in ls if l.startswith("cap\t")).split("\t")[1:3]
-            every = [(i, j) for i in range(1, side + 1) for j in range(1, side + 1)]
-            if short:
-                every.remove(next(p for p in every if [str(p[0]), str(p[1])] != cap))
-            return [l for l in ls if not l.startswith("point\t")] + [f"point\t{i}\t{j}" for i, j in every]
+            return [l for l in ls if l.split("\t")[:2] != ["every", k]]
         return edit
-    C.decide("unmet_known_miss", "points_all", "fail", K, "verify_lib_points", L, vdir=verify_with(tmp, "points_all", "points.tsv", pts(False)))
-    C.decide("unmet_known_miss", "points_one_short", "pass", K, "verify_lib_points", L,
-             vdir=verify_with(tmp, "points_short", "points.tsv", pts(True)), latest=True)
+    short = verify_with(tmp, "points_short", "points.tsv", no_every(corners[0]))
+    C.decide("unmet_known_miss", "points_one_corner_short", "fail", K, "verify_lib_points", L, vdir=short)
+    t, m, _ = unmet.miss_lib_points(short, os.path.join(ROOT, "lib"), cells)
+    C.decide("unmet_known_miss", "points_one_corner_short_listed", "pass", K, "verify_lib_points",
+             L + [f"{K}\tverify_lib_points\t{t}\t{m}\tmake unmet\ta row of the gate case"], vdir=short)
 
     def fc(col, short):  # verify/figures_cells.tsv: column COL 1 on every row, or on all but the first
         def edit(ls):

@@ -53,7 +53,7 @@ strike bench (`mazebufgen set`, `flow/strike/`) is a separate bench. The engine 
   The input is a linear ramp that lasts slew / 0.6 from 0 to 100 %. The last crossing of each
   level is used.
 - **Simulation window.** Each point runs to `T0 + ramp + 0.5 ns + 25 ns · load / max_load`, with a
-  maximum step of window / 300. The output must end within 2 % of its rail, or the point is an error.
+  maximum step of window / 1000. The output must end within 2 % of its rail, or the point is an error.
   Against 3000 steps per window the tables differ by at most 0.7 % (or 5 ps) on the cells first
   measured; the independent bench (`verify/`) finds up to 2.7 % (9.9 ps) on pst_buf_16's slowest fall
   transition at ff, where its own finer steps move by 0.1 %.

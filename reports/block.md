@@ -5,8 +5,10 @@
 ## Status: clean
 
 Run: `taskset -c 0,1 make -f flow/block.mk block THREADS=2` on commit 560d0fc with uncommitted changes
-(the cells of `build/cells`, `lib/` as regenerated with them: the column search's buffers), cores 0-1 of 8
-(x86_64, AMD EPYC, other jobs on the other cores), 2026-12-18 00:17 UTC. Every figure of this section
+(the cells of `build/cells`: the column search's buffers), cores 0-1 of 8 (x86_64, AMD EPYC, other jobs
+on the other cores), 2026-12-18 00:17 UTC; the same command on cores 0-3 at 01:05 UTC (commit 511e11b
+with uncommitted changes, `lib/` characterised at window/1000) ran STA again on that layout, the
+other steps being up to date: the slacks below are that run's. Every figure of this section
 (the table, the paths, the cells, the area, the run times) is that run's. CI runs `make block` on every
 run (stage block) and prints the same summary; it does not rewrite this file.
 
@@ -19,10 +21,10 @@ run (stage block) and prints the same summary; it does not rewrite this file.
 | LVS (netgen, Magic extraction vs routed Verilog + kit CDL + our CDL) | Circuits match uniquely |
 | OpenSTA with `lib/mazebufgen__tt_025C_1v80.lib` + kit tt Liberty, SPEF from OpenRCX | setup WNS **+2.777 ns** at a 5 ns clock, hold WNS +0.589 ns, TNS 0 |
 | OpenSTA at ss: `lib/mazebufgen__ss_100C_1v60.lib` + kit `ss_100C_1v60`, same SPEF | setup WNS **+0.161 ns**, hold WNS +0.662 ns, TNS 0 |
-| OpenSTA at ff: `lib/mazebufgen__ff_n40C_1v95.lib` + kit `ff_n40C_1v95`, same SPEF | setup WNS +3.415 ns, hold WNS **+0.373 ns**, TNS 0 |
+| OpenSTA at ff: `lib/mazebufgen__ff_n40C_1v95.lib` + kit `ff_n40C_1v95`, same SPEF | setup WNS +3.416 ns, hold WNS **+0.373 ns**, TNS 0 |
 
-Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (60 ps) -> st_inv_1 (57 ps) -> fa0..fa3 carry chain -> rs3/D;
-arrival 2.405 ns, required 5.182 ns (clock network delay 0.301 ns through pst_clkbuf_4 -> pst_clkbuf_16).
+Worst setup path: ra0/CLK (dfxtp_1) -> classic_inv_1 (60 ps) -> st_inv_1 (56 ps) -> fa0..fa3 carry chain -> rs3/D;
+arrival 2.405 ns, required 5.182 ns (clock network delay 0.300 ns through pst_clkbuf_4 -> pst_clkbuf_16).
 The SPEF is the tt extraction for all three corners (OpenRCX has one RC corner here).
 
 Cells: 24 of ours (one of each release-1 cell; the buffers and clock buffers of the column search, 3*D/8

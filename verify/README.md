@@ -7,10 +7,9 @@ that shares nothing with `char/` or `timing/`: its own ngspice decks and `meas` 
 `figures.py`, the figures of the datasheets, `reports/speed.tsv` and `reports/set/qcrit_tt.csv`.
 
 What CI checks twice, and what it does not:
-- Liberty (`verify-lib`): every entry type; every cell at tt with the timing and power tables at all
-  49 of their points (`points.tsv`: `every tt_025C_1v80`), and 7 cells at ss and at ff (`ci.tsv`: one
-  per family and the tie) at 5 of the 49 points. Not in CI: the other 44 points of each table at ss and
-  ff, the other 17 cells there (`VERIFY_ALL=1` adds those cells, at the same 5 points).
+- Liberty (`verify-lib`): every entry type, the timing and power tables at all 49 of their points
+  (`points.tsv`, its `every` rows), every cell at tt and 7 cells at ss and at ff (`ci.tsv`: one per
+  family and the tie). Not in CI: the other 17 cells at ss and ff (`VERIFY_ALL=1` adds them).
 - Reported figures (`verify-figures`): every figure of the datasheets' first table and of the speed
   table for every cell at tt, the same at ss for 7 cells and at ff for pst_clkbuf_4 (`figures_cells.tsv`;
   the speed table's balance at each corner among them); Qcrit and the
@@ -51,8 +50,8 @@ look: pin names and directions, and the slew and load indices of each output's t
 - **Operating points**, every input state, `gmin 1e-15`: supply current x VDD (leakage, nW)
   and the output levels.
 - **Transients**, every (input, output) pair, both input edges, at the index points of
-  `points.tsv`: (1,1), (4,4), (7,7), (2,6), (6,2); at a corner it names in an `every` row (tt), at
-  all 49. The input is a linear ramp 0-100 % over
+  `points.tsv`: (1,1), (4,4), (7,7), (2,6), (6,2), and at a corner it names in an `every` row (each
+  committed corner) at all 49. The input is a linear ramp 0-100 % over
   slew/0.6 starting at 0.1 ns (so 20-80 % = the table slew; the bench measures it). The window
   ends 1 ns + 20 ns x load / last load after the ramp; largest step window/1000 and ramp/10
   (within 0.07 % of window/2000 and 0.1 % of window/10000 on pst_buf_16). The output must
@@ -112,9 +111,12 @@ absolute difference, and where:
 | input slew of the bench's ramp | 0.1 % | 0.003 % | 0.003 % | 0.003 % |
 
 Where the differences come from (measured, not assumed):
-- **Transitions and delays**: the characteriser's largest step is window/300; the bench's is
-  window/1000, and the bench moves by at most 0.1 % at 10x finer steps (pst_buf_16, ff). The
-  2.7 % on pst_buf_16 at ff is the characteriser's step on a 0.37 ns edge in a 28 ns window.
+- **Transitions and delays**: the table above was measured with the characteriser's largest step at
+  window/300; the bench's is window/1000, and the bench moves by at most 0.1 % at 10x finer steps
+  (pst_buf_16, ff). The 2.7 % on pst_buf_16 at ff was the characteriser's step on a 0.37 ns edge in
+  a 28 ns window. Checking every index point (not the five of the table) then found cell_fall at
+  (slew 5, load 7) at ff 2.0 % (pst_buf_2) and 2.1 % (pst_clkbuf_16) off, past the delay
+  tolerance; the characteriser now steps at window/1000 as the bench does (pst_buf_2's point: 0.02 %).
 - **Power at the smallest loads**: the PST and ST cells' internal nodes still draw supply
   current after the output edge (pst_inv_4, tt, input rise at (1,1): 74 nA at 1 ns, 13 nA at
   5 ns, 2 nA at 50 ns), so the internal energy depends on the window by ~1e-4 pJ. The
