@@ -46,9 +46,10 @@ def um(v):
     return int(round(float(v) * 1000))
 
 
-def lef_pins(lines, cell):
-    """-> {pin: {layer: [(line index, db.Box)]}} of MACRO cell."""
-    pins, macro, pin, layer = {}, None, None, None
+def lef_shapes(lines, cell):
+    """-> ({pin: {layer: [(line index, db.Box)]}}, {layer: [line index of an OBS RECT]}) of MACRO cell,
+    in file order."""
+    pins, obs, macro, pin, layer, in_obs = {}, {}, None, None, None, False
     for i, line in enumerate(lines):
         t = line.split()
         if not t:
@@ -58,14 +59,24 @@ def lef_pins(lines, cell):
         elif macro != cell:
             continue
         elif t[0] == "PIN":
-            pin = t[1]
-        elif t[0] == "OBS" or (t[0] == "END" and len(t) > 1 and t[1] == pin):
+            pin, in_obs = t[1], False
+        elif t[0] == "OBS":
+            pin, in_obs = None, True
+        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
             pin = None
+        elif t[0] == "END" and len(t) == 1:
+            in_obs = False
         elif t[0] == "LAYER":
             layer = t[1]
         elif t[0] == "RECT" and pin is not None:
             pins.setdefault(pin, {}).setdefault(layer, []).append((i, db.Box(*(um(v) for v in t[1:5]))))
-    return pins
+        elif t[0] == "RECT" and in_obs:
+            obs.setdefault(layer, []).append(i)
+    return pins, obs
+
+
+def lef_pins(lines, cell):
+    return lef_shapes(lines, cell)[0]
 
 
 def pin_block(lines, pin):
@@ -79,24 +90,7 @@ def pin_block(lines, pin):
 
 def obs_rects(lines, cell, layer):
     """Line indices of the OBS RECTs of LAYER in MACRO cell, in file order."""
-    out, macro, in_obs, lay = [], None, False, None
-    for i, line in enumerate(lines):
-        t = line.split()
-        if not t:
-            continue
-        if t[0] == "MACRO":
-            macro = t[1]
-        elif macro != cell:
-            continue
-        elif t[0] == "OBS":
-            in_obs = True
-        elif t[0] == "END" and len(t) == 1:
-            in_obs = False
-        elif t[0] == "LAYER":
-            lay = t[1]
-        elif t[0] == "RECT" and in_obs and lay == layer:
-            out.append(i)
-    return out
+    return lef_shapes(lines, cell)[1].get(layer, [])
 
 
 def edit_lef(lines, cell, op, args):
