@@ -230,18 +230,17 @@ def known_miss_cases(C, L, tmp):
     C.decide("unmet_known_miss", "corners_all", "fail", K, "verify_lib_corners", L, vdir=verify_with(tmp, "ci_all", "ci.tsv", ci(False)))
     C.decide("unmet_known_miss", "corners_one_short", "pass", K, "verify_lib_corners", L,
              vdir=verify_with(tmp, "ci_short", "ci.tsv", ci(True)), latest=True)
-    # verify/points.tsv has every index point simulated at every corner (its "every" rows), so the list
-    # holds no verify_lib_points row. A copy without the first corner's "every" row is a miss: unlisted
-    # it fails; listed at its latest value it holds.
-    def no_every(k):
+    # verify/points.tsv: an "every" row for each corner (every index point everywhere) makes the row
+    # stale; every corner but the last, the row at the latest value still holds
+    def every(short):
         def edit(ls):
-            return [l for l in ls if l.split("\t")[:2] != ["every", k]]
+            ks = corners[:-1] if short else corners
+            return [l for l in ls if not l.startswith("every\t")] + [f"every\t{k}" for k in ks]
         return edit
-    short = verify_with(tmp, "points_short", "points.tsv", no_every(corners[0]))
-    C.decide("unmet_known_miss", "points_one_corner_short", "fail", K, "verify_lib_points", L, vdir=short)
-    t, m, _ = unmet.miss_lib_points(short, os.path.join(ROOT, "lib"), cells)
-    C.decide("unmet_known_miss", "points_one_corner_short_listed", "pass", K, "verify_lib_points",
-             L + [f"{K}\tverify_lib_points\t{t}\t{m}\tmake unmet\ta row of the gate case"], vdir=short)
+    C.decide("unmet_known_miss", "points_every_corner", "fail", K, "verify_lib_points", L,
+             vdir=verify_with(tmp, "points_all", "points.tsv", every(False)))
+    C.decide("unmet_known_miss", "points_one_corner_short", "pass", K, "verify_lib_points", L,
+             vdir=verify_with(tmp, "points_short", "points.tsv", every(True)), latest=True)
 
     def fc(col, short):  # verify/figures_cells.tsv: column COL 1 on every row, or on all but the first
         def edit(ls):

@@ -319,12 +319,14 @@ kind of figure, but not every figure: what is checked twice and what is not is b
   function, max_capacitance (recomputed from the file's own transition tables on every cell of the file;
   the transition read there may not exceed max_transition), max_transition, area against the LEF, and the
   header and pin entries (split model, default_max_transition, driver waveform, clock,
-  power_down_function). The tables are simulated again at all 49 of their points (`verify/points.tsv`,
-  its `every` rows: 98 transients a one-arc cell), every cell at tt and 7 cells at ss and at ff (one
-  per family and the tie, `verify/ci.tsv`); the other 17 cells at ss and ff are not simulated again
-  in CI (`VERIFY_ALL=1`, outside CI, takes every cell at every corner). Checking every point found the
-  ff tables of pst_buf_2 and pst_clkbuf_16 2 % slow at (slew 5, load 7): the characteriser now steps
-  at window/1000 (it was window/300).
+  power_down_function). At tt every cell's tables are simulated again at all 49 of their points
+  (`verify/points.tsv`, `every tt_025C_1v80`: 98 transients a one-arc cell); at ss and ff 7 cells (one
+  per family and the tie, `verify/ci.tsv`) at 5 of the 49 (index pairs (1,1), (4,4), (7,7), (2,6),
+  (6,2)). Every point at ss and ff too made CI 1,813 s on 2 cores (cf12c4c), past its 30 minutes; that
+  run passed every point there, which is not checked in CI now (unmet row `verify_lib_points`), nor
+  are the other 17 cells at ss and ff (`VERIFY_ALL=1`, outside CI, takes every cell at every corner).
+  Checking every point found the ff tables of pst_buf_2 and pst_clkbuf_16 2 % slow at (slew 5, load
+  7): the characteriser now steps at window/1000 (it was window/300).
   A single table value just past its tolerance at a point outside those five (classic_inv_1 at tt:
   cell_rise (3,5), fall_transition (5,3), fall_power (6,5), each side) must fail, and just inside pass. Tolerances (`verify/tolerances.tsv`)
   are about twice the worst agreement measured on all 24 cells at the three corners (delay 1.5 %,

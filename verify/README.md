@@ -7,9 +7,11 @@ that shares nothing with `char/` or `timing/`: its own ngspice decks and `meas` 
 `figures.py`, the figures of the datasheets, `reports/speed.tsv` and `reports/set/qcrit_tt.csv`.
 
 What CI checks twice, and what it does not:
-- Liberty (`verify-lib`): every entry type, the timing and power tables at all 49 of their points
-  (`points.tsv`, its `every` rows), every cell at tt and 7 cells at ss and at ff (`ci.tsv`: one per
-  family and the tie). Not in CI: the other 17 cells at ss and ff (`VERIFY_ALL=1` adds them).
+- Liberty (`verify-lib`): every entry type; every cell at tt with the timing and power tables at all
+  49 of their points (`points.tsv`: `every tt_025C_1v80`), and 7 cells at ss and at ff (`ci.tsv`: one
+  per family and the tie) at 5 of the 49. Not in CI: the other 44 points of each table at ss and ff
+  (with them CI took 1,813 s on 2 cores, past its 30 minutes), the other 17 cells there
+  (`VERIFY_ALL=1` adds those cells).
 - Reported figures (`verify-figures`): every figure of the datasheets' first table and of the speed
   table for every cell at tt, the same at ss for 7 cells and at ff for pst_clkbuf_4 (`figures_cells.tsv`;
   the speed table's balance at each corner among them); Qcrit and the
@@ -50,8 +52,8 @@ look: pin names and directions, and the slew and load indices of each output's t
 - **Operating points**, every input state, `gmin 1e-15`: supply current x VDD (leakage, nW)
   and the output levels.
 - **Transients**, every (input, output) pair, both input edges, at the index points of
-  `points.tsv`: (1,1), (4,4), (7,7), (2,6), (6,2), and at a corner it names in an `every` row (each
-  committed corner) at all 49. The input is a linear ramp 0-100 % over
+  `points.tsv`: (1,1), (4,4), (7,7), (2,6), (6,2), and at a corner it names in an `every` row (tt)
+  at all 49. The input is a linear ramp 0-100 % over
   slew/0.6 starting at 0.1 ns (so 20-80 % = the table slew; the bench measures it). The window
   ends 1 ns + 20 ns x load / last load after the ramp; largest step window/1000 and ramp/10
   (within 0.07 % of window/2000 and 0.1 % of window/10000 on pst_buf_16). The output must
