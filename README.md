@@ -26,7 +26,11 @@ nothing was written into HOME (the listing is taken into a temporary file outsid
 all 8 cores of this session's machine, x86_64, AMD EPYC): commit 338acf8, 2026-12-18, green in 349 s of
 wall time and 2,408 s of CPU; longest stages figures 261 s, abut 232 s, abuttest 229 s, test 208 s, lib
 189 s. Commit cf12c4c (every Liberty table point checked twice, the characteriser at window/1000) the
-same way: 549 s of wall time and 3,521 s of CPU (verify 730 s of CPU, was 82; lib 397, was 188). With `taskset -c 0,1` (`d=$(mktemp -d) && git clone -q . $d && cd $d && HOME=$(mktemp -d) CI=true taskset -c 0,1
+same way: 549 s of wall time and 3,521 s of CPU (verify 730 s of CPU, was 82; lib 397, was 188). On 2
+cores (`taskset -c 6,7`, the same machine, nothing else running): cf12c4c green in 1,813 s (30.2 min) and
+3,561 s of CPU; b1fc540 (ss and ff back at five Liberty points) green in 1,887 s (31.5 min) and 3,713 s
+of CPU, its shared stages 10 to 25 % slower in CPU than the run before: over the 30 minutes both times
+(unmet row `ci_minutes_2core` release 1). With `taskset -c 0,1` (`d=$(mktemp -d) && git clone -q . $d && cd $d && HOME=$(mktemp -d) CI=true taskset -c 0,1
 bash .ci/run`): commit 394c931, cores 0,1 of this checkout's machine (Intel Xeon 2.0 GHz, 8 cores; another CI run on two other cores part of the time), 2026-12-17: green in 2,246 s (37.4 min) of wall time and 4,368 s of CPU, over the 30 minutes (unmet row `ci_minutes_2core` release 1); longest stages figures 649 s, abuttest 523 s, abut 470 s, lib 417 s, check 315 s. Commit b78ffd9 the same way: 2,083 s (34.7 min), 4,033 s of CPU. The same machine took 1,988 s (33.1 min, 3,868 s of CPU, cores 6,7) for commit 42382f6. Earlier: commit 42382f6, 2 cores of the machine of that session (x86_64, AMD EPYC, 8 cores; other runs on the
 other cores), 2026-12-17: green in 1,275 s (21.3 min) of wall time and 2,477 s of CPU, where CI on
 99b4551 had taken 2,985 s (49.8 min; that run's command and cores not recorded). Longest stages:
@@ -669,6 +673,7 @@ to the committed ones (stage test, `tests/cli_test.sh`).
 | CI, 1,275 s and the stages' seconds ("Two commands") | the command given there, commit 42382f6, cores 0,1 of 8 (x86_64, AMD EPYC), 2026-12-17 |
 | CI, 349 s on 8 cores and its stages' seconds ("Two commands") | the command given there, commit 338acf8, cores 0-7 of 8 (x86_64, AMD EPYC), 2026-12-18 |
 | CI, 549 s on 8 cores, its CPU seconds per stage ("Two commands") | the command given there, commit cf12c4c, cores 0-7 of 8 (x86_64, AMD EPYC), 2026-12-18 |
+| CI on 2 cores, 1,813 s and 1,887 s ("Two commands") | the command given there with `taskset -c 6,7`, commits cf12c4c and b1fc540, x86_64 AMD EPYC, 2026-12-18 |
 | CI on 99b4551: 2,985 s; per-stage CPU seconds | 2,985 s: run not recorded; the per-stage seconds: the same command on 5 cores of the same machine (which not recorded), 2026-12-17 |
 | the kit's model file about 5 s to load, ours under 1 s ("The benches' model library") | run not recorded (recorded in 90fc27f, 2026-12-17) |
 | `make corners` about 6 min on 4 cores ("Library") | run not recorded (e0099ef, 2026-12-16) |
